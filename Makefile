@@ -4,19 +4,30 @@ CORNER ?= tt_1v20_27c
 CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: setup rtl test lock loop ring divider signoff plots clean
+.PHONY: setup rtl rtl-check behavioural test lock loop ring divider signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
+
 rtl: build/rtl/fostile_ctrl.vvp
 
-build/rtl/fostile_ctrl.vvp: $(wildcard rtl/*.sv)
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/*.sv
+build/rtl/fostile_ctrl.vvp: $(RTL_SOURCES)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s fostile_ctrl $(RTL_SOURCES)
+
+rtl-check: rtl
+	$(PYTHON) tb/reset_test.py
+	$(PYTHON) tb/gain_test.py
+	yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_ctrl"
+
+behavioural: rtl
+	for name in fast_early slow_late step_down step_up; do \
+	  $(PYTHON) benches/behavioural/run_loop.py $$name --dir build/behavioural || exit 1; done
 
 test: setup rtl
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests tb benches/behavioural
 
 lock: setup rtl
 	$(SIM) loop --corner tt_1v20_27c

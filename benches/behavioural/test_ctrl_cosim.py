@@ -1,0 +1,61 @@
+import os
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import ctrl_cosim  # noqa: E402
+
+
+def test_bus_order():
+    ports = [("a", 1), ("bus", 3)]
+    assert ctrl_cosim.bits(ports, "lsb") == ["a", "bus0", "bus1", "bus2"]
+    assert ctrl_cosim.bits(ports, "msb") == ["a", "bus2", "bus1", "bus0"]
+
+
+def test_vectors_follow_the_module_ports():
+    text = (ctrl_cosim.ROOT / "rtl" / "fostile_ctrl.sv").read_text()
+    header = text[text.index("module fostile_ctrl"):text.index(");")]
+    names = [line.split()[-1].rstrip(",") for line in header.splitlines()
+             if line.strip().startswith(("input", "output"))]
+    assert names == [name for name, _ in ctrl_cosim.INPUTS + ctrl_cosim.OUTPUTS]
+    for name, width in ctrl_cosim.INPUTS + ctrl_cosim.OUTPUTS:
+        if width > 1:
+            assert "[%2d:0] %s" % (width - 1, name) in header
+
+
+def test_subcircuit_text(tmp_path):
+    image = tmp_path / "fostile_ctrl.vvp"
+    image.write_text("")
+    text = ctrl_cosim.subcircuit(image)
+    assert "a_logic [ d_clk_ref d_rst_n d_early d_n_cfg3 d_n_cfg2" in text
+    assert "+ [ d_band_t14 d_band_t13" in text
+    assert 'sim_args=["%s"]' % image in text
+    assert text.count("logic_in\n") == 26 and text.count(" logic_out\n") == 46
+
+
+def test_instance_needs_every_port():
+    ports = ["vdd", "vss"] + ctrl_cosim.bits(ctrl_cosim.INPUTS, "lsb")
+    ports += ctrl_cosim.bits(ctrl_cosim.OUTPUTS, "lsb")
+    connections = {port: port for port in ports}
+    line = ctrl_cosim.instance("ctrl", connections)
+    words = [word for word in line.split() if word != "+"]
+    assert words[1:4] == ["vdd", "vss", "clk_ref"] and words[-1] == "fostile_ctrl"
+    del connections["early"]
+    with pytest.raises(ctrl_cosim.CosimError):
+        ctrl_cosim.instance("ctrl", connections)
+    connections["early"] = "early"
+    connections["nokit"] = "x"
+    with pytest.raises(ctrl_cosim.CosimError):
+        ctrl_cosim.instance("ctrl", connections)
+
+
+def test_missing_or_stale_image_is_refused(tmp_path):
+    with pytest.raises(ctrl_cosim.CosimError):
+        ctrl_cosim.vvp_image(tmp_path / "none.vvp")
+    stale = tmp_path / "stale.vvp"
+    stale.write_text("")
+    os.utime(stale, (0, 0))
+    with pytest.raises(ctrl_cosim.CosimError):
+        ctrl_cosim.vvp_image(stale)

@@ -1,0 +1,98 @@
+"""PNG plots of the lock transient and the tuning curves."""
+
+import pathlib
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+SIZE = (6.0, 4.0)
+DPI = 100
+
+
+def _column(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("%s is not numeric" % name) from None
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError("%s needs at least two values in one dimension" % name)
+    return array
+
+
+def _save(figure, path):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=DPI, format="png")
+    plt.close(figure)
+    return path
+
+
+def plot_lock(t_cycles, phase_error_ps, f_mhz, path):
+    """Phase error at the detector and output frequency per reference cycle.
+
+    NaN shows as a gap (a reference edge without a divider edge, or a cycle
+    without output edges).
+    """
+    cycles = _column("t_cycles", t_cycles)
+    error = _column("phase_error_ps", phase_error_ps)
+    frequency = _column("f_mhz", f_mhz)
+    if not (cycles.size == error.size == frequency.size):
+        raise ValueError("t_cycles, phase_error_ps and f_mhz differ in length")
+    if not np.all(np.isfinite(cycles)):
+        raise ValueError("t_cycles must be finite")
+    if not np.any(np.isfinite(error)) or not np.any(np.isfinite(frequency)):
+        raise ValueError("phase_error_ps and f_mhz each need a finite value")
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    top.plot(cycles, error, color="tab:blue", linewidth=1.0)
+    top.axhline(0.0, color="grey", linewidth=0.5)
+    top.set_ylabel("phase error (ps)")
+    top.grid(True, linewidth=0.3)
+    bottom.plot(cycles, frequency, color="tab:red", linewidth=1.0)
+    bottom.set_ylabel("f out (MHz)")
+    bottom.set_xlabel("reference cycle")
+    bottom.grid(True, linewidth=0.3)
+    bottom.ticklabel_format(axis="y", useOffset=False)
+    figure.tight_layout()
+    return _save(figure, path)
+
+
+def plot_tuning(curves_by_corner, path):
+    """Frequency at fine 0 (solid) and fine 1023 (dashed) against band, per corner.
+
+    curves_by_corner maps a corner name to its list of (f_fine0, f_fine1023)
+    pairs in MHz, band 0 first.
+    """
+    if not isinstance(curves_by_corner, dict) or not curves_by_corner:
+        raise ValueError("curves_by_corner must be a non-empty mapping of corner to curves")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for number, (corner, curves) in enumerate(curves_by_corner.items()):
+        try:
+            table = np.asarray(curves, dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError("curves of %s are not numeric" % corner) from None
+        if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 1:
+            raise ValueError("curves of %s must be (f_fine0, f_fine1023) pairs" % corner)
+        if not np.all(np.isfinite(table)):
+            raise ValueError("curves of %s contain NaN or infinite values" % corner)
+        band = np.arange(table.shape[0])
+        color = "C%d" % number
+        axes.plot(band, table[:, 0], color=color, marker="o", markersize=3, label=str(corner))
+        axes.plot(band, table[:, 1], color=color, marker="o", markersize=3, linestyle="--")
+        axes.fill_between(band, table[:, 0], table[:, 1], color=color, alpha=0.15)
+
+    axes.plot([], [], color="black", label="fine 0")
+    axes.plot([], [], color="black", linestyle="--", label="fine 1023")
+    for limit in (300.0, 600.0):
+        axes.axhline(limit, color="grey", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("band")
+    axes.set_ylabel("frequency (MHz)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize="small")
+    figure.tight_layout()
+    return _save(figure, path)

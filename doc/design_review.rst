@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each fault below was shown with a failing case, fixed in the plan, and is tracked here to the test or run that covers it. Where the covering part is not built yet, the row names its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The DAC copies a beta-multiplier current that rises about 0.3 %/K, so a word stored at band search is 18 MHz fast after 10 K of warming. At an N step the proportional path holds 2.5 ns for 0.3 ms, and past 24 % of frequency error cycles slip with no frequency sign from the bang-bang detector.
+     - high
+     - A stored word is scaled by the ratio of the live word's DAC current to its value at band search before it is loaded. A sustained loss of lock reruns the frequency search for the current N.
+     - Not built yet: ``fostile:spec:nstep_phase_error``, ``fostile:spec:temperature_ramp``, ``word_scaling``.
+   * - DR-2
+     - The recentring window of codes 128 to 895 equals a band step of 768 codes at 25 % overlap, and at 15 % overlap the step is 870 codes, so the band toggles every cycle and holds 1.1 ns at N = 12.
+     - high
+     - Thresholds at 512 ± (S/2 + 32) on the undithered accumulator with S measured for each N. Calibration fails if S exceeds 900 codes.
+     - Not built yet: ``recentring``, ``fostile:spec:temperature_ramp``.
+   * - DR-3
+     - The beta multiplier's overdrive grows as 1/(µR), so at ss and 125 °C the DAC and UP sources enter triode, take 11 to 37 % of each proportional pulse and lower the bandwidth below 1.2 MHz.
+     - high
+     - DAC and UP sources keep 0.1 V beyond V_dsat at the slow corner and highest current, at about 0.2 V of overdrive.
+     - Ring bench figures ``dac_gout_ratio`` and ``dac_headroom_v`` at every corner and temperature end. The extracted ring speed is not simulated yet (``layout``).
+   * - DR-4
+     - ``vbp`` taken straight from the bias branch gives the DAC the branch's fractional noise, 7.7 ps at typical and 10.2 ps at the slow corner.
+     - high
+     - ``vbp`` is low-pass filtered inside the DAC (rppd and cap_cmim, pole at or below 100 kHz), code switching is kept off that line, and the jitter budget has its own bias line.
+     - Filter built in ``dac``. Jitter by source not built yet: ``fostile:spec:jitter``.
+   * - DR-5
+     - With 6 fractional bits the integral zero at N = 6 sits at f_c/3.6 and peaking is 2.1 dB, hidden by a 20 ps stimulus that lowers the detector gain.
+     - high
+     - At least 9 fractional bits, K_i for each N, and a 1 ps stimulus for the peaking measurement.
+     - Accumulator with 12 fractional bits and K_i for each N in ``rtl/``. Peaking not measured yet: ``fostile:spec:peaking``.
+   * - DR-6
+     - In a noiseless transient the bang-bang integral moves at its smallest step, so a preset 0.1 % off needs 10 µs and the run takes 28 to 57 minutes a corner.
+     - high
+     - Acquisition gear, a word preset from the bench's own tuning measurement at the corner, and a +0.02 % reference step removed by the tracking gear in 100 cycles.
+     - Loop bench (``loop.locked``, ``loop.closed_loop_minutes``). The frequency step is not run yet: ``fostile:spec:model_agreement``.
+   * - DR-7
+     - The auxiliary inverters of two neighbouring stages of a three-stage FF-CC ring form a latch that holds the ring still with one stage at mid-rail, and every power-up ramps ``vring`` through that region.
+     - high
+     - ``hold`` pulls ph0 low and ph3 high while ``vring`` comes up. A watchdog reapplies it when reference edges arrive without divider edges.
+     - Ring bench start states (``ring.modes``): the latched state, a slow ramp of ``vring`` and the release of ``hold`` with the real DAC. Watchdog not built yet: ``watchdog``.
+   * - DR-8
+     - ``n`` launched on the rising edge of ``clk_ref`` races the divider's period boundary, so a period of 4 or 14 or a late change of ratio slips a cycle.
+     - medium
+     - ``n`` is launched on the falling edge of ``clk_ref`` and the word on the next rising edge.
+     - Divider bench (``make divider``, ``tests/test_divider.py``), and the launch edge in ``rtl/``.
+
+Cases from the second review
+----------------------------
+
+These cases were found by reading the plan after the first design had started. The covering part is named for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - One scale factor assumes a fixed current ratio between 300 and 600 MHz. If κ falls from 0.80 to 0.75 between band search and an N step, the loaded current is 5.6 % low and the word 25 MHz off.
+     - high
+     - Every N step enters the acquisition gear, even while lock is flagged, with a step that removes the worst scaling error within 2.5 µs.
+     - The gear re-entry is in ``rtl/``. Its sizing needs the model: ``fostile:spec:nstep_phase_error``.
+   * - R2-2
+     - A search rerun for one N after loss of lock stores a word at a new temperature, so the scale factor for every other N reads 1 and a word from the other temperature end is loaded 37 % off.
+     - high
+     - A rerun search changes only the live word. The stored words and their reference currents stay one set from the same band search.
+     - Not built yet: ``band_search``, ``logic_bench_cases``.
+   * - R2-3
+     - A band step S cannot be measured in lock when no lock frequency falls in the overlap of two bands, and a design value of 768 where the real step is 870 puts the word 8 MHz off after recentring.
+     - medium
+     - S is measured with the loop open, by counting frequency and finding the words in adjacent bands that give equal counts, for every band that drift can reach.
+     - Not built yet: ``band_search``.
+   * - R2-4
+     - A start that stays latched added no mode, so a ring that latches at one corner could still score one mode. The start that every chip uses, release of ``hold`` with the DAC on, was not among the start states.
+     - high
+     - A start that does not reach sustained oscillation counts as a mode of its own, and the release of ``hold`` at the start-up band with the real DAC is a start state at every corner and temperature.
+     - Ring bench (``ring.modes``) and ``count_modes`` in ``benches/measure.py`` with its tests.
+   * - R2-5
+     - The lock run has no mismatch, so a detector whose worst sample has 250 ps between the PFD and BBPD zeros gives -28.5 dBc while every row passes.
+     - high
+     - ``loop.spur_dbc`` is the worse of the lock run's spur and the spur computed from the largest PFD to BBPD offset of the mismatch samples at that corner.
+     - Not built yet: ``fostile:spec:static_phase_error_mismatch``, ``spur_with_mismatch``.
+   * - R2-6
+     - Power-up without a reference leaves ``hold`` asserted and no ``div`` edges, so a monitor that counts ``div`` edges never trips and the driver never learns why lock does not come.
+     - medium
+     - The lost-reference flag resets to lost, is set again whenever ``hold`` is asserted, and clears only after several reference edges.
+     - Not built yet: ``lost_reference``, ``logic_bench_cases``.

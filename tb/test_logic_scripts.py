@@ -1,0 +1,93 @@
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gain_test  # noqa: E402
+import icarus  # noqa: E402
+import reset_test  # noqa: E402
+
+
+def patched_rtl(tmp_path, file_name, old, new):
+    folder = tmp_path / "rtl"
+    shutil.copytree(icarus.RTL, folder)
+    path = folder / file_name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return folder
+
+
+def test_reset_clean():
+    assert reset_test.unknown_outputs() == 0
+
+
+def test_reset_catches_missing_reset(tmp_path):
+    folder = patched_rtl(tmp_path, "delta_sigma.sv", "      residue <= '0;\n", "")
+    assert reset_test.unknown_outputs(folder) > 0
+
+
+def test_reset_catches_input_reset_value(tmp_path):
+    folder = patched_rtl(tmp_path, "fostile_ctrl.sv", "prop_sel <= PROP_SEL_RESET;",
+                         "prop_sel <= prop_sel_cfg;")
+    assert reset_test.unknown_outputs(folder) == 3
+
+
+def test_gain_clean():
+    checks, failures = gain_test.gain_results()
+    assert failures == 0 and checks >= 80
+
+
+def test_gain_catches_swapped_sign(tmp_path):
+    folder = patched_rtl(tmp_path, "integral_path.sv", "assign stepped = early ?",
+                         "assign stepped = !early ?")
+    assert gain_test.gain_results(folder)[1] > 0
+
+
+def test_gain_catches_doubled_gain_at_six(tmp_path):
+    folder = patched_rtl(tmp_path, "fostile_ctrl.sv", "k_track = 7'd32", "k_track = 7'd64")
+    assert gain_test.gain_results(folder)[1] > 0
+
+
+def test_gain_catches_rising_edge_ratio(tmp_path):
+    folder = patched_rtl(tmp_path, "fostile_ctrl.sv", "always_ff @(negedge clk_ref",
+                         "always_ff @(posedge clk_ref")
+    assert gain_test.gain_results(folder)[1] > 0
+
+
+def test_missing_simulator_fails(monkeypatch, capsys):
+    monkeypatch.setenv("PATH", "")
+    monkeypatch.setattr(sys, "argv", ["reset_test.py"])
+    assert reset_test.main() == 1
+    assert "reset_unknown_outputs" not in capsys.readouterr().out
+
+
+def test_broken_rtl_fails(tmp_path):
+    folder = patched_rtl(tmp_path, "integral_path.sv", "endmodule", "")
+    with pytest.raises(icarus.TestbenchError):
+        reset_test.unknown_outputs(folder)
+
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(icarus.TestbenchError):
+        reset_test.unknown_outputs(tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "RESULT unknown_bits 0 checks 9\nRESULT unknown_bits 0 checks 9",
+    "RESULT unknown_bits x checks 9",
+    "RESULT unknown_bits",
+])
+def test_garbled_result_fails(text):
+    with pytest.raises(icarus.TestbenchError):
+        icarus.parse_result(text)
+
+
+def test_script_prints_figure():
+    out = subprocess.run([sys.executable, str(icarus.TB / "reset_test.py")],
+                         capture_output=True, text=True, check=True).stdout
+    assert out.strip() == "reset_unknown_outputs = 0"
