@@ -1,6 +1,9 @@
 `timescale 1ps / 1ps
 
-module fostile_ctrl (
+module fostile_ctrl #(
+    parameter logic [3:0] BAND_RESET = 4'd0,
+    parameter logic [9:0] FINE_RESET = 10'd512
+) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        early,
@@ -25,8 +28,9 @@ module fostile_ctrl (
   localparam logic [3:0] N_MIN = 4'd6;
   localparam logic [3:0] N_MAX = 4'd12;
   localparam logic [3:0] N_RESET = 4'd12;
-  localparam logic [9:0] FINE_RESET = 10'd512;
   localparam logic [2:0] PROP_SEL_RESET = 3'd3;
+  localparam logic [15:0] BAND_ONE_HOT = 16'd1 << BAND_RESET;
+  localparam logic [14:0] BAND_T_RESET = 15'(BAND_ONE_HOT - 16'd1);
 
   logic        rst_sync_n;
   logic        early_sync;
@@ -86,7 +90,7 @@ module fostile_ctrl (
   );
 
   always_ff @(posedge clk_ref or negedge rst_sync_n) begin
-    if (!rst_sync_n) band_t <= '0;
+    if (!rst_sync_n) band_t <= BAND_T_RESET;
     else if (load)   band_t <= band_preset;
   end
 
