@@ -38,7 +38,7 @@ LOGIC_DELAY = 0.25e-9
 REF_SHIFT_AT = 90e-9
 ENABLE_AT = 120e-9
 
-PHASE_OFFSET = 3e-9
+PHASE_OFFSET = 5e-9
 MIN_INITIAL_ERROR = 2e-9
 RUN_CYCLES = 60
 LOCK_CYCLES = 20
@@ -84,6 +84,16 @@ def code_sources(band, fine, vdd):
     return "\n".join("v%s %s_drive 0 %g\nr%s %s_drive %s 1k" % (name, name, vdd if on else 0.0,
                                                                  name, name, name)
                      for name, on in levels)
+
+
+def preset_ic(band, fine, vdd):
+    """The controller's reset outputs at the DC point, where its bridges still read zero."""
+    levels = [("band_t%d" % k, k < band) for k in range(15)]
+    levels += [("fine%d" % k, (fine >> k) & 1) for k in range(10)]
+    levels += [("n%d" % k, (N >> k) & 1) for k in range(4)]
+    levels += [("prop_sel%d" % k, (PROP_SEL >> k) & 1) for k in range(3)]
+    levels += [("hold", 1), ("holdb", 0), ("pfd_en", 0)]
+    return "\n".join(".ic v(%s)=%g" % (name, vdd if on else 0.0) for name, on in levels)
 
 
 def ctrl_instance():
@@ -172,7 +182,8 @@ class Loop:
         deck = string.Template((DECKS / "loop.sp").read_text()).substitute(
             header=self.corner.header, netlist=self.corner.netlist, root=sim.ROOT,
             ctrl=self.controller(band, fine), ctrl_instance=ctrl_instance(),
-            config=config_sources(band, fine, vdd), rst_pwl=step_pwl(RST_RELEASE, vdd),
+            config=config_sources(band, fine, vdd), preset=preset_ic(band, fine, vdd),
+            rst_pwl=step_pwl(RST_RELEASE, vdd),
             en_pwl=step_pwl(ENABLE_AT, vdd), ref_edges=ref_pwl(vdd, stop, shift),
             step="%.4g" % STEP, stop="%.6g" % stop)
         folder = self.corner.folder / "closed"
@@ -203,7 +214,11 @@ def judge(wave, stop, vdd):
     window = (end - (LOCK_CYCLES + 0.5) * PERIOD, end)
     verdict = measure.lock_verdict(ref, div, out, F_TARGET, window, LOCK_BOUND, LOCK_CYCLES,
                                    LOCK_TOL)
-    compared = ref[ref > ENABLE_AT + PERIOD]
+    falls = measure.crossings(t, wave["v(clk_ref)"], half, "fall")
+    enabled = falls[falls > ENABLE_AT]
+    if len(enabled) < 1:
+        raise sim.SimError("no reference edge after the detector was enabled")
+    compared = ref[ref > enabled[0]]
     errors = measure.phase_errors(compared, div)
     keep = (out >= window[0]) & (out <= window[1])
     figures = dict(verdict)

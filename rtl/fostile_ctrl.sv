@@ -98,15 +98,20 @@ module fostile_ctrl #(
   always_ff @(posedge clk_ref or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       prop_sel <= PROP_SEL_RESET;
-      pfd_en   <= 1'b0;
       hold     <= 1'b1;
       holdb    <= 1'b0;
     end else begin
       prop_sel <= prop_sel_cfg;
-      pfd_en   <= en_cfg;
       hold     <= hold_cfg;
       holdb    <= !hold_cfg;
     end
+  end
+
+  // The PFD is enabled mid-period. Enabled just after a ref edge, it would take
+  // the next div edge as leading and pulse DN for the rest of the period.
+  always_ff @(negedge clk_ref or negedge rst_sync_n) begin
+    if (!rst_sync_n) pfd_en <= 1'b0;
+    else             pfd_en <= en_cfg;
   end
 
   // integral gain per ratio, in 2^-12 of a fine code

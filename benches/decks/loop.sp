@@ -21,6 +21,7 @@ xtop vdd vss ref_in clk_out clk_ref early
 + prop_sel0 prop_sel1 prop_sel2 n0 n1 n2 n3 pfd_en hold holdb fostile
 cload clk_out vss 200f
 $ctrl_instance
+$preset
 
 .control
 set wr_singlescale

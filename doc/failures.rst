@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each entry gives a circuit, logic or bench that did not work, the cause, and the fix now in the design. All were found in ngspice or Icarus runs on the schematic.
+
+Ring core
+---------
+
+Auxiliary inverters at equal strength
+   The three-stage FF-CC ring with main and auxiliary inverters of equal size, auxiliary input from stage k-2, latched in a common-mode state from every start state tried (random, latched, differential and mid-rail), at 0.4 to 2 mA and every p/n ratio from 1.5 to 5. With three stages the auxiliary path closes a second loop whose common-mode eigenvalues grow at gm(1+r)/2 against gm(1-r)/2 for the differential oscillation, where r is the auxiliary to main ratio, so at r = 1 the oscillation has no linear growth. The auxiliary inverters are now half the main size, and a cross-coupled inverter pair inside each stage at 0.65 of the main size damps the common mode. The single-mode window then spans cross-coupling ratios from 0.4 to 0.95 at r = 0.5.
+
+Cross-coupling with full-strength auxiliary inverters
+   With auxiliary inverters at full strength and a cross-coupled pair at 0.75, the ring started from the latched states but held a static differential state (all a nodes high, all b nodes low) at 2 mA at every corner, because the auxiliary and cross-coupled pull-ups outvote the main inverter. At 0.5 it latched in common mode again. No cross-coupling ratio works at r = 1, which led to r = 0.5.
+
+Readout at low ring voltage
+   Single inverters driving 30 fF stopped toggling below about 0.5 V of ``vring`` at ff and ss at -40 °C, and the phases came out with 65 to 80 % duty while the ring nodes still swung rail to rail. Most of it came from an asymmetric mode of the cross-coupled ring at r = 1. After the change to r = 0.5, a two-inverter readout at L = 0.26 µm with a fanout near one toggles down to 0.39 V with 47 to 53 % duty at every corner and temperature.
+
+Hold through a PMOS from vring
+   The first ``hold`` pulled a0 low through an NMOS and b0 high through a PMOS from ``vring``. That PMOS has only ``vring`` of gate drive against two main-size NMOS, so b0 reached 0.43 V of 0.82 V and the ring released into the common-mode latch. ``hold`` now pulls a0 and b2 low through two short NMOS with the full supply on their gates, and the ring drives b0 high by itself. ``holdb`` is unused.
+
+DAC, bias and proportional path
+-------------------------------
+
+Code steps on the filtered bias line
+   With every unit steered into a dump at ground and 5 pF on the filter, a step from band 2 to band 12 moved the filtered gate line by 4.3 mV and left a 4.5 % error in the DAC current that decayed over about 5 µs. The gate-drain overlap of the sources couples each move of their drains into a node that recovers only through the 100 kHz filter. The dump switches were narrowed so that a dumped drain sits near the middle of the ``vring`` range, and the filter capacitance was raised to about 55 pF. A ten-band step now leaves about 1 % and a one-band step 0.1 %.
+
+Dump follower of the proportional path
+   The five-transistor follower that held the dump node sat 50 mV above ``vring`` at the fast cold corner and low current, because its tail was starved and it carried the whole UP-DN mismatch. The UP charge came out 17 % high through charge sharing on the UP steering node. It was replaced by a Miller-compensated regulator (an OTA driving an NMOS sink, with a fixed PMOS source of Ip/8 into the dump) and 5.4 pF on the dump, which holds the dump within about 20 mV of ``vring``.
+
+Detectors
+---------
+
+PFD dead zone
+   The nine-NAND detector with its reset taken from the four latch nodes through an enable NAND and one inverter gave no pulse on the losing side for time differences within about 60 ps, because the reset arrived two gate delays after the later edge. The reset is now taken from inverted copies of the two outputs, so it cannot start before both have switched.
+
+PFD reset overlap
+   With two inverters of delay after the reset gate, the UP-DN overlap was 150 ps at the typical corner and about 210 ps at the slow corner. Taking the reset from the output sense inverters and sizing the three gates of that loop for their own loads brought it to 98 ps typical and 133 ps slow.
+
+Asymmetric PFD reset
+   A single series stack in the reset gate gave a 120 ps losing DN pulse but no losing UP pulse, because the last input to arrive sat at the top of the stack in one case and near the bottom in the other. Two mirrored stacks in parallel made the two cases equal.
+
+Complementary PFD outputs
+   A transmission-gate branch with cross-coupled keepers, meant to align ``up`` and ``upb``, shrank 100 ps pulses and left ``upb`` at half swing. Separate chains of three stages to ``up`` and two to ``upb`` replaced it.
+
+Holders on the reset stack
+   Small PMOS holding the reset stack nodes at the supply lengthened the losing pulse to 139 ps at the typical corner near coincident edges. They were removed, and the losing pulse now dips to about 81 ps at a 50 ps time difference.
+
+Unresolved bang-bang latch
+   Near its zero the StrongARM outputs stayed at 0.87 V and 0.58 V for the whole cycle, because the sampled pair swapped rails during regeneration and cut off the discharging side. An always-on NMOS between the two discharge nodes keeps a path to the tail for both sides, and the latch now resolves in 330 to 710 ps at 1 ps from its zero.
+
+Bang-bang zero offset
+   With two stages from ``ref`` to the sampled pair and two from ``div`` to the clock, the BBPD zero sat 34 ps before the PFD zero, because the latch samples well after its clock edge. A third stage in the ``ref`` path moved the offset to within 3 ps at all three corners.
+
+Divider
+-------
+
+Idle third cell
+   With the standard range extension the third 2/3 cell kept running on f1 while N was 6 or 7, and the first period after a step from 6 to 12 came out as 8 or 10. The idle cell is now clocked by f0 with modin = f1, which leaves it in the state that a running third cell has at the boundary, and its clock is switched only in the cycle after the boundary, while f0 and f1 are both low.
+
+Ratio taken mid-change
+   Loading ``n`` into the cells at an arbitrary instant gave periods that were neither the old nor the new ratio, and a single capture of ``n`` taken while its bits changed gave 4 or 14. The ratio is now captured one cycle before the boundary and loaded only when the capture still equals the live ``n``. Otherwise the old ratio runs one more period.
+
+TSPC leakage
+   At ff, 1.14 V and 125 °C the cells without keepers divided by N and N - 4 in turn for every N from 8 up, because the third cell's clock stays high for two or three VCO cycles and its precharged node leaked away. Weak long-channel keepers on the precharged and output nodes fixed it.
+
+Controller
+----------
+
+Gear change on sign changes in a window
+   A rule of 8 sign changes in 16 cycles never fired, because in the acquisition gear the loop holds a limit cycle with runs of 12 to 18 equal decisions. The gear now changes on the sixth reversal of the synchronised decision, cleared by any run longer than 32 cycles.
+
+Gear change at the last reversal
+   A reversal is the extreme of the acquisition swing, so the tracking gear took over with the word several codes off and needed up to 670 reference cycles to settle in the cycle model. The accumulator now loads the midpoint of its values at the last two reversals when it changes gear, and every model case settles within 244 cycles.
+
+Gear change after three reversals
+   With a 0.3 ns starting error and the word 25 codes low, the first reversals came from the phase slewing back and the gear changed with the word still 9 codes low. Six reversals settle every model case.
+
+PFD enabled just after a reference edge
+   In the first closed loop on transistors the PFD's enable was registered on the rising edge of ``clk_ref``. The loop started with ``div`` 4.8 ns behind ``ref``, so the first edge the enabled PFD saw was a ``div`` edge, taken as leading, and it pulsed DN for the remaining 15 ns of the period every cycle. The ring fell to 484 MHz and slipped a cycle before the frequency detector recovered. The enable is now registered on the falling edge, so for any phase error within half a period the first pair of edges it sees is a true one.
+
+Benches
+-------
+
+Bridge thresholds
+   An ``adc_bridge`` with ``in_low`` below ``in_high`` gives an unknown state between them, which reaches Icarus as x, and a clock passing 0-x-1 has two rising edges. The controller's input bridges use one threshold at half the supply.
+
+Behavioural divider latched the ratio late
+   The XSPICE ``d_dff`` adds its own 1 ns rise and fall delays on top of ``clk_delay``, so the behavioural divider took a new ratio 1 ns late. Every ``d_dff`` in the behavioural bench now sets them.
+
+Tuning on one transient
+   Switching the fine word from 0 to 1023 in the middle of one transient saved a settling period, but the band-0 frequency then drifted by 0.8 % over 20 cycles while the DAC's filtered bias recovered. Each code now starts from its own operating point.
+
+Controller outputs at the DC point
+   The closed loop ran 0.5 % faster than the tuning runs at the same code. At the DC point the controller's output bridges read zero, so the ring was not held and every code bit was low. When the reset values appeared, the band and fine switches kicked the filtered bias line, which then took microseconds to recover. The loop bench now builds the controller with the preset as its reset state and sets the code nodes to those values at the DC point.
