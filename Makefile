@@ -6,8 +6,11 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: setup rtl rtl-check behavioural test lock loop ring divider signoff plots clean
 
-setup:
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(@D) && touch $@
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 
