@@ -34,7 +34,8 @@ REF_START = 5e-9
 RST_RELEASE = 12e-9
 HOLD_OFF = 55e-9
 RELEASE_EDGE = 65e-9
-LOGIC_DELAY = 0.25e-9
+SETTLE = 10e-9
+PREFIX_STOP = 100e-9
 REF_SHIFT_AT = 90e-9
 ENABLE_AT = 120e-9
 
@@ -124,8 +125,8 @@ class Loop:
         include.write_text(ctrl_cosim.subcircuit(image))
         return include
 
-    def open_loop(self, band, fine, divider=False):
-        """Frequency at a fixed code after release of hold, and the divider's edges."""
+    def open_loop(self, band, fine):
+        """Frequency at a fixed code after release of hold."""
         if self.runs >= TUNE_RUNS:
             raise sim.SimError("tuning search needed more than %d runs" % TUNE_RUNS)
         self.runs += 1
@@ -135,10 +136,6 @@ class Loop:
             header=self.corner.header, netlist=self.corner.netlist, vdd="%g" % vdd,
             codes=code_sources(band, fine, vdd),
             release="%.6g" % TUNE_RELEASE, release_end="%.6g" % (TUNE_RELEASE + LOGIC_EDGE),
-            divider_include=".include %s" % (sim.ROOT / "spice" / "divider.sp") if divider else "",
-            divider_instance="xdiv vdd vss clk_vco n0 n1 n2 n3 div divider\ncw_div div vss 12f"
-            if divider else "",
-            divider_probe="v(div)" if divider else "",
             step="%.4g" % STEP, stop="%.6g" % TUNE_STOP)
         folder = self.corner.folder / name
         sim.run_deck(deck, folder, name)
@@ -149,8 +146,19 @@ class Loop:
         out = out[out >= TUNE_FROM]
         if len(out) < 10:
             raise sim.SimError("ring did not run at band %d fine %d" % (band, fine))
-        div = measure.crossings(t, wave["v(div)"], half, "rise") if divider else None
-        return measure.frequency(out), div
+        return measure.frequency(out)
+
+    def prefix(self, band, fine):
+        """The closed deck up to before the reference shift: the divider's own phase after release."""
+        wave, _ = self.closed(band, fine, PREFIX_STOP, 0.0, "prefix")
+        t = wave["time"]
+        half = self.corner.vdd / 2
+        div = measure.crossings(t, wave["v(xtop.div)"], half, "rise")
+        out = measure.crossings(t, wave["v(clk_out)"], half, "rise")
+        out = out[out >= RELEASE_EDGE + SETTLE]
+        if len(out) < 5:
+            raise sim.SimError("ring did not run after release in the closed deck")
+        return div, measure.frequency(out)
 
     def preset(self):
         """Band and fine word nearest 600 MHz, by secant steps over the whole code."""
@@ -160,7 +168,7 @@ class Loop:
 
         points = []
         for code in (7 * 768 + 512, 10 * 768 + 512):
-            points.append((code, self.open_loop(*split(code))[0]))
+            points.append((code, self.open_loop(*split(code))))
         while True:
             (c0, f0), (c1, f1) = points[-2], points[-1]
             if f1 == f0:
@@ -169,15 +177,14 @@ class Loop:
             code = min(15 * 768 + 1023, max(0, code))
             if code == c1 or abs(f1 - F_TARGET) < 0.5 * abs((f1 - f0) / (c1 - c0)):
                 break
-            if self.runs >= TUNE_RUNS - 1:
+            if self.runs >= TUNE_RUNS:
                 raise sim.SimError("no code within half a step of 600 MHz in %d runs"
                                    % self.runs)
-            points.append((code, self.open_loop(*split(code))[0]))
+            points.append((code, self.open_loop(*split(code))))
         band, fine = split(points[-1][0])
-        f, div = self.open_loop(band, fine, divider=True)
-        return band, fine, f, div
+        return band, fine, points[-1][1]
 
-    def closed(self, band, fine, stop, shift):
+    def closed(self, band, fine, stop, shift, name="closed"):
         vdd = self.corner.vdd
         deck = string.Template((DECKS / "loop.sp").read_text()).substitute(
             header=self.corner.header, netlist=self.corner.netlist, root=sim.ROOT,
@@ -186,21 +193,20 @@ class Loop:
             rst_pwl=step_pwl(RST_RELEASE, vdd),
             en_pwl=step_pwl(ENABLE_AT, vdd), ref_edges=ref_pwl(vdd, stop, shift),
             step="%.4g" % STEP, stop="%.6g" % stop)
-        folder = self.corner.folder / "closed"
+        folder = self.corner.folder / name
         started = time.time()
-        sim.run_deck(deck, folder, "closed")
+        sim.run_deck(deck, folder, name)
         return sim.read_wrdata(folder / "waves.txt"), time.time() - started
 
 
 def reference_shift(div, f):
     """Delay of the reference that puts a div edge PHASE_OFFSET ahead of each compared ref edge."""
-    settled = div[div >= TUNE_FROM]
+    settled = div[(div >= RELEASE_EDGE + SETTLE) & (div <= PREFIX_STOP)]
     if len(settled) < 1:
         raise sim.SimError("no divider edge after the ring settled")
     period = N / f
-    moved = settled[-1] - TUNE_RELEASE + RELEASE_EDGE + LOGIC_DELAY
     wanted = ENABLE_AT + PERIOD
-    predicted = moved + np.round((wanted - moved) / period) * period
+    predicted = settled[-1] + np.round((wanted - settled[-1]) / period) * period
     return (predicted + PHASE_OFFSET - REF_START) % PERIOD
 
 
@@ -235,13 +241,14 @@ def main():
 
     corner = sim.Corner.from_env()
     loop = Loop(corner)
-    band, fine, f_preset, div = loop.preset()
+    band, fine, f_preset = loop.preset()
     print("preset_band = %d" % band)
     print("preset_fine = %d" % fine)
     print("preset_mhz = %.3f" % (f_preset / 1e6))
     print("tune_runs = %d" % loop.runs)
 
-    shift = reference_shift(div, f_preset)
+    div, f_start = loop.prefix(band, fine)
+    shift = reference_shift(div, f_start)
     stop = ENABLE_AT + (RUN_CYCLES + 2) * PERIOD
     wave, elapsed = loop.closed(band, fine, stop, shift)
     figures, edges = judge(wave, stop, corner.vdd)

@@ -56,8 +56,8 @@ xo1 otam dump otat vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u 
 xo2 gate vring otat vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xol1 otam otam vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; narrow load for gain
 xol2 gate otam vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsink dump gate vss vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; sinks ip/8 plus the up-dn mismatch
-xsrc dump upref vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u ; one eighth of ip, so the sink can take either sign
+xreg dump gate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u ; gate stays inside the ota output range
+xsink dump iprop_ref vss vss sg13_lv_nmos w=12u l=3u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u ; fixed load, so xreg can take either sign
 xcm gate dump cap_cmim w=20u l=20u ; miller pole splitting
 xcdump dump vss cap_cmim w=60u l=60u ; holds dump through a one-sided pulse
 .ends

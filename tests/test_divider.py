@@ -273,7 +273,8 @@ def test_bench_at_typical(tmp_path):
     figures = dict(re.findall(r"^(\w+) = (\S+)$", proc.stdout, re.M))
     assert int(figures["ratio_errors"]) == 0
     assert int(figures["step_errors"]) == 0
-    assert int(figures["step_switches"]) >= 42
+    pairs = divider.sweep_pairs()
+    assert int(figures["step_switches"]) == len(pairs) + sum(down is not None for _, down in pairs)
     assert 100 < float(figures["div_delay_ps"]) < 600
     assert float(figures["max_toggle_mhz"]) > 630
     assert float(figures["power_uw"]) < 1000

@@ -42,11 +42,10 @@ def test_reference_edges_move_only_after_the_shift_point():
 
 def test_reference_shift_puts_div_ahead_of_ref():
     f = loop.F_TARGET * (1 + 1e-5)
-    div = loop.TUNE_RELEASE + 7.3e-9 + np.arange(4) * loop.N / f
+    div = loop.RELEASE_EDGE + 7.3e-9 + np.arange(3) * loop.N / f
     shift = loop.reference_shift(div, f)
-    moved = div[-1] - loop.TUNE_RELEASE + loop.RELEASE_EDGE + loop.LOGIC_DELAY
     ref = loop.REF_START + shift + np.arange(40) * loop.PERIOD
-    predicted = moved + np.arange(40) * loop.N / f
+    predicted = div[-1] + np.arange(40) * loop.N / f
     near = ref[(ref > loop.ENABLE_AT) & (ref < loop.ENABLE_AT + 3 * loop.PERIOD)]
     gaps = [np.min(np.abs(edge - loop.PHASE_OFFSET - predicted)) for edge in near]
     assert max(gaps) < 5e-12
@@ -55,7 +54,7 @@ def test_reference_shift_puts_div_ahead_of_ref():
 
 def test_reference_shift_needs_a_settled_edge():
     with pytest.raises(loop.sim.SimError):
-        loop.reference_shift(np.array([1e-9, 2e-9]), loop.F_TARGET)
+        loop.reference_shift(np.array([1e-9, 2e-9, loop.PREFIX_STOP + 1e-9]), loop.F_TARGET)
 
 
 @pytest.mark.parametrize("offset", [120e-12, -80e-12])

@@ -1,7 +1,6 @@
 * fostile open-loop tuning point
 .include $header
 .include $netlist
-$divider_include
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5
 
 vdd vdd 0 {vdd}
@@ -25,7 +24,6 @@ xdac vdd vss vbp
 xprop vdd vss up upb dn dnb iprop_ref prop_sel0 prop_sel1 prop_sel2 vring prop
 xring vring vss hold holdb ph0 ph1 ph2 ph3 ph4 ph5 ring_core
 xout vdd vss ph0 ph3 clk_out clk_vco outbuf
-$divider_instance
 cload clk_out vss 200f
 cw_vring vring vss 25f
 cw_iprop iprop_ref vss 8f
@@ -38,6 +36,6 @@ cw_clkvco clk_vco vss 8f
 set wr_singlescale
 set wr_vecnames
 tran $step $stop 0 $step
-wrdata tune.txt v(clk_out) $divider_probe
+wrdata tune.txt v(clk_out)
 .endc
 .end
