@@ -34,7 +34,7 @@ test: setup rtl
 
 lock: setup rtl
 	$(SIM) loop --corner tt_1v20_27c
-	$(PYTHON) benches/plots.py lock build/signoff/fostile.sim.loop/spec/loop/tt_1v20_27c doc/lock_transient.png
+	$(PYTHON) benches/plots.py lock build/signoff/fostile.sim.loop/spec/loop/tt_1v20_27c/lock_history.csv doc/lock_transient.png
 
 loop: setup rtl
 	$(SIM) loop --corner $(CORNER)

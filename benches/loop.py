@@ -1,6 +1,5 @@
 """Closed loop on transistors at N = 12: preset from the corner's own tuning, then lock."""
 
-import argparse
 import pathlib
 import string
 import subprocess
@@ -235,10 +234,6 @@ def judge(wave, stop, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="closed loop on transistors at N = 12")
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
-    args = parser.parse_args()
-
     corner = sim.Corner.from_env()
     loop = Loop(corner)
     band, fine, f_preset = loop.preset()
@@ -268,9 +263,6 @@ def main():
     history = measure.cycle_history(*edges)
     np.savetxt(corner.folder / "lock_history.csv", np.column_stack(history), delimiter=",",
                header="cycle,phase_error_ps,f_mhz", comments="")
-    if args.plot:
-        import plots
-        plots.plot_lock(*history, args.plot)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """PNG plots of the lock transient and the tuning curves."""
 
 import pathlib
+import sys
 
 import matplotlib
 
@@ -96,3 +97,23 @@ def plot_tuning(curves_by_corner, path):
     axes.legend(fontsize="small")
     figure.tight_layout()
     return _save(figure, path)
+
+
+def main(argv):
+    if len(argv) != 4 or argv[1] != "lock":
+        print("usage: plots.py lock HISTORY_CSV PNG", file=sys.stderr)
+        return 2
+    try:
+        history = np.loadtxt(argv[2], delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        print("cannot read %s: %s" % (argv[2], error), file=sys.stderr)
+        return 1
+    if history.shape[1] != 3:
+        print("%s is not a lock history" % argv[2], file=sys.stderr)
+        return 1
+    plot_lock(history[:, 0], history[:, 1], history[:, 2], argv[3])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

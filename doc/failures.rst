@@ -92,3 +92,6 @@ Tuning on one transient
 
 Controller outputs at the DC point
    The closed loop ran 0.5 % faster than the tuning runs at the same code. At the DC point the controller's output bridges read zero, so the ring was not held and every code bit was low. When the reset values appeared, the band and fine switches kicked the filtered bias line, which then took microseconds to recover. The loop bench now builds the controller with the preset as its reset state and sets the code nodes to those values at the DC point.
+
+Initial phase from the tuning runs
+   The loop bench first predicted the divider's phase in the closed deck from a tuning run with the divider, and set the reference phase from it. The prediction missed by 6.5 ns, and the run started with 1.4 ns of phase error, under the 2 ns the bench requires. The divider has no reset, so its state after the DC point differs between the two decks. The bench now runs the closed deck itself up to just before the reference phase step and takes the divider's phase from that run, which the full run repeats exactly up to that time.
