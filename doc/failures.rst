@@ -97,4 +97,4 @@ Initial phase from the tuning runs
    The loop bench first predicted the divider's phase in the closed deck from a tuning run with the divider, and set the reference phase from it. The prediction missed by 6.5 ns, and the run started with 1.4 ns of phase error, under the 2 ns the bench requires. The divider has no reset, so its state after the DC point differs between the two decks. The bench now runs the closed deck itself up to just before the reference phase step and takes the divider's phase from that run, which the full run repeats exactly up to that time.
 
 DC point of the closed deck at the fast corner
-   At ff, 1.26 V and -40 °C the whole closed deck finds no DC point ("timestep too small" at the initial time point), after the five tuning runs, which have no divider, converged. The divider's TSPC nodes need source stepping to reach a DC point, and the deck with the controller's preset node voltages did not get there. This is open: the loop has not been run at the fast corner, and the rows that need it are listed in ``signoff/pending``.
+   At ff, 1.26 V and -40 °C the whole closed deck finds no DC point ("timestep too small" at the initial time point), after the five tuning runs, which have no divider, converged. The divider alone reaches its DC point only by source stepping, which makes it the first suspect, but the cause at this corner has not been found yet. This is open: the loop has not been run at the fast corner, and the rows that need it are listed in ``signoff/pending``.
