@@ -97,3 +97,21 @@ These cases were found by reading the plan after the first design had started. T
      - medium
      - The lost-reference flag resets to lost, is set again whenever ``hold`` is asserted, and clears only after several reference edges.
      - Not built yet: ``lost_reference``, ``logic_bench_cases``.
+
+Changes to the plan
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C-1
+     - The three-stage FF-CC ring with auxiliary inverters of the main inverters' strength latched in common mode from every start state tried, at 0.4 to 2 mA and every p/n ratio from 1.5 to 5 (``doc/failures.rst``).
+     - high
+     - Auxiliary inverters at half the main size, and a cross-coupled inverter pair in each stage at 0.65 of the main size.
+     - Ring bench (``ring.modes``) at every corner and temperature end. The change has not yet had the independent review that the plan had: ``ring_review``.
