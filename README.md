@@ -18,7 +18,7 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no extracted layout), from `signoff run signoff/fostile.toml` on this commit's predecessor in a clean clone (the run that CI repeats). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C; the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner.
+Every figure below comes from the schematic (junction areas and estimated wire loads, no extracted layout), from one `signoff run signoff/fostile.toml` through `.ci/run` in a clean clone of this project (commit "Loop bench phase set from the closed deck's own prefix"). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C; the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner.
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
@@ -26,16 +26,16 @@ Every figure below comes from the schematic (junction areas and estimated wire l
 | range_high | ≥ 600 MHz | 657.5 MHz (ss, -40 °C) | ring | met |
 | band_overlap | ≥ 15 % | 23.5 % (ff, 125 °C) | ring | met |
 | single_mode | 1 | 1 at every corner and temperature | ring | met |
-| lock_typical | 1 | LOCK_TT | loop | LOCK_STATUS |
+| lock_typical | 1 | 1, from -5.23 ns, within ±24.5 ps over the last 20 cycles | loop | met |
 | lock_corners | 1 at every corner | the fast corner's closed deck finds no DC point | loop | pending |
-| ref_spur | ≤ -32 dBc | SPUR_TT at typical | loop | pending (fast corner) |
-| static_phase_error | ≤ 400 ps | SPE_TT at typical | loop | pending (fast corner) |
+| ref_spur | ≤ -32 dBc | -42.1 dBc at typical, -40.5 dBc at slow | loop | pending (fast corner) |
+| static_phase_error | ≤ 400 ps | 10.2 ps at typical, 20.4 ps at slow | loop | pending (fast corner) |
 | static_phase_error_mismatch | ≤ 400 ps | 10.1 ps | detector | met |
-| power | ≤ 14 mW | POWER_TT | loop | met |
+| power | ≤ 14 mW | 5.06 mW | loop | met |
 | reset_test | 0 | 0 | logic | met |
 | model rows, logic bench, flow | | not built yet | | pending |
 
-Other figures of the same run: DAC output conductance at most 1.8 % of g_ring (ss, 125 °C), `vdd - vring` at the top code at least 0.41 V, PFD-BBPD zero offset at most 10.1 ps over the mismatch samples. The loop at the slow corner: SS_LOOP. The closed loop at typical takes CLOSED_MIN minutes on one core (1.34 µs of transient after 5 tuning runs).
+Other figures of the same run: DAC output conductance at most 1.8 % of g_ring (ss, 125 °C), `vdd - vring` at the top code at least 0.41 V, PFD-BBPD zero offset at most 10.1 ps over the mismatch samples. At the slow corner the loop locks from -5.27 ns, with 20.4 ps of static phase error and a spur of -40.5 dBc. The closed loop at typical took 32.6 minutes on one core (1.34 µs of transient after 4 tuning runs and a 100 ns prefix), over the plan's 25 minutes. The lock transient of that run is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
 
 ## Blocks
 
