@@ -46,7 +46,10 @@ divider: setup
 	$(SIM) divider --corner $(CORNER)
 
 signoff: setup rtl
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/ring_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ Ring core
 ---------
 
 Auxiliary inverters at equal strength
-   The three-stage FF-CC ring with main and auxiliary inverters of equal size, auxiliary input from stage k-2, latched in a common-mode state from every start state tried (random, latched, differential and mid-rail), at 0.4 to 2 mA and every p/n ratio from 1.5 to 5. With three stages the auxiliary path closes a second loop whose common-mode eigenvalues grow at gm(1+r)/2 against gm(1-r)/2 for the differential oscillation, where r is the auxiliary to main ratio, so at r = 1 the oscillation has no linear growth. The auxiliary inverters are now half the main size, and a cross-coupled inverter pair inside each stage at 0.65 of the main size damps the common mode. The single-mode window then spans cross-coupling ratios from 0.4 to 0.95 at r = 0.5.
+   The three-stage FF-CC ring with main and auxiliary inverters of equal size, auxiliary input from stage k-2, latched in a common-mode state from every start state tried (random, latched, differential and mid-rail), at 0.4 to 2 mA and every p/n ratio from 1.5 to 5. With three stages the auxiliary path closes a second loop whose common-mode eigenvalues grow at gm(1+r)/2 against gm(1-r)/2 for the differential oscillation, where r is the auxiliary to main ratio, so at r = 1 the oscillation has no linear growth. The auxiliary inverters are now half the main size, with a cross-coupled inverter pair inside each stage at c = 0.65 of the main size. The pair does not damp the common mode at r = 0.5. With a loss G, the differential oscillation grows at gm((1-r)/2 + c) - G = 0.90 gm, the common-mode oscillation at gm((1+r)/2 - c) - G = 0.10 gm and the static latch at gm(r + c - 1) - G = 0.15 gm, so no c damps both unwanted modes and the single mode rests on the wanted mode's lead in growth. In the ring bench runs the single-mode window spans cross-coupling ratios from 0.4 to 0.95 at r = 0.5.
 
 Cross-coupling with full-strength auxiliary inverters
    With auxiliary inverters at full strength and a cross-coupled pair at 0.75, the ring started from the latched states but held a static differential state (all a nodes high, all b nodes low) at 2 mA at every corner, because the auxiliary and cross-coupled pull-ups outvote the main inverter. At 0.5 it latched in common mode again. No cross-coupling ratio works at r = 1, which led to r = 0.5.
