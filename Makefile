@@ -14,16 +14,17 @@ build/setup.stamp: requirements.txt
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 
-rtl: build/rtl/fostile_ctrl.vvp
+rtl: build/rtl/fostile_ctrl.vvp build/rtl/fostile_logic.vvp
 
-build/rtl/fostile_ctrl.vvp: $(RTL_SOURCES)
+build/rtl/%.vvp: $(RTL_SOURCES)
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s fostile_ctrl $(RTL_SOURCES)
+	iverilog -g2012 -o $@ -s $* $(RTL_SOURCES)
 
 rtl-check: rtl
 	$(PYTHON) tb/reset_test.py
 	$(PYTHON) tb/gain_test.py
 	yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_ctrl"
+	yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_logic"
 
 behavioural: rtl
 	for name in fast_early slow_late step_down step_up; do \

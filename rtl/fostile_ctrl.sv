@@ -140,6 +140,8 @@ module fostile_ctrl #(
       .load,
       .preset          (fine_cfg),
       .run,
+      .shift           (1'b0),
+      .offset          ('0),
       .early           (early_sync),
       .k_track,
       .word,

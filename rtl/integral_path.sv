@@ -13,6 +13,8 @@ module integral_path #(
     input  logic                        load,
     input  logic [INTEGER-1:0]          preset,
     input  logic                        run,
+    input  logic                        shift,
+    input  logic signed [INTEGER+1:0]   offset,
     input  logic                        early,
     input  logic [6:0]                  k_track,
     output logic [INTEGER-1:0]          word,
@@ -37,6 +39,8 @@ module integral_path #(
   logic [WIDTH-1:0]        centre;
   logic                    reversal;
   logic                    settle;
+  logic [WIDTH-1:0]        moved;
+  logic [WIDTH-1:0]        turn_moved;
 
   // step for the gear
   assign step = acquire ? WIDTH'(k_track) << GEAR_SHIFT : WIDTH'(k_track);
@@ -51,9 +55,14 @@ module integral_path #(
   assign settle   = acquire && reversal && (reversals == 3'(REVERSALS - 1));
   assign centre   = WIDTH'(({1'b0, accumulator} + {1'b0, turn_word}) >> 1);
 
+  // band step, fraction kept
+  assign moved      = accumulator + {offset[INTEGER-1:0], FRACTION'(0)};
+  assign turn_moved = turn_word + {offset[INTEGER-1:0], FRACTION'(0)};
+
   // the tracking gear starts from the middle of the last acquisition swing
   always_comb begin
     if (load)        accumulator_next = {preset, FRACTION'(0)};
+    else if (shift)  accumulator_next = moved;
     else if (!run)   accumulator_next = accumulator;
     else if (settle) accumulator_next = centre;
     else             accumulator_next = stepped;
@@ -80,6 +89,8 @@ module integral_path #(
       primed    <= 1'b0;
       streak    <= '0;
       reversals <= '0;
+    end else if (shift) begin
+      turn_word <= turn_moved;
     end else begin
       previous <= early;
       primed   <= 1'b1;

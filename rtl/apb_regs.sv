@@ -1,0 +1,178 @@
+`timescale 1ps / 1ps
+
+module apb_regs #(
+    parameter int ENTRIES = 24
+) (
+    input  logic        pclk,
+    input  logic        presetn,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [ 7:0] paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+
+    output logic        request,
+    output logic [ 8:0] payload,
+    input  logic        request_ack,
+
+    input  logic        snapshot,
+    input  logic [ 4:0] snapshot_index,
+    input  logic [17:0] snapshot_data,
+    output logic        snapshot_ack,
+
+    input  logic        lock,
+    input  logic        lol,
+    input  logic        ref_lost,
+    input  logic        cal_fail,
+    input  logic        busy
+);
+
+  localparam logic [7:0] CTRL   = 8'h00;
+  localparam logic [7:0] CMD    = 8'h04;
+  localparam logic [7:0] STATUS = 8'h08;
+  localparam logic [7:0] LIVE   = 8'h0c;
+  localparam logic [7:0] STATE  = 8'h10;
+  localparam logic [7:0] WORDS  = 8'h20;
+  localparam logic [7:0] STEPS  = 8'h40;
+
+  logic        rst_sync_n;
+  logic [ 3:0] n;
+  logic [ 2:0] prop_sel;
+  logic        start;
+  logic        search;
+  logic        ack_sync;
+  logic        in_flight;
+  logic        snapshot_sync;
+  logic [ 4:0] status;
+  logic [17:0] mirror [ENTRIES];
+
+  logic        access;
+  logic        known;
+  logic        writable;
+  logic        bad_ratio;
+  logic        error;
+  logic [ 4:0] entry;
+  logic [17:0] shown;
+  logic [31:0] live_word;
+  logic [31:0] state_word;
+  logic [31:0] stored_word;
+  logic [31:0] step_word;
+
+  reset_sync reset_sync (
+      .clk  (pclk),
+      .rst_n(presetn),
+      .rst_sync_n
+  );
+
+  bit_sync ack_chain (
+      .clk  (pclk),
+      .rst_n(rst_sync_n),
+      .d    (request_ack),
+      .q    (ack_sync)
+  );
+
+  bit_sync snapshot_chain (
+      .clk  (pclk),
+      .rst_n(rst_sync_n),
+      .d    (snapshot),
+      .q    (snapshot_sync)
+  );
+
+  bit_sync status_chain [4:0] (
+      .clk  (pclk),
+      .rst_n(rst_sync_n),
+      .d    ({busy, cal_fail, ref_lost, lol, lock}),
+      .q    (status)
+  );
+
+  // address decode
+  assign access    = rst_sync_n && psel && penable;
+  assign known     = paddr[1:0] == 2'b00 && (paddr <= STATE ||
+                     (paddr >= WORDS && paddr < WORDS + 8'd28) ||
+                     (paddr >= STEPS && paddr < STEPS + 8'd60));
+  assign writable  = paddr == CTRL || paddr == CMD;
+  assign bad_ratio = paddr == CTRL && (pwdata[3:0] < 4'd6 || pwdata[3:0] > 4'd12);
+  assign error     = !known || (pwrite && (!writable || bad_ratio));
+
+  assign pready  = 1'b1;
+  assign pslverr = access && error;
+
+  // control registers and commands
+  always_ff @(posedge pclk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      n        <= 4'd12;
+      prop_sel <= 3'd3;
+      start    <= 1'b0;
+      search   <= 1'b0;
+      request  <= 1'b0;
+      payload  <= {2'b00, 3'd3, 4'd12};
+    end else begin
+      if (access && pwrite && !error && paddr == CTRL) begin
+        n        <= pwdata[3:0];
+        prop_sel <= pwdata[6:4];
+      end
+
+      // The payload only changes while no transfer is in flight, so it is
+      // stable for the whole handshake even when clk_ref has stopped.
+      if (!in_flight) begin
+        if (payload != {search, start, prop_sel, n} || start || search) begin
+          payload <= {search, start, prop_sel, n};
+          request <= !request;
+          start   <= 1'b0;
+          search  <= 1'b0;
+        end
+      end
+
+      if (access && pwrite && !error && paddr == CMD) begin
+        if (pwdata[0]) start <= 1'b1;
+        if (pwdata[1]) search <= 1'b1;
+      end
+    end
+  end
+
+  assign in_flight = request != ack_sync;
+
+  // mirror of the controller's words
+  always_ff @(posedge pclk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      snapshot_ack <= 1'b0;
+      for (int i = 0; i < ENTRIES; i++) mirror[i] <= '0;
+    end else if (snapshot_sync != snapshot_ack) begin
+      if (snapshot_index < 5'(ENTRIES)) mirror[snapshot_index] <= snapshot_data;
+      snapshot_ack <= snapshot_sync;
+    end
+  end
+
+  // read data
+  always_comb begin
+    entry = 5'd0;
+    if (paddr == STATE) entry = 5'd1;
+    else if (paddr >= WORDS && paddr < STEPS) entry = 5'd2 + 5'((paddr - WORDS) >> 2);
+    else if (paddr >= STEPS) entry = 5'd9 + 5'((paddr - STEPS) >> 2);
+  end
+
+  assign shown = mirror[entry];
+
+  always_comb begin
+    prdata = '0;
+    if (access && !pwrite && known) begin
+      case (paddr)
+        CTRL:    prdata = {25'd0, prop_sel, n};
+        CMD:     prdata = '0;
+        STATUS:  prdata = {26'd0, in_flight || start || search, status};
+        LIVE:    prdata = live_word;
+        STATE:   prdata = state_word;
+        default: prdata = paddr < STEPS ? stored_word : step_word;
+      endcase
+    end
+  end
+
+  assign live_word   = {4'd0, shown[17:14], 4'd0, shown[13:10], 6'd0, shown[9:0]};
+  assign state_word  = {16'd0, shown[14:7], 1'b0, shown[6:0]};
+  assign stored_word = {shown[14], 11'd0, shown[13:10], 6'd0, shown[9:0]};
+  assign step_word   = {shown[10], 21'd0, shown[9:0]};
+
+endmodule
