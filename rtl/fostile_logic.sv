@@ -218,6 +218,7 @@ module fostile_logic #(
   logic        snapshot_ack;
   logic        snapshot_ack_sync;
   logic [ 4:0] snapshot_index;
+  logic [ 4:0] snapshot_next;
   logic [17:0] snapshot_data;
   logic        command_start;
   logic        command_search;
@@ -947,23 +948,25 @@ module fostile_logic #(
       .q    (snapshot_ack_sync)
   );
 
+  assign snapshot_next = snapshot_index == 5'(ENTRIES - 1) ? 5'd0 : snapshot_index + 1'b1;
+
   always_ff @(posedge clk_ref or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       snapshot       <= 1'b0;
-      snapshot_index <= '0;
+      snapshot_index <= 5'(ENTRIES - 1);
       snapshot_data  <= '0;
     end else if (snapshot_ack_sync == snapshot) begin
       snapshot       <= !snapshot;
-      snapshot_index <= snapshot_index == 5'(ENTRIES - 1) ? 5'd0 : snapshot_index + 1'b1;
-      if (snapshot_index == 5'd0)
+      snapshot_index <= snapshot_next;
+      if (snapshot_next == 5'd0)
         snapshot_data <= {n_applied, band_q, word};
-      else if (snapshot_index == 5'd1)
+      else if (snapshot_next == 5'd1)
         snapshot_data <= {3'd0, watchdog_count, prop_sel, state};
-      else if (snapshot_index < 5'd9)
-        snapshot_data <= {3'd0, word_valid[snapshot_index - 5'd2], word_band[snapshot_index - 5'd2],
-                          word_fine[snapshot_index - 5'd2]};
+      else if (snapshot_next < 5'd9)
+        snapshot_data <= {3'd0, word_valid[snapshot_next - 5'd2], word_band[snapshot_next - 5'd2],
+                          word_fine[snapshot_next - 5'd2]};
       else
-        snapshot_data <= {7'd0, step_valid[snapshot_index - 5'd9], step[snapshot_index - 5'd9]};
+        snapshot_data <= {7'd0, step_valid[snapshot_next - 5'd9], step[snapshot_next - 5'd9]};
     end
   end
 

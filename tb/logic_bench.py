@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""The logic bench: fostile_logic closed around the loop model under cocotb, and the reset test."""
+
+import argparse
+import json
+import os
+import pathlib
+import shutil
+import sys
+import tempfile
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import icarus  # noqa: E402
+import reset_test  # noqa: E402
+
+ROOT = icarus.ROOT
+CASE_MODULE = "logic_cases"
+
+
+def run_cases(rtl_folder=icarus.RTL, names=None, work=None):
+    """Results of the cocotb cases, one dict a case; a simulation that cannot run raises."""
+    from cocotb_tools.runner import get_runner
+
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise icarus.TestbenchError("%s not found" % tool)
+    sources = icarus.rtl_sources(rtl_folder)
+    if not any(path.name == "fostile_logic.sv" for path in sources):
+        raise icarus.TestbenchError("no fostile_logic.sv in %s" % rtl_folder)
+    with tempfile.TemporaryDirectory(prefix="logic_bench_") as scratch:
+        folder = pathlib.Path(work or scratch)
+        folder.mkdir(parents=True, exist_ok=True)
+        results = folder / "cases.json"
+        if results.exists():
+            results.unlink()
+        runner = get_runner("icarus")
+        runner.build(sources=sources, hdl_toplevel="fostile_logic", build_dir=folder / "build",
+                     always=True, log_file=folder / "build.log")
+        paths = [str(ROOT / "tb"), str(ROOT), str(ROOT / "tests" / "cases")]
+        environment = {"PYTHONPATH": os.pathsep.join(paths + [os.environ.get("PYTHONPATH", "")]),
+                       "FOSTILE_RESULTS": str(results)}
+        if names:
+            environment["FOSTILE_CASES"] = ",".join(names)
+        runner.test(test_module=CASE_MODULE, hdl_toplevel="fostile_logic",
+                    build_dir=folder / "build", test_dir=folder, extra_env=environment,
+                    log_file=folder / "cases.log")
+        if not results.is_file():
+            raise icarus.TestbenchError("the cases wrote no results; see %s" % (folder / "cases.log"))
+        parsed = json.loads(results.read_text())
+    return check_results(parsed, names)
+
+
+def check_results(parsed, names=None):
+    from logic_cases import CASES
+    expected = list(names) if names else [name for name, _ in CASES]
+    if not isinstance(parsed, list) or any(not isinstance(entry, dict) for entry in parsed):
+        raise icarus.TestbenchError("garbled case results")
+    seen = [entry.get("case") for entry in parsed]
+    if seen != expected:
+        raise icarus.TestbenchError("cases run %s, expected %s" % (seen, expected))
+    for entry in parsed:
+        if not isinstance(entry.get("passed"), bool):
+            raise icarus.TestbenchError("case %s has no verdict" % entry.get("case"))
+    return parsed
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rtl", default=str(icarus.RTL))
+    parser.add_argument("--case", action="append")
+    parser.add_argument("--work")
+    args = parser.parse_args()
+    try:
+        unknown = reset_test.unknown_outputs(args.rtl)
+        results = run_cases(args.rtl, args.case, args.work)
+    except (icarus.TestbenchError, OSError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    for entry in results:
+        print("case %s %s %s" % (entry["case"], "pass" if entry["passed"] else "FAIL",
+                                 entry["note"].splitlines()[-1] if entry["note"] else ""))
+    print("failures = %d" % sum(not entry["passed"] for entry in results))
+    print("cases = %d" % len(results))
+    print("reset_unknown_outputs = %d" % unknown)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
