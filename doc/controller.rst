@@ -1,10 +1,12 @@
 Controller
 ==========
 
-The controller (``rtl/``) runs at ``clk_ref``. It takes the bang-bang decision ``early`` through a two-flop synchroniser and integrates it into a 22-bit accumulator, 10 integer bits that form the fine word and 12 fractional bits. A first-order error-feedback ΔΣ modulator adds the carry of the fractional bits to the fine word each cycle, and a thermometer decoder turns the band into ``band_t``. In the closed loop on transistors the controller runs inside ngspice through ``d_cosim`` and Icarus (``benches/ctrl_cosim.py``).
+The controller (``rtl/``) runs at ``clk_ref``. It takes the bang-bang decision ``early`` through a two-flop synchroniser and integrates it into a 22-bit accumulator, 10 integer bits that form the fine word and 12 fractional bits. A first-order error-feedback ΔΣ modulator adds the carry of the fractional bits to the fine word each cycle, and a thermometer decoder turns the band into ``band_t``.
 
-Ports
------
+The logic exists in two tops that share the integral path, the ΔΣ modulator and the synchronisers. ``fostile_logic`` is the whole controller: band search, word scaling, recentring, lock and lost-reference detection, the start-up sequencer with its watchdog and the APB register block (``doc/registers.rst``). ``fostile_ctrl`` is the loop core alone with its words taken from configuration inputs. The closed loop on transistors runs it inside ngspice through ``d_cosim`` and Icarus (``benches/ctrl_cosim.py``), preset to the code that the bench measured at the corner.
+
+Ports of fostile_logic
+----------------------
 
 .. list-table::
    :header-rows: 1
@@ -20,27 +22,23 @@ Ports
    * - rst_n
      - 1
      - in
-     - asynchronous assert, synchronous release
+     - asynchronous power-on reset, released through two flops at each clock
    * - early
      - 1
      - in
      - BBPD decision, 1 when the ``div`` edge came first
-   * - n_cfg
-     - 4
+   * - div
+     - 1
      - in
-     - division ratio, clamped to 6 to 12
-   * - band_cfg, fine_cfg
-     - 4, 10
+     - divided oscillator, a clock that runs without the reference
+   * - pclk, presetn, psel, penable, pwrite, paddr, pwdata
+     - 1, 1, 1, 1, 1, 8, 32
      - in
-     - preset band and fine word, loaded after reset and at every ratio change
-   * - prop_sel_cfg
-     - 3
-     - in
-     - proportional fraction, α = 0.15 + 0.05 · prop_sel
-   * - hold_cfg, en_cfg
-     - 1, 1
-     - in
-     - ring hold request and PFD enable request
+     - APB slave
+   * - prdata, pready, pslverr
+     - 32, 1, 1
+     - out
+     - APB slave
    * - band_t
      - 15
      - out
@@ -52,25 +50,126 @@ Ports
    * - prop_sel
      - 3
      - out
-     - to ``prop``
+     - proportional fraction, α = 0.15 + 0.05 · prop_sel
    * - n
      - 4
      - out
-     - to the divider, launched on the falling edge of ``clk_ref``
+     - division ratio, launched on the falling edge of ``clk_ref``
    * - pfd_en
      - 1
      - out
-     - PFD enable, launched on the falling edge of ``clk_ref``
+     - PFD enable, launched on the falling edge and forced low while the reference is lost
    * - hold, holdb
      - 1, 1
      - out
      - ring hold and its complement
-   * - word, acquire
-     - 10, 1
+   * - word, band
+     - 10, 4
      - out
-     - undithered integer part of the accumulator and the gear, for observation
+     - undithered integer part of the accumulator and the live band
+   * - lock, lol, ref_lost, cal_fail, busy
+     - 1 each
+     - out
+     - lock, loss of lock, lost reference, calibration failure, start-up or search in progress
 
-The configuration inputs come straight from registers. They must be synchronous to ``clk_ref``; the APB block will provide that.
+Ports of fostile_ctrl
+---------------------
+
+``fostile_ctrl`` has the same ``clk_ref``, ``rst_n``, ``early`` and loop outputs, and an ``acquire`` output that shows the gear. Its words come from inputs that must be synchronous to ``clk_ref``: ``n_cfg`` (clamped to 6 to 12), ``band_cfg`` and ``fine_cfg`` (loaded after reset and at every ratio change), ``prop_sel_cfg``, ``hold_cfg`` and ``en_cfg``. The reset state of its band and fine word are the parameters ``BAND_RESET`` and ``FINE_RESET`` (band 0 and code 512 by default), so that the DC point of a transistor deck already has the preset codes.
+
+Start-up sequencer
+------------------
+
+After reset the ring is held and the sequencer counts 512 reference cycles (10.2 µs) for the bias and the DAC's filtered ``vbp`` to settle, more than six time constants of the 100 kHz filter. It then releases ``hold`` with the DAC at band 0, code 512, and waits until the lost-reference monitor has seen the reference for 32 edges, which also shows that ``div`` runs. The band search follows for every N, and the loop is closed at the ratio in CTRL (12 after reset). ``busy`` is high from reset until the loop is closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - hold
+     - pfd_en
+     - Leaves when
+   * - bias
+     - 1
+     - 1
+     - 0
+     - 512 cycles have passed
+   * - release
+     - 2
+     - 0
+     - 0
+     - the reference is seen at ``div``
+   * - search
+     - 3
+     - 0
+     - 0
+     - every word is found, or the reference is lost (back to release)
+   * - close
+     - 4
+     - 0
+     - 0
+     - at once, loading the word
+   * - run
+     - 5
+     - 0
+     - 1
+     - an N step, a search command or a sustained loss of lock
+   * - scale
+     - 6
+     - 0
+     - 1
+     - the scaled word is ready, about 40 cycles
+   * - fail
+     - 7
+     - 0
+     - 0
+     - a start or search command
+
+The watchdog reapplies ``hold`` whenever 64 reference cycles pass without a ``div`` edge while the ring is released. The sequencer then starts again from the bias state. When the stored words are valid it reruns the search for the current N only, otherwise the search for every N. STATE counts these events.
+
+Band search
+-----------
+
+The search runs with the loop open and the integral held. Each measurement sets a band and fine word, lets the ring settle for 32 cycles and counts ``div`` edges over a window of 1024 reference cycles (20.5 µs). With the divider at the target N, a count of 1024 is the target frequency. The ``div`` edges are counted at ``div`` by a gray counter, which is sampled at ``clk_ref`` through two flops and accumulated there, so the count is exact to within one edge at each end of the window.
+
+The window is set by the word loaded at an N step, which must be within about 2 MHz. One count is 1/1024 of the frequency, 0.59 MHz at 600 MHz and 0.29 MHz at 300 MHz. A loaded word combines two stored words, and so errs by up to 1.2 MHz. A window of 512 cycles would give 2.3 MHz.
+
+For each N the search first finds, with the fine word at 512, the lowest band that reaches the target. It then bisects the fine word in that band and in the band below, and keeps the word nearer to code 512. The two words give equal counts in adjacent bands, so their difference is the band step S between them. A search takes about 24 measurements for each N.
+
+Once every N has a word, the search measures S for every other boundary that the live word can reach through temperature. The bias current drifts by about ±25 % from -40 to 125 °C, and the loop moves the word against it, so the boundaries from 3/4 of the lowest stored DAC current to 4/3 of the highest are measured. For each, the count at code 96 of the upper band is taken, with the divider at 6 for the finest resolution, and the equal count is bisected in the lower band. The whole search took 293,000 reference cycles (5.9 ms) in the logic bench.
+
+Calibration fails, ``cal_fail`` is set and the loop stays open, when no band reaches an N or when a band step exceeds 900 codes. The search still finishes every N, so WORD and STEP show what was found.
+
+N steps and word scaling
+------------------------
+
+A write of N in CTRL while the loop runs starts an N step. The stored word of the new N was found at the temperature of band search, and the DAC current of a fixed word has drifted with the bias since then. The live word has drifted in proportion, so the new word is scaled by the ratio of the live word's DAC current to that of the stored word of the present N. Currents are counted in fine LSB, I = 2168 + 768 · band + fine, where 2168 is the base current of 271 DAC fingers against 96 for a band unit of 768 LSB.
+
+The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the new N's stored current and divided by the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
+
+The scaled word is only as good as the two stored words, about 0.2 % of frequency at worst. The acquisition gear moves one code a cycle at N = 12 and half a code at N = 6, 125 and 62 codes in 2.5 µs, which is 10 MHz at 600 MHz and about 5 MHz at 300 MHz against 1.2 and 0.6 MHz of error.
+
+A search rerun after a loss of lock changes only the live word. The stored words and their band steps stay the set found together, so the scaling ratio still compares like with like.
+
+Recentring
+----------
+
+In the running state the undithered integer word is compared each cycle with 512 + S/2 + 32 and 512 - S/2 - 32, where S is the measured step to the band above or below. Above the upper threshold the band steps up and the accumulator is offset by -S, below the lower one the band steps down and the accumulator is offset by +S. The fraction is kept, and the band and fine word change at the same clock edge, so the frequency does not jump and no cycle slips. The word lands at least 32 codes inside the opposite threshold. No band is stepped across a boundary whose S was not measured, nor beyond band 0 or 15.
+
+Lock and loss of lock
+---------------------
+
+The lock detector works on windows of 256 reference cycles while the loop runs. A window is good when the integral is in its tracking gear, the synchronised decision has reversed at least 8 times and the ``div`` edges in the window number 256 ± 1. Lock is flagged after 2 good windows in a row.
+
+A window is bad when its ``div`` edges differ from 256 by more than one, which means a cycle has slipped, or when a run of 4096 equal decisions has been seen. At the tracking step that is a run in which the integral moved by 64 codes without reaching the phase, which no temperature ramp within the specification gives. A bad window clears lock and, if lock was set, flags loss of lock. Four bad windows in a row flag loss of lock and rerun the search for the current N. ``lol`` stays set until lock is found again. A window with few reversals but no slip or long run clears neither flag, so the run of equal decisions after a recentring with a slightly wrong S does not drop lock.
+
+Lost reference
+--------------
+
+The lost-reference monitor is clocked by ``div``. A three-bit counter at ``clk_ref`` changes its top bit every four reference edges, and the monitor takes that bit through two flops. When 32 ``div`` edges pass without a change the flag is set, and it clears after 8 changes, 32 reference edges. The flag is set asynchronously by reset and whenever ``hold`` is asserted, because ``div`` stops then, and it therefore reads as lost at power-up until the ring runs and the reference has been seen.
+
+``pfd_en`` is the registered enable gated by the flag, so it falls as soon as the flag is set even though ``clk_ref`` has stopped. The integral holds because its clock has stopped, and it stays held (``run`` low) until the synchronised flag has cleared. The PFD is then enabled again on a falling edge and the integral restarts in the acquisition gear. A search that is interrupted by a lost reference starts again once the flag has cleared.
 
 Integral gain
 -------------
@@ -107,27 +206,23 @@ The step is K_i in units of 2^-12 of a fine code. It is set for each N, because 
 
 At N = 12 the tracking step is 1/64 of a code, about 1.25 kHz a cycle at 600 MHz, and the acquisition step one code a cycle. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring.
 
-The integral starts in the acquisition gear after reset, after every ratio change (also while lock is flagged) and whenever the PFD is disabled or the ring is held. It changes to the tracking gear on the sixth reversal of the synchronised decision, and a run of more than 32 equal decisions clears the count. At the change the accumulator takes the midpoint of its values at the last two reversals. The integral holds while ``pfd_en`` is low or ``hold`` is high.
+The integral starts in the acquisition gear after reset, after every ratio change (also while lock is flagged) and whenever the PFD is disabled or the ring is held. It changes to the tracking gear on the sixth reversal of the synchronised decision, and a run of more than 32 equal decisions clears the count. At the change the accumulator takes the midpoint of its values at the last two reversals. The integral holds while ``pfd_en`` is low or ``hold`` is high. A recentring offset moves the stored midpoint with the accumulator.
 
-The reset state of the band and the fine word are parameters (``BAND_RESET``, ``FINE_RESET``, default band 0 and code 512). The closed-loop bench builds the controller with its preset as the reset state, so that the DC point of the transistor deck already has the preset codes.
-
-Parts still to come
--------------------
-
-Band search, recentring, lock and lost-reference detection, the start-up sequencer with its watchdog and the APB register block are not written yet. Each has a row in ``signoff/pending``. They are to keep these rules, which come from the review of the plan (``doc/design_review.rst``).
+Verification
+------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Part
-     - Rule
-   * - band search
-     - Stores a band and fine word for each N and the DAC current of the live word at the same time. Each band step S is measured with the loop open, by counting frequency and finding the words in adjacent bands that give equal counts, for every band that temperature drift can reach. Calibration fails, and says so, if no band reaches the target or if S exceeds 900 codes.
-   * - word scaling
-     - A stored word is scaled by the ratio of the live word's DAC current to its value at band search before it is loaded. A search rerun after a sustained loss of lock changes only the live word, so the stored words and their reference currents stay one set.
-   * - recentring
-     - Judges the undithered accumulator. Steps the band up above code 512 + S/2 + 32 and down below 512 - S/2 - 32, and offsets the fine word by S.
-   * - lost reference
-     - Counts ``div`` edges, deasserts ``pfd_en`` and flags the loss. The flag resets to lost, is set again whenever ``hold`` is asserted, and clears only after several reference edges.
-   * - sequencer and watchdog
-     - Releases ``hold`` once the DAC has settled, and reapplies it when reference edges arrive without ``div`` edges.
+   * - Test
+     - Command
+     - What it checks
+   * - reset test
+     - ``python3 tb/reset_test.py``
+     - Both tops in Icarus from unknown inputs through reset, release, start-up and register accesses, counting output bits that are ever unknown (``reset_unknown_outputs``)
+   * - gain test
+     - ``python3 tb/gain_test.py``
+     - ``fostile_ctrl``: integral steps and gears at every N, ratio launch, saturation, dither and band code
+   * - logic bench
+     - ``python3 tb/logic_bench.py``
+     - ``fostile_logic`` under cocotb, closed around the loop model, and the reset test. It prints ``failures``, ``cases`` and ``reset_unknown_outputs``.

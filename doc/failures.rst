@@ -63,8 +63,8 @@ Ratio taken mid-change
 TSPC leakage
    At ff, 1.14 V and 125 °C the cells without keepers divided by N and N - 4 in turn for every N from 8 up, because the third cell's clock stays high for two or three VCO cycles and its precharged node leaked away. Weak long-channel keepers on the precharged and output nodes fixed it.
 
-Controller
-----------
+Logic
+-----
 
 Gear change on sign changes in a window
    A rule of 8 sign changes in 16 cycles never fired, because in the acquisition gear the loop holds a limit cycle with runs of 12 to 18 equal decisions. The gear now changes on the sixth reversal of the synchronised decision, cleared by any run longer than 32 cycles.
@@ -77,6 +77,9 @@ Gear change after three reversals
 
 PFD enabled just after a reference edge
    In the first closed loop on transistors the PFD's enable was registered on the rising edge of ``clk_ref``. The loop started with ``div`` 4.8 ns behind ``ref``, so the first edge the enabled PFD saw was a ``div`` edge, taken as leading, and it pulsed DN for the remaining 15 ns of the period every cycle. The ring fell to 484 MHz and slipped a cycle before the frequency detector recovered. The enable is now registered on the falling edge, so for any phase error within half a period the first pair of edges it sees is a true one.
+
+Register mirror one entry late
+   The controller sent each entry of the register mirror with the index already advanced to the next entry, so every LIVE, STATE, WORD and STEP read showed its neighbour's value (WORD7 held the word of N = 6). The index sent is now the one of the data it carries.
 
 Benches
 -------
@@ -92,6 +95,9 @@ Tuning on one transient
 
 Controller outputs at the DC point
    The closed loop ran 0.5 % faster than the tuning runs at the same code. At the DC point the controller's output bridges read zero, so the ring was not held and every code bit was low. When the reset values appeared, the band and fine switches kicked the filtered bias line, which then took microseconds to recover. The loop bench now builds the controller with the preset as its reset state and sets the code nodes to those values at the DC point.
+
+Temperature ramp that reached no threshold
+   The logic bench's first ramp, from 27 to 100 °C at N = 12, moved the word by about 760 codes. Band search had left it in the upper half of band 10 and the heating moved it down, so it never reached the lower threshold and no recentring was seen. The ramp now runs from 27 to -40 °C and then to 125 °C, which moves the word by about 1700 codes on the way up.
 
 Initial phase from the tuning runs
    The loop bench first predicted the divider's phase in the closed deck from a tuning run with the divider, and set the reference phase from it. The prediction missed by 6.5 ns, and the run started with 1.4 ns of phase error, under the 2 ns the bench requires. The divider has no reset, so its state after the DC point differs between the two decks. The bench now runs the closed deck itself up to just before the reference phase step and takes the divider's phase from that run, which the full run repeats exactly up to that time.

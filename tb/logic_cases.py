@@ -27,6 +27,7 @@ WORD_TOLERANCE_HZ = 1.2e6
 LOAD_TOLERANCE_HZ = 2e6
 STEP_TOLERANCE = 24
 MARGIN = 32
+RAMP_RATE = 25e3
 
 
 class CaseFailure(AssertionError):
@@ -253,22 +254,27 @@ async def temperature_ramp(bench):
     await bench.running()
     loop = bench.loop
     start_band = bench.port("band")
-    loop.record(200_000)
-    loop.ramp(25e3, 100.0)
-    await loop.cycles(int(73 / 25e3 / PERIOD) + 200)
+    start_word = bench.port("word")
+    loop.record(600_000)
+    for end in (-40.0, 125.0):
+        span = abs(end - loop.temperature)
+        loop.ramp(RAMP_RATE, end)
+        await loop.cycles(int(span / RAMP_RATE / PERIOD) + 200)
     history = list(loop.history)
-    bands = {entry[2] for entry in history}
+    bands = [entry[2] for entry in history]
+    moves = sum(1 for first, second in zip(bands, bands[1:]) if first != second)
     worst = max(abs(entry[1]) for entry in history if not math.isnan(entry[1]))
-    check(len(bands) > 1, "no recentring from band %d" % start_band)
+    check(moves > 0, "no recentring from band %d" % start_band)
     check(max(entry[5] for entry in history) == 0, "loss of lock during the ramp")
     check(min(entry[4] for entry in history) == 1, "lock dropped during the ramp")
     check(worst <= 1e-9, "phase error %.0f ps during the ramp" % (worst * 1e12))
     check(bench.port("busy") == 0, "search during the ramp")
     offset, late, lol = await bench.n_step(6)
     check(abs(offset) <= LOAD_TOLERANCE_HZ,
-          "word loaded 73 K from band search off by %.2f MHz" % (offset / 1e6))
-    return "bands %s, worst %.0f ps, step word %+.2f MHz" % (sorted(bands), worst * 1e12,
-                                                           offset / 1e6)
+          "word loaded 98 K from band search off by %.2f MHz" % (offset / 1e6))
+    check(late <= 1e-9, "phase error %.0f ps after 3 us" % (late * 1e12))
+    return "%d band steps from band %d word %d to band %d, worst %.0f ps, step word %+.2f MHz" % (
+        moves, start_band, start_word, bands[-1], worst * 1e12, offset / 1e6)
 
 
 async def lost_reference(bench):

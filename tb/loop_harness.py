@@ -44,6 +44,7 @@ class Loop:
         self.ramp_rate = 0.0
         self.ramp_end = temp
         self.stuck = False
+        self.released = False
         self.cycle = 0
         self.pending = []
         self.origin = None
@@ -127,12 +128,14 @@ class Loop:
             after = self.controls()
             ratio = read(dut.n)
             pfd_en = bool(read(dut.pfd_en))
+            # a stuck ring stays still after its first release, until hold comes back
             plant_after = after
             if self.stuck:
-                if after.hold:
-                    self.stuck = False
-                else:
+                if not after.hold:
+                    self.released = True
                     plant_after = Controls(after.band, after.fine, after.prop_sel, True)
+                elif self.released:
+                    self.stuck = False
             plant_before = self.before
             if self.stuck and not plant_before.hold:
                 plant_before = Controls(plant_before.band, plant_before.fine,

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gain_test  # noqa: E402
 import icarus  # noqa: E402
+import logic_bench  # noqa: E402
 import reset_test  # noqa: E402
 
 
@@ -91,3 +92,61 @@ def test_script_prints_figure():
     out = subprocess.run([sys.executable, str(icarus.TB / "reset_test.py")],
                          capture_output=True, text=True, check=True).stdout
     assert out.strip() == "reset_unknown_outputs = 0"
+
+
+def test_reset_catches_missing_reset_in_whole_controller(tmp_path):
+    folder = patched_rtl(tmp_path, "fostile_logic.sv", "      shifted <= 1'b0;\n", "")
+    assert reset_test.unknown_outputs(folder) > 0
+
+
+def test_reset_catches_unreset_mirror(tmp_path):
+    folder = patched_rtl(tmp_path, "apb_regs.sv",
+                         "      for (int i = 0; i < ENTRIES; i++) mirror[i] <= '0;\n", "")
+    assert reset_test.unknown_outputs(folder) > 0
+
+
+def test_register_case_passes():
+    results = logic_bench.run_cases(names=["register_block"])
+    assert [entry["passed"] for entry in results] == [True]
+
+
+def test_register_case_catches_accepted_ratio(tmp_path):
+    folder = patched_rtl(tmp_path, "apb_regs.sv", "pwdata[3:0] > 4'd12", "pwdata[3:0] > 4'd13")
+    results = logic_bench.run_cases(folder, names=["register_block"])
+    assert [entry["passed"] for entry in results] == [False]
+    assert "N = 13" in results[0]["note"]
+
+
+def test_bench_without_logic_top_fails(tmp_path):
+    folder = tmp_path / "rtl"
+    shutil.copytree(icarus.RTL, folder)
+    (folder / "fostile_logic.sv").unlink()
+    with pytest.raises(icarus.TestbenchError):
+        logic_bench.run_cases(folder, names=["register_block"])
+
+
+def test_bench_without_simulator_fails(monkeypatch, capsys):
+    monkeypatch.setenv("PATH", "")
+    monkeypatch.setattr(sys, "argv", ["logic_bench.py", "--case", "register_block"])
+    assert logic_bench.main() == 1
+    assert "failures" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("parsed", [
+    {},
+    [],
+    [{"case": "register_block"}],
+    [{"case": "cold_start", "passed": True, "note": ""}],
+    [{"case": "register_block", "passed": "yes", "note": ""}],
+])
+def test_garbled_case_results_fail(parsed):
+    with pytest.raises(icarus.TestbenchError):
+        logic_bench.check_results(parsed, ["register_block"])
+
+
+def test_case_results_in_order():
+    parsed = [{"case": "register_block", "passed": False, "note": "x"},
+              {"case": "cold_start", "passed": True, "note": ""}]
+    assert logic_bench.check_results(parsed, ["register_block", "cold_start"]) == parsed
+    with pytest.raises(icarus.TestbenchError):
+        logic_bench.check_results(parsed[::-1], ["register_block", "cold_start"])

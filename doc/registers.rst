@@ -1,0 +1,62 @@
+Registers
+=========
+
+The register block of ``fostile_logic`` is an APB slave at ``pclk``. Every register is 32 bits wide at a word-aligned byte address on the 8-bit ``paddr``. ``pready`` is always high, so every access completes in its access phase. The same map is kept for the testbenches and the driver in ``tb/regmap.py``.
+
+Map
+---
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 8 72
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - CTRL
+     - read, write
+     - ``n`` [3:0], division ratio 6 to 12, reset 12. ``prop_sel`` [6:4], proportional fraction α = 0.15 + 0.05 · prop_sel, reset 3.
+   * - 0x04
+     - CMD
+     - write
+     - ``start`` [0] restarts the start-up sequence with a full band search. ``search`` [1] reruns the band search for every N and replaces the stored words and band steps. Writing 1 requests the command, and reads return 0.
+   * - 0x08
+     - STATUS
+     - read
+     - ``lock`` [0], ``lol`` [1] loss of lock, ``ref_lost`` [2], ``cal_fail`` [3], ``busy`` [4] start-up or search in progress, ``pending`` [5] a write to CTRL or CMD not yet taken by the controller.
+   * - 0x0C
+     - LIVE
+     - read
+     - ``word`` [9:0] undithered fine word, ``band`` [19:16], ``n`` [27:24] ratio applied.
+   * - 0x10
+     - STATE
+     - read
+     - ``state`` [3:0] sequencer state, ``prop_sel`` [6:4] applied, ``watchdog`` [15:8] hold reapplications since the last start, saturating at 255.
+   * - 0x20 + 4 · (N - 6)
+     - WORD6 to WORD12
+     - read
+     - Stored word of ratio N: ``fine`` [9:0], ``band`` [19:16], ``valid`` [31].
+   * - 0x40 + 4 · k
+     - STEP0 to STEP14
+     - read
+     - Band step S between band k and band k + 1 in fine codes: ``step`` [9:0], ``valid`` [31].
+
+The sequencer states in STATE are 1 bias settling, 2 release of ``hold``, 3 band search, 4 closing the loop, 5 running, 6 scaling a stored word for an N step and 7 calibration failed.
+
+Errors
+------
+
+``pslverr`` is asserted in the access phase, and the access changes no register, for:
+
+* an address outside the map or not word-aligned,
+* a write to a read-only register,
+* a write to CTRL with ``n`` outside 6 to 12.
+
+Clock crossing
+--------------
+
+CTRL and the commands reach ``clk_ref`` through a toggle handshake. A write is held in CTRL and sent as one payload with any requested command when no transfer is in flight. The payload then stays unchanged until the controller's acknowledgement returns through a two-flop synchroniser, so no multi-bit value is sampled while it changes. While the reference is lost, ``clk_ref`` stops and a write stays pending (``STATUS.pending``) until the reference returns.
+
+STATUS bits are single flags, each taken through its own two-flop synchroniser. ``ref_lost`` comes from the monitor clocked by ``div`` and reads correctly while ``clk_ref`` has stopped. LIVE, STATE, WORD and STEP are read from a mirror at ``pclk``. The controller sends one entry at a time, with its index, over a second toggle handshake and refreshes all 24 entries about every 150 reference cycles. A read shows the last entry received, which is at most one refresh old while the reference runs and frozen while it is lost.
