@@ -40,19 +40,10 @@ def check(condition, message):
 
 
 def bench_params(**changes):
-    """Model parameters of the bench: a ring and DAC with the DAC's own base-to-band ratio."""
-    import synthetic_params
-    params = synthetic_params.params()
-    lsb = changes.get("lsb", 0.205e-6)
-    band = changes.get("band_step", 768) * lsb
-    for curve in params["dac"]["curves"]:
-        scale = 1 + synthetic_params.DAC_TC * (curve["temp"] - 27)
-        curve["i_base"] = 2168 * lsb * scale
-        curve["i_band"] = band * scale
-        curve["i_lsb"] = lsb * scale
-    slow = changes.get("ring_scale", 1.0)
-    for curve in params["ring"]["curves"]:
-        curve["f"] = [f * slow for f in curve["f"]]
+    import logic_params
+    from model.params import validate
+    params = logic_params.params(**changes)
+    validate(params)
     return params
 
 
@@ -316,7 +307,7 @@ async def power_up_without_reference(bench):
 async def calibration_out_of_range(bench):
     await bench.power_up(bench_params(ring_scale=0.7))
     await bench.calibrated()
-    check(bench.port("cal_fail") == 1, "no calibration failure with the top at 554 MHz")
+    check(bench.port("cal_fail") == 1, "no calibration failure with the ring 30 % slow")
     check(bench.port("pfd_en") == 0 and bench.port("lock") == 0, "loop closed after a failure")
     await bench.mirrored()
     status = await bench.apb.read("STATUS")
