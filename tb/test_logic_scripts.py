@@ -95,7 +95,7 @@ def test_script_prints_figure():
 
 
 def test_reset_catches_missing_reset_in_whole_controller(tmp_path):
-    folder = patched_rtl(tmp_path, "fostile_logic.sv", "      shifted <= 1'b0;\n", "")
+    folder = patched_rtl(tmp_path, "fostile_logic.sv", "      band_t    <= thermometer(START_BAND);\n", "")
     assert reset_test.unknown_outputs(folder) > 0
 
 
