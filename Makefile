@@ -23,6 +23,7 @@ build/rtl/%.vvp: $(RTL_SOURCES)
 rtl-check: rtl
 	$(PYTHON) tb/reset_test.py
 	$(PYTHON) tb/gain_test.py
+	$(PYTHON) tb/monitor_test.py
 	yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_ctrl"
 	yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_logic"
 

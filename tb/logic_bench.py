@@ -15,6 +15,9 @@ import reset_test  # noqa: E402
 
 ROOT = icarus.ROOT
 CASE_MODULE = "logic_cases"
+CASES = ["register_block", "cold_start", "n_steps", "lock_loss_rerun", "temperature_ramp",
+         "lost_reference", "power_up_without_reference", "calibration_out_of_range",
+         "calibration_wide_step", "reset_mid_run", "watchdog"]
 
 
 def run_cases(rtl_folder=icarus.RTL, names=None, work=None):
@@ -51,8 +54,7 @@ def run_cases(rtl_folder=icarus.RTL, names=None, work=None):
 
 
 def check_results(parsed, names=None):
-    from logic_cases import CASES
-    expected = list(names) if names else [name for name, _ in CASES]
+    expected = list(names) if names else CASES
     if not isinstance(parsed, list) or any(not isinstance(entry, dict) for entry in parsed):
         raise icarus.TestbenchError("garbled case results")
     seen = [entry.get("case") for entry in parsed]

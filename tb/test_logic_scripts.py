@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gain_test  # noqa: E402
 import icarus  # noqa: E402
 import logic_bench  # noqa: E402
+import monitor_test  # noqa: E402
 import reset_test  # noqa: E402
 
 
@@ -150,3 +151,30 @@ def test_case_results_in_order():
     assert logic_bench.check_results(parsed, ["register_block", "cold_start"]) == parsed
     with pytest.raises(icarus.TestbenchError):
         logic_bench.check_results(parsed[::-1], ["register_block", "cold_start"])
+
+
+def test_case_list_matches_case_module():
+    import ast
+    tree = ast.parse((icarus.TB / "logic_cases.py").read_text())
+    names = [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
+             and any(getattr(d, "id", None) == "bench_case" for d in node.decorator_list)]
+    assert names == logic_bench.CASES
+
+
+def test_monitor_clean():
+    checks, failures = monitor_test.monitor_results()
+    assert failures == 0 and checks >= 10
+
+
+@pytest.mark.parametrize("file_name, old, new", [
+    ("div_counter.sv", "assign delta = decoded - seen;", "assign delta = seen - decoded;"),
+    ("div_counter.sv", "count     <= count + WIDTH'(delta);",
+     "count     <= count + WIDTH'(delta) + WIDTH'(delta);"),
+    ("ref_monitor.sv", "parameter int CLEAR_TICKS = 8", "parameter int CLEAR_TICKS = 2"),
+    ("ref_monitor.sv", "parameter int LOST_EDGES  = 32", "parameter int LOST_EDGES  = 8"),
+    ("ref_monitor.sv", "      lost      <= 1'b1;\n    end else begin",
+     "      lost      <= 1'b0;\n    end else begin"),
+])
+def test_monitor_catches(tmp_path, file_name, old, new):
+    folder = patched_rtl(tmp_path, file_name, old, new)
+    assert monitor_test.monitor_results(folder)[1] > 0
