@@ -219,10 +219,43 @@ Verification
      - What it checks
    * - reset test
      - ``python3 tb/reset_test.py``
-     - Both tops in Icarus from unknown inputs through reset, release, start-up and register accesses, counting output bits that are ever unknown (``reset_unknown_outputs``)
+     - Both tops in Icarus from unknown inputs through reset, release, start-up and register accesses, counting output bits that are ever unknown (``reset_unknown_outputs``). ``fostile_logic`` runs with a window of 64 cycles and a bias count of 16 so that the test reaches the search.
    * - gain test
      - ``python3 tb/gain_test.py``
      - ``fostile_ctrl``: integral steps and gears at every N, ratio launch, saturation, dither and band code
+   * - monitor test
+     - ``python3 tb/monitor_test.py``
+     - the ``div`` edge counter at ratios above and below one, and the lost-reference flag's setting by reset, hold and a stopped reference and its clearing after the reference returns
    * - logic bench
      - ``python3 tb/logic_bench.py``
-     - ``fostile_logic`` under cocotb, closed around the loop model, and the reset test. It prints ``failures``, ``cases`` and ``reset_unknown_outputs``.
+     - ``fostile_logic`` under cocotb, closed around the loop model's harness (``model/harness.py``), and the reset test. It prints ``failures``, ``cases`` and ``reset_unknown_outputs``, and fails when a simulation cannot run.
+
+The logic bench runs the model with parameters of its own (``tests/cases/logic_params.py``): a power-law ring and a DAC with the real DAC's base of 2168 LSB and band of 768 LSB, whose currents rise by 0.25 %/K while the ring at a fixed current slows by 0.1 %/K. Each case starts from reset unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - register_block
+     - reset value of CTRL, ``pslverr`` and no change for N of 0, 5, 13 and 15, an unmapped address and a write to STATUS, a legal write applied
+   * - cold_start
+     - every N's stored word within 1.2 MHz of N · 50 MHz and inside the recentring thresholds, the steps on both sides of every stored band, every step within 24 codes of the model's, lock at N = 12 with the phase error below 300 ps
+   * - n_steps
+     - N from 12 to 6 and back: the loaded word within 2 MHz, the phase error within 1 ns from 3 µs on, no loss of lock, lock again
+   * - lock_loss_rerun
+     - a 60 K jump of the die temperature: loss of lock flagged, the search rerun for the current N, lock again, the stored words unchanged, then a step to N = 6 with the word within 2 MHz
+   * - temperature_ramp
+     - 27 to -40 to 125 °C at 25 °C/ms, five times the specification's rate: recentring, no loss of lock, lock held, the phase error within 1 ns, then a step to N = 6 at 125 °C, 98 K from band search, with the word within 2 MHz
+   * - lost_reference
+     - reference lost in lock: flag within 200 cycles, ``pfd_en`` and ``lock`` low, STATUS shows it, the word held, the flag still set 5 edges after the return and clear within 300, lock again without a search
+   * - power_up_without_reference
+     - reset with no reference: flag set, ring held, PFD off, STATUS shows it; then calibration and lock once the reference comes
+   * - calibration_out_of_range
+     - a ring 30 % slow, which cannot reach 600 MHz: ``cal_fail``, loop open, STATUS shows it, no word for N = 12 and a word for N = 6
+   * - calibration_wide_step
+     - a band step of 960 codes: ``cal_fail`` and the loop open
+   * - reset_mid_run
+     - reset in lock: ring held, PFD off, flags reset at once, then calibration and lock again
+   * - watchdog
+     - a ring that stays still at its first release: ``hold`` reapplied, calibration and lock after the second release, a watchdog count of one

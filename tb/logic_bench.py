@@ -44,7 +44,7 @@ def run_cases(rtl_folder=icarus.RTL, names=None, work=None):
                        "FOSTILE_RESULTS": str(results)}
         if names:
             environment["FOSTILE_CASES"] = ",".join(names)
-        runner.test(test_module=CASE_MODULE, hdl_toplevel="fostile_logic",
+        runner.test(test_module=CASE_MODULE, hdl_toplevel="fostile_logic", seed=1,
                     build_dir=folder / "build", test_dir=folder, extra_env=environment,
                     log_file=folder / "cases.log")
         if not results.is_file():
