@@ -54,7 +54,9 @@ def run_cases(rtl_folder=icarus.RTL, names=None, work=None):
 
 
 def check_results(parsed, names=None):
-    expected = list(names) if names else CASES
+    if names and any(name not in CASES for name in names):
+        raise icarus.TestbenchError("no case named %s" % ", ".join(n for n in names if n not in CASES))
+    expected = [name for name in CASES if not names or name in names]
     if not isinstance(parsed, list) or any(not isinstance(entry, dict) for entry in parsed):
         raise icarus.TestbenchError("garbled case results")
     seen = [entry.get("case") for entry in parsed]

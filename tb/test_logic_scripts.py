@@ -178,3 +178,17 @@ def test_monitor_clean():
 def test_monitor_catches(tmp_path, file_name, old, new):
     folder = patched_rtl(tmp_path, file_name, old, new)
     assert monitor_test.monitor_results(folder)[1] > 0
+
+
+def test_unknown_case_name_fails():
+    with pytest.raises(icarus.TestbenchError):
+        logic_bench.check_results([], ["no_such_case"])
+
+
+def test_ramp_case_catches_unscaled_word(tmp_path):
+    folder = patched_rtl(tmp_path, "fostile_logic.sv",
+                         "dividend     <= 30'(magnitude) * 30'(current_to);",
+                         "dividend     <= '0;")
+    results = logic_bench.run_cases(folder, names=["temperature_ramp"])
+    assert [entry["passed"] for entry in results] == [False]
+    assert "98 K from band search" in results[0]["note"]
