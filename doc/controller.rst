@@ -137,7 +137,7 @@ The window is set by the word loaded at an N step, which must be within about 2 
 
 For each N the search first finds, with the fine word at 512, the lowest band that reaches the target. It then bisects the fine word in that band and in the band below, and keeps the word nearer to code 512. The two words give equal counts in adjacent bands, so their difference is the band step S between them. A search takes about 24 measurements for each N.
 
-Once every N has a word, the search measures S for every other boundary that the live word can reach through temperature. The bias current drifts by about ±25 % from -40 to 125 °C, and the loop moves the word against it, so the boundaries from 3/4 of the lowest stored DAC current to 4/3 of the highest are measured. For each, the count at code 96 of the upper band is taken, with the divider at 6 for the finest resolution, and the equal count is bisected in the lower band. The whole search took 293,000 reference cycles (5.9 ms) in the logic bench.
+Once every N has a word, the search measures S for every other boundary that the live word can reach through temperature. The bias current drifts by about ±25 % from -40 to 125 °C, and the loop moves the word against it, so the boundaries from 3/4 of the lowest stored DAC current to 4/3 of the highest are measured. For each, the count at code 96 of the upper band is taken, with the divider at 6 for the finest resolution, and the equal count is bisected in the lower band. The whole search took about 294,000 reference cycles (5.9 ms) in the logic bench.
 
 Calibration fails, ``cal_fail`` is set and the loop stays open, when no band reaches an N or when a band step exceeds 900 codes. The search still finishes every N, so WORD and STEP show what was found.
 
@@ -155,7 +155,7 @@ A search rerun after a loss of lock changes only the live word. The stored words
 Recentring
 ----------
 
-In the running state the undithered integer word is compared each cycle with 512 + S/2 + 32 and 512 - S/2 - 32, where S is the measured step to the band above or below. Above the upper threshold the band steps up and the accumulator is offset by -S, below the lower one the band steps down and the accumulator is offset by +S. The fraction is kept, and the band and fine word change at the same clock edge, so the frequency does not jump and no cycle slips. The word lands at least 32 codes inside the opposite threshold. No band is stepped across a boundary whose S was not measured, nor beyond band 0 or 15.
+In the running state the undithered integer word is compared each cycle with 512 + S/2 + 32 and 512 - S/2 - 32, where S is the measured step to the band above or below. Above the upper threshold the band steps up and the accumulator is offset by -S, below the lower one the band steps down and the accumulator is offset by +S. The fraction is kept, and the band and fine word change at the same clock edge, so the frequency moves only by the error of the measured S, which stays within 24 codes in the logic bench, and no cycle slips. The word lands at least 32 codes inside the opposite threshold. No band is stepped across a boundary whose S was not measured, nor beyond band 0 or 15.
 
 Lock and loss of lock
 ---------------------
