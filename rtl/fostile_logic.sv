@@ -376,7 +376,7 @@ module fostile_logic #(
     else             shifted <= shift;
   end
 
-  // frequency measurement, div edges counted over the search window
+  // div edges over the window
   assign measure_count = div_count - measure_start;
   assign reached       = measure_count >= goal;
 
@@ -406,7 +406,7 @@ module fostile_logic #(
     return 15'(BASE) + 15'(band_value) * 15'(BAND_UNIT) + 15'(fine_value);
   endfunction
 
-  // band whose fine word for a current lies at or above code 128
+  // band holding a current above code 128
   function automatic logic [3:0] band_of(logic [15:0] value);
     band_of = 4'd0;
     for (int k = 1; k < 16; k++)
@@ -555,7 +555,7 @@ module fostile_logic #(
             end
           end
 
-          // ring running and the reference seen again before a search
+          // ring and reference seen
           RELEASE: begin
             if (!lost_sync) begin
               state        <= SEARCH;
@@ -613,7 +613,7 @@ module fostile_logic #(
                   end
                 end
 
-                // lowest fine word reaching the goal, in the band below and in the found band
+                // lowest fine word reaching the goal
                 FIND_LOW, FIND_HIGH, FIND_STEP_FINE: begin
                   if (low == high) begin
                     if (search_phase == FIND_LOW) begin
@@ -680,7 +680,7 @@ module fostile_logic #(
                   end
                 end
 
-                // boundaries the live word can cross as the die heats and cools
+                // boundaries within reach of drift
                 FIND_REACH: begin
                   boundary      <= band_of({1'b0, current_min} - 16'(current_min >> 2));
                   boundary_last <= band_of({1'b0, current_max} + 16'(current_max >> 2) +
@@ -698,7 +698,7 @@ module fostile_logic #(
                   end
                 end
 
-                // count in the band above, then the equal count in the band below
+                // equal counts in adjacent bands
                 FIND_STEP_REFERENCE: begin
                   if (!measuring) begin
                     n_target  <= N_MIN;
@@ -778,7 +778,7 @@ module fostile_logic #(
             end
           end
 
-          // stored word scaled by the live word's drift since band search
+          // stored word scaled by drift
           SCALE: begin
             case (scale_phase)
               SCALE_WALK: begin
