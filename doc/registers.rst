@@ -43,7 +43,7 @@ Map
      - read
      - Band step S between band k and band k + 1 in fine codes: ``step`` [9:0], ``valid`` [31].
 
-The sequencer states in STATE are 1 bias settling, 2 release of ``hold``, 3 band search, 4 closing the loop, 5 running, 6 scaling a stored word for an N step and 7 calibration failed.
+A search requested during start-up or a search runs once the loop has closed, and in the failed state it restarts the whole sequence. The sequencer states in STATE are 1 bias settling, 2 release of ``hold``, 3 band search, 4 closing the loop, 5 running, 6 scaling a stored word for an N step and 7 calibration failed.
 
 Errors
 ------
