@@ -1,0 +1,380 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import characterise  # noqa: E402
+import sim  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+VDD = 1.2
+
+HEADER = """* tt_1v20_27c
+.lib /kit/cornerMOSlv.lib mos_tt
+.lib /kit/cornerMOShv.lib mos_tt
+.lib /kit/cornerRES.lib res_typ
+.lib /kit/cornerCAP.lib cap_typ
+.lib /kit/cornerHBT.lib hbt_typ
+.lib /kit/cornerDIO.lib dio_tt
+.include /kit/sg13g2_bondpad.lib
+.option seed=1
+.temp 27
+.param vdd=1.2
+"""
+
+
+# codes
+
+def test_codes_span_band_0_to_the_top():
+    assert characterise.code_of(0) == (0, 0)
+    assert characterise.code_of(767) == (0, 767)
+    assert characterise.code_of(768) == (1, 0)
+    assert characterise.code_of(characterise.TOP_UNITS) == (15, 1023)
+    codes = characterise.curve_codes()
+    assert codes[0] == (15, 1023) and codes[-1] == (0, 0)
+    units = [768 * b + f for b, f in codes]
+    assert np.all(np.diff(units) < 0)
+
+
+def test_code_outside_range_fails():
+    with pytest.raises(ValueError):
+        characterise.code_of(-1)
+    with pytest.raises(ValueError):
+        characterise.code_of(characterise.TOP_UNITS + 1)
+    with pytest.raises(ValueError):
+        characterise.code_levels(16, 0)
+
+
+def test_code_levels_thermometer_and_binary():
+    levels = dict(characterise.code_levels(3, 5))
+    assert [levels["band_t%d" % k] for k in range(5)] == [True, True, True, False, False]
+    assert [levels["fine%d" % k] for k in range(4)] == [True, False, True, False]
+
+
+def test_staircase_steps_only_where_a_bit_changes():
+    lines = characterise.staircase_sources([(1, 1), (0, 1)], [0.0, 40 * NS], VDD)
+    band = [line for line in lines if line.startswith("vband_t0 ")][0]
+    fine = [line for line in lines if line.startswith("vfine0 ")][0]
+    assert band == "vband_t0 band_t0_drive 0 pwl(0 1.2 4e-08 1.2 4.005e-08 0)"
+    assert fine == "vfine0 fine0_drive 0 pwl(0 1.2)"
+    assert "rband_t0 band_t0_drive band_t0 100" in lines
+
+
+def test_staircase_garbled_times_fail():
+    with pytest.raises(ValueError):
+        characterise.staircase_sources([(1, 1), (0, 1)], [0.0], VDD)
+    with pytest.raises(ValueError):
+        characterise.staircase_sources([(1, 1), (0, 1)], [0.0, 0.0], VDD)
+    with pytest.raises(ValueError):
+        characterise.staircase_sources([(1, 1), (0, 1)], [5 * NS, 40 * NS], VDD)
+
+
+def test_prop_levels_select_bits_and_complements():
+    levels = dict(characterise.prop_levels(6, up=True))
+    assert [levels["prop_sel%d" % k] for k in range(3)] == [False, True, True]
+    assert levels["up"] and not levels["upb"] and not levels["dn"] and levels["dnb"]
+    with pytest.raises(ValueError):
+        characterise.prop_levels(8)
+
+
+# temperature and mismatch
+
+def test_temperatures_include_the_corner_once():
+    assert characterise.temperatures(27) == [-40.0, 27.0, 125.0]
+    assert characterise.temperatures(85) == [-40.0, 27.0, 85.0, 125.0]
+
+
+def test_temperature_of_every_analysis_is_checked():
+    log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    characterise.checked_temperature(log, -40)
+    with pytest.raises(sim.SimError):
+        characterise.checked_temperature(log, 40)
+    with pytest.raises(sim.SimError):
+        characterise.checked_temperature(log + log.replace("-40", "27"), -40)
+    with pytest.raises(sim.SimError):
+        characterise.checked_temperature("no analysis\n", -40)
+
+
+def test_mismatch_header_swaps_sections_and_seed():
+    text = characterise.mismatch_header(HEADER, 7)
+    lines = text.splitlines()
+    assert ".lib /kit/cornerMOSlv.lib mos_tt_mismatch" in lines
+    assert ".lib /kit/cornerMOShv.lib mos_tt_mismatch" in lines
+    assert ".lib /kit/cornerRES.lib res_typ_mismatch" in lines
+    assert ".lib /kit/cornerCAP.lib cap_typ_mismatch" in lines
+    assert ".lib /kit/cornerHBT.lib hbt_typ_mismatch" in lines
+    assert ".lib /kit/cornerDIO.lib dio_tt" in lines
+    assert [line for line in lines if "seed" in line] == [".option seed=7"]
+    assert ".temp 27" in lines and ".param vdd=1.2" in lines
+    slow = characterise.mismatch_header(HEADER.replace("mos_tt", "mos_ss")
+                                        .replace("res_typ", "res_wcs"), 3)
+    assert ".lib /kit/cornerMOSlv.lib mos_ss_mismatch" in slow.splitlines()
+    assert ".lib /kit/cornerRES.lib res_wcs_mismatch" in slow.splitlines()
+
+
+def test_mismatch_header_garbled_fails():
+    with pytest.raises(ValueError):
+        characterise.mismatch_header("* empty\n.temp 27\n", 1)
+    with pytest.raises(ValueError):
+        characterise.mismatch_header(characterise.mismatch_header(HEADER, 1), 2)
+    with pytest.raises(ValueError):
+        characterise.mismatch_header(HEADER, 0)
+
+
+# ring
+
+def ring_wave(segments, vdd=VDD, step=10 * PS):
+    """clk_vco, vring and current for consecutive segments of (length, frequency, vring, current)."""
+    t = np.arange(0, sum(s[0] for s in segments), step)
+    clock, vring, current = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    start, phase = 0.0, 0.0
+    for length, f, v, i in segments:
+        inside = (t >= start) & (t < start + length)
+        local = phase + f * (t[inside] - start)
+        clock[inside] = np.where(local % 1 < 0.5, vdd, 0.0) if f else 0.0
+        vring[inside] = v
+        current[inside] = i
+        phase += f * length
+        start += length
+    return {"time": t, "v(clk_vco)": clock, "v(vring)": vring, "i(vsense)": current}
+
+
+def test_curve_points_known_frequency_current_and_voltage():
+    data = ring_wave([(60 * NS, 600e6, 0.9, 2.4e-3), (60 * NS, 300e6, 0.6, 0.8e-3)])
+    points = characterise.curve_points(data, VDD, [(10 * NS, 58 * NS), (70 * NS, 118 * NS)])
+    assert points[0]["f"] == pytest.approx(600e6, rel=1e-3)
+    assert points[1]["f"] == pytest.approx(300e6, rel=1e-3)
+    assert points[0]["i"] == pytest.approx(2.4e-3) and points[1]["vring"] == pytest.approx(0.6)
+
+
+def test_curve_points_dead_window_is_none():
+    data = ring_wave([(60 * NS, 600e6, 0.9, 2.4e-3), (60 * NS, 0.0, 0.5, 0.2e-3)])
+    points = characterise.curve_points(data, VDD, [(10 * NS, 58 * NS), (70 * NS, 118 * NS)])
+    assert points[1] is None
+
+
+def point(f, v, i, cycles=20, steps=60):
+    return {"f": f, "vring": v, "i": i, "cycles": cycles, "steps": steps}
+
+
+def test_curve_is_ascending_and_drops_dead_codes_at_the_bottom():
+    points = [point(600e6 - 50e6 * k, 0.9 - 0.03 * k, 2.5e-3 - 0.2e-3 * k) for k in range(7)]
+    curve = characterise.curve_from_points(27, points + [None, None])
+    assert curve["temp"] == 27.0
+    assert curve["f"][0] == pytest.approx(300e6) and curve["f"][-1] == pytest.approx(600e6)
+    assert curve["i"][0] == pytest.approx(1.3e-3) and curve["v"][-1] == pytest.approx(0.9)
+    assert len(curve["i"]) == 7
+
+
+def test_curve_with_a_gap_or_too_few_codes_fails():
+    points = [point(600e6 - 50e6 * k, 0.9 - 0.03 * k, 2.5e-3 - 0.2e-3 * k) for k in range(7)]
+    with pytest.raises(sim.SimError):
+        characterise.curve_from_points(27, points[:3] + [None] + points[3:])
+    with pytest.raises(sim.SimError):
+        characterise.curve_from_points(27, points[:4] + [None])
+    with pytest.raises(sim.SimError):
+        characterise.curve_from_points(27, [None, None])
+    with pytest.raises(sim.SimError):
+        characterise.curve_from_points(27, [])
+    with pytest.raises(sim.SimError):
+        characterise.curve_from_points(27, points, short=[2])
+    points[3] = point(600e6, 0.8, 1.9e-3)
+    with pytest.raises(sim.SimError):
+        characterise.curve_from_points(27, points)
+    with pytest.raises(sim.SimError):
+        characterise.curve_from_points(27, [point(600e6 - 50e6 * k, 0.9, 2.5e-3 - 0.2e-3 * k,
+                                                  steps=30) for k in range(7)])
+
+
+def test_windows_leave_room_for_the_counted_cycles():
+    starts, spans, stop = characterise.windows([500e6, 250e6])
+    assert starts[0] == 0 and spans[0][0] > characterise.RELEASE
+    assert spans[1][1] - spans[1][0] == pytest.approx(9.5 / 250e6)
+    assert starts[1] > spans[0][1] and stop == pytest.approx(spans[1][1] + 50 * PS)
+
+
+def test_kappa_of_known_curves():
+    i = np.linspace(0.5e-3, 3e-3, 11)
+    linear = {"i": list(i), "f": list(2e11 * i)}
+    root = {"i": list(i), "f": list(1e10 * np.sqrt(i))}
+    assert characterise.kappa(linear, 1.5e-3) == pytest.approx(1.0, rel=1e-6)
+    assert characterise.kappa(root, 1.5e-3) == pytest.approx(0.5, rel=0.02)
+
+
+# dac
+
+def test_dac_fit_known_law():
+    law = dict(i_base=400e-6, i_band=150e-6, i_lsb=0.2e-6, gout=20e-6)
+
+    def current(band, fine, v):
+        return (law["i_base"] + band * law["i_band"] + fine * law["i_lsb"]
+                - law["gout"] * (v - 0.8))
+    currents = {key: [current(*code, v) for v in (0.79, 0.8, 0.81)]
+                for key, code in characterise.DAC_CODES.items()}
+    fit = characterise.dac_fit(currents, 0.8)
+    for key, value in law.items():
+        assert fit[key] == pytest.approx(value, rel=1e-6)
+    assert fit["v_at"] == 0.8
+
+
+def test_dac_fit_garbled_or_backwards_fails():
+    good = {key: [1e-3, 1e-3, 1e-3] for key in characterise.DAC_CODES}
+    good["band"] = [3e-3] * 3
+    good["fine"] = [1.2e-3] * 3
+    characterise.dac_fit(good, 0.8)
+    for key, value in (("base", [1e-3, float("nan"), 1e-3]), ("middle", [1e-3, 1e-3]),
+                       ("band", [0.5e-3] * 3), ("middle", [0.9e-3, 1e-3, 1.1e-3])):
+        bad = dict(good)
+        bad[key] = value
+        with pytest.raises(ValueError):
+            characterise.dac_fit(bad, 0.8)
+
+
+# prop
+
+def test_alphas_from_up_and_dn_steps():
+    dac = [2e-3] * 8
+    ip = [(0.15 + 0.05 * k) * 2e-3 for k in range(8)]
+    prop = {"idle": [1e-6] * 8,
+            "up": [1e-6 + 1.1 * x for x in ip],
+            "dn": [1e-6 - 0.9 * x for x in ip]}
+    alpha, mismatch = characterise.alphas(prop, dac)
+    assert alpha == pytest.approx([0.15 + 0.05 * k for k in range(8)], rel=1e-9)
+    assert mismatch == pytest.approx([0.2] * 8, rel=1e-9)
+
+
+def test_alphas_with_a_swapped_sign_fail():
+    ip = [0.3e-3] * 8
+    prop = {"idle": [0.0] * 8, "up": [-x for x in ip], "dn": list(ip)}
+    with pytest.raises(ValueError):
+        characterise.alphas(prop, [2e-3] * 8)
+    with pytest.raises(ValueError):
+        characterise.alphas({"idle": [0.0] * 8, "up": ip, "dn": [-x for x in ip]}, [0.0] * 8)
+    with pytest.raises((ValueError, IndexError)):
+        characterise.alphas({"idle": [0.0] * 7, "up": ip, "dn": ip}, [2e-3] * 8)
+
+
+# detector
+
+def test_slow_window_of_a_known_latch():
+    tau = 20 * PS
+    delay = 300 * PS
+
+    def resolve(dt):
+        return delay + tau * np.log(1 * NS / dt)
+    window = characterise.slow_window(1 * PS, 16 * PS, resolve(1 * PS), resolve(16 * PS),
+                                      resolve(0.01 * PS))
+    assert window == pytest.approx(0.01 * PS, rel=1e-6)
+
+
+def test_slow_window_garbled_fails():
+    with pytest.raises(ValueError):
+        characterise.slow_window(16 * PS, 1 * PS, 500 * PS, 400 * PS, 10 * NS)
+    with pytest.raises(ValueError):
+        characterise.slow_window(1 * PS, 16 * PS, 400 * PS, 500 * PS, 10 * NS)
+    with pytest.raises(ValueError):
+        characterise.slow_window(1 * PS, 16 * PS, float("nan"), 400 * PS, 10 * NS)
+
+
+def test_undecided_window_takes_the_wider_in_both_orders():
+    assert characterise.undecided_window(4 * PS, 1 * PS) == pytest.approx(2 * PS)
+    assert characterise.undecided_window(1 * PS, 4 * PS) == pytest.approx(4 * PS)
+    with pytest.raises(ValueError):
+        characterise.undecided_window(-1 * PS, 0.0)
+
+
+class FakeDetector:
+    """PFD and BBPD with known zeros in net dt, the net dt lagging the source offset by delay."""
+
+    def __init__(self, pfd_zero, bbpd_zero, hysteresis=4 * PS, delay=-120 * PS, wrong_sign=False):
+        self.pfd_zero, self.bbpd_zero = pfd_zero, bbpd_zero
+        self.hysteresis, self.delay = hysteresis, delay
+        self.wrong_sign = wrong_sign
+        self.runs = 0
+
+    def run(self, name, offsets, period):
+        self.runs += 1
+        return list(offsets), None
+
+    def cycles(self, offsets, refs, period):
+        rows, last = [], 1
+        for offset in offsets:
+            dt = offset + self.delay
+            zero = self.bbpd_zero + (self.hysteresis / 2 if last else -self.hysteresis / 2)
+            early = int(dt < zero) ^ int(self.wrong_sign)
+            last = early
+            up = 100 * PS + max(0.0, dt - self.pfd_zero)
+            dn = 100 * PS + max(0.0, self.pfd_zero - dt)
+            rows.append({"dt": dt, "widths": [up, dn, up, dn], "early": early})
+        return rows
+
+
+DELAY = -120 * PS
+
+
+def guesses(pfd_zero=0.0, bbpd_zero=3 * PS):
+    return pfd_zero - DELAY, bbpd_zero - DELAY
+
+
+@pytest.mark.parametrize("pfd_zero, bbpd_zero", [(-4 * PS, 6 * PS), (6 * PS, 0.0),
+                                                 (2 * PS, 6 * PS)])
+def test_sample_offset_finds_known_zeros(pfd_zero, bbpd_zero):
+    bench = FakeDetector(pfd_zero, bbpd_zero)
+    offset = characterise.sample_offset(bench, *guesses())
+    assert offset == pytest.approx(bbpd_zero - pfd_zero, abs=1.1 * PS)
+    assert bench.runs == characterise.SAMPLE_STEPS
+
+
+def test_sample_offset_widens_for_a_far_bbpd_zero():
+    bench = FakeDetector(0.0, 70 * PS)
+    offset = characterise.sample_offset(bench, *guesses())
+    assert offset == pytest.approx(70 * PS, abs=1.1 * PS)
+    assert bench.runs == characterise.SAMPLE_STEPS + characterise.WIDE_STEPS
+
+
+def test_sample_offset_sweeps_for_a_far_pfd_zero():
+    bench = FakeDetector(-50 * PS, 3 * PS)
+    offset = characterise.sample_offset(bench, *guesses())
+    assert offset == pytest.approx(53 * PS, abs=1.1 * PS)
+    assert bench.runs == characterise.SAMPLE_STEPS + 1
+
+
+def test_sample_offset_wrong_sign_or_lost_zero_fails():
+    with pytest.raises(ValueError):
+        characterise.sample_offset(FakeDetector(0.0, 3 * PS, wrong_sign=True), *guesses())
+    with pytest.raises(ValueError):
+        characterise.sample_offset(FakeDetector(0.0, 400 * PS), *guesses())
+    with pytest.raises(ValueError):
+        characterise.sample_offset(FakeDetector(300 * PS, 3 * PS), *guesses())
+
+
+def test_nominal_guesses_in_source_offset():
+    bench = FakeDetector(-5 * PS, 20 * PS)
+    pfd_guess, bbpd_guess = characterise.nominal_guesses(bench)
+    assert pfd_guess == pytest.approx(-5 * PS - DELAY, abs=0.1 * PS)
+    assert bbpd_guess == pytest.approx(20 * PS - DELAY, abs=1.5 * PS)
+
+
+def pfd_rows(dts, zero, gain=1.5):
+    return [{"dt": dt, "widths": [100 * PS + gain * (dt - zero), 100 * PS, 0, 0]} for dt in dts]
+
+
+def test_pfd_line_zero_from_one_side_and_both():
+    assert characterise.pfd_line_zero(pfd_rows([-10 * PS, 0, 10 * PS], 3 * PS)) == \
+        pytest.approx(3 * PS, abs=0.01 * PS)
+    assert characterise.pfd_line_zero(pfd_rows([-10 * PS, 0, 10 * PS], -8 * PS)) == \
+        pytest.approx(-8 * PS, abs=0.01 * PS)
+
+
+def test_pfd_line_zero_garbled_or_backwards_fails():
+    with pytest.raises(ValueError):
+        characterise.pfd_line_zero(pfd_rows([-10 * PS, 10 * PS], 0.0))
+    with pytest.raises(ValueError):
+        characterise.pfd_line_zero(pfd_rows([-10 * PS, 0, 10 * PS], 30 * PS))
+    with pytest.raises(ValueError):
+        characterise.pfd_line_zero(pfd_rows([-10 * PS, 0, 10 * PS], 0.0, gain=-1.5))
+    with pytest.raises(ValueError):
+        characterise.pfd_line_zero(pfd_rows([0, 0, 0], 0.0))
