@@ -9,6 +9,7 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+# model/ holds modules named like the benches' own, so the benches' folder goes first
 sys.path.insert(0, str(ROOT / "benches"))
 import detector  # noqa: E402
 import measure  # noqa: E402
@@ -32,7 +33,7 @@ RELEASE = 1e-9
 SETTLE = 1e-9
 SETTLE_CYCLES = 3
 RELEASE_CYCLES = 3
-COUNT = 9
+COUNT = 8
 MIN_COUNT = 6
 STEPS = 50
 F_TOP = 800e6
@@ -45,6 +46,7 @@ PROP_SELS = 8
 
 NOMINAL_SPAN = 40 * PS
 NOMINAL_STEPS = 5
+FIGURE_STEPS = 6
 SAMPLE_SPAN = 16 * PS
 SAMPLE_STEPS = 4
 WIDE_SPAN = 160 * PS
@@ -448,13 +450,13 @@ def resolution_times(bench, zero, inputs):
 def detector_figures(corner, folder):
     bench = detector.Detector(bench_corner(corner, folder))
     bench.pfd_sweep()
-    bench.bbpd_zero()
+    zeros, middle, _, _ = bbpd_search(bench, bench.pfd_zero_offset, NOMINAL_SPAN, FIGURE_STEPS)
     near, far = detector.NEAR, SLOW_NEAR
-    time_near, time_far = resolution_times(bench, bench.bbpd_zero_offset, (near, far))
+    time_near, time_far = resolution_times(bench, middle, (near, far))
     slow = slow_window(near, far, time_near, time_far, detector.REF_PERIOD / 2)
-    return {"offset": float(bench.bbpd_zero_value - bench.pfd_zero),
+    return {"offset": float(0.5 * (zeros[0] + zeros[1]) - bench.pfd_zero),
             "overlap": float(bench.overlap),
-            "metastable": undecided_window(bench.hysteresis, slow)}
+            "metastable": undecided_window(abs(zeros[0] - zeros[1]), slow)}
 
 
 def pfd_line_zero(rows):

@@ -4,8 +4,8 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
-import characterise  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import characterise  # noqa: E402
 import sim  # noqa: E402
 
 PS = 1e-12
@@ -192,7 +192,7 @@ def test_curve_with_a_gap_or_too_few_codes_fails():
 def test_windows_leave_room_for_the_counted_cycles():
     starts, spans, stop = characterise.windows([500e6, 250e6])
     assert starts[0] == 0 and spans[0][0] > characterise.RELEASE
-    assert spans[1][1] - spans[1][0] == pytest.approx(9.5 / 250e6)
+    assert spans[1][1] - spans[1][0] == pytest.approx(8.5 / 250e6)
     assert starts[1] > spans[0][1] and stop == pytest.approx(spans[1][1] + 50 * PS)
 
 
