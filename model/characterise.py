@@ -37,6 +37,7 @@ COUNT = 8
 MIN_COUNT = 6
 STEPS = 50
 F_TOP = 800e6
+STEP_MARGIN = 1.05
 F_FLOOR = (150e6, 600e6)
 RETRIES = 2
 
@@ -236,24 +237,32 @@ def curve_points(data, vdd, spans):
     return points
 
 
-def ring_curve(corner, folder, temp):
-    """The ring's I-V and f-I curve at one temperature, fed by the DAC through a code staircase."""
+def ring_curve(corner, folder, temp, f_top=F_TOP):
+    """The ring's I-V and f-I curve at one temperature, fed by the DAC through a code staircase.
+
+    A run whose windows hold too few cycles, or whose fastest code gets too few
+    steps a cycle, runs again with what it saw. Returns the curve and the top
+    frequency that sized the time step.
+    """
     codes = curve_codes()
     guesses = [floor_frequency(*code) for code in codes]
     for attempt in range(RETRIES + 1):
         starts, spans, stop = windows(guesses)
         name = "ring_%s_%d" % (label(temp), attempt)
-        text = ring_deck(corner, temp, codes, starts, 1 / (STEPS * F_TOP), stop, name)
+        text = ring_deck(corner, temp, codes, starts, 1 / (STEPS * f_top), stop, name)
         log = sim.run_deck(text, folder, name)
         checked_temperature(log, temp)
         data = sim.read_wrdata(pathlib.Path(folder) / (name + ".dat"))
         points = curve_points(data, corner.vdd, spans)
         short = [k for k, p in enumerate(points) if p is not None and p["cycles"] < MIN_COUNT]
-        if not short:
+        coarse = [p["f"] for p in points if p is not None and p["steps"] < STEPS]
+        if not short and not coarse:
             break
         for k in short:
             guesses[k] = min(guesses[k], 0.9 * points[k]["f"])
-    return curve_from_points(temp, points, short)
+        if coarse:
+            f_top = STEP_MARGIN * max(coarse)
+    return curve_from_points(temp, points, short), f_top
 
 
 def curve_from_points(temp, points, short=()):
@@ -579,10 +588,13 @@ def measure_all(corner, folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     rings, dacs = [], []
-    for temp in temperatures(corner.temp):
-        curve = ring_curve(corner, folder / "ring", temp)
-        rings.append(curve)
-        dacs.append(dac_curve(corner, folder / "dac", temp, middle_vring(curve)))
+    f_top = F_TOP
+
+    # hottest first, where a code runs fastest, so a finer step found there serves the rest
+    for temp in temperatures(corner.temp)[::-1]:
+        curve, f_top = ring_curve(corner, folder / "ring", temp, f_top)
+        rings.insert(0, curve)
+        dacs.insert(0, dac_curve(corner, folder / "dac", temp, middle_vring(curve)))
     own = [c for c in rings if c["temp"] == float(corner.temp)][0]
     alpha, _ = prop_alpha(corner, folder / "prop", middle_vring(own))
     return {"corner": corner.name, "process": corner.process, "vdd": float(corner.vdd),
