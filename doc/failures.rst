@@ -101,3 +101,12 @@ DC point of the closed deck at the fast corner
 
 Ring bench on the planted ring fault
    With the auxiliary inverters driven from the wrong stage, the ring bench gave fmax = 194.7 MHz at the typical corner, a clean miss of range_high. At -40 °C the same bench stopped with "timestep too small" on the bias node ``vbn`` at band 0, so the row errs there instead of failing, and the fault does not count as caught. This is open and listed in ``signoff/pending``.
+
+Characterisation
+----------------
+
+Temperature set as an option
+   A characterisation deck that set its temperature with ``.options temp=125`` after the corner's header ran at the header's 27 °C, because ngspice keeps the header's ``.temp`` line over the option. The decks now put a ``.temp`` line after the header, and the temperature of every analysis is read back from ngspice's log.
+
+Short bisection of a mismatch sample
+   With the BBPD zero of each mismatch sample bisected in three runs over ±8 ps about its place without mismatch, sample 2 at the typical corner saw only early decisions after an early one, because its zero had moved 6 ps, into the outermost eighth of the bracket where three steps cannot confirm it. The search fell back to its ±160 ps bracket and took twice as long. The short search now spans ±16 ps in four runs.
