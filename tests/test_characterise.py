@@ -378,3 +378,66 @@ def test_pfd_line_zero_garbled_or_backwards_fails():
         characterise.pfd_line_zero(pfd_rows([-10 * PS, 0, 10 * PS], 0.0, gain=-1.5))
     with pytest.raises(ValueError):
         characterise.pfd_line_zero(pfd_rows([0, 0, 0], 0.0))
+
+
+class FakeRing:
+    """Runs ring decks on a ring of known frequency, current and vring at each code."""
+
+    def __init__(self, frequencies, temp=27.0):
+        self.frequencies = frequencies
+        self.temp = temp
+        self.steps = []
+
+    def run_deck(self, text, folder, name):
+        tran = [line for line in text.splitlines() if line.startswith("tran ")][0].split()
+        step, stop = float(tran[1]), float(tran[2])
+        changes = set()
+        for line in text.splitlines():
+            if " pwl(" in line and line.startswith(("vband", "vfine")):
+                values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+                changes.update(values[2::4])
+        starts = [0.0] + sorted(changes)
+        t = np.arange(0, stop, step)
+        code = np.searchsorted(starts, t, side="right") - 1
+        f = np.asarray(self.frequencies)[code]
+        phase = np.concatenate([[0.0], np.cumsum(f[:-1] * step)])
+        self.steps.append(step)
+        self.data = {"time": t, "v(clk_vco)": np.where(phase % 1 < 0.5, VDD, 0.0),
+                     "v(vring)": 0.4 + 0.4 * f / 1e9, "i(vsense)": 4e-12 * f}
+        return "Doing analysis at TEMP = %f and TNOM = 27.000000\n" % self.temp
+
+    def read_wrdata(self, path):
+        return self.data
+
+
+def test_ring_curve_refines_its_step_for_a_fast_ring(monkeypatch, tmp_path):
+    frequencies = np.linspace(880e6, 230e6, characterise.CURVE_POINTS)
+    fake = FakeRing(frequencies)
+    monkeypatch.setattr(characterise.sim, "run_deck", fake.run_deck)
+    monkeypatch.setattr(characterise.sim, "read_wrdata", fake.read_wrdata)
+    corner = sim.Corner("tt", "tt", VDD, 27.0, None, None, tmp_path, 1)
+    curve, f_top = characterise.ring_curve(corner, tmp_path, 27.0)
+    assert len(fake.steps) == 2 and fake.steps[1] < fake.steps[0]
+    assert f_top == pytest.approx(1.05 * 880e6, rel=2e-3)
+    assert curve["f"] == pytest.approx(list(frequencies[::-1]), rel=2e-3)
+    assert curve["i"] == pytest.approx(list(4e-12 * frequencies[::-1]), rel=2e-3)
+
+
+def test_ring_curve_lengthens_short_windows(monkeypatch, tmp_path):
+    frequencies = np.linspace(700e6, 100e6, characterise.CURVE_POINTS)
+    fake = FakeRing(frequencies)
+    monkeypatch.setattr(characterise.sim, "run_deck", fake.run_deck)
+    monkeypatch.setattr(characterise.sim, "read_wrdata", fake.read_wrdata)
+    corner = sim.Corner("tt", "tt", VDD, 27.0, None, None, tmp_path, 1)
+    curve, _ = characterise.ring_curve(corner, tmp_path, 27.0)
+    assert len(fake.steps) == 2
+    assert curve["f"][0] == pytest.approx(100e6, rel=2e-3)
+
+
+def test_ring_curve_at_the_wrong_temperature_fails(monkeypatch, tmp_path):
+    fake = FakeRing(np.linspace(700e6, 230e6, characterise.CURVE_POINTS), temp=125.0)
+    monkeypatch.setattr(characterise.sim, "run_deck", fake.run_deck)
+    monkeypatch.setattr(characterise.sim, "read_wrdata", fake.read_wrdata)
+    corner = sim.Corner("tt", "tt", VDD, 27.0, None, None, tmp_path, 1)
+    with pytest.raises(sim.SimError):
+        characterise.ring_curve(corner, tmp_path, 27.0)
