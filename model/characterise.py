@@ -12,7 +12,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # model/ holds modules named like the benches' own, so the benches' folder goes first
 sys.path.insert(0, str(ROOT / "benches"))
 import detector  # noqa: E402
-import measure  # noqa: E402
 import ring  # noqa: E402
 import sim  # noqa: E402
 
@@ -58,7 +57,6 @@ PFD_SWEEP = tuple(k * 10 * PS for k in range(-8, 9))
 PFD_GAIN = (0.5, 3.0)
 SLOW_NEAR = 16 * PS
 
-TEMP_LINE = re.compile(r"^\s*\.temp\b", re.IGNORECASE | re.MULTILINE)
 DONE_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 LIB_LINE = re.compile(r"^(\s*\.lib\s+\S+\s+)(mos|res|cap|hbt)_(\w+?)\s*$", re.IGNORECASE)
 SEED_LINE = re.compile(r"^\s*\.options?\s+seed\s*=", re.IGNORECASE)
@@ -167,7 +165,7 @@ def deck_head(corner, title, temp=None):
     return lines
 
 
-def blocks(top, prop_sel=3):
+def blocks(top):
     """Bias, DAC and an idle proportional path on the ring's top node; the DAC's output is vdac."""
     bands = " ".join("band_t%d" % k for k in range(BANDS - 1))
     fines = " ".join("fine%d" % k for k in range(10))
