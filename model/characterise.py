@@ -238,28 +238,33 @@ def curve_points(data, vdd, spans):
 def ring_curve(corner, folder, temp, f_top=F_TOP):
     """The ring's I-V and f-I curve at one temperature, fed by the DAC through a code staircase.
 
-    A run whose windows hold too few cycles, or whose fastest code gets too few
-    steps a cycle, runs again with what it saw. Returns the curve and the top
-    frequency that sized the time step.
+    Codes whose windows hold too few cycles, or get too few steps a cycle, run
+    again on their own with what they showed. Returns the curve and the top
+    frequency that sized the last time step.
     """
     codes = curve_codes()
     guesses = [floor_frequency(*code) for code in codes]
+    points = [None] * len(codes)
+    todo = list(range(len(codes)))
     for attempt in range(RETRIES + 1):
-        starts, spans, stop = windows(guesses)
+        starts, spans, stop = windows([guesses[k] for k in todo])
         name = "ring_%s_%d" % (label(temp), attempt)
-        text = ring_deck(corner, temp, codes, starts, 1 / (STEPS * f_top), stop, name)
+        text = ring_deck(corner, temp, [codes[k] for k in todo], starts, 1 / (STEPS * f_top),
+                         stop, name)
         log = sim.run_deck(text, folder, name)
         checked_temperature(log, temp)
         data = sim.read_wrdata(pathlib.Path(folder) / (name + ".dat"))
-        points = curve_points(data, corner.vdd, spans)
-        short = [k for k, p in enumerate(points) if p is not None and p["cycles"] < MIN_COUNT]
-        coarse = [p["f"] for p in points if p is not None and p["steps"] < STEPS]
+        for k, point in zip(todo, curve_points(data, corner.vdd, spans)):
+            points[k] = point
+        short = [k for k in todo if points[k] is not None and points[k]["cycles"] < MIN_COUNT]
+        coarse = [k for k in todo if points[k] is not None and points[k]["steps"] < STEPS]
         if not short and not coarse:
             break
         for k in short:
             guesses[k] = min(guesses[k], 0.9 * points[k]["f"])
         if coarse:
-            f_top = STEP_MARGIN * max(coarse)
+            f_top = STEP_MARGIN * max(points[k]["f"] for k in coarse)
+        todo = sorted(set(short) | set(coarse))
     return curve_from_points(temp, points, short), f_top
 
 

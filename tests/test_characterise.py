@@ -391,15 +391,23 @@ class FakeRing:
     def run_deck(self, text, folder, name):
         tran = [line for line in text.splitlines() if line.startswith("tran ")][0].split()
         step, stop = float(tran[1]), float(tran[2])
-        changes = set()
+        bits = {}
         for line in text.splitlines():
-            if " pwl(" in line and line.startswith(("vband", "vfine")):
+            if line.startswith(("vband", "vfine")) and " pwl(" in line:
                 values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
-                changes.update(values[2::4])
-        starts = [0.0] + sorted(changes)
+                bits[line.split()[0][1:]] = (values[0::2], values[1::2])
+        changes = sorted(set(t for times, _ in bits.values() for t in times[1::2]))
+        starts = [0.0] + changes
+        table = dict(zip(characterise.curve_codes(), self.frequencies))
+        levels = []
+        for start in starts:
+            high = {name: np.interp(start + 1e-9, *pwl) > VDD / 2 for name, pwl in bits.items()}
+            band = sum(high["band_t%d" % k] for k in range(15))
+            fine = sum(high["fine%d" % k] << k for k in range(10))
+            levels.append(table[(band, fine)])
         t = np.arange(0, stop, step)
-        code = np.searchsorted(starts, t, side="right") - 1
-        f = np.asarray(self.frequencies)[code]
+        segment = np.searchsorted(starts, t, side="right") - 1
+        f = np.asarray(levels)[segment]
         phase = np.concatenate([[0.0], np.cumsum(f[:-1] * step)])
         self.steps.append(step)
         self.data = {"time": t, "v(clk_vco)": np.where(phase % 1 < 0.5, VDD, 0.0),
@@ -418,6 +426,7 @@ def test_ring_curve_refines_its_step_for_a_fast_ring(monkeypatch, tmp_path):
     corner = sim.Corner("tt", "tt", VDD, 27.0, None, None, tmp_path, 1)
     curve, f_top = characterise.ring_curve(corner, tmp_path, 27.0)
     assert len(fake.steps) == 2 and fake.steps[1] < fake.steps[0]
+    assert fake.data["time"][-1] < 40e-9
     assert f_top == pytest.approx(1.05 * 880e6, rel=2e-3)
     assert curve["f"] == pytest.approx(list(frequencies[::-1]), rel=2e-3)
     assert curve["i"] == pytest.approx(list(4e-12 * frequencies[::-1]), rel=2e-3)
@@ -431,7 +440,7 @@ def test_ring_curve_lengthens_short_windows(monkeypatch, tmp_path):
     corner = sim.Corner("tt", "tt", VDD, 27.0, None, None, tmp_path, 1)
     curve, _ = characterise.ring_curve(corner, tmp_path, 27.0)
     assert len(fake.steps) == 2
-    assert curve["f"][0] == pytest.approx(100e6, rel=2e-3)
+    assert curve["f"] == pytest.approx(list(frequencies[::-1]), rel=2e-3)
 
 
 def test_ring_curve_at_the_wrong_temperature_fails(monkeypatch, tmp_path):
