@@ -9,6 +9,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import sim  # noqa: E402
+import start_states  # noqa: E402
+from start_states import sustained  # noqa: E402
 
 BANDS = 16
 FINE_TOP = 1023
@@ -28,17 +30,8 @@ SHORT_MARGIN = 0.97
 STEP_MARGIN = 1.04
 FINE_GAIN = 1.2
 
-MODE_CYCLES = 22
-JUDGE_CYCLES = 10
-MODE_SEED = 20250
-RANDOM_STARTS = 3
-RAMP_TIME = 150e-9
-RAMP_GATE = (0.9, 0.5)
-PERIOD_SPREAD = 0.02
-SWING_SHARE = 0.5
 DC_STEP = 0.01
 
-NODES = ("a0", "a1", "a2", "b0", "b1", "b2")
 PHASES = ["ph%d" % k for k in range(6)]
 PROBES = ["v(vring)", "i(vsense)", "v(clk_vco)"] + ["v(%s)" % p for p in PHASES]
 
@@ -198,60 +191,6 @@ def lowest_code(corner, expected):
     return alive, result, start
 
 
-def sustained(data):
-    """Mode of the last cycles of a run: frequency and phase order, or None if stuck."""
-    t = data["time"]
-    tail = t >= t[-1] - 0.3 * (t[-1] - t[0])
-    level = float(np.mean(data["v(vring)"][tail])) / 2
-    edges = [measure.crossings(t, data["v(%s)" % p], level, "rise") for p in PHASES]
-    last = edges[0][-(JUDGE_CYCLES + 1):]
-    if last.size < JUDGE_CYCLES + 1:
-        return None
-    periods = np.diff(last)
-    if periods.max() > (1 + PERIOD_SPREAD) * periods.min():
-        return None
-    window = t >= last[0]
-    for phase, times in zip(PHASES, edges):
-        wave = data["v(%s)" % phase][window]
-        if np.count_nonzero(times >= last[0]) < JUDGE_CYCLES - 1:
-            return None
-        if wave.max() - wave.min() < SWING_SHARE * 2 * level:
-            return None
-    order = measure.phase_order([e[e >= last[0]] for e in edges])
-    return {"f": measure.frequency(last), "order": order}
-
-
-def start_runs(corner, band, fine, frequency, vring):
-    """Start states at the lowest code: latched, static, random and a slow ramp of vring."""
-    high, low = vring, 0.0
-    middle = vring / 2
-    states = [
-        ("latch of stages 0 and 2", dict(a2=high, b2=high, a0=low, b0=low, a1=middle, b1=middle)),
-        ("latch of stages 2 and 0", dict(a2=low, b2=low, a0=high, b0=high, a1=middle, b1=middle)),
-        ("static differential", dict(a0=high, a1=high, a2=high, b0=low, b1=low, b2=low)),
-    ]
-    generator = np.random.default_rng(MODE_SEED)
-    for k in range(RANDOM_STARTS):
-        values = generator.uniform(0.0, vring, len(NODES))
-        states.append(("random %d" % k, dict(zip(NODES, values))))
-
-    step = 1 / (STEPS * STEP_MARGIN * frequency)
-    stop = MODE_CYCLES / frequency
-    runs = []
-    for index, (label, state) in enumerate(states):
-        ic = ".ic " + " ".join("v(xring.%s)=%.4f" % (node, value) for node, value in state.items())
-        data = transient(corner, "start%d" % index, band, fine, step, stop, extra=[ic])
-        runs.append((label, sustained(data)))
-
-    # band 0 is the DAC's lowest current, so a shunt on vring released slowly makes the ramp
-    ramp = ["xshunt vring gate 0 0 sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u",
-            "vgate gate 0 pwl(0 %g %.6g %g %.6g 0)" % (RAMP_GATE[0], RAMP_TIME, RAMP_GATE[1],
-                                                     RAMP_TIME + 2 * RELEASE)]
-    data = transient(corner, "ramp", band, fine, step, RAMP_TIME + stop, extra=ramp)
-    runs.append(("slow ramp of vring", sustained(data)))
-    return runs
-
-
 def dac_conductance(corner, band, fine, vring):
     """Output conductance of the DAC alone at one code, vring forced by a source."""
     sweep = ["vforce vdac 0 %.4f" % vring]
@@ -336,17 +275,16 @@ def main():
 
     # start states
     if base is not None:
+        fine = fmin_code
         runs = [("hold release", hold_start)]
-        runs += start_runs(corner, 0, fmin_code, base["f"], base["vring"])
-        modes = [{"oscillates": r is not None, "f": r["f"] if r else None,
-                  "order": r["order"] if r else None} for _, r in runs]
-        figures["modes"] = measure.count_modes(modes)
-        with open(corner.folder / "ring_modes.csv", "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(["start", "oscillates", "f_mhz", "order"])
-            for label, r in runs:
-                writer.writerow([label, int(r is not None), "%.3f" % (r["f"] / 1e6) if r else "",
-                                 " ".join(str(k) for k in r["order"]) if r else ""])
+        runs += start_states.start_runs(transient, corner, 0, fine, base["f"], base["vring"])
+    else:
+        # no code of band 0 runs after hold, so its start states run at the band's top code
+        fine = FINE_TOP
+        runs = [("hold release", None)]
+        runs += start_states.start_runs(transient, corner, 0, fine, start, corner.vdd / 2)
+    figures["modes"] = start_states.count(runs)
+    start_states.write(corner.folder / "ring_modes.csv", [("0 %d" % fine, label, r) for label, r in runs])
 
     with open(corner.folder / "ring_tuning.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, ["band", "fine", "f_mhz", "vring_v", "i_ma", "note"])

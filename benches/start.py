@@ -1,0 +1,81 @@
+"""Start bench: the ring's start states at the start-up band and at the top code."""
+
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ring  # noqa: E402
+import sim  # noqa: E402
+import start_states  # noqa: E402
+
+START_GUESS = 200e6
+TOP_GUESS = 760e6
+
+
+def release(corner, band, fine, guess):
+    """Release of hold at one code: its mode, and the frequency and ring voltage to size the starts."""
+    data, result = ring.tune(corner, band, fine, guess, prefix="release")
+    mode = start_states.sustained(data)
+    if result is not None:
+        return mode, result["f"], result["vring"]
+    tail = data["time"] >= 0.7 * data["time"][-1]
+    vring = float(np.mean(data["v(vring)"][tail]))
+    return mode, (mode["f"] if mode else guess), vring
+
+
+def start_code(corner):
+    """Lowest oscillating code of band 0, found as the ring bench finds it."""
+    mode, frequency, vring = release(corner, 0, 0, START_GUESS)
+    if mode is not None:
+        return 0, mode, frequency, vring
+    top, frequency, vring = release(corner, 0, ring.FINE_TOP, START_GUESS)
+    if top is None:
+        return ring.FINE_TOP, None, frequency, vring
+    fine, result, mode = ring.lowest_code(corner, frequency)
+    if result is None:
+        return ring.FINE_TOP, top, frequency, vring
+    return fine, mode, result["f"], result["vring"]
+
+
+def code_starts(corner, band, fine, mode, frequency, vring, ramp):
+    runs = [("hold release", mode)]
+    runs += start_states.start_runs(ring.transient, corner, band, fine, frequency, vring,
+                                    ramp=ramp, prefix="start_%02d_%04d_" % (band, fine))
+    return runs
+
+
+def main():
+    corner = sim.Corner.from_env()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    began = time.monotonic()
+
+    # start-up band
+    fine, mode, frequency, vring = start_code(corner)
+    low = code_starts(corner, 0, fine, mode, frequency, vring, ramp=True)
+
+    # top code
+    mode, frequency, vring = release(corner, ring.BANDS - 1, ring.FINE_TOP, TOP_GUESS)
+    high = code_starts(corner, ring.BANDS - 1, ring.FINE_TOP, mode, frequency, vring, ramp=False)
+
+    rows = [("0 %d" % fine, label, r) for label, r in low]
+    rows += [("%d %d" % (ring.BANDS - 1, ring.FINE_TOP), label, r) for label, r in high]
+    start_states.write(corner.folder / "start_modes.csv", rows)
+
+    print("start_fine = %d" % fine)
+    for runs in (low, high):
+        print("modes = %d" % start_states.count(runs))
+        print("release_order = %d" % start_states.in_order(runs[0][1]))
+        if runs[0][1] is not None:
+            print("release_mhz = %.6g" % (runs[0][1]["f"] / 1e6))
+    print("minutes = %.3g" % ((time.monotonic() - began) / 60))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, ValueError) as error:
+        print("start bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,159 @@
+import csv
+
+import numpy as np
+import pytest
+
+import sim
+import start
+import start_states
+
+VRING = 0.6
+
+
+def phases(f, lags, cycles=14, steps=80, vring=VRING):
+    t = np.arange(int(cycles * steps) + 1) / (f * steps)
+    data = {"time": t, "v(vring)": np.full_like(t, vring)}
+    for k, lag in enumerate(lags):
+        data["v(ph%d)" % k] = vring / 2 * (1 + np.sin(2 * np.pi * (f * t - lag)))
+    return data
+
+
+FORWARD = [k / 6 for k in range(6)]
+BACKWARD = [-k / 6 for k in range(6)]
+
+
+def test_sustained_reads_frequency_and_phase_order():
+    forward = start_states.sustained(phases(300e6, FORWARD))
+    assert forward["f"] == pytest.approx(300e6, rel=1e-4)
+    assert forward["order"] == (0, 1, 2, 3, 4, 5)
+    backward = start_states.sustained(phases(600e6, BACKWARD))
+    assert backward["f"] == pytest.approx(600e6, rel=1e-4)
+    assert backward["order"] == (0, 5, 4, 3, 2, 1)
+
+
+def test_sustained_rejects_stuck_weak_drifting_or_stopping_phases():
+    data = phases(300e6, FORWARD)
+    data["v(ph3)"] = np.full_like(data["time"], 0.3)
+    assert start_states.sustained(data) is None
+
+    data = phases(300e6, FORWARD)
+    data["v(ph4)"] = 0.3 + 0.1 * (data["v(ph4)"] - 0.3)
+    assert start_states.sustained(data) is None
+
+    t = np.arange(1601) / (300e6 * 80)
+    data = {"time": t, "v(vring)": np.full_like(t, VRING)}
+    for k in range(6):
+        data["v(ph%d)" % k] = 0.3 * (1 + np.sin(2 * np.pi * (300e6 * t * (1 + 1e7 * t) - k / 6)))
+    assert start_states.sustained(data) is None
+
+    data = phases(300e6, FORWARD)
+    late = data["time"] > 11.9 / 300e6
+    data["v(ph2)"][late] = 0.0
+    assert start_states.sustained(data) is None
+
+
+def test_initial_states_hold_the_latches_and_repeat_their_random_starts():
+    states = start_states.initial_states(VRING)
+    labels = [label for label, _ in states]
+    assert labels[:3] == ["latch of stages 0 and 2", "latch of stages 2 and 0", "static differential"]
+    assert len(states) == 3 + start_states.RANDOM_STARTS
+    latch = states[0][1]
+    assert (latch["a2"], latch["b2"], latch["a0"], latch["b0"]) == (VRING, VRING, 0.0, 0.0)
+    assert latch["a1"] == latch["b1"] == VRING / 2
+    for _, state in states:
+        assert sorted(state) == sorted(start_states.NODES)
+        assert all(0.0 <= v <= VRING for v in state.values())
+    again = start_states.initial_states(VRING)
+    assert [s for _, s in again] == [s for _, s in states]
+    other = start_states.initial_states(VRING, seed=start_states.MODE_SEED + 1)
+    assert other[3][1] != states[3][1]
+
+
+@pytest.mark.parametrize("vring", [0.0, -0.6, float("nan")])
+def test_initial_states_reject_a_bad_ring_voltage(vring):
+    with pytest.raises(ValueError):
+        start_states.initial_states(vring)
+
+
+def mode(f=500e6, order=(0, 1, 2, 3, 4, 5)):
+    return {"f": f, "order": order}
+
+
+def test_count_takes_a_stopped_start_as_a_mode_of_its_own():
+    assert start_states.count([("a", mode()), ("b", mode(505e6))]) == 1
+    assert start_states.count([("a", mode()), ("b", None)]) == 2
+    assert start_states.count([("a", None), ("b", mode()), ("c", None)]) == 3
+    assert start_states.count([("a", mode(500e6)), ("b", mode(1000e6))]) == 2
+    assert start_states.count([("a", mode(1000e6)), ("b", mode(500e6))]) == 2
+    assert start_states.count([("a", mode()), ("b", mode(order=(0, 5, 4, 3, 2, 1)))]) == 2
+
+
+def test_count_rejects_no_runs():
+    with pytest.raises(ValueError):
+        start_states.count([])
+
+
+def test_in_order_judges_the_phase_order_after_release():
+    assert start_states.in_order(mode()) == 1
+    assert start_states.in_order(mode(order=(0, 5, 4, 3, 2, 1))) == 0
+    assert start_states.in_order(mode(order=(0, 2, 1, 3, 4, 5))) == 0
+    assert start_states.in_order(mode(order=(0, 1, 2, 3, 4, 2, 5))) == 0
+    assert start_states.in_order(None) == 0
+    with pytest.raises(ValueError):
+        start_states.in_order(mode(order=(1, 2, 3, 4, 5, 0)))
+
+
+def test_start_runs_sizes_the_runs_and_reads_each_mode():
+    calls = []
+
+    def transient(corner, name, band, fine, step, stop, extra=()):
+        calls.append((name, band, fine, step, stop, list(extra)))
+        return phases(400e6, BACKWARD if len(calls) == 5 else FORWARD, cycles=22)
+
+    runs = start_states.start_runs(transient, None, 0, 37, 400e6, VRING, ramp=True, prefix="s_")
+    assert len(runs) == 3 + start_states.RANDOM_STARTS + 1
+    assert runs[-1][0] == "slow ramp of vring"
+    assert all(band == 0 and fine == 37 for _, band, fine, _, _, _ in calls)
+    name, _, _, step, stop, extra = calls[0]
+    assert name == "s_0"
+    assert step == pytest.approx(1 / (50 * 1.04 * 400e6))
+    assert stop == pytest.approx(22 / 400e6)
+    assert extra[0].startswith(".ic ") and "v(xring.a2)=0.6000" in extra[0]
+    assert calls[-1][4] == pytest.approx(150e-9 + 22 / 400e6)
+    assert any(line.startswith("xshunt vring") for line in calls[-1][5])
+    assert start_states.count(runs) == 2
+
+    calls.clear()
+    runs = start_states.start_runs(transient, None, 15, 1023, 400e6, VRING, ramp=False)
+    assert len(runs) == 3 + start_states.RANDOM_STARTS
+    assert not any("xshunt" in " ".join(extra) for *_, extra in calls)
+
+
+def test_start_runs_passes_a_simulator_failure_on():
+    def broken(corner, name, band, fine, step, stop, extra=()):
+        raise sim.SimError("timestep too small")
+
+    with pytest.raises(sim.SimError):
+        start_states.start_runs(broken, None, 0, 0, 400e6, VRING)
+
+
+def test_write_lists_every_start(tmp_path):
+    path = tmp_path / "modes.csv"
+    start_states.write(path, [("0 12", "hold release", mode(312.5e6)), ("15 1023", "random 0", None)])
+    with open(path) as handle:
+        rows = list(csv.reader(handle))
+    assert rows[0] == ["band_fine", "start", "oscillates", "f_mhz", "order"]
+    assert rows[1] == ["0 12", "hold release", "1", "312.500", "0 1 2 3 4 5"]
+    assert rows[2] == ["15 1023", "random 0", "0", "", ""]
+
+
+def test_release_falls_back_when_the_ring_does_not_run(monkeypatch):
+    t = np.linspace(0, 40e-9, 401)
+    flat = {"time": t, "v(vring)": np.full_like(t, 0.45)}
+    for k in range(6):
+        flat["v(ph%d)" % k] = np.full_like(t, 0.2)
+    monkeypatch.setattr(start.ring, "tune", lambda corner, band, fine, guess, prefix: (flat, None))
+    mode, frequency, vring = start.release(None, 0, 0, 250e6)
+    assert mode is None
+    assert frequency == 250e6
+    assert vring == pytest.approx(0.45)
