@@ -16,28 +16,27 @@ TOP_GUESS = 760e6
 
 
 def release(corner, band, fine, guess):
-    """Release of hold at one code: its mode, and the frequency and ring voltage to size the starts."""
+    """Release of hold at one code: its mode, its frequency (0 if it stops) and its ring voltage."""
     data, result = ring.tune(corner, band, fine, guess, prefix="release")
     mode = start_states.sustained(data)
     if result is not None:
         return mode, result["f"], result["vring"]
     tail = data["time"] >= 0.7 * data["time"][-1]
-    vring = float(np.mean(data["v(vring)"][tail]))
-    return mode, (mode["f"] if mode else guess), vring
+    return mode, 0.0, float(np.mean(data["v(vring)"][tail]))
 
 
 def start_code(corner):
     """Lowest oscillating code of band 0, found as the ring bench finds it."""
     mode, frequency, vring = release(corner, 0, 0, START_GUESS)
-    if mode is not None:
+    if frequency:
         return 0, mode, frequency, vring
-    top, frequency, vring = release(corner, 0, ring.FINE_TOP, START_GUESS)
-    if top is None:
-        return ring.FINE_TOP, None, frequency, vring
-    fine, result, mode = ring.lowest_code(corner, frequency)
+    mode, frequency, vring = release(corner, 0, ring.FINE_TOP, START_GUESS)
+    if not frequency:
+        return ring.FINE_TOP, mode, frequency, vring
+    fine, result, lowest = ring.lowest_code(corner, frequency)
     if result is None:
-        return ring.FINE_TOP, top, frequency, vring
-    return fine, mode, result["f"], result["vring"]
+        return ring.FINE_TOP, mode, frequency, vring
+    return fine, lowest, result["f"], result["vring"]
 
 
 def code_starts(corner, band, fine, mode, frequency, vring, ramp):
@@ -53,23 +52,24 @@ def main():
     began = time.monotonic()
 
     # start-up band
-    fine, mode, frequency, vring = start_code(corner)
-    low = code_starts(corner, 0, fine, mode, frequency, vring, ramp=True)
+    fine, mode, start_f, vring = start_code(corner)
+    low = code_starts(corner, 0, fine, mode, start_f or START_GUESS, vring, ramp=True)
 
     # top code
-    mode, frequency, vring = release(corner, ring.BANDS - 1, ring.FINE_TOP, TOP_GUESS)
-    high = code_starts(corner, ring.BANDS - 1, ring.FINE_TOP, mode, frequency, vring, ramp=False)
+    mode, top_f, vring = release(corner, ring.BANDS - 1, ring.FINE_TOP, TOP_GUESS)
+    high = code_starts(corner, ring.BANDS - 1, ring.FINE_TOP, mode, top_f or TOP_GUESS, vring,
+                       ramp=False)
 
     rows = [("0 %d" % fine, label, r) for label, r in low]
     rows += [("%d %d" % (ring.BANDS - 1, ring.FINE_TOP), label, r) for label, r in high]
     start_states.write(corner.folder / "start_modes.csv", rows)
 
     print("start_fine = %d" % fine)
+    print("start_mhz = %.6g" % (start_f / 1e6))
+    print("top_mhz = %.6g" % (top_f / 1e6))
     for runs in (low, high):
         print("modes = %d" % start_states.count(runs))
         print("release_order = %d" % start_states.in_order(runs[0][1]))
-        if runs[0][1] is not None:
-            print("release_mhz = %.6g" % (runs[0][1]["f"] / 1e6))
     print("minutes = %.3g" % ((time.monotonic() - began) / 60))
 
 

@@ -1,4 +1,8 @@
 import csv
+import os
+import pathlib
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -147,7 +151,7 @@ def test_write_lists_every_start(tmp_path):
     assert rows[2] == ["15 1023", "random 0", "0", "", ""]
 
 
-def test_release_falls_back_when_the_ring_does_not_run(monkeypatch):
+def test_release_gives_zero_frequency_when_the_ring_does_not_run(monkeypatch):
     t = np.linspace(0, 40e-9, 401)
     flat = {"time": t, "v(vring)": np.full_like(t, 0.45)}
     for k in range(6):
@@ -155,5 +159,79 @@ def test_release_falls_back_when_the_ring_does_not_run(monkeypatch):
     monkeypatch.setattr(start.ring, "tune", lambda corner, band, fine, guess, prefix: (flat, None))
     mode, frequency, vring = start.release(None, 0, 0, 250e6)
     assert mode is None
-    assert frequency == 250e6
+    assert frequency == 0.0
     assert vring == pytest.approx(0.45)
+
+    running = phases(250e6, FORWARD, cycles=22)
+    result = {"f": 251e6, "vring": 0.52}
+    monkeypatch.setattr(start.ring, "tune", lambda corner, band, fine, guess, prefix: (running, result))
+    mode, frequency, vring = start.release(None, 0, 0, 250e6)
+    assert mode["order"] == (0, 1, 2, 3, 4, 5)
+    assert (frequency, vring) == (251e6, 0.52)
+
+
+def fake_release(running):
+    def release(corner, band, fine, guess):
+        if fine in running:
+            return mode(running[fine]), running[fine], 0.5
+        return None, 0.0, 0.4
+    return release
+
+
+def test_start_code_takes_fine_zero_when_it_runs(monkeypatch):
+    monkeypatch.setattr(start, "release", fake_release({0: 210e6, 1023: 260e6}))
+    monkeypatch.setattr(start.ring, "lowest_code", lambda corner, f: pytest.fail("no search needed"))
+    fine, _, frequency, _ = start.start_code(None)
+    assert (fine, frequency) == (0, 210e6)
+
+
+def test_start_code_searches_when_only_the_top_of_band_0_runs(monkeypatch):
+    monkeypatch.setattr(start, "release", fake_release({1023: 260e6}))
+    found = {"f": 231e6, "vring": 0.47}
+    monkeypatch.setattr(start.ring, "lowest_code", lambda corner, f: (400, found, mode(231e6)))
+    fine, lowest, frequency, vring = start.start_code(None)
+    assert (fine, frequency, vring) == (400, 231e6, 0.47)
+    assert lowest["f"] == 231e6
+
+
+def test_start_code_reports_a_band_that_never_runs(monkeypatch):
+    monkeypatch.setattr(start, "release", fake_release({}))
+    monkeypatch.setattr(start.ring, "lowest_code", lambda corner, f: pytest.fail("no search possible"))
+    fine, lowest, frequency, _ = start.start_code(None)
+    assert (fine, lowest, frequency) == (1023, None, 0.0)
+
+
+def test_main_prints_each_code_and_a_stopped_top(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("")
+    for key, value in {"SIGNOFF_CORNER": "tt_1v20_27c", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+                       "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                       "SIGNOFF_DIR": str(tmp_path / "run")}.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setattr(start, "start_code", lambda corner: (12, mode(210e6), 210e6, 0.5))
+    monkeypatch.setattr(start, "release", lambda corner, band, fine, guess: (None, 0.0, 0.7))
+    sized = []
+
+    def runs(transient, corner, band, fine, frequency, vring, ramp, prefix):
+        sized.append((band, fine, frequency, ramp))
+        return [("latch", mode(frequency or 1e6)), ("random 0", mode(frequency or 1e6))]
+
+    monkeypatch.setattr(start.start_states, "start_runs", runs)
+    start.main()
+    lines = capsys.readouterr().out.splitlines()
+    figures = [tuple(line.split(" = ")) for line in lines]
+    assert figures[:3] == [("start_fine", "12"), ("start_mhz", "210"), ("top_mhz", "0")]
+    assert figures[3:7] == [("modes", "1"), ("release_order", "1"), ("modes", "2"), ("release_order", "0")]
+    assert figures[7][0] == "minutes"
+    assert sized == [(0, 12, 210e6, True), (15, 1023, start.TOP_GUESS, False)]
+    assert (tmp_path / "run" / "start_modes.csv").is_file()
+
+
+def test_bench_fails_outside_signoff():
+    bench = pathlib.Path(start.__file__)
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    proc = subprocess.run([sys.executable, str(bench)], env=env, capture_output=True, text=True)
+    assert proc.returncode == 1
+    assert "SIGNOFF_" in proc.stderr
+    assert "modes" not in proc.stdout
