@@ -13,16 +13,39 @@ import start_states  # noqa: E402
 
 START_GUESS = 200e6
 TOP_GUESS = 760e6
+MAX_STEP = 100e-12
+
+
+def capped(corner, name, band, fine, step, stop, release=None, extra=()):
+    """A ring bench transient with its step held to MAX_STEP.
+
+    A slow ring gets no longer steps than band 0 of the real design, because 300 to 430 ps
+    steps across the output buffer's slicer edges sent ngspice into a NaN solution that no
+    cut of the step recovered.
+    """
+    return ring.transient(corner, name, band, fine, min(step, MAX_STEP), stop, release, extra)
 
 
 def release(corner, band, fine, guess):
     """Release of hold at one code: its mode, its frequency (0 if it stops) and its ring voltage."""
-    data, result = ring.tune(corner, band, fine, guess, prefix="release")
-    mode = start_states.sustained(data)
-    if result is not None:
-        return mode, result["f"], result["vring"]
+    expected = guess
+    for attempt in range(ring.RETRIES + 1):
+        low = ring.SHORT_MARGIN * expected
+        begin = ring.RELEASE + ring.SETTLE / low
+        stop = begin + (ring.COUNT + 0.5) / low
+        step = 1 / (ring.STEPS * ring.STEP_MARGIN * expected)
+        name = "release_%02d_%04d_%d" % (band, fine, attempt)
+        data = capped(corner, name, band, fine, step, stop, release=ring.RELEASE)
+        found = ring.segment(data, corner.vdd, begin, stop)
+        try:
+            result = ring.checked(found, "band %d fine %d" % (band, fine))
+        except ring.Shortfall:
+            expected = found["f"] if found and found["f"] else expected / 2
+            continue
+        return start_states.sustained(data), result["f"], result["vring"]
+
     tail = data["time"] >= 0.7 * data["time"][-1]
-    return mode, 0.0, float(np.mean(data["v(vring)"][tail]))
+    return start_states.sustained(data), 0.0, float(np.mean(data["v(vring)"][tail]))
 
 
 def start_code(corner):
@@ -41,7 +64,7 @@ def start_code(corner):
 
 def code_starts(corner, band, fine, mode, frequency, vring, ramp):
     runs = [("hold release", mode)]
-    runs += start_states.start_runs(ring.transient, corner, band, fine, frequency, vring,
+    runs += start_states.start_runs(capped, corner, band, fine, frequency, vring,
                                     ramp=ramp, prefix="start_%02d_%04d_" % (band, fine))
     return runs
 

@@ -3,6 +3,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -151,23 +152,49 @@ def test_write_lists_every_start(tmp_path):
     assert rows[2] == ["15 1023", "random 0", "0", "", ""]
 
 
+def recording(data, calls):
+    def transient(corner, name, band, fine, step, stop, release=None, extra=()):
+        calls.append((name, step, stop))
+        return data
+    return transient
+
+
 def test_release_gives_zero_frequency_when_the_ring_does_not_run(monkeypatch):
-    t = np.linspace(0, 40e-9, 401)
-    flat = {"time": t, "v(vring)": np.full_like(t, 0.45)}
+    t = np.linspace(0, 400e-9, 4001)
+    flat = {"time": t, "v(vring)": np.full_like(t, 0.45), "v(clk_vco)": np.zeros_like(t),
+            "i(vsense)": np.full_like(t, 4e-4)}
     for k in range(6):
         flat["v(ph%d)" % k] = np.full_like(t, 0.2)
-    monkeypatch.setattr(start.ring, "tune", lambda corner, band, fine, guess, prefix: (flat, None))
-    mode, frequency, vring = start.release(None, 0, 0, 250e6)
+    calls = []
+    monkeypatch.setattr(start.ring, "transient", recording(flat, calls))
+    mode, frequency, vring = start.release(types.SimpleNamespace(vdd=1.2), 0, 0, 250e6)
     assert mode is None
     assert frequency == 0.0
     assert vring == pytest.approx(0.45)
+    assert [name for name, _, _ in calls] == ["release_00_0000_%d" % k for k in range(start.ring.RETRIES + 1)]
 
-    running = phases(250e6, FORWARD, cycles=22)
-    result = {"f": 251e6, "vring": 0.52}
-    monkeypatch.setattr(start.ring, "tune", lambda corner, band, fine, guess, prefix: (running, result))
-    mode, frequency, vring = start.release(None, 0, 0, 250e6)
+
+def test_release_reads_a_running_ring(monkeypatch):
+    running = phases(250e6, FORWARD, cycles=30)
+    running["v(clk_vco)"] = running["v(ph0)"] * 2
+    running["i(vsense)"] = np.full_like(running["time"], 4e-4)
+    calls = []
+    monkeypatch.setattr(start.ring, "transient", recording(running, calls))
+    mode, frequency, vring = start.release(types.SimpleNamespace(vdd=1.2), 15, 1023, 250e6)
     assert mode["order"] == (0, 1, 2, 3, 4, 5)
-    assert (frequency, vring) == (251e6, 0.52)
+    assert frequency == pytest.approx(250e6, rel=1e-4)
+    assert vring == pytest.approx(VRING)
+    assert len(calls) == 1 and calls[0][0] == "release_15_1023_0"
+    assert calls[0][1] == pytest.approx(min(start.MAX_STEP, 1 / (50 * 1.04 * 250e6)))
+
+
+def test_capped_holds_long_steps_and_keeps_short_ones(monkeypatch):
+    calls = []
+    monkeypatch.setattr(start.ring, "transient", recording(None, calls))
+    start.capped(None, "slow", 0, 0, 418e-12, 500e-9)
+    start.capped(None, "fast", 15, 1023, 25e-12, 40e-9)
+    assert calls == [("slow", start.MAX_STEP, 500e-9), ("fast", 25e-12, 40e-9)]
+    assert start.MAX_STEP == pytest.approx(100e-12)
 
 
 def fake_release(running):
