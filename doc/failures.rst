@@ -100,4 +100,4 @@ DC point of the closed deck at the fast corner
    At ff, 1.26 V and -40 °C the whole closed deck finds no DC point ("timestep too small" at the initial time point), after the five tuning runs, which have no divider, converged. The divider alone reaches its DC point only by source stepping, which makes it the first suspect, but the cause at this corner has not been found yet. This is open: the loop has not been run at the fast corner, and the rows that need it are listed in ``signoff/pending``.
 
 Ring bench on the planted ring fault
-   With the auxiliary inverters driven from the wrong stage, the ring bench gave fmax = 194.7 MHz at the typical corner, a clean miss of range_high, but at -40 °C it stopped at band 0 with "timestep too small" on the bias node ``vbn`` (typical) or ``xbias.nc`` (fast). The bias is not the cause. With ``set ngdebug`` ngspice reports that the whole solution turned to NaN within one Newton step, and a bias node is named only because it is the first node that the check meets. More capacitance on ``nc`` and the removal of either start-up branch left the failure at exactly the same time step, because the bias holds still to eight digits through the run, while the bias alone and with the DAC reached its operating point and started from a supply ramp at every process, both supplies and both temperature ends. The failing step falls on a transition of the output buffer's slicers while the faulty ring runs slowly at band 0 with 308 ps steps. Any change that moved the ring's trajectory (an ideal source in place of the bias or of a resistor, no slicer keepers, a different device order, gear integration) moved or removed the failure, so no single device could be blamed, and the output buffer alone with slow sine inputs and the same steps never failed. From the last good time point the run goes on cleanly when a breakpoint limits the next step to 187 ps or 37 ps, yet after the 308 ps attempt no cut of the step down to 4e-22 s converged, so the NaN outlives the rejected step inside the simulator. The fault is now aimed at the start bench at the typical corner. There the same NaN stopped two of four mismatch samples of the faulty ring, in a release and a slow ramp at band 0 with 410 to 430 ps steps. The start bench therefore holds every step to 100 ps, about the step that band 0 of the real design gets anyway, and with that limit all four failing decks, the two cold ring bench decks among them, run to the end. The ring bench itself does not limit its steps yet, so its cold runs on the faulty ring still stop.
+   With the auxiliary inverters driven from the wrong stage, the ring bench gave fmax = 194.7 MHz at the typical corner, a clean miss of range_high, but at -40 °C it stopped at band 0 with "timestep too small" on the bias node ``vbn`` (typical) or ``xbias.nc`` (fast). The bias is not the cause. With ``set ngdebug`` ngspice reports that the whole solution turned to NaN within one Newton step, and a bias node is named only because it is the first node that the check meets. More capacitance on ``nc`` and the removal of either start-up branch left the failure at exactly the same time step, because the bias holds still to eight digits through the run, while the bias alone and with the DAC reached its operating point and started from a supply ramp at every process, both supplies and both temperature ends. The failing step falls on a transition of the output buffer's slicers while the faulty ring runs slowly at band 0 with 308 ps steps. Any change that moved the ring's trajectory (an ideal source in place of the bias or of a resistor, no slicer keepers, a different device order, gear integration) moved or removed the failure, so no single device could be blamed, and the output buffer alone with slow sine inputs and the same steps never failed. From the last good time point the run goes on cleanly when a breakpoint limits the next step to 187 ps or 37 ps, yet after the 308 ps attempt no cut of the step down to 4e-22 s converged, so the NaN outlives the rejected step inside the simulator. The fault is now aimed at the start bench at the typical corner. There the same NaN stopped two of four mismatch samples of the faulty ring, in a release and a slow ramp at band 0 with 410 to 430 ps steps. The start bench therefore holds every step to 100 ps, about the step that band 0 of the real design gets anyway, and with that limit all four failing decks, the two cold ring bench decks among them, run to the end. With it, the start bench on the faulty ring (schematic, typical corner, mismatch seeds 1 to 4) completed every sample and gave 190.9 to 199.1 MHz after the release of hold at the top code, a plain miss of start_top_frequency. The ring bench itself does not limit its steps yet, so its cold runs on the faulty ring still stop.
