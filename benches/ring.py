@@ -14,19 +14,22 @@ BANDS = 16
 FINE_TOP = 1023
 SLOPE_FINE = 767
 STEPS = 50
-SETTLE = 3
-COUNT = 17
+RELEASE_SETTLE = 6
+SETTLE = 2
+COUNT = 6
+HOLD_COUNT = 12
+SLOPE_COUNT = 4
 RETRIES = 2
 RELEASE = 1e-9
 CODE_EDGE = 50e-12
 SOURCE_OHMS = 100
 CLOCK_LOAD = "200f"
 DIVIDER_LOAD = "15f"
-PROBE_TIME = 16e-9
-PROBE_STEP = 20e-12
-SHORT_MARGIN = 0.97
-STEP_MARGIN = 1.04
-FINE_GAIN = 1.2
+PROBE_TIME = 30e-9
+PROBE_STEP = 30e-12
+SHORT_MARGIN = 0.96
+STEP_MARGIN = 1.05
+FINE_GAIN = 1.45
 
 MODE_CYCLES = 22
 JUDGE_CYCLES = 10
@@ -47,14 +50,31 @@ class Shortfall(Exception):
     """A run gave too few cycles or too few steps a cycle for its estimate."""
 
 
-def code_sources(band, fine):
-    """Logic drivers for a thermometer band code and a binary fine word, LSB first."""
-    levels = [("band_t%d" % k, k < band) for k in range(BANDS - 1)]
-    levels += [("fine%d" % k, bool((fine >> k) & 1)) for k in range(10)]
+def code_sources(band, fine, changes=()):
+    """Logic drivers for a thermometer band code and a binary fine word, LSB first.
+
+    changes holds (time, fine) pairs in rising time; at each time the fine word
+    moves to the new value over one code edge.
+    """
+    words = [fine] + [word for _, word in changes]
+    times = [time for time, _ in changes]
+    if any(later <= earlier + CODE_EDGE for earlier, later in zip(times, times[1:])):
+        raise ValueError("fine word changes must be in rising time, a code edge apart")
     lines = []
-    for name, high in levels:
-        lines.append("v%s %s_drive 0 %s" % (name, name, "{vdd}" if high else "0"))
-        lines.append("r%s %s_drive %s %d" % (name, name, name, SOURCE_OHMS))
+    for k in range(BANDS - 1):
+        lines.append("vband_t%d band_t%d_drive 0 %s" % (k, k, "{vdd}" if k < band else "0"))
+    for k in range(10):
+        bits = [(word >> k) & 1 for word in words]
+        if len(set(bits)) == 1:
+            lines.append("vfine%d fine%d_drive 0 %s" % (k, k, "{vdd}" if bits[0] else "0"))
+            continue
+        level = ["0", "{vdd}"]
+        points = ["0 %s" % level[bits[0]]]
+        for time, old, new in zip(times, bits, bits[1:]):
+            points.append("%.6g %s %.6g %s" % (time, level[old], time + CODE_EDGE, level[new]))
+        lines.append("vfine%d fine%d_drive 0 pwl(%s)" % (k, k, " ".join(points)))
+    names = ["band_t%d" % k for k in range(BANDS - 1)] + ["fine%d" % k for k in range(10)]
+    lines += ["r%s %s_drive %s %d" % (name, name, name, SOURCE_OHMS) for name in names]
     return lines
 
 
@@ -70,7 +90,7 @@ def hold_sources(release):
                     "rholdb holdb_drive holdb %d" % SOURCE_OHMS]
 
 
-def deck(corner, name, band, fine, analysis, release=None, extra=(), ring=True):
+def deck(corner, name, band, fine, analysis, release=None, extra=(), ring=True, changes=()):
     """One deck of the four cells; without the ring the DAC output is left to extra lines."""
     bands = " ".join("band_t%d" % k for k in range(BANDS - 1))
     fines = " ".join("fine%d" % k for k in range(10))
@@ -88,7 +108,7 @@ def deck(corner, name, band, fine, analysis, release=None, extra=(), ring=True):
                   "cout clk_out 0 %s" % CLOCK_LOAD,
                   "cvco clk_vco 0 %s" % DIVIDER_LOAD]
         lines += hold_sources(release)
-    lines += code_sources(band, fine)
+    lines += code_sources(band, fine, changes)
     lines += list(extra)
     lines += [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += list(analysis)
@@ -96,10 +116,10 @@ def deck(corner, name, band, fine, analysis, release=None, extra=(), ring=True):
     return "\n".join(lines)
 
 
-def transient(corner, name, band, fine, step, stop, release=None, extra=()):
+def transient(corner, name, band, fine, step, stop, release=None, extra=(), changes=()):
     analysis = ["tran %.4g %.6g 0 %.4g" % (step, stop, step),
                 "wrdata %s.dat %s" % (name, " ".join(PROBES))]
-    text = deck(corner, name, band, fine, analysis, release, extra)
+    text = deck(corner, name, band, fine, analysis, release, extra, changes=changes)
     sim.run_deck(text, corner.folder, name)
     data = sim.read_wrdata(corner.folder / (name + ".dat"))
     missing = [p for p in ["time"] + PROBES if p not in data]
@@ -140,37 +160,62 @@ def segment(data, vdd, start, stop):
             "i": cycle_mean(t, data["i(vsense)"], first, last)}
 
 
-def checked(result, name):
+def checked(result, name, count=COUNT):
     if result is None or result["f"] is None:
         raise Shortfall("%s: clk_vco does not toggle" % name)
-    if result["cycles"] < COUNT:
+    if result["cycles"] < count:
         raise Shortfall("%s: %d cycles counted" % (name, result["cycles"]))
     if result["steps"] < STEPS:
         raise Shortfall("%s: %.1f steps a cycle" % (name, result["steps"]))
     return result
 
 
-def code_run(corner, band, fine, expected, name):
-    """Hold release at one code, a few cycles to settle, then the counted cycles."""
-    step = 1 / (STEPS * STEP_MARGIN * expected)
-    low = SHORT_MARGIN * expected
-    start = RELEASE + SETTLE / low
-    stop = start + (COUNT + 0.5) / low
-    data = transient(corner, name, band, fine, step, stop, release=RELEASE)
-    return data, segment(data, corner.vdd, start, stop)
+def plan(fines, expected, counts):
+    """Step and counting windows of a run through the fine words of one band."""
+    windows, time, settle = [], RELEASE, RELEASE_SETTLE
+    for fine, frequency, count in zip(fines, expected, counts):
+        # the ring settles slowly after hold release and within a cycle after a fine step
+        low = SHORT_MARGIN * frequency
+        start = time + settle / low
+        stop = start + (count + 1) / low
+        windows.append({"fine": fine, "start": start, "stop": stop, "count": count})
+        time, settle = stop, SETTLE
+    step = 1 / (STEPS * STEP_MARGIN * max(expected))
+    return step, windows
 
 
-def tune(corner, band, fine, expected, prefix="code"):
-    """Runs one code; on a shortfall it runs again with the frequency it saw."""
+def band_run(corner, band, fines, expected, counts, name):
+    """One transient through the fine words of one band; a window's result is None if it has no edges."""
+    step, windows = plan(fines, expected, counts)
+    changes = [(before["stop"], after["fine"]) for before, after in zip(windows, windows[1:])]
+    data = transient(corner, name, band, fines[0], step, windows[-1]["stop"], release=RELEASE,
+                     changes=changes)
+    results = [segment(data, corner.vdd, w["start"], w["stop"]) for w in windows]
+    return data, windows, results
+
+
+def first_window(data, windows):
+    """The waveforms up to the end of the first window, where the first word is in force."""
+    keep = data["time"] <= windows[0]["stop"]
+    return {key: values[keep] for key, values in data.items()}
+
+
+def tune(corner, band, fines, expected, counts=None, prefix="band"):
+    """Runs one band through its fine words; on a shortfall it runs again with the frequencies it saw."""
+    counts = counts or [COUNT] * len(fines)
     for attempt in range(RETRIES + 1):
-        name = "%s_%02d_%04d_%d" % (prefix, band, fine, attempt)
-        data, result = code_run(corner, band, fine, expected, name)
-        try:
-            return data, checked(result, "band %d fine %d" % (band, fine))
-        except Shortfall:
-            if attempt == RETRIES:
-                return data, None
-            expected = result["f"] if result and result["f"] else expected / 2
+        name = "%s_%02d_%s_%d" % (prefix, band, "_".join("%04d" % f for f in fines), attempt)
+        data, windows, results = band_run(corner, band, fines, expected, counts, name)
+        found, short = [], False
+        for fine, result, count in zip(fines, results, counts):
+            try:
+                found.append(checked(result, "band %d fine %d" % (band, fine), count))
+            except Shortfall:
+                found.append(None)
+                short = True
+        if not short or attempt == RETRIES:
+            return first_window(data, windows), found
+        expected = [r["f"] if r and r["f"] else f / 2 for r, f in zip(results, expected)]
     raise AssertionError("unreachable")
 
 
@@ -190,7 +235,7 @@ def lowest_code(corner, expected):
         if alive - dead <= 1:
             break
         middle = (dead + alive) // 2
-        data, found = tune(corner, 0, middle, expected)
+        data, (found,) = tune(corner, 0, [middle], [expected], [HOLD_COUNT], prefix="lowest")
         if found is not None:
             alive, result, start = middle, found, sustained(data)
         else:
@@ -278,18 +323,24 @@ def main():
     expected = [start, FINE_GAIN * start]
     hold_start = None
     for band in range(BANDS):
-        fines = [0, FINE_TOP] + ([SLOPE_FINE] if band == BANDS - 1 else [])
-        results = []
-        for fine, guess in zip(fines, expected + expected[1:]):
-            data, result = tune(corner, band, fine, guess)
-            if band == 0 and fine == 0 and result is not None:
-                hold_start = sustained(data)
-            results.append(result)
+        fines, guesses = [0, FINE_TOP], list(expected)
+        counts = [HOLD_COUNT, COUNT + 2] if band == 0 else [COUNT, COUNT]
+        if band == BANDS - 1:
+            slope_guess = expected[0] + SLOPE_FINE / FINE_TOP * (expected[1] - expected[0])
+            fines.insert(1, SLOPE_FINE)
+            guesses.insert(1, slope_guess)
+            counts.insert(1, SLOPE_COUNT)
+        data, found = tune(corner, band, fines, guesses, counts)
+        if band == 0 and found[0] is not None:
+            hold_start = sustained(data)
+        for fine, result in zip(fines, found):
             rows.append({"band": band, "fine": fine,
                          "f_mhz": "%.3f" % (result["f"] / 1e6) if result else "",
                          "vring_v": "%.4f" % result["vring"] if result else "",
                          "i_ma": "%.4f" % (result["i"] * 1e3) if result else "",
                          "note": "" if result else "no sustained oscillation"})
+        by_fine = dict(zip(fines, found))
+        results = [by_fine[0], by_fine[FINE_TOP]] + ([by_fine[SLOPE_FINE]] if band == BANDS - 1 else [])
         if band == 0:
             first_results = results
         if None in results:

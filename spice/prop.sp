@@ -57,7 +57,7 @@ xo2 gate vring otat vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u
 xol1 otam otam vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; narrow load for gain
 xol2 gate otam vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xreg dump gate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u ; gate stays inside the ota output range
-xsink dump iprop_ref vss vss sg13_lv_nmos w=12u l=3u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u ; fixed load, so xreg can take either sign
+xsink dump iprop_ref vss vss sg13_lv_nmos w=18u l=3u ng=18 ad=3.42p as=3.72p pd=24.84u ps=27.44u ; fixed load above the idle up-dn excess at 0.3 v, so xreg can take either sign
 xcm gate dump cap_cmim w=20u l=20u ; miller pole splitting
 xcdump dump vss cap_cmim w=60u l=60u ; holds dump through a one-sided pulse
 .ends

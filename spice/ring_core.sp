@@ -45,14 +45,16 @@ xap_b2 b2 a0 vring vring sg13_lv_pmos w=35u l=0.26u ng=10 ad=6.65p as=7.7p pd=38
 xcn_b2 b2 a2 vss vss sg13_lv_nmos w=12.5u l=0.26u ng=5 ad=2.75p as=2.75p pd=17.2u ps=17.2u
 xcp_b2 b2 a2 vring vring sg13_lv_pmos w=45.5u l=0.26u ng=13 ad=9.17p as=9.17p pd=54.24u ps=54.24u
 
-* hold pulls a0 and b2 low and the ring then drives b0 high, so ph0 is low and ph3 high with
-* no pull-up from vring and holdb is left unused. the other nodes carry the same device, off.
+* hold pulls a0 and b2 low and the ring then drives b0 up against xan_b0, so ph0 is low and ph3
+* high. at fs and -40 c on band 0 the pmos lose that ratio, b0 stays near 0.1 v and ph3 is low
+* too, but the ring still releases into the wanted mode. there is no pull-up from vring and holdb
+* is left unused. the other nodes carry the same device, off.
 xh_a0 a0 hold vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ short, beats 105u of pmos
 xh_b0 b0 vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ equal load on every node
 xh_a1 a1 vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xh_b1 b1 vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 xh_a2 a2 vss vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xh_b2 b2 hold vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xh_b2 b2 hold vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ against 150.5u of pmos
 
 * readout
 xrn1_ph0 ra0 a0 vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ fanout near one, fast at 0.45 v
@@ -79,4 +81,18 @@ xrn1_ph5 rb2 b2 vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76
 xrp1_ph5 rb2 b2 vring vring sg13_lv_pmos w=14u l=0.26u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
 xrn2_ph5 ph5 rb2 vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xrp2_ph5 ph5 rb2 vring vring sg13_lv_pmos w=14u l=0.26u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
+
+* estimated wire loads
+* six half-stage cells of about 40 x 12 um in two columns, 80 x 40 um in all. each node runs
+* about 300 um (its drain strap, gate straps in the three cells it drives, the routes between)
+* at 0.15 ff/um to vss, and a_k runs beside b_k for about 100 um at 0.2 ff/um.
+cw_a0 a0 vss 50f
+cw_b0 b0 vss 50f
+cw_a1 a1 vss 50f
+cw_b1 b1 vss 50f
+cw_a2 a2 vss 50f
+cw_b2 b2 vss 50f
+cw_ab0 a0 b0 20f
+cw_ab1 a1 b1 20f
+cw_ab2 a2 b2 20f
 .ends

@@ -86,14 +86,21 @@ def test_segment_without_edges_gives_none():
     assert ring.segment(data, VDD, 4 / F, 26 / F) is None
 
 
-@pytest.mark.parametrize("change", [{"cycles": 16}, {"steps": 49.0}, {"f": None}])
+@pytest.mark.parametrize("change", [{"cycles": ring.COUNT - 1}, {"steps": 49.0}, {"f": None}])
 def test_checked_rejects_short_runs(change):
-    good = {"f": F, "cycles": 17, "steps": 52.0, "vring": 0.6, "i": 2e-3}
+    good = {"f": F, "cycles": ring.COUNT, "steps": 52.0, "vring": 0.6, "i": 2e-3}
     assert ring.checked(dict(good), "x") == good
     with pytest.raises(ring.Shortfall):
         ring.checked(dict(good, **change), "x")
     with pytest.raises(ring.Shortfall):
         ring.checked(None, "x")
+
+
+def test_checked_holds_each_window_to_its_own_count():
+    result = {"f": F, "cycles": 11, "steps": 52.0, "vring": 0.6, "i": 2e-3}
+    assert ring.checked(dict(result), "x", 11) == result
+    with pytest.raises(ring.Shortfall):
+        ring.checked(dict(result), "x", 12)
 
 
 def test_sustained_reads_frequency_and_phase_order():
@@ -161,3 +168,100 @@ def test_dac_conductance_sign_and_point_count(tmp_path, monkeypatch):
     monkeypatch.setattr(ring.sim, "run_deck", sweep([2.0e-3, 1.99e-3]))
     with pytest.raises(sim.SimError):
         ring.dac_conductance(corner, 15, 1023, 0.70)
+
+
+def test_fine_changes_become_edges_only_on_bits_that_move():
+    lines = ring.code_sources(2, 0, [(10e-9, 767), (20e-9, 1023)])
+    drives = {line.split()[0]: line for line in lines if line.startswith("v")}
+    assert drives["vfine0"] == "vfine0 fine0_drive 0 pwl(0 0 1e-08 0 1.005e-08 {vdd} 2e-08 {vdd} 2.005e-08 {vdd})"
+    assert drives["vfine8"] == "vfine8 fine8_drive 0 pwl(0 0 1e-08 0 1.005e-08 0 2e-08 0 2.005e-08 {vdd})"
+    assert drives["vband_t1"].endswith("{vdd}") and drives["vband_t2"].endswith(" 0")
+    assert len([line for line in lines if line.startswith("r")]) == 25
+    lines = ring.code_sources(2, 512, [(10e-9, 512)])
+    assert "vfine9 fine9_drive 0 {vdd}" in lines and "vfine0 fine0_drive 0 0" in lines
+
+
+@pytest.mark.parametrize("changes", [[(20e-9, 5), (10e-9, 6)], [(10e-9, 5), (10.02e-9, 6)]])
+def test_fine_changes_out_of_order_fail(changes):
+    with pytest.raises(ValueError):
+        ring.code_sources(0, 0, changes)
+
+
+def test_plan_settles_longer_after_release_and_steps_for_the_fastest_word():
+    step, windows = ring.plan([0, 1023], [100e6, 200e6], [6, 4])
+    low = [ring.SHORT_MARGIN * 100e6, ring.SHORT_MARGIN * 200e6]
+    assert windows[0]["start"] == pytest.approx(ring.RELEASE + ring.RELEASE_SETTLE / low[0])
+    assert windows[0]["stop"] == pytest.approx(windows[0]["start"] + 7 / low[0])
+    assert windows[1]["start"] == pytest.approx(windows[0]["stop"] + ring.SETTLE / low[1])
+    assert windows[1]["stop"] == pytest.approx(windows[1]["start"] + 5 / low[1])
+    assert step == pytest.approx(1 / (ring.STEPS * ring.STEP_MARGIN * 200e6))
+    swapped, _ = ring.plan([1023, 0], [200e6, 100e6], [6, 4])
+    assert swapped == pytest.approx(step)
+
+
+def stepped_clock(changes, frequencies, stop, steps=70):
+    """clk_vco whose frequency and supply current change at the given times."""
+    t = np.linspace(0, stop, int(stop * max(frequencies) * steps) + 1)
+    f = np.full_like(t, frequencies[0])
+    for time, frequency in zip(changes, frequencies[1:]):
+        f[t >= time] = frequency
+    phase = np.concatenate([[0], np.cumsum(f[1:] * np.diff(t))])
+    return {"time": t,
+            "v(clk_vco)": VDD / 2 * (1 - np.cos(2 * np.pi * phase)),
+            "v(vring)": 0.4 + f / 1e9,
+            "i(vsense)": f * 4e-12}
+
+
+def test_band_run_reads_each_word_in_its_own_window(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path)
+    seen = {}
+
+    def transient(corner, name, band, fine, step, stop, release=None, extra=(), changes=()):
+        seen.update(fine=fine, changes=changes, stop=stop)
+        return stepped_clock([time for time, _ in changes], [300e6, 330e6, 360e6], stop)
+
+    monkeypatch.setattr(ring, "transient", transient)
+    data, windows, results = ring.band_run(corner, 15, [0, 767, 1023], [300e6, 330e6, 360e6],
+                                           [6, 4, 6], "run")
+    assert seen["fine"] == 0
+    assert [fine for _, fine in seen["changes"]] == [767, 1023]
+    assert [r["f"] for r in results] == pytest.approx([300e6, 330e6, 360e6], rel=1e-3)
+    assert [r["vring"] for r in results] == pytest.approx([0.7, 0.73, 0.76], abs=1e-3)
+    assert all(count <= r["cycles"] <= count + 1 for r, count in zip(results, [6, 4, 6]))
+    assert seen["stop"] == windows[-1]["stop"]
+
+
+def test_tune_reruns_a_band_with_the_frequencies_it_saw(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path)
+    calls = []
+    good = {"f": 400e6, "cycles": 6, "steps": 55.0, "vring": 0.6, "i": 2e-3}
+    short = dict(good, f=460e6, steps=45.0)
+
+    def band_run(corner, band, fines, expected, counts, name):
+        calls.append(list(expected))
+        data = {"time": np.array([0.0, 1e-9, 2e-9]), "v(vring)": np.array([0.5, 0.6, 0.7])}
+        windows = [{"stop": 1e-9}, {"stop": 2e-9}]
+        return data, windows, [good, short if len(calls) == 1 else dict(good, f=460e6)]
+
+    monkeypatch.setattr(ring, "band_run", band_run)
+    data, found = ring.tune(corner, 3, [0, 1023], [400e6, 420e6])
+    assert calls == [[400e6, 420e6], [400e6, 460e6]]
+    assert [r["f"] for r in found] == [400e6, 460e6]
+    assert list(data["time"]) == [0.0, 1e-9]
+
+
+def test_tune_gives_up_on_a_window_that_never_counts(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path)
+    calls = []
+
+    def band_run(corner, band, fines, expected, counts, name):
+        calls.append(list(expected))
+        data = {"time": np.array([0.0, 1e-9]), "v(vring)": np.array([0.5, 0.6])}
+        return data, [{"stop": 1e-9}, {"stop": 2e-9}], [None, {"f": 400e6, "cycles": 9,
+                                                              "steps": 60.0, "vring": 0.6, "i": 2e-3}]
+
+    monkeypatch.setattr(ring, "band_run", band_run)
+    _, found = ring.tune(corner, 0, [0, 1023], [200e6, 400e6])
+    assert len(calls) == ring.RETRIES + 1
+    assert calls[1] == [100e6, 400e6]
+    assert found[0] is None and found[1]["f"] == 400e6
