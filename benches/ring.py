@@ -29,7 +29,7 @@ PROBE_TIME = 30e-9
 PROBE_STEP = 30e-12
 SHORT_MARGIN = 0.96
 STEP_MARGIN = 1.05
-FINE_GAIN = 1.45
+FINE_GAIN = (1.3, 1.5)
 
 MODE_CYCLES = 22
 JUDGE_CYCLES = 10
@@ -53,8 +53,8 @@ class Shortfall(Exception):
 def code_sources(band, fine, changes=()):
     """Logic drivers for a thermometer band code and a binary fine word, LSB first.
 
-    changes holds (time, fine) pairs in rising time; at each time the fine word
-    moves to the new value over one code edge.
+    The fine word moves to each word of changes, (time, fine) pairs in rising
+    time, over one code edge.
     """
     words = [fine] + [word for _, word in changes]
     times = [time for time, _ in changes]
@@ -170,17 +170,26 @@ def checked(result, name, count=COUNT):
     return result
 
 
+def bracket(frequency):
+    """Lowest and highest frequency of a guess, which is a number or a (low, high) pair."""
+    low, high = frequency if isinstance(frequency, tuple) else (frequency, frequency)
+    if not 0 < low <= high:
+        raise ValueError("frequency guess %s is not a positive range" % (frequency,))
+    return low, high
+
+
 def plan(fines, expected, counts):
     """Step and counting windows of a run through the fine words of one band."""
-    windows, time, settle = [], RELEASE, RELEASE_SETTLE
+    windows, time, settle, fastest = [], RELEASE, RELEASE_SETTLE, 0
     for fine, frequency, count in zip(fines, expected, counts):
         # the ring settles slowly after hold release and within a cycle after a fine step
-        low = SHORT_MARGIN * frequency
+        low, high = bracket(frequency)
+        low *= SHORT_MARGIN
         start = time + settle / low
         stop = start + (count + 1) / low
         windows.append({"fine": fine, "start": start, "stop": stop, "count": count})
-        time, settle = stop, SETTLE
-    step = 1 / (STEPS * STEP_MARGIN * max(expected))
+        time, settle, fastest = stop, SETTLE, max(fastest, high)
+    step = 1 / (STEPS * STEP_MARGIN * fastest)
     return step, windows
 
 
@@ -215,7 +224,7 @@ def tune(corner, band, fines, expected, counts=None, prefix="band"):
                 short = True
         if not short or attempt == RETRIES:
             return first_window(data, windows), found
-        expected = [r["f"] if r and r["f"] else f / 2 for r, f in zip(results, expected)]
+        expected = [r["f"] if r and r["f"] else bracket(f)[0] / 2 for r, f in zip(results, expected)]
     raise AssertionError("unreachable")
 
 
@@ -320,11 +329,12 @@ def main():
     # tuning curves
     curves, history = [], []
     start = probe(corner)
-    expected = [start, FINE_GAIN * start]
+    expected = [start, tuple(gain * start for gain in FINE_GAIN)]
     hold_start = None
     for band in range(BANDS):
         fines, guesses = [0, FINE_TOP], list(expected)
-        counts = [HOLD_COUNT, COUNT + 2] if band == 0 else [COUNT, COUNT]
+        # the hold-release start state is judged on band 0's first window
+        counts = [HOLD_COUNT if band == 0 else COUNT, COUNT]
         if band == BANDS - 1:
             slope_guess = expected[0] + SLOPE_FINE / FINE_TOP * (expected[1] - expected[0])
             fines.insert(1, SLOPE_FINE)

@@ -16,7 +16,10 @@ Readout at low ring voltage
    Single inverters driving 30 fF stopped toggling below about 0.5 V of ``vring`` at ff and ss at -40 °C, and the phases came out with 65 to 80 % duty while the ring nodes still swung rail to rail. Most of it came from an asymmetric mode of the cross-coupled ring at r = 1. After the change to r = 0.5, a two-inverter readout at L = 0.26 µm with a fanout near one toggles down to 0.39 V with 47 to 53 % duty at every corner and temperature.
 
 Hold through a PMOS from vring
-   The first ``hold`` pulled a0 low through an NMOS and b0 high through a PMOS from ``vring``. That PMOS has only ``vring`` of gate drive against two main-size NMOS, so b0 reached 0.43 V of 0.82 V and the ring released into the common-mode latch. ``hold`` now pulls a0 and b2 low through two short NMOS with the full supply on their gates, and the ring drives b0 high by itself. ``holdb`` is unused.
+   The first ``hold`` pulled a0 low through an NMOS and b0 high through a PMOS from ``vring``. That PMOS has only ``vring`` of gate drive against two main-size NMOS, so b0 reached 0.43 V of 0.82 V and the ring released into the common-mode latch. ``hold`` now pulls a0 and b2 low through two short NMOS with the full supply on their gates, and the ring drives b0 high by itself. ``holdb`` is unused. At fs and -40 °C on band 0 the PMOS on b0 lose to the auxiliary NMOS, b0 stays near 0.1 V and ph3 is low, but the ring still releases into the wanted mode.
+
+Range without wire loads
+   The ring bench first ran with no capacitance on the ring's six nodes. With 50 fF from each node to ground and 20 fF between each a_k and b_k, estimated from a floorplan of the core, the top of band 15 at ss, 1.14 V and -40 °C fell from 657.5 MHz to 574.2 MHz, under the specification's 600 MHz. The band and fine cells of the DAC were widened from 1.22 µm to 1.5 µm, which raises the top current by about 20 % and leaves the bottom of band 0 where it was.
 
 DAC, bias and proportional path
 -------------------------------
@@ -25,7 +28,10 @@ Code steps on the filtered bias line
    With every unit steered into a dump at ground and 5 pF on the filter, a step from band 2 to band 12 moved the filtered gate line by 4.3 mV and left a 4.5 % error in the DAC current that decayed over about 5 µs. The gate-drain overlap of the sources couples each move of their drains into a node that recovers only through the 100 kHz filter. The dump switches were narrowed so that a dumped drain sits near the middle of the ``vring`` range, and the filter capacitance was raised to about 55 pF. A ten-band step now leaves about 1 % and a one-band step 0.1 %.
 
 Dump follower of the proportional path
-   The five-transistor follower that held the dump node sat 50 mV above ``vring`` at the fast cold corner and low current, because its tail was starved and it carried the whole UP-DN mismatch. The UP charge came out 17 % high through charge sharing on the UP steering node. It was replaced by a Miller-compensated regulator (an OTA driving an NMOS sink, with a fixed PMOS source of Ip/8 into the dump) and 5.4 pF on the dump, which holds the dump within about 20 mV of ``vring``.
+   The five-transistor follower that held the dump node sat 50 mV above ``vring`` at the fast cold corner and low current, because its tail was starved and it carried the whole UP-DN mismatch. The UP charge came out 17 % high through charge sharing on the UP steering node. It was replaced by a Miller-compensated regulator (an OTA driving a PMOS source into the dump, with a fixed NMOS sink) and 5.4 pF on the dump, which holds the dump within about 20 mV of ``vring``.
+
+Dump sink at the lowest ring voltage
+   At ff, 125 °C, prop_sel 7 and ``vring`` at 0.36 V the DN sink runs 8 % below the UP source, because both mirrors see their output conductance, and the idle excess of UP into the dump, about 24 µA, was more than the fixed sink at 0.6 of the reference current could take. The regulator's PMOS turned off and the dump sat 48 mV above ``vring``. The fixed sink is now 0.9 of the reference. When idle the dump stays within 5 mV of ``vring`` from 0.3 V at that corner to 0.78 V at ss, -40 °C and the top code.
 
 Detectors
 ---------
@@ -88,7 +94,10 @@ Behavioural divider latched the ratio late
    The XSPICE ``d_dff`` adds its own 1 ns rise and fall delays on top of ``clk_delay``, so the behavioural divider took a new ratio 1 ns late. Every ``d_dff`` in the behavioural bench now sets them.
 
 Tuning on one transient
-   Switching the fine word from 0 to 1023 in the middle of one transient saved a settling period, but the band-0 frequency then drifted by 0.8 % over 20 cycles while the DAC's filtered bias recovered. Each code now starts from its own operating point.
+   Switching the fine word from 0 to 1023 in the middle of one transient saved a settling period, but the band-0 frequency then drifted by 0.8 % over 20 cycles while the DAC's filtered bias recovered, so each code was given a run of its own. With the present DAC (narrow dump switches, about 55 pF on the filter) the same step leaves band 0 within 0.04 % and band 15 within 0.1 % of a run of their own at ss, 1.14 V and -40 °C, and the ring bench again steps through the fine words of a band in one transient.
+
+Ring bench run time
+   In a CI run of the whole configuration eight of the nine ring runs passed their 25-minute limit while eight benches ran together. Each of the 33 codes had a transient of its own with 20 cycles after hold release, and the 16 ns probe saw too few edges of band 0 at the slow cold corner, so the first codes ran twice. The bench now runs one transient a band: hold release at fine 0 with six cycles to settle and six counted, then fine 1023 with two cycles to settle and six counted, and at band 15 the slope point at fine 767 in between. The ring settles within a cycle of a fine step but over about six after hold release. The probe runs 30 ns.
 
 Controller outputs at the DC point
    The closed loop ran 0.5 % faster than the tuning runs at the same code. At the DC point the controller's output bridges read zero, so the ring was not held and every code bit was low. When the reset values appeared, the band and fine switches kicked the filtered bias line, which then took microseconds to recover. The loop bench now builds the controller with the preset as its reset state and sets the code nodes to those values at the DC point.

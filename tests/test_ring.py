@@ -265,3 +265,17 @@ def test_tune_gives_up_on_a_window_that_never_counts(tmp_path, monkeypatch):
     assert len(calls) == ring.RETRIES + 1
     assert calls[1] == [100e6, 400e6]
     assert found[0] is None and found[1]["f"] == 400e6
+
+
+def test_plan_sizes_a_guessed_range_by_both_ends():
+    step, windows = ring.plan([0, 1023], [100e6, (130e6, 150e6)], [6, 6])
+    assert step == pytest.approx(1 / (ring.STEPS * ring.STEP_MARGIN * 150e6))
+    low = ring.SHORT_MARGIN * 130e6
+    assert windows[1]["stop"] - windows[1]["start"] == pytest.approx(7 / low)
+    assert windows[1]["start"] - windows[0]["stop"] == pytest.approx(ring.SETTLE / low)
+
+
+@pytest.mark.parametrize("guess", [(150e6, 130e6), (0, 1e6), -1e6, 0])
+def test_bracket_rejects_empty_or_negative_guesses(guess):
+    with pytest.raises(ValueError):
+        ring.bracket(guess)
