@@ -19,7 +19,7 @@ Hold through a PMOS from vring
    The first ``hold`` pulled a0 low through an NMOS and b0 high through a PMOS from ``vring``. That PMOS has only ``vring`` of gate drive against two main-size NMOS, so b0 reached 0.43 V of 0.82 V and the ring released into the common-mode latch. ``hold`` now pulls a0 and b2 low through two short NMOS with the full supply on their gates, and the ring drives b0 high by itself. ``holdb`` is unused. At fs and -40 °C on band 0 the PMOS on b0 lose to the auxiliary NMOS, b0 stays near 0.1 V and ph3 is low, but the ring still releases into the wanted mode.
 
 Range without wire loads
-   The ring bench first ran with no capacitance on the ring's six nodes. With 50 fF from each node to ground and 20 fF between each a_k and b_k, estimated from a floorplan of the core, the top of band 15 at ss, 1.14 V and -40 °C fell from 657.5 MHz to 574.2 MHz, under the specification's 600 MHz. The band and fine cells of the DAC were widened from 1.22 µm to 1.5 µm, which raises the top current by about 20 % and leaves the bottom of band 0 where it was.
+   The ring bench first ran with no capacitance on the ring's six nodes. With 50 fF from each node to ground and 20 fF between each a_k and b_k, estimated from a floorplan of the core, the top of band 15 at ss, 1.14 V and -40 °C fell from 657.5 MHz to 574.2 MHz, under the specification's 600 MHz. The band and fine cells of the DAC were widened from 1.22 µm to 1.5 µm, which raises the top current by about 20 % and leaves the bottom of band 0 where it was. The top is now 644.2 MHz at that corner, the lowest of the nine process and temperature points.
 
 DAC, bias and proportional path
 -------------------------------
@@ -97,7 +97,7 @@ Tuning on one transient
    Switching the fine word from 0 to 1023 in the middle of one transient saved a settling period, but the band-0 frequency then drifted by 0.8 % over 20 cycles while the DAC's filtered bias recovered, so each code was given a run of its own. With the present DAC (narrow dump switches, about 55 pF on the filter) the same step leaves band 0 within 0.04 % and band 15 within 0.1 % of a run of their own at ss, 1.14 V and -40 °C, and the ring bench again steps through the fine words of a band in one transient.
 
 Ring bench run time
-   In a CI run of the whole configuration eight of the nine ring runs passed their 25-minute limit while eight benches ran together. Each of the 33 codes had a transient of its own with 20 cycles after hold release, and the 16 ns probe saw too few edges of band 0 at the slow cold corner, so the first codes ran twice. The bench now runs one transient a band: hold release at fine 0 with six cycles to settle and six counted, then fine 1023 with two cycles to settle and six counted, and at band 15 the slope point at fine 767 in between. The ring settles within a cycle of a fine step but over about six after hold release. The probe runs 30 ns.
+   In a CI run of the whole configuration eight of the nine ring runs passed their 25-minute limit while eight benches ran together. Each of the 33 codes had a transient of its own with 20 cycles after hold release, and the 16 ns probe saw too few edges of band 0 at the slow cold corner, so the first codes ran twice. The bench now runs one transient a band: hold release at fine 0 with six cycles to settle and six counted, then fine 1023 with two cycles to settle and six counted, and at band 15 the slope point at fine 767 in between. The ring settles within a cycle of a fine step but over about six after hold release. The probe runs 30 ns. At ss, -40 °C the run went from 8.7 to 7.0 minutes on one core with a load average of 8 to 10 on the eight cores, and the nine points took 4.9 to 7.0 minutes, of which the start states took 1.5 to 2.2.
 
 Controller outputs at the DC point
    The closed loop ran 0.5 % faster than the tuning runs at the same code. At the DC point the controller's output bridges read zero, so the ring was not held and every code bit was low. When the reset values appeared, the band and fine switches kicked the filtered bias line, which then took microseconds to recover. The loop bench now builds the controller with the preset as its reset state and sets the code nodes to those values at the DC point.
