@@ -109,4 +109,4 @@ DC point of the closed deck at the fast corner
    At ff, 1.26 V and -40 °C the whole closed deck finds no DC point ("timestep too small" at the initial time point), after the five tuning runs, which have no divider, converged. The divider alone reaches its DC point only by source stepping, which makes it the first suspect, but the cause at this corner has not been found yet. This is open: the loop has not been run at the fast corner, and the rows that need it are listed in ``signoff/pending``.
 
 Ring bench on the planted ring fault
-   With the auxiliary inverters driven from the wrong stage, the ring bench gave fmax = 194.7 MHz at the typical corner, a clean miss of range_high. At -40 °C the same bench stopped with "timestep too small" on the bias node ``vbn`` at band 0, so the row errs there instead of failing, and the fault does not count as caught. This is open and listed in ``signoff/pending``.
+   With the auxiliary inverters driven from the wrong stage, the ring bench gave fmax = 194.7 MHz at the typical corner, a clean miss of range_high. At -40 °C the same bench stopped with "timestep too small" on the bias node ``vbn`` at band 0, so the row errs there instead of failing, and the fault does not count as caught. This is open and listed in ``signoff/pending``. With the ring's wire loads and one transient a band, the faulted ring runs to the end at ss, tt and ff at -40 °C and at tt, 27 °C, and misses range_high with fmax from 157.4 to 214.3 MHz. Those four runs used the bench script on a patched copy of the core outside ``signoff``, and the fault itself has not been rerun through ``signoff``.
