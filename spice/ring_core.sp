@@ -84,7 +84,7 @@ xrp2_ph5 ph5 rb2 vring vring sg13_lv_pmos w=14u l=0.26u ng=4 ad=2.66p as=3.71p p
 
 * estimated wire loads
 * six half-stage cells of about 40 x 12 um in two columns, 80 x 40 um in all. each node runs
-* about 300 um (its drain strap, gate straps in the three cells it drives, the routes between)
+* about 330 um (its drain strap, gate straps in the three cells it drives, the routes between)
 * at 0.15 ff/um to vss, and a_k runs beside b_k for about 100 um at 0.2 ff/um.
 cw_a0 a0 vss 50f
 cw_b0 b0 vss 50f
