@@ -1,0 +1,191 @@
+"""The analog part of the loop, advanced edge by edge one reference cycle at a time."""
+
+import math
+
+import numpy as np
+
+from model.dac import Dac, operating_point
+from model.detector import Detector
+from model.ring import Ring
+
+UP, IDLE, DOWN = 1, 0, -1
+TEMP_QUANTUM = 0.002
+
+
+class Oscillator:
+    """Ring frequency for a band, fine code, proportional select and pulse state at a temperature."""
+
+    def __init__(self, params, temp=None):
+        self.ring = Ring(params["ring"])
+        self.dac = Dac(params["dac"])
+        self.alpha = [float(a) for a in params["prop"]["alpha"]]
+        self.temp = None
+        self.set_temp(params["temp"] if temp is None else temp)
+
+    def set_temp(self, temp):
+        """Move to temp; curves are rebuilt only when it has moved by TEMP_QUANTUM."""
+        if self.temp is not None and abs(temp - self.temp) < TEMP_QUANTUM:
+            return
+        self.temp = temp
+        self.ring_at = self.ring.at(temp)
+        self.dac_at = self.dac.at(temp)
+        self._rates = {}
+
+    def operating_point(self, band, fine):
+        return operating_point(self.dac_at, self.ring_at, band, fine)
+
+    def proportional_current(self, band, fine, prop_sel):
+        """Ip = alpha * I_dac at the word's own operating point."""
+        current, voltage, _ = self.operating_point(band, fine)
+        return self.alpha[prop_sel] * self.dac_at.current(band, fine, voltage)
+
+    def rate(self, band, fine, prop_sel, pulse):
+        key = (band, fine, prop_sel, pulse)
+        rate = self._rates.get(key)
+        if rate is None:
+            extra = pulse * self.proportional_current(band, fine, prop_sel) if pulse else 0.0
+            rate = operating_point(self.dac_at, self.ring_at, band, fine, extra)[2]
+            self._rates[key] = rate
+        return rate
+
+    def code_for(self, frequency, band=None, centre=512):
+        """Band and fine word nearest to frequency, the band chosen to put the word nearest centre."""
+        best = None
+        for b in range(16) if band is None else [band]:
+            low, high = self.rate(b, 0, 0, IDLE), self.rate(b, 1023, 0, IDLE)
+            if not low <= frequency <= high and band is None:
+                continue
+            lo, hi = 0, 1023
+            while hi - lo > 1:
+                mid = (lo + hi) // 2
+                if self.rate(b, mid, 0, IDLE) < frequency:
+                    lo = mid
+                else:
+                    hi = mid
+            fine = min((lo, hi), key=lambda c: abs(self.rate(b, c, 0, IDLE) - frequency))
+            if best is None or abs(fine - centre) < abs(best[1] - centre):
+                best = (b, fine)
+        if best is None:
+            raise ValueError("no band reaches %.3f MHz" % (frequency / 1e6))
+        return best
+
+
+class Controls:
+    """What the logic drives into the analog blocks over a stretch of time."""
+
+    __slots__ = ("band", "fine", "prop_sel", "hold")
+
+    def __init__(self, band, fine, prop_sel=3, hold=False):
+        self.band = band
+        self.fine = fine
+        self.prop_sel = prop_sel
+        self.hold = hold
+
+
+class Plant:
+    """Ring, divider, PFD with proportional path and bang-bang detector.
+
+    Each step covers the stretch from one falling reference edge to the next,
+    which holds rising edge k. The logic's words before edge k are `before`,
+    those it sets at edge k are `after`; n and pfd_en, launched on the falling
+    edge, hold for the whole stretch. The step returns the detector's last
+    decision and the divider edges of the stretch.
+    """
+
+    def __init__(self, params, reference, seed=1, temp=None):
+        self.oscillator = Oscillator(params, temp)
+        self.detector = Detector(params["detector"])
+        self.reference = reference
+        self.rng = np.random.default_rng(seed + 7919)
+        self.temperature = None
+        self.time = reference.period / 2 - reference.period
+        self.remaining = 12.0
+        self.ratio = 12
+        self.pfd = IDLE
+        self.pulse_start = 0.0
+        self.early = 0
+        self.div_edges = []
+        self.errors = []
+
+    def start_in_lock(self, controls, ratio, error=0.0):
+        """Place the divider so that its next edge lies error after reference edge 0."""
+        reference = self.reference
+        period = reference.period
+        self.ratio = ratio
+        rate = self._rate(controls, IDLE)
+        self.time = -period / 2
+        self.remaining = (period / 2 + error) * rate
+        if self.remaining <= 0:
+            self.remaining += ratio
+
+    def _rate(self, controls, pulse):
+        if controls.hold:
+            return 0.0
+        return self.oscillator.rate(controls.band, controls.fine, controls.prop_sel, pulse)
+
+    def _decide(self, when, index):
+        """Bang-bang decision at a divider edge: 1 when the divider came first."""
+        detector = self.detector
+        sample = when - detector.offset
+        reference = self.reference
+        _, _, _, seen = reference.edge(index)
+        half = reference.nominal / 2
+        if seen is None:
+            return 1
+        previous = reference.edge(index - 1)[3] if index > 0 else None
+        edges = [seen, seen + half] + ([previous + half] if previous is not None else [])
+        if detector.metastable and min(abs(sample - e) for e in edges) < detector.metastable:
+            return int(self.rng.integers(0, 2))
+        return 0 if seen <= sample < seen + half else 1
+
+    def _div_edge(self, when, index, pfd_en):
+        self.div_edges.append(when)
+        self.early = self._decide(when, index)
+        if pfd_en:
+            if self.pfd == UP:
+                self.pfd = IDLE
+            elif self.pfd == IDLE:
+                self.pfd = DOWN
+                self.pulse_start = when
+
+    def _run(self, start, end, controls, index, pfd_en):
+        """Advance the ring from start to end with fixed words, taking every divider edge."""
+        time = start
+        while True:
+            rate = self._rate(controls, self.pfd if pfd_en else IDLE)
+            if rate <= 0.0:
+                return
+            arrival = time + self.remaining / rate
+            if arrival >= end:
+                self.remaining -= rate * (end - time)
+                return
+            time = arrival
+            self._div_edge(time, index, pfd_en)
+            self.remaining = float(self.ratio)
+
+    def step(self, before, after, ratio, pfd_en=True, temperature=None):
+        if temperature is not None:
+            self.oscillator.set_temp(temperature)
+        index, base, clean, seen = self.reference.advance()
+        end = base + self.reference.period / 2
+        self.ratio = ratio
+        self.div_edges = []
+        if not pfd_en:
+            self.pfd = IDLE
+
+        edge = seen if seen is not None else base
+        self._run(self.time, edge, before, index, pfd_en)
+        if seen is not None and pfd_en:
+            if self.pfd == DOWN:
+                self.pfd = IDLE
+            elif self.pfd == IDLE:
+                self.pfd = UP
+                self.pulse_start = seen
+        self._run(edge, end, after, index, pfd_en)
+        self.time = end
+
+        if clean is None or not self.div_edges:
+            error = math.nan
+        else:
+            error = min((d - clean for d in self.div_edges), key=abs)
+        return self.early, error

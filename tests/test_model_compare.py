@@ -1,0 +1,81 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
+import synthetic_params  # noqa: E402
+from model import compare  # noqa: E402
+from model.plant import Oscillator  # noqa: E402
+
+BAND, FINE, RATIO, STEP_PPM = 14, 500, 12, 200.0
+
+
+def proportional_answer(params, prop_sel, step_ppm, cycles):
+    """e[k+1] = (e[k] + ramp) / (1 + delta) for a late divider, delta = (1 + alpha)^kappa - 1."""
+    oscillator = Oscillator(params)
+    period = RATIO / oscillator.rate(BAND, FINE, prop_sel, 0)
+    ramp = period * (1 - 1 / (1 + step_ppm * 1e-6))
+    delta = (1 + params["prop"]["alpha"][prop_sel]) ** synthetic_params.KAPPA - 1
+    errors, error = [], 0.0
+    for _ in range(cycles):
+        error = (error + ramp) / (1 + delta)
+        errors.append(error)
+    return np.array(errors), ramp, delta
+
+
+@pytest.mark.parametrize("prop_sel", [1, 3, 6])
+def test_proportional_only_matches_the_recursion(prop_sel):
+    params = synthetic_params.params(gout=0.0, offset=0.0, metastable=0.0)
+    errors = compare.frequency_step(params, BAND, FINE, RATIO, prop_sel, STEP_PPM, cycles=40,
+                                    integral=False)
+    expected, ramp, delta = proportional_answer(params, prop_sel, STEP_PPM, 40)
+    assert errors == pytest.approx(expected, rel=1e-6, abs=1e-16)
+    assert errors[-1] == pytest.approx(ramp / delta, rel=0.01)
+
+
+@pytest.mark.parametrize("prop_sel", [1, 3, 6])
+def test_early_divider_follows_the_linear_loop(prop_sel):
+    """An early divider takes a DN pulse after its edge: e[k+1] = (1 - g) e[k] - ramp, g near alpha kappa."""
+    params = synthetic_params.params(gout=0.0, offset=0.0, metastable=0.0)
+    errors = compare.frequency_step(params, BAND, FINE, RATIO, prop_sel, -STEP_PPM, cycles=30,
+                                    integral=False)
+    oscillator = Oscillator(params)
+    period = RATIO / oscillator.rate(BAND, FINE, prop_sel, 0)
+    ramp = period * (1 / (1 - STEP_PPM * 1e-6) - 1)
+    alpha = params["prop"]["alpha"][prop_sel]
+    exact = 1 - (1 - alpha) ** synthetic_params.KAPPA
+    expected, error = [], 0.0
+    for _ in range(30):
+        error = (1 - exact) * error - ramp
+        expected.append(error)
+    assert errors == pytest.approx(np.array(expected), rel=1e-6, abs=1e-16)
+    linear = alpha * synthetic_params.KAPPA
+    assert errors[-1] == pytest.approx(-ramp / linear, rel=0.06)
+
+
+def test_sign_and_size_follow_the_step():
+    params = synthetic_params.params(gout=0.0, offset=0.0, metastable=0.0)
+    up = compare.frequency_step(params, BAND, FINE, step_ppm=STEP_PPM, cycles=20, integral=False)
+    down = compare.frequency_step(params, BAND, FINE, step_ppm=-STEP_PPM, cycles=20, integral=False)
+    double = compare.frequency_step(params, BAND, FINE, step_ppm=2 * STEP_PPM, cycles=20,
+                                    integral=False)
+    assert np.all(up > 0) and np.all(down < 0)
+    assert double[-1] / up[-1] == pytest.approx(2.0, rel=0.01)
+
+
+def test_integral_removes_the_step():
+    params = synthetic_params.params(offset=0.0, metastable=0.0)
+    fixed = compare.frequency_step(params, BAND, FINE, step_ppm=STEP_PPM, cycles=400, integral=False)
+    tracked = compare.frequency_step(params, BAND, FINE, step_ppm=STEP_PPM, cycles=400)
+    assert tracked[:10] == pytest.approx(fixed[:10], rel=1e-9)
+    assert abs(tracked[-50:]).max() < 0.25 * fixed[-1]
+
+
+def test_garbled_parameters_raise():
+    params = synthetic_params.params()
+    del params["ring"]["curves"][0]["f"]
+    with pytest.raises(KeyError):
+        compare.frequency_step(params, BAND, FINE)
