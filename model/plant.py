@@ -105,7 +105,7 @@ class Plant:
         self.pulse_start = 0.0
         self.early = 0
         self.div_edges = []
-        self.errors = []
+        self.edge = None
 
     def start_in_lock(self, controls, ratio, error=0.0):
         """Place the divider so that its next edge lies error after reference edge 0."""
@@ -166,7 +166,8 @@ class Plant:
     def step(self, before, after, ratio, pfd_en=True, temperature=None):
         if temperature is not None:
             self.oscillator.set_temp(temperature)
-        index, base, clean, seen = self.reference.advance()
+        self.edge = self.reference.advance()
+        index, base, clean, seen = self.edge
         end = base + self.reference.period / 2
         self.ratio = ratio
         self.div_edges = []

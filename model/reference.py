@@ -62,5 +62,8 @@ class Reference:
         self._cache.pop(k - 4, None)
         return edge
 
+    def next_base(self):
+        return self._base + self.period
+
     def edge(self, k):
         return self._cache[k]

@@ -1,0 +1,265 @@
+"""cocotb harness: the controller RTL in Icarus with the analog loop in Python."""
+
+import heapq
+from array import array
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Event, RisingEdge, Timer
+
+from model.plant import Controls, Plant
+from model.reference import F_REF, Reference
+
+# The jitter estimate by source does not exist yet, so the detector noise is
+# the plan's random-jitter budget of 3.5 ps rms. It sets the bang-bang gain,
+# and the 1 ps modulation that measures the bandwidth stays below it.
+DETECTOR_NOISE_RMS = 3.5e-12
+
+PS = 1e12
+MERGE_PS = 1000
+PCLK_NS = 10
+CTRL_INPUTS = ("n_cfg", "band_cfg", "fine_cfg", "prop_sel_cfg", "hold_cfg", "en_cfg")
+
+
+class LoopHarness:
+    """Drives clk_ref, div and early, and the APB of fostile_logic, around a Plant.
+
+    The reference's rising edges go to clk_ref. Each stretch from one falling
+    edge to the next is advanced in the plant with the words that the logic
+    drove before and after the rising edge inside it. The bang-bang decision of
+    that stretch reaches `early` at its end, so the synchroniser's first flop
+    takes it at the next rising edge. `div` reaches the logic one nominal
+    reference period after the plant's divider edge, because the plant knows
+    an edge only once its stretch is done. Counts of div edges against the
+    reference differ from the plant's by at most one at a window's ends.
+    """
+
+    def __init__(self, dut, params, seed=1, noise_rms=DETECTOR_NOISE_RMS, temperature=None,
+                 record=True):
+        self.dut = dut
+        self.params = params
+        self.reference = Reference(F_REF, noise_rms=noise_rms, seed=seed)
+        self.plant = Plant(params, self.reference, seed=seed)
+        self.temperature = temperature
+        self.logic = hasattr(dut, "paddr")
+        self.cycle = 0
+        self.errors = array("d")
+        self.words = array("l")
+        self.record = record
+        self.largest_error = 0.0
+        self.modulation = array("d")
+        self.noise = array("d")
+        self._waiters = []
+        self._div_queue = []
+        self._div_serial = 0
+        self._last_div = None
+        self._now = 0
+        self._before = None
+        self._task = None
+        self._stopped = False
+        self.lol_rises = 0
+        self._handles()
+
+    def _handles(self):
+        dut = self.dut
+        self.clk = dut.clk_ref
+        self.early_in = dut.early
+        self.div = getattr(dut, "div", None)
+        self.out = [dut.band_t, dut.fine, dut.prop_sel, dut.n, dut.pfd_en, dut.hold]
+        self.word_out = getattr(dut, "word", None)
+
+    # controller inputs
+
+    def configure(self, **fields):
+        """Set fostile_ctrl's configuration inputs (n_cfg, band_cfg, fine_cfg, ...)."""
+        for name, value in fields.items():
+            if name not in CTRL_INPUTS:
+                raise KeyError("no configuration input %s" % name)
+            getattr(self.dut, name).value = int(value)
+
+    async def start(self, reset_cycles=4, **fields):
+        """Reset the logic and start the edges; fostile_ctrl leaves hold once configured."""
+        dut = self.dut
+        self.clk.value = 0
+        self.early_in.value = 0
+        if self.div is not None:
+            self.div.value = 0
+        dut.rst_n.value = 0
+        if self.logic:
+            dut.presetn.value = 0
+            for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
+                getattr(dut, name).value = 0
+            Clock(dut.pclk, PCLK_NS, unit="ns", impl="gpi").start()
+            cocotb.start_soon(self._count_lol())
+        else:
+            self.configure(**{"n_cfg": 12, "band_cfg": 0, "fine_cfg": 512, "prop_sel_cfg": 3,
+                              "hold_cfg": 0, "en_cfg": 1, **fields})
+        await Timer(1, unit="ns")
+        self._now = 1000
+        self._task = cocotb.start_soon(self._edges())
+        await self.cycles(reset_cycles)
+        dut.rst_n.value = 1
+        if self.logic:
+            dut.presetn.value = 1
+
+    def stop(self):
+        self._stopped = True
+
+    async def _count_lol(self):
+        while True:
+            await RisingEdge(self.dut.lol)
+            self.lol_rises += 1
+
+    # waiting
+
+    async def cycles(self, count):
+        """Wait for count reference cycles (stretches of the plant)."""
+        event = Event()
+        heapq.heappush(self._waiters, (self.cycle + count, id(event), event))
+        await event.wait()
+
+    async def until(self, condition, limit):
+        """Wait, one cycle at a time, until condition() holds; False after limit cycles."""
+        for _ in range(limit):
+            if condition():
+                return True
+            await self.cycles(1)
+        return condition()
+
+    # reference
+
+    def modulate(self, amplitude, frequency):
+        self.reference.set_modulation(amplitude, frequency, self.cycle)
+
+    def set_frequency_offset(self, ppm):
+        self.reference.set_frequency_offset(ppm)
+
+    def lose_reference(self):
+        self.reference.lost = True
+
+    def restore_reference(self):
+        self.reference.lost = False
+
+    # logic outputs
+
+    def read(self, name):
+        return int(getattr(self.dut, name).value)
+
+    @property
+    def band(self):
+        return int(self.out[0].value).bit_count()
+
+    @property
+    def fine(self):
+        return int(self.out[1].value)
+
+    # APB at pclk
+
+    async def apb_write(self, address, data):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value, dut.pwrite.value = 1, 1
+        dut.paddr.value, dut.pwdata.value = address, data
+        dut.penable.value = 0
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await self._apb_ready()
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+        if int(dut.pslverr.value):
+            raise RuntimeError("APB write to 0x%02x answered with an error" % address)
+
+    async def apb_read(self, address):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value, dut.pwrite.value = 1, 0
+        dut.paddr.value = address
+        dut.penable.value = 0
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await self._apb_ready()
+        data = int(dut.prdata.value)
+        error = int(dut.pslverr.value)
+        dut.psel.value, dut.penable.value = 0, 0
+        if error:
+            raise RuntimeError("APB read of 0x%02x answered with an error" % address)
+        return data
+
+    async def _apb_ready(self):
+        for _ in range(64):
+            await RisingEdge(self.dut.pclk)
+            if int(self.dut.pready.value):
+                return
+        raise RuntimeError("APB transfer without pready")
+
+    # edges
+
+    async def _advance(self, target):
+        """Move simulation time to target (ps), writing div edges due on the way."""
+        queue = self._div_queue
+        div = self.div
+        while queue and queue[0][0] < target - MERGE_PS:
+            when, _, level = heapq.heappop(queue)
+            when = max(when, self._now + 1)
+            await Timer(when - self._now, unit="ps")
+            self._now = when
+            div.value = level
+        if target > self._now:
+            await Timer(target - self._now, unit="ps")
+            self._now = target
+        while queue and queue[0][0] <= target + MERGE_PS:
+            div.value = heapq.heappop(queue)[2]
+
+    def _queue_div(self, edges):
+        if self.div is None:
+            return
+        delay = self.reference.nominal
+        for when in edges:
+            half = self.reference.nominal / 2
+            if self._last_div is not None:
+                half = min(max((when - self._last_div) / 2, 1e-9), half)
+            self._last_div = when
+            rise = int(round((when + delay) * PS))
+            self._div_serial += 1
+            heapq.heappush(self._div_queue, (rise, self._div_serial, 1))
+            self._div_serial += 1
+            heapq.heappush(self._div_queue, (rise + int(round(half * PS)), self._div_serial, 0))
+
+    def _controls(self):
+        band_t, fine, prop_sel, n, pfd_en, hold = (int(h.value) for h in self.out)
+        return Controls(band_t.bit_count(), fine, prop_sel, bool(hold)), n, bool(pfd_en)
+
+    async def _edges(self):
+        reference = self.reference
+        plant = self.plant
+        offset_ps = self._now
+        self._before, _, _ = self._controls()
+        while not self._stopped:
+            base = reference.next_base()
+            rise = offset_ps + int(round(base * PS))
+            fall = offset_ps + int(round((base + reference.period / 2) * PS))
+
+            await self._advance(rise)
+            if not reference.lost:
+                self.clk.value = 1
+            await self._advance(fall)
+
+            after, ratio, pfd_en = self._controls()
+            temperature = None if self.temperature is None else self.temperature(base)
+            early, error = plant.step(self._before, after, max(ratio, 1), pfd_en, temperature)
+            self._before = after
+            self.early_in.value = early
+            self.clk.value = 0
+            self._queue_div(plant.div_edges)
+
+            if error == error and abs(error) > self.largest_error:
+                self.largest_error = abs(error)
+            if self.record:
+                self.errors.append(error)
+                self.words.append(after.fine | after.band << 10)
+                _, base, clean, seen = plant.edge
+                self.modulation.append(0.0 if clean is None else clean - base)
+                self.noise.append(0.0 if clean is None else seen - clean)
+            self.cycle += 1
+            waiters = self._waiters
+            while waiters and waiters[0][0] <= self.cycle:
+                heapq.heappop(waiters)[2].set()
