@@ -21,6 +21,30 @@ PCLK_NS = 10
 CTRL_INPUTS = ("n_cfg", "band_cfg", "fine_cfg", "prop_sel_cfg", "hold_cfg", "en_cfg")
 
 
+class TemperatureProfile:
+    """Die temperature against time: held, or ramped at a rate toward an end and then held."""
+
+    def __init__(self, temp):
+        self.origin = 0.0
+        self.start = temp
+        self.end = temp
+        self.rate = 0.0
+
+    def __call__(self, time):
+        if self.rate == 0.0:
+            return self.start
+        value = self.start + self.rate * (time - self.origin)
+        return min(value, self.end) if self.rate > 0 else max(value, self.end)
+
+    def ramp(self, now, end, rate):
+        """From now, move toward end at rate (K/s, a magnitude); return the ramp's duration."""
+        self.start = self(now)
+        self.origin = now
+        self.end = end
+        self.rate = rate if end >= self.start else -rate
+        return abs(end - self.start) / rate
+
+
 class LoopHarness:
     """Drives clk_ref, div and early, and the APB of fostile_logic, around a Plant.
 
@@ -58,6 +82,8 @@ class LoopHarness:
         self._task = None
         self._stopped = False
         self.lol_rises = 0
+        self.ratio_changes = []
+        self._ratio = None
         self._handles()
 
     def _handles(self):
@@ -67,6 +93,9 @@ class LoopHarness:
         self.div = getattr(dut, "div", None)
         self.out = [dut.band_t, dut.fine, dut.prop_sel, dut.n, dut.pfd_en, dut.hold]
         self.word_out = getattr(dut, "word", None)
+        # The simulator's own handles are read once a cycle, at a fifth of the
+        # cost of the value objects, because reads bound the run time.
+        self._raw = [h._handle for h in self.out]
 
     # controller inputs
 
@@ -102,6 +131,11 @@ class LoopHarness:
         if self.logic:
             dut.presetn.value = 1
 
+    @property
+    def time(self):
+        """Time of the latest reference edge in the plant (s)."""
+        return self.reference._base
+
     def stop(self):
         self._stopped = True
 
@@ -118,12 +152,15 @@ class LoopHarness:
         heapq.heappush(self._waiters, (self.cycle + count, id(event), event))
         await event.wait()
 
-    async def until(self, condition, limit):
-        """Wait, one cycle at a time, until condition() holds; False after limit cycles."""
-        for _ in range(limit):
+    async def until(self, condition, limit, every=16):
+        """Wait until condition() holds, checked every few cycles; False after limit cycles."""
+        waited = 0
+        while waited < limit:
             if condition():
                 return True
-            await self.cycles(1)
+            step = min(every, limit - waited)
+            await self.cycles(step)
+            waited += step
         return condition()
 
     # reference
@@ -225,7 +262,7 @@ class LoopHarness:
             heapq.heappush(self._div_queue, (rise + int(round(half * PS)), self._div_serial, 0))
 
     def _controls(self):
-        band_t, fine, prop_sel, n, pfd_en, hold = (int(h.value) for h in self.out)
+        band_t, fine, prop_sel, n, pfd_en, hold = (h.get_signal_val_long() for h in self._raw)
         return Controls(band_t.bit_count(), fine, prop_sel, bool(hold)), n, bool(pfd_en)
 
     async def _edges(self):
@@ -247,14 +284,18 @@ class LoopHarness:
             temperature = None if self.temperature is None else self.temperature(base)
             early, error = plant.step(self._before, after, max(ratio, 1), pfd_en, temperature)
             self._before = after
+            if ratio != self._ratio:
+                self.ratio_changes.append((self.cycle, ratio))
+                self._ratio = ratio
             self.early_in.value = early
             self.clk.value = 0
             self._queue_div(plant.div_edges)
 
-            if error == error and abs(error) > self.largest_error:
-                self.largest_error = abs(error)
+            size = abs(error) if error == error else reference.nominal / 2
+            if size > self.largest_error:
+                self.largest_error = size
+            self.errors.append(error)
             if self.record:
-                self.errors.append(error)
                 self.words.append(after.fine | after.band << 10)
                 _, base, clean, seen = plant.edge
                 self.modulation.append(0.0 if clean is None else clean - base)

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import sys
 import time
 
 import cocotb
@@ -10,11 +11,13 @@ import numpy as np
 
 from model import measure
 from model import params as schema
-from model.harness import LoopHarness
+from model.harness import LoopHarness, TemperatureProfile
 from model.plant import Oscillator
 from model.reference import F_REF
+from model.run import ROOT
 
 PERIOD = 1 / F_REF
+PROP_SEL = 3
 
 
 def _job():
@@ -23,7 +26,8 @@ def _job():
     return job, schema.load(os.environ["FOSTILE_PARAMS"])
 
 
-def _finish(results, began):
+def _finish(results, harness, began):
+    results["cycles"] = harness.cycle
     results["wall_s"] = time.perf_counter() - began
     with open(os.environ["FOSTILE_RESULT"], "w") as handle:
         json.dump(results, handle, indent=1)
@@ -34,89 +38,189 @@ def preset(oscillator, ratio, temp):
     return oscillator.code_for(ratio * F_REF)
 
 
-async def retune(harness, oscillator, ratio, temp):
-    band, fine = preset(oscillator, ratio, temp)
-    harness.configure(n_cfg=ratio, band_cfg=band, fine_cfg=fine)
-    return band, fine
+class Loop:
+    """Bring-up and ratio changes for either top.
+
+    fostile_logic searches its bands after reset and takes a new N through
+    its CTRL register. fostile_ctrl has neither, so it is given the word that
+    the model computes for the new N at the present temperature, which is what
+    an ideal band search with word scaling would load.
+    """
+
+    def __init__(self, harness, params):
+        self.harness = harness
+        self.oscillator = Oscillator(params)
+        self.regmap = None
+        if harness.logic:
+            sys.path.insert(0, str(ROOT / "tb"))
+            import regmap
+            self.regmap = regmap
+
+    def temp(self):
+        return self.harness.plant.oscillator.temp
+
+    def status(self):
+        harness = self.harness
+        names = ["n", "word", "band"] + (["lock", "lol", "busy", "cal_fail", "ref_lost"]
+                                          if harness.logic else [])
+        shown = ["%s %d" % (name, harness.read(name)) for name in names if name != "band"]
+        return ", ".join(shown + ["band %d" % harness.band, "%.2f degC" % self.temp(),
+                                  "cycle %d" % harness.cycle, "lol rises %d" % harness.lol_rises])
+
+    async def bring_up(self, ratio, limit):
+        harness = self.harness
+        if self.regmap is None:
+            band, fine = preset(self.oscillator, ratio, self.temp())
+            await harness.start(n_cfg=ratio, band_cfg=band, fine_cfg=fine, prop_sel_cfg=PROP_SEL)
+            await harness.cycles(limit // 10)
+            return True
+        await harness.start()
+        await self._write_ctrl(ratio)
+        return await self.wait_lock(limit)
+
+    async def wait_lock(self, limit):
+        harness = self.harness
+        if self.regmap is None:
+            await harness.cycles(limit)
+            return True
+        return await harness.until(lambda: not harness.read("busy") and harness.read("lock"), limit)
+
+    async def _write_ctrl(self, ratio):
+        regmap = self.regmap
+        await self.harness.apb_write(regmap.address("CTRL"),
+                                     regmap.pack("CTRL", n=ratio, prop_sel=PROP_SEL))
+
+    async def set_ratio(self, ratio, limit=400):
+        """Ask for a new N; return the cycle at which the divider takes it."""
+        harness = self.harness
+        if self.regmap is None:
+            band, fine = preset(self.oscillator, ratio, self.temp())
+            harness.configure(n_cfg=ratio, band_cfg=band, fine_cfg=fine)
+        else:
+            await self._write_ctrl(ratio)
+        if not await harness.until(lambda: harness._ratio == ratio, limit):
+            raise RuntimeError("N = %d not launched within %d cycles (%s)" % (ratio, limit, self.status()))
+        return harness.ratio_changes[-1][0]
+
+
+def _window(harness, first, records="errors"):
+    return np.array(getattr(harness, records)[first:harness.cycle])
+
+
+async def _step(loop, old, new, job):
+    """N step from old to new; the largest error from job's after_s on, and before it."""
+    harness = loop.harness
+    if harness._ratio != old:
+        await loop.set_ratio(old)
+        await loop.wait_lock(job["lock_cycles"])
+    first = await loop.set_ratio(new)
+    await harness.cycles(job["after_cycles"] - (harness.cycle - first))
+    errors = _window(harness, first)
+    after = int(round(job["after_s"] / PERIOD))
+    return {"from": old, "to": new, "temp": loop.temp(),
+            "largest_error_s": measure.largest_error_after(errors, after, PERIOD),
+            "early_error_s": measure.largest_error_after(errors[:after], 0, PERIOD),
+            "locked": bool(harness.read("lock")) if harness.logic else None}
 
 
 @cocotb.test()
-async def bandwidth(dut):
-    """Jitter transfer at each N from a 1 ps sinusoidal modulation of the reference."""
+async def corner(dut):
+    """Jitter transfer at each N from a small sinusoidal modulation of the reference, then N steps."""
     began = time.perf_counter()
     job, params = _job()
-    oscillator = Oscillator(params)
-    temp = params["temp"]
     harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"])
-    band, fine = preset(oscillator, job["ratios"][0], temp)
-    await harness.start(n_cfg=job["ratios"][0], band_cfg=band, fine_cfg=fine)
+    loop = Loop(harness, params)
+    if not await loop.bring_up(job["ratios"][0], job["bring_up_cycles"]):
+        raise RuntimeError("no lock after bring-up")
     results = {"ratios": {}}
     for ratio in job["ratios"]:
-        await retune(harness, oscillator, ratio, temp)
-        await harness.cycles(job["lock_cycles"])
+        if harness._ratio != ratio:
+            await loop.set_ratio(ratio)
+        await loop.wait_lock(job["lock_cycles"])
         sweep = []
         for frequency in job["tones"]:
-            cycles_per_period = F_REF / frequency
             harness.modulate(job["amplitude"], frequency)
             await harness.cycles(job["settle_cycles"])
             first = harness.cycle
             await harness.cycles(job["measure_cycles"])
-            errors = np.array(harness.errors[first:harness.cycle])
-            modulation = np.array(harness.modulation[first:harness.cycle])
-            noise = np.array(harness.noise[first:harness.cycle])
-            gain = measure.jitter_transfer(errors, modulation, cycles_per_period, noise)
+            gain = measure.jitter_transfer(_window(harness, first),
+                                           _window(harness, first, "modulation"),
+                                           F_REF / frequency, _window(harness, first, "noise"))
             sweep.append((frequency, 20 * math.log10(abs(gain)), math.degrees(np.angle(gain))))
         harness.modulate(0.0, 0.0)
-        frequencies, gains = [s[0] for s in sweep], [s[1] for s in sweep]
-        bandwidth_hz, peaking_db = measure.bandwidth_and_peaking(frequencies, gains)
+        bandwidth_hz, peaking_db = measure.bandwidth_and_peaking([s[0] for s in sweep],
+                                                                 [s[1] for s in sweep])
         results["ratios"][str(ratio)] = {"sweep": sweep, "bandwidth_hz": bandwidth_hz,
                                          "peaking_db": peaking_db}
-    results["cycles"] = harness.cycle
-    _finish(results, began)
+    results["steps"] = [await _step(loop, old, new, job) for old, new in job["steps"]]
+    _finish(results, harness, began)
 
 
 @cocotb.test()
-async def nstep(dut):
-    """Largest phase error from 3 us after each N step, the new word preset at the present temperature."""
+async def ramp(dut):
+    """Band search at one end, ramps to the other end and back, N steps at each end."""
     began = time.perf_counter()
     job, params = _job()
-    oscillator = Oscillator(params)
-    temp = params["temp"]
-    harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"])
-    results = {"steps": []}
-    start, _ = job["steps"][0]
-    band, fine = preset(oscillator, start, temp)
-    await harness.start(n_cfg=start, band_cfg=band, fine_cfg=fine)
-    await harness.cycles(job["lock_cycles"])
-    for old, new in job["steps"]:
-        if harness.read("n") != old:
-            await retune(harness, oscillator, old, temp)
-            await harness.cycles(job["lock_cycles"])
-        first = harness.cycle
-        await retune(harness, oscillator, new, temp)
-        await harness.cycles(job["after_cycles"])
-        errors = np.array(harness.errors[first:harness.cycle])
-        after = int(round(job["after_s"] / PERIOD))
-        results["steps"].append({
-            "from": old, "to": new,
-            "largest_error_s": measure.largest_error_after(errors, after, PERIOD),
-            "first_error_s": float(np.nanmax(np.abs(errors[:after]))),
-        })
-    results["cycles"] = harness.cycle
-    _finish(results, began)
+    low, high = job["temps"]
+    profile = TemperatureProfile(low)
+    harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"],
+                          temperature=profile, record=False)
+    harness.errors = _Tail(job["after_cycles"] + 8)
+    loop = Loop(harness, params)
+    if not await loop.bring_up(job["legs"][0]["ratio"], job["bring_up_cycles"]):
+        raise RuntimeError("no lock after bring-up")
+    results = {"legs": [], "steps": [], "lol_rises": 0}
+    for leg in job["legs"]:
+        if harness._ratio != leg["ratio"]:
+            results["steps"].append(await _step(loop, harness._ratio, leg["ratio"], job))
+        duration = profile.ramp(harness.time, leg["to"], job["rate"])
+        before, first = harness.lol_rises, harness.cycle
+        harness.largest_error = 0.0
+        await harness.cycles(int(math.ceil(duration / PERIOD)) + job["hold_cycles"])
+        results["legs"].append({
+            "ratio": leg["ratio"], "from": profile.start, "to": leg["to"],
+            "cycles": harness.cycle - first, "lol_rises": harness.lol_rises - before,
+            "largest_error_s": harness.largest_error,
+            "locked": bool(harness.read("lock")) if harness.logic else None,
+            "band": harness.band})
+        results["lol_rises"] += harness.lol_rises - before
+        for old, new in leg.get("steps", []):
+            results["steps"].append(await _step(loop, old, new, job))
+    _finish(results, harness, began)
+
+
+class _Tail:
+    """The last few records only, for runs of millions of cycles."""
+
+    def __init__(self, size):
+        self.size = size
+        self.values = []
+        self.offset = 0
+
+    def append(self, value):
+        self.values.append(value)
+        if len(self.values) > 2 * self.size:
+            drop = len(self.values) - self.size
+            del self.values[:drop]
+            self.offset += drop
+
+    def __getitem__(self, window):
+        return self.values[window.start - self.offset:window.stop - self.offset]
 
 
 @cocotb.test()
 async def lock(dut):
-    """Acquisition from a preset at one N, for development and the harness tests."""
+    """Bring-up at one N, for development and the harness tests."""
     began = time.perf_counter()
     job, params = _job()
-    oscillator = Oscillator(params)
     harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"])
-    band, fine = preset(oscillator, job["ratio"], params["temp"])
-    fine += job.get("fine_offset", 0)
-    await harness.start(n_cfg=job["ratio"], band_cfg=band, fine_cfg=fine)
-    await harness.cycles(job["cycles"])
-    results = {"errors": list(harness.errors), "words": list(harness.words),
-               "preset": [band, fine], "cycles": harness.cycle}
-    _finish(results, began)
+    loop = Loop(harness, params)
+    locked = await loop.bring_up(job["ratio"], job["cycles"])
+    results = {"errors": list(harness.errors), "words": list(harness.words), "locked": locked,
+               "changes": harness.ratio_changes}
+    if harness.logic:
+        results["busy"] = harness.read("busy")
+        results["cal_fail"] = harness.read("cal_fail")
+        results["registers"] = {name: await harness.apb_read(address)
+                                for name, (address, _) in loop.regmap.REGISTERS.items()}
+    _finish(results, harness, began)

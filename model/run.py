@@ -63,6 +63,7 @@ def run_job(top, test, job, params_path, folder):
         "FOSTILE_RESULT": str(result_path),
         "PYTHONPATH": os.pathsep.join([str(ROOT)] + [p for p in [os.environ.get("PYTHONPATH")] if p]),
         "COCOTB_LOG_LEVEL": "WARNING",
+        "COCOTB_TRUST_INERTIAL_WRITES": "1",
     }
     results_xml = runner.test(test_module="model.jobs", hdl_toplevel=top, testcase=test,
                               build_dir=folder / top, test_dir=folder / test, seed=job.get("seed", 1),

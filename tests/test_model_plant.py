@@ -1,0 +1,84 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
+import synthetic_params  # noqa: E402
+from model.plant import Controls, Oscillator, Plant  # noqa: E402
+from model.reference import Reference  # noqa: E402
+
+BAND, FINE = 14, 500
+
+
+def locked_plant(error, offset=0.0, metastable=0.0, ratio=12, seed=1):
+    params = synthetic_params.params(gout=0.0, offset=offset, metastable=metastable)
+    rate = Oscillator(params).rate(BAND, FINE, 3, 0)
+    plant = Plant(params, Reference(rate / ratio), seed=seed)
+    words = Controls(BAND, FINE, 3)
+    plant.start_in_lock(words, ratio, error)
+    return plant, words, rate
+
+
+@pytest.mark.parametrize("ratio", [6, 9, 12])
+def test_divider_counts_n_ring_cycles(ratio):
+    plant, words, rate = locked_plant(0.0, ratio=ratio)
+    edges = []
+    for _ in range(6):
+        plant.step(words, words, ratio, pfd_en=False)
+        edges += plant.div_edges
+    assert np.diff(edges) == pytest.approx(ratio / rate, rel=1e-12)
+
+
+@pytest.mark.parametrize("error, offset, early", [
+    (-100e-12, 0.0, 1), (100e-12, 0.0, 0), (100e-12, 200e-12, 1), (-100e-12, -200e-12, 0)])
+def test_bang_bang_decision(error, offset, early):
+    plant, words, _ = locked_plant(error, offset=offset)
+    decision, measured = plant.step(words, words, 12, pfd_en=False)
+    assert decision == early
+    assert measured == pytest.approx(error, abs=1e-15)
+
+
+def test_metastable_window_gives_both_decisions():
+    decisions = set()
+    for seed in range(12):
+        plant, words, _ = locked_plant(2e-12, metastable=5e-12, seed=seed)
+        decisions.add(plant.step(words, words, 12, pfd_en=False)[0])
+    assert decisions == {0, 1}
+    plant, words, _ = locked_plant(8e-12, metastable=5e-12)
+    assert plant.step(words, words, 12, pfd_en=False)[0] == 0
+
+
+def test_late_divider_is_pulled_in_by_up_pulse():
+    plant, words, rate = locked_plant(50e-12)
+    _, first = plant.step(words, words, 12)
+    delta = (1.3 ** synthetic_params.KAPPA) - 1
+    assert first == pytest.approx(50e-12 / (1 + delta), rel=1e-9)
+    _, second = plant.step(words, words, 12)
+    assert second == pytest.approx(first / (1 + delta), rel=1e-9)
+
+
+def test_early_divider_is_held_back_by_dn_pulse():
+    plant, words, _ = locked_plant(-50e-12)
+    _, first = plant.step(words, words, 12)
+    _, second = plant.step(words, words, 12)
+    delta = 1 - 0.7 ** synthetic_params.KAPPA
+    assert first == pytest.approx(-50e-12, rel=1e-9)
+    assert second == pytest.approx(-50e-12 * (1 - delta), rel=1e-9)
+
+
+def test_lost_reference_gives_no_error_and_early():
+    plant, words, _ = locked_plant(0.0)
+    plant.reference.lost = True
+    decision, error = plant.step(words, words, 12)
+    assert decision == 1 and math.isnan(error)
+
+
+def test_hold_stops_the_ring():
+    plant, words, _ = locked_plant(0.0)
+    held = Controls(BAND, FINE, 3, hold=True)
+    plant.step(held, held, 12)
+    assert plant.div_edges == []
