@@ -26,7 +26,10 @@ RAMP_RATE = 5e3
 RAMP_TEMPS = (-40.0, 125.0)
 STEP_AFTER = 3e-6
 
+# pclk runs at 1 MHz here: the APB block is idle between a few transfers, and
+# a 100 MHz pclk would double the simulator's time a reference cycle.
 COMMON = {
+    "pclk_ns": 1000,
     "seed": SEED,
     "noise_rms": DETECTOR_NOISE_RMS,
     "bring_up_cycles": 600000,

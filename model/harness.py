@@ -5,7 +5,7 @@ from array import array
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Event, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
 from model.plant import Controls, Plant
 from model.reference import F_REF, Reference
@@ -59,7 +59,7 @@ class LoopHarness:
     """
 
     def __init__(self, dut, params, seed=1, noise_rms=DETECTOR_NOISE_RMS, temperature=None,
-                 record=True):
+                 record=True, pclk_ns=PCLK_NS):
         self.dut = dut
         self.params = params
         self.reference = Reference(F_REF, noise_rms=noise_rms, seed=seed)
@@ -82,6 +82,7 @@ class LoopHarness:
         self._task = None
         self._stopped = False
         self.lol_rises = 0
+        self.pclk_ns = pclk_ns
         self.ratio_changes = []
         self._ratio = None
         self._handles()
@@ -93,9 +94,13 @@ class LoopHarness:
         self.div = getattr(dut, "div", None)
         self.out = [dut.band_t, dut.fine, dut.prop_sel, dut.n, dut.pfd_en, dut.hold]
         self.word_out = getattr(dut, "word", None)
-        # The simulator's own handles are read once a cycle, at a fifth of the
-        # cost of the value objects, because reads bound the run time.
+        # The edge loop reads and writes the simulator's own handles, at a fifth
+        # of the cost of value objects, because they bound the run time. Its
+        # writes take effect at once, as cocotb's trusted inertial writes do.
         self._raw = [h._handle for h in self.out]
+        self._clk_raw = self.clk._handle
+        self._early_raw = self.early_in._handle
+        self._div_raw = None if self.div is None else self.div._handle
 
     # controller inputs
 
@@ -118,7 +123,7 @@ class LoopHarness:
             dut.presetn.value = 0
             for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
                 getattr(dut, name).value = 0
-            Clock(dut.pclk, PCLK_NS, unit="ns", impl="gpi").start()
+            Clock(dut.pclk, self.pclk_ns, unit="ns", impl="gpi").start()
             cocotb.start_soon(self._count_lol())
         else:
             self.configure(**{"n_cfg": 12, "band_cfg": 0, "fine_cfg": 512, "prop_sel_cfg": 3,
@@ -193,58 +198,52 @@ class LoopHarness:
     # APB at pclk
 
     async def apb_write(self, address, data):
-        dut = self.dut
-        await RisingEdge(dut.pclk)
-        dut.psel.value, dut.pwrite.value = 1, 1
-        dut.paddr.value, dut.pwdata.value = address, data
-        dut.penable.value = 0
-        await RisingEdge(dut.pclk)
-        dut.penable.value = 1
-        await self._apb_ready()
-        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
-        if int(dut.pslverr.value):
-            raise RuntimeError("APB write to 0x%02x answered with an error" % address)
+        await self._apb(address, data)
 
     async def apb_read(self, address):
-        dut = self.dut
-        await RisingEdge(dut.pclk)
-        dut.psel.value, dut.pwrite.value = 1, 0
-        dut.paddr.value = address
-        dut.penable.value = 0
-        await RisingEdge(dut.pclk)
-        dut.penable.value = 1
-        await self._apb_ready()
-        data = int(dut.prdata.value)
-        error = int(dut.pslverr.value)
-        dut.psel.value, dut.penable.value = 0, 0
-        if error:
-            raise RuntimeError("APB read of 0x%02x answered with an error" % address)
-        return data
+        return await self._apb(address, None)
 
-    async def _apb_ready(self):
+    async def _apb(self, address, data):
+        """One transfer, driven on falling pclk edges so that no input moves at a sampling edge."""
+        dut = self.dut
+        await FallingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.pwrite.value = int(data is not None)
+        dut.paddr.value = address
+        dut.pwdata.value = data or 0
+        dut.penable.value = 0
+        await FallingEdge(dut.pclk)
+        dut.penable.value = 1
         for _ in range(64):
-            await RisingEdge(self.dut.pclk)
-            if int(self.dut.pready.value):
-                return
-        raise RuntimeError("APB transfer without pready")
+            await RisingEdge(dut.pclk)
+            if int(dut.pready.value):
+                break
+        else:
+            raise RuntimeError("APB transfer at 0x%02x without pready" % address)
+        await FallingEdge(dut.pclk)
+        value = int(dut.prdata.value)
+        error = int(dut.pslverr.value)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+        if error:
+            raise RuntimeError("APB transfer at 0x%02x answered with an error" % address)
+        return value
 
     # edges
 
     async def _advance(self, target):
         """Move simulation time to target (ps), writing div edges due on the way."""
         queue = self._div_queue
-        div = self.div
         while queue and queue[0][0] < target - MERGE_PS:
             when, _, level = heapq.heappop(queue)
             when = max(when, self._now + 1)
-            await Timer(when - self._now, unit="ps")
+            await Timer(when - self._now, unit="step")
             self._now = when
-            div.value = level
+            self._div_raw.set_signal_val_binstr(0, level)
         if target > self._now:
-            await Timer(target - self._now, unit="ps")
+            await Timer(target - self._now, unit="step")
             self._now = target
         while queue and queue[0][0] <= target + MERGE_PS:
-            div.value = heapq.heappop(queue)[2]
+            self._div_raw.set_signal_val_binstr(0, heapq.heappop(queue)[2])
 
     def _queue_div(self, edges):
         if self.div is None:
@@ -257,9 +256,9 @@ class LoopHarness:
             self._last_div = when
             rise = int(round((when + delay) * PS))
             self._div_serial += 1
-            heapq.heappush(self._div_queue, (rise, self._div_serial, 1))
+            heapq.heappush(self._div_queue, (rise, self._div_serial, "1"))
             self._div_serial += 1
-            heapq.heappush(self._div_queue, (rise + int(round(half * PS)), self._div_serial, 0))
+            heapq.heappush(self._div_queue, (rise + int(round(half * PS)), self._div_serial, "0"))
 
     def _controls(self):
         band_t, fine, prop_sel, n, pfd_en, hold = (h.get_signal_val_long() for h in self._raw)
@@ -277,7 +276,7 @@ class LoopHarness:
 
             await self._advance(rise)
             if not reference.lost:
-                self.clk.value = 1
+                self._clk_raw.set_signal_val_binstr(0, "1")
             await self._advance(fall)
 
             after, ratio, pfd_en = self._controls()
@@ -287,8 +286,8 @@ class LoopHarness:
             if ratio != self._ratio:
                 self.ratio_changes.append((self.cycle, ratio))
                 self._ratio = ratio
-            self.early_in.value = early
-            self.clk.value = 0
+            self._early_raw.set_signal_val_binstr(0, "1" if early else "0")
+            self._clk_raw.set_signal_val_binstr(0, "0")
             self._queue_div(plant.div_edges)
 
             size = abs(error) if error == error else reference.nominal / 2

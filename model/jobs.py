@@ -11,7 +11,7 @@ import numpy as np
 
 from model import measure
 from model import params as schema
-from model.harness import LoopHarness, TemperatureProfile
+from model.harness import PCLK_NS, LoopHarness, TemperatureProfile
 from model.plant import Oscillator
 from model.reference import F_REF
 from model.run import ROOT
@@ -128,7 +128,8 @@ async def corner(dut):
     """Jitter transfer at each N from a small sinusoidal modulation of the reference, then N steps."""
     began = time.perf_counter()
     job, params = _job()
-    harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"])
+    harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"],
+                          pclk_ns=job.get("pclk_ns", PCLK_NS))
     loop = Loop(harness, params)
     if not await loop.bring_up(job["ratios"][0], job["bring_up_cycles"]):
         raise RuntimeError("no lock after bring-up")
@@ -164,7 +165,7 @@ async def ramp(dut):
     low, high = job["temps"]
     profile = TemperatureProfile(low)
     harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"],
-                          temperature=profile, record=False)
+                          temperature=profile, record=False, pclk_ns=job.get("pclk_ns", PCLK_NS))
     harness.errors = _Tail(job["after_cycles"] + 8)
     loop = Loop(harness, params)
     if not await loop.bring_up(job["legs"][0]["ratio"], job["bring_up_cycles"]):
@@ -213,7 +214,8 @@ async def lock(dut):
     """Bring-up at one N, for development and the harness tests."""
     began = time.perf_counter()
     job, params = _job()
-    harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"])
+    harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"],
+                          pclk_ns=job.get("pclk_ns", PCLK_NS))
     loop = Loop(harness, params)
     locked = await loop.bring_up(job["ratio"], job["cycles"])
     results = {"errors": list(harness.errors), "words": list(harness.words), "locked": locked,

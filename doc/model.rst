@@ -1,0 +1,103 @@
+Loop model
+==========
+
+The loop model (``model/``) advances the Fostile loop one reference cycle at a time. The analog blocks are Python, fitted to their transistor benches at the corner, and the logic is the RTL itself, run in Icarus under cocotb. The model gives the rows that the transistor loop cannot reach in a transient: bandwidth and peaking at every N, the phase error after an N step, and loss of lock through a temperature ramp.
+
+Plant
+-----
+
+The ring is a two-terminal load. At each temperature its I-V curve V_ring(I) and tuning curve f(I) come from the ring bench, the voltage interpolated linearly in current and the frequency as a power law between points, so that the local exponent is κ = (I/f) · K_I with K_I = df/dI. Between the curves at -40, 27 and 125 °C the voltage and log f are interpolated linearly in temperature.
+
+The DAC gives I = i_base + band · i_band + fine · i_lsb - gout · (V - v_at), with each coefficient interpolated in temperature. Its operating point is the solution of I = I_dac(V_ring(I)) + I_extra, found by fixed-point iteration, which converges at the rate gout / g_ring. The proportional path adds I_extra = ± Ip with Ip = α · I_dac at the word's own operating point, α taken from the prop bench for each prop_sel. The DAC's output conductance therefore takes its share of every proportional pulse, as it does on transistors.
+
+Each step of the plant covers the stretch from one falling reference edge to the next, which holds one rising edge. Within it the ring runs at the frequency of the band and fine word that the logic drove before that rising edge, and of the new word after it, each shifted while an UP or DN pulse is on. The divider counts N ring cycles, with N taken at each divider edge from the logic's ``n`` output, which the RTL launches on the falling edge. The PFD is a tristate state machine on the reference edge and the divider edge, so cycle slips and frequency acquisition follow from it without special cases. With matched UP and DN currents the pulse overlap cancels in ``vring``, so it is carried in the parameters but moves no phase.
+
+The bang-bang detector samples the reference at the divider edge shifted by the measured offset (BBPD zero minus PFD zero). Within the measured metastable half-width of a reference edge it returns a seeded random decision. Its decision reaches ``early`` at the end of the stretch, so the first synchroniser flop takes it at the next rising edge, as it does in lock on transistors.
+
+The reference can carry sinusoidal phase modulation, a frequency offset, and loss and return. A seeded white phase noise is added to the reference edge that the two detectors see. The jitter estimate by source does not exist yet, so its rms is the plan's random-jitter budget, 3.5 ps (``DETECTOR_NOISE_RMS``). It sets the bang-bang detector's gain, sqrt(2/π)/σ, and the 1 ps modulation that measures the bandwidth stays below it.
+
+The temperature of the die follows a profile of holds and ramps. The ring and DAC curves are rebuilt whenever the temperature has moved by 2 mK, which at 5 °C/ms is every 20 reference cycles.
+
+Parameters
+----------
+
+One JSON file a corner holds the block parameters in SI units. ``model.params.load`` and ``save`` check every field and raise ``ParamsError`` on a missing or garbled one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Contents
+   * - corner, process, vdd, temp
+     - the corner's name, process, supply (V) and temperature (°C)
+   * - ring.curves
+     - for each temperature (at least -40, 27 and 125 °C): current ``i`` (A, ascending), ``v`` of ``vring`` (V) and ``f`` (Hz), the ring with its readout and ``outbuf`` load
+   * - dac.curves
+     - for each temperature: ``i_base``, ``i_band``, ``i_lsb`` (A), ``gout`` (S) and ``v_at`` (V)
+   * - prop.alpha
+     - Ip / I_dac for prop_sel 0 to 7
+   * - detector
+     - ``offset`` (BBPD zero minus PFD zero), ``overlap`` (UP and DN on together at each compare) and ``metastable`` (half-width of the undecided window), all in seconds
+
+Harness
+-------
+
+``model.harness.LoopHarness`` drives the RTL from Python. It works with ``fostile_logic`` and with ``fostile_ctrl``, which has configuration inputs in place of the APB block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Member
+     - Use
+   * - ``LoopHarness(dut, params, seed, noise_rms, temperature, record)``
+     - builds the plant and the reference; ``temperature`` is a function of time or a ``TemperatureProfile``
+   * - ``await start(reset_cycles, **config)``
+     - resets the logic, starts ``pclk`` and the edge loop; for ``fostile_ctrl`` it sets the configuration inputs
+   * - ``await cycles(count)``, ``await until(condition, limit)``
+     - waits counted in reference cycles
+   * - ``await apb_write(address, data)``, ``await apb_read(address)``
+     - one APB transfer, driven on falling ``pclk`` edges; ``pslverr`` raises
+   * - ``modulate(amplitude, frequency)``, ``set_frequency_offset(ppm)``, ``lose_reference()``, ``restore_reference()``
+     - the reference
+   * - ``errors``, ``words``, ``modulation``, ``noise``, ``largest_error``, ``lol_rises``, ``ratio_changes``
+     - records by reference cycle: phase error at the detector (div minus ref, NaN when no divider edge falls in the stretch), band and fine word, the reference's own modulation and the detector noise
+   * - ``read(name)``, ``band``, ``fine``, ``cycle``, ``time``
+     - the logic's outputs and the plant's clock
+
+The harness writes ``clk_ref``, ``early`` and ``div`` at timed events. ``div`` reaches the logic one nominal reference period after the plant's divider edge, because the plant knows an edge only once its stretch is done. A count of ``div`` edges against the reference therefore differs from the plant's by at most one at the ends of a window. Events within 1 ns of each other share one simulator call. cocotb's inertial writes are trusted (``COCOTB_TRUST_INERTIAL_WRITES``), and every input changes at a timed event or a falling ``pclk`` edge, never at an edge that samples it.
+
+A locked cycle costs about 70 µs with ``fostile_ctrl`` and about 130 µs with ``fostile_logic`` and its ``pclk``. An open-loop cycle of band search costs more, because divider edges no longer share events with the reference.
+
+Bench
+-----
+
+``benches/model.py`` is the ``model`` command bench. It calls ``model.characterise.measure_all`` at the corner, saves the parameters in the run folder, and runs two cocotb jobs of ``model/jobs.py`` on ``fostile_logic`` with seed 1. Every figure it prints comes from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Run
+     - Figures
+   * - ``corner``
+     - band search at the corner's temperature, then at each N from 6 to 12 a sweep of 15 tones from 0.1 to 6.5 MHz of 1 ps sinusoidal phase modulation, each 1000 cycles to settle and 10000 to measure; then N steps 6 to 12 and 12 to 6
+     - ``bandwidth_mhz`` and ``peaking_db`` at each N, ``nstep_phase_error_ns`` for each step
+   * - ``ramp``
+     - band search at -40 °C and N = 12, a ramp to 125 °C at 5 °C/ms, N steps 12 to 6 and 6 to 12 there, a ramp back to -40 °C at N = 6, and N steps 6 to 12 and 12 to 6 after the whole ramp
+     - ``ramp_lol_flags`` (rising edges of ``lol`` during the two ramps), ``nstep_phase_error_ns`` for each step
+
+The jitter transfer at a tone is the divider's phase over the phase that the detectors see, both taken at the tone by a fit over whole periods. The detector noise at the tone is part of that input, so the loop's response to it does not count as error. The bandwidth is the first fall through -3.01 dB, interpolated in dB against log frequency, and the peaking is the largest gain, or 0 dB where the transfer never exceeds unity. The N-step figure is the largest magnitude of phase error from 3 µs after the divider takes the new ratio to 20 µs after it. An edge with no divider edge in its stretch counts as half a reference period.
+
+The ramp covers about 3.3 million reference cycles. It runs in about 7 minutes at about 130 µs a cycle, and the ``corner`` job in about 4 minutes.
+
+Comparison with transistors
+---------------------------
+
+``model.compare.frequency_step(params, band, fine, n, prop_sel, step_ppm, cycles)`` returns the phase error at the detector (s, div minus ref) at each reference edge after a step of the reference frequency. The loop starts in lock at that word: the reference runs at the word's own frequency over N, the divider edge sits on the PFD's zero, and the integral path is in its tracking gear with a zero fraction. The integral path there is a Python copy of ``rtl/integral_path.sv`` and ``rtl/delta_sigma.sv`` with the two-flop synchroniser, so the call needs no simulator. With ``integral=False`` only the proportional path acts.
+
+With a late divider the UP pulse speeds the ring until the divider edge, so e[k+1] = (e[k] + r) / (1 + δ) with δ = (1 + α)^κ - 1 and r the period change. With an early one the DN pulse slows it after the edge, so e[k+1] = (1 - δ') e[k] + r with δ' = 1 - (1 - α)^κ. Both gains are near α · κ, and the tests hold the model to these recursions on a ring with an exact power law.
+
+Limits of the model
+-------------------
+
+The model has no UP and DN current mismatch, no settling of the DAC after a code step, no filtered ``vbp`` and no device noise other than the white detector noise. The reference spur and the static phase error are rows of the transistor loop.
