@@ -1,6 +1,7 @@
 """Model bench: block parameters at the corner, then the edge-by-edge loop around the logic RTL."""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -89,10 +90,18 @@ def main():
         raise run.RunError("fostile_logic is not in rtl/, so band search, recentring and the "
                            "loss-of-lock flag cannot run")
 
-    results = {}
-    if args.only in (None, "corner"):
-        corner = run.run_job(top, "corner", CORNER_JOB, params_path, folder)
-        results["corner"] = corner
+    # The two jobs run side by side, one simulator each.
+    jobs = {"corner": CORNER_JOB, "ramp": RAMP_JOB}
+    if args.only:
+        jobs = {args.only: jobs[args.only]}
+    run.build(top, folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        running = {name: pool.submit(run.run_job, top, name, job, params_path, folder)
+                   for name, job in jobs.items()}
+        results = {name: future.result() for name, future in running.items()}
+
+    if "corner" in results:
+        corner = results["corner"]
         for ratio in RATIOS:
             print("bandwidth_mhz = %.3f" % (corner["ratios"][str(ratio)]["bandwidth_hz"] / 1e6))
         for ratio in RATIOS:
@@ -100,10 +109,8 @@ def main():
         for step in corner["steps"]:
             print("nstep_phase_error_ns = %.4f" % (step["largest_error_s"] * 1e9))
         print("corner_minutes = %.2f" % (corner["wall_s"] / 60))
-
-    if args.only in (None, "ramp"):
-        ramp = run.run_job(top, "ramp", RAMP_JOB, params_path, folder)
-        results["ramp"] = ramp
+    if "ramp" in results:
+        ramp = results["ramp"]
         for step in ramp["steps"]:
             print("nstep_phase_error_ns = %.4f" % (step["largest_error_s"] * 1e9))
         print("ramp_lol_flags = %d" % ramp["lol_rises"])

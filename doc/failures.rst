@@ -101,3 +101,12 @@ DC point of the closed deck at the fast corner
 
 Ring bench on the planted ring fault
    With the auxiliary inverters driven from the wrong stage, the ring bench gave fmax = 194.7 MHz at the typical corner, a clean miss of range_high. At -40 °C the same bench stopped with "timestep too small" on the bias node ``vbn`` at band 0, so the row errs there instead of failing, and the fault does not count as caught. This is open and listed in ``signoff/pending``.
+
+Loop model
+----------
+
+APB writes at the sampling edge
+   The model's harness first drove the APB inputs right after the rising ``pclk`` edge. With cocotb's inertial writes trusted, Icarus took those inputs at the same edge in some cases and not in others, so a write of N = 6 to ``CTRL`` never reached the register and the ratio did not change. The harness now drives every APB input on the falling edge of ``pclk``.
+
+Detector noise in the jitter transfer
+   The first sweeps divided the divider's phase at the tone by the 1 ps modulation alone. The loop's response to the 3.5 ps detector noise at the same frequency then scattered the gain by about ±0.5 dB from tone to tone, which is a quarter of the peaking limit. The detector noise at the tone is now part of the stimulus, and the scatter fell to about ±0.2 dB.

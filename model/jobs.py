@@ -18,6 +18,7 @@ from model.run import ROOT
 
 PERIOD = 1 / F_REF
 PROP_SEL = 3
+CTRL_SETTLE = 2000
 
 
 def _job():
@@ -72,7 +73,7 @@ class Loop:
         if self.regmap is None:
             band, fine = preset(self.oscillator, ratio, self.temp())
             await harness.start(n_cfg=ratio, band_cfg=band, fine_cfg=fine, prop_sel_cfg=PROP_SEL)
-            await harness.cycles(limit // 10)
+            await harness.cycles(min(limit, CTRL_SETTLE))
             return True
         await harness.start()
         await self._write_ctrl(ratio)

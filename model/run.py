@@ -65,11 +65,15 @@ def run_job(top, test, job, params_path, folder):
         "COCOTB_LOG_LEVEL": "WARNING",
         "COCOTB_TRUST_INERTIAL_WRITES": "1",
     }
-    results_xml = runner.test(test_module="model.jobs", hdl_toplevel=top, testcase=test,
-                              build_dir=folder / top, test_dir=folder / test, seed=job.get("seed", 1),
-                              extra_env=environment, log_file=folder / (test + ".log"))
+    log = folder / (test + ".log")
+    try:
+        results_xml = runner.test(test_module="model.jobs", hdl_toplevel=top, testcase=test,
+                                  build_dir=folder / top, test_dir=folder / test,
+                                  seed=job.get("seed", 1), extra_env=environment, log_file=log)
+    except SystemExit:
+        raise RunError("cocotb job %s failed; see %s" % (test, log)) from None
     failed = failures(results_xml)
     if failed or not result_path.is_file():
         raise RunError("cocotb job %s failed (%s); see %s" % (test, ", ".join(failed) or "no result",
-                                                             folder / (test + ".log")))
+                                                             log))
     return json.loads(result_path.read_text())
