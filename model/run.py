@@ -3,6 +3,7 @@
 import json
 import os
 import pathlib
+import sys
 import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -40,6 +41,8 @@ def build(top, folder):
 
 
 def failures(results_xml):
+    if not pathlib.Path(results_xml).is_file():
+        raise RunError("no results from cocotb in %s" % results_xml)
     tree = ElementTree.parse(results_xml)
     cases = tree.findall(".//testcase")
     if not cases:
@@ -66,6 +69,10 @@ def run_job(top, test, job, params_path, folder):
         "COCOTB_TRUST_INERTIAL_WRITES": "1",
     }
     log = folder / (test + ".log")
+    # The runner hands this process's own search path to the simulator, and
+    # benches/ holds a script named like the package, so the root goes first.
+    if sys.path[0] != str(ROOT):
+        sys.path.insert(0, str(ROOT))
     try:
         results_xml = runner.test(test_module="model.jobs", hdl_toplevel=top, testcase=test,
                                   build_dir=folder / top, test_dir=folder / test,
