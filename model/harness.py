@@ -93,7 +93,6 @@ class LoopHarness:
         self.early_in = dut.early
         self.div = getattr(dut, "div", None)
         self.out = [dut.band_t, dut.fine, dut.prop_sel, dut.n, dut.pfd_en, dut.hold]
-        self.word_out = getattr(dut, "word", None)
         # The edge loop reads and writes the simulator's own handles, at a fifth
         # of the cost of value objects, because they bound the run time. Its
         # writes take effect at once, as cocotb's trusted inertial writes do.

@@ -1,0 +1,27 @@
+Attempts at unmet rows
+======================
+
+Each entry gives a row that the design does not meet yet, what was tried and the figure it gave. A row may stay unmet only after three recorded attempts.
+
+nstep_phase_error
+-----------------
+
+The row holds at the temperature of the band search and fails at the other end of the temperature range. Band search at -40 °C, a ramp to 125 °C at 5 °C/ms, and then an N step leave the loop 5.6 to 7.4 ns from the reference at 3 µs, at the typical and the slow corner. After the whole ramp, back at -40 °C, the steps hold within 0.04 ns. The cause is the scaling of a stored word by one current ratio. At fixed current the measured ring runs faster when hot at the bottom of its range and slower when hot at the top, so the current that gives a frequency moves by a different ratio at each N. The model's figures below are from ``benches/model.py`` with the parameters that ``model.characterise.measure_all`` measured at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was run
+     - Figure
+   * - 1
+     - The logic as built, a stored word scaled by the ratio of the live word's current to its value at band search (``ramp`` job, typical and slow corners)
+     - 5.94, 7.39 and 5.94 ns at typical; 5.59, 7.04 and 5.63 ns at slow; 0.003 to 0.033 ns for every step at the search temperature
+   * - 2
+     - The frequency of the loaded word computed in the model from the measured curves, to separate the logic from the loop: search at -40 °C, step at 125 °C
+     - ratio scaling 8.0 % fast at 12 to 6 and 7.0 % slow at 6 to 12 (typical), which the proportional path holds as about 7 ns
+   * - 3
+     - Other scaling rules in the same computation, at both search temperatures and both step directions: an equal shift in current, and the log of the ratio scaled by a factor for each N fitted between 27 and 125 °C
+     - equal shift 1.7 to 7.2 % off; per-N factor 0.28 to 0.83 % off at typical and slow
+
+The per-N factor brings the loaded word within about 1 %, which the proportional path alone would hold as about 0.7 ns before the integral acts. This is an estimate, not a run. It is a change to the logic's word scaling and its tables, and it has not been made yet.
