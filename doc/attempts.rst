@@ -6,7 +6,7 @@ Each entry gives a row that the design does not meet yet, what was tried and the
 nstep_phase_error
 -----------------
 
-The row holds at the temperature of the band search and fails at the other end of the temperature range. Band search at -40 °C, a ramp to 125 °C at 5 °C/ms, and then an N step leave the loop 5.6 to 7.4 ns from the reference at 3 µs, at the typical and the slow corner. After the whole ramp, back at -40 °C, the steps hold within 0.04 ns. The cause is the scaling of a stored word by one current ratio. At fixed current the measured ring runs faster when hot at the bottom of its range and slower when hot at the top, so the current that gives a frequency moves by a different ratio at each N. The model's figures below are from ``benches/model.py`` with the parameters that ``model.characterise.measure_all`` measured at each corner.
+The row holds at the temperature of the band search and fails at the other end of the temperature range. Band search at -40 °C, a ramp to 125 °C at 5 °C/ms, and then an N step leave the loop 5.5 to 8.6 ns from the reference at 3 µs, at every corner. After the whole ramp, back at -40 °C, the steps hold within 0.02 ns. The cause is the scaling of a stored word by one current ratio. At fixed current the measured ring runs faster when hot at the bottom of its range and slower when hot at the top, so the current that gives a frequency moves by a different ratio at each N. The model's figures below are from ``benches/model.py`` with the parameters that ``model.characterise.measure_all`` measured at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The row holds at the temperature of the band search and fails at the other end o
      - What was run
      - Figure
    * - 1
-     - The logic as built, a stored word scaled by the ratio of the live word's current to its value at band search (``ramp`` job, typical and slow corners)
-     - 5.94, 7.39 and 5.94 ns at typical; 5.59, 7.04 and 5.63 ns at slow; 0.003 to 0.033 ns for every step at the search temperature
+     - The logic as built, a stored word scaled by the ratio of the live word's current to its value at band search (``ramp`` job at each corner)
+     - 6.03, 7.56 and 5.99 ns at typical; 5.54, 6.91 and 5.54 ns at slow; 6.76, 8.59 and 6.76 ns at fast; 0.004 to 0.018 ns for every step at the search temperature
    * - 2
      - The frequency of the loaded word computed in the model from the measured curves, to separate the logic from the loop: search at -40 °C, step at 125 °C
      - ratio scaling 8.0 % fast at 12 to 6 and 7.0 % slow at 6 to 12 (typical), which the proportional path holds as about 7 ns

@@ -66,12 +66,12 @@ Harness
 
 The harness writes ``clk_ref``, ``early`` and ``div`` at timed events. ``div`` reaches the logic one nominal reference period after the plant's divider edge, because the plant knows an edge only once its stretch is done. A count of ``div`` edges against the reference therefore differs from the plant's by at most one at the ends of a window. Events within 1 ns of each other share one simulator call. cocotb's inertial writes are trusted (``COCOTB_TRUST_INERTIAL_WRITES``), and every input changes at a timed event or a falling ``pclk`` edge, never at an edge that samples it.
 
-A locked cycle costs about 70 µs with ``fostile_ctrl`` and about 130 µs with ``fostile_logic`` and its ``pclk``. An open-loop cycle of band search costs more, because divider edges no longer share events with the reference.
+A locked cycle costs about 70 µs with ``fostile_ctrl``. With ``fostile_logic`` it costs about 80 µs when ``pclk`` runs at 1 MHz and about 150 µs at 100 MHz, because Icarus then spends as long on the logic and its clock as Python spends on the plant. A cycle of band search costs more, because the divider edges of an open loop no longer share events with the reference.
 
 Bench
 -----
 
-``benches/model.py`` is the ``model`` command bench. It calls ``model.characterise.measure_all`` at the corner, saves the parameters in the run folder, and runs two cocotb jobs of ``model/jobs.py`` on ``fostile_logic`` with seed 1. Every figure it prints comes from the model.
+``benches/model.py`` is the ``model`` command bench. It calls ``model.characterise.measure_all`` at the corner, saves the parameters in the run folder, and runs two cocotb jobs of ``model/jobs.py`` on ``fostile_logic`` side by side, one simulator each, with seed 1 and ``pclk`` at 1 MHz. Every figure it prints comes from the model. While designing, ``python3 benches/model.py --params FILE`` runs the jobs on a parameter file instead of the corner's measurement.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,64 @@ Bench
 
 The jitter transfer at a tone is the divider's phase over the phase that the detectors see, both taken at the tone by a fit over whole periods. The detector noise at the tone is part of that input, so the loop's response to it does not count as error. The bandwidth is the first fall through -3.01 dB, interpolated in dB against log frequency, and the peaking is the largest gain, or 0 dB where the transfer never exceeds unity. The N-step figure is the largest magnitude of phase error from 3 µs after the divider takes the new ratio to 20 µs after it. An edge with no divider edge in its stretch counts as half a reference period.
 
-The ramp covers about 3.3 million reference cycles. It runs in about 7 minutes at about 130 µs a cycle, and the ``corner`` job in about 4 minutes.
+The ramp job covers 3.3 million reference cycles of ramp and about 0.3 million of band search and N steps.
+
+Figures
+-------
+
+The figures below come from the model, from one ``signoff sim signoff/fostile.toml model --corner NAME`` run at each corner, with the parameters that ``measure_all`` measured on the schematic in that run. Bandwidth and peaking are the range over N = 6 to 12. The N-step figures are the largest over the two steps at the corner's temperature, over the steps at 125 °C after band search at -40 °C, and over the steps back at -40 °C after the whole ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - bandwidth_mhz
+     - 1.484 to 1.647
+     - 1.458 to 1.604
+     - 1.715 to 1.833
+   * - peaking_db
+     - 0.786 to 1.241
+     - 0.650 to 1.451
+     - 0.716 to 1.134
+   * - nstep_phase_error_ns, at the corner's temperature
+     - 0.0088
+     - 0.0059
+     - 0.0059
+   * - nstep_phase_error_ns, at 125 °C after band search at -40 °C
+     - 7.56
+     - 6.91
+     - 8.59
+   * - nstep_phase_error_ns, at -40 °C after the whole ramp
+     - 0.0135
+     - 0.0182
+     - 0.0057
+   * - ramp_lol_flags
+     - 0
+     - 0
+     - 0
+   * - measure_all, minutes
+     - 7.25
+     - 6.64
+     - 10.02
+   * - corner job beside the ramp job, minutes
+     - 2.59
+     - 2.02
+     - 3.11
+   * - ramp job, minutes
+     - 6.00
+     - 5.04
+     - 6.41
+   * - whole bench, minutes
+     - 13.26
+     - 11.70
+     - 16.46
+
+The steps at 125 °C after band search at -40 °C miss the specification's 1 ns. The word that the logic scales from the search misses the frequency by about 7 to 8 % at the typical and slow corners, which the proportional path holds as 6 to 9 ns. The analysis and the attempts are in ``doc/attempts.rst``.
+
+The temperature ramp with bands at 15 % overlap is not run by the bench. It would add a second ramp job of about 6 minutes, which the 20 minutes a corner do not hold beside the two jobs of two simulators.
 
 Comparison with transistors
 ---------------------------
