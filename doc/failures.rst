@@ -125,3 +125,12 @@ Temperature set as an option
 
 Short bisection of a mismatch sample
    With the BBPD zero of each mismatch sample bisected in three runs over ±8 ps about its place without mismatch, sample 2 at the typical corner saw only early decisions after an early one, because its zero had moved 6 ps, into the outermost eighth of the bracket where three steps cannot confirm it. The search fell back to its ±160 ps bracket and took twice as long. The short search now spans ±16 ps in four runs.
+
+Loop model
+----------
+
+APB writes at the sampling edge
+   The model's harness first drove the APB inputs right after the rising ``pclk`` edge. With cocotb's inertial writes trusted, Icarus took those inputs at the same edge in some cases and not in others, so a write of N = 6 to ``CTRL`` never reached the register and the ratio did not change. The harness now drives every APB input on the falling edge of ``pclk``.
+
+Detector noise in the jitter transfer
+   The first sweeps divided the divider's phase at the tone by the 1 ps modulation alone. The loop's response to the 3.5 ps detector noise at the same frequency then scattered the gain by about ±0.5 dB from tone to tone, which is a quarter of the peaking limit. The detector noise at the tone is now part of the stimulus, and the scatter fell to about ±0.2 dB.
