@@ -1,5 +1,9 @@
-"""Closed loop on transistors at N = 12: preset from the corner's own tuning, then lock."""
+"""Closed loop on transistors at N = 12: preset from the corner's own tuning, lock, then a
+reference frequency step compared with the loop model."""
 
+import importlib
+import inspect
+import json
 import pathlib
 import string
 import subprocess
@@ -14,6 +18,7 @@ import measure  # noqa: E402
 import sim  # noqa: E402
 
 DECKS = sim.ROOT / "benches" / "decks"
+DIVIDER_STATE = DECKS / "divider_state.txt"
 
 N = 12
 F_REF = 50e6
@@ -23,38 +28,81 @@ PROP_SEL = 3
 STEP = 1 / F_TARGET / 50
 EDGE = 200e-12
 LOGIC_EDGE = 80e-12
+BAND_CODES = 768
+TOP_CODE = 15 * BAND_CODES + 1023
 
+# tuning runs
 TUNE_RELEASE = 2e-9
-TUNE_FROM = 32e-9
-TUNE_STOP = 82e-9
-TUNE_RUNS = 8
+TUNE_FROM = 16e-9
+TUNE_UNTIL = 44e-9
+UP_ON = 46e-9
+UP_FROM = 52e-9
+TUNE_STOP = 66e-9
+TUNE_RUNS = 6
+TUNE_CODES = 2.0
+TUNE_START = (7 * BAND_CODES + 512, 10 * BAND_CODES + 512)
 
-REF_START = 5e-9
-RST_RELEASE = 12e-9
-HOLD_OFF = 55e-9
-RELEASE_EDGE = 65e-9
-SETTLE = 10e-9
-PREFIX_STOP = 100e-9
-REF_SHIFT_AT = 90e-9
-ENABLE_AT = 120e-9
-
-PHASE_OFFSET = 5e-9
+# closed run
+REF_START = 3e-9
+RST_RELEASE = 2e-9
+HOLD_OFF = 10e-9
+RELEASE_EDGE = REF_START + 2 * PERIOD
+REF_SHIFT_AT = RELEASE_EDGE + 2e-9
+ENABLE_AT = RELEASE_EDGE + 17e-9
+PHASE_OFFSET = 3e-9
 MIN_INITIAL_ERROR = 2e-9
-RUN_CYCLES = 60
+SETTLE_CYCLES = 16
 LOCK_CYCLES = 20
 LOCK_BOUND = 150e-12
 LOCK_TOL = 5e-4
 
+# the controller's hold reaches mid-swing this long after the reference source's edge starts
+HOLD_DELAY = 0.24e-9
 
-def ref_pwl(vdd, stop, shift=0.0):
-    """Reference from a 50 ohm source with 200 ps edges; edges after REF_SHIFT_AT move by shift."""
+# the divider state at the dc point is the one just after a div edge, with the clock low,
+# so its next rising edge comes on the eleventh clock edge, about this long after it
+FIRST_COUNT = 11
+DIVIDER_DELAY = 0.25e-9
+
+# frequency step
+STEP_PPM = 5000.0
+STEP_CYCLES = 25
+
+MISMATCH_SEEDS = tuple(range(1, 17))
+METASTABLE = 1e-12
+RING_SPACING = 1e-3
+
+
+def split_code(code):
+    band = min(15, max(0, int(round((code - 512) / BAND_CODES))))
+    return band, min(1023, max(0, code - BAND_CODES * band))
+
+
+def reference_rises(stop, shift=0.0, step_edge=None, step_ppm=0.0):
+    """Rising edges of the reference source: edges after REF_SHIFT_AT move by shift, and
+    from edge step_edge on each period is shorter by the factor 1 + step_ppm / 1e6."""
+    rises = []
+    at = REF_START
+    index = 0
+    while at < stop:
+        rises.append(at)
+        period = PERIOD
+        if step_edge is not None and index + 1 >= step_edge:
+            period = PERIOD / (1 + step_ppm * 1e-6)
+        following = at + period
+        if at <= REF_SHIFT_AT < following:
+            following += shift
+        at = following
+        index += 1
+    return np.array(rises)
+
+
+def ref_pwl(vdd, rises):
+    """Reference from a 50 ohm source with 200 ps edges and half-period high time."""
     points = [(0.0, 0.0)]
-    start = REF_START
-    while start < stop:
-        rise = start + (shift if start > REF_SHIFT_AT else 0.0)
+    for rise in rises:
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd),
                    (rise + PERIOD / 2 + EDGE, 0.0)]
-        start += PERIOD
     return " ".join("%.6g %.6g" % point for point in points)
 
 
@@ -75,25 +123,51 @@ def config_sources(band, fine, vdd):
     return "\n".join(lines)
 
 
-def code_sources(band, fine, vdd):
-    """The logic's outputs at a fixed code, through the same 1 kohm as its drivers."""
+def code_levels(band, fine):
     levels = [("band_t%d" % k, k < band) for k in range(15)]
     levels += [("fine%d" % k, (fine >> k) & 1) for k in range(10)]
     levels += [("n%d" % k, (N >> k) & 1) for k in range(4)]
     levels += [("prop_sel%d" % k, (PROP_SEL >> k) & 1) for k in range(3)]
+    return levels
+
+
+def code_sources(band, fine, vdd):
+    """The logic's outputs at a fixed code, through the same 1 kohm as its drivers."""
     return "\n".join("v%s %s_drive 0 %g\nr%s %s_drive %s 1k" % (name, name, vdd if on else 0.0,
                                                                  name, name, name)
-                     for name, on in levels)
+                     for name, on in code_levels(band, fine))
 
 
 def preset_ic(band, fine, vdd):
     """The controller's reset outputs at the DC point, where its bridges still read zero."""
-    levels = [("band_t%d" % k, k < band) for k in range(15)]
-    levels += [("fine%d" % k, (fine >> k) & 1) for k in range(10)]
-    levels += [("n%d" % k, (N >> k) & 1) for k in range(4)]
-    levels += [("prop_sel%d" % k, (PROP_SEL >> k) & 1) for k in range(3)]
-    levels += [("hold", 1), ("holdb", 0), ("pfd_en", 0)]
+    levels = code_levels(band, fine) + [("hold", 1), ("holdb", 0), ("pfd_en", 0)]
     return "\n".join(".ic v(%s)=%g" % (name, vdd if on else 0.0) for name, on in levels)
+
+
+def outbuf_state(vdd, prefix):
+    """Output buffer with its clock low, the state in which the divider state was taken."""
+    levels = [("y0", 1), ("y3", 0), ("z0", 0), ("z3", 1)]
+    lines = [".ic v(%s%s)=%g" % (prefix, name, vdd * level) for name, level in levels]
+    lines += [".ic v(clk_out)=0", ".ic v(%sclk_vco)=0" % ("xtop." if prefix else "")]
+    return "\n".join(lines)
+
+
+def divider_state(vdd, path=DIVIDER_STATE):
+    """Initial conditions of every divider node, stored as fractions of the supply."""
+    lines = []
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        parts = line.split()
+        try:
+            node, fraction = parts
+            fraction = float(fraction)
+        except ValueError:
+            raise sim.SimError("%s line %d is not 'node fraction'" % (path, number)) from None
+        if not 0.0 <= fraction <= 1.0:
+            raise sim.SimError("%s line %d: fraction %g outside 0 to 1" % (path, number, fraction))
+        lines.append(".ic v(xtop.xdiv.%s)=%.4g" % (node, fraction * vdd))
+    if not lines:
+        raise sim.SimError("%s is empty" % path)
+    return "\n".join(lines)
 
 
 def ctrl_instance():
@@ -103,10 +177,18 @@ def ctrl_instance():
     return ctrl_cosim.instance("ctrl", nodes)
 
 
+def window_mean(t, values, start, stop):
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise sim.SimError("no samples between %.3g and %.3g s" % (start, stop))
+    return float(np.trapezoid(values[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
 class Loop:
     def __init__(self, corner):
         self.corner = corner
         self.runs = 0
+        self.points = []
 
     def controller(self, band, fine):
         """The controller with the preset as its reset state, so the DC point has the preset."""
@@ -124,145 +206,319 @@ class Loop:
         include.write_text(ctrl_cosim.subcircuit(image))
         return include
 
-    def open_loop(self, band, fine):
-        """Frequency at a fixed code after release of hold."""
+    def open_loop(self, code):
+        """Ring at a fixed code after release of hold, then with UP held on."""
         if self.runs >= TUNE_RUNS:
             raise sim.SimError("tuning search needed more than %d runs" % TUNE_RUNS)
         self.runs += 1
+        band, fine = split_code(code)
         name = "tune%02d" % self.runs
         vdd = self.corner.vdd
         deck = string.Template((DECKS / "loop_tune.sp").read_text()).substitute(
             header=self.corner.header, netlist=self.corner.netlist, vdd="%g" % vdd,
-            codes=code_sources(band, fine, vdd),
+            codes=code_sources(band, fine, vdd), state=outbuf_state(vdd, "xout."),
             release="%.6g" % TUNE_RELEASE, release_end="%.6g" % (TUNE_RELEASE + LOGIC_EDGE),
+            up_on="%.6g" % UP_ON, up_on_end="%.6g" % (UP_ON + LOGIC_EDGE),
             step="%.4g" % STEP, stop="%.6g" % TUNE_STOP)
         folder = self.corner.folder / name
         sim.run_deck(deck, folder, name)
-        wave = sim.read_wrdata(folder / "tune.txt")
-        t = wave["time"]
-        half = vdd / 2
-        out = measure.crossings(t, wave["v(clk_out)"], half, "rise")
-        out = out[out >= TUNE_FROM]
-        if len(out) < 10:
-            raise sim.SimError("ring did not run at band %d fine %d" % (band, fine))
-        return measure.frequency(out)
-
-    def prefix(self, band, fine):
-        """The closed deck up to before the reference shift: the divider's own phase after release."""
-        wave, _ = self.closed(band, fine, PREFIX_STOP, 0.0, "prefix")
-        t = wave["time"]
-        half = self.corner.vdd / 2
-        div = measure.crossings(t, wave["v(xtop.div)"], half, "rise")
-        out = measure.crossings(t, wave["v(clk_out)"], half, "rise")
-        out = out[out >= RELEASE_EDGE + SETTLE]
-        if len(out) < 5:
-            raise sim.SimError("ring did not run after release in the closed deck")
-        return div, measure.frequency(out)
+        point = tuning_point(sim.read_wrdata(folder / "tune.txt"), vdd)
+        point.update(code=code, band=band, fine=fine)
+        self.points.append(point)
+        return point
 
     def preset(self):
-        """Band and fine word nearest 600 MHz, by secant steps over the whole code."""
-        def split(code):
-            band = min(15, max(0, int(round((code - 512) / 768))))
-            return band, min(1023, max(0, code - 768 * band))
-
-        points = []
-        for code in (7 * 768 + 512, 10 * 768 + 512):
-            points.append((code, self.open_loop(*split(code))))
+        """Code nearest 600 MHz, by secant steps over the whole code."""
+        for code in TUNE_START:
+            self.open_loop(code)
         while True:
-            (c0, f0), (c1, f1) = points[-2], points[-1]
-            if f1 == f0:
-                raise sim.SimError("frequency does not move with the code near %d" % c1)
-            code = int(round(c1 + (F_TARGET - f1) * (c1 - c0) / (f1 - f0)))
-            code = min(15 * 768 + 1023, max(0, code))
-            if code == c1 or abs(f1 - F_TARGET) < 0.5 * abs((f1 - f0) / (c1 - c0)):
-                break
-            if self.runs >= TUNE_RUNS:
-                raise sim.SimError("no code within half a step of 600 MHz in %d runs"
-                                   % self.runs)
-            points.append((code, self.open_loop(*split(code))))
-        band, fine = split(points[-1][0])
-        return band, fine, points[-1][1]
+            first, last = self.points[-2], self.points[-1]
+            if last["f"] == first["f"]:
+                raise sim.SimError("frequency does not move with the code near %d"
+                                   % last["code"])
+            per_code = (last["f"] - first["f"]) / (last["code"] - first["code"])
+            if abs(F_TARGET - last["f"]) <= TUNE_CODES * abs(per_code):
+                return last
+            code = int(round(last["code"] + (F_TARGET - last["f"]) / per_code))
+            code = min(TOP_CODE, max(0, code))
+            if code == last["code"]:
+                return last
+            self.open_loop(code)
 
-    def closed(self, band, fine, stop, shift, name="closed"):
+    def closed(self, band, fine, rises, stop):
         vdd = self.corner.vdd
+        state = divider_state(vdd) + "\n" + outbuf_state(vdd, "xtop.xout.")
         deck = string.Template((DECKS / "loop.sp").read_text()).substitute(
             header=self.corner.header, netlist=self.corner.netlist, root=sim.ROOT,
             ctrl=self.controller(band, fine), ctrl_instance=ctrl_instance(),
             config=config_sources(band, fine, vdd), preset=preset_ic(band, fine, vdd),
-            rst_pwl=step_pwl(RST_RELEASE, vdd),
-            en_pwl=step_pwl(ENABLE_AT, vdd), ref_edges=ref_pwl(vdd, stop, shift),
+            state=state, rst_pwl=step_pwl(RST_RELEASE, vdd),
+            en_pwl=step_pwl(ENABLE_AT, vdd), ref_edges=ref_pwl(vdd, rises),
             step="%.4g" % STEP, stop="%.6g" % stop)
-        folder = self.corner.folder / name
-        started = time.time()
-        sim.run_deck(deck, folder, name)
-        return sim.read_wrdata(folder / "waves.txt"), time.time() - started
+        folder = self.corner.folder / "closed"
+        sim.run_deck(deck, folder, "closed")
+        return sim.read_wrdata(folder / "waves.txt")
 
 
-def reference_shift(div, f):
-    """Delay of the reference that puts a div edge PHASE_OFFSET ahead of each compared ref edge."""
-    settled = div[(div >= RELEASE_EDGE + SETTLE) & (div <= PREFIX_STOP)]
-    if len(settled) < 1:
-        raise sim.SimError("no divider edge after the ring settled")
-    period = N / f
-    wanted = ENABLE_AT + PERIOD
-    predicted = settled[-1] + np.round((wanted - settled[-1]) / period) * period
-    return (predicted + PHASE_OFFSET - REF_START) % PERIOD
+def tuning_point(wave, vdd):
+    """Frequency, ring current and voltage of one tuning run, and the step that UP gives."""
+    t = wave["time"]
+    out = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
+    settled = out[(out >= TUNE_FROM) & (out <= TUNE_UNTIL)]
+    lifted = out[(out >= UP_FROM) & (out <= TUNE_STOP)]
+    if len(settled) < 10 or len(lifted) < 5:
+        raise sim.SimError("ring did not run through the tuning run")
+    f = measure.frequency(settled)
+    i_dac = window_mean(t, wave["i(vidac)"], settled[0], settled[-1])
+    i_idle = window_mean(t, wave["i(viprop)"], settled[0], settled[-1])
+    i_up = window_mean(t, wave["i(viprop)"], lifted[0], lifted[-1])
+    return {"f": f, "i_dac": i_dac, "i_ring": i_dac + i_idle,
+            "v_ring": window_mean(t, wave["v(vring)"], settled[0], settled[-1]),
+            "v_up": window_mean(t, wave["v(vring)"], lifted[0], lifted[-1]),
+            "f_up": measure.frequency(lifted), "i_prop": i_up - i_idle,
+            "release_edges": out[out > TUNE_RELEASE]}
 
 
-def judge(wave, stop, vdd):
+def predicted_div(point, count):
+    """Divider edges in the closed run, from the tuning run at the preset code.
+
+    The closed run releases hold HOLD_DELAY after the reference edge at RELEASE_EDGE,
+    the tuning run at TUNE_RELEASE. Edges past the tuning run are extended at its
+    frequency.
+    """
+    edges = np.asarray(point["release_edges"], dtype=float)
+    if edges.size < FIRST_COUNT:
+        raise sim.SimError("tuning run has %d clock edges after release" % edges.size)
+    offset = RELEASE_EDGE + HOLD_DELAY - (TUNE_RELEASE + LOGIC_EDGE / 2)
+    first = edges[FIRST_COUNT - 1] + offset + DIVIDER_DELAY
+    return first + np.arange(count) * N / point["f"]
+
+
+def reference_shift(div, wanted):
+    """Delay of the reference edges after REF_SHIFT_AT that puts the compared reference
+    edge nearest `wanted` PHASE_OFFSET after a divider edge."""
+    after = div[div > REF_SHIFT_AT]
+    if after.size < 1:
+        raise sim.SimError("no predicted divider edge after the shift point")
+    nearest = after[np.argmin(np.abs(after - wanted))]
+    return (nearest + PHASE_OFFSET - REF_START) % PERIOD
+
+
+def run_plan(div, f):
+    """Shift, reference edges, step edge and stop time of the closed run."""
+    first_fall = ENABLE_AT + PERIOD / 2
+    shift = reference_shift(div, first_fall + PERIOD / 2)
+    probe = reference_rises(ENABLE_AT + 3 * PERIOD, shift)
+    falls = probe + PERIOD / 2
+    enabled = falls[falls > ENABLE_AT][0]
+    first = int(np.flatnonzero(probe > enabled)[0])
+    step_edge = first + SETTLE_CYCLES + LOCK_CYCLES
+    horizon = probe[first] + (SETTLE_CYCLES + LOCK_CYCLES + STEP_CYCLES + 2) * PERIOD
+    rises = reference_rises(horizon, shift, step_edge, STEP_PPM)
+    stop = rises[step_edge + STEP_CYCLES - 1] + PERIOD / 2
+    return shift, rises[rises < stop], step_edge, stop
+
+
+def judge(wave, rises, step_edge, vdd):
+    """Lock, static phase error, spur, power and overlap over the LOCK_CYCLES before the
+    step, then the phase error of each of STEP_CYCLES cycles from the step on."""
     t = wave["time"]
     half = vdd / 2
     ref = measure.crossings(t, wave["v(clk_ref)"], half, "rise")
     div = measure.crossings(t, wave["v(xtop.div)"], half, "rise")
     out = measure.crossings(t, wave["v(clk_out)"], half, "rise")
-    end = stop - PERIOD
-    window = (end - (LOCK_CYCLES + 0.5) * PERIOD, end)
-    verdict = measure.lock_verdict(ref, div, out, F_TARGET, window, LOCK_BOUND, LOCK_CYCLES,
-                                   LOCK_TOL)
+    if ref.size != rises.size:
+        raise sim.SimError("%d reference edges in the run, %d in the source"
+                           % (ref.size, rises.size))
+
     falls = measure.crossings(t, wave["v(clk_ref)"], half, "fall")
     enabled = falls[falls > ENABLE_AT]
     if len(enabled) < 1:
         raise sim.SimError("no reference edge after the detector was enabled")
-    compared = ref[ref > enabled[0]]
-    errors = measure.phase_errors(compared, div)
+    first = int(np.flatnonzero(ref > enabled[0])[0])
+    errors = measure.phase_errors(ref, div)
+
+    # lock window before the step
+    window = (ref[step_edge - LOCK_CYCLES] - PERIOD / 2, ref[step_edge - 1] + PERIOD / 4)
+    verdict = measure.lock_verdict(ref[:step_edge], div, out, F_TARGET, window, LOCK_BOUND,
+                                   LOCK_CYCLES, LOCK_TOL)
     keep = (out >= window[0]) & (out <= window[1])
     figures = dict(verdict)
-    figures["initial_error"] = errors[0]
+    figures["initial_error"] = errors[first]
     figures["spur"] = measure.spur_dbc(out[keep], F_REF)
     figures["power"] = measure.supply_power(t, -wave["i(vdd)"], vdd, window)
+    figures["overlap"] = measure.overlap_per_cycle(t, wave["v(xtop.up)"], wave["v(xtop.dn)"],
+                                                   half, window, LOCK_CYCLES)
+    figures["acquire_at_step"] = int(np.interp(ref[step_edge], t, wave["v(acquire)"]) > half)
+
+    # step response
+    response = errors[step_edge:step_edge + STEP_CYCLES]
+    if response.size != STEP_CYCLES or not np.all(np.isfinite(response)):
+        raise sim.SimError("step response has unpaired or missing cycles")
+    figures["response"] = response - verdict["static_phase_error"]
     return figures, (ref, div, out)
+
+
+def ring_curve(points):
+    """Ring points of the tuning runs, idle and with UP on, rising in current.
+
+    A point within RING_SPACING of a lower one in current is dropped, because the
+    model needs voltage and frequency to rise strictly between neighbours.
+    """
+    pairs = [(point["i_ring"], point["v_ring"], point["f"]) for point in points]
+    pairs += [(point["i_ring"] + point["i_prop"], point["v_up"], point["f_up"]) for point in points]
+    curve = []
+    for i, v, f in sorted(pairs):
+        if curve and (i < curve[-1][0] * (1 + RING_SPACING) or v <= curve[-1][1]
+                      or f <= curve[-1][2]):
+            continue
+        curve.append((i, v, f))
+    if len(curve) < 2:
+        raise sim.SimError("tuning runs give fewer than two distinct ring points")
+    return {"i": [c[0] for c in curve], "v": [c[1] for c in curve], "f": [c[2] for c in curve]}
+
+
+def model_params(corner, points, preset, overlap, offset):
+    """Parameters of interface 2 from the tuning runs and the closed run.
+
+    The ring curve holds the tuning points, the DAC line is fitted through their
+    currents with a band worth BAND_CODES fine codes, and alpha at PROP_SEL is
+    the measured UP current over the DAC current, the other settings scaled to it.
+    Only the corner's own temperature is measured. The schema asks for curves at
+    -40, 27 and 125 C, so the others repeat it and are listed under copied_temps.
+    """
+    codes = np.array([BAND_CODES * point["band"] + point["fine"] for point in points], float)
+    currents = np.array([point["i_dac"] for point in points])
+    if np.unique(codes).size < 2:
+        raise sim.SimError("tuning runs at fewer than two codes")
+    i_lsb, i_base = np.polyfit(codes, currents, 1)
+    if i_lsb <= 0:
+        raise sim.SimError("DAC current does not rise with the code")
+    alpha = preset["i_prop"] / preset["i_dac"]
+    nominal = [0.15 + 0.05 * k for k in range(8)]
+    ring = ring_curve(points)
+    dac = {"i_base": float(max(i_base, 0.0)), "i_band": float(BAND_CODES * i_lsb),
+           "i_lsb": float(i_lsb), "gout": 0.0, "v_at": preset["v_ring"]}
+    temps = sorted({float(corner.temp), -40.0, 27.0, 125.0})
+    return {
+        "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
+        "temp": corner.temp,
+        "copied_temps": [temp for temp in temps if temp != corner.temp],
+        "ring": {"curves": [dict(ring, temp=temp) for temp in temps]},
+        "dac": {"curves": [dict(dac, temp=temp) for temp in temps]},
+        "prop": {"alpha": [alpha * value / nominal[PROP_SEL] for value in nominal]},
+        "detector": {"offset": offset, "overlap": overlap, "metastable": METASTABLE},
+    }
+
+
+def optional(name):
+    """A module of the model package, or None when the package lacks it."""
+    if str(sim.ROOT) not in sys.path:
+        sys.path.insert(0, str(sim.ROOT))
+    try:
+        return importlib.import_module(name)
+    except ModuleNotFoundError as error:
+        if error.name and (name == error.name or name.startswith(error.name + ".")):
+            return None
+        raise
 
 
 def main():
     corner = sim.Corner.from_env()
     loop = Loop(corner)
-    band, fine, f_preset = loop.preset()
+    started = time.time()
+    preset = loop.preset()
+    band, fine = preset["band"], preset["fine"]
+    tune_minutes = (time.time() - started) / 60
     print("preset_band = %d" % band)
     print("preset_fine = %d" % fine)
-    print("preset_mhz = %.3f" % (f_preset / 1e6))
+    print("preset_mhz = %.3f" % (preset["f"] / 1e6))
     print("tune_runs = %d" % loop.runs)
+    print("ki_ip_mhz = %.2f" % ((preset["f_up"] - preset["f"]) / 1e6))
+    print("tune_minutes = %.2f" % tune_minutes)
 
-    div, f_start = loop.prefix(band, fine)
-    shift = reference_shift(div, f_start)
-    stop = ENABLE_AT + (RUN_CYCLES + 2) * PERIOD
-    wave, elapsed = loop.closed(band, fine, stop, shift)
-    figures, edges = judge(wave, stop, corner.vdd)
+    div = predicted_div(preset, 12)
+    shift, rises, step_edge, stop = run_plan(div, preset["f"])
+    started = time.time()
+    wave = loop.closed(band, fine, rises, stop)
+    closed_minutes = (time.time() - started) / 60
+    figures, edges = judge(wave, rises, step_edge, corner.vdd)
     if not abs(figures["initial_error"]) >= MIN_INITIAL_ERROR:
         raise sim.SimError("initial phase error %.3g s is under %.3g s"
                            % (figures["initial_error"], MIN_INITIAL_ERROR))
+    response = figures["response"]
 
     print("initial_phase_error_ns = %.3f" % (figures["initial_error"] * 1e9))
     print("locked = %d" % figures["locked"])
     print("static_phase_error_ps = %.2f" % (abs(figures["static_phase_error"]) * 1e12))
     print("max_phase_error_ps = %.2f" % (figures["max_abs_error"] * 1e12))
     print("f_locked_mhz = %.4f" % (figures["f_mean"] / 1e6))
-    print("spur_dbc = %.2f" % figures["spur"])
+    print("spur_run_dbc = %.2f" % figures["spur"])
     print("power_mw = %.3f" % (figures["power"] * 1e3))
-    print("closed_loop_minutes = %.2f" % (elapsed / 60))
+    print("overlap_ps = %.1f" % (figures["overlap"] * 1e12))
+    print("acquire_at_step = %d" % figures["acquire_at_step"])
+    print("step_ppm = %.0f" % STEP_PPM)
+    print("step_peak_ps = %.1f" % (measure.peak_magnitude(response) * 1e12))
+    print("closed_minutes = %.2f" % closed_minutes)
 
     history = measure.cycle_history(*edges)
     np.savetxt(corner.folder / "lock_history.csv", np.column_stack(history), delimiter=",",
                header="cycle,phase_error_ps,f_mhz", comments="")
+    np.savetxt(corner.folder / "step_response.csv", response * 1e12, header="phase_error_ps",
+               comments="")
+
+    missing = []
+
+    # spur from the detectors' mismatch
+    started = time.time()
+    characterise = optional("model.characterise")
+    offsets = None
+    if characterise is None or not hasattr(characterise, "detector_offsets"):
+        missing.append("model.characterise.detector_offsets, so spur_dbc is not printed")
+    else:
+        offsets = characterise.detector_offsets(corner, corner.folder / "mismatch",
+                                                list(MISMATCH_SEEDS))
+        spur_mismatch = measure.offset_spur_dbc(preset["f_up"] - preset["f"], offsets)
+        print("spur_mismatch_dbc = %.2f" % spur_mismatch)
+        print("spur_dbc = %.2f" % max(figures["spur"], spur_mismatch))
+    mismatch_minutes = (time.time() - started) / 60
+    print("mismatch_minutes = %.2f" % mismatch_minutes)
+
+    # model on the same step
+    started = time.time()
+    compare = optional("model.compare")
+    params_module = optional("model.params")
+    if compare is None or params_module is None or not hasattr(compare, "frequency_step"):
+        missing.append("model.compare.frequency_step, so step_error_pct is not printed")
+    else:
+        offset = float(np.median(offsets)) if offsets is not None else 0.0
+        params = model_params(corner, loop.points, preset, figures["overlap"], offset)
+        path = corner.folder / "model_params.json"
+        params_module.save(params, path)
+        options = {}
+        if "acquire" in inspect.signature(compare.frequency_step).parameters:
+            options["acquire"] = bool(figures["acquire_at_step"])
+        elif figures["acquire_at_step"]:
+            missing.append("a gear argument of model.compare.frequency_step, while the "
+                           "transistor loop is in its acquisition gear at the step")
+        model = compare.frequency_step(params_module.load(path), band, fine, n=N,
+                                       prop_sel=PROP_SEL, step_ppm=STEP_PPM,
+                                       cycles=STEP_CYCLES, **options)
+        model = np.asarray(model, dtype=float)
+        np.savetxt(corner.folder / "step_model.csv", model * 1e12, header="phase_error_ps",
+                   comments="")
+        print("model_step_peak_ps = %.1f" % (measure.peak_magnitude(model) * 1e12))
+        print("step_error_pct = %.2f" % measure.step_error_pct(response, model))
+    model_minutes = (time.time() - started) / 60
+    print("model_minutes = %.2f" % model_minutes)
+    print("loop_minutes = %.2f" % (tune_minutes + closed_minutes + mismatch_minutes
+                                   + model_minutes))
+    (corner.folder / "minutes.json").write_text(json.dumps(
+        {"tune": tune_minutes, "closed": closed_minutes, "mismatch": mismatch_minutes,
+         "model": model_minutes}))
+
+    for reason in missing:
+        print("loop bench: missing %s" % reason, file=sys.stderr)
 
 
 if __name__ == "__main__":

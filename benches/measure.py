@@ -364,3 +364,57 @@ def supply_power(t, i, v, window):
                              [np.interp(stop, t, power)]])
     energy = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
     return float(energy / (stop - start))
+
+
+def overlap_per_cycle(t, up, dn, level, window, cycles):
+    """Mean time per reference cycle with both UP and DN above level, inside window."""
+    t = _edges("t", t, 2)
+    up = _series("up", up, 2)
+    dn = _series("dn", dn, 2)
+    if not t.size == up.size == dn.size:
+        raise ValueError("t, up and dn have %d, %d and %d samples" % (t.size, up.size, dn.size))
+    level = _number("level", level)
+    start, stop = _window(window)
+    cycles = _count("cycles", cycles)
+    if start < t[0] or stop > t[-1]:
+        raise ValueError("window %g to %g lies outside the waveform" % (start, stop))
+
+    # fine grid, so a pulse between samples is weighed by its interpolated edges
+    grid = np.linspace(start, stop, max(2, int((stop - start) / 1e-12) + 1))
+    both = (np.interp(grid, t, up) >= level) & (np.interp(grid, t, dn) >= level)
+    return float(np.count_nonzero(both[:-1]) * (grid[1] - grid[0]) / cycles)
+
+
+def peak_magnitude(response):
+    """Largest magnitude of a phase-error trajectory."""
+    return float(np.max(np.abs(_series("response", response, 1))))
+
+
+def step_error_pct(transistor, model):
+    """Largest difference of two phase-error trajectories, in percent of the transistor peak.
+
+    Both hold one value per reference cycle from the step on, aligned and of equal
+    length, in the same unit and sign (divider minus reference).
+    """
+    transistor = _series("transistor", transistor, 2)
+    model = _series("model", model, 2)
+    if transistor.size != model.size:
+        raise ValueError("transistor has %d cycles and model %d" % (transistor.size, model.size))
+    peak = float(np.max(np.abs(transistor)))
+    if peak <= 0:
+        raise ValueError("transistor response is zero")
+    return float(100.0 * np.max(np.abs(transistor - model)) / peak)
+
+
+def offset_spur_dbc(ki_ip, offsets):
+    """Reference spur from the largest PFD to BBPD zero offset, 20 log10(K_I Ip dt).
+
+    ki_ip is the frequency step in Hz that the proportional current gives, offsets
+    the zero offsets in seconds, of either sign.
+    """
+    ki_ip = _number("ki_ip", ki_ip, positive=True)
+    offsets = _series("offsets", offsets, 1)
+    worst = float(np.max(np.abs(offsets)))
+    if worst <= 0:
+        raise ValueError("every offset is zero")
+    return float(20.0 * np.log10(ki_ip * worst))

@@ -94,10 +94,10 @@ Controller outputs at the DC point
    The closed loop ran 0.5 % faster than the tuning runs at the same code. At the DC point the controller's output bridges read zero, so the ring was not held and every code bit was low. When the reset values appeared, the band and fine switches kicked the filtered bias line, which then took microseconds to recover. The loop bench now builds the controller with the preset as its reset state and sets the code nodes to those values at the DC point.
 
 Initial phase from the tuning runs
-   The loop bench first predicted the divider's phase in the closed deck from a tuning run with the divider, and set the reference phase from it. The prediction missed by 6.5 ns, and the run started with 1.4 ns of phase error, under the 2 ns the bench requires. The divider has no reset, so its state after the DC point differs between the two decks. The bench now runs the closed deck itself up to just before the reference phase step and takes the divider's phase from that run, which the full run repeats exactly up to that time.
+   The loop bench first predicted the divider's phase in the closed deck from a tuning run with the divider, and set the reference phase from it. The prediction missed by 6.5 ns, and the run started with 1.4 ns of phase error, under the 2 ns the bench requires. The divider has no reset, so its state after the DC point differed between the two decks. For a while the bench ran the closed deck itself up to just before the reference phase step and took the divider's phase from that run, at a cost of 100 ns of the whole deck. Since the divider's state is now set at the DC point, its first edge after release comes on a known clock edge, and the bench takes that edge from the last tuning run, which starts from the same output buffer state.
 
 DC point of the closed deck at the fast corner
-   At ff, 1.26 V and -40 °C the whole closed deck finds no DC point ("timestep too small" at the initial time point), after the five tuning runs, which have no divider, converged. The divider alone reaches its DC point only by source stepping, which makes it the first suspect, but the cause at this corner has not been found yet. This is open: the loop has not been run at the fast corner, and the rows that need it are listed in ``signoff/pending``.
+   At ff, 1.26 V and -40 °C the whole closed deck found no DC point ("timestep too small" at the initial time point) at the preset band 7, fine 735, while the tuning runs, which have no divider, converged. Taken block by block at that corner, the deck converged by dynamic gmin stepping with the divider replaced by a resistor, and still failed with the detectors or the proportional path removed. The cause is in the TSPC cells. With the clock stopped at the DC point, nodes such as ``m`` of each cell and the inner nodes of the stacks are held only by off devices, and at -40 °C their leakage is so small that the solver has no conductance to settle them. At another code the same deck converged only by source stepping, so the failure came and went with the code. The closed deck now sets every divider node at the DC point from a stored state, taken from a divider run at 600 MHz just after a ``div`` edge with the clock low, and sets the output buffer's latch to the matching state (clock low). The DC point then converges by gmin stepping at tt, ss and ff, at 1.14 and 1.26 V, at -40 and 125 °C, at bands 4, 7 and 12 (``benches/loop_op.py``).
 
 Ring bench on the planted ring fault
    With the auxiliary inverters driven from the wrong stage, the ring bench gave fmax = 194.7 MHz at the typical corner, a clean miss of range_high. At -40 °C the same bench stopped with "timestep too small" on the bias node ``vbn`` at band 0, so the row errs there instead of failing, and the fault does not count as caught. This is open and listed in ``signoff/pending``.

@@ -4,93 +4,216 @@ import pytest
 import loop
 import measure
 
+VDD = 1.2
+SAMPLE = 5e-12
 
-def square(t, first, period, high, vdd, edge=20e-12):
-    phase = np.mod(t - first, period)
-    wave = np.where(phase < high, vdd, 0.0)
-    wave[t < first] = 0.0
-    ramp = (phase < edge) & (t >= first)
-    wave[ramp] = vdd * phase[ramp] / edge
+
+def pulses(t, rises, high, vdd=VDD):
+    wave = np.zeros_like(t)
+    for rise in rises:
+        wave[(t >= rise) & (t < rise + high)] = vdd
     return wave
 
 
-def locked_waves(offset, vdd=1.2, stop=None, current=4e-3):
-    stop = stop or loop.ENABLE_AT + 30 * loop.PERIOD
-    t = np.arange(0.0, stop, 5e-12)
-    first_ref = loop.REF_START
+def plan():
+    div = loop.RELEASE_EDGE + 7.3e-9 + np.arange(8) * loop.N / loop.F_TARGET
+    return loop.run_plan(div, loop.F_TARGET)
+
+
+def closed_waves(offset, response, current=4e-3, overlap=100e-12):
+    """Waves of a locked run: div offset from ref, then moved by response after the step."""
+    shift, rises, step_edge, stop = plan()
+    div = rises + offset
+    div[step_edge:step_edge + len(response)] += response
+    t = np.arange(0.0, stop, SAMPLE)
+    out = np.arange(rises[0], stop, 1 / loop.F_TARGET)
     waves = {
         "time": t,
-        "v(clk_ref)": square(t, first_ref, loop.PERIOD, loop.PERIOD / 2, vdd),
-        "v(xtop.div)": square(t, first_ref + offset, loop.PERIOD, 1 / loop.F_TARGET, vdd),
-        "v(clk_out)": square(t, first_ref + offset, 1 / loop.F_TARGET, 0.5 / loop.F_TARGET, vdd),
+        "v(clk_ref)": pulses(t, rises, loop.PERIOD / 2),
+        "v(xtop.div)": pulses(t, div, 1 / loop.F_TARGET),
+        "v(clk_out)": pulses(t, out, 0.5 / loop.F_TARGET),
+        "v(xtop.up)": pulses(t, rises, overlap),
+        "v(xtop.dn)": pulses(t, rises, overlap),
+        "v(acquire)": np.full_like(t, VDD),
         "i(vdd)": np.full_like(t, -current),
     }
-    return waves, stop
+    return waves, rises, step_edge
 
 
-def test_reference_edges_move_only_after_the_shift_point():
-    vdd = 1.2
-    text = loop.ref_pwl(vdd, 200e-9, shift=3e-9)
-    values = np.array(text.split(), dtype=float).reshape(-1, 2)
-    rises = values[1:][::4, 0]
-    early = rises[rises < loop.REF_SHIFT_AT]
-    late = rises[rises > loop.REF_SHIFT_AT]
+def ramp(peak):
+    return peak * np.minimum(1.0, np.arange(loop.STEP_CYCLES) / 5.0)
+
+
+def test_reference_moves_after_the_shift_point_and_speeds_up_at_the_step():
+    rises = loop.reference_rises(1e-6, shift=3e-9, step_edge=30, step_ppm=5000)
+    early = rises[rises <= loop.REF_SHIFT_AT]
     assert np.allclose(np.diff(early), loop.PERIOD)
-    assert late[0] == pytest.approx(early[-1] + loop.PERIOD + 3e-9)
-    assert np.allclose(np.diff(late), loop.PERIOD)
+    assert rises[early.size] == pytest.approx(early[-1] + loop.PERIOD + 3e-9)
+    assert np.allclose(np.diff(rises[early.size:30]), loop.PERIOD)
+    assert np.allclose(np.diff(rises[29:]), loop.PERIOD / 1.005)
 
 
-def test_reference_shift_puts_div_ahead_of_ref():
-    f = loop.F_TARGET * (1 + 1e-5)
-    div = loop.RELEASE_EDGE + 7.3e-9 + np.arange(3) * loop.N / f
-    shift = loop.reference_shift(div, f)
-    ref = loop.REF_START + shift + np.arange(40) * loop.PERIOD
-    predicted = div[-1] + np.arange(40) * loop.N / f
-    near = ref[(ref > loop.ENABLE_AT) & (ref < loop.ENABLE_AT + 3 * loop.PERIOD)]
-    gaps = [np.min(np.abs(edge - loop.PHASE_OFFSET - predicted)) for edge in near]
-    assert max(gaps) < 5e-12
-    assert 0 <= shift < loop.PERIOD
+def test_reference_pwl_has_an_edge_per_rise():
+    rises = loop.reference_rises(200e-9)
+    values = np.array(loop.ref_pwl(VDD, rises).split(), dtype=float).reshape(-1, 2)
+    assert np.allclose(values[1:][::4, 0], rises)
+    assert set(values[:, 1]) == {0.0, VDD}
 
 
-def test_reference_shift_needs_a_settled_edge():
+def test_plan_puts_div_ahead_of_the_first_compared_edge():
+    div = loop.RELEASE_EDGE + 7.3e-9 + np.arange(8) * loop.N / loop.F_TARGET
+    shift, rises, step_edge, stop = loop.run_plan(div, loop.F_TARGET)
+    falls = rises + loop.PERIOD / 2
+    enabled = falls[falls > loop.ENABLE_AT][0]
+    first = rises[rises > enabled][0]
+    gap = first - div[np.argmin(np.abs(div - first))]
+    assert gap == pytest.approx(loop.PHASE_OFFSET, abs=1e-12)
+    assert step_edge == np.flatnonzero(rises == first)[0] + loop.SETTLE_CYCLES + loop.LOCK_CYCLES
+    assert rises.size == step_edge + loop.STEP_CYCLES
+    assert stop > rises[-1]
+
+
+def test_prediction_follows_the_tuning_run():
+    edges = loop.TUNE_RELEASE + 1e-9 + np.arange(30) / loop.F_TARGET
+    div = loop.predicted_div({"release_edges": edges, "f": loop.F_TARGET}, 3)
+    offset = loop.RELEASE_EDGE + loop.HOLD_DELAY - loop.TUNE_RELEASE - loop.LOGIC_EDGE / 2
+    assert div[0] == pytest.approx(edges[loop.FIRST_COUNT - 1] + offset + loop.DIVIDER_DELAY)
+    assert np.diff(div) == pytest.approx([loop.N / loop.F_TARGET] * 2)
+
+
+def test_prediction_needs_enough_edges():
     with pytest.raises(loop.sim.SimError):
-        loop.reference_shift(np.array([1e-9, 2e-9, loop.PREFIX_STOP + 1e-9]), loop.F_TARGET)
+        loop.predicted_div({"release_edges": np.arange(5) * 1e-9, "f": loop.F_TARGET}, 3)
 
 
 @pytest.mark.parametrize("offset", [120e-12, -80e-12])
-def test_judge_reads_sign_size_and_power(offset):
-    waves, stop = locked_waves(offset)
-    figures, _ = loop.judge(waves, stop, 1.2)
+def test_judge_reads_lock_sign_size_and_power(offset):
+    waves, rises, step_edge = closed_waves(offset, ramp(250e-12))
+    figures, _ = loop.judge(waves, rises, step_edge, VDD)
     assert figures["locked"] == 1
     assert figures["static_phase_error"] == pytest.approx(offset, abs=2e-12)
-    assert figures["power"] == pytest.approx(4e-3 * 1.2, rel=1e-6)
+    assert figures["power"] == pytest.approx(4e-3 * VDD, rel=1e-6)
+    assert figures["overlap"] == pytest.approx(100e-12, rel=0.05)
     assert figures["spur"] < -80
+    assert figures["acquire_at_step"] == 1
+
+
+@pytest.mark.parametrize("peak", [250e-12, -400e-12])
+def test_judge_returns_the_step_response_with_its_sign(peak):
+    waves, rises, step_edge = closed_waves(30e-12, ramp(peak))
+    figures, _ = loop.judge(waves, rises, step_edge, VDD)
+    assert figures["response"] == pytest.approx(ramp(peak), abs=2e-12)
 
 
 def test_judge_refuses_lock_outside_the_bound():
-    waves, stop = locked_waves(loop.LOCK_BOUND * 1.5)
-    figures, _ = loop.judge(waves, stop, 1.2)
+    waves, rises, step_edge = closed_waves(loop.LOCK_BOUND * 1.5, ramp(250e-12))
+    figures, _ = loop.judge(waves, rises, step_edge, VDD)
     assert figures["locked"] == 0
 
 
 def test_judge_fails_on_a_missing_vector():
-    waves, stop = locked_waves(0.0)
+    waves, rises, step_edge = closed_waves(0.0, ramp(250e-12))
     del waves["v(xtop.div)"]
     with pytest.raises(KeyError):
-        loop.judge(waves, stop, 1.2)
+        loop.judge(waves, rises, step_edge, VDD)
 
 
 def test_judge_fails_on_a_garbled_vector():
-    waves, stop = locked_waves(0.0)
+    waves, rises, step_edge = closed_waves(0.0, ramp(250e-12))
     waves["v(clk_out)"][100] = np.nan
     with pytest.raises(ValueError):
-        loop.judge(waves, stop, 1.2)
+        loop.judge(waves, rises, step_edge, VDD)
+
+
+def test_judge_fails_on_a_missing_reference_edge():
+    waves, rises, step_edge = closed_waves(0.0, ramp(250e-12))
+    with pytest.raises(loop.sim.SimError):
+        loop.judge(waves, rises[:-1], step_edge, VDD)
 
 
 def test_preset_sources_set_reset_codes():
-    lines = loop.preset_ic(10, 131, 1.2).splitlines()
+    lines = loop.preset_ic(10, 131, VDD).splitlines()
     levels = dict(line[len(".ic v("):].split(")=") for line in lines)
     assert [levels["band_t%d" % k] for k in (0, 9, 10, 14)] == ["1.2", "1.2", "0", "0"]
     fine = sum(1 << k for k in range(10) if levels["fine%d" % k] == "1.2")
     assert fine == 131
     assert levels["hold"] == "1.2" and levels["pfd_en"] == "0"
+
+
+def test_divider_state_scales_with_the_supply():
+    lines = loop.divider_state(1.26).splitlines()
+    levels = dict(line[len(".ic v("):].split(")=") for line in lines)
+    assert levels["xtop.xdiv.div"] == "1.26"
+    assert levels["xtop.xdiv.xcell0.f"] == "0"
+    assert all(0.0 <= float(value) <= 1.26 for value in levels.values())
+
+
+@pytest.mark.parametrize("text", ["", "div\n", "div high\n", "div 1.5\n", "div 1 2\n"])
+def test_divider_state_rejects_a_garbled_file(tmp_path, text):
+    path = tmp_path / "state.txt"
+    path.write_text(text)
+    with pytest.raises(loop.sim.SimError):
+        loop.divider_state(1.2, path)
+
+
+def test_tuning_point_reads_frequency_currents_and_up_step():
+    t = np.arange(0.0, loop.TUNE_STOP, SAMPLE)
+    f_idle, f_up = 600e6, 720e6
+    edges = list(np.arange(3e-9, loop.UP_ON, 1 / f_idle))
+    edges += list(np.arange(edges[-1] + 1 / f_up, loop.TUNE_STOP, 1 / f_up))
+    wave = {"time": t, "v(clk_out)": pulses(t, edges, 0.5 / f_up),
+            "v(vring)": np.full_like(t, 0.65),
+            "i(vidac)": np.full_like(t, 2e-3),
+            "i(viprop)": np.where(t > loop.UP_ON, 6e-4, 1e-6)}
+    point = loop.tuning_point(wave, VDD)
+    assert point["f"] == pytest.approx(f_idle, rel=5e-4)
+    assert point["f_up"] == pytest.approx(f_up, rel=5e-4)
+    assert point["i_prop"] == pytest.approx(6e-4 - 1e-6, rel=1e-6)
+    assert point["i_ring"] == pytest.approx(2e-3 + 1e-6, rel=1e-6)
+
+
+def tuning_points():
+    points = []
+    for band, fine in [(7, 512), (10, 512), (9, 300)]:
+        current = 1e-3 + (768 * band + fine) * 1e-7
+        points.append({"band": band, "fine": fine, "i_dac": current, "i_ring": current,
+                       "v_ring": 0.3 + 150 * current, "f": 3e11 * current,
+                       "i_prop": 0.3 * current, "v_up": 0.3 + 195 * current,
+                       "f_up": 3.6e11 * current})
+    return points
+
+
+def test_model_params_fit_the_dac_line_and_alpha():
+    points = tuning_points()
+    corner = loop.sim.Corner("tt_1v20_27c", "tt", 1.2, 27, None, None, None, 1)
+    params = loop.model_params(corner, points, points[-1], 100e-12, 5e-12)
+    dac = params["dac"]["curves"][0]
+    assert dac["i_lsb"] == pytest.approx(1e-7)
+    assert dac["i_band"] == pytest.approx(768e-7)
+    assert dac["i_base"] == pytest.approx(1e-3)
+    assert params["prop"]["alpha"][loop.PROP_SEL] == pytest.approx(0.3)
+    assert params["prop"]["alpha"][0] == pytest.approx(0.15)
+    assert params["detector"]["overlap"] == pytest.approx(100e-12)
+    assert [curve["temp"] for curve in params["ring"]["curves"]] == [-40.0, 27.0, 125.0]
+    assert params["copied_temps"] == [-40.0, 125.0]
+
+
+def test_ring_curve_rises_and_holds_the_up_points():
+    curve = loop.ring_curve(tuning_points())
+    assert len(curve["i"]) == 6
+    for key in ("i", "v", "f"):
+        assert np.all(np.diff(curve[key]) > 0)
+    assert max(curve["f"]) == pytest.approx(3.6e11 * max(p["i_dac"] for p in tuning_points()))
+
+
+def test_ring_curve_drops_a_point_that_does_not_rise():
+    points = tuning_points()
+    points[2]["f"] = points[0]["f"] * 0.99
+    curve = loop.ring_curve(points)
+    assert len(curve["i"]) == 5
+    assert np.all(np.diff(curve["f"]) > 0)
+
+
+def test_measurements_used_by_the_bench_exist():
+    for name in ("overlap_per_cycle", "step_error_pct", "offset_spur_dbc", "peak_magnitude"):
+        assert callable(getattr(measure, name))

@@ -557,3 +557,133 @@ def test_plot_lock_rejects_bad_input(tmp_path, arguments):
 def test_plot_tuning_rejects_bad_input(tmp_path, curves):
     with pytest.raises(ValueError):
         plots.plot_tuning(curves, tmp_path / "tuning.png")
+
+
+# detector overlap
+
+def pulse_pair(up_rise, dn_rise, fall, cycles, vdd=1.2):
+    t = np.arange(0.0, cycles * 20 * NS, 1 * PS)
+    phase = np.mod(t, 20 * NS)
+    up = np.where((phase >= up_rise) & (phase < fall), vdd, 0.0)
+    dn = np.where((phase >= dn_rise) & (phase < fall), vdd, 0.0)
+    return t, up, dn
+
+
+def test_overlap_is_the_time_both_are_high():
+    t, up, dn = pulse_pair(1 * NS, 1.05 * NS, 1.15 * NS, 10)
+    window = (0.5 * NS, 10 * 20 * NS - 0.5 * NS)
+    assert measure.overlap_per_cycle(t, up, dn, 0.6, window, 10) == pytest.approx(100 * PS, rel=0.02)
+
+
+def test_overlap_does_not_depend_on_which_leads():
+    t, up, dn = pulse_pair(1.05 * NS, 1 * NS, 1.2 * NS, 10)
+    window = (0.5 * NS, 10 * 20 * NS - 0.5 * NS)
+    assert measure.overlap_per_cycle(t, up, dn, 0.6, window, 10) == pytest.approx(150 * PS, rel=0.02)
+    assert measure.overlap_per_cycle(t, dn, up, 0.6, window, 10) == pytest.approx(150 * PS, rel=0.02)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "window", "cycles"])
+def test_overlap_rejects_bad_input(damage):
+    t, up, dn = pulse_pair(1 * NS, 1 * NS, 1.1 * NS, 3)
+    window, cycles = (0.5 * NS, 50 * NS), 2
+    if damage == "short":
+        dn = dn[:-1]
+    elif damage == "nan":
+        up[5] = math.nan
+    elif damage == "window":
+        window = (0.5 * NS, 90 * NS)
+    else:
+        cycles = 0
+    with pytest.raises(ValueError):
+        measure.overlap_per_cycle(t, up, dn, 0.6, window, cycles)
+
+
+# model agreement on the frequency step
+
+def step_trajectory(peak=300 * PS, cycles=25):
+    k = np.arange(cycles)
+    return peak * (1 - np.exp(-k / 4.0)) * np.exp(-k / 40.0) / 0.55
+
+
+def test_step_error_is_zero_for_the_same_trajectory():
+    response = step_trajectory()
+    assert measure.step_error_pct(response, response.copy()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_catches_a_factor_of_two():
+    response = step_trajectory()
+    assert measure.step_error_pct(response, response / 2) == pytest.approx(50.0, rel=1e-6)
+    assert measure.step_error_pct(response, response * 2) == pytest.approx(100.0, rel=1e-6)
+
+
+def test_step_error_catches_a_swapped_sign():
+    response = step_trajectory()
+    assert measure.step_error_pct(response, -response) == pytest.approx(200.0, rel=1e-6)
+
+
+def test_step_error_is_relative_to_the_transistor_peak():
+    response = step_trajectory()
+    model = response.copy()
+    model[3] += 30 * PS
+    peak = np.max(np.abs(response))
+    assert measure.step_error_pct(response, model) == pytest.approx(100 * 30 * PS / peak, rel=1e-6)
+    assert measure.step_error_pct(model, response) == pytest.approx(
+        100 * 30 * PS / np.max(np.abs(model)), rel=1e-6)
+
+
+def test_step_error_picks_the_largest_difference_either_way():
+    response = step_trajectory()
+    early = response.copy()
+    early[2] += 10 * PS
+    early[20] -= 40 * PS
+    late = response.copy()
+    late[2] -= 40 * PS
+    late[20] += 10 * PS
+    peak = np.max(np.abs(response))
+    assert measure.step_error_pct(response, early) == pytest.approx(100 * 40 * PS / peak)
+    assert measure.step_error_pct(response, late) == pytest.approx(100 * 40 * PS / peak)
+
+
+@pytest.mark.parametrize("model", [None, [], "garbled", [1.0] * 24, [math.nan] * 25])
+def test_step_error_rejects_a_missing_or_garbled_model(model):
+    with pytest.raises(ValueError):
+        measure.step_error_pct(step_trajectory(), model)
+
+
+def test_step_error_rejects_a_zero_response():
+    with pytest.raises(ValueError):
+        measure.step_error_pct(np.zeros(25), step_trajectory())
+
+
+def test_peak_magnitude_takes_either_sign():
+    assert measure.peak_magnitude([10e-12, -30e-12, 20e-12]) == pytest.approx(30e-12)
+    assert measure.peak_magnitude([-10e-12, 30e-12, -20e-12]) == pytest.approx(30e-12)
+
+
+# spur from the detector offset
+
+def test_offset_spur_matches_the_budget_case():
+    # K_I Ip = 151 MHz and 100 ps give -36.4 dBc
+    assert measure.offset_spur_dbc(151e6, [100 * PS]) == pytest.approx(-36.42, abs=0.01)
+
+
+def test_offset_spur_takes_the_largest_offset_of_either_sign():
+    near, far = [10 * PS, -50 * PS, 20 * PS], [-10 * PS, 50 * PS, -20 * PS]
+    expected = 20 * math.log10(150e6 * 50 * PS)
+    assert measure.offset_spur_dbc(150e6, near) == pytest.approx(expected)
+    assert measure.offset_spur_dbc(150e6, far) == pytest.approx(expected)
+    assert measure.offset_spur_dbc(150e6, near[::-1]) == pytest.approx(expected)
+
+
+def test_offset_spur_doubles_by_six_db():
+    assert (measure.offset_spur_dbc(150e6, [40 * PS]) - measure.offset_spur_dbc(150e6, [20 * PS])
+            == pytest.approx(6.02, abs=0.01))
+
+
+@pytest.mark.parametrize("ki_ip, offsets", [
+    (150e6, []), (150e6, None), (150e6, ["x"]), (150e6, [math.nan]), (0.0, [10 * PS]),
+    (-150e6, [10 * PS]), ("fast", [10 * PS]), (150e6, [0.0, 0.0]),
+])
+def test_offset_spur_rejects_bad_input(ki_ip, offsets):
+    with pytest.raises(ValueError):
+        measure.offset_spur_dbc(ki_ip, offsets)

@@ -23,10 +23,13 @@ cload clk_out vss 200f
 $ctrl_instance
 $preset
 
+* divider and output buffer state at the dc point
+$state
+
 .control
 set wr_singlescale
 set wr_vecnames
 tran $step $stop 0 $step
-wrdata waves.txt v(clk_ref) v(xtop.div) v(clk_out) i(vdd) v(xtop.vring) v(hold) v(early) v(acquire) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9)
+wrdata waves.txt v(clk_ref) v(xtop.div) v(clk_out) i(vdd) v(xtop.vring) v(hold) v(early) v(acquire) v(xtop.up) v(xtop.dn) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9)
 .endc
 .end

@@ -10,8 +10,10 @@ vhold hold_drive 0 pwl(0 $vdd $release $vdd $release_end 0)
 vholdb holdb_drive 0 pwl(0 0 $release 0 $release_end $vdd)
 rhold hold_drive hold 1k
 rholdb holdb_drive holdb 1k
-vup up 0 0
-vupb upb 0 {vdd}
+vup up_drive 0 pwl(0 0 $up_on 0 $up_on_end $vdd)
+vupb upb_drive 0 pwl(0 $vdd $up_on $vdd $up_on_end 0)
+rup up_drive up 1k
+rupb upb_drive upb 1k
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 
@@ -20,8 +22,8 @@ xdac vdd vss vbp
 + band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7
 + band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
-+ vring iprop_ref dac
-xprop vdd vss up upb dn dnb iprop_ref prop_sel0 prop_sel1 prop_sel2 vring prop
++ vring_dac iprop_ref dac
+xprop vdd vss up upb dn dnb iprop_ref prop_sel0 prop_sel1 prop_sel2 vring_prop prop
 xring vring vss hold holdb ph0 ph1 ph2 ph3 ph4 ph5 ring_core
 xout vdd vss ph0 ph3 clk_out clk_vco outbuf
 cload clk_out vss 200f
@@ -31,11 +33,20 @@ cw_vbp vbp vss 5f
 cw_ph0 ph0 vss 4f
 cw_ph3 ph3 vss 4f
 cw_clkvco clk_vco vss 8f
+cw_up up vss 6f
+cw_upb upb vss 6f
+
+* ammeters for the ring current, dac and proportional path apart
+vidac vring_dac vring 0
+viprop vring_prop vring 0
+
+* output buffer state at the dc point, as in the closed deck
+$state
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran $step $stop 0 $step
-wrdata tune.txt v(clk_out)
+wrdata tune.txt v(clk_out) v(vring) i(vidac) i(viprop)
 .endc
 .end
