@@ -4,6 +4,7 @@ reference frequency step compared with the loop model."""
 import importlib
 import inspect
 import json
+import os
 import pathlib
 import string
 import subprocess
@@ -43,8 +44,9 @@ TUNE_CODES = 2.0
 TUNE_START = (7 * BAND_CODES + 512, 10 * BAND_CODES + 512)
 
 # closed run
-REF_START = 3e-9
-RST_RELEASE = 2e-9
+REF_START = 2e-9
+RST_FALL = 1e-12
+RST_RELEASE = 1e-9
 HOLD_OFF = 10e-9
 RELEASE_EDGE = REF_START + 2 * PERIOD
 REF_SHIFT_AT = RELEASE_EDGE + 2e-9
@@ -57,11 +59,11 @@ LOCK_BOUND = 150e-12
 LOCK_TOL = 5e-4
 
 # the controller's hold reaches mid-swing this long after the reference source's edge starts
-HOLD_DELAY = 0.24e-9
+HOLD_DELAY = 0.40e-9
 
 # the divider state at the dc point is the one just after a div edge, with the clock low,
-# so its next rising edge comes on the eleventh clock edge, about this long after it
-FIRST_COUNT = 11
+# so its next rising edge comes on the twelfth clock edge, about this long after it
+FIRST_COUNT = 12
 DIVIDER_DELAY = 0.25e-9
 
 # frequency step
@@ -71,6 +73,21 @@ STEP_CYCLES = 25
 MISMATCH_SEEDS = tuple(range(1, 17))
 METASTABLE = 1e-12
 RING_SPACING = 1e-3
+
+
+class Stopwatch:
+    """Wall and processor minutes of one part, the processor time including ngspice."""
+
+    def __init__(self):
+        self.wall, self.cpu = time.time(), self.processor()
+
+    @staticmethod
+    def processor():
+        times = os.times()
+        return times.user + times.system + times.children_user + times.children_system
+
+    def minutes(self):
+        return (time.time() - self.wall) / 60, (self.processor() - self.cpu) / 60
 
 
 def split_code(code):
@@ -104,6 +121,17 @@ def ref_pwl(vdd, rises):
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd),
                    (rise + PERIOD / 2 + EDGE, 0.0)]
     return " ".join("%.6g %.6g" % point for point in points)
+
+
+def reset_pwl(vdd):
+    """Reset high at the DC point and pulsed low at once.
+
+    The controller's bridges read zero at the DC point and its outputs follow its
+    flops only after an event, so an early falling edge of rst_n puts the reset
+    values on the code nodes within a fraction of a nanosecond.
+    """
+    return "0 %g %.6g %g %.6g 0 %.6g 0 %.6g %g" % (vdd, RST_FALL, vdd, RST_FALL + 10e-12,
+                                                  RST_RELEASE, RST_RELEASE + 100e-12, vdd)
 
 
 def step_pwl(at, vdd, falling=False):
@@ -252,7 +280,7 @@ class Loop:
             header=self.corner.header, netlist=self.corner.netlist, root=sim.ROOT,
             ctrl=self.controller(band, fine), ctrl_instance=ctrl_instance(),
             config=config_sources(band, fine, vdd), preset=preset_ic(band, fine, vdd),
-            state=state, rst_pwl=step_pwl(RST_RELEASE, vdd),
+            state=state, rst_pwl=reset_pwl(vdd),
             en_pwl=step_pwl(ENABLE_AT, vdd), ref_edges=ref_pwl(vdd, rises),
             step="%.4g" % STEP, stop="%.6g" % stop)
         folder = self.corner.folder / "closed"
@@ -426,22 +454,22 @@ def optional(name):
 def main():
     corner = sim.Corner.from_env()
     loop = Loop(corner)
-    started = time.time()
+    minutes = {}
+    watch = Stopwatch()
     preset = loop.preset()
     band, fine = preset["band"], preset["fine"]
-    tune_minutes = (time.time() - started) / 60
+    minutes["tune"] = watch.minutes()
     print("preset_band = %d" % band)
     print("preset_fine = %d" % fine)
     print("preset_mhz = %.3f" % (preset["f"] / 1e6))
     print("tune_runs = %d" % loop.runs)
     print("ki_ip_mhz = %.2f" % ((preset["f_up"] - preset["f"]) / 1e6))
-    print("tune_minutes = %.2f" % tune_minutes)
 
     div = predicted_div(preset, 12)
     shift, rises, step_edge, stop = run_plan(div, preset["f"])
-    started = time.time()
+    watch = Stopwatch()
     wave = loop.closed(band, fine, rises, stop)
-    closed_minutes = (time.time() - started) / 60
+    minutes["closed"] = watch.minutes()
     figures, edges = judge(wave, rises, step_edge, corner.vdd)
     if not abs(figures["initial_error"]) >= MIN_INITIAL_ERROR:
         raise sim.SimError("initial phase error %.3g s is under %.3g s"
@@ -459,7 +487,6 @@ def main():
     print("acquire_at_step = %d" % figures["acquire_at_step"])
     print("step_ppm = %.0f" % STEP_PPM)
     print("step_peak_ps = %.1f" % (measure.peak_magnitude(response) * 1e12))
-    print("closed_minutes = %.2f" % closed_minutes)
 
     history = measure.cycle_history(*edges)
     np.savetxt(corner.folder / "lock_history.csv", np.column_stack(history), delimiter=",",
@@ -470,7 +497,7 @@ def main():
     missing = []
 
     # spur from the detectors' mismatch
-    started = time.time()
+    watch = Stopwatch()
     characterise = optional("model.characterise")
     offsets = None
     if characterise is None or not hasattr(characterise, "detector_offsets"):
@@ -481,11 +508,10 @@ def main():
         spur_mismatch = measure.offset_spur_dbc(preset["f_up"] - preset["f"], offsets)
         print("spur_mismatch_dbc = %.2f" % spur_mismatch)
         print("spur_dbc = %.2f" % max(figures["spur"], spur_mismatch))
-    mismatch_minutes = (time.time() - started) / 60
-    print("mismatch_minutes = %.2f" % mismatch_minutes)
+    minutes["mismatch"] = watch.minutes()
 
     # model on the same step
-    started = time.time()
+    watch = Stopwatch()
     compare = optional("model.compare")
     params_module = optional("model.params")
     if compare is None or params_module is None or not hasattr(compare, "frequency_step"):
@@ -509,13 +535,14 @@ def main():
                    comments="")
         print("model_step_peak_ps = %.1f" % (measure.peak_magnitude(model) * 1e12))
         print("step_error_pct = %.2f" % measure.step_error_pct(response, model))
-    model_minutes = (time.time() - started) / 60
-    print("model_minutes = %.2f" % model_minutes)
-    print("loop_minutes = %.2f" % (tune_minutes + closed_minutes + mismatch_minutes
-                                   + model_minutes))
-    (corner.folder / "minutes.json").write_text(json.dumps(
-        {"tune": tune_minutes, "closed": closed_minutes, "mismatch": mismatch_minutes,
-         "model": model_minutes}))
+    minutes["model"] = watch.minutes()
+
+    for part, (wall, cpu) in minutes.items():
+        print("%s_minutes = %.2f" % (part, wall))
+        print("%s_cpu_minutes = %.2f" % (part, cpu))
+    print("loop_minutes = %.2f" % sum(wall for wall, _ in minutes.values()))
+    print("loop_cpu_minutes = %.2f" % sum(cpu for _, cpu in minutes.values()))
+    (corner.folder / "minutes.json").write_text(json.dumps(minutes))
 
     for reason in missing:
         print("loop bench: missing %s" % reason, file=sys.stderr)

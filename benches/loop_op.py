@@ -51,7 +51,7 @@ def run_point(folder, process, vdd, temp, code):
         header=corner.header, netlist=corner.netlist, root=sim.ROOT,
         ctrl=bench.controller(band, fine), ctrl_instance=loop.ctrl_instance(),
         config=loop.config_sources(band, fine, vdd), preset=loop.preset_ic(band, fine, vdd),
-        state=state, rst_pwl=loop.step_pwl(loop.RST_RELEASE, vdd),
+        state=state, rst_pwl=loop.reset_pwl(vdd),
         en_pwl=loop.step_pwl(loop.ENABLE_AT, vdd),
         ref_edges=loop.ref_pwl(vdd, loop.reference_rises(50e-9)),
         step="%.4g" % loop.STEP, stop="2e-12")

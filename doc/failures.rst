@@ -93,6 +93,12 @@ Tuning on one transient
 Controller outputs at the DC point
    The closed loop ran 0.5 % faster than the tuning runs at the same code. At the DC point the controller's output bridges read zero, so the ring was not held and every code bit was low. When the reset values appeared, the band and fine switches kicked the filtered bias line, which then took microseconds to recover. The loop bench now builds the controller with the preset as its reset state and sets the code nodes to those values at the DC point.
 
+Controller outputs before its first event
+   The ``d_cosim`` controller puts its outputs on the bridges only after its first event. With ``rst_n`` low at the DC point that event was the first reference edge, so for the first 3 to 5 ns every code bit, every bit of ``n`` and ``hold`` fell to zero through the 1 kΩ drivers, the ring ran at band 0 and the divider saw a ratio of 0. The bench now holds ``rst_n`` high at the DC point and pulls it low at 1 ps, which applies the reset at once, and the code nodes are back at the preset within 0.2 ns.
+
+Time step of the closed run
+   ngspice lowers ``trtol`` from 7 to 1 for the whole circuit when it holds XSPICE devices, so the controller's bridges made every analog node take seven times the usual truncation accuracy. The deck sets ``xtrtol`` to 7, which keeps the default. On 160 ns of the closed deck at the typical corner this cut the time points from 6676 to 5008 and the run time from 139 to 104 s, and moved divider edges by at most 19 ps and output edges by at most 10 ps.
+
 Initial phase from the tuning runs
    The loop bench first predicted the divider's phase in the closed deck from a tuning run with the divider, and set the reference phase from it. The prediction missed by 6.5 ns, and the run started with 1.4 ns of phase error, under the 2 ns the bench requires. The divider has no reset, so its state after the DC point differed between the two decks. For a while the bench ran the closed deck itself up to just before the reference phase step and took the divider's phase from that run, at a cost of 100 ns of the whole deck. Since the divider's state is now set at the DC point, its first edge after release comes on a known clock edge, and the bench takes that edge from the last tuning run, which starts from the same output buffer state.
 

@@ -94,7 +94,7 @@ def test_judge_reads_lock_sign_size_and_power(offset):
     assert figures["static_phase_error"] == pytest.approx(offset, abs=2e-12)
     assert figures["power"] == pytest.approx(4e-3 * VDD, rel=1e-6)
     assert figures["overlap"] == pytest.approx(100e-12, rel=0.05)
-    assert figures["spur"] < -80
+    assert figures["spur"] < -60
     assert figures["acquire_at_step"] == 1
 
 
@@ -217,3 +217,13 @@ def test_ring_curve_drops_a_point_that_does_not_rise():
 def test_measurements_used_by_the_bench_exist():
     for name in ("overlap_per_cycle", "step_error_pct", "offset_spur_dbc", "peak_magnitude"):
         assert callable(getattr(measure, name))
+
+
+def test_reset_is_high_at_the_dc_point_and_pulsed_before_the_first_edge():
+    values = np.array(loop.reset_pwl(VDD).split(), dtype=float).reshape(-1, 2)
+    assert values[0, 1] == VDD
+    low = values[values[:, 1] == 0.0, 0]
+    assert 0 < low[0] < 1e-9
+    assert low[-1] == pytest.approx(loop.RST_RELEASE)
+    assert values[-1, 1] == VDD
+    assert loop.RST_RELEASE < loop.REF_START

@@ -29,6 +29,8 @@ $state
 .control
 set wr_singlescale
 set wr_vecnames
+* keep the analog truncation tolerance, which the controller's a devices would lower to 1
+set xtrtol=7
 tran $step $stop 0 $step
 wrdata waves.txt v(clk_ref) v(xtop.div) v(clk_out) i(vdd) v(xtop.vring) v(hold) v(early) v(acquire) v(xtop.up) v(xtop.dn) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9)
 .endc
