@@ -32,13 +32,16 @@ LOGIC_EDGE = 80e-12
 BAND_CODES = 768
 TOP_CODE = 15 * BAND_CODES + 1023
 
-# tuning runs
+# tuning runs: idle, then UP pulses as in lock, then UP held on
 TUNE_RELEASE = 2e-9
 TUNE_FROM = 16e-9
 TUNE_UNTIL = 44e-9
-UP_ON = 46e-9
-UP_FROM = 52e-9
-TUNE_STOP = 66e-9
+PULSES = (46e-9, 56e-9)
+PULSE_WIDTH = 0.5e-9
+PULSE_SETTLE = 6e-9
+UP_ON = 68e-9
+UP_FROM = 74e-9
+TUNE_STOP = 88e-9
 TUNE_RUNS = 6
 TUNE_CODES = 2.0
 TUNE_START = (7 * BAND_CODES + 512, 10 * BAND_CODES + 512)
@@ -132,6 +135,17 @@ def reset_pwl(vdd):
     """
     return "0 %g %.6g %g %.6g 0 %.6g 0 %.6g %g" % (vdd, RST_FALL, vdd, RST_FALL + 10e-12,
                                                   RST_RELEASE, RST_RELEASE + 100e-12, vdd)
+
+
+def up_pwl(vdd, inverted=False):
+    """UP pulses of PULSE_WIDTH at PULSES, then UP on from UP_ON, with the logic's edges."""
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = [(0.0, low)]
+    for start in PULSES:
+        points += [(start, low), (start + LOGIC_EDGE, high), (start + PULSE_WIDTH, high),
+                   (start + PULSE_WIDTH + LOGIC_EDGE, low)]
+    points += [(UP_ON, low), (UP_ON + LOGIC_EDGE, high)]
+    return " ".join("%.6g %g" % point for point in points)
 
 
 def step_pwl(at, vdd, falling=False):
@@ -246,7 +260,7 @@ class Loop:
             header=self.corner.header, netlist=self.corner.netlist, vdd="%g" % vdd,
             codes=code_sources(band, fine, vdd), state=outbuf_state(vdd, "xout."),
             release="%.6g" % TUNE_RELEASE, release_end="%.6g" % (TUNE_RELEASE + LOGIC_EDGE),
-            up_on="%.6g" % UP_ON, up_on_end="%.6g" % (UP_ON + LOGIC_EDGE),
+            up_wave=up_pwl(vdd), upb_wave=up_pwl(vdd, inverted=True),
             step="%.4g" % STEP, stop="%.6g" % TUNE_STOP)
         folder = self.corner.folder / name
         sim.run_deck(deck, folder, name)
@@ -300,7 +314,19 @@ def tuning_point(wave, vdd):
     i_dac = window_mean(t, wave["i(vidac)"], settled[0], settled[-1])
     i_idle = window_mean(t, wave["i(viprop)"], settled[0], settled[-1])
     i_up = window_mean(t, wave["i(viprop)"], lifted[0], lifted[-1])
+    # phase gained from each UP pulse against the idle edges, in cycles per second of pulse
+    index = np.arange(settled.size)
+    slope, offset = np.polyfit(index, settled, 1)
+    gains = []
+    for start, end in zip(PULSES, PULSES[1:] + (UP_ON,)):
+        after = out[(out >= start + PULSE_SETTLE) & (out < end)]
+        if after.size < 2:
+            raise sim.SimError("too few clock edges after the UP pulse at %.3g s" % start)
+        count = np.round((after - offset) / slope)
+        gains.append(float(np.mean(count - (after - offset) / slope)))
+    steps = np.diff([0.0] + gains)
     return {"f": f, "i_dac": i_dac, "i_ring": i_dac + i_idle,
+            "ki_ip_pulsed": float(np.mean(steps)) / PULSE_WIDTH,
             "v_ring": window_mean(t, wave["v(vring)"], settled[0], settled[-1]),
             "v_up": window_mean(t, wave["v(vring)"], lifted[0], lifted[-1]),
             "f_up": measure.frequency(lifted), "i_prop": i_up - i_idle,
@@ -411,7 +437,8 @@ def model_params(corner, points, preset, overlap, offset):
 
     The ring curve holds the tuning points, the DAC line is fitted through their
     currents with a band worth BAND_CODES fine codes, and alpha at PROP_SEL is
-    the measured UP current over the DAC current, the other settings scaled to it.
+    the measured UP current over the DAC current, scaled by the phase that UP
+    pulses gain against the static step, the other settings scaled to it.
     Only the corner's own temperature is measured. The schema asks for curves at
     -40, 27 and 125 C, so the others repeat it and are listed under copied_temps.
     """
@@ -422,7 +449,10 @@ def model_params(corner, points, preset, overlap, offset):
     i_lsb, i_base = np.polyfit(codes, currents, 1)
     if i_lsb <= 0:
         raise sim.SimError("DAC current does not rise with the code")
-    alpha = preset["i_prop"] / preset["i_dac"]
+    static = preset["f_up"] - preset["f"]
+    if static <= 0 or preset["ki_ip_pulsed"] <= 0:
+        raise sim.SimError("UP does not raise the frequency")
+    alpha = preset["i_prop"] / preset["i_dac"] * preset["ki_ip_pulsed"] / static
     nominal = [0.15 + 0.05 * k for k in range(8)]
     ring = ring_curve(points)
     dac = {"i_base": float(max(i_base, 0.0)), "i_band": float(BAND_CODES * i_lsb),
@@ -463,7 +493,8 @@ def main():
     print("preset_fine = %d" % fine)
     print("preset_mhz = %.3f" % (preset["f"] / 1e6))
     print("tune_runs = %d" % loop.runs)
-    print("ki_ip_mhz = %.2f" % ((preset["f_up"] - preset["f"]) / 1e6))
+    print("ki_ip_static_mhz = %.2f" % ((preset["f_up"] - preset["f"]) / 1e6))
+    print("ki_ip_pulsed_mhz = %.2f" % (preset["ki_ip_pulsed"] / 1e6))
 
     div = predicted_div(preset, 12)
     shift, rises, step_edge, stop = run_plan(div, preset["f"])
@@ -505,7 +536,7 @@ def main():
     else:
         offsets = characterise.detector_offsets(corner, corner.folder / "mismatch",
                                                 list(MISMATCH_SEEDS))
-        spur_mismatch = measure.offset_spur_dbc(preset["f_up"] - preset["f"], offsets)
+        spur_mismatch = measure.offset_spur_dbc(preset["ki_ip_pulsed"], offsets)
         print("spur_mismatch_dbc = %.2f" % spur_mismatch)
         print("spur_dbc = %.2f" % max(figures["spur"], spur_mismatch))
     minutes["mismatch"] = watch.minutes()

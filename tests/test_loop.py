@@ -156,20 +156,42 @@ def test_divider_state_rejects_a_garbled_file(tmp_path, text):
         loop.divider_state(1.2, path)
 
 
-def test_tuning_point_reads_frequency_currents_and_up_step():
+def tuning_wave(f_idle=600e6, f_up=720e6, advance=0.06):
+    """Edges at f_idle, each UP pulse moving the phase on by advance cycles, then f_up."""
     t = np.arange(0.0, loop.TUNE_STOP, SAMPLE)
-    f_idle, f_up = 600e6, 720e6
-    edges = list(np.arange(3e-9, loop.UP_ON, 1 / f_idle))
-    edges += list(np.arange(edges[-1] + 1 / f_up, loop.TUNE_STOP, 1 / f_up))
-    wave = {"time": t, "v(clk_out)": pulses(t, edges, 0.5 / f_up),
-            "v(vring)": np.full_like(t, 0.65),
+    edges = np.arange(3e-9, loop.UP_ON, 1 / f_idle)
+    for start in loop.PULSES:
+        edges[edges > start + loop.PULSE_WIDTH] -= advance / f_idle
+    edges = list(edges) + list(np.arange(loop.UP_ON + 1 / f_up, loop.TUNE_STOP, 1 / f_up))
+    return {"time": t, "v(clk_out)": pulses(t, edges, 0.5 / f_up),
+            "v(vring)": np.where(t > loop.UP_ON, 0.7, 0.65),
             "i(vidac)": np.full_like(t, 2e-3),
             "i(viprop)": np.where(t > loop.UP_ON, 6e-4, 1e-6)}
-    point = loop.tuning_point(wave, VDD)
-    assert point["f"] == pytest.approx(f_idle, rel=5e-4)
-    assert point["f_up"] == pytest.approx(f_up, rel=5e-4)
+
+
+def test_tuning_point_reads_frequency_currents_and_up_step():
+    point = loop.tuning_point(tuning_wave(), VDD)
+    assert point["f"] == pytest.approx(600e6, rel=5e-4)
+    assert point["f_up"] == pytest.approx(720e6, rel=5e-4)
     assert point["i_prop"] == pytest.approx(6e-4 - 1e-6, rel=1e-6)
     assert point["i_ring"] == pytest.approx(2e-3 + 1e-6, rel=1e-6)
+    assert point["v_up"] == pytest.approx(0.7, rel=1e-3)
+
+
+@pytest.mark.parametrize("advance", [0.03, 0.09])
+def test_tuning_point_reads_the_phase_of_each_up_pulse(advance):
+    point = loop.tuning_point(tuning_wave(advance=advance), VDD)
+    assert point["ki_ip_pulsed"] == pytest.approx(advance / loop.PULSE_WIDTH, rel=0.05)
+
+
+def test_up_drive_has_the_pulses_and_the_held_segment():
+    values = np.array(loop.up_pwl(VDD).split(), dtype=float).reshape(-1, 2)
+    high = values[values[:, 1] == VDD, 0]
+    assert high[0] == pytest.approx(loop.PULSES[0] + loop.LOGIC_EDGE)
+    assert high[1] == pytest.approx(loop.PULSES[0] + loop.PULSE_WIDTH)
+    assert values[-1, 1] == VDD and values[-1, 0] == pytest.approx(loop.UP_ON + loop.LOGIC_EDGE)
+    inverted = np.array(loop.up_pwl(VDD, inverted=True).split(), dtype=float).reshape(-1, 2)
+    assert np.allclose(inverted[:, 1], VDD - values[:, 1])
 
 
 def tuning_points():
@@ -179,7 +201,7 @@ def tuning_points():
         points.append({"band": band, "fine": fine, "i_dac": current, "i_ring": current,
                        "v_ring": 0.3 + 150 * current, "f": 3e11 * current,
                        "i_prop": 0.3 * current, "v_up": 0.3 + 195 * current,
-                       "f_up": 3.6e11 * current})
+                       "f_up": 3.6e11 * current, "ki_ip_pulsed": 1.5 * 0.6e11 * current})
     return points
 
 
@@ -191,8 +213,8 @@ def test_model_params_fit_the_dac_line_and_alpha():
     assert dac["i_lsb"] == pytest.approx(1e-7)
     assert dac["i_band"] == pytest.approx(768e-7)
     assert dac["i_base"] == pytest.approx(1e-3)
-    assert params["prop"]["alpha"][loop.PROP_SEL] == pytest.approx(0.3)
-    assert params["prop"]["alpha"][0] == pytest.approx(0.15)
+    assert params["prop"]["alpha"][loop.PROP_SEL] == pytest.approx(0.45)
+    assert params["prop"]["alpha"][0] == pytest.approx(0.225)
     assert params["detector"]["overlap"] == pytest.approx(100e-12)
     assert [curve["temp"] for curve in params["ring"]["curves"]] == [-40.0, 27.0, 125.0]
     assert params["copied_temps"] == [-40.0, 125.0]

@@ -10,8 +10,8 @@ vhold hold_drive 0 pwl(0 $vdd $release $vdd $release_end 0)
 vholdb holdb_drive 0 pwl(0 0 $release 0 $release_end $vdd)
 rhold hold_drive hold 1k
 rholdb holdb_drive holdb 1k
-vup up_drive 0 pwl(0 0 $up_on 0 $up_on_end $vdd)
-vupb upb_drive 0 pwl(0 $vdd $up_on $vdd $up_on_end 0)
+vup up_drive 0 pwl($up_wave)
+vupb upb_drive 0 pwl($upb_wave)
 rup up_drive up 1k
 rupb upb_drive upb 1k
 vdn dn 0 0
