@@ -6,36 +6,42 @@ The loop bench (``benches/loop.py``) runs the whole loop on transistors at N = 1
 Tuning runs
 -----------
 
-Each tuning run holds the ring at one code through the DAC, proportional path and output buffer, releases ``hold`` at 2 ns, measures the frequency from 16 to 44 ns, and then holds UP on from 46 ns and measures the frequency again from 52 ns. Zero-volt sources in series with the DAC and proportional path outputs give the ring current and the UP current. The first two runs are at band 7 and band 10 (fine 512), and secant steps over the whole code follow until the frequency lies within two fine codes of 600 MHz. The last run's code is the preset. Its frequency step with UP on is K_I · Ip, the figure that the spur formula needs.
+Each tuning run holds the ring at one code through the DAC, proportional path and output buffer, and releases ``hold`` at 2 ns. The frequency is measured from 16 to 44 ns. Two UP pulses of 0.5 ns follow at 46 and 56 ns, and the phase each gains against the idle edges gives the proportional gain K_I · Ip as the loop sees it. UP is then held on from 68 ns and the frequency measured again from 74 to 88 ns. Zero-volt sources in series with the DAC and proportional path outputs give the ring current and the UP current.
+
+The first two runs are at band 7 and band 10 (fine 512), and secant steps over the whole code follow until the frequency lies within two fine codes of 600 MHz. The last run's code is the preset.
+
+The pulsed gain is the one used for the spur from detector mismatch. It came out within 2 % of the static one, the frequency step with UP held on, at all three corners.
 
 Closed run
 ----------
 
-Every code node, the divider and the output buffer are set at the DC point. The controller's reset state is the preset, the divider state is the one just after a ``div`` edge with the clock low (``benches/decks/divider_state.txt``, fractions of the supply), and the output buffer's latch holds the clock low. Without the divider state the deck found no DC point at ff and -40 °C, because the TSPC cells' dynamic nodes float while the clock is stopped.
+Every code node, the divider and the output buffer are set at the DC point. The controller's reset state is the preset, the divider state is the one just after a ``div`` edge with the clock low (``benches/decks/divider_state.txt``, fractions of the supply), and the output buffer's latch holds the clock low. Without the divider state the deck found no DC point at ff and -40 °C, because the TSPC cells' dynamic nodes float while the clock is stopped. ``rst_n`` is high at the DC point and pulled low at 1 ps, because the controller drives its outputs only after its first event.
 
 .. list-table::
    :header-rows: 1
 
    * - Time
      - Event
+   * - 1 ps to 1 ns
+     - ``rst_n`` low
    * - 2 ns
-     - ``rst_n`` released
-   * - 3 ns
      - first reference edge
-   * - 43 ns
-     - ``hold`` released by the controller at the third reference edge
-   * - 45 ns
+   * - 42.4 ns
+     - ``hold`` released by the controller after the third reference edge
+   * - 44 ns
      - reference edges from here on delayed by the phase shift
-   * - 60 ns
+   * - 59 ns
      - ``en_cfg`` raised, ``pfd_en`` follows on the next falling reference edge
    * - first compared edge
-     - 3 ns after a ``div`` edge, between 83 and 103 ns
+     - 3 ns after a ``div`` edge, between 82 and 102 ns
    * - 16 cycles later
      - lock window of 20 cycles
    * - 36 cycles later
      - reference period shorter by 5000 ppm from this edge on, 25 cycles recorded
 
-Because the divider state is fixed, its first edge after release comes on the eleventh clock edge. The bench takes that edge from the last tuning run, which starts from the same output buffer state, shifts it by the controller's release delay, and sets the reference phase from it. The printed initial phase error is measured in the closed run, and a run that starts with less than 2 ns fails.
+With the divider state fixed, its first edge after release comes on the twelfth clock edge at every corner. The bench takes that edge from the last tuning run, which starts from the same output buffer state, moves it by the controller's release delay of 0.4 ns, and sets the reference phase from it. The printed initial phase error is measured in the closed run, and a run that starts with less than 2 ns fails.
+
+The deck sets ``xtrtol`` to 7, because ngspice would otherwise lower the truncation tolerance of the whole circuit to 1 for the controller's XSPICE devices.
 
 Figures
 -------
@@ -52,21 +58,127 @@ Figures
    * - spur_run_dbc
      - largest reference spur of the output edges in the lock window
    * - spur_mismatch_dbc
-     - 20 · log10(K_I · Ip · Δt) with Δt the largest PFD to BBPD zero offset of 16 fixed-seed mismatch samples of the detectors at the corner
+     - 20 · log10(K_I · Ip · Δt), with the pulsed K_I · Ip and Δt the largest PFD to BBPD zero offset of 16 fixed-seed mismatch samples of the detectors at the corner
    * - spur_dbc
      - the worse of the two spurs
    * - power_mw
      - supply power over the lock window, into 200 fF
+   * - overlap_ps
+     - time per cycle that UP and DN are both on in the lock window
+   * - acquire_at_step
+     - 1 when the controller is still in its acquisition gear at the step
    * - step_peak_ps
      - largest phase error in the 25 cycles after the step, less the static error
    * - step_error_pct
      - largest difference between the transistor and model trajectories, in percent of the transistor peak
-   * - tune_minutes, closed_minutes, mismatch_minutes, model_minutes, loop_minutes
-     - minutes of each part and of the whole bench
+   * - NAME_minutes, NAME_cpu_minutes
+     - wall and processor minutes of the tuning (tune), the closed run (closed), the mismatch samples (mismatch), the model (model) and the whole bench (loop)
 
-The step is large enough that the phase response, about 400 ps, stands well clear of the bang-bang limit cycle of a few tens of picoseconds. The model's parameters are taken from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, and α from the UP current over the DAC current. The detector overlap is the time per cycle that UP and DN are both on in the lock window. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``.
+The step gives a phase response of about 300 ps, well clear of the bang-bang limit cycle of a few tens of picoseconds. The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.frequency_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
+
+Results
+-------
+
+The figures below come from the schematic (junction areas and estimated wire loads), from one run of ``benches/loop.py`` at each sign-off corner with the sign-off header of that corner, the three corners in parallel on a shared machine. The mismatch spur and the model comparison used ``detector_offsets`` and ``frequency_step`` of the characterisation and model parts of the loop model package as they stood beside this bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.20 V, 27 °C
+     - ss, 1.14 V, 125 °C
+     - ff, 1.26 V, -40 °C
+   * - preset (band, fine), tuning runs
+     - 10, 132, 4
+     - 11, 830, 5
+     - 7, 735, 4
+   * - K_I · Ip, static and pulsed
+     - 108.5, 108.5 MHz
+     - 97.3, 99.1 MHz
+     - 116.0, 115.7 MHz
+   * - initial phase error
+     - -3.29 ns
+     - -3.21 ns
+     - -3.34 ns
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - static phase error
+     - 16.8 ps
+     - 8.8 ps
+     - 23.2 ps
+   * - largest error in the lock window
+     - 37.2 ps
+     - 26.6 ps
+     - 53.1 ps
+   * - spur of the run
+     - -60.1 dBc
+     - -56.6 dBc
+     - -50.4 dBc
+   * - spur from mismatch
+     - -59.1 dBc
+     - -56.0 dBc
+     - -50.4 dBc
+   * - power
+     - 5.06 mW
+     - 4.69 mW
+     - 5.79 mW
+   * - UP-DN overlap
+     - 106 ps
+     - 147 ps
+     - 77 ps
+   * - step peak, transistors
+     - 325 ps
+     - 303 ps
+     - 276 ps
+   * - step peak, model
+     - 540 ps
+     - 588 ps
+     - 507 ps
+   * - step_error_pct
+     - 90.5 %
+     - 115.2 %
+     - 124.1 %
+   * - minutes, tuning, closed run, mismatch, whole (processor)
+     - 2.3, 18.6, 6.5, 27.4
+     - 2.8, 17.5, 6.7, 27.1
+     - 2.6, 19.4, 6.2, 28.2
+   * - minutes, whole (wall)
+     - 33.0
+     - 32.9
+     - 33.8
+
+Every corner locks and meets the spur and static phase error rows. The whole bench takes at most 28.2 processor minutes a corner, inside 30 but over the 25 that CI aims at, and the wall time on the shared machine was about 33 minutes. The controller is still in its acquisition gear at the step at every corner, because the six reversals that end it take far longer than the run.
+
+Model agreement
+---------------
+
+The model row is not met. Three attempts were made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+   * - closed runs starting at -1.6 ns, ``frequency_step`` as it is (tracking gear), α from the static UP step
+     - 81.7 %
+     - 105.8 %
+     - 105.6 %
+   * - the same runs, a copy of ``frequency_step`` with the integral path started in its acquisition gear
+     - 41.2 %
+     - 69.0 %
+     - 51.5 %
+   * - closed runs starting at -3.3 ns, α scaled by the pulsed gain, ``frequency_step`` as it is and the acquisition-gear copy
+     - 90.5 %, 62.0 %
+     - 115.2 %, 77.2 %
+     - 124.1 %, 66.4 %
+
+Two causes were found. The model's ``frequency_step`` starts its integral path in the tracking gear, while the transistor loop takes the step in the acquisition gear, which moves the word by one code every cycle. And in the closed runs the proportional path acts about 1.4 times harder than K_I · Ip predicts: a least-squares fit of each cycle's phase step against the UP and DN pulse widths and the word over the lock window and the step gave a UP gain of 0.24 per cycle at all three corners, against 0.17 to 0.19 from K_I · Ip / (N · f_ref), with the word's gain matching the tuning runs' Hz per code. Pulses of 0.5 ns at an arbitrary ring phase in the tuning run gain no more than the static step does, while the PFD's pulses always start at the same point of the ring cycle, one divider delay after a clock edge, so the ring's sensitivity to charge on ``vring`` at that point is the likely cause. The model has neither effect.
 
 DC point at the crossings
 -------------------------
 
-``python3 benches/loop_op.py`` runs the DC point of the closed deck, outside sign-off, at tt, ss and ff, 1.14 and 1.26 V, -40 and 125 °C, each at bands 4, 7 and 12. Every one of the 36 points converges by gmin stepping.
+``python3 benches/loop_op.py`` runs the DC point of the closed deck, outside sign-off, at tt, ss and ff, 1.14 and 1.26 V, -40 and 125 °C, each at bands 4, 7 and 12.
