@@ -181,4 +181,4 @@ Two causes were found. The model's ``frequency_step`` starts its integral path i
 DC point at the crossings
 -------------------------
 
-``python3 benches/loop_op.py`` runs the DC point of the closed deck, outside sign-off, at tt, ss and ff, 1.14 and 1.26 V, -40 and 125 °C, each at bands 4, 7 and 12.
+``python3 benches/loop_op.py`` runs the DC point of the closed deck, outside sign-off, at tt, ss and ff, 1.14 and 1.26 V, -40 and 125 °C, each at bands 4, 7 and 12. On the deck as it stands every one of the 36 points converges by gmin stepping, in 5 to 22 s each. Before the divider state was set, the same deck failed at ff, 1.26 V and -40 °C at band 7, fine 735.
