@@ -106,7 +106,7 @@ First divider edge after release
    The bench first counted the divider's first edge after release on the eleventh clock edge from the stored state, the count in the divider run from which the state was taken. In the closed runs it came on the twelfth at all three corners, one VCO period later, so the runs started at -1.6 ns instead of -3 ns and failed the bench's 2 ns floor. The count is now twelve, and the runs start at -3.2 to -3.3 ns.
 
 Model against transistors on the frequency step
-   On a 5000 ppm reference step the loop model's phase response peaked at 507 to 588 ps against 276 to 325 ps on transistors, and the largest difference was 90 to 124 % of the transistor peak. The model starts the integral path in its tracking gear while the transistor loop is still in its acquisition gear at the step, and in the closed runs the proportional path acts about 1.4 times harder per picosecond of UP pulse than the tuning runs' static and pulsed measurements of K_I · Ip give. This is open, and the attempts are listed with the loop bench.
+   On a 5000 ppm reference step the loop model's phase response peaked at 507 to 588 ps against 276 to 325 ps on transistors, and the largest difference was 90 to 124 % of the transistor peak. The model starts the integral path in its tracking gear while the transistor loop is still in its acquisition gear at the step, and the transistor loop's response is smaller than the model's, as if its proportional path acted about 1.4 times harder per picosecond of UP pulse than the tuning runs' static and pulsed measurements of K_I · Ip give. UP pulses timed to the ring cycle as in the loop gain no more than the static step in a tuning run, so that cause is ruled out. This is open, and the attempts are listed with the loop bench.
 
 DC point of the closed deck at the fast corner
    At ff, 1.26 V and -40 °C the whole closed deck found no DC point ("timestep too small" at the initial time point) at the preset band 7, fine 735, while the tuning runs, which have no divider, converged. Taken block by block at that corner, the deck converged by dynamic gmin stepping with the divider replaced by a resistor, and still failed with the detectors or the proportional path removed. The cause is in the TSPC cells. With the clock stopped at the DC point, nodes such as ``m`` of each cell and the inner nodes of the stacks are held only by off devices, and at -40 °C their leakage is so small that the solver has no conductance to settle them. At another code the same deck converged only by source stepping, so the failure came and went with the code. The closed deck now sets every divider node at the DC point from a stored state, taken from a divider run at 600 MHz just after a ``div`` edge with the clock low, and sets the output buffer's latch to the matching state (clock low). The DC point then converges by gmin stepping at tt, ss and ff, at 1.14 and 1.26 V, at -40 and 125 °C, at bands 4, 7 and 12 (``benches/loop_op.py``).

@@ -176,7 +176,7 @@ The model row is not met. Three attempts were made.
      - 115.2 %, 77.2 %
      - 124.1 %, 66.4 %
 
-Two causes were found. The model's ``frequency_step`` starts its integral path in the tracking gear, while the transistor loop takes the step in the acquisition gear, which moves the word by one code every cycle. And in the closed runs the proportional path acts about 1.4 times harder than K_I · Ip predicts: a least-squares fit of each cycle's phase step against the UP and DN pulse widths and the word over the lock window and the step gave a UP gain of 0.24 per cycle at all three corners, against 0.17 to 0.19 from K_I · Ip / (N · f_ref), with the word's gain matching the tuning runs' Hz per code. Pulses of 0.5 ns at an arbitrary ring phase in the tuning run gain no more than the static step does, while the PFD's pulses always start at the same point of the ring cycle, one divider delay after a clock edge, so the ring's sensitivity to charge on ``vring`` at that point is the likely cause. The model has neither effect.
+Two causes were found. The model's ``frequency_step`` starts its integral path in the tracking gear, while the transistor loop takes the step in the acquisition gear, which moves the word by one code every cycle. And in the closed runs the proportional path acts about 1.4 times harder than K_I · Ip predicts: a least-squares fit of each cycle's phase step against the UP and DN pulse widths and the word over the lock window and the step gave a UP gain of 0.24 per cycle at all three corners, against 0.17 to 0.19 from K_I · Ip / (N · f_ref), with the word's gain matching the tuning runs' Hz per code. The cause of the second is not found yet. The PFD's UP pulses end at a fixed point of the ring cycle, one divider and reset delay after a clock edge, but in a tuning run at the typical preset a 0.3 ns UP pulse ending at that point and one half a ring period later gained 109.8 and 108.5 MHz, within 1.2 % of the static step, so the ring's sensitivity to the pulse's timing does not explain it. The fit itself mixes each pulse's effect on its own divider edge into the step, which a model of the edge timing rather than a straight line would separate. The model has neither effect.
 
 DC point at the crossings
 -------------------------
