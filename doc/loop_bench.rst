@@ -149,6 +149,8 @@ The figures below come from the schematic (junction areas and estimated wire loa
      - 32.9
      - 33.8
 
+The typical corner was run once more through ``signoff sim`` with the machine less loaded. Every figure came out the same, and the bench took 26.8 minutes, of which 2.3 went to tuning, 16.7 to the closed run and 7.7 to the mismatch samples.
+
 Every corner locks and meets the spur and static phase error rows. The whole bench takes at most 28.2 processor minutes a corner, inside 30 but over the 25 that CI aims at, and the wall time on the shared machine was about 33 minutes. The controller is still in its acquisition gear at the step at every corner, because the six reversals that end it take far longer than the run.
 
 Model agreement
