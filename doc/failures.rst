@@ -108,11 +108,23 @@ Controller outputs at the DC point
 Temperature ramp that reached no threshold
    The logic bench's first ramp, from 27 to 100 °C at N = 12, moved the word by about 760 codes. Band search had left it in the upper half of band 10 and the heating moved it down, so it never reached the lower threshold and no recentring was seen. The ramp now runs from 27 to -40 °C and then to 125 °C, which moves the word by about 1700 codes on the way up.
 
+Controller outputs before its first event
+   The ``d_cosim`` controller puts its outputs on the bridges only after its first event. With ``rst_n`` low at the DC point that event was the first reference edge, so for the first 3 to 5 ns every code bit, every bit of ``n`` and ``hold`` fell to zero through the 1 kΩ drivers, the ring ran at band 0 and the divider saw a ratio of 0. The bench now holds ``rst_n`` high at the DC point and pulls it low at 1 ps, which applies the reset at once, and the code nodes are back at the preset within 0.2 ns.
+
+Time step of the closed run
+   ngspice lowers ``trtol`` from 7 to 1 for the whole circuit when it holds XSPICE devices, so the controller's bridges made every analog node take seven times the usual truncation accuracy. The deck sets ``xtrtol`` to 7, which keeps the default. On 160 ns of the closed deck at the typical corner this cut the time points from 6676 to 5008 and the run time from 139 to 104 s, and moved divider edges by at most 19 ps and output edges by at most 10 ps.
+
 Initial phase from the tuning runs
-   The loop bench first predicted the divider's phase in the closed deck from a tuning run with the divider, and set the reference phase from it. The prediction missed by 6.5 ns, and the run started with 1.4 ns of phase error, under the 2 ns the bench requires. The divider has no reset, so its state after the DC point differs between the two decks. The bench now runs the closed deck itself up to just before the reference phase step and takes the divider's phase from that run, which the full run repeats exactly up to that time.
+   The loop bench first predicted the divider's phase in the closed deck from a tuning run with the divider, and set the reference phase from it. The prediction missed by 6.5 ns, and the run started with 1.4 ns of phase error, under the 2 ns the bench requires. The divider has no reset, so its state after the DC point differed between the two decks. For a while the bench ran the closed deck itself up to just before the reference phase step and took the divider's phase from that run, at a cost of 100 ns of the whole deck. Since the divider's state is now set at the DC point, its first edge after release comes on a known clock edge, and the bench takes that edge from the last tuning run, which starts from the same output buffer state.
+
+First divider edge after release
+   The bench first counted the divider's first edge after release on the eleventh clock edge from the stored state, the count in the divider run from which the state was taken. In the closed runs it came on the twelfth at all three corners, one VCO period later, so the runs started at -1.6 ns instead of -3 ns and failed the bench's 2 ns floor. The count is now twelve, and the runs start at -3.2 to -3.3 ns.
+
+Model against transistors on the frequency step
+   On a 5000 ppm reference step the loop model's phase response peaked at 507 to 588 ps against 276 to 325 ps on transistors, and the largest difference was 90 to 124 % of the transistor peak. The model starts the integral path in its tracking gear while the transistor loop is still in its acquisition gear at the step, and the transistor loop's response is smaller than the model's, as if its proportional path acted about 1.4 times harder per picosecond of UP pulse than the tuning runs' static and pulsed measurements of K_I · Ip give. UP pulses timed to the ring cycle as in the loop gain no more than the static step in a tuning run, so that cause is ruled out. This is open, and the attempts are listed with the loop bench.
 
 DC point of the closed deck at the fast corner
-   At ff, 1.26 V and -40 °C the whole closed deck finds no DC point ("timestep too small" at the initial time point), after the five tuning runs, which have no divider, converged. The divider alone reaches its DC point only by source stepping, which makes it the first suspect, but the cause at this corner has not been found yet. This is open: the loop has not been run at the fast corner, and the rows that need it are listed in ``signoff/pending``.
+   At ff, 1.26 V and -40 °C the whole closed deck found no DC point ("timestep too small" at the initial time point) at the preset band 7, fine 735, while the tuning runs, which have no divider, converged. Taken block by block at that corner, the deck converged by dynamic gmin stepping with the divider replaced by a resistor, and still failed with the detectors or the proportional path removed. The cause is in the TSPC cells. With the clock stopped at the DC point, nodes such as ``m`` of each cell and the inner nodes of the stacks are held only by off devices, and at -40 °C their leakage is so small that the solver has no conductance to settle them. At another code the same deck converged only by source stepping, so the failure came and went with the code. The closed deck now sets every divider node at the DC point from a stored state, taken from a divider run at 600 MHz just after a ``div`` edge with the clock low, and sets the output buffer's latch to the matching state (clock low). The DC point then converges by gmin stepping at tt, ss and ff, at 1.14 and 1.26 V, at -40 and 125 °C, at bands 4, 7 and 12 (``benches/loop_op.py``).
 
 Ring bench on the planted ring fault
    With the auxiliary inverters driven from the wrong stage, the ring bench gave fmax = 194.7 MHz at the typical corner, a clean miss of range_high, but at -40 °C it stopped at band 0 with "timestep too small" on the bias node ``vbn`` (typical) or ``xbias.nc`` (fast). The bias is not the cause. With ``set ngdebug`` ngspice reports that the whole solution turned to NaN within one Newton step, and a bias node is named only because it is the first node that the check meets. More capacitance on ``nc`` and the removal of either start-up branch left the failure at exactly the same time step, because the bias holds still to eight digits through the run, while the bias alone and with the DAC reached its operating point and started from a supply ramp at every process, both supplies and both temperature ends. The failing step falls on a transition of the output buffer's slicers while the faulty ring runs slowly at band 0 with 308 ps steps. Any change that moved the ring's trajectory (an ideal source in place of the bias or of a resistor, no slicer keepers, a different device order, gear integration) moved or removed the failure, so no single device could be blamed, and the output buffer alone with slow sine inputs and the same steps never failed. From the last good time point the run goes on cleanly when a breakpoint limits the next step to 187 ps or 37 ps, yet after the 308 ps attempt no cut of the step down to 4e-22 s converged, so the NaN outlives the rejected step inside the simulator. The fault is now aimed at the start bench at the typical corner. There the same NaN stopped two of four mismatch samples of the faulty ring, in a release and a slow ramp at band 0 with 410 to 430 ps steps. The start bench therefore holds every step to 100 ps, about the step that band 0 of the real design gets anyway, and with that limit all four failing decks, the two cold ring bench decks among them, run to the end. With it, the start bench on the faulty ring (schematic, typical corner, mismatch seeds 1 to 4) completed every sample and gave 190.9 to 199.1 MHz after the release of hold at the top code, a plain miss of start_top_frequency. The ring bench does not limit its steps. After the ring's wire loads were added and the bench moved to one transient a band, the ring bench on the faulty ring ran to the end at ss, tt and ff at -40 °C and at tt, 27 °C, and missed range_high with fmax from 157.4 to 214.3 MHz. Those four runs used the bench script on a patched copy of the core outside ``signoff``.
