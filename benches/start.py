@@ -14,6 +14,8 @@ import start_states  # noqa: E402
 START_GUESS = 200e6
 TOP_GUESS = 760e6
 MAX_STEP = 100e-12
+SETTLE = 3
+COUNT = 17
 
 
 def capped(corner, name, band, fine, step, stop, release=None, extra=()):
@@ -31,14 +33,14 @@ def release(corner, band, fine, guess):
     expected = guess
     for attempt in range(ring.RETRIES + 1):
         low = ring.SHORT_MARGIN * expected
-        begin = ring.RELEASE + ring.SETTLE / low
-        stop = begin + (ring.COUNT + 0.5) / low
+        begin = ring.RELEASE + SETTLE / low
+        stop = begin + (COUNT + 0.5) / low
         step = 1 / (ring.STEPS * ring.STEP_MARGIN * expected)
         name = "release_%02d_%04d_%d" % (band, fine, attempt)
         data = capped(corner, name, band, fine, step, stop, release=ring.RELEASE)
         found = ring.segment(data, corner.vdd, begin, stop)
         try:
-            result = ring.checked(found, "band %d fine %d" % (band, fine))
+            result = ring.checked(found, "band %d fine %d" % (band, fine), COUNT)
         except ring.Shortfall:
             expected = found["f"] if found and found["f"] else expected / 2
             continue
