@@ -328,9 +328,12 @@ module fostile_logic #(
     endcase
   end
 
+  // The acquisition step is 8 codes a cycle at N = 12, so that the worst error of a scaled
+  // word, about 8 % of frequency or 600 codes, is removed within 2.5 us of an N step.
   integral_path #(
       .INTEGER   (10),
       .FRACTION  (FRACTION),
+      .GEAR_SHIFT(9),
       .RESET_CODE(START_FINE)
   ) integral_path (
       .clk             (clk_ref),
