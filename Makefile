@@ -4,7 +4,7 @@ CORNER ?= tt_1v20_27c
 CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: setup rtl rtl-check behavioural test lock loop ring divider signoff plots clean
+.PHONY: setup rtl rtl-check behavioural test lock loop ring divider model start logic loop-op signoff plots clean
 
 setup: build/setup.stamp
 
@@ -46,6 +46,18 @@ ring: setup
 
 divider: setup
 	$(SIM) divider --corner $(CORNER)
+
+model: setup rtl
+	$(SIM) model --corner $(CORNER)
+
+start: setup
+	$(SIM) start --corner tt_1v20_27c
+
+logic: setup rtl
+	$(SIM) logic
+
+loop-op: setup
+	$(PYTHON) benches/loop_op.py
 
 signoff: setup rtl
 	status=0; \

@@ -148,7 +148,7 @@ A write of N in CTRL while the loop runs starts an N step. The stored word of th
 
 The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the new N's stored current and divided by the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
 
-The scaled word is only as good as the two stored words, about 0.2 % of frequency at worst. The acquisition gear moves one code a cycle at N = 12 and half a code at N = 6, 125 and 62 codes in 2.5 µs, which is 10 MHz at 600 MHz and about 5 MHz at 300 MHz against 1.2 and 0.6 MHz of error.
+At one temperature the scaled word is only as good as the two stored words, about 0.2 % of frequency at worst. After a large temperature change since band search it can be up to about 8 % off, because the ring's f-I curve does not move by one ratio over the range of currents. The acquisition gear, 8 codes a cycle at N = 12 and 4 at N = 6, removes that within 2.5 µs.
 
 A search rerun after a loss of lock changes only the live word. The stored words and their band steps stay the set found together, so the scaling ratio still compares like with like.
 
@@ -174,7 +174,7 @@ The lost-reference monitor is clocked by ``div``. A three-bit counter at ``clk_r
 Integral gain
 -------------
 
-The step is K_i in units of 2^-12 of a fine code. It is set for each N, because the fine LSB is a larger share of the frequency at N = 6. The acquisition gear uses 64 times the tracking step.
+The step is K_i in units of 2^-12 of a fine code. It is set for each N, because the fine LSB is a larger share of the frequency at N = 6. In ``fostile_logic`` the acquisition gear uses 512 times the tracking step (``GEAR_SHIFT`` = 9). ``fostile_ctrl``, which the transistor loop bench runs from a preset word, keeps 64 times (``GEAR_SHIFT`` = 6).
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +195,15 @@ The step is K_i in units of 2^-12 of a fine code. It is set for each N, because 
      - 53
      - 59
      - 64
-   * - Acquisition step
+   * - Acquisition step, ``fostile_logic``
+     - 16384
+     - 18944
+     - 22016
+     - 24576
+     - 27136
+     - 30208
+     - 32768
+   * - Acquisition step, ``fostile_ctrl``
      - 2048
      - 2368
      - 2752
@@ -204,7 +212,7 @@ The step is K_i in units of 2^-12 of a fine code. It is set for each N, because 
      - 3776
      - 4096
 
-At N = 12 the tracking step is 1/64 of a code, about 1.25 kHz a cycle at 600 MHz, and the acquisition step one code a cycle. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring.
+At N = 12 the tracking step is 1/64 of a code, about 1.25 kHz a cycle at 600 MHz. The acquisition step of ``fostile_logic`` is 8 codes a cycle there and 4 at N = 6. It is sized for the error of a scaled word after an N step. The ring's f-I curve moves with temperature by different amounts at low and high current, so a word stored at band search and scaled by one current ratio can be up to about 8 % of frequency off after the whole temperature range (the model at every corner). That is about 600 codes at N = 12, which 8 codes a cycle remove in 1.5 µs. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring.
 
 The integral starts in the acquisition gear after reset, after every ratio change (also while lock is flagged) and whenever the PFD is disabled or the ring is held. It changes to the tracking gear on the sixth reversal of the synchronised decision, and a run of more than 32 equal decisions clears the count. At the change the accumulator takes the midpoint of its values at the last two reversals. The integral holds while ``pfd_en`` is low or ``hold`` is high. A recentring offset moves the stored midpoint with the accumulator.
 

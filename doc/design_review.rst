@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The DAC copies a beta-multiplier current that rises about 0.3 %/K, so a word stored at band search is 18 MHz fast after 10 K of warming. At an N step the proportional path holds 2.5 ns for 0.3 ms, and past 24 % of frequency error cycles slip with no frequency sign from the bang-bang detector.
      - high
      - A stored word is scaled by the ratio of the live word's DAC current to its value at band search before it is loaded. A sustained loss of lock reruns the frequency search for the current N.
-     - Not built yet: ``fostile:spec:nstep_phase_error``, ``fostile:spec:temperature_ramp``, ``word_scaling``.
+     - Word scaling and the search rerun in ``rtl/fostile_logic.sv``. Model bench ``model.nstep_phase_error_ns`` at every corner, also for steps at 125 °C after band search at -40 °C and back at -40 °C after the whole ramp (``doc/attempts.rst``), and ``model.ramp_lol_flags``. Logic bench cases ``temperature_ramp`` and ``lock_loss_rerun``.
    * - DR-2
      - The recentring window of codes 128 to 895 equals a band step of 768 codes at 25 % overlap, and at 15 % overlap the step is 870 codes, so the band toggles every cycle and holds 1.1 ns at N = 12.
      - high
      - Thresholds at 512 ± (S/2 + 32) on the undithered accumulator with S measured for each N. Calibration fails if S exceeds 900 codes.
-     - Not built yet: ``recentring``, ``fostile:spec:temperature_ramp``.
+     - Recentring in ``rtl/fostile_logic.sv``. Model bench ramps from -40 to 125 °C and back at 5 °C/ms (``model.ramp_lol_flags``), and the logic bench's ``temperature_ramp`` case with the measured S. The ramp with bands at 15 % overlap is not run: ``ramp_15pct_overlap``.
    * - DR-3
      - The beta multiplier's overdrive grows as 1/(µR), so at ss and 125 °C the DAC and UP sources enter triode, take 11 to 37 % of each proportional pulse and lower the bandwidth below 1.2 MHz.
      - high
@@ -36,17 +36,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With 6 fractional bits the integral zero at N = 6 sits at f_c/3.6 and peaking is 2.1 dB, hidden by a 20 ps stimulus that lowers the detector gain.
      - high
      - At least 9 fractional bits, K_i for each N, and a 1 ps stimulus for the peaking measurement.
-     - Accumulator with 12 fractional bits and K_i for each N in ``rtl/``. Peaking not measured yet: ``fostile:spec:peaking``.
+     - Accumulator with 12 fractional bits and K_i for each N in ``rtl/``. Model bench ``model.peaking_db`` and ``model.bandwidth_mhz`` at every N and corner, from a 1 ps phase modulation with 3.5 ps of detector noise.
    * - DR-6
      - In a noiseless transient the bang-bang integral moves at its smallest step, so a preset 0.1 % off needs 10 µs and the run takes 28 to 57 minutes a corner.
      - high
      - Acquisition gear, a word preset from the bench's own tuning measurement at the corner, and a +0.02 % reference step removed by the tracking gear in 100 cycles.
-     - Loop bench (``loop.locked``, ``loop.closed_loop_minutes``). The frequency step is not run yet: ``fostile:spec:model_agreement``.
+     - Loop bench (``loop.locked``, ``loop.loop_minutes``) at every corner. The reference step is 5000 ppm, because 0.02 % gives about 17 ps of response, inside the bang-bang limit cycle. The model does not agree with it yet: ``fostile:spec:model_agreement``.
    * - DR-7
      - The auxiliary inverters of two neighbouring stages of a three-stage FF-CC ring form a latch that holds the ring still with one stage at mid-rail, and every power-up ramps ``vring`` through that region.
      - high
      - ``hold`` pulls ph0 low and ph3 high while ``vring`` comes up. A watchdog reapplies it when reference edges arrive without divider edges.
-     - Ring bench start states (``ring.modes``): the latched state, a slow ramp of ``vring`` and the release of ``hold`` with the real DAC. Watchdog not built yet: ``watchdog``.
+     - Ring bench start states (``ring.modes``): the latched state, a slow ramp of ``vring`` and the release of ``hold`` with the real DAC. Start bench rows over mismatch samples. The watchdog is in ``rtl/fostile_logic.sv`` and the logic bench's ``watchdog`` case.
    * - DR-8
      - ``n`` launched on the rising edge of ``clk_ref`` races the divider's period boundary, so a period of 4 or 14 or a late change of ratio slips a cycle.
      - medium
@@ -71,17 +71,17 @@ These cases were found by reading the plan after the first design had started. T
      - One scale factor assumes a fixed current ratio between 300 and 600 MHz. If κ falls from 0.80 to 0.75 between band search and an N step, the loaded current is 5.6 % low and the word 25 MHz off.
      - high
      - Every N step enters the acquisition gear, even while lock is flagged, with a step that removes the worst scaling error within 2.5 µs.
-     - The gear re-entry is in ``rtl/``. Its sizing needs the model: ``fostile:spec:nstep_phase_error``.
+     - The gear re-entry is in ``rtl/``. The acquisition step of ``fostile_logic`` is 8 codes a cycle at N = 12, sized in the model for a scaled word up to 8 % off after the whole temperature range (``doc/attempts.rst``). Model bench ``model.nstep_phase_error_ns`` at every corner and the logic bench's ``n_steps`` case.
    * - R2-2
      - A search rerun for one N after loss of lock stores a word at a new temperature, so the scale factor for every other N reads 1 and a word from the other temperature end is loaded 37 % off.
      - high
      - A rerun search changes only the live word. The stored words and their reference currents stay one set from the same band search.
-     - Not built yet: ``band_search``, ``logic_bench_cases``.
+     - Logic bench case ``lock_loss_rerun``: loss of lock, a search rerun for one N with the stored words unchanged, then an N step.
    * - R2-3
      - A band step S cannot be measured in lock when no lock frequency falls in the overlap of two bands, and a design value of 768 where the real step is 870 puts the word 8 MHz off after recentring.
      - medium
      - S is measured with the loop open, by counting frequency and finding the words in adjacent bands that give equal counts, for every band that drift can reach.
-     - Not built yet: ``band_search``.
+     - Band search in ``rtl/fostile_logic.sv``. Logic bench case ``cold_start``: every band step within 24 codes of the model's.
    * - R2-4
      - A start that stays latched added no mode, so a ring that latches at one corner could still score one mode. The start that every chip uses, release of ``hold`` with the DAC on, was not among the start states.
      - high
@@ -91,12 +91,12 @@ These cases were found by reading the plan after the first design had started. T
      - The lock run has no mismatch, so a detector whose worst sample has 250 ps between the PFD and BBPD zeros gives -28.5 dBc while every row passes.
      - high
      - ``loop.spur_dbc`` is the worse of the lock run's spur and the spur computed from the largest PFD to BBPD offset of the mismatch samples at that corner.
-     - Not built yet: ``fostile:spec:static_phase_error_mismatch``, ``spur_with_mismatch``.
+     - ``loop.spur_dbc`` is the worse of the run's spur and the spur from the largest offset of 16 fixed-seed mismatch samples of the detectors at the corner (``spur_mismatch_dbc``), at every corner.
    * - R2-6
      - Power-up without a reference leaves ``hold`` asserted and no ``div`` edges, so a monitor that counts ``div`` edges never trips and the driver never learns why lock does not come.
      - medium
      - The lost-reference flag resets to lost, is set again whenever ``hold`` is asserted, and clears only after several reference edges.
-     - Not built yet: ``lost_reference``, ``logic_bench_cases``.
+     - Logic bench cases ``lost_reference`` and ``power_up_without_reference``, and the planted logic fault ``ref_lost_cleared_on_reset``.
 
 Changes to the plan
 -------------------
@@ -114,4 +114,44 @@ Changes to the plan
      - The three-stage FF-CC ring with auxiliary inverters of the main inverters' strength latched in common mode from every start state tried, at 0.4 to 2 mA and every p/n ratio from 1.5 to 5 (``doc/failures.rst``).
      - high
      - Auxiliary inverters at half the main size, and a cross-coupled inverter pair in each stage at 0.65 of the main size.
-     - Ring bench (``ring.modes``) at every corner and temperature end. The change has not yet had the independent review that the plan had: ``ring_review``.
+     - Ring bench (``ring.modes``) at every corner and temperature end. The change had its own review, below.
+
+Review of the ring's change
+---------------------------
+
+The change C-1 was reviewed against the requirements and the reference paper, with about 190 short runs of the ring core alone. Its findings and the runs that now cover them are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-1
+     - The ring's six nodes carried no wire load. At ss and -40 °C the ring bench gave 657.5 MHz against 600, and the ring alone at the top current fell from 664 MHz bare to 616 MHz with 50 fF on each node and to 538 MHz with 50 fF per node plus 50 fF between each pair.
+     - high
+     - Estimated wire loads in ``spice/ring_core.sp``, 50 fF from each ring node to ground and 20 fF between each a_k and b_k, from a floorplan estimate. The DAC's band, fine and replica cells were widened from 1.22 to 1.5 µm.
+     - Ring bench ``range_high`` (worst 644.2 MHz at ss, -40 °C) and ``band_overlap`` (worst 23.5 %) at every corner and temperature end, and ``dac_headroom_v`` (at least 0.378 V). At ss, 125 °C and the top code the DAC sources are 0.142 V beyond V_dsat (an operating-point run outside CI).
+   * - RR-2
+     - Single mode was judged from exactly symmetric netlists and starts, where a start with each a node equal to its b node leaves common mode only through round-off, and only the release at the start-up band was judged for mode.
+     - medium
+     - Start bench (``benches/start.py``) with the start states at band 0 and at band 15, fine 1023, over four fixed-seed mismatch samples at the typical corner, judging the phase order after the release of ``hold`` at both codes.
+     - Rows ``start_modes``, ``start_release_order`` and ``start_top_frequency`` of ``signoff/fostile.toml``. The sf and fs corners at -40 and 125 °C were run once outside CI with one mode and the wanted order at both codes.
+   * - RR-3
+     - The cross-coupled pair does not damp the common mode at r = 0.5. With a loss G the differential oscillation grows at 0.90 gm, the common-mode oscillation at 0.10 gm and the static latch at 0.15 gm, so the single mode rests on the wanted mode's lead in growth.
+     - note
+     - The analysis in ``doc/failures.rst`` now says so. The sizes stand, because the wanted mode won in every run of the review and of the ring and start benches.
+     - Ring bench ``ring.modes`` at every corner and temperature end, and the start bench rows.
+   * - RR-4
+     - The hold comments were wrong. The b2 hold device fights 150.5 µm of PMOS, and at fs and -40 °C ph3 is not fully high during hold.
+     - low
+     - The comments in ``spice/ring_core.sp`` now say that the b2 hold device works against 150.5 µm of PMOS and that at fs, -40 °C and band 0 b0 stays at 0.115 V of 0.49 V during hold, so ph3 is low.
+     - A release of ``hold`` at fs, -40 °C, band 0 went into the wanted mode at 154 MHz (a run outside CI), and the start bench's release runs.
+   * - RR-5
+     - The proportional path's DN sink and dump regulator had not been checked at the lowest ``vring`` (ff, 125 °C, band 0, about 0.36 V).
+     - medium
+     - At 0.36 V, ff and 125 °C with prop_sel = 3 the DN current was 155.6 µA against 170.8 µA of UP, so the sink does not collapse. At prop_sel = 7 the dump's fixed sink could not take the difference of UP and DN and the dump sat 48 mV above ``vring``. The sink now takes 0.9 of the reference current instead of 0.6, which leaves 2.1 mV at 0.36 V and -7.2 mV at the top code at ss, -40 °C.
+     - Operating-point runs of ``prop`` at ff, 125 °C, band 0 and at ss, -40 °C, top code, outside CI. The loop bench at every corner.

@@ -87,6 +87,9 @@ PFD enabled just after a reference edge
 Register mirror one entry late
    The controller sent each entry of the register mirror with the index already advanced to the next entry, so every LIVE, STATE, WORD and STEP read showed its neighbour's value (WORD7 held the word of N = 6). The index sent is now the one of the data it carries.
 
+Word loaded at an N step after a temperature change
+   With band search at -40 °C, a ramp to 125 °C and then an N step, the model left the loop 5.5 to 8.6 ns from the reference 3 µs after the step at every corner. The ring's f-I curve moves with temperature by different amounts at low and high current, so a stored word scaled by one current ratio was up to 8 % of frequency off, and an acquisition gear of one code a cycle at N = 12 needed about 12 µs to remove it while the proportional path held the phase error near 7 ns. The acquisition step of ``fostile_logic`` is now 8 codes a cycle at N = 12 (``GEAR_SHIFT`` = 9), which removes that error within about 1.5 µs.
+
 Benches
 -------
 

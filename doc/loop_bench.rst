@@ -153,6 +153,52 @@ The typical corner was run once more through ``signoff sim`` with the machine le
 
 Every corner locks and meets the spur and static phase error rows. The whole bench takes at most 28.2 processor minutes a corner, inside 30 but over the 25 that CI aims at, and the wall time on the shared machine was about 33 minutes. The controller is still in its acquisition gear at the step at every corner, because the six reversals that end it take far longer than the run.
 
+The figures above were taken before the ring's wire loads, the wider DAC cells and the larger dump sink of the proportional path. With those circuits the bench was run again at each corner through ``signoff sim signoff/fostile.toml loop`` (schematic), three corners side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - preset band, fine
+     - 10, 590
+     - 12, 619
+     - 8, 382
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - initial phase error
+     - -3.29 ns
+     - -3.21 ns
+     - -3.34 ns
+   * - static phase error
+     - 14.9 ps
+     - 3.4 ps
+     - 19.7 ps
+   * - spur from the run, from mismatch
+     - -69.7 dBc, -59.2 dBc
+     - -51.7 dBc, -56.2 dBc
+     - -52.8 dBc, -60.2 dBc
+   * - power
+     - 5.92 mW
+     - 5.50 mW
+     - 6.72 mW
+   * - step peak, transistors and model
+     - 327 ps, 548 ps
+     - 312 ps, 603 ps
+     - 274 ps, 512 ps
+   * - step_error_pct
+     - 92.0 %
+     - 114.5 %
+     - 128.5 %
+   * - minutes, tuning, closed run, mismatch, whole (wall)
+     - 1.7, 19.3, 6.7, 27.7
+     - 2.1, 18.9, 6.7, 27.7
+     - 1.8, 19.9, 6.4, 28.2
+
 Model agreement
 ---------------
 

@@ -18,24 +18,33 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no extracted layout), from one `signoff run signoff/fostile.toml` through `.ci/run` in a clean clone of this project (commit "Loop bench phase set from the closed deck's own prefix"). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C; the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner.
+Every figure below comes from the schematic with junction areas and estimated wire loads (the ring core is not drawn yet), or from the loop model with parameters measured on that schematic at the same corner. Each comes from one `signoff sim signoff/fostile.toml BENCH --corner NAME` run on commit "Acquisition step of the whole controller sized for the worst scaled-word error at an N step", the three loop and model corners side by side on one machine. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C (ring runs of the same circuits, before that commit's RTL change, which does not reach the ring bench). The detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner, from the run before these circuit changes, which did not touch the detectors.
 
-| Row | Limit | Figure | Bench | Status |
+| Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| range_low | ≤ 300 MHz | 272.9 MHz (ff, 125 °C) | ring | met |
-| range_high | ≥ 600 MHz | 657.5 MHz (ss, -40 °C) | ring | met |
-| band_overlap | ≥ 15 % | 23.5 % (ff, 125 °C) | ring | met |
-| single_mode | 1 | 1 at every corner and temperature | ring | met |
-| lock_typical | 1 | 1, from -5.23 ns, within ±24.5 ps over the last 20 cycles | loop | met |
-| lock_corners | 1 at every corner | the fast corner's closed deck finds no DC point | loop | pending |
-| ref_spur | ≤ -32 dBc | -42.1 dBc at typical, -40.5 dBc at slow | loop | pending (fast corner) |
-| static_phase_error | ≤ 400 ps | 10.2 ps at typical, 20.4 ps at slow | loop | pending (fast corner) |
-| static_phase_error_mismatch | ≤ 400 ps | 10.1 ps | detector | met |
-| power | ≤ 14 mW | 5.06 mW | loop | met |
-| reset_test | 0 | 0 | logic | met |
-| model rows, logic bench, flow | | not built yet | | pending |
+| range_low | ≤ 300 MHz | 237.9 MHz (ff, 125 °C) | ring bench, schematic | met |
+| range_high | ≥ 600 MHz | 644.2 MHz (ss, -40 °C) | ring bench, schematic | met |
+| band_overlap | ≥ 15 % | 23.5 % (ff, 125 °C) | ring bench, schematic | met |
+| single_mode | 1 | 1 at every corner and temperature | ring bench, schematic | met |
+| lock_typical | 1 | 1, from -3.29 ns | loop bench, schematic | met |
+| lock_corners | 1 at every corner | 1 at tt, ss and ff | loop bench, schematic | met |
+| ref_spur | ≤ -32 dBc | -51.7 dBc (ss, from the run) | loop bench, schematic, with detector mismatch | met |
+| static_phase_error | ≤ 400 ps | 19.7 ps (ff) | loop bench, schematic | met |
+| static_phase_error_mismatch | ≤ 400 ps | 10.1 ps | detector bench, 16 samples | met |
+| power | ≤ 14 mW | 5.92 mW | loop bench, schematic | met |
+| model_agreement | ≤ 20 % | 92.0 % (tt) to 128.5 % (ff) | loop bench, model against schematic | unmet, pending |
+| bandwidth | 1.2 to 3 MHz | 1.464 (ss) to 1.824 MHz (ff) over N = 6 to 12 | model | met |
+| peaking | ≤ 2 dB | 1.198 dB (ff) | model | met |
+| nstep_phase_error | ≤ 1 ns | 0.408 ns (ff) | model | met |
+| temperature_ramp | 0 | 0 at every corner | model | met |
+| jitter | ≤ 12 ps | not estimated yet | model | pending |
+| logic_bench, logic_cases | 0, ≥ 6 | 0 failures in 11 cases | logic bench (RTL and model) | met |
+| reset_test | 0 | 0 | logic bench (Icarus) | met |
+| flow rows | | flow not built yet | | pending |
 
-Other figures of the same run: DAC output conductance at most 1.8 % of g_ring (ss, 125 °C), `vdd - vring` at the top code at least 0.41 V, PFD-BBPD zero offset at most 10.1 ps over the mismatch samples. At the slow corner the loop locks from -5.27 ns, with 20.4 ps of static phase error and a spur of -40.5 dBc. The closed loop at typical took 32.6 minutes on one core (1.34 µs of transient after 4 tuning runs and a 100 ns prefix), over the plan's 25 minutes. The lock transient of that run is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
+Rows of the project's own, on the start bench over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 745 to 769 MHz after release at the top code (`start_top_frequency`, at least 600).
+
+Other figures of the same runs: the DAC's output conductance is at most 2.3 % of g_ring (ss, 125 °C), `vdd - vring` at the top code is at least 0.378 V, and the DAC sources keep 0.142 V beyond V_dsat at ss, 125 °C (an operating-point run outside CI). The loop bench took 27.7 to 28.2 minutes a corner on one core (tuning about 2, closed run about 19, the 16 detector mismatch samples about 6.5), the model bench 13.4 to 15.7 minutes (characterisation 6.5 to 10.1), one ring run 5 to 7 minutes, one start sample about 5 minutes and the logic bench about 10 minutes. The lock transient of the typical loop run, with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
 
 ## Blocks
 
@@ -43,7 +52,7 @@ Other figures of the same run: DAC output conductance at most 1.8 % of g_ring (s
 |---|---|---|
 | bias | `spice/bias.sp` | beta multiplier on rppd with start-up |
 | dac | `spice/dac.sp` | 15 thermometer band units and a 10-bit fine word into `vring`, `vbp` low-pass, replica for the proportional current |
-| ring_core | `spice/ring_core.sp` | three-stage pseudo-differential FF-CC ring, six readout buffers, `hold` |
+| ring_core | `spice/ring_core.sp` | three-stage pseudo-differential FF-CC ring, six readout buffers, `hold`, estimated wire loads |
 | outbuf | `spice/outbuf.sp` | level restorer to full swing, 200 fF driver, divider output |
 | div23, divider | `spice/div23.sp`, `spice/divider.sp` | three extended-range TSPC 2/3 cells, N = 6 to 12, ratio retiming |
 | pfd | `spice/pfd.sp` | NAND tristate PFD with delayed reset and enable |
@@ -51,21 +60,31 @@ Other figures of the same run: DAC output conductance at most 1.8 % of g_ring (s
 | bbpd | `spice/bbpd.sp` | StrongARM latch with SR latch |
 | refbuf | `spice/refbuf.sp` | reference input buffer |
 | top | `spice/fostile.sp` | connects the blocks, with estimated wire loads |
-| controller | `rtl/*.sv` | integral path with acquisition and tracking gears, first-order ΔΣ on the fine word, band decoder, ratio launch on the falling edge |
+| controller | `rtl/fostile_logic.sv` and the modules beside it | integral path with acquisition and tracking gears, ΔΣ on the fine word, band search, word scaling, recentring, lock and loss of lock, lost reference, start-up sequencer with a hold watchdog, APB register block |
+| loop core | `rtl/fostile_ctrl.sv` | the integral path and launch logic alone, with preset inputs, for the closed loop on transistors |
+| model | `model/` | edge-by-edge loop model, its cocotb harness around the RTL, block characterisation |
 
-The controller's ports, gears and the parts of the logic still to come are described in `doc/controller.rst`. Design failures met on the way are kept in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
+| Document | Contents |
+|---|---|
+| `doc/controller.rst` | ports, sequencer, band search, scaling, recentring, flags, gains |
+| `doc/registers.rst` | register map (also `tb/regmap.py`) |
+| `doc/model.rst` | the loop model and its bench |
+| `doc/characterisation.rst` | block measurements that feed the model at each corner |
+| `doc/loop_bench.rst` | the closed loop on transistors, its timing and the model comparison |
+| `doc/design_review.rst` | review findings of the plan and of the ring's change, with the run that covers each |
+| `doc/failures.rst`, `doc/attempts.rst` | design failures met on the way, and attempts at rows not met at first |
 
 ## Set-up and use
 
-Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`). Both install the Python packages they need from `requirements.txt`.
+Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`). Both install the Python packages they need from `requirements.txt` (numpy, matplotlib, pytest and cocotb).
 
 | Command | What it does |
 |---|---|
 | `make lock` | builds the controller and runs the closed loop on transistors at the typical corner, then writes the lock transient to `doc/lock_transient.png` |
-| `make test` | builds the controller and runs every test of the project's own measurements, scripts and logic |
+| `make test` | builds the controller and runs every test of the project's own measurements, scripts, model and logic |
 
-Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make divider CORNER=...` (one bench at one corner), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
+Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make divider CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine (`signoff help`). `make signoff` runs `signoff run signoff/fostile.toml`, which simulates every bench at the typical, slow and fast corners and judges each figure against the specification's limits in `signoff/fostile.limits.toml`, a locked copy. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A run that ends SIGNOFF OPEN has failed nothing outside that list.
+The project needs `signoff`, the sign-off command of this machine (`signoff help`). `make signoff` runs `signoff run signoff/ring_core.toml` and `signoff run signoff/fostile.toml`. The first judges the drawn ring core alone (kind analog, `signoff/ring_core.limits.toml`), and until the core is drawn its one row is pending. The second simulates every bench at the typical, slow and fast corners and judges each figure against the specification's limits in `signoff/fostile.limits.toml`. Both limits files are locked copies. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A run that ends SIGNOFF OPEN has failed nothing outside that list.
