@@ -19,6 +19,7 @@ from model.run import ROOT
 PERIOD = 1 / F_REF
 PROP_SEL = 3
 CTRL_SETTLE = 2000
+SEARCH_CYCLES = 400000
 
 
 def _job():
@@ -98,6 +99,11 @@ class Loop:
             band, fine = preset(self.oscillator, ratio, self.temp())
             harness.configure(n_cfg=ratio, band_cfg=band, fine_cfg=fine)
         else:
+            # a step is asked for only once a search rerun after a loss of lock has ended,
+            # as a driver does, so the launch limit below counts from the write
+            if not await harness.until(lambda: not harness.read("busy"), SEARCH_CYCLES, every=256):
+                raise RuntimeError("search still running after %d cycles (%s)"
+                                   % (SEARCH_CYCLES, self.status()))
             await self._write_ctrl(ratio)
         if not await harness.until(lambda: harness._ratio == ratio, limit):
             raise RuntimeError("N = %d not launched within %d cycles (%s)" % (ratio, limit, self.status()))
