@@ -18,7 +18,7 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads (the ring core is not drawn yet), or from the loop model with parameters measured on that schematic at the same corner. Each comes from one `signoff sim signoff/fostile.toml BENCH --corner NAME` run on commit "Acquisition step of the whole controller sized for the worst scaled-word error at an N step", the three loop and model corners side by side on one machine. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C (ring runs of the same circuits, before that commit's RTL change, which does not reach the ring bench). The detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner, from the run before these circuit changes, which did not touch the detectors.
+Every figure below comes from the schematic with junction areas and estimated wire loads (the ring core is not drawn yet), or from the loop model with parameters measured on that schematic at the same corner. All come from one run of `.ci/run` in a clean clone with an empty HOME, on commit "Pending list, README results, design review and controller documents brought up to the merged design" (58 minutes in all, 34.5 of them for the spec check). That run's fault stage failed on `prop_replica_half`, because the model bench stopped on a loop that had lost lock instead of printing its figures. The next commit mends the model bench, and `signoff run signoff/fostile.toml --only faults` was run on it in a clean clone. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below comes from the schematic with junction areas and estimated wi
 
 Rows of the project's own, on the start bench over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 745 to 769 MHz after release at the top code (`start_top_frequency`, at least 600).
 
-Other figures of the same runs: the DAC's output conductance is at most 2.3 % of g_ring (ss, 125 °C), `vdd - vring` at the top code is at least 0.378 V, and the DAC sources keep 0.142 V beyond V_dsat at ss, 125 °C (an operating-point run outside CI). The loop bench took 27.7 to 28.2 minutes a corner on one core (tuning about 2, closed run about 19, the 16 detector mismatch samples about 6.5), the model bench 13.4 to 15.7 minutes (characterisation 6.5 to 10.1), one ring run 5 to 7 minutes, one start sample about 5 minutes and the logic bench about 10 minutes. The lock transient of the typical loop run, with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
+Other figures of the same run: the DAC's output conductance is at most 2.3 % of g_ring (ss, 125 °C), `vdd - vring` at the top code is at least 0.378 V, and the DAC sources keep 0.142 V beyond V_dsat at ss, 125 °C (an operating-point run outside CI). In that run the loop bench took 27.0 to 28.4 minutes a corner on one core (tuning about 2, closed run 17.0 to 20.2, the 16 detector mismatch samples 6.2 to 7.7), the model bench 13.2 to 14.6 minutes (characterisation 6.8 to 8.2), one ring run about 6 minutes and one start sample 3.2 to 4.0 minutes. The lock transient of a typical loop run of the same circuits (`signoff sim`, same figures), with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
 
 ## Blocks
 
