@@ -151,4 +151,4 @@ Detector noise in the jitter transfer
    The first sweeps divided the divider's phase at the tone by the 1 ps modulation alone. The loop's response to the 3.5 ps detector noise at the same frequency then scattered the gain by about ±0.5 dB from tone to tone, which is a quarter of the peaking limit. The detector noise at the tone is now part of the stimulus, and the scatter fell to about ±0.2 dB.
 
 Model bench on a loop that loses lock
-   With the proportional current halved by the planted fault ``prop_replica_half``, the loop lost lock near 125 °C in the temperature ramp and the controller reran its search. The ramp job then asked for the next N step at once, the controller did not take it within 400 cycles while it searched, and the job raised, so the bench stopped without printing the bandwidth that the fault moves. The job now waits for the search to end, up to 400,000 cycles, before it asks for a step, as a driver does, and a search that runs longer still fails the bench.
+   With the proportional current halved by the planted fault ``prop_replica_half``, the loop lost lock near 125 °C in the temperature ramp and the controller reran its search. The ramp job then asked for the next N step at once, the controller did not take it within 400 cycles while it searched, and the job raised, so the bench stopped without printing the bandwidth that the fault moves. The job now waits for a search to end, up to 400,000 cycles, and asks for the step again if a search starts before the step is taken, at most three times, as a driver does. A search that runs longer, or a step still not taken, fails the bench.

@@ -20,6 +20,7 @@ PERIOD = 1 / F_REF
 PROP_SEL = 3
 CTRL_SETTLE = 2000
 SEARCH_CYCLES = 400000
+SEARCH_RETRIES = 3
 
 
 def _job():
@@ -98,16 +99,25 @@ class Loop:
         if self.regmap is None:
             band, fine = preset(self.oscillator, ratio, self.temp())
             harness.configure(n_cfg=ratio, band_cfg=band, fine_cfg=fine)
-        else:
-            # a step is asked for only once a search rerun after a loss of lock has ended,
-            # as a driver does, so the launch limit below counts from the write
+            if not await harness.until(lambda: harness._ratio == ratio, limit):
+                raise RuntimeError("N = %d not launched within %d cycles (%s)"
+                                   % (ratio, limit, self.status()))
+            return harness.ratio_changes[-1][0]
+
+        # A search rerun after a loss of lock holds the step. The step is asked for again once
+        # the search has ended, as a driver does, and the launch limit counts from that write.
+        for _ in range(SEARCH_RETRIES):
             if not await harness.until(lambda: not harness.read("busy"), SEARCH_CYCLES, every=256):
                 raise RuntimeError("search still running after %d cycles (%s)"
                                    % (SEARCH_CYCLES, self.status()))
             await self._write_ctrl(ratio)
-        if not await harness.until(lambda: harness._ratio == ratio, limit):
-            raise RuntimeError("N = %d not launched within %d cycles (%s)" % (ratio, limit, self.status()))
-        return harness.ratio_changes[-1][0]
+            taken = await harness.until(
+                lambda: harness._ratio == ratio or harness.read("busy"), limit)
+            if harness._ratio == ratio:
+                return harness.ratio_changes[-1][0]
+            if not taken:
+                break
+        raise RuntimeError("N = %d not launched within %d cycles (%s)" % (ratio, limit, self.status()))
 
 
 def _window(harness, first, records="errors"):
