@@ -18,7 +18,7 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads (the ring core is not drawn yet), or from the loop model with parameters measured on that schematic at the same corner. All come from one run of `.ci/run` in a clean clone with an empty HOME, on commit "Pending list, README results, design review and controller documents brought up to the merged design" (58 minutes in all, 34.5 of them for the spec check). That run's fault stage failed on `prop_replica_half`, because the model bench stopped on a loop that had lost lock instead of printing its figures. The model bench was mended in two later commits. After them, the model bench on a copy with that fault applied (`signoff sim`, typical and fast corners) printed bandwidths of 0.979 to 1.218 MHz, a plain miss at both, and the unfaulted bench at the slow corner gave the figures below unchanged. In a clean-clone `signoff run --only faults` of the first of those commits, the ring and logic faults were caught (186 to 194 MHz after release at the top code, and 2 failed logic cases). The whole `.ci/run` was not repeated after these commits. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner.
+Every figure below comes from the schematic with junction areas and estimated wire loads (the ring core is not drawn yet), or from the loop model with parameters measured on that schematic at the same corner. All come from one run of `.ci/run` in a clean clone with an empty HOME, on commit "Pending list, README results, design review and controller documents brought up to the merged design" (58 minutes in all, 34.5 of them for the spec check). That run's fault stage failed on `prop_replica_half`, because the model bench stopped on a loop that had lost lock instead of printing its figures. The model bench was mended in two later commits. After them, the model bench on a copy with that fault applied (`signoff sim`, typical and fast corners) printed bandwidths of 0.979 to 1.218 MHz, a plain miss at both, and the unfaulted bench at the slow corner gave the figures below unchanged. A clean-clone `signoff run --only faults` of the first of those commits was stopped before its verdict. Its faulted start bench had printed 186 to 194 MHz after release at the top code and its faulted logic bench 2 failed cases, and in the full run above signoff judged both faults caught. The whole `.ci/run` was not repeated after these commits. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
