@@ -64,3 +64,30 @@ def require(fields, wanted):
     missing = [name for name in wanted if name not in fields]
     if missing:
         raise TestbenchError("RESULT lacks %s" % ", ".join(missing))
+
+
+def checked_results(top, minimum, rtl_folder=RTL):
+    """Checks and failures of a self-checking testbench that must make at least minimum checks."""
+    fields = run_testbench(top, rtl_folder)
+    require(fields, ["checks", "failures"])
+    if fields["checks"] < minimum:
+        raise TestbenchError("%s made only %d checks" % (top, fields["checks"]))
+    return fields["checks"], fields["failures"]
+
+
+def main(results, prefix):
+    """Command line of a testbench script: prints PREFIX_checks and PREFIX_failures."""
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rtl", default=str(RTL))
+    args = parser.parse_args()
+    try:
+        checks, failures = results(args.rtl)
+    except TestbenchError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print("%s_checks = %d" % (prefix, checks))
+    print("%s_failures = %d" % (prefix, failures))
+    return 0
