@@ -4,7 +4,7 @@ CORNER ?= tt_1v20_27c
 CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: setup rtl rtl-check behavioural test lock loop ring divider model start logic loop-op signoff plots clean
+.PHONY: setup rtl rtl-check behavioural test lock loop ring core divider model start logic loop-op signoff plots clean
 
 setup: build/setup.stamp
 
@@ -46,6 +46,9 @@ ring: setup
 
 divider: setup
 	$(SIM) divider --corner $(CORNER)
+
+core: setup
+	signoff sim -j 1 signoff/ring_core.toml core --corner $(CORNER)
 
 model: setup rtl
 	$(SIM) model --corner $(CORNER)

@@ -83,8 +83,42 @@ Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus V
 | `make lock` | builds the controller and runs the closed loop on transistors at the typical corner, then writes the lock transient to `doc/lock_transient.png` |
 | `make test` | builds the controller and runs every test of the project's own measurements, scripts, model and logic |
 
-Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make divider CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
+Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make divider CORNER=...`, `make core CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). `make signoff` runs `signoff run signoff/ring_core.toml` and `signoff run signoff/fostile.toml`. The first judges the drawn ring core alone (kind analog, `signoff/ring_core.limits.toml`), and until the core is drawn its one row is pending. The second simulates every bench at the typical, slow and fast corners and judges each figure against the specification's limits in `signoff/fostile.limits.toml`. Both limits files are locked copies. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A run that ends SIGNOFF OPEN has failed nothing outside that list.
+
+### Core bench
+
+The core bench (`benches/core.py`, bench `core` of `signoff/ring_core.toml`) simulates the ring core alone, from the netlist that signoff supplies for `ring_core`. That netlist is the extracted layout once the core is drawn, and the schematic until then. It feeds `vring` from a current source in parallel with the DAC's output conductance, at two codes, band 0 fine 0 and band 15 fine 1023. Every phase drives the input of an output buffer (three instances of `spice/outbuf.sp`, each with the loop's 200 fF and 15 fF loads), and the loop's estimated wire loads are placed on `vring` (25 fF) and on each phase (4 fF).
+
+The current and the conductance are taken from a DC sweep of the schematic bias and DAC (`spice/bias.sp`, `spice/dac.sp`) at the code, with `vring` forced from 0.2 V to 0.1 V below the supply in 5 mV steps. They are read at the mean `vring` that the ring settles to after the release of `hold`, the conductance as the slope over ±10 mV. The release runs again when that voltage lies more than 20 mV from the one the source was taken at. The source holds none of the DAC's capacitance and has no compliance limit, so `vring` is not held below the supply.
+
+The start states are those of the ring bench (`benches/start_states.py`): the release of `hold`, the two latches, the static differential state and three fixed-seed random states, and at band 0 also the slow ramp of `vring`. Each runs with trapezoidal integration for 22 cycles at 50 steps a cycle or more, with no step longer than 100 ps. Runs at one current are told apart by their phase order and by frequency within 5 %. A phase order met at both currents is one mode, and a run that does not reach sustained oscillation is a mode of its own.
+
+| Figure | Meaning |
+|---|---|
+| `bottom_ma`, `top_ma` | DAC current at the code, at the ring's `vring` |
+| `bottom_gout_ms`, `top_gout_ms` | DAC output conductance at the same point |
+| `bottom_at_v`, `top_at_v` | `vring` at which both are read |
+| `bottom_mhz`, `top_mhz` | frequency after the release of `hold` (0 if the ring stops) |
+| `bottom_modes`, `top_modes` | modes at one current |
+| `modes` | modes over both currents, judged by `single_mode_extracted` (exactly 1) |
+| `minutes` | run time |
+
+The figures below come from the schematic of the ring core, each corner from one run of `signoff sim -j 1 signoff/ring_core.toml core --corner NAME` on one core. Every start state at both currents reached the wanted phase order (ph0 to ph5).
+
+| Corner | Temperature | Band 0 fine 0 | Band 15 fine 1023 | `modes` |
+|---|---|---|---|---|
+| tt, 1.20 V | -40 °C | 405.7 µA, 28.7 µS, 159.1 MHz | 3.172 mA, 318.5 µS, 744.6 MHz | 1 |
+| tt, 1.20 V | 27 °C | 426.3 µA, 24.3 µS, 171.7 MHz | 3.339 mA, 297.5 µS, 755.6 MHz | 1 |
+| tt, 1.20 V | 125 °C | 469.3 µA, 20.4 µS, 196.3 MHz | 3.680 mA, 296.6 µS, 770.8 MHz | 1 |
+| ss, 1.14 V | -40 °C | 347.0 µA, 29.8 µS, 132.0 MHz | 2.713 mA, 351.8 µS, 643.6 MHz | 1 |
+| ss, 1.14 V | 27 °C | 368.7 µA, 25.2 µS, 143.2 MHz | 2.887 mA, 339.1 µS, 659.7 MHz | 1 |
+| ss, 1.14 V | 125 °C | 409.5 µA, 21.2 µS, 164.8 MHz | 3.208 mA, 364.5 µS, 682.3 MHz | 1 |
+| ff, 1.26 V | -40 °C | 477.7 µA, 28.5 µS, 193.6 MHz | 3.721 mA, 303.9 µS, 862.5 MHz | 1 |
+| ff, 1.26 V | 27 °C | 498.2 µA, 24.2 µS, 208.0 MHz | 3.890 mA, 283.1 µS, 866.8 MHz | 1 |
+| ff, 1.26 V | 125 °C | 545.4 µA, 20.7 µS, 235.4 MHz | 4.268 mA, 276.4 µS, 871.3 MHz | 1 |
+
+A corner took 5.9 (tt), 4.9 (ss) and 5.4 minutes (ff), and one temperature 1.6 to 2.2 minutes. The extracted netlist has not been timed. As a check of the source, the ring bench's deck with the DAC on transistors and one output buffer, run outside signoff at ss, 1.14 V and 27 °C at the top code, gave 2.853 mA at a `vring` of 0.755 V and 660.9 MHz, against 2.887 mA, 0.755 V and 659.7 MHz from the core bench.
