@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import sys
 import types
 
 import numpy as np
@@ -138,3 +141,54 @@ def test_release_gives_zero_frequency_when_the_ring_stops(monkeypatch):
     assert found is None and frequency == 0.0
     assert vring == pytest.approx(0.45)
     assert len(calls) == core.ring.RETRIES + 1
+
+
+def signoff_env(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("")
+    for key, value in {"SIGNOFF_CORNER": "tt_1v20_27c", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+                       "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                       "SIGNOFF_DIR": str(tmp_path / "run")}.items():
+        monkeypatch.setenv(key, value)
+
+
+def test_main_counts_modes_over_both_currents(tmp_path, monkeypatch, capsys):
+    signoff_env(tmp_path, monkeypatch)
+    sweep = (VOLTS, 2e-3 - 5e-5 * VOLTS)
+    monkeypatch.setattr(core, "dac_sweep", lambda corner, label, band, fine: sweep)
+    released = {"bottom": (mode(200e6), 200e6, 0.5), "top": (None, 0.0, 0.7)}
+    monkeypatch.setattr(core, "release", lambda corner, label, sweep, guess, at:
+                        released[label] + (core.norton(*sweep, at) + (at,),))
+    sized = []
+
+    def runs(transient, corner, band, fine, frequency, vring, ramp, prefix):
+        sized.append((band, fine, frequency, vring, ramp))
+        return [("latch", mode(frequency)), ("random 0", mode(frequency * 1.01, (2, 3, 4, 5, 0, 1)))]
+
+    monkeypatch.setattr(core.start_states, "start_runs", runs)
+    core.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["bottom_mhz"] == "200" and figures["top_mhz"] == "0"
+    assert figures["bottom_modes"] == "1" and figures["top_modes"] == "2"
+    assert figures["modes"] == "2"
+    assert float(figures["top_gout_ms"]) == pytest.approx(0.05)
+    assert sized == [(0, 0, 200e6, 0.5, True), (15, 1023, 750e6, 0.7, False)]
+    assert (tmp_path / "run" / "core_modes.csv").is_file()
+
+
+def test_bench_fails_outside_signoff_or_on_a_failed_sweep(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    proc = subprocess.run([sys.executable, core.__file__], env=env, capture_output=True, text=True)
+    assert proc.returncode == 1 and "SIGNOFF_" in proc.stderr
+    assert "modes" not in proc.stdout
+
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.include nokit.lib\n")
+    (tmp_path / "cells.spice").write_text("")
+    env.update({"SIGNOFF_CORNER": "tt_1v20_27c", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+                "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                "SIGNOFF_DIR": str(tmp_path / "run")})
+    proc = subprocess.run([sys.executable, core.__file__], env=env, capture_output=True, text=True)
+    assert proc.returncode == 1 and "core bench failed" in proc.stderr
+    assert "modes" not in proc.stdout
