@@ -122,3 +122,5 @@ The figures below come from the schematic of the ring core, each corner from one
 | ff, 1.26 V | 125 °C | 545.4 µA, 20.7 µS, 235.4 MHz | 4.268 mA, 276.4 µS, 871.3 MHz | 1 |
 
 A corner took 5.9 (tt), 4.9 (ss) and 5.4 minutes (ff), and one temperature 1.6 to 2.2 minutes. The extracted netlist has not been timed. As a check of the source, the ring bench's deck with the DAC on transistors and one output buffer, run outside signoff at ss, 1.14 V and 27 °C at the top code, gave 2.853 mA at a `vring` of 0.755 V and 660.9 MHz, against 2.887 mA, 0.755 V and 659.7 MHz from the core bench.
+
+The bench was also run, outside signoff, at tt, 1.20 V and 27 °C on a copy of the schematic with the auxiliary inverters at the size of the main ones. It printed `modes = 10`, because no start state oscillated at band 0 and the static differential state stayed still at the top code.
