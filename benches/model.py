@@ -18,6 +18,7 @@ import sim  # noqa: E402
 from model import params as schema  # noqa: E402
 from model import run  # noqa: E402
 from model.harness import DETECTOR_NOISE_RMS  # noqa: E402
+from model.reference import F_REF  # noqa: E402
 
 RATIOS = list(range(6, 13))
 SEED = 1
@@ -46,6 +47,8 @@ CORNER_JOB = dict(COMMON, **{
     "settle_cycles": 1000,
     "measure_cycles": 10000,
     "steps": [[6, 12], [12, 6]],
+    "record_ratio": 12,
+    "record_cycles": 32768,
 })
 
 # Search at the cold end, ramp up at N = 12, step N at the hot end both ways,
@@ -72,6 +75,63 @@ def block_parameters(folder, given=None):
     return schema.save(params, folder / ("params_%s.json" % corner.name))
 
 
+def start_noise_runs(params_path, folder, pool, given):
+    """The jitter estimate's transistor runs on the pool, or None when no corner was given."""
+    from model import jitter
+
+    try:
+        corner = sim.Corner.from_env()
+    except sim.SimError:
+        if given:
+            print("no signoff corner, so random jitter is not estimated", file=sys.stderr)
+            return None
+        raise
+    began = time.perf_counter()
+    finish = jitter.transistor_runs(corner, schema.load(params_path), folder, pool)
+
+    def done():
+        runs = finish()
+        runs["wall_s"] = time.perf_counter() - began
+        return runs
+    return done
+
+
+def report_jitter(runs, corner, params_path, folder):
+    from model import jitter
+
+    params = schema.load(params_path)
+    if "lock_record" not in corner or str(jitter.RATIO) not in corner["ratios"]:
+        raise jitter.JitterError("the corner job has no lock record or sweep at N = %d" % jitter.RATIO)
+    sweep = corner["ratios"][str(jitter.RATIO)]["sweep"]
+    duty = params["detector"]["overlap"] * F_REF
+    figures, closed, detail = jitter.estimate(runs, corner["lock_record"], sweep, duty)
+    print("rj_ps = %.3f" % (figures["total"] * 1e12))
+    for name in ("ring", "dac", "bias", "prop", "dsm", "bb"):
+        print("rj_%s_ps = %.3f" % (name, figures[name] * 1e12))
+    print("rj_ring_supply_ps = %.3f" % (detail["ring_supply"] * 1e12))
+    print("jitter_isf_rms = %.4g" % detail["isf_rms"])
+    print("jitter_isf_dc = %.4g" % detail["isf_dc"])
+    print("jitter_kappa = %.4f" % detail["kappa"])
+    print("jitter_k_i_hz_per_ua = %.1f" % (detail["k_i"] * 1e-6))
+    print("jitter_g_ring_ms = %.3f" % (detail["g_ring"] * 1e3))
+    print("jitter_loop_fit_db = %.3f" % detail["fit_db"])
+    print("jitter_loop_bandwidth_mhz = %.3f" % (detail["bandwidth"] / 1e6))
+    print("jitter_loop_p = %.4f" % detail["loop"]["p"])
+    print("jitter_loop_i = %.3g" % detail["loop"]["i"])
+    print("jitter_bb_gain_per_ps = %.4f" % (detail["bb_gain"] * 1e-12))
+    print("jitter_bb_rest = %.4f" % detail["bb_rest"])
+    print("jitter_detector_input_ps = %.3f" % (detail["input_rms"] * 1e12))
+    print("jitter_rj_matched_ps = %.3f" % (detail["matched"] * 1e12))
+    for share, value in sorted(detail["share_1mhz"].items()):
+        print("jitter_ring_share_%s = %.3f" % (share.replace("-", "_"), value))
+    print("jitter_runs_minutes = %.2f" % (runs["wall_s"] / 60))
+    spectra = {"frequency": list(jitter.noise.band_grid()),
+               "sources": {name: list(psd) for name, psd in closed.items()},
+               "figures_ps": {name: value * 1e12 for name, value in figures.items()},
+               "detail": {k: v for k, v in detail.items() if not isinstance(v, dict)}}
+    (folder / "jitter_spectra.json").write_text(json.dumps(spectra, indent=1))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--params", help="parameter file in place of the corner's measurement")
@@ -90,15 +150,20 @@ def main():
         raise run.RunError("fostile_logic is not in rtl/, so band search, recentring and the "
                            "loss-of-lock flag cannot run")
 
-    # The two jobs run side by side, one simulator each.
+    # The two jobs run side by side, one simulator each, and the jitter's ngspice runs
+    # take the third core and each job's core as it ends.
     jobs = {"corner": CORNER_JOB, "ramp": RAMP_JOB}
     if args.only:
         jobs = {args.only: jobs[args.only]}
     run.build(top, folder)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         running = {name: pool.submit(run.run_job, top, name, job, params_path, folder)
                    for name, job in jobs.items()}
+        noise_runs = None
+        if "corner" in jobs:
+            noise_runs = start_noise_runs(params_path, folder / "jitter", pool, args.params)
         results = {name: future.result() for name, future in running.items()}
+        transistor = noise_runs() if noise_runs else None
 
     if "corner" in results:
         corner = results["corner"]
@@ -109,6 +174,8 @@ def main():
         for step in corner["steps"]:
             print("nstep_phase_error_ns = %.4f" % (step["largest_error_s"] * 1e9))
         print("corner_minutes = %.2f" % (corner["wall_s"] / 60))
+    if transistor is not None:
+        report_jitter(transistor, results["corner"], params_path, folder)
     if "ramp" in results:
         ramp = results["ramp"]
         for step in ramp["steps"]:
@@ -124,6 +191,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimError, schema.ParamsError, run.RunError, ValueError, ImportError) as error:
+    except (sim.SimError, schema.ParamsError, run.RunError, ValueError, ImportError,
+            RuntimeError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
-"""PNG plots of the lock transient and the tuning curves."""
+"""PNG plots of the lock transient, the tuning curves and the phase noise by source."""
 
+import json
 import pathlib
 import sys
 
@@ -99,9 +100,51 @@ def plot_tuning(curves_by_corner, path):
     return _save(figure, path)
 
 
+LABELS = {"ring": "ring", "dac": "DAC", "bias": "bias and vbp line", "prop": "proportional path",
+          "dsm": "delta-sigma", "bb": "bang-bang"}
+
+
+def plot_phase_noise(frequency, sources, path, title=""):
+    """Closed-loop single-sideband phase noise, 10 log(S_phi / 2), of each source and their sum."""
+    f = _column("frequency", frequency)
+    if not isinstance(sources, dict) or not sources:
+        raise ValueError("sources must be a non-empty mapping of name to S_phi")
+    total = np.zeros_like(f)
+    figure, axes = plt.subplots(figsize=SIZE)
+    for name, values in sources.items():
+        psd = _column(name, values)
+        if psd.size != f.size or np.any(psd < 0) or not np.all(np.isfinite(psd)):
+            raise ValueError("S_phi of %s must be finite, non-negative and match the frequencies" % name)
+        total += psd
+        axes.semilogx(f, 10 * np.log10(np.maximum(psd, 1e-30) / 2), linewidth=1.0,
+                      label=LABELS.get(name, name))
+    axes.semilogx(f, 10 * np.log10(total / 2), color="black", linewidth=1.6, label="total")
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(max(10 * np.log10(total.max() / 2) - 80, -200), 10 * np.log10(total.max() / 2) + 5)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize="small")
+    if title:
+        axes.set_title(title, fontsize="small")
+    figure.tight_layout()
+    return _save(figure, path)
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "phase-noise":
+        try:
+            spectra = json.loads(pathlib.Path(argv[2]).read_text())
+            frequency, sources = spectra["frequency"], spectra["sources"]
+        except (OSError, ValueError, KeyError) as error:
+            print("cannot read %s: %s" % (argv[2], error), file=sys.stderr)
+            return 1
+        plot_phase_noise(frequency, sources, argv[3],
+                         "closed loop at 600 MHz, N = 12 (estimate, %.2f ps rms)"
+                         % spectra["figures_ps"]["total"])
+        return 0
     if len(argv) != 4 or argv[1] != "lock":
-        print("usage: plots.py lock HISTORY_CSV PNG", file=sys.stderr)
+        print("usage: plots.py lock HISTORY_CSV PNG | plots.py phase-noise SPECTRA_JSON PNG",
+              file=sys.stderr)
         return 2
     try:
         history = np.loadtxt(argv[2], delimiter=",", skiprows=1, ndmin=2)

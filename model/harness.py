@@ -85,6 +85,8 @@ class LoopHarness:
         self.pclk_ns = pclk_ns
         self.ratio_changes = []
         self._ratio = None
+        self.taps = {}
+        self.tapped = None
         self._handles()
 
     def _handles(self):
@@ -180,6 +182,15 @@ class LoopHarness:
 
     def restore_reference(self):
         self.reference.lost = False
+
+    def tap(self, signals):
+        """Record early and the given logic signals ({name: handle}) at every cycle from now on."""
+        self.taps = {name: handle._handle for name, handle in signals.items()}
+        self.tapped = {name: array("q") for name in ["early"] + list(signals)}
+
+    def untap(self):
+        tapped, self.tapped, self.taps = self.tapped, None, {}
+        return {name: list(values) for name, values in tapped.items()}
 
     # logic outputs
 
@@ -298,6 +309,10 @@ class LoopHarness:
                 _, base, clean, seen = plant.edge
                 self.modulation.append(0.0 if clean is None else clean - base)
                 self.noise.append(0.0 if clean is None else seen - clean)
+            if self.tapped is not None:
+                self.tapped["early"].append(early)
+                for name, handle in self.taps.items():
+                    self.tapped[name].append(handle.get_signal_val_long())
             self.cycle += 1
             waiters = self._waiters
             while waiters and waiters[0][0] <= self.cycle:

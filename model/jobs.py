@@ -140,6 +140,24 @@ async def _step(loop, old, new, job):
             "locked": bool(harness.read("lock")) if harness.logic else None}
 
 
+async def _lock_record(harness, cycles):
+    """Decisions, integral word and dithered fine word of every cycle in lock, without modulation."""
+    dut = harness.dut
+    harness.tap({"accumulator": dut.integral_path.accumulator,
+                 "acquire": dut.integral_path.acquire})
+    first = harness.cycle
+    await harness.cycles(cycles)
+    record = harness.untap()
+    record.update({
+        "fine": [int(word) & 1023 for word in _window(harness, first, "words")],
+        "band": [int(word) >> 10 for word in _window(harness, first, "words")],
+        "errors": [float(x) for x in _window(harness, first)],
+        "noise": [float(x) for x in _window(harness, first, "noise")],
+        "k_track": int(dut.k_track.value),
+        "ratio": harness._ratio})
+    return record
+
+
 @cocotb.test()
 async def corner(dut):
     """Jitter transfer at each N from a small sinusoidal modulation of the reference, then N steps."""
@@ -170,6 +188,8 @@ async def corner(dut):
                                                                  [s[1] for s in sweep])
         results["ratios"][str(ratio)] = {"sweep": sweep, "bandwidth_hz": bandwidth_hz,
                                          "peaking_db": peaking_db}
+        if ratio == job.get("record_ratio"):
+            results["lock_record"] = await _lock_record(harness, job["record_cycles"])
     results["steps"] = [await _step(loop, old, new, job) for old, new in job["steps"]]
     _finish(results, harness, began)
 

@@ -687,3 +687,17 @@ def test_offset_spur_doubles_by_six_db():
 def test_offset_spur_rejects_bad_input(ki_ip, offsets):
     with pytest.raises(ValueError):
         measure.offset_spur_dbc(ki_ip, offsets)
+
+
+def test_plot_phase_noise(tmp_path):
+    f = np.geomspace(1e4, 25e6, 50)
+    sources = {"ring": 1e-6 / f, "bias": 1e-9 * np.ones(50)}
+    path = plots.plot_phase_noise(f, sources, tmp_path / "pn.png", "estimate")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("sources", [{}, {"ring": [1.0, 2.0]}, {"ring": -np.ones(50)},
+                                     {"ring": np.full(50, np.nan)}, [1.0] * 50])
+def test_plot_phase_noise_rejects_bad_input(tmp_path, sources):
+    with pytest.raises(ValueError):
+        plots.plot_phase_noise(np.geomspace(1e4, 25e6, 50), sources, tmp_path / "pn.png")
