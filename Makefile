@@ -4,7 +4,7 @@ CORNER ?= tt_1v20_27c
 CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: setup rtl rtl-check behavioural test lock loop ring divider model start logic loop-op signoff plots clean
+.PHONY: setup rtl rtl-check behavioural test lock loop ring divider model phase-noise start logic loop-op signoff plots clean
 
 setup: build/setup.stamp
 
@@ -49,6 +49,10 @@ divider: setup
 
 model: setup rtl
 	$(SIM) model --corner $(CORNER)
+
+phase-noise: setup rtl
+	$(SIM) model --corner tt_1v20_27c
+	$(PYTHON) benches/plots.py phase-noise build/signoff/fostile.sim.model/spec/model/tt_1v20_27c/jitter_spectra.json doc/phase_noise.png
 
 start: setup
 	$(SIM) start --corner tt_1v20_27c

@@ -86,12 +86,12 @@ def start_noise_runs(params_path, folder, pool, given):
             print("no signoff corner, so random jitter is not estimated", file=sys.stderr)
             return None
         raise
-    began = time.perf_counter()
     finish = jitter.transistor_runs(corner, schema.load(params_path), folder, pool)
 
     def done():
+        began = time.perf_counter()
         runs = finish()
-        runs["wall_s"] = time.perf_counter() - began
+        runs["after_jobs_s"] = time.perf_counter() - began
         return runs
     return done
 
@@ -124,8 +124,9 @@ def report_jitter(runs, corner, params_path, folder):
     print("jitter_rj_matched_ps = %.3f" % (detail["matched"] * 1e12))
     for share, value in sorted(detail["share_1mhz"].items()):
         print("jitter_ring_share_%s = %.3f" % (share.replace("-", "_"), value))
-    print("jitter_runs_minutes = %.2f" % (runs["wall_s"] / 60))
-    spectra = {"frequency": list(jitter.noise.band_grid()),
+    print("jitter_ngspice_minutes = %.2f" % (runs["ngspice_s"] / 60))
+    print("jitter_after_jobs_minutes = %.2f" % (runs["after_jobs_s"] / 60))
+    spectra = {"corner": params["corner"], "frequency": list(jitter.noise.band_grid()),
                "sources": {name: list(psd) for name, psd in closed.items()},
                "figures_ps": {name: value * 1e12 for name, value in figures.items()},
                "detail": {k: v for k, v in detail.items() if not isinstance(v, dict)}}

@@ -139,8 +139,8 @@ def main(argv):
             print("cannot read %s: %s" % (argv[2], error), file=sys.stderr)
             return 1
         plot_phase_noise(frequency, sources, argv[3],
-                         "closed loop at 600 MHz, N = 12 (estimate, %.2f ps rms)"
-                         % spectra["figures_ps"]["total"])
+                         "%s, schematic, 600 MHz, N = 12: estimate %.2f ps rms"
+                         % (spectra.get("corner", "corner not given"), spectra["figures_ps"]["total"]))
         return 0
     if len(argv) != 4 or argv[1] != "lock":
         print("usage: plots.py lock HISTORY_CSV PNG | plots.py phase-noise SPECTRA_JSON PNG",

@@ -14,7 +14,7 @@ Each step of the plant covers the stretch from one falling reference edge to the
 
 The bang-bang detector samples the reference at the divider edge shifted by the measured offset (BBPD zero minus PFD zero). Within the measured metastable half-width of a reference edge it returns a seeded random decision. Its decision reaches ``early`` at the end of the stretch, so the first synchroniser flop takes it at the next rising edge, as it does in lock on transistors.
 
-The reference can carry sinusoidal phase modulation, a frequency offset, and loss and return. A seeded white phase noise is added to the reference edge that the two detectors see. The jitter estimate by source does not exist yet, so its rms is the plan's random-jitter budget, 3.5 ps (``DETECTOR_NOISE_RMS``). It sets the bang-bang detector's gain, sqrt(2/π)/σ, and the 1 ps modulation that measures the bandwidth stays below it.
+The reference can carry sinusoidal phase modulation, a frequency offset, and loss and return. A seeded white phase noise is added to the reference edge that the two detectors see. Its rms is the plan's random-jitter budget, 3.5 ps (``DETECTOR_NOISE_RMS``). It is a stimulus that sets the bang-bang detector's gain, sqrt(2/π)/σ, and not the noise of any device, and the 1 ps modulation that measures the bandwidth stays below it. The random-jitter estimate of ``doc/jitter.rst`` counts no part of it.
 
 The temperature of the die follows a profile of holds and ramps. The ring and DAC curves are rebuilt whenever the temperature has moved by 2 mK, which at 5 °C/ms is every 20 reference cycles.
 
@@ -71,7 +71,7 @@ A locked cycle costs about 70 µs with ``fostile_ctrl``. With ``fostile_logic`` 
 Bench
 -----
 
-``benches/model.py`` is the ``model`` command bench. It calls ``model.characterise.measure_all`` at the corner, saves the parameters in the run folder, and runs two cocotb jobs of ``model/jobs.py`` on ``fostile_logic`` side by side, one simulator each, with seed 1 and ``pclk`` at 1 MHz. Every figure it prints comes from the model. While designing, ``python3 benches/model.py --params FILE`` runs the jobs on a parameter file instead of the corner's measurement.
+``benches/model.py`` is the ``model`` command bench. It calls ``model.characterise.measure_all`` at the corner, saves the parameters in the run folder, and runs two cocotb jobs of ``model/jobs.py`` on ``fostile_logic`` side by side, one simulator each, with seed 1 and ``pclk`` at 1 MHz. Beside them it runs the transistor decks of the random-jitter estimate, and once all are done it prints the estimate (``rj_ps`` and its sources, ``doc/jitter.rst``). Every other figure it prints comes from the model. While designing, ``python3 benches/model.py --params FILE`` runs the jobs on a parameter file instead of the corner's measurement.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ Bench
      - Run
      - Figures
    * - ``corner``
-     - band search at the corner's temperature, then at each N from 6 to 12 a sweep of 15 tones from 0.1 to 6.5 MHz of 1 ps sinusoidal phase modulation, each 1000 cycles to settle and 10000 to measure; then N steps 6 to 12 and 12 to 6
+     - band search at the corner's temperature, then at each N from 6 to 12 a sweep of 15 tones from 0.1 to 6.5 MHz of 1 ps sinusoidal phase modulation, each 1000 cycles to settle and 10000 to measure, and at N = 12 a record of 32768 cycles in lock for the jitter estimate; then N steps 6 to 12 and 12 to 6
      - ``bandwidth_mhz`` and ``peaking_db`` at each N, ``nstep_phase_error_ns`` for each step
    * - ``ramp``
      - band search at -40 °C and N = 12, a ramp to 125 °C at 5 °C/ms, N steps 12 to 6 and 6 to 12 there, a ramp back to -40 °C at N = 6, and N steps 6 to 12 and 12 to 6 after the whole ramp
@@ -157,4 +157,4 @@ With a late divider the UP pulse speeds the ring until the divider edge, so e[k+
 Limits of the model
 -------------------
 
-The model has no UP and DN current mismatch, no settling of the DAC after a code step, no filtered ``vbp`` and no device noise other than the white detector noise. The reference spur and the static phase error are rows of the transistor loop.
+The model has no UP and DN current mismatch, no settling of the DAC after a code step, no filtered ``vbp`` and no device noise other than the white detector noise. Device noise is estimated outside the plant (``doc/jitter.rst``). The reference spur and the static phase error are rows of the transistor loop.

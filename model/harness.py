@@ -10,9 +10,9 @@ from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 from model.plant import Controls, Plant
 from model.reference import F_REF, Reference
 
-# The jitter estimate by source does not exist yet, so the detector noise is
-# the plan's random-jitter budget of 3.5 ps rms. It sets the bang-bang gain,
-# and the 1 ps modulation that measures the bandwidth stays below it.
+# The detector noise is the plan's random-jitter budget of 3.5 ps rms. It is a
+# stimulus that sets the bang-bang gain, not a device noise, and the 1 ps
+# modulation that measures the bandwidth stays below it.
 DETECTOR_NOISE_RMS = 3.5e-12
 
 PS = 1e12

@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import time
 
 import numpy as np
 
@@ -245,22 +246,35 @@ def block_noise(corner, point, folder):
 
 # transistor runs
 
+def _timed(function, *arguments):
+    began = time.perf_counter()
+    return function(*arguments), time.perf_counter() - began
+
+
 def transistor_runs(corner, params, folder, pool):
-    """Start every transistor run of the estimate on pool; return a function that waits for them."""
+    """Start every transistor run of the estimate on pool; return a function that waits for them.
+
+    The function returns the runs' results and the seconds that the ngspice runs took.
+    """
     folder = pathlib.Path(folder)
     point = operating_point(params)
-    kicks = [pool.submit(kick_run, corner, point, run, folder / "kicks") for run in range(KICK_RUNS)]
-    blocks = pool.submit(block_noise, corner, point, folder / "blocks")
+    kicks = [pool.submit(_timed, kick_run, corner, point, run, folder / "kicks")
+             for run in range(KICK_RUNS)]
+    blocks = pool.submit(_timed, block_noise, corner, point, folder / "blocks")
 
     def finish():
-        runs = [future.result() for future in kicks]
+        done = [future.result() for future in kicks]
+        runs = [result for result, _ in done]
         phases = np.concatenate([r["phase"] for r in runs])
         isf = np.concatenate([r["isf"] for r in runs])
         vring, points = snapshots(runs[0], phases)
-        frequency, node, supply, shares = ring_noise(corner, vring, points, folder / "ringnoise")
+        (frequency, node, supply, shares), seconds = _timed(ring_noise, corner, vring, points,
+                                                             folder / "ringnoise")
+        block_result, block_seconds = blocks.result()
         return {"point": point, "phase": phases, "isf": isf, "vring": vring,
                 "periods": [r["period"] for r in runs], "frequency": frequency, "node": node,
-                "supply": supply, "shares": shares, "blocks": blocks.result()}
+                "supply": supply, "shares": shares, "blocks": block_result,
+                "ngspice_s": seconds + block_seconds + sum(s for _, s in done)}
     return finish
 
 

@@ -1,0 +1,111 @@
+Random jitter
+=============
+
+Random jitter is estimated at N = 12 and 600 MHz, at each corner, by the ``model`` bench. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate built from simulated sensitivities and from ``.noise`` at operating points of the schematic. Each source is turned into open-loop phase noise of the output, shaped by the loop's error transfer |1 - H|², and integrated from 10 kHz to 25 MHz. Every source acts on the ring's frequency, so the same transfer shapes all of them. The sources are independent and add as an rms sum.
+
+Operating point
+---------------
+
+The bench takes the ring's current at 600 MHz from the ring curve at the corner's own temperature, interpolating log f in current, and ``vring`` at that current. K_I = df/dI and g_ring = dI/dV are the slopes of the same curves there, and κ = (I/f) · K_I. The DAC code is the band and fine word that gives that current by the DAC law of ``doc/characterisation.rst``. ``prop_sel`` is 3.
+
+Ring
+----
+
+The ring's phase noise comes from its impulse sensitivity function (ISF) and the noise current of the devices on each ring node. Two transients of the bias, DAC, idle proportional path, ring core and output buffer, fed at the 600 MHz code, each inject 12 charge kicks of 4 fC into ring node ``a0``. A kick is a 20 ps triangle of current. The kicks come every 6 cycles at phases spread by the golden ratio, so the 24 kicks cover the cycle evenly. The time step is 1/200 of a cycle with trap integration. The rising crossings of all six ring nodes at half the mean ``vring`` are aligned to those of ``a0`` by their offsets before the first kick. Straight lines in cycle count are fitted through up to four cycles of edges before each kick and four after it, leaving out two cycles after the kick while the swing settles, and the step between the lines at the kick is its phase shift. The ISF in rad/C is that shift over the kick's charge, and its phase is taken from the ``a0`` crossing before the kick.
+
+The device noise comes from ``.noise`` of the ring core alone at the 24 kick phases. The six ring nodes and ``vring`` are held by sources at their voltages in the cycle before the first kick, and the output is the current in the source on ``a0``. It holds the drain noise of the main, auxiliary and cross-coupled inverters that drive ``a0``, and the hold device, each at that bias. The white part of each spectrum is its least value over 1 kHz to 1 GHz, and the rest is flicker. With the ISF Γ_k and the node's noise S_k at bias point k, and weights w_k for a mean over the cycle,
+
+   S_φ(f) = 6 · [Σ w_k Γ_k² S_k,white + (Σ w_k Γ_k (S_k,flicker(f))^½)²] / (2πf)²
+
+The factor 6 counts the ring nodes, which have the same ISF and noise shifted in phase in the symmetric schematic. An extracted ring may break that symmetry. The ring nodes are named in the ``.noise`` and kick decks (``xring.a0`` to ``xring.b2``), so a netlist without them fails.
+
+As a cross-check, the ring is also treated as a two-terminal load whose noise is referred to its input. With the nodes held as above, the noise of the current drawn from ``vring``, averaged over the cycle in the same way, is S_i, and S_y = κ² S_i / I² gives S_φ = K_I² S_i / f². This route sees only the noise that moves the ring's supply current and none that moves a node's timing directly. The bench prints it as ``rj_ring_supply_ps``.
+
+DAC, bias and proportional path
+-------------------------------
+
+One ``.noise`` deck holds the bias, the DAC and the proportional path together, with ``vring`` held at the operating point and the 600 MHz code applied, so that the bias branch's noise reaches ``vring`` through the DAC's mirrors and the ``vbp`` low-pass. The output is the current into the held ``vring``. Each device's contribution is grouped as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Devices
+   * - bias
+     - the ``bias`` cell, and the ``vbp`` filter resistor and capacitor in the DAC
+   * - dac
+     - the rest of the DAC, and the 100 Ω drive of its code inputs
+   * - prop
+     - the proportional path and the drive of its inputs
+
+The proportional path is run idle and with UP and DN both on. In lock both are on together for about the detector's ``overlap`` once a reference cycle, so the extra noise of the pulse counts with the duty ``overlap`` · f_ref. This weighting treats the pulse's flicker as white and so overstates it. A current noise S_i into ``vring`` gives S_φ = K_I² S_i / f².
+
+Quantisation
+------------
+
+The delta-sigma and bang-bang quantisation come from the loop model. After its bandwidth sweep at N = 12 the ``corner`` job records 32768 reference cycles in lock without modulation: the bang-bang decision, the phase error that the detector saw, the integral accumulator and the dithered fine word. The delta-sigma error is the fine word minus the accumulator's value in fine steps, and its spectrum (Welch, 8192-cycle segments) times i_lsb² is a current noise. For the bang-bang detector, the decisions (±1) are regressed on the detector's input. The slope is the detector's gain and the rest is its quantisation noise. Each cycle's quantisation moves the accumulator by ``k_track`` / 4096 fine steps, which gives a random walk of current.
+
+The model adds 3.5 ps rms of white noise to the reference edge that the detectors see. That setting is a stimulus that sets the bang-bang detector's gain, as in ``doc/model.rst``, and not a noise of any device. Its effect on the divider's phase is not counted here.
+
+Loop
+----
+
+The error transfer comes from the model's measured jitter transfer at N = 12 at the corner, the 15 tones of the ``corner`` job's sweep, to which a type-2 loop H = (ω_p s + ω_i) / (s² + ω_p s + ω_i) is fitted. The bench prints the largest error of the fit over the tones (``jitter_loop_fit_db``). The fit, not the tones, is used from 10 kHz to 25 MHz.
+
+The detector's gain in the model is set by the detector's input of about 3 ps rms. A detector that saw the estimate's own jitter would have a gain, and so an integral gain, lower by the ratio of the two, which lets more of the slow sources through. The bench prints the estimate with ω_i scaled to match (``jitter_rj_matched_ps``), found by repeating the scaling until the total moves by less than 0.1 %. The row is judged on ``rj_ps``.
+
+Bench figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``rj_ps``
+     - rms sum of the sources below, the ``jitter`` row
+   * - ``rj_ring_ps``, ``rj_dac_ps``, ``rj_bias_ps``, ``rj_prop_ps``, ``rj_dsm_ps``, ``rj_bb_ps``
+     - each source alone through the loop
+   * - ``rj_ring_supply_ps``
+     - the ring by its input-referred supply current noise, the cross-check
+   * - ``jitter_rj_matched_ps``
+     - ``rj_ps`` with the integral gain matched to the estimate's own jitter
+   * - ``jitter_isf_rms``, ``jitter_isf_dc``
+     - rms and mean of the ISF over the cycle (rad/C)
+   * - ``jitter_ring_share_*``
+     - share of the ``a0`` node's noise at 1 MHz from the main, auxiliary and cross-coupled inverters, averaged over the bias points
+   * - ``jitter_kappa``, ``jitter_k_i_hz_per_ua``, ``jitter_g_ring_ms``
+     - the operating point
+   * - ``jitter_loop_fc_mhz``, ``jitter_loop_fit_db``
+     - ω_p / 2π of the fitted loop and its largest error
+   * - ``jitter_bb_gain_per_ps``, ``jitter_bb_rest``, ``jitter_detector_input_ps``
+     - the bang-bang detector's linear gain, its quantisation variance and the rms of its input in the model
+   * - ``jitter_ngspice_minutes``, ``jitter_after_jobs_minutes``
+     - the time that the transistor runs took in all, and the time that the bench waited for them after the model's jobs ended
+
+``benches/plots.py phase-noise`` draws ``doc/phase_noise.png`` from the ``jitter_spectra.json`` that the bench writes in its run folder.
+
+The transistor runs take the third core while the model's two jobs run, and the cores of the jobs as they end. The two kick transients take about 3 minutes each and the ``.noise`` decks under a minute.
+
+Results
+-------
+
+The figures below are estimates from the schematic (junction areas and estimated wire loads, no extracted layout), each from one ``signoff sim signoff/fostile.toml model --corner NAME`` run at that corner, with the loop model's parameters measured in the same run. ``doc/phase_noise.png`` shows the typical corner's closed-loop phase noise by source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Typical
+     - Slow
+     - Fast
+@@TABLE@@
+
+At the typical corner the two routes for the ring agree within 15 %. The ISF route gives 2.50 ps and the input-referred supply current noise 2.85 ps. The ISF's mean over the cycle is half its rms (0.60 and 1.21 · 10¹² rad/C), so the ring's flicker reaches the phase almost fully, and the supply current route sees the same flicker through K_I. At 1 MHz the main inverters give 41 % of a ring node's noise, the auxiliary inverters 47 % and the cross-coupled pairs 12 %.
+
+The bias and its ``vbp`` line are the largest source at every corner. At the typical corner nine tenths of their share lies between 40 kHz and 500 kHz. There the flicker of the bias cell's mirrors (``xmp1``, ``xmp2``, ``xmcd``, ``xmcm`` and ``xmo``, each 10 to 36 µm by 1 µm) is only partly removed by the ``vbp`` low-pass, and the loop's gain is still low. The plan's budget gave this source 1.5 ps. The same band is where the integral path acts, so the figure depends on the bang-bang gain. With the gain set by the estimate's own jitter (``jitter_rj_matched_ps``) the typical corner gives 9.27 ps.
+
+Not included
+------------
+
+The PFD, the divider, the reference buffer, the output buffer and the bang-bang detector's own device noise are not estimated. The noise of ``vring``'s own node, the ring's readout buffers and mismatch are left out, and the ring nodes are taken as alike.

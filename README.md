@@ -69,6 +69,7 @@ Other figures of the same run: the DAC's output conductance is at most 2.3 % of 
 | `doc/controller.rst` | ports, sequencer, band search, scaling, recentring, flags, gains |
 | `doc/registers.rst` | register map (also `tb/regmap.py`) |
 | `doc/model.rst` | the loop model and its bench |
+| `doc/jitter.rst` | the random-jitter estimate by source, and `doc/phase_noise.png` |
 | `doc/characterisation.rst` | block measurements that feed the model at each corner |
 | `doc/loop_bench.rst` | the closed loop on transistors, its timing and the model comparison |
 | `doc/design_review.rst` | review findings of the plan and of the ring's change, with the run that covers each |
@@ -83,7 +84,7 @@ Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus V
 | `make lock` | builds the controller and runs the closed loop on transistors at the typical corner, then writes the lock transient to `doc/lock_transient.png` |
 | `make test` | builds the controller and runs every test of the project's own measurements, scripts, model and logic |
 
-Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make divider CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
+Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make phase-noise` (the model bench at the typical corner, then `doc/phase_noise.png`), `make divider CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
 
 ## Sign-off
 
