@@ -152,3 +152,12 @@ Detector noise in the jitter transfer
 
 Model bench on a loop that loses lock
    With the proportional current halved by the planted fault ``prop_replica_half``, the loop lost lock near 125 °C in the temperature ramp and the controller reran its search. The ramp job then asked for the next N step at once, the controller did not take it within 400 cycles while it searched, and the job raised, so the bench stopped without printing the bandwidth that the fault moves. The job now waits for a search to end, up to 400,000 cycles, and asks for the step again if a search starts before the step is taken, at most three times, as a driver does. A search that runs longer, or a step still not taken, fails the bench.
+
+Jitter estimate
+---------------
+
+Kick shifts counted by the guessed period
+   The first ISF extraction counted the cycles of every ring node by the period that the deck was built for. The ring ran 0.6 % slower than that guess, so over 78 cycles the count of some nodes slipped by one, and the shifts fitted through all six nodes scattered by a factor of three while those of one node alone did not. The period is now taken from the reference node's edges before the first kick.
+
+Continuous loop fitted to a sampled loop
+   A continuous type-2 loop fitted to the model's jitter transfer at N = 12 missed the tones by up to 4 dB in a run of the bench at the typical corner outside signoff, and put the loop's proportional gain at 0.89 MHz, because the measured phase at 6.5 MHz is only -66° where the fitted continuous loop gave -83°. The fit now uses a sampled loop with its proportional and integral paths delayed by quarter periods, and misses by 0.2 to 0.5 dB.

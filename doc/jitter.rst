@@ -19,7 +19,7 @@ The device noise comes from ``.noise`` of the ring core alone at the 24 kick pha
 
 The factor 6 counts the ring nodes, which have the same ISF and noise shifted in phase in the symmetric schematic. An extracted ring may break that symmetry. The ring nodes are named in the ``.noise`` and kick decks (``xring.a0`` to ``xring.b2``), so a netlist without them fails.
 
-As a cross-check, the ring is also treated as a two-terminal load whose noise is referred to its input. With the nodes held as above, the noise of the current drawn from ``vring``, averaged over the cycle in the same way, is S_i, and S_y = κ² S_i / I² gives S_φ = K_I² S_i / f². This route sees only the noise that moves the ring's supply current and none that moves a node's timing directly. The bench prints it as ``rj_ring_supply_ps``.
+As a cross-check, the ring is also treated as a two-terminal load whose noise is referred to its input. With the nodes held as above, the noise of the current drawn from ``vring``, averaged over the cycle in the same way, is S_i, and S_y = κ² S_i / I² gives S_φ = K_I² S_i / f². Referred to the ring's input as a voltage, the same noise is S_i / g_ring² and acts through K_V = K_I · g_ring, so g_ring drops out, and it is printed only as part of the operating point. This route sees only the noise that moves the ring's supply current and none that moves a node's timing directly. The bench prints it as ``rj_ring_supply_ps``.
 
 DAC, bias and proportional path
 -------------------------------
@@ -85,7 +85,7 @@ Bench figures
 
 ``benches/plots.py phase-noise`` draws ``doc/phase_noise.png`` from the ``jitter_spectra.json`` that the bench writes in its run folder.
 
-The transistor runs take the third core while the model's two jobs run, and the cores of the jobs as they end. The two kick transients take about 3 minutes each and the ``.noise`` decks under a minute.
+The transistor runs take the third core while the model's two jobs run, and the cores of the jobs as they end. The two kick transients take about 3 minutes each and the ``.noise`` decks a few seconds.
 
 Results
 -------
@@ -99,11 +99,68 @@ The figures below are estimates from the schematic (junction areas and estimated
      - Typical
      - Slow
      - Fast
-@@TABLE@@
+   * - ``rj_ps``, all sources
+     - 6.24 ps
+     - 5.76 ps
+     - 5.49 ps
+   * - ring, by its ISF (``rj_ring_ps``)
+     - 2.50 ps
+     - 2.63 ps
+     - 2.39 ps
+   * - DAC (``rj_dac_ps``)
+     - 1.35 ps
+     - 1.29 ps
+     - 1.35 ps
+   * - bias and ``vbp`` line (``rj_bias_ps``)
+     - 5.53 ps
+     - 4.94 ps
+     - 4.73 ps
+   * - proportional path (``rj_prop_ps``)
+     - 0.16 ps
+     - 0.19 ps
+     - 0.15 ps
+   * - delta-sigma (``rj_dsm_ps``)
+     - 0.26 ps
+     - 0.20 ps
+     - 0.37 ps
+   * - bang-bang (``rj_bb_ps``)
+     - 0.43 ps
+     - 0.35 ps
+     - 0.38 ps
+   * - ring, by its supply current noise (``rj_ring_supply_ps``)
+     - 2.85 ps
+     - 2.84 ps
+     - 2.65 ps
+   * - all sources, integral gain matched (``jitter_rj_matched_ps``)
+     - 9.27 ps
+     - 8.45 ps
+     - 7.21 ps
+   * - ISF rms and mean (rad/C)
+     - 1.21 · 10¹², 0.60 · 10¹²
+     - 1.05 · 10¹², 0.51 · 10¹²
+     - 1.29 · 10¹², 0.65 · 10¹²
+   * - κ, K_I, g_ring
+     - 0.685, 175 MHz/mA, 15.7 mS
+     - 0.647, 149 MHz/mA, 13.8 mS
+     - 0.705, 195 MHz/mA, 17.2 mS
+   * - fitted loop bandwidth, largest misfit
+     - 1.50 MHz, 0.50 dB
+     - 1.46 MHz, 0.19 dB
+     - 1.70 MHz, 0.38 dB
+   * - bang-bang gain, quantisation variance
+     - 0.202 /ps, 0.572
+     - 0.200 /ps, 0.558
+     - 0.217 /ps, 0.455
+   * - whole bench, minutes
+     - 18.07
+     - 18.03
+     - 20.78
 
-At the typical corner the two routes for the ring agree within 15 %. The ISF route gives 2.50 ps and the input-referred supply current noise 2.85 ps. The ISF's mean over the cycle is half its rms (0.60 and 1.21 · 10¹² rad/C), so the ring's flicker reaches the phase almost fully, and the supply current route sees the same flicker through K_I. At 1 MHz the main inverters give 41 % of a ring node's noise, the auxiliary inverters 47 % and the cross-coupled pairs 12 %.
+The two routes for the ring agree within 15 % at every corner, the supply current route giving 8 to 14 % more than the ISF. Both are set mostly by flicker, which the ISF passes through its mean over the cycle, about half its rms. At 1 MHz the main inverters give 41 to 44 % of a ring node's noise, the auxiliary inverters 43 to 47 % and the cross-coupled pairs 12 to 14 %.
 
-The bias and its ``vbp`` line are the largest source at every corner. At the typical corner nine tenths of their share lies between 40 kHz and 500 kHz. There the flicker of the bias cell's mirrors (``xmp1``, ``xmp2``, ``xmcd``, ``xmcm`` and ``xmo``, each 10 to 36 µm by 1 µm) is only partly removed by the ``vbp`` low-pass, and the loop's gain is still low. The plan's budget gave this source 1.5 ps. The same band is where the integral path acts, so the figure depends on the bang-bang gain. With the gain set by the estimate's own jitter (``jitter_rj_matched_ps``) the typical corner gives 9.27 ps.
+The bias and its ``vbp`` line are the largest source at every corner. At the typical corner nine tenths of their share lies between 40 kHz and 500 kHz. There the flicker of the bias cell's mirrors, the largest contributors at 10 kHz (``xmp1``, ``xmp2``, ``xmcd``, ``xmcm`` and ``xmo``, each 10 to 36 µm by 1 µm) is only partly removed by the ``vbp`` low-pass, and the loop's gain is still low. The plan's budget gave this source 1.5 ps. The same band is where the integral path acts, so the figure depends on the bang-bang gain. With the gain set by the estimate's own jitter (``jitter_rj_matched_ps``) the typical corner gives 9.27 ps.
+
+The whole bench took 18 to 21 minutes a corner on a shared machine, with characterisation taking 9.6 to 11.7 of them. At the fast corner the estimate's ngspice runs took 7.3 minutes in all, on the third core and on the corner job's core once it ended, and the bench waited 0.15 minutes for them after the model's jobs ended.
 
 Not included
 ------------
