@@ -11,9 +11,9 @@ The bench takes the ring's current at 600 MHz from the ring curve at the corner'
 Ring
 ----
 
-The ring's phase noise comes from its impulse sensitivity function (ISF) and the noise current of the devices on each ring node. Two transients of the bias, DAC, idle proportional path, ring core and output buffer, fed at the 600 MHz code, each inject 12 charge kicks of 4 fC into ring node ``a0``. A kick is a 20 ps triangle of current. The kicks come every 6 cycles at phases spread by the golden ratio, so the 24 kicks cover the cycle evenly. The time step is 1/200 of a cycle with trap integration. The rising crossings of all six ring nodes at half the mean ``vring`` are aligned to those of ``a0`` by their offsets before the first kick. Straight lines in cycle count are fitted through up to four cycles of edges before each kick and four after it, leaving out two cycles after the kick while the swing settles, and the step between the lines at the kick is its phase shift. The ISF in rad/C is that shift over the kick's charge, and its phase is taken from the ``a0`` crossing before the kick.
+The ring's phase noise comes from its impulse sensitivity function (ISF) and the noise current of the devices on each ring node. Two transients of the bias, DAC, idle proportional path, ring core and output buffer, fed at the 600 MHz code, each inject 12 charge kicks of 4 fC into ring node ``a0``. The 24 kicks are split over two transients so that they run on two cores. A kick is a 20 ps triangle of current. The kicks come every 6 cycles at phases spread by the golden ratio, so that no two of the 24 fall close together in the cycle. The time step is 1/200 of a cycle with trap integration. The rising crossings of all six ring nodes at half the mean ``vring`` are aligned to those of ``a0`` by their offsets before the first kick. Straight lines in cycle count are fitted through up to four cycles of edges before each kick and four after it, leaving out two cycles after the kick while the swing settles, and the step between the lines at the kick is its phase shift. The ISF in rad/C is that shift over the kick's charge, and its phase is taken from the ``a0`` crossing before the kick.
 
-The device noise comes from ``.noise`` of the ring core alone at the 24 kick phases. The six ring nodes and ``vring`` are held by sources at their voltages in the cycle before the first kick, and the output is the current in the source on ``a0``. It holds the drain noise of the main, auxiliary and cross-coupled inverters that drive ``a0``, and the hold device, each at that bias. The white part of each spectrum is its least value over 1 kHz to 1 GHz, and the rest is flicker. With the ISF Γ_k and the node's noise S_k at bias point k, and weights w_k for a mean over the cycle,
+The device noise comes from ``.noise`` of the ring core alone at the 24 kick phases. The six ring nodes and ``vring`` are held by sources at their voltages in a cycle shortly before the first kick, and the output is the current in the source on ``a0``. It holds the drain noise of the main, auxiliary and cross-coupled inverters that drive ``a0``, and the hold device, each at that bias. The white part of each spectrum is its least value over 1 kHz to 1 GHz, and the rest is flicker. With the ISF Γ_k and the node's noise S_k at bias point k, and weights w_k for a mean over the cycle,
 
    S_φ(f) = 6 · [Σ w_k Γ_k² S_k,white + (Σ w_k Γ_k (S_k,flicker(f))^½)²] / (2πf)²
 
