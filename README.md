@@ -37,10 +37,12 @@ Every figure below comes from the schematic with junction areas and estimated wi
 | peaking | ≤ 2 dB | 1.198 dB (ff) | model | met |
 | nstep_phase_error | ≤ 1 ns | 0.408 ns (ff) | model | met |
 | temperature_ramp | 0 | 0 at every corner | model | met |
-| jitter | ≤ 12 ps | not estimated yet | model | pending |
+| jitter | ≤ 12 ps | 6.24 ps (tt), 5.76 (ss), 5.49 (ff), estimate | model bench: ISF and `.noise` of the schematic, quantisation from the model, shaped by the model's loop; `signoff sim` at each corner after the run above | met |
 | logic_bench, logic_cases | 0, ≥ 6 | 0 failures in 11 cases | logic bench (RTL and model) | met |
 | reset_test | 0 | 0 | logic bench (Icarus) | met |
 | flow rows | | flow not built yet | | pending |
+
+The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner. Its largest source is the bias and its `vbp` line, 4.7 to 5.5 ps against the plan's 1.5 ps, and with the bang-bang gain matched to the estimate's own jitter the total rises to 7.2 to 9.3 ps. With the estimate in it, the model bench took 18 to 21 minutes a corner on a shared machine.
 
 Rows of the project's own, on the start bench over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 745 to 769 MHz after release at the top code (`start_top_frequency`, at least 600).
 
@@ -69,6 +71,7 @@ Other figures of the same run: the DAC's output conductance is at most 2.3 % of 
 | `doc/controller.rst` | ports, sequencer, band search, scaling, recentring, flags, gains |
 | `doc/registers.rst` | register map (also `tb/regmap.py`) |
 | `doc/model.rst` | the loop model and its bench |
+| `doc/jitter.rst` | the random-jitter estimate by source, and `doc/phase_noise.png` |
 | `doc/characterisation.rst` | block measurements that feed the model at each corner |
 | `doc/loop_bench.rst` | the closed loop on transistors, its timing and the model comparison |
 | `doc/design_review.rst` | review findings of the plan and of the ring's change, with the run that covers each |
@@ -83,7 +86,7 @@ Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus V
 | `make lock` | builds the controller and runs the closed loop on transistors at the typical corner, then writes the lock transient to `doc/lock_transient.png` |
 | `make test` | builds the controller and runs every test of the project's own measurements, scripts, model and logic |
 
-Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make divider CORNER=...`, `make core CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
+Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make phase-noise` (the model bench at the typical corner, then `doc/phase_noise.png`), `make divider CORNER=...`, `make core CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
 
 ## Sign-off
 
