@@ -3,8 +3,9 @@ PYTHON ?= python3
 CORNER ?= tt_1v20_27c
 CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup rtl rtl-check behavioural test lock loop ring divider model start logic loop-op signoff plots clean
+.PHONY: setup rtl rtl-check behavioural test lock loop ring divider model start logic loop-op layout signoff plots clean
 
 setup: build/setup.stamp
 
@@ -34,23 +35,23 @@ behavioural: rtl
 test: setup rtl
 	$(PYTHON) -m pytest -q tests tb benches/behavioural
 
-lock: setup rtl
+lock: setup rtl layout
 	$(SIM) loop --corner tt_1v20_27c
 	$(PYTHON) benches/plots.py lock build/signoff/fostile.sim.loop/spec/loop/tt_1v20_27c/lock_history.csv doc/lock_transient.png
 
-loop: setup rtl
+loop: setup rtl layout
 	$(SIM) loop --corner $(CORNER)
 
-ring: setup
+ring: setup layout
 	$(SIM) ring --corner $(CORNER)
 
 divider: setup
 	$(SIM) divider --corner $(CORNER)
 
-model: setup rtl
+model: setup rtl layout
 	$(SIM) model --corner $(CORNER)
 
-start: setup
+start: setup layout
 	$(SIM) start --corner tt_1v20_27c
 
 logic: setup rtl
@@ -59,7 +60,10 @@ logic: setup rtl
 loop-op: setup
 	$(PYTHON) benches/loop_op.py
 
-signoff: setup rtl
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring_core.py
+
+signoff: setup rtl layout
 	status=0; \
 	signoff run signoff/ring_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \

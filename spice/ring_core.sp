@@ -82,17 +82,4 @@ xrp1_ph5 rb2 b2 vring vring sg13_lv_pmos w=14u l=0.26u ng=4 ad=2.66p as=3.71p pd
 xrn2_ph5 ph5 rb2 vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xrp2_ph5 ph5 rb2 vring vring sg13_lv_pmos w=14u l=0.26u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
 
-* estimated wire loads
-* six half-stage cells of about 40 x 12 um in two columns, 80 x 40 um in all. each node runs
-* about 330 um (its drain strap, gate straps in the three cells it drives, the routes between)
-* at 0.15 ff/um to vss, and a_k runs beside b_k for about 100 um at 0.2 ff/um.
-cw_a0 a0 vss 50f
-cw_b0 b0 vss 50f
-cw_a1 a1 vss 50f
-cw_b1 b1 vss 50f
-cw_a2 a2 vss 50f
-cw_b2 b2 vss 50f
-cw_ab0 a0 b0 20f
-cw_ab1 a1 b1 20f
-cw_ab2 a2 b2 20f
 .ends
