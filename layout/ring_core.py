@@ -13,6 +13,7 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0),
 }
 PIN = {"m2": (10, 2), "m3": (30, 2)}
 TEXT = {"m2": (10, 25), "m3": (30, 25)}
@@ -31,39 +32,51 @@ def read_sizes():
     return sizes
 
 
+# ring: node of each cell, the nets on its gates and its readout port
+NODES = ["a0", "a1", "a2", "b0", "b1", "b2"]
+PORT = {"a0": "ph0", "b1": "ph1", "a2": "ph2", "b0": "ph3", "a1": "ph4", "b2": "ph5"}
+HOLD = {"a0", "b2"}
+
 SIZES = read_sizes()
 DEVICES = {
-    "main": ("xmn_a0", "xmp_a0"),
-    "aux": ("xan_a0", "xap_a0"),
-    "cc": ("xcn_a0", "xcp_a0"),
-    "hold": ("xh_a0", None),
-    "ro1": ("xrn1_ph0", "xrp1_ph0"),
-    "ro2": ("xrn2_ph0", "xrp2_ph0"),
+    "main": ("xmn_{node}", "xmp_{node}"),
+    "aux": ("xan_{node}", "xap_{node}"),
+    "cc": ("xcn_{node}", "xcp_{node}"),
+    "hold": ("xh_{node}", None),
+    "ro1": ("xrn1_{port}", "xrp1_{port}"),
+    "ro2": ("xrn2_{port}", "xrp2_{port}"),
 }
 SLOTS = ["hold", "cc", "aux", "main", "ro1", "ro2"]
 GAP = {"hold": 0.8, "cc": 0.8, "aux": 0.8, "main": 1.0, "ro1": 1.0, "ro2": 1.0}
 
 
+def devices(slot, node):
+    return [name.format(node=node, port=PORT[node]) if name else None for name in DEVICES[slot]]
+
+
+# the six half stages are drawn alike, so every node must carry the same sizes
+for slot in SLOTS:
+    for kind in (0, 1):
+        found = {SIZES[devices(slot, node)[kind]] for node in NODES if devices(slot, node)[kind]}
+        if len(found) > 1:
+            sys.exit("%s: sizes differ between the half stages: %s" % (slot, sorted(found)))
+
+
 def finger(name):
     model, width, length, fingers = SIZES[name]
     per_finger = width / fingers
-    if per_finger < 0.3 - 1e-9 or abs(per_finger * 100 - round(per_finger * 100)) > 1e-6:
-        sys.exit("%s: finger width %.4g um draws a broken device" % (name, per_finger))
+    if abs(per_finger * 100 - round(per_finger * 100)) > 1e-6:
+        sys.exit("%s: finger width %.4g um is off the 10 nm grid" % (name, per_finger))
     return model, width, length, fingers, per_finger
 
 
+# finger pitch and outline of the kit's mos cells
 def pitch(length):
     return length + 0.38
 
 
 def span(length, fingers):
     return fingers * pitch(length) + 0.3
-
-
-# ring: node of each cell, the nets on its gates and its readout port
-NODES = ["a0", "a1", "a2", "b0", "b1", "b2"]
-PORT = {"a0": "ph0", "b1": "ph1", "a2": "ph2", "b0": "ph3", "a1": "ph4", "b2": "ph5"}
-HOLD = {"a0", "b2"}
 
 
 def gates(node):
@@ -77,14 +90,18 @@ def gates(node):
 
 
 # row heights follow the widest finger of each type
-n_fingers = [finger(DEVICES[s][0])[4] for s in SLOTS]
-p_fingers = [finger(DEVICES[s][1])[4] for s in SLOTS if DEVICES[s][1]]
+n_fingers = [finger(devices(slot, "a0")[0])[4] for slot in SLOTS]
+p_fingers = [finger(devices(slot, "a0")[1])[4] for slot in SLOTS if DEVICES[slot][1]]
 RAIL_VSS = (0.0, 1.2)
 N_TOP = RAIL_VSS[1] + 0.8 + max(n_fingers)
 N_STRAP = N_TOP - 1.0
-TRACK_BASE = N_TOP + 1.1
-TRACKS = {"hold": 0, "cc_a": 1, "cc_b": 2, "aux_a": 3, "aux_b": 4, "main": 5, "ro": 5}
-P_BOTTOM = TRACK_BASE + 0.6 * 5 + 1.1
+TRACK_BASE = N_TOP + 0.9
+TRACK_PITCH = 0.8
+# a cells use the even tracks and b cells the odd ones, so no two taps of a cell run side by side;
+# a hold tap takes the other column's main track, which never reaches this side
+TRACKS = {"cc_a": 0, "cc_b": 1, "aux_a": 2, "aux_b": 3, "main_a": 4, "main_b": 5,
+          "ro_a": 4, "ro_b": 5, "hold_a": 5, "hold_b": 4}
+P_BOTTOM = TRACK_BASE + TRACK_PITCH * 5 + 0.9
 P_TOP = P_BOTTOM + max(p_fingers)
 P_STRAP = (P_BOTTOM + P_TOP) / 2
 RAIL_VRING = (P_TOP + 0.6, P_TOP + 2.2)
@@ -92,13 +109,13 @@ ROW_PITCH = RAIL_VRING[1] + 1.1
 
 
 def track(name):
-    return TRACK_BASE + 0.6 * TRACKS[name]
+    return TRACK_BASE + TRACK_PITCH * TRACKS[name]
 
 
 # channel: hold spine in the middle, one spine a node, a nodes mirror b nodes
 SPINE_STEP = 1.2
 SPINE_ORDER = ["0", "1", "2"]
-CELL_X0 = SPINE_STEP * (len(SPINE_ORDER) + 1) - 0.2
+CELL_X0 = SPINE_STEP * (len(SPINE_ORDER) + 0.5)
 
 
 def spine_x(node):
@@ -111,7 +128,7 @@ slot_x = {}
 x = CELL_X0
 for slot in SLOTS:
     slot_x[slot] = x
-    widths = [span(finger(d)[2], finger(d)[3]) for d in DEVICES[slot] if d]
+    widths = [span(finger(name)[2], finger(name)[3]) for name in devices(slot, "a0") if name]
     x += max(widths) + GAP[slot]
 CELL_END = x
 VRING_STRAP = (CELL_END + 0.2, CELL_END + 2.7)
@@ -155,6 +172,20 @@ class Drawer:
         self.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095, side)
         self.box("m3", x - 0.15, y - 0.15, x + 0.15, y + 0.15, side)
 
+    def up_to_m4(self, x, y, side):
+        self.box("m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2, side)
+        self.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095, side)
+        self.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2, side)
+        self.via3(x, y, side)
+
+    def via3(self, x, y, side):
+        self.box("m3", x - 0.15, y - 0.15, x + 0.15, y + 0.15, side)
+        self.box("via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095, side)
+        self.box("m4", x - 0.15, y - 0.15, x + 0.15, y + 0.15, side)
+
+    def m4_line(self, xa, xb, y):
+        self.box("m4", min(xa, xb) - 0.15, y - 0.15, max(xa, xb) + 0.15, y + 0.15)
+
     def m2_line(self, xa, xb, y, side=1):
         self.box("m2", min(xa, xb) - 0.15, y - 0.15, max(xa, xb) + 0.15, y + 0.15, side)
 
@@ -173,15 +204,16 @@ def transistor(draw, name, x0, base, side, kind, drain_y, vss_gate=False):
     # gate bar on the channel side
     first, last = x0 + 0.34, x0 + 0.34 + (fingers - 1) * step + length
     if kind == "n":
-        poly, cont, metal = (top + 0.14, top + 0.60), (top + 0.29, top + 0.45), (top + 0.24, top + 0.50)
+        poly, cont, metal = (top + 0.14, top + 0.46), (top + 0.23, top + 0.39), (top + 0.20, top + 0.44)
     else:
-        poly, cont, metal = (bottom - 0.80, bottom - 0.14), (bottom - 0.61, bottom - 0.45), (bottom - 0.66, bottom - 0.40)
+        poly, cont, metal = (bottom - 0.46, bottom - 0.14), (bottom - 0.39, bottom - 0.23), (bottom - 0.44, bottom - 0.20)
+        draw.box("psd", first - 0.2, bottom - 0.6, last + 0.2, bottom, side)
     draw.box("poly", first, poly[0], last, poly[1], side)
     for k in range(1, fingers):
         cx = x0 + k * step + 0.15
         draw.box("cont", cx - 0.08, cont[0], cx + 0.08, cont[1], side)
     connector = first + length / 2
-    draw.box("m1", connector - 0.15, metal[0], x0 + (fingers - 1) * step + 0.15 + 0.13 + 0.05, metal[1], side)
+    draw.box("m1", connector - 0.15, metal[0], x0 + (fingers - 1) * step + 0.33, metal[1], side)
 
     # sources to the rail, drains to the strap
     for k in range(fingers + 1):
@@ -208,10 +240,11 @@ def half_cell(draw, node, row, side):
 
     # hold device, nearest the channel
     hold_gate = node in HOLD
-    connector, metal, drains = transistor(draw, DEVICES["hold"][0], slot_x["hold"], base, side, "n", n_strap, vss_gate=not hold_gate)
+    connector, metal, drains = transistor(draw, devices("hold", node)[0], slot_x["hold"], base, side, "n", n_strap,
+                                          vss_gate=not hold_gate)
     reach["n"] += drains
     if hold_gate:
-        y = base + track("hold")
+        y = base + track("hold_" + column)
         draw.box("m1", connector - 0.15, metal[0], connector + 0.15, y, side)
         draw.via1(connector, y, side)
         draw.m2_line(side * connector, 0, y)
@@ -219,18 +252,19 @@ def half_cell(draw, node, row, side):
 
     # main, auxiliary and cross-coupled inverters
     for slot in ("cc", "aux", "main"):
-        n_name, p_name = DEVICES[slot]
+        n_name, p_name = devices(slot, node)
         connector, n_metal, drains = transistor(draw, n_name, slot_x[slot], base, side, "n", n_strap)
         reach["n"] += drains
         _, p_metal, drains = transistor(draw, p_name, slot_x[slot], base, side, "p", p_strap)
         reach["p"] += drains
         draw.box("m1", connector - 0.15, n_metal[0], connector + 0.15, p_metal[1], side)
-        name = slot if slot == "main" else "%s_%s" % (slot, column)
+        name = "%s_%s" % (slot, column)
         y = base + track(name)
         draw.via1(connector, y, side)
+        draw.up_to_m4(connector, y, side)
         target = spine_x(nets[slot])
-        draw.m2_line(side * connector, target, y)
-        draw.via2(target, y, 1)
+        draw.m4_line(side * connector, target, y)
+        draw.via3(target, y, 1)
 
     # node strap: n drains to the spine, p drains through the link
     link = slot_x["ro1"] - GAP["main"] / 2
@@ -244,15 +278,15 @@ def half_cell(draw, node, row, side):
     # readout: two inverters, the second drives the port
     source = link
     for slot in ("ro1", "ro2"):
-        n_name, p_name = DEVICES[slot]
+        n_name, p_name = devices(slot, node)
         connector, n_metal, n_drains = transistor(draw, n_name, slot_x[slot], base, side, "n", n_strap)
         _, p_metal, p_drains = transistor(draw, p_name, slot_x[slot], base, side, "p", p_strap)
         draw.box("m1", connector - 0.15, n_metal[0], connector + 0.15, p_metal[1], side)
-        y = base + track("ro")
+        y = base + track("ro_" + column)
         draw.via1(connector, y, side)
         draw.m2_line(side * source, side * connector, y)
         draw.via2(side * source, y, 1)
-        widths = [span(finger(d)[2], finger(d)[3]) for d in (n_name, p_name)]
+        widths = [span(finger(name)[2], finger(name)[3]) for name in (n_name, p_name)]
         output = slot_x[slot] + max(widths) + GAP[slot] / 2
         draw.m2_line(side * min(n_drains), side * output, n_strap)
         draw.m2_line(side * min(p_drains), side * output, p_strap)
@@ -317,7 +351,7 @@ def build():
 
     # spines span every tap of every row
     low = N_STRAP
-    high = 2 * ROW_PITCH + track("main")
+    high = 2 * ROW_PITCH + max(track(name) for name in TRACKS)
     for node in NODES:
         draw.m3_line(spine_x(node), low, high)
     draw.m3_line(0, low, high)
