@@ -152,3 +152,12 @@ Detector noise in the jitter transfer
 
 Model bench on a loop that loses lock
    With the proportional current halved by the planted fault ``prop_replica_half``, the loop lost lock near 125 °C in the temperature ramp and the controller reran its search. The ramp job then asked for the next N step at once, the controller did not take it within 400 cycles while it searched, and the job raised, so the bench stopped without printing the bandwidth that the fault moves. The job now waits for a search to end, up to 400,000 cycles, and asks for the step again if a search starts before the step is taken, at most three times, as a driver does. A search that runs longer, or a step still not taken, fails the bench.
+
+Ring core layout
+----------------
+
+Ideal capacitors in the schematic
+   The first LVS run of the drawn ring core failed because the schematic still held the estimated wire loads (``cw_a0`` and the eight others), ideal capacitors that no layout can draw. They were removed from ``spice/ring_core.sp``, because the extraction now gives those loads.
+
+Spines short of the upper tracks
+   After the gate taps were moved to interleaved tracks, the node spines still ended at the old highest track, so the taps above it in the top row were left open. LVS found 25 nets against 22, and DRC found three Metal3 pieces under the minimum area (M3.d). The spines now run to the highest track of the top row.

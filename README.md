@@ -52,7 +52,7 @@ Other figures of the same run: the DAC's output conductance is at most 2.3 % of 
 |---|---|---|
 | bias | `spice/bias.sp` | beta multiplier on rppd with start-up |
 | dac | `spice/dac.sp` | 15 thermometer band units and a 10-bit fine word into `vring`, `vbp` low-pass, replica for the proportional current |
-| ring_core | `spice/ring_core.sp` | three-stage pseudo-differential FF-CC ring, six readout buffers, `hold`, estimated wire loads |
+| ring_core | `spice/ring_core.sp`, `layout/ring_core.py` | three-stage pseudo-differential FF-CC ring, six readout buffers, `hold`, drawn in 5728 µm² (103.76 × 55.20 µm) and simulated from its extraction |
 | outbuf | `spice/outbuf.sp` | level restorer to full swing, 200 fF driver, divider output |
 | div23, divider | `spice/div23.sp`, `spice/divider.sp` | three extended-range TSPC 2/3 cells, N = 6 to 12, ratio retiming |
 | pfd | `spice/pfd.sp` | NAND tristate PFD with delayed reset and enable |
@@ -72,6 +72,7 @@ Other figures of the same run: the DAC's output conductance is at most 2.3 % of 
 | `doc/characterisation.rst` | block measurements that feed the model at each corner |
 | `doc/loop_bench.rst` | the closed loop on transistors, its timing and the model comparison |
 | `doc/design_review.rst` | review findings of the plan and of the ring's change, with the run that covers each |
+| `doc/ring_core_layout.rst` | floorplan, ports and checks of the drawn ring core |
 | `doc/failures.rst`, `doc/attempts.rst` | design failures met on the way, and attempts at rows not met at first |
 
 ## Set-up and use
@@ -83,7 +84,7 @@ Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus V
 | `make lock` | builds the controller and runs the closed loop on transistors at the typical corner, then writes the lock transient to `doc/lock_transient.png` |
 | `make test` | builds the controller and runs every test of the project's own measurements, scripts, model and logic |
 
-Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make divider CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
+Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make divider CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make layout` (the ring core's GDS and `doc/ring_core_layout.png`), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
 
 ## Sign-off
 
