@@ -114,3 +114,38 @@ The extraction (Magic, capacitance only, ``signoff extract signoff/ring_core.tom
      - 60.8
 
 The totals also include ``hold`` and the first readout stage's output, which add 0.7 to 2.9 fF. The schematic carried 50 fF from each node to ground and 20 fF between each a_k and b_k as an estimate before the layout existed. The extraction replaces them, and the ring is simulated from it in ``signoff/fostile.toml``.
+
+Ring bench on the extraction
+----------------------------
+
+``signoff sim signoff/fostile.toml ring --corner ss_1v14_125c`` simulated the extracted core of this layout with the schematics of the bias, DAC and output buffer, at -40, 27 and 125 °C. The same command with ``--schematic`` simulated the bare schematic, which carries no wire load since the estimate was removed. Both runs gave one mode at every temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - fmax, extracted (MHz)
+     - fmax, schematic (MHz)
+     - Ratio
+     - fmin, extracted (MHz)
+     - Band overlap, extracted (%)
+   * - -40 °C
+     - 715.4
+     - 737.1
+     - 0.971
+     - 147.8
+     - 24.5
+   * - 27 °C
+     - 733.6
+     - 754.1
+     - 0.973
+     - 160.0
+     - 24.4
+   * - 125 °C
+     - 759.2
+     - 776.0
+     - 0.978
+     - 183.9
+     - 24.0
+
+At the top code the extracted core runs at 0.97 to 0.98 of the bare schematic's frequency. The ratio is that close to one because the extracted devices carry the kit's post-layout model setting (``pre_layout=0``), which shortens the modelled overlap and charge lengths and so removes part of the gate capacitance that the schematic's devices carry. In a top-code deck run by hand at ss, 1.14 V and -40 °C (band 15, fine word 1023, 2.68 mA into the ring in every case), the schematic ran at 737.5 MHz, the extracted core at 714.5 MHz, and the same extracted netlist with ``pre_layout=1`` at 582.8 MHz. At equal device models the wiring therefore costs about a fifth of the frequency.
