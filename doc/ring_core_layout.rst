@@ -148,4 +148,4 @@ Ring bench on the extraction
      - 183.9
      - 24.0
 
-At the top code the extracted core runs at 0.97 to 0.98 of the bare schematic's frequency. The ratio is that close to one because the extracted devices carry the kit's post-layout model setting (``pre_layout=0``), which shortens the modelled overlap and charge lengths and so removes part of the gate capacitance that the schematic's devices carry. In a top-code deck run by hand at ss, 1.14 V and -40 °C (band 15, fine word 1023, 2.68 mA into the ring in every case), the schematic ran at 737.5 MHz, the extracted core at 714.5 MHz, and the same extracted netlist with ``pre_layout=1`` at 582.8 MHz. At equal device models the wiring therefore costs about a fifth of the frequency.
+At the top code the extracted core runs at 0.97 to 0.98 of the bare schematic's frequency. The ratio is that close to one because the extracted devices carry the kit's post-layout model setting (``pre_layout=0``), which shortens the modelled overlap and charge lengths and so removes part of the gate capacitance that the schematic's devices carry. In a top-code deck run by hand at ss, 1.14 V and -40 °C (band 15, fine word 1023, 2.68 mA into the ring in every case), the schematic ran at 737.5 MHz, the extracted core at 715.9 MHz, and the same extracted netlist with ``pre_layout=1`` at 583.8 MHz. At equal device models the wiring therefore costs about a fifth of the frequency.
