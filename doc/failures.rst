@@ -161,3 +161,12 @@ Kick shifts counted by the guessed period
 
 Continuous loop fitted to a sampled loop
    A continuous type-2 loop fitted to the model's jitter transfer at N = 12 missed the tones by up to 4 dB in a run of the bench at the typical corner outside signoff, and put the loop's proportional gain at 0.89 MHz, because the measured phase at 6.5 MHz is only -66° where the fitted continuous loop gave -83°. The fit now uses a sampled loop with its proportional and integral paths delayed by quarter periods, and misses by 0.2 to 0.5 dB.
+
+Ring core layout
+----------------
+
+Ideal capacitors in the schematic
+   The first LVS run of the drawn ring core failed because the schematic still held the estimated wire loads (``cw_a0`` and the eight others), ideal capacitors that no layout can draw. They were removed from ``spice/ring_core.sp``, because the extraction now gives those loads.
+
+Spines short of the upper tracks
+   After the gate taps were moved to interleaved tracks, the node spines still ended at the old highest track, so the taps above it in the top row were left open. LVS found 25 nets against 22, and DRC found three Metal3 pieces under the minimum area (M3.d). The spines now run to the highest track of the top row.
