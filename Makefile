@@ -45,7 +45,7 @@ loop: setup rtl layout
 ring: setup layout
 	$(SIM) ring --corner $(CORNER)
 
-divider: setup
+divider: setup layout
 	$(SIM) divider --corner $(CORNER)
 
 core: setup layout
