@@ -103,7 +103,7 @@ TRACKS = {"cc_a": 0, "cc_b": 1, "aux_a": 2, "aux_b": 3, "main_a": 4, "main_b": 5
           "ro_a": 4, "ro_b": 5, "hold_a": 5, "hold_b": 4}
 P_BOTTOM = TRACK_BASE + TRACK_PITCH * 5 + 0.9
 P_TOP = P_BOTTOM + max(p_fingers)
-P_STRAP = (P_BOTTOM + P_TOP) / 2
+P_STRAP = P_BOTTOM + 1.0
 RAIL_VRING = (P_TOP + 0.6, P_TOP + 2.2)
 ROW_PITCH = RAIL_VRING[1] + 1.1
 
@@ -202,18 +202,21 @@ def transistor(draw, name, x0, base, side, kind, drain_y, vss_gate=False):
     draw.device(name, x0, bottom, side)
 
     # gate bar on the channel side
+    # a single finger has no gap between gates, so its contact sits over the source end
     first, last = x0 + 0.34, x0 + 0.34 + (fingers - 1) * step + length
+    contact_x = [x0 + k * step + 0.15 for k in range(1, fingers)] or [x0 + 0.15]
+    first, last = min(first, contact_x[0] - 0.15), max(last, contact_x[-1] + 0.15)
     if kind == "n":
         poly, cont, metal = (top + 0.14, top + 0.46), (top + 0.23, top + 0.39), (top + 0.20, top + 0.44)
     else:
         poly, cont, metal = (bottom - 0.46, bottom - 0.14), (bottom - 0.39, bottom - 0.23), (bottom - 0.44, bottom - 0.20)
         draw.box("psd", first - 0.2, bottom - 0.6, last + 0.2, bottom, side)
     draw.box("poly", first, poly[0], last, poly[1], side)
-    for k in range(1, fingers):
-        cx = x0 + k * step + 0.15
+    for cx in contact_x:
         draw.box("cont", cx - 0.08, cont[0], cx + 0.08, cont[1], side)
-    connector = first + length / 2
-    draw.box("m1", connector - 0.15, metal[0], x0 + (fingers - 1) * step + 0.33, metal[1], side)
+    connector = x0 + 0.34 + length / 2
+    draw.box("m1", min(connector, contact_x[0]) - 0.15, metal[0], max(connector - 0.15, contact_x[-1] + 0.18),
+             metal[1], side)
 
     # sources to the rail, drains to the strap
     for k in range(fingers + 1):
@@ -371,22 +374,22 @@ def build():
     return draw
 
 
-def picture(path):
+def picture(path, width, height):
     view = pya.LayoutView()
     view.load_layout(GDS, True)
     if os.path.exists(LYP):
         view.load_layer_props(LYP)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path, 900, 520)
+    view.save_image(path, int(900 * width / height) + 40, 900)
 
 
 def main():
     draw = build()
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     draw.layout.write(GDS)
-    picture(PNG)
     box = draw.top.dbbox()
+    picture(PNG, box.width(), box.height())
     print("ring_core: %.2f x %.2f um, %.0f um2" % (box.width(), box.height(), box.width() * box.height()))
 
 
