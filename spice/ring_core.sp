@@ -2,6 +2,8 @@
 .subckt ring_core vring vss hold holdb ph0 ph1 ph2 ph3 ph4 ph5
 * the auxiliary inverters are half the main ones and each stage has a cross-coupled pair,
 * because at equal strength the three-stage ring latches in common mode from any start.
+* every device has few wide fingers, because the extraction keeps one device a finger and the
+* closed-loop deck slows with their count.
 
 * stage 0
 xmn_a0 a0 a2 vss vss sg13_lv_nmos w=20u l=0.26u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ main, 2.1 ma at 600 mhz
