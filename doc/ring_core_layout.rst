@@ -5,14 +5,72 @@ The ring core of ``spice/ring_core.sp`` is drawn by ``layout/ring_core.py``, a K
 
 .. image:: ring_core_layout.png
 
-The cell is 103.76 µm wide and 55.20 µm high, 5728 µm².
+The cell is 53.08 µm wide and 122.70 µm high, 6513 µm². The earlier drawing with 456 fingers took 5728 µm². The centre channel and the power straps kept their width while the rows grew taller.
 
 Floorplan
 ---------
 
 The six half stages lie in three rows, stage k in row k from the top. Half stage a_k is in the left column and b_k is its mirror image about the vertical centre line, so every a node and its b partner see the same wires. In each half stage the PMOS devices form the upper row and the NMOS devices the lower one, with their gates facing a routing channel between the two. The slots run outwards from the centre in this order: hold NMOS, cross-coupled inverter, auxiliary inverter, main inverter, first and second readout inverter. Each row has a substrate tap with its ``vss`` rail at the bottom and an n-well tap with its ``vring`` rail at the top. The n-well covers the whole PMOS row and is ``vring``.
 
-Each ring node has a spine on Metal3 that runs through all three rows in the 8.4 µm channel at the centre, with the a nodes left of the centre line, the b nodes mirrored to the right and ``hold`` on the line. The NMOS drains of a node meet on a Metal2 strap that runs on to its spine. The PMOS drains meet on a Metal2 strap over the PMOS row, which a Metal3 link joins to the NMOS strap at the outer end of the main inverter. That link also feeds the first readout inverter. The gates of the main, auxiliary and cross-coupled inverters are joined by a poly bar with a Metal1 strap along each device and by a Metal1 connector across the gate channel, and reach their spines on Metal4. The a half stages use the even tracks of the gate channel and the b half stages the odd ones, so the taps that cross the centre never meet and no two taps of one half stage run side by side. A tap that crosses the centre is longer by exactly as much as one that stays on its own side is shorter, so all six nodes carry the same length of wire on each layer.
+Every device is drawn in few wide fingers, because the extraction keeps one device a finger and the simulation time of the closed loop grows with the device count. The row heights follow the widest fingers, 12.5 µm for the NMOS row and 17.5 µm for the PMOS row. The cross-coupled PMOS takes five fingers of 9.1 µm, because 45.5 µm has no split into three or four fingers on the 10 nm grid, and two fingers of 22.75 µm would make every row 5.25 µm taller. The main and auxiliary PMOS have an even finger count, so both ends of the device are source and the drain diffusions are shared. The extraction gives 126 devices against the schematic's 66.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (µm)
+     - L (µm)
+     - Fingers
+     - Finger width (µm)
+   * - main NMOS
+     - 20
+     - 0.26
+     - 2
+     - 10
+   * - main PMOS
+     - 70
+     - 0.26
+     - 4
+     - 17.5
+   * - auxiliary NMOS
+     - 10
+     - 0.26
+     - 1
+     - 10
+   * - auxiliary PMOS
+     - 35
+     - 0.26
+     - 2
+     - 17.5
+   * - cross-coupled NMOS
+     - 12.5
+     - 0.26
+     - 1
+     - 12.5
+   * - cross-coupled PMOS
+     - 45.5
+     - 0.26
+     - 5
+     - 9.1
+   * - hold NMOS
+     - 16
+     - 0.13
+     - 2
+     - 8
+   * - readout NMOS, each
+     - 4
+     - 0.26
+     - 1
+     - 4
+   * - readout PMOS, each
+     - 14
+     - 0.26
+     - 1
+     - 14
+
+The junction areas and perimeters in the schematic count 0.38 µm of diffusion between two gates and 0.34 µm at each end of a device, with both sides of every stripe in the perimeter. Summed over the fingers of each device, the extraction reports the same values.
+
+Each ring node has a spine on Metal3 that runs through all three rows in the 8.4 µm channel at the centre, with the a nodes left of the centre line, the b nodes mirrored to the right and ``hold`` on the line. The NMOS drains of a node meet on a Metal2 strap that runs on to its spine. The PMOS drains meet on a Metal2 strap 1 µm inside the channel edge of the PMOS row, which a Metal3 link joins to the NMOS strap at the outer end of the main inverter. That link also feeds the first readout inverter. The gate fingers of each device are joined by a poly bar with a Metal1 strap along it, and a single finger has its gate contact in line with its source stripe. The NMOS and PMOS gates of the main, auxiliary and cross-coupled inverters are joined by a Metal1 connector across the gate channel and reach their spines on Metal4. The a half stages use the even tracks of the gate channel and the b half stages the odd ones, so the taps that cross the centre never meet and no two taps of one half stage run side by side. A tap that crosses the centre is longer by exactly as much as one that stays on its own side is shorter, so all six nodes carry the same length of wire on each layer.
 
 The ``vring`` rails run on Metal1 and Metal2, 1.6 µm wide, to a 2.5 µm Metal3 strap at each end of the cell. The ``vss`` rails run on Metal1, 1.2 µm wide, to a 2.5 µm Metal3 strap outside it. The ``hold`` NMOS of a0 and b2 take ``hold`` from the centre spine on Metal2. The other four have their gates tied to their sources.
 
@@ -56,16 +114,16 @@ Verification
    * - drc
      - no violation in the kit's KLayout deck (density and antenna rules not run)
    * - lvs
-     - 66 devices and 10 ports match the schematic, including the unconnected ``holdb``
+     - 66 devices (126 extracted fingers) and 10 ports match the schematic, including the unconnected ``holdb``
    * - pex
-     - capacitance only, 385 fF of wiring in all (``ring_core.wiring_fF``)
+     - capacitance only, 340 fF of wiring in all (``ring_core.wiring_fF``)
 
 ``signoff run signoff/ring_core.toml --only faults`` plants ``tests/faults/ring_layout_aux_wrong_stage.patch``, which wires every auxiliary inverter to stage k-1, rebuilds the layout and reruns LVS. LVS fails on nets a0, a1, b1 and b2, so the fault is caught.
 
 Node capacitance
 ----------------
 
-The extraction (Magic, capacitance only, ``signoff extract signoff/ring_core.toml ring_core``) gives each ring node the capacitances below, in fF. They include the kit cells' own Metal1 over every source and drain finger and their poly ends over field. Extractions of the bare kit cells put about 30 fF of each node's total there, most of it between the drain and source fingers.
+The extraction (Magic, capacitance only, ``signoff extract signoff/ring_core.toml ring_core``) gives each ring node the capacitances below, in fF. They include the kit cells' own Metal1 over every source and drain finger and their poly ends over field.
 
 .. list-table::
    :header-rows: 1
@@ -77,48 +135,48 @@ The extraction (Magic, capacitance only, ``signoff extract signoff/ring_core.tom
      - Of which to its partner
      - Total
    * - a0
-     - 26.4
-     - 16.9
-     - 14.6
-     - 3.2
-     - 60.8
+     - 20.6
+     - 12.5
+     - 13.1
+     - 2.4
+     - 51.0
    * - b0
-     - 26.5
-     - 17.0
-     - 14.5
-     - 3.2
-     - 60.7
+     - 20.7
+     - 12.6
+     - 13.0
+     - 2.4
+     - 51.0
    * - a1
-     - 26.4
-     - 17.1
-     - 16.9
-     - 3.7
-     - 61.1
+     - 20.7
+     - 12.6
+     - 17.4
+     - 2.9
+     - 51.4
    * - b1
-     - 26.4
-     - 17.0
-     - 16.8
-     - 3.7
-     - 61.0
+     - 20.7
+     - 12.6
+     - 17.3
+     - 2.9
+     - 51.3
    * - a2
-     - 26.2
-     - 18.1
-     - 15.8
-     - 4.2
-     - 60.9
+     - 21.2
+     - 13.9
+     - 14.4
+     - 3.5
+     - 50.4
    * - b2
-     - 26.3
-     - 18.0
-     - 15.5
-     - 4.2
-     - 60.8
+     - 21.3
+     - 13.9
+     - 14.2
+     - 3.5
+     - 50.2
 
-The totals also include ``hold`` and the first readout stage's output, which add 0.7 to 2.9 fF. The schematic carried 50 fF from each node to ground and 20 fF between each a_k and b_k as an estimate before the layout existed. The extraction replaces them, and the ring is simulated from it in ``signoff/fostile.toml``.
+The totals also include ``hold`` and the first readout stage's output. The earlier drawing of the core, with 456 extracted devices in 5728 µm², gave 60.7 to 61.1 fF a node. Against it the capacitance to ``vring`` and ``vss`` fell by about a quarter, and that to the other ring nodes changed by less than 2 fF. The schematic carried 50 fF from each node to ground and 20 fF between each a_k and b_k as an estimate before the layout existed. The extraction replaces them, and the ring is simulated from it in ``signoff/fostile.toml``.
 
 Ring bench on the extraction
 ----------------------------
 
-``signoff sim signoff/fostile.toml ring --corner ss_1v14_125c`` simulated the extracted core of this layout with the schematics of the bias, DAC and output buffer, at -40, 27 and 125 °C. The same command with ``--schematic`` simulated the bare schematic, which carries no wire load since the estimate was removed. Both runs gave one mode at every temperature.
+``signoff sim -j 2 signoff/fostile.toml ring --corner ss_1v14_125c`` simulated the extracted core of this layout with the schematics of the bias, DAC and output buffer, at -40, 27 and 125 °C. It took 16.6 minutes, 8.0 to 8.6 minutes for each temperature point on one core, against about 18 minutes a point with the earlier drawing. The same command with ``--schematic`` simulated the bare schematic, which carries no wire load. Both runs gave one mode at every temperature.
 
 .. list-table::
    :header-rows: 1
@@ -130,22 +188,22 @@ Ring bench on the extraction
      - fmin, extracted (MHz)
      - Band overlap, extracted (%)
    * - -40 °C
-     - 715.4
-     - 737.1
-     - 0.971
-     - 147.8
+     - 708.2
+     - 677.6
+     - 1.045
+     - 142.8
      - 24.5
    * - 27 °C
-     - 733.6
-     - 754.1
-     - 0.973
-     - 160.0
+     - 725.3
+     - 693.5
+     - 1.046
+     - 155.2
      - 24.4
    * - 125 °C
-     - 759.2
-     - 776.0
-     - 0.978
-     - 183.9
-     - 24.0
+     - 750.6
+     - 716.0
+     - 1.048
+     - 179.0
+     - 24.1
 
-At the top code the extracted core runs at 0.97 to 0.98 of the bare schematic's frequency. The ratio is that close to one because the extracted devices carry the kit's post-layout model setting (``pre_layout=0``), which shortens the modelled overlap and charge lengths and so removes part of the gate capacitance that the schematic's devices carry. In a top-code deck run by hand at ss, 1.14 V and -40 °C (band 15, fine word 1023, 2.68 mA into the ring in every case), the schematic ran at 737.5 MHz, the extracted core at 715.9 MHz, and the same extracted netlist with ``pre_layout=1`` at 583.8 MHz. At equal device models the wiring therefore costs about a fifth of the frequency.
+The earlier drawing gave 715.4 MHz extracted and 737.1 MHz on its schematic at -40 °C. With the new finger counts the extracted core lost 1 % and the bare schematic 8 %, so the extracted core now runs 4.5 to 4.8 % faster than the schematic. The extracted devices carry the kit's post-layout model setting (``pre_layout=0``), which shortens the modelled overlap and charge lengths and so removes part of the gate capacitance that the schematic's devices carry. Why the schematic lost more was not looked into. In a top-code deck run by hand on the earlier drawing at ss, 1.14 V and -40 °C (band 15, fine word 1023, 2.68 mA into the ring in every case), the schematic ran at 737.5 MHz, the extracted core at 715.9 MHz, and the same extracted netlist with ``pre_layout=1`` at 583.8 MHz, so at equal device models the wiring cost about a fifth of the frequency. That deck was not run on the present drawing.
