@@ -54,7 +54,7 @@ Other figures of the same run: the DAC's output conductance is at most 2.3 % of 
 |---|---|---|
 | bias | `spice/bias.sp` | beta multiplier on rppd with start-up |
 | dac | `spice/dac.sp` | 15 thermometer band units and a 10-bit fine word into `vring`, `vbp` low-pass, replica for the proportional current |
-| ring_core | `spice/ring_core.sp`, `layout/ring_core.py` | three-stage pseudo-differential FF-CC ring, six readout buffers, `hold`, drawn in 5728 µm² (103.76 × 55.20 µm) and simulated from its extraction |
+| ring_core | `spice/ring_core.sp`, `layout/ring_core.py` | three-stage pseudo-differential FF-CC ring, six readout buffers, `hold`, drawn in 6513 µm² (53.08 × 122.70 µm) and simulated from its extraction |
 | outbuf | `spice/outbuf.sp` | level restorer to full swing, 200 fF driver, divider output |
 | div23, divider | `spice/div23.sp`, `spice/divider.sp` | three extended-range TSPC 2/3 cells, N = 6 to 12, ratio retiming |
 | pfd | `spice/pfd.sp` | NAND tristate PFD with delayed reset and enable |
