@@ -170,3 +170,6 @@ Ideal capacitors in the schematic
 
 Spines short of the upper tracks
    After the gate taps were moved to interleaved tracks, the node spines still ended at the old highest track, so the taps above it in the top row were left open. LVS found 25 nets against 22, and DRC found three Metal3 pieces under the minimum area (M3.d). The spines now run to the highest track of the top row.
+
+One extracted device a finger
+   Magic extracts every gate finger of the kit's cells as a device of its own. The first drawing of the core had its 66 devices in 456 fingers, so the closed-loop deck grew from about 560 to 950 device instances, the loop bench took about 43 minutes a corner against its 30 minutes in CI, and the ring bench about 18 minutes a temperature point instead of about 6. The core is now drawn with the same widths and lengths in 126 fingers, and ``spice/ring_core.sp`` carries the new finger counts and junction values. The ring bench at ss then took 8.0 to 8.6 minutes a temperature point.
