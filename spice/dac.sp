@@ -2,8 +2,20 @@
 .subckt dac vdd vss vbp band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7 band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring iprop_ref
 
 * vbp low-pass
-xrf vbp vbpf vss rppd w=0.5u l=24u b=3 ; long poly for a pole below 100 khz
+xrf vbp vbpf vss rhigh w=0.5u l=25u b=1 ; about 150 kohm, pole near 19 khz, below the band where bias flicker counts
 xcf vbpf vdd cap_cmim w=150u l=150u ; to vdd so vsg holds through supply steps
+
+* filter bypass at power-up
+* xrf alone would leave the dac current 10 to 20 % low when hold is released, so a
+* transmission gate shorts it until a timer started by the bias current runs out.
+* xrf is not made longer because the gate leakage of the dac mirrors, 1 to 10 na,
+* drops across it and lowers the dac current by about 0.6 % per 100 kohm at ff, 125 c.
+xtc vtimer vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; tens of na once the bias runs, none before
+xct vtimer vss cap_cmim w=20u l=20u ; 25 to 45 us, also covers supply ramps of 100 us
+xtin vfast vtimer vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xtip vfast vtimer vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbn vbp vfast vbpf vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; still on at ss, 1.14 v, -40 c
+xbp vbp vtimer vbpf vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * base current
 xbase vring vbpf vdd vdd sg13_lv_pmos w=330.62u l=1u ng=271 ad=63p as=63p pd=435.1u ps=435.1u ; always on, sets the bottom of band 0
