@@ -90,7 +90,7 @@ The transistor runs take the third core while the model's two jobs run, and the 
 Results
 -------
 
-The figures below are estimates from the schematic (junction areas and estimated wire loads, no extracted layout), each from one ``signoff sim signoff/fostile.toml model --corner NAME`` run at that corner, with the loop model's parameters measured in the same run. ``doc/phase_noise.png`` shows the typical corner's closed-loop phase noise by source.
+The figures below are estimates from the schematic (junction areas and estimated wire loads, no extracted layout), each from one ``signoff sim signoff/fostile.toml model --corner NAME`` run at that corner, with the loop model's parameters measured in the same run. ``doc/phase_noise.png`` shows the typical corner's closed-loop phase noise by source. The slow and fast columns were run with the earlier ``vbp`` filter, a 50 kΩ rppd resistor, and the typical column after the change to the present filter (below), on the commit "DAC: vbp filter on a 150 kohm rhigh resistor, bypassed by a timer at power-up". The later commit that lengthened the bypass timer changes nothing at the operating point, where the timer is off. The plot was drawn before the change.
 
 .. list-table::
    :header-rows: 1
@@ -100,19 +100,19 @@ The figures below are estimates from the schematic (junction areas and estimated
      - Slow
      - Fast
    * - ``rj_ps``, all sources
-     - 6.24 ps
+     - 3.73 ps
      - 5.76 ps
      - 5.49 ps
    * - ring, by its ISF (``rj_ring_ps``)
-     - 2.50 ps
+     - 2.41 ps
      - 2.63 ps
      - 2.39 ps
    * - DAC (``rj_dac_ps``)
-     - 1.35 ps
+     - 1.34 ps
      - 1.29 ps
      - 1.35 ps
    * - bias and ``vbp`` line (``rj_bias_ps``)
-     - 5.53 ps
+     - 2.46 ps
      - 4.94 ps
      - 4.73 ps
    * - proportional path (``rj_prop_ps``)
@@ -120,23 +120,23 @@ The figures below are estimates from the schematic (junction areas and estimated
      - 0.19 ps
      - 0.15 ps
    * - delta-sigma (``rj_dsm_ps``)
-     - 0.26 ps
+     - 0.28 ps
      - 0.20 ps
      - 0.37 ps
    * - bang-bang (``rj_bb_ps``)
-     - 0.43 ps
+     - 0.40 ps
      - 0.35 ps
      - 0.38 ps
    * - ring, by its supply current noise (``rj_ring_supply_ps``)
-     - 2.85 ps
+     - 2.79 ps
      - 2.84 ps
      - 2.65 ps
    * - all sources, integral gain matched (``jitter_rj_matched_ps``)
-     - 9.27 ps
+     - 3.92 ps
      - 8.45 ps
      - 7.21 ps
    * - ISF rms and mean (rad/C)
-     - 1.21 · 10¹², 0.60 · 10¹²
+     - 1.20 · 10¹², 0.59 · 10¹²
      - 1.05 · 10¹², 0.51 · 10¹²
      - 1.29 · 10¹², 0.65 · 10¹²
    * - κ, K_I, g_ring
@@ -144,7 +144,7 @@ The figures below are estimates from the schematic (junction areas and estimated
      - 0.647, 149 MHz/mA, 13.8 mS
      - 0.705, 195 MHz/mA, 17.2 mS
    * - fitted loop bandwidth, largest misfit
-     - 1.50 MHz, 0.50 dB
+     - 1.52 MHz, 0.40 dB
      - 1.46 MHz, 0.19 dB
      - 1.70 MHz, 0.38 dB
    * - bang-bang gain, quantisation variance
@@ -152,15 +152,100 @@ The figures below are estimates from the schematic (junction areas and estimated
      - 0.200 /ps, 0.558
      - 0.217 /ps, 0.455
    * - whole bench, minutes
-     - 18.07
+     - 16.85
      - 18.03
      - 20.78
 
 The two routes for the ring agree within 15 % at every corner, the supply current route giving 8 to 14 % more than the ISF. Both are set mostly by flicker, which the ISF passes through its mean over the cycle, about half its rms. At 1 MHz the main inverters give 41 to 44 % of a ring node's noise, the auxiliary inverters 43 to 47 % and the cross-coupled pairs 12 to 14 %.
 
-The bias and its ``vbp`` line are the largest source at every corner. At the typical corner nine tenths of their share lies between 40 kHz and 500 kHz. There the flicker of the bias cell's mirrors, the largest contributors at 10 kHz (``xmp1``, ``xmp2``, ``xmcd``, ``xmcm`` and ``xmo``, each 10 to 36 µm by 1 µm) is only partly removed by the ``vbp`` low-pass, and the loop's gain is still low. The plan's budget gave this source 1.5 ps. The same band is where the integral path acts, so the figure depends on the bang-bang gain. With the gain set by the estimate's own jitter (``jitter_rj_matched_ps``) the typical corner gives 9.27 ps.
+With the earlier filter the bias and its ``vbp`` line were the largest source at every corner, 4.7 to 5.5 ps, and 5.53 ps at the typical corner with 9.27 ps in all when the integral gain was matched. Nine tenths of that share lay between 40 kHz and 500 kHz, where the flicker of the bias cell's mirrors (``xmp1``, ``xmp2``, ``xmcd``, ``xmcm`` and ``xmo``) and the thermal noise of the filter resistor were only partly removed by a pole near 58 kHz and the loop's gain was still low. With the present filter the typical corner gives 2.46 ps for this source and 3.92 ps in all with the matched gain. The plan's budget of 1.5 ps is still exceeded, for the reason given below.
 
 The whole bench took 18 to 21 minutes a corner on a shared machine, with characterisation taking 9.6 to 11.7 of them. At the fast corner the estimate's ngspice runs took 7.3 minutes in all, on the third core and on the corner job's core once it ended, and the bench waited 0.15 minutes for them after the model's jobs ended.
+
+Bias line filter
+----------------
+
+The DAC takes ``vbp`` through a 150 kΩ rhigh resistor (``xrf``) into the 150 by 150 µm MIM capacitor to ``vdd`` and the gates of its mirrors, about 55 pF in all, so the pole lies near 19 kHz. In a ``.noise`` deck of the bias, DAC and proportional path at the model bench's typical operating point (run outside the bench), the resistor's own thermal noise gives 58 % of this source after the loop's shaping and ``xmp1``, ``xmp2``, ``xmcd`` and ``xmcm`` 7 % each. Above the pole the resistor's noise falls with its value, but its drop grows with it, because the gate leakage of the DAC's mirrors (1 to 10 nA) flows through it. 300 kΩ would give about 1.6 ps and twice the current errors in the table below. Bias mirrors of twice the width and length gave 0.2 ps less at 150 kΩ and moved the DAC current by up to 2 % at the temperature ends, so the bias cell was left as it was.
+
+A transmission gate (``xbn``, ``xbp``) shorts the resistor at power-up, so that ``vbpf`` follows ``vbp`` while the bias starts. A long PMOS on ``vbp`` (``xtc``), which passes a few tens of nA once the bias runs, charges a 40 by 40 µm capacitor, and the gate opens when that node passes about half of ``vdd``, 65 to 180 µs after a fast supply ramp. The DAC current is then higher than its final value by the leakage drop, and it settles to it with the filter's time constant of about 10 µs. A supply that is removed and restored faster than the timer's node discharges (through junction leakage) gets no bypass, and the filter then settles alone.
+
+The figures below are from operating-point and transient decks of the bias and DAC alone, run once outside CI with the kit's corner libraries for MOS, resistors and capacitors, at the 600 MHz code of the typical corner (band 10, fine 553) with ``vring`` held at 0.67 V. The earlier design is the 50 kΩ rppd filter without a bypass. The bias cell is unchanged, and in every ramp below ``vbp`` was within 1 mV of its final value 2 to 5 µs after the start of a 1 µs ramp.
+
+.. list-table:: DAC current at the operating point
+   :header-rows: 1
+
+   * - MOS, resistor corner, supply, temperature
+     - earlier filter
+     - present filter
+     - change
+   * - tt, typical, 1.20 V, 27 °C
+     - 2.437 mA
+     - 2.427 mA
+     - -0.42 %
+   * - ss, wcs, 1.14 V, -40 °C
+     - 1.988 mA
+     - 1.983 mA
+     - -0.28 %
+   * - ss, bcs, 1.14 V, -40 °C
+     - 2.489 mA
+     - 2.485 mA
+     - -0.16 %
+   * - ss, wcs, 1.14 V, 125 °C
+     - 2.350 mA
+     - 2.343 mA
+     - -0.29 %
+   * - ff, bcs, 1.26 V, -40 °C
+     - 2.709 mA
+     - 2.693 mA
+     - -0.61 %
+   * - ff, bcs, 1.26 V, 125 °C
+     - 3.108 mA
+     - 3.090 mA
+     - -0.57 %
+   * - ff, wcs, 1.26 V, 125 °C
+     - 2.357 mA
+     - 2.333 mA
+     - -1.00 %
+
+The change scales every code alike. By the ring's κ of about 0.7 the top code's 644.2 MHz at ss, -40 °C falls by about 0.2 %, and the bottom code at ff, 125 °C moves down, away from its limit. The ring bench was not rerun. The start bench (``signoff sim``, typical corner, four samples, 3.9 minutes) starts from the operating point, where the bypass is open, and gave one mode, the wanted phase order and 744.6 to 764.8 MHz after release at the top code.
+
+The sequencer releases ``hold`` 10.2 µs after reset. The table gives the DAC current's error from its final value 10.2 µs after the end of a supply ramp from 0 V, taken as the earliest release, and the time from the start of a 1 µs ramp until the current stays within 1 %.
+
+.. list-table:: DAC current after power-up
+   :header-rows: 1
+
+   * - Corner
+     - 1 µs ramp, earlier filter
+     - 1 µs ramp, present filter
+     - 100 µs ramp, earlier filter
+     - 100 µs ramp, present filter
+   * - tt, typical, 1.20 V, 27 °C
+     - -9.9 %, 18.1 µs
+     - +0.60 %, 1.7 µs
+     - -0.03 %
+     - +0.60 %
+   * - ss, wcs, 1.14 V, -40 °C
+     - -20.3 %, 21.7 µs
+     - +0.36 %, 3.1 µs
+     - -0.16 %
+     - +0.36 %
+   * - ff, bcs, 1.26 V, -40 °C
+     - -5.4 %, 15.6 µs
+     - +0.89 %, 1.4 µs
+     - -0.01 %
+     - +0.32 %
+   * - ss, wcs, 1.14 V, 125 °C
+     - -14.8 %, 20.7 µs
+     - +0.37 %, 2.1 µs
+     -
+     -
+   * - ff, wcs, 1.26 V, 125 °C
+     - -12.4 %, 20.2 µs
+     - +1.48 %, 134 µs
+     - -0.05 %
+     - +1.47 %
+
+At ff, 125 °C the current stays 1.5 % above its final value until the bypass opens, and it is within 0.1 % about 55 µs later. Everywhere else it is within 1 % at the release of ``hold``, where the earlier filter left it 5 to 20 % low after a fast ramp.
 
 Not included
 ------------

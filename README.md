@@ -37,12 +37,12 @@ Every figure below comes from the schematic with junction areas and estimated wi
 | peaking | ≤ 2 dB | 1.198 dB (ff) | model | met |
 | nstep_phase_error | ≤ 1 ns | 0.408 ns (ff) | model | met |
 | temperature_ramp | 0 | 0 at every corner | model | met |
-| jitter | ≤ 12 ps | 6.24 ps (tt), 5.76 (ss), 5.49 (ff), estimate | model bench: ISF and `.noise` of the schematic, quantisation from the model, shaped by the model's loop; `signoff sim` at each corner after the run above | met |
+| jitter | ≤ 12 ps | 3.73 ps (tt), 5.76 (ss), 5.49 (ff), estimate | model bench: ISF and `.noise` of the schematic, quantisation from the model, shaped by the model's loop; `signoff sim` at each corner after the run above | met |
 | logic_bench, logic_cases | 0, ≥ 6 | 0 failures in 11 cases | logic bench (RTL and model) | met |
 | reset_test | 0 | 0 | logic bench (Icarus) | met |
 | flow rows | | flow not built yet | | pending |
 
-The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner. Its largest source is the bias and its `vbp` line, 4.7 to 5.5 ps against the plan's 1.5 ps, and with the bang-bang gain matched to the estimate's own jitter the total rises to 7.2 to 9.3 ps. With the estimate in it, the model bench took 18 to 21 minutes a corner on a shared machine.
+The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner. The slow and fast figures predate the present `vbp` filter, with which the bias line gave 4.7 to 5.5 ps against the plan's 1.5 ps and the total with the bang-bang gain matched to the estimate's own jitter rose to 7.2 to 9.3 ps. With the present filter the typical corner gives 2.46 ps for the bias line and 3.92 ps with the matched gain (`signoff sim`, model bench, 16.9 minutes). With the estimate in it, the model bench took 18 to 21 minutes a corner on a shared machine.
 
 Rows of the project's own, on the start bench over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 745 to 769 MHz after release at the top code (`start_top_frequency`, at least 600).
 
