@@ -139,7 +139,7 @@ def main(argv):
             print("cannot read %s: %s" % (argv[2], error), file=sys.stderr)
             return 1
         plot_phase_noise(frequency, sources, argv[3],
-                         "%s, schematic, 600 MHz, N = 12: estimate %.2f ps rms"
+                         "%s, extracted ring core, 600 MHz, N = 12: estimate %.2f ps rms"
                          % (spectra.get("corner", "corner not given"), spectra["figures_ps"]["total"]))
         return 0
     if len(argv) != 4 or argv[1] != "lock":

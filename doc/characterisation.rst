@@ -67,7 +67,9 @@ Each sample uses a shortened search. The PFD zero and the BBPD zero without mism
 Results
 -------
 
-The figures below come from the schematic (junction areas and estimated wire loads, no extracted layout). Each corner's set was made by one run of ``measure_all`` inside ``signoff sim`` through a command bench that held the eight cells, on one core of a shared machine. κ = (I/f) · df/dI is taken from the ring curve at the corner's own temperature, and f_c = α · κ · f_ref / 2π is the bandwidth that these figures predict at the default ``prop_sel`` = 3. The loop model measures its own bandwidth from the same parameters.
+The figures below come from the extracted layout of the ring core (Magic's capacitance extraction of the drawn cell, through signoff) and the schematics of the other blocks, with junction areas and estimated wire loads. Each corner's set was made by ``measure_all`` inside the ``model`` bench of the clean-clone ``.ci/run`` on commit "Pending list: the extracted ring core keeps one mode at every corner and temperature". κ = (I/f) · df/dI is taken from the ring curve at the corner's own temperature, and f_c = α · κ · f_ref / 2π is the bandwidth that these figures predict at the default ``prop_sel`` = 3. The loop model measures its own bandwidth from the same parameters.
+
+The loop was designed again from these figures. The extracted ring's κ at 600 MHz, 0.67 to 0.72, lies inside the range the proportional path was sized for, so α and ``prop_sel`` = 3 are kept, and the predicted f_c of 1.50 to 1.80 MHz stays inside the specification's 1.2 to 3 MHz. The model's measured bandwidth in the same run was 1.502 to 1.847 MHz over N = 6 to 12.
 
 .. list-table::
    :header-rows: 1
@@ -77,41 +79,41 @@ The figures below come from the schematic (junction areas and estimated wire loa
      - ss, 1.14 V, 125 °C
      - ff, 1.26 V, -40 °C
    * - ring, band 0 fine 0 to band 15 fine 1023
-     - 201.9 to 773.5 MHz, 0.43 to 2.82 mA
-     - 194.1 to 701.1 MHz, 0.41 to 2.70 mA
-     - 226.3 to 881.7 MHz, 0.48 to 3.16 mA
+     - 187.3 to 832.2 MHz, 0.43 to 3.29 mA
+     - 179.5 to 748.8 MHz, 0.41 to 3.17 mA
+     - 212.1 to 954.6 MHz, 0.48 to 3.66 mA
    * - ``vring`` over the same codes
-     - 0.486 to 0.696 V
-     - 0.480 to 0.727 V
-     - 0.472 to 0.665 V
+     - 0.486 to 0.719 V
+     - 0.477 to 0.755 V
+     - 0.473 to 0.686 V
    * - κ at 300 and 600 MHz
-     - 0.740, 0.685
-     - 0.712, 0.648
-     - 0.740, 0.704
+     - 0.761, 0.702
+     - 0.732, 0.666
+     - 0.763, 0.721
    * - ``i_base``, ``i_band``, ``i_lsb``
-     - 422.9 µA, 149.4 µA, 0.1945 µA
-     - 405.7 µA, 143.3 µA, 0.1866 µA
-     - 474.2 µA, 167.4 µA, 0.2180 µA
+     - 420.5 µA, 179.3 µA, 0.2334 µA
+     - 404.0 µA, 173.0 µA, 0.2253 µA
+     - 470.6 µA, 199.0 µA, 0.2590 µA
    * - ``gout``, ``v_at``
-     - 99.1 µS, 0.616 V
-     - 101.8 µS, 0.634 V
-     - 104.0 µS, 0.592 V
+     - 125.1 µS, 0.632 V
+     - 128.9 µS, 0.652 V
+     - 130.6 µS, 0.606 V
    * - α for ``prop_sel`` 0, 3 and 7
-     - 0.147, 0.292, 0.484
-     - 0.144, 0.286, 0.473
-     - 0.150, 0.298, 0.494
+     - 0.146, 0.291, 0.482
+     - 0.143, 0.284, 0.469
+     - 0.150, 0.297, 0.492
    * - f_c at 300 and 600 MHz
-     - 1.72, 1.59 MHz
-     - 1.62, 1.47 MHz
-     - 1.76, 1.67 MHz
+     - 1.76, 1.63 MHz
+     - 1.65, 1.50 MHz
+     - 1.80, 1.70 MHz
    * - ``offset``, ``overlap``, ``metastable``
      - 2.51 ps, 98.2 ps, 1.93 ps
      - 1.28 ps, 133.5 ps, 1.93 ps
      - 0.66 ps, 73.1 ps, 1.23 ps
-   * - run time, CPU and wall
-     - 6.7 min, 7.0 min
-     - 7.2 min, 7.3 min
-     - 7.4 min, 7.4 min
+   * - characterisation time, wall
+     - 9.8 min
+     - 8.8 min
+     - 13.3 min
 
 The DAC current of a fixed code rises with temperature, by 10 % from 27 °C to 125 °C at the typical corner, and the ring's frequency at a fixed code with it. At the fast corner the two fastest codes at 125 °C ran again with a 21 ps step. The full sets are written as ``params.json`` in the bench's run folder.
 

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - ``vbp`` taken straight from the bias branch gives the DAC the branch's fractional noise, 7.7 ps at typical and 10.2 ps at the slow corner.
      - high
      - ``vbp`` is low-pass filtered inside the DAC (rppd and cap_cmim, pole at or below 100 kHz), code switching is kept off that line, and the jitter budget has its own bias line.
-     - Filter built in ``dac``. The model bench's jitter estimate (``doc/jitter.rst``) puts the bias and its ``vbp`` line at 4.9 to 5.5 ps with the filter, the largest source.
+     - Filter built in ``dac``. The model bench's jitter estimate (``doc/jitter.rst``) put the bias and its ``vbp`` line at 4.7 to 5.5 ps with the first filter (50 kΩ rppd, pole near 58 kHz), the largest source. The filter is now a 150 kΩ rhigh resistor with its pole near 19 kHz and a timer that bypasses it at power-up, and the line gives 2.22 to 2.70 ps (clean-clone ``.ci/run``, extracted ring core), still over its 1.5 ps budget.
    * - DR-5
      - With 6 fractional bits the integral zero at N = 6 sits at f_c/3.6 and peaking is 2.1 dB, hidden by a 20 ps stimulus that lowers the detector gain.
      - high

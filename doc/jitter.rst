@@ -1,7 +1,7 @@
 Random jitter
 =============
 
-Random jitter is estimated at N = 12 and 600 MHz, at each corner, by the ``model`` bench. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate built from simulated sensitivities and from ``.noise`` at operating points of the schematic. Each source is turned into open-loop phase noise of the output, shaped by the loop's error transfer |1 - H|², and integrated from 10 kHz to 25 MHz. Every source acts on the ring's frequency, so the same transfer shapes all of them. The sources are independent and add as an rms sum.
+Random jitter is estimated at N = 12 and 600 MHz, at each corner, by the ``model`` bench. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate built from simulated sensitivities and from ``.noise`` at operating points of the netlists that signoff supplies, the extracted ring core and the schematics of the other blocks. Each source is turned into open-loop phase noise of the output, shaped by the loop's error transfer |1 - H|², and integrated from 10 kHz to 25 MHz. Every source acts on the ring's frequency, so the same transfer shapes all of them. The sources are independent and add as an rms sum.
 
 Operating point
 ---------------
@@ -17,7 +17,7 @@ The device noise comes from ``.noise`` of the ring core alone at the 24 kick pha
 
    S_φ(f) = 6 · [Σ w_k Γ_k² S_k,white + (Σ w_k Γ_k (S_k,flicker(f))^½)²] / (2πf)²
 
-The factor 6 counts the ring nodes, which have the same ISF and noise shifted in phase in the symmetric schematic. An extracted ring may break that symmetry. The ring nodes are named in the ``.noise`` and kick decks (``xring.a0`` to ``xring.b2``), so a netlist without them fails.
+The factor 6 counts the ring nodes, which have the same ISF and noise shifted in phase in the symmetric schematic. The drawn core's six nodes carry the same wiring capacitance within 1.2 fF (``doc/ring_core_layout.rst``), so the factor is kept for the extracted ring. The ring nodes are named in the ``.noise`` and kick decks (``xring.a0`` to ``xring.b2``), so a netlist without them fails.
 
 As a cross-check, the ring is also treated as a two-terminal load whose noise is referred to its input. With the nodes held as above, the noise of the current drawn from ``vring``, averaged over the cycle in the same way, is S_i, and S_y = κ² S_i / I² gives S_φ = K_I² S_i / f². Referred to the ring's input as a voltage, the same noise is S_i / g_ring² and acts through K_V = K_I · g_ring, so g_ring drops out, and it is printed only as part of the operating point. This route sees only the noise that moves the ring's supply current and none that moves a node's timing directly. The bench prints it as ``rj_ring_supply_ps``.
 
@@ -90,7 +90,7 @@ The transistor runs take the third core while the model's two jobs run, and the 
 Results
 -------
 
-The figures below are estimates from the schematic (junction areas and estimated wire loads, no extracted layout), each from one ``signoff sim signoff/fostile.toml model --corner NAME`` run at that corner, with the loop model's parameters measured in the same run. ``doc/phase_noise.png`` shows the typical corner's closed-loop phase noise by source. The slow and fast columns were run with the earlier ``vbp`` filter, a 50 kΩ rppd resistor, and the typical column after the change to the present filter (below), on the commit "DAC: vbp filter on a 150 kohm rhigh resistor, bypassed by a timer at power-up". The later commit that lengthened the bypass timer changes nothing at the operating point, where the timer is off. The plot was drawn before the change.
+The figures below are estimates from the extracted layout of the ring core (Magic's capacitance extraction, through signoff) and the schematics of the bias, DAC and proportional path, with the present ``vbp`` filter. They come from the ``model`` bench at each corner in the clean-clone ``.ci/run`` on commit "Pending list: the extracted ring core keeps one mode at every corner and temperature", with the loop model's parameters measured in the same run. ``doc/phase_noise.png`` shows the typical corner's closed-loop phase noise by source from that run.
 
 .. list-table::
    :header-rows: 1
@@ -100,67 +100,71 @@ The figures below are estimates from the schematic (junction areas and estimated
      - Slow
      - Fast
    * - ``rj_ps``, all sources
-     - 3.73 ps
-     - 5.76 ps
-     - 5.49 ps
+     - 3.95 ps
+     - 4.19 ps
+     - 3.74 ps
    * - ring, by its ISF (``rj_ring_ps``)
-     - 2.41 ps
-     - 2.63 ps
-     - 2.39 ps
+     - 2.66 ps
+     - 2.81 ps
+     - 2.55 ps
    * - DAC (``rj_dac_ps``)
-     - 1.34 ps
-     - 1.29 ps
-     - 1.35 ps
+     - 1.47 ps
+     - 1.45 ps
+     - 1.46 ps
    * - bias and ``vbp`` line (``rj_bias_ps``)
-     - 2.46 ps
-     - 4.94 ps
-     - 4.73 ps
+     - 2.45 ps
+     - 2.70 ps
+     - 2.22 ps
    * - proportional path (``rj_prop_ps``)
-     - 0.16 ps
-     - 0.19 ps
-     - 0.15 ps
-   * - delta-sigma (``rj_dsm_ps``)
-     - 0.28 ps
+     - 0.18 ps
      - 0.20 ps
-     - 0.37 ps
+     - 0.16 ps
+   * - delta-sigma (``rj_dsm_ps``)
+     - 0.33 ps
+     - 0.24 ps
+     - 0.47 ps
    * - bang-bang (``rj_bb_ps``)
-     - 0.40 ps
-     - 0.35 ps
-     - 0.38 ps
+     - 0.45 ps
+     - 0.43 ps
+     - 0.42 ps
    * - ring, by its supply current noise (``rj_ring_supply_ps``)
-     - 2.79 ps
-     - 2.84 ps
-     - 2.65 ps
+     - 2.85 ps
+     - 2.95 ps
+     - 2.66 ps
    * - all sources, integral gain matched (``jitter_rj_matched_ps``)
-     - 3.92 ps
-     - 8.45 ps
-     - 7.21 ps
+     - 4.20 ps
+     - 4.57 ps
+     - 3.83 ps
    * - ISF rms and mean (rad/C)
-     - 1.20 · 10¹², 0.59 · 10¹²
-     - 1.05 · 10¹², 0.51 · 10¹²
-     - 1.29 · 10¹², 0.65 · 10¹²
+     - 1.41 · 10¹², 0.69 · 10¹²
+     - 1.27 · 10¹², 0.59 · 10¹²
+     - 1.52 · 10¹², 0.79 · 10¹²
    * - κ, K_I, g_ring
-     - 0.685, 175 MHz/mA, 15.7 mS
-     - 0.647, 149 MHz/mA, 13.8 mS
-     - 0.705, 195 MHz/mA, 17.2 mS
+     - 0.703, 206 MHz/mA, 14.7 mS
+     - 0.667, 177 MHz/mA, 12.9 mS
+     - 0.721, 230 MHz/mA, 16.1 mS
    * - fitted loop bandwidth, largest misfit
-     - 1.52 MHz, 0.40 dB
-     - 1.46 MHz, 0.19 dB
-     - 1.70 MHz, 0.38 dB
+     - 1.53 MHz, 0.52 dB
+     - 1.51 MHz, 0.47 dB
+     - 1.75 MHz, 0.66 dB
    * - bang-bang gain, quantisation variance
-     - 0.202 /ps, 0.572
+     - 0.200 /ps, 0.570
      - 0.200 /ps, 0.558
-     - 0.217 /ps, 0.455
+     - 0.217 /ps, 0.453
+   * - ngspice runs of the estimate, minutes
+     - 9.91
+     - 9.87
+     - 8.09
    * - whole bench, minutes
-     - 16.85
-     - 18.03
-     - 20.78
+     - 20.48
+     - 19.60
+     - 22.28
 
-The two routes for the ring agree within 15 % at every corner, the supply current route giving 8 to 14 % more than the ISF. Both are set mostly by flicker, which the ISF passes through its mean over the cycle, about half its rms. At 1 MHz the main inverters give 41 to 44 % of a ring node's noise, the auxiliary inverters 43 to 47 % and the cross-coupled pairs 12 to 14 %.
+The two routes for the ring agree within 8 % at every corner, the supply current route giving 4 to 7 % more than the ISF (8 to 14 % on the schematic with estimated wire loads, before the layout). Both are set mostly by flicker, which the ISF passes through its mean over the cycle, about half its rms. At 1 MHz the main inverters give 41 to 44 % of a ring node's noise, the auxiliary inverters 43 to 47 % and the cross-coupled pairs 12 to 14 % (schematic runs before the layout; these shares were not printed again).
 
-With the earlier filter the bias and its ``vbp`` line were the largest source at every corner, 4.7 to 5.5 ps, and 5.53 ps at the typical corner with 9.27 ps in all when the integral gain was matched. Nine tenths of that share lay between 40 kHz and 500 kHz, where the flicker of the bias cell's mirrors (``xmp1``, ``xmp2``, ``xmcd``, ``xmcm`` and ``xmo``) and the thermal noise of the filter resistor were only partly removed by a pole near 58 kHz and the loop's gain was still low. With the present filter the typical corner gives 2.46 ps for this source and 3.92 ps in all with the matched gain. The plan's budget of 1.5 ps is still exceeded, for the reason given below.
+With the earlier filter the bias and its ``vbp`` line were the largest source at every corner, 4.7 to 5.5 ps, and 5.53 ps at the typical corner with 9.27 ps in all when the integral gain was matched. Nine tenths of that share lay between 40 kHz and 500 kHz, where the flicker of the bias cell's mirrors (``xmp1``, ``xmp2``, ``xmcd``, ``xmcm`` and ``xmo``) and the thermal noise of the filter resistor were only partly removed by a pole near 58 kHz and the loop's gain was still low. With the present filter this source gives 2.22 to 2.70 ps, and 3.83 to 4.57 ps in all with the matched gain. The plan's budget of 1.5 ps is still exceeded, for the reason given below.
 
-The whole bench took 18 to 21 minutes a corner on a shared machine, with characterisation taking 9.6 to 11.7 of them. At the fast corner the estimate's ngspice runs took 7.3 minutes in all, on the third core and on the corner job's core once it ended, and the bench waited 0.15 minutes for them after the model's jobs ended.
+In that run the whole bench took 19.6 to 22.3 minutes a corner on the fully loaded machine, with characterisation taking 8.8 to 13.3 of them. The estimate's ngspice runs took 8.1 to 9.9 minutes in all, on the third core and on the corner job's core once it ended, and the bench waited 0.31 to 0.34 minutes for them after the model's jobs ended.
 
 Bias line filter
 ----------------

@@ -199,6 +199,54 @@ The figures above were taken before the ring's wire loads, the wider DAC cells a
      - 2.1, 18.9, 6.7, 27.7
      - 1.8, 19.9, 6.4, 28.2
 
+With the drawn ring core the bench simulates its extraction in place of the estimated wire loads, and the ``vbp`` filter of the DAC is the present one. The figures below come from the clean-clone ``.ci/run`` on commit "Pending list: the extracted ring core keeps one mode at every corner and temperature", the three corners side by side with the other benches on a fully loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - preset band, fine
+     - 8, 845
+     - 10, 624
+     - 6, 854
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - initial phase error
+     - -3.29 ns
+     - -3.21 ns
+     - -3.34 ns
+   * - static phase error
+     - 27.7 ps
+     - 20.0 ps
+     - 37.3 ps
+   * - spur from the run, from mismatch
+     - -47.8 dBc, -58.9 dBc
+     - -53.5 dBc, -55.8 dBc
+     - -43.3 dBc, -59.8 dBc
+   * - power
+     - 5.78 mW
+     - 5.38 mW
+     - 6.56 mW
+   * - step peak, transistors and model
+     - 319 ps, 529 ps
+     - 328 ps, 576 ps
+     - 282 ps, 495 ps
+   * - step_error_pct
+     - 92.0 %
+     - 94.9 %
+     - 116.9 %
+   * - minutes, tuning, closed run, mismatch, whole (wall)
+     - 2.1, 26.0, 10.0, 38.1
+     - 1.9, 23.8, 9.2, 34.9
+     - 2.8, 27.0, 9.0, 38.8
+
+The extracted ring's devices take the kit's post-layout model setting and run faster at the same current, so each corner locks at a lower band. The run's own spur at the fast corner rose from -52.8 to -43.3 dBc and its static phase error from 19.7 to 37.3 ps, both far inside their limits. The cause was not looked into. The closed run took 23.8 to 27.0 minutes a corner and the whole bench 34.9 to 38.8, above the 30 minutes that CI aims at, because the extracted core holds 126 devices against the schematic's 66 and the machine ran ten or more simulations at once. The typical corner took 33.7 minutes in an earlier ``signoff sim`` with five other benches running.
+
 Model agreement
 ---------------
 

@@ -18,42 +18,54 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads (the ring core is not drawn yet), or from the loop model with parameters measured on that schematic at the same corner. All come from one run of `.ci/run` in a clean clone with an empty HOME, on commit "Pending list, README results, design review and controller documents brought up to the merged design" (58 minutes in all, 34.5 of them for the spec check). That run's fault stage failed on `prop_replica_half`, because the model bench stopped on a loop that had lost lock instead of printing its figures. The model bench was mended in two later commits. After them, the model bench on a copy with that fault applied (`signoff sim`, typical and fast corners) printed bandwidths of 0.979 to 1.218 MHz, a plain miss at both, and the unfaulted bench at the slow corner gave the figures below unchanged. A clean-clone `signoff run --only faults` of the first of those commits was stopped before its verdict. Its faulted start bench had printed 186 to 194 MHz after release at the top code and its faulted logic bench 2 failed cases, and in the full run above signoff judged both faults caught. The whole `.ci/run` was not repeated after these commits. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner.
+The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. All figures below come from one run of `.ci/run` in a clean clone with an empty HOME, on commit "Pending list: the extracted ring core keeps one mode at every corner and temperature" (87.9 minutes in all, with the spec check of `signoff/fostile.toml` taking 45.7 and its three planted faults 37.6). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| range_low | ≤ 300 MHz | 237.9 MHz (ff, 125 °C) | ring bench, schematic | met |
-| range_high | ≥ 600 MHz | 644.2 MHz (ss, -40 °C) | ring bench, schematic | met |
-| band_overlap | ≥ 15 % | 23.5 % (ff, 125 °C) | ring bench, schematic | met |
-| single_mode | 1 | 1 at every corner and temperature | ring bench, schematic | met |
-| lock_typical | 1 | 1, from -3.29 ns | loop bench, schematic | met |
-| lock_corners | 1 at every corner | 1 at tt, ss and ff | loop bench, schematic | met |
-| ref_spur | ≤ -32 dBc | -51.7 dBc (ss, from the run) | loop bench, schematic, with detector mismatch | met |
-| static_phase_error | ≤ 400 ps | 19.7 ps (ff) | loop bench, schematic | met |
-| static_phase_error_mismatch | ≤ 400 ps | 10.1 ps | detector bench, 16 samples | met |
-| power | ≤ 14 mW | 5.92 mW | loop bench, schematic | met |
-| model_agreement | ≤ 20 % | 92.0 % (tt) to 128.5 % (ff) | loop bench, model against schematic | unmet, pending |
-| bandwidth | 1.2 to 3 MHz | 1.464 (ss) to 1.824 MHz (ff) over N = 6 to 12 | model | met |
-| peaking | ≤ 2 dB | 1.198 dB (ff) | model | met |
-| nstep_phase_error | ≤ 1 ns | 0.408 ns (ff) | model | met |
+| range_low | ≤ 300 MHz | 257.1 MHz (ff, 125 °C) | ring bench, extracted ring core | met |
+| range_high | ≥ 600 MHz | 706.7 MHz (ss, -40 °C) | ring bench, extracted ring core | met |
+| band_overlap | ≥ 15 % | 23.4 % (ff, 125 °C) | ring bench, extracted ring core | met |
+| single_mode | 1 | 1 at every corner and temperature | ring bench, extracted ring core | met |
+| single_mode_extracted | 1 | 1 at every corner and temperature | core bench, extracted ring core alone | met |
+| lock_typical | 1 | 1, from -3.29 ns | loop bench, extracted ring core | met |
+| lock_corners | 1 at every corner | 1 at tt, ss and ff | loop bench, extracted ring core | met |
+| ref_spur | ≤ -32 dBc | -43.3 dBc (ff, from the run) | loop bench, extracted ring core, with detector mismatch | met |
+| static_phase_error | ≤ 400 ps | 37.3 ps (ff) | loop bench, extracted ring core | met |
+| static_phase_error_mismatch | ≤ 400 ps | 10.1 ps | detector bench, schematic, 16 samples | met |
+| power | ≤ 14 mW | 5.78 mW | loop bench, extracted ring core | met |
+| model_agreement | ≤ 20 % | 92.0 % (tt) to 116.9 % (ff) | loop bench, model against transistors | unmet, pending |
+| bandwidth | 1.2 to 3 MHz | 1.502 (ss) to 1.847 MHz (ff) over N = 6 to 12 | model | met |
+| peaking | ≤ 2 dB | 1.590 dB (tt) | model | met |
+| nstep_phase_error | ≤ 1 ns | 0.430 ns (ff) | model | met |
 | temperature_ramp | 0 | 0 at every corner | model | met |
-| jitter | ≤ 12 ps | 3.73 ps (tt), 5.76 (ss), 5.49 (ff), estimate | model bench: ISF and `.noise` of the schematic, quantisation from the model, shaped by the model's loop; `signoff sim` at each corner after the run above | met |
+| jitter | ≤ 12 ps | 3.95 ps (tt), 4.19 (ss), 3.74 (ff), estimate | model bench: ISF and `.noise` of the extracted ring core, `.noise` of the bias, DAC and proportional path, quantisation from the model, shaped by the model's loop | met |
 | logic_bench, logic_cases | 0, ≥ 6 | 0 failures in 11 cases | logic bench (RTL and model) | met |
 | reset_test | 0 | 0 | logic bench (Icarus) | met |
 | flow rows | | flow not built yet | | pending |
 
-The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner. The slow and fast figures predate the present `vbp` filter, with which the bias line gave 4.7 to 5.5 ps against the plan's 1.5 ps and the total with the bang-bang gain matched to the estimate's own jitter rose to 7.2 to 9.3 ps. With the present filter the typical corner gives 2.46 ps for the bias line and 3.92 ps with the matched gain (`signoff sim`, model bench, 16.9 minutes). With the estimate in it, the model bench took 18 to 21 minutes a corner on a shared machine.
+The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. With the schematic's own device setting, a hand-run deck on an earlier drawing of the core gave 0.79 of the bare schematic, about a fifth of the frequency lost to wiring. That deck was not run on the present drawing.
 
-Rows of the project's own, on the start bench over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 745 to 769 MHz after release at the top code (`start_top_frequency`, at least 600).
+The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner, and gives 3.83 to 4.57 ps with the bang-bang gain matched to the estimate's own jitter. The bias line gives 2.22 to 2.70 ps of it, against the plan's budget of 1.5 ps. The ring gives 2.55 to 2.81 ps and the DAC 1.45 to 1.47 ps.
 
-Other figures of the same run: the DAC's output conductance is at most 2.3 % of g_ring (ss, 125 °C), `vdd - vring` at the top code is at least 0.378 V, and the DAC sources keep 0.142 V beyond V_dsat at ss, 125 °C (an operating-point run outside CI). In that run the loop bench took 27.0 to 28.4 minutes a corner on one core (tuning about 2, closed run 17.0 to 20.2, the 16 detector mismatch samples 6.2 to 7.7), the model bench 13.2 to 14.6 minutes (characterisation 6.8 to 8.2), one ring run about 6 minutes and one start sample 3.2 to 4.0 minutes. The lock transient of a typical loop run of the same circuits (`signoff sim`, same figures), with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
+Every planted fault was caught in that run, each as a plain miss:
+
+| Fault | Slip | Caught by | Figure under the fault |
+|---|---|---|---|
+| `ring_layout_aux_wrong_stage` | auxiliary gates of the drawn core tapped from stage k-1 | `lvs` of `signoff/ring_core.toml` | mismatch on four ring nodes |
+| `ring_aux_wrong_stage` | the same wiring in the schematic and the drawn core alike, so LVS matches | `start_top_frequency` | 203.1 to 209.2 MHz at tt |
+| `prop_replica_half` | proportional path's reference diode twice as wide, so Ip is halved | `bandwidth` | 0.962 to 1.291 MHz over the three corners, 17 of 21 values below 1.2 |
+| `ref_lost_cleared_on_reset` | the lost-reference flag cleared by the controller's reset | `logic_bench` | 2 failed cases |
+
+Rows of the project's own, on the start bench over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 821.6 to 846.0 MHz after release at the top code (`start_top_frequency`, at least 600).
+
+Minutes in that run: the loop bench 38.1 (tt), 34.9 (ss) and 38.8 (ff) a corner on one core (tuning 1.9 to 2.8, closed run 23.8 to 27.0, the 16 detector mismatch samples 9.0 to 10.0), the model bench 19.6 to 22.3 (characterisation 8.8 to 13.3), one start sample 5.0 to 9.0, the core bench 1.6 to 3.3 a temperature, and the whole of `signoff/ring_core.toml` about 4.5. The loop bench runs above its 30-minute aim a corner when the machine is fully loaded, and 33.7 minutes at the typical corner on a machine with five other benches running. The lock transient of a typical loop run of the same circuits, with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
 | bias | `spice/bias.sp` | beta multiplier on rppd with start-up |
-| dac | `spice/dac.sp` | 15 thermometer band units and a 10-bit fine word into `vring`, `vbp` low-pass, replica for the proportional current |
+| dac | `spice/dac.sp` | 15 thermometer band units and a 10-bit fine word into `vring`, `vbp` low-pass with a power-up bypass, replica for the proportional current |
 | ring_core | `spice/ring_core.sp`, `layout/ring_core.py` | three-stage pseudo-differential FF-CC ring, six readout buffers, `hold`, drawn in 6513 µm² (53.08 × 122.70 µm) and simulated from its extraction |
 | outbuf | `spice/outbuf.sp` | level restorer to full swing, 200 fF driver, divider output |
 | div23, divider | `spice/div23.sp`, `spice/divider.sp` | three extended-range TSPC 2/3 cells, N = 6 to 12, ratio retiming |
@@ -91,11 +103,11 @@ Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make mo
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine (`signoff help`). `make signoff` runs `signoff run signoff/ring_core.toml` and `signoff run signoff/fostile.toml`. The first judges the drawn ring core alone (kind analog, `signoff/ring_core.limits.toml`), and until the core is drawn its one row is pending. The second simulates every bench at the typical, slow and fast corners and judges each figure against the specification's limits in `signoff/fostile.limits.toml`. Both limits files are locked copies. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A run that ends SIGNOFF OPEN has failed nothing outside that list.
+The project needs `signoff`, the sign-off command of this machine (`signoff help`). `make signoff` runs `signoff run signoff/ring_core.toml` and `signoff run signoff/fostile.toml`. The first judges the drawn ring core alone (kind analog, `signoff/ring_core.limits.toml`): DRC, LVS, extraction, its one row on the core bench and the planted layout fault. The second simulates every bench at the typical, slow and fast corners and judges each figure against the specification's limits in `signoff/fostile.limits.toml`. Both limits files are locked copies. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A run that ends SIGNOFF OPEN has failed nothing outside that list.
 
 ### Core bench
 
-The core bench (`benches/core.py`, bench `core` of `signoff/ring_core.toml`) simulates the ring core alone, from the netlist that signoff supplies for `ring_core`. That netlist is the extracted layout once the core is drawn, and the schematic until then. It feeds `vring` from a current source in parallel with the DAC's output conductance, at two codes, band 0 fine 0 and band 15 fine 1023. Every phase drives the input of an output buffer (three instances of `spice/outbuf.sp`, each with the loop's 200 fF and 15 fF loads), and the loop's estimated wire loads are placed on `vring` (25 fF) and on each phase (4 fF).
+The core bench (`benches/core.py`, bench `core` of `signoff/ring_core.toml`) simulates the ring core alone, from the netlist that signoff supplies for `ring_core`. That netlist is the extracted layout of the drawn core. It feeds `vring` from a current source in parallel with the DAC's output conductance, at two codes, band 0 fine 0 and band 15 fine 1023. Every phase drives the input of an output buffer (three instances of `spice/outbuf.sp`, each with the loop's 200 fF and 15 fF loads), and the loop's estimated wire loads are placed on `vring` (25 fF) and on each phase (4 fF).
 
 The current and the conductance are taken from a DC sweep of the schematic bias and DAC (`spice/bias.sp`, `spice/dac.sp`) at the code, with `vring` forced from 0.2 V to 0.1 V below the supply in 5 mV steps. They are read at the mean `vring` that the ring settles to after the release of `hold`, the conductance as the slope over ±10 mV. The release runs again when that voltage lies more than 20 mV from the one the source was taken at. The source holds none of the DAC's capacitance and has no compliance limit, so `vring` is not held below the supply.
 
@@ -111,20 +123,20 @@ The start states are those of the ring bench (`benches/start_states.py`): the re
 | `modes` | modes over both currents, judged by `single_mode_extracted` (exactly 1) |
 | `minutes` | run time |
 
-The figures below come from the schematic of the ring core, each corner from one run of `signoff sim -j 1 signoff/ring_core.toml core --corner NAME` on one core. Every start state at both currents reached the wanted phase order (ph0 to ph5).
+The figures below come from the extracted ring core, from `signoff run signoff/ring_core.toml` in the clean-clone `.ci/run` named under Results. Every start state at both currents reached the wanted phase order (ph0 to ph5).
 
 | Corner | Temperature | Band 0 fine 0 | Band 15 fine 1023 | `modes` |
 |---|---|---|---|---|
-| tt, 1.20 V | -40 °C | 405.7 µA, 28.7 µS, 159.1 MHz | 3.172 mA, 318.5 µS, 744.6 MHz | 1 |
-| tt, 1.20 V | 27 °C | 426.3 µA, 24.3 µS, 171.7 MHz | 3.339 mA, 297.5 µS, 755.6 MHz | 1 |
-| tt, 1.20 V | 125 °C | 469.3 µA, 20.4 µS, 196.3 MHz | 3.680 mA, 296.6 µS, 770.8 MHz | 1 |
-| ss, 1.14 V | -40 °C | 347.0 µA, 29.8 µS, 132.0 MHz | 2.713 mA, 351.8 µS, 643.6 MHz | 1 |
-| ss, 1.14 V | 27 °C | 368.7 µA, 25.2 µS, 143.2 MHz | 2.887 mA, 339.1 µS, 659.7 MHz | 1 |
-| ss, 1.14 V | 125 °C | 409.5 µA, 21.2 µS, 164.8 MHz | 3.208 mA, 364.5 µS, 682.3 MHz | 1 |
-| ff, 1.26 V | -40 °C | 477.7 µA, 28.5 µS, 193.6 MHz | 3.721 mA, 303.9 µS, 862.5 MHz | 1 |
-| ff, 1.26 V | 27 °C | 498.2 µA, 24.2 µS, 208.0 MHz | 3.890 mA, 283.1 µS, 866.8 MHz | 1 |
-| ff, 1.26 V | 125 °C | 545.4 µA, 20.7 µS, 235.4 MHz | 4.268 mA, 276.4 µS, 871.3 MHz | 1 |
+| tt, 1.20 V | -40 °C | 403.9 µA, 28.5 µS, 170.3 MHz | 3.159 mA, 313.2 µS, 818.8 MHz | 1 |
+| tt, 1.20 V | 27 °C | 424.6 µA, 24.2 µS, 183.9 MHz | 3.326 mA, 294.6 µS, 830.5 MHz | 1 |
+| tt, 1.20 V | 125 °C | 467.5 µA, 20.3 µS, 211.0 MHz | 3.667 mA, 293.6 µS, 847.9 MHz | 1 |
+| ss, 1.14 V | -40 °C | 346.1 µA, 29.5 µS, 140.3 MHz | 2.708 mA, 340.8 µS, 703.5 MHz | 1 |
+| ss, 1.14 V | 27 °C | 367.9 µA, 25.0 µS, 152.5 MHz | 2.882 mA, 329.8 µS, 721.3 MHz | 1 |
+| ss, 1.14 V | 125 °C | 408.4 µA, 21.0 µS, 176.2 MHz | 3.201 mA, 351.1 µS, 747.3 MHz | 1 |
+| ff, 1.26 V | -40 °C | 474.8 µA, 28.5 µS, 208.6 MHz | 3.699 mA, 307.6 µS, 953.0 MHz | 1 |
+| ff, 1.26 V | 27 °C | 495.1 µA, 24.3 µS, 223.9 MHz | 3.866 mA, 289.7 µS, 956.8 MHz | 1 |
+| ff, 1.26 V | 125 °C | 542.4 µA, 20.7 µS, 254.3 MHz | 4.245 mA, 281.1 µS, 962.1 MHz | 1 |
 
-A corner took 5.9 (tt), 4.9 (ss) and 5.4 minutes (ff), and one temperature 1.6 to 2.2 minutes. The extracted netlist has not been timed. As a check of the source, the ring bench's deck with the DAC on transistors and one output buffer, run outside signoff at ss, 1.14 V and 27 °C at the top code, gave 2.853 mA at a `vring` of 0.755 V and 660.9 MHz, against 2.887 mA, 0.755 V and 659.7 MHz from the core bench.
+One temperature took 1.6 to 3.3 minutes on one core. Before the layout existed the same bench on the schematic, with its estimated wire loads, gave one mode everywhere, with 643.6 to 871.3 MHz at the top code. As a check of the source, the ring bench's deck with the DAC on transistors and one output buffer, run outside signoff on the schematic at ss, 1.14 V and 27 °C at the top code, gave 2.853 mA at a `vring` of 0.755 V and 660.9 MHz, against 2.887 mA, 0.755 V and 659.7 MHz from the core bench on the same schematic.
 
 The bench was also run, outside signoff, at tt, 1.20 V and 27 °C on a copy of the schematic with the auxiliary inverters at the size of the main ones. It printed `modes = 10`, because no start state oscillated at band 0 and the static differential state stayed still at the top code.
