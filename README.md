@@ -53,8 +53,8 @@ Every planted fault was caught in that run, each as a plain miss:
 |---|---|---|---|
 | `ring_layout_aux_wrong_stage` | auxiliary gates of the drawn core tapped from stage k-1 | `lvs` of `signoff/ring_core.toml` | mismatch on four ring nodes |
 | `ring_aux_wrong_stage` | the same wiring in the schematic and the drawn core alike, so LVS matches | `start_top_frequency` | 203.1 to 209.2 MHz at tt |
-| `prop_replica_half` | proportional path's reference diode twice as wide, so Ip is halved | `bandwidth` | 0.962 to 1.291 MHz over the three corners, 17 of 21 values below 1.2 |
-| `ref_lost_cleared_on_reset` | the lost-reference flag cleared by the controller's reset | `logic_bench` | 2 failed cases |
+| `prop_replica_half` | 40 fingers in place of 20 on the proportional path's reference diode, so Ip is about halved | `bandwidth` | 0.962 to 1.291 MHz over the three corners, 17 of 21 values below 1.2 |
+| `ref_lost_cleared_on_reset` | the lost-reference flag cleared instead of set by reset and hold | `logic_bench` | 2 failed cases |
 
 Rows of the project's own, on the start bench over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 821.6 to 846.0 MHz after release at the top code (`start_top_frequency`, at least 600).
 
