@@ -236,7 +236,7 @@ def judge(data, case):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("case", choices=sorted(CASES))
-    parser.add_argument("--dir", default="/tmp/fostile_behavioural")
+    parser.add_argument("--dir", default="build/behavioural")
     args = parser.parse_args()
     case = CASES[args.case]
     folder = pathlib.Path(args.dir) / case.name
