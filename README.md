@@ -56,7 +56,7 @@ Every planted fault was caught in that run, each as a plain miss:
 | `prop_replica_half` | 40 fingers in place of 20 on the proportional path's reference diode, so Ip is about halved | `bandwidth` | 0.962 to 1.291 MHz over the three corners, 17 of 21 values below 1.2 |
 | `ref_lost_cleared_on_reset` | the lost-reference flag cleared instead of set by reset and hold | `logic_bench` | 2 failed cases |
 
-Rows of the project's own, on the start bench over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 821.6 to 846.0 MHz after release at the top code (`start_top_frequency`, at least 600).
+Rows of the project's own, on the start bench with the extracted ring core over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 821.6 to 846.0 MHz after release at the top code (`start_top_frequency`, at least 600).
 
 Minutes in that run: the loop bench 38.1 (tt), 34.9 (ss) and 38.8 (ff) a corner on one core (tuning 1.9 to 2.8, closed run 23.8 to 27.0, the 16 detector mismatch samples 9.0 to 10.0), the model bench 19.6 to 22.3 (characterisation 8.8 to 13.3), one ring point 5.7 to 7.3, one start sample 5.0 to 9.0, the core bench 1.6 to 3.3 a temperature, and the whole of `signoff/ring_core.toml` about 4.5. The loop bench runs above its 30-minute aim a corner when the machine is fully loaded, and 33.7 minutes at the typical corner on a machine with five other benches running. The lock transient of a typical loop run of the same circuits, with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
 
