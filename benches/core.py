@@ -169,30 +169,25 @@ def release(corner, label, sweep, guess, at):
 
     Returns the mode, the frequency (0 if the ring stops), the mean vring and the source.
     """
-    expected = guess
-    for attempt in range(ring.RETRIES + 1):
-        source = norton(*sweep, at) + (at,)
-        low = ring.SHORT_MARGIN * expected
-        begin = ring.RELEASE + start.SETTLE / low
-        stop = begin + (start.COUNT + 0.5) / low
-        step = 1 / (ring.STEPS * ring.STEP_MARGIN * expected)
-        name = "release_%s_%d" % (label, attempt)
-        data = transient(corner, name, source, step, stop, release=ring.RELEASE)
-        found = ring.segment(data, corner.vdd, begin, stop)
-        try:
-            result = ring.checked(found, "%s current" % label, start.COUNT)
-        except ring.Shortfall:
-            expected = found["f"] if found and found["f"] else expected / 2
-            if found:
-                at = float(np.clip(found["vring"], sweep[0][0] + SLOPE_SPAN, sweep[0][-1] - SLOPE_SPAN))
-            continue
-        if abs(result["vring"] - at) > VRING_TOLERANCE and attempt < ring.RETRIES:
-            expected, at = result["f"], result["vring"]
-            continue
-        return start_states.sustained(data), result["f"], result["vring"], source
+    state = {"at": at}
 
-    tail = data["time"] >= 0.7 * data["time"][-1]
-    return start_states.sustained(data), 0.0, float(np.mean(data["v(vring)"][tail])), source
+    def run(attempt, step, stop):
+        state["source"] = norton(*sweep, state["at"]) + (state["at"],)
+        name = "release_%s_%d" % (label, attempt)
+        return transient(corner, name, state["source"], step, stop, release=ring.RELEASE)
+
+    def moved(found, short):
+        if short:
+            state["at"] = float(np.clip(found["vring"], sweep[0][0] + SLOPE_SPAN,
+                                        sweep[0][-1] - SLOPE_SPAN))
+            return True
+        if abs(found["vring"] - state["at"]) > VRING_TOLERANCE:
+            state["at"] = found["vring"]
+            return True
+        return False
+
+    mode, frequency, vring = start.release_runs(corner.vdd, run, "%s current" % label, guess, moved)
+    return mode, frequency, vring, state["source"]
 
 
 def main():

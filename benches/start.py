@@ -28,26 +28,44 @@ def capped(corner, name, band, fine, step, stop, release=None, extra=()):
     return ring.transient(corner, name, band, fine, min(step, MAX_STEP), stop, release, extra)
 
 
-def release(corner, band, fine, guess):
-    """Release of hold at one code: its mode, its frequency (0 if it stops) and its ring voltage."""
+def release_runs(vdd, run, describe, guess, moved=None):
+    """Release of hold, run again with a longer window until enough cycles are counted.
+
+    run(attempt, step, stop) gives the transient. moved(found, short), where given, is asked
+    after each run and says whether the drive moved with it, so that the run must be repeated.
+    Returns the mode, the frequency (0 if the ring stops) and the ring voltage.
+    """
     expected = guess
     for attempt in range(ring.RETRIES + 1):
         low = ring.SHORT_MARGIN * expected
         begin = ring.RELEASE + SETTLE / low
         stop = begin + (COUNT + 0.5) / low
         step = 1 / (ring.STEPS * ring.STEP_MARGIN * expected)
-        name = "release_%02d_%04d_%d" % (band, fine, attempt)
-        data = capped(corner, name, band, fine, step, stop, release=ring.RELEASE)
-        found = ring.segment(data, corner.vdd, begin, stop)
+        data = run(attempt, step, stop)
+        found = ring.segment(data, vdd, begin, stop)
         try:
-            result = ring.checked(found, "band %d fine %d" % (band, fine), COUNT)
+            result = ring.checked(found, describe, COUNT)
         except ring.Shortfall:
             expected = found["f"] if found and found["f"] else expected / 2
+            if moved and found:
+                moved(found, True)
+            continue
+        if moved and attempt < ring.RETRIES and moved(result, False):
+            expected = result["f"]
             continue
         return start_states.sustained(data), result["f"], result["vring"]
 
     tail = data["time"] >= 0.7 * data["time"][-1]
     return start_states.sustained(data), 0.0, float(np.mean(data["v(vring)"][tail]))
+
+
+def release(corner, band, fine, guess):
+    """Release of hold at one code: its mode, its frequency (0 if it stops) and its ring voltage."""
+    def run(attempt, step, stop):
+        name = "release_%02d_%04d_%d" % (band, fine, attempt)
+        return capped(corner, name, band, fine, step, stop, release=ring.RELEASE)
+
+    return release_runs(corner.vdd, run, "band %d fine %d" % (band, fine), guess)
 
 
 def start_code(corner):
