@@ -128,12 +128,8 @@ def test_release_linearises_again_at_the_ring_voltage(monkeypatch):
     assert source[0] == pytest.approx(2e-3 - 5e-5 * 0.62) and source[1] == pytest.approx(5e-5)
 
 
-def test_release_gives_zero_frequency_when_the_ring_stops(monkeypatch):
-    t = np.linspace(0, 400e-9, 4001)
-    flat = {"time": t, "v(vring)": np.full_like(t, 0.45), "v(clk_vco)": np.zeros_like(t),
-            "i(vsense)": np.full_like(t, 4e-4)}
-    for k in range(6):
-        flat["v(ph%d)" % k] = np.full_like(t, 0.2)
+def test_release_gives_zero_frequency_when_the_ring_stops(monkeypatch, stopped_ring):
+    flat = stopped_ring
     calls = []
     monkeypatch.setattr(core, "transient", lambda *args, **kw: calls.append(args[1]) or flat)
     sweep = (VOLTS, 2e-3 - 5e-5 * VOLTS)
@@ -143,18 +139,7 @@ def test_release_gives_zero_frequency_when_the_ring_stops(monkeypatch):
     assert len(calls) == core.ring.RETRIES + 1
 
 
-def signoff_env(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n")
-    (tmp_path / "cells.spice").write_text("")
-    for key, value in {"SIGNOFF_CORNER": "tt_1v20_27c", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
-                       "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-                       "SIGNOFF_DIR": str(tmp_path / "run")}.items():
-        monkeypatch.setenv(key, value)
-
-
-def test_main_counts_modes_over_both_currents(tmp_path, monkeypatch, capsys):
-    signoff_env(tmp_path, monkeypatch)
+def test_main_counts_modes_over_both_currents(tmp_path, monkeypatch, capsys, signoff_env):
     sweep = (VOLTS, 2e-3 - 5e-5 * VOLTS)
     monkeypatch.setattr(core, "dac_sweep", lambda corner, label, band, fine: sweep)
     released = {"bottom": (mode(200e6), 200e6, 0.5), "top": (None, 0.0, 0.7)}

@@ -159,12 +159,8 @@ def recording(data, calls):
     return transient
 
 
-def test_release_gives_zero_frequency_when_the_ring_does_not_run(monkeypatch):
-    t = np.linspace(0, 400e-9, 4001)
-    flat = {"time": t, "v(vring)": np.full_like(t, 0.45), "v(clk_vco)": np.zeros_like(t),
-            "i(vsense)": np.full_like(t, 4e-4)}
-    for k in range(6):
-        flat["v(ph%d)" % k] = np.full_like(t, 0.2)
+def test_release_gives_zero_frequency_when_the_ring_does_not_run(monkeypatch, stopped_ring):
+    flat = stopped_ring
     calls = []
     monkeypatch.setattr(start.ring, "transient", recording(flat, calls))
     mode, frequency, vring = start.release(types.SimpleNamespace(vdd=1.2), 0, 0, 250e6)
@@ -228,14 +224,7 @@ def test_start_code_reports_a_band_that_never_runs(monkeypatch):
     assert (fine, lowest, frequency) == (1023, None, 0.0)
 
 
-def test_main_prints_each_code_and_a_stopped_top(tmp_path, monkeypatch, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n")
-    (tmp_path / "cells.spice").write_text("")
-    for key, value in {"SIGNOFF_CORNER": "tt_1v20_27c", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
-                       "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-                       "SIGNOFF_DIR": str(tmp_path / "run")}.items():
-        monkeypatch.setenv(key, value)
+def test_main_prints_each_code_and_a_stopped_top(tmp_path, monkeypatch, capsys, signoff_env):
     monkeypatch.setattr(start, "start_code", lambda corner: (12, mode(210e6), 210e6, 0.5))
     monkeypatch.setattr(start, "release", lambda corner, band, fine, guess: (None, 0.0, 0.7))
     sized = []
