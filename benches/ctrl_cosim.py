@@ -1,6 +1,7 @@
 """The controller RTL as an ngspice subcircuit, through d_cosim and Icarus."""
 
 import argparse
+import os
 import pathlib
 import sys
 
@@ -45,12 +46,17 @@ def vvp_image(path=VVP):
     return path.resolve()
 
 
-def subcircuit(image, name="fostile_ctrl", output_ohms=1000.0, edge=80e-12,
+def subcircuit(image, run_folder, name="fostile_ctrl", output_ohms=1000.0, edge=80e-12,
                logic_delay=100e-12):
-    """Subcircuit text: analog ports, buses LSB first, after vdd and vss."""
-    image = pathlib.Path(image)
-    if '"' in str(image) or " " in str(image):
-        raise CosimError("unusable path for d_cosim: %s" % image)
+    """Subcircuit text: analog ports, buses LSB first, after vdd and vss.
+
+    The image is named relative to the folder that ngspice runs in.
+    """
+    image = os.path.relpath(pathlib.Path(image).resolve(), pathlib.Path(run_folder).resolve())
+    # ngspice lowercases sim_args, quotes or not, and then runs with no controller at all
+    if image != image.lower() or '"' in image or " " in image:
+        raise CosimError("d_cosim cannot open %s from %s: ngspice lowercases the path"
+                         % (image, run_folder))
     inputs = bits(INPUTS, "lsb")
     outputs = bits(OUTPUTS, "lsb")
     lines = ["* %s" % name,
@@ -105,9 +111,10 @@ def main():
     parser = argparse.ArgumentParser(description="write the d_cosim wrapper of the controller")
     parser.add_argument("--vvp", default=str(VVP))
     parser.add_argument("--output", default="-")
+    parser.add_argument("--run-folder", default=".", help="folder that ngspice will run in")
     args = parser.parse_args()
     try:
-        text = subcircuit(vvp_image(args.vvp))
+        text = subcircuit(vvp_image(args.vvp), args.run_folder)
     except CosimError as error:
         print(error, file=sys.stderr)
         return 1

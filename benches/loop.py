@@ -1,6 +1,7 @@
 """Closed loop on transistors at N = 12: preset from the corner's own tuning, lock, then a
 reference frequency step compared with the loop model."""
 
+import concurrent.futures
 import importlib
 import inspect
 import json
@@ -74,6 +75,7 @@ STEP_PPM = 5000.0
 STEP_CYCLES = 25
 
 MISMATCH_SEEDS = tuple(range(1, 17))
+MISMATCH_WORKERS = 2
 METASTABLE = 1e-12
 RING_SPACING = 1e-3
 
@@ -245,7 +247,7 @@ class Loop:
         if done.returncode != 0:
             raise sim.SimError("controller build failed: %s" % done.stderr.strip())
         include = self.corner.folder / "ctrl.inc"
-        include.write_text(ctrl_cosim.subcircuit(image))
+        include.write_text(ctrl_cosim.subcircuit(image, self.corner.folder / "closed"))
         return include
 
     def open_loop(self, code):
@@ -481,7 +483,15 @@ def optional(name):
         raise
 
 
+def timed(function, *args):
+    """Result of a call and its wall minutes; processor time of a thread is not kept apart."""
+    began = time.time()
+    result = function(*args)
+    return result, ((time.time() - began) / 60, None)
+
+
 def main():
+    began, began_cpu = time.time(), Stopwatch.processor()
     corner = sim.Corner.from_env()
     loop = Loop(corner)
     minutes = {}
@@ -495,6 +505,18 @@ def main():
     print("tune_runs = %d" % loop.runs)
     print("ki_ip_static_mhz = %.2f" % ((preset["f_up"] - preset["f"]) / 1e6))
     print("ki_ip_pulsed_mhz = %.2f" % (preset["ki_ip_pulsed"] / 1e6))
+
+    missing = []
+
+    # mismatch samples of the detectors beside the closed run, which does not need them
+    characterise = optional("model.characterise")
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    samples = None
+    if characterise is None or not hasattr(characterise, "detector_offsets"):
+        missing.append("model.characterise.detector_offsets, so spur_dbc is not printed")
+    else:
+        samples = pool.submit(timed, characterise.detector_offsets, corner,
+                              corner.folder / "mismatch", list(MISMATCH_SEEDS), MISMATCH_WORKERS)
 
     div = predicted_div(preset, 12)
     shift, rises, step_edge, stop = run_plan(div, preset["f"])
@@ -525,21 +547,16 @@ def main():
     np.savetxt(corner.folder / "step_response.csv", response * 1e12, header="phase_error_ps",
                comments="")
 
-    missing = []
-
     # spur from the detectors' mismatch
-    watch = Stopwatch()
-    characterise = optional("model.characterise")
     offsets = None
-    if characterise is None or not hasattr(characterise, "detector_offsets"):
-        missing.append("model.characterise.detector_offsets, so spur_dbc is not printed")
-    else:
-        offsets = characterise.detector_offsets(corner, corner.folder / "mismatch",
-                                                list(MISMATCH_SEEDS))
+    if samples is not None:
+        watch = Stopwatch()
+        offsets, minutes["mismatch"] = samples.result()
+        pool.shutdown()
+        minutes["mismatch_wait"] = watch.minutes()
         spur_mismatch = measure.offset_spur_dbc(preset["ki_ip_pulsed"], offsets)
         print("spur_mismatch_dbc = %.2f" % spur_mismatch)
         print("spur_dbc = %.2f" % max(figures["spur"], spur_mismatch))
-    minutes["mismatch"] = watch.minutes()
 
     # model on the same step
     watch = Stopwatch()
@@ -570,9 +587,10 @@ def main():
 
     for part, (wall, cpu) in minutes.items():
         print("%s_minutes = %.2f" % (part, wall))
-        print("%s_cpu_minutes = %.2f" % (part, cpu))
-    print("loop_minutes = %.2f" % sum(wall for wall, _ in minutes.values()))
-    print("loop_cpu_minutes = %.2f" % sum(cpu for _, cpu in minutes.values()))
+        if cpu is not None:
+            print("%s_cpu_minutes = %.2f" % (part, cpu))
+    print("loop_minutes = %.2f" % ((time.time() - began) / 60))
+    print("loop_cpu_minutes = %.2f" % ((Stopwatch.processor() - began_cpu) / 60))
     (corner.folder / "minutes.json").write_text(json.dumps(minutes))
 
     for reason in missing:

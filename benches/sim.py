@@ -71,7 +71,9 @@ def run_deck(text, folder, name, step_limit=None):
     body = log.read_text(errors="replace")
     bad = [line for line in body.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-           or "timestep too small" in line.lower()]
+           or "timestep too small" in line.lower()
+           or "unable to open input file" in line.lower()
+           or "mismatched xspice/co-simulator" in line.lower()]
     if proc.returncode != 0 or bad:
         tail = "\n".join((bad or body.splitlines())[-12:])
         raise SimError("ngspice failed on %s (exit %d):\n%s" % (deck, proc.returncode, tail))

@@ -1,5 +1,6 @@
 """Block parameters of the loop model, measured on transistors at one corner."""
 
+import concurrent.futures
 import json
 import pathlib
 import re
@@ -564,25 +565,29 @@ def nominal_guesses(bench):
     return pfd_guess, bbpd_guess
 
 
-def detector_offsets(corner, folder, seeds):
-    """PFD-BBPD zero offset (s) of each fixed-seed mismatch sample at the corner."""
+def detector_offsets(corner, folder, seeds, workers=1):
+    """PFD-BBPD zero offset (s) of each fixed-seed mismatch sample at the corner, in seed
+    order; each sample runs in its own folder, up to `workers` at once."""
     seeds = [int(seed) for seed in seeds]
     if not seeds or len(set(seeds)) != len(seeds):
         raise ValueError("need distinct seeds, got %r" % (seeds,))
+    if int(workers) < 1:
+        raise ValueError("need at least one worker, got %r" % (workers,))
     folder = pathlib.Path(folder)
     nominal = detector.Detector(bench_corner(corner, folder / "nominal"))
     pfd_guess, bbpd_guess = nominal_guesses(nominal)
-
-    offsets = []
     text = pathlib.Path(corner.header).read_text()
-    for seed in seeds:
+
+    def sample(seed):
         place = folder / ("seed%d" % seed)
         place.mkdir(parents=True, exist_ok=True)
         header = place / "header.spice"
         header.write_text(mismatch_header(text, seed))
         bench = detector.Detector(bench_corner(corner, place, header))
-        offsets.append(sample_offset(bench, pfd_guess, bbpd_guess))
-    return offsets
+        return sample_offset(bench, pfd_guess, bbpd_guess)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(workers)) as pool:
+        return list(pool.map(sample, seeds))
 
 
 # all blocks

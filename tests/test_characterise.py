@@ -450,3 +450,37 @@ def test_ring_curve_at_the_wrong_temperature_fails(monkeypatch, tmp_path):
     corner = sim.Corner("tt", "tt", VDD, 27.0, None, None, tmp_path, 1)
     with pytest.raises(sim.SimError):
         characterise.ring_curve(corner, tmp_path, 27.0)
+
+
+# mismatch samples
+
+def test_detector_offsets_keep_seed_order_with_workers(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    corner = sim.Corner("tt", "tt", VDD, 27.0, header, None, tmp_path, 1)
+    monkeypatch.setattr(characterise.detector, "Detector", lambda bench: bench)
+    monkeypatch.setattr(characterise, "nominal_guesses", lambda bench: (1 * PS, 2 * PS))
+
+    def offset(bench, pfd, bbpd):
+        seed = int(bench.folder.name.removeprefix("seed"))
+        text = pathlib.Path(bench.header).read_text()
+        assert ".option seed=%d" % seed in text
+        return seed * PS - (seed % 3) * 0.1 * PS
+
+    monkeypatch.setattr(characterise, "sample_offset", offset)
+    seeds = [5, 1, 9, 2]
+    expected = [offset(characterise.bench_corner(corner, tmp_path / "mismatch" / ("seed%d" % s),
+                                                 _seed_header(tmp_path, s)), 0, 0) for s in seeds]
+    assert characterise.detector_offsets(corner, tmp_path / "mismatch", seeds, 3) == expected
+    assert characterise.detector_offsets(corner, tmp_path / "mismatch", seeds[::-1], 2) \
+        == expected[::-1]
+    with pytest.raises(ValueError):
+        characterise.detector_offsets(corner, tmp_path / "mismatch", seeds, 0)
+    with pytest.raises(ValueError):
+        characterise.detector_offsets(corner, tmp_path / "mismatch", [1, 1], 2)
+
+
+def _seed_header(folder, seed):
+    path = folder / ("header%d.spice" % seed)
+    path.write_text(characterise.mismatch_header(HEADER, seed))
+    return path

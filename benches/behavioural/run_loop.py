@@ -98,7 +98,7 @@ CASES = {
 }
 
 
-def deck(case, image):
+def deck(case, image, folder):
     changes = {"n": [], "band": [], "fine": []}
     if case.step:
         when, ratio, band, offset = case.step
@@ -132,7 +132,7 @@ def deck(case, image):
     return f"""* behavioural fostile loop, case {case.name}
 .param vdd={VDD}
 .options method=trap
-{ctrl_cosim.subcircuit(image)}
+{ctrl_cosim.subcircuit(image, folder)}
 vdd vdd 0 {{vdd}}
 
 * reference with real edges through its source impedance
@@ -243,7 +243,7 @@ def main():
     try:
         image = ctrl_cosim.vvp_image()
         began = time.perf_counter()
-        sim.run_deck(deck(case, image), folder, "loop")
+        sim.run_deck(deck(case, image, folder), folder, "loop")
         elapsed = time.perf_counter() - began
         data = sim.read_wrdata(folder / "loop.txt")
         figures, reference, errors = judge(data, case)

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import ctrl_cosim  # noqa: E402
+import sim  # noqa: E402
 
 
 def test_bus_order():
@@ -28,10 +29,10 @@ def test_vectors_follow_the_module_ports():
 def test_subcircuit_text(tmp_path):
     image = tmp_path / "fostile_ctrl.vvp"
     image.write_text("")
-    text = ctrl_cosim.subcircuit(image)
+    text = ctrl_cosim.subcircuit(image, tmp_path / "closed")
     assert "a_logic [ d_clk_ref d_rst_n d_early d_n_cfg3 d_n_cfg2" in text
     assert "+ [ d_band_t14 d_band_t13" in text
-    assert 'sim_args=["%s"]' % image in text
+    assert 'sim_args=["../fostile_ctrl.vvp"]' in text
     assert text.count("logic_in\n") == 26 and text.count(" logic_out\n") == 46
 
 
@@ -59,3 +60,30 @@ def test_missing_or_stale_image_is_refused(tmp_path):
     os.utime(stale, (0, 0))
     with pytest.raises(ctrl_cosim.CosimError):
         ctrl_cosim.vvp_image(stale)
+
+
+def test_image_path_survives_lowercasing(tmp_path):
+    upper = tmp_path / "Run"
+    upper.mkdir()
+    image = upper / "fostile_ctrl.vvp"
+    image.write_text("")
+    text = ctrl_cosim.subcircuit(image, upper / "closed")
+    assert 'sim_args=["../fostile_ctrl.vvp"]' in text
+    with pytest.raises(ctrl_cosim.CosimError):
+        ctrl_cosim.subcircuit(image, tmp_path / "closed")
+
+
+def test_deck_without_controller_fails(tmp_path):
+    deck = """* controller image missing
+v1 a 0 pulse(0 1.2 1n 100p 100p 5n 10n)
+a_in [%vd(a 0)] [d_a] logic_in
+.model logic_in adc_bridge in_low=0.6 in_high=0.6
+a_logic [ d_a ] [ d_y ] logic_rtl
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["missing.vvp"]
+.control
+tran 1n 20n
+.endc
+.end
+"""
+    with pytest.raises(sim.SimError, match="co-simulator|unable to open"):
+        sim.run_deck(deck, tmp_path / "run", "missing")
