@@ -5,7 +5,7 @@ CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup rtl rtl-check behavioural test lock loop ring core divider model phase-noise start logic loop-op layout signoff plots clean
+.PHONY: setup rtl rtl-check behavioural test lock loop ring core divider model phase-noise start logic loop-op layout signoff tuning-plot results clean
 
 setup: build/setup.stamp
 
@@ -79,6 +79,19 @@ signoff: setup rtl layout
 	wait $$core || status=1; \
 	cat build/signoff_ring_core.log; \
 	exit $$status
+
+RING_RUNS := build/signoff/fostile/spec/ring
+
+tuning-plot:
+	$(PYTHON) benches/plots.py tuning doc/tuning_curves.png \
+	  "tt, 27 °C=$(RING_RUNS)/tt_1v20_27c_temp_27/ring_tuning.csv" \
+	  "ss, 125 °C=$(RING_RUNS)/ss_1v14_125c_temp_125/ring_tuning.csv" \
+	  "ss, -40 °C=$(RING_RUNS)/ss_1v14_125c_temp_-40/ring_tuning.csv" \
+	  "ff, -40 °C=$(RING_RUNS)/ff_1v26_m40c_temp_-40/ring_tuning.csv" \
+	  "ff, 125 °C=$(RING_RUNS)/ff_1v26_m40c_temp_125/ring_tuning.csv"
+
+results:
+	$(PYTHON) benches/results.py --run "$(RUN)"
 
 clean:
 	rm -rf build

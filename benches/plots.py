@@ -1,5 +1,6 @@
 """PNG plots of the lock transient, the tuning curves and the phase noise by source."""
 
+import csv
 import json
 import pathlib
 import sys
@@ -100,6 +101,25 @@ def plot_tuning(curves_by_corner, path):
     return _save(figure, path)
 
 
+def read_tuning(path, bands=16, top=1023):
+    """(f at fine 0, f at fine top) in MHz of each band, from a ring bench's ring_tuning.csv."""
+    found = {}
+    try:
+        with open(path, newline="") as handle:
+            for entry in csv.DictReader(handle):
+                if entry["note"].startswith("lowest oscillating"):
+                    continue
+                band, fine = int(entry["band"]), int(entry["fine"])
+                if fine in (0, top):
+                    found[(band, fine)] = float(entry["f_mhz"])
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise ValueError("cannot read tuning curves from %s: %s" % (path, error)) from None
+    missing = [(band, fine) for band in range(bands) for fine in (0, top) if (band, fine) not in found]
+    if missing:
+        raise ValueError("%s has no frequency at band %d fine %d" % ((path,) + missing[0]))
+    return [(found[(band, 0)], found[(band, top)]) for band in range(bands)]
+
+
 LABELS = {"ring": "ring", "dac": "DAC", "bias": "bias and vbp line", "prop": "proportional path",
           "dsm": "delta-sigma", "bb": "bang-bang"}
 
@@ -142,9 +162,22 @@ def main(argv):
                          "%s, extracted ring core, 600 MHz, N = 12: estimate %.2f ps rms"
                          % (spectra.get("corner", "corner not given"), spectra["figures_ps"]["total"]))
         return 0
+    if len(argv) >= 4 and argv[1] == "tuning":
+        curves = {}
+        try:
+            for item in argv[3:]:
+                label, _, path = item.partition("=")
+                if not path:
+                    raise ValueError("%s is not LABEL=RING_TUNING_CSV" % item)
+                curves[label] = read_tuning(path)
+        except ValueError as error:
+            print(error, file=sys.stderr)
+            return 1
+        plot_tuning(curves, argv[2])
+        return 0
     if len(argv) != 4 or argv[1] != "lock":
-        print("usage: plots.py lock HISTORY_CSV PNG | plots.py phase-noise SPECTRA_JSON PNG",
-              file=sys.stderr)
+        print("usage: plots.py lock HISTORY_CSV PNG | plots.py phase-noise SPECTRA_JSON PNG"
+              " | plots.py tuning PNG LABEL=RING_TUNING_CSV ...", file=sys.stderr)
         return 2
     try:
         history = np.loadtxt(argv[2], delimiter=",", skiprows=1, ndmin=2)

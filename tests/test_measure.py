@@ -541,6 +541,25 @@ def test_plot_tuning(tmp_path):
     assert path.stat().st_size < 100_000
 
 
+def test_read_tuning_known_curves(tmp_path):
+    path = tmp_path / "ring_tuning.csv"
+    lines = ["band,fine,f_mhz,vring_v,i_ma,note", "0,0,200.5,0.5,0.4,",
+             "0,12,201.0,0.5,0.4,lowest oscillating code of band 0, taken as fmin",
+             "0,1023,290.0,0.6,0.6,", "1,1023,390.0,0.6,0.8,", "1,0,270.0,0.55,0.5,",
+             "1,512,330.0,0.58,0.6,"]
+    path.write_text("\n".join(lines) + "\n")
+    assert plots.read_tuning(path, bands=2) == [(200.5, 290.0), (270.0, 390.0)]
+    path.write_text("\n".join(lines[:3] + lines[4:]) + "\n")
+    with pytest.raises(ValueError, match="band 0 fine 1023"):
+        plots.read_tuning(path, bands=2)
+    path.write_text("\n".join(lines[:2] + ["0,1023,,0.6,0.6,no sustained oscillation"]
+                              + lines[4:]) + "\n")
+    with pytest.raises(ValueError):
+        plots.read_tuning(path, bands=2)
+    with pytest.raises(ValueError):
+        plots.read_tuning(tmp_path / "none.csv")
+
+
 @pytest.mark.parametrize("arguments", [
     ([], [], []), ([0, 1, 2], [1, 2], [600, 600, 600]), ([0, 1], [math.nan, math.nan], [600, 600]),
     ([0, 1], [1, 2], [math.nan, math.nan]), ([0, math.nan], [1, 2], [600, 600]),

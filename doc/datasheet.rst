@@ -1,0 +1,199 @@
+Fostile datasheet
+=================
+
+Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference by N = 6 to 12, so it delivers 300 to 600 MHz in 50 MHz steps, from 1.2 V ±5 % at -40 to 125 °C. A NAND tristate PFD drives a current-steering proportional path that injects charge into the supply node of a three-stage FF-CC ring. A bang-bang detector feeds a digital integral path that sets the segmented PMOS current DAC feeding the same node. The proportional current is a fraction α of the DAC current, so the bandwidth stays near 1.5 to 1.8 MHz at every N. The controller runs at the reference clock. It searches a band and fine word for every N at start-up, keeps the fine word centred as temperature drifts, scales the word at an N step and flags lock, loss of lock, a lost reference and a failed calibration.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Reference
+     - 50 MHz, full-swing CMOS at ``ref_in``
+   * - Division ratio N
+     - 6 to 12, set in CTRL
+   * - Output
+     - 300 to 600 MHz at ``clk_out``, into 200 fF
+   * - Supply
+     - 1.14 to 1.26 V
+   * - Temperature
+     - -40 to 125 °C
+   * - APB clock ``pclk``
+     - independent of the reference
+
+Pins
+----
+
+The IP is the analog top ``fostile`` (``spice/fostile.sp``) and the controller ``fostile_logic`` (``rtl/fostile_logic.sv``). The pins that leave the IP are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Width
+     - Direction
+     - Function
+   * - vdd, vss
+     - 1, 1
+     - supply
+     - 1.2 V supply and ground, shared by the analog blocks and the controller
+   * - ref_in
+     - 1
+     - in
+     - 50 MHz reference
+   * - clk_out
+     - 1
+     - out
+     - PLL output, full swing, drives 200 fF
+   * - rst_n
+     - 1
+     - in
+     - asynchronous power-on reset of the controller, active low
+   * - pclk, presetn
+     - 1, 1
+     - in
+     - APB clock and reset
+   * - psel, penable, pwrite, paddr, pwdata
+     - 1, 1, 1, 8, 32
+     - in
+     - APB slave inputs
+   * - prdata, pready, pslverr
+     - 32, 1, 1
+     - out
+     - APB slave outputs, ``pready`` always high
+   * - lock, lol, ref_lost, cal_fail, busy
+     - 1 each
+     - out
+     - status flags at ``clk_ref``, also in STATUS
+
+The nets between the analog top and the controller (``clk_ref``, ``early``, ``div``, ``band_t``, ``fine``, ``prop_sel``, ``n``, ``pfd_en``, ``hold``, ``holdb``) are internal and listed in ``doc/controller.rst``.
+
+Registers
+---------
+
+The register block is an APB slave at ``pclk`` with 32-bit registers on word addresses. ``doc/registers.rst`` gives every field, and ``driver/fostile.h`` the same map in C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0x00
+     - CTRL
+     - read, write
+     - ``n`` (6 to 12, reset 12), ``prop_sel`` (reset 3)
+   * - 0x04
+     - CMD
+     - write
+     - ``start`` restarts the start-up sequence, ``search`` reruns the band search
+   * - 0x08
+     - STATUS
+     - read
+     - ``lock``, ``lol``, ``ref_lost``, ``cal_fail``, ``busy``, ``pending``
+   * - 0x0C
+     - LIVE
+     - read
+     - live fine word, band and applied N
+   * - 0x10
+     - STATE
+     - read
+     - sequencer state, applied ``prop_sel``, watchdog count
+   * - 0x20 to 0x38
+     - WORD6 to WORD12
+     - read
+     - stored band and fine word of each N
+   * - 0x40 to 0x78
+     - STEP0 to STEP14
+     - read
+     - measured band steps
+
+An access outside the map, a write to a read-only register or a CTRL write with ``n`` outside 6 to 12 asserts ``pslverr`` and changes nothing.
+
+Start-up sequence
+-----------------
+
+1. Power and reference are applied and ``rst_n`` is released. The ring is held and the DAC's ``vbp`` filter is bypassed for its first 65 to 180 µs.
+2. The sequencer waits 512 reference cycles (10.2 µs) for the bias and the DAC to settle, then releases ``hold`` with the DAC at band 0, code 512.
+3. Once the reference has been seen for 32 edges at ``div``, the band search finds a band and fine word for every N (about 5.9 ms in the logic bench) and measures the band steps that temperature can reach.
+4. The loop closes at the N in CTRL. ``busy`` falls, and ``lock`` is set after two good windows of 256 reference cycles.
+
+A driver brings the IP up by writing CTRL with the wanted N and polling STATUS until ``busy`` is low and ``lock`` is high, with a bounded number of polls (``doc/driver.rst``). ``cal_fail`` high at that point means that no band reached some N or a band step was out of range. WORD and STEP then show what was found.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered by
+     - Behaviour
+   * - running
+     - end of start-up
+     - loop closed, fine word recentred across bands without a cycle slip, ``lock`` flagged
+   * - N step (DVFS)
+     - CTRL write of a new ``n`` while running
+     - stored word scaled to the present temperature in about 40 cycles, ratio changed without a glitch, phase error within 1 ns after 3 µs
+   * - search
+     - CMD ``search``, or four bad lock windows in a row
+     - loop opened, band search rerun, then closed again
+   * - lost reference
+     - 32 ``div`` edges without a reference edge
+     - PFD disabled, integral held, ``ref_lost`` set, loop closed again in its acquisition gear once the reference returns
+   * - hold watchdog
+     - 64 reference cycles without a ``div`` edge while released
+     - ``hold`` reapplied and the sequence restarted
+   * - calibration failed
+     - a search that cannot reach an N
+     - loop open, ``cal_fail`` set, until CMD ``start`` or ``search``
+
+Results
+-------
+
+The table lists every row of the specification and the project's own rows, with the worst figure over the corners, temperatures, ratios and samples that the row is judged at. The margin is the distance inside the nearer limit, in the row's unit. The source says where the figure comes from: the loop model (with parameters measured on the netlists at each corner), the schematic, the extracted ring core with the other blocks as schematics, the drawn ring core alone, the RTL in Icarus or the routed controller. Every figure is from the run named at the head of the table.
+
+.. results begin
+.. results end
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Source
+   * - ring core, drawn
+     - 53.08 × 122.70 µm, 6513 µm²
+     - ``layout/ring_core.py``, ``doc/ring_core_layout.rst``
+
+The other analog blocks are not drawn, so the area of the whole IP is not known.
+
+Plots
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Contents
+     - Made by
+   * - ``doc/lock_transient.png``
+     - phase error and frequency through lock and a 5000 ppm reference step, loop on transistors at the typical corner
+     - ``make lock``
+   * - ``doc/phase_noise.png``
+     - phase noise by source at 600 MHz, estimate, typical corner
+     - ``make phase-noise``
+   * - ``doc/ring_core_layout.png``
+     - the drawn ring core
+     - ``make layout``
+
+.. image:: lock_transient.png
+.. image:: phase_noise.png
+.. image:: ring_core_layout.png
