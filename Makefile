@@ -5,7 +5,7 @@ CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup rtl rtl-check behavioural test lock loop ring core divider model phase-noise start logic loop-op layout signoff tuning-plot results clean
+.PHONY: setup rtl rtl-check behavioural test lock loop ring core divider model phase-noise start logic loop-op layout signoff tuning-plot results ramp-overlap clean
 
 setup: build/setup.stamp
 
@@ -89,6 +89,15 @@ tuning-plot:
 	  "ss, -40 °C=$(RING_RUNS)/ss_1v14_125c_temp_-40/ring_tuning.csv" \
 	  "ff, -40 °C=$(RING_RUNS)/ff_1v26_m40c_temp_-40/ring_tuning.csv" \
 	  "ff, 125 °C=$(RING_RUNS)/ff_1v26_m40c_temp_125/ring_tuning.csv"
+
+# the model's temperature ramp with bands narrowed to 15 % overlap, on the parameters that the
+# model bench measured at each corner in the last make signoff
+MODEL_RUNS := build/signoff/fostile/spec/model
+
+ramp-overlap: setup rtl
+	for corner in tt_1v20_27c ss_1v14_125c ff_1v26_m40c; do \
+	  $(PYTHON) benches/ramp_overlap.py $(MODEL_RUNS)/$$corner/params_$$corner.json \
+	    --folder build/ramp_overlap/$$corner || exit 1; done
 
 results:
 	$(PYTHON) benches/results.py --run "$(RUN)"

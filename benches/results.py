@@ -169,9 +169,10 @@ def markdown(entries):
 
 
 def rst(entries):
+    columns = COLUMNS[:1] + (("Meaning", "about"),) + COLUMNS[1:]
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [{key: title for title, key in COLUMNS}] + entries:
-        for position, (_, key) in enumerate(COLUMNS):
+    for row in [{key: title for title, key in columns}] + entries:
+        for position, (_, key) in enumerate(columns):
             lines.append("   %s %s" % ("* -" if position == 0 else "  -", row[key] or "\\-"))
     return "\n".join(lines)
 
@@ -201,9 +202,9 @@ def main(argv=None):
         files = [pathlib.Path(args.build) / config["name"] / "spec" / "values.csv"
                  for config in configs]
         entries = table(configs, files, pending_keys(args.pending))
-        note = "Written by benches/results.py from %s." % args.run
-        for path, body in ((args.datasheet, ".. %s\n\n%s\n" % (note, rst(entries))),
-                           (args.readme, "<!-- %s -->\n\n%s\n" % (note, markdown(entries)))):
+        note = "This table is written by benches/results.py from the figures of %s." % args.run
+        for path, body in ((args.datasheet, "\n%s\n\n%s\n" % (note, rst(entries))),
+                           (args.readme, "\n%s\n\n%s\n" % (note, markdown(entries)))):
             path = pathlib.Path(path)
             text = path.read_text()
             path.write_text(replace_between(text, BEGIN, END, body, path))

@@ -158,6 +158,245 @@ Results
 The table lists every row of the specification and the project's own rows, with the worst figure over the corners, temperatures, ratios and samples that the row is judged at. The margin is the distance inside the nearer limit, in the row's unit. The source says where the figure comes from: the loop model (with parameters measured on the netlists at each corner), the schematic, the extracted ring core with the other blocks as schematics, the drawn ring core alone, the RTL in Icarus or the routed controller. Every figure is from the run named at the head of the table.
 
 .. results begin
+
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit aa9864d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Meaning
+     - Limit
+     - Worst figure
+     - Margin
+     - Worst at
+     - Source
+     - Status
+   * - single_mode_extracted
+     - distinct states reached by the extracted ring core from every start state, driven through the DAC's output conductance at the bottom and top band currents; a start that does not reach sustained oscillation counts as a state of its own
+     - 1 modes
+     - 1 modes
+     - 0
+     - tt_1v20_27c temp=-40
+     - extracted layout
+     - met
+   * - range_low
+     - lowest frequency of the lowest band
+     - ≤ 300 MHz
+     - 257.095 MHz
+     - 42.9
+     - ff_1v26_m40c temp=125
+     - ring_core extracted, other blocks schematic
+     - met
+   * - range_high
+     - highest frequency of the highest band
+     - ≥ 600 MHz
+     - 706.683 MHz
+     - 106.7
+     - ss_1v14_125c temp=-40
+     - ring_core extracted, other blocks schematic
+     - met
+   * - band_overlap
+     - overlap of adjacent bands between 300 and 600 MHz, in percent of a band
+     - ≥ 15 %
+     - 23.4174 %
+     - 8.417
+     - ff_1v26_m40c temp=125
+     - ring_core extracted, other blocks schematic
+     - met
+   * - single_mode
+     - distinct oscillation modes reached from the ring bench's start states
+     - 1
+     - 1
+     - 0
+     - tt_1v20_27c temp=-40
+     - ring_core extracted, other blocks schematic
+     - met
+   * - lock_typical
+     - lock reached and held on transistors, typical corner
+     - ≥ 1
+     - 1
+     - 0
+     - tt_1v20_27c
+     - ring_core extracted, other blocks schematic
+     - met
+   * - lock_corners
+     - lock reached and held on transistors, every corner
+     - ≥ 1
+     - 1
+     - 0
+     - tt_1v20_27c
+     - ring_core extracted, other blocks schematic
+     - met
+   * - ref_spur
+     - reference spur at 600 MHz
+     - ≤ -32 dBc
+     - -43.34 dBc
+     - 11.34
+     - ff_1v26_m40c
+     - ring_core extracted, other blocks schematic
+     - met
+   * - ref_spur_stretch
+     - reference spur at 600 MHz, stretch
+     - ≤ -35 dBc
+     - -43.34 dBc
+     - 8.34
+     - ff_1v26_m40c
+     - ring_core extracted, other blocks schematic
+     - met (stretch)
+   * - static_phase_error
+     - static phase error at the detector in lock, before trim
+     - ≤ 400 ps
+     - 37.33 ps
+     - 362.7
+     - ff_1v26_m40c
+     - ring_core extracted, other blocks schematic
+     - met
+   * - static_phase_error_mismatch
+     - static phase error from detector and pump mismatch, before trim
+     - ≤ 400 ps
+     - 10.1 ps
+     - 389.9
+     - tt_1v20_27c sample 9
+     - schematic
+     - met
+   * - power
+     - supply power at 600 MHz into 200 fF
+     - ≤ 14 mW
+     - 5.778 mW
+     - 8.222
+     - tt_1v20_27c
+     - ring_core extracted, other blocks schematic
+     - met
+   * - model_agreement
+     - model against transistors, response to a frequency step
+     - ≤ 20 %
+     - 116.9 %
+     - -96.9
+     - ff_1v26_m40c
+     - ring_core extracted, other blocks schematic
+     - missed, pending
+   * - bandwidth
+     - closed-loop bandwidth, every N
+     - 1.2 to 3 MHz
+     - 1.502 MHz
+     - 0.302
+     - ss_1v14_125c
+     - model
+     - met
+   * - peaking
+     - jitter-transfer peaking, every N
+     - ≤ 2 dB
+     - 1.59 dB
+     - 0.41
+     - tt_1v20_27c
+     - model
+     - met
+   * - nstep_phase_error
+     - largest phase error at the detector from 3 us after an N step, 6 to 12 and 12 to 6
+     - ≤ 1 ns
+     - 0.4301 ns
+     - 0.5699
+     - ff_1v26_m40c
+     - model
+     - met
+   * - temperature_ramp
+     - loss-of-lock flags through -40 to 125 C ramps at 5 C/ms
+     - ≤ 0
+     - 0
+     - 0
+     - tt_1v20_27c
+     - model
+     - met
+   * - jitter
+     - integrated random jitter, 10 kHz to 25 MHz at 600 MHz (estimate)
+     - ≤ 12 ps
+     - 4.188 ps
+     - 7.812
+     - ss_1v14_125c
+     - model
+     - met
+   * - jitter_stretch
+     - integrated random jitter, stretch (estimate)
+     - ≤ 8 ps
+     - 4.188 ps
+     - 3.812
+     - ss_1v14_125c
+     - model
+     - met (stretch)
+   * - logic_bench
+     - failed checks of the self-checking logic bench
+     - ≤ 0
+     - 0
+     - 0
+     - tt_1v20_27c
+     - RTL
+     - met
+   * - logic_cases
+     - cases run by the logic bench, a calibration that cannot succeed among them
+     - ≥ 6
+     - 11
+     - 5
+     - tt_1v20_27c
+     - RTL
+     - met
+   * - reset_test
+     - outputs unknown after reset
+     - ≤ 0
+     - 0
+     - 0
+     - tt_1v20_27c
+     - RTL
+     - met
+   * - flow_violations
+     - routing and DRC violations of the logic's stock flow
+     - ≤ 0
+     - \-
+     - \-
+     - \-
+     - routed layout
+     - pending
+   * - setup_slack
+     - worst setup slack at slow and fast corners, 5 % derate
+     - ≥ 0 ns
+     - \-
+     - \-
+     - \-
+     - routed layout
+     - pending
+   * - hold_slack
+     - worst hold slack at slow and fast corners, 5 % derate
+     - ≥ 0 ns
+     - \-
+     - \-
+     - \-
+     - routed layout
+     - pending
+   * - start_modes
+     - distinct modes from the start states, at the start-up band and at the top code
+     - 1
+     - 1
+     - 0
+     - tt_1v20_27c sample 1
+     - ring_core extracted, other blocks schematic
+     - met
+   * - start_release_order
+     - phases in the wanted order after the release of hold, at the start-up band and at the top code
+     - ≥ 1
+     - 1
+     - 0
+     - tt_1v20_27c sample 1
+     - ring_core extracted, other blocks schematic
+     - met
+   * - start_top_frequency
+     - frequency after the release of hold at the top code
+     - ≥ 600 MHz
+     - 821.641 MHz
+     - 221.6
+     - tt_1v20_27c sample 3
+     - ring_core extracted, other blocks schematic
+     - met
+
 .. results end
 
 Area

@@ -107,5 +107,5 @@ def test_main_writes_both_tables(tmp_path):
     assert "| range_high | ≥ 600 MHz | 706.7 MHz | 106.7 |" in readme.read_text()
     assert "| jitter | ≤ 12 ps |  |  |  | model | pending |" in readme.read_text()
     assert "   * - single_mode_extracted" in sheet.read_text()
-    assert "from run X" in sheet.read_text()
+    assert "figures of run X." in sheet.read_text()
     assert results.main(argv[:2] + ["--build", str(tmp_path / "none")] + argv[4:]) == 1

@@ -20,28 +20,42 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. All figures below come from one run of `.ci/run` in a clean clone with an empty HOME, on commit "Pending list: the extracted ring core keeps one mode at every corner and temperature" (87.9 minutes in all, with the spec check of `signoff/fostile.toml` taking 45.7 and its three planted faults 37.6). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner.
 
-| Row | Limit | Figure | Source | Status |
-|---|---|---|---|---|
-| range_low | ≤ 300 MHz | 257.1 MHz (ff, 125 °C) | ring bench, extracted ring core | met |
-| range_high | ≥ 600 MHz | 706.7 MHz (ss, -40 °C) | ring bench, extracted ring core | met |
-| band_overlap | ≥ 15 % | 23.4 % (ff, 125 °C) | ring bench, extracted ring core | met |
-| single_mode | 1 | 1 at every corner and temperature | ring bench, extracted ring core | met |
-| single_mode_extracted | 1 | 1 at every corner and temperature | core bench, extracted ring core alone | met |
-| lock_typical | 1 | 1, from -3.29 ns | loop bench, extracted ring core | met |
-| lock_corners | 1 at every corner | 1 at tt, ss and ff | loop bench, extracted ring core | met |
-| ref_spur | ≤ -32 dBc | -43.3 dBc (ff, from the run) | loop bench, extracted ring core, with detector mismatch | met |
-| static_phase_error | ≤ 400 ps | 37.3 ps (ff) | loop bench, extracted ring core | met |
-| static_phase_error_mismatch | ≤ 400 ps | 10.1 ps | detector bench, schematic, 16 samples | met |
-| power | ≤ 14 mW | 5.78 mW | loop bench, extracted ring core | met |
-| model_agreement | ≤ 20 % | 92.0 % (tt) to 116.9 % (ff) | loop bench, model against transistors | unmet, pending |
-| bandwidth | 1.2 to 3 MHz | 1.502 (ss) to 1.847 MHz (ff) over N = 6 to 12 | model | met |
-| peaking | ≤ 2 dB | 1.590 dB (tt) | model | met |
-| nstep_phase_error | ≤ 1 ns | 0.430 ns (ff) | model | met |
-| temperature_ramp | 0 | 0 at every corner | model | met |
-| jitter | ≤ 12 ps | 3.95 ps (tt), 4.19 (ss), 3.74 (ff), estimate | model bench: ISF and `.noise` of the extracted ring core, `.noise` of the bias, DAC and proportional path, quantisation from the model, shaped by the model's loop | met |
-| logic_bench, logic_cases | 0, ≥ 6 | 0 failures in 11 cases | logic bench (RTL and model) | met |
-| reset_test | 0 | 0 | logic bench (Icarus) | met |
-| flow rows | | flow not built yet | | pending |
+<!-- results begin -->
+
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit aa9864d.
+
+| Row | Limit | Worst figure | Margin | Worst at | Source | Status |
+|---|---|---|---|---|---|---|
+| single_mode_extracted | 1 modes | 1 modes | 0 | tt_1v20_27c temp=-40 | extracted layout | met |
+| range_low | ≤ 300 MHz | 257.095 MHz | 42.9 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
+| range_high | ≥ 600 MHz | 706.683 MHz | 106.7 | ss_1v14_125c temp=-40 | ring_core extracted, other blocks schematic | met |
+| band_overlap | ≥ 15 % | 23.4174 % | 8.417 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
+| single_mode | 1 | 1 | 0 | tt_1v20_27c temp=-40 | ring_core extracted, other blocks schematic | met |
+| lock_typical | ≥ 1 | 1 | 0 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
+| lock_corners | ≥ 1 | 1 | 0 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
+| ref_spur | ≤ -32 dBc | -43.34 dBc | 11.34 | ff_1v26_m40c | ring_core extracted, other blocks schematic | met |
+| ref_spur_stretch | ≤ -35 dBc | -43.34 dBc | 8.34 | ff_1v26_m40c | ring_core extracted, other blocks schematic | met (stretch) |
+| static_phase_error | ≤ 400 ps | 37.33 ps | 362.7 | ff_1v26_m40c | ring_core extracted, other blocks schematic | met |
+| static_phase_error_mismatch | ≤ 400 ps | 10.1 ps | 389.9 | tt_1v20_27c sample 9 | schematic | met |
+| power | ≤ 14 mW | 5.778 mW | 8.222 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
+| model_agreement | ≤ 20 % | 116.9 % | -96.9 | ff_1v26_m40c | ring_core extracted, other blocks schematic | missed, pending |
+| bandwidth | 1.2 to 3 MHz | 1.502 MHz | 0.302 | ss_1v14_125c | model | met |
+| peaking | ≤ 2 dB | 1.59 dB | 0.41 | tt_1v20_27c | model | met |
+| nstep_phase_error | ≤ 1 ns | 0.4301 ns | 0.5699 | ff_1v26_m40c | model | met |
+| temperature_ramp | ≤ 0 | 0 | 0 | tt_1v20_27c | model | met |
+| jitter | ≤ 12 ps | 4.188 ps | 7.812 | ss_1v14_125c | model | met |
+| jitter_stretch | ≤ 8 ps | 4.188 ps | 3.812 | ss_1v14_125c | model | met (stretch) |
+| logic_bench | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
+| logic_cases | ≥ 6 | 11 | 5 | tt_1v20_27c | RTL | met |
+| reset_test | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
+| flow_violations | ≤ 0 |  |  |  | routed layout | pending |
+| setup_slack | ≥ 0 ns |  |  |  | routed layout | pending |
+| hold_slack | ≥ 0 ns |  |  |  | routed layout | pending |
+| start_modes | 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
+| start_release_order | ≥ 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
+| start_top_frequency | ≥ 600 MHz | 821.641 MHz | 221.6 | tt_1v20_27c sample 3 | ring_core extracted, other blocks schematic | met |
+
+<!-- results end -->
 
 The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. With the schematic's own device setting, a hand-run deck on an earlier drawing of the core gave 0.79 of the bare schematic, about a fifth of the frequency lost to wiring. That deck was not run on the present drawing.
 
