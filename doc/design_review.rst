@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The recentring window of codes 128 to 895 equals a band step of 768 codes at 25 % overlap, and at 15 % overlap the step is 870 codes, so the band toggles every cycle and holds 1.1 ns at N = 12.
      - high
      - Thresholds at 512 ± (S/2 + 32) on the undithered accumulator with S measured for each N. Calibration fails if S exceeds 900 codes.
-     - Recentring in ``rtl/fostile_logic.sv``. Model bench ramps from -40 to 125 °C and back at 5 °C/ms (``model.ramp_lol_flags``), and the logic bench's ``temperature_ramp`` case with the measured S. The ramp with bands at 15 % overlap is not run: ``ramp_15pct_overlap``.
+     - Recentring in ``rtl/fostile_logic.sv``. Model bench ramps from -40 to 125 °C and back at 5 °C/ms (``model.ramp_lol_flags``), and the logic bench's ``temperature_ramp`` case with the measured S. The same ramp with the bands narrowed to 15 % overlap, outside CI (``make ramp-overlap``, ``doc/model.rst``): no loss-of-lock flag at any corner.
    * - DR-3
      - The beta multiplier's overdrive grows as 1/(µR), so at ss and 125 °C the DAC and UP sources enter triode, take 11 to 37 % of each proportional pulse and lower the bandwidth below 1.2 MHz.
      - high

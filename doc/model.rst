@@ -143,9 +143,47 @@ The figures below come from the model, from one ``signoff sim signoff/fostile.to
      - 11.70
      - 16.46
 
-The steps at 125 °C after band search at -40 °C miss the specification's 1 ns. The word that the logic scales from the search misses the frequency by about 7 to 8 % at the typical and slow corners, which the proportional path holds as 6 to 9 ns. The analysis and the attempts are in ``doc/attempts.rst``.
+These figures predate the faster acquisition gear. In that run the steps at 125 °C after band search at -40 °C missed the specification's 1 ns. The word that the logic scales from the search misses the frequency by about 7 to 8 % at the typical and slow corners, which the proportional path holds as 6 to 9 ns. The analysis and the attempts are in ``doc/attempts.rst``.
 
-The temperature ramp with bands at 15 % overlap is not run by the bench. It would add a second ramp job of about 6 minutes, which the 20 minutes a corner do not hold beside the two jobs of two simulators.
+The bench's ramp runs with the bands as measured, 23.7 to 24.2 % overlap. The specification allows 15 %, where a band step is about 860 codes and the recentring thresholds lie closest together, so ``make ramp-overlap`` runs the same ramp job outside CI on a copy of each corner's parameters with the fine LSB narrowed until the least overlap over -40, 27 and 125 °C is 15.0 % (``benches/ramp_overlap.py``). The band currents stay as measured. It takes 8 to 10 minutes a corner and is not part of the model bench, which has no core to spare for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - overlap as measured, least over temperature
+     - 23.96 %
+     - 24.04 %
+     - 23.70 %
+   * - fine LSB scaled by
+     - 0.8898
+     - 0.8892
+     - 0.8915
+   * - ramp_lol_flags
+     - 0
+     - 0
+     - 0
+   * - largest phase error during the ramps, N = 12 up and N = 6 down
+     - 8.4 ps, 10.3 ps
+     - 41.2 ps, 25.7 ps
+     - 6.8 ps, 34.9 ps
+   * - band at the end of each ramp
+     - 8, 2
+     - 10, 3
+     - 6, 1
+   * - nstep_phase_error_ns, worst of the five steps
+     - 0.300
+     - 0.248
+     - 0.401
+   * - minutes
+     - 9.5
+     - 9.4
+     - 8.4
+
+These figures come from the model, run on the parameter files that ``measure_all`` wrote at each corner in the clean-clone ``.ci/run`` of commit aa9864d (ring core extracted, other blocks schematic), narrowed as above.
 
 Comparison with transistors
 ---------------------------
