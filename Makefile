@@ -5,7 +5,7 @@ CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup rtl rtl-check behavioural test lock loop ring core divider model phase-noise start logic loop-op layout signoff plots clean
+.PHONY: setup rtl rtl-check driver behavioural test lock loop ring core divider model phase-noise start logic loop-op layout signoff plots clean
 
 setup: build/setup.stamp
 
@@ -32,7 +32,13 @@ behavioural: rtl
 	for name in fast_early slow_late step_down step_up; do \
 	  $(PYTHON) benches/behavioural/run_loop.py $$name --dir build/behavioural || exit 1; done
 
-test: setup rtl
+driver: build/driver/libfostile.so
+
+build/driver/libfostile.so: driver/fostile.c driver/fostile.h
+	mkdir -p $(@D)
+	g++ -O2 -fPIC -shared -Wall -Wextra -Werror -o $@ driver/fostile.c
+
+test: setup rtl driver
 	$(PYTHON) -m pytest -q tests tb benches/behavioural
 
 lock: setup rtl layout
