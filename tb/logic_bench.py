@@ -20,7 +20,8 @@ CASES = ["register_block", "cold_start", "n_steps", "lock_loss_rerun", "temperat
          "calibration_wide_step", "reset_mid_run", "watchdog"]
 
 
-def run_cases(rtl_folder=icarus.RTL, names=None, work=None):
+def run_cases(rtl_folder=icarus.RTL, names=None, work=None, module=CASE_MODULE, cases=CASES,
+              environment=None):
     """Results of the cocotb cases, one dict a case; a simulation that cannot run raises."""
     from cocotb_tools.runner import get_runner
 
@@ -30,7 +31,7 @@ def run_cases(rtl_folder=icarus.RTL, names=None, work=None):
     sources = icarus.rtl_sources(rtl_folder)
     if not any(path.name == "fostile_logic.sv" for path in sources):
         raise icarus.TestbenchError("no fostile_logic.sv in %s" % rtl_folder)
-    with tempfile.TemporaryDirectory(prefix="logic_bench_") as scratch:
+    with tempfile.TemporaryDirectory(prefix=module + "_") as scratch:
         folder = pathlib.Path(work or scratch)
         folder.mkdir(parents=True, exist_ok=True)
         results = folder / "cases.json"
@@ -40,23 +41,23 @@ def run_cases(rtl_folder=icarus.RTL, names=None, work=None):
         runner.build(sources=sources, hdl_toplevel="fostile_logic", build_dir=folder / "build",
                      always=True, log_file=folder / "build.log")
         paths = [str(ROOT / "tb"), str(ROOT), str(ROOT / "tests" / "cases")]
-        environment = {"PYTHONPATH": os.pathsep.join(paths + [os.environ.get("PYTHONPATH", "")]),
-                       "FOSTILE_RESULTS": str(results)}
+        extra = {"PYTHONPATH": os.pathsep.join(paths + [os.environ.get("PYTHONPATH", "")]),
+                 "FOSTILE_RESULTS": str(results), **(environment or {})}
         if names:
-            environment["FOSTILE_CASES"] = ",".join(names)
-        runner.test(test_module=CASE_MODULE, hdl_toplevel="fostile_logic", seed=1,
-                    build_dir=folder / "build", test_dir=folder, extra_env=environment,
+            extra["FOSTILE_CASES"] = ",".join(names)
+        runner.test(test_module=module, hdl_toplevel="fostile_logic", seed=1,
+                    build_dir=folder / "build", test_dir=folder, extra_env=extra,
                     log_file=folder / "cases.log")
         if not results.is_file():
             raise icarus.TestbenchError("the cases wrote no results; see %s" % (folder / "cases.log"))
         parsed = json.loads(results.read_text())
-    return check_results(parsed, names)
+    return check_results(parsed, names, cases)
 
 
-def check_results(parsed, names=None):
-    if names and any(name not in CASES for name in names):
-        raise icarus.TestbenchError("no case named %s" % ", ".join(n for n in names if n not in CASES))
-    expected = [name for name in CASES if not names or name in names]
+def check_results(parsed, names=None, cases=CASES):
+    if names and any(name not in cases for name in names):
+        raise icarus.TestbenchError("no case named %s" % ", ".join(n for n in names if n not in cases))
+    expected = [name for name in cases if not names or name in names]
     if not isinstance(parsed, list) or any(not isinstance(entry, dict) for entry in parsed):
         raise icarus.TestbenchError("garbled case results")
     seen = [entry.get("case") for entry in parsed]

@@ -1,0 +1,368 @@
+"""Cases of the driver bench: the C driver through ctypes, its bus the APB of fostile_logic."""
+
+import ctypes
+import math
+import os
+import pathlib
+import sys
+import traceback
+
+import cocotb
+from cocotb.task import bridge, resume
+from cocotb.triggers import RisingEdge, Timer
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import regmap  # noqa: E402
+from logic_cases import F_REF, CaseFailure, Bench, bench_case, bench_params, check  # noqa: E402
+
+LIBRARY = HERE.parent / "build" / "driver" / "libfostile.so"
+WORD_TOLERANCE_HZ = 2e6
+LOCKED_ERROR = 300e-12
+STEP_ERROR = 1e-9
+POLL_US = 10
+REFERENCE_POLLS = 100
+
+READ32 = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32,
+                          ctypes.POINTER(ctypes.c_uint32))
+WRITE32 = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32, ctypes.c_uint32)
+WAIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32)
+
+
+class BusCallbacks(ctypes.Structure):
+    _fields_ = [("read32", READ32), ("write32", WRITE32), ("wait", WAIT),
+                ("context", ctypes.c_void_p)]
+
+
+def load_library():
+    path = pathlib.Path(os.environ.get("FOSTILE_DRIVER", LIBRARY))
+    if not path.is_file():
+        raise CaseFailure("no driver library at %s" % path)
+    library = ctypes.CDLL(str(path))
+    library.fostile_result_name.restype = ctypes.c_char_p
+    library.fostile_result_name.argtypes = [ctypes.c_int]
+    library.fostile_handle_size.restype = ctypes.c_uint32
+    library.fostile_init.argtypes = [ctypes.c_void_p, ctypes.POINTER(BusCallbacks),
+                                     ctypes.c_uint32]
+    for name in ("bring_up", "set_ratio"):
+        getattr(library, "fostile_" + name).argtypes = [ctypes.c_void_p, ctypes.c_uint32]
+    for name in ("search", "check"):
+        getattr(library, "fostile_" + name).argtypes = [ctypes.c_void_p]
+    for name in ("status", "reference_losses"):
+        getattr(library, "fostile_" + name).restype = ctypes.c_uint32
+        getattr(library, "fostile_" + name).argtypes = [ctypes.c_void_p]
+    return library
+
+
+class Driver:
+    """The library with Python callbacks that run APB transfers and waits in simulation time."""
+
+    def __init__(self, bench, base=0):
+        self.library = load_library()
+        self.codes = {}
+        for code in range(16):
+            name = self.library.fostile_result_name(code).decode()
+            if name != "unknown":
+                self.codes[name] = code
+        self.bench = bench
+        self.transfers = []
+        self.waited_us = 0
+        self.errors = []
+        self.handle = ctypes.create_string_buffer(self.library.fostile_handle_size())
+        self.callbacks = BusCallbacks(READ32(self._read), WRITE32(self._write),
+                                      WAIT(self._wait), None)
+        self._transfer = resume(bench.apb.transfer)
+        self._sleep = resume(self._idle)
+        self.selects = 0
+        cocotb.start_soon(self._count_selects())
+        self.base = base
+
+    async def _count_selects(self):
+        while True:
+            await RisingEdge(self.bench.dut.psel)
+            self.selects += 1
+
+    async def _idle(self, microseconds):
+        await Timer(microseconds, unit="us")
+
+    # callbacks run in the bridge thread and must never raise into C
+    def _read(self, _context, address, data):
+        try:
+            value, error = self._transfer(address)
+            self.transfers.append(("read", address, value, error))
+            data[0] = value
+            return int(error)
+        except Exception:
+            self.errors.append(traceback.format_exc())
+            return -1
+
+    def _write(self, _context, address, value):
+        try:
+            _, error = self._transfer(address, value)
+            self.transfers.append(("write", address, value, error))
+            return int(error)
+        except Exception:
+            self.errors.append(traceback.format_exc())
+            return -1
+
+    def _wait(self, _context, microseconds):
+        try:
+            self._sleep(microseconds)
+            self.waited_us += microseconds
+            return 0
+        except Exception:
+            self.errors.append(traceback.format_exc())
+            return -1
+
+    def code(self, name):
+        return self.codes[name]
+
+    def name(self, code):
+        return self.library.fostile_result_name(code).decode()
+
+    async def call(self, function, *args):
+        """Run one driver function in a bridge thread; its result name and the cycles it took."""
+        harness = self.bench.harness
+        start = harness.cycle
+        target = getattr(self.library, "fostile_" + function)
+
+        @bridge
+        def blocking():
+            return target(*args)
+
+        result = await blocking()
+        check(not self.errors, "a callback failed:\n%s" % "\n".join(self.errors))
+        return self.name(result), harness.cycle - start
+
+    async def init(self, base=None):
+        result, _ = await self.call("init", self.handle, ctypes.byref(self.callbacks),
+                                    self.base if base is None else base)
+        return result
+
+    def losses(self):
+        return self.library.fostile_reference_losses(self.handle)
+
+
+def expect(result, wanted, what):
+    check(result == wanted, "%s returned %s, expected %s" % (what, result, wanted))
+
+
+async def loop_state(bench, ratio):
+    """Register and loop state of a loop that the driver reported locked at ratio."""
+    apb = bench.apb
+    check(bench.port("lock") == 1 and bench.port("lol") == 0, "lock not held at N = %d" % ratio)
+    check(bench.port("busy") == 0 and bench.port("cal_fail") == 0, "busy or failed at N = %d" % ratio)
+    check(bench.port("n") == ratio, "ratio %d applied, not %d" % (bench.port("n"), ratio))
+    status = await apb.read("STATUS")
+    check(regmap.field("STATUS", "lock", status) == 1, "STATUS shows no lock")
+    check(regmap.field("STATUS", "pending", status) == 0, "a write still pending")
+    check(await apb.field("CTRL", "n") == ratio, "CTRL.n is not %d" % ratio)
+    check(await apb.field("LIVE", "n") == ratio, "LIVE.n is not %d" % ratio)
+    check(await apb.field("STATE", "state") == 5, "sequencer not running")
+    harness = bench.harness
+    start = harness.cycle
+    await bench.cycles(200)
+    errors = [abs(value) for value in harness.errors[start:] if not math.isnan(value)]
+    check(errors and max(errors) < LOCKED_ERROR,
+          "phase error %.0f ps at N = %d" % (max(errors or [math.inf]) * 1e12, ratio))
+    code = harness.words[-1]
+    offset = bench.frequency(code >> 10, code & 1023) - ratio * F_REF
+    check(abs(offset) <= WORD_TOLERANCE_HZ, "word off by %.2f MHz at N = %d" % (offset / 1e6, ratio))
+    return max(errors)
+
+
+async def bring_up(bench, ratio):
+    """Reset, then the driver's bring-up at ratio; the driver and its cycles."""
+    await bench.power_up(bench_params())
+    await bench.cycles(10)
+    driver = Driver(bench)
+    expect(await driver.init(), "ok", "init")
+    before = len(driver.transfers)
+    result, _ = await driver.call("set_ratio", driver.handle, ratio)
+    expect(result, "busy", "set_ratio during start-up")
+    check([kind for kind, *_ in driver.transfers[before:]] == ["read"],
+          "set_ratio during start-up made other transfers than one STATUS read")
+    result, cycles = await driver.call("bring_up", driver.handle, ratio)
+    expect(result, "ok", "bring_up(%d)" % ratio)
+    worst = await loop_state(bench, ratio)
+    return driver, "bring-up %d cycles, %d polls, %.0f ps" % (cycles, len(driver.transfers),
+                                                              worst * 1e12)
+
+
+async def step(bench, driver, ratio):
+    harness = bench.harness
+    start = harness.cycle
+    rises = harness.lol_rises
+    result, cycles = await driver.call("set_ratio", driver.handle, ratio)
+    expect(result, "ok", "set_ratio(%d)" % ratio)
+    check(harness.lol_rises == rises, "loss of lock at the step to %d" % ratio)
+    changes = [cycle for cycle, value in harness.ratio_changes if value == ratio and cycle >= start]
+    check(changes, "ratio %d never applied" % ratio)
+    late = [abs(value) for value in harness.errors[changes[0] + 150:] if not math.isnan(value)]
+    check(late and max(late) <= STEP_ERROR, "phase error %.0f ps from 3 us after the step to %d"
+          % (max(late or [math.inf]) * 1e12, ratio))
+    await loop_state(bench, ratio)
+    return "step to %d in %d cycles, %.0f ps from 3 us" % (ratio, cycles, max(late) * 1e12)
+
+
+@bench_case
+async def bring_up_6_step_up(bench):
+    driver, note = await bring_up(bench, 6)
+    return note + "; " + await step(bench, driver, 12)
+
+
+@bench_case
+async def bring_up_7(bench):
+    return (await bring_up(bench, 7))[1]
+
+
+@bench_case
+async def bring_up_8(bench):
+    return (await bring_up(bench, 8))[1]
+
+
+@bench_case
+async def bring_up_9_lost_reference(bench):
+    driver, note = await bring_up(bench, 9)
+    harness = bench.harness
+
+    # reference back within the bound
+    harness.lose_reference()
+    waited = await bench.until(lambda: bench.port("ref_lost") == 1, 200, every=4)
+    check(waited is not None, "lost reference not flagged")
+
+    async def restore(cycles):
+        await bench.cycles(cycles)
+        harness.restore_reference()
+
+    cocotb.start_soon(restore(1000))
+    result, cycles = await driver.call("check", driver.handle)
+    expect(result, "reference recovered", "check with the reference back after 20 us")
+    check(driver.losses() == 1, "%d losses counted" % driver.losses())
+    check(bench.port("ref_lost") == 0, "flag still set after the driver saw the return")
+    await loop_state(bench, 9)
+    recovered = cycles
+
+    # reference away past the bound
+    harness.lose_reference()
+    waited = await bench.until(lambda: bench.port("ref_lost") == 1, 200, every=4)
+    check(waited is not None, "second loss not flagged")
+    result, cycles = await driver.call("check", driver.handle)
+    expect(result, "reference lost", "check with the reference away")
+    bound = REFERENCE_POLLS * POLL_US * 1e-6 * F_REF
+    check(bound <= cycles <= 1.1 * bound, "gave up after %d cycles, bound %d" % (cycles, bound))
+    status = await bench.apb.read("STATUS")
+    check(regmap.field("STATUS", "ref_lost", status) == 1, "STATUS does not show the loss")
+    harness.restore_reference()
+    result, _ = await driver.call("check", driver.handle)
+    expect(result, "reference recovered", "check after the late return")
+    await loop_state(bench, 9)
+    check(bench.port("busy") == 0, "search after a lost reference")
+    return note + "; recovered in %d cycles, gave up after %d" % (recovered, cycles)
+
+
+@bench_case
+async def bring_up_10(bench):
+    return (await bring_up(bench, 10))[1]
+
+
+@bench_case
+async def bring_up_11(bench):
+    return (await bring_up(bench, 11))[1]
+
+
+@bench_case
+async def bring_up_12_step_down(bench):
+    driver, note = await bring_up(bench, 12)
+    return note + "; " + await step(bench, driver, 6)
+
+
+@bench_case
+async def calibration_failure(bench):
+    await bench.power_up(bench_params(ring_scale=0.7))
+    await bench.cycles(10)
+    driver = Driver(bench)
+    expect(await driver.init(), "ok", "init")
+    result, cycles = await driver.call("bring_up", driver.handle, 12)
+    expect(result, "calibration failed", "bring_up with the ring 30 % slow")
+    check(bench.port("cal_fail") == 1 and bench.port("busy") == 0, "controller shows no failure")
+    check(bench.port("pfd_en") == 0 and bench.port("lock") == 0, "loop closed after a failure")
+    await bench.cycles(400)
+    check(await bench.apb.field("STATE", "state") == 7, "sequencer not in the failed state")
+    before = len(driver.transfers)
+    result, _ = await driver.call("set_ratio", driver.handle, 6)
+    expect(result, "calibration failed", "set_ratio after a failure")
+    check(not any(kind == "write" for kind, *_ in driver.transfers[before:]),
+          "set_ratio wrote after a failure")
+
+    # a search command from the failed state restarts the whole sequence
+    rises = []
+
+    async def busy_rises():
+        while True:
+            await RisingEdge(bench.dut.busy)
+            rises.append(bench.harness.cycle)
+
+    cocotb.start_soon(busy_rises())
+    result, again = await driver.call("search", driver.handle)
+    expect(result, "calibration failed", "search with the ring 30 % slow")
+    check(rises, "the search command started no search")
+    check(bench.port("cal_fail") == 1 and bench.port("pfd_en") == 0, "loop closed after the rerun")
+    return "failure reported after %d cycles, and after %d on the rerun" % (cycles, again)
+
+
+@bench_case
+async def bad_arguments(bench):
+    await bench.power_up(bench_params())
+    await bench.cycles(10)
+    apb = bench.apb
+    driver = Driver(bench)
+    library = driver.library
+    before = {name: await apb.read(name) for name in sorted(regmap.WRITABLE)}
+    selects = driver.selects
+
+    empty = BusCallbacks()
+    partial = BusCallbacks(driver.callbacks.read32, WRITE32(), driver.callbacks.wait, None)
+    for handle, callbacks, what in ((None, ctypes.byref(driver.callbacks), "a null handle"),
+                                    (driver.handle, None, "null callbacks"),
+                                    (driver.handle, ctypes.byref(empty), "empty callbacks"),
+                                    (driver.handle, ctypes.byref(partial), "no write callback")):
+        result, _ = await driver.call("init", handle, callbacks, 0)
+        expect(result, "bad argument", "init with %s" % what)
+    result, _ = await driver.call("bring_up", driver.handle, 12)
+    expect(result, "bad argument", "bring_up on a handle whose init failed")
+
+    expect(await driver.init(), "ok", "init")
+    calls = [("bring_up", ratio) for ratio in (0, 5, 13, 15, 0xffffffff)]
+    calls += [("set_ratio", ratio) for ratio in (5, 13)]
+    for function, ratio in calls:
+        result, _ = await driver.call(function, driver.handle, ratio)
+        expect(result, "bad argument", "%s(%d)" % (function, ratio))
+    for function, args in (("bring_up", (None, 12)), ("set_ratio", (None, 9)), ("search", (None,)),
+                           ("check", (None,))):
+        result, _ = await driver.call(function, *args)
+        expect(result, "bad argument", "%s with a null handle" % function)
+
+    check(not driver.transfers, "bus transfers on bad arguments: %r" % driver.transfers[:4])
+    check(driver.selects == selects, "psel rose %d times" % (driver.selects - selects))
+    check(driver.waited_us == 0, "the driver waited on bad arguments")
+    await bench.cycles(20)
+    after = {name: await apb.read(name) for name in sorted(regmap.WRITABLE)}
+    check(after == before, "registers changed: %r to %r" % (before, after))
+    check(before["CTRL"] == regmap.RESET["CTRL"], "CTRL %#x is not its reset value" % before["CTRL"])
+    check(await apb.field("STATUS", "pending") == 0, "a write pending")
+    check(library.fostile_handle_size() > 0, "no handle size")
+    return "%d calls refused" % (len(calls) + 9)
+
+
+@bench_case
+async def bus_error(bench):
+    await bench.power_up(bench_params())
+    await bench.cycles(10)
+    driver = Driver(bench, base=0x80)
+    expect(await driver.init(), "ok", "init at an unmapped base")
+    result, _ = await driver.call("bring_up", driver.handle, 12)
+    expect(result, "bus error", "bring_up at an unmapped base")
+    check(driver.transfers == [("read", 0x80, 0, True)],
+          "transfers after the error: %r" % driver.transfers)
+    check(await bench.apb.read("CTRL") == regmap.RESET["CTRL"], "CTRL changed")
