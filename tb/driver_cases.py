@@ -13,45 +13,23 @@ from cocotb.triggers import RisingEdge, Timer
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import driver_binding  # noqa: E402
 import regmap  # noqa: E402
-from logic_cases import F_REF, CaseFailure, Bench, bench_case, bench_params, check  # noqa: E402
+from driver_binding import WRITE32, BusCallbacks  # noqa: E402
+from logic_cases import F_REF, CaseFailure, bench_case, bench_params, check  # noqa: E402
 
-LIBRARY = HERE.parent / "build" / "driver" / "libfostile.so"
-WORD_TOLERANCE_HZ = 2e6
 LOCKED_ERROR = 300e-12
+WORD_TOLERANCE_HZ = 2e6
 STEP_ERROR = 1e-9
 POLL_US = 10
 REFERENCE_POLLS = 100
 
-READ32 = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32,
-                          ctypes.POINTER(ctypes.c_uint32))
-WRITE32 = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32, ctypes.c_uint32)
-WAIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32)
-
-
-class BusCallbacks(ctypes.Structure):
-    _fields_ = [("read32", READ32), ("write32", WRITE32), ("wait", WAIT),
-                ("context", ctypes.c_void_p)]
-
 
 def load_library():
-    path = pathlib.Path(os.environ.get("FOSTILE_DRIVER", LIBRARY))
-    if not path.is_file():
-        raise CaseFailure("no driver library at %s" % path)
-    library = ctypes.CDLL(str(path))
-    library.fostile_result_name.restype = ctypes.c_char_p
-    library.fostile_result_name.argtypes = [ctypes.c_int]
-    library.fostile_handle_size.restype = ctypes.c_uint32
-    library.fostile_init.argtypes = [ctypes.c_void_p, ctypes.POINTER(BusCallbacks),
-                                     ctypes.c_uint32]
-    for name in ("bring_up", "set_ratio"):
-        getattr(library, "fostile_" + name).argtypes = [ctypes.c_void_p, ctypes.c_uint32]
-    for name in ("search", "check"):
-        getattr(library, "fostile_" + name).argtypes = [ctypes.c_void_p]
-    for name in ("status", "reference_losses"):
-        getattr(library, "fostile_" + name).restype = ctypes.c_uint32
-        getattr(library, "fostile_" + name).argtypes = [ctypes.c_void_p]
-    return library
+    try:
+        return driver_binding.load(os.environ.get("FOSTILE_DRIVER", driver_binding.LIBRARY))
+    except OSError as error:
+        raise CaseFailure(str(error))
 
 
 class Driver:
@@ -59,18 +37,14 @@ class Driver:
 
     def __init__(self, bench, base=0):
         self.library = load_library()
-        self.codes = {}
-        for code in range(16):
-            name = self.library.fostile_result_name(code).decode()
-            if name != "unknown":
-                self.codes[name] = code
+        self.names = driver_binding.result_names(self.library)
         self.bench = bench
         self.transfers = []
         self.waited_us = 0
         self.errors = []
         self.handle = ctypes.create_string_buffer(self.library.fostile_handle_size())
-        self.callbacks = BusCallbacks(READ32(self._read), WRITE32(self._write),
-                                      WAIT(self._wait), None)
+        self.callbacks = BusCallbacks(driver_binding.READ32(self._read), WRITE32(self._write),
+                                      driver_binding.WAIT(self._wait), None)
         self._transfer = resume(bench.apb.transfer)
         self._sleep = resume(self._idle)
         self.selects = 0
@@ -114,11 +88,8 @@ class Driver:
             self.errors.append(traceback.format_exc())
             return -1
 
-    def code(self, name):
-        return self.codes[name]
-
     def name(self, code):
-        return self.library.fostile_result_name(code).decode()
+        return self.names.get(code, "code %d" % code)
 
     async def call(self, function, *args):
         """Run one driver function in a bridge thread; its result name and the cycles it took."""
@@ -185,8 +156,8 @@ async def bring_up(bench, ratio):
     result, cycles = await driver.call("bring_up", driver.handle, ratio)
     expect(result, "ok", "bring_up(%d)" % ratio)
     worst = await loop_state(bench, ratio)
-    return driver, "bring-up %d cycles, %d polls, %.0f ps" % (cycles, len(driver.transfers),
-                                                              worst * 1e12)
+    return driver, "bring-up %d cycles, %d transfers, %.0f ps" % (cycles, len(driver.transfers),
+                                                                  worst * 1e12)
 
 
 async def step(bench, driver, ratio):
@@ -267,8 +238,27 @@ async def bring_up_10(bench):
 
 
 @bench_case
-async def bring_up_11(bench):
-    return (await bring_up(bench, 11))[1]
+async def bring_up_11_search(bench):
+    driver, note = await bring_up(bench, 11)
+    await bench.cycles(400)
+    before = await bench.apb.read("WORD11")
+    rises = []
+
+    async def busy_rises():
+        while True:
+            await RisingEdge(bench.dut.busy)
+            rises.append(bench.harness.cycle)
+
+    cocotb.start_soon(busy_rises())
+    result, cycles = await driver.call("search", driver.handle)
+    expect(result, "ok", "search at N = 11")
+    check(len(rises) == 1, "%d searches ran" % len(rises))
+    check(("write", 0x04, 2, False) in driver.transfers, "no search command written")
+    await loop_state(bench, 11)
+    await bench.cycles(400)
+    after = await bench.apb.read("WORD11")
+    check(regmap.field("WORD11", "valid", after) == 1, "no stored word for N = 11 after the search")
+    return note + "; search %d cycles, word %#x then %#x" % (cycles, before, after)
 
 
 @bench_case

@@ -21,7 +21,7 @@ CASES = ["register_block", "cold_start", "n_steps", "lock_loss_rerun", "temperat
 
 
 def run_cases(rtl_folder=icarus.RTL, names=None, work=None, module=CASE_MODULE, cases=CASES,
-              environment=None):
+              environment=None, parameters=None):
     """Results of the cocotb cases, one dict a case; a simulation that cannot run raises."""
     from cocotb_tools.runner import get_runner
 
@@ -39,7 +39,7 @@ def run_cases(rtl_folder=icarus.RTL, names=None, work=None, module=CASE_MODULE, 
             results.unlink()
         runner = get_runner("icarus")
         runner.build(sources=sources, hdl_toplevel="fostile_logic", build_dir=folder / "build",
-                     always=True, log_file=folder / "build.log")
+                     parameters=parameters or {}, always=True, log_file=folder / "build.log")
         paths = [str(ROOT / "tb"), str(ROOT), str(ROOT / "tests" / "cases")]
         extra = {"PYTHONPATH": os.pathsep.join(paths + [os.environ.get("PYTHONPATH", "")]),
                  "FOSTILE_RESULTS": str(results), **(environment or {})}

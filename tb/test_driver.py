@@ -1,0 +1,232 @@
+import ast
+import ctypes
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import driver_bench  # noqa: E402
+import driver_binding  # noqa: E402
+import icarus  # noqa: E402
+import logic_bench  # noqa: E402
+from driver_binding import READ32, WAIT, WRITE32, BusCallbacks  # noqa: E402
+
+ROOT = icarus.ROOT
+SOURCE = ROOT / "driver" / "fostile.c"
+FLAGS = ["-O2", "-fPIC", "-shared", "-Wall", "-Wextra", "-Werror"]
+POLL_US = 10
+SEARCH_POLLS = 1500
+LOCK_POLLS = 50
+REFERENCE_POLLS = 100
+COMMAND_POLLS = 20
+STEADY_POLLS = 2
+
+LOCK, LOL, REF_LOST, CAL_FAIL, BUSY, PENDING = (1 << bit for bit in range(6))
+
+
+def build_library():
+    done = subprocess.run(["make", "-C", str(ROOT), "driver"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert driver_bench.LIBRARY.is_file()
+    return driver_binding.load()
+
+
+def patched_library(tmp_path, old, new):
+    text = SOURCE.read_text()
+    assert old in text
+    folder = tmp_path / "driver"
+    folder.mkdir()
+    shutil.copy(SOURCE.with_suffix(".h"), folder)
+    (folder / "fostile.c").write_text(text.replace(old, new))
+    library = tmp_path / "libfostile.so"
+    subprocess.run(["g++", *FLAGS, "-o", str(library), str(folder / "fostile.c")], check=True)
+    return library
+
+
+@pytest.fixture(scope="module")
+def library():
+    return build_library()
+
+
+class FakeBus:
+    """Registers answered by a function of the STATUS poll count, for the driver's bounds."""
+
+    def __init__(self, library, status, live_ratio=12, fail_read=False, fail_wait=False):
+        self.library = library
+        self.status = status
+        self.live_ratio = live_ratio
+        self.fail_read = fail_read
+        self.fail_wait = fail_wait
+        self.polls = 0
+        self.reads = []
+        self.writes = []
+        self.waits = []
+        self.callbacks = BusCallbacks(READ32(self.read), WRITE32(self.write), WAIT(self.wait), None)
+        self.handle = ctypes.create_string_buffer(library.fostile_handle_size())
+        assert self.call("init", ctypes.byref(self.callbacks), 0) == "ok"
+
+    def call(self, function, *args):
+        code = getattr(self.library, "fostile_" + function)(self.handle, *args)
+        return driver_binding.result_names(self.library).get(code, "code %d" % code)
+
+    def read(self, _context, address, data):
+        self.reads.append(address)
+        if self.fail_read:
+            return 1
+        if address == 0x08:
+            data[0] = self.status(self.polls)
+            self.polls += 1
+        elif address == 0x0c:
+            data[0] = self.live_ratio << 24
+        elif address == 0x00:
+            data[0] = 12 | 3 << 4
+        else:
+            data[0] = 0
+        return 0
+
+    def write(self, _context, address, value):
+        self.writes.append((address, value))
+        return 0
+
+    def wait(self, _context, microseconds):
+        self.waits.append(microseconds)
+        return 1 if self.fail_wait else 0
+
+
+def test_search_bound(library):
+    bus = FakeBus(library, lambda poll: BUSY)
+    assert bus.call("bring_up", 12) == "timeout"
+    assert bus.writes == [(0x00, 12 | 3 << 4)]
+    assert bus.polls == 1 + SEARCH_POLLS + LOCK_POLLS + 1
+    assert sum(bus.waits) == (SEARCH_POLLS + LOCK_POLLS) * POLL_US
+
+
+def test_reference_bound(library):
+    bus = FakeBus(library, lambda poll: REF_LOST)
+    assert bus.call("check") == "reference lost"
+    assert bus.polls == REFERENCE_POLLS + 1
+    assert library.fostile_reference_losses(bus.handle) == 1
+
+
+def test_reference_at_power_up_is_no_loss(library):
+    bus = FakeBus(library, lambda poll: BUSY | REF_LOST if poll < 3 else (BUSY if poll < 6 else LOCK))
+    assert bus.call("bring_up", 12) == "ok"
+    assert library.fostile_reference_losses(bus.handle) == 0
+
+
+def test_recovered_reference(library):
+    bus = FakeBus(library, lambda poll: REF_LOST if poll < 5 else LOCK)
+    assert bus.call("check") == "reference recovered"
+    assert bus.polls == 5 + STEADY_POLLS + 1
+
+
+def test_pending_bound(library):
+    bus = FakeBus(library, lambda poll: PENDING | REF_LOST)
+    assert bus.call("bring_up", 9) == "reference lost"
+    assert bus.polls == COMMAND_POLLS + REFERENCE_POLLS + 1
+    bus = FakeBus(library, lambda poll: PENDING)
+    assert bus.call("bring_up", 9) == "timeout"
+
+
+def test_step_waits_for_the_ratio(library):
+    bus = FakeBus(library, lambda poll: LOCK, live_ratio=12)
+    assert bus.call("set_ratio", 9) == "timeout"
+    assert bus.polls == 2 + LOCK_POLLS + 1
+    bus = FakeBus(library, lambda poll: LOCK, live_ratio=9)
+    assert bus.call("set_ratio", 9) == "ok"
+    assert bus.polls == 2 + STEADY_POLLS + 1
+    assert bus.writes == [(0x00, 9 | 3 << 4)]
+
+
+def test_lock_must_hold(library):
+    bus = FakeBus(library, lambda poll: LOCK if poll % 2 else LOCK | LOL)
+    assert bus.call("check") == "timeout"
+
+
+def test_step_refused_while_busy_or_failed(library):
+    bus = FakeBus(library, lambda poll: BUSY)
+    assert bus.call("set_ratio", 6) == "busy"
+    bus = FakeBus(library, lambda poll: CAL_FAIL)
+    assert bus.call("set_ratio", 6) == "calibration failed"
+    assert bus.writes == []
+
+
+def test_calibration_failure(library):
+    bus = FakeBus(library, lambda poll: BUSY if poll < 4 else CAL_FAIL)
+    assert bus.call("bring_up", 12) == "calibration failed"
+
+
+def test_search_needs_busy(library):
+    bus = FakeBus(library, lambda poll: LOCK if poll < 3 else (BUSY if poll < 6 else LOCK))
+    assert bus.call("search") == "ok"
+    assert bus.writes == [(0x04, 2)]
+    assert bus.polls == 6 + STEADY_POLLS + 1
+
+
+def test_failed_transfer_and_wait(library):
+    bus = FakeBus(library, lambda poll: BUSY, fail_read=True)
+    assert bus.call("bring_up", 12) == "bus error"
+    assert len(bus.reads) == 1 and not bus.writes
+    bus = FakeBus(library, lambda poll: BUSY, fail_wait=True)
+    assert bus.call("bring_up", 12) == "wait error"
+
+
+def test_plain_c():
+    done = subprocess.run(["gcc", "-std=c99", "-pedantic", "-Wall", "-Wextra", "-Werror",
+                           "-fsyntax-only", str(SOURCE)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+@pytest.fixture(scope="module")
+def results(library):
+    return {entry["case"]: entry for entry in driver_bench.run_cases()}
+
+
+@pytest.mark.parametrize("name", driver_bench.CASES)
+def test_case(results, name):
+    assert results[name]["passed"], results[name]["note"]
+
+
+def test_bad_argument_case_catches_bus_access(tmp_path, library):
+    path = patched_library(tmp_path, "if (!usable(device) || !ratio_valid(ratio))\n        return FOSTILE_BAD_ARGUMENT;\n    result = write_ratio",
+                           "if (!usable(device))\n        return FOSTILE_BAD_ARGUMENT;\n    result = write_ratio")
+    results = driver_bench.run_cases(path, ["bad_arguments"])
+    assert [entry["passed"] for entry in results] == [False]
+
+
+def test_bus_error_case_catches_ignored_error(tmp_path, library):
+    path = patched_library(tmp_path, "device->base + offset, data) != 0)",
+                           "device->base + offset, data) != 0 && 0)")
+    results = driver_bench.run_cases(path, ["bus_error"])
+    assert [entry["passed"] for entry in results] == [False]
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(icarus.TestbenchError):
+        driver_bench.run_cases(tmp_path / "missing.so", ["bad_arguments"])
+
+
+def test_missing_tools_fail(monkeypatch, capsys):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(icarus.TestbenchError):
+        driver_bench.run_cases(names=["bad_arguments"])
+    monkeypatch.setattr(sys, "argv", ["driver_bench.py", "--case", "bad_arguments"])
+    assert driver_bench.main() == 1
+    assert "failures" not in capsys.readouterr().out
+
+
+def test_unknown_case_fails():
+    with pytest.raises(icarus.TestbenchError):
+        driver_bench.run_cases(names=["no_such_case"])
+
+
+def test_case_list_matches_case_module():
+    tree = ast.parse((icarus.TB / "driver_cases.py").read_text())
+    names = [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
+             and any(getattr(d, "id", None) == "bench_case" for d in node.decorator_list)]
+    assert names == driver_bench.CASES
+    assert set(driver_bench.FULL_WINDOW) <= set(names)
+    assert not set(names) & set(logic_bench.CASES)
