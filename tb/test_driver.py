@@ -36,7 +36,7 @@ def build_library():
 
 def patched_library(tmp_path, old, new):
     text = SOURCE.read_text()
-    assert old in text
+    assert text.count(old) == 1
     folder = tmp_path / "driver"
     folder.mkdir()
     shutil.copy(SOURCE.with_suffix(".h"), folder)
@@ -191,15 +191,16 @@ def test_case(results, name):
 
 
 def test_bad_argument_case_catches_bus_access(tmp_path, library):
-    path = patched_library(tmp_path, "if (!usable(device) || !ratio_valid(ratio))\n        return FOSTILE_BAD_ARGUMENT;\n    result = write_ratio",
-                           "if (!usable(device))\n        return FOSTILE_BAD_ARGUMENT;\n    result = write_ratio")
+    check = "if (!usable(device) || !ratio_valid(ratio))\n        return FOSTILE_BAD_ARGUMENT;\n"
+    path = patched_library(tmp_path, check + "    result = write_ratio",
+                           check.replace(" || !ratio_valid(ratio)", "") + "    result = write_ratio")
     results = driver_bench.run_cases(path, ["bad_arguments"])
     assert [entry["passed"] for entry in results] == [False]
 
 
 def test_bus_error_case_catches_ignored_error(tmp_path, library):
-    path = patched_library(tmp_path, "device->base + offset, data) != 0)",
-                           "device->base + offset, data) != 0 && 0)")
+    path = patched_library(tmp_path, "read32(device->bus.context, device->base + offset, data) != 0)",
+                           "read32(device->bus.context, device->base + offset, data) != 0 && 0)")
     results = driver_bench.run_cases(path, ["bus_error"])
     assert [entry["passed"] for entry in results] == [False]
 

@@ -82,6 +82,7 @@ Minutes in that run: the loop bench 38.1 (tt), 34.9 (ss) and 38.8 (ff) a corner 
 |---|---|
 | `doc/controller.rst` | ports, sequencer, band search, scaling, recentring, flags, gains |
 | `doc/registers.rst` | register map (also `tb/regmap.py`) |
+| `doc/driver.rst` | the C bring-up driver (`driver/`, `make driver`), its functions and result codes, and its cocotb bench |
 | `doc/model.rst` | the loop model and its bench |
 | `doc/jitter.rst` | the random-jitter estimate by source, and `doc/phase_noise.png` |
 | `doc/characterisation.rst` | block measurements that feed the model at each corner |
