@@ -194,4 +194,4 @@ All cases but ``bring_up_12_step_down`` build ``fostile_logic`` with a search wi
 
 ``tb/test_driver.py`` builds the library with ``make driver`` and runs every case through the cocotb runner, one test a case, failing when g++, Icarus or the library is missing. It also drives the driver against a scripted bus in Python, with no simulator, to count the polls at each bound, and it checks that the bad-argument and bus-error cases fail on a driver copy with the N check or the read status removed. ``make test`` builds the library first. ``python3 tb/driver_bench.py`` runs the cases alone and prints ``failures`` and ``cases``.
 
-The figures above come from ``python3 tb/driver_bench.py`` with the RTL and the loop model, which took 2.8 minutes on one core.
+The figures above come from ``python3 tb/driver_bench.py`` with the RTL and the loop model, which took 3.1 minutes on one core. ``python3 -m pytest tb/test_driver.py`` took 3.7 minutes.
