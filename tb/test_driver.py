@@ -34,15 +34,16 @@ def build_library():
     return driver_binding.load()
 
 
-def patched_library(tmp_path, old, new):
-    text = SOURCE.read_text()
-    assert text.count(old) == 1
-    folder = tmp_path / "driver"
-    folder.mkdir()
-    shutil.copy(SOURCE.with_suffix(".h"), folder)
-    (folder / "fostile.c").write_text(text.replace(old, new))
+def patched_library(tmp_path, name):
+    """The driver built from a copy with one of the deliberate slips of tests/cases applied."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "driver", copy / "driver")
+    patch = ROOT / "tests" / "cases" / "driver_slips" / (name + ".patch")
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy,
+                   check=True, capture_output=True)
     library = tmp_path / "libfostile.so"
-    subprocess.run(["g++", *FLAGS, "-o", str(library), str(folder / "fostile.c")], check=True)
+    subprocess.run(["g++", *FLAGS, "-o", str(library), str(copy / "driver" / "fostile.c")],
+                   check=True)
     return library
 
 
@@ -191,16 +192,13 @@ def test_case(results, name):
 
 
 def test_bad_argument_case_catches_bus_access(tmp_path, library):
-    check = "if (!usable(device) || !ratio_valid(ratio))\n        return FOSTILE_BAD_ARGUMENT;\n"
-    path = patched_library(tmp_path, check + "    result = write_ratio",
-                           check.replace(" || !ratio_valid(ratio)", "") + "    result = write_ratio")
+    path = patched_library(tmp_path, "ratio_check_dropped")
     results = driver_bench.run_cases(path, ["bad_arguments"])
     assert [entry["passed"] for entry in results] == [False]
 
 
 def test_bus_error_case_catches_ignored_error(tmp_path, library):
-    path = patched_library(tmp_path, "read32(device->bus.context, device->base + offset, data) != 0)",
-                           "read32(device->bus.context, device->base + offset, data) != 0 && 0)")
+    path = patched_library(tmp_path, "read_error_ignored")
     results = driver_bench.run_cases(path, ["bus_error"])
     assert [entry["passed"] for entry in results] == [False]
 
