@@ -1,0 +1,132 @@
+Crossing corners
+================
+
+The sign-off corners pair slow devices with low supply and heat (``ss_1v14_125c``) and fast devices with high supply and cold (``ff_1v26_m40c``), each with the passives of the same side. The supply and temperature ranges of the specification (1.14 to 1.26 V, -40 to 125 °C) also allow the crossings below, where a bias or a margin can fail that neither sign-off corner shows. Each block's shortest bench was run once at them, outside CI, with the circuits, benches and limits used for sign-off. Every figure with the ring comes from the extracted ring core (``build/layout/ring_core.gds`` from ``make layout``), and every other block is its schematic.
+
+Corners
+-------
+
+``benches/crossings.toml`` includes ``signoff/fostile.toml`` and adds the crossing corners, and ``benches/crossings_core.toml`` adds the same corners to ``signoff/ring_core.toml``. Both files lie outside ``signoff/``, so CI never runs them, and neither changes a row or a corner of the locked limits. The kit's worst-case passives raise the sheet resistance of rppd by 10 % (234, 260 and 286 Ω for bcs, typical and wcs) and of rhigh by 25 %, and the MIM capacitance by 10 %. The bias current falls with rppd, and the DAC and ring currents follow it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 8 8 8 42
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - res
+     - cap
+     - Reason
+   * - ``ss_1v14_m40c``
+     - ss
+     - 1.14
+     - -40
+     - wcs
+     - wcs
+     - slow and cold: slowest divider, detector latch and controller clock path, lowest top of the ring's range
+   * - ``ff_1v14_125c``
+     - ff
+     - 1.14
+     - 125
+     - bcs
+     - bcs
+     - fast and hot at low supply: most leakage on the divider's dynamic nodes and the hold devices, with the least gate drive
+   * - ``ff_1v14_m40c_wcs``
+     - ff
+     - 1.14
+     - -40
+     - wcs
+     - wcs
+     - passives against fast devices, see below
+   * - ``ss_1v26_125c_bcs``
+     - ss
+     - 1.26
+     - 125
+     - bcs
+     - bcs
+     - passives against slow devices, see below
+   * - ``sf_1v14_m40c``, ``sf_1v14_125c``
+     - sf
+     - 1.14
+     - -40, 125
+     - typical
+     - typical
+     - start states with skewed devices
+   * - ``fs_1v14_m40c``, ``fs_1v14_125c``
+     - fs
+     - 1.14
+     - -40, 125
+     - typical
+     - typical
+     - start states with skewed devices
+
+HBT corners follow res and cap. The design holds no HBT.
+
+With fast devices and worst-case passives the bias current is lowest for devices that give the most frequency per current, so the ring's range moves down. The bottom of the range keeps its margin there, and the top of the range and the loop's 600 MHz code are the harder case. Both are hardest at 1.14 V, where the DAC has the least headroom, and at -40 °C, where the bias current is lowest, so ``ff_1v14_m40c_wcs`` is placed there. With slow devices and best-case passives the bias current is highest, so the bottom of the range moves up towards range_low, and the ring's gain per code and the loop's proportional current are largest. The bottom of the range is highest at 1.26 V and 125 °C (the sign-off ring runs give their highest ``fmin_mhz`` at 125 °C), so ``ss_1v26_125c_bcs`` is placed there.
+
+The start states are run at 1.14 V. There the hold devices have the least gate drive against the ring's PMOS, and the frequency after the release of ``hold`` at the top code is lowest, which is the row nearest its limit (start_top_frequency). The skewed corners keep typical passives, because the start depends on the balance of NMOS and PMOS.
+
+Note that the ring and core rows of the sign-off configurations already run at -40, 27 and 125 °C at every sign-off corner, so CI covers ss at 1.14 V and -40 °C with worst-case passives for those two benches.
+
+Running
+-------
+
+Each figure below comes from ``signoff sim``, one bench at one corner::
+
+   signoff sim -j 1 benches/crossings.toml BENCH --corner NAME --out build/signoff/crossings/LABEL
+
+The ring bench takes ``--at temp=T`` with the corner's own temperature, because its rows sweep -40, 27 and 125 °C at every corner, and so does the core bench with ``benches/crossings_core.toml``. The start bench takes ``--samples 0``, which leaves out its rows (they hold four mismatch samples) and runs the bench once without mismatch, so its figures are compared with the limits in the table and no row verdict was printed. The detector bench ran with its row's 16 fixed-seed mismatch samples. The loop bench starts two threads of detector mismatch samples beside its closed run, so no other run was started beside it until those had ended.
+
+Every run used the circuits, benches and model of commit 320ee6d, and the commit given with each run is the one checked out when it started. The commits after 320ee6d add only the two crossing configurations and this page.
+
+Results
+-------
+
+A run's minutes are its wall time on one core, or on the cores that the bench takes itself (two for the divider bench, three for the loop bench while its detector samples run). The limits are the specification's, from ``signoff/fostile.limits.toml`` and ``signoff/ring_core.limits.toml``. The divider has no row, so its figures are held to the bench's own checks (no wrong period at 285, 600 and 630 MHz at every ratio, no missed ratio change) and to the top of the ring's range at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 44 20 10
+
+   * - Bench
+     - Corner
+     - Figures
+     - Against the limit
+     - Minutes
+   * - divider
+     - ``ss_1v14_m40c``
+     - ``ratio_errors`` 0, ``step_errors`` 0 of 38 switches, ``div_delay_ps`` 348.4, ``max_toggle_mhz`` 1251, ``power_uw`` 78.0
+     - no row; no error, toggles above the ring's top
+     - 7.0
+   * - divider
+     - ``ff_1v14_125c``
+     - ``ratio_errors`` 0, ``step_errors`` 0 of 38 switches, ``div_delay_ps`` 244.8, ``max_toggle_mhz`` 2084, ``power_uw`` 87.0
+     - no row; no error, toggles above the ring's top
+     - 7.6
+   * - detector
+     - ``ss_1v14_m40c``
+     - ``static_phase_error_ps`` 1.00 to 13.53 in 15 of 16 samples, ``bbpd_resolve_ps`` 675 to 779; sample 4 stopped with "bbpd undecided: early 0.533 V, late 1.114 V"
+     - static_phase_error_mismatch (≤ 400 ps) not measured, so missed
+     - 2.1 to 2.4 a sample
+   * - detector
+     - ``ff_1v14_125c``
+     - ``static_phase_error_ps`` 0.29 to 11.74 over 16 samples, ``bbpd_resolve_ps`` 380 to 523, ``pfd_min_swing`` 0.616
+     - static_phase_error_mismatch (≤ 400 ps) met
+     - 2.3 to 3.0 a sample
+   * - ring
+     - ``ff_1v14_125c``
+     - ``fmin_mhz`` 248.44, ``fmax_mhz`` 932.84, ``band_overlap_pct`` 23.39, ``modes`` 1, ``dac_headroom_v`` 0.455
+     - range_low, range_high, band_overlap, single_mode met
+     - 10.2
+   * - start
+     - ``sf_1v14_m40c``
+     - ``start_mhz`` 175.12 (band 0 fine 0), ``top_mhz`` 815.57, ``modes`` 1, ``release_order`` 1
+     - start_modes, start_release_order, start_top_frequency (≥ 600 MHz) met
+     - 7.3
+   * - loop
+     - ``ss_1v14_m40c``
+     - ``locked`` 1 from -3.22 ns, ``static_phase_error_ps`` 22.28, ``spur_dbc`` -53.89, ``power_mw`` 4.686, ``step_error_pct`` 69.75; preset band 12 fine 365
+     - lock_corners, ref_spur, static_phase_error met; model_agreement (≤ 20 %) missed, as at the sign-off corners
+     - 32.1
