@@ -120,11 +120,31 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - ``fmin_mhz`` 248.44, ``fmax_mhz`` 932.84, ``band_overlap_pct`` 23.39, ``modes`` 1, ``dac_headroom_v`` 0.455
      - range_low, range_high, band_overlap, single_mode met
      - 10.2
+   * - ring
+     - ``ff_1v14_m40c_wcs``
+     - ``fmin_mhz`` 167.25, ``fmax_mhz`` 780.47, ``band_overlap_pct`` 24.31, ``modes`` 1, ``dac_headroom_v`` 0.498
+     - range_low, range_high, band_overlap, single_mode met
+     - 5.0
+   * - ring
+     - ``ss_1v26_125c_bcs``
+     - ``fmin_mhz`` 227.86, ``fmax_mhz`` 919.92, ``band_overlap_pct`` 23.61, ``modes`` 1, ``dac_headroom_v`` 0.434
+     - range_low, range_high, band_overlap, single_mode met
+     - 4.8
    * - start
      - ``sf_1v14_m40c``
      - ``start_mhz`` 175.12 (band 0 fine 0), ``top_mhz`` 815.57, ``modes`` 1, ``release_order`` 1
      - start_modes, start_release_order, start_top_frequency (≥ 600 MHz) met
      - 7.3
+   * - start
+     - ``sf_1v14_125c``
+     - ``start_mhz`` 216.95, ``top_mhz`` 852.33, ``modes`` 1, ``release_order`` 1
+     - start_modes, start_release_order, start_top_frequency met
+     - 3.4
+   * - start
+     - ``fs_1v14_m40c``
+     - ``start_mhz`` 159.04, ``top_mhz`` 782.22, ``modes`` 1, ``release_order`` 1
+     - start_modes, start_release_order, start_top_frequency met
+     - 3.9
    * - loop
      - ``ss_1v14_m40c``
      - ``locked`` 1 from -3.22 ns, ``static_phase_error_ps`` 22.28, ``spur_dbc`` -53.89, ``power_mw`` 4.686, ``step_error_pct`` 69.75; preset band 12 fine 365
