@@ -150,3 +150,10 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - ``locked`` 1 from -3.22 ns, ``static_phase_error_ps`` 22.28, ``spur_dbc`` -53.89, ``power_mw`` 4.686, ``step_error_pct`` 69.75; preset band 12 fine 365
      - lock_corners, ref_spur, static_phase_error met; model_agreement (≤ 20 %) missed, as at the sign-off corners
      - 32.1
+
+Detector at slow and cold
+-------------------------
+
+Sample 4 of the detector bench at ``ss_1v14_m40c`` stopped in the last step of its search for the BBPD zero, so the row has no value there and counts as missed. The search brackets the zero in ten runs over ±150 ps, which puts the last tested offsets within 0.3 ps of it. The bench reads ``early`` and ``late`` a quarter of its 5 ns period after each ``div`` edge (1.25 ns). In that run both cycles near the zero kept the StrongARM's sense nodes at 0.44 to 0.68 V for 1 ns, and the SR latch's outputs were crossing at the read point (0.533 V and 1.114 V). Both had settled to full levels 1.5 ns after the edge. The latch resolves in 675 to 779 ps at 1 ps from its zero at this corner, against 380 to 523 ps at ``ff_1v14_125c``, so this is the slow latch's regeneration near the zero and not a wrong decision. In the loop the controller takes ``early`` through a two-flop synchroniser on ``clk_ref`` (``rtl/bit_sync.sv``), where a decision 1.25 ns late does no harm. The other 15 samples gave 1.00 to 13.53 ps against the 400 ps limit.
+
+The bench is not changed. Reading the decision later in the cycle (for example just before the next ``div`` edge, with the SR latch holding it), or ending the search at an undecided step as a zero found within that step, would let the bench finish at this corner.

@@ -184,3 +184,6 @@ Bias noise and slow settling on the ``vbp`` filter
 
 Closed loop at the fast corner in a second clean-clone run
    A second clean-clone ``.ci/run`` of the same circuits as the run in the README gave ``locked = 0`` at ff, 1.26 V, -40 °C: the closed run started at +6.86 ns instead of -3.34 ns and ended with the ring near 211 MHz. Its tuning and closed decks equal those of the first run except for the folder in their include lines. A start one reference cycle later points at the divider's state at the DC point, which was marginal at the cold fast corner before. The cause is not found yet and the case is not mended.
+
+Detector bench at slow devices and -40 °C
+   At ss, 1.14 V and -40 °C (a crossing corner run outside CI, ``doc/crossings.rst``) one of 16 mismatch samples of the detector bench stopped with "bbpd undecided", because the last step of the zero search landed within 0.3 ps of the BBPD zero and the StrongARM latch took about 1.25 ns to resolve, the time at which the bench reads it. The decision was complete by 1.5 ns, and the controller takes it through a synchroniser. The bench is not mended yet. Reading the decision later in the cycle, or ending the search at an undecided step, would fix it.
