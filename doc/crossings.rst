@@ -145,15 +145,45 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - ``start_mhz`` 159.04, ``top_mhz`` 782.22, ``modes`` 1, ``release_order`` 1
      - start_modes, start_release_order, start_top_frequency met
      - 3.9
+   * - start
+     - ``fs_1v14_125c``
+     - ``start_mhz`` 200.22, ``top_mhz`` 812.32, ``modes`` 1, ``release_order`` 1
+     - start_modes, start_release_order, start_top_frequency met
+     - 4.0
+   * - core
+     - ``ss_1v14_m40c``
+     - band 0 fine 0: 346.1 µA, 140.29 MHz; band 15 fine 1023: 2.708 mA, 703.53 MHz; ``modes`` 1
+     - single_mode_extracted met
+     - 2.5
+   * - core
+     - ``ff_1v14_125c``
+     - band 0 fine 0: 516.4 µA, 245.67 MHz; band 15 fine 1023: 4.024 mA, 932.06 MHz; ``modes`` 1
+     - single_mode_extracted met
+     - 2.3
+   * - core
+     - ``ff_1v14_m40c_wcs``
+     - band 0 fine 0: 354.4 µA, 164.75 MHz; band 15 fine 1023: 2.753 mA, 777.53 MHz; ``modes`` 1
+     - single_mode_extracted met
+     - 2.2
+   * - core
+     - ``ss_1v26_125c_bcs``
+     - band 0 fine 0: 566.2 µA, 225.00 MHz; band 15 fine 1023: 4.439 mA, 919.37 MHz; ``modes`` 1
+     - single_mode_extracted met
+     - 2.1
    * - loop
      - ``ss_1v14_m40c``
      - ``locked`` 1 from -3.22 ns, ``static_phase_error_ps`` 22.28, ``spur_dbc`` -53.89, ``power_mw`` 4.686, ``step_error_pct`` 69.75; preset band 12 fine 365
      - lock_corners, ref_spur, static_phase_error met; model_agreement (≤ 20 %) missed, as at the sign-off corners
      - 32.1
+   * - loop
+     - ``ff_1v14_125c``
+     - ``locked`` 1 from -3.31 ns, ``static_phase_error_ps`` 44.20, ``spur_dbc`` -41.55 (from the run; -58.12 from mismatch), ``power_mw`` 6.375, ``step_error_pct`` 116.48; preset band 6 fine 474
+     - lock_corners, ref_spur, static_phase_error met; model_agreement missed
+     - 17.4
 
 Detector at slow and cold
 -------------------------
 
-Sample 4 of the detector bench at ``ss_1v14_m40c`` stopped in the last step of its search for the BBPD zero, so the row has no value there and counts as missed. The search brackets the zero in ten runs over ±150 ps, which puts the last tested offsets within 0.3 ps of it. The bench reads ``early`` and ``late`` a quarter of its 5 ns period after each ``div`` edge (1.25 ns). In that run both cycles near the zero kept the StrongARM's sense nodes at 0.44 to 0.68 V for 1 ns, and the SR latch's outputs were crossing at the read point (0.533 V and 1.114 V). Both had settled to full levels 1.5 ns after the edge. The latch resolves in 675 to 779 ps at 1 ps from its zero at this corner, against 380 to 523 ps at ``ff_1v14_125c``, so this is the slow latch's regeneration near the zero and not a wrong decision. In the loop the controller takes ``early`` through a two-flop synchroniser on ``clk_ref`` (``rtl/bit_sync.sv``), where a decision 1.25 ns late does no harm. The other 15 samples gave 1.00 to 13.53 ps against the 400 ps limit.
+Sample 4 of the detector bench at ``ss_1v14_m40c`` stopped in the last step of its search for the BBPD zero, so the row has no value there and counts as missed. The search brackets the zero in ten runs over ±150 ps, which puts the last tested offsets within 0.3 ps of it. The bench reads ``early`` and ``late`` a quarter of its 5 ns period after each ``div`` edge (1.25 ns). In that run the StrongARM's sense nodes in both cycles near the zero were still at 0.44 to 0.68 V from 0.5 to 1 ns after the edge, and the SR latch's outputs were crossing at the read point (0.533 V and 1.114 V). Both had settled to full levels 1.5 ns after the edge. The latch resolves in 675 to 779 ps at 1 ps from its zero at this corner, against 380 to 523 ps at ``ff_1v14_125c``, so this is the slow latch's regeneration near the zero and not a wrong decision. In the loop the controller takes ``early`` through a two-flop synchroniser on ``clk_ref`` (``rtl/bit_sync.sv``), where a decision 1.25 ns late does no harm. The other 15 samples gave 1.00 to 13.53 ps against the 400 ps limit.
 
 The bench is not changed. Reading the decision later in the cycle (for example just before the next ``div`` edge, with the SR latch holding it), or ending the search at an undecided step as a zero found within that step, would let the bench finish at this corner.
