@@ -172,7 +172,7 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - 2.1
    * - loop
      - ``ss_1v14_m40c``
-     - ``locked`` 1 from -3.22 ns, ``static_phase_error_ps`` 22.28, ``spur_dbc`` -53.89, ``power_mw`` 4.686, ``step_error_pct`` 69.75; preset band 12 fine 365
+     - ``locked`` 1 from -3.22 ns, ``static_phase_error_ps`` 22.28, ``spur_dbc`` -53.89 (from mismatch; -68.65 from the run), ``power_mw`` 4.686, ``step_error_pct`` 69.75; preset band 12 fine 365
      - lock_corners, ref_spur, static_phase_error met; model_agreement (≤ 20 %) missed, as at the sign-off corners
      - 32.1
    * - loop
@@ -187,3 +187,43 @@ Detector at slow and cold
 Sample 4 of the detector bench at ``ss_1v14_m40c`` stopped in the last step of its search for the BBPD zero, so the row has no value there and counts as missed. The search brackets the zero in ten runs over ±150 ps, which puts the last tested offsets within 0.3 ps of it. The bench reads ``early`` and ``late`` a quarter of its 5 ns period after each ``div`` edge (1.25 ns). In that run the StrongARM's sense nodes in both cycles near the zero were still at 0.44 to 0.68 V from 0.5 to 1 ns after the edge, and the SR latch's outputs were crossing at the read point (0.533 V and 1.114 V). Both had settled to full levels 1.5 ns after the edge. The latch resolves in 675 to 779 ps at 1 ps from its zero at this corner, against 380 to 523 ps at ``ff_1v14_125c``, so this is the slow latch's regeneration near the zero and not a wrong decision. In the loop the controller takes ``early`` through a two-flop synchroniser on ``clk_ref`` (``rtl/bit_sync.sv``), where a decision 1.25 ns late does no harm. The other 15 samples gave 1.00 to 13.53 ps against the 400 ps limit.
 
 The bench is not changed. Reading the decision later in the cycle (for example just before the next ``div`` edge, with the SR latch holding it), or ending the search at an undecided step as a zero found within that step, would let the bench finish at this corner.
+
+Commands
+--------
+
+Every run below is ``signoff sim`` from the project's root. Each took one bench at one corner with ``-j 1 --out build/signoff/crossings/NAME``, where NAME is the bench and the corner (for example ``ring_ff_1v14_125c``), except the detector runs. Those ran in one call, ``signoff sim -j 3 benches/crossings.toml divider detector --corner ss_1v14_m40c,ff_1v14_125c``, at commit ec28f71, which wrote to ``build/signoff/crossings.sim.divider+detector``. Its two divider runs were stopped as they started, to keep the call within three simulations at a time, and the divider was run again on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 66 20
+
+   * - Bench
+     - Arguments after ``signoff sim -j 1``
+     - Commit
+   * - divider
+     - ``benches/crossings.toml divider --corner ss_1v14_m40c``, then ``--corner ff_1v14_125c``
+     - 38fcd64
+   * - ring
+     - ``benches/crossings.toml ring --corner ff_1v14_125c --at temp=125``
+     - 38fcd64
+   * - ring
+     - ``benches/crossings.toml ring --corner ff_1v14_m40c_wcs --at temp=-40`` and ``--corner ss_1v26_125c_bcs --at temp=125``
+     - 984a448
+   * - start
+     - ``benches/crossings.toml start --corner sf_1v14_m40c --samples 0``
+     - 38fcd64
+   * - start
+     - ``benches/crossings.toml start --corner fs_1v14_m40c --samples 0``, the same with ``sf_1v14_125c`` and ``fs_1v14_125c``
+     - 984a448
+   * - core
+     - ``benches/crossings_core.toml core --corner ff_1v14_125c --at temp=125``
+     - 1316f64
+   * - core
+     - ``benches/crossings_core.toml core --corner ff_1v14_m40c_wcs --at temp=-40``, ``--corner ss_1v26_125c_bcs --at temp=125`` and ``--corner ss_1v14_m40c --at temp=-40``
+     - cc25eb6
+   * - loop
+     - ``benches/crossings.toml loop --corner ss_1v14_m40c``, then ``--corner ff_1v14_125c``
+     - 38fcd64
+   * - loop
+     - ``benches/crossings.toml loop --corner ff_1v14_m40c_wcs``
+     - cc25eb6
