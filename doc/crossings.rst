@@ -131,6 +131,16 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - range_low, range_high, band_overlap, single_mode met
      - 4.8
    * - start
+     - ``ss_1v14_m40c``
+     - ``start_mhz`` 142.51, ``top_mhz`` 705.19, ``modes`` 1, ``release_order`` 1
+     - start_modes, start_release_order, start_top_frequency met
+     - 4.1
+   * - start
+     - ``ff_1v14_125c``
+     - ``start_mhz`` 248.32, ``top_mhz`` 932.88, ``modes`` 1, ``release_order`` 1
+     - start_modes, start_release_order, start_top_frequency met
+     - 3.5
+   * - start
      - ``sf_1v14_m40c``
      - ``start_mhz`` 175.12 (band 0 fine 0), ``top_mhz`` 815.57, ``modes`` 1, ``release_order`` 1
      - start_modes, start_release_order, start_top_frequency (≥ 600 MHz) met
@@ -212,6 +222,9 @@ Every run below is ``signoff sim`` from the project's root. Each took one bench 
    * - start
      - ``benches/crossings.toml start --corner sf_1v14_m40c --samples 0``
      - 38fcd64
+   * - start
+     - ``benches/crossings.toml start --corner ss_1v14_m40c --samples 0``, then ``--corner ff_1v14_125c``
+     - cc25eb6
    * - start
      - ``benches/crossings.toml start --corner fs_1v14_m40c --samples 0``, the same with ``sf_1v14_125c`` and ``fs_1v14_125c``
      - 984a448
