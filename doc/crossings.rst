@@ -224,7 +224,7 @@ Every run below is ``signoff sim`` from the project's root. Each took one bench 
      - 38fcd64
    * - start
      - ``benches/crossings.toml start --corner ss_1v14_m40c --samples 0``, then ``--corner ff_1v14_125c``
-     - cc25eb6
+     - 3f152cb
    * - start
      - ``benches/crossings.toml start --corner fs_1v14_m40c --samples 0``, the same with ``sf_1v14_125c`` and ``fs_1v14_125c``
      - 984a448
