@@ -116,6 +116,11 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - static_phase_error_mismatch (≤ 400 ps) met
      - 2.3 to 3.0 a sample
    * - ring
+     - ``ss_1v14_m40c``
+     - ``fmin_mhz`` 142.51, ``fmax_mhz`` 706.68, ``band_overlap_pct`` 24.47, ``modes`` 1, ``dac_headroom_v`` 0.397
+     - range_low, range_high, band_overlap, single_mode met
+     - 6.8
+   * - ring
      - ``ff_1v14_125c``
      - ``fmin_mhz`` 248.44, ``fmax_mhz`` 932.84, ``band_overlap_pct`` 23.39, ``modes`` 1, ``dac_headroom_v`` 0.455
      - range_low, range_high, band_overlap, single_mode met
@@ -190,6 +195,11 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - ``locked`` 1 from -3.31 ns, ``static_phase_error_ps`` 44.20, ``spur_dbc`` -41.55 (from the run; -58.12 from mismatch), ``power_mw`` 6.375, ``step_error_pct`` 116.48; preset band 6 fine 474
      - lock_corners, ref_spur, static_phase_error met; model_agreement missed
      - 17.4
+   * - loop
+     - ``ff_1v14_m40c_wcs``
+     - ``locked`` 1 from -3.30 ns, ``static_phase_error_ps`` 19.84, ``spur_dbc`` -50.48 (from the run; -56.38 from mismatch), ``power_mw`` 4.682, ``step_error_pct`` 80.28; preset band 10 fine 317
+     - lock_corners, ref_spur, static_phase_error met; model_agreement missed
+     - 21.2
 
 Detector at slow and cold
 -------------------------
@@ -216,6 +226,9 @@ Every run below is ``signoff sim`` from the project's root. Each took one bench 
    * - ring
      - ``benches/crossings.toml ring --corner ff_1v14_125c --at temp=125``
      - 38fcd64
+   * - ring
+     - ``benches/crossings.toml ring --corner ss_1v14_m40c --at temp=-40``
+     - 3f152cb
    * - ring
      - ``benches/crossings.toml ring --corner ff_1v14_m40c_wcs --at temp=-40`` and ``--corner ss_1v26_125c_bcs --at temp=125``
      - 984a448
