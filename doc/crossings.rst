@@ -201,6 +201,19 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - lock_corners, ref_spur, static_phase_error met; model_agreement missed
      - 21.2
 
+The ring bench at ``ss_1v14_m40c`` repeats a point that CI already runs (ss, 1.14 V, -40 °C with worst-case passives, through the ring rows' temperatures at ``ss_1v14_125c``), and gives the same 706.7 MHz at the top as the README's sign-off run.
+
+Not run
+-------
+
+The following were not run at the crossings:
+
+* the ring and core benches at the other two temperatures of their rows at each crossing corner, because a crossing is defined by its temperature;
+* the start bench's four mismatch samples, because one run without mismatch was taken at each of its corners;
+* the start bench at the two passives crossings, which the ring bench covers there with the same start states (``modes`` 1);
+* the model bench, which is no block's shortest bench;
+* the divider and detector benches at the two passives crossings, except as listed in the table, because neither block holds a kit resistor or capacitor and only their supply and temperature change there.
+
 Detector at slow and cold
 -------------------------
 
