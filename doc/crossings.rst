@@ -84,6 +84,8 @@ Every run used the circuits, benches and model of commit 320ee6d, and the commit
 Results
 -------
 
+Every block met its rows at every crossing that was run, with two exceptions. The detector bench stopped on one of its 16 mismatch samples at ``ss_1v14_m40c`` (see below), so static_phase_error_mismatch has no value there. The loop missed model_agreement at every crossing, as it does at the sign-off corners, where the row is pending. The loop locked from a 3.2 to 3.3 ns phase error at every crossing it was run at.
+
 A run's minutes are its wall time on one core, or on the cores that the bench takes itself (two for the divider bench, three for the loop bench while its detector samples run). The limits are the specification's, from ``signoff/fostile.limits.toml`` and ``signoff/ring_core.limits.toml``. The divider has no row, so its figures are held to the bench's own checks (no wrong period at 285, 600 and 630 MHz at every ratio, no missed ratio change) and to the top of the ring's range at the corner.
 
 .. list-table::
