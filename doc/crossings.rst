@@ -103,6 +103,11 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - no row; no error, toggles above the ring's top
      - 7.0
    * - divider
+     - ``ff_1v14_m40c_wcs``
+     - ``ratio_errors`` 0, ``step_errors`` 0 of 38 switches, ``div_delay_ps`` 231.8, ``max_toggle_mhz`` 2082, ``power_uw`` 83.5
+     - no row; no error, toggles above the ring's top
+     - 5.5
+   * - divider
      - ``ff_1v14_125c``
      - ``ratio_errors`` 0, ``step_errors`` 0 of 38 switches, ``div_delay_ps`` 244.8, ``max_toggle_mhz`` 2084, ``power_uw`` 87.0
      - no row; no error, toggles above the ring's top
@@ -238,6 +243,9 @@ Every run below is ``signoff sim`` from the project's root. Each took one bench 
    * - divider
      - ``benches/crossings.toml divider --corner ss_1v14_m40c``, then ``--corner ff_1v14_125c``
      - 38fcd64
+   * - divider
+     - ``benches/crossings.toml divider --corner ff_1v14_m40c_wcs``, then ``--corner ss_1v26_125c_bcs``
+     - d33f217
    * - ring
      - ``benches/crossings.toml ring --corner ff_1v14_125c --at temp=125``
      - 38fcd64
