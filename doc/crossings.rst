@@ -108,6 +108,11 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - no row; no error, toggles above the ring's top
      - 5.5
    * - divider
+     - ``ss_1v26_125c_bcs``
+     - ``ratio_errors`` 0, ``step_errors`` 0 of 38 switches, ``div_delay_ps`` 301.9, ``max_toggle_mhz`` 1528, ``power_uw`` 97.1
+     - no row; no error, toggles above the ring's top
+     - 5.7
+   * - divider
      - ``ff_1v14_125c``
      - ``ratio_errors`` 0, ``step_errors`` 0 of 38 switches, ``div_delay_ps`` 244.8, ``max_toggle_mhz`` 2084, ``power_uw`` 87.0
      - no row; no error, toggles above the ring's top
@@ -244,8 +249,14 @@ Every run below is ``signoff sim`` from the project's root. Each took one bench 
      - ``benches/crossings.toml divider --corner ss_1v14_m40c``, then ``--corner ff_1v14_125c``
      - 38fcd64
    * - divider
-     - ``benches/crossings.toml divider --corner ff_1v14_m40c_wcs``, then ``--corner ss_1v26_125c_bcs``
+     - ``benches/crossings.toml divider --corner ff_1v14_m40c_wcs``
      - d33f217
+   * - divider
+     - ``benches/crossings.toml divider --corner ss_1v26_125c_bcs``
+     - 05a7b0e
+   * - detector
+     - ``benches/crossings.toml detector --corner ff_1v14_m40c_wcs --samples 2``, the same with ``ss_1v26_125c_bcs``
+     - e0a6bb4
    * - ring
      - ``benches/crossings.toml ring --corner ff_1v14_125c --at temp=125``
      - 38fcd64
