@@ -77,9 +77,9 @@ Each figure below comes from ``signoff sim``, one bench at one corner::
 
    signoff sim -j 1 benches/crossings.toml BENCH --corner NAME --out build/signoff/crossings/LABEL
 
-The ring bench takes ``--at temp=T`` with the corner's own temperature, because its rows sweep -40, 27 and 125 °C at every corner, and so does the core bench with ``benches/crossings_core.toml``. The start bench takes ``--samples 0``, which leaves out its rows (they hold four mismatch samples) and runs the bench once without mismatch, so its figures are compared with the limits in the table and no row verdict was printed. The detector bench ran with its row's 16 fixed-seed mismatch samples. The loop bench starts two threads of detector mismatch samples beside its closed run, so no other run was started beside it until those had ended.
+The ring bench takes ``--at temp=T`` with the corner's own temperature, because its rows sweep -40, 27 and 125 °C at every corner, and so does the core bench with ``benches/crossings_core.toml``. The start bench takes ``--samples 0``, which leaves out its rows (they hold four mismatch samples) and runs the bench once without mismatch, so its figures are compared with the limits in the table and no row verdict was printed. The detector bench ran with its row's 16 fixed-seed mismatch samples at ``ss_1v14_m40c`` and ``ff_1v14_125c``, and with two (``--samples 2``) at the passives crossings. The loop bench starts two threads of detector mismatch samples beside its closed run, so no other run was started beside it until those had ended.
 
-Every run used the circuits, benches and model of commit 320ee6d, and the commit given with each run is the one checked out when it started. The commits after 320ee6d add only the two crossing configurations and this page.
+Every run used the circuits, benches and model of commit 320ee6d, and the commit given with each run is the one checked out when it started. The commits after 320ee6d add only the two crossing configurations, this page and a note in ``doc/failures.rst``.
 
 Results
 -------
@@ -224,7 +224,7 @@ The following were not run at the crossings:
 * the start bench's four mismatch samples, because one run without mismatch was taken at each of its corners;
 * the start bench at the two passives crossings, which the ring bench covers there with the same start states (``modes`` 1);
 * the model bench, which is no block's shortest bench;
-* the divider and detector benches at the two passives crossings, except as listed in the table, because neither block holds a kit resistor or capacitor and only their supply and temperature change there.
+* the detector bench's other 14 mismatch samples at the two passives crossings, for lack of time. The detectors hold no kit resistor or capacitor, so only their supply and temperature change there.
 
 Detector at slow and cold
 -------------------------
