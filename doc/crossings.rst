@@ -127,6 +127,16 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - ``static_phase_error_ps`` 0.29 to 11.74 over 16 samples, ``bbpd_resolve_ps`` 380 to 523, ``pfd_min_swing`` 0.616
      - static_phase_error_mismatch (≤ 400 ps) met
      - 2.3 to 3.0 a sample
+   * - detector
+     - ``ff_1v14_m40c_wcs``
+     - ``static_phase_error_ps`` 1.75 to 5.11 over 2 samples, ``bbpd_resolve_ps`` 408 to 444
+     - static_phase_error_mismatch met on 2 samples
+     - 4.0 for both
+   * - detector
+     - ``ss_1v26_125c_bcs``
+     - ``static_phase_error_ps`` 7.54 to 9.26 over 2 samples, ``bbpd_resolve_ps`` 674 to 863
+     - static_phase_error_mismatch met on 2 samples
+     - 3.8 for both
    * - ring
      - ``ss_1v14_m40c``
      - ``fmin_mhz`` 142.51, ``fmax_mhz`` 706.68, ``band_overlap_pct`` 24.47, ``modes`` 1, ``dac_headroom_v`` 0.397
@@ -212,6 +222,11 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - ``locked`` 1 from -3.30 ns, ``static_phase_error_ps`` 19.84, ``spur_dbc`` -50.48 (from the run; -56.38 from mismatch), ``power_mw`` 4.682, ``step_error_pct`` 80.28; preset band 10 fine 317
      - lock_corners, ref_spur, static_phase_error met; model_agreement missed
      - 21.2
+   * - loop
+     - ``ss_1v26_125c_bcs``
+     - ``locked`` 1 from -3.24 ns, ``static_phase_error_ps`` 36.20, ``spur_dbc`` -43.14 (from the run; -58.96 from mismatch), ``power_mw`` 7.761, ``step_error_pct`` 126.35; preset band 6 fine 836
+     - lock_corners, ref_spur, static_phase_error met; model_agreement missed
+     - 22.8
 
 The ring bench at ``ss_1v14_m40c`` repeats a point that CI already runs (ss, 1.14 V, -40 °C with worst-case passives, through the ring rows' temperatures at ``ss_1v14_125c``), and gives the same 706.7 MHz at the top as the README's sign-off run.
 
@@ -287,3 +302,6 @@ Every run below is ``signoff sim`` from the project's root. Each took one bench 
    * - loop
      - ``benches/crossings.toml loop --corner ff_1v14_m40c_wcs``
      - cc25eb6
+   * - loop
+     - ``benches/crossings.toml loop --corner ss_1v26_125c_bcs``
+     - 60f5816
