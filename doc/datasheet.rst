@@ -423,6 +423,9 @@ Plots
    * - Plot
      - Contents
      - Made by
+   * - ``doc/tuning_curves.png``
+     - frequency at fine 0 and fine 1023 of every band, extracted ring core at tt 27 °C, ss and ff at -40 and 125 °C, from the ring bench's curves of the clean-clone ``.ci/run`` of commit aa9864d
+     - ``make tuning-plot`` after ``make signoff``
    * - ``doc/lock_transient.png``
      - phase error and frequency through lock and a 5000 ppm reference step, loop on transistors at the typical corner
      - ``make lock``
@@ -433,6 +436,7 @@ Plots
      - the drawn ring core
      - ``make layout``
 
+.. image:: tuning_curves.png
 .. image:: lock_transient.png
 .. image:: phase_noise.png
 .. image:: ring_core_layout.png
