@@ -5,7 +5,7 @@ CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup rtl rtl-check behavioural test lock loop ring core divider model phase-noise start logic loop-op layout signoff plots clean
+.PHONY: setup rtl rtl-check behavioural test lock loop ring core divider model phase-noise start logic loop-op layout flow flow-plot signoff plots clean
 
 setup: build/setup.stamp
 
@@ -66,6 +66,12 @@ logic: setup rtl
 
 loop-op: setup
 	$(PYTHON) benches/loop_op.py
+
+flow:
+	./flow/run.sh
+
+flow-plot:
+	klayout -zz -r flow/plot.py
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring_core.py

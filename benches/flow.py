@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""The flow bench: fostile_logic through the stock OpenROAD flow, with its violations and slack."""
+
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STAGE = ("ihp-sg13g2", "fostile_logic", "base")
+CORNERS = ("slow", "fast")
+TIME_OUT_S = 100 * 60
+
+# the flow's worst slack and the per-corner report are rounded apart
+AGREEMENT_NS = 0.002
+
+ROUTE_COUNTS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+FINISH_COUNTS = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap",
+                 "finish__timing__drv__max_fanout")
+
+
+class FlowError(Exception):
+    pass
+
+
+def folders(work):
+    work = pathlib.Path(work)
+    return {name: work.joinpath(name, *STAGE) for name in ("logs", "reports", "results")}
+
+
+def load_metrics(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FlowError("no metrics file %s" % path)
+    try:
+        metrics = json.loads(path.read_text())
+    except ValueError as error:
+        raise FlowError("%s is not JSON: %s" % (path, error))
+    if not isinstance(metrics, dict):
+        raise FlowError("%s holds no table of metrics" % path)
+    return metrics
+
+
+def number(metrics, key, source):
+    if key not in metrics:
+        raise FlowError("%s has no %s" % (source, key))
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FlowError("%s gives %s as %r, not a number" % (source, key, value))
+    return value
+
+
+def count(metrics, key, source):
+    value = number(metrics, key, source)
+    if value != int(value) or value < 0:
+        raise FlowError("%s gives %s as %r, not a count" % (source, key, value))
+    return int(value)
+
+
+SLACK_LINE = re.compile(r"worst slack (max|min) (\S+)")
+
+
+def corner_slack(path):
+    """{corner: {"setup": ns, "hold": ns}} from the flow's per-corner report."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FlowError("no per-corner slack report %s" % path)
+    found = {}
+    corner = None
+    for number_, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) == 2 and words[0] == "corner":
+            corner = words[1]
+            if corner in found:
+                raise FlowError("%s:%d: corner %s given twice" % (path, number_, corner))
+            found[corner] = {}
+            continue
+        match = SLACK_LINE.fullmatch(line)
+        if not match or corner is None:
+            raise FlowError("%s:%d: unread line %r" % (path, number_, line))
+        check = "setup" if match.group(1) == "max" else "hold"
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise FlowError("%s:%d: slack %r is not a number" % (path, number_, match.group(2)))
+        if not math.isfinite(value):
+            raise FlowError("%s:%d: slack %r is not finite" % (path, number_, match.group(2)))
+        if check in found[corner]:
+            raise FlowError("%s:%d: %s slack of %s given twice" % (path, number_, check, corner))
+        found[corner][check] = value
+    if sorted(found) != sorted(CORNERS):
+        raise FlowError("%s has corners %s, not %s" % (path, sorted(found), sorted(CORNERS)))
+    for corner, slack in found.items():
+        for check in ("setup", "hold"):
+            if check not in slack:
+                raise FlowError("%s has no %s slack at %s" % (path, check, corner))
+    return found
+
+
+def route_report_count(path):
+    """Violations listed in the detailed router's last DRC report; an absent report lists none."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        return 0
+    return sum(1 for line in path.read_text().splitlines() if line.startswith("violation type:"))
+
+
+def figures(work):
+    """The bench's figures from a finished flow under work."""
+    paths = folders(work)
+    route = load_metrics(paths["logs"] / "5_2_route.json")
+    finish = load_metrics(paths["logs"] / "6_report.json")
+
+    parts = {key: count(route, key, "5_2_route.json") for key in ROUTE_COUNTS}
+    parts.update({key: count(finish, key, "6_report.json") for key in FINISH_COUNTS})
+    listed = route_report_count(paths["reports"] / "5_route_drc.rpt")
+    if listed != parts["detailedroute__route__drc_errors"]:
+        raise FlowError("5_route_drc.rpt lists %d violations, the metrics %d"
+                        % (listed, parts["detailedroute__route__drc_errors"]))
+
+    slack = corner_slack(paths["reports"] / "6_corner_slack.rpt")
+    result = {"violations": sum(parts.values())}
+    for check in ("setup", "hold"):
+        worst = min(slack[corner][check] for corner in CORNERS)
+        flow_worst = number(finish, "finish__timing__%s__ws" % check, "6_report.json")
+        if abs(worst - flow_worst) > AGREEMENT_NS:
+            raise FlowError("worst %s slack %.4f ns at the corners, %.4f ns in the flow's metrics"
+                            % (check, worst, flow_worst))
+        result["%s_slack_ns" % check] = worst
+        for corner in CORNERS:
+            result["%s_slack_%s_ns" % (check, corner)] = slack[corner][check]
+    result["cells"] = count(finish, "finish__design__instance__count__stdcell", "6_report.json")
+    result["area_um2"] = number(finish, "finish__design__instance__area__stdcell", "6_report.json")
+    result["utilisation_pct"] = 100 * number(finish, "finish__design__instance__utilization__stdcell",
+                                             "6_report.json")
+    return result
+
+
+def run_flow(work):
+    environment = dict(os.environ, FLOW_WORK=str(work))
+    log = pathlib.Path(work).parent / "flow.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run([str(ROOT / "flow" / "run.sh")], cwd=ROOT, env=environment,
+                                  stdout=stream, stderr=subprocess.STDOUT, timeout=TIME_OUT_S)
+        except subprocess.TimeoutExpired:
+            raise FlowError("the flow ran over %d minutes; see %s" % (TIME_OUT_S // 60, log))
+    if done.returncode != 0:
+        raise FlowError("the flow stopped with exit %d; see %s" % (done.returncode, log))
+    if not (folders(work)["results"] / "6_final.gds").is_file():
+        raise FlowError("the flow wrote no 6_final.gds; see %s" % log)
+
+
+def main():
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build")
+    work = base / "flow"
+    start = time.monotonic()
+    try:
+        run_flow(work)
+        result = figures(work)
+    except FlowError as error:
+        print("flow: %s" % error, file=sys.stderr)
+        return 1
+    minutes = (time.monotonic() - start) / 60
+    print("flow: %d cells, %.0f um2 of cells, %.1f %% utilisation, %.1f minutes"
+          % (result["cells"], result["area_um2"], result["utilisation_pct"], minutes))
+    for corner in CORNERS:
+        print("flow: %s corner, setup slack %.3f ns, hold slack %.3f ns"
+              % (corner, result["setup_slack_%s_ns" % corner], result["hold_slack_%s_ns" % corner]))
+    print("violations = %d" % result["violations"])
+    print("setup_slack_ns = %.4f" % result["setup_slack_ns"])
+    print("hold_slack_ns = %.4f" % result["hold_slack_ns"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
