@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STAGE = ("ihp-sg13g2", "fostile_logic", "base")
@@ -19,8 +20,11 @@ TIME_OUT_S = 100 * 60
 AGREEMENT_NS = 0.002
 
 ROUTE_COUNTS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
-FINISH_COUNTS = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap",
-                 "finish__timing__drv__max_fanout")
+ELECTRICAL_COUNTS = ("max_slew", "max_cap", "max_fanout")
+
+# The kit's density and fill-coverage rules hold for a whole chip, whose fill is
+# drawn at assembly, so they are left out for the block.
+CHIP_RULES = re.compile(r"(AFil\.g/g1|GFil\.[a-z/0-9]+|M[1-5]\.j/k|M[1-5]Fil\.h/k|TM[12]\.c/d)")
 
 
 class FlowError(Exception):
@@ -112,6 +116,35 @@ def route_report_count(path):
     return sum(1 for line in path.read_text().splitlines() if line.startswith("violation type:"))
 
 
+def klayout_drc(path, count_path):
+    """{rule: count} of the kit's KLayout deck; the total must match the flow's own count."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FlowError("no KLayout DRC report %s" % path)
+    try:
+        items = ElementTree.parse(path).getroot().find("items")
+    except ElementTree.ParseError as error:
+        raise FlowError("%s is not a report database: %s" % (path, error))
+    if items is None:
+        raise FlowError("%s has no items" % path)
+    found = {}
+    for item in items:
+        rule = (item.findtext("category") or "").strip().strip("'")
+        if not rule:
+            raise FlowError("%s has an item without a rule" % path)
+        found[rule] = found.get(rule, 0) + 1
+    count_path = pathlib.Path(count_path)
+    if not count_path.is_file():
+        raise FlowError("no KLayout DRC count %s" % count_path)
+    text = count_path.read_text().strip()
+    if not text.isdigit():
+        raise FlowError("%s holds %r, not a count" % (count_path, text))
+    if int(text) != sum(found.values()):
+        raise FlowError("%s counts %s violations, %s lists %d" % (count_path, text, path.name,
+                                                                  sum(found.values())))
+    return found
+
+
 def figures(work):
     """The bench's figures from a finished flow under work."""
     paths = folders(work)
@@ -119,14 +152,21 @@ def figures(work):
     finish = load_metrics(paths["logs"] / "6_report.json")
 
     parts = {key: count(route, key, "5_2_route.json") for key in ROUTE_COUNTS}
-    parts.update({key: count(finish, key, "6_report.json") for key in FINISH_COUNTS})
+    drc = klayout_drc(paths["reports"] / "6_drc.lyrdb", paths["reports"] / "6_drc_count.rpt")
+    parts["klayout_drc"] = sum(number for rule, number in drc.items() if not CHIP_RULES.fullmatch(rule))
     listed = route_report_count(paths["reports"] / "5_route_drc.rpt")
     if listed != parts["detailedroute__route__drc_errors"]:
         raise FlowError("5_route_drc.rpt lists %d violations, the metrics %d"
                         % (listed, parts["detailedroute__route__drc_errors"]))
 
     slack = corner_slack(paths["reports"] / "6_corner_slack.rpt")
-    result = {"violations": sum(parts.values())}
+    result = {"violations": sum(parts.values()), "route_drc": parts["detailedroute__route__drc_errors"],
+              "antenna_nets": parts["detailedroute__antenna__violating__nets"],
+              "klayout_drc": parts["klayout_drc"],
+              "klayout_rules": {rule: number for rule, number in drc.items()
+                                if not CHIP_RULES.fullmatch(rule)}}
+    for name in ELECTRICAL_COUNTS:
+        result[name] = count(finish, "finish__timing__drv__%s" % name, "6_report.json")
     for check in ("setup", "hold"):
         worst = min(slack[corner][check] for corner in CORNERS)
         flow_worst = number(finish, "finish__timing__%s__ws" % check, "6_report.json")
@@ -175,6 +215,11 @@ def main():
     for corner in CORNERS:
         print("flow: %s corner, setup slack %.3f ns, hold slack %.3f ns"
               % (corner, result["setup_slack_%s_ns" % corner], result["hold_slack_%s_ns" % corner]))
+    print("flow: %d routing, %d antenna and %d KLayout DRC violations %s"
+          % (result["route_drc"], result["antenna_nets"], result["klayout_drc"],
+             " ".join("%s:%d" % item for item in sorted(result["klayout_rules"].items()))))
+    print("flow: %d max slew, %d max capacitance and %d max fanout pins"
+          % tuple(result[name] for name in ELECTRICAL_COUNTS))
     print("violations = %d" % result["violations"])
     print("setup_slack_ns = %.4f" % result["setup_slack_ns"])
     print("hold_slack_ns = %.4f" % result["hold_slack_ns"])

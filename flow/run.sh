@@ -15,4 +15,4 @@ make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \
   NUM_CORES=2 \
-  finish "$@"
+  finish drc "$@"
