@@ -32,7 +32,9 @@ def edit_metrics(work, name, **values):
 
 def test_known_case():
     result = flow.figures(CASE)
-    assert result["violations"] == 6
+    assert result["violations"] == 5
+    assert result["klayout_drc"] == 2
+    assert result["max_cap"] == 3
     assert result["setup_slack_ns"] == pytest.approx(-0.125)
     assert result["hold_slack_ns"] == pytest.approx(0.042)
     assert result["setup_slack_fast_ns"] == pytest.approx(1.8)
@@ -63,9 +65,40 @@ def test_corner_slack_disagreeing_with_the_flow_fails(work):
 def test_clean_run_counts_nothing(work):
     edit_metrics(work, "5_2_route.json", detailedroute__route__drc_errors=0,
                  detailedroute__antenna__violating__nets=0)
-    edit_metrics(work, "6_report.json", finish__timing__drv__max_cap=0)
     (work / "reports" / STAGE / "5_route_drc.rpt").write_text("")
+    drc = work / "reports" / STAGE / "6_drc.lyrdb"
+    text = drc.read_text()
+    for rule in ("M2.b", "M3.b"):
+        start = text.index("  <item>\n   <category>'%s'" % rule)
+        text = text[:start] + text[text.index("</item>", start) + len("</item>\n"):]
+    drc.write_text(text)
+    (work / "reports" / STAGE / "6_drc_count.rpt").write_text("2\n")
     assert flow.figures(work)["violations"] == 0
+
+
+def test_rule_outside_the_chip_list_counts(work):
+    drc = work / "reports" / STAGE / "6_drc.lyrdb"
+    drc.write_text(drc.read_text().replace("'TM1.c/d'</category>", "'TM1.a'</category>"))
+    assert flow.figures(work)["klayout_drc"] == 3
+
+
+def test_missing_klayout_report_fails(work):
+    (work / "reports" / STAGE / "6_drc.lyrdb").unlink()
+    with pytest.raises(flow.FlowError, match="no KLayout DRC report"):
+        flow.figures(work)
+
+
+def test_klayout_count_disagreeing_with_its_report_fails(work):
+    (work / "reports" / STAGE / "6_drc_count.rpt").write_text("3\n")
+    with pytest.raises(flow.FlowError, match="counts 3"):
+        flow.figures(work)
+
+
+@pytest.mark.parametrize("text", ["<report-database><items><item>", "", "four"])
+def test_garbled_klayout_report_fails(work, text):
+    (work / "reports" / STAGE / "6_drc.lyrdb").write_text(text)
+    with pytest.raises(flow.FlowError):
+        flow.figures(work)
 
 
 def test_route_report_disagreeing_with_the_metrics_fails(work):
@@ -176,6 +209,13 @@ def test_known_case_prints_figures(monkeypatch, capsys):
     monkeypatch.setattr(flow, "figures", lambda work: known)
     assert flow.main() == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "violations = 6" in lines
+    assert "violations = 5" in lines
     assert "setup_slack_ns = -0.1250" in lines
     assert "hold_slack_ns = 0.0420" in lines
+
+
+@pytest.mark.parametrize("text", ["", "four\n", "-1\n"])
+def test_garbled_klayout_count_fails(work, text):
+    (work / "reports" / STAGE / "6_drc_count.rpt").write_text(text)
+    with pytest.raises(flow.FlowError, match="not a count"):
+        flow.figures(work)
