@@ -184,3 +184,9 @@ Bias noise and slow settling on the ``vbp`` filter
 
 Closed loop at the fast corner in a second clean-clone run
    A second clean-clone ``.ci/run`` of the same circuits as the run in the README gave ``locked = 0`` at ff, 1.26 V, -40 °C: the closed run started at +6.86 ns instead of -3.34 ns and ended with the ring near 211 MHz. Its tuning and closed decks equal those of the first run except for the folder in their include lines. A start one reference cycle later points at the divider's state at the DC point, which was marginal at the cold fast corner before. The cause is not found yet and the case is not mended.
+
+Controller flow
+---------------
+
+Metal2 notch left by the detailed router
+   The stock OpenROAD flow routed ``fostile_logic`` with no violation in the router's own count and no antenna violation, but the kit's KLayout deck found one Metal2 space of 0.205 µm against the 0.21 µm of rule M2.b at (113.2, 291.7) µm. There the router led a pin-access path of net ``_08346_`` 5 nm off its track (x = 113.275 µm against the track at 113.28 µm) and back, and its checker does not flag the notch that the jog leaves. The flow is deterministic, so the second run left the same notch. It is not mended yet, and ``flow_violations`` stays pending with 1.

@@ -1,0 +1,211 @@
+Controller flow
+===============
+
+The controller ``fostile_logic`` is placed and routed by the stock OpenROAD-flow-scripts flow installed on this machine (``$FLOW_HOME``) for the platform ``ihp-sg13g2``. ``flow/run.sh`` (``make flow``) empties ``build/flow`` and runs the flow's own Makefile there, from synthesis through the final report, followed by the flow's ``drc`` target, which runs the kit's KLayout deck on the final GDS. Every output is written under ``build/flow``. No script of the flow is copied or edited. The project supplies the configuration (``flow/config.mk``), the constraints (``flow/constraint.sdc``) and four Tcl hooks that the flow's variables name: routing tracks, global routing layers, timing repair after the clock tree and a per-corner slack report.
+
+Yosys reads the SystemVerilog sources (``rtl/*.sv``) through the flow's slang frontend (``SYNTH_HDL_FRONTEND = slang``), which uses the ``read_slang`` command built into Yosys here.
+
+Clocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Port
+     - Period
+     - Source
+   * - clk_ref
+     - ``clk_ref``
+     - 20 ns (50 MHz)
+     - reference from ``refbuf``
+   * - pclk
+     - ``pclk``
+     - 10 ns (100 MHz)
+     - APB bus
+   * - div
+     - ``div``
+     - 8 ns (125 MHz)
+     - divided oscillator, clocks the reference monitor and the ``div`` edge counter
+
+``pclk`` is constrained at 100 MHz, a customary peripheral bus rate at 130 nm and twice ``clk_ref``. A slower bus only widens the budgets. ``div`` is bounded at 125 MHz, a ring at 750 MHz divided by the least N of 6, which is above the covered range at every corner.
+
+Constraints
+-----------
+
+Cell and net delays are derated by 5 % early and late. The clock uncertainty is 0.2 ns for setup and 0.05 ns for hold. Inputs are driven by ``sg13g2_buf_4``, and outputs carry 10 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Clock
+     - Delay, max and min
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr``, ``pwdata`` (in)
+     - pclk
+     - 3.0 ns, 0
+   * - ``prdata``, ``pready``, ``pslverr`` (out)
+     - pclk
+     - 3.0 ns, 0
+   * - ``band_t``, ``fine``, ``prop_sel``, ``n``, ``pfd_en``, ``hold``, ``holdb``, ``word``, ``band``, ``lock``, ``lol``, ``ref_lost``, ``cal_fail``, ``busy`` (out)
+     - clk_ref
+     - 4.0 ns, 0
+   * - ``early`` (in, from the BBPD latch clocked by ``div``)
+     - div
+     - 1.0 ns, 0.2 ns
+
+Port delays count from the mean clock arrival at the registers (``at_mean_arrival`` of ``/opt/signoff/sdc.tcl``). Before the clock tree is built they count from the clock's edge. The flow therefore skips its timing repair in the clock tree step (``SKIP_CTS_REPAIR_TIMING = 1``), and ``flow/post_cts.tcl`` sets ``::clock_tree_built``, reads the SDC again, repairs setup and hold and legalises the placement. The flow unsets ``SDC_FILE`` before that hook runs, so the path is passed as ``FOSTILE_SDC``.
+
+The resets ``rst_n`` and ``presetn`` are asserted asynchronously and released through two flops in each domain. They are bounded at 10 ns and have no hold check. Every crossing between the clocks is a two-flop synchroniser, a toggle handshake whose payload is held until it is acknowledged, or the gray count of ``div`` edges, so each pair of clocks is bounded by the faster clock's period (``set_max_delay -ignore_clock_latency``) and has no hold check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - Bound
+     - What crosses
+   * - pclk
+     - clk_ref
+     - 10 ns
+     - CTRL and command toggle and payload, mirror acknowledgement
+   * - clk_ref
+     - pclk
+     - 10 ns
+     - request acknowledgement, mirror entry with its toggle and index, status flags
+   * - div
+     - clk_ref
+     - 8 ns
+     - gray count, lost-reference flag (also to ``pfd_en``, ``lock`` and ``ref_lost``)
+   * - clk_ref
+     - div
+     - 8 ns
+     - monitor tick, asynchronous set of the monitor by ``hold``
+   * - div
+     - pclk
+     - 8 ns
+     - lost-reference flag to STATUS
+
+Settings
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Value
+     - Reason
+   * - ``CORNERS``
+     - ``slow fast``
+     - repair and reports at both Liberty corners of the platform (``SLOW_LIB_FILES`` at 1.08 V, 125 °C and ``FAST_LIB_FILES`` at 1.32 V, -40 °C)
+   * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
+     - 0.05 ns
+     - repair beyond zero slack
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 40 %, 0.60
+     - the first values run, with which detailed routing converged
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 µm
+     - the Liberty fanout limit of 8 binds the clock tree too
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``flow/post_cts.tcl``
+     - timing repair against port delays from the built tree
+   * - ``MAKE_TRACKS``
+     - ``flow/make_tracks.tcl``
+     - Metal1 to Metal5 tracks at 0.48 µm across and 0.42 µm up, on the cells' grid
+   * - ``FASTROUTE_TCL``
+     - ``flow/fastroute.tcl``
+     - layer adjustment of 0.3 on Metal2 to Metal5
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1`` to ``sg13g2_fill_8``
+     - no decap cells, which the flow places after routing
+   * - ``POST_FINAL_REPORT_TCL``
+     - ``flow/final_report.tcl``
+     - worst setup and hold slack at each corner (``6_corner_slack.rpt``)
+   * - ``NUM_CORES``
+     - 2
+     - OpenROAD threads
+
+Results
+-------
+
+The figures below come from one run of ``signoff sim signoff/fostile.toml flow`` on commit "Flow bench: the kit's KLayout DRC deck joins the routing and antenna counts; controller layout plot", which ran ``benches/flow.py`` and so the whole flow once. They are from the routed layout, with parasitics extracted by the flow's OpenRCX and timed by OpenSTA at both corners in one session. An earlier run of ``flow/run.sh`` and ``make drc`` of the flow by hand on the same files wrote identical databases at every step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Worst setup slack
+     - 0.318 ns
+     - 2.413 ns
+   * - Worst hold slack
+     - 0.214 ns
+     - 0.057 ns
+
+The worst setup path is the APB read from ``paddr[6]`` to ``prdata[3]`` through the register block's read multiplexer, between the 3.0 ns port budgets at ``pclk``. The worst ``clk_ref`` path, from the ratio ``n`` launched on the falling edge to the ΔΣ output, has 1.23 ns of slack at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - Routing DRC violations (detailed router, last count)
+     - 0
+   * - Antenna violations (detailed router's check, after 11 diodes)
+     - 0
+   * - KLayout DRC violations, chip-level density rules left out
+     - 1 (M2.b, Metal2 space 0.205 µm against 0.21 µm at 113.2, 291.7 µm)
+   * - ``violations`` (bench figure, limit 0)
+     - 1
+   * - Maximum slew and capacitance violations
+     - 0, 0
+   * - Maximum fanout violations
+     - 1 (``cal_fail`` register, 8 loads and the 11 antenna diodes, 19 pins against 8)
+   * - Standard cells without fill
+     - 12,768, of which 1,348 flip-flops, 354 clock buffers, 92 clock inverters and 1,376 repair buffers
+   * - Cell area
+     - 201,765 µm²
+   * - Die, utilisation
+     - 726.4 × 726.4 µm, 42.5 %
+   * - Run time on 2 threads
+     - 34.9 minutes
+
+The KLayout deck also flags its 13 density and fill-coverage rules on the whole die, because the block carries no metal or active fill. The Metal2 notch is left where the detailed router joined a pin-access path 5 nm off its track (``doc/failures.rst``), so ``flow_violations`` stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Minutes
+   * - Synthesis
+     - 1.0
+   * - Floorplan and power grid
+     - 0.2
+   * - Placement
+     - 1.7
+   * - Clock tree and timing repair
+     - 0.6
+   * - Global routing with repair
+     - 3.3
+   * - Detailed routing with antenna repair
+     - 24.9
+   * - Fill, final report and GDS
+     - 0.8
+   * - KLayout DRC
+     - 1.9
+
+Detailed routing takes three quarters of the run. Its first three iterations each took about 8 minutes and left 5263, 2309 and 2242 violations, mostly Metal2 shorts and spacing, and the fourth and fifth brought the count to 35 and 0. The run by hand took 43.8 minutes in all on a busier machine. Both are well above 15 minutes.
+
+Flow bench
+----------
+
+``benches/flow.py`` is the command bench ``flow`` of ``signoff/fostile.toml``. It runs ``flow/run.sh`` in a folder of its own (``$SIGNOFF_DIR/flow``, or ``build/flow`` by hand) every time, and prints ``violations``, ``setup_slack_ns`` and ``hold_slack_ns``. ``violations`` is the sum of the detailed router's last DRC count, the nets that its antenna check still flags, and the KLayout deck's violations apart from its density and fill-coverage rules, which hold for a whole chip whose fill is drawn at assembly. The slack figures are the worst of the slow and fast corners in ``6_corner_slack.rpt``, and must agree within 2 ps with the flow's own worst slack in ``6_report.json``. The router's count must equal the violations listed in ``5_route_drc.rpt``, and the KLayout count the items of ``6_drc.lyrdb``. The flow's electrical counts (maximum slew, capacitance and fanout) are printed beside the figures and are not part of ``violations``. The bench fails, and prints no figure, when the flow stops, runs over 100 minutes, or leaves a report missing or unread. ``tests/test_flow.py`` holds its parsing to typed reports in ``tests/cases/flow``.
+
+Not run
+-------
+
+The flow's ``make lvs`` fails as installed. The platform names no KLayout LVS deck (the ``KLAYOUT_LVS_FILE`` line of its ``config.mk`` is commented out), so the target only writes "LVS not supported on this platform" into ``6_lvs.lvsdb``. It is left out of ``flow/run.sh`` and the bench, and the block has no LVS. The flow's equivalence checks are not enabled.
+
+``doc/controller_layout.png`` is generated by ``flow/plot.py`` (``make flow-plot``) from ``build/flow``'s ``6_final.gds`` with the platform's KLayout layer properties.

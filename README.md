@@ -41,7 +41,8 @@ The ring core is drawn (`layout/ring_core.py`) and every bench that holds it sim
 | jitter | ≤ 12 ps | 3.95 ps (tt), 4.19 (ss), 3.74 (ff), estimate | model bench: ISF and `.noise` of the extracted ring core, `.noise` of the bias, DAC and proportional path, quantisation from the model, shaped by the model's loop | met |
 | logic_bench, logic_cases | 0, ≥ 6 | 0 failures in 11 cases | logic bench (RTL and model) | met |
 | reset_test | 0 | 0 | logic bench (Icarus) | met |
-| flow rows | | flow not built yet | | pending |
+| flow_violations | 0 | 1 (one Metal2 notch in the KLayout DRC, router and antenna counts 0) | stock OpenROAD flow, routed layout (`doc/flow.rst`, 34.9 minutes) | unmet, pending |
+| setup_slack, hold_slack | ≥ 0 ns | 0.318 ns (slow), 0.057 ns (fast) | stock OpenROAD flow, extracted routed layout, 5 % derate | met |
 
 The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. With the schematic's own device setting, a hand-run deck on an earlier drawing of the core gave 0.79 of the bare schematic, about a fifth of the frequency lost to wiring. That deck was not run on the present drawing.
 
@@ -99,7 +100,7 @@ Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus V
 | `make lock` | builds the controller and runs the closed loop on transistors at the typical corner, then writes the lock transient to `doc/lock_transient.png` |
 | `make test` | builds the controller and runs every test of the project's own measurements, scripts, model and logic |
 
-Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make phase-noise` (the model bench at the typical corner, then `doc/phase_noise.png`), `make divider CORNER=...`, `make core CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make layout` (the ring core's GDS and `doc/ring_core_layout.png`), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
+Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make phase-noise` (the model bench at the typical corner, then `doc/phase_noise.png`), `make divider CORNER=...`, `make core CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make layout` (the ring core's GDS and `doc/ring_core_layout.png`), `make flow` (the controller through the stock OpenROAD flow, `doc/flow.rst`), `make flow-plot` (`doc/controller_layout.png` from that flow), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller) and `make signoff`.
 
 ## Sign-off
 
