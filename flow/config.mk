@@ -18,7 +18,7 @@ export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.45
 
 # tracks on the cells' grid
 export MAKE_TRACKS   = $(PROJECT_DIR)/flow/make_tracks.tcl
