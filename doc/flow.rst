@@ -102,8 +102,8 @@ Settings
      - 0.05 ns
      - repair beyond zero slack
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
-     - 40 %, 0.60
-     - the first values run, with which detailed routing converged
+     - 40 %, 0.45
+     - at 0.60 the router left a Metal2 notch
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
      - 8, 100 µm
      - the Liberty fanout limit of 8 binds the clock tree too
@@ -129,7 +129,7 @@ Settings
 Results
 -------
 
-The figures below come from one run of ``signoff sim signoff/fostile.toml flow`` on commit "Flow bench: the kit's KLayout DRC deck joins the routing and antenna counts; controller layout plot", which ran ``benches/flow.py`` and so the whole flow once. They are from the routed layout, with parasitics extracted by the flow's OpenRCX and timed by OpenSTA at both corners in one session. An earlier run of ``flow/run.sh`` and ``make drc`` of the flow by hand on the same files wrote identical databases at every step.
+The figures below come from one run of ``FLOW_WORK=build/flow_try ./flow/run.sh PLACE_DENSITY=0.45`` on commit "Flow document, figures of the flow bench run, pending list: setup and hold slack met, one KLayout Metal2 notch left", with the placement density given on the make command line. The next commit sets that value in ``flow/config.mk`` and changes nothing else. The figures were parsed by ``benches/flow.py`` from that run's reports. They are from the routed layout, with parasitics extracted by the flow's OpenRCX and timed by OpenSTA at both corners in one session.
 
 .. list-table::
    :header-rows: 1
@@ -138,13 +138,13 @@ The figures below come from one run of ``signoff sim signoff/fostile.toml flow``
      - Slow corner
      - Fast corner
    * - Worst setup slack
-     - 0.318 ns
-     - 2.413 ns
+     - 0.353 ns
+     - 2.411 ns
    * - Worst hold slack
-     - 0.214 ns
-     - 0.057 ns
+     - 0.199 ns
+     - 0.055 ns
 
-The worst setup path is the APB read from ``paddr[6]`` to ``prdata[3]`` through the register block's read multiplexer, between the 3.0 ns port budgets at ``pclk``. The worst ``clk_ref`` path, from the ratio ``n`` launched on the falling edge to the ΔΣ output, has 1.23 ns of slack at the slow corner.
+The worst setup path is the APB read from ``paddr[6]`` to ``prdata[18]`` through the register block's read multiplexer, between the 3.0 ns port budgets at ``pclk``. The worst ``clk_ref`` path, from the ratio ``n`` launched on the falling edge to the ΔΣ output, has 1.30 ns of slack at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -153,26 +153,24 @@ The worst setup path is the APB read from ``paddr[6]`` to ``prdata[3]`` through 
      - Figure
    * - Routing DRC violations (detailed router, last count)
      - 0
-   * - Antenna violations (detailed router's check, after 11 diodes)
+   * - Antenna violations (detailed router's check)
      - 0
    * - KLayout DRC violations, chip-level density rules left out
-     - 1 (M2.b, Metal2 space 0.205 µm against 0.21 µm at 113.2, 291.7 µm)
+     - 0
    * - ``violations`` (bench figure, limit 0)
-     - 1
-   * - Maximum slew and capacitance violations
-     - 0, 0
-   * - Maximum fanout violations
-     - 1 (``cal_fail`` register, 8 loads and the 11 antenna diodes, 19 pins against 8)
+     - 0
+   * - Maximum slew, capacitance and fanout violations
+     - 0, 0, 0
    * - Standard cells without fill
-     - 12,768, of which 1,348 flip-flops, 354 clock buffers, 92 clock inverters and 1,376 repair buffers
+     - 12,836, of which 1,348 flip-flops, 388 clock buffers, 139 clock inverters, 1,373 repair buffers and 1 antenna diode
    * - Cell area
-     - 201,765 µm²
+     - 203,539 µm²
    * - Die, utilisation
-     - 726.4 × 726.4 µm, 42.5 %
+     - 726.4 × 726.4 µm, 42.8 %
    * - Run time on 2 threads
-     - 34.9 minutes
+     - 25.6 minutes
 
-The KLayout deck also flags its 13 density and fill-coverage rules on the whole die, because the block carries no metal or active fill. The Metal2 notch is left where the detailed router joined a pin-access path 5 nm off its track (``doc/failures.rst``), so ``flow_violations`` stands in ``signoff/pending``.
+The KLayout deck flags only its 13 density and fill-coverage rules on the whole die, because the block carries no metal or active fill.
 
 .. list-table::
    :header-rows: 1
@@ -180,23 +178,25 @@ The KLayout deck also flags its 13 density and fill-coverage rules on the whole 
    * - Step
      - Minutes
    * - Synthesis
-     - 1.0
+     - 0.7
    * - Floorplan and power grid
      - 0.2
    * - Placement
-     - 1.7
+     - 1.5
    * - Clock tree and timing repair
      - 0.6
    * - Global routing with repair
-     - 3.3
+     - 2.5
    * - Detailed routing with antenna repair
-     - 24.9
+     - 17.2
    * - Fill, final report and GDS
-     - 0.8
+     - 0.7
    * - KLayout DRC
-     - 1.9
+     - 1.7
 
-Detailed routing takes three quarters of the run. Its first three iterations each took about 8 minutes and left 5263, 2309 and 2242 violations, mostly Metal2 shorts and spacing, and the fourth and fifth brought the count to 35 and 0. The run by hand took 43.8 minutes in all on a busier machine. Both are well above 15 minutes.
+Detailed routing takes two thirds of the run. Its first three iterations left 4984, 1876 and 1746 violations, mostly Metal2 shorts and spacing, and the next four brought the count to 85, 2, 2 and 0. The run time follows the machine's load: with a placement density of 0.60 the same flow took 34.9 minutes under ``signoff sim`` and 43.8 minutes by hand. Every run so far is above 15 minutes.
+
+At a placement density of 0.60 (``signoff sim signoff/fostile.toml flow`` on commit "Flow bench: the kit's KLayout DRC deck joins the routing and antenna counts; controller layout plot") the flow gave 0.318 ns of setup and 0.057 ns of hold slack, but the KLayout deck found one Metal2 notch (``doc/failures.rst``), and the detailed router's antenna repair hung 11 diodes on the net of the ``cal_fail`` register, which the flow then counted as a fanout of 19.
 
 Flow bench
 ----------
@@ -208,4 +208,4 @@ Not run
 
 The flow's ``make lvs`` fails as installed. The platform names no KLayout LVS deck (the ``KLAYOUT_LVS_FILE`` line of its ``config.mk`` is commented out), so the target only writes "LVS not supported on this platform" into ``6_lvs.lvsdb``. It is left out of ``flow/run.sh`` and the bench, and the block has no LVS. The flow's equivalence checks are not enabled.
 
-``doc/controller_layout.png`` is generated by ``flow/plot.py`` (``make flow-plot``) from ``build/flow``'s ``6_final.gds`` with the platform's KLayout layer properties.
+``doc/controller_layout.png`` is generated by ``flow/plot.py`` (``make flow-plot``) from the final GDS of a flow run, ``build/flow`` or the folder in ``FLOW_WORK``, with the platform's KLayout layer properties. The image in the repository is from the run of the results above.

@@ -41,8 +41,8 @@ The ring core is drawn (`layout/ring_core.py`) and every bench that holds it sim
 | jitter | ≤ 12 ps | 3.95 ps (tt), 4.19 (ss), 3.74 (ff), estimate | model bench: ISF and `.noise` of the extracted ring core, `.noise` of the bias, DAC and proportional path, quantisation from the model, shaped by the model's loop | met |
 | logic_bench, logic_cases | 0, ≥ 6 | 0 failures in 11 cases | logic bench (RTL and model) | met |
 | reset_test | 0 | 0 | logic bench (Icarus) | met |
-| flow_violations | 0 | 1 (one Metal2 notch in the KLayout DRC, router and antenna counts 0) | stock OpenROAD flow, routed layout (`doc/flow.rst`, 34.9 minutes) | unmet, pending |
-| setup_slack, hold_slack | ≥ 0 ns | 0.318 ns (slow), 0.057 ns (fast) | stock OpenROAD flow, extracted routed layout, 5 % derate | met |
+| flow_violations | 0 | 0 (routing, antenna and KLayout DRC) | stock OpenROAD flow, routed layout (`doc/flow.rst`, 25.6 minutes) | met |
+| setup_slack, hold_slack | ≥ 0 ns | 0.353 ns (slow), 0.055 ns (fast) | stock OpenROAD flow, extracted routed layout, 5 % derate | met |
 
 The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. With the schematic's own device setting, a hand-run deck on an earlier drawing of the core gave 0.79 of the bare schematic, about a fifth of the frequency lost to wiring. That deck was not run on the present drawing.
 
