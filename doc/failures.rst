@@ -187,3 +187,9 @@ Closed loop at the fast corner in a second clean-clone run
 
 Detector bench at slow devices and -40 °C
    At ss, 1.14 V and -40 °C (a crossing corner run outside CI, ``doc/crossings.rst``) one of 16 mismatch samples of the detector bench stopped with "bbpd undecided", because the last step of the zero search landed within 0.3 ps of the BBPD zero and the StrongARM latch took about 1.25 ns to resolve, the time at which the bench reads it. The decision was complete by 1.5 ns, and the controller takes it through a synchroniser. The bench is not mended yet. Reading the decision later in the cycle, or ending the search at an undecided step, would fix it.
+
+Controller flow
+---------------
+
+Metal2 notch left by the detailed router
+   The stock OpenROAD flow routed ``fostile_logic`` with no violation in the router's own count and no antenna violation, but the kit's KLayout deck found one Metal2 space of 0.205 µm against the 0.21 µm of rule M2.b at (113.2, 291.7) µm. There the router led a pin-access path of net ``_08346_`` 5 nm off its track (x = 113.275 µm against the track at 113.28 µm) and back, and its checker does not flag the notch that the jog leaves. The flow is deterministic, so a second run left the same notch. The same run hung 11 antenna diodes on the net of the ``cal_fail`` register, which the flow counted as a fanout of 19. The placement density is now 0.45 in place of 0.60, so the cells are spread nearer the core's 40 % utilisation, and a run at 0.45 has no KLayout violation outside the chip-level density rules, no antenna diode from the detailed router and no fanout violation.

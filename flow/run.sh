@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# FLOW_WORK (default build/flow) is emptied first; arguments are further make targets
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${FLOW_WORK:-$root/build/flow}
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || { echo "no OpenROAD flow at $FLOW_HOME" >&2; exit 1; }
+
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+
+# the flow writes scratch files into its working folder, so it runs from here; four threads
+# keep it inside the closed loop's time in CI, where it runs beside the analog benches
+make -f "$FLOW_HOME/Makefile" \
+  DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" \
+  NUM_CORES=4 \
+  finish drc "$@"
