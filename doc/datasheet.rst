@@ -411,8 +411,11 @@ Area
    * - ring core, drawn
      - 53.08 × 122.70 µm, 6513 µm²
      - ``layout/ring_core.py``, ``doc/ring_core_layout.rst``
+   * - controller ``fostile_logic``, placed and routed
+     - 726.4 × 726.4 µm die, 203,539 µm² of cells at 42.8 % utilisation
+     - stock OpenROAD flow, ``doc/flow.rst``
 
-The other analog blocks are not drawn, so the area of the whole IP is not known.
+The other analog blocks are not drawn, so the area of the whole IP is not known. The controller's die is the flow's own floorplan at 40 % core utilisation and was not compacted.
 
 Plots
 -----
@@ -435,8 +438,12 @@ Plots
    * - ``doc/ring_core_layout.png``
      - the drawn ring core
      - ``make layout``
+   * - ``doc/controller_layout.png``
+     - the placed and routed controller
+     - ``make flow`` and ``make flow-plot``
 
 .. image:: tuning_curves.png
 .. image:: lock_transient.png
 .. image:: phase_noise.png
 .. image:: ring_core_layout.png
+.. image:: controller_layout.png
