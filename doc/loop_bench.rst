@@ -72,7 +72,7 @@ Figures
    * - step_error_pct
      - largest difference between the transistor and model trajectories, in percent of the transistor peak
    * - NAME_minutes, NAME_cpu_minutes
-     - wall and processor minutes of the tuning (tune), the closed run (closed), the mismatch samples (mismatch), the model (model) and the whole bench (loop)
+     - wall and processor minutes of the tuning (tune), the closed run (closed), the wait for the mismatch samples after it (mismatch_wait), the model (model) and the whole bench (loop); ``mismatch_minutes`` is the wall time of the 16 detector samples, which run two at a time beside the closed run, so their processor time falls in the closed run's
 
 The step gives a phase response of about 300 ps, well clear of the bang-bang limit cycle of a few tens of picoseconds. The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.frequency_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
 
