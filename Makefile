@@ -82,14 +82,12 @@ flow-plot:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring_core.py
 
-# the ring core's configuration is short, so it runs beside the whole IP's
+# the ring core's configuration runs first and alone, because its core bench has a short
+# time-out that a machine loaded by the whole IP's benches exceeds
 signoff: setup rtl layout
-	mkdir -p build
 	status=0; \
-	signoff run signoff/ring_core.toml > build/signoff_ring_core.log 2>&1 & core=$$!; \
+	signoff run signoff/ring_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
-	wait $$core || status=1; \
-	cat build/signoff_ring_core.log; \
 	exit $$status
 
 RING_RUNS := build/signoff/fostile/spec/ring
