@@ -193,3 +193,9 @@ Controller flow
 
 Metal2 notch left by the detailed router
    The stock OpenROAD flow routed ``fostile_logic`` with no violation in the router's own count and no antenna violation, but the kit's KLayout deck found one Metal2 space of 0.205 µm against the 0.21 µm of rule M2.b at (113.2, 291.7) µm. There the router led a pin-access path of net ``_08346_`` 5 nm off its track (x = 113.275 µm against the track at 113.28 µm) and back, and its checker does not flag the notch that the jog leaves. The flow is deterministic, so a second run left the same notch. The same run hung 11 antenna diodes on the net of the ``cal_fail`` register, which the flow counted as a fanout of 19. The placement density is now 0.45 in place of 0.60, so the cells are spread nearer the core's 40 % utilisation, and a run at 0.45 has no KLayout violation outside the chip-level density rules, no antenna diode from the detailed router and no fanout violation.
+
+Sign-off
+--------
+
+Ring core configuration beside the whole IP's
+   To save its 4.5 minutes, ``make signoff`` once ran ``signoff/ring_core.toml`` beside ``signoff/fostile.toml``. In a clean-clone ``.ci/run`` the machine then carried about 15 simulations on 8 cores, and eight of the nine core bench runs passed the bench's 6-minute time-out, which ends a run as a failure. The two configurations run one after the other again, and the core bench's time-out is 15 minutes, several times the 1.6 to 3.3 minutes a temperature that it takes alone. The loop and model benches have 55 and 45 minutes for the same reason.
