@@ -72,6 +72,12 @@ Every planted fault was caught in that run, each as a plain miss:
 
 Rows of the project's own, on the start bench with the extracted ring core over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 821.6 to 846.0 MHz after release at the top code (`start_top_frequency`, at least 600).
 
+The controller `fostile_logic` goes through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, bench `flow`, `doc/flow.rst`) with `CORNERS = slow fast` and a 5 % derate: FLOW_FIGURES. Its placed and routed picture is `doc/controller_layout.png`. The flow's own `make lvs` is left out, because the platform names no LVS deck and the target only prints that LVS is not supported.
+
+The C bring-up driver (`driver/`, `doc/driver.rst`) runs under cocotb against `fostile_logic` closed around the loop model, with its bus accesses reaching the APB block through ctypes callbacks (`tb/test_driver.py`). Its ten cases pass in that run: bring-up at every N from 6 to 12, a DVFS step each way, a lost reference and its return, a calibration that cannot succeed, bad arguments that make no bus access, and a bus error.
+
+Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (`doc/crossings.rst`): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in `signoff/pending`), and model_agreement, which misses there as at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (`make ramp-overlap`, `doc/model.rst`) raised no loss-of-lock flag at any corner.
+
 Minutes in that run: the loop bench 38.1 (tt), 34.9 (ss) and 38.8 (ff) a corner on one core (tuning 1.9 to 2.8, closed run 23.8 to 27.0, the 16 detector mismatch samples 9.0 to 10.0), the model bench 19.6 to 22.3 (characterisation 8.8 to 13.3), one ring point 5.7 to 7.3, one start sample 5.0 to 9.0, the core bench 1.6 to 3.3 a temperature, and the whole of `signoff/ring_core.toml` about 4.5. The loop bench runs above its 30-minute aim a corner when the machine is fully loaded, and 33.7 minutes at the typical corner on a machine with five other benches running. The lock transient of a typical loop run of the same circuits, with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
 
 ## Blocks
@@ -91,6 +97,8 @@ Minutes in that run: the loop bench 38.1 (tt), 34.9 (ss) and 38.8 (ff) a corner 
 | controller | `rtl/fostile_logic.sv` and the modules beside it | integral path with acquisition and tracking gears, ΔΣ on the fine word, band search, word scaling, recentring, lock and loss of lock, lost reference, start-up sequencer with a hold watchdog, APB register block |
 | loop core | `rtl/fostile_ctrl.sv` | the integral path and launch logic alone, with preset inputs, for the closed loop on transistors |
 | model | `model/` | edge-by-edge loop model, its cocotb harness around the RTL, block characterisation |
+| driver | `driver/fostile.c`, `driver/fostile.h` | C bring-up driver of the register block, built by `make driver` |
+| flow | `flow/` | configuration, constraints and script of the controller's stock OpenROAD flow |
 
 | Document | Contents |
 |---|---|
