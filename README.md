@@ -18,11 +18,11 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. All figures below come from one run of `.ci/run` in a clean clone with an empty HOME, on commit "Pending list: the extracted ring core keeps one mode at every corner and temperature" (87.9 minutes in all, with the spec check of `signoff/fostile.toml` taking 45.7 and its three planted faults 37.6). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner.
+The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The figures below come from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit 813ed2a "Sign-off: the ring core's configuration runs alone again" (CI_MINUTES). Every figure of that run equals the one of the earlier clean-clone run of commit aa9864d on the same circuits, to the printed digit. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner. The margin is the distance inside the nearer limit.
 
 <!-- results begin -->
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit aa9864d.
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 813ed2a (ring core extracted, other blocks schematic, model rows from the model).
 
 | Row | Limit | Worst figure | Margin | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
@@ -48,20 +48,20 @@ This table is written by benches/results.py from the figures of the clean-clone 
 | logic_bench | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
 | logic_cases | ≥ 6 | 11 | 5 | tt_1v20_27c | RTL | met |
 | reset_test | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
-| flow_violations | ≤ 0 |  |  |  | routed layout | pending |
-| setup_slack | ≥ 0 ns |  |  |  | routed layout | pending |
-| hold_slack | ≥ 0 ns |  |  |  | routed layout | pending |
+| flow_violations | ≤ 0 | 0 | 0 | tt_1v20_27c | routed layout | met |
+| setup_slack | ≥ 0 ns | 0.353 ns | 0.353 | tt_1v20_27c | routed layout | met |
+| hold_slack | ≥ 0 ns | 0.055 ns | 0.055 | tt_1v20_27c | routed layout | met |
 | start_modes | 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
 | start_release_order | ≥ 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
 | start_top_frequency | ≥ 600 MHz | 821.641 MHz | 221.6 | tt_1v20_27c sample 3 | ring_core extracted, other blocks schematic | met |
 
 <!-- results end -->
 
-The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. With the schematic's own device setting, a hand-run deck on an earlier drawing of the core gave 0.79 of the bare schematic, about a fifth of the frequency lost to wiring. That deck was not run on the present drawing.
+The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run, 53.08 × 122.70 µm from `make layout`). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. With the schematic's own device setting, a hand-run deck on an earlier drawing of the core gave 0.79 of the bare schematic, about a fifth of the frequency lost to wiring. That deck was not run on the present drawing.
 
 The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner, and gives 3.83 to 4.57 ps with the bang-bang gain matched to the estimate's own jitter. The bias line gives 2.22 to 2.70 ps of it, against the plan's budget of 1.5 ps. The ring gives 2.55 to 2.81 ps and the DAC 1.45 to 1.47 ps.
 
-Every planted fault was caught in that run, each as a plain miss:
+Every planted fault was caught in the run of commit aa9864d, each as a plain miss (FAULT_RUN):
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
@@ -72,13 +72,13 @@ Every planted fault was caught in that run, each as a plain miss:
 
 Rows of the project's own, on the start bench with the extracted ring core over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 821.6 to 846.0 MHz after release at the top code (`start_top_frequency`, at least 600).
 
-The controller `fostile_logic` goes through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, bench `flow`, `doc/flow.rst`) with `CORNERS = slow fast` and a 5 % derate: FLOW_FIGURES. Its placed and routed picture is `doc/controller_layout.png`. The flow's own `make lvs` is left out, because the platform names no LVS deck and the target only prints that LVS is not supported.
+The controller `fostile_logic` goes through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, bench `flow`, `doc/flow.rst`) with `CORNERS = slow fast` and a 5 % derate: no routing, antenna or KLayout DRC violation, worst setup slack 0.353 ns (slow corner) and worst hold slack 0.055 ns (fast corner), 12,836 cells in 203,539 µm² at 42.8 % utilisation, 33.6 minutes on four threads in that run. Its placed and routed picture is `doc/controller_layout.png`. The flow's own `make lvs` is left out, because the platform names no LVS deck and the target only prints that LVS is not supported.
 
 The C bring-up driver (`driver/`, `doc/driver.rst`) runs under cocotb against `fostile_logic` closed around the loop model, with its bus accesses reaching the APB block through ctypes callbacks (`tb/test_driver.py`). Its ten cases pass in that run: bring-up at every N from 6 to 12, a DVFS step each way, a lost reference and its return, a calibration that cannot succeed, bad arguments that make no bus access, and a bus error.
 
 Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (`doc/crossings.rst`): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in `signoff/pending`), and model_agreement, which misses there as at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (`make ramp-overlap`, `doc/model.rst`) raised no loss-of-lock flag at any corner.
 
-Minutes in that run: the loop bench 38.1 (tt), 34.9 (ss) and 38.8 (ff) a corner on one core (tuning 1.9 to 2.8, closed run 23.8 to 27.0, the 16 detector mismatch samples 9.0 to 10.0), the model bench 19.6 to 22.3 (characterisation 8.8 to 13.3), one ring point 5.7 to 7.3, one start sample 5.0 to 9.0, the core bench 1.6 to 3.3 a temperature, and the whole of `signoff/ring_core.toml` about 4.5. The loop bench runs above its 30-minute aim a corner when the machine is fully loaded, and 33.7 minutes at the typical corner on a machine with five other benches running. The lock transient of a typical loop run of the same circuits, with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
+Minutes in that run, on a machine carrying 10 to 14 simulations on its 8 cores: `signoff/ring_core.toml` 5.4 alone, the spec check of `signoff/fostile.toml` 60.4 and its three planted faults FAULT_MINUTES, the tests TEST_MINUTES beside the sign-off. The loop bench took 46.4 (tt), 44.9 (ss) and 48.1 (ff) a corner (tuning 3.1 to 4.2, closed run 41.7 to 43.9, the 16 detector mismatch samples 9.4 to 9.6 beside the closed run), the model bench 30.0 to 32.8 (characterisation 14.7 to 19.3), one start sample 6.2 to 10.1 and the flow 33.6. The closed loop runs well above its 30-minute aim a corner on a machine that loaded, and took 23.8 to 27.0 minutes in the earlier run. The lock transient of a typical loop run of the same circuits, with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
 
 ## Blocks
 
