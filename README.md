@@ -18,7 +18,7 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The figures below come from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit 813ed2a "Sign-off: the ring core's configuration runs alone again" (CI_MINUTES). Every figure of that run equals the one of the earlier clean-clone run of commit aa9864d on the same circuits, to the printed digit. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner. The margin is the distance inside the nearer limit.
+The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The figures below come from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit 813ed2a "Sign-off: the ring core's configuration runs alone again" (101.7 minutes in all, over the 90-minute aim, with the spec check of `signoff/fostile.toml` taking 60.4 and its three planted faults 35.7). Every figure of that run equals the one of the earlier clean-clone run of commit aa9864d on the same circuits, to the printed digit. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner. The margin is the distance inside the nearer limit.
 
 <!-- results begin -->
 
@@ -61,7 +61,7 @@ The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit
 
 The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner, and gives 3.83 to 4.57 ps with the bang-bang gain matched to the estimate's own jitter. The bias line gives 2.22 to 2.70 ps of it, against the plan's budget of 1.5 ps. The ring gives 2.55 to 2.81 ps and the DAC 1.45 to 1.47 ps.
 
-Every planted fault was caught in the run of commit aa9864d, each as a plain miss (FAULT_RUN):
+Every planted fault was caught in that run and in the run of commit aa9864d, each as a plain miss. The figures under each fault are those of the aa9864d run:
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
@@ -78,7 +78,7 @@ The C bring-up driver (`driver/`, `doc/driver.rst`) runs under cocotb against `f
 
 Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (`doc/crossings.rst`): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in `signoff/pending`), and model_agreement, which misses there as at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (`make ramp-overlap`, `doc/model.rst`) raised no loss-of-lock flag at any corner.
 
-Minutes in that run, on a machine carrying 10 to 14 simulations on its 8 cores: `signoff/ring_core.toml` 5.4 alone, the spec check of `signoff/fostile.toml` 60.4 and its three planted faults FAULT_MINUTES, the tests TEST_MINUTES beside the sign-off. The loop bench took 46.4 (tt), 44.9 (ss) and 48.1 (ff) a corner (tuning 3.1 to 4.2, closed run 41.7 to 43.9, the 16 detector mismatch samples 9.4 to 9.6 beside the closed run), the model bench 30.0 to 32.8 (characterisation 14.7 to 19.3), one start sample 6.2 to 10.1 and the flow 33.6. The closed loop runs well above its 30-minute aim a corner on a machine that loaded, and took 23.8 to 27.0 minutes in the earlier run. The lock transient of a typical loop run of the same circuits, with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
+Minutes in that run, on a machine carrying 10 to 14 simulations on its 8 cores: `signoff/ring_core.toml` 5.4 alone, the spec check of `signoff/fostile.toml` 60.4 and its three planted faults 35.7, the whole `.ci/run` 101.7, and the tests (582 passed) 14.4 beside the sign-off. The loop bench took 46.4 (tt), 44.9 (ss) and 48.1 (ff) a corner (tuning 3.1 to 4.2, closed run 41.7 to 43.9, the 16 detector mismatch samples 9.4 to 9.6 beside the closed run), the model bench 30.0 to 32.8 (characterisation 14.7 to 19.3), one start sample 6.2 to 10.1 and the flow 33.6. The closed loop runs well above its 30-minute aim a corner on a machine that loaded, and took 23.8 to 27.0 minutes in the earlier run. The lock transient of a typical loop run of the same circuits, with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
 
 ## Blocks
 
