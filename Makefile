@@ -82,12 +82,21 @@ flow-plot:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring_core.py
 
-# the ring core's configuration runs first and alone, because its core bench has a short
-# time-out that a machine loaded by the whole IP's benches exceeds
+# Bench runs at once for the whole IP. The closed loop and the model bench each keep more than
+# one simulation going, so the sum stays near the core count with the tests beside. The drawn
+# blocks' configurations run beside it on their own cores.
+SIGNOFF_JOBS ?= 6
+BLOCK_JOBS ?= 2
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 signoff: setup rtl layout
-	status=0; \
-	signoff run signoff/ring_core.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	mkdir -p build/ci
+	( status=0; for config in $(BLOCK_CONFIGS); do \
+	    signoff run -j $(BLOCK_JOBS) $$config || status=1; done; exit $$status ) \
+	  > build/ci/blocks.log 2>&1 & blocks=$$!; \
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; \
+	wait $$blocks || status=1; \
+	cat build/ci/blocks.log; \
 	exit $$status
 
 RING_RUNS := build/signoff/fostile/spec/ring

@@ -51,17 +51,23 @@ CORNER_JOB = dict(COMMON, **{
     "record_cycles": 32768,
 })
 
-# Search at the cold end, ramp up at N = 12, step N at the hot end both ways,
-# ramp down at N = 6 and step again after the whole ramp.
-RAMP_JOB = dict(COMMON, **{
-    "temps": list(RAMP_TEMPS),
-    "rate": RAMP_RATE,
-    "hold_cycles": 500,
-    "legs": [
-        {"ratio": 12, "to": RAMP_TEMPS[1], "steps": [[12, 6], [6, 12]]},
-        {"ratio": 6, "to": RAMP_TEMPS[0], "steps": [[6, 12], [12, 6]]},
-    ],
-})
+# Each ramp searches its bands at one temperature end, ramps to the other end at its
+# ratio and steps N both ways there, so each leg loads words scaled across the whole range.
+RAMP_JOBS = {
+    "ramp_up": dict(COMMON, **{
+        "start_temp": RAMP_TEMPS[0],
+        "rate": RAMP_RATE,
+        "hold_cycles": 500,
+        "legs": [{"ratio": 12, "to": RAMP_TEMPS[1], "steps": [[12, 6], [6, 12]]}],
+    }),
+    "ramp_down": dict(COMMON, **{
+        "start_temp": RAMP_TEMPS[1],
+        "rate": RAMP_RATE,
+        "hold_cycles": 500,
+        "legs": [{"ratio": 6, "to": RAMP_TEMPS[0], "steps": [[6, 12], [12, 6]]}],
+    }),
+}
+WORKERS = 3
 
 
 def block_parameters(folder, given=None):
@@ -138,7 +144,11 @@ def main():
     parser.add_argument("--params", help="parameter file in place of the corner's measurement")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/model"))
     parser.add_argument("--only", choices=["corner", "ramp"])
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help="simulations at once, the cocotb jobs and the jitter's ngspice runs")
     args = parser.parse_args()
+    if args.workers < 1:
+        raise ValueError("need at least one worker, got %d" % args.workers)
     folder = pathlib.Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -151,15 +161,16 @@ def main():
         raise run.RunError("fostile_logic is not in rtl/, so band search, recentring and the "
                            "loss-of-lock flag cannot run")
 
-    # The two jobs run side by side, one simulator each, and the jitter's ngspice runs
-    # take the third core and each job's core as it ends.
-    jobs = {"corner": CORNER_JOB, "ramp": RAMP_JOB}
+    # The cocotb jobs are submitted first, one simulator each, and the jitter's ngspice
+    # runs take the remaining workers and each job's worker as it ends.
+    jobs = {"corner": ("corner", CORNER_JOB)}
+    jobs.update({name: ("ramp", job) for name, job in RAMP_JOBS.items()})
     if args.only:
-        jobs = {args.only: jobs[args.only]}
+        jobs = {name: entry for name, entry in jobs.items() if entry[0] == args.only}
     run.build(top, folder)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        running = {name: pool.submit(run.run_job, top, name, job, params_path, folder)
-                   for name, job in jobs.items()}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+        running = {name: pool.submit(run.run_job, top, test, job, params_path, folder, name)
+                   for name, (test, job) in jobs.items()}
         noise_runs = None
         if "corner" in jobs:
             noise_runs = start_noise_runs(params_path, folder / "jitter", pool, args.params)
@@ -177,13 +188,15 @@ def main():
         print("corner_minutes = %.2f" % (corner["wall_s"] / 60))
     if transistor is not None:
         report_jitter(transistor, results["corner"], params_path, folder)
-    if "ramp" in results:
-        ramp = results["ramp"]
+    for name in RAMP_JOBS:
+        if name not in results:
+            continue
+        ramp = results[name]
         for step in ramp["steps"]:
             print("nstep_phase_error_ns = %.4f" % (step["largest_error_s"] * 1e9))
         print("ramp_lol_flags = %d" % ramp["lol_rises"])
-        print("ramp_cycles = %d" % ramp["cycles"])
-        print("ramp_minutes = %.2f" % (ramp["wall_s"] / 60))
+        print("%s_cycles = %d" % (name, ramp["cycles"]))
+        print("%s_minutes = %.2f" % (name, ramp["wall_s"] / 60))
 
     (folder / "model_results.json").write_text(json.dumps(results, indent=1))
     print("model_minutes = %.2f" % ((time.perf_counter() - began) / 60))

@@ -155,3 +155,63 @@ The change C-1 was reviewed against the requirements and the reference paper, wi
      - medium
      - At 0.36 V, ff and 125 °C with prop_sel = 3 the DN current was 155.6 µA against 170.8 µA of UP, so the sink does not collapse. At prop_sel = 7 the dump's fixed sink could not take the difference of UP and DN and the dump sat 48 mV above ``vring``. The sink now takes 0.9 of the reference current instead of 0.6, which leaves 2.1 mV at 0.36 V and -7.2 mV at the top code at ss, -40 °C.
      - Operating-point runs of ``prop`` at ff, 125 °C, band 0 and at ss, -40 °C, top code, outside CI. The loop bench at every corner.
+
+Review of the built design
+--------------------------
+
+Once every part of the specification was built, the design was read again as a whole (netlists, layout script, benches, controller, model, jitter estimate, datasheet and pending list), and decks of the extracted ring core and of the PFD and proportional path were run at the corners. The findings are below. Where the part that covers a finding is not built yet, its ``signoff/pending`` row is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - Extracted devices take the kit's post-layout setting, which leaves the gate-to-contact coupling to an extraction that does not carry all of it. At ss, 1.14 V, -40 °C and the top code the extracted core runs at 706.2 MHz so, and at 576.1 MHz with the pre-layout setting, so ``range_high`` is met only at the upper end.
+     - high
+     - The ring bench also runs the top code on the extracted core with the pre-layout setting, a row of the project's own holds that figure to 600 MHz, and the DAC's top current or the ring is resized for 5 % margin there.
+     - Not built: ``range_device_setting``.
+   * - RV-2
+     - The loop bench closes ``fostile_ctrl`` with an acquisition step of 1 code a cycle while the product acquires at 8, and lock, spur and static phase error are read while the integral still slews (37.3 ps at ff against a detector offset of 0.7 to 2.5 ps).
+     - high
+     - One definition of the integral path's parameters for both tops, and lock, spur, static phase error and power judged in the tracking gear, with the bench failing when the gear has not changed before the step.
+     - Not built: ``loop_tracking_gear``.
+   * - RV-3
+     - After band search at -40 °C an N step at 125 °C loads a word 7 to 8 % off, which the proportional path holds only at ``prop_sel`` 3. The word scaling takes the DAC's base as 2168 LSB where the netlist gives 1793 to 1817, and ``prop_sel`` outside about 2 to 4 fails the bandwidth row.
+     - high
+     - A loaded word within 1 % at any temperature, acquisition from the PFD's sign while its pulses are long, the DAC law taken from the netlist, the shortest output period after an N step held to 5 % by a row of the project's own, and ``prop_sel`` restricted to the settings whose rows hold.
+     - Not built: ``word_scaling``.
+   * - RV-4
+     - A search rerun starts at band 8, fine 512 whatever N is, so at N = 6 the tile runs at 584 and 426 MHz for about 0.5 ms, and ``clk_out`` is never gated.
+     - high
+     - A rerun starts from the live word, and a glitch-free gate holds ``clk_out`` while the frequency is not known to be within its target.
+     - Not built: ``clock_gate``.
+   * - RV-5
+     - ``lock`` is cleared at every ratio change and returns after two 256-cycle windows, so the driver's DVFS call takes about 11 µs although the loop is within 1 ns in 3 µs.
+     - medium
+     - A frequency-good status after a short slip-free window, ``lock`` kept through a clean step, and the driver waiting on that status, with its latency held to 3 µs by a row of the project's own.
+     - Not built: ``frequency_good``.
+   * - RV-6
+     - The power row is the loop bench's supply power with the controller in ``d_cosim``, which draws nothing, although the controller shares ``vdd``.
+     - medium
+     - The routed controller's power from OpenROAD with activity from a simulation in lock, added to the IP's power in the datasheet, and held to 1 mW by a row of the project's own.
+     - Not built: ``controller_power``.
+   * - RV-7
+     - The routed controller has 12,836 cells, 1,348 flip-flops (432 of them a ``pclk`` mirror of the stored words) and a 0.53 mm² die, about 80 times the ring core.
+     - medium
+     - One table entry read on request instead of a mirror, shared counters, one file per function, and at most 900 flip-flops and 0.3 mm² held by rows of the project's own on the flow bench.
+     - Not built: ``controller_size``.
+   * - RV-8
+     - The PFD's lock pulses of about 117 ps barely open the proportional path's steering switches, so the transfer is steep near zero error and leaves 20 to 48 fC of net DN charge a compare. The model also takes the step from rest in another gear than the transistor loop.
+     - high
+     - A PFD and proportional path whose transfer is linear through zero with no net charge at zero error, the model given the measured per-compare transfer and the ramped Hz per code, and both loops stepped from the same state.
+     - Not built: ``prop_transfer``, and ``fostile:spec:model_agreement``.
+   * - RV-9
+     - The divider bench prints ``ratio_errors`` and ``step_errors``, but no row reads them, so signoff does not run it and the glitch-free ratio change is never judged in CI.
+     - medium
+     - Rows of the project's own on both figures, so that the bench runs at every corner.
+     - Not built: ``divider_rows``.

@@ -11,10 +11,10 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-# the flow writes scratch files into its working folder, so it runs from here; four threads
-# keep it inside the closed loop's time in CI, where it runs beside the analog benches
+# The flow writes scratch files into its working folder, so it runs from here. It is the last
+# long bench to start in CI and ends after the analog benches, so it takes six threads.
 make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \
-  NUM_CORES=4 \
+  NUM_CORES="${FLOW_CORES:-6}" \
   finish drc "$@"

@@ -196,11 +196,10 @@ async def corner(dut):
 
 @cocotb.test()
 async def ramp(dut):
-    """Band search at one end, ramps to the other end and back, N steps at each end."""
+    """Band search at the job's start temperature, then its ramps, with N steps after each."""
     began = time.perf_counter()
     job, params = _job()
-    low, high = job["temps"]
-    profile = TemperatureProfile(low)
+    profile = TemperatureProfile(job["start_temp"])
     harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"],
                           temperature=profile, record=False, pclk_ns=job.get("pclk_ns", PCLK_NS))
     harness.errors = _Tail(job["after_cycles"] + 8)

@@ -51,13 +51,16 @@ def failures(results_xml):
             if case.find("failure") is not None or case.find("error") is not None]
 
 
-def run_job(top, test, job, params_path, folder):
-    """Run model.jobs.TEST on TOP with job (a dict); return the dict that the test writes."""
+def run_job(top, test, job, params_path, folder, name=None):
+    """Run model.jobs.TEST on TOP with job (a dict); return the dict that the test writes.
+
+    Jobs of one test run side by side under their own names, which name their files."""
+    name = name or test
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = build(top, folder)
-    job_path = folder / (test + "_job.json")
-    result_path = folder / (test + "_result.json")
+    job_path = folder / (name + "_job.json")
+    result_path = folder / (name + "_result.json")
     job_path.write_text(json.dumps(job))
     result_path.unlink(missing_ok=True)
     environment = {
@@ -68,19 +71,19 @@ def run_job(top, test, job, params_path, folder):
         "COCOTB_LOG_LEVEL": "WARNING",
         "COCOTB_TRUST_INERTIAL_WRITES": "1",
     }
-    log = folder / (test + ".log")
+    log = folder / (name + ".log")
     # The runner hands this process's own search path to the simulator, and
     # benches/ holds a script named like the package, so the root goes first.
     if sys.path[0] != str(ROOT):
         sys.path.insert(0, str(ROOT))
     try:
         results_xml = runner.test(test_module="model.jobs", hdl_toplevel=top, testcase=test,
-                                  build_dir=folder / top, test_dir=folder / test,
+                                  build_dir=folder / top, test_dir=folder / name,
                                   seed=job.get("seed", 1), extra_env=environment, log_file=log)
     except SystemExit:
-        raise RunError("cocotb job %s failed; see %s" % (test, log)) from None
+        raise RunError("cocotb job %s failed; see %s" % (name, log)) from None
     failed = failures(results_xml)
     if failed or not result_path.is_file():
-        raise RunError("cocotb job %s failed (%s); see %s" % (test, ", ".join(failed) or "no result",
+        raise RunError("cocotb job %s failed (%s); see %s" % (name, ", ".join(failed) or "no result",
                                                              log))
     return json.loads(result_path.read_text())

@@ -2,6 +2,7 @@
 """The logic bench: fostile_logic closed around the loop model under cocotb, and the reset test."""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -32,7 +33,8 @@ def run_cases(rtl_folder=icarus.RTL, names=None, work=None, module=CASE_MODULE, 
     if not any(path.name == "fostile_logic.sv" for path in sources):
         raise icarus.TestbenchError("no fostile_logic.sv in %s" % rtl_folder)
     with tempfile.TemporaryDirectory(prefix=module + "_") as scratch:
-        folder = pathlib.Path(work or scratch)
+        # the simulator runs in the case's folder, so the results path must not be relative
+        folder = pathlib.Path(work or scratch).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         results = folder / "cases.json"
         if results.exists():
@@ -52,6 +54,30 @@ def run_cases(rtl_folder=icarus.RTL, names=None, work=None, module=CASE_MODULE, 
             raise icarus.TestbenchError("the cases wrote no results; see %s" % (folder / "cases.log"))
         parsed = json.loads(results.read_text())
     return check_results(parsed, names, cases)
+
+
+def run_apart(rtl_folder=icarus.RTL, names=None, work=None, workers=1):
+    """The cases one simulation each, up to `workers` at once, merged in case order."""
+    if int(workers) < 1:
+        raise icarus.TestbenchError("need at least one worker, got %r" % (workers,))
+    if names and any(name not in CASES for name in names):
+        raise icarus.TestbenchError("no case named %s" % ", ".join(n for n in names if n not in CASES))
+    chosen = [name for name in CASES if not names or name in names]
+    with tempfile.TemporaryDirectory(prefix=CASE_MODULE + "_") as scratch:
+        folder = pathlib.Path(work or scratch).resolve()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=int(workers)) as pool:
+            done = [pool.submit(run_cases, rtl_folder, [name], folder / name) for name in chosen]
+        return merge_results([future.result() for future in done], chosen)
+
+
+def merge_results(parts, names):
+    """One list of case results from each simulation's own list, checked against names."""
+    merged = []
+    for part in parts:
+        if not isinstance(part, list):
+            raise icarus.TestbenchError("garbled case results")
+        merged += part
+    return check_results(merged, names)
 
 
 def check_results(parsed, names=None, cases=CASES):
@@ -74,10 +100,14 @@ def main():
     parser.add_argument("--rtl", default=str(icarus.RTL))
     parser.add_argument("--case", action="append")
     parser.add_argument("--work")
+    parser.add_argument("--workers", type=int, default=1, help="case simulations at once")
     args = parser.parse_args()
     try:
         unknown = reset_test.unknown_outputs(args.rtl)
-        results = run_cases(args.rtl, args.case, args.work)
+        if args.workers == 1:
+            results = run_cases(args.rtl, args.case, args.work)
+        else:
+            results = run_apart(args.rtl, args.case, args.work, args.workers)
     except (icarus.TestbenchError, OSError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1

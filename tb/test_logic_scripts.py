@@ -192,3 +192,36 @@ def test_ramp_case_catches_unscaled_word(tmp_path):
     results = logic_bench.run_cases(folder, names=["temperature_ramp"])
     assert [entry["passed"] for entry in results] == [False]
     assert "98 K from band search" in results[0]["note"]
+
+
+def test_merged_results_in_case_order():
+    first = [{"case": "register_block", "passed": True, "note": ""}]
+    second = [{"case": "cold_start", "passed": False, "note": "x"}]
+    names = ["register_block", "cold_start"]
+    assert logic_bench.merge_results([first, second], names) == first + second
+    with pytest.raises(icarus.TestbenchError):
+        logic_bench.merge_results([second, first], names)
+
+
+@pytest.mark.parametrize("parts", [
+    [[{"case": "register_block", "passed": True, "note": ""}]],
+    [[{"case": "register_block", "passed": True, "note": ""}], None],
+    [[{"case": "register_block", "passed": True, "note": ""}], []],
+    [[{"case": "register_block", "passed": True, "note": ""}],
+     [{"case": "register_block", "passed": True, "note": ""}]],
+])
+def test_missing_or_garbled_part_fails(parts):
+    with pytest.raises(icarus.TestbenchError):
+        logic_bench.merge_results(parts, ["register_block", "cold_start"])
+
+
+def test_cases_apart_keep_a_failure(tmp_path):
+    folder = patched_rtl(tmp_path, "apb_regs.sv", "pwdata[3:0] > 4'd12", "pwdata[3:0] > 4'd13")
+    results = logic_bench.run_apart(folder, ["lost_reference", "register_block"], tmp_path / "work", 2)
+    assert [entry["case"] for entry in results] == ["register_block", "lost_reference"]
+    assert [entry["passed"] for entry in results][0] is False
+
+
+def test_no_workers_fails():
+    with pytest.raises(icarus.TestbenchError):
+        logic_bench.run_apart(names=["register_block"], workers=0)
