@@ -223,6 +223,7 @@ def main():
     print("violations = %d" % result["violations"])
     print("setup_slack_ns = %.4f" % result["setup_slack_ns"])
     print("hold_slack_ns = %.4f" % result["hold_slack_ns"])
+    print("minutes = %.2f" % minutes)
     return 0
 
 

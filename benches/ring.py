@@ -3,6 +3,7 @@
 import csv
 import pathlib
 import sys
+import time
 
 import numpy as np
 
@@ -260,6 +261,7 @@ def dac_conductance(corner, band, fine, vring):
 
 
 def main():
+    began = time.monotonic()
     corner = sim.Corner.from_env()
     corner.folder.mkdir(parents=True, exist_ok=True)
     rows, notes = [], {}
@@ -358,6 +360,7 @@ def main():
     for name in ("fmin_mhz", "fmax_mhz", "band_overlap_pct", "dac_gout_ratio", "dac_headroom_v", "modes"):
         if name in figures:
             print("%s = %.6g" % (name, figures[name]))
+    print("minutes = %.2f" % ((time.monotonic() - began) / 60))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import pathlib
 import shutil
 import sys
 import tempfile
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import icarus  # noqa: E402
@@ -102,6 +103,7 @@ def main():
     parser.add_argument("--work")
     parser.add_argument("--workers", type=int, default=1, help="case simulations at once")
     args = parser.parse_args()
+    began = time.monotonic()
     try:
         unknown = reset_test.unknown_outputs(args.rtl)
         if args.workers == 1:
@@ -117,6 +119,7 @@ def main():
     print("failures = %d" % sum(not entry["passed"] for entry in results))
     print("cases = %d" % len(results))
     print("reset_unknown_outputs = %d" % unknown)
+    print("minutes = %.2f" % ((time.monotonic() - began) / 60))
     return 0
 
 
