@@ -5,7 +5,7 @@ CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup rtl rtl-check driver behavioural test lock loop ring core divider model phase-noise start logic loop-op layout flow flow-plot signoff tuning-plot results ramp-overlap clean
+.PHONY: setup rtl rtl-check driver behavioural test lock loop ring core divider model phase-noise start logic loop-op layout flow flow-plot signoff tuning-plot results minutes ramp-overlap clean
 
 setup: build/setup.stamp
 
@@ -120,6 +120,9 @@ ramp-overlap: setup rtl
 
 results:
 	$(PYTHON) benches/results.py --run "$(RUN)"
+
+minutes:
+	$(PYTHON) benches/minutes.py --run "$(RUN)"
 
 clean:
 	rm -rf build

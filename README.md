@@ -129,7 +129,14 @@ Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make mo
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine (`signoff help`). `make signoff` runs `signoff run signoff/ring_core.toml` and `signoff run signoff/fostile.toml`. The first judges the drawn ring core alone (kind analog, `signoff/ring_core.limits.toml`): DRC, LVS, extraction, its one row on the core bench and the planted layout fault. The second simulates every bench at the typical, slow and fast corners and judges each figure against the specification's limits in `signoff/fostile.limits.toml`. Both limits files are locked copies. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A run that ends SIGNOFF OPEN has failed nothing outside that list.
+The project needs `signoff`, the sign-off command of this machine (`signoff help`). `make signoff` runs `signoff run` on every configuration in `signoff/`. `signoff/fostile.toml` simulates every bench at the typical, slow and fast corners and judges each figure against the specification's limits in `signoff/fostile.limits.toml`. `signoff/ring_core.toml` judges the drawn ring core alone (kind analog, `signoff/ring_core.limits.toml`): DRC, LVS, extraction, its one row on the core bench and the planted layout fault. `signoff/div23.toml`, `signoff/pfd.toml` and `signoff/bbpd.toml` hold the locked rows of the 2/3 cell, the PFD and the bang-bang detector alone, which are not drawn yet, so their rows stand in `signoff/pending`. Every limits file is a locked copy. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints. A run that ends SIGNOFF OPEN has failed nothing outside that list.
+
+### Cores in CI
+
+The whole IP's configuration runs six bench runs at once (`SIGNOFF_JOBS`), and the block configurations run beside it on two (`BLOCK_JOBS`). The closed loop keeps its co-simulated controller and two detector mismatch samples going, the model bench three simulations (the corner job, and the two temperature ramps, each from a band search at one temperature end, with the jitter's ngspice runs taking each worker as it ends), the logic bench its cases on three workers and the flow six threads. Every bench but the closed loop, and the tests beside the sign-off, run at a lower priority (`nice -n 10`), because the closed loop's co-simulated controller slows many times over whenever it has to wait for a core. The minutes of every bench run of the last clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
+
+<!-- minutes begin -->
+<!-- minutes end -->
 
 ### Core bench
 
