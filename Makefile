@@ -13,7 +13,8 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p $(@D) && touch $@
 
-RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
+# Icarus needs a package ahead of the modules that import it
+RTL_SOURCES := $(sort $(wildcard rtl/*_pkg.sv)) $(sort $(filter-out %_pkg.sv,$(wildcard rtl/*.sv)))
 
 rtl: build/rtl/fostile_ctrl.vvp build/rtl/fostile_logic.vvp
 

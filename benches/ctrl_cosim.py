@@ -32,6 +32,13 @@ def bits(ports, order):
     return names
 
 
+def rtl_sources(folder=RTL):
+    """RTL files in compile order, packages first, because Icarus needs a package ahead of
+    the modules that import it."""
+    return sorted(pathlib.Path(folder).glob("*.sv"),
+                  key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+
+
 def vvp_image(path=VVP):
     """The compiled controller, refused when missing or older than any RTL file."""
     path = pathlib.Path(path)

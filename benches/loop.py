@@ -57,6 +57,14 @@ REF_SHIFT_AT = RELEASE_EDGE + 2e-9
 ENABLE_AT = RELEASE_EDGE + 17e-9
 PHASE_OFFSET = 3e-9
 MIN_INITIAL_ERROR = 2e-9
+WORD_BITS = 10
+
+# The controller must leave its acquisition gear within ACQUIRE_CYCLES compared cycles. The
+# reference-cycle model of the integral path (benches/behavioural/gear_model.py) leaves it 44
+# to 111 cycles after a 3.3 ns start at N = 12, and at most 136 cycles over its whole sweep,
+# and is then within 150 ps in 8 cycles. Lock is judged over the LOCK_CYCLES that follow
+# SETTLE_CYCLES more.
+ACQUIRE_CYCLES = 150
 SETTLE_CYCLES = 16
 LOCK_CYCLES = 20
 LOCK_BOUND = 150e-12
@@ -237,7 +245,7 @@ class Loop:
     def controller(self, band, fine):
         """The controller with the preset as its reset state, so the DC point has the preset."""
         image = self.corner.folder / "ctrl.vvp"
-        sources = sorted(str(path) for path in (sim.ROOT / "rtl").glob("*.sv"))
+        sources = [str(path) for path in ctrl_cosim.rtl_sources()]
         if not sources:
             raise sim.SimError("no RTL found")
         command = ["iverilog", "-g2012", "-s", "fostile_ctrl", "-o", str(image),
@@ -368,16 +376,72 @@ def run_plan(div, f):
     falls = probe + PERIOD / 2
     enabled = falls[falls > ENABLE_AT][0]
     first = int(np.flatnonzero(probe > enabled)[0])
-    step_edge = first + SETTLE_CYCLES + LOCK_CYCLES
-    horizon = probe[first] + (SETTLE_CYCLES + LOCK_CYCLES + STEP_CYCLES + 2) * PERIOD
+    before_step = ACQUIRE_CYCLES + SETTLE_CYCLES + LOCK_CYCLES
+    step_edge = first + before_step
+    horizon = probe[first] + (before_step + STEP_CYCLES + 2) * PERIOD
     rises = reference_rises(horizon, shift, step_edge, STEP_PPM)
     stop = rises[step_edge + STEP_CYCLES - 1] + PERIOD / 2
     return shift, rises[rises < stop], step_edge, stop
 
 
+def gears(t, acquire, ref, vdd):
+    """1 for each reference cycle in the acquisition gear, 0 in the tracking gear.
+
+    The gear is read a quarter period after each rising reference edge, clear of the
+    controller's output edge that follows the rising edge by its logic delay.
+    """
+    t = np.asarray(t, dtype=float)
+    acquire = np.asarray(acquire, dtype=float)
+    ref = np.asarray(ref, dtype=float)
+    if t.size < 2 or acquire.shape != t.shape or not np.all(np.isfinite(acquire)):
+        raise sim.SimError("the acquire wave is missing or garbled")
+    at = ref + PERIOD / 4
+    if at.size == 0 or at[0] < t[0] or at[-1] > t[-1]:
+        raise sim.SimError("the acquire wave does not cover the reference edges")
+    return (np.interp(at, t, acquire) > vdd / 2).astype(int)
+
+
+def gear_change(cycles, first, stop):
+    """Cycle, counted from first, from which the gear stays tracking up to stop, or None
+    when the controller is in its acquisition gear at stop - 1."""
+    cycles = np.asarray(cycles)
+    if not 0 <= first < stop <= cycles.size:
+        raise sim.SimError("gear read over cycles %d to %d of %d" % (first, stop, cycles.size))
+    span = cycles[first:stop]
+    if not np.all((span == 0) | (span == 1)):
+        raise sim.SimError("gear values other than 0 and 1")
+    if span[-1]:
+        return None
+    acquiring = np.flatnonzero(span)
+    return int(acquiring[-1] + 1) if acquiring.size else 0
+
+
+def word_at(t, wave, at, vdd):
+    """The controller's integral word at time at, from its bits."""
+    word = 0
+    for bit in range(WORD_BITS):
+        level = np.interp(at, t, wave["v(word%d)" % bit])
+        if not np.isfinite(level):
+            raise sim.SimError("word bit %d is not a number at %.3g s" % (bit, at))
+        word |= int(level > vdd / 2) << bit
+    return word
+
+
+def require_tracking(figures, step_edge):
+    """Refuse a run whose controller is still in its acquisition gear at the step."""
+    if figures["acquire_at_step"] != 0:
+        raise sim.SimError("the controller is still in its acquisition gear at the step, %d "
+                           "cycles after the first compared edge, so lock, static phase error, "
+                           "spur and power were read before the tracking gear"
+                           % (step_edge - figures["first"]))
+
+
 def judge(wave, rises, step_edge, vdd):
     """Lock, static phase error, spur, power and overlap over the LOCK_CYCLES before the
-    step, then the phase error of each of STEP_CYCLES cycles from the step on."""
+    step, then the phase error of each of STEP_CYCLES cycles from the step on.
+
+    Lock needs the whole window in the tracking gear.
+    """
     t = wave["time"]
     half = vdd / 2
     ref = measure.crossings(t, wave["v(clk_ref)"], half, "rise")
@@ -393,6 +457,7 @@ def judge(wave, rises, step_edge, vdd):
         raise sim.SimError("no reference edge after the detector was enabled")
     first = int(np.flatnonzero(ref > enabled[0])[0])
     errors = measure.phase_errors(ref, div)
+    gear = gears(t, wave["v(acquire)"], ref, vdd)
 
     # lock window before the step
     window = (ref[step_edge - LOCK_CYCLES] - PERIOD / 2, ref[step_edge - 1] + PERIOD / 4)
@@ -400,12 +465,17 @@ def judge(wave, rises, step_edge, vdd):
                                    LOCK_CYCLES, LOCK_TOL)
     keep = (out >= window[0]) & (out <= window[1])
     figures = dict(verdict)
+    tracking = not np.any(gear[step_edge - LOCK_CYCLES:step_edge])
+    figures["locked"] = int(verdict["locked"] and tracking)
+    figures["gear_change"] = gear_change(gear, first, step_edge + 1)
+    figures["first"] = first
     figures["initial_error"] = errors[first]
     figures["spur"] = measure.spur_dbc(out[keep], F_REF)
     figures["power"] = measure.supply_power(t, -wave["i(vdd)"], vdd, window)
     figures["overlap"] = measure.overlap_per_cycle(t, wave["v(xtop.up)"], wave["v(xtop.dn)"],
                                                    half, window, LOCK_CYCLES)
-    figures["acquire_at_step"] = int(np.interp(ref[step_edge], t, wave["v(acquire)"]) > half)
+    figures["acquire_at_step"] = int(gear[step_edge])
+    figures["word_at_step"] = word_at(t, wave, ref[step_edge] - PERIOD / 4, vdd)
 
     # step response
     response = errors[step_edge:step_edge + STEP_CYCLES]
@@ -537,7 +607,10 @@ def main():
     print("spur_run_dbc = %.2f" % figures["spur"])
     print("power_mw = %.3f" % (figures["power"] * 1e3))
     print("overlap_ps = %.1f" % (figures["overlap"] * 1e12))
+    if figures["gear_change"] is not None:
+        print("gear_change_cycle = %d" % figures["gear_change"])
     print("acquire_at_step = %d" % figures["acquire_at_step"])
+    print("word_at_step = %d" % figures["word_at_step"])
     print("step_ppm = %.0f" % STEP_PPM)
     print("step_peak_ps = %.1f" % (measure.peak_magnitude(response) * 1e12))
 
@@ -575,7 +648,8 @@ def main():
         elif figures["acquire_at_step"]:
             missing.append("a gear argument of model.compare.frequency_step, while the "
                            "transistor loop is in its acquisition gear at the step")
-        model = compare.frequency_step(params_module.load(path), band, fine, n=N,
+        model = compare.frequency_step(params_module.load(path), band,
+                                       figures["word_at_step"], n=N,
                                        prop_sel=PROP_SEL, step_ppm=STEP_PPM,
                                        cycles=STEP_CYCLES, **options)
         model = np.asarray(model, dtype=float)
@@ -595,6 +669,7 @@ def main():
 
     for reason in missing:
         print("loop bench: missing %s" % reason, file=sys.stderr)
+    require_tracking(figures, step_edge)
 
 
 if __name__ == "__main__":

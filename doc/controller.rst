@@ -174,7 +174,9 @@ The lost-reference monitor is clocked by ``div``. A three-bit counter at ``clk_r
 Integral gain
 -------------
 
-The step is K_i in units of 2^-12 of a fine code. It is set for each N, because the fine LSB is a larger share of the frequency at N = 6. In ``fostile_logic`` the acquisition gear uses 512 times the tracking step (``GEAR_SHIFT`` = 9). ``fostile_ctrl``, which the transistor loop bench runs from a preset word, keeps 64 times (``GEAR_SHIFT`` = 6).
+The step is K_i in units of 2^-12 of a fine code. It is set for each N, because the fine LSB is a larger share of the frequency at N = 6. The acquisition gear uses 512 times the tracking step (``GEAR_SHIFT`` = 9).
+
+The package ``integral_pkg`` (``rtl/integral_pkg.sv``) holds the integral path's parameters: ``FRACTION``, ``GEAR_SHIFT``, ``REVERSALS``, ``RUN_LIMIT`` and the function ``k_track`` that gives the tracking step for each N. Both tops and ``integral_path`` take them from there, and the model's copy of the integral path (``model/integral.py``) reads the same file, so ``fostile_ctrl`` in the transistor loop bench runs the product's gears. Every list of RTL sources puts the package first, because Icarus needs a package ahead of the modules that import it.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +197,7 @@ The step is K_i in units of 2^-12 of a fine code. It is set for each N, because 
      - 53
      - 59
      - 64
-   * - Acquisition step, ``fostile_logic``
+   * - Acquisition step
      - 16384
      - 18944
      - 22016
@@ -203,16 +205,8 @@ The step is K_i in units of 2^-12 of a fine code. It is set for each N, because 
      - 27136
      - 30208
      - 32768
-   * - Acquisition step, ``fostile_ctrl``
-     - 2048
-     - 2368
-     - 2752
-     - 3072
-     - 3392
-     - 3776
-     - 4096
 
-At N = 12 the tracking step is 1/64 of a code, about 1.25 kHz a cycle at 600 MHz. The acquisition step of ``fostile_logic`` is 8 codes a cycle there and 4 at N = 6. It is sized for the error of a scaled word after an N step. The ring's f-I curve moves with temperature by different amounts at low and high current, so a word stored at band search and scaled by one current ratio can be up to about 8 % of frequency off after the whole temperature range (the model at every corner). That is about 600 codes at N = 12, which 8 codes a cycle remove in 1.5 µs. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring.
+At N = 12 the tracking step is 1/64 of a code, about 1.25 kHz a cycle at 600 MHz. The acquisition step is 8 codes a cycle there and 4 at N = 6. It is sized for the error of a scaled word after an N step. The ring's f-I curve moves with temperature by different amounts at low and high current, so a word stored at band search and scaled by one current ratio can be up to about 8 % of frequency off after the whole temperature range (the model at every corner). That is about 600 codes at N = 12, which 8 codes a cycle remove in 1.5 µs. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring.
 
 The integral starts in the acquisition gear after reset, after every ratio change (also while lock is flagged) and whenever the PFD is disabled or the ring is held. It changes to the tracking gear on the sixth reversal of the synchronised decision, and a run of more than 32 equal decisions clears the count. At the change the accumulator takes the midpoint of its values at the last two reversals. The integral holds while ``pfd_en`` is low or ``hold`` is high. A recentring offset moves the stored midpoint with the accumulator.
 
@@ -231,6 +225,9 @@ Verification
    * - gain test
      - ``python3 tb/gain_test.py``
      - ``fostile_ctrl``: integral steps and gears at every N, ratio launch, saturation, dither and band code
+   * - integral parameters
+     - ``python3 -m pytest -q tests/test_integral_params.py``
+     - both tops elaborated in Icarus (``tb/integral_params_test.sv``) with each one's ``FRACTION``, ``GEAR_SHIFT``, ``REVERSALS``, ``RUN_LIMIT`` and tracking step at every N, held equal to each other and to ``model/integral.py``
    * - monitor test
      - ``python3 tb/monitor_test.py``
      - the ``div`` edge counter at ratios above and below one, and the lost-reference flag's setting by reset, hold and a stopped reference and its clearing after the reference returns

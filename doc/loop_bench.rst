@@ -1,7 +1,7 @@
 Loop bench
 ==========
 
-The loop bench (``benches/loop.py``) runs the whole loop on transistors at N = 12 with the controller RTL in ``d_cosim``, at one corner per call. It finds its own preset word in open-loop tuning runs, starts the closed loop from that word with a phase error of 3 ns, judges lock over 20 reference cycles, and then steps the reference frequency by 5000 ppm and records the phase error of the next 25 cycles. The same step is then run in the loop model, from the same word and from parameters measured by the bench itself at that corner.
+The loop bench (``benches/loop.py``) runs the whole loop on transistors at N = 12 with the controller RTL in ``d_cosim``, at one corner per call. The controller is ``fostile_ctrl``, whose integral path takes the product's parameters from ``integral_pkg`` (``doc/controller.rst``), so it acquires at 8 codes a cycle as ``fostile_logic`` does. The bench finds its own preset word in open-loop tuning runs and starts the closed loop from that word with a phase error of 3 ns. The run goes on until the controller has left its acquisition gear, judges lock over 20 reference cycles in the tracking gear, and then steps the reference frequency by 5000 ppm and records the phase error of the next 25 cycles. The same step is then run in the loop model, in the tracking gear from the word that the controller held at the step, with parameters measured by the bench itself at that corner.
 
 Tuning runs
 -----------
@@ -34,10 +34,16 @@ Every code node, the divider and the output buffer are set at the DC point. The 
      - ``en_cfg`` raised, ``pfd_en`` follows on the next falling reference edge
    * - first compared edge
      - 3 ns after a ``div`` edge, between 82 and 102 ns
-   * - 16 cycles later
+   * - 150 cycles later
+     - the latest cycle at which the controller may leave its acquisition gear
+   * - 166 cycles later
      - lock window of 20 cycles
-   * - 36 cycles later
+   * - 186 cycles later
      - reference period shorter by 5000 ppm from this edge on, 25 cycles recorded
+
+The allowance for the acquisition gear is a count of cycles set from the loop's own dynamics. The reference-cycle model of the integral path (``benches/behavioural/gear_model.py``, proportional gains of 0.15 to 0.5 a cycle and three or four cycles of latency) leaves the acquisition gear 44 to 111 cycles after a 3.3 ns start at N = 12, and at most 136 cycles over its whole sweep (N = 6 and 12, words up to 60 codes off). It is then within 150 ps in at most 8 cycles. The allowance of 150 cycles covers the slowest case of the model, and the 16 tracking cycles before the lock window cover the settling after the change. The transistor loop left its acquisition gear well inside the allowance at every corner (results below).
+
+The gear is read from the controller's ``acquire`` output a quarter period after each reference edge. Lock counts only when every cycle of the lock window is in the tracking gear. When the controller is still in its acquisition gear at the step, the bench prints ``acquire_at_step = 1`` with the other figures and then exits with an error that says so.
 
 With the divider state fixed, its first edge after release comes on the twelfth clock edge at every corner. The bench takes that edge from the last tuning run, which starts from the same output buffer state, moves it by the controller's release delay of 0.4 ns, and sets the reference phase from it. The printed initial phase error is measured in the closed run, and a run that starts with less than 2 ns fails.
 
@@ -52,7 +58,9 @@ Figures
    * - Figure
      - Meaning
    * - locked
-     - 1 when all 20 cycles of the lock window lie within 150 ps and the output frequency is within 0.05 % of 600 MHz
+     - 1 when all 20 cycles of the lock window are in the tracking gear and lie within 150 ps, and the output frequency is within 0.05 % of 600 MHz
+   * - gear_change_cycle
+     - compared cycle, counted from the first, after which the controller stays in its tracking gear
    * - static_phase_error_ps
      - magnitude of the mean phase error over the lock window
    * - spur_run_dbc
@@ -66,7 +74,9 @@ Figures
    * - overlap_ps
      - time per cycle that UP and DN are both on in the lock window
    * - acquire_at_step
-     - 1 when the controller is still in its acquisition gear at the step
+     - 1 when the controller is still in its acquisition gear at the step, which fails the bench
+   * - word_at_step
+     - the controller's integral word at the step, from which the model starts
    * - step_peak_ps
      - largest phase error in the 25 cycles after the step, less the static error
    * - step_error_pct
@@ -74,7 +84,7 @@ Figures
    * - NAME_minutes, NAME_cpu_minutes
      - wall and processor minutes of the tuning (tune), the closed run (closed), the wait for the mismatch samples after it (mismatch_wait), the model (model) and the whole bench (loop); ``mismatch_minutes`` is the wall time of the 16 detector samples, which run two at a time beside the closed run, so their processor time falls in the closed run's
 
-The step gives a phase response of about 300 ps, well clear of the bang-bang limit cycle of a few tens of picoseconds. The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.frequency_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
+The step gives a phase response of about 300 ps, well clear of the bang-bang limit cycle of a few tens of picoseconds. The model (``model.compare.frequency_step``) starts in lock at the preset band and the word at the step, with its integral path in the gear that the controller is in at the step (the tracking gear) and with the product's parameters, which ``model/integral.py`` reads from ``rtl/integral_pkg.sv``. The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.frequency_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
 
 Results
 -------

@@ -4,7 +4,8 @@ export DESIGN_NAME     = fostile_logic
 export DESIGN_NICKNAME = fostile_logic
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_DIR)/rtl/*_pkg.sv)) \
+                            $(sort $(filter-out %_pkg.sv,$(wildcard $(PROJECT_DIR)/rtl/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 10000

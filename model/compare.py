@@ -8,12 +8,13 @@ from model.reference import F_REF, Reference
 
 
 def frequency_step(params, band, fine, n=12, prop_sel=3, step_ppm=200.0, cycles=25,
-                   integral=True, noise_rms=0.0, seed=1, temp=None):
+                   integral=True, noise_rms=0.0, seed=1, temp=None, acquire=False):
     """Phase error at the detector (s, div minus ref) at each reference edge after a frequency step.
 
     The loop starts in lock at (band, fine): the reference runs at the word's
     own frequency divided by n, the divider edge on the PFD's zero, and the
-    integral path in its tracking gear with a zero fraction. The reference
+    integral path with a zero fraction in its tracking gear, or in its
+    acquisition gear when acquire is true. The reference
     frequency rises by step_ppm at the first edge returned. With integral
     False the word stays fixed and only the proportional path acts.
     """
@@ -24,7 +25,7 @@ def frequency_step(params, band, fine, n=12, prop_sel=3, step_ppm=200.0, cycles=
     words = Controls(band, fine, prop_sel)
     plant.start_in_lock(words, n)
 
-    path = IntegralPath(n, fine)
+    path = IntegralPath(n, fine, acquire=acquire)
     early, _ = plant.step(words, words, n)
     path.prime(early)
     reference.set_frequency_offset(step_ppm)

@@ -1,11 +1,56 @@
 """Python copy of the controller's integral path, bit for bit as rtl/integral_path.sv and rtl/delta_sigma.sv."""
 
+import pathlib
+import re
+
+PACKAGE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "integral_pkg.sv"
+NAMES = ("FRACTION", "GEAR_SHIFT", "REVERSALS", "RUN_LIMIT")
+RATIOS = range(6, 13)
+
+
+def read_package(path=PACKAGE):
+    """The integral path's parameters and per-ratio tracking step from the RTL package."""
+    text = re.sub(r"//[^\n]*", "", pathlib.Path(path).read_text())
+    values = {}
+    for name, value in re.findall(r"localparam\s+int\s+(\w+)\s*=\s*([^;]*);", text):
+        if name in values:
+            raise ValueError("%s: %s defined twice" % (path, name))
+        if not re.fullmatch(r"\s*\d+\s*", value):
+            raise ValueError("%s: %s = %r is not a decimal number" % (path, name, value))
+        values[name] = int(value)
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise ValueError("%s lacks %s" % (path, ", ".join(missing)))
+
+    function = re.search(r"function\b[^;]*\bk_track\s*\((.*?)\bendfunction", text, re.S)
+    if function is None:
+        raise ValueError("%s has no function k_track" % path)
+    body = function.group(1)
+    entries = re.findall(r"\b4'd(\d+)\s*:\s*return\s+7'd(\d+)\s*;", body)
+    default = re.findall(r"\bdefault\s*:\s*return\s+7'd(\d+)\s*;", body)
+    if len(entries) + len(default) != body.count("return") or len(default) > 1:
+        raise ValueError("%s: k_track has a case that is not 4'dN: return 7'dK" % path)
+    table = {}
+    for ratio, step in entries:
+        if int(ratio) in table:
+            raise ValueError("%s: k_track lists N = %s twice" % (path, ratio))
+        table[int(ratio)] = int(step)
+    for ratio in RATIOS:
+        if ratio not in table:
+            if not default:
+                raise ValueError("%s: k_track has no step for N = %d" % (path, ratio))
+            table[ratio] = int(default[0])
+    values["K_TRACK"] = {ratio: table[ratio] for ratio in RATIOS}
+    return values
+
+
+PARAMETERS = read_package()
 INTEGER = 10
-FRACTION = 12
-GEAR_SHIFT = 6
-RUN_LIMIT = 32
-REVERSALS = 6
-K_TRACK = {6: 32, 7: 37, 8: 43, 9: 48, 10: 53, 11: 59, 12: 64}
+FRACTION = PARAMETERS["FRACTION"]
+GEAR_SHIFT = PARAMETERS["GEAR_SHIFT"]
+RUN_LIMIT = PARAMETERS["RUN_LIMIT"]
+REVERSALS = PARAMETERS["REVERSALS"]
+K_TRACK = PARAMETERS["K_TRACK"]
 WIDTH = INTEGER + FRACTION
 FULL = (1 << WIDTH) - 1
 FRACTION_MASK = (1 << FRACTION) - 1

@@ -16,7 +16,9 @@ class RunError(RuntimeError):
 
 
 def sources(top, folder=RTL):
-    files = sorted(pathlib.Path(folder).glob("*.sv"))
+    # Icarus needs a package ahead of the modules that import it
+    files = sorted(pathlib.Path(folder).glob("*.sv"),
+                   key=lambda path: (not path.stem.endswith("_pkg"), path.name))
     if not any(path.stem == top for path in files):
         raise RunError("no %s.sv in %s" % (top, folder))
     return files

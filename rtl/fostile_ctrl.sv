@@ -24,7 +24,7 @@ module fostile_ctrl #(
     output logic        acquire
 );
 
-  localparam int FRACTION = 12;
+  localparam int FRACTION = integral_pkg::FRACTION;
   localparam logic [3:0] N_MIN = 4'd6;
   localparam logic [3:0] N_MAX = 4'd12;
   localparam logic [3:0] N_RESET = 4'd12;
@@ -114,25 +114,13 @@ module fostile_ctrl #(
     else             pfd_en <= en_cfg;
   end
 
-  // integral gain per ratio, in 2^-12 of a fine code
-  always_comb begin
-    case (n_applied)
-      4'd6:    k_track = 7'd32;
-      4'd7:    k_track = 7'd37;
-      4'd8:    k_track = 7'd43;
-      4'd9:    k_track = 7'd48;
-      4'd10:   k_track = 7'd53;
-      4'd11:   k_track = 7'd59;
-      default: k_track = 7'd64;
-    endcase
-  end
+  assign k_track = integral_pkg::k_track(n_applied);
 
   // integrate only while the detector sees a running ring
   assign run = pfd_en && !hold;
 
   integral_path #(
       .INTEGER   (10),
-      .FRACTION  (FRACTION),
       .RESET_CODE(FINE_RESET)
   ) integral_path (
       .clk             (clk_ref),

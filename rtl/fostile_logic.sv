@@ -45,7 +45,7 @@ module fostile_logic #(
     output logic        busy
 );
 
-  localparam int FRACTION = 12;
+  localparam int FRACTION = integral_pkg::FRACTION;
   localparam int BASE = 2168;
   localparam int BAND_UNIT = 768;
   localparam int STEP_LIMIT = 900;
@@ -313,27 +313,13 @@ module fostile_logic #(
     end
   end
 
-  // integral gain per ratio, in 2^-12 of a fine code
+  // integral gain per ratio
   logic [6:0] k_track;
 
-  always_comb begin
-    case (n_applied)
-      4'd6:    k_track = 7'd32;
-      4'd7:    k_track = 7'd37;
-      4'd8:    k_track = 7'd43;
-      4'd9:    k_track = 7'd48;
-      4'd10:   k_track = 7'd53;
-      4'd11:   k_track = 7'd59;
-      default: k_track = 7'd64;
-    endcase
-  end
+  assign k_track = integral_pkg::k_track(n_applied);
 
-  // The acquisition step is 8 codes a cycle at N = 12, so that the worst error of a scaled
-  // word, about 8 % of frequency or 600 codes, is removed within 2.5 us of an N step.
   integral_path #(
       .INTEGER   (10),
-      .FRACTION  (FRACTION),
-      .GEAR_SHIFT(9),
       .RESET_CODE(START_FINE)
   ) integral_path (
       .clk             (clk_ref),

@@ -2,10 +2,10 @@
 
 module integral_path #(
     parameter int INTEGER     = 10,
-    parameter int FRACTION    = 12,
-    parameter int GEAR_SHIFT  = 6,
-    parameter int RUN_LIMIT   = 32,
-    parameter int REVERSALS   = 6,
+    parameter int FRACTION    = integral_pkg::FRACTION,
+    parameter int GEAR_SHIFT  = integral_pkg::GEAR_SHIFT,
+    parameter int RUN_LIMIT   = integral_pkg::RUN_LIMIT,
+    parameter int REVERSALS   = integral_pkg::REVERSALS,
     parameter logic [INTEGER-1:0] RESET_CODE = '0
 ) (
     input  logic                        clk,

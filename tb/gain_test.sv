@@ -73,6 +73,11 @@ module gain_test;
     endcase
   endfunction
 
+  // 8 codes a cycle at N = 12
+  function automatic longint acquisition_step(int ratio);
+    return 512 * k_track(ratio);
+  endfunction
+
   function automatic longint acc();
     return longint'(dut.integral_path.accumulator);
   endfunction
@@ -118,13 +123,13 @@ module gain_test;
     expect_true(acquire === 1'b1, "acquisition gear after reset");
     origin = acc();
     cycle();
-    expect_true(origin - acc() == 64 * k_track(ratio),
+    expect_true(origin - acc() == acquisition_step(ratio),
                 $sformatf("acquisition step down at N=%0d: %0d", ratio, origin - acc()));
     apply(1'b0);
     repeat (4) cycle();
     origin = acc();
     cycle();
-    expect_true(acc() - origin == 64 * k_track(ratio),
+    expect_true(acc() - origin == acquisition_step(ratio),
                 $sformatf("acquisition step up at N=%0d: %0d", ratio, acc() - origin));
 
     // six reversals with runs of four switch the gear

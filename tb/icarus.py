@@ -16,7 +16,9 @@ class TestbenchError(RuntimeError):
 
 
 def rtl_sources(folder=RTL):
-    sources = sorted(pathlib.Path(folder).glob("*.sv"))
+    # Icarus needs a package ahead of the modules that import it
+    sources = sorted(pathlib.Path(folder).glob("*.sv"),
+                     key=lambda path: (not path.stem.endswith("_pkg"), path.name))
     if not any(path.name == "fostile_ctrl.sv" for path in sources):
         raise TestbenchError("no fostile_ctrl.sv in %s" % folder)
     return sources
@@ -32,8 +34,8 @@ def run_testbench(top, rtl_folder=RTL, timeout_cycles=None):
         raise TestbenchError("missing testbench %s" % bench)
     with tempfile.TemporaryDirectory(prefix=top + "_") as work:
         image = pathlib.Path(work) / (top + ".vvp")
-        command = ["iverilog", "-g2012", "-o", str(image), "-s", top, str(bench)]
-        command += [str(path) for path in rtl_sources(rtl_folder)]
+        command = ["iverilog", "-g2012", "-o", str(image), "-s", top]
+        command += [str(path) for path in rtl_sources(rtl_folder)] + [str(bench)]
         compiled = subprocess.run(command, capture_output=True, text=True)
         if compiled.returncode != 0 or not image.is_file():
             raise TestbenchError("iverilog failed:\n" + compiled.stderr + compiled.stdout)

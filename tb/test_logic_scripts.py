@@ -50,7 +50,13 @@ def test_gain_catches_swapped_sign(tmp_path):
 
 
 def test_gain_catches_doubled_gain_at_six(tmp_path):
-    folder = patched_rtl(tmp_path, "fostile_ctrl.sv", "k_track = 7'd32", "k_track = 7'd64")
+    folder = patched_rtl(tmp_path, "integral_pkg.sv", "4'd6:    return 7'd32;",
+                         "4'd6:    return 7'd64;")
+    assert gain_test.gain_results(folder)[1] > 0
+
+
+def test_gain_catches_the_former_acquisition_step(tmp_path):
+    folder = patched_rtl(tmp_path, "integral_pkg.sv", "GEAR_SHIFT = 9;", "GEAR_SHIFT = 6;")
     assert gain_test.gain_results(folder)[1] > 0
 
 

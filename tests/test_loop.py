@@ -20,8 +20,18 @@ def plan():
     return loop.run_plan(div, loop.F_TARGET)
 
 
-def closed_waves(offset, response, current=4e-3, overlap=100e-12):
-    """Waves of a locked run: div offset from ref, then moved by response after the step."""
+def first_compared(rises):
+    falls = rises + loop.PERIOD / 2
+    enabled = falls[falls > loop.ENABLE_AT][0]
+    return int(np.flatnonzero(rises > enabled)[0])
+
+
+def closed_waves(offset, response, current=4e-3, overlap=100e-12, tracking_from=60, word=517):
+    """Waves of a locked run: div offset from ref, then moved by response after the step.
+
+    acquire falls 2 ns after the reference edge tracking_from compared cycles after the first
+    compared edge, and the word is held at word.
+    """
     shift, rises, step_edge, stop = plan()
     div = rises + offset
     div[step_edge:step_edge + len(response)] += response
@@ -37,6 +47,11 @@ def closed_waves(offset, response, current=4e-3, overlap=100e-12):
         "v(acquire)": np.full_like(t, VDD),
         "i(vdd)": np.full_like(t, -current),
     }
+    if tracking_from is not None:
+        change = rises[first_compared(rises) + tracking_from] + 2e-9
+        waves["v(acquire)"][t >= change] = 0.0
+    for bit in range(loop.WORD_BITS):
+        waves["v(word%d)" % bit] = np.full_like(t, VDD * ((word >> bit) & 1))
     return waves, rises, step_edge
 
 
@@ -68,7 +83,8 @@ def test_plan_puts_div_ahead_of_the_first_compared_edge():
     first = rises[rises > enabled][0]
     gap = first - div[np.argmin(np.abs(div - first))]
     assert gap == pytest.approx(loop.PHASE_OFFSET, abs=1e-12)
-    assert step_edge == np.flatnonzero(rises == first)[0] + loop.SETTLE_CYCLES + loop.LOCK_CYCLES
+    assert step_edge == (np.flatnonzero(rises == first)[0] + loop.ACQUIRE_CYCLES
+                         + loop.SETTLE_CYCLES + loop.LOCK_CYCLES)
     assert rises.size == step_edge + loop.STEP_CYCLES
     assert stop > rises[-1]
 
@@ -95,7 +111,84 @@ def test_judge_reads_lock_sign_size_and_power(offset):
     assert figures["power"] == pytest.approx(4e-3 * VDD, rel=1e-6)
     assert figures["overlap"] == pytest.approx(100e-12, rel=0.05)
     assert figures["spur"] < -60
+    assert figures["acquire_at_step"] == 0
+    assert figures["gear_change"] == 60
+    assert figures["word_at_step"] == 517
+
+
+@pytest.mark.parametrize("cycle", [3, loop.ACQUIRE_CYCLES + loop.SETTLE_CYCLES - 1])
+def test_judge_reads_the_cycle_of_the_gear_change(cycle):
+    waves, rises, step_edge = closed_waves(20e-12, ramp(250e-12), tracking_from=cycle)
+    figures, _ = loop.judge(waves, rises, step_edge, VDD)
+    assert figures["gear_change"] == cycle
+    assert figures["locked"] == 1
+
+
+def test_judge_refuses_lock_in_the_acquisition_gear():
+    late = loop.ACQUIRE_CYCLES + loop.SETTLE_CYCLES + 5
+    waves, rises, step_edge = closed_waves(20e-12, ramp(250e-12), tracking_from=late)
+    figures, _ = loop.judge(waves, rises, step_edge, VDD)
+    assert figures["locked"] == 0
+    assert figures["acquire_at_step"] == 0
+    waves, rises, step_edge = closed_waves(20e-12, ramp(250e-12), tracking_from=None)
+    figures, _ = loop.judge(waves, rises, step_edge, VDD)
+    assert figures["locked"] == 0
     assert figures["acquire_at_step"] == 1
+    assert figures["gear_change"] is None
+
+
+def test_bench_fails_when_the_gear_has_not_changed_by_the_step():
+    waves, rises, step_edge = closed_waves(20e-12, ramp(250e-12), tracking_from=None)
+    figures, _ = loop.judge(waves, rises, step_edge, VDD)
+    with pytest.raises(loop.sim.SimError, match="acquisition gear at the step"):
+        loop.require_tracking(figures, step_edge)
+    waves, rises, step_edge = closed_waves(20e-12, ramp(250e-12), tracking_from=40)
+    figures, _ = loop.judge(waves, rises, step_edge, VDD)
+    loop.require_tracking(figures, step_edge)
+
+
+def test_judge_reads_the_word_bit_by_bit():
+    for word in (1, 512, 1022):
+        waves, rises, step_edge = closed_waves(20e-12, ramp(250e-12), word=word)
+        figures, _ = loop.judge(waves, rises, step_edge, VDD)
+        assert figures["word_at_step"] == word
+
+
+def test_gear_change_takes_the_last_return_to_tracking():
+    cycles = [1, 1, 1, 0, 1, 0, 0, 0]
+    assert loop.gear_change(cycles, 1, 8) == 4
+    assert loop.gear_change(cycles, 0, 4) == 3
+    assert loop.gear_change([0, 0, 0], 0, 3) == 0
+    assert loop.gear_change([0, 0, 1], 0, 3) is None
+
+
+@pytest.mark.parametrize("cycles, first, stop", [([1, 0, 2], 0, 3), ([1, 0], 0, 3),
+                                                 ([1, 0], 1, 1), ([], 0, 0)])
+def test_gear_change_refuses_garbled_input(cycles, first, stop):
+    with pytest.raises(loop.sim.SimError):
+        loop.gear_change(cycles, first, stop)
+
+
+def test_gears_read_each_cycle_after_its_edge():
+    t = np.arange(0.0, 200e-9, 0.1e-9)
+    ref = 2e-9 + np.arange(8) * loop.PERIOD
+    acquire = np.where((t > ref[3] + 0.5e-9) & (t < ref[5] + 0.5e-9), 0.0, VDD)
+    assert list(loop.gears(t, acquire, ref, VDD)) == [1, 1, 1, 0, 0, 1, 1, 1]
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "uncovered"])
+def test_gears_refuse_a_garbled_wave(damage):
+    t = np.arange(0.0, 200e-9, 0.1e-9)
+    acquire = np.full_like(t, VDD)
+    ref = 2e-9 + np.arange(8) * loop.PERIOD
+    if damage == "short":
+        acquire = acquire[:-1]
+    elif damage == "nan":
+        acquire[500] = np.nan
+    else:
+        ref = ref + 60e-9
+    with pytest.raises(loop.sim.SimError):
+        loop.gears(t, acquire, ref, VDD)
 
 
 @pytest.mark.parametrize("peak", [250e-12, -400e-12])

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
 import synthetic_params  # noqa: E402
-from model import compare  # noqa: E402
+from model import compare, integral  # noqa: E402
 from model.plant import Oscillator  # noqa: E402
 
 BAND, FINE, RATIO, STEP_PPM = 14, 500, 12, 200.0
@@ -79,3 +79,19 @@ def test_garbled_parameters_raise():
     del params["ring"]["curves"][0]["f"]
     with pytest.raises(KeyError):
         compare.frequency_step(params, BAND, FINE)
+
+
+def test_acquisition_gear_moves_the_word_by_the_product_step():
+    params = synthetic_params.params(offset=0.0, metastable=0.0)
+    fixed = compare.frequency_step(params, BAND, FINE, step_ppm=STEP_PPM, cycles=12,
+                                   integral=False)
+    tracked = compare.frequency_step(params, BAND, FINE, step_ppm=STEP_PPM, cycles=12)
+    acquired = compare.frequency_step(params, BAND, FINE, step_ppm=STEP_PPM, cycles=12,
+                                      acquire=True)
+    oscillator = Oscillator(params)
+    codes = (integral.K_TRACK[RATIO] << integral.GEAR_SHIFT) >> integral.FRACTION
+    one_cycle = RATIO * (1 / oscillator.rate(BAND, FINE + codes, 3, 0)
+                         - 1 / oscillator.rate(BAND, FINE, 3, 0))
+    assert codes == 8
+    assert np.all(tracked[:10] == fixed[:10])
+    assert 0.7 < (acquired[1] - fixed[1]) / one_cycle < 1.0

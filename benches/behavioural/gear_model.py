@@ -4,11 +4,14 @@
 import argparse
 import itertools
 
+import pathlib
+import sys
+
 import numpy as np
 
-FRACTION = 12
-K_TRACK = {6: 32, 7: 37, 8: 43, 9: 48, 10: 53, 11: 59, 12: 64}
-GEAR_SHIFT = 6
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent))
+from model.integral import FRACTION, GEAR_SHIFT, K_TRACK, REVERSALS, RUN_LIMIT  # noqa: E402
+
 PERIOD = 20e-9
 LSB_SHARE_AT_12 = 80e3 / 600e6
 
@@ -16,7 +19,7 @@ LSB_SHARE_AT_12 = 80e3 / 600e6
 class IntegralPath:
     """The accumulator, gears and dither of rtl/integral_path.sv, one call a cycle."""
 
-    def __init__(self, ratio, preset, reversals=6, run_limit=32, midpoint=True):
+    def __init__(self, ratio, preset, reversals=REVERSALS, run_limit=RUN_LIMIT, midpoint=True):
         self.k_track = K_TRACK[ratio]
         self.accumulator = preset << FRACTION
         self.reversals_needed = reversals

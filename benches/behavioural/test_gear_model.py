@@ -12,10 +12,10 @@ def test_acquisition_steps_follow_the_table():
         path = gear_model.IntegralPath(ratio, 512)
         start = path.accumulator
         path.step(True)
-        assert start - path.accumulator == 64 * k_track
+        assert start - path.accumulator == (1 << gear_model.GEAR_SHIFT) * k_track
         path.step(True)
         path.step(False)
-        assert path.accumulator - start == -64 * k_track
+        assert path.accumulator - start == -(1 << gear_model.GEAR_SHIFT) * k_track
 
 
 def test_sixth_reversal_changes_gear_at_the_midpoint():
@@ -46,9 +46,9 @@ def test_long_runs_keep_acquisition():
 
 
 def test_fast_word_makes_the_divider_early():
-    errors, _, _ = gear_model.run(12, offset_codes=7.5, skew=0.0, cycles=1)
+    errors, _, _ = gear_model.run(12, offset_codes=20, skew=0.0, cycles=1)
     assert errors[0] < 0
-    errors, _, _ = gear_model.run(12, offset_codes=-7.5, skew=0.0, cycles=1)
+    errors, _, _ = gear_model.run(12, offset_codes=-20, skew=0.0, cycles=1)
     assert errors[0] > 0
 
 
@@ -62,5 +62,7 @@ def test_chosen_rule_settles_and_three_reversals_do_not():
     errors, words, _ = gear_model.run(12, 7.5, 2e-9)
     assert gear_model.settled_cycle(errors) < 150
     assert abs(words[-1] - 512) < 0.5
-    errors, _, _ = gear_model.run(12, -25, 0.3e-9, reversals=3)
+    errors, _, _ = gear_model.run(6, -25, 2e-9, 0.3, 3)
+    assert gear_model.settled_cycle(errors) < 150
+    errors, _, _ = gear_model.run(6, -25, 2e-9, 0.3, 3, reversals=3)
     assert gear_model.settled_cycle(errors) > 400

@@ -1,0 +1,124 @@
+import pathlib
+import shutil
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb"))
+import icarus  # noqa: E402
+from model import integral  # noqa: E402
+
+TOPS = ("ctrl", "logic")
+SCALARS = ("FRACTION", "GEAR_SHIFT", "REVERSALS", "RUN_LIMIT")
+
+PACKAGE = """package integral_pkg;
+  localparam int FRACTION = 11;
+  // a comment with localparam int GEAR_SHIFT = 3;
+  localparam int GEAR_SHIFT = 7;
+  localparam int REVERSALS  = 5;
+  localparam int RUN_LIMIT  = 24;
+  function automatic logic [6:0] k_track(logic [3:0] ratio);
+    case (ratio)
+      4'd6:    return 7'd30;
+      4'd9:    return 7'd45;
+      default: return 7'd61;
+    endcase
+  endfunction
+endpackage
+"""
+
+
+def elaborated(rtl_folder=icarus.RTL):
+    """Integral parameters of each top as Icarus elaborates it, keyed like the package."""
+    fields = icarus.run_testbench("integral_params_test", rtl_folder)
+    tops = {}
+    for top in TOPS:
+        values = {name: fields["%s_%s" % (top, name.lower())] for name in SCALARS}
+        values["K_TRACK"] = {ratio: fields["%s_k%d" % (top, ratio)] for ratio in integral.RATIOS}
+        tops[top] = values
+    return tops
+
+
+def differences(tops, python):
+    """Names whose value differs between the two tops or between a top and the Python copy."""
+    names = list(SCALARS) + ["K_TRACK"]
+    found = [name for name in names if tops["ctrl"][name] != tops["logic"][name]]
+    found += ["python " + name for name in names
+              if name not in found and tops["ctrl"][name] != python[name]]
+    return found
+
+
+def test_both_tops_and_the_python_copy_agree():
+    python = {name: getattr(integral, name) for name in SCALARS + ("K_TRACK",)}
+    assert differences(elaborated(), python) == []
+    assert integral.GEAR_SHIFT == 9
+    assert integral.K_TRACK[12] << integral.GEAR_SHIFT == 8 << integral.FRACTION
+
+
+def patched_rtl(tmp_path, name, old, new):
+    folder = tmp_path / "rtl"
+    shutil.copytree(icarus.RTL, folder)
+    path = folder / name
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return folder
+
+
+def test_a_top_that_overrides_the_gear_is_caught(tmp_path):
+    instance = "      .RESET_CODE(FINE_RESET)\n  ) integral_path"
+    folder = patched_rtl(tmp_path, "fostile_ctrl.sv", instance,
+                         "      .GEAR_SHIFT(6),\n" + instance)
+    tops = elaborated(folder)
+    assert tops["ctrl"]["GEAR_SHIFT"] == 6 and tops["logic"]["GEAR_SHIFT"] == 9
+    assert differences(tops, integral.PARAMETERS) == ["GEAR_SHIFT"]
+
+
+def test_a_top_with_its_own_table_is_caught(tmp_path):
+    folder = patched_rtl(tmp_path, "fostile_logic.sv",
+                         "assign k_track = integral_pkg::k_track(n_applied);",
+                         "assign k_track = (n_applied == 4'd9) ? 7'd47 "
+                         ": integral_pkg::k_track(n_applied);")
+    tops = elaborated(folder)
+    assert tops["logic"]["K_TRACK"][9] == 47 and tops["ctrl"]["K_TRACK"][9] == 48
+    assert differences(tops, integral.PARAMETERS) == ["K_TRACK"]
+
+
+def test_a_python_copy_that_differs_is_caught():
+    tops = {top: dict(integral.PARAMETERS) for top in TOPS}
+    python = dict(integral.PARAMETERS, REVERSALS=integral.REVERSALS + 1)
+    assert differences(tops, python) == ["python REVERSALS"]
+
+
+def test_package_reads_known_values(tmp_path):
+    path = tmp_path / "integral_pkg.sv"
+    path.write_text(PACKAGE)
+    values = integral.read_package(path)
+    assert [values[name] for name in SCALARS] == [11, 7, 5, 24]
+    assert values["K_TRACK"] == {6: 30, 7: 61, 8: 61, 9: 45, 10: 61, 11: 61, 12: 61}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  localparam int REVERSALS  = 5;\n", ""),
+    ("RUN_LIMIT  = 24", "RUN_LIMIT  = 2x4"),
+    ("RUN_LIMIT  = 24", "RUN_LIMIT  = 'h18"),
+    ("  localparam int REVERSALS  = 5;\n",
+     "  localparam int REVERSALS = 5;\n  localparam int REVERSALS = 6;\n"),
+    ("      default: return 7'd61;\n", ""),
+    ("4'd9:    return 7'd45;", "4'd9:    return 45;"),
+    ("4'd9:    return 7'd45;", "4'd6:    return 7'd45;"),
+    ("k_track(", "gain("),
+])
+def test_package_refuses_a_garbled_file(tmp_path, old, new):
+    path = tmp_path / "integral_pkg.sv"
+    assert PACKAGE.count(old) == 1
+    path.write_text(PACKAGE.replace(old, new))
+    with pytest.raises(ValueError):
+        integral.read_package(path)
+
+
+def test_package_refuses_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        integral.read_package(tmp_path / "integral_pkg.sv")

@@ -31,14 +31,14 @@ Every case settles on the word nearest its target (500 at N = 12, 623 at N = 6).
 
 ## Gear rule
 
-`python3 benches/behavioural/gear_model.py` runs the integral path, bit for bit as in `rtl/integral_path.sv`, in a loop that advances one reference cycle at a time, with proportional corrections of 0.15 to 0.3 a cycle, three or four cycles of latency, N = 6 and 12, starting phase errors up to 2 ns and words up to 60 codes off. The worst case of each rule is below.
+`python3 benches/behavioural/gear_model.py` runs the integral path, bit for bit as in `rtl/integral_path.sv` and with the parameters of `rtl/integral_pkg.sv` (read through `model/integral.py`), in a loop that advances one reference cycle at a time, with proportional corrections of 0.15 to 0.3 a cycle, three or four cycles of latency, N = 6 and 12, starting phase errors up to 2 ns and words up to 60 codes off. The worst case of each rule with the product's acquisition step of 8 codes a cycle at N = 12 is below.
 
 | Reversals | Run limit | Midpoint load | Cycles to settle within 25 ps | Final word error |
 |---|---|---|---|---|
-| 3 | 32 | yes | 486 | 0.23 codes |
-| 4 | 32 | yes | 208 | 0.23 codes |
-| 6 | 32 | yes | 244 | 0.23 codes |
-| 6 | 16 | yes | not within 1500 | 9 codes |
-| 6 | 32 | no | 670 | 0.23 codes |
+| 3 | 32 | yes | not within 1500 | 10.1 codes |
+| 4 | 32 | yes | 266 | 0.23 codes |
+| 6 | 32 | yes | 200 | 0.23 codes |
+| 6 | 16 | yes | not within 1500 | 76 codes |
+| 6 | 32 | no | not within 1500 | 49 codes |
 
-The acquisition gear's limit cycle has runs of 12 to 18 equal decisions, so a rule based on frequent sign changes never fires, and a run limit of 16 can clear the count at every run. Six reversals were kept, two more than the fewest that pass, for margin against a noisy detector.
+The acquisition gear's limit cycle has runs of 9 to 33 equal decisions, mostly 11 to 19, so a rule based on frequent sign changes never fires, and a run limit of 16 can clear the count at every run. Six reversals were kept, two more than the fewest that pass, for margin against a noisy detector. The same rule was first chosen with an acquisition step of one code a cycle, where it settled within 244 cycles.
