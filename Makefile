@@ -83,10 +83,10 @@ flow-plot:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring_core.py
 
-# Bench runs at once for the whole IP. The closed loop and the model bench each keep more than
-# one simulation going, so the sum stays near the core count with the tests beside. The drawn
-# blocks' configurations run beside it on their own cores.
-SIGNOFF_JOBS ?= 6
+# Bench runs at once for the whole IP, and for the drawn blocks' configurations beside it. Every
+# bench but the closed loop runs at a lower priority, so the loop keeps its cores however many
+# simulations share the machine.
+SIGNOFF_JOBS ?= 8
 BLOCK_JOBS ?= 2
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 

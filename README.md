@@ -133,7 +133,7 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 
 ### Cores in CI
 
-The whole IP's configuration runs six bench runs at once (`SIGNOFF_JOBS`), and the block configurations run beside it on two (`BLOCK_JOBS`). The closed loop keeps its co-simulated controller and two detector mismatch samples going, the model bench three simulations (the corner job, and the two temperature ramps, each from a band search at one temperature end, with the jitter's ngspice runs taking each worker as it ends), the logic bench its cases on three workers and the flow six threads. Every bench but the closed loop, and the tests beside the sign-off, run at a lower priority (`nice -n 10`), because the closed loop's co-simulated controller slows many times over whenever it has to wait for a core. The minutes of every bench run of the last clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
+The whole IP's configuration runs eight bench runs at once (`SIGNOFF_JOBS`), and the block configurations run beside it on two (`BLOCK_JOBS`). The closed loop keeps its co-simulated controller and two detector mismatch samples going, the model bench three simulations (the corner job, and the two temperature ramps, each from a band search at one temperature end, with the jitter's ngspice runs taking each worker as it ends), the logic bench its cases on three workers and the flow six threads. Every bench but the closed loop, and the tests beside the sign-off, run at a lower priority (`nice -n 10`), because the closed loop's co-simulated controller slows many times over whenever it has to wait for a core. The minutes of every bench run of the last clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
 
 <!-- minutes begin -->
 <!-- minutes end -->
