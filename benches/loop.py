@@ -84,6 +84,7 @@ STEP_CYCLES = 25
 
 MISMATCH_SEEDS = tuple(range(1, 17))
 MISMATCH_WORKERS = 2
+MISMATCH_NICE = 10
 METASTABLE = 1e-12
 RING_SPACING = 1e-3
 
@@ -578,9 +579,12 @@ def main():
 
     missing = []
 
-    # mismatch samples of the detectors beside the closed run, which does not need them
+    # Mismatch samples of the detectors beside the closed run, which does not need them. Their
+    # thread and every simulation it starts run at a lower priority, because the closed run's
+    # co-simulated controller slows many times over whenever it waits for a core.
     characterise = optional("model.characterise")
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1, initializer=os.nice,
+                                                 initargs=(MISMATCH_NICE,))
     samples = None
     if characterise is None or not hasattr(characterise, "detector_offsets"):
         missing.append("model.characterise.detector_offsets, so spur_dbc is not printed")
