@@ -123,7 +123,7 @@ Settings
      - ``flow/final_report.tcl``
      - worst setup and hold slack at each corner (``6_corner_slack.rpt``)
    * - ``NUM_CORES``
-     - 4
+     - 6 (``FLOW_CORES``)
      - OpenROAD threads (``flow/run.sh``); the figures below were taken with 2
 
 Results
