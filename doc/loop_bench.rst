@@ -84,12 +84,97 @@ Figures
    * - NAME_minutes, NAME_cpu_minutes
      - wall and processor minutes of the tuning (tune), the closed run (closed), the wait for the mismatch samples after it (mismatch_wait), the model (model) and the whole bench (loop); ``mismatch_minutes`` is the wall time of the 16 detector samples, which run two at a time beside the closed run, so their processor time falls in the closed run's
 
-The step gives a phase response of about 300 ps, well clear of the bang-bang limit cycle of a few tens of picoseconds. The model (``model.compare.frequency_step``) starts in lock at the preset band and the word at the step, with its integral path in the gear that the controller is in at the step (the tracking gear) and with the product's parameters, which ``model/integral.py`` reads from ``rtl/integral_pkg.sv``. The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.frequency_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
+The step gives a phase response of about 400 ps, well clear of the bang-bang limit cycle of a few picoseconds in the tracking gear. The model (``model.compare.frequency_step``) starts in lock at the preset band and the word at the step, with its integral path in the gear that the controller is in at the step (the tracking gear) and with the product's parameters, which ``model/integral.py`` reads from ``rtl/integral_pkg.sv``. The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.frequency_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
 
 Results
 -------
 
-The figures below come from the schematic (junction areas and estimated wire loads), from one run of ``benches/loop.py`` at each sign-off corner with the sign-off header of that corner, the three corners in parallel on a shared machine. The mismatch spur and the model comparison used ``detector_offsets`` and ``frequency_step`` of the characterisation and model parts of the loop model package as they stood beside this bench.
+The figures below come from the extracted ring core with every other block schematic (junction areas and estimated wire loads). They are from one run of ``signoff sim signoff/fostile.toml loop --corner NAME`` at each sign-off corner on the circuits of commit "Datasheet: the bandwidth in its opening names its source and run" and the controller with the integral package, the three corners one after another on a machine shared with other simulations (load average 2 to 10 on 8 cores). Every figure is read in the tracking gear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - preset band, fine (tuning runs)
+     - 8, 845 (4)
+     - 10, 624 (4)
+     - 6, 854 (5)
+   * - K_I · Ip, static and pulsed
+     - 111.02, 110.82 MHz
+     - 99.39, 101.18 MHz
+     - 119.07, 118.73 MHz
+   * - initial phase error
+     - -3.29 ns
+     - -3.21 ns
+     - -3.34 ns
+   * - gear change, cycles after the first compared edge
+     - 73
+     - 73
+     - 80
+   * - acquire_at_step
+     - 0
+     - 0
+     - 0
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - static phase error
+     - 17.9 ps
+     - 31.8 ps
+     - 15.2 ps
+   * - largest error in the lock window
+     - 19.5 ps
+     - 33.4 ps
+     - 18.4 ps
+   * - spur of the run, from mismatch
+     - -39.0 dBc, -58.9 dBc
+     - -37.5 dBc, -55.8 dBc
+     - -40.9 dBc, -59.8 dBc
+   * - power
+     - 5.78 mW
+     - 5.38 mW
+     - 6.56 mW
+   * - UP-DN overlap
+     - 109 ps
+     - 148 ps
+     - 79 ps
+   * - word at the step
+     - 843
+     - 622
+     - 853
+   * - step peak, transistors and model
+     - 416 ps, 529 ps
+     - 396 ps, 576 ps
+     - 386 ps, 495 ps
+   * - step_error_pct
+     - 28.0 %
+     - 45.7 %
+     - 28.5 %
+   * - minutes, tuning, closed run, mismatch, whole (wall)
+     - 0.8, 16.5, 1.9, 17.4
+     - 0.6, 14.3, 1.9, 14.9
+     - 0.8, 14.4, 1.4, 15.3
+   * - minutes, whole (processor)
+     - 19.1
+     - 18.2
+     - 17.8
+
+Every corner locks in the tracking gear and meets the spur, static phase error and power rows. From the 3.3 ns start the phase error overshoots to 406 ps (ss) to 607 ps (ff) within about 20 cycles, and the acquisition gear then holds a limit cycle of about ±100 to ±200 ps with runs of 10 to 13 equal decisions until its sixth reversal. Ten cycles after the change to the tracking gear the error is -6.3 ps (tt), -17.3 ps (ss) and -8.3 ps (ff). It then wanders slowly. At tt it moves from -7 to -19 ps over the 110 cycles before the step, while the word moves from 845 to 843 and the decision stays early from cycle 107 on, so the static phase error is a mean over a window in which the integral is still moving. The cause of the wander was not looked into.
+
+The run's own spur is 2.4 to 16.0 dB higher than in the last earlier runs, which were read in the acquisition gear (below), and it is the worse of the two spurs at every corner, 2.5 dB inside the stretch limit at ss. Its cause was not looked into either.
+
+The whole bench took 14.9 to 17.4 minutes a corner (17.8 to 19.1 processor minutes), inside the 30-minute aim. The closed run covers about 215 reference cycles against the 65 of the earlier plan and took 14.3 to 16.5 minutes with the machine shared. Alone at tt the earlier plan took 5.3 minutes (tuning 0.8, closed run 4.5, mismatch samples 1.9 beside the closed run), so the present plan is expected to take about 16 minutes alone. That was not measured.
+
+Earlier runs
+~~~~~~~~~~~~
+
+The runs below were made with ``fostile_ctrl`` acquiring at one code a cycle (``GEAR_SHIFT`` = 6) and a plan of 16 cycles before the lock window. The controller was still in its acquisition gear at the step at every corner, so lock, spur, static phase error and power were read while the integral slewed.
+
+The first of them came from the schematic (junction areas and estimated wire loads), from one run of ``benches/loop.py`` at each sign-off corner with the sign-off header of that corner, the three corners in parallel on a shared machine. The mismatch spur and the model comparison used ``detector_offsets`` and ``frequency_step`` of the characterisation and model parts of the loop model package as they stood beside this bench.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +345,7 @@ The extracted ring's devices take the kit's post-layout model setting and run fa
 Model agreement
 ---------------
 
-The model row is not met. Three attempts were made.
+The model row is not met. With the transistor loop in its tracking gear at the step and the model started in the same gear from the word at the step, ``step_error_pct`` is 28.0 % (tt), 45.7 % (ss) and 28.5 % (ff), from the runs in the first table above. The model peaks at 495 to 576 ps against 386 to 416 ps on transistors. Three attempts were made before, all with the transistor loop in its acquisition gear at the step.
 
 .. list-table::
    :header-rows: 1

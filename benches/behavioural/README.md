@@ -22,12 +22,12 @@ Each case is run with `python3 benches/behavioural/run_loop.py CASE`. The loop i
 
 | Case | Start | Locked | Lock time | Tracking gear from | Largest error | Last-microsecond error | Run time (simulated) |
 |---|---|---|---|---|---|---|---|
-| `fast_early` | N = 12, word 0.10 % fast, divider 2 ns early | yes | 0.78 µs | 1.48 µs | 1991 ps | 2.6 ps | 35 s (3 µs) |
-| `slow_late` | N = 12, word 0.10 % slow, divider 2 ns late | yes | 0.64 µs | 1.30 µs | 2022 ps | 2.6 ps | 28 s (3 µs) |
-| `step_down` | `fast_early`, then N 12 to 6 at 3 µs with a word 0.3 % fast | yes | 1.21 µs | 1.61 µs | 222 ps | 6.4 ps | 71 s (7 µs) |
-| `step_up` | N = 6, then N 6 to 12 at 3 µs with a word 0.3 % fast | yes | 0.57 µs | 1.21 µs | 198 ps | 2.8 ps | 71 s (7 µs) |
+| `fast_early` | N = 12, word 0.10 % fast, divider 2 ns early | yes | 1.40 µs | 1.24 µs | 8035 ps | 2.7 ps | 36 s (3 µs) |
+| `slow_late` | N = 12, word 0.10 % slow, divider 2 ns late | yes | 1.38 µs | 1.24 µs | 8187 ps | 2.6 ps | 34 s (3 µs) |
+| `step_down` | `fast_early`, then N 12 to 6 at 3 µs with a word 0.3 % fast | yes | 1.39 µs | 1.25 µs | 391 ps | 11.7 ps | 76 s (7 µs) |
+| `step_up` | N = 6, then N 6 to 12 at 3 µs with a word 0.3 % fast | yes | 1.51 µs | 1.31 µs | 317 ps | 7.0 ps | 74 s (7 µs) |
 
-Every case settles on the word nearest its target (500 at N = 12, 623 at N = 6). In the acquisition gear the loop holds a limit cycle of about ±6 codes and ±60 ps, which the change to the tracking gear removes.
+The controller runs the product's acquisition step of 8 codes a cycle at N = 12. Every case settles on the word nearest its target (500 at N = 12, 623 at N = 6). In the acquisition gear the word swings by about ±70 codes around its target at N = 12, and the change to the tracking gear ends the swing. In both start cases the error grows to -7.6 or -7.7 ns within the first two or three compared cycles and then slips by one reference period, which makes the largest error above. `fast_early` run with an acquisition step of one code a cycle gave the same first three errors to within 20 ps, so the slip comes from the bench's start and not from the gear. It was not looked into further.
 
 ## Gear rule
 
