@@ -163,7 +163,7 @@ The figures below come from the extracted ring core with every other block schem
      - 18.2
      - 17.8
 
-Every corner locks in the tracking gear and meets the spur, static phase error and power rows. From the 3.3 ns start the phase error overshoots to 406 ps (ss) to 607 ps (ff) within about 20 cycles, and the acquisition gear then holds a limit cycle of about ±100 to ±200 ps with runs of 10 to 13 equal decisions until its sixth reversal. Ten cycles after the change to the tracking gear the error is -6.3 ps (tt), -17.3 ps (ss) and -8.3 ps (ff). It then wanders slowly. At tt it moves from -7 to -19 ps over the 110 cycles before the step, while the word moves from 845 to 843 and the decision stays early from cycle 107 on, so the static phase error is a mean over a window in which the integral is still moving. The cause of the wander was not looked into.
+Every corner locks in the tracking gear and meets the spur, static phase error and power rows. From the 3.3 ns start the phase error overshoots to 406 ps (ss) to 607 ps (ff) within about 20 cycles, and the acquisition gear then holds a limit cycle of about ±100 to ±200 ps with runs of 10 to 13 equal decisions until its sixth reversal. Ten cycles after the change to the tracking gear the error is -6.3 ps (tt), -17.3 ps (ss) and -8.3 ps (ff). It then wanders slowly. At tt it moves from -7 to -19 ps over the 110 cycles before the step, while the word moves from 845 to 843 and the decision stays early over the last 80 cycles, so the static phase error is a mean over a window in which the integral is still moving. The cause of the wander was not looked into.
 
 The run's own spur is 2.4 to 16.0 dB higher than in the last earlier runs, which were read in the acquisition gear (below), and it is the worse of the two spurs at every corner, 2.5 dB inside the stretch limit at ss. Its cause was not looked into either.
 
