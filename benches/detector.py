@@ -1,6 +1,7 @@
 """Detector bench: PFD and BBPD zeros on the shared ref and div nets, and their offset."""
 
 import pathlib
+import re
 import string
 import sys
 import time
@@ -8,10 +9,12 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loop  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
 DECK = sim.ROOT / "benches" / "decks" / "detector.sp"
+TRANSFER_DECK = sim.ROOT / "benches" / "decks" / "transfer.sp"
 
 PS = 1e-12
 START = 2e-9
@@ -32,6 +35,18 @@ BISECT_SPAN = 150 * PS
 BISECT_RUNS = 10
 NEAR = 1 * PS
 RESOLVED = 0.8
+
+TRANSFER_ERRORS = tuple(x * PS for x in (-300, -250, -200, -150, -100, -50, -25, 0, 25, 50,
+                                         100, 150, 200, 250, 350))
+TRANSFER_START = 20e-9
+TRANSFER_SPACING = 10e-9
+RING_RELEASE = 2e-9
+CHARGE_LEAD = 0.5e-9
+CHARGE_SPAN = 4e-9
+IDLE_SPAN = 2e-9
+NEAR_SPAN = 50 * PS
+FAR_FROM = 150 * PS
+MISMATCH_LIB = re.compile(r"^\s*\.lib\s+\S+\s+\S+_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def pulse_width(t, v, level, begin, end):
@@ -143,6 +158,65 @@ class Bisection:
             self.low = self.middle
         else:
             self.high = self.middle
+
+
+def compare_charges(t, current, starts, span, idle):
+    """Charge from each start over span, less the mean current of the idle time just before it."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if t.ndim != 1 or t.size != current.size or t.size < 2 or starts.size < 1:
+        raise ValueError("need matching time and current and at least one start")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current)) and np.all(np.isfinite(starts))):
+        raise ValueError("time, current or starts is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must be strictly increasing")
+    if not (span > 0 and idle > 0):
+        raise ValueError("span and idle time must be positive")
+    if np.any(np.diff(starts) < span + idle):
+        raise ValueError("compares closer than their window and idle time")
+    charges = []
+    for start in starts:
+        window = (t >= start) & (t <= start + span)
+        before = (t >= start - idle) & (t <= start)
+        if np.count_nonzero(window) < 2 or np.count_nonzero(before) < 2:
+            raise ValueError("no samples around the compare at %.4g s" % start)
+        quiet = np.trapezoid(current[before], t[before]) / (t[before][-1] - t[before][0])
+        span_taken = t[window][-1] - t[window][0]
+        charges.append(float(np.trapezoid(current[window], t[window]) - quiet * span_taken))
+    return np.array(charges)
+
+
+def transfer_figures(errors, charges):
+    """Slope within NEAR_SPAN of zero error, mean of the slopes beyond FAR_FROM on either side,
+    the near slope's deviation from the far one in percent, and the charge at zero error."""
+    x = np.asarray(errors, dtype=float)
+    y = np.asarray(charges, dtype=float)
+    if x.ndim != 1 or x.size != y.size:
+        raise ValueError("need matching errors and charges")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("errors or charges are not finite")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("errors must be strictly increasing")
+    if not x[0] < 0 < x[-1]:
+        raise ValueError("errors do not span zero")
+    near = np.abs(x) <= NEAR_SPAN * (1 + 1e-6)
+    low = x <= -FAR_FROM
+    high = x >= FAR_FROM
+    if np.count_nonzero(near) < 3 or np.count_nonzero(low) < 2 or np.count_nonzero(high) < 2:
+        raise ValueError("too few errors near zero or far from it")
+    near_slope = slope(x[near], y[near])
+    far_slope = 0.5 * (slope(x[low], y[low]) + slope(x[high], y[high]))
+    if not far_slope > 0:
+        raise ValueError("charge falls as the error grows (far slope %.3g A)" % far_slope)
+    return {"near": near_slope, "far": far_slope,
+            "deviation_pct": abs(near_slope / far_slope - 1) * 100,
+            "zero": float(np.interp(0.0, x, y))}
+
+
+def mismatch_header(path):
+    """True for a header that selects the kit's mismatch sections, as a sample's does."""
+    return bool(MISMATCH_LIB.search(pathlib.Path(path).read_text()))
 
 
 def pwl(rises, width, edge, vdd):
@@ -291,6 +365,51 @@ class Detector:
         self.currents = {name: -float(np.trapezoid(wave["i(vdd_%s)" % name][keep], t[keep])) / span
                          for name in ("refbuf", "pfd", "bbpd")}
 
+    def transfer(self):
+        """Charge into vring per compare against the error at the pfd inputs, with prop fed by
+        the dac's replica at the code nearest 600 mhz and the ring running at that code."""
+        tuning = loop.Loop(self.corner)
+        point = tuning.preset()
+        self.operating = point
+        self.tune_runs = tuning.runs
+        base = self.pfd_zero_offset - self.pfd_zero
+        offsets = [base] + [base + error for error in TRANSFER_ERRORS]
+        refs = [TRANSFER_START + k * TRANSFER_SPACING for k in range(len(offsets))]
+        divs = [r + s for r, s in zip(refs, offsets)]
+        stop = refs[-1] + TRANSFER_SPACING
+        vdd = self.vdd
+        deck = string.Template(TRANSFER_DECK.read_text()).substitute(
+            header=self.corner.header, netlist=self.corner.netlist, vdd="%g" % vdd,
+            codes=loop.code_sources(point["band"], point["fine"], vdd),
+            release="%.6g" % RING_RELEASE, release_end="%.6g" % (RING_RELEASE + loop.LOGIC_EDGE),
+            state=loop.outbuf_state(vdd, "xout."),
+            ref_wave=pwl(refs, TRANSFER_SPACING / 2, REF_EDGE, vdd),
+            div_wave=pwl(divs, DIV_HIGH * TRANSFER_SPACING, DIV_EDGE, vdd),
+            step="%.3g" % MAX_STEP, stop="%.6e" % stop)
+        folder = self.corner.folder / "transfer"
+        sim.run_deck(deck, folder, "transfer")
+        self.runs += 1
+        wave = sim.read_wrdata(folder / "transfer.txt")
+
+        t = wave["time"]
+        ref_edges = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+        div_edges = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
+        errors, starts = [], []
+        for r in refs[1:]:
+            begin, end = r - TRANSFER_SPACING / 2, r + TRANSFER_SPACING / 2
+            ref_at = edge_in(ref_edges, begin, end, "ref")
+            div_at = edge_in(div_edges, begin, end, "div")
+            errors.append(div_at - ref_at)
+            starts.append(min(ref_at, div_at) - CHARGE_LEAD)
+        charges = compare_charges(t, wave["i(viprop)"], starts, CHARGE_SPAN, IDLE_SPAN)
+        self.transfer_points = list(zip(errors, charges))
+        self.transfer_result = transfer_figures(errors, charges)
+        self.transfer_vring = loop.window_mean(t, wave["v(vring)"], refs[0] - IDLE_SPAN, stop)
+        with open(self.corner.folder / "transfer.csv", "w") as out:
+            out.write("error_ps,charge_fc\n")
+            for error, charge in self.transfer_points:
+                out.write("%.2f,%.3f\n" % (error / PS, charge / 1e-15))
+
 
 def main():
     corner = sim.Corner.from_env()
@@ -317,6 +436,23 @@ def main():
     print("div_edge_ps = %.1f" % (bench.div_edge / PS))
     for name, current in bench.currents.items():
         print("%s_current_ua = %.2f" % (name, current * 1e6))
+
+    # a mismatch sample leaves the transfer out, which the rows read at nominal only
+    if not mismatch_header(corner.header):
+        watch = time.time()
+        bench.transfer()
+        result = bench.transfer_result
+        print("prop_linearity_pct = %.2f" % result["deviation_pct"])
+        print("prop_zero_charge_fc = %.2f" % abs(result["zero"] / 1e-15))
+        print("prop_zero_charge_signed_fc = %.2f" % (result["zero"] / 1e-15))
+        print("prop_slope_near_ma = %.4f" % (result["near"] * 1e3))
+        print("prop_slope_far_ma = %.4f" % (result["far"] * 1e3))
+        print("transfer_tune_runs = %d" % bench.tune_runs)
+        print("transfer_band = %d" % bench.operating["band"])
+        print("transfer_fine = %d" % bench.operating["fine"])
+        print("transfer_mhz = %.2f" % (bench.operating["f"] / 1e6))
+        print("transfer_vring_v = %.3f" % bench.transfer_vring)
+        print("transfer_minutes = %.2f" % ((time.time() - watch) / 60))
     print("detector_runs = %d" % bench.runs)
     print("detector_minutes = %.2f" % ((time.time() - started) / 60))
 

@@ -222,3 +222,115 @@ def test_pwl_edges_are_centred_on_the_given_times():
     times, levels = values[0::2], values[1::2]
     assert times == pytest.approx([0, 0.9 * NS, 1.1 * NS, 2.9 * NS, 3.1 * NS])
     assert levels == [0, 0, VDD, VDD, 0]
+
+
+# compare_charges
+
+def charge_pulses(t, pulses, base=2e-6):
+    """A quiet current of base with rectangular pulses (start, width, amplitude) on it."""
+    current = np.full_like(t, base)
+    for start, width, amplitude in pulses:
+        current[(t >= start) & (t < start + width)] += amplitude
+    return current
+
+
+def test_compare_charges_known_pulses_in_both_orders():
+    t = time_axis(50 * NS)
+    starts = [10 * NS, 30 * NS]
+    up = (200 * PS, 0.5e-3)
+    down = (100 * PS, -0.3e-3)
+    first = detector.compare_charges(
+        t, charge_pulses(t, [(11 * NS,) + up, (31 * NS,) + down]), starts, 4 * NS, 2 * NS)
+    assert first == pytest.approx([100e-15, -30e-15], abs=0.5e-15)
+    second = detector.compare_charges(
+        t, charge_pulses(t, [(11 * NS,) + down, (31 * NS,) + up]), starts, 4 * NS, 2 * NS)
+    assert second == pytest.approx([-30e-15, 100e-15], abs=0.5e-15)
+
+
+def test_compare_charges_removes_the_quiet_current():
+    t = time_axis(20 * NS)
+    charges = detector.compare_charges(t, np.full_like(t, 5e-6), [10 * NS], 4 * NS, 2 * NS)
+    assert charges[0] == pytest.approx(0.0, abs=0.01e-15)
+
+
+def test_compare_charges_bad_input_fails():
+    t = time_axis(20 * NS)
+    current = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        detector.compare_charges(t, current[:-1], [10 * NS], 4 * NS, 2 * NS)
+    with pytest.raises(ValueError):
+        detector.compare_charges(t, np.full_like(t, np.nan), [10 * NS], 4 * NS, 2 * NS)
+    with pytest.raises(ValueError):
+        detector.compare_charges(t[::-1], current, [10 * NS], 4 * NS, 2 * NS)
+    with pytest.raises(ValueError):
+        detector.compare_charges(t, current, [5 * NS, 8 * NS], 4 * NS, 2 * NS)
+    with pytest.raises(ValueError):
+        detector.compare_charges(t, current, [40 * NS], 4 * NS, 2 * NS)
+    with pytest.raises(ValueError):
+        detector.compare_charges(t, current, [], 4 * NS, 2 * NS)
+
+
+# transfer_figures
+
+ERRORS = np.array(detector.TRANSFER_ERRORS)
+
+
+def test_transfer_figures_straight_line():
+    figures = detector.transfer_figures(ERRORS, 0.6e-3 * ERRORS - 12e-15)
+    assert figures["near"] == pytest.approx(0.6e-3, rel=1e-6)
+    assert figures["far"] == pytest.approx(0.6e-3, rel=1e-6)
+    assert figures["deviation_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["zero"] == pytest.approx(-12e-15, rel=1e-6)
+
+
+def test_transfer_figures_steep_near_zero():
+    charges = 0.6e-3 * ERRORS + 0.4e-3 * np.clip(ERRORS, -50 * PS, 50 * PS)
+    figures = detector.transfer_figures(ERRORS, charges)
+    assert figures["near"] == pytest.approx(1.0e-3, rel=1e-6)
+    assert figures["far"] == pytest.approx(0.6e-3, rel=1e-6)
+    assert figures["deviation_pct"] == pytest.approx(66.67, abs=0.01)
+
+
+def test_transfer_figures_far_slope_is_the_mean_of_both_sides_in_both_orders():
+    left = np.where(ERRORS < 0, 0.5e-3 * ERRORS, 0.7e-3 * ERRORS)
+    right = np.where(ERRORS < 0, 0.7e-3 * ERRORS, 0.5e-3 * ERRORS)
+    for charges in (left, right):
+        assert detector.transfer_figures(ERRORS, charges)["far"] == pytest.approx(0.6e-3, rel=1e-6)
+
+
+def test_transfer_figures_zero_charge_keeps_its_sign():
+    assert detector.transfer_figures(ERRORS, 0.6e-3 * ERRORS + 7e-15)["zero"] == pytest.approx(7e-15)
+    assert detector.transfer_figures(ERRORS, 0.6e-3 * ERRORS - 7e-15)["zero"] == pytest.approx(-7e-15)
+
+
+def test_transfer_figures_swapped_sign_fails():
+    with pytest.raises(ValueError):
+        detector.transfer_figures(ERRORS, -0.6e-3 * ERRORS)
+
+
+def test_transfer_figures_bad_input_fails():
+    line = 0.6e-3 * ERRORS
+    with pytest.raises(ValueError):
+        detector.transfer_figures(ERRORS[::-1], line[::-1])
+    with pytest.raises(ValueError):
+        detector.transfer_figures(ERRORS, line[:-1])
+    with pytest.raises(ValueError):
+        detector.transfer_figures(ERRORS, np.where(ERRORS == 0, np.nan, line))
+    with pytest.raises(ValueError):
+        detector.transfer_figures(ERRORS[ERRORS > 0], line[ERRORS > 0])
+    sparse = np.abs(ERRORS) >= 100 * PS
+    with pytest.raises(ValueError):
+        detector.transfer_figures(ERRORS[sparse], line[sparse])
+
+
+# mismatch_header
+
+def test_mismatch_header_tells_samples_apart(tmp_path):
+    nominal = tmp_path / "nominal.spice"
+    nominal.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n")
+    sample = tmp_path / "sample.spice"
+    sample.write_text(".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.temp 27\n")
+    assert detector.mismatch_header(nominal) is False
+    assert detector.mismatch_header(sample) is True
+    with pytest.raises(FileNotFoundError):
+        detector.mismatch_header(tmp_path / "missing.spice")
