@@ -55,19 +55,28 @@ xmp_dnn3 dnn rstn vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps
 
 * reset
 * the reset is taken from inverted copies of upn and dnn, so it starts only once both
-* outputs have switched. this loop sets the overlap and replaces a delay line.
+* outputs have switched. this loop and the delay after it set the overlap.
 xmn_upseen up_seen upn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ weak fall, not timed
 xmp_upseen up_seen upn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ fast rise starts reset
 xmn_dnseen dn_seen dnn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ mirror of up side
 xmp_dnseen dn_seen dnn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ mirror of up side
-xmn_rst1 rstn up_seen rst_s1 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=0.3p pd=6.68u ps=3.2u $ strong pull-down of rstn
-xmn_rst2 rst_s1 dn_seen vss vss sg13_lv_nmos w=3u l=0.13u ad=0.3p as=1.02p pd=3.2u ps=6.68u $ strong pull-down of rstn
-xmn_rst3 rstn dn_seen rst_s2 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=0.3p pd=6.68u ps=3.2u $ mirrored stack, equal timing
+xmn_rst1 rst_early up_seen rst_s1 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=0.3p pd=6.68u ps=3.2u $ strong pull-down of rst_early
+xmn_rst2 rst_s1 dn_seen vss vss sg13_lv_nmos w=3u l=0.13u ad=0.3p as=1.02p pd=3.2u ps=6.68u $ strong pull-down of rst_early
+xmn_rst3 rst_early dn_seen rst_s2 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=0.3p pd=6.68u ps=3.2u $ mirrored stack, equal timing
 xmn_rst4 rst_s2 up_seen vss vss sg13_lv_nmos w=3u l=0.13u ad=0.3p as=1.02p pd=3.2u ps=6.68u $ mirrored stack, equal timing
-xmn_rsten rstn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds reset while disabled
-xmp_rst1 rstn up_seen rst_p vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ release is not timed
-xmp_rst2 rstn dn_seen rst_p vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ release is not timed
+xmn_rsten rst_early enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds reset while disabled
+xmp_rst1 rst_early up_seen rst_p vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ release is not timed
+xmp_rst2 rst_early dn_seen rst_p vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ release is not timed
 xmp_rsten rst_p enb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series device, kept wide
+
+* reset delay
+* one slow stage more, so that both steering switches in prop open fully at every compare
+* (300 to 430 ps of overlap). a longer chain kept the detector bench's dc point from
+* converging at ss and -40 c.
+xmn_rstd1 rst_d1 rst_early vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ longer channel sets the delay
+xmp_rstd1 rst_d1 rst_early vdd vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ longer channel sets the delay
+xmn_rstd2 rstn rst_d1 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives both output stacks
+xmp_rstd2 rstn rst_d1 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ drives both output stacks
 
 * up drivers
 xmn_upd1 up_d1 upn vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ small load on upn
@@ -107,6 +116,8 @@ cw_dnn dnn vss 0.5f
 cw_upseen up_seen vss 0.5f
 cw_dnseen dn_seen vss 0.5f
 cw_rstn rstn vss 1f
+cw_rstearly rst_early vss 0.5f
+cw_rstd1 rst_d1 vss 0.5f
 cw_upd1 up_d1 vss 0.5f
 cw_upd2 up_d2 vss 0.5f
 cw_upbd1 upb_d1 vss 0.5f

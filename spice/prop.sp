@@ -24,25 +24,25 @@ xus1 upref prop_sel1 ups1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.6
 xun2 ups2 iprop_ref vss vss sg13_lv_nmos w=8u l=3u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
 xus2 upref prop_sel2 ups2 vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xupd upref upref vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u ; vdsat near 0.25 v at ss, 125 c
-xupsrc upsrc upref vdd vdd sg13_lv_pmos w=496u l=1u ng=62 ad=94.24p as=96.64p pd=519.6u ps=536.2u ; 62 fingers of the diode's 8, centres up against dn
+xupsrc upsrc upref vdd vdd sg13_lv_pmos w=464u l=1u ng=58 ad=88.16p as=90.56p pd=486.2u ps=502.8u ; 58 fingers of the diode's 8, so up matches dn through the switches
 
 * input buffers
 xb1n_up up_i up vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; light load on the pfd
 xb1p_up up_i up vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xb2n_up up_o up_i vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives two switch gates
-xb2p_up up_o up_i vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xb2n_up up_o up_i vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; fast fall, slow rise, so the up pair makes before it breaks
+xb2p_up up_o up_i vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xb1n_upb upb_i upb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xb1p_upb upb_i upb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xb2n_upb upb_o upb_i vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xb1p_upb upb_i upb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; quick rise into the wide gate below
+xb2n_upb upb_o upb_i vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u ; the switch opens only near ground, so a sharp fall keeps its delay from tracking vt
 xb2p_upb upb_o upb_i vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xb1n_dn dn_i dn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xb1p_dn dn_i dn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xb2n_dn dn_o dn_i vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xb2p_dn dn_o dn_i vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xb2n_dn dn_o dn_i vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xb2p_dn dn_o dn_i vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u ; fast rise, slow fall, so the dn pair makes before it breaks
 xb1n_dnb dnb_i dnb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xb1p_dnb dnb_i dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xb2n_dnb dnb_o dnb_i vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xb2p_dnb dnb_o dnb_i vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xb2n_dnb dnb_o dnb_i vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xb2p_dnb dnb_o dnb_i vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 
 * steering
 xsup vring upb_o upsrc vdd sg13_lv_pmos w=80u l=0.13u ng=13 ad=16.12p as=16.12p pd=91.39u ps=91.39u ; small drop keeps the up source saturated
