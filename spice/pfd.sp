@@ -71,10 +71,10 @@ xmp_rsten rst_p enb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u
 
 * reset delay
 * one slow stage more, so that both steering switches in prop open fully at every compare
-* (300 to 430 ps of overlap). a longer chain kept the detector bench's dc point from
+* (210 to 380 ps of overlap). a longer chain kept the detector bench's dc point from
 * converging at ss and -40 c.
-xmn_rstd1 rst_d1 rst_early vss vss sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ longer channel sets the delay
-xmp_rstd1 rst_d1 rst_early vdd vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ longer channel sets the delay
+xmn_rstd1 rst_d1 rst_early vss vss sg13_lv_nmos w=0.5u l=0.2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ longer channel sets the delay
+xmp_rstd1 rst_d1 rst_early vdd vdd sg13_lv_pmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ longer channel sets the delay
 xmn_rstd2 rstn rst_d1 vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives both output stacks
 xmp_rstd2 rstn rst_d1 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ drives both output stacks
 

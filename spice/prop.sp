@@ -24,7 +24,7 @@ xus1 upref prop_sel1 ups1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.6
 xun2 ups2 iprop_ref vss vss sg13_lv_nmos w=8u l=3u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
 xus2 upref prop_sel2 ups2 vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xupd upref upref vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u ; vdsat near 0.25 v at ss, 125 c
-xupsrc upsrc upref vdd vdd sg13_lv_pmos w=464u l=1u ng=58 ad=88.16p as=90.56p pd=486.2u ps=502.8u ; 58 fingers of the diode's 8, so up matches dn through the switches
+xupsrc upsrc upref vdd vdd sg13_lv_pmos w=456u l=1u ng=57 ad=86.64p as=89.04p pd=477.8u ps=494.4u ; 57 fingers of the diode's 8, so up matches dn through the switches
 
 * input buffers
 xb1n_up up_i up vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; light load on the pfd
