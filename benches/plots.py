@@ -1,4 +1,5 @@
-"""PNG plots of the lock transient, the tuning curves and the phase noise by source."""
+"""PNG plots of the lock transient, the tuning curves, the phase noise by source and the
+proportional path's charge per compare."""
 
 import csv
 import json
@@ -120,6 +121,51 @@ def read_tuning(path, bands=16, top=1023):
     return [(found[(band, 0)], found[(band, top)]) for band in range(bands)]
 
 
+def plot_transfer(curves, path):
+    """Charge per compare (fC) against PFD error (ps), one line per label.
+
+    curves maps a label to its list of (error_ps, charge_fc) pairs; a label
+    ending in "before" is drawn dashed.
+    """
+    if not isinstance(curves, dict) or not curves:
+        raise ValueError("curves must be a non-empty mapping of label to points")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for number, (label, points) in enumerate(curves.items()):
+        try:
+            table = np.asarray(points, dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError("points of %s are not numeric" % label) from None
+        if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 2:
+            raise ValueError("points of %s must be (error_ps, charge_fc) pairs" % label)
+        if not np.all(np.isfinite(table)):
+            raise ValueError("points of %s contain NaN or infinite values" % label)
+        style = "--" if str(label).endswith("before") else "-"
+        axes.plot(table[:, 0], table[:, 1], color="C%d" % (number // 2), linestyle=style,
+                  marker="o", markersize=3, label=str(label))
+    axes.axhline(0.0, color="grey", linewidth=0.5)
+    axes.axvline(0.0, color="grey", linewidth=0.5)
+    axes.set_xlabel("PFD error, div after ref (ps)")
+    axes.set_ylabel("charge into vring per compare (fC)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize="small")
+    figure.tight_layout()
+    return _save(figure, path)
+
+
+def read_transfer(path):
+    """(error_ps, charge_fc) pairs from a detector bench's transfer.csv."""
+    try:
+        with open(path, newline="") as handle:
+            points = [(float(entry["error_ps"]), float(entry["charge_fc"]))
+                      for entry in csv.DictReader(handle)]
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise ValueError("cannot read a transfer from %s: %s" % (path, error)) from None
+    if len(points) < 2:
+        raise ValueError("%s holds fewer than two points" % path)
+    return points
+
+
 LABELS = {"ring": "ring", "dac": "DAC", "bias": "bias and vbp line", "prop": "proportional path",
           "dsm": "delta-sigma", "bb": "bang-bang"}
 
@@ -175,9 +221,23 @@ def main(argv):
             return 1
         plot_tuning(curves, argv[2])
         return 0
+    if len(argv) >= 4 and argv[1] == "transfer":
+        curves = {}
+        try:
+            for item in argv[3:]:
+                label, _, path = item.partition("=")
+                if not path:
+                    raise ValueError("%s is not LABEL=TRANSFER_CSV" % item)
+                curves[label] = read_transfer(path)
+        except ValueError as error:
+            print(error, file=sys.stderr)
+            return 1
+        plot_transfer(curves, argv[2])
+        return 0
     if len(argv) != 4 or argv[1] != "lock":
         print("usage: plots.py lock HISTORY_CSV PNG | plots.py phase-noise SPECTRA_JSON PNG"
-              " | plots.py tuning PNG LABEL=RING_TUNING_CSV ...", file=sys.stderr)
+              " | plots.py tuning PNG LABEL=RING_TUNING_CSV ..."
+              " | plots.py transfer PNG LABEL=TRANSFER_CSV ...", file=sys.stderr)
         return 2
     try:
         history = np.loadtxt(argv[2], delimiter=",", skiprows=1, ndmin=2)

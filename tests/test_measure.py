@@ -541,6 +541,35 @@ def test_plot_tuning(tmp_path):
     assert path.stat().st_size < 100_000
 
 
+def test_plot_transfer(tmp_path):
+    errors = [-300, -100, 0, 100, 350]
+    curves = {"tt before": [(e, 0.55 * e - 25) for e in errors],
+              "tt after": [(e, 0.57 * e + 2) for e in errors]}
+    path = plots.plot_transfer(curves, tmp_path / "transfer.png")
+    assert png_size(path) == (600, 400)
+    with pytest.raises(ValueError):
+        plots.plot_transfer({"tt": [(0, math.nan), (1, 2)]}, tmp_path / "bad.png")
+    with pytest.raises(ValueError):
+        plots.plot_transfer({}, tmp_path / "none.png")
+
+
+def test_read_transfer_known_points(tmp_path):
+    path = tmp_path / "transfer.csv"
+    path.write_text("error_ps,charge_fc\n-300.5,-170.25\n350.0,198.5\n")
+    assert plots.read_transfer(path) == [(-300.5, -170.25), (350.0, 198.5)]
+    path.write_text("error_ps,charge_fc\n-300.5,\n350.0,198.5\n")
+    with pytest.raises(ValueError):
+        plots.read_transfer(path)
+    path.write_text("error_ps,charge\n-300.5,-170.25\n350.0,198.5\n")
+    with pytest.raises(ValueError):
+        plots.read_transfer(path)
+    path.write_text("error_ps,charge_fc\n-300.5,-170.25\n")
+    with pytest.raises(ValueError):
+        plots.read_transfer(path)
+    with pytest.raises(ValueError):
+        plots.read_transfer(tmp_path / "none.csv")
+
+
 def test_read_tuning_known_curves(tmp_path):
     path = tmp_path / "ring_tuning.csv"
     lines = ["band,fine,f_mhz,vring_v,i_ma,note", "0,0,200.5,0.5,0.4,",
