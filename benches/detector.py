@@ -366,8 +366,8 @@ class Detector:
                          for name in ("refbuf", "pfd", "bbpd")}
 
     def transfer(self):
-        """Charge into vring per compare against the error at the pfd inputs, with prop fed by
-        the dac's replica at the code nearest 600 mhz and the ring running at that code."""
+        """Charge into vring per compare against the error at the PFD inputs, with prop fed by
+        the DAC's replica at the code nearest 600 MHz and the ring running at that code."""
         tuning = loop.Loop(self.corner)
         point = tuning.preset()
         self.operating = point

@@ -51,6 +51,12 @@ Complementary PFD outputs
 Holders on the reset stack
    Small PMOS holding the reset stack nodes at the supply lengthened the losing pulse to 139 ps at the typical corner near coincident edges. They were removed, and the losing pulse now dips to about 81 ps at a 50 ps time difference.
 
+PFD pulses too short for the proportional path
+   In lock the PFD's minimum pulses were 73 to 136 ps wide, and the UP steering switch, a PMOS with its source about 0.7 V above ground, opens only when its gate is within about 0.35 V of ground. Its buffer did not reach that level within such a pulse, while the DN switch already conducted, and both steering pairs broke before they made, so the UP source's current was lost into its own drain node at each switch-over. The detector bench's transfer was 92 to 157 % steeper within 50 ps of zero error than beyond 150 ps, and each compare left 13 to 43 fC of net DN charge. A slow inverter and a driver between the reset gate and ``rstn`` now give 210 to 380 ps of minimum pulse, the last buffers of ``prop`` turn each switch on fast and off slowly, the UP switch's gate falls sharply, and the UP source has 57 fingers in place of 62. The transfer is now within 15 % of straight and leaves under 10 fC at zero error at both temperature ends of every corner (``doc/prop.rst``).
+
+Reset delay chain and the DC point
+   A first reset delay of four inverters made the reset loop seven inversions long, and the detector deck, which holds ``en`` high from the DC point, found no operating point at ss and -40 °C. One slow inverter and a driver give enough delay and converge at every corner and temperature and in 16 mismatch samples.
+
 Unresolved bang-bang latch
    Near its zero the StrongARM outputs stayed at 0.87 V and 0.58 V for the whole cycle, because the sampled pair swapped rails during regeneration and cut off the discharging side. An always-on NMOS between the two discharge nodes keeps a path to the tail for both sides, and the latch now resolves in 330 to 710 ps at 1 ps from its zero.
 

@@ -109,6 +109,7 @@ Minutes in that run, on a machine carrying 10 to 14 simulations on its 8 cores: 
 | `doc/model.rst` | the loop model and its bench |
 | `doc/jitter.rst` | the random-jitter estimate by source, and `doc/phase_noise.png` |
 | `doc/characterisation.rst` | block measurements that feed the model at each corner |
+| `doc/prop.rst` | the proportional path, its charge per compare against PFD error before and after the longer reset, and `doc/prop_transfer.png` |
 | `doc/loop_bench.rst` | the closed loop on transistors, its timing and the model comparison |
 | `doc/design_review.rst` | review findings of the plan and of the ring's change, with the run that covers each |
 | `doc/ring_core_layout.rst` | floorplan, ports and checks of the drawn ring core |
