@@ -129,41 +129,91 @@ A longer reset chain of four inverters was tried first. It gave a flat transfer 
 Costs
 -----
 
-The longer overlap lets UP and DN conduct together for 210 to 380 ps every compare in place of 73 to 136 ps. The spur from UP-DN current mismatch and the proportional path's noise grow with it. The loop bench was run once at the typical corner on the new circuits (``signoff sim signoff/fostile.toml loop --corner tt_1v20_27c``, extracted ring core, other blocks schematic), and is compared below with the same corner in the clean-clone run of the last table of ``doc/loop_bench.rst``. The bench took 4.3 minutes on a quiet machine.
+The longer overlap lets UP and DN conduct together for 210 to 380 ps every compare in place of 73 to 136 ps. The spur from UP-DN current mismatch and the proportional path's noise grow with it. The loop bench was run once at each corner on the new circuits (``signoff sim signoff/fostile.toml loop --corner CORNER``, extracted ring core, other blocks schematic, 3.1 to 4.3 minutes a corner on a quiet machine). The table gives each figure before the change, from the clean-clone run of the last table of ``doc/loop_bench.rst``, and after it.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Before
-     - After
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
    * - ``locked``
-     - 1
-     - 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
    * - ``static_phase_error_ps``
-     - 27.7 ps
-     - 61.3 ps
-   * - ``spur_run_dbc``, ``spur_mismatch_dbc``
-     - -47.8 dBc, -58.9 dBc
-     - -43.0 dBc, -54.8 dBc
+     - 27.7, 61.3 ps
+     - 20.0, 42.4 ps
+     - 37.3, 76.3 ps
+   * - ``spur_run_dbc``
+     - -47.8, -43.0 dBc
+     - -53.5, -51.0 dBc
+     - -43.3, -39.7 dBc
+   * - ``spur_mismatch_dbc``
+     - -58.9, -54.8 dBc
+     - -55.8, -53.3 dBc
+     - -59.8, -57.7 dBc
    * - ``power_mw``
-     - 5.78 mW
-     - 5.80 mW
-   * - ``overlap_ps`` in lock
-     - not printed in that run
+     - 5.78, 5.80 mW
+     - 5.38, 5.39 mW
+     - 6.56, 6.59 mW
+   * - ``overlap_ps`` in lock, after
      - 281 ps
-   * - ``step_peak_ps``, transistors and model
-     - 319 ps, 529 ps
-     - 391 ps, 557 ps
+     - 379 ps
+     - 207 ps
+   * - ``step_peak_ps``, transistors
+     - 319, 391 ps
+     - 328, 481 ps
+     - 282, 328 ps
+   * - ``model_step_peak_ps``
+     - 529, 557 ps
+     - 576, 610 ps
+     - 495, 528 ps
    * - ``step_error_pct``
-     - 92.0 %
-     - 61.7 %
+     - 92.0, 61.7 %
+     - 94.9, 36.7 %
+     - 116.9, 91.5 %
 
-Every locked row is met. The static phase error doubled because the transfer near zero error is now half as steep as before, so the same residual correction of the integral path's dither needs twice the error at the PFD. For the same reason the transistor loop's response to the frequency step rose toward the model's, which takes the far slope. The 16 mismatch samples of ``static_phase_error_mismatch`` gave 0.92 to 17.16 ps (10.1 ps worst before).
+Every locked row is met at every corner, and ``spur_dbc`` meets the stretch limit of -35 dBc too, by 4.7 dB at the fast corner. The static phase error about doubled at each corner. The transfer near zero error is now about half as steep as before, so a given net charge per compare asks for about twice the error at the PFD. For the same reason the transistor loop's response to the frequency step rose toward the model's, which takes the far slope, and ``model_agreement`` improved but is still not met. The 16 mismatch samples of ``static_phase_error_mismatch`` gave 0.92 to 17.16 ps (10.1 ps worst before).
 
-The model bench was run once at the typical corner on the new circuits (``signoff sim signoff/fostile.toml model --corner tt_1v20_27c``, 7.7 minutes). It gave a bandwidth of 1.494 to 1.621 MHz and peaking of 0.75 to 1.23 dB over N = 6 to 12, against 1.484 to 1.647 MHz and 0.79 to 1.24 dB in the table of ``doc/model.rst``. The proportional path's line of the jitter estimate (``rj_prop_ps``) rose from 0.18 ps in the clean-clone run of ``doc/jitter.rst`` to 0.29 ps, in line with the longer overlap, and the whole estimate (``rj_ps``) from 3.95 to 4.06 ps. The loop and model benches were not run at the slow and fast corners.
+The model bench was run once at each corner on the new circuits (``signoff sim signoff/fostile.toml model --corner CORNER``, 6.8 to 7.7 minutes a corner). The figures before the change are those of the table in ``doc/model.rst`` for bandwidth and peaking, and of the clean-clone run of ``doc/jitter.rst`` for the jitter estimate. The ranges run over N = 6 to 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - ``bandwidth_mhz``, before
+     - 1.484 to 1.647
+     - 1.458 to 1.604
+     - 1.715 to 1.833
+   * - ``bandwidth_mhz``, after
+     - 1.494 to 1.621
+     - 1.440 to 1.671
+     - 1.639 to 1.838
+   * - ``peaking_db``, before
+     - 0.79 to 1.24
+     - 0.65 to 1.45
+     - 0.72 to 1.13
+   * - ``peaking_db``, after
+     - 0.75 to 1.23
+     - 0.53 to 1.82
+     - 1.06 to 1.34
+   * - ``rj_prop_ps``, before and after
+     - 0.18, 0.29 ps
+     - 0.20, 0.32 ps
+     - 0.16, 0.26 ps
+   * - ``rj_ps``, before and after
+     - 3.95, 4.06 ps
+     - 4.19, 4.36 ps
+     - 3.74, 3.75 ps
+
+The proportional path's line of the jitter estimate grows by about 1.6 times, in line with the longer overlap, and stays small beside the ring and bias lines. Peaking at the slow corner rose to 1.82 dB against the 2 dB row, so its margin is now 0.18 dB. Every model row is met at every corner.
 
 What remains
 ------------
 
-The charge at zero error follows the ratio of the UP and DN currents through the switches, which moves with ``vring`` and the corner. From the far slopes, UP gives 5 to 7 % more than DN at ff, where ``vring`` is lowest, and 4 % less at ss and 125 °C. This leaves 9.7 fC at ff and -40 °C and -9.3 fC at ss and 125 °C, close to the 10 fC row at both ends, so a slip of either source's headroom would show there first. Cascoded mirrors on both sources would hold the ratio, and were not tried. The loop model still takes one proportional gain from the tuning runs' 0.5 ns pulses, and the transfer measured here is not yet passed to it.
+The charge at zero error follows the ratio of the UP and DN currents through the switches, which moves with ``vring`` and the corner. From the far slopes, UP gives 5 to 7 % more than DN at ff, where ``vring`` is lowest, and 4 % less at ss and 125 °C. This leaves 9.7 fC at ff and -40 °C and -9.3 fC at ss and 125 °C, close to the 10 fC row at both ends, so a slip of either source's headroom would show there first. Cascoded mirrors on both sources would hold the ratio, and were not tried. The loop model still takes one proportional gain from the tuning runs' 0.5 ns pulses, and the transfer measured here is not yet passed to it. The crossings of ``doc/crossings.rst`` and the planted fault ``prop_replica_half`` were not run again on these circuits. The patch still applies to ``spice/prop.sp``.
