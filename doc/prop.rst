@@ -216,4 +216,4 @@ The proportional path's line of the jitter estimate grows by about 1.6 times, in
 What remains
 ------------
 
-The charge at zero error follows the ratio of the UP and DN currents through the switches, which moves with ``vring`` and the corner. From the far slopes, UP gives 5 to 7 % more than DN at ff, where ``vring`` is lowest, and 4 % less at ss and 125 °C. This leaves 9.7 fC at ff and -40 °C and -9.3 fC at ss and 125 °C, close to the 10 fC row at both ends, so a slip of either source's headroom would show there first. Cascoded mirrors on both sources would hold the ratio, and were not tried. The loop model still takes one proportional gain from the tuning runs' 0.5 ns pulses, and the transfer measured here is not yet passed to it. The crossings of ``doc/crossings.rst`` and the planted fault ``prop_replica_half`` were not run again on these circuits. The patch still applies to ``spice/prop.sp``.
+The charge at zero error follows the ratio of the UP and DN currents through the switches, which moves with ``vring`` and the corner. From the far slopes, UP gives 5 to 7 % more than DN at ff, where ``vring`` is lowest, and 4 % less at ss and 125 °C. This leaves 9.7 fC at ff and -40 °C and -9.3 fC at ss and 125 °C, close to the 10 fC row at both ends, so a slip of either source's headroom would show there first. Cascoded mirrors on both sources would hold the ratio, and were not tried. The loop model still takes one proportional gain from the tuning runs' 0.5 ns pulses, and the transfer measured here is not yet passed to it. The planted fault ``prop_replica_half`` was run once at the typical corner, through ``signoff sim signoff/fostile.toml model`` on a copy of the project with the patch applied, and gave a bandwidth of 1.021 to 1.148 MHz, all seven values under the 1.2 MHz row, so it is still caught there. It was not run at the other corners, and the crossings of ``doc/crossings.rst`` were not run again on these circuits.
