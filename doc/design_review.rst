@@ -209,7 +209,7 @@ Once every part of the specification was built, the design was read again as a w
      - The PFD's lock pulses of about 117 ps barely open the proportional path's steering switches, so the transfer is steep near zero error and leaves 20 to 48 fC of net DN charge a compare. The model also takes the step from rest in another gear than the transistor loop.
      - high
      - A PFD and proportional path whose transfer is linear through zero with no net charge at zero error, the model given the measured per-compare transfer and the ramped Hz per code, and both loops stepped from the same state.
-     - Not built: ``prop_transfer``, and ``fostile:spec:model_agreement``.
+     - Detector bench rows ``prop_linearity`` (at most 20 %) and ``prop_zero_charge`` (at most 10 fC) at every corner and temperature end, from 15 compares of the PFD and ``prop`` driven by real edges into the running extracted ring (``doc/prop.rst``). Model side: ``fostile:spec:model_agreement`` and ``doc/loop_bench.rst``.
    * - RV-9
      - The divider bench prints ``ratio_errors`` and ``step_errors``, but no row reads them, so signoff does not run it and the glitch-free ratio change is never judged in CI.
      - medium
