@@ -5,7 +5,7 @@ CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup rtl rtl-check driver behavioural test lock loop ring core divider model phase-noise start logic loop-op layout flow flow-plot signoff tuning-plot results minutes ramp-overlap clean
+.PHONY: setup rtl rtl-check driver behavioural test lock loop ring core divider model phase-noise start logic loop-op layout flow flow-plot signoff tuning-plot results minutes ramp-overlap replay clean
 
 setup: build/setup.stamp
 
@@ -48,6 +48,10 @@ lock: setup rtl layout
 
 loop: setup rtl layout
 	$(SIM) loop --corner $(CORNER)
+
+# the model's part of the loop bench again, on finished run folders (RUNS="folder ...")
+replay:
+	$(PYTHON) benches/replay.py $(RUNS)
 
 ring: setup layout
 	$(SIM) ring --corner $(CORNER)

@@ -3,7 +3,6 @@ reference frequency step compared with the loop model."""
 
 import concurrent.futures
 import importlib
-import inspect
 import json
 import os
 import pathlib
@@ -47,6 +46,19 @@ TUNE_RUNS = 6
 TUNE_CODES = 2.0
 TUNE_START = (7 * BAND_CODES + 512, 10 * BAND_CODES + 512)
 
+# ramp run: the fine word stepped up one code a reference period, as the integral moves it
+RAMP_FROM = 16e-9
+RAMP_CODES = 24
+RAMP_SKIP = 2
+
+# transfer run: compares at set offsets of the divider edge from the reference source's,
+# one a reference period, after the idle window of the tuning runs
+TRANSFER_FROM = 50e-9
+TRANSFER_OFFSETS = (-200e-12, -100e-12, -50e-12, 0.0, 50e-12, 100e-12, 130e-12, 160e-12,
+                    190e-12, 220e-12, 250e-12, 280e-12, 320e-12, 370e-12, 450e-12, 550e-12,
+                    700e-12, 850e-12)
+TRANSFER_HIGH = 10e-9
+
 # closed run
 REF_START = 2e-9
 RST_FALL = 1e-12
@@ -81,6 +93,9 @@ DIVIDER_DELAY = 0.25e-9
 # frequency step
 STEP_PPM = 5000.0
 STEP_CYCLES = 25
+
+# the model replays the closed run from this many cycles ahead of the lock window
+REPLAY_LEAD = 10
 
 MISMATCH_SEEDS = tuple(range(1, 17))
 MISMATCH_WORKERS = 2
@@ -191,6 +206,111 @@ def code_sources(band, fine, vdd):
                      for name, on in code_levels(band, fine))
 
 
+def ramp_sources(band, start, vdd):
+    """The logic's outputs at band and fine word start, the word raised by one code each
+    reference period from RAMP_FROM for RAMP_CODES periods, through 1 kohm."""
+    lines = []
+    for name, on in code_levels(band, start):
+        if not name.startswith("fine"):
+            lines.append("v%s %s_drive 0 %g\nr%s %s_drive %s 1k" % (name, name, vdd if on else 0.0,
+                                                                    name, name, name))
+    for bit in range(WORD_BITS):
+        level = vdd * ((start >> bit) & 1)
+        points = [(0.0, level)]
+        for k in range(1, RAMP_CODES + 1):
+            following = vdd * (((start + k) >> bit) & 1)
+            if following != level:
+                at = RAMP_FROM + (k - 1) * PERIOD
+                points += [(at, level), (at + LOGIC_EDGE, following)]
+                level = following
+        wave = " ".join("%.6g %g" % point for point in points)
+        lines.append("vfine%d fine%d_drive 0 pwl(%s)\nrfine%d fine%d_drive fine%d 1k"
+                     % (bit, bit, wave, bit, bit, bit))
+    return "\n".join(lines)
+
+
+def ramp_start(fine):
+    """First code of the ramp, centred on fine and kept inside the fine range."""
+    return min(max(fine - RAMP_CODES // 2, 0), 1023 - RAMP_CODES)
+
+
+def ramp_rate(edges, start):
+    """Hz per code of the ring while the fine word steps up a code a reference period.
+
+    The frequency of each period is taken over the clock edges inside it, and a line
+    through the periods after the first RAMP_SKIP gives the slope against the code.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) \
+            or np.any(np.diff(edges) <= 0):
+        raise sim.SimError("the ramp run's clock edges are missing or garbled")
+    codes, rates = [], []
+    for k in range(RAMP_SKIP, RAMP_CODES):
+        begin = RAMP_FROM + k * PERIOD
+        inside = edges[(edges >= begin) & (edges < begin + PERIOD)]
+        if inside.size < 3:
+            raise sim.SimError("ring stopped in period %d of the ramp" % k)
+        codes.append(start + k + 1)
+        rates.append((inside.size - 1) / (inside[-1] - inside[0]))
+    if len(codes) < 2:
+        raise sim.SimError("the ramp holds fewer than two periods")
+    slope = float(np.polyfit(codes, rates, 1)[0])
+    if not slope > 0:
+        raise sim.SimError("frequency does not rise along the ramp")
+    return slope
+
+
+def transfer_times():
+    """Reference source rises of the transfer run and the divider rises that follow them."""
+    rises = TRANSFER_FROM + PERIOD * np.arange(len(TRANSFER_OFFSETS))
+    return rises, rises + np.array(TRANSFER_OFFSETS)
+
+
+def pulse_pwl(rises, edge, vdd):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + TRANSFER_HIGH, vdd),
+                   (rise + TRANSFER_HIGH + edge, 0.0)]
+    return " ".join("%.6g %g" % point for point in points)
+
+
+def transfer_points(wave, vdd):
+    """Shift of the divider edge that each compare gives against the PFD error it saw.
+
+    The error is the divider's crossing less the buffered reference's, as the closed run
+    measures it. The shift is the ring's phase gained over the compare, read against the
+    idle edges between PULSE_SETTLE after it and the next compare, in seconds of ring
+    time, positive when the ring gained (the next divider edge earlier).
+    """
+    t = wave["time"]
+    half = vdd / 2
+    out = measure.crossings(t, wave["v(clk_out)"], half, "rise")
+    ref = measure.crossings(t, wave["v(clk_ref)"], half, "rise")
+    div = measure.crossings(t, wave["v(div)"], half, "rise")
+    count = len(TRANSFER_OFFSETS)
+    if ref.size != count or div.size != count:
+        raise sim.SimError("transfer run has %d reference and %d divider edges for %d compares"
+                           % (ref.size, div.size, count))
+    idle = out[(out >= TUNE_FROM) & (out <= TUNE_UNTIL)]
+    if idle.size < 10:
+        raise sim.SimError("ring did not run before the first compare")
+    period, offset = np.polyfit(np.arange(idle.size), idle, 1)
+    rises, _ = transfer_times()
+    ends = list(rises[1:]) + [rises[-1] + PERIOD]
+    phases = [0.0]
+    for start, end in zip(rises, ends):
+        after = out[(out >= start + PULSE_SETTLE) & (out < end)]
+        if after.size < 3:
+            raise sim.SimError("too few clock edges after the compare at %.4g s" % start)
+        lag = (after - offset) / period
+        phases.append(float(np.angle(np.mean(np.exp(-2j * np.pi * lag)))) / (2 * np.pi))
+    gained = (np.diff(phases) + 0.5) % 1.0 - 0.5
+    errors = div - ref
+    order = np.argsort(errors)
+    return {"error": [float(errors[k]) for k in order],
+            "shift": [float(gained[k] * period) for k in order]}
+
+
 def preset_ic(band, fine, vdd):
     """The controller's reset outputs at the DC point, where its bridges still read zero."""
     levels = code_levels(band, fine) + [("hold", 1), ("holdb", 0), ("pfd_en", 0)]
@@ -279,6 +399,39 @@ class Loop:
         point.update(code=code, band=band, fine=fine)
         self.points.append(point)
         return point
+
+    def ramp(self, band, fine):
+        """Hz per code with the fine word ramped through fine at the preset band."""
+        start = ramp_start(fine)
+        vdd = self.corner.vdd
+        stop = RAMP_FROM + RAMP_CODES * PERIOD
+        deck = string.Template((DECKS / "loop_tune.sp").read_text()).substitute(
+            header=self.corner.header, netlist=self.corner.netlist, vdd="%g" % vdd,
+            codes=ramp_sources(band, start, vdd), state=outbuf_state(vdd, "xout."),
+            release="%.6g" % TUNE_RELEASE, release_end="%.6g" % (TUNE_RELEASE + LOGIC_EDGE),
+            up_wave="0 0 %.6g 0" % stop,
+            upb_wave="0 %g %.6g %g" % (vdd, stop, vdd), step="%.4g" % STEP, stop="%.6g" % stop)
+        folder = self.corner.folder / "ramp"
+        sim.run_deck(deck, folder, "ramp")
+        wave = sim.read_wrdata(folder / "tune.txt")
+        edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
+        return {"band": band, "code_from": start, "code_to": start + RAMP_CODES,
+                "hz_per_code": ramp_rate(edges, start)}
+
+    def transfer(self, band, fine):
+        """Divider-edge shift per compare against PFD error at the preset code."""
+        vdd = self.corner.vdd
+        rises, divs = transfer_times()
+        stop = rises[-1] + PERIOD
+        deck = string.Template((DECKS / "loop_transfer.sp").read_text()).substitute(
+            header=self.corner.header, netlist=self.corner.netlist, vdd="%g" % vdd,
+            codes=code_sources(band, fine, vdd), state=outbuf_state(vdd, "xout."),
+            release="%.6g" % TUNE_RELEASE, release_end="%.6g" % (TUNE_RELEASE + LOGIC_EDGE),
+            ref_wave=pulse_pwl(rises, EDGE, vdd), div_wave=pulse_pwl(divs, LOGIC_EDGE, vdd),
+            step="%.4g" % STEP, stop="%.6g" % stop)
+        folder = self.corner.folder / "transfer"
+        sim.run_deck(deck, folder, "transfer")
+        return transfer_points(sim.read_wrdata(folder / "transfer.txt"), vdd)
 
     def preset(self):
         """Code nearest 600 MHz, by secant steps over the whole code."""
@@ -428,6 +581,74 @@ def word_at(t, wave, at, vdd):
     return word
 
 
+def replay_inputs(wave, ref, first, stop, vdd):
+    """Detector output at each rising reference edge up to stop, whether the integral runs
+    there, and the controller's word a quarter period after it."""
+    t = wave["time"]
+    early = np.asarray(wave["v(early)"], dtype=float)
+    if early.shape != t.shape or not np.all(np.isfinite(early)):
+        raise sim.SimError("the early wave is missing or garbled")
+    ref = np.asarray(ref, dtype=float)
+    if not 0 <= first < stop <= ref.size or ref[stop - 1] + PERIOD / 4 > t[-1]:
+        raise sim.SimError("replay over edges %d to %d of %d" % (first, stop, ref.size))
+    decisions = (np.interp(ref[:stop], t, early) > vdd / 2).astype(int)
+    running = np.arange(stop) >= first
+    words = [word_at(t, wave, at + PERIOD / 4, vdd) for at in ref[:stop]]
+    return decisions, running, words
+
+
+def model_step(compare, params, band, fine, figures, replay):
+    """The model's response to the step, replayed from REPLAY_LEAD cycles before the lock
+    window with the integral state that the controller's own decisions give there."""
+    lead = LOCK_CYCLES + REPLAY_LEAD
+    start = replay["step_edge"] - lead
+    decisions, running, words = replay["early"], replay["run"], replay["words"]
+    if not figures["first"] < start <= len(decisions) - lead:
+        raise sim.SimError("the replay would start at edge %d, before the first compared edge"
+                           % start)
+    path = compare.replay_integral(N, fine, decisions[:start], running[:start], words[:start])
+    state = {"edge": start, "error": float(replay["errors"][start]), "word": path.word,
+             "fraction": path.accumulator & compare.FRACTION_MASK,
+             "acquire": int(path.acquire), "code": path.code, "early": int(decisions[start])}
+    errors = compare.replay_step(params, band, path, state["code"], state["early"],
+                                 state["error"], n=N, prop_sel=PROP_SEL, step_ppm=STEP_PPM,
+                                 lead=lead, cycles=STEP_CYCLES)
+    response = compare.replayed_response(errors, lead, LOCK_CYCLES, STEP_CYCLES)
+    return response, errors, state
+
+
+def save_replay(path, band, fine, replay):
+    """What the model needs to replay the closed run, for reruns of the model alone."""
+    record = {"band": band, "fine": fine, "step_edge": int(replay["step_edge"]),
+              "early": [int(value) for value in replay["early"]],
+              "run": [int(value) for value in replay["run"]],
+              "words": [int(value) for value in replay["words"]],
+              "errors": [None if not np.isfinite(value) else float(value)
+                         for value in replay["errors"]]}
+    pathlib.Path(path).write_text(json.dumps(record) + "\n")
+
+
+def load_replay(path):
+    """The record of save_replay, checked."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise sim.SimError("no replay record %s" % path)
+    try:
+        record = json.loads(path.read_text())
+        replay = {"band": int(record["band"]), "fine": int(record["fine"]),
+                  "step_edge": int(record["step_edge"])}
+        for key in ("early", "run", "words"):
+            replay[key] = [int(value) for value in record[key]]
+        replay["errors"] = np.array([np.nan if value is None else float(value)
+                                     for value in record["errors"]])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise sim.SimError("garbled replay record %s: %s" % (path, error)) from None
+    if not len(replay["early"]) == len(replay["run"]) == len(replay["words"]) \
+            == replay["step_edge"] or replay["errors"].size < replay["step_edge"] + STEP_CYCLES:
+        raise sim.SimError("replay record %s has sequences of unequal length" % path)
+    return replay
+
+
 def require_tracking(figures, step_edge):
     """Refuse a run whose controller is still in its acquisition gear at the step."""
     if figures["acquire_at_step"] != 0:
@@ -505,13 +726,15 @@ def ring_curve(points):
     return {"i": [c[0] for c in curve], "v": [c[1] for c in curve], "f": [c[2] for c in curve]}
 
 
-def model_params(corner, points, preset, overlap, offset):
+def model_params(corner, points, preset, overlap, offset, ramp=None, transfer=None):
     """Parameters of interface 2 from the tuning runs and the closed run.
 
     The ring curve holds the tuning points, the DAC line is fitted through their
     currents with a band worth BAND_CODES fine codes, and alpha at PROP_SEL is
     the measured UP current over the DAC current, scaled by the phase that UP
     pulses gain against the static step, the other settings scaled to it.
+    The ramp run's Hz per code and the transfer run's shift per compare, where given, go in
+    as fine_ramp and transfer.
     Only the corner's own temperature is measured. The schema asks for curves at
     -40, 27 and 125 C, so the others repeat it and are listed under copied_temps.
     """
@@ -531,7 +754,7 @@ def model_params(corner, points, preset, overlap, offset):
     dac = {"i_base": float(max(i_base, 0.0)), "i_band": float(BAND_CODES * i_lsb),
            "i_lsb": float(i_lsb), "gout": 0.0, "v_at": preset["v_ring"]}
     temps = sorted({float(corner.temp), -40.0, 27.0, 125.0})
-    return {
+    params = {
         "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
         "temp": corner.temp,
         "copied_temps": [temp for temp in temps if temp != corner.temp],
@@ -540,6 +763,11 @@ def model_params(corner, points, preset, overlap, offset):
         "prop": {"alpha": [alpha * value / nominal[PROP_SEL] for value in nominal]},
         "detector": {"offset": offset, "overlap": overlap, "metastable": METASTABLE},
     }
+    if ramp is not None:
+        params["fine_ramp"] = dict(ramp)
+    if transfer is not None:
+        params["transfer"] = {key: list(transfer[key]) for key in ("error", "shift")}
+    return params
 
 
 def optional(name):
@@ -576,6 +804,15 @@ def main():
     print("tune_runs = %d" % loop.runs)
     print("ki_ip_static_mhz = %.2f" % ((preset["f_up"] - preset["f"]) / 1e6))
     print("ki_ip_pulsed_mhz = %.2f" % (preset["ki_ip_pulsed"] / 1e6))
+    watch = Stopwatch()
+    ramp = loop.ramp(band, fine)
+    minutes["ramp"] = watch.minutes()
+    print("ramp_khz_per_code = %.2f" % (ramp["hz_per_code"] / 1e3))
+    watch = Stopwatch()
+    transfer = loop.transfer(band, fine)
+    minutes["transfer"] = watch.minutes()
+    print("transfer_zero_ps = %.2f" % (np.interp(0.0, transfer["error"], transfer["shift"]) * 1e12))
+    print("transfer_far_gain = %.3f" % (transfer["shift"][-1] / transfer["error"][-1]))
 
     missing = []
 
@@ -639,26 +876,29 @@ def main():
     watch = Stopwatch()
     compare = optional("model.compare")
     params_module = optional("model.params")
-    if compare is None or params_module is None or not hasattr(compare, "frequency_step"):
-        missing.append("model.compare.frequency_step, so step_error_pct is not printed")
+    if compare is None or params_module is None or not hasattr(compare, "replay_step"):
+        missing.append("model.compare.replay_step, so step_error_pct is not printed")
     else:
         offset = float(np.median(offsets)) if offsets is not None else 0.0
-        params = model_params(corner, loop.points, preset, figures["overlap"], offset)
+        params = model_params(corner, loop.points, preset, figures["overlap"], offset, ramp,
+                              transfer)
         path = corner.folder / "model_params.json"
         params_module.save(params, path)
-        options = {}
-        if "acquire" in inspect.signature(compare.frequency_step).parameters:
-            options["acquire"] = bool(figures["acquire_at_step"])
-        elif figures["acquire_at_step"]:
-            missing.append("a gear argument of model.compare.frequency_step, while the "
-                           "transistor loop is in its acquisition gear at the step")
-        model = compare.frequency_step(params_module.load(path), band,
-                                       figures["word_at_step"], n=N,
-                                       prop_sel=PROP_SEL, step_ppm=STEP_PPM,
-                                       cycles=STEP_CYCLES, **options)
-        model = np.asarray(model, dtype=float)
+        replay = dict(zip(("early", "run", "words"),
+                          replay_inputs(wave, edges[0], figures["first"], step_edge, corner.vdd)))
+        replay.update(step_edge=step_edge, errors=measure.phase_errors(edges[0], edges[1]))
+        save_replay(corner.folder / "replay.json", band, fine, replay)
+        model, trajectory, state = model_step(compare, params_module.load(path), band, fine,
+                                              figures, replay)
+        print("replay_edge = %d" % state["edge"])
+        print("replay_error_ps = %.1f" % (state["error"] * 1e12))
+        print("replay_word = %d" % state["word"])
+        print("replay_fraction = %d" % state["fraction"])
+        print("replay_acquire = %d" % state["acquire"])
         np.savetxt(corner.folder / "step_model.csv", model * 1e12, header="phase_error_ps",
                    comments="")
+        np.savetxt(corner.folder / "replay_model.csv", trajectory * 1e12,
+                   header="phase_error_ps", comments="")
         print("model_step_peak_ps = %.1f" % (measure.peak_magnitude(model) * 1e12))
         print("step_error_pct = %.2f" % measure.step_error_pct(response, model))
     minutes["model"] = watch.minutes()

@@ -98,6 +98,41 @@ def _detector(detector):
             raise ParamsError("detector.%s = %g s is not a time in seconds" % (key, detector[key]))
 
 
+def _fine_ramp(ramp):
+    """Hz per code of a fine word stepped once a reference period, over codes at one band."""
+    _number(_field(ramp, "hz_per_code", "fine_ramp"), "fine_ramp.hz_per_code", positive=True)
+    band = _field(ramp, "band", "fine_ramp")
+    start = _field(ramp, "code_from", "fine_ramp")
+    stop = _field(ramp, "code_to", "fine_ramp")
+    for key, value in (("band", band), ("code_from", start), ("code_to", stop)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise ParamsError("fine_ramp.%s must be an integer, not %r" % (key, value))
+    if not 0 <= band <= 15:
+        raise ParamsError("fine_ramp.band = %d lies outside 0 to 15" % band)
+    if not 0 <= start < stop <= 1023:
+        raise ParamsError("fine_ramp codes %d to %d are not a rising span of 0 to 1023"
+                          % (start, stop))
+
+
+def _transfer(transfer):
+    """Divider-edge shift per compare (s) against PFD error (s), errors rising."""
+    columns = {}
+    for key in ("error", "shift"):
+        column = _field(transfer, key, "transfer")
+        if not isinstance(column, list) or len(column) < 3:
+            raise ParamsError("transfer.%s must list at least three values" % key)
+        columns[key] = [_number(x, "transfer.%s" % key) for x in column]
+        if any(abs(x) > 10e-9 for x in columns[key]):
+            raise ParamsError("transfer.%s holds a value that is not a time in seconds" % key)
+    error, shift = columns["error"], columns["shift"]
+    if len(error) != len(shift):
+        raise ParamsError("transfer.error and transfer.shift differ in length")
+    if any(b <= a for a, b in zip(error, error[1:])):
+        raise ParamsError("transfer.error must rise")
+    if not (error[0] < 0 < error[-1] and shift[0] < 0 < shift[-1]):
+        raise ParamsError("transfer must span both signs of error, a late divider gaining phase")
+
+
 def validate(params):
     """Raise ParamsError unless params has every field of the schema, each in range."""
     if not isinstance(params, dict):
@@ -111,6 +146,10 @@ def validate(params):
     _dac(_field(params, "dac", "parameters"))
     _prop(_field(params, "prop", "parameters"))
     _detector(_field(params, "detector", "parameters"))
+    if "fine_ramp" in params:
+        _fine_ramp(params["fine_ramp"])
+    if "transfer" in params:
+        _transfer(params["transfer"])
     return params
 
 

@@ -4,12 +4,29 @@ import math
 
 import numpy as np
 
-from model.dac import Dac, operating_point
+from model.dac import Dac, DacPoint, operating_point
 from model.detector import Detector
 from model.ring import Ring
 
 UP, IDLE, DOWN = 1, 0, -1
 TEMP_QUANTUM = 0.002
+
+
+def ramped_lsb(dac, ring, ramp):
+    """The DAC with its fine LSB scaled so that the span of the ramp run gives its Hz per code.
+
+    The current at the middle of the span is kept, so the frequency there does not move.
+    """
+    band, start, stop = ramp["band"], ramp["code_from"], ramp["code_to"]
+    low = operating_point(dac, ring, band, start)[2]
+    high = operating_point(dac, ring, band, stop)[2]
+    static = (high - low) / (stop - start)
+    if not static > 0:
+        raise ValueError("the model's frequency does not rise over codes %d to %d" % (start, stop))
+    scale = float(ramp["hz_per_code"]) / static
+    middle = 0.5 * (start + stop)
+    lsb = dac.i_lsb * scale
+    return DacPoint(dac.i_base + middle * (dac.i_lsb - lsb), dac.i_band, lsb, dac.gout, dac.v_at)
 
 
 class Oscillator:
@@ -19,6 +36,7 @@ class Oscillator:
         self.ring = Ring(params["ring"])
         self.dac = Dac(params["dac"])
         self.alpha = [float(a) for a in params["prop"]["alpha"]]
+        self.ramp = params.get("fine_ramp")
         self.temp = None
         self.set_temp(params["temp"] if temp is None else temp)
 
@@ -30,6 +48,8 @@ class Oscillator:
         self.ring_at = self.ring.at(temp)
         self.dac_at = self.dac.at(temp)
         self._rates = {}
+        if self.ramp is not None:
+            self.dac_at = ramped_lsb(self.dac_at, self.ring_at, self.ramp)
 
     def operating_point(self, band, fine):
         return operating_point(self.dac_at, self.ring_at, band, fine)
@@ -70,6 +90,43 @@ class Oscillator:
         return best
 
 
+class Transfer:
+    """Measured divider-edge shift per compare against PFD error, straight between points
+    and along the end segments beyond them."""
+
+    def __init__(self, table):
+        self.error = np.asarray(table["error"], dtype=float)
+        self.shift = np.asarray(table["shift"], dtype=float)
+
+    def __call__(self, error):
+        e, g = self.error, self.shift
+        if error < e[0]:
+            return g[0] + (error - e[0]) * (g[1] - g[0]) / (e[1] - e[0])
+        if error > e[-1]:
+            return g[-1] + (error - e[-1]) * (g[-1] - g[-2]) / (e[-1] - e[-2])
+        return float(np.interp(error, e, g))
+
+    def width(self, unperturbed):
+        """UP pulse width w with w + shift(w) = unperturbed, at least zero.
+
+        The UP pulse ends at the divider edge that its own charge brings forward.
+        """
+        if unperturbed <= self(0.0):
+            return 0.0
+        low, high = 0.0, max(unperturbed, 1e-12)
+        for _ in range(64):
+            if high + self(high) >= unperturbed:
+                break
+            high *= 2
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if middle + self(middle) < unperturbed:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
 class Controls:
     """What the logic drives into the analog blocks over a stretch of time."""
 
@@ -95,6 +152,7 @@ class Plant:
     def __init__(self, params, reference, seed=1, temp=None):
         self.oscillator = Oscillator(params, temp)
         self.detector = Detector(params["detector"])
+        self.transfer = Transfer(params["transfer"]) if "transfer" in params else None
         self.reference = reference
         self.rng = np.random.default_rng(seed + 7919)
         self.temperature = None
@@ -121,6 +179,8 @@ class Plant:
     def _rate(self, controls, pulse):
         if controls.hold:
             return 0.0
+        if self.transfer is not None:
+            pulse = IDLE
         return self.oscillator.rate(controls.band, controls.fine, controls.prop_sel, pulse)
 
     def _decide(self, when, index):
@@ -163,6 +223,17 @@ class Plant:
             self._div_edge(time, index, pfd_en)
             self.remaining = float(self.ratio)
 
+    def _speed(self, controls):
+        """The divider edge that ends an UP pulse, moved by the measured transfer."""
+        rate = self._rate(controls, IDLE)
+        if rate > 0.0:
+            self.remaining = rate * self.transfer.width(self.remaining / rate)
+
+    def _slow(self, controls, error):
+        """The phase that a DN pulse of the measured error takes from the next cycle."""
+        rate = self._rate(controls, IDLE)
+        self.remaining = max(self.remaining - rate * self.transfer(error), 0.0)
+
     def step(self, before, after, ratio, pfd_en=True, temperature=None):
         if temperature is not None:
             self.oscillator.set_temp(temperature)
@@ -179,9 +250,13 @@ class Plant:
         if seen is not None and pfd_en:
             if self.pfd == DOWN:
                 self.pfd = IDLE
+                if self.transfer is not None:
+                    self._slow(after, self.pulse_start - seen)
             elif self.pfd == IDLE:
                 self.pfd = UP
                 self.pulse_start = seen
+                if self.transfer is not None:
+                    self._speed(after)
         self._run(edge, end, after, index, pfd_en)
         self.time = end
 
