@@ -12,11 +12,25 @@ import measure  # noqa: E402
 import sim  # noqa: E402
 
 
-def rerun(folder):
+def scaled(params, drop=(), gain=1.0):
+    """Parameters without the fields in drop, and with the proportional path's gain
+    (the measured transfer, or alpha without one) scaled by gain."""
+    params = {key: value for key, value in params.items() if key not in drop}
+    if "transfer" in params:
+        params["transfer"] = dict(params["transfer"],
+                                  shift=[gain * value for value in params["transfer"]["shift"]])
+    else:
+        params["prop"] = dict(params["prop"],
+                              alpha=[gain * value for value in params["prop"]["alpha"]])
+    return params
+
+
+def rerun(folder, drop=(), gain=1.0):
     """step_error_pct, both peaks and the replay's start state of one run folder."""
     folder = pathlib.Path(folder)
     compare = loop.optional("model.compare")
-    params = loop.optional("model.params").load(folder / "model_params.json")
+    schema = loop.optional("model.params")
+    params = schema.validate(scaled(schema.load(folder / "model_params.json"), drop, gain))
     replay = loop.load_replay(folder / "replay.json")
     response_file = folder / "step_response.csv"
     if not response_file.is_file():
@@ -35,8 +49,15 @@ def rerun(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="corner folders of loop bench runs")
-    for folder in parser.parse_args().folders:
-        result = rerun(folder)
+    parser.add_argument("--drop", action="append", default=[], choices=["fine_ramp", "transfer"],
+                        help="leave out a measured field of the parameters")
+    parser.add_argument("--gain", type=float, default=1.0,
+                        help="scale of the proportional path's measured gain")
+    arguments = parser.parse_args()
+    if not 0.5 <= arguments.gain <= 2.0:
+        parser.error("--gain %g lies outside 0.5 to 2" % arguments.gain)
+    for folder in arguments.folders:
+        result = rerun(folder, arguments.drop, arguments.gain)
         print(folder)
         for key in ("step_peak_ps", "model_step_peak_ps", "step_error_pct"):
             print("  %s = %.2f" % (key, result[key]))

@@ -1,7 +1,7 @@
 Loop bench
 ==========
 
-The loop bench (``benches/loop.py``) runs the whole loop on transistors at N = 12 with the controller RTL in ``d_cosim``, at one corner per call. The controller is ``fostile_ctrl``, whose integral path takes the product's parameters from ``integral_pkg`` (``doc/controller.rst``), so it acquires at 8 codes a cycle as ``fostile_logic`` does. The bench finds its own preset word in open-loop tuning runs and starts the closed loop from that word with a phase error of 3 ns. The run goes on until the controller has left its acquisition gear, judges lock over 20 reference cycles in the tracking gear, and then steps the reference frequency by 5000 ppm and records the phase error of the next 25 cycles. The same step is then run in the loop model, in the tracking gear from the word that the controller held at the step, with parameters measured by the bench itself at that corner.
+The loop bench (``benches/loop.py``) runs the whole loop on transistors at N = 12 with the controller RTL in ``d_cosim``, at one corner per call. The controller is ``fostile_ctrl``, whose integral path takes the product's parameters from ``integral_pkg`` (``doc/controller.rst``), so it acquires at 8 codes a cycle as ``fostile_logic`` does. The bench finds its own preset word in open-loop tuning runs and starts the closed loop from that word with a phase error of 3 ns. The run goes on until the controller has left its acquisition gear, judges lock over 20 reference cycles in the tracking gear, and then steps the reference frequency by 5000 ppm and records the phase error of the next 25 cycles. The loop model then replays the closed run from 30 cycles before the step, from the state that the controller's own decisions give there, and takes the same step, with parameters measured by the bench itself at that corner.
 
 Tuning runs
 -----------
@@ -11,6 +11,10 @@ Each tuning run holds the ring at one code through the DAC, proportional path an
 The first two runs are at band 7 and band 10 (fine 512), and secant steps over the whole code follow until the frequency lies within two fine codes of 600 MHz. The last run's code is the preset.
 
 The pulsed gain is the one used for the spur from detector mismatch. It came out within 2 % of the static one, the frequency step with UP held on, at all three corners.
+
+Two more runs at the preset code feed the model. The ramp run holds the preset band and steps the fine word up one code every 20 ns, 24 codes centred on the preset fine word, through the same 1 kΩ drivers and 80 ps edges as the logic. The ring's frequency in each 20 ns period is read from the clock edges inside it, and a line through the periods after the first two gives the Hz per code of a moving word (``ramp_khz_per_code``).
+
+The transfer run adds the reference buffer, the PFD and the bang-bang detector to the tuning circuit, with the PFD enabled. The reference comes from a 50 Ω source with 200 ps edges and the divider input from a 1 kΩ driver with 80 ps edges, one compare every 20 ns after the idle window, at 18 offsets of the divider edge from -200 to 850 ps after the reference source's edge. The PFD error of each compare is the divider's crossing less the buffered reference's, as the closed run measures it. Its shift is the ring's phase gained over the compare, read on the clock edges from 6 ns after it to the next compare against the line through the idle edges, in seconds of ring time. The table of shift against error goes to the model as ``transfer``, and the bench prints the shift at zero error (``transfer_zero_ps``) and the ratio of shift to error at the largest offset (``transfer_far_gain``).
 
 Closed run
 ----------
@@ -76,15 +80,23 @@ Figures
    * - acquire_at_step
      - 1 when the controller is still in its acquisition gear at the step, which fails the bench
    * - word_at_step
-     - the controller's integral word at the step, from which the model starts
+     - the controller's integral word at the step
+   * - ramp_khz_per_code
+     - Hz per code of the fine word stepped once a reference period, from the ramp run
+   * - transfer_zero_ps, transfer_far_gain
+     - divider-edge shift of one compare at zero PFD error, and shift over error at the largest offset, from the transfer run
+   * - replay_edge, replay_error_ps, replay_word, replay_fraction, replay_acquire
+     - the reference edge from which the model replays the run, the phase error there, and the integral word, its fraction in 2^-12 of a code and its gear before that edge
    * - step_peak_ps
      - largest phase error in the 25 cycles after the step, less the static error
    * - step_error_pct
      - largest difference between the transistor and model trajectories, in percent of the transistor peak
    * - NAME_minutes, NAME_cpu_minutes
-     - wall and processor minutes of the tuning (tune), the closed run (closed), the wait for the mismatch samples after it (mismatch_wait), the model (model) and the whole bench (loop); ``mismatch_minutes`` is the wall time of the 16 detector samples, which run two at a time beside the closed run, so their processor time falls in the closed run's
+     - wall and processor minutes of the tuning (tune), the ramp run (ramp), the transfer run (transfer), the closed run (closed), the wait for the mismatch samples after it (mismatch_wait), the model (model) and the whole bench (loop); ``mismatch_minutes`` is the wall time of the 16 detector samples, which run two at a time beside the closed run, so their processor time falls in the closed run's
 
-The step gives a phase response of about 400 ps, well clear of the bang-bang limit cycle of a few picoseconds in the tracking gear. The model (``model.compare.frequency_step``) starts in lock at the preset band and the word at the step, with its integral path in the gear that the controller is in at the step (the tracking gear) and with the product's parameters, which ``model/integral.py`` reads from ``rtl/integral_pkg.sv``. The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.frequency_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
+The step gives a phase response of about 400 ps, well clear of the bang-bang limit cycle of a few picoseconds in the tracking gear. The model (``model.compare.replay_step``) replays the run from the reference edge 30 cycles before the step, 10 cycles ahead of the lock window. The controller's integral state there is found by clocking the model's copy of the integral path (``model/integral.py``, which reads ``rtl/integral_pkg.sv``) from the preset through the detector output that the controller took at every reference edge of the closed run, read from the ``early`` wave at each edge. The replay fails at the first edge at which its word differs from the controller's ``word`` output a quarter period later. From that edge the model starts with the measured phase error, the word, its fraction, its gear and the dither residue, runs the same 30 compares at 50 MHz, steps the reference by 5000 ppm and runs 25 more. Its response is the 25 errors after the step less its own mean over the 20 cycles of the lock window, as the transistor response has the static phase error of that window subtracted.
+
+The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. The fine LSB is scaled to the ramp run's Hz per code, and the proportional path follows the transfer run's table. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The bench saves the parameters (``model_params.json``), the replay's inputs (``replay.json``: the detector output, run flag and word at every edge up to the step and the phase error at every edge), both step responses (``step_response.csv``, ``step_model.csv``) and the model's whole replayed trajectory (``replay_model.csv``). ``make replay RUNS="FOLDER ..."`` (``benches/replay.py``) runs the model's part again on those records, with ``--drop fine_ramp``, ``--drop transfer`` or ``--gain SCALE`` to see what each measurement does. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.replay_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
 
 Results
 -------
@@ -345,7 +357,77 @@ The extracted ring's devices take the kit's post-layout model setting and run fa
 Model agreement
 ---------------
 
-The model row is not met. With the transistor loop in its tracking gear at the step and the model started in the same gear from the word at the step, ``step_error_pct`` is 28.0 % (tt), 45.7 % (ss) and 28.5 % (ff), from the runs in the first table above. The model peaks at 495 to 576 ps against 386 to 416 ps on transistors. Three attempts were made before, all with the transistor loop in its acquisition gear at the step.
+With the model started from rest in its tracking gear at the word of the step, ``step_error_pct`` was 28.0 % (tt), 45.7 % (ss) and 28.5 % (ff) on the runs of the first table above. The model now replays the closed run as described above, and the row is judged on ``step_error_pct`` as before. The figures below come from one run of ``signoff sim signoff/fostile.toml loop --corner NAME --out build/sim-loop-CORNER`` at each sign-off corner on the circuits of the first table above, the three corners one after another with the machine otherwise lightly loaded. The transistor figures are from the extracted ring core with every other block schematic, and the model figures from the model with the parameters that each run measured. Every transistor figure that the two sets of runs share came out the same as in the first table, within the printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - fine word Hz per code over the ramp's codes, the model from the tuning runs and the ramp run
+     - 47.00, 49.86 kHz
+     - 37.60, 42.10 kHz
+     - FF_STATIC, FF_RAMP kHz
+   * - transfer, shift at zero error and shift over error at the largest offset
+     - -5.22 ps, 0.196
+     - -6.46 ps, 0.192
+     - FF_ZERO ps, FF_FAR
+   * - replay start, edge, phase error, word and fraction, gear
+     - 160, -15.4 ps, 844 + 1664/4096, tracking
+     - 160, -28.6 ps, 622 + 2944/4096, tracking
+     - FF_START
+   * - static phase error, transistors (lock window mean)
+     - 17.9 ps
+     - 31.8 ps
+     - FF_STATIC_ERROR
+   * - the model's own lock window mean
+     - 14.0 ps
+     - 14.0 ps
+     - FF_MODEL_MEAN
+   * - minutes, tuning, ramp, transfer, closed run, whole (wall)
+     - 0.48, 0.53, 0.62, 9.76, 11.42
+     - 0.44, 0.50, 0.51, 9.43, 10.89
+     - FF_MINUTES
+
+The model's attempts on these runs follow, numbered after the three earlier ones in the second table below. Attempt 5 is what the bench prints. Attempt 4 is the same run's records with the transfer left out (``make replay RUNS=... `` with ``--drop transfer``), so that α from the tuning runs sets the proportional path. Attempt 6 is attempt 5 with the measured transfer scaled by 0.95 and by 1.05 (``--gain``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - transistor step peak
+     - 415.5 ps
+     - 395.6 ps
+     - FF_PEAK ps
+   * - 4, replay from the run's own state, ramped Hz per code, α from the tuning runs: model peak, ``step_error_pct``
+     - 528.2 ps, 27.73 %
+     - 576.1 ps, 45.60 %
+     - FF_A4
+   * - 4 without the ramped Hz per code
+     - 27.78 %
+     - 45.69 %
+     - FF_A4STATIC
+   * - 5, as 4 with the measured transfer per compare: model peak, ``step_error_pct``
+     - 485.2 ps, 17.39 %
+     - 471.8 ps, 19.25 %
+     - FF_A5
+   * - 6, attempt 5 with the transfer scaled by 0.95 and 1.05
+     - 23.99 %, 11.67 %
+     - 26.52 %, 12.84 %
+     - FF_A6
+
+RESULT_PARAGRAPH
+
+In the tracking gear the integral moves 1/64 of a code a cycle, less than half a code over the 25 cycles, so the step response is set by the proportional path alone. That is why the replay and the ramped Hz per code move the figure by less than 0.1 %, and why the measured transfer moves it by 8 to 26 %.
+
+The model still settles about 70 ps higher than the transistor loop. Each cycle the closed loop corrects about 17 ps (tt) and 21 ps (ss) more ring time than the transfer run gives at the same PFD error, nearly the same at the lock point and at 400 ps after the step. It shows before the step too. Held at its lock point of -17.9 ps (tt) and -31.8 ps (ss), the transfer run says each compare takes 14 ps (tt) and 22 ps (ss) of ring time, which the closed loop could only hold with its ring running about 0.07 % (tt) and 0.11 % (ss) faster at its word than the tuning runs measured. Started from the transistor's state, the model moves within five cycles to its own lock point near +14 ps and keeps the tuning runs' frequency, so it starts the step with a smaller push from the proportional path than the transistor loop has. A divider on ``clk_vco`` in a copy of the typical tuning run at the preset code moved the frequency by 3 kHz only, so the divider's load is not the cause. The cause was not found. The measured transfer is steep near zero, 0.5 to 0.7 ps per ps between -27 and 63 ps at tt, and is being made linear in the proportional path's circuit, which will change both the transistor response and the transfer run, so the agreement must be measured again on that circuit.
+
+The three attempts that came before were made with the transistor loop in its acquisition gear at the step.
 
 .. list-table::
    :header-rows: 1

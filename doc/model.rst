@@ -38,6 +38,12 @@ One JSON file a corner holds the block parameters in SI units. ``model.params.lo
      - Ip / I_dac for prop_sel 0 to 7
    * - detector
      - ``offset`` (BBPD zero minus PFD zero), ``overlap`` (UP and DN on together at each compare) and ``metastable`` (half-width of the undecided window), all in seconds
+   * - fine_ramp (optional)
+     - ``hz_per_code`` of a fine word stepped up one code a reference period, measured over the codes ``code_from`` to ``code_to`` at ``band``
+   * - transfer (optional)
+     - ``error`` (PFD error, divider minus reference, rising) and ``shift`` (divider-edge shift that one compare gives, positive when the ring gains), both in seconds
+
+The two optional fields come from the loop bench alone (``doc/loop_bench.rst``), and the model bench's parameters carry neither. With ``fine_ramp`` the DAC's fine LSB is scaled so that the model's frequency rises by ``hz_per_code`` a code over the measured span, with the current at the middle of the span kept. With ``transfer`` the proportional path no longer changes the ring's rate while a pulse is on. A DN compare of error e instead takes shift(e) of ring time from the next cycle at the reference edge, and an UP compare ends at the divider edge that its own charge brings forward, at the width w with w + shift(w) equal to the error it would have had. The table is interpolated linearly and extended along its end segments.
 
 Harness
 -------
@@ -189,6 +195,8 @@ Comparison with transistors
 ---------------------------
 
 ``model.compare.frequency_step(params, band, fine, n, prop_sel, step_ppm, cycles)`` returns the phase error at the detector (s, div minus ref) at each reference edge after a step of the reference frequency. The loop starts in lock at that word: the reference runs at the word's own frequency over N, the divider edge sits on the PFD's zero, and the integral path is in its tracking gear with a zero fraction. The integral path there is a Python copy of ``rtl/integral_path.sv`` and ``rtl/delta_sigma.sv`` with the two-flop synchroniser, so the call needs no simulator. With ``integral=False`` only the proportional path acts.
+
+``model.compare.replay_step`` replays a closed transistor run from one of its reference edges instead of from rest. It takes the integral path as it stood before that edge, the fine code it drove, the detector output that the synchroniser takes at the edge and the phase error measured there. The reference runs at 50 MHz and steps after a set count of edges. ``model.compare.replay_integral`` gives that integral path by clocking the Python copy through the controller's own detector decisions from its preset, and fails at the first edge where its word differs from the controller's. ``model.compare.replayed_response`` subtracts the mean over the cycles before the step, as the transistor response has its static phase error subtracted.
 
 With a late divider the UP pulse speeds the ring until the divider edge, so e[k+1] = (e[k] + r) / (1 + δ) with δ = (1 + α)^κ - 1 and r the period change. With an early one the DN pulse slows it after the edge, so e[k+1] = (1 - δ') e[k] + r with δ' = 1 - (1 - α)^κ. Both gains are near α · κ, and the tests hold the model to these recursions on a ring with an exact power law.
 

@@ -392,3 +392,22 @@ def test_model_replay_refuses_a_start_before_the_first_compare():
     record = model_run(params, band, fine, 150)
     with pytest.raises(sim.SimError):
         loop.model_step(compare, params, band, fine, {"first": 130}, record)
+
+
+def test_replay_script_scales_the_gain_it_is_given():
+    import replay
+    params = synthetic_params.params()
+    params["transfer"] = {"error": [-1e-9, 0.0, 1e-9], "shift": [-0.2e-9, -5e-12, 0.2e-9]}
+    ramped = replay.scaled(params, gain=1.05)
+    assert ramped["transfer"]["shift"] == pytest.approx([-0.21e-9, -5.25e-12, 0.21e-9])
+    assert ramped["prop"] == params["prop"]
+    linear = replay.scaled(params, drop=("transfer",), gain=0.95)
+    assert "transfer" not in linear
+    assert linear["prop"]["alpha"] == pytest.approx([0.95 * a for a in params["prop"]["alpha"]])
+    assert params["transfer"]["shift"][2] == 0.2e-9
+
+
+def test_replay_script_fails_on_a_folder_without_records(tmp_path):
+    import replay
+    with pytest.raises((sim.SimError, ValueError)):
+        replay.rerun(tmp_path)

@@ -125,7 +125,7 @@ Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus V
 | `make lock` | builds the controller and runs the closed loop on transistors at the typical corner, then writes the lock transient to `doc/lock_transient.png` |
 | `make test` | builds the controller and runs every test of the project's own measurements, scripts, model and logic |
 
-Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make phase-noise` (the model bench at the typical corner, then `doc/phase_noise.png`), `make divider CORNER=...`, `make core CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make layout` (the ring core's GDS and `doc/ring_core_layout.png`), `make flow` (the controller through the stock OpenROAD flow, `doc/flow.rst`), `make flow-plot` (`doc/controller_layout.png` from that flow), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller), `make driver` (the C driver's shared library), `make ramp-overlap` (the model's temperature ramp with the bands narrowed to 15 % overlap, on the parameters of the last `make signoff`), `make tuning-plot` (`doc/tuning_curves.png` from the ring bench's curves of the last `make signoff`), `make results RUN="..."` (the results tables of this README and of `doc/datasheet.rst` from the figures of the last `make signoff`, naming the run in words) and `make signoff`.
+Other targets: `make ring CORNER=ss_1v14_125c`, `make loop CORNER=...`, `make model CORNER=...`, `make phase-noise` (the model bench at the typical corner, then `doc/phase_noise.png`), `make divider CORNER=...`, `make core CORNER=...` (one bench at one corner), `make start` (the start bench's mismatch samples), `make logic` (the logic bench), `make loop-op` (the closed deck's DC point at the crossing corners), `make replay RUNS="..."` (the loop bench's model comparison again on finished run folders), `make layout` (the ring core's GDS and `doc/ring_core_layout.png`), `make flow` (the controller through the stock OpenROAD flow, `doc/flow.rst`), `make flow-plot` (`doc/controller_layout.png` from that flow), `make rtl-check`, `make behavioural` (the loop on behavioural blocks around the real controller), `make driver` (the C driver's shared library), `make ramp-overlap` (the model's temperature ramp with the bands narrowed to 15 % overlap, on the parameters of the last `make signoff`), `make tuning-plot` (`doc/tuning_curves.png` from the ring bench's curves of the last `make signoff`), `make results RUN="..."` (the results tables of this README and of `doc/datasheet.rst` from the figures of the last `make signoff`, naming the run in words) and `make signoff`.
 
 ## Sign-off
 
