@@ -617,6 +617,28 @@ def model_step(compare, params, band, fine, figures, replay):
     return response, errors, state
 
 
+def settle_factor(edges, edge, window=0.2e-6):
+    """Ring frequency at a fixed code around the closed run's reference edge `edge`, over
+    the one in the tuning runs' window, from a long run released as the tuning runs are.
+
+    The closed run releases hold at RELEASE_EDGE + HOLD_DELAY, so its edge lies this long
+    after release; the reference shift of up to a period is left out.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)) \
+            or np.any(np.diff(edges) <= 0):
+        raise sim.SimError("the settling run's clock edges are missing or garbled")
+    at = REF_START + edge * PERIOD - RELEASE_EDGE - HOLD_DELAY + TUNE_RELEASE + LOGIC_EDGE / 2
+    if at + window / 2 > edges[-1]:
+        raise sim.SimError("the settling run ends at %.3g s, before edge %d at %.3g s"
+                           % (edges[-1], edge, at))
+    late = edges[(edges >= at - window / 2) & (edges <= at + window / 2)]
+    early = edges[(edges >= TUNE_FROM) & (edges <= TUNE_UNTIL)]
+    if late.size < 10 or early.size < 10:
+        raise sim.SimError("ring did not run through the settling run")
+    return measure.frequency(late) / measure.frequency(early)
+
+
 def save_replay(path, band, fine, replay):
     """What the model needs to replay the closed run, for reruns of the model alone."""
     record = {"band": band, "fine": fine, "step_edge": int(replay["step_edge"]),

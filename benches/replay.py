@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import string
 import sys
 
 import numpy as np
@@ -25,13 +26,58 @@ def scaled(params, drop=(), gain=1.0):
     return params
 
 
-def rerun(folder, drop=(), gain=1.0):
+def settled(params, factor):
+    """Parameters with every ring frequency scaled by factor."""
+    params = dict(params)
+    params["ring"] = {"curves": [dict(curve, f=[factor * f for f in curve["f"]])
+                                 for curve in params["ring"]["curves"]]}
+    return params
+
+
+SETTLE_STOP = 4.6e-6
+
+
+def settle_run(folder, band, fine, vdd):
+    """The tuning run at the preset code held for SETTLE_STOP with UP off, on the run
+    folder's own header and netlist, unless the folder holds it already."""
+    target = folder / "settle"
+    if (target / "tune.txt").is_file():
+        return target / "tune.txt"
+    for name in ("header.spice", "cells.spice"):
+        if not (folder / name).is_file():
+            raise sim.SimError("no %s in %s for the settling run" % (name, folder))
+    deck = string.Template((loop.DECKS / "loop_tune.sp").read_text()).substitute(
+        header=folder.resolve() / "header.spice", netlist=folder.resolve() / "cells.spice",
+        vdd="%g" % vdd, codes=loop.code_sources(band, fine, vdd),
+        state=loop.outbuf_state(vdd, "xout."), release="%.6g" % loop.TUNE_RELEASE,
+        release_end="%.6g" % (loop.TUNE_RELEASE + loop.LOGIC_EDGE),
+        up_wave="0 0 %.6g 0" % SETTLE_STOP, upb_wave="0 %g %.6g %g" % (vdd, SETTLE_STOP, vdd),
+        step="%.4g" % loop.STEP, stop="%.6g" % SETTLE_STOP)
+    sim.run_deck(deck, target, "settle")
+    return target / "tune.txt"
+
+
+def settle_factor(folder, band, fine, edge):
+    """The ring's settling at a fixed code, from the settling run in the run folder."""
+    vdd = float(loop.optional("model.params").load(folder / "model_params.json")["vdd"])
+    wave = sim.read_wrdata(settle_run(pathlib.Path(folder), band, fine, vdd))
+    edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
+    return loop.settle_factor(edges, edge)
+
+
+def rerun(folder, drop=(), gain=1.0, settle=False):
     """step_error_pct, both peaks and the replay's start state of one run folder."""
     folder = pathlib.Path(folder)
     compare = loop.optional("model.compare")
     schema = loop.optional("model.params")
-    params = schema.validate(scaled(schema.load(folder / "model_params.json"), drop, gain))
+    params = scaled(schema.load(folder / "model_params.json"), drop, gain)
     replay = loop.load_replay(folder / "replay.json")
+    factor = None
+    if settle:
+        factor = settle_factor(folder, replay["band"], replay["fine"],
+                               replay["step_edge"] - loop.LOCK_CYCLES - loop.REPLAY_LEAD)
+        params = settled(params, factor)
+    params = schema.validate(params)
     response_file = folder / "step_response.csv"
     if not response_file.is_file():
         raise sim.SimError("no step response %s" % response_file)
@@ -43,7 +89,8 @@ def rerun(folder, drop=(), gain=1.0):
                                       {"first": first}, replay)
     return {"step_error_pct": measure.step_error_pct(response, model),
             "step_peak_ps": measure.peak_magnitude(response) * 1e12,
-            "model_step_peak_ps": measure.peak_magnitude(model) * 1e12, "state": state}
+            "model_step_peak_ps": measure.peak_magnitude(model) * 1e12, "state": state,
+            "settle_factor": factor}
 
 
 def main():
@@ -53,12 +100,18 @@ def main():
                         help="leave out a measured field of the parameters")
     parser.add_argument("--gain", type=float, default=1.0,
                         help="scale of the proportional path's measured gain")
+    parser.add_argument("--settle", action="store_true",
+                        help="scale the ring's frequencies by its settling at a fixed code, "
+                             "from a %g us run at the preset code in the folder's settle/"
+                             % (SETTLE_STOP * 1e6))
     arguments = parser.parse_args()
     if not 0.5 <= arguments.gain <= 2.0:
         parser.error("--gain %g lies outside 0.5 to 2" % arguments.gain)
     for folder in arguments.folders:
-        result = rerun(folder, arguments.drop, arguments.gain)
+        result = rerun(folder, arguments.drop, arguments.gain, arguments.settle)
         print(folder)
+        if result["settle_factor"] is not None:
+            print("  settle_factor = %.6f" % result["settle_factor"])
         for key in ("step_peak_ps", "model_step_peak_ps", "step_error_pct"):
             print("  %s = %.2f" % (key, result[key]))
         print("  replay start: %s" % result["state"])

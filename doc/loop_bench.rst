@@ -369,27 +369,27 @@ With the model started from rest in its tracking gear at the word of the step, `
    * - fine word Hz per code over the ramp's codes, the model from the tuning runs and the ramp run
      - 47.00, 49.86 kHz
      - 37.60, 42.10 kHz
-     - FF_STATIC, FF_RAMP kHz
+     - 58.10, 61.29 kHz
    * - transfer, shift at zero error and shift over error at the largest offset
      - -5.22 ps, 0.196
      - -6.46 ps, 0.192
-     - FF_ZERO ps, FF_FAR
+     - -0.62 ps, 0.212
    * - replay start, edge, phase error, word and fraction, gear
      - 160, -15.4 ps, 844 + 1664/4096, tracking
      - 160, -28.6 ps, 622 + 2944/4096, tracking
-     - FF_START
+     - 160, -12.8 ps, 854 + 448/4096, tracking
    * - static phase error, transistors (lock window mean)
      - 17.9 ps
      - 31.8 ps
-     - FF_STATIC_ERROR
+     - 15.2 ps
    * - the model's own lock window mean
      - 14.0 ps
      - 14.0 ps
-     - FF_MODEL_MEAN
+     - 0.5 ps
    * - minutes, tuning, ramp, transfer, closed run, whole (wall)
      - 0.48, 0.53, 0.62, 9.76, 11.42
      - 0.44, 0.50, 0.51, 9.43, 10.89
-     - FF_MINUTES
+     - 0.69, 0.55, 0.58, 10.36, 12.20
 
 The model's attempts on these runs follow, numbered after the three earlier ones in the second table below. Attempt 5 is what the bench prints. Attempt 4 is the same run's records with the transfer left out (``make replay RUNS=... `` with ``--drop transfer``), so that α from the tuning runs sets the proportional path. Attempt 6 is attempt 5 with the measured transfer scaled by 0.95 and by 1.05 (``--gain``).
 
@@ -403,29 +403,57 @@ The model's attempts on these runs follow, numbered after the three earlier ones
    * - transistor step peak
      - 415.5 ps
      - 395.6 ps
-     - FF_PEAK ps
+     - 385.5 ps
    * - 4, replay from the run's own state, ramped Hz per code, α from the tuning runs: model peak, ``step_error_pct``
      - 528.2 ps, 27.73 %
      - 576.1 ps, 45.60 %
-     - FF_A4
+     - 493.9 ps, 28.30 %
    * - 4 without the ramped Hz per code
      - 27.78 %
      - 45.69 %
-     - FF_A4STATIC
+     - 28.33 %
    * - 5, as 4 with the measured transfer per compare: model peak, ``step_error_pct``
      - 485.2 ps, 17.39 %
      - 471.8 ps, 19.25 %
-     - FF_A5
+     - 440.4 ps, 14.43 %
    * - 6, attempt 5 with the transfer scaled by 0.95 and 1.05
      - 23.99 %, 11.67 %
      - 26.52 %, 12.84 %
-     - FF_A6
+     - 21.06 %, 8.64 %
 
-RESULT_PARAGRAPH
+Attempt 5 meets the specification's 20 % at every corner, with 17.39 % (tt), 19.25 % (ss) and 14.43 % (ff), but with no margin against the gain: with the transfer 5 % lower the figure is 23.99, 26.52 and 21.06 %, over the limit at every corner.
 
 In the tracking gear the integral moves 1/64 of a code a cycle, less than half a code over the 25 cycles, so the step response is set by the proportional path alone. That is why the replay and the ramped Hz per code move the figure by less than 0.1 %, and why the measured transfer moves it by 8 to 26 %.
 
-The model still settles about 70 ps higher than the transistor loop. Each cycle the closed loop corrects about 17 ps (tt) and 21 ps (ss) more ring time than the transfer run gives at the same PFD error, nearly the same at the lock point and at 400 ps after the step. It shows before the step too. Held at its lock point of -17.9 ps (tt) and -31.8 ps (ss), the transfer run says each compare takes 14 ps (tt) and 22 ps (ss) of ring time, which the closed loop could only hold with its ring running about 0.07 % (tt) and 0.11 % (ss) faster at its word than the tuning runs measured. Started from the transistor's state, the model moves within five cycles to its own lock point near +14 ps and keeps the tuning runs' frequency, so it starts the step with a smaller push from the proportional path than the transistor loop has. A divider on ``clk_vco`` in a copy of the typical tuning run at the preset code moved the frequency by 3 kHz only, so the divider's load is not the cause. The cause was not found. The measured transfer is steep near zero, 0.5 to 0.7 ps per ps between -27 and 63 ps at tt, and is being made linear in the proportional path's circuit, which will change both the transistor response and the transfer run, so the agreement must be measured again on that circuit.
+The model still settles 55 to 90 ps higher than the transistor loop. Each cycle the closed loop corrects about 17 ps (tt), 21 ps (ss) and 15 ps (ff) more ring time than the transfer run gives at the same PFD error, nearly the same at the lock point and 400 ps after the step. The cause is the ring's frequency at a fixed code, which keeps rising for microseconds after ``hold`` is released, while the tuning runs read it 16 to 44 ns after release. A run of the tuning circuit at the typical preset code with UP off for 4.6 µs (the settling run) went from 600.04 MHz over its first 200 ns to 600.69 MHz at 4.2 µs, 0.11 % more, and was still rising by about 130 kHz a microsecond, while ``vring`` moved by 0.2 mV. At the replay's first edge, 3.16 µs after release, it ran 0.093 % faster than in the tuning window. The transfer run's 14 ps of DN ring time per compare at the transistor's lock point of -17.9 ps, 0.07 % of a reference period, nearly balances that, and the slow wander of the closed run before the step, with its word falling from 845 to 843, follows the same rise. The model takes the tuning runs' frequency, so it moves within five cycles from the transistor's state to its own lock point, near +14 ps (tt, ss) and +0.5 ps (ff), and meets the step with less push from the proportional path. A divider on ``clk_vco`` in a copy of the typical tuning run at the preset code moved the frequency by 3 kHz only, so the divider's load is not the cause. What rises inside the ring core or its output buffer was not found.
+
+Attempt 7 scales every ring frequency of the model by the settling run's frequency around the replay's first edge over its frequency in the tuning window (``make replay`` with ``--settle``, which runs the settling run on the run folder's own header and netlist at the preset code). It was run outside the bench, on the folders of the three runs above. The settling factor comes from a block run, not from the closed run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt 7
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - settling factor at the replay's first edge
+     - 1.000932
+     - SS_FACTOR
+     - FF_FACTOR
+   * - model peak, ``step_error_pct``
+     - 422.4 ps, 6.89 %
+     - SS_A7
+     - FF_A7
+   * - with the transfer scaled by 0.95 and 1.05
+     - 8.38 %, 8.66 %
+     - SS_A7G
+     - FF_A7G
+   * - without the transfer, α from the tuning runs
+     - 26.22 %
+     - SS_A7L
+     - FF_A7L
+
+A7_CONCLUSION
 
 The three attempts that came before were made with the transistor loop in its acquisition gear at the step.
 

@@ -200,6 +200,8 @@ Comparison with transistors
 
 With a late divider the UP pulse speeds the ring until the divider edge, so e[k+1] = (e[k] + r) / (1 + δ) with δ = (1 + α)^κ - 1 and r the period change. With an early one the DN pulse slows it after the edge, so e[k+1] = (1 - δ') e[k] + r with δ' = 1 - (1 - α)^κ. Both gains are near α · κ, and the tests hold the model to these recursions on a ring with an exact power law.
 
+The model bench's parameters come from ``measure_all`` and carry neither ``fine_ramp`` nor ``transfer``, so its plant, and with it bandwidth, peaking, the N steps and the jitter transfer, are the same as before these fields were added. The model bench was not run again for them. The transfer measured by the loop bench is steep near zero error (``doc/loop_bench.rst``), where the bandwidth tones and the detector noise keep the phase error, so a model bench that took it would give a higher bandwidth than the figures above. That was not measured.
+
 Limits of the model
 -------------------
 

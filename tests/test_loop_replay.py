@@ -411,3 +411,58 @@ def test_replay_script_fails_on_a_folder_without_records(tmp_path):
     import replay
     with pytest.raises((sim.SimError, ValueError)):
         replay.rerun(tmp_path)
+
+
+def creeping_edges(rise, stop=4.6e-6, f0=600e6):
+    """Clock edges of a ring whose frequency rises by rise (relative) per microsecond."""
+    edges, at = [], loop.TUNE_RELEASE
+    while at < stop:
+        edges.append(at)
+        at += 1 / (f0 * (1 + rise * at / 1e-6))
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("rise", [3e-4, -2e-4])
+def test_settle_factor_reads_the_frequency_at_the_replay(rise):
+    edges = creeping_edges(rise)
+    at = loop.REF_START + 160 * loop.PERIOD - loop.RELEASE_EDGE - loop.HOLD_DELAY \
+        + loop.TUNE_RELEASE + loop.LOGIC_EDGE / 2
+    early = (loop.TUNE_FROM + loop.TUNE_UNTIL) / 2
+    expected = (1 + rise * at / 1e-6) / (1 + rise * early / 1e-6)
+    assert loop.settle_factor(edges, 160) == pytest.approx(expected, abs=2e-6)
+
+
+def test_settle_factor_refuses_a_run_that_ends_too_soon():
+    with pytest.raises(sim.SimError):
+        loop.settle_factor(creeping_edges(3e-4, stop=1e-6), 160)
+
+
+@pytest.mark.parametrize("damage", ["empty", "nan", "unsorted"])
+def test_settle_factor_refuses_garbled_edges(damage):
+    edges = creeping_edges(3e-4)
+    if damage == "empty":
+        edges = np.array([])
+    elif damage == "nan":
+        edges[50] = np.nan
+    else:
+        edges[[50, 51]] = edges[[51, 50]]
+    with pytest.raises(sim.SimError):
+        loop.settle_factor(edges, 160)
+
+
+def test_settled_params_scale_every_ring_frequency():
+    import replay
+    params = synthetic_params.params()
+    scaled = replay.settled(params, 1.001)
+    for before, after in zip(params["ring"]["curves"], scaled["ring"]["curves"]):
+        assert after["f"] == pytest.approx([1.001 * f for f in before["f"]])
+        assert after["i"] == before["i"] and after["temp"] == before["temp"]
+    band, fine = Oscillator(params).code_for(600e6)
+    ratio = Oscillator(scaled).rate(band, fine, 0, 0) / Oscillator(params).rate(band, fine, 0, 0)
+    assert ratio == pytest.approx(1.001, abs=1e-9)
+
+
+def test_settling_run_needs_the_folder_netlists(tmp_path):
+    import replay
+    with pytest.raises(sim.SimError):
+        replay.settle_run(tmp_path, 8, 845, VDD)
