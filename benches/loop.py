@@ -59,6 +59,10 @@ TRANSFER_OFFSETS = (-200e-12, -100e-12, -50e-12, 0.0, 50e-12, 100e-12, 130e-12, 
                     700e-12, 850e-12)
 TRANSFER_HIGH = 10e-9
 
+# settling run: the preset code held with UP off past the closed run's step, because the
+# ring at a fixed code keeps speeding up for microseconds after release
+SETTLE_STOP = 4.6e-6
+
 # closed run
 REF_START = 2e-9
 RST_FALL = 1e-12
@@ -433,6 +437,14 @@ class Loop:
         sim.run_deck(deck, folder, "transfer")
         return transfer_points(sim.read_wrdata(folder / "transfer.txt"), vdd)
 
+    def settle(self, band, fine):
+        """Clock edges of the ring at the preset code for SETTLE_STOP."""
+        folder = self.corner.folder / "settle"
+        sim.run_deck(settle_deck(self.corner.header, self.corner.netlist, self.corner.vdd,
+                                 band, fine), folder, "settle")
+        wave = sim.read_wrdata(folder / "tune.txt")
+        return measure.crossings(wave["time"], wave["v(clk_out)"], self.corner.vdd / 2, "rise")
+
     def preset(self):
         """Code nearest 600 MHz, by secant steps over the whole code."""
         for code in TUNE_START:
@@ -617,6 +629,15 @@ def model_step(compare, params, band, fine, figures, replay):
     return response, errors, state
 
 
+def settle_deck(header, netlist, vdd, band, fine):
+    return string.Template((DECKS / "loop_tune.sp").read_text()).substitute(
+        header=header, netlist=netlist, vdd="%g" % vdd, codes=code_sources(band, fine, vdd),
+        state=outbuf_state(vdd, "xout."), release="%.6g" % TUNE_RELEASE,
+        release_end="%.6g" % (TUNE_RELEASE + LOGIC_EDGE),
+        up_wave="0 0 %.6g 0" % SETTLE_STOP, upb_wave="0 %g %.6g %g" % (vdd, SETTLE_STOP, vdd),
+        step="%.4g" % STEP, stop="%.6g" % SETTLE_STOP)
+
+
 def settle_factor(edges, edge, window=0.2e-6):
     """Ring frequency at a fixed code around the closed run's reference edge `edge`, over
     the one in the tuning runs' window, from a long run released as the tuning runs are.
@@ -748,7 +769,7 @@ def ring_curve(points):
     return {"i": [c[0] for c in curve], "v": [c[1] for c in curve], "f": [c[2] for c in curve]}
 
 
-def model_params(corner, points, preset, overlap, offset, ramp=None, transfer=None):
+def model_params(corner, points, preset, overlap, offset, ramp=None, transfer=None, settle=None):
     """Parameters of interface 2 from the tuning runs and the closed run.
 
     The ring curve holds the tuning points, the DAC line is fitted through their
@@ -756,7 +777,8 @@ def model_params(corner, points, preset, overlap, offset, ramp=None, transfer=No
     the measured UP current over the DAC current, scaled by the phase that UP
     pulses gain against the static step, the other settings scaled to it.
     The ramp run's Hz per code and the transfer run's shift per compare, where given, go in
-    as fine_ramp and transfer.
+    as fine_ramp and transfer, and the settling run's factor, where given, scales every
+    ring frequency and is kept as ring_settle_factor.
     Only the corner's own temperature is measured. The schema asks for curves at
     -40, 27 and 125 C, so the others repeat it and are listed under copied_temps.
     """
@@ -773,6 +795,8 @@ def model_params(corner, points, preset, overlap, offset, ramp=None, transfer=No
     alpha = preset["i_prop"] / preset["i_dac"] * preset["ki_ip_pulsed"] / static
     nominal = [0.15 + 0.05 * k for k in range(8)]
     ring = ring_curve(points)
+    if settle is not None:
+        ring["f"] = [settle * f for f in ring["f"]]
     dac = {"i_base": float(max(i_base, 0.0)), "i_band": float(BAND_CODES * i_lsb),
            "i_lsb": float(i_lsb), "gout": 0.0, "v_at": preset["v_ring"]}
     temps = sorted({float(corner.temp), -40.0, 27.0, 125.0})
@@ -789,6 +813,8 @@ def model_params(corner, points, preset, overlap, offset, ramp=None, transfer=No
         params["fine_ramp"] = dict(ramp)
     if transfer is not None:
         params["transfer"] = {key: list(transfer[key]) for key in ("error", "shift")}
+    if settle is not None:
+        params["ring_settle_factor"] = float(settle)
     return params
 
 
@@ -850,6 +876,7 @@ def main():
     else:
         samples = pool.submit(timed, characterise.detector_offsets, corner,
                               corner.folder / "mismatch", list(MISMATCH_SEEDS), MISMATCH_WORKERS)
+    settling = pool.submit(timed, loop.settle, band, fine)
 
     div = predicted_div(preset, 12)
     shift, rises, step_edge, stop = run_plan(div, preset["f"])
@@ -888,11 +915,18 @@ def main():
     if samples is not None:
         watch = Stopwatch()
         offsets, minutes["mismatch"] = samples.result()
-        pool.shutdown()
         minutes["mismatch_wait"] = watch.minutes()
         spur_mismatch = measure.offset_spur_dbc(preset["ki_ip_pulsed"], offsets)
         print("spur_mismatch_dbc = %.2f" % spur_mismatch)
         print("spur_dbc = %.2f" % max(figures["spur"], spur_mismatch))
+
+    # ring settling at the replay's first edge
+    watch = Stopwatch()
+    settle_edges, minutes["settle"] = settling.result()
+    pool.shutdown()
+    minutes["settle_wait"] = watch.minutes()
+    settle = settle_factor(settle_edges, step_edge - LOCK_CYCLES - REPLAY_LEAD)
+    print("settle_factor = %.6f" % settle)
 
     # model on the same step
     watch = Stopwatch()
@@ -903,7 +937,7 @@ def main():
     else:
         offset = float(np.median(offsets)) if offsets is not None else 0.0
         params = model_params(corner, loop.points, preset, figures["overlap"], offset, ramp,
-                              transfer)
+                              transfer, settle)
         path = corner.folder / "model_params.json"
         params_module.save(params, path)
         replay = dict(zip(("early", "run", "words"),

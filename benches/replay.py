@@ -2,7 +2,6 @@
 
 import argparse
 import pathlib
-import string
 import sys
 
 import numpy as np
@@ -34,26 +33,18 @@ def settled(params, factor):
     return params
 
 
-SETTLE_STOP = 4.6e-6
-
-
 def settle_run(folder, band, fine, vdd):
-    """The tuning run at the preset code held for SETTLE_STOP with UP off, on the run
-    folder's own header and netlist, unless the folder holds it already."""
+    """The loop bench's settling run on the run folder's own header and netlist, unless the
+    folder holds it already."""
     target = folder / "settle"
     if (target / "tune.txt").is_file():
         return target / "tune.txt"
     for name in ("header.spice", "cells.spice"):
         if not (folder / name).is_file():
             raise sim.SimError("no %s in %s for the settling run" % (name, folder))
-    deck = string.Template((loop.DECKS / "loop_tune.sp").read_text()).substitute(
-        header=folder.resolve() / "header.spice", netlist=folder.resolve() / "cells.spice",
-        vdd="%g" % vdd, codes=loop.code_sources(band, fine, vdd),
-        state=loop.outbuf_state(vdd, "xout."), release="%.6g" % loop.TUNE_RELEASE,
-        release_end="%.6g" % (loop.TUNE_RELEASE + loop.LOGIC_EDGE),
-        up_wave="0 0 %.6g 0" % SETTLE_STOP, upb_wave="0 %g %.6g %g" % (vdd, SETTLE_STOP, vdd),
-        step="%.4g" % loop.STEP, stop="%.6g" % SETTLE_STOP)
-    sim.run_deck(deck, target, "settle")
+    sim.run_deck(loop.settle_deck(folder.resolve() / "header.spice",
+                                  folder.resolve() / "cells.spice", vdd, band, fine),
+                 target, "settle")
     return target / "tune.txt"
 
 
@@ -72,7 +63,9 @@ def rerun(folder, drop=(), gain=1.0, settle=False):
     schema = loop.optional("model.params")
     params = scaled(schema.load(folder / "model_params.json"), drop, gain)
     replay = loop.load_replay(folder / "replay.json")
-    factor = None
+    factor = params.get("ring_settle_factor")
+    if settle and factor is not None:
+        raise sim.SimError("the parameters of %s hold the settling already" % folder)
     if settle:
         factor = settle_factor(folder, replay["band"], replay["fine"],
                                replay["step_edge"] - loop.LOCK_CYCLES - loop.REPLAY_LEAD)
@@ -103,7 +96,7 @@ def main():
     parser.add_argument("--settle", action="store_true",
                         help="scale the ring's frequencies by its settling at a fixed code, "
                              "from a %g us run at the preset code in the folder's settle/"
-                             % (SETTLE_STOP * 1e6))
+                             % (loop.SETTLE_STOP * 1e6))
     arguments = parser.parse_args()
     if not 0.5 <= arguments.gain <= 2.0:
         parser.error("--gain %g lies outside 0.5 to 2" % arguments.gain)

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - In a noiseless transient the bang-bang integral moves at its smallest step, so a preset 0.1 % off needs 10 µs and the run takes 28 to 57 minutes a corner.
      - high
      - Acquisition gear, a word preset from the bench's own tuning measurement at the corner, and a +0.02 % reference step removed by the tracking gear in 100 cycles.
-     - Loop bench (``loop.locked``, ``loop.loop_minutes``) at every corner. The reference step is 5000 ppm, because 0.02 % gives about 17 ps of response, inside the bang-bang limit cycle. The model does not agree with it yet: ``fostile:spec:model_agreement``.
+     - Loop bench (``loop.locked``, ``loop.loop_minutes``) at every corner. The reference step is 5000 ppm, because 0.02 % gives about 17 ps of response, inside the bang-bang limit cycle. The model replays the same run and agrees with it within the specification's 20 % (``fostile:spec:model_agreement``, ``doc/loop_bench.rst``).
    * - DR-7
      - The auxiliary inverters of two neighbouring stages of a three-stage FF-CC ring form a latch that holds the ring still with one stage at mid-rail, and every power-up ramps ``vring`` through that region.
      - high
@@ -209,7 +209,7 @@ Once every part of the specification was built, the design was read again as a w
      - The PFD's lock pulses of about 117 ps barely open the proportional path's steering switches, so the transfer is steep near zero error and leaves 20 to 48 fC of net DN charge a compare. The model also takes the step from rest in another gear than the transistor loop.
      - high
      - A PFD and proportional path whose transfer is linear through zero with no net charge at zero error, the model given the measured per-compare transfer and the ramped Hz per code, and both loops stepped from the same state.
-     - Not built: ``prop_transfer``, and ``fostile:spec:model_agreement``.
+     - Model side: the loop bench's ramp and transfer runs and its replay of the closed run, ``fostile:spec:model_agreement`` met at the three corners but without margin against 5 % of the transfer (``doc/loop_bench.rst``). Circuit side not built: ``prop_transfer``.
    * - RV-9
      - The divider bench prints ``ratio_errors`` and ``step_errors``, but no row reads them, so signoff does not run it and the glitch-free ratio change is never judged in CI.
      - medium

@@ -16,6 +16,8 @@ Two more runs at the preset code feed the model. The ramp run holds the preset b
 
 The transfer run adds the reference buffer, the PFD and the bang-bang detector to the tuning circuit, with the PFD enabled. The reference comes from a 50 Ω source with 200 ps edges and the divider input from a 1 kΩ driver with 80 ps edges, one compare every 20 ns after the idle window, at 18 offsets of the divider edge from -200 to 850 ps after the reference source's edge. The PFD error of each compare is the divider's crossing less the buffered reference's, as the closed run measures it. Its shift is the ring's phase gained over the compare, read on the clock edges from 6 ns after it to the next compare against the line through the idle edges, in seconds of ring time. The table of shift against error goes to the model as ``transfer``, and the bench prints the shift at zero error (``transfer_zero_ps``) and the ratio of shift to error at the largest offset (``transfer_far_gain``).
 
+The ring at a fixed code keeps speeding up for microseconds after ``hold`` is released, by about 0.1 % over the closed run, while the tuning runs read it within 44 ns. The settling run therefore holds the tuning circuit at the preset code with UP off for 4.6 µs, past the step of the closed run, beside the closed run and after the detector samples, at the same lower priority. The ring's frequency over 200 ns around the edge from which the model replays the closed run, over its frequency from 16 to 44 ns, is the settling factor (``settle_factor``), which scales every ring frequency of the model.
+
 Closed run
 ----------
 
@@ -83,6 +85,8 @@ Figures
      - the controller's integral word at the step
    * - ramp_khz_per_code
      - Hz per code of the fine word stepped once a reference period, from the ramp run
+   * - settle_factor
+     - the ring's frequency at the preset code around the replay's first edge over the one in the tuning window, from the settling run
    * - transfer_zero_ps, transfer_far_gain
      - divider-edge shift of one compare at zero PFD error, and shift over error at the largest offset, from the transfer run
    * - replay_edge, replay_error_ps, replay_word, replay_fraction, replay_acquire
@@ -92,11 +96,11 @@ Figures
    * - step_error_pct
      - largest difference between the transistor and model trajectories, in percent of the transistor peak
    * - NAME_minutes, NAME_cpu_minutes
-     - wall and processor minutes of the tuning (tune), the ramp run (ramp), the transfer run (transfer), the closed run (closed), the wait for the mismatch samples after it (mismatch_wait), the model (model) and the whole bench (loop); ``mismatch_minutes`` is the wall time of the 16 detector samples, which run two at a time beside the closed run, so their processor time falls in the closed run's
+     - wall and processor minutes of the tuning (tune), the ramp run (ramp), the transfer run (transfer), the settling run (settle) and the wait for it after the closed run (settle_wait), the closed run (closed), the wait for the mismatch samples after it (mismatch_wait), the model (model) and the whole bench (loop); ``mismatch_minutes`` is the wall time of the 16 detector samples, which run two at a time beside the closed run, so their processor time falls in the closed run's
 
 The step gives a phase response of about 400 ps, well clear of the bang-bang limit cycle of a few picoseconds in the tracking gear. The model (``model.compare.replay_step``) replays the run from the reference edge 30 cycles before the step, 10 cycles ahead of the lock window. The controller's integral state there is found by clocking the model's copy of the integral path (``model/integral.py``, which reads ``rtl/integral_pkg.sv``) from the preset through the detector output that the controller took at every reference edge of the closed run, read from the ``early`` wave at each edge. The replay fails at the first edge at which its word differs from the controller's ``word`` output a quarter period later. From that edge the model starts with the measured phase error, the word, its fraction, its gear and the dither residue, runs the same 30 compares at 50 MHz, steps the reference by 5000 ppm and runs 25 more. Its response is the 25 errors after the step less its own mean over the 20 cycles of the lock window, as the transistor response has the static phase error of that window subtracted.
 
-The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. The fine LSB is scaled to the ramp run's Hz per code, and the proportional path follows the transfer run's table. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The bench saves the parameters (``model_params.json``), the replay's inputs (``replay.json``: the detector output, run flag and word at every edge up to the step and the phase error at every edge), both step responses (``step_response.csv``, ``step_model.csv``) and the model's whole replayed trajectory (``replay_model.csv``). ``make replay RUNS="FOLDER ..."`` (``benches/replay.py``) runs the model's part again on those records, with ``--drop fine_ramp``, ``--drop transfer`` or ``--gain SCALE`` to see what each measurement does. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.replay_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
+The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. The fine LSB is scaled to the ramp run's Hz per code, the proportional path follows the transfer run's table, and every ring frequency is scaled by the settling factor. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The bench saves the parameters (``model_params.json``), the replay's inputs (``replay.json``: the detector output, run flag and word at every edge up to the step and the phase error at every edge), both step responses (``step_response.csv``, ``step_model.csv``) and the model's whole replayed trajectory (``replay_model.csv``). ``make replay RUNS="FOLDER ..."`` (``benches/replay.py``) runs the model's part again on those records, with ``--drop fine_ramp``, ``--drop transfer`` or ``--gain SCALE`` to see what each measurement does, and with ``--settle`` on a folder from before the bench had its settling run. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.replay_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
 
 Results
 -------
@@ -378,20 +382,16 @@ With the model started from rest in its tracking gear at the word of the step, `
      - 160, -15.4 ps, 844 + 1664/4096, tracking
      - 160, -28.6 ps, 622 + 2944/4096, tracking
      - 160, -12.8 ps, 854 + 448/4096, tracking
-   * - static phase error, transistors (lock window mean)
-     - 17.9 ps
-     - 31.8 ps
-     - 15.2 ps
-   * - the model's own lock window mean
-     - 14.0 ps
-     - 14.0 ps
-     - 0.5 ps
+   * - mean phase error over the lock window, transistors and model
+     - -17.9 ps, +14.0 ps
+     - -31.8 ps, +14.0 ps
+     - -15.2 ps, +0.5 ps
    * - minutes, tuning, ramp, transfer, closed run, whole (wall)
      - 0.48, 0.53, 0.62, 9.76, 11.42
      - 0.44, 0.50, 0.51, 9.43, 10.89
      - 0.69, 0.55, 0.58, 10.36, 12.20
 
-The model's attempts on these runs follow, numbered after the three earlier ones in the second table below. Attempt 5 is what the bench prints. Attempt 4 is the same run's records with the transfer left out (``make replay RUNS=... `` with ``--drop transfer``), so that α from the tuning runs sets the proportional path. Attempt 6 is attempt 5 with the measured transfer scaled by 0.95 and by 1.05 (``--gain``).
+The model's attempts on these runs follow, numbered after the three earlier ones in the second table below. Attempt 5 is what the bench printed in these runs. Attempt 4 is the same run's records with the transfer left out (``benches/replay.py --drop transfer``), so that α from the tuning runs sets the proportional path. Attempt 6 is attempt 5 with the measured transfer scaled by 0.95 and by 1.05 (``--gain``).
 
 .. list-table::
    :header-rows: 1
@@ -423,11 +423,11 @@ The model's attempts on these runs follow, numbered after the three earlier ones
 
 Attempt 5 meets the specification's 20 % at every corner, with 17.39 % (tt), 19.25 % (ss) and 14.43 % (ff), but with no margin against the gain: with the transfer 5 % lower the figure is 23.99, 26.52 and 21.06 %, over the limit at every corner.
 
-In the tracking gear the integral moves 1/64 of a code a cycle, less than half a code over the 25 cycles, so the step response is set by the proportional path alone. That is why the replay and the ramped Hz per code move the figure by less than 0.1 %, and why the measured transfer moves it by 8 to 26 %.
+In the tracking gear the integral moves 1/64 of a code a cycle, less than half a code over the 25 cycles, so the step response is set by the proportional path alone. That is why the replay and the ramped Hz per code move the figure by 0.3 points at most, and why the measured transfer lowers it by 10 to 26 points.
 
-The model still settles 55 to 90 ps higher than the transistor loop. Each cycle the closed loop corrects about 17 ps (tt), 21 ps (ss) and 15 ps (ff) more ring time than the transfer run gives at the same PFD error, nearly the same at the lock point and 400 ps after the step. The cause is the ring's frequency at a fixed code, which keeps rising for microseconds after ``hold`` is released, while the tuning runs read it 16 to 44 ns after release. A run of the tuning circuit at the typical preset code with UP off for 4.6 µs (the settling run) went from 600.04 MHz over its first 200 ns to 600.69 MHz at 4.2 µs, 0.11 % more, and was still rising by about 130 kHz a microsecond, while ``vring`` moved by 0.2 mV. At the replay's first edge, 3.16 µs after release, it ran 0.093 % faster than in the tuning window. The transfer run's 14 ps of DN ring time per compare at the transistor's lock point of -17.9 ps, 0.07 % of a reference period, nearly balances that, and the slow wander of the closed run before the step, with its word falling from 845 to 843, follows the same rise. The model takes the tuning runs' frequency, so it moves within five cycles from the transistor's state to its own lock point, near +14 ps (tt, ss) and +0.5 ps (ff), and meets the step with less push from the proportional path. A divider on ``clk_vco`` in a copy of the typical tuning run at the preset code moved the frequency by 3 kHz only, so the divider's load is not the cause. What rises inside the ring core or its output buffer was not found.
+The model still peaks 55 to 76 ps higher than the transistor loop. Each cycle the closed loop corrects about 17 ps (tt), 21 ps (ss) and 15 ps (ff) more ring time than the transfer run gives at the same PFD error, nearly the same at the lock point and 400 ps after the step. The cause is the ring's frequency at a fixed code, which keeps rising for microseconds after ``hold`` is released, while the tuning runs read it 16 to 44 ns after release. A run of the tuning circuit at the typical preset code with UP off for 4.6 µs (the settling run) went from 600.04 MHz over its first 200 ns to 600.69 MHz at 4.2 µs, 0.11 % more, and was still rising by about 130 kHz a microsecond, while ``vring`` moved by 0.2 mV. At the replay's first edge, 3.16 µs after release, it ran 0.093 % faster than in the tuning window. The transfer run's 14 ps of DN ring time per compare at the transistor's lock point of -17.9 ps, 0.07 % of a reference period, nearly balances that, and the slow wander of the closed run before the step, with its word falling from 845 to 843, follows the same rise. The model takes the tuning runs' frequency, so it moves within five cycles from the transistor's state to its own lock point, near +14 ps (tt, ss) and +0.5 ps (ff), and meets the step with less push from the proportional path. A divider on ``clk_vco`` in a copy of the typical tuning run at the preset code moved the frequency by 3 kHz only, so the divider's load is not the cause. What rises inside the ring core or its output buffer was not found.
 
-Attempt 7 scales every ring frequency of the model by the settling run's frequency around the replay's first edge over its frequency in the tuning window (``make replay`` with ``--settle``, which runs the settling run on the run folder's own header and netlist at the preset code). It was run outside the bench, on the folders of the three runs above. The settling factor comes from a block run, not from the closed run.
+Attempt 7 scales every ring frequency of the model by the settling run's frequency around the replay's first edge over its frequency in the tuning window. The settling factor comes from a block run at the preset code, not from the closed run. On the three runs above it was computed by ``benches/replay.py --settle``, which runs the bench's settling run on the run folder's own header and netlist, and the loop bench now makes the same run itself (see the tuning runs above).
 
 .. list-table::
    :header-rows: 1
@@ -438,22 +438,22 @@ Attempt 7 scales every ring frequency of the model by the settling run's frequen
      - ff_1v26_m40c
    * - settling factor at the replay's first edge
      - 1.000932
-     - SS_FACTOR
-     - FF_FACTOR
+     - 1.001152
+     - 1.000758
    * - model peak, ``step_error_pct``
      - 422.4 ps, 6.89 %
-     - SS_A7
-     - FF_A7
+     - 387.6 ps, 7.88 %
+     - 403.2 ps, 8.52 %
    * - with the transfer scaled by 0.95 and 1.05
      - 8.38 %, 8.66 %
-     - SS_A7G
-     - FF_A7G
+     - 6.27 %, 11.29 %
+     - 10.96 %, 11.10 %
    * - without the transfer, α from the tuning runs
      - 26.22 %
-     - SS_A7L
-     - FF_A7L
+     - 41.74 %
+     - 26.91 %
 
-A7_CONCLUSION
+With the settling the model agrees within 6.89 to 8.52 % at every corner, and within 11.29 % with the transfer 5 % lower or higher, so it meets the specification's 20 % with more than 8 points of margin against a 5 % error in the measured gain. Without the measured transfer it still misses (26.22 to 41.74 %). TT2_SENTENCE
 
 The three attempts that came before were made with the transistor loop in its acquisition gear at the step.
 

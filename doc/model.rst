@@ -42,6 +42,8 @@ One JSON file a corner holds the block parameters in SI units. ``model.params.lo
      - ``hz_per_code`` of a fine word stepped up one code a reference period, measured over the codes ``code_from`` to ``code_to`` at ``band``
    * - transfer (optional)
      - ``error`` (PFD error, divider minus reference, rising) and ``shift`` (divider-edge shift that one compare gives, positive when the ring gains), both in seconds
+   * - ring_settle_factor (optional)
+     - the factor, 0.9 to 1.1, by which the ring curves' frequencies were scaled for the ring's settling at a fixed code; a record, the curves hold it already
 
 The two optional fields come from the loop bench alone (``doc/loop_bench.rst``), and the model bench's parameters carry neither. With ``fine_ramp`` the DAC's fine LSB is scaled so that the model's frequency rises by ``hz_per_code`` a code over the measured span, with the current at the middle of the span kept. With ``transfer`` the proportional path no longer changes the ring's rate while a pulse is on. A DN compare of error e instead takes shift(e) of ring time from the next cycle at the reference edge, and an UP compare ends at the divider edge that its own charge brings forward, at the width w with w + shift(w) equal to the error it would have had. The table is interpolated linearly and extended along its end segments.
 
@@ -200,9 +202,9 @@ Comparison with transistors
 
 With a late divider the UP pulse speeds the ring until the divider edge, so e[k+1] = (e[k] + r) / (1 + δ) with δ = (1 + α)^κ - 1 and r the period change. With an early one the DN pulse slows it after the edge, so e[k+1] = (1 - δ') e[k] + r with δ' = 1 - (1 - α)^κ. Both gains are near α · κ, and the tests hold the model to these recursions on a ring with an exact power law.
 
-The model bench's parameters come from ``measure_all`` and carry neither ``fine_ramp`` nor ``transfer``, so its plant, and with it bandwidth, peaking, the N steps and the jitter transfer, are the same as before these fields were added. The model bench was not run again for them. The transfer measured by the loop bench is steep near zero error (``doc/loop_bench.rst``), where the bandwidth tones and the detector noise keep the phase error, so a model bench that took it would give a higher bandwidth than the figures above. That was not measured.
+The model bench's parameters come from ``measure_all`` and carry neither ``fine_ramp``, ``transfer`` nor ``ring_settle_factor``, so its plant, and with it bandwidth, peaking, the N steps and the jitter transfer, are the same as before these fields were added. The model bench was not run again for them. The transfer measured by the loop bench is steep near zero error (``doc/loop_bench.rst``), where the bandwidth tones and the detector noise keep the phase error, so a model bench that took it would give a higher bandwidth than the figures above. That was not measured.
 
 Limits of the model
 -------------------
 
-The model has no UP and DN current mismatch, no settling of the DAC after a code step, no filtered ``vbp`` and no device noise other than the white detector noise. Device noise is estimated outside the plant (``doc/jitter.rst``). The reference spur and the static phase error are rows of the transistor loop.
+The model has no UP and DN current mismatch, no settling of the DAC after a code step, no filtered ``vbp`` and no device noise other than the white detector noise. The ring curves of ``measure_all`` are read soon after release, while on transistors the ring at a fixed code runs about 0.1 % faster some microseconds later. The loop bench scales its ring curve by that settling (``ring_settle_factor``, ``doc/loop_bench.rst``), and the model bench does not. Device noise is estimated outside the plant (``doc/jitter.rst``). The reference spur and the static phase error are rows of the transistor loop.

@@ -150,6 +150,10 @@ def validate(params):
         _fine_ramp(params["fine_ramp"])
     if "transfer" in params:
         _transfer(params["transfer"])
+    if "ring_settle_factor" in params:
+        factor = _number(params["ring_settle_factor"], "ring_settle_factor", positive=True)
+        if not 0.9 <= factor <= 1.1:
+            raise ParamsError("ring_settle_factor = %g is not a small change of frequency" % factor)
     return params
 
 

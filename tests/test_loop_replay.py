@@ -466,3 +466,53 @@ def test_settling_run_needs_the_folder_netlists(tmp_path):
     import replay
     with pytest.raises(sim.SimError):
         replay.settle_run(tmp_path, 8, 845, VDD)
+
+
+def tuning_points():
+    points = []
+    for code, f in ((6656, 590e6), (7000, 605e6)):
+        band, fine = loop.split_code(code)
+        points.append({"band": band, "fine": fine, "f": f, "f_up": f + 110e6,
+                       "i_dac": 1e-3 + code * 1e-8, "i_ring": 1.1e-3 + code * 1e-8,
+                       "i_prop": 0.3e-3, "v_ring": 0.6 + code * 1e-6, "v_up": 0.7 + code * 1e-6,
+                       "ki_ip_pulsed": 110e6})
+    return points
+
+
+@pytest.mark.parametrize("settle", [1.001, 0.999])
+def test_model_params_scale_the_ring_by_the_settling(settle):
+    class Corner:
+        name, process, vdd, temp = "tt_1v20_27c", "tt", 1.2, 27.0
+    points = tuning_points()
+    plain = loop.model_params(Corner, points, points[-1], 100e-12, 0.0)
+    settled = loop.model_params(Corner, points, points[-1], 100e-12, 0.0, settle=settle)
+    for before, after in zip(plain["ring"]["curves"], settled["ring"]["curves"]):
+        assert after["f"] == pytest.approx([settle * f for f in before["f"]])
+    assert settled["ring_settle_factor"] == settle
+    schema.validate(settled)
+
+
+def test_params_refuse_a_garbled_settling():
+    params = synthetic_params.params()
+    params["ring_settle_factor"] = 1.5
+    with pytest.raises(schema.ParamsError):
+        schema.validate(params)
+
+
+def test_replay_refuses_to_settle_twice(tmp_path):
+    import replay
+    params = synthetic_params.params()
+    params["ring_settle_factor"] = 1.001
+    schema.save(params, tmp_path / "model_params.json")
+    loop.save_replay(tmp_path / "replay.json", 8, 845, replay_record())
+    np.savetxt(tmp_path / "step_response.csv", np.ones(loop.STEP_CYCLES), header="phase_error_ps",
+               comments="")
+    with pytest.raises(sim.SimError):
+        replay.rerun(tmp_path, settle=True)
+
+
+def test_settling_deck_holds_the_preset_with_up_off():
+    text = loop.settle_deck("h.spice", "n.spice", VDD, 8, 845)
+    assert "vup up_drive 0 pwl(0 0 %.6g 0)" % loop.SETTLE_STOP in text
+    assert "tran %.4g %.6g" % (loop.STEP, loop.SETTLE_STOP) in text
+    assert "vfine0 fine0_drive 0 %g" % VDD in text and "vfine1 fine1_drive 0 0" in text
