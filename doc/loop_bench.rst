@@ -358,6 +358,65 @@ With the drawn ring core the bench simulates its extraction in place of the esti
 
 The extracted ring's devices take the kit's post-layout model setting and run faster at the same current, so each corner locks at a lower band. The run's own spur at the fast corner rose from -52.8 to -43.3 dBc and its static phase error from 19.7 to 37.3 ps, both far inside their limits. The cause was not looked into. The closed run took 23.8 to 27.0 minutes a corner and the whole bench 34.9 to 38.8, above the 30 minutes that CI aims at, because the extracted core holds 126 devices against the schematic's 66 and the machine ran ten or more simulations at once. The typical corner took 33.7 minutes in an earlier ``signoff sim`` with five other benches running.
 
+Results with the linear proportional path
+-----------------------------------------
+
+The PFD's longer minimum pulse and the skewed steering buffers of ``prop`` (``doc/prop.rst``) change the loop's proportional gain near lock. The figures below come from one run of ``signoff sim signoff/fostile.toml loop --corner NAME`` at each sign-off corner on commit "Merge the model's replay of the closed run", the three corners side by side with one other simulation on the machine. They are from the extracted ring core with every other block schematic, and the model figures from the model with the parameters that each run measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - preset band, fine
+     - 8, 845
+     - 10, 624
+     - 6, 854
+   * - initial phase error
+     - -3.29 ns
+     - -3.21 ns
+     - -3.34 ns
+   * - gear change (cycles after the first compared edge)
+     - 92
+     - 96
+     - 84
+   * - locked, acquire_at_step
+     - 1, 0
+     - 1, 0
+     - 1, 0
+   * - static phase error
+     - 35.8 ps
+     - 65.1 ps
+     - 54.3 ps
+   * - spur of the run, from mismatch
+     - -49.4 dBc, -54.8 dBc
+     - -42.6 dBc, -53.3 dBc
+     - -49.4 dBc, -57.7 dBc
+   * - power
+     - 5.80 mW
+     - 5.40 mW
+     - 6.59 mW
+   * - UP-DN overlap
+     - 280 ps
+     - 379 ps
+     - 207 ps
+   * - step peak, transistors and model
+     - 552.5 ps, 557.9 ps
+     - 597.3 ps, 601.3 ps
+     - 530.5 ps, 532.2 ps
+   * - step_error_pct
+     - 6.16 %
+     - 5.52 %
+     - 8.11 %
+   * - minutes, tuning, ramp, transfer, closed run, settling run, whole (wall)
+     - 0.47, 0.54, 0.57, 9.86, 4.87, 11.45
+     - 0.44, 0.52, 0.56, 9.28, 4.56, 10.81
+     - 0.63, 0.59, 0.60, 10.36, 5.25, 12.19
+
+The transistor step peak rose by 30 to 50 % from the runs above, because the proportional path's gain near lock fell to its gain far from lock. The model's measured transfer now follows the circuit, and the row is met at every corner. The static phase error rose to 36 to 65 ps, because the transfer's slope near zero halved, and stays far inside its 400 ps limit. The settling run and the detector samples run beside the closed run, so the bench takes 11 to 12 minutes a corner.
+
 Model agreement
 ---------------
 
