@@ -45,7 +45,7 @@ One JSON file a corner holds the block parameters in SI units. ``model.params.lo
    * - ring_settle_factor (optional)
      - the factor, 0.9 to 1.1, by which the ring curves' frequencies were scaled for the ring's settling at a fixed code; a record, the curves hold it already
 
-The two optional fields come from the loop bench alone (``doc/loop_bench.rst``), and the model bench's parameters carry neither. With ``fine_ramp`` the DAC's fine LSB is scaled so that the model's frequency rises by ``hz_per_code`` a code over the measured span, with the current at the middle of the span kept. With ``transfer`` the proportional path no longer changes the ring's rate while a pulse is on. A DN compare of error e instead takes shift(e) of ring time from the next cycle at the reference edge, and an UP compare ends at the divider edge that its own charge brings forward, at the width w with w + shift(w) equal to the error it would have had. The table is interpolated linearly and extended along its end segments.
+The optional fields come from the loop bench alone (``doc/loop_bench.rst``), and the model bench's parameters carry none of them. With ``fine_ramp`` the DAC's fine LSB is scaled so that the model's frequency rises by ``hz_per_code`` a code over the measured span, with the current at the middle of the span kept. With ``transfer`` the proportional path no longer changes the ring's rate while a pulse is on. A DN compare of error e instead takes shift(e) of ring time from the next cycle at the reference edge, and an UP compare ends at the divider edge that its own charge brings forward, at the width w with w + shift(w) equal to the error it would have had. The table is interpolated linearly and extended along its end segments.
 
 Harness
 -------
