@@ -514,7 +514,7 @@ Attempt 7 scales every ring frequency of the model by the settling run's frequen
 
 With the settling the model agrees within 6.89 to 8.52 % at every corner, and within 11.29 % with the transfer 5 % lower or higher, so it meets the specification's 20 % with more than 8 points of margin against a 5 % error in the measured gain. Without the measured transfer it still misses (26.22 to 41.74 %). The loop bench with its own settling run was then run once more at the typical corner (``signoff sim signoff/fostile.toml loop --corner tt_1v20_27c --out build/sim-loop-tt2``). It printed the same transistor figures, ``settle_factor`` = 1.000932 and ``step_error_pct`` = 6.89 % (model peak 422.4 ps), and took 11.23 minutes, with the settling run's 4.50 minutes beside the closed run's 9.68. The slow corner was run the same way (``--out build/sim-loop-ss2``) and printed ``settle_factor`` = 1.001152 and ``step_error_pct`` = 7.88 % (model peak 387.6 ps) in 10.59 minutes, with the settling run's 4.30 beside the closed run's 9.09. The fast corner was run the same way (``--out build/sim-loop-ff2``) and printed ``settle_factor`` = 1.000758 and ``step_error_pct`` = 8.52 % (model peak 403.2 ps) in 12.74 minutes, with the settling run's 7.01 beside the closed run's 10.96. Each bench figure equals the one that ``benches/replay.py --settle`` gave on the earlier run of its corner.
 
-Attempts 4 to 7 ran on the proportional path before its minimum pulse was lengthened. On the linear path the bench as it stands, attempt 7, printed 6.16 % (tt), 5.52 % (ss) and 8.11 % (ff) (section "Results with the linear proportional path" above). The ±5 % check of the measured gain was not repeated on that path.
+Attempts 4 to 7 ran on the proportional path before its minimum pulse was lengthened. On the linear path the bench as it stands, attempt 7, printed 6.16 % (tt), 5.52 % (ss) and 8.11 % (ff) (section "Results with the linear proportional path" above). With the measured gain scaled by 0.95 and 1.05 (``make replay`` with ``--gain`` on those run folders, which keeps each run's own settling factor) the figure is 6.06 and 8.00 % (tt), 5.44 and 7.12 % (ss) and 6.52 and 9.64 % (ff), so the row holds with more than 10 points of margin against a 5 % error in the measured gain.
 
 The three attempts that came before were made with the transistor loop in its acquisition gear at the step.
 
