@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - In a noiseless transient the bang-bang integral moves at its smallest step, so a preset 0.1 % off needs 10 µs and the run takes 28 to 57 minutes a corner.
      - high
      - Acquisition gear, a word preset from the bench's own tuning measurement at the corner, and a +0.02 % reference step removed by the tracking gear in 100 cycles.
-     - Loop bench (``loop.locked``, ``loop.loop_minutes``) at every corner. The reference step is 5000 ppm, because 0.02 % gives about 17 ps of response, inside the bang-bang limit cycle. The model replays the same run and agrees with it within the specification's 20 % (``fostile:spec:model_agreement``, ``doc/loop_bench.rst``).
+     - Loop bench (``loop.locked``, ``loop.loop_minutes``) at every corner. The reference step is 5000 ppm, because 0.02 % gives about 17 ps of response, inside the bang-bang limit cycle. The model replays the same run and agrees with it within the specification's 20 % (row ``model_agreement``, ``doc/loop_bench.rst``).
    * - DR-7
      - The auxiliary inverters of two neighbouring stages of a three-stage FF-CC ring form a latch that holds the ring still with one stage at mid-rail, and every power-up ramps ``vring`` through that region.
      - high
