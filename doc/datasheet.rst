@@ -159,7 +159,7 @@ The table lists every row of the specification and the project's own rows, with 
 
 .. results begin
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 813ed2a (ring core extracted, other blocks schematic, model rows from the model).
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit f6f87a2 (ring core extracted, other blocks schematic, model rows from the model).
 
 .. list-table::
    :header-rows: 1
@@ -231,72 +231,72 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - ref_spur
      - reference spur at 600 MHz
      - ≤ -32 dBc
-     - -43.34 dBc
-     - 11.34
-     - ff_1v26_m40c
+     - -42.57 dBc
+     - 10.57
+     - ss_1v14_125c
      - ring_core extracted, other blocks schematic
      - met
    * - ref_spur_stretch
      - reference spur at 600 MHz, stretch
      - ≤ -35 dBc
-     - -43.34 dBc
-     - 8.34
-     - ff_1v26_m40c
+     - -42.57 dBc
+     - 7.57
+     - ss_1v14_125c
      - ring_core extracted, other blocks schematic
      - met (stretch)
    * - static_phase_error
      - static phase error at the detector in lock, before trim
      - ≤ 400 ps
-     - 37.33 ps
-     - 362.7
-     - ff_1v26_m40c
+     - 65.08 ps
+     - 334.9
+     - ss_1v14_125c
      - ring_core extracted, other blocks schematic
      - met
    * - static_phase_error_mismatch
      - static phase error from detector and pump mismatch, before trim
      - ≤ 400 ps
-     - 10.1 ps
-     - 389.9
+     - 17.16 ps
+     - 382.8
      - tt_1v20_27c sample 9
-     - schematic
+     - ring_core extracted, other blocks schematic
      - met
    * - power
      - supply power at 600 MHz into 200 fF
      - ≤ 14 mW
-     - 5.778 mW
-     - 8.222
+     - 5.8 mW
+     - 8.2
      - tt_1v20_27c
      - ring_core extracted, other blocks schematic
      - met
    * - model_agreement
      - model against transistors, response to a frequency step
      - ≤ 20 %
-     - 116.9 %
-     - -96.9
+     - 8.11 %
+     - 11.89
      - ff_1v26_m40c
      - ring_core extracted, other blocks schematic
-     - missed, pending
+     - met
    * - bandwidth
      - closed-loop bandwidth, every N
      - 1.2 to 3 MHz
-     - 1.502 MHz
-     - 0.302
+     - 1.44 MHz
+     - 0.24
      - ss_1v14_125c
      - model
      - met
    * - peaking
      - jitter-transfer peaking, every N
      - ≤ 2 dB
-     - 1.59 dB
-     - 0.41
-     - tt_1v20_27c
+     - 1.822 dB
+     - 0.178
+     - ss_1v14_125c
      - model
      - met
    * - nstep_phase_error
      - largest phase error at the detector from 3 us after an N step, 6 to 12 and 12 to 6
      - ≤ 1 ns
-     - 0.4301 ns
-     - 0.5699
+     - 0.4482 ns
+     - 0.5518
      - ff_1v26_m40c
      - model
      - met
@@ -311,16 +311,16 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - jitter
      - integrated random jitter, 10 kHz to 25 MHz at 600 MHz (estimate)
      - ≤ 12 ps
-     - 4.188 ps
-     - 7.812
+     - 4.355 ps
+     - 7.645
      - ss_1v14_125c
      - model
      - met
    * - jitter_stretch
      - integrated random jitter, stretch (estimate)
      - ≤ 8 ps
-     - 4.188 ps
-     - 3.812
+     - 4.355 ps
+     - 3.645
      - ss_1v14_125c
      - model
      - met (stretch)
@@ -359,16 +359,16 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - setup_slack
      - worst setup slack at slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.353 ns
-     - 0.353
+     - 0.3256 ns
+     - 0.3256
      - tt_1v20_27c
      - routed layout
      - met
    * - hold_slack
      - worst hold slack at slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.055 ns
-     - 0.055
+     - 0.0533 ns
+     - 0.0533
      - tt_1v20_27c
      - routed layout
      - met
@@ -394,6 +394,22 @@ This table is written by benches/results.py from the figures of the clean-clone 
      - 821.641 MHz
      - 221.6
      - tt_1v20_27c sample 3
+     - ring_core extracted, other blocks schematic
+     - met
+   * - prop_linearity
+     - slope of the charge per compare within 50 ps of zero PFD error, off its slope beyond 150 ps
+     - ≤ 20 %
+     - 14.77 %
+     - 5.23
+     - ff_1v26_m40c temp=125
+     - ring_core extracted, other blocks schematic
+     - met
+   * - prop_zero_charge
+     - net charge into vring per compare at zero PFD error
+     - ≤ 10 fC
+     - 9.73 fC
+     - 0.27
+     - ff_1v26_m40c temp=-40
      - ring_core extracted, other blocks schematic
      - met
 

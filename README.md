@@ -18,11 +18,11 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The figures below come from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit 813ed2a "Sign-off: the ring core's configuration runs alone again" (101.7 minutes in all, over the 90-minute aim, with the spec check of `signoff/fostile.toml` taking 60.4 and its three planted faults 35.7). Every figure of that run equals the one of the earlier clean-clone run of commit aa9864d on the same circuits, to the printed digit. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, and the detector figure is the worst of 16 fixed-seed mismatch samples at the typical corner. The margin is the distance inside the nearer limit.
+The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The figures below come from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit f6f87a2 "Merge the model's replay of the closed run" (42.6 minutes in all, with the spec check of `signoff/fostile.toml` taking 32.2 and its three planted faults 10.4). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
 
 <!-- results begin -->
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 813ed2a (ring core extracted, other blocks schematic, model rows from the model).
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit f6f87a2 (ring core extracted, other blocks schematic, model rows from the model).
 
 | Row | Limit | Worst figure | Margin | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
@@ -33,52 +33,54 @@ This table is written by benches/results.py from the figures of the clean-clone 
 | single_mode | 1 | 1 | 0 | tt_1v20_27c temp=-40 | ring_core extracted, other blocks schematic | met |
 | lock_typical | ≥ 1 | 1 | 0 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
 | lock_corners | ≥ 1 | 1 | 0 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
-| ref_spur | ≤ -32 dBc | -43.34 dBc | 11.34 | ff_1v26_m40c | ring_core extracted, other blocks schematic | met |
-| ref_spur_stretch | ≤ -35 dBc | -43.34 dBc | 8.34 | ff_1v26_m40c | ring_core extracted, other blocks schematic | met (stretch) |
-| static_phase_error | ≤ 400 ps | 37.33 ps | 362.7 | ff_1v26_m40c | ring_core extracted, other blocks schematic | met |
-| static_phase_error_mismatch | ≤ 400 ps | 10.1 ps | 389.9 | tt_1v20_27c sample 9 | schematic | met |
-| power | ≤ 14 mW | 5.778 mW | 8.222 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
-| model_agreement | ≤ 20 % | 116.9 % | -96.9 | ff_1v26_m40c | ring_core extracted, other blocks schematic | missed, pending |
-| bandwidth | 1.2 to 3 MHz | 1.502 MHz | 0.302 | ss_1v14_125c | model | met |
-| peaking | ≤ 2 dB | 1.59 dB | 0.41 | tt_1v20_27c | model | met |
-| nstep_phase_error | ≤ 1 ns | 0.4301 ns | 0.5699 | ff_1v26_m40c | model | met |
+| ref_spur | ≤ -32 dBc | -42.57 dBc | 10.57 | ss_1v14_125c | ring_core extracted, other blocks schematic | met |
+| ref_spur_stretch | ≤ -35 dBc | -42.57 dBc | 7.57 | ss_1v14_125c | ring_core extracted, other blocks schematic | met (stretch) |
+| static_phase_error | ≤ 400 ps | 65.08 ps | 334.9 | ss_1v14_125c | ring_core extracted, other blocks schematic | met |
+| static_phase_error_mismatch | ≤ 400 ps | 17.16 ps | 382.8 | tt_1v20_27c sample 9 | ring_core extracted, other blocks schematic | met |
+| power | ≤ 14 mW | 5.8 mW | 8.2 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
+| model_agreement | ≤ 20 % | 8.11 % | 11.89 | ff_1v26_m40c | ring_core extracted, other blocks schematic | met |
+| bandwidth | 1.2 to 3 MHz | 1.44 MHz | 0.24 | ss_1v14_125c | model | met |
+| peaking | ≤ 2 dB | 1.822 dB | 0.178 | ss_1v14_125c | model | met |
+| nstep_phase_error | ≤ 1 ns | 0.4482 ns | 0.5518 | ff_1v26_m40c | model | met |
 | temperature_ramp | ≤ 0 | 0 | 0 | tt_1v20_27c | model | met |
-| jitter | ≤ 12 ps | 4.188 ps | 7.812 | ss_1v14_125c | model | met |
-| jitter_stretch | ≤ 8 ps | 4.188 ps | 3.812 | ss_1v14_125c | model | met (stretch) |
+| jitter | ≤ 12 ps | 4.355 ps | 7.645 | ss_1v14_125c | model | met |
+| jitter_stretch | ≤ 8 ps | 4.355 ps | 3.645 | ss_1v14_125c | model | met (stretch) |
 | logic_bench | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
 | logic_cases | ≥ 6 | 11 | 5 | tt_1v20_27c | RTL | met |
 | reset_test | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
 | flow_violations | ≤ 0 | 0 | 0 | tt_1v20_27c | routed layout | met |
-| setup_slack | ≥ 0 ns | 0.353 ns | 0.353 | tt_1v20_27c | routed layout | met |
-| hold_slack | ≥ 0 ns | 0.055 ns | 0.055 | tt_1v20_27c | routed layout | met |
+| setup_slack | ≥ 0 ns | 0.3256 ns | 0.3256 | tt_1v20_27c | routed layout | met |
+| hold_slack | ≥ 0 ns | 0.0533 ns | 0.0533 | tt_1v20_27c | routed layout | met |
 | start_modes | 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
 | start_release_order | ≥ 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
 | start_top_frequency | ≥ 600 MHz | 821.641 MHz | 221.6 | tt_1v20_27c sample 3 | ring_core extracted, other blocks schematic | met |
+| prop_linearity | ≤ 20 % | 14.77 % | 5.23 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
+| prop_zero_charge | ≤ 10 fC | 9.73 fC | 0.27 | ff_1v26_m40c temp=-40 | ring_core extracted, other blocks schematic | met |
 
 <!-- results end -->
 
 The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. With the schematic's own device setting, a hand-run deck on an earlier drawing of the core gave 0.79 of the bare schematic, about a fifth of the frequency lost to wiring. That deck was not run on the present drawing.
 
-The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner, and gives 3.83 to 4.57 ps with the bang-bang gain matched to the estimate's own jitter. The bias line gives 2.22 to 2.70 ps of it, against the plan's budget of 1.5 ps. The ring gives 2.55 to 2.81 ps and the DAC 1.45 to 1.47 ps.
+The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner, and gives 3.87 to 4.81 ps with the bang-bang gain matched to the estimate's own jitter. The bias line gives 2.18 to 2.83 ps of it, against the plan's budget of 1.5 ps. The ring gives 2.59 to 2.89 ps, the DAC 1.48 to 1.50 ps and the proportional path 0.26 to 0.32 ps, up from 0.16 to 0.20 ps before its minimum pulse was lengthened.
 
-Every planted fault was caught in that run and in the run of commit aa9864d, each as a plain miss. The figures under each fault are those of the aa9864d run:
+Every planted fault was caught in that run, each as a plain miss. The figures under each fault are those of that run, except the layout fault's, which are those of the earlier run of commit aa9864d:
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | `ring_layout_aux_wrong_stage` | auxiliary gates of the drawn core tapped from stage k-1 | `lvs` of `signoff/ring_core.toml` | mismatch on four ring nodes |
 | `ring_aux_wrong_stage` | the same wiring in the schematic and the drawn core alike, so LVS matches | `start_top_frequency` | 203.1 to 209.2 MHz at tt |
-| `prop_replica_half` | 40 fingers in place of 20 on the proportional path's reference diode, so Ip is about halved | `bandwidth` | 0.962 to 1.291 MHz over the three corners, 17 of 21 values below 1.2 |
+| `prop_replica_half` | 40 fingers in place of 20 on the proportional path's reference diode, so Ip is about halved | `bandwidth` | 0.960 to 1.244 MHz over the three corners, 19 of 21 values below 1.2 |
 | `ref_lost_cleared_on_reset` | the lost-reference flag cleared instead of set by reset and hold | `logic_bench` | 2 failed cases |
 
 Rows of the project's own, on the start bench with the extracted ring core over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 821.6 to 846.0 MHz after release at the top code (`start_top_frequency`, at least 600).
 
-The controller `fostile_logic` goes through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, bench `flow`, `doc/flow.rst`) with `CORNERS = slow fast` and a 5 % derate: no routing, antenna or KLayout DRC violation, worst setup slack 0.353 ns (slow corner) and worst hold slack 0.055 ns (fast corner), 12,836 cells in 203,539 µm² at 42.8 % utilisation, 33.6 minutes on four threads in that run. Its placed and routed picture is `doc/controller_layout.png`. The flow's own `make lvs` is left out, because the platform names no LVS deck and the target only prints that LVS is not supported.
+The controller `fostile_logic` goes through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, bench `flow`, `doc/flow.rst`) with `CORNERS = slow fast` and a 5 % derate: no routing, antenna or KLayout DRC violation, worst setup slack 0.326 ns (slow corner) and worst hold slack 0.053 ns (fast corner), 13,167 cells in 206,159 µm² at 42.9 % utilisation, 19.9 minutes on six threads in that run. Its placed and routed picture is `doc/controller_layout.png`. The flow's own `make lvs` is left out, because the platform names no LVS deck and the target only prints that LVS is not supported.
 
 The C bring-up driver (`driver/`, `doc/driver.rst`) runs under cocotb against `fostile_logic` closed around the loop model, with its bus accesses reaching the APB block through ctypes callbacks (`tb/test_driver.py`). Its ten cases pass in that run: bring-up at every N from 6 to 12, a DVFS step each way, a lost reference and its return, a calibration that cannot succeed, bad arguments that make no bus access, and a bus error.
 
-Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (`doc/crossings.rst`): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in `signoff/pending`), and model_agreement, which misses there as at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (`make ramp-overlap`, `doc/model.rst`) raised no loss-of-lock flag at any corner.
+Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (`doc/crossings.rst`): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. Those runs were made on the circuits of commit 320ee6d, before the PFD's longer minimum pulse, the steering changes in `prop` and the product's integral path in the loop bench, and were not repeated since. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in `signoff/pending`), and model_agreement, which missed there as it then did at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (`make ramp-overlap`, `doc/model.rst`) raised no loss-of-lock flag at any corner.
 
-Minutes in that run, on a machine carrying 10 to 14 simulations on its 8 cores: `signoff/ring_core.toml` 5.4 alone, the spec check of `signoff/fostile.toml` 60.4 and its three planted faults 35.7, the whole `.ci/run` 101.7, and the tests (582 passed) 14.4 beside the sign-off. The loop bench took 46.4 (tt), 44.9 (ss) and 48.1 (ff) a corner (tuning 3.1 to 4.2, closed run 41.7 to 43.9, the 16 detector mismatch samples 9.4 to 9.6 beside the closed run), the model bench 30.0 to 32.8 (characterisation 14.7 to 19.3), one start sample 6.2 to 10.1 and the flow 33.6. The closed loop runs well above its 30-minute aim a corner on a machine that loaded, and took 23.8 to 27.0 minutes in the earlier run. The lock transient of a typical loop run of the same circuits, with the 5000 ppm reference step after cycle 40, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it).
+Minutes in that run: the whole `.ci/run` 42.6, the spec check of `signoff/fostile.toml` 32.2 and its three planted faults 10.4, `signoff/ring_core.toml` 8.1 beside them, and the tests (725 passed) 12.2 beside the sign-off. The closed loop took 10.6 to 11.4 minutes a corner at its normal priority, about its time alone, and the loop bench 17.6 to 18.8 with the settling run and detector samples beside it at the lower priority. The flow, which starts last among the long benches, set the length of the spec check. Every bench run's minutes are in the table under Sign-off. The lock transient of a typical loop run, with the 5000 ppm reference step, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it). It was not made again for the present circuits and run plan.
 
 ## Blocks
 
@@ -134,9 +136,58 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 
 ### Cores in CI
 
-The whole IP's configuration runs eight bench runs at once (`SIGNOFF_JOBS`), and the block configurations run beside it on two (`BLOCK_JOBS`). The closed loop keeps its co-simulated controller and two detector mismatch samples going, the model bench three simulations (the corner job, and the two temperature ramps, each from a band search at one temperature end, with the jitter's ngspice runs taking each worker as it ends), the logic bench its cases on three workers and the flow six threads. Every bench but the closed loop, and the tests beside the sign-off, run at a lower priority (`nice -n 10`), because the closed loop's co-simulated controller slows many times over whenever it has to wait for a core. The minutes of every bench run of the last clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
+The whole IP's configuration runs eight bench runs at once (`SIGNOFF_JOBS`), and the block configurations run beside it on two (`BLOCK_JOBS`). The loop bench keeps its co-simulated closed run going with two detector mismatch samples and then its settling run beside it, the model bench three simulations (the corner job, and the two temperature ramps, each from a band search at one temperature end, with the jitter's ngspice runs taking each worker as it ends), the logic bench its cases on three workers and the flow six threads. Every bench but the loop bench, the loop bench's own runs beside its closed run, and the tests beside the sign-off run at a lower priority (`nice -n 10`), because the closed loop's co-simulated controller slows many times over whenever it has to wait for a core. The minutes of every bench run of the last clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
 
 <!-- minutes begin -->
+
+This table is written by benches/minutes.py from the run folders of the clean-clone .ci/run of commit f6f87a2.
+
+| Bench | Run | Minutes |
+|---|---|---|
+| detector | ff 1v26 m40c temp -40 | 2.5 |
+| detector | ff 1v26 m40c temp 125 | 2.5 |
+| detector | ss 1v14 125c temp -40 | 2.6 |
+| detector | ss 1v14 125c temp 125 | 2.3 |
+| detector | tt 1v20 27c sample 1 | 1.8 |
+| detector | tt 1v20 27c sample 10 | 2.6 |
+| detector | tt 1v20 27c sample 11 | 2.2 |
+| detector | tt 1v20 27c sample 12 | 2.4 |
+| detector | tt 1v20 27c sample 13 | 2.4 |
+| detector | tt 1v20 27c sample 14 | 1.9 |
+| detector | tt 1v20 27c sample 15 | 1.2 |
+| detector | tt 1v20 27c sample 16 | 1.2 |
+| detector | tt 1v20 27c sample 2 | 3.4 |
+| detector | tt 1v20 27c sample 3 | 2.2 |
+| detector | tt 1v20 27c sample 4 | 2.0 |
+| detector | tt 1v20 27c sample 5 | 4.0 |
+| detector | tt 1v20 27c sample 6 | 3.7 |
+| detector | tt 1v20 27c sample 7 | 3.1 |
+| detector | tt 1v20 27c sample 8 | 2.4 |
+| detector | tt 1v20 27c sample 9 | 2.7 |
+| detector | tt 1v20 27c temp -40 | 2.9 |
+| detector | tt 1v20 27c temp 125 | 2.3 |
+| flow | tt 1v20 27c | 19.9 |
+| logic | tt 1v20 27c | 5.3 |
+| loop | ff 1v26 m40c | 18.8 |
+| loop | ss 1v14 125c | 17.6 |
+| loop | tt 1v20 27c | 18.0 |
+| model | ff 1v26 m40c | 10.8 |
+| model | ss 1v14 125c | 10.2 |
+| model | tt 1v20 27c | 10.4 |
+| ring | ff 1v26 m40c temp -40 | 3.0 |
+| ring | ff 1v26 m40c temp 125 | 4.3 |
+| ring | ff 1v26 m40c temp 27 | 2.7 |
+| ring | ss 1v14 125c temp -40 | 3.3 |
+| ring | ss 1v14 125c temp 125 | 3.0 |
+| ring | ss 1v14 125c temp 27 | 3.0 |
+| ring | tt 1v20 27c temp -40 | 3.1 |
+| ring | tt 1v20 27c temp 125 | 2.6 |
+| ring | tt 1v20 27c temp 27 | 2.9 |
+| start | tt 1v20 27c sample 1 | 1.8 |
+| start | tt 1v20 27c sample 2 | 2.0 |
+| start | tt 1v20 27c sample 3 | 1.7 |
+| start | tt 1v20 27c sample 4 | 1.7 |
+
 <!-- minutes end -->
 
 ### Core bench
