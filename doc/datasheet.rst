@@ -1,7 +1,7 @@
 Fostile datasheet
 =================
 
-Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference by N = 6 to 12, so it delivers 300 to 600 MHz in 50 MHz steps, from 1.2 V ±5 % at -40 to 125 °C. A NAND tristate PFD drives a current-steering proportional path that injects charge into the supply node of a three-stage FF-CC ring. A bang-bang detector feeds a digital integral path that sets the segmented PMOS current DAC feeding the same node. The proportional current is a fraction α of the DAC current, so the bandwidth stays within 1.50 to 1.85 MHz at every N and corner (model, in the run named under Results). The controller runs at the reference clock. It searches a band and fine word for every N at start-up, keeps the fine word centred as temperature drifts, scales the word at an N step and flags lock, loss of lock, a lost reference and a failed calibration.
+Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference by N = 6 to 12, so it delivers 300 to 600 MHz in 50 MHz steps, from 1.2 V ±5 % at -40 to 125 °C. A NAND tristate PFD drives a current-steering proportional path that injects charge into the supply node of a three-stage FF-CC ring. A bang-bang detector feeds a digital integral path that sets the segmented PMOS current DAC feeding the same node. The proportional current is a fraction α of the DAC current, so the bandwidth stays within 1.44 to 1.84 MHz at every N and corner (model, in the run named under Results). The controller runs at the reference clock. It searches a band and fine word for every N at start-up, keeps the fine word centred as temperature drifts, scales the word at an N step and flags lock, loss of lock, a lost reference and a failed calibration.
 
 Operating conditions
 --------------------
