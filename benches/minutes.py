@@ -6,6 +6,8 @@ import pathlib
 import re
 import sys
 
+from results import ResultsError, replace_between
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BEGIN, END = "minutes begin", "minutes end"
 
@@ -57,15 +59,6 @@ def markdown(entries):
     return "\n".join(lines)
 
 
-def replace_between(text, body, path):
-    start, stop = text.find(BEGIN), text.find(END)
-    if start < 0 or stop < start:
-        raise MinutesError("%s has no %r and %r markers in that order" % (path, BEGIN, END))
-    start = text.index("\n", start) + 1
-    stop = text.rindex("\n", 0, stop) + 1
-    return text[:start] + body + "\n" + text[stop:]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="the run that took these minutes, in words")
@@ -79,8 +72,9 @@ def main(argv=None):
         entries = collect(args.spec)
         note = "This table is written by benches/minutes.py from the run folders of %s." % args.run
         path = pathlib.Path(args.readme)
-        path.write_text(replace_between(path.read_text(), "\n%s\n\n%s\n" % (note, markdown(entries)), path))
-    except (MinutesError, OSError) as error:
+        path.write_text(replace_between(path.read_text(), BEGIN, END,
+                                        "\n%s\n\n%s\n" % (note, markdown(entries)), path))
+    except (MinutesError, ResultsError, OSError) as error:
         print("minutes: %s" % error, file=sys.stderr)
         return 1
     return 0
