@@ -202,7 +202,7 @@ Comparison with transistors
 
 With a late divider the UP pulse speeds the ring until the divider edge, so e[k+1] = (e[k] + r) / (1 + δ) with δ = (1 + α)^κ - 1 and r the period change. With an early one the DN pulse slows it after the edge, so e[k+1] = (1 - δ') e[k] + r with δ' = 1 - (1 - α)^κ. Both gains are near α · κ, and the tests hold the model to these recursions on a ring with an exact power law.
 
-The model bench's parameters come from ``measure_all`` and carry neither ``fine_ramp``, ``transfer`` nor ``ring_settle_factor``, so its plant takes the proportional gain from the static UP and DN steps of ``prop``. Once the PFD's minimum pulse was lengthened, the charge per compare is within 15 % of a straight line through zero (``doc/prop.rst``), and the loop bench's model agrees with the transistors within 5.5 to 8.1 % at every corner (``doc/loop_bench.rst``). In the clean-clone ``.ci/run`` of commit f6f87a2 the model bench gave a bandwidth of 1.494 to 1.621 MHz (tt), 1.440 to 1.671 MHz (ss) and 1.639 to 1.838 MHz (ff), against 1.502 to 1.847 MHz over the three corners in the run of commit 813ed2a, the worst peaking rose from 1.59 dB (tt) to 1.82 dB (ss), and the largest phase error 3 µs after an N step from 0.430 to 0.448 ns (ff). The jitter transfer that the estimate fits moved with the same sweep, and the proportional path's own jitter line rose from 0.16 to 0.20 ps to 0.26 to 0.32 ps. No run has compared the model bench's static gain with the loop bench's measured transfer at the model bench's own operating points, which stays listed in ``signoff/pending`` (``model_transfer_characterisation``).
+The model bench's parameters come from ``measure_all`` and carry neither ``fine_ramp``, ``transfer`` nor ``ring_settle_factor``, so its plant takes the proportional gain from the static UP and DN steps of ``prop``. Once the PFD's minimum pulse was lengthened, the charge per compare is within 15 % of a straight line through zero (``doc/prop.rst``), and the loop bench's model agrees with the transistors within 5.5 to 8.1 % at every corner (``doc/loop_bench.rst``). In the clean-clone ``.ci/run`` of commit f6f87a2 the model bench gave a bandwidth of 1.494 to 1.621 MHz (tt), 1.440 to 1.671 MHz (ss) and 1.639 to 1.838 MHz (ff), against 1.502 to 1.847 MHz over the three corners in the run of commit 813ed2a, the worst peaking rose from 1.59 dB (tt) to 1.82 dB (ss), and the largest phase error 3 µs after an N step from 0.430 to 0.448 ns (ff). The jitter transfer that the estimate fits moved with the same sweep, and the proportional path's own jitter line rose from 0.16 to 0.20 ps to 0.26 to 0.32 ps. As a check outside CI, the model bench's corner job was run on each loop bench parameter file of the runs in ``doc/loop_bench.rst`` ("Results with the linear proportional path"), which carry the measured transfer, the ramped Hz per code and the settling factor (``python3 benches/model.py --params .../model_params.json --only corner``). Those files hold curves measured near 600 MHz only, so only the N = 12 figures compare. At N = 12 it gave 1.553 MHz and 0.96 dB (tt) and 1.401 MHz and 1.26 dB (ss), against 1.494 MHz and 0.75 dB and 1.440 MHz and 1.13 dB from the model bench in the clean-clone run, but 2.739 MHz and 0.69 dB (ff) against 1.639 MHz and 1.09 dB. The cause of the difference at ff was not found. The model bench's characterisation does not measure the transfer, so this stays listed in ``signoff/pending`` (``model_transfer_characterisation``).
 
 Limits of the model
 -------------------
