@@ -361,7 +361,7 @@ The extracted ring's devices take the kit's post-layout model setting and run fa
 Results with the linear proportional path
 -----------------------------------------
 
-The PFD's longer minimum pulse and the skewed steering buffers of ``prop`` (``doc/prop.rst``) change the loop's proportional gain near lock. The figures below come from one run of ``signoff sim signoff/fostile.toml loop --corner NAME`` at each sign-off corner on commit "Merge the model's replay of the closed run", the three corners side by side with one other simulation on the machine. They are from the extracted ring core with every other block schematic, and the model figures from the model with the parameters that each run measured.
+The PFD's longer minimum pulse and the skewed steering buffers of ``prop`` (``doc/prop.rst``) change the loop's proportional gain near lock. The figures below come from one run of ``signoff sim signoff/fostile.toml loop --corner NAME`` at each sign-off corner on commit "Merge the model's replay of the closed run", the three corners side by side with one other simulation on the machine. The clean-clone ``.ci/run`` of the same commit printed the same figures to the printed digit. They are from the extracted ring core with every other block schematic, and the model figures from the model with the parameters that each run measured.
 
 .. list-table::
    :header-rows: 1
