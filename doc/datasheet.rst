@@ -428,8 +428,8 @@ Area
      - 53.08 × 122.70 µm, 6513 µm²
      - ``layout/ring_core.py``, ``doc/ring_core_layout.rst``
    * - controller ``fostile_logic``, placed and routed
-     - 726.4 × 726.4 µm die, 203,539 µm² of cells at 42.8 % utilisation
-     - stock OpenROAD flow, ``doc/flow.rst``
+     - 730.35 × 730.35 µm die, 206,159 µm² of cells at 42.9 % utilisation
+     - stock OpenROAD flow in the clean-clone ``.ci/run`` of commit f6f87a2, ``doc/flow.rst``
 
 The other analog blocks are not drawn, so the area of the whole IP is not known. The controller's die is the flow's own floorplan at 40 % core utilisation and was not compacted.
 
@@ -446,7 +446,7 @@ Plots
      - frequency at fine 0 and fine 1023 of every band, extracted ring core at tt 27 °C, ss and ff at -40 and 125 °C, from the ring bench's curves of the clean-clone ``.ci/run`` of commit aa9864d
      - ``make tuning-plot`` after ``make signoff``
    * - ``doc/lock_transient.png``
-     - phase error and frequency through lock and a 5000 ppm reference step, loop on transistors at the typical corner
+     - phase error and frequency through lock and a 5000 ppm reference step, loop on transistors at the typical corner, from a run before the PFD's longer minimum pulse and the tracking-gear run plan, not made again since
      - ``make lock``
    * - ``doc/phase_noise.png``
      - phase noise by source at 600 MHz, estimate, typical corner
