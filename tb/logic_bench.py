@@ -61,9 +61,7 @@ def run_apart(rtl_folder=icarus.RTL, names=None, work=None, workers=1):
     """The cases one simulation each, up to `workers` at once, merged in case order."""
     if int(workers) < 1:
         raise icarus.TestbenchError("need at least one worker, got %r" % (workers,))
-    if names and any(name not in CASES for name in names):
-        raise icarus.TestbenchError("no case named %s" % ", ".join(n for n in names if n not in CASES))
-    chosen = [name for name in CASES if not names or name in names]
+    chosen = chosen_cases(names)
     with tempfile.TemporaryDirectory(prefix=CASE_MODULE + "_") as scratch:
         folder = pathlib.Path(work or scratch).resolve()
         with concurrent.futures.ThreadPoolExecutor(max_workers=int(workers)) as pool:
@@ -81,10 +79,15 @@ def merge_results(parts, names):
     return check_results(merged, names)
 
 
-def check_results(parsed, names=None, cases=CASES):
+def chosen_cases(names=None, cases=CASES):
+    """The named cases in bench order, or every case; an unknown name raises."""
     if names and any(name not in cases for name in names):
         raise icarus.TestbenchError("no case named %s" % ", ".join(n for n in names if n not in cases))
-    expected = [name for name in cases if not names or name in names]
+    return [name for name in cases if not names or name in names]
+
+
+def check_results(parsed, names=None, cases=CASES):
+    expected = chosen_cases(names, cases)
     if not isinstance(parsed, list) or any(not isinstance(entry, dict) for entry in parsed):
         raise icarus.TestbenchError("garbled case results")
     seen = [entry.get("case") for entry in parsed]
