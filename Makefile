@@ -26,8 +26,8 @@ rtl-check: rtl
 	$(PYTHON) tb/reset_test.py
 	$(PYTHON) tb/gain_test.py
 	$(PYTHON) tb/monitor_test.py
-	yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_ctrl"
-	yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_logic"
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_ctrl"
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_logic"
 
 behavioural: rtl
 	for name in fast_early slow_late step_down step_up; do \

@@ -205,3 +205,6 @@ Sign-off
 
 Ring core configuration beside the whole IP's
    To save its 4.5 minutes, ``make signoff`` once ran ``signoff/ring_core.toml`` beside ``signoff/fostile.toml``. In a clean-clone ``.ci/run`` the machine then carried about 15 simulations on 8 cores, and eight of the nine core bench runs passed the bench's 6-minute time-out, which ends a run as a failure. The two configurations run one after the other again, and the core bench's time-out is 15 minutes, several times the 1.6 to 3.3 minutes a temperature that it takes alone. The loop and model benches have 55 and 45 minutes for the same reason.
+
+Controller flow stopped in synthesis on another machine
+   A ``.ci/run`` of commit 7cadefe on the landing machine failed after 93 minutes, while clean-clone runs of the same tree here passed in about 42. Here, the flow's synthesis of ``fostile_logic`` stopped in ``yosys-abc`` with no CPU time used when ``TERM`` was unset and ``TMPDIR`` was a 66-character path: ``make synth`` of the stock flow was still waiting after 6 minutes 40 seconds and was stopped, and the same target ran in 1 minute 20 seconds with ``TMPDIR=/tmp``. The flow bench's time-out of 90 minutes matches the failed run's length, so that is the likely cause there. The landing machine's environment and the failed run's logs were not seen. ``flow/run.sh`` and ``make rtl-check`` now give Yosys ``TMPDIR=/tmp``.

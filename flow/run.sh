@@ -5,6 +5,9 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+
+# yosys-abc hangs when TERM is unset and TMPDIR is a long path, so scratch files go to /tmp
+export TMPDIR=/tmp
 [ -f "$FLOW_HOME/Makefile" ] || { echo "no OpenROAD flow at $FLOW_HOME" >&2; exit 1; }
 
 rm -rf "$work"
