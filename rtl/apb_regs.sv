@@ -24,6 +24,7 @@ module apb_regs #(
     output logic        snapshot_ack,
 
     input  logic        lock,
+    input  logic        good,
     input  logic        lol,
     input  logic        ref_lost,
     input  logic        cal_fail,
@@ -45,8 +46,10 @@ module apb_regs #(
   logic        search;
   logic        ack_sync;
   logic        in_flight;
+  logic        in_flight_q;
+  logic        pending;
   logic        snapshot_sync;
-  logic [ 4:0] status;
+  logic [ 5:0] status;
   logic [17:0] mirror [ENTRIES];
 
   logic        access;
@@ -56,6 +59,7 @@ module apb_regs #(
   logic        error;
   logic [ 4:0] entry;
   logic [17:0] shown;
+  logic [31:0] status_word;
   logic [31:0] live_word;
   logic [31:0] state_word;
   logic [31:0] stored_word;
@@ -81,10 +85,10 @@ module apb_regs #(
       .q    (snapshot_sync)
   );
 
-  bit_sync status_chain [4:0] (
+  bit_sync status_chain [5:0] (
       .clk  (pclk),
       .rst_n(rst_sync_n),
-      .d    ({busy, cal_fail, ref_lost, lol, lock}),
+      .d    ({good, busy, cal_fail, ref_lost, lol, lock}),
       .q    (status)
   );
 
@@ -135,6 +139,16 @@ module apb_regs #(
 
   assign in_flight = request != ack_sync;
 
+  // The controller clears good at the edge at which it takes a new N, and the flag and
+  // the acknowledgement may cross a pclk cycle apart, so pending is held one cycle
+  // longer. A good read with pending low therefore belongs to the N of CTRL.
+  always_ff @(posedge pclk or negedge rst_sync_n) begin
+    if (!rst_sync_n) in_flight_q <= 1'b0;
+    else             in_flight_q <= in_flight;
+  end
+
+  assign pending = in_flight || in_flight_q || start || search || payload[6:0] != {prop_sel, n};
+
   // mirror of the controller's words
   always_ff @(posedge pclk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -162,7 +176,7 @@ module apb_regs #(
       case (paddr)
         CTRL:    prdata = {25'd0, prop_sel, n};
         CMD:     prdata = '0;
-        STATUS:  prdata = {26'd0, in_flight || start || search, status};
+        STATUS:  prdata = status_word;
         LIVE:    prdata = live_word;
         STATE:   prdata = state_word;
         default: prdata = paddr < STEPS ? stored_word : step_word;
@@ -170,6 +184,7 @@ module apb_regs #(
     end
   end
 
+  assign status_word = {25'd0, status[5], pending, status[4:0]};
   assign live_word   = {4'd0, shown[17:14], 4'd0, shown[13:10], 6'd0, shown[9:0]};
   assign state_word  = {16'd0, shown[14:7], 1'b0, shown[6:0]};
   assign stored_word = {shown[14], 11'd0, shown[13:10], 6'd0, shown[9:0]};

@@ -39,10 +39,12 @@ module fostile_logic #(
     output logic [ 9:0] word,
     output logic [ 3:0] band,
     output logic        lock,
+    output logic        good,
     output logic        lol,
     output logic        ref_lost,
     output logic        cal_fail,
-    output logic        busy
+    output logic        busy,
+    output logic        clk_en
 );
 
   localparam int FRACTION = integral_pkg::FRACTION;
@@ -850,8 +852,15 @@ module fostile_logic #(
   assign watchdog = !hold_q && silent == 7'(WATCHDOG_CYCLES);
 
   // lock and loss of lock from the bang-bang decisions
+  logic reversal;
+  logic window_end;
+  logic bad_window;
+
   assign window_edges = div_count - window_start;
   assign slip = window_edges > 16'(LOCK_WINDOW + 1) || window_edges < 16'(LOCK_WINDOW - 1);
+  assign reversal   = primed && early_sync != previous;
+  assign window_end = window_timer == 8'(LOCK_WINDOW - 1);
+  assign bad_window = window_end && (slip || long_run);
 
   always_ff @(posedge clk_ref or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -877,13 +886,15 @@ module fostile_logic #(
       good_windows <= '0;
       rerun        <= 1'b0;
       if (state != RUN || ratio_load || code_load) bad_windows <= '0;
-      if (state != RUN || ratio_load || lost_sync || hold_q) lock_q <= 1'b0;
+      // A clean N step keeps lock, because the scaled word starts within about 2 MHz and
+      // any slip after it is still seen by the windows below.
+      if ((state != RUN && state != SCALE) || lost_sync || hold_q) lock_q <= 1'b0;
       if (command_start) lol_q <= 1'b0;
     end else begin
       rerun    <= 1'b0;
       previous <= early_sync;
       primed   <= 1'b1;
-      if (primed && early_sync != previous) begin
+      if (reversal) begin
         streak <= '0;
         if (reversals != '1) reversals <= reversals + 1'b1;
       end else if (streak != '1) begin
@@ -892,11 +903,11 @@ module fostile_logic #(
       if (streak >= 13'(LOSS_RUN - 1)) long_run <= 1'b1;
 
       window_timer <= window_timer + 1'b1;
-      if (window_timer == 8'(LOCK_WINDOW - 1)) begin
+      if (window_end) begin
         window_start <= div_count;
         reversals    <= '0;
         long_run     <= 1'b0;
-        if (slip || long_run) begin
+        if (bad_window) begin
           good_windows <= '0;
           lock_q       <= 1'b0;
           if (lock_q) lol_q <= 1'b1;
@@ -920,6 +931,64 @@ module fostile_logic #(
         end
       end
     end
+  end
+
+  // frequency good from short windows at the asked ratio
+  localparam int GOOD_WINDOW = 16;
+
+  logic        good_q;
+  logic        good_next;
+  logic        retune;
+  logic        unsettled;
+  logic [ 3:0] good_timer;
+  logic [15:0] good_start;
+  logic [15:0] good_edges;
+  logic        good_slip;
+  logic        good_end;
+  logic        gate_clear_n;
+
+  // a new N or a command taken from the register block
+  assign retune = request_sync != request_ack &&
+                  (payload[3:0] != n_request || payload[8:7] != 2'b00);
+
+  assign unsettled  = !run || state != RUN || ratio_load || code_load || n_request != n_applied ||
+                      retune;
+  assign good_edges = div_count - good_start;
+  assign good_slip  = good_edges > 16'(GOOD_WINDOW + 1) || good_edges < 16'(GOOD_WINDOW - 1);
+  assign good_end   = good_timer == 4'(GOOD_WINDOW - 1);
+
+  always_comb begin
+    good_next = good_q;
+    if (unsettled || bad_window || (good_end && good_slip)) good_next = 1'b0;
+    else if (good_end && !acquire) good_next = 1'b1;
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      good_q     <= 1'b0;
+      good_timer <= '0;
+      good_start <= '0;
+    end else begin
+      good_q <= good_next;
+      if (unsettled || good_end) begin
+        good_timer <= '0;
+        good_start <= div_count;
+      end else begin
+        good_timer <= good_timer + 1'b1;
+      end
+    end
+  end
+
+  assign good = good_q && !ref_lost;
+
+  // The gate enable is cleared by the monitor directly, because clk_ref has stopped
+  // when the reference is lost. It is set again only after a good window at a running
+  // reference, long after the monitor has released it.
+  assign gate_clear_n = rst_sync_n && !ref_lost;
+
+  always_ff @(posedge clk_ref or negedge gate_clear_n) begin
+    if (!gate_clear_n) clk_en <= 1'b0;
+    else               clk_en <= good_next;
   end
 
   // register block and its crossings
@@ -980,6 +1049,7 @@ module fostile_logic #(
       .snapshot_data,
       .snapshot_ack,
       .lock,
+      .good,
       .lol,
       .ref_lost,
       .cal_fail,

@@ -8,7 +8,7 @@ REGISTERS = {
     "CTRL": (0x00, {"n": (0, 4), "prop_sel": (4, 3)}),
     "CMD": (0x04, {"start": (0, 1), "search": (1, 1)}),
     "STATUS": (0x08, {"lock": (0, 1), "lol": (1, 1), "ref_lost": (2, 1), "cal_fail": (3, 1),
-                      "busy": (4, 1), "pending": (5, 1)}),
+                      "busy": (4, 1), "pending": (5, 1), "good": (6, 1)}),
     "LIVE": (0x0C, {"word": (0, 10), "band": (16, 4), "n": (24, 4)}),
     "STATE": (0x10, {"state": (0, 4), "prop_sel": (4, 3), "watchdog": (8, 8)}),
 }
