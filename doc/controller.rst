@@ -67,10 +67,14 @@ Ports of fostile_logic
      - 10, 4
      - out
      - undithered integer part of the accumulator and the live band
-   * - lock, lol, ref_lost, cal_fail, busy
+   * - lock, good, lol, ref_lost, cal_fail, busy
      - 1 each
      - out
-     - lock, loss of lock, lost reference, calibration failure, start-up or search in progress
+     - lock, frequency good at the requested N, loss of lock, lost reference, calibration failure, start-up or search in progress
+   * - clk_en
+     - 1
+     - out
+     - enable of the clock gate on ``clk_out``, registered at ``clk_ref`` and cleared at once by a lost reference
 
 Ports of fostile_ctrl
 ---------------------
@@ -164,6 +168,48 @@ The lock detector works on windows of 256 reference cycles while the loop runs. 
 
 A window is bad when its ``div`` edges differ from 256 by more than one, which means a cycle has slipped, or when a run of 4096 equal decisions has been seen. At the tracking step that is a run in which the integral moved by 64 codes without reaching the phase, which no temperature ramp within the specification gives. A bad window clears lock and, if lock was set, flags loss of lock. Four bad windows in a row flag loss of lock and rerun the search for the current N. ``lol`` stays set until lock is found again. A window with few reversals but no slip or long run clears neither flag, so the run of equal decisions after a recentring with a slightly wrong S does not drop lock.
 
+An N step keeps lock. The windows start again at the ratio change, and a slip after the step is a bad window like any other, which clears lock and flags loss of lock. Lock is cleared when the sequencer leaves the running and scaling states, when ``hold`` is applied and while the reference is lost. So ``lock`` says that the loop has held its phase since it was last found, and ``good`` says that it runs at the requested N.
+
+Frequency good and clock enable
+-------------------------------
+
+``good`` is judged on windows of 16 reference cycles, which start at every edge at which the frequency is not known and then follow one another. The frequency is not known while any of these holds:
+
+* the sequencer is in another state than running (bias, release, search and its reruns, close, scaling, failed),
+* the loop does not run (``pfd_en`` low, ``hold`` high or the synchronised lost-reference flag set),
+* a word or a ratio is loaded, or the requested N differs from the applied N,
+* the controller takes a request from the register block that carries a new N or a start or search command.
+
+``good`` is cleared at the next ``clk_ref`` edge when one of them holds, when a 16-cycle window ends with a ``div`` count outside 15 to 17, and when a lock window ends bad. It is set at the end of a 16-cycle window whose ``div`` count is 15 to 17 while the integral is in its tracking gear. The output is the registered flag gated by the lost-reference flag, so it falls as soon as the monitor flags a lost reference, as ``lock`` does.
+
+The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 8 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes about 36 cycles after the write is taken, when scaling ends, and the integral reaches its tracking gear 36 to 70 cycles later. In the driver bench ``good`` was seen by the driver 1.8 to 2.5 µs after its write of CTRL, against 10.24 µs at the earliest for a lock after two lock windows.
+
+``clk_en`` is the enable of the glitch-free clock gate on ``clk_out``. It is a flop at ``clk_ref`` that takes the same next value as the flag of ``good``, so it rises and falls at the same ``clk_ref`` edge. Its asynchronous clear is the reset and the lost-reference flag, because ``clk_ref`` stops with the reference. It is a level in the ``clk_ref`` domain, and the gate must take it through its own synchroniser at ``clk_out``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - clk_en
+   * - reset, bias, release, band search, close
+     - low
+   * - end of the first 16-cycle window in the tracking gear after the loop is closed
+     - rises
+   * - a CTRL write with a new N taken by the controller
+     - falls at that edge, about 36 cycles before the ratio changes
+   * - end of the first 16-cycle window in the tracking gear after the new ratio and word are loaded
+     - rises
+   * - search command, start command, search rerun after a loss of lock, calibration failure
+     - falls at the edge at which the command is taken or the state changes, and stays low until the loop is closed again
+   * - a 16-cycle window with a slip, or a bad lock window
+     - falls at the window's end, and rises again after a clean window in the tracking gear
+   * - lost reference
+     - falls asynchronously when the monitor sets its flag, 32 ``div`` edges after the reference stopped, and rises again only after a clean window once the flag has cleared and the integral has reached its tracking gear
+   * - recentring of the band
+     - stays high
+
+While the reference is gone and before the monitor has flagged it, the integral holds because ``clk_ref`` has stopped, so the ring keeps the frequency of its last word.
+
 Lost reference
 --------------
 
@@ -247,7 +293,7 @@ The logic bench runs the model with parameters of its own (``tests/cases/logic_p
    * - cold_start
      - every N's stored word within 1.2 MHz of N · 50 MHz and inside the recentring thresholds, the steps on both sides of every stored band, every step within 24 codes of the model's, lock at N = 12 with the phase error below 300 ps
    * - n_steps
-     - N from 12 to 6 and back: the loaded word within 2 MHz, the phase error within 1 ns from 3 µs on, no loss of lock, lock again
+     - N from 12 to 6 and back: the loaded word within 2 MHz, the phase error within 1 ns from 3 µs on, no loss of lock, lock held
    * - lock_loss_rerun
      - a 60 K jump of the die temperature: loss of lock flagged, the search rerun for the current N, lock again, the stored words unchanged, then a step to N = 6 with the word within 2 MHz
    * - temperature_ramp

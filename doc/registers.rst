@@ -25,7 +25,7 @@ Map
    * - 0x08
      - STATUS
      - read
-     - ``lock`` [0], ``lol`` [1] loss of lock, ``ref_lost`` [2], ``cal_fail`` [3], ``busy`` [4] start-up or search in progress, ``pending`` [5] a write to CTRL or CMD not yet taken by the controller.
+     - ``lock`` [0], ``lol`` [1] loss of lock, ``ref_lost`` [2], ``cal_fail`` [3], ``busy`` [4] start-up or search in progress, ``pending`` [5] a write to CTRL or CMD not yet taken by the controller, ``good`` [6] the frequency is good at the N that the controller has taken (``doc/controller.rst``).
    * - 0x0C
      - LIVE
      - read
@@ -59,4 +59,4 @@ Clock crossing
 
 CTRL and the commands reach ``clk_ref`` through a toggle handshake. A write is held in CTRL and sent as one payload with any requested command when no transfer is in flight. The payload then stays unchanged until the controller's acknowledgement returns through a two-flop synchroniser, so no multi-bit value is sampled while it changes. While the reference is lost, ``clk_ref`` stops and a write stays pending (``STATUS.pending``) until the reference returns.
 
-STATUS bits are single flags, each taken through its own two-flop synchroniser. ``ref_lost`` comes from the monitor clocked by ``div`` and reads correctly while ``clk_ref`` has stopped. LIVE, STATE, WORD and STEP are read from a mirror at ``pclk``. The controller sends one entry at a time, with its index, over a second toggle handshake. An entry takes two synchroniser delays in each domain, five to ten reference cycles depending on ``pclk``, so all 24 entries are refreshed within about 250 reference cycles. A read shows the last entry received, which is at most one refresh old while the reference runs and frozen while it is lost.
+STATUS bits are single flags, each taken through its own two-flop synchroniser. The controller clears ``good`` at the edge at which it takes a new N, and that edge also returns the acknowledgement. The two cross to ``pclk`` through separate synchronisers and may arrive a cycle apart, so ``pending`` stays set one ``pclk`` cycle after the acknowledgement. A read that shows ``good`` with ``pending`` low therefore shows good at the N of CTRL. ``ref_lost`` comes from the monitor clocked by ``div`` and reads correctly while ``clk_ref`` has stopped. LIVE, STATE, WORD and STEP are read from a mirror at ``pclk``. The controller sends one entry at a time, with its index, over a second toggle handshake. An entry takes two synchroniser delays in each domain, five to ten reference cycles depending on ``pclk``, so all 24 entries are refreshed within about 250 reference cycles. A read shows the last entry received, which is at most one refresh old while the reference runs and frozen while it is lost.

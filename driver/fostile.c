@@ -18,13 +18,18 @@
 #define STATUS_CAL_FAIL 0x08u
 #define STATUS_BUSY 0x10u
 #define STATUS_PENDING 0x20u
+#define STATUS_GOOD 0x40u
 
 #define LIVE_N_SHIFT 24
 #define LIVE_N_MASK 0xfu
 
-/* a search took 5.9 ms and lock 100 us in the logic bench, so each bound is over twice that */
+/*
+ * a search took 5.9 ms and lock 100 us in the logic bench, so each bound is over twice that;
+ * good came 1.8 to 2.4 us after an N step there, which 1000 reads without waits outlast
+ */
 static const struct fostile_limits default_limits = {
     10,   /* poll_us */
+    1000, /* step_polls */
     20,   /* command_polls */
     1500, /* search_polls */
     50,   /* lock_polls */
@@ -124,7 +129,8 @@ static int wait_ready(struct fostile *device, uint32_t budget, uint32_t ratio, i
                 steady = 0;
             } else if (device->status & STATUS_CAL_FAIL) {
                 return FOSTILE_CALIBRATION_FAILED;
-            } else if ((device->status & (STATUS_LOCK | STATUS_LOL)) == STATUS_LOCK &&
+            } else if ((device->status & (STATUS_LOCK | STATUS_GOOD | STATUS_LOL)) ==
+                           (STATUS_LOCK | STATUS_GOOD) &&
                        (seen_busy || !need_busy)) {
                 result = read_register(device, LIVE, &live);
                 if (result != FOSTILE_OK)
@@ -148,7 +154,7 @@ static int wait_ready(struct fostile *device, uint32_t budget, uint32_t ratio, i
     }
 }
 
-static int write_ratio(struct fostile *device, uint32_t ratio)
+static int send_ratio(struct fostile *device, uint32_t ratio)
 {
     uint32_t control;
     int result;
@@ -157,10 +163,47 @@ static int write_ratio(struct fostile *device, uint32_t ratio)
     if (result != FOSTILE_OK)
         return result;
     control = (control & ~CTRL_N_MASK) | ratio;
-    result = write_register(device, CTRL, control);
+    return write_register(device, CTRL, control);
+}
+
+static int write_ratio(struct fostile *device, uint32_t ratio)
+{
+    int result;
+
+    result = send_ratio(device, ratio);
     if (result != FOSTILE_OK)
         return result;
     return wait_taken(device);
+}
+
+/*
+ * The controller clears good when it takes a new N, and STATUS shows pending until that is
+ * seen, so good with pending low is good at the new N. The reads run back to back, because
+ * the step takes about 2 us and the wait callback's unit is 1 us. Anything else seen (a
+ * slip, a search rerun, a lost reference) and a step that is not good within step_polls
+ * reads are left to the ordinary waits.
+ */
+static int wait_step(struct fostile *device, uint32_t ratio)
+{
+    uint32_t polls;
+    uint32_t flags;
+    int result;
+
+    for (polls = 0; polls < device->limits.step_polls; polls++) {
+        result = read_status(device);
+        if (result != FOSTILE_OK)
+            return result;
+        flags = device->status & (STATUS_LOCK | STATUS_LOL | STATUS_REF_LOST | STATUS_CAL_FAIL |
+                                  STATUS_BUSY | STATUS_PENDING | STATUS_GOOD);
+        if (flags == (STATUS_LOCK | STATUS_GOOD))
+            return FOSTILE_OK;
+        if (flags & ~(STATUS_LOCK | STATUS_PENDING | STATUS_GOOD))
+            break;
+    }
+    result = wait_taken(device);
+    if (result != FOSTILE_OK)
+        return result;
+    return wait_ready(device, device->limits.lock_polls, ratio, 0);
 }
 
 int fostile_init(struct fostile *device, const struct fostile_bus *bus, uint32_t base)
@@ -204,10 +247,10 @@ int fostile_set_ratio(struct fostile *device, uint32_t ratio)
         return FOSTILE_BUSY;
     if (device->status & STATUS_CAL_FAIL)
         return FOSTILE_CALIBRATION_FAILED;
-    result = write_ratio(device, ratio);
+    result = send_ratio(device, ratio);
     if (result != FOSTILE_OK)
         return result;
-    return wait_ready(device, device->limits.lock_polls, ratio, 0);
+    return wait_step(device, ratio);
 }
 
 int fostile_search(struct fostile *device)

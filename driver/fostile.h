@@ -33,6 +33,7 @@ struct fostile_bus {
 
 struct fostile_limits {
     uint32_t poll_us;
+    uint32_t step_polls;
     uint32_t command_polls;
     uint32_t search_polls;
     uint32_t lock_polls;

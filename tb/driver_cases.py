@@ -8,8 +8,9 @@ import sys
 import traceback
 
 import cocotb
+from cocotb.simtime import get_sim_time
 from cocotb.task import bridge, resume
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -40,6 +41,8 @@ class Driver:
         self.names = driver_binding.result_names(self.library)
         self.bench = bench
         self.transfers = []
+        self.starts_ns = []
+        self.returned_ns = None
         self.waited_us = 0
         self.errors = []
         self.handle = ctypes.create_string_buffer(self.library.fostile_handle_size())
@@ -62,8 +65,10 @@ class Driver:
     # callbacks run in the bridge thread and must never raise into C
     def _read(self, _context, address, data):
         try:
+            start = get_sim_time("ns")
             value, error = self._transfer(address)
             self.transfers.append(("read", address, value, error))
+            self.starts_ns.append(start)
             data[0] = value
             return int(error)
         except Exception:
@@ -72,8 +77,10 @@ class Driver:
 
     def _write(self, _context, address, value):
         try:
+            start = get_sim_time("ns")
             _, error = self._transfer(address, value)
             self.transfers.append(("write", address, value, error))
+            self.starts_ns.append(start)
             return int(error)
         except Exception:
             self.errors.append(traceback.format_exc())
@@ -102,6 +109,7 @@ class Driver:
             return target(*args)
 
         result = await blocking()
+        self.returned_ns = get_sim_time("ns")
         check(not self.errors, "a callback failed:\n%s" % "\n".join(self.errors))
         return self.name(result), harness.cycle - start
 
@@ -122,10 +130,12 @@ async def loop_state(bench, ratio):
     """Register and loop state of a loop that the driver reported locked at ratio."""
     apb = bench.apb
     check(bench.port("lock") == 1 and bench.port("lol") == 0, "lock not held at N = %d" % ratio)
+    check(bench.port("good") == 1 and bench.port("clk_en") == 1, "not good at N = %d" % ratio)
     check(bench.port("busy") == 0 and bench.port("cal_fail") == 0, "busy or failed at N = %d" % ratio)
     check(bench.port("n") == ratio, "ratio %d applied, not %d" % (bench.port("n"), ratio))
     status = await apb.read("STATUS")
     check(regmap.field("STATUS", "lock", status) == 1, "STATUS shows no lock")
+    check(regmap.field("STATUS", "good", status) == 1, "STATUS shows no good")
     check(regmap.field("STATUS", "pending", status) == 0, "a write still pending")
     check(await apb.field("CTRL", "n") == ratio, "CTRL.n is not %d" % ratio)
     check(await apb.field("LIVE", "n") == ratio, "LIVE.n is not %d" % ratio)
@@ -160,26 +170,60 @@ async def bring_up(bench, ratio):
                                                                   worst * 1e12)
 
 
+def latency_us(driver, before):
+    """Simulated time from the start of the call's one CTRL write to its return."""
+    writes = [index for index in range(before, len(driver.transfers))
+              if driver.transfers[index][:2] == ("write", driver.base + regmap.address("CTRL"))]
+    check(len(writes) == 1, "%d CTRL writes in one DVFS step" % len(writes))
+    return (driver.returned_ns - driver.starts_ns[writes[0]]) / 1000
+
+
 async def step(bench, driver, ratio):
     harness = bench.harness
     start = harness.cycle
     rises = harness.lol_rises
+    falls = bench.lock_falls
+    before = len(driver.transfers)
+    old = bench.port("n")
+    gate = {"fall": [], "rise": []}
+
+    async def gate_edges():
+        while True:
+            await FallingEdge(bench.dut.clk_en)
+            gate["fall"].append(harness.cycle)
+            await RisingEdge(bench.dut.clk_en)
+            gate["rise"].append(harness.cycle)
+
+    watch = cocotb.start_soon(gate_edges())
     result, cycles = await driver.call("set_ratio", driver.handle, ratio)
     expect(result, "ok", "set_ratio(%d)" % ratio)
+    latency = latency_us(driver, before)
+    check(bench.port("good") == 1 and bench.port("clk_en") == 1,
+          "good or clk_en low at the return of set_ratio(%d)" % ratio)
+    watch.cancel()
     check(harness.lol_rises == rises, "loss of lock at the step to %d" % ratio)
+    check(bench.lock_falls == falls, "lock fell at the step to %d" % ratio)
     changes = [cycle for cycle, value in harness.ratio_changes if value == ratio and cycle >= start]
     check(changes, "ratio %d never applied" % ratio)
+    check(len(gate["fall"]) == 1 and len(gate["rise"]) == 1,
+          "clk_en fell %d and rose %d times at the step to %d"
+          % (len(gate["fall"]), len(gate["rise"]), ratio))
+    check(gate["fall"][0] < changes[0] < gate["rise"][0],
+          "clk_en low from cycle %d to %d, ratio %d applied at %d"
+          % (gate["fall"][0], gate["rise"][0], ratio, changes[0]))
+    await loop_state(bench, ratio)
+    await bench.cycles(max(0, changes[0] + 350 - harness.cycle))
     late = [abs(value) for value in harness.errors[changes[0] + 150:] if not math.isnan(value)]
     check(late and max(late) <= STEP_ERROR, "phase error %.0f ps from 3 us after the step to %d"
           % (max(late or [math.inf]) * 1e12, ratio))
-    await loop_state(bench, ratio)
-    return "step to %d in %d cycles, %.0f ps from 3 us" % (ratio, cycles, max(late) * 1e12)
+    return "dvfs %d to %d in %.3f us, %d cycles, %.0f ps from 3 us" % (
+        old, ratio, latency, cycles, max(late) * 1e12)
 
 
 @bench_case
-async def bring_up_6_step_up(bench):
+async def bring_up_6_step_up_down(bench):
     driver, note = await bring_up(bench, 6)
-    return note + "; " + await step(bench, driver, 12)
+    return "; ".join([note, await step(bench, driver, 12), await step(bench, driver, 6)])
 
 
 @bench_case
@@ -262,9 +306,9 @@ async def bring_up_11_search(bench):
 
 
 @bench_case
-async def bring_up_12_step_down(bench):
+async def bring_up_12_step_down_up(bench):
     driver, note = await bring_up(bench, 12)
-    return note + "; " + await step(bench, driver, 6)
+    return "; ".join([note, await step(bench, driver, 6), await step(bench, driver, 12)])
 
 
 @bench_case

@@ -16,15 +16,17 @@ from driver_binding import READ32, WAIT, WRITE32, BusCallbacks  # noqa: E402
 
 ROOT = icarus.ROOT
 SOURCE = ROOT / "driver" / "fostile.c"
-FLAGS = ["-O2", "-fPIC", "-shared", "-Wall", "-Wextra", "-Werror"]
+FLAGS = driver_bench.FLAGS
 POLL_US = 10
+STEP_POLLS = 1000
 SEARCH_POLLS = 1500
 LOCK_POLLS = 50
 REFERENCE_POLLS = 100
 COMMAND_POLLS = 20
 STEADY_POLLS = 2
 
-LOCK, LOL, REF_LOST, CAL_FAIL, BUSY, PENDING = (1 << bit for bit in range(6))
+LOCK, LOL, REF_LOST, CAL_FAIL, BUSY, PENDING, GOOD = (1 << bit for bit in range(7))
+LOCKED = LOCK | GOOD
 
 
 def build_library():
@@ -113,13 +115,13 @@ def test_reference_bound(library):
 
 
 def test_reference_at_power_up_is_no_loss(library):
-    bus = FakeBus(library, lambda poll: BUSY | REF_LOST if poll < 3 else (BUSY if poll < 6 else LOCK))
+    bus = FakeBus(library, lambda poll: BUSY | REF_LOST if poll < 3 else (BUSY if poll < 6 else LOCKED))
     assert bus.call("bring_up", 12) == "ok"
     assert library.fostile_reference_losses(bus.handle) == 0
 
 
 def test_recovered_reference(library):
-    bus = FakeBus(library, lambda poll: REF_LOST if poll < 5 else LOCK)
+    bus = FakeBus(library, lambda poll: REF_LOST if poll < 5 else LOCKED)
     assert bus.call("check") == "reference recovered"
     assert bus.polls == 5 + STEADY_POLLS + 1
 
@@ -132,18 +134,47 @@ def test_pending_bound(library):
     assert bus.call("bring_up", 9) == "timeout"
 
 
-def test_step_waits_for_the_ratio(library):
-    bus = FakeBus(library, lambda poll: LOCK, live_ratio=12)
-    assert bus.call("set_ratio", 9) == "timeout"
-    assert bus.polls == 2 + LOCK_POLLS + 1
-    bus = FakeBus(library, lambda poll: LOCK, live_ratio=9)
+def test_step_returns_at_good(library):
+    bus = FakeBus(library, lambda poll: LOCKED if poll == 0 else
+                  (LOCKED | PENDING if poll < 4 else (LOCK if poll < 9 else LOCKED)))
     assert bus.call("set_ratio", 9) == "ok"
-    assert bus.polls == 2 + STEADY_POLLS + 1
+    assert bus.polls == 10
     assert bus.writes == [(0x00, 9 | 3 << 4)]
+    assert bus.waits == []
+    assert bus.reads == [0x08, 0x00] + [0x08] * 9
+
+
+def test_step_bound(library):
+    # never good: the reads back to back, then the ordinary wait for good at the new N
+    bus = FakeBus(library, lambda poll: LOCK, live_ratio=9)
+    assert bus.call("set_ratio", 9) == "timeout"
+    assert bus.polls == 1 + STEP_POLLS + 1 + LOCK_POLLS + 1
+    assert sum(bus.waits) == LOCK_POLLS * POLL_US
+
+
+def test_step_leaves_fast_reads_on_trouble(library):
+    # a slip after the step: the ordinary wait takes over at once and needs LIVE.n
+    bus = FakeBus(library, lambda poll: LOCKED if poll == 0 else (LOCK | LOL if poll < 3 else LOCKED),
+                  live_ratio=9)
+    assert bus.call("set_ratio", 9) == "ok"
+    assert bus.polls == 2 + 1 + STEADY_POLLS + 1
+    bus = FakeBus(library, lambda poll: LOCKED if poll == 0 else (LOCK | LOL if poll < 3 else LOCKED),
+                  live_ratio=12)
+    assert bus.call("set_ratio", 9) == "timeout"
+    bus = FakeBus(library, lambda poll: LOCKED if poll == 0 else REF_LOST)
+    assert bus.call("set_ratio", 9) == "reference lost"
+    assert bus.polls == 2 + 1 + REFERENCE_POLLS + 1
 
 
 def test_lock_must_hold(library):
-    bus = FakeBus(library, lambda poll: LOCK if poll % 2 else LOCK | LOL)
+    bus = FakeBus(library, lambda poll: LOCKED if poll % 2 else LOCKED | LOL)
+    assert bus.call("check") == "timeout"
+
+
+def test_lock_needs_good(library):
+    bus = FakeBus(library, lambda poll: LOCK)
+    assert bus.call("check") == "timeout"
+    bus = FakeBus(library, lambda poll: GOOD)
     assert bus.call("check") == "timeout"
 
 
@@ -161,7 +192,7 @@ def test_calibration_failure(library):
 
 
 def test_search_needs_busy(library):
-    bus = FakeBus(library, lambda poll: LOCK if poll < 3 else (BUSY if poll < 6 else LOCK))
+    bus = FakeBus(library, lambda poll: LOCKED if poll < 3 else (BUSY if poll < 6 else LOCKED))
     assert bus.call("search") == "ok"
     assert bus.writes == [(0x04, 2)]
     assert bus.polls == 6 + STEADY_POLLS + 1
@@ -228,4 +259,79 @@ def test_case_list_matches_case_module():
              and any(getattr(d, "id", None) == "bench_case" for d in node.decorator_list)]
     assert names == driver_bench.CASES
     assert set(driver_bench.FULL_WINDOW) <= set(names)
+    assert set(driver_bench.STEPS) <= set(names)
     assert not set(names) & set(logic_bench.CASES)
+
+
+def step_entry(case, steps, passed=True):
+    note = "; ".join(["bring-up 82174 cycles, 172 transfers, 9 ps"] +
+                     ["dvfs %d to %d in %.3f us, %d cycles, 8 ps from 3 us" % (old, new, value, 50 * value)
+                      for old, new, value in steps])
+    return {"case": case, "passed": passed, "note": note}
+
+
+def step_results(first, second):
+    return [step_entry("bring_up_6_step_up_down", [(6, 12, first[0]), (12, 6, first[1])]),
+            step_entry("bring_up_12_step_down_up", [(12, 6, second[0]), (6, 12, second[1])])]
+
+
+def test_latency_known():
+    results = step_results((2.13, 2.46), (1.8, 1.75))
+    assert driver_bench.step_latencies(results) == {
+        ("bring_up_6_step_up_down", 6, 12): 2.13, ("bring_up_6_step_up_down", 12, 6): 2.46,
+        ("bring_up_12_step_down_up", 12, 6): 1.8, ("bring_up_12_step_down_up", 6, 12): 1.75}
+    assert driver_bench.worst_latency(results) == (2.46, ("bring_up_6_step_up_down", 12, 6))
+
+
+def test_latency_worst_in_both_orders():
+    assert driver_bench.worst_latency(step_results((1.2, 1.0), (0.9, 4.4)))[0] == 4.4
+    assert driver_bench.worst_latency(step_results((4.4, 1.0), (0.9, 1.2)))[0] == 4.4
+    assert driver_bench.worst_latency(list(reversed(step_results((1.0, 2.5), (2.0, 0.5)))))[0] == 2.5
+
+
+@pytest.mark.parametrize("garble", ["missing_case", "failed", "no_step", "one_step", "swapped",
+                                    "no_number", "no_note"])
+def test_latency_garbled_fails(garble):
+    results = step_results((2.1, 2.4), (1.8, 1.8))
+    entry = results[0]
+    if garble == "missing_case":
+        results = results[1:]
+    elif garble == "failed":
+        entry["passed"] = False
+    elif garble == "no_step":
+        entry["note"] = "bring-up 82174 cycles, 172 transfers, 9 ps"
+    elif garble == "one_step":
+        entry["note"] = entry["note"].rsplit(";", 1)[0]
+    elif garble == "swapped":
+        entry["note"] = entry["note"].replace("6 to 12", "x").replace("12 to 6", "6 to 12") \
+                                     .replace("x", "12 to 6")
+    elif garble == "no_number":
+        entry["note"] = entry["note"].replace("2.400 us", "nan us")
+    else:
+        del entry["note"]
+    with pytest.raises(icarus.TestbenchError):
+        driver_bench.worst_latency(results)
+
+
+def test_bench_prints_worst(monkeypatch, capsys):
+    monkeypatch.setattr(driver_bench, "run_cases", lambda *args: step_results((2.1, 2.4), (2.9, 1.8)))
+    monkeypatch.setattr(sys, "argv", ["driver_bench.py"])
+    assert driver_bench.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line for line in lines if " = " in line and line.startswith("dvfs")] == \
+        ["dvfs_latency_us = 2.900"]
+
+
+def test_bench_fails_on_garbled_steps(monkeypatch, capsys):
+    results = step_results((2.1, 2.4), (2.9, 1.8))
+    results[1]["note"] = "dvfs 12 to 6 in 2.900 us"
+    monkeypatch.setattr(driver_bench, "run_cases", lambda *args: results)
+    monkeypatch.setattr(sys, "argv", ["driver_bench.py"])
+    assert driver_bench.main() == 1
+    assert "dvfs_latency_us" not in capsys.readouterr().out
+
+
+def test_bench_build_flags_match_make():
+    rule = [line for line in (ROOT / "Makefile").read_text().splitlines()
+            if line.strip().startswith("g++") and "fostile.c" in line]
+    assert len(rule) == 1 and " ".join(driver_bench.FLAGS) in rule[0]
