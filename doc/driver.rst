@@ -46,7 +46,7 @@ Functions
      - ok, timeout, calibration failed, reference lost, bus error, wait error, bad argument
    * - ``fostile_set_ratio``
      - handle, N
-     - a DVFS step: refuses while busy or failed, writes N and waits for lock at N
+     - a DVFS step: refuses while busy or failed, writes N and waits for ``good`` at N
      - ok, busy, calibration failed, timeout, reference lost, bus error, wait error, bad argument
    * - ``fostile_search``
      - handle
@@ -79,7 +79,7 @@ N outside 6 to 12, a null handle, a handle whose init failed and a null bus or c
      - Meaning
    * - 0
      - ok
-     - lock at the requested N held for three polls in a row
+     - lock and good at the requested N held for three polls in a row, or in a DVFS step read once with ``pending`` low
    * - 1
      - reference recovered
      - ``fostile_check`` saw the reference lost, and it returned and lock held again
@@ -112,11 +112,18 @@ After ``presetn`` and ``rst_n`` are released the sequencer settles the bias, rel
 
 1. CTRL is read and written back with the new N, and the driver polls ``STATUS.pending`` until the controller has taken the write.
 2. STATUS is polled while ``busy`` is high. ``cal_fail`` with ``busy`` low ends the call with calibration failed.
-3. Once ``busy`` is low, lock is accepted when ``lock`` is high, ``lol`` is low and ``LIVE.n`` equals N at three polls in a row.
+3. Once ``busy`` is low, lock is accepted when ``lock`` and ``good`` are high, ``lol`` is low and ``LIVE.n`` equals N at three polls in a row.
 
-A DVFS step (``fostile_set_ratio``) writes N in the same way and waits for the same lock. The controller clears ``lock`` at the ratio change, so a lock seen with the new ``LIVE.n`` is a lock at the new ratio. ``fostile_search`` needs ``busy`` seen high at least once before it accepts lock, because ``busy`` rises about one reference cycle after the command is taken.
+``fostile_search`` needs ``busy`` seen high at least once before it accepts lock, because ``busy`` rises about one reference cycle after the command is taken.
 
-STATUS reads 0 for two ``pclk`` cycles after ``presetn`` is released, while its synchronisers fill. A ``fostile_set_ratio`` in that time does not see ``busy`` and waits for lock with the shorter lock bound, so after reset ``fostile_bring_up`` is the call to use.
+DVFS step
+---------
+
+``fostile_set_ratio`` reads STATUS once and refuses the step while ``busy`` or ``cal_fail`` is set. It then writes N into CTRL and reads STATUS back to back, with no wait between the reads, until it shows ``lock`` and ``good`` with ``pending``, ``lol``, ``busy``, ``ref_lost`` and ``cal_fail`` low. That read ends the call with ok. The controller keeps ``lock`` through a clean N step and clears ``good`` at the edge at which it takes the new N, and ``pending`` stays set until that has reached STATUS (``doc/registers.rst``), so ``good`` with ``pending`` low is good at the new N. LIVE is not read, because its mirror can be one refresh (about 5 µs) old.
+
+The reads run back to back because the step is over in about 2 µs and the wait callback's unit is 1 µs. When one of ``lol``, ``busy``, ``ref_lost`` or ``cal_fail`` is read, or ``good`` has not come within ``step_polls`` reads, the call goes on as a bring-up does: it waits for ``pending`` to clear and then for lock and good with ``LIVE.n`` equal to N at three polls in a row, at ``poll_us`` intervals within ``lock_polls``. That covers a step that slipped and the search rerun that follows a loss of lock.
+
+STATUS reads 0 for two ``pclk`` cycles after ``presetn`` is released, while its synchronisers fill. A ``fostile_set_ratio`` in that time does not see ``busy`` and waits for lock and good within the shorter lock bound, so after reset ``fostile_bring_up`` is the call to use.
 
 Poll bounds
 -----------
@@ -132,6 +139,9 @@ The bounds are in ``device->limits`` and may be changed after init. Polls made w
    * - ``poll_us``
      - 10 µs
      - 500 reference cycles, more than one refresh of the register mirror (about 250 cycles), so every poll of LIVE is fresh
+   * - ``step_polls``
+     - 1000 reads
+     - reads of STATUS without waits in a DVFS step, 30 µs at the testbench's APB of three 10 ns ``pclk`` cycles a read, against 1.8 to 2.5 µs to ``good`` in the driver bench
    * - ``command_polls``
      - 20 (200 µs)
      - a write is taken within a few reference cycles while the reference runs
@@ -148,7 +158,7 @@ The bounds are in ``device->limits`` and may be changed after init. Polls made w
      - 2
      - lock must hold at three polls in a row, 20 µs or about four lock windows
 
-``fostile_bring_up``, ``fostile_search`` and ``fostile_check`` wait up to ``search_polls + lock_polls`` polls, and ``fostile_set_ratio`` up to ``lock_polls``.
+``fostile_bring_up``, ``fostile_search`` and ``fostile_check`` wait up to ``search_polls + lock_polls`` polls. ``fostile_set_ratio`` makes up to ``step_polls`` reads without waits and then waits up to ``command_polls`` polls for the write to be taken and ``lock_polls`` polls for lock and good, with the reference bound in each wait.
 
 Lost reference and calibration failure
 --------------------------------------
@@ -162,7 +172,7 @@ Verification
 
 The driver bench (``tb/driver_cases.py``) loads the library through ctypes and runs it under cocotb against ``fostile_logic`` in Icarus, closed around the loop model as in the logic bench. It reuses the logic bench's ``Bench``, its case wrapper and its model parameters (``tests/cases/logic_params.py``). Each driver call runs in a thread made by ``cocotb.task.bridge``. The read32 and write32 callbacks run an APB transfer at ``pclk`` through ``cocotb.task.resume``, and the wait callback a timer, so simulation time advances only inside the callbacks. Every case powers up from reset.
 
-All cases but ``bring_up_12_step_down`` build ``fostile_logic`` with a search window of 256 reference cycles (``SEARCH_WINDOW``) in place of 1024. That shortens a search for every N from 296,101 to 82,174 reference cycles, and ``bring_up_12_step_down`` keeps the full search so that the driver's bounds meet it.
+All cases but ``bring_up_10`` build ``fostile_logic`` with a search window of 256 reference cycles (``SEARCH_WINDOW``) in place of 1024. That shortens a search for every N from 296,101 to 82,174 reference cycles, and ``bring_up_10`` keeps the full search so that the driver's bounds meet it.
 
 .. list-table::
    :header-rows: 1
@@ -170,12 +180,12 @@ All cases but ``bring_up_12_step_down`` build ``fostile_logic`` with a search wi
    * - Case
      - Checks
      - Figures
-   * - bring_up_6_step_up to bring_up_12_step_down
-     - ``set_ratio`` during start-up returns busy after one STATUS read, then ``bring_up`` at N returns ok with lock, no ``lol``, ``busy`` and ``cal_fail`` low, N at the divider, in CTRL and in LIVE, the sequencer running, the phase error below 300 ps and the word within 2 MHz of N · 50 MHz
+   * - bring_up_6_step_up_down to bring_up_12_step_down_up
+     - ``set_ratio`` during start-up returns busy after one STATUS read, then ``bring_up`` at N returns ok with lock and good (at the port and in STATUS), ``clk_en`` high, no ``lol``, ``busy`` and ``cal_fail`` low, N at the divider, in CTRL and in LIVE, the sequencer running, the phase error below 300 ps and the word within 2 MHz of N · 50 MHz
      - bring-up in 82,174 cycles (window 256) and 296,101 (window 1024)
-   * - bring_up_6_step_up, bring_up_12_step_down
-     - a DVFS step from 6 to 12 and from 12 to 6: ok, no loss of lock, the phase error within 1 ns from 3 µs after the ratio changed, the same lock state at the new N
-     - 2,516 and 2,015 cycles
+   * - bring_up_6_step_up_down, bring_up_12_step_down_up
+     - DVFS steps from 6 to 12 and back, and from 12 to 6 and back: ok with ``good`` and ``clk_en`` high at the return, ``lock`` never falling, no loss of lock, ``clk_en`` falling once before the ratio changes and rising once after it, the phase error within 1 ns from 3 µs after the ratio changed, the same lock state at the new N. The latency is the simulated time from the start of the CTRL write to the return of the call
+     - 6 to 12 and back in 2.13 and 2.46 µs (109 and 125 reference cycles), 12 to 6 and back in 1.80 and 1.80 µs (92 cycles each)
    * - bring_up_9_lost_reference
      - reference stopped in lock and restored 1000 cycles later: ``check`` returns reference recovered with one loss counted, lock again with no search. Reference stopped for good: reference lost after 1 to 1.1 ms, STATUS shows it, and after the return ``check`` recovers
      - recovered in 3,013 cycles, gave up after 50,102
@@ -192,6 +202,8 @@ All cases but ``bring_up_12_step_down`` build ``fostile_logic`` with a search wi
      - base 0x80, outside the map: ``bring_up`` returns bus error after exactly one read, and CTRL is unchanged
      -
 
-``tb/test_driver.py`` builds the library with ``make driver`` and runs every case through the cocotb runner, one test a case, failing when g++, Icarus or the library is missing. It also drives the driver against a scripted bus in Python, with no simulator, to count the polls at each bound, and it checks that the bad-argument and bus-error cases fail on a driver copy with the N check or the read status removed. ``make test`` builds the library first. ``python3 tb/driver_bench.py`` runs the cases alone and prints ``failures`` and ``cases``.
+``tb/test_driver.py`` builds the library with ``make driver`` and runs every case through the cocotb runner, one test a case, failing when g++, Icarus or the library is missing. It also drives the driver against a scripted bus in Python, with no simulator, to count the polls at each bound and the reads of a DVFS step, and it checks that the bad-argument and bus-error cases fail on a driver copy with the N check or the read status removed. ``make test`` builds the library first. ``python3 tb/driver_bench.py`` runs the cases alone and prints ``failures`` and ``cases``, the latency of every DVFS step that ran, and, when both step cases ran, the worst as ``dvfs_latency_us``. A step case that failed or whose steps cannot be read makes it exit with an error. With ``--build`` it compiles ``driver/fostile.c`` into a folder of its own with the flags of ``make driver`` and runs that library.
 
-The figures above come from ``python3 tb/driver_bench.py`` with the RTL and the loop model, which took 3.1 minutes on one core. ``python3 -m pytest tb/test_driver.py`` took 3.7 minutes.
+Sign-off runs the two step cases as the command bench ``driver`` (``signoff/fostile.toml``), with no corners because no corner bears on RTL and the model. The row ``dvfs_latency`` holds ``dvfs_latency_us`` to 3 µs and ``driver_failures`` holds its failed cases to none. The other cases run in the tests.
+
+The figures above come from ``python3 tb/driver_bench.py --build`` with the RTL and the loop model on the working tree of the controller with ``good``, which took 2.8 minutes on one core. ``signoff sim signoff/fostile.toml driver`` gave ``dvfs_latency_us`` = 2.46 in 0.5 minutes.
