@@ -180,7 +180,7 @@ Frequency good and clock enable
 * a word or a ratio is loaded, or the requested N differs from the applied N,
 * the controller takes a request from the register block that carries a new N or a start or search command.
 
-``good`` is cleared at the next ``clk_ref`` edge when one of them holds, when a 16-cycle window ends with a ``div`` count outside 15 to 17, and when a lock window ends bad. It is set at the end of a 16-cycle window whose ``div`` count is 15 to 17 while the integral is in its tracking gear. The output is the registered flag gated by the lost-reference flag, so it falls as soon as the monitor flags a lost reference, as ``lock`` does.
+``good`` is cleared at the next ``clk_ref`` edge when one of them holds, when a 16-cycle window ends with a ``div`` count outside 15 to 17, when a lock window ends bad, and while the running count of the present lock window is off by more than one from the cycles it has run, which a slip leaves behind. It is set at the end of a 16-cycle window whose ``div`` count is 15 to 17 while the integral is in its tracking gear and none of these holds. The running count keeps a slip in the pull-in after the loop is closed from raising ``good`` once and dropping it again when that lock window ends. The output is the registered flag gated by the lost-reference flag, so it falls as soon as the monitor flags a lost reference, as ``lock`` does.
 
 The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 8 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes about 36 cycles after the write is taken, when scaling ends, and the integral reaches its tracking gear 36 to 70 cycles later. In the driver bench ``good`` was seen by the driver 1.8 to 2.5 µs after its write of CTRL, against 10.24 µs at the earliest for a lock after two lock windows.
 
@@ -201,8 +201,8 @@ The tracking gear is entered only after six reversals of the bang-bang decision,
      - rises
    * - search command, start command, search rerun after a loss of lock, calibration failure
      - falls at the edge at which the command is taken or the state changes, and stays low until the loop is closed again
-   * - a 16-cycle window with a slip, or a bad lock window
-     - falls at the window's end, and rises again after a clean window in the tracking gear
+   * - a slip in a 16-cycle window or in the present lock window, or a bad lock window
+     - falls at the window's end, or at once when the lock window's running count shows the slip, and rises again after a clean window in the tracking gear once the lock window with the slip has ended
    * - lost reference
      - falls asynchronously when the monitor sets its flag, 32 ``div`` edges after the reference stopped, and rises again only after a clean window once the flag has cleared and the integral has reached its tracking gear
    * - recentring of the band

@@ -855,12 +855,16 @@ module fostile_logic #(
   logic reversal;
   logic window_end;
   logic bad_window;
+  logic drifted;
 
   assign window_edges = div_count - window_start;
   assign slip = window_edges > 16'(LOCK_WINDOW + 1) || window_edges < 16'(LOCK_WINDOW - 1);
   assign reversal   = primed && early_sync != previous;
   assign window_end = window_timer == 8'(LOCK_WINDOW - 1);
   assign bad_window = window_end && (slip || long_run);
+
+  // the count so far already off by more than one, as a slip leaves it
+  assign drifted = window_edges > 16'(window_timer) + 16'd2 || window_edges < 16'(window_timer);
 
   always_ff @(posedge clk_ref or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -959,7 +963,7 @@ module fostile_logic #(
 
   always_comb begin
     good_next = good_q;
-    if (unsettled || bad_window || (good_end && good_slip)) good_next = 1'b0;
+    if (unsettled || bad_window || drifted || (good_end && good_slip)) good_next = 1'b0;
     else if (good_end && !acquire) good_next = 1'b1;
   end
 

@@ -245,6 +245,8 @@ async def bring_up_9_lost_reference(bench):
     harness.lose_reference()
     waited = await bench.until(lambda: bench.port("ref_lost") == 1, 200, every=4)
     check(waited is not None, "lost reference not flagged")
+    check(bench.port("good") == 0 and bench.port("clk_en") == 0,
+          "good or clk_en high without a reference")
 
     async def restore(cycles):
         await bench.cycles(cycles)
@@ -287,16 +289,25 @@ async def bring_up_11_search(bench):
     await bench.cycles(400)
     before = await bench.apb.read("WORD11")
     rises = []
+    gated = []
 
     async def busy_rises():
         while True:
             await RisingEdge(bench.dut.busy)
             rises.append(bench.harness.cycle)
+            gated.append(bench.port("clk_en") == 0)
+
+    async def enables():
+        while True:
+            await RisingEdge(bench.dut.clk_en)
+            gated.append(bench.port("busy") == 0)
 
     cocotb.start_soon(busy_rises())
+    cocotb.start_soon(enables())
     result, cycles = await driver.call("search", driver.handle)
     expect(result, "ok", "search at N = 11")
     check(len(rises) == 1, "%d searches ran" % len(rises))
+    check(len(gated) == 2 and all(gated), "clk_en high during the search: %r" % gated)
     check(("write", 0x04, 2, False) in driver.transfers, "no search command written")
     await loop_state(bench, 11)
     await bench.cycles(400)
@@ -321,6 +332,7 @@ async def calibration_failure(bench):
     expect(result, "calibration failed", "bring_up with the ring 30 % slow")
     check(bench.port("cal_fail") == 1 and bench.port("busy") == 0, "controller shows no failure")
     check(bench.port("pfd_en") == 0 and bench.port("lock") == 0, "loop closed after a failure")
+    check(bench.port("good") == 0 and bench.port("clk_en") == 0, "good or clk_en after a failure")
     await bench.cycles(400)
     check(await bench.apb.field("STATE", "state") == 7, "sequencer not in the failed state")
     before = len(driver.transfers)
