@@ -182,7 +182,7 @@ Frequency good and clock enable
 
 ``good`` is cleared at the next ``clk_ref`` edge when one of them holds, when a 16-cycle window ends with a ``div`` count outside 15 to 17, when a lock window ends bad, and while the running count of the present lock window is off by more than one from the cycles it has run, which a slip leaves behind. It is set at the end of a 16-cycle window whose ``div`` count is 15 to 17 while the integral is in its tracking gear and none of these holds. The running count keeps a slip in the pull-in after the loop is closed from raising ``good`` once and dropping it again when that lock window ends. The output is the registered flag gated by the lost-reference flag, so it falls as soon as the monitor flags a lost reference, as ``lock`` does.
 
-The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 8 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes about 36 cycles after the write is taken, when scaling ends, and the integral reaches its tracking gear 36 to 70 cycles later. In the driver bench ``good`` was seen by the driver 1.8 to 2.5 µs after its write of CTRL, against 10.24 µs at the earliest for a lock after two lock windows.
+The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 8 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes when scaling ends, about 40 cycles after the write is taken, and ``good`` follows once the integral has reached its tracking gear. In the driver bench (``python3 tb/driver_bench.py``, RTL with the loop model) the driver saw ``good`` 1.80 to 2.46 µs after the start of its CTRL write, against 10.24 µs at the earliest for a lock after two lock windows.
 
 ``clk_en`` is the enable of the glitch-free clock gate on ``clk_out``. It is a flop at ``clk_ref`` that takes the same next value as the flag of ``good``, so it rises and falls at the same ``clk_ref`` edge. Its asynchronous clear is the reset and the lost-reference flag, because ``clk_ref`` stops with the reference. It is a level in the ``clk_ref`` domain, and the gate must take it through its own synchroniser at ``clk_out``.
 
@@ -196,7 +196,7 @@ The tracking gear is entered only after six reversals of the bang-bang decision,
    * - end of the first 16-cycle window in the tracking gear after the loop is closed
      - rises
    * - a CTRL write with a new N taken by the controller
-     - falls at that edge, about 36 cycles before the ratio changes
+     - falls at that edge, about 40 cycles before the ratio changes
    * - end of the first 16-cycle window in the tracking gear after the new ratio and word are loaded
      - rises
    * - search command, start command, search rerun after a loss of lock, calibration failure

@@ -206,4 +206,4 @@ All cases but ``bring_up_10`` build ``fostile_logic`` with a search window of 25
 
 Sign-off runs the two step cases as the command bench ``driver`` (``signoff/fostile.toml``), with no corners because no corner bears on RTL and the model. The row ``dvfs_latency`` holds ``dvfs_latency_us`` to 3 µs and ``driver_failures`` holds its failed cases to none. The other cases run in the tests.
 
-The figures above come from ``python3 tb/driver_bench.py --build`` with the RTL and the loop model on the working tree of the controller with ``good``, which took 2.8 minutes on one core. ``signoff sim signoff/fostile.toml driver`` gave ``dvfs_latency_us`` = 2.46 in 0.5 minutes.
+The figures above come from ``python3 tb/driver_bench.py --build`` with the RTL and the loop model, which took 2.0 minutes on one core, and ``python3 -m pytest tb/test_driver.py`` took 2.5 minutes. ``signoff sim signoff/fostile.toml driver`` gave ``dvfs_latency_us`` = 2.46 in 0.5 minutes.
