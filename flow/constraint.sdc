@@ -40,7 +40,7 @@ set_output_delay {*}$apb_side -max 3.0 $apb_outputs
 set_output_delay {*}$apb_side -min 0.0 $apb_outputs
 
 set analog_outputs [get_ports {band_t[*] fine[*] prop_sel[*] n[*] pfd_en hold holdb word[*] band[*]
-                               lock lol ref_lost cal_fail busy}]
+                               lock good lol ref_lost cal_fail busy clk_en}]
 set_output_delay {*}$ref_side -max 4.0 $analog_outputs
 set_output_delay {*}$ref_side -min 0.0 $analog_outputs
 

@@ -53,10 +53,12 @@ module reset_test;
   logic [ 9:0] whole_word;
   logic [ 3:0] whole_band;
   logic        lock;
+  logic        good;
   logic        lol;
   logic        ref_lost;
   logic        cal_fail;
   logic        busy;
+  logic        clk_en;
   bit          ring = 1'b0;
 
   fostile_logic #(
@@ -87,22 +89,24 @@ module reset_test;
       .word    (whole_word),
       .band    (whole_band),
       .lock,
+      .good,
       .lol,
       .ref_lost,
       .cal_fail,
-      .busy
+      .busy,
+      .clk_en
   );
 
-  logic [87:0] whole_outputs;
-  logic [87:0] whole_unknown = '0;
+  logic [89:0] whole_outputs;
+  logic [89:0] whole_unknown = '0;
 
   assign whole_outputs = {prdata, pready, pslverr, whole_band_t, whole_fine, whole_prop_sel,
                           whole_n, whole_pfd_en, whole_hold, whole_holdb, whole_word, whole_band,
-                          lock, lol, ref_lost, cal_fail, busy};
+                          lock, good, lol, ref_lost, cal_fail, busy, clk_en};
 
   task automatic check();
     for (int i = 0; i < 48; i++) if ($isunknown(outputs[i])) unknown[i] = 1'b1;
-    for (int i = 0; i < 88; i++) if ($isunknown(whole_outputs[i])) whole_unknown[i] = 1'b1;
+    for (int i = 0; i < 90; i++) if ($isunknown(whole_outputs[i])) whole_unknown[i] = 1'b1;
     checks++;
   endtask
 
@@ -176,7 +180,7 @@ module reset_test;
     $display("RESULT unknown_bits %0d checks %0d", $countones(unknown) + $countones(whole_unknown),
              checks);
     for (int i = 0; i < 48; i++) if (unknown[i]) $display("UNKNOWN fostile_ctrl bit %0d", i);
-    for (int i = 0; i < 88; i++) if (whole_unknown[i]) $display("UNKNOWN fostile_logic bit %0d", i);
+    for (int i = 0; i < 90; i++) if (whole_unknown[i]) $display("UNKNOWN fostile_logic bit %0d", i);
     $finish;
   end
 
