@@ -51,6 +51,10 @@ module fostile_logic #(
   localparam int STEP_LIMIT = 900;
   localparam int STEP_FLOOR = 96;
   localparam int MARGIN = 32;
+  localparam int SEEK_FIRST = 16;
+  localparam int SEEK_MAX = 512;
+  localparam int SEEK_GAIN = 4;
+  localparam int SEEK_CLOSE = 2;
   localparam int ENTRIES = 24;
   localparam logic [3:0] N_MIN = 4'd6;
   localparam logic [3:0] N_MAX = 4'd12;
@@ -77,6 +81,9 @@ module fostile_logic #(
     FIND_STEP_NEXT,
     FIND_STEP_REFERENCE,
     FIND_STEP_FINE,
+    FIND_SEEK,
+    FIND_SIZE,
+    FIND_FIT,
     FIND_END
   } search_t;
 
@@ -161,6 +168,31 @@ module fostile_logic #(
   logic        valid_high;
   logic        take_low;
   logic [10:0] span;
+
+  // rerun walk from the live word
+  logic [ 3:0] seek_band;
+  logic [ 9:0] seek_fine;
+  logic [ 3:0] probe_band;
+  logic signed [11:0] probe_fine;
+  logic [ 3:0] answer_band;
+  logic [ 9:0] answer_fine;
+  logic [11:0] seek_step;
+  logic [11:0] expected;
+  logic [11:0] distance;
+  logic [11:0] start_count;
+  logic [11:0] base_count;
+  logic [11:0] probe_count;
+  logic [11:0] remaining;
+  logic [11:0] gained;
+  logic        seek_up;
+  logic        seek_first;
+  logic        bracketed;
+  logic        sized;
+  logic        shrunk;
+  logic        behind;
+  logic        close;
+  logic [10:0] probe_step_up;
+  logic [10:0] probe_step_down;
 
   // word scaling
   logic [ 3:0] scale_from;
@@ -411,6 +443,17 @@ module fostile_logic #(
   assign current_found = take_low ? current(4'(found - 5'd1), fine_low[9:0])
                                   : current(4'(found), fine_high[9:0]);
 
+  // rerun walk
+  assign probe_count     = measure_count > 16'd4095 ? 12'd4095 : measure_count[11:0];
+  assign behind          = seek_up ? !reached : reached;
+  assign remaining       = seek_up ? 12'(goal) - base_count : base_count - 12'(goal);
+  assign gained          = seek_up ? probe_count - start_count : start_count - probe_count;
+  assign close           = remaining <= 12'(SEEK_CLOSE);
+  assign probe_step_up   = probe_band != 4'd15 && step_valid[probe_band] ? {1'b0, step[probe_band]}
+                                                                         : 11'(BAND_UNIT);
+  assign probe_step_down = probe_band != 4'd0 && step_valid[probe_band - 1'b1]
+                           ? {1'b0, step[probe_band - 1'b1]} : 11'(BAND_UNIT);
+
   // word scaling
   assign walk_step_up   = step_valid[walk_band] ? {1'b0, step[walk_band]} : 11'(BAND_UNIT);
   assign walk_step_down = step_valid[walk_band - 1'b1] ? {1'b0, step[walk_band - 1'b1]}
@@ -463,6 +506,22 @@ module fostile_logic #(
       boundary_last  <= '0;
       current_min    <= '1;
       current_max    <= '0;
+      seek_band      <= '0;
+      seek_fine      <= '0;
+      probe_band     <= '0;
+      probe_fine     <= '0;
+      answer_band    <= '0;
+      answer_fine    <= '0;
+      seek_step      <= '0;
+      expected       <= '0;
+      distance       <= '0;
+      start_count    <= '0;
+      base_count     <= '0;
+      seek_up        <= 1'b0;
+      seek_first     <= 1'b0;
+      bracketed      <= 1'b0;
+      sized          <= 1'b0;
+      shrunk         <= 1'b0;
       scale_from     <= N_RESET;
       scale_to       <= N_RESET;
       walk_band      <= '0;
@@ -551,6 +610,8 @@ module fostile_logic #(
               search_phase <= FIND_START;
               search_all   <= !recover;
               search_n     <= recover ? n_applied : N_MIN;
+              probe_band   <= word_band[n_applied - N_MIN];
+              probe_fine   <= {2'b00, word_fine[n_applied - N_MIN]};
               current_min  <= '1;
               current_max  <= '0;
               if (!recover) begin
@@ -573,7 +634,120 @@ module fostile_logic #(
                   goal         <= 16'(SEARCH_WINDOW);
                   band_low     <= 5'd0;
                   band_high    <= 5'd16;
-                  search_phase <= FIND_BAND;
+                  seek_first   <= 1'b1;
+                  bracketed    <= 1'b0;
+                  distance     <= '0;
+                  if (search_all) search_phase <= FIND_BAND;
+                  else            search_phase <= FIND_SEEK;
+                end
+
+                // A rerun walks from the word in force towards the goal and never
+                // bisects the whole range, so the ring stays near the asked frequency.
+                // Each step is sized from the counts gained so far to stop short of the
+                // goal, and only the last steps, within SEEK_CLOSE counts, cross it.
+                FIND_SEEK: begin
+                  if (!measuring) begin
+                    code_band <= probe_band;
+                    code_fine <= probe_fine[9:0];
+                    code_load <= 1'b1;
+                    measuring <= 1'b1;
+                  end else if (measured) begin
+                    measuring    <= 1'b0;
+                    search_phase <= FIND_SIZE;
+                    shrunk       <= 1'b0;
+                    if (reached) begin
+                      answer_band <= probe_band;
+                      answer_fine <= probe_fine[9:0];
+                    end
+                    if (seek_first) begin
+                      seek_first  <= 1'b0;
+                      seek_up     <= !reached;
+                      seek_band   <= probe_band;
+                      seek_fine   <= probe_fine[9:0];
+                      start_count <= probe_count;
+                      base_count  <= probe_count;
+                      seek_step   <= 12'(SEEK_FIRST);
+                      sized       <= 1'b1;
+                    end else if (bracketed || !behind) begin
+                      bracketed <= 1'b1;
+                      if (behind) begin
+                        seek_band <= probe_band;
+                        seek_fine <= probe_fine[9:0];
+                        seek_step <= seek_step - (seek_step >> 1);
+                      end else if (bracketed) begin
+                        seek_step <= seek_step >> 1;
+                      end
+                    end else begin
+                      seek_band  <= probe_band;
+                      seek_fine  <= probe_fine[9:0];
+                      base_count <= probe_count;
+                      distance   <= distance + seek_step;
+                      if (gained[11] || gained < 12'(SEEK_GAIN)) begin
+                        seek_step <= seek_step < 12'(SEEK_MAX / 2) ? seek_step << 1
+                                                                   : 12'(SEEK_MAX);
+                        sized     <= 1'b1;
+                      end else begin
+                        seek_step <= distance + seek_step;
+                        expected  <= gained;
+                        sized     <= 1'b0;
+                      end
+                    end
+                  end
+                end
+
+                // step sized, or the bracket halved
+                FIND_SIZE: begin
+                  if (bracketed) begin
+                    if (seek_step <= 12'd1) begin
+                      code_band    <= answer_band;
+                      code_fine    <= answer_fine;
+                      search_phase <= FIND_END;
+                    end else begin
+                      probe_band   <= seek_band;
+                      probe_fine   <= seek_up ? $signed({2'b00, seek_fine}) + $signed(seek_step >> 1)
+                                              : $signed({2'b00, seek_fine}) - $signed(seek_step >> 1);
+                      search_phase <= FIND_FIT;
+                    end
+                  end else if (!sized && (seek_step > 12'(SEEK_MAX) ||
+                                          (seek_step > 12'd1 && (close ? expected >> 1 > remaining
+                                                                       : expected > remaining)))) begin
+                    seek_step <= seek_step >> 1;
+                    expected  <= expected >> 1;
+                    shrunk    <= 1'b1;
+                  end else if (!sized && !shrunk && seek_step <= 12'(SEEK_MAX / 2) &&
+                               (close ? expected <= remaining : expected << 1 <= remaining)) begin
+                    seek_step <= seek_step << 1;
+                    expected  <= expected << 1;
+                  end else begin
+                    probe_band   <= seek_band;
+                    probe_fine   <= seek_up ? $signed({2'b00, seek_fine}) + $signed(seek_step)
+                                            : $signed({2'b00, seek_fine}) - $signed(seek_step);
+                    search_phase <= FIND_FIT;
+                  end
+                end
+
+                // probe moved into the band that holds it inside the recentring thresholds
+                FIND_FIT: begin
+                  if (probe_band != 4'd15 &&
+                      probe_fine > $signed(12'd512 + 12'(probe_step_up >> 1) + 12'(MARGIN))) begin
+                    probe_band <= probe_band + 1'b1;
+                    probe_fine <= probe_fine - $signed({1'b0, probe_step_up});
+                  end else if (probe_band != 4'd0 &&
+                               probe_fine < $signed(12'd512 - 12'(probe_step_down >> 1) -
+                                                    12'(MARGIN))) begin
+                    probe_band <= probe_band - 1'b1;
+                    probe_fine <= probe_fine + $signed({1'b0, probe_step_down});
+                  end else if (probe_fine < 0) begin
+                    probe_fine <= '0;
+                  end else if (probe_fine > 12'sd1023) begin
+                    probe_fine <= 12'sd1023;
+                  end else if (!bracketed && probe_band == seek_band &&
+                               probe_fine[9:0] == seek_fine) begin
+                    cal_fail_q   <= 1'b1;
+                    search_phase <= FIND_END;
+                  end else begin
+                    search_phase <= FIND_SEEK;
+                  end
                 end
 
                 // lowest band reaching the goal at code 512
@@ -645,23 +819,19 @@ module fostile_logic #(
                 FIND_DECIDE: begin
                   if (!valid_low && !valid_high) begin
                     cal_fail_q <= 1'b1;
-                  end else if (search_all) begin
+                  end else begin
                     word_band[search_n - N_MIN]  <= take_low ? 4'(found - 5'd1) : 4'(found);
                     word_fine[search_n - N_MIN]  <= take_low ? fine_low[9:0] : fine_high[9:0];
                     word_valid[search_n - N_MIN] <= 1'b1;
                     if (current_found < current_min) current_min <= current_found;
                     if (current_found > current_max) current_max <= current_found;
                   end
-                  if (valid_low && valid_high && search_all) begin
+                  if (valid_low && valid_high) begin
                     if (span > 11'(STEP_LIMIT)) cal_fail_q <= 1'b1;
                     step[found - 5'd1]       <= span[9:0];
                     step_valid[found - 5'd1] <= 1'b1;
                   end
-                  if (!search_all) begin
-                    search_phase <= FIND_END;
-                    code_band    <= take_low ? 4'(found - 5'd1) : 4'(found);
-                    code_fine    <= take_low ? fine_low[9:0] : fine_high[9:0];
-                  end else if (search_n == N_MAX) begin
+                  if (search_n == N_MAX) begin
                     search_phase <= FIND_REACH;
                   end else begin
                     search_n     <= search_n + 1'b1;
@@ -754,6 +924,8 @@ module fostile_logic #(
               search_phase <= FIND_START;
               search_all   <= 1'b0;
               search_n     <= n_applied;
+              probe_band   <= band_q;
+              probe_fine   <= {2'b00, word};
               pfd_request  <= 1'b0;
               busy         <= 1'b1;
             end else if (n_request != n_applied && word_valid[n_request - N_MIN] &&
