@@ -29,3 +29,62 @@ Met since attempt 4. With the first acquisition gear the row held at the tempera
      - met: largest phase error from 3 µs after every step 0.354 ns at typical, 0.282 ns at slow and 0.408 ns at fast
 
 The per-N factor of attempt 3 would bring the loaded word within about 1 %. That is an estimate and was not built, because attempt 4 meets the row with the simpler scaling.
+
+word_scaling
+------------
+
+Met in the model since attempt 4 (loaded word within 1 % of the new target). The figure is the frequency of the word that an N step loads, against the new N times 50 MHz, computed in the model from the ring and DAC curves that ``measure_all`` wrote at each corner. The band search and its steps S are taken as the logic finds them at the search temperature, the live word is the word of the present N at the step temperature, and the scaling follows the logic's arithmetic. The parameter files come from ``signoff sim signoff/fostile.toml model --corner NAME`` at each sign-off corner on the circuits of commit 7cadefe (ring core extracted, other blocks schematic), stopped once the file was written. The script that makes the computation is not part of the project. The columns give the search temperature, the step temperature and the step, and the last column the worst of every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Rule
+     - Corner
+     - -40 to 125 °C, 12 to 6
+     - -40 to 125 °C, 6 to 12
+     - 125 to -40 °C, 12 to 6
+     - 125 to -40 °C, 6 to 12
+     - Worst
+   * - 1
+     - ratio of DAC currents, base 2168 LSB (the logic before)
+     - typical, slow, fast
+     - 7.40, 6.82, 8.33 %
+     - -6.07, -5.78, -6.83 %
+     - -7.67, -7.05, -8.64 %
+     - 7.17, 6.76, 8.18 %
+     - 7.67, 7.05, 8.64 %
+   * - 2
+     - ratio of currents each offset by 13,000 LSB, which fits a drift linear in current
+     - typical, slow, fast
+     - 0.08, -0.27, 0.86 %
+     - -0.03, 0.14, -0.35 %
+     - -0.05, 0.28, -0.79 %
+     - 0.03, -0.14, 0.38 %
+     - 1.58, 1.34, 1.48 %
+   * - 3
+     - fixed weight for each N, the mean of the three corners' drift from -40 to 125 °C over that of N = 12
+     - typical, slow, fast
+     - -0.18, -1.26, 1.26 %
+     - 0.09, 0.57, -0.53 %
+     - 0.19, 1.14, -1.14 %
+     - -0.08, -0.56, 0.55 %
+     - 0.37, 1.26, 1.27 %
+   * - 4
+     - weight for each N linear in the stored current of N = 12, with the logic's integer arithmetic and the netlist's DAC law (base 1796 to 1812 LSB)
+     - typical, slow, fast
+     - 0.06, 0.42, 0.42 %
+     - 0.00, -0.19, -0.15 %
+     - 0.48, 0.36, 0.03 %
+     - -0.23, -0.19, -0.01 %
+     - 0.48, 0.42, 0.42 %
+   * - 4
+     - the same with the base of 2168 LSB that ``fostile_logic`` still holds
+     - typical, slow, fast
+     - 0.27, 0.66, 0.63 %
+     - -0.10, -0.32, -0.23 %
+     - 0.29, 0.16, -0.15 %
+     - -0.14, -0.08, 0.08 %
+     - 0.53, 0.66, 0.63 %
+
+Attempt 2 fails between the ends, at steps such as 9 to 6, because the drift of the word is not linear in its current. Attempt 3 meets the row at each corner with that corner's own weights (within 0.23 %), but the weight of N = 6 is 0.710 at slow, 0.753 at typical and 0.821 at fast, and one table misses the outer corners by 1.3 %. The drift as a share of the word's own current is much the same at every corner (20 to 21 % at N = 6, 10 to 11 % at N = 12), so the weight follows the ring's speed, and the stored current of N = 12 (7,250, 9,090 and 11,280 LSB at -40 °C from fast to slow) shows the speed. Attempt 4 takes each weight as a straight line in that current. The search temperature moves the current by about 10 %, which leaves up to 0.025 in a weight, and that sets the 0.4 to 0.5 % left. Attempt 4 is built.

@@ -104,7 +104,7 @@ After reset the ring is held and the sequencer counts 512 reference cycles (10.2
      - 3
      - 0
      - 0
-     - every word is found, or the reference is lost (back to release)
+     - every word is found (the rerun's one word), or the reference is lost (back to release)
    * - close
      - 4
      - 0
@@ -126,7 +126,7 @@ After reset the ring is held and the sequencer counts 512 reference cycles (10.2
      - 0
      - a start or search command
 
-The watchdog reapplies ``hold`` whenever 64 reference cycles pass without a ``div`` edge while the ring is released. The sequencer then starts again from the bias state. When the stored words are valid it reruns the search for the current N only, otherwise the search for every N. STATE counts these events.
+The watchdog reapplies ``hold`` whenever 64 reference cycles pass without a ``div`` edge while the ring is released. The sequencer then starts again from the bias state. When the stored words are valid it reruns the search for the current N only, starting from its stored word, otherwise the search for every N. STATE counts these events.
 
 Band search
 -----------
@@ -141,16 +141,59 @@ Once every N has a word, the search measures S for every other boundary that the
 
 Calibration fails, ``cal_fail`` is set and the loop stays open, when no band reaches an N or when a band step exceeds 900 codes. The search still finishes every N, so WORD and STEP show what was found.
 
+Search rerun
+------------
+
+A rerun finds the word of the present N again without leaving its neighbourhood. It follows four bad lock windows in a row, and a watchdog event or a lost reference once calibration has finished. A search command still runs the full search above. The loop is opened with the integral held, and the rerun walks from the word in force, or from the stored word of the present N after a watchdog event or a lost reference. Every probe is a measurement as in the band search, 32 cycles of settling and a window of 1024 cycles.
+
+The first probe, at the start word, gives the direction, and the second is 16 codes further on. From then on each step is sized from the counts gained since the start. The codes walked so far are halved or doubled until the expected gain is the largest that stays short of the goal, or, once the goal is within 2 counts, the smallest that reaches it. A walk that has gained fewer than 4 counts doubles its step instead. Steps are at most 512 codes. A probe outside the recentring thresholds is moved to the next band by the measured step S, so the walk crosses bands as recentring does. The ring therefore approaches the goal from its own side, and only the last step of the walk crosses it, by about the error of one count.
+
+The step that crosses brackets the goal, and the bracket is halved down to one code. The rerun ends at the lowest word found to reach the goal, which is loaded when the loop closes. When the walk reaches code 0 of band 0 or code 1023 of band 15 short of the goal, ``cal_fail`` is set. The stored words and steps are not changed.
+
+In the logic bench's ``rerun_walk`` case (``signoff sim signoff/fostile.toml logic``, RTL with the bench's made-up loop), a 60 K fall of the die temperature in lock at N = 6 left the word 5.87 % slow. The rerun took 12,736 cycles (12 probes), and the ring never ran faster than 99.98 % of the target. The full search that a rerun ran before started at band 8, code 512, near 1.95 times the target at N = 6.
+
 N steps and word scaling
 ------------------------
 
-A write of N in CTRL while the loop runs starts an N step. The stored word of the new N was found at the temperature of band search, and the DAC current of a fixed word has drifted with the bias since then. The live word has drifted in proportion, so the new word is scaled by the ratio of the live word's DAC current to that of the stored word of the present N. Currents are counted in fine LSB, I = 2168 + 768 · band + fine, where 2168 is the base current of 271 DAC fingers against 96 for a band unit of 768 LSB.
+A write of N in CTRL while the loop runs starts an N step. The stored word of the new N was found at the temperature of band search, and the word that holds each N has moved with temperature since then. The live word shows how far the present N has moved. The other N move by different amounts, because the ring's f-I curve does not move by one current ratio over its range. In the model's measured curves the word of N = 6 moves by 0.71 to 0.82 of the current that the word of N = 12 moves by from -40 to 125 °C, and that share stays nearly the same at every temperature in between. The move seen at the present N is therefore scaled by a weight for each N to give the move of the new N.
 
-The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the new N's stored current and divided by the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
+The weights are smaller in a slow ring, which needs more current for each N, so each weight is a straight line in the stored current of N = 12. In 1/1024 of the weight of N = 12 it is W + s · (I12 - 9000) / 65536, with I12 in fine LSB (``drift_weight`` in ``rtl/fostile_logic.sv``). The lines are fitted on the measured curves of the three sign-off corners, and must be fitted again when the ring or the DAC's LSB changes.
 
-At one temperature the scaled word is only as good as the two stored words, about 0.2 % of frequency at worst. After a large temperature change since band search it can be up to about 8 % off, because the ring's f-I curve does not move by one ratio over the range of currents. The acquisition gear, 8 codes a cycle at N = 12 and 4 at N = 6, removes that within 2.5 µs.
+.. list-table::
+   :header-rows: 1
 
-A search rerun after a loss of lock changes only the live word. The stored words and their band steps stay the set found together, so the scaling ratio still compares like with like.
+   * - N
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+   * - W
+     - 773
+     - 849
+     - 917
+     - 967
+     - 999
+     - 1025
+     - 1024
+   * - s
+     - -1836
+     - -1772
+     - -1725
+     - -1527
+     - -1087
+     - -717
+     - 0
+
+Currents are counted in fine LSB, I = 2168 + 768 · band + fine, where 2168 is the base current of 271 DAC fingers against 96 for a band unit of 768 LSB. The band search uses them to find the boundaries within reach of drift, and the scaling uses them for I12.
+
+The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the weight of the new N and divided by the weight of the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
+
+On the model's measured curves the loaded word lies within 0.48 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped anywhere from -40 to 125 °C, and within 0.66 % with the base of 2168 LSB (``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.73 % and -0.46 % off at 125 °C after band search at -40 °C, and +0.31 % and -0.21 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``). The acquisition gear removes what is left within a few hundred nanoseconds.
+
+A search rerun after a loss of lock changes only the live word. The stored words and their band steps stay the set found together, so the drift is still measured from one temperature.
 
 Recentring
 ----------
@@ -206,7 +249,7 @@ The package ``integral_pkg`` (``rtl/integral_pkg.sv``) holds the integral path's
      - 30208
      - 32768
 
-At N = 12 the tracking step is 1/64 of a code, about 1.25 kHz a cycle at 600 MHz. The acquisition step is 8 codes a cycle there and 4 at N = 6. It is sized for the error of a scaled word after an N step. The ring's f-I curve moves with temperature by different amounts at low and high current, so a word stored at band search and scaled by one current ratio can be up to about 8 % of frequency off after the whole temperature range (the model at every corner). That is about 600 codes at N = 12, which 8 codes a cycle remove in 1.5 µs. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring.
+At N = 12 the tracking step is 1/64 of a code, about 1.25 kHz a cycle at 600 MHz. The acquisition step is 8 codes a cycle there and 4 at N = 6. It was sized for the error of a word scaled by one current ratio after an N step, up to about 8 % of frequency after the whole temperature range (the model at every corner), or about 600 codes at N = 12, which 8 codes a cycle remove in 1.5 µs. The drift weights now keep the loaded word within 0.5 % in the model. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring.
 
 The integral starts in the acquisition gear after reset, after every ratio change (also while lock is flagged) and whenever the PFD is disabled or the ring is held. It changes to the tracking gear on the sixth reversal of the synchronised decision, and a run of more than 32 equal decisions clears the count. At the change the accumulator takes the midpoint of its values at the last two reversals. The integral holds while ``pfd_en`` is low or ``hold`` is high. A recentring offset moves the stored midpoint with the accumulator.
 
@@ -235,7 +278,7 @@ Verification
      - ``python3 tb/logic_bench.py``
      - ``fostile_logic`` under cocotb, closed around the loop model's harness (``model/harness.py``), and the reset test. It prints ``failures``, ``cases`` and ``reset_unknown_outputs``, and fails when a simulation cannot run.
 
-The logic bench runs the model with parameters of its own (``tests/cases/logic_params.py``): a power-law ring and a DAC with the real DAC's base of 2168 LSB and band of 768 LSB, whose currents rise by 0.25 %/K while the ring at a fixed current slows by 0.1 %/K. Each case starts from reset unless it says otherwise.
+The logic bench runs the model with parameters of its own (``tests/cases/logic_params.py``): a power-law ring and a DAC with the real DAC's base of 2168 LSB and band of 768 LSB, whose currents rise by 0.25 %/K. The cases keep that ring at 27 °C and move it with temperature as the drift weights say (``drifting_ring`` in ``tb/logic_cases.py``). Its curve at another temperature draws the current of a DAC word moved by 1500 LSB from -40 to 125 °C at N = 12, and by the controller's weight of that at the other N. The weights are read from the RTL and taken at the bench's N = 12 word of 41 °C, the middle of the range, so that a band search at either end misreads the ring's speed by the same amount. Each case starts from reset unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +293,12 @@ The logic bench runs the model with parameters of its own (``tests/cases/logic_p
      - N from 12 to 6 and back: the loaded word within 2 MHz, the phase error within 1 ns from 3 µs on, no loss of lock, lock again
    * - lock_loss_rerun
      - a 60 K jump of the die temperature: loss of lock flagged, the search rerun for the current N, lock again, the stored words unchanged, then a step to N = 6 with the word within 2 MHz
+   * - rerun_walk
+     - at N = 6, a 60 K fall of the die temperature: loss of lock, a rerun that never runs the ring above the target by more than the start word did or by more than 1.2 MHz, with its highest frequency in percent of the target, then lock again
+   * - steps_after_warming
+     - band search at -40 °C, a ramp to 125 °C at 25 °C/ms, then N from 12 to 6 and back: each loaded word within 1 % of its target, the phase error within 1 ns from 3 µs on, no loss of lock
+   * - steps_after_cooling
+     - the same from 125 °C to -40 °C
    * - temperature_ramp
      - 27 to -40 to 125 °C at 25 °C/ms, five times the specification's rate: recentring, no loss of lock, lock held, the phase error within 1 ns, then a step to N = 6 at 125 °C, 98 K from band search, with the word within 2 MHz
    * - lost_reference

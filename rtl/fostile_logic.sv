@@ -55,6 +55,7 @@ module fostile_logic #(
   localparam int SEEK_MAX = 512;
   localparam int SEEK_GAIN = 4;
   localparam int SEEK_CLOSE = 2;
+  localparam int DRIFT_CENTRE = 9000;
   localparam int ENTRIES = 24;
   localparam logic [3:0] N_MIN = 4'd6;
   localparam logic [3:0] N_MAX = 4'd12;
@@ -191,6 +192,10 @@ module fostile_logic #(
   logic        shrunk;
   logic        behind;
   logic        close;
+  logic        too_far;
+  logic        too_near;
+  logic [11:0] seek_span;
+  logic signed [11:0] probe_next;
   logic [10:0] probe_step_up;
   logic [10:0] probe_step_down;
 
@@ -207,9 +212,8 @@ module fostile_logic #(
   logic [11:0] quotient;
   logic signed [13:0] fitted;
   logic [ 3:0] fit_band;
-  logic [14:0] current_from;
-  logic [14:0] current_to;
   logic signed [15:0] delta;
+  logic signed [15:0] slow_ring;
   logic [14:0] magnitude;
   logic [15:0] trial;
   logic [10:0] fit_step_up;
@@ -449,10 +453,37 @@ module fostile_logic #(
   assign remaining       = seek_up ? 12'(goal) - base_count : base_count - 12'(goal);
   assign gained          = seek_up ? probe_count - start_count : start_count - probe_count;
   assign close           = remaining <= 12'(SEEK_CLOSE);
+  assign too_far         = seek_step > 12'd1 && (close ? expected >> 1 > remaining
+                                                       : expected > remaining);
+  assign too_near        = close ? expected <= remaining : expected << 1 <= remaining;
+  assign seek_span       = bracketed ? seek_step >> 1 : seek_step;
+  assign probe_next      = seek_up ? $signed({2'b00, seek_fine}) + $signed(seek_span)
+                                   : $signed({2'b00, seek_fine}) - $signed(seek_span);
   assign probe_step_up   = probe_band != 4'd15 && step_valid[probe_band] ? {1'b0, step[probe_band]}
                                                                          : 11'(BAND_UNIT);
   assign probe_step_down = probe_band != 4'd0 && step_valid[probe_band - 1'b1]
                            ? {1'b0, step[probe_band - 1'b1]} : 11'(BAND_UNIT);
+
+  // The word of each N moves with temperature by its own share of the move at N = 12,
+  // which the ring sets. The share is smaller in a slow ring, so it is taken at the stored
+  // current of N = 12: a weight in 1/1024 is WEIGHT + SLOPE * (I12 - DRIFT_CENTRE) / 65536,
+  // fitted on the model's measured curves at the three corners.
+  function automatic logic [10:0] drift_weight(logic [3:0] ratio, logic signed [15:0] slow);
+    logic signed [11:0] weight;
+    logic signed [11:0] slope;
+    logic signed [27:0] product;
+    case (ratio)
+      4'd6:    begin weight = 12'sd773;  slope = -12'sd1836; end
+      4'd7:    begin weight = 12'sd849;  slope = -12'sd1772; end
+      4'd8:    begin weight = 12'sd917;  slope = -12'sd1725; end
+      4'd9:    begin weight = 12'sd967;  slope = -12'sd1527; end
+      4'd10:   begin weight = 12'sd999;  slope = -12'sd1087; end
+      4'd11:   begin weight = 12'sd1025; slope = -12'sd717;  end
+      default: begin weight = 12'sd1024; slope = 12'sd0;     end
+    endcase
+    product = 28'(slope) * 28'(slow);
+    return 11'(weight + 12'(product >>> 16));
+  endfunction
 
   // word scaling
   assign walk_step_up   = step_valid[walk_band] ? {1'b0, step[walk_band]} : 11'(BAND_UNIT);
@@ -461,8 +492,8 @@ module fostile_logic #(
   assign fit_step_up    = step_valid[fit_band] ? {1'b0, step[fit_band]} : 11'(BAND_UNIT);
   assign fit_step_down  = step_valid[fit_band - 1'b1] ? {1'b0, step[fit_band - 1'b1]}
                                                       : 11'(BAND_UNIT);
-  assign current_from   = current(word_band[scale_from - N_MIN], word_fine[scale_from - N_MIN]);
-  assign current_to     = current(word_band[scale_to - N_MIN], word_fine[scale_to - N_MIN]);
+  assign slow_ring      = $signed({1'b0, current(word_band[N_MAX - N_MIN],
+                                                 word_fine[N_MAX - N_MIN])}) - 16'(DRIFT_CENTRE);
   assign delta          = walked - $signed({6'd0, word_fine[scale_from - N_MIN]});
   assign magnitude      = delta < 0 ? 15'(-delta) : 15'(delta);
   assign trial          = {remainder, dividend[29]} - {1'b0, divisor};
@@ -704,24 +735,19 @@ module fostile_logic #(
                       search_phase <= FIND_END;
                     end else begin
                       probe_band   <= seek_band;
-                      probe_fine   <= seek_up ? $signed({2'b00, seek_fine}) + $signed(seek_step >> 1)
-                                              : $signed({2'b00, seek_fine}) - $signed(seek_step >> 1);
+                      probe_fine   <= probe_next;
                       search_phase <= FIND_FIT;
                     end
-                  end else if (!sized && (seek_step > 12'(SEEK_MAX) ||
-                                          (seek_step > 12'd1 && (close ? expected >> 1 > remaining
-                                                                       : expected > remaining)))) begin
+                  end else if (!sized && (seek_step > 12'(SEEK_MAX) || too_far)) begin
                     seek_step <= seek_step >> 1;
                     expected  <= expected >> 1;
                     shrunk    <= 1'b1;
-                  end else if (!sized && !shrunk && seek_step <= 12'(SEEK_MAX / 2) &&
-                               (close ? expected <= remaining : expected << 1 <= remaining)) begin
+                  end else if (!sized && !shrunk && seek_step <= 12'(SEEK_MAX / 2) && too_near) begin
                     seek_step <= seek_step << 1;
                     expected  <= expected << 1;
                   end else begin
                     probe_band   <= seek_band;
-                    probe_fine   <= seek_up ? $signed({2'b00, seek_fine}) + $signed(seek_step)
-                                            : $signed({2'b00, seek_fine}) - $signed(seek_step);
+                    probe_fine   <= probe_next;
                     search_phase <= FIND_FIT;
                   end
                 end
@@ -951,8 +977,8 @@ module fostile_logic #(
                   walk_band <= walk_band + 1'b1;
                 end else begin
                   negative     <= delta < 0;
-                  dividend     <= 30'(magnitude) * 30'(current_to);
-                  divisor      <= current_from;
+                  dividend     <= 30'(magnitude) * 30'(drift_weight(scale_to, slow_ring));
+                  divisor      <= 15'(drift_weight(scale_from, slow_ring));
                   remainder    <= '0;
                   divide_count <= '0;
                   scale_phase  <= SCALE_DIVIDE;

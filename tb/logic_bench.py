@@ -18,8 +18,9 @@ import reset_test  # noqa: E402
 ROOT = icarus.ROOT
 CASE_MODULE = "logic_cases"
 CASES = ["register_block", "cold_start", "n_steps", "lock_loss_rerun", "rerun_walk",
-         "temperature_ramp", "lost_reference", "power_up_without_reference",
-         "calibration_out_of_range", "calibration_wide_step", "reset_mid_run", "watchdog"]
+         "steps_after_warming", "steps_after_cooling", "temperature_ramp", "lost_reference",
+         "power_up_without_reference", "calibration_out_of_range", "calibration_wide_step",
+         "reset_mid_run", "watchdog"]
 
 
 def run_cases(rtl_folder=icarus.RTL, names=None, work=None, module=CASE_MODULE, cases=CASES,

@@ -5,8 +5,11 @@ import json
 import math
 import os
 import pathlib
+import re
 import sys
 import traceback
+
+import numpy as np
 
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
@@ -30,6 +33,10 @@ STEP_TOLERANCE = 24
 MARGIN = 32
 RAMP_RATE = 25e3
 MIRROR_CYCLES = 400
+STEP_SHARE = 0.01
+RATIOS = range(6, 13)
+
+DRIFT_CODES = -1500.0
 
 
 class CaseFailure(AssertionError):
@@ -45,8 +52,67 @@ def bench_params(**changes):
     import logic_params
     from model.params import validate
     params = logic_params.params(**changes)
+    params["ring"]["curves"] = drifting_ring(params, logic_params)
     validate(params)
     return params
+
+
+def drift_weights(current_12, path=HERE.parent / "rtl" / "fostile_logic.sv"):
+    """The controller's drift weight of each N at a stored N = 12 current, read from its RTL."""
+    text = pathlib.Path(path).read_text()
+    centre = re.search(r"localparam int DRIFT_CENTRE = (\d+);", text)
+    rows = re.findall(r"(4'd(\d+)|default):\s*begin weight = 12'sd(\d+);\s*slope = (-?)12'sd(\d+);",
+                      text)
+    table = {}
+    for _, ratio, weight, sign, slope in rows:
+        table[int(ratio) if ratio else 12] = (int(weight), int(sign + slope))
+    if centre is None or sorted(table) != list(RATIOS):
+        raise ValueError("no drift weight table in %s" % path)
+    slow = int(round(current_12)) - int(centre.group(1))
+    return {n: weight + ((slope * slow) >> 16) for n, (weight, slope) in table.items()}
+
+
+def drifting_ring(params, made_up):
+    """Ring curves whose word for each N moves with temperature as the measured rings' do.
+
+    The curve at 27 degC is kept. At another temperature each point draws the current
+    that the DAC gives at the word of 27 degC moved by DRIFT_CODES times the controller's
+    weight of the N at that frequency and the share of -40 to 125 degC.
+    """
+    rings = {curve["temp"]: curve for curve in params["ring"]["curves"]}
+    dacs = {curve["temp"]: curve for curve in params["dac"]["curves"]}
+    room = rings[27.0]
+
+    def voltage(current):
+        return made_up.V_THRESHOLD + math.sqrt(current / made_up.BETA)
+
+    # words in LSB, with the part of the DAC current that its output conductance takes
+    def word(current, dac):
+        return (current + dac["gout"] * (voltage(current) - dac["v_at"])) / dac["i_lsb"]
+
+    def current_of(target, dac):
+        current = target * dac["i_lsb"]
+        for _ in range(8):
+            current = target * dac["i_lsb"] - dac["gout"] * (voltage(current) - dac["v_at"])
+        return current
+
+    room_words = [word(i, dacs[27.0]) for i in room["i"]]
+    log_f = [math.log(f) for f in room["f"]]
+    words = [float(np.interp(math.log(n * F_REF), log_f, room_words)) for n in RATIOS]
+
+    # The controller reads the ring's speed from the N = 12 word of band search, which moves
+    # with the search temperature, so the weights are taken at mid-range and a search at
+    # either end misreads them alike.
+    weights = drift_weights(words[-1] + DRIFT_CODES * ((-40.0 + 125.0) / 2 - 27.0) / 165.0)
+    weights = [weights[n] / weights[12] for n in RATIOS]
+    curves = []
+    for temp in sorted(rings):
+        share = (temp - 27.0) / 165.0
+        currents = [current_of(w + share * DRIFT_CODES * float(np.interp(w, words, weights)),
+                               dacs[temp]) for w in room_words]
+        curves.append({"temp": temp, "i": currents, "f": list(room["f"]),
+                       "v": [voltage(i) for i in currents]})
+    return curves
 
 
 class StuckRing(LoopHarness):
@@ -322,6 +388,40 @@ async def rerun_walk(bench):
           % ((highest - target) / 1e6, note))
     await bench.locked()
     return note
+
+
+async def steps_across(bench, search_temp, step_temp):
+    """Band search at one temperature end, a ramp to the other, N steps there within 1 %."""
+    await bench.power_up(bench_params(), temp=search_temp)
+    await bench.calibrated()
+    check(bench.port("cal_fail") == 0, "calibration failed")
+    await bench.locked()
+    harness = bench.harness
+    rises = harness.lol_rises
+    duration = bench.profile.ramp(harness.time, step_temp, RAMP_RATE)
+    await bench.cycles(int(duration / PERIOD) + 200)
+    check(harness.lol_rises == rises, "loss of lock during the ramp")
+    notes = []
+    for ratio in (6, 12):
+        offset, worst, rises = await bench.n_step(ratio)
+        share = offset / (ratio * F_REF)
+        notes.append("to %d: word %+.2f %%, error from 3 us %.0f ps" % (ratio, 100 * share,
+                                                                       worst * 1e12))
+        check(abs(share) <= STEP_SHARE, "word loaded %.2f %% off at the step to %d, %s"
+              % (100 * share, ratio, "; ".join(notes)))
+        check(worst <= 1e-9, "phase error %.0f ps after 3 us at N = %d" % (worst * 1e12, ratio))
+        check(not rises, "loss of lock at the step to %d" % ratio)
+    return "; ".join(notes)
+
+
+@bench_case
+async def steps_after_warming(bench):
+    return await steps_across(bench, -40.0, 125.0)
+
+
+@bench_case
+async def steps_after_cooling(bench):
+    return await steps_across(bench, 125.0, -40.0)
 
 
 @bench_case

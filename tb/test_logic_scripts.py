@@ -193,11 +193,46 @@ def test_unknown_case_name_fails():
 
 def test_ramp_case_catches_unscaled_word(tmp_path):
     folder = patched_rtl(tmp_path, "fostile_logic.sv",
-                         "dividend     <= 30'(magnitude) * 30'(current_to);",
+                         "dividend     <= 30'(magnitude) * 30'(drift_weight(scale_to, slow_ring));",
                          "dividend     <= '0;")
     results = logic_bench.run_cases(folder, names=["temperature_ramp"])
     assert [entry["passed"] for entry in results] == [False]
     assert "98 K from band search" in results[0]["note"]
+
+
+def test_step_case_catches_swapped_weights(tmp_path):
+    folder = patched_rtl(tmp_path, "fostile_logic.sv",
+                         "30'(drift_weight(scale_to, slow_ring));\n"
+                         "                  divisor      <= 15'(drift_weight(scale_from, slow_ring));",
+                         "30'(drift_weight(scale_from, slow_ring));\n"
+                         "                  divisor      <= 15'(drift_weight(scale_to, slow_ring));")
+    results = logic_bench.run_cases(folder, names=["steps_after_warming"])
+    assert [entry["passed"] for entry in results] == [False]
+    assert "off at the step to 6" in results[0]["note"]
+
+
+def test_rerun_case_catches_full_bisection(tmp_path):
+    folder = patched_rtl(tmp_path, "fostile_logic.sv",
+                         "if (search_all) search_phase <= FIND_BAND;",
+                         "if (1'b1) search_phase <= FIND_BAND;")
+    results = logic_bench.run_cases(folder, names=["rerun_walk"])
+    assert [entry["passed"] for entry in results] == [False]
+    assert "above the target in the rerun" in results[0]["note"]
+
+
+def test_drift_weights_read_from_the_rtl(tmp_path):
+    import logic_cases
+    weights = logic_cases.drift_weights(9000)
+    assert weights == {6: 773, 7: 849, 8: 917, 9: 967, 10: 999, 11: 1025, 12: 1024}
+    slow = logic_cases.drift_weights(9000 + 65536 // 64)
+    assert slow[6] == 773 - 29 and slow[11] == 1025 - 12 and slow[12] == 1024
+    text = (icarus.RTL / "fostile_logic.sv").read_text()
+    garbled = tmp_path / "fostile_logic.sv"
+    garbled.write_text(text.replace("4'd9:    begin weight", "4'd9:    begin wait"))
+    with pytest.raises(ValueError):
+        logic_cases.drift_weights(9000, garbled)
+    with pytest.raises(OSError):
+        logic_cases.drift_weights(9000, tmp_path / "missing.sv")
 
 
 def test_merged_results_in_case_order():
