@@ -78,8 +78,8 @@ Met in the model since attempt 4 (loaded word within 1 % of the new target). The
      - 0.48, 0.36, 0.03 %
      - -0.23, -0.19, -0.01 %
      - 0.48, 0.42, 0.42 %
-   * - 4
-     - the same with the base of 2168 LSB that ``fostile_logic`` still holds
+   * - 4, base 2168 LSB
+     - attempt 4 with the base of 2168 LSB that ``fostile_logic`` still holds
      - typical, slow, fast
      - 0.27, 0.66, 0.63 %
      - -0.10, -0.32, -0.23 %
@@ -87,4 +87,4 @@ Met in the model since attempt 4 (loaded word within 1 % of the new target). The
      - -0.14, -0.08, 0.08 %
      - 0.53, 0.66, 0.63 %
 
-Attempt 2 fails between the ends, at steps such as 9 to 6, because the drift of the word is not linear in its current. Attempt 3 meets the row at each corner with that corner's own weights (within 0.23 %), but the weight of N = 6 is 0.710 at slow, 0.753 at typical and 0.821 at fast, and one table misses the outer corners by 1.3 %. The drift as a share of the word's own current is much the same at every corner (20 to 21 % at N = 6, 10 to 11 % at N = 12), so the weight follows the ring's speed, and the stored current of N = 12 (7,250, 9,090 and 11,280 LSB at -40 °C from fast to slow) shows the speed. Attempt 4 takes each weight as a straight line in that current. The search temperature moves the current by about 10 %, which leaves up to 0.025 in a weight, and that sets the 0.4 to 0.5 % left. Attempt 4 is built.
+Attempt 2 fails between the ends, at steps such as 9 to 6, because the drift of the word is not linear in its current. Attempt 3 meets the row at each corner with that corner's own weights (within 0.23 %), but the weight of N = 6 is 0.710 at slow, 0.753 at typical and 0.821 at fast, and one table misses the outer corners by 1.3 %. The weights fall as the ring gets slower, and the stored current of N = 12 shows the ring's speed (7,250, 9,090 and 11,280 LSB at -40 °C from fast to slow). Attempt 4 takes each weight as a straight line in that current. The search temperature moves the current by about 10 %, which leaves up to 0.025 in a weight, and that sets the 0.4 to 0.5 % left. Attempt 4 is built.

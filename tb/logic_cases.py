@@ -372,20 +372,21 @@ async def rerun_walk(bench):
     bench.profile.start -= 60.0
     waited = await bench.until(lambda: bench.port("lol") == 1, 40_000)
     check(waited is not None, "no loss of lock after a 60 K fall")
-    rerun = await bench.until(lambda: bench.port("busy") == 1, 2_000, every=8)
+    rerun = await bench.until(lambda: bench.port("busy") == 1, 2_000, every=1)
     check(rerun is not None, "no search rerun after loss of lock")
     first = harness.cycle
     searched = await bench.until(lambda: bench.port("busy") == 0, 60_000, every=8)
-    check(searched is not None, "rerun not finished within 60000 cycles")
     target = 6 * F_REF
     codes = set(harness.words[first:harness.cycle - 8])
-    start = bench.frequency(harness.words[first] >> 10, harness.words[first] & 1023)
+    live = harness.words[first - 1]
+    start = bench.frequency(live >> 10, live & 1023)
     highest = max(bench.frequency(code >> 10, code & 1023) for code in codes)
     own = max(start - target, WORD_TOLERANCE_HZ)
-    note = "start %+.2f %%, highest %.2f %% of the target, %d cycles" % (
+    note = "start %+.2f %%, highest %.2f %% of the target, %s cycles" % (
         100 * (start / target - 1), 100 * highest / target, searched)
     check(highest - target <= own, "frequency %.2f MHz above the target in the rerun, %s"
           % ((highest - target) / 1e6, note))
+    check(searched is not None, "rerun not finished within 60000 cycles")
     await bench.locked()
     return note
 
