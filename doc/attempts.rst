@@ -28,7 +28,7 @@ Met since attempt 4. With the first acquisition gear the row held at the tempera
      - The acquisition step of ``fostile_logic`` raised from one code a cycle to 8 codes a cycle at N = 12 (``GEAR_SHIFT`` = 9), so that the worst scaled-word error found in attempts 1 and 2 is removed within about 1.5 µs (``signoff sim signoff/fostile.toml model`` at each corner)
      - met: largest phase error from 3 µs after every step 0.354 ns at typical, 0.282 ns at slow and 0.408 ns at fast
 
-The per-N factor of attempt 3 would bring the loaded word within about 1 %. That is an estimate and was not built, because attempt 4 meets the row with the simpler scaling.
+The per-N factor of attempt 3 would bring the loaded word within about 1 %. That was an estimate and was not built then, because attempt 4 meets the row with the simpler scaling. The word scaling now uses drift weights for each N (``word_scaling`` below), and the same steps leave at most 0.53 ns in the first 3 µs.
 
 word_scaling
 ------------
@@ -88,3 +88,29 @@ Met in the model since attempt 4 (loaded word within 1 % of the new target). The
      - 0.53, 0.66, 0.63 %
 
 Attempt 2 fails between the ends, at steps such as 9 to 6, because the drift of the word is not linear in its current. Attempt 3 meets the row at each corner with that corner's own weights (within 0.23 %), but the weight of N = 6 is 0.710 at slow, 0.753 at typical and 0.821 at fast, and one table misses the outer corners by 1.3 %. The weights fall as the ring gets slower, and the stored current of N = 12 shows the ring's speed (7,250, 9,090 and 11,280 LSB at -40 °C from fast to slow). Attempt 4 takes each weight as a straight line in that current. The search temperature moves the current by about 10 %, which leaves up to 0.025 in a weight, and that sets the 0.4 to 0.5 % left. Attempt 4 is built.
+
+The built logic was then run in the model's ramp jobs on the same parameter files, one corner at a time (``python3 benches/model.py --params FILE --only ramp --workers 1``, RTL of commit 88a8e19, ``prop_sel`` 3, 5.8 to 6.8 minutes a corner). Each job searches its bands at one temperature end, ramps to the other at 5 °C/ms and steps N both ways there. The table gives the largest phase error in the first 3 µs after each step, which the loaded word's error sets, and from 3 µs on. With the ratio of DAC currents the first figure was 5.5 to 8.6 ns (attempt 1 of ``nstep_phase_error``). No loss of lock was flagged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Typical
+     - Slow
+     - Fast
+   * - 12 to 6 at 125 °C, search at -40 °C
+     - 0.433, 0.048 ns
+     - 0.357, 0.031 ns
+     - 0.531, 0.063 ns
+   * - 6 to 12 at 125 °C, search at -40 °C
+     - 0.311, 0.020 ns
+     - 0.281, 0.004 ns
+     - 0.342, 0.017 ns
+   * - 6 to 12 at -40 °C, search at 125 °C
+     - 0.225, 0.006 ns
+     - 0.238, 0.036 ns
+     - 0.309, 0.006 ns
+   * - 12 to 6 at -40 °C, search at 125 °C
+     - 0.336, 0.007 ns
+     - 0.266, 0.005 ns
+     - 0.348, 0.005 ns

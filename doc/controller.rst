@@ -150,7 +150,7 @@ The first probe, at the start word, gives the direction, and the second is 16 co
 
 The step that crosses brackets the goal, and the bracket is halved down to one code. The rerun ends at the lowest word found to reach the goal, which is loaded when the loop closes. When the walk reaches code 0 of band 0 or code 1023 of band 15 short of the goal, ``cal_fail`` is set. The stored words and steps are not changed.
 
-In the logic bench's ``rerun_walk`` case (``signoff sim signoff/fostile.toml logic``, RTL with the bench's made-up loop), a 60 K fall of the die temperature in lock at N = 6 left the word 5.87 % slow. The rerun took 12,736 cycles (12 probes), and the ring never ran faster than 99.98 % of the target. The full search that a rerun ran before started at band 8, code 512, near 1.95 times the target at N = 6.
+In the logic bench's ``rerun_walk`` case (``signoff sim signoff/fostile.toml logic`` at commit 60e3ddd, RTL with the bench's made-up loop), a 60 K fall of the die temperature in lock at N = 6 left the word 5.86 % slow. The rerun took 12,744 cycles (12 probes), and the ring never ran faster than 99.98 % of the target. The full search that a rerun ran before started at band 8, code 512, near 1.95 times the target at N = 6.
 
 N steps and word scaling
 ------------------------
@@ -191,7 +191,7 @@ Currents are counted in fine LSB, I = 2168 + 768 · band + fine, where 2168 is t
 
 The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the weight of the new N and divided by the weight of the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
 
-On the model's measured curves the loaded word lies within 0.48 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped anywhere from -40 to 125 °C, and within 0.66 % with the base of 2168 LSB (``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.73 % and -0.46 % off at 125 °C after band search at -40 °C, and +0.31 % and -0.21 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``). The acquisition gear removes what is left within a few hundred nanoseconds.
+On the model's measured curves the loaded word lies within 0.48 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C, and within 0.66 % with the base of 2168 LSB (``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.73 % and -0.46 % off at 125 °C after band search at -40 °C, and +0.31 % and -0.21 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``, ``signoff sim signoff/fostile.toml logic`` at commit 60e3ddd). The acquisition gear removes what is left within a few hundred nanoseconds.
 
 A search rerun after a loss of lock changes only the live word. The stored words and their band steps stay the set found together, so the drift is still measured from one temperature.
 
@@ -294,7 +294,7 @@ The logic bench runs the model with parameters of its own (``tests/cases/logic_p
    * - lock_loss_rerun
      - a 60 K jump of the die temperature: loss of lock flagged, the search rerun for the current N, lock again, the stored words unchanged, then a step to N = 6 with the word within 2 MHz
    * - rerun_walk
-     - at N = 6, a 60 K fall of the die temperature: loss of lock, a rerun that never runs the ring above the target by more than the start word did or by more than 1.2 MHz, with its highest frequency in percent of the target, then lock again
+     - at N = 6, a 60 K fall of the die temperature: loss of lock, a rerun that never runs the ring further above the target than the larger of the start word's excess and 1.2 MHz, with its highest frequency in percent of the target, then lock again
    * - steps_after_warming
      - band search at -40 °C, a ramp to 125 °C at 25 °C/ms, then N from 12 to 6 and back: each loaded word within 1 % of its target, the phase error within 1 ns from 3 µs on, no loss of lock
    * - steps_after_cooling
