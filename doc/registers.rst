@@ -17,7 +17,7 @@ Map
    * - 0x00
      - CTRL
      - read, write
-     - ``n`` [3:0], division ratio 6 to 12, reset 12. ``prop_sel`` [6:4], proportional fraction α = 0.15 + 0.05 · prop_sel, reset 3.
+     - ``n`` [3:0], division ratio 6 to 12, reset 12. ``prop_sel`` [6:4], proportional fraction α = 0.15 + 0.05 · prop_sel, 3 to 7, reset 3. Settings 0 to 2 are refused (see Errors), because they miss the bandwidth or peaking row at some corner (``doc/model.rst``).
    * - 0x04
      - CMD
      - write
@@ -52,7 +52,7 @@ Errors
 
 * an address outside the map or not word-aligned,
 * a write to a read-only register,
-* a write to CTRL with ``n`` outside 6 to 12.
+* a write to CTRL with ``n`` outside 6 to 12 or ``prop_sel`` below 3.
 
 Clock crossing
 --------------

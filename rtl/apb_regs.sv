@@ -39,6 +39,9 @@ module apb_regs #(
   localparam logic [7:0] WORDS  = 8'h20;
   localparam logic [7:0] STEPS  = 8'h40;
 
+  // settings below 3 leave the loop under 1.2 MHz or over 2 dB of peaking at some corner
+  localparam logic [2:0] PROP_SEL_MIN = 3'd3;
+
   logic        rst_sync_n;
   logic [ 3:0] n;
   logic [ 2:0] prop_sel;
@@ -56,6 +59,7 @@ module apb_regs #(
   logic        known;
   logic        writable;
   logic        bad_ratio;
+  logic        bad_setting;
   logic        error;
   logic [ 4:0] entry;
   logic [17:0] shown;
@@ -99,7 +103,8 @@ module apb_regs #(
                      (paddr >= STEPS && paddr < STEPS + 8'd60));
   assign writable  = paddr == CTRL || paddr == CMD;
   assign bad_ratio = paddr == CTRL && (pwdata[3:0] < 4'd6 || pwdata[3:0] > 4'd12);
-  assign error     = !known || (pwrite && (!writable || bad_ratio));
+  assign bad_setting = paddr == CTRL && pwdata[6:4] < PROP_SEL_MIN;
+  assign error     = !known || (pwrite && (!writable || bad_ratio || bad_setting));
 
   assign pready  = 1'b1;
   assign pslverr = access && error;

@@ -273,6 +273,9 @@ async def register_block(bench):
     for bad in (5, 13, 0, 15):
         error = await apb.write("CTRL", n=bad, prop_sel=1)
         check(error, "no pslverr for N = %d" % bad)
+    for bad in (0, 2):
+        error = await apb.write("CTRL", n=7, prop_sel=bad)
+        check(error, "no pslverr for prop_sel = %d" % bad)
     value = await apb.read("CTRL")
     check(value == regmap.RESET["CTRL"], "CTRL changed by a refused write: %#x" % value)
     _, error = await apb.transfer(0x14)
