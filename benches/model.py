@@ -27,6 +27,7 @@ MODULATION = 1e-12
 RAMP_RATE = 5e3
 RAMP_TEMPS = (-40.0, 125.0)
 STEP_AFTER = 3e-6
+SHORT_WINDOW = 3e-6
 
 # pclk runs at 1 MHz here: the APB block is idle between a few transfers, and
 # a 100 MHz pclk would double the simulator's time a reference cycle.
@@ -38,6 +39,7 @@ COMMON = {
     "lock_cycles": 4000,
     "after_cycles": 1000,
     "after_s": STEP_AFTER,
+    "short_s": SHORT_WINDOW,
 }
 
 CORNER_JOB = dict(COMMON, **{
@@ -139,6 +141,19 @@ def report_jitter(runs, corner, params_path, folder):
     (folder / "jitter_spectra.json").write_text(json.dumps(spectra, indent=1))
 
 
+def report_short_periods(results):
+    """Each N step's shortest ring period below its target, and the worst of them."""
+    from model import measure
+
+    steps = []
+    for name, result in results.items():
+        for step in result.get("steps", []):
+            print("nstep_short_period_%s_%d_to_%d_pct = %.3f"
+                  % (name, step["from"], step["to"], step["short_period_pct"]))
+            steps.append(step)
+    print("nstep_short_period_pct = %.3f" % measure.worst_short_period(steps))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--params", help="parameter file in place of the corner's measurement")
@@ -197,6 +212,8 @@ def main():
         print("ramp_lol_flags = %d" % ramp["lol_rises"])
         print("%s_cycles = %d" % (name, ramp["cycles"]))
         print("%s_minutes = %.2f" % (name, ramp["wall_s"] / 60))
+
+    report_short_periods(results)
 
     (folder / "model_results.json").write_text(json.dumps(results, indent=1))
     print("model_minutes = %.2f" % ((time.perf_counter() - began) / 60))

@@ -68,6 +68,8 @@ class LoopHarness:
         self.logic = hasattr(dut, "paddr")
         self.cycle = 0
         self.errors = array("d")
+        self.periods = array("d")
+        self.new_periods = array("d")
         self.words = array("l")
         self.record = record
         self.largest_error = 0.0
@@ -304,6 +306,8 @@ class LoopHarness:
             if size > self.largest_error:
                 self.largest_error = size
             self.errors.append(error)
+            self.periods.append(plant.shortest)
+            self.new_periods.append(plant.shortest_new)
             if self.record:
                 self.words.append(after.fine | after.band << 10)
                 _, base, clean, seen = plant.edge

@@ -50,9 +50,10 @@ class Loop:
     an ideal band search with word scaling would load.
     """
 
-    def __init__(self, harness, params):
+    def __init__(self, harness, params, prop_sel=PROP_SEL):
         self.harness = harness
         self.oscillator = Oscillator(params)
+        self.prop_sel = prop_sel
         self.regmap = None
         if harness.logic:
             sys.path.insert(0, str(ROOT / "tb"))
@@ -74,7 +75,7 @@ class Loop:
         harness = self.harness
         if self.regmap is None:
             band, fine = preset(self.oscillator, ratio, self.temp())
-            await harness.start(n_cfg=ratio, band_cfg=band, fine_cfg=fine, prop_sel_cfg=PROP_SEL)
+            await harness.start(n_cfg=ratio, band_cfg=band, fine_cfg=fine, prop_sel_cfg=self.prop_sel)
             await harness.cycles(min(limit, CTRL_SETTLE))
             return True
         await harness.start()
@@ -91,7 +92,7 @@ class Loop:
     async def _write_ctrl(self, ratio):
         regmap = self.regmap
         await self.harness.apb_write(regmap.address("CTRL"),
-                                     regmap.pack("CTRL", n=ratio, prop_sel=PROP_SEL))
+                                     regmap.pack("CTRL", n=ratio, prop_sel=self.prop_sel))
 
     async def set_ratio(self, ratio, limit=400):
         """Ask for a new N; return the cycle at which the divider takes it."""
@@ -124,8 +125,23 @@ def _window(harness, first, records="errors"):
     return np.array(getattr(harness, records)[first:harness.cycle])
 
 
+def _short_period(harness, first, job, new):
+    """Shortest ring period within job's short_s of the step against the new target, in percent.
+
+    In the stretch that takes the new N only the cycles on the new word count,
+    because the old word's cycles before it were asked for at the old N.
+    """
+    count = int(round(job["short_s"] / PERIOD))
+    periods = _window(harness, first, "periods")[:count]
+    periods[:1] = _window(harness, first, "new_periods")[:1]
+    target = PERIOD / new
+    short_pct = measure.short_period_pct(periods, target)
+    return target * (1 - short_pct / 100), short_pct
+
+
 async def _step(loop, old, new, job):
-    """N step from old to new; the largest error from job's after_s on, and before it."""
+    """N step from old to new; the largest error from job's after_s on, and before it, and the
+    shortest ring period within job's short_s."""
     harness = loop.harness
     if harness._ratio != old:
         await loop.set_ratio(old)
@@ -134,7 +150,9 @@ async def _step(loop, old, new, job):
     await harness.cycles(job["after_cycles"] - (harness.cycle - first))
     errors = _window(harness, first)
     after = int(round(job["after_s"] / PERIOD))
+    shortest, short_pct = _short_period(harness, first, job, new)
     return {"from": old, "to": new, "temp": loop.temp(),
+            "shortest_period_s": shortest, "short_period_pct": short_pct,
             "largest_error_s": measure.largest_error_after(errors, after, PERIOD),
             "early_error_s": measure.largest_error_after(errors[:after], 0, PERIOD),
             "locked": bool(harness.read("lock")) if harness.logic else None}
@@ -165,7 +183,7 @@ async def corner(dut):
     job, params = _job()
     harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"],
                           pclk_ns=job.get("pclk_ns", PCLK_NS))
-    loop = Loop(harness, params)
+    loop = Loop(harness, params, job.get("prop_sel", PROP_SEL))
     if not await loop.bring_up(job["ratios"][0], job["bring_up_cycles"]):
         raise RuntimeError("no lock after bring-up")
     results = {"ratios": {}}
@@ -203,7 +221,9 @@ async def ramp(dut):
     harness = LoopHarness(dut, params, seed=job["seed"], noise_rms=job["noise_rms"],
                           temperature=profile, record=False, pclk_ns=job.get("pclk_ns", PCLK_NS))
     harness.errors = _Tail(job["after_cycles"] + 8)
-    loop = Loop(harness, params)
+    harness.periods = _Tail(job["after_cycles"] + 8)
+    harness.new_periods = _Tail(job["after_cycles"] + 8)
+    loop = Loop(harness, params, job.get("prop_sel", PROP_SEL))
     if not await loop.bring_up(job["legs"][0]["ratio"], job["bring_up_cycles"]):
         raise RuntimeError("no lock after bring-up")
     results = {"legs": [], "steps": [], "lol_rises": 0}

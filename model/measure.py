@@ -88,3 +88,37 @@ def largest_error_after(errors, first, period):
     window = np.abs(errors[first:])
     window[~np.isfinite(window)] = period / 2
     return float(window.max())
+
+
+def short_period_pct(periods, target):
+    """How far the shortest ring period of a window falls below target, in percent of target.
+
+    periods holds the shortest period of each stretch, inf where no ring cycle
+    ends in it. The figure is positive when the ring ran faster than asked.
+    """
+    try:
+        periods = np.asarray(periods, dtype=float)
+        target = float(target)
+    except (TypeError, ValueError):
+        raise MeasureError("periods or target are not numbers") from None
+    if periods.ndim != 1 or not len(periods):
+        raise MeasureError("no stretch in the window")
+    if not (math.isfinite(target) and target > 0):
+        raise MeasureError("target period %r is not a positive time" % target)
+    if np.any(np.isnan(periods)) or np.any(periods <= 0):
+        raise MeasureError("a ring period is missing or not positive")
+    shortest = float(periods.min())
+    if not math.isfinite(shortest):
+        raise MeasureError("no ring cycle ends in the window")
+    return 100.0 * (target - shortest) / target
+
+
+def worst_short_period(steps):
+    """The largest short_period_pct over the steps."""
+    values = [step.get("short_period_pct") for step in steps]
+    if not values:
+        raise MeasureError("no N step to judge")
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v)
+           for v in values):
+        raise MeasureError("an N step has no shortest period")
+    return max(values)

@@ -147,6 +147,11 @@ class Plant:
     those it sets at edge k are `after`; n and pfd_en, launched on the falling
     edge, hold for the whole stretch. The step returns the detector's last
     decision and the divider edges of the stretch.
+
+    The ring's own edges lie where the count left to the divider edge falls
+    through a whole number. `shortest` is the shortest ring period that ends
+    in the stretch, and `shortest_new` the shortest of those that also begin
+    at or after edge k, on the words set there (inf where none ends).
     """
 
     def __init__(self, params, reference, seed=1, temp=None):
@@ -164,6 +169,11 @@ class Plant:
         self.early = 0
         self.div_edges = []
         self.edge = None
+        self.level = math.ceil(self.remaining) - 1
+        self.ring_edge = None
+        self.word_edge = -math.inf
+        self.shortest = math.inf
+        self.shortest_new = math.inf
 
     def start_in_lock(self, controls, ratio, error=0.0):
         """Place the divider so that its next edge lies error after reference edge 0."""
@@ -175,6 +185,8 @@ class Plant:
         self.remaining = (period / 2 + error) * rate
         if self.remaining <= 0:
             self.remaining += ratio
+        self.level = math.ceil(self.remaining) - 1
+        self.ring_edge = None
 
     def _rate(self, controls, pulse):
         if controls.hold:
@@ -198,6 +210,34 @@ class Plant:
             return int(self.rng.integers(0, 2))
         return 0 if seen <= sample < seen + half else 1
 
+    def _ring_period(self, begin, period):
+        if period < self.shortest:
+            self.shortest = period
+        if begin >= self.word_edge and period < self.shortest_new:
+            self.shortest_new = period
+
+    def _ring_edges(self, start, rate, high, low):
+        """Ring edges while the count falls from high at start to low at rate."""
+        level = self.level
+        if low > level:
+            return
+        first = start + (high - level) / rate
+        if self.ring_edge is not None:
+            self._ring_period(self.ring_edge, first - self.ring_edge)
+        last = math.ceil(low)
+        if last < level:
+            self._ring_period(first, 1.0 / rate)
+        self.ring_edge = start + (high - last) / rate
+        self.level = last - 1
+
+    def _jump(self, when):
+        """A ring edge where the measured transfer moves the count through a whole number."""
+        if self.remaining <= self.level:
+            if self.ring_edge is not None:
+                self._ring_period(self.ring_edge, when - self.ring_edge)
+            self.ring_edge = when
+            self.level = math.ceil(self.remaining) - 1
+
     def _div_edge(self, when, index, pfd_en):
         self.div_edges.append(when)
         self.early = self._decide(when, index)
@@ -217,22 +257,28 @@ class Plant:
                 return
             arrival = time + self.remaining / rate
             if arrival >= end:
-                self.remaining -= rate * (end - time)
+                left = self.remaining - rate * (end - time)
+                self._ring_edges(time, rate, self.remaining, left)
+                self.remaining = left
                 return
+            self._ring_edges(time, rate, self.remaining, 0.0)
             time = arrival
             self._div_edge(time, index, pfd_en)
             self.remaining = float(self.ratio)
+            self.level = self.ratio - 1
 
-    def _speed(self, controls):
+    def _speed(self, controls, when):
         """The divider edge that ends an UP pulse, moved by the measured transfer."""
         rate = self._rate(controls, IDLE)
         if rate > 0.0:
             self.remaining = rate * self.transfer.width(self.remaining / rate)
+            self._jump(when)
 
-    def _slow(self, controls, error):
+    def _slow(self, controls, error, when):
         """The phase that a DN pulse of the measured error takes from the next cycle."""
         rate = self._rate(controls, IDLE)
         self.remaining = max(self.remaining - rate * self.transfer(error), 0.0)
+        self._jump(when)
 
     def step(self, before, after, ratio, pfd_en=True, temperature=None):
         if temperature is not None:
@@ -242,21 +288,23 @@ class Plant:
         end = base + self.reference.period / 2
         self.ratio = ratio
         self.div_edges = []
+        self.shortest = self.shortest_new = math.inf
         if not pfd_en:
             self.pfd = IDLE
 
         edge = seen if seen is not None else base
+        self.word_edge = edge
         self._run(self.time, edge, before, index, pfd_en)
         if seen is not None and pfd_en:
             if self.pfd == DOWN:
                 self.pfd = IDLE
                 if self.transfer is not None:
-                    self._slow(after, self.pulse_start - seen)
+                    self._slow(after, self.pulse_start - seen, seen)
             elif self.pfd == IDLE:
                 self.pfd = UP
                 self.pulse_start = seen
                 if self.transfer is not None:
-                    self._speed(after)
+                    self._speed(after, seen)
         self._run(edge, end, after, index, pfd_en)
         self.time = end
 

@@ -148,3 +148,60 @@ def test_window_outside_the_record_raises():
         measure.largest_error_after(np.zeros(10), 10, PERIOD)
     with pytest.raises(measure.MeasureError):
         measure.largest_error_after([], 0, PERIOD)
+
+
+TARGET_600 = 1 / 600e6
+
+
+def test_short_period_of_known_periods():
+    periods = [1.70e-9, 1.60e-9, math.inf, 1.65e-9]
+    assert measure.short_period_pct(periods, TARGET_600) == pytest.approx(4.0, rel=1e-9)
+    assert measure.short_period_pct([1.75e-9], TARGET_600) == pytest.approx(-5.0, rel=1e-9)
+
+
+def test_short_period_picks_the_shortest_in_either_order():
+    periods = [1.66e-9, 1.58e-9, 1.64e-9, 1.61e-9]
+    forward = measure.short_period_pct(periods, TARGET_600)
+    assert forward == pytest.approx(100 * (1 - 1.58e-9 * 600e6), rel=1e-9)
+    assert measure.short_period_pct(periods[::-1], TARGET_600) == forward
+
+
+def test_short_period_tells_a_factor_of_two():
+    # the old N's period against the new target after a 12 to 6 step
+    assert measure.short_period_pct([1 / 600e6], 1 / 300e6) == pytest.approx(50.0, rel=1e-9)
+    assert measure.short_period_pct([1 / 300e6], 1 / 600e6) == pytest.approx(-100.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("periods, target", [
+    ([], TARGET_600),
+    ([math.inf, math.inf], TARGET_600),
+    ([1.6e-9, math.nan], TARGET_600),
+    ([1.6e-9, 0.0], TARGET_600),
+    ([1.6e-9, -1e-9], TARGET_600),
+    ([1.6e-9], 0.0),
+    ([1.6e-9], math.nan),
+    (["garbled"], TARGET_600),
+    ([[1.6e-9, 1.7e-9]], TARGET_600),
+    ([1.6e-9], None),
+])
+def test_short_period_rejects_bad_input(periods, target):
+    with pytest.raises(measure.MeasureError):
+        measure.short_period_pct(periods, target)
+
+
+def test_worst_short_period_in_either_order():
+    steps = [{"short_period_pct": 2.5}, {"short_period_pct": 9.75}, {"short_period_pct": -3.0}]
+    assert measure.worst_short_period(steps) == 9.75
+    assert measure.worst_short_period(steps[::-1]) == 9.75
+
+
+@pytest.mark.parametrize("steps", [
+    [],
+    [{"short_period_pct": 1.0}, {}],
+    [{"short_period_pct": math.nan}],
+    [{"short_period_pct": "4.0"}],
+    [{"short_period_pct": None}],
+])
+def test_worst_short_period_rejects_missing_steps(steps):
+    with pytest.raises(measure.MeasureError):
+        measure.worst_short_period(steps)
