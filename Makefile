@@ -5,7 +5,7 @@ CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup rtl rtl-check driver behavioural test lock loop ring core divider model phase-noise start logic loop-op layout flow flow-plot signoff tuning-plot results minutes ramp-overlap replay clean
+.PHONY: setup rtl rtl-check driver behavioural test lock loop ring core divider model phase-noise start logic loop-op layout flow flow-plot signoff tuning-plot results minutes ramp-overlap prop-sweep replay clean
 
 setup: build/setup.stamp
 
@@ -122,6 +122,11 @@ ramp-overlap: setup rtl
 	for corner in tt_1v20_27c ss_1v14_125c ff_1v26_m40c; do \
 	  $(PYTHON) benches/ramp_overlap.py $(MODEL_RUNS)/$$corner/params_$$corner.json \
 	    --folder build/ramp_overlap/$$corner || exit 1; done
+
+# the model's corner job at each prop_sel, N = 6 and 12, on the same parameters
+prop-sweep: setup rtl
+	$(PYTHON) benches/prop_sweep.py $(sort $(wildcard $(MODEL_RUNS)/*/params_*.json)) \
+	  --folder build/prop_sweep
 
 results:
 	$(PYTHON) benches/results.py --run "$(RUN)"

@@ -1,0 +1,131 @@
+"""The model bench's corner job at each prop_sel, at N = 6 and 12, on the parameters of given corners."""
+
+import argparse
+import concurrent.futures
+import importlib.util
+import json
+import pathlib
+import sys
+import time
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT))
+from model import params as schema  # noqa: E402
+from model import run  # noqa: E402
+
+SETTINGS = list(range(8))
+RATIOS = [6, 12]
+WORKERS = 2
+
+
+def model_bench():
+    # benches/model.py shares its name with the model package, so it is loaded by path
+    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def sweep_job(bench, prop_sel):
+    job = {key: value for key, value in bench.CORNER_JOB.items()
+           if key not in ("record_ratio", "record_cycles")}
+    job.update({"ratios": RATIOS, "steps": [[6, 12], [12, 6]], "prop_sel": prop_sel})
+    return job
+
+
+def settings(text):
+    try:
+        values = sorted({int(part) for part in text.split(",")})
+    except ValueError:
+        raise argparse.ArgumentTypeError("settings are numbers with commas between, got %r"
+                                         % text) from None
+    if not values or values[0] < 0 or values[-1] > 7:
+        raise argparse.ArgumentTypeError("prop_sel runs 0 to 7, got %r" % text)
+    return values
+
+
+def summary(result):
+    return {
+        "bandwidth_mhz": {ratio: result["ratios"][str(ratio)]["bandwidth_hz"] / 1e6
+                          for ratio in RATIOS},
+        "peaking_db": {ratio: result["ratios"][str(ratio)]["peaking_db"] for ratio in RATIOS},
+        "nstep_phase_error_ns": [step["largest_error_s"] * 1e9 for step in result["steps"]],
+        "nstep_short_period_pct": [step["short_period_pct"] for step in result["steps"]],
+        "minutes": result["wall_s"] / 60,
+    }
+
+
+def table(results):
+    lines = ["corner prop_sel alpha bw6_mhz bw12_mhz pk6_db pk12_db err_6to12_ns err_12to6_ns "
+             "short_6to12_pct short_12to6_pct minutes"]
+    for corner, entry in results.items():
+        for prop_sel, row in sorted(entry["settings"].items(), key=lambda item: int(item[0])):
+            alpha = entry["alpha"][int(prop_sel)]
+            if "failed" in row:
+                lines.append("%s %s %.4f failed: %s" % (corner, prop_sel, alpha, row["failed"]))
+                continue
+            figures = ([row["bandwidth_mhz"][r] for r in RATIOS] + [row["peaking_db"][r] for r in RATIOS]
+                       + row["nstep_phase_error_ns"] + row["nstep_short_period_pct"])
+            lines.append("%s %s %.4f %s %.1f" % (corner, prop_sel, alpha,
+                                                  " ".join("%.3f" % value for value in figures),
+                                                  row["minutes"]))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("params", nargs="+", help="parameter files that the model bench measured")
+    parser.add_argument("--folder", default="build/prop_sweep")
+    parser.add_argument("--settings", type=settings, default=SETTINGS,
+                        help="prop_sel values with commas between (default 0 to 7)")
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    args = parser.parse_args(argv)
+    if args.workers < 1:
+        print("prop sweep: need at least one worker, got %d" % args.workers, file=sys.stderr)
+        return 1
+    folder = pathlib.Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    corners = {}
+    for path in args.params:
+        try:
+            params = schema.load(path)
+        except (schema.ParamsError, OSError, ValueError) as error:
+            print("prop sweep: %s: %s" % (path, error), file=sys.stderr)
+            return 1
+        if params["corner"] in corners:
+            print("prop sweep: two parameter files of corner %s" % params["corner"], file=sys.stderr)
+            return 1
+        corners[params["corner"]] = (pathlib.Path(path).resolve(), params["prop"]["alpha"])
+
+    bench = model_bench()
+    top = run.available_top()
+    began = time.perf_counter()
+    run.build(top, folder)
+    results = {corner: {"params": str(path), "alpha": alpha, "settings": {}}
+               for corner, (path, alpha) in corners.items()}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+        running = {(corner, prop_sel): pool.submit(run.run_job, top, "corner",
+                                                   sweep_job(bench, prop_sel), path, folder,
+                                                   "%s_prop%d" % (corner, prop_sel))
+                   for corner, (path, _) in corners.items() for prop_sel in args.settings}
+        for (corner, prop_sel), future in running.items():
+            try:
+                row = summary(future.result())
+            except (run.RunError, KeyError) as error:
+                row = {"failed": str(error)}
+            results[corner]["settings"][str(prop_sel)] = row
+
+    (folder / "prop_sweep.json").write_text(json.dumps(results, indent=1))
+    text = table(results)
+    (folder / "prop_sweep.txt").write_text(text)
+    print(text, end="")
+    print("prop sweep: %.1f minutes, results in %s" % ((time.perf_counter() - began) / 60, folder))
+    failed = [key for key, future in running.items()
+              if "failed" in results[key[0]]["settings"][str(key[1])]]
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+import argparse
+import json
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
+import prop_sweep  # noqa: E402
+import synthetic_params  # noqa: E402
+
+
+def test_settings_are_parsed_and_checked():
+    assert prop_sweep.settings("4,2,3,2") == [2, 3, 4]
+    for text in ("8", "-1", "two", "", "2,,3"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            prop_sweep.settings(text)
+
+
+def test_sweep_job_runs_both_ratios_at_its_setting():
+    job = prop_sweep.sweep_job(prop_sweep.model_bench(), 5)
+    assert job["prop_sel"] == 5
+    assert job["ratios"] == [6, 12]
+    assert sorted(map(tuple, job["steps"])) == [(6, 12), (12, 6)]
+    assert "record_ratio" not in job
+    assert job["short_s"] == pytest.approx(3e-6)
+
+
+def test_summary_keeps_each_ratio_and_step():
+    result = {"ratios": {"6": {"bandwidth_hz": 1.5e6, "peaking_db": 0.9},
+                         "12": {"bandwidth_hz": 2.5e6, "peaking_db": 1.9}},
+              "steps": [{"largest_error_s": 0.4e-9, "short_period_pct": 3.0},
+                        {"largest_error_s": 0.1e-9, "short_period_pct": 1.0}],
+              "wall_s": 90.0}
+    row = prop_sweep.summary(result)
+    assert row["bandwidth_mhz"] == {6: 1.5, 12: 2.5}
+    assert row["peaking_db"] == {6: 0.9, 12: 1.9}
+    assert row["nstep_phase_error_ns"] == pytest.approx([0.4, 0.1])
+    assert row["nstep_short_period_pct"] == [3.0, 1.0]
+    with pytest.raises(KeyError):
+        prop_sweep.summary({"ratios": {"6": result["ratios"]["6"]}, "steps": [], "wall_s": 1.0})
+
+
+def test_missing_or_garbled_parameter_file_fails(tmp_path, capsys):
+    assert prop_sweep.main([str(tmp_path / "none.json"), "--folder", str(tmp_path / "a")]) == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"corner\": ")
+    assert prop_sweep.main([str(garbled), "--folder", str(tmp_path / "b")]) == 1
+    params = synthetic_params.params()
+    del params["prop"]
+    partial = tmp_path / "partial.json"
+    partial.write_text(json.dumps(params))
+    assert prop_sweep.main([str(partial), "--folder", str(tmp_path / "c")]) == 1
+    assert "prop sweep" in capsys.readouterr().err
+
+
+def test_table_names_a_failed_setting():
+    results = {"tt": {"alpha": [0.1 * k for k in range(8)], "settings": {
+        "3": {"bandwidth_mhz": {6: 1.5, 12: 1.6}, "peaking_db": {6: 0.8, 12: 1.1},
+              "nstep_phase_error_ns": [0.01, 0.02], "nstep_short_period_pct": [2.0, 1.0],
+              "minutes": 1.2},
+        "0": {"failed": "no lock after bring-up"}}}}
+    lines = prop_sweep.table(results).splitlines()
+    assert lines[1].startswith("tt 0 0.0000 failed: no lock")
+    assert lines[2] == "tt 3 0.3000 1.500 1.600 0.800 1.100 0.010 0.020 2.000 1.000 1.2"
