@@ -34,6 +34,10 @@ def sweep_job(bench, prop_sel):
     return job
 
 
+def ramp_jobs(bench, prop_sel):
+    return {name: dict(job, prop_sel=prop_sel) for name, job in bench.RAMP_JOBS.items()}
+
+
 def settings(text):
     try:
         values = sorted({int(part) for part in text.split(",")})
@@ -45,31 +49,34 @@ def settings(text):
     return values
 
 
-def summary(result):
+def summary(result, ramps=()):
+    steps = result["steps"] + [step for ramp in ramps for step in ramp["steps"]]
     return {
         "bandwidth_mhz": {ratio: result["ratios"][str(ratio)]["bandwidth_hz"] / 1e6
                           for ratio in RATIOS},
         "peaking_db": {ratio: result["ratios"][str(ratio)]["peaking_db"] for ratio in RATIOS},
-        "nstep_phase_error_ns": [step["largest_error_s"] * 1e9 for step in result["steps"]],
-        "nstep_short_period_pct": [step["short_period_pct"] for step in result["steps"]],
-        "minutes": result["wall_s"] / 60,
+        "nstep_phase_error_ns": [step["largest_error_s"] * 1e9 for step in steps],
+        "nstep_short_period_pct": [step["short_period_pct"] for step in steps],
+        "ramp_lol_flags": [ramp["lol_rises"] for ramp in ramps],
+        "minutes": (result["wall_s"] + sum(ramp["wall_s"] for ramp in ramps)) / 60,
     }
 
 
 def table(results):
-    lines = ["corner prop_sel alpha bw6_mhz bw12_mhz pk6_db pk12_db err_6to12_ns err_12to6_ns "
-             "short_6to12_pct short_12to6_pct minutes"]
+    lines = ["corner prop_sel alpha bw6_mhz bw12_mhz pk6_db pk12_db steps nstep_error_ns "
+             "short_period_pct lol_flags minutes"]
     for corner, entry in results.items():
         for prop_sel, row in sorted(entry["settings"].items(), key=lambda item: int(item[0])):
             alpha = entry["alpha"][int(prop_sel)]
             if "failed" in row:
                 lines.append("%s %s %.4f failed: %s" % (corner, prop_sel, alpha, row["failed"]))
                 continue
-            figures = ([row["bandwidth_mhz"][r] for r in RATIOS] + [row["peaking_db"][r] for r in RATIOS]
-                       + row["nstep_phase_error_ns"] + row["nstep_short_period_pct"])
-            lines.append("%s %s %.4f %s %.1f" % (corner, prop_sel, alpha,
-                                                  " ".join("%.3f" % value for value in figures),
-                                                  row["minutes"]))
+            figures = ([row["bandwidth_mhz"][r] for r in RATIOS] + [row["peaking_db"][r] for r in RATIOS])
+            flags = row["ramp_lol_flags"]
+            lines.append("%s %s %.4f %s %d %.3f %.3f %s %.1f" % (
+                corner, prop_sel, alpha, " ".join("%.3f" % value for value in figures),
+                len(row["nstep_phase_error_ns"]), max(row["nstep_phase_error_ns"]),
+                max(row["nstep_short_period_pct"]), sum(flags) if flags else "-", row["minutes"]))
     return "\n".join(lines) + "\n"
 
 
@@ -80,6 +87,8 @@ def main(argv=None):
     parser.add_argument("--settings", type=settings, default=SETTINGS,
                         help="prop_sel values with commas between (default 0 to 7)")
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--ramp", action="store_true",
+                        help="also the bench's ramp jobs at each setting, about 4 minutes each")
     args = parser.parse_args(argv)
     if args.workers < 1:
         print("prop sweep: need at least one worker, got %d" % args.workers, file=sys.stderr)
@@ -105,14 +114,22 @@ def main(argv=None):
     run.build(top, folder)
     results = {corner: {"params": str(path), "alpha": alpha, "settings": {}}
                for corner, (path, alpha) in corners.items()}
+    jobs = {}
+    for corner, (path, _) in corners.items():
+        for prop_sel in args.settings:
+            name = "%s_prop%d" % (corner, prop_sel)
+            jobs[(corner, prop_sel)] = [("corner", sweep_job(bench, prop_sel), path, name)]
+            if args.ramp:
+                jobs[(corner, prop_sel)] += [("ramp", job, path, "%s_%s" % (name, ramp))
+                                             for ramp, job in ramp_jobs(bench, prop_sel).items()]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
-        running = {(corner, prop_sel): pool.submit(run.run_job, top, "corner",
-                                                   sweep_job(bench, prop_sel), path, folder,
-                                                   "%s_prop%d" % (corner, prop_sel))
-                   for corner, (path, _) in corners.items() for prop_sel in args.settings}
-        for (corner, prop_sel), future in running.items():
+        running = {key: [pool.submit(run.run_job, top, test, job, path, folder, name)
+                         for test, job, path, name in entries]
+                   for key, entries in jobs.items()}
+        for (corner, prop_sel), futures in running.items():
             try:
-                row = summary(future.result())
+                done = [future.result() for future in futures]
+                row = summary(done[0], done[1:])
             except (run.RunError, KeyError) as error:
                 row = {"failed": str(error)}
             results[corner]["settings"][str(prop_sel)] = row
@@ -122,8 +139,7 @@ def main(argv=None):
     (folder / "prop_sweep.txt").write_text(text)
     print(text, end="")
     print("prop sweep: %.1f minutes, results in %s" % ((time.perf_counter() - began) / 60, folder))
-    failed = [key for key, future in running.items()
-              if "failed" in results[key[0]]["settings"][str(key[1])]]
+    failed = [key for key in running if "failed" in results[key[0]]["settings"][str(key[1])]]
     return 1 if failed else 0
 
 

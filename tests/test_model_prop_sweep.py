@@ -19,12 +19,17 @@ def test_settings_are_parsed_and_checked():
 
 
 def test_sweep_job_runs_both_ratios_at_its_setting():
-    job = prop_sweep.sweep_job(prop_sweep.model_bench(), 5)
+    bench = prop_sweep.model_bench()
+    job = prop_sweep.sweep_job(bench, 5)
     assert job["prop_sel"] == 5
     assert job["ratios"] == [6, 12]
     assert sorted(map(tuple, job["steps"])) == [(6, 12), (12, 6)]
     assert "record_ratio" not in job
     assert job["short_s"] == pytest.approx(3e-6)
+    ramps = prop_sweep.ramp_jobs(bench, 5)
+    assert sorted(ramps) == ["ramp_down", "ramp_up"]
+    assert all(ramp["prop_sel"] == 5 for ramp in ramps.values())
+    assert "prop_sel" not in bench.RAMP_JOBS["ramp_up"]
 
 
 def test_summary_keeps_each_ratio_and_step():
@@ -38,6 +43,13 @@ def test_summary_keeps_each_ratio_and_step():
     assert row["peaking_db"] == {6: 0.9, 12: 1.9}
     assert row["nstep_phase_error_ns"] == pytest.approx([0.4, 0.1])
     assert row["nstep_short_period_pct"] == [3.0, 1.0]
+    assert row["ramp_lol_flags"] == [] and row["minutes"] == pytest.approx(1.5)
+    ramp = {"steps": [{"largest_error_s": 0.7e-9, "short_period_pct": 12.0}], "lol_rises": 1,
+            "wall_s": 30.0}
+    both = prop_sweep.summary(result, [ramp])
+    assert both["nstep_phase_error_ns"] == pytest.approx([0.4, 0.1, 0.7])
+    assert both["nstep_short_period_pct"] == [3.0, 1.0, 12.0]
+    assert both["ramp_lol_flags"] == [1] and both["minutes"] == pytest.approx(2.0)
     with pytest.raises(KeyError):
         prop_sweep.summary({"ratios": {"6": result["ratios"]["6"]}, "steps": [], "wall_s": 1.0})
 
@@ -58,9 +70,13 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path, capsys):
 def test_table_names_a_failed_setting():
     results = {"tt": {"alpha": [0.1 * k for k in range(8)], "settings": {
         "3": {"bandwidth_mhz": {6: 1.5, 12: 1.6}, "peaking_db": {6: 0.8, 12: 1.1},
-              "nstep_phase_error_ns": [0.01, 0.02], "nstep_short_period_pct": [2.0, 1.0],
-              "minutes": 1.2},
+              "nstep_phase_error_ns": [0.02, 0.01, 0.5], "nstep_short_period_pct": [2.0, 9.0, 1.0],
+              "ramp_lol_flags": [0, 2], "minutes": 1.2},
+        "4": {"bandwidth_mhz": {6: 1.5, 12: 1.6}, "peaking_db": {6: 0.8, 12: 1.1},
+              "nstep_phase_error_ns": [0.5, 0.01], "nstep_short_period_pct": [1.0, 9.0],
+              "ramp_lol_flags": [], "minutes": 1.2},
         "0": {"failed": "no lock after bring-up"}}}}
     lines = prop_sweep.table(results).splitlines()
     assert lines[1].startswith("tt 0 0.0000 failed: no lock")
-    assert lines[2] == "tt 3 0.3000 1.500 1.600 0.800 1.100 0.010 0.020 2.000 1.000 1.2"
+    assert lines[2] == "tt 3 0.3000 1.500 1.600 0.800 1.100 3 0.500 9.000 2 1.2"
+    assert lines[3] == "tt 4 0.4000 1.500 1.600 0.800 1.100 2 0.500 9.000 - 1.2"
