@@ -1,7 +1,7 @@
 Loop model
 ==========
 
-The loop model (``model/``) advances the Fostile loop one reference cycle at a time. The analog blocks are Python, fitted to their transistor benches at the corner, and the logic is the RTL itself, run in Icarus under cocotb. The model gives the rows that the transistor loop cannot reach in a transient: bandwidth and peaking at every N, the phase error after an N step, and loss of lock through a temperature ramp.
+The loop model (``model/``) advances the Fostile loop one reference cycle at a time. The analog blocks are Python, fitted to their transistor benches at the corner, and the logic is the RTL itself, run in Icarus under cocotb. The model gives the rows that the transistor loop cannot reach in a transient: bandwidth and peaking at every N, the phase error and the shortest output period after an N step, and loss of lock through a temperature ramp.
 
 Plant
 -----
@@ -11,6 +11,8 @@ The ring is a two-terminal load. At each temperature its I-V curve V_ring(I) and
 The DAC gives I = i_base + band · i_band + fine · i_lsb - gout · (V - v_at), with each coefficient interpolated in temperature. Its operating point is the solution of I = I_dac(V_ring(I)) + I_extra, found by fixed-point iteration, which converges at the rate gout / g_ring. The proportional path adds I_extra = ± Ip with Ip = α · I_dac at the word's own operating point, α taken from the prop bench for each prop_sel. The DAC's output conductance therefore takes its share of every proportional pulse, as it does on transistors.
 
 Each step of the plant covers the stretch from one falling reference edge to the next, which holds one rising edge. Within it the ring runs at the frequency of the band and fine word that the logic drove before that rising edge, and of the new word after it, each shifted while an UP or DN pulse is on. The divider counts N ring cycles, with N taken at each divider edge from the logic's ``n`` output, which the RTL launches on the falling edge. The PFD is a tristate state machine on the reference edge and the divider edge, so cycle slips and frequency acquisition follow from it without special cases. With matched UP and DN currents the pulse overlap cancels in ``vring``, so it is carried in the parameters but moves no phase.
+
+The ring's own edges lie where the count left to the next divider edge passes a whole number, so the plant also gives the length of every ring cycle. A cycle that an UP or DN pulse covers in part is shortened or lengthened by that part, as the rates of its pieces give. With ``transfer`` the phase step at the reference edge shortens or lengthens the cycle that holds it.
 
 The bang-bang detector samples the reference at the divider edge shifted by the measured offset (BBPD zero minus PFD zero). Within the measured metastable half-width of a reference edge it returns a seeded random decision. Its decision reaches ``early`` at the end of the stretch, so the first synchroniser flop takes it at the next rising edge, as it does in lock on transistors.
 
@@ -69,6 +71,8 @@ Harness
      - the reference
    * - ``errors``, ``words``, ``modulation``, ``noise``, ``largest_error``, ``lol_rises``, ``ratio_changes``
      - records by reference cycle: phase error at the detector (div minus ref, NaN when no divider edge falls in the stretch), band and fine word, the reference's own modulation and the detector noise
+   * - ``periods``, ``new_periods``
+     - records by reference cycle: the shortest ring period that ends in the stretch, and the shortest of those that also begin at or after its rising reference edge (inf where none ends)
    * - ``read(name)``, ``band``, ``fine``, ``cycle``, ``time``
      - the logic's outputs and the plant's clock
 
@@ -79,7 +83,7 @@ A locked cycle costs about 70 µs with ``fostile_ctrl``. With ``fostile_logic`` 
 Bench
 -----
 
-``benches/model.py`` is the ``model`` command bench. It calls ``model.characterise.measure_all`` at the corner, saves the parameters in the run folder, and runs two cocotb jobs of ``model/jobs.py`` on ``fostile_logic`` side by side, one simulator each, with seed 1 and ``pclk`` at 1 MHz. Beside them it runs the transistor decks of the random-jitter estimate, and once all are done it prints the estimate (``rj_ps`` and its sources, ``doc/jitter.rst``). Every other figure it prints comes from the model. While designing, ``python3 benches/model.py --params FILE`` runs the jobs on a parameter file instead of the corner's measurement.
+``benches/model.py`` is the ``model`` command bench. It calls ``model.characterise.measure_all`` at the corner, saves the parameters in the run folder, and runs three cocotb jobs of ``model/jobs.py`` on ``fostile_logic`` side by side, one simulator each, with seed 1 and ``pclk`` at 1 MHz. Beside them it runs the transistor decks of the random-jitter estimate, and once all are done it prints the estimate (``rj_ps`` and its sources, ``doc/jitter.rst``). Every other figure it prints comes from the model. While designing, ``python3 benches/model.py --params FILE`` runs the jobs on a parameter file instead of the corner's measurement.
 
 .. list-table::
    :header-rows: 1
@@ -89,19 +93,24 @@ Bench
      - Figures
    * - ``corner``
      - band search at the corner's temperature, then at each N from 6 to 12 a sweep of 15 tones from 0.1 to 6.5 MHz of 1 ps sinusoidal phase modulation, each 1000 cycles to settle and 10000 to measure, and at N = 12 a record of 32768 cycles in lock for the jitter estimate; then N steps 6 to 12 and 12 to 6
-     - ``bandwidth_mhz`` and ``peaking_db`` at each N, ``nstep_phase_error_ns`` for each step
-   * - ``ramp``
-     - band search at -40 °C and N = 12, a ramp to 125 °C at 5 °C/ms, N steps 12 to 6 and 6 to 12 there, a ramp back to -40 °C at N = 6, and N steps 6 to 12 and 12 to 6 after the whole ramp
-     - ``ramp_lol_flags`` (rising edges of ``lol`` during the two ramps), ``nstep_phase_error_ns`` for each step
+     - ``bandwidth_mhz`` and ``peaking_db`` at each N, and for each step ``nstep_phase_error_ns`` and ``nstep_short_period_corner_FROM_to_TO_pct``
+   * - ``ramp_up``
+     - band search at -40 °C and N = 12, a ramp to 125 °C at 5 °C/ms, then N steps 12 to 6 and 6 to 12
+     - ``ramp_lol_flags`` (rising edges of ``lol`` during the ramp), and for each step ``nstep_phase_error_ns`` and ``nstep_short_period_ramp_up_FROM_to_TO_pct``
+   * - ``ramp_down``
+     - band search at 125 °C, a step to N = 6 there, a ramp to -40 °C at 5 °C/ms, then N steps 6 to 12 and 12 to 6
+     - as ``ramp_up``
 
 The jitter transfer at a tone is the divider's phase over the phase that the detectors see, both taken at the tone by a fit over whole periods. The detector noise at the tone is part of that input, so the loop's response to it does not count as error. The bandwidth is the first fall through -3.01 dB, interpolated in dB against log frequency, and the peaking is the largest gain, or 0 dB where the transfer never exceeds unity. The N-step figure is the largest magnitude of phase error from 3 µs after the divider takes the new ratio to 20 µs after it. An edge with no divider edge in its stretch counts as half a reference period.
 
-The ramp job covers 3.3 million reference cycles of ramp and about 0.3 million of band search and N steps.
+The short-period figure of a step is the shortest ring period from the reference edge at which the logic takes the new N and loads its word to 3 µs (150 reference cycles) after it, below the new target period T_ref / N and in percent of it. It is positive when the ring ran faster than asked. In the stretch that holds that edge only the ring cycles that begin on the new word count, because the cycles before it were asked for at the old N. The worst over every step of the three jobs is printed as ``nstep_short_period_pct``, and the row ``nstep_short_period`` of ``signoff/fostile.toml`` holds it to 5 %.
+
+Each ramp job covers about 1.9 million reference cycles, of ramp and of band search and N steps.
 
 Figures
 -------
 
-The figures below come from the model, from one ``signoff sim signoff/fostile.toml model --corner NAME`` run at each corner, with the parameters that ``measure_all`` measured on the schematic in that run. Bandwidth and peaking are the range over N = 6 to 12. The N-step figures are the largest over the two steps at the corner's temperature, over the steps at 125 °C after band search at -40 °C, and over the steps back at -40 °C after the whole ramp.
+The figures below come from the model, from one ``signoff sim`` run of the ``model`` bench at each corner with two workers (``--workers 2`` in a copy of ``signoff/fostile.toml``), on the model and bench of commit 28c2735, with the parameters that ``measure_all`` measured on the schematic in that run. Bandwidth and peaking are the range over N = 6 to 12, and they equal those of the clean-clone run of commit f6f87a2, because the ring periods are only recorded. The N-step figures at the search temperature are the largest over the corner job's two steps and the step to N = 6 at 125 °C in ``ramp_down``.
 
 .. list-table::
    :header-rows: 1
@@ -111,47 +120,71 @@ The figures below come from the model, from one ``signoff sim signoff/fostile.to
      - Slow
      - Fast
    * - bandwidth_mhz
-     - 1.484 to 1.647
-     - 1.458 to 1.604
-     - 1.715 to 1.833
+     - 1.494 to 1.621
+     - 1.440 to 1.671
+     - 1.639 to 1.838
    * - peaking_db
-     - 0.786 to 1.241
-     - 0.650 to 1.451
-     - 0.716 to 1.134
-   * - nstep_phase_error_ns, at the corner's temperature
-     - 0.0088
-     - 0.0059
-     - 0.0059
+     - 0.753 to 1.225
+     - 0.530 to 1.822
+     - 1.055 to 1.335
+   * - nstep_phase_error_ns, at the search temperature
+     - 0.030
+     - 0.057
+     - 0.024
    * - nstep_phase_error_ns, at 125 °C after band search at -40 °C
-     - 7.56
-     - 6.91
-     - 8.59
-   * - nstep_phase_error_ns, at -40 °C after the whole ramp
-     - 0.0135
-     - 0.0182
-     - 0.0057
+     - 0.332
+     - 0.245
+     - 0.448
+   * - nstep_phase_error_ns, at -40 °C after band search at 125 °C
+     - 0.351
+     - 0.265
+     - 0.366
+   * - nstep_short_period_pct, at the search temperature
+     - 2.11
+     - 1.70
+     - 2.04
+   * - nstep_short_period_pct, 12 to 6 at 125 °C after band search at -40 °C
+     - 6.99
+     - 6.37
+     - 7.79
+   * - nstep_short_period_pct, 6 to 12 at 125 °C after band search at -40 °C
+     - 13.85
+     - 13.76
+     - 13.88
+   * - nstep_short_period_pct, 6 to 12 at -40 °C after band search at 125 °C
+     - 6.78
+     - 6.25
+     - 7.61
+   * - nstep_short_period_pct, 12 to 6 at -40 °C after band search at 125 °C
+     - 15.14
+     - 15.02
+     - 15.54
    * - ramp_lol_flags
      - 0
      - 0
      - 0
    * - measure_all, minutes
-     - 7.25
-     - 6.64
-     - 10.02
-   * - corner job beside the ramp job, minutes
-     - 2.59
-     - 2.02
-     - 3.11
-   * - ramp job, minutes
-     - 6.00
-     - 5.04
-     - 6.41
+     - 8.39
+     - 7.20
+     - 9.82
+   * - corner job, minutes
+     - 2.80
+     - 3.48
+     - 2.15
+   * - ramp_up job, minutes
+     - 3.70
+     - 4.63
+     - 3.09
+   * - ramp_down job, minutes
+     - 3.77
+     - 3.62
+     - 2.85
    * - whole bench, minutes
-     - 13.26
-     - 11.70
-     - 16.46
+     - 17.70
+     - 16.17
+     - 16.91
 
-These figures predate the faster acquisition gear. In that run the steps at 125 °C after band search at -40 °C missed the specification's 1 ns. The word that the logic scales from the search misses the frequency by about 7 to 8 % at the typical and slow corners, which the proportional path holds as 6 to 9 ns. The analysis and the attempts are in ``doc/attempts.rst``.
+Every N-step phase error is within the specification's 1 ns 3 µs after the step. The shortest ring period misses the row's 5 % at every corner, in the steps at one temperature end after band search at the other. There the word that the logic scales for the new N is several % off (``doc/attempts.rst``), the phase error reaches 5.4 to 7.7 ns within 3 µs of the step, and while the proportional path and the acquisition gear pull it in, ring cycles run up to 15.5 % short of the new target. At the search temperature every step stays within 2.2 %. The row is listed in ``signoff/pending`` until the loaded word lands closer.
 
 The bench's ramp runs with the bands as measured, 23.7 to 24.2 % overlap. The specification allows 15 %, where a band step is about 860 codes and the recentring thresholds lie closest together, so ``make ramp-overlap`` runs the same ramp job outside CI on a copy of each corner's parameters with the fine LSB narrowed until the least overlap over -40, 27 and 125 °C is 15.0 % (``benches/ramp_overlap.py``). The band currents stay as measured. It takes 8 to 10 minutes a corner and is not part of the model bench, which has no core to spare for it.
 
