@@ -226,6 +226,109 @@ The bench's ramp runs with the bands as measured, 23.7 to 24.2 % overlap. The sp
 
 These figures come from the model, run on the parameter files that ``measure_all`` wrote at each corner in the clean-clone ``.ci/run`` of commit aa9864d (ring core extracted, other blocks schematic), narrowed as above.
 
+Proportional gain setting
+-------------------------
+
+``prop_sel`` sets the proportional current as a fraction α of the DAC current, from 0.14 at 0 to 0.47 at 7. The model bench runs at the reset value 3 only, so ``make prop-sweep`` runs the bench's corner job at every setting outside CI (``benches/prop_sweep.py``), with N = 6 and 12 only and the steps 6 to 12 and 12 to 6, on the parameter files of the model bench's last run at each corner. A job takes about a minute, and the script writes ``prop_sweep.json`` and ``prop_sweep.txt`` in ``build/prop_sweep``. With ``--ramp`` it also runs the bench's two ramp jobs at each setting, about 4 minutes each.
+
+The table below comes from the model, on the parameter files of the three bench runs above (schematic), by ``python3 benches/prop_sweep.py PARAMS --workers 2`` at commit 283188e, with tt and ff in one run and ss in another. Each cell gives the figure at N = 6 and then at N = 12. The N-step error and the short period are the worst of the two steps at the three corners' own temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - prop_sel
+     - α (tt)
+     - Bandwidth tt (MHz)
+     - Bandwidth ss (MHz)
+     - Bandwidth ff (MHz)
+     - Peaking tt (dB)
+     - Peaking ss (dB)
+     - Peaking ff (dB)
+     - N-step error, worst (ns)
+     - Short period, worst (%)
+   * - 0
+     - 0.140
+     - 1.126, 1.012
+     - 1.079, 0.934
+     - 1.251, 1.129
+     - 3.138, 2.605
+     - 3.004, 2.209
+     - 3.812, 3.112
+     - 0.077
+     - 3.42
+   * - 1
+     - 0.187
+     - 1.229, 1.160
+     - 1.135, 1.070
+     - 1.388, 1.275
+     - 2.072, 1.622
+     - 1.995, 0.884
+     - 1.964, 2.017
+     - 0.096
+     - 2.52
+   * - 2
+     - 0.233
+     - 1.437, 1.294
+     - 1.227, 1.274
+     - 1.599, 1.419
+     - 2.151, 1.484
+     - 1.277, 1.193
+     - 1.793, 1.837
+     - 0.041
+     - 2.57
+   * - 3
+     - 0.279
+     - 1.575, 1.493
+     - 1.671, 1.500
+     - 1.838, 1.687
+     - 1.225, 1.023
+     - 1.285, 1.377
+     - 1.307, 1.306
+     - 0.011
+     - 2.67
+   * - 4
+     - 0.325
+     - 1.819, 1.713
+     - 1.985, 1.703
+     - 2.043, 1.949
+     - 0.937, 1.002
+     - 0.972, 0.760
+     - 1.223, 1.044
+     - 0.028
+     - 3.08
+   * - 5
+     - 0.371
+     - 2.045, 1.898
+     - 1.909, 1.892
+     - 2.252, 2.133
+     - 1.154, 0.527
+     - 0.855, 0.298
+     - 0.700, 0.694
+     - 0.030
+     - 2.47
+   * - 6
+     - 0.417
+     - 2.173, 2.122
+     - 2.175, 2.102
+     - 2.554, 2.400
+     - 0.401, 0.722
+     - 0.604, 1.237
+     - 0.607, 0.712
+     - 0.025
+     - 2.07
+   * - 7
+     - 0.463
+     - 2.431, 2.252
+     - 2.411, 2.275
+     - 2.721, 2.713
+     - 0.902, 0.699
+     - 0.440, 0.357
+     - 0.659, 0.513
+     - 0.028
+     - 2.83
+
+Settings 3 to 7 hold the bandwidth (1.2 to 3 MHz), peaking (2 dB) and N-step (1 ns) rows at every corner, and the reset value 3 is the lowest of them. Setting 0 misses the bandwidth and the peaking, 1 misses the bandwidth at tt and ss and the peaking at tt and ff, and 2 misses the peaking at tt (2.151 dB at N = 6). The bandwidth grows by about 0.2 MHz a setting, and setting 7 gives the highest, 2.721 MHz at ff and N = 6. The peaking does not fall steadily with α, because a single run's figure scatters with the detector noise. At setting 3 the bench's own run at ss gave 0.658 dB at N = 7 and 1.822 dB at N = 8, so a setting that holds at N = 6 and 12 is not shown to hold at every N in between.
+
 Comparison with transistors
 ---------------------------
 
