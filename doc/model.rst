@@ -229,7 +229,7 @@ These figures come from the model, run on the parameter files that ``measure_all
 Proportional gain setting
 -------------------------
 
-``prop_sel`` sets the proportional current as a fraction α of the DAC current, from 0.14 at 0 to 0.47 at 7. The model bench runs at the reset value 3 only, so ``make prop-sweep`` runs the bench's corner job at every setting outside CI (``benches/prop_sweep.py``), with N = 6 and 12 only and the steps 6 to 12 and 12 to 6, on the parameter files of the model bench's last run at each corner. A job takes about a minute, and the script writes ``prop_sweep.json`` and ``prop_sweep.txt`` in ``build/prop_sweep``. With ``--ramp`` it also runs the bench's two ramp jobs at each setting, about 4 minutes each.
+``prop_sel`` sets the proportional current as a fraction α of the DAC current, from about 0.14 at 0 to 0.45 to 0.47 at 7 over the corners. The model bench runs at the reset value 3 only, so ``make prop-sweep`` runs the bench's corner job at every setting outside CI (``benches/prop_sweep.py``), with N = 6 and 12 only and the steps 6 to 12 and 12 to 6, on the parameter files of the model bench's last run at each corner. A job takes about a minute, the eight settings of a corner about 9 minutes on one worker, and the script writes ``prop_sweep.json`` and ``prop_sweep.txt`` in ``build/prop_sweep``. With ``--ramp`` it also runs the bench's two ramp jobs at each setting, about 4 minutes each.
 
 The table below comes from the model, on the parameter files of the three bench runs above (schematic), by ``python3 benches/prop_sweep.py PARAMS --workers 2`` at commit 283188e, with tt and ff in one run and ss in another. Each cell gives the figure at N = 6 and then at N = 12. The N-step error and the short period are the worst of the two steps at the three corners' own temperatures.
 
@@ -328,6 +328,50 @@ The table below comes from the model, on the parameter files of the three bench 
      - 2.83
 
 Settings 3 to 7 hold the bandwidth (1.2 to 3 MHz), peaking (2 dB) and N-step (1 ns) rows at every corner, and the reset value 3 is the lowest of them. Setting 0 misses the bandwidth and the peaking, 1 misses the bandwidth at tt and ss and the peaking at tt and ff, and 2 misses the peaking at tt (2.151 dB at N = 6). The bandwidth grows by about 0.2 MHz a setting, and setting 7 gives the highest, 2.721 MHz at ff and N = 6. The peaking does not fall steadily with α, because a single run's figure scatters with the detector noise. At setting 3 the bench's own run at ss gave 0.658 dB at N = 7 and 1.822 dB at N = 8, so a setting that holds at N = 6 and 12 is not shown to hold at every N in between.
+
+The ramp jobs were run at settings 3 to 7 at tt and ff only (``python3 benches/prop_sweep.py PARAMS --settings 3,4,5,6,7 --ramp --workers 2``, commit 283188e, 37.1 minutes), and not at ss or at settings 0 to 2. The table gives the worst over the seven steps of the corner job and the two ramp jobs at each setting, and the ``lol`` rises during the ramps at tt and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - prop_sel
+     - N-step error tt (ns)
+     - N-step error ff (ns)
+     - Short period tt (%)
+     - Short period ff (%)
+     - ramp_lol_flags
+   * - 3
+     - 0.351
+     - 0.448
+     - 15.14
+     - 15.54
+     - 0, 0
+   * - 4
+     - 0.323
+     - 0.318
+     - 17.05
+     - 17.41
+     - 0, 0
+   * - 5
+     - 0.252
+     - 0.292
+     - 18.89
+     - 19.23
+     - 0, 0
+   * - 6
+     - 0.246
+     - 0.217
+     - 20.62
+     - 20.87
+     - 0, 0
+   * - 7
+     - 0.239
+     - 0.191
+     - 22.25
+     - 22.48
+     - 0, 0
+
+The N-step row holds at the other temperature end at every setting tried, and the error 3 µs after the step falls as α grows. The shortest period after those steps grows with α instead, from 15.1 % at setting 3 to 22.5 % at 7, because a larger proportional current runs the ring faster during each UP pulse. So settings 3 to 7 hold the bandwidth, peaking and N-step rows, and the short-period row, missed at every setting with the word that the logic loads today, is missed least at 3.
 
 Comparison with transistors
 ---------------------------
