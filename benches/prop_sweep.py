@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 from model import params as schema  # noqa: E402
 from model import run  # noqa: E402
 
-SETTINGS = list(range(8))
+# CTRL refuses settings 0 to 2
+SETTINGS = list(range(3, 8))
 RATIOS = [6, 12]
 WORKERS = 2
 

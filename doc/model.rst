@@ -327,7 +327,7 @@ The table below comes from the model, on the parameter files of the three bench 
      - 0.028
      - 2.83
 
-Settings 3 to 7 hold the bandwidth (1.2 to 3 MHz), peaking (2 dB) and N-step (1 ns) rows at every corner, and the reset value 3 is the lowest of them. Setting 0 misses the bandwidth and the peaking, 1 misses the bandwidth at tt and ss and the peaking at tt and ff, and 2 misses the peaking at tt (2.151 dB at N = 6). The bandwidth grows by about 0.2 MHz a setting, and setting 7 gives the highest, 2.721 MHz at ff and N = 6. The peaking does not fall steadily with α, because a single run's figure scatters with the detector noise. At setting 3 the bench's own run at ss gave 0.658 dB at N = 7 and 1.822 dB at N = 8, so a setting that holds at N = 6 and 12 is not shown to hold at every N in between.
+Settings 3 to 7 hold the bandwidth (1.2 to 3 MHz), peaking (2 dB) and N-step (1 ns) rows at every corner, and the reset value 3 is the lowest of them. CTRL therefore refuses settings 0 to 2 (``doc/registers.rst``), and ``make prop-sweep`` now runs 3 to 7. The rows of settings 0 to 2 come from the run at commit 283188e, made before the register refused them. Setting 0 misses the bandwidth and the peaking, 1 misses the bandwidth at tt and ss and the peaking at tt and ff, and 2 misses the peaking at tt (2.151 dB at N = 6). The bandwidth grows by about 0.2 MHz a setting, and setting 7 gives the highest, 2.721 MHz at ff and N = 6. The peaking does not fall steadily with α, because a single run's figure scatters with the detector noise. At setting 3 the bench's own run at ss gave 0.658 dB at N = 7 and 1.822 dB at N = 8, so a setting that holds at N = 6 and 12 is not shown to hold at every N in between.
 
 The ramp jobs were run at settings 3 to 7 at tt and ff only (``python3 benches/prop_sweep.py PARAMS --settings 3,4,5,6,7 --ramp --workers 2``, commit 283188e, 37.1 minutes), and not at ss or at settings 0 to 2. The table gives the worst over the seven steps of the corner job and the two ramp jobs at each setting, and the ``lol`` rises during the ramps at tt and ff.
 
