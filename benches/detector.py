@@ -35,6 +35,7 @@ BISECT_SPAN = 150 * PS
 BISECT_RUNS = 10
 NEAR = 1 * PS
 RESOLVED = 0.8
+READ_MARGIN = 100 * PS
 
 TRANSFER_ERRORS = tuple(x * PS for x in (-300, -250, -200, -150, -100, -50, -25, 0, 25, 50,
                                          100, 150, 200, 250, 350))
@@ -73,6 +74,21 @@ def edge_in(edges, begin, end, name):
         raise ValueError("%d %s edges between %.4g and %.4g s, expected one"
                          % (inside.size, name, begin, end))
     return float(inside[0])
+
+
+def read_time(ref_at, div_at, ref_edges, div_edges, end):
+    """When the controller takes the decision made at div_at: READ_MARGIN before the next
+    clk_ref edge, or before the next div edge or the end of the run if one comes first."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    values = np.concatenate([[ref_at, div_at, end], ref_edges, div_edges])
+    if not np.all(np.isfinite(values)):
+        raise ValueError("edge times or run end are not finite")
+    read = min([end] + list(ref_edges[ref_edges > ref_at]) + list(div_edges[div_edges > div_at]))
+    read -= READ_MARGIN
+    if read <= div_at:
+        raise ValueError("no time to read the decision made at %.4g s" % div_at)
+    return float(read)
 
 
 def decision(early, late, vdd):
@@ -272,7 +288,8 @@ class Detector:
             keep = (t >= low) & (t < high)
             peaks = [wave["v(up)"][keep].max(), wave["v(dn)"][keep].max(),
                      self.vdd - wave["v(upb)"][keep].min(), self.vdd - wave["v(dnb)"][keep].min()]
-            k = np.searchsorted(t, div_at + period / 4)
+            # the controller's first synchroniser flop takes early at the next clk_ref edge
+            k = np.searchsorted(t, read_time(ref_at, div_at, ref_edges, div_edges, t[-1]))
             early = decision(wave["v(early)"][k], wave["v(late)"][k], self.vdd)
             rows.append(dict(dt=div_at - ref_at, widths=widths, peaks=peaks, early=early,
                              div_at=div_at))

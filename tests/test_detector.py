@@ -334,3 +334,41 @@ def test_mismatch_header_tells_samples_apart(tmp_path):
     assert detector.mismatch_header(sample) is True
     with pytest.raises(FileNotFoundError):
         detector.mismatch_header(tmp_path / "missing.spice")
+
+
+# read_time
+
+def test_read_time_before_next_ref_edge():
+    refs = [1 * NS, 6 * NS, 11 * NS]
+    divs = [1.2 * NS, 6.1 * NS, 11.3 * NS]
+    read = detector.read_time(refs[0], divs[0], refs, divs, 20 * NS)
+    assert read == pytest.approx(6 * NS - detector.READ_MARGIN)
+    read = detector.read_time(refs[1], divs[1], refs[::-1], divs[::-1], 20 * NS)
+    assert read == pytest.approx(11 * NS - detector.READ_MARGIN)
+
+
+def test_read_time_before_next_div_edge_when_it_comes_first():
+    refs = [1 * NS, 6 * NS]
+    divs = [1.5 * NS, 4 * NS]
+    read = detector.read_time(refs[0], divs[0], refs, divs, 20 * NS)
+    assert read == pytest.approx(4 * NS - detector.READ_MARGIN)
+    # div ahead of ref: the next div edge is the next cycle's, not this one
+    divs = [0.5 * NS, 5.5 * NS]
+    read = detector.read_time(refs[0], divs[0], refs, divs, 20 * NS)
+    assert read == pytest.approx(5.5 * NS - detector.READ_MARGIN)
+
+
+def test_read_time_at_end_of_run():
+    read = detector.read_time(1 * NS, 1.2 * NS, [1 * NS], [1.2 * NS], 5 * NS)
+    assert read == pytest.approx(5 * NS - detector.READ_MARGIN)
+
+
+def test_read_time_without_room_or_garbled_fails():
+    with pytest.raises(ValueError):
+        detector.read_time(1 * NS, 1.2 * NS, [1 * NS], [1.2 * NS, 1.25 * NS], 5 * NS)
+    with pytest.raises(ValueError):
+        detector.read_time(1 * NS, 1.2 * NS, [1 * NS], [1.2 * NS], 1.25 * NS)
+    with pytest.raises(ValueError):
+        detector.read_time(1 * NS, float("nan"), [1 * NS], [1.2 * NS], 5 * NS)
+    with pytest.raises(ValueError):
+        detector.read_time(1 * NS, 1.2 * NS, [1 * NS, float("nan")], [1.2 * NS], 5 * NS)
