@@ -13,8 +13,10 @@ vrst rst_n 0 pwl($rst_pwl)
 ven en_cfg 0 pwl($en_pwl)
 vsrc ref_src 0 pwl($ref_edges)
 rsrc ref_src ref_in 50
+ven_clk clk_en_src 0 {vdd}
+ren_clk clk_en_src clk_en 1k
 
-xtop vdd vss ref_in clk_out clk_ref early
+xtop vdd vss ref_in clk_out clk_en clk_ref early
 + band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7
 + band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
