@@ -130,7 +130,13 @@ def high_while_off(t, v, vdd, switches):
     return count
 
 
+COLUMNS = ("time", "v(clk_ring)", "v(clk_en)", "v(clk_out)", "i(vdd_gate)")
+
+
 def judge(wave, vdd, period, switches):
+    missing = [name for name in COLUMNS if name not in wave]
+    if missing:
+        raise ValueError("waveform lacks %s" % ", ".join(missing))
     t = wave["time"]
     half = vdd / 2
     in_rises = measure.crossings(t, wave["v(clk_ring)"], half, "rise")

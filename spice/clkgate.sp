@@ -18,7 +18,7 @@ xa_mn1 mab ma na vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.08p pd=2.28u ps=
 xa_mn2 na holdb vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.08p as=0.272p pd=1u ps=2.28u
 xa_mp1 mab ma vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xa_mp2 mab holdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static, small
-xa_fn maf mab vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak keeper
+xa_fn maf mab vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, the feedback only holds the node
 xa_fp maf mab vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xa_kn ma clkd maf vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xa_kp ma clkb maf vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -28,7 +28,7 @@ xa_qn1 qa sa vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1
 xa_qn2 qa hold vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xa_qp1 qa sa pa vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.2p pd=4.68u ps=2.2u $ stacked pair, twice the width
 xa_qp2 pa hold vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.2p as=0.68p pd=2.2u ps=4.68u
-xa_gn qaf qa vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak keeper
+xa_gn qaf qa vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, the feedback only holds the node
 xa_gp qaf qa vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xa_hn sa clkb qaf vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xa_hp sa clkd qaf vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -62,7 +62,7 @@ xl_in_n lt clkb qb vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 xl_in_p lt clkd qb vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xl_in lb lt vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xl_ip lb lt vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xl_fn lf lb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak keeper
+xl_fn lf lb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, the feedback only holds the node
 xl_fp lf lb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xl_kn lt clkd lf vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xl_kp lt clkb lf vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
