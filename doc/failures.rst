@@ -192,7 +192,7 @@ Closed loop at the fast corner in a second clean-clone run
    A second clean-clone ``.ci/run`` of the same circuits as the run in the README gave ``locked = 0`` at ff, 1.26 V, -40 °C: the closed run started at +6.86 ns instead of -3.34 ns and ended with the ring near 211 MHz. Its tuning and closed decks equal those of the first run except for the folder in their include lines. That folder was the cause. The clone lay in a temporary folder whose name held capitals, and ngspice lowercases the path in the ``sim_args`` of a ``d_cosim`` model, quoted or not. Icarus could not open the lowercased controller image, ngspice printed a warning and ran the whole transient with no controller, so ``pfd_en`` and the codes stayed at their DC values. The wrapper (``benches/ctrl_cosim.py``) now names the image relative to the folder that ngspice runs in and refuses a path that lowercasing would change. ``benches/sim.py`` fails a run whose log says that the co-simulator's image could not be opened or that its port counts do not match, so a controller that is not loaded can no longer pass as a loop without lock. A deck whose image cannot be opened at all sometimes hangs in ngspice's co-simulator instead of running on, so that case is kept from arising by the relative path, and the test of the log check loads an image with the wrong port count.
 
 Detector bench at slow devices and -40 °C
-   At ss, 1.14 V and -40 °C (a crossing corner run outside CI, ``doc/crossings.rst``) one of 16 mismatch samples of the detector bench stopped with "bbpd undecided", because the last step of the zero search landed within 0.3 ps of the BBPD zero and the StrongARM latch took about 1.25 ns to resolve, the time at which the bench reads it. The decision was complete by 1.5 ns, and the controller takes it through a synchroniser. The bench is not mended yet. Reading the decision later in the cycle, or ending the search at an undecided step, would fix it.
+   At ss, 1.14 V and -40 °C (a crossing corner run outside CI, ``doc/crossings.rst``) one of 16 mismatch samples of the detector bench stopped with "bbpd undecided", because the last step of the zero search landed within 0.3 ps of the BBPD zero and the StrongARM latch took about 1.25 ns to resolve, the time at which the bench reads it. The decision was complete by 1.5 ns, and the controller takes it through a synchroniser. The bench now reads the decision where the controller's first synchroniser flop takes it, 100 ps before the next rising edge of ``clk_ref``, or before the next ``div`` edge or the end of the run if one of these comes first (``read_time`` in ``benches/detector.py``).
 
 Controller flow
 ---------------
