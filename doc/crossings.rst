@@ -79,12 +79,12 @@ Each figure below comes from ``signoff sim``, one bench at one corner::
 
 The ring bench takes ``--at temp=T`` with the corner's own temperature, because its rows sweep -40, 27 and 125 °C at every corner, and so does the core bench with ``benches/crossings_core.toml``. The start bench takes ``--samples 0``, which leaves out its rows (they hold four mismatch samples) and runs the bench once without mismatch, so its figures are compared with the limits in the table and no row verdict was printed. The detector bench ran with its row's 16 fixed-seed mismatch samples at ``ss_1v14_m40c`` and ``ff_1v14_125c``, and with two (``--samples 2``) at the passives crossings. The loop bench starts two threads of detector mismatch samples beside its closed run, so no other run was started beside it until those had ended.
 
-Every run used the circuits, benches and model of commit 320ee6d, and the commit given with each run is the one checked out when it started. The commits after 320ee6d add only the two crossing configurations, this page and a note in ``doc/failures.rst``.
+Every run used the circuits, benches and model of commit 320ee6d, and the commit given with each run is the one checked out when it started. The commits after 320ee6d add only the two crossing configurations, this page and a note in ``doc/failures.rst``. The one exception is the rerun of the detector bench at ``ss_1v14_m40c``, which used the circuits, benches and model of commit 2cb996b.
 
 Results
 -------
 
-Every block met its rows at every crossing that was run, with two exceptions. The detector bench stopped on one of its 16 mismatch samples at ``ss_1v14_m40c`` (see below), so static_phase_error_mismatch has no value there. The loop missed model_agreement at every crossing, as it does at the sign-off corners, where the row is pending. The loop locked from a 3.2 to 3.3 ns phase error at every crossing it was run at.
+Every block met its rows at every crossing that was run, with one exception. The first run of the detector bench stopped on one of its 16 mismatch samples at ``ss_1v14_m40c`` (see below), and a rerun after the bench's read point was moved met static_phase_error_mismatch there. The loop missed model_agreement at every crossing, as it does at the sign-off corners, where the row is pending. The loop locked from a 3.2 to 3.3 ns phase error at every crossing it was run at.
 
 A run's minutes are its wall time on one core, or on the cores that the bench takes itself (two for the divider bench, three for the loop bench while its detector samples run). The limits are the specification's, from ``signoff/fostile.limits.toml`` and ``signoff/ring_core.limits.toml``. The divider has no row, so its figures are held to the bench's own checks (no wrong period at 285, 600 and 630 MHz at every ratio, no missed ratio change) and to the top of the ring's range at the corner.
 
@@ -119,9 +119,9 @@ A run's minutes are its wall time on one core, or on the cores that the bench ta
      - 7.6
    * - detector
      - ``ss_1v14_m40c``
-     - ``static_phase_error_ps`` 1.00 to 13.53 in 15 of 16 samples, ``bbpd_resolve_ps`` 675 to 779; sample 4 stopped with "bbpd undecided: early 0.533 V, late 1.114 V"
-     - static_phase_error_mismatch (≤ 400 ps) not measured, so missed
-     - 2.1 to 2.4 a sample
+     - first run: ``static_phase_error_ps`` 1.00 to 13.53 in 15 of 16 samples, ``bbpd_resolve_ps`` 675 to 779; sample 4 stopped with "bbpd undecided: early 0.533 V, late 1.114 V". Rerun with the later read point and newer circuits (see below): ``static_phase_error_ps`` 1.45 to 26.38 over 16 samples, ``bbpd_resolve_ps`` 684 to 788; without mismatch ``prop_linearity_pct`` 13.71 and ``prop_zero_charge_fc`` 5.35 at -40 °C, 11.49 and 9.28 at 125 °C
+     - first run: static_phase_error_mismatch (≤ 400 ps) not measured, so missed. Rerun: static_phase_error_mismatch, prop_linearity and prop_zero_charge met
+     - first run 2.1 to 2.4 a sample; rerun 1.5 to 2.0 a sample, 6.8 and 7.8 for the two runs without mismatch
    * - detector
      - ``ff_1v14_125c``
      - ``static_phase_error_ps`` 0.29 to 11.74 over 16 samples, ``bbpd_resolve_ps`` 380 to 523, ``pfd_min_swing`` 0.616
@@ -246,7 +246,9 @@ Detector at slow and cold
 
 Sample 4 of the detector bench at ``ss_1v14_m40c`` stopped in the last step of its search for the BBPD zero, so the row has no value there and counts as missed. The search brackets the zero in ten runs over ±150 ps, which puts the last tested offsets within 0.3 ps of it. The bench reads ``early`` and ``late`` a quarter of its 5 ns period after each ``div`` edge (1.25 ns). In that run the StrongARM's sense nodes in both cycles near the zero were still at 0.44 to 0.68 V from 0.5 to 1 ns after the edge, and the SR latch's outputs were crossing at the read point (0.533 V and 1.114 V). Both had settled to full levels 1.5 ns after the edge. The latch resolves in 675 to 779 ps at 1 ps from its zero at this corner, against 380 to 523 ps at ``ff_1v14_125c``, so this is the slow latch's regeneration near the zero and not a wrong decision. In the loop the controller takes ``early`` through a two-flop synchroniser on ``clk_ref`` (``rtl/bit_sync.sv``), where a decision 1.25 ns late does no harm. The other 15 samples gave 1.00 to 13.53 ps against the 400 ps limit.
 
-The bench is not changed. Reading the decision later in the cycle (for example just before the next ``div`` edge, with the SR latch holding it), or ending the search at an undecided step as a zero found within that step, would let the bench finish at this corner.
+The bench now reads the decision where the controller takes it, 100 ps before the next rising edge of ``clk_ref`` at the detector's input, or before the next ``div`` edge or the end of the run if one of these comes first. With the bench's 5 ns compare period that is about 4.9 ns after the compare in place of 1.25 ns, and about 19.9 ns in its 20 ns resolution run, as in the loop.
+
+The detector bench was then run again at ``ss_1v14_m40c`` with its 16 mismatch samples, one sample at a time, at commit 2cb996b, whose PFD, proportional path and loop bench are newer than those of the other crossing runs. Every sample finished. ``static_phase_error_ps`` was 1.45 to 26.38 ps against the 400 ps limit, and sample 4 gave 25.80 ps. The first run (1.00 to 13.53 ps) used the older circuits, so the two spreads are not compared here. The same bench gave 0.92 to 17.16 ps over the 16 samples at the typical corner. The two runs without mismatch at -40 and 125 °C also met prop_linearity and prop_zero_charge at this corner.
 
 Commands
 --------
@@ -272,6 +274,9 @@ Every run below is ``signoff sim`` from the project's root. Each took one bench 
    * - detector
      - ``benches/crossings.toml detector --corner ff_1v14_m40c_wcs --samples 2``, the same with ``ss_1v26_125c_bcs``
      - e0a6bb4
+   * - detector
+     - ``benches/crossings.toml detector --corner ss_1v14_m40c --out build/signoff/crossings/detector_ss_1v14_m40c`` (rerun)
+     - 2cb996b
    * - ring
      - ``benches/crossings.toml ring --corner ff_1v14_125c --at temp=125``
      - 38fcd64

@@ -45,7 +45,7 @@ Ports
 Timing
 ------
 
-After ``clk_en`` rises, the gate drops two ring edges and passes the third, or drops three when the first flop samples the edge of ``clk_en`` just too late. After ``clk_en`` falls, it passes two more edges (three when one is already in flight through the gate at that moment). The gate bench counts at most three in both directions at every corner. The controller must therefore lower ``clk_en`` at least three ring cycles before it moves the ring away from its target, which one ``clk_ref`` period (20 ns, six ring cycles at 300 MHz) covers with margin. The delay from ``clk_in`` to ``clk_out`` is 98 to 189 ps and does not enter the loop, because the divider is fed from ``outbuf``'s own ``clk_vco`` output ahead of the gate.
+After ``clk_en`` rises, the gate drops two ring edges and passes the third, or drops three when the first flop samples the edge of ``clk_en`` just too late. After ``clk_en`` falls, it passes two more edges (three when one is already in flight through the gate at that moment). The gate bench counts at most two dropped and three passed edges at every corner. The controller must therefore lower ``clk_en`` at least three ring cycles before it moves the ring away from its target, which one ``clk_ref`` period (20 ns, six ring cycles at 300 MHz) covers with margin. The delay from ``clk_in`` to ``clk_out`` is 98 to 189 ps and does not enter the loop, because the divider is fed from ``outbuf``'s own ``clk_vco`` output ahead of the gate.
 
 In the top
 ----------
@@ -100,12 +100,82 @@ The four runs take about 1.8 minutes a temperature point on one core, so the ben
 Results
 -------
 
-RESULTS
+Every figure below comes from the schematic of ``clkgate``, with junction areas and estimated wire loads, in one ``signoff sim -j 1 signoff/fostile.toml gate --corner CORNER --out build/signoff/gate_final/CORNER`` run a corner at commit 1adabaa. Every row was met at every corner and temperature end. The delay and power are those of the 600 MHz run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 12 12 10 10 12 12
+
+   * - Corner
+     - Temperature (°C)
+     - ``runts``
+     - ``min_period_pct``
+     - ``min_pulse_pct``
+     - ``latency_edges``
+     - ``delay_ps_600``
+     - ``power_uw_600``
+     - Minutes
+   * - ``tt_1v20_27c``
+     - -40
+     - 0
+     - 99.993
+     - 47.86
+     - 3
+     - 129.1
+     - 135.7
+     - 1.74
+   * - ``tt_1v20_27c``
+     - 125
+     - 0
+     - 99.990
+     - 47.66
+     - 3
+     - 140.5
+     - 135.8
+     - 1.59
+   * - ``ss_1v14_125c``
+     - -40
+     - 0
+     - 99.995
+     - 47.04
+     - 3
+     - 175.6
+     - 121.3
+     - 1.61
+   * - ``ss_1v14_125c``
+     - 125
+     - 0
+     - 99.993
+     - 46.77
+     - 3
+     - 188.5
+     - 121.1
+     - 1.59
+   * - ``ff_1v26_m40c``
+     - -40
+     - 0
+     - 99.995
+     - 48.62
+     - 3
+     - 97.5
+     - 153.0
+     - 1.71
+   * - ``ff_1v26_m40c``
+     - 125
+     - 0
+     - 99.994
+     - 48.44
+     - 3
+     - 108.2
+     - 152.1
+     - 1.56
+
+The narrowest pulse is always the low phase of the 800 MHz run (46.8 to 48.6 %), because the driver copy and the gate's NAND both pull up more slowly than they pull down. At 250 MHz both phases lie within 1.1 % of half the period. The shortest period lies within 0.01 % of the source's at every corner. No on switch dropped more than 2 edges, and no off switch passed more than 3, the third being an edge already in flight. The power at 600 MHz is 121 to 153 µW, of which about two thirds is the 200 fF load while the clock is passed.
 
 Planted fault
 -------------
 
-``tests/faults/clkgate_latch_open.patch`` ties the enable latch open. The second flop's output then reaches the NAND just after the rising edge that moved it, while the clock is high, so the gate cuts the last high pulse and passes a short first one. Its ``[[fault]]`` entry in ``signoff/fostile.toml`` expects ``gate_pulse`` to fail. FAULTRUN
+``tests/faults/clkgate_latch_open.patch`` ties the enable latch open. The second flop's output then reaches the NAND just after the rising edge that moved it, while the clock is high, so the gate cuts the last high pulse and passes a short first one. Its ``[[fault]]`` entry in ``signoff/fostile.toml`` expects ``gate_pulse`` to fail. A run of the bench at ``tt_1v20_27c`` on a copy of the project with the patch applied (commit 2cb996b's circuit) gave ``min_pulse_pct`` 8.59 % and ``min_period_pct`` 73.71 %, so ``gate_pulse`` and ``gate_period`` both failed. Its high pulses still reach the rail under 200 fF, so ``runts`` stayed 0, and the latency and gated-state rows were met.
 
 Not covered
 -----------
