@@ -12,9 +12,9 @@ The enable passes through three stages clocked by the ring clock:
 * a latch that is open while the clock is low takes the second flop's output, and the result (``en``) drives a NAND together with the clock;
 * the NAND drives the tile driver, which is a copy of the one in ``outbuf`` (4 µm and 10 µm, 200 fF in about 80 ps).
 
-The second flop changes its output only after a rising edge, when the latch has already closed, so ``en`` moves only while the clock is low and the NAND holds ``clk_out`` low. A pulse at ``clk_out`` is therefore either a whole high phase of the clock or absent. In the NAND the clock device is placed at the output and the enable device at the rail. The stack's middle node is then discharged during the low phase before the first passed edge, as before every later one, and the first edge after the gate opens has the same delay as the rest.
+The second flop changes its output only after a rising edge, when the latch has already closed, so ``en`` moves only while the clock is low and the NAND holds ``clk_out`` low. A pulse at ``clk_out`` is therefore either a whole high phase of the clock or absent. The NAND takes ``clk_in`` ahead of the two inverters that clock the flops and the latch. At a falling edge it blocks before the latch opens, and at a rising edge ``en`` has been settled for most of the low phase. In the NAND the clock device is placed at the output and the enable device at the rail. The stack's middle node is then discharged during the low phase before the first passed edge, as before every later one, and the first edge after the gate opens has the same delay as the rest.
 
-``hold`` clears both flops. A flop is cleared in its master and in its slave, so a release of ``hold`` while the clock is high cannot load a 1 from the master. The latch is not cleared, because a clear while the clock is high would cut a pulse. With the ring stopped by ``hold``, a latch that powered up high releases ``clk_out`` at the first falling edge after the ring starts, and the synchroniser's 0 then reaches ``en`` in the same low phase. At most the rest of that first high phase reaches the tile.
+``hold`` clears both flops. A flop is cleared in its master and in its slave, so a release of ``hold`` while the clock is high cannot load a 1 from the master. The latch is not cleared, because a clear while the clock is high would cut a pulse. With the ring stopped by ``hold``, a latch that powered up high releases ``clk_out`` at the first falling edge after the ring starts, and the synchroniser's 0 then reaches ``en`` in the same low phase. At most the rest of that first high phase reaches the tile. This case follows from the circuit and was not simulated, because the bench starts with ``hold`` high at its DC point.
 
 Ports
 -----

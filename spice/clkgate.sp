@@ -70,6 +70,8 @@ xl_on en lb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68
 xl_op en lb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * gating nand
+* clk_in reaches the nand about two inverter delays before it reaches the latch, so the nand
+* blocks before the latch opens, and en has settled long before the latch closes.
 * the clock device sits at the output and the enable device at the rail, so the stack's middle
 * node is discharged before the first passed edge as before every later one.
 xgn1 gate clk_in mid vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=0.3p pd=6.68u ps=3.2u $ fanout of about three to the driver
