@@ -93,9 +93,9 @@ Every figure is read at 50 % of the supply unless stated.
      - mean power from the gate's own supply over the run, half of it with the clock gated, including the 200 fF load
      - none
 
-The source's period is exact, so the period row needs no tolerance for jitter. Its 0.5 % margin is one maximum time step of the transient, within which an interpolated edge can move. The measured shortest periods lie within 0.01 % of the source's. A clock is cut short by a gate fault far beyond that margin (the planted fault below gives 74 %). The pulse row holds the tile's flip-flops to at least 40 % of the period in either phase. The gate's own skew is about 1 to 2 % of the period at 800 MHz, on top of the 48 to 52 % of the driver copy. The latency row allows two edges for the synchroniser, one in flight at the switch and one more for a first flop that resolves late.
+The source's period is exact, so the period row needs no tolerance for jitter. Its 0.5 % margin is one maximum time step of the transient, within which an interpolated edge can move. The measured shortest periods lie within 0.01 % of the source's. A clock is cut short by a gate fault far beyond that margin (the planted fault below gives 74 %). The pulse row holds the tile's flip-flops to at least 40 % of the period in either phase. The high phase at ``clk_out`` is longer than half the period by a fixed 20 to 40 ps at every frequency, which is 3.2 % of the period at most (ss, 800 MHz). The latency row allows two edges for the synchroniser, one in flight at the switch and one more for a first flop that resolves late.
 
-The four runs take about 1.8 minutes a temperature point on one core, so the bench takes about 11 minutes in CI over its six points (three corners, -40 and 125 °C). ss at 1.14 V and -40 °C is the ``ss_1v14_125c`` corner at -40 °C.
+The four runs took 1.6 to 1.7 minutes a temperature point on one core beside other simulations, so the bench takes about 10 core-minutes in CI over its six points (three corners, -40 and 125 °C), and its planted fault as much again. ss at 1.14 V and -40 °C is the ``ss_1v14_125c`` corner at -40 °C.
 
 Results
 -------
@@ -170,7 +170,7 @@ Every figure below comes from the schematic of ``clkgate``, with junction areas 
      - 152.1
      - 1.56
 
-The narrowest pulse is always the low phase of the 800 MHz run (46.8 to 48.6 %), because the driver copy and the gate's NAND both pull up more slowly than they pull down. At 250 MHz both phases lie within 1.1 % of half the period. The shortest period lies within 0.01 % of the source's at every corner. No on switch dropped more than 2 edges, and no off switch passed more than 3, the third being an edge already in flight. The power at 600 MHz is 121 to 153 µW, of which about two thirds is the 200 fF load while the clock is passed.
+The narrowest pulse is always the low phase of the 800 MHz run (46.8 to 48.6 %), where the fixed stretch of the high phase is the largest fraction of the period. At 250 MHz both phases lie within 1.1 % of half the period. The shortest period lies within 0.01 % of the source's at every corner. No on switch dropped more than 2 edges, and no off switch passed more than 3, the third being an edge already in flight. The power at 600 MHz is 121 to 153 µW, of which about two thirds is the 200 fF load while the clock is passed.
 
 Planted fault
 -------------
