@@ -52,7 +52,7 @@ In the top
 
 In ``spice/fostile.sp`` the ``clk_out`` port of ``outbuf`` now drives the net ``clk_ring``, which carries the gate's clock input (about 10 fF of gates) and an estimated 10 fF of wire, and the gate drives the top's ``clk_out``. The top has a new port ``clk_en`` after ``clk_out``, with an estimated 5 fF of wire. The ports of ``outbuf`` are unchanged, so the ring, start, detector and loop tuning decks that instantiate it still load its ``clk_out`` with the tile's 200 fF. In the top it drives about a tenth of that load.
 
-The loop bench (``benches/decks/loop.sp``) ties ``clk_en`` high through 1 kΩ from a supply-level source, so the loop's lock and power rows are judged with the gate in the path.
+The loop bench (``benches/decks/loop.sp``) ties ``clk_en`` high through 1 kΩ from a supply-level source, so the loop's lock and power rows are judged with the gate in the path. Its one run at ``tt_1v20_27c`` with the gate (``signoff sim -j 1 signoff/fostile.toml loop --corner tt_1v20_27c`` on a copy of commit f49f7b5, with one detector mismatch worker in place of two to stay within two cores) reached 3.4 of its 4.3 µs closed transient before the bench's 55-minute time-out on a shared, loaded machine, so lock and power with the gate have not been measured yet.
 
 Gate bench
 ----------
