@@ -2,6 +2,7 @@
 
 import csv
 import pathlib
+import re
 import sys
 import time
 
@@ -35,6 +36,9 @@ STEP_MARGIN = 1.05
 FINE_GAIN = (1.3, 1.5)
 
 DC_STEP = 0.01
+
+PRE_LAYOUT = re.compile(r"\bpre_layout\s*=\s*([^\s;]+)", re.IGNORECASE)
+PRE_LAYOUT_GUESS = (0.7, 1.0)
 
 PHASES = ["ph%d" % k for k in range(6)]
 PROBES = ["v(vring)", "i(vsense)", "v(clk_vco)"] + ["v(%s)" % p for p in PHASES]
@@ -246,6 +250,48 @@ def lowest_code(corner, expected):
     return alive, result, start
 
 
+def pre_layout_netlist(text):
+    """The netlist with every transistor on the kit's pre-layout setting, and how many it changed."""
+    changed = 0
+
+    def swap(match):
+        nonlocal changed
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise ValueError("unreadable device setting %r in the netlist" % match.group(0)) from None
+        if value not in (0, 1):
+            raise ValueError("device setting %r is neither 0 nor 1" % match.group(0))
+        changed += value == 0
+        return "pre_layout=1"
+
+    return PRE_LAYOUT.sub(swap, text), changed
+
+
+def pre_layout_corner(corner):
+    """The corner with a copy of its netlist on pre_layout=1, written into the run folder."""
+    if not corner.netlist.is_file():
+        raise sim.SimError("missing netlist %s" % corner.netlist)
+    text, changed = pre_layout_netlist(corner.netlist.read_text())
+    copy = corner.folder / "cells_pre_layout.spice"
+    copy.write_text(text)
+    return sim.Corner(corner.name, corner.process, corner.vdd, corner.temp, corner.header, copy,
+                      corner.folder, corner.seed), changed
+
+
+def top_pre_layout(corner, fmax):
+    """The top code with the extracted devices on the kit's pre-layout setting.
+
+    signoff simulates extracted devices with pre_layout=0, which drops part of the gate
+    overlap that capacitance-only extraction does not put back, so the top is also run
+    with the schematic setting, which errs the other way.
+    """
+    pre_corner, changed = pre_layout_corner(corner)
+    guess = tuple(share * fmax for share in PRE_LAYOUT_GUESS)
+    _, (found,) = tune(pre_corner, BANDS - 1, [FINE_TOP], [guess], prefix="pre_layout")
+    return found, changed
+
+
 def dac_conductance(corner, band, fine, vring):
     """Output conductance of the DAC alone at one code, vring forced by a source."""
     sweep = ["vforce vdac 0 %.4f" % vring]
@@ -336,6 +382,18 @@ def main():
         notes["g_ring_ms"] = "%.3f" % (g_ring * 1e3)
         notes["g_dac_ms"] = "%.4f" % (g_dac * 1e3)
 
+    # top code with pre-layout devices
+    top_guess = curves[-1][1]["f"] if curves[-1] is not None else bracket(expected[1])[1]
+    pre_top, changed = top_pre_layout(corner, top_guess)
+    notes["pre_layout_devices_changed"] = str(changed)
+    rows.append({"band": BANDS - 1, "fine": FINE_TOP,
+                 "f_mhz": "%.3f" % (pre_top["f"] / 1e6) if pre_top else "",
+                 "vring_v": "%.4f" % pre_top["vring"] if pre_top else "",
+                 "i_ma": "%.4f" % (pre_top["i"] * 1e3) if pre_top else "",
+                 "note": "devices on pre_layout=1" if pre_top else "pre_layout=1, no sustained oscillation"})
+    if pre_top is not None:
+        figures["fmax_pre_layout_mhz"] = pre_top["f"] / 1e6
+
     # start states
     if base is not None:
         fine = fmin_code
@@ -357,7 +415,7 @@ def main():
         for key, value in notes.items():
             handle.write("%s = %s\n" % (key, value))
 
-    for name in ("fmin_mhz", "fmax_mhz", "band_overlap_pct", "dac_gout_ratio", "dac_headroom_v", "modes"):
+    for name in ("fmin_mhz", "fmax_mhz", "fmax_pre_layout_mhz", "band_overlap_pct", "dac_gout_ratio", "dac_headroom_v", "modes"):
         if name in figures:
             print("%s = %.6g" % (name, figures[name]))
     print("minutes = %.2f" % ((time.monotonic() - began) / 60))

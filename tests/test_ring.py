@@ -279,3 +279,65 @@ def test_plan_sizes_a_guessed_range_by_both_ends():
 def test_bracket_rejects_empty_or_negative_guesses(guess):
     with pytest.raises(ValueError):
         ring.bracket(guess)
+
+
+NETLIST = """.subckt ring_core vring vss hold holdb ph0 ph1 ph2 ph3 ph4 ph5
+X0 vss ra0 ph0 vss sg13_lv_nmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=0.26u pre_layout=0
+X1 a0 a2 vss vss sg13_lv_nmos ad=1.9p w=10u l=0.26u
++ pre_layout = 0
+X2 a2 a1 vring vring sg13_lv_pmos w=17.5u l=0.26u pre_layout=1
+.ends ring_core
+.subckt outbuf vdd vss ph0 ph3 clk_out clk_vco
+xn1 clk_out ph0 vss vss sg13_lv_nmos w=1u l=0.13u ; kit default
+.ends outbuf
+"""
+
+
+def test_pre_layout_netlist_sets_every_device_to_the_kit_default():
+    text, changed = ring.pre_layout_netlist(NETLIST)
+    assert changed == 2
+    assert "pre_layout=0" not in text and "pre_layout = 0" not in text
+    assert text.count("pre_layout=1") == 3
+    assert text.replace("pre_layout=1", "") == NETLIST.replace("pre_layout=0", "").replace(
+        "pre_layout = 0", "").replace("pre_layout=1", "")
+    again, changed = ring.pre_layout_netlist(text)
+    assert again == text and changed == 0
+
+
+@pytest.mark.parametrize("setting", ["pre_layout=2", "pre_layout=x", "pre_layout={p}"])
+def test_pre_layout_netlist_refuses_an_unknown_setting(setting):
+    with pytest.raises(ValueError):
+        ring.pre_layout_netlist(NETLIST.replace("pre_layout=1", setting))
+
+
+def test_pre_layout_corner_writes_a_copy_and_keeps_the_netlist(tmp_path):
+    corner = fake_corner(tmp_path)
+    corner.netlist.write_text(NETLIST)
+    changed_corner, changed = ring.pre_layout_corner(corner)
+    assert changed == 2
+    assert corner.netlist.read_text() == NETLIST
+    assert changed_corner.netlist.parent == corner.folder and changed_corner.netlist != corner.netlist
+    assert "pre_layout=0" not in changed_corner.netlist.read_text()
+    assert (changed_corner.header, changed_corner.temp, changed_corner.vdd) == (corner.header, corner.temp, corner.vdd)
+    corner.netlist.unlink()
+    with pytest.raises(sim.SimError):
+        ring.pre_layout_corner(corner)
+
+
+def test_top_pre_layout_runs_the_top_code_on_the_copy(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path)
+    corner.netlist.write_text(NETLIST)
+    seen = {}
+    result = {"f": 640e6, "cycles": 6, "steps": 55.0, "vring": 0.76, "i": 3e-3}
+
+    def tune(corner, band, fines, expected, counts=None, prefix="band"):
+        seen.update(band=band, fines=fines, expected=expected, prefix=prefix,
+                    netlist=corner.netlist.read_text())
+        return {}, [result]
+
+    monkeypatch.setattr(ring, "tune", tune)
+    found, changed = ring.top_pre_layout(corner, 800e6)
+    assert found is result and changed == 2
+    assert seen["band"] == 15 and seen["fines"] == [1023]
+    assert seen["expected"] == [pytest.approx((560e6, 800e6))]
+    assert "pre_layout=0" not in seen["netlist"] and seen["prefix"] != "band"
