@@ -46,8 +46,8 @@ module fostile_logic #(
 );
 
   localparam int FRACTION = integral_pkg::FRACTION;
-  localparam int BASE = 2168;
-  localparam int BAND_UNIT = 768;
+  localparam int BASE = dac_pkg::BASE;
+  localparam int BAND_UNIT = dac_pkg::BAND_UNIT;
   localparam int STEP_LIMIT = 900;
   localparam int STEP_FLOOR = 96;
   localparam int MARGIN = 32;

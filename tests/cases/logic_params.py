@@ -1,7 +1,7 @@
 """Loop model parameters for the logic bench: a made-up ring and a DAC with the real DAC's proportions.
 
-The DAC has a base of 2168 LSB and 768 LSB a band, as 271 and 96 fingers against
-one eighth of a finger, so the controller's current count matches it. The ring is a
+The DAC has a base of 1536 LSB and 768 LSB a band, as 192 and 96 cells against
+one eighth of a cell, so the controller's current count matches it. The ring is a
 power law, f = F_TOP * (I / I_TOP)^KAPPA, whose speed at fixed current falls by
 RING_TC per kelvin while the DAC's currents rise by DAC_TC per kelvin. None of these
 figures comes from a simulation.
@@ -17,7 +17,7 @@ BETA = 13.75e-3
 DAC_TC = 0.0025
 RING_TC = -0.001
 I_LSB = 0.205e-6
-BASE = 2168
+BASE = 1536
 BAND = 768
 ALPHA = [0.15 + 0.05 * k for k in range(8)]
 TEMPS = (-40.0, 27.0, 125.0)
