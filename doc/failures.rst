@@ -205,3 +205,12 @@ Sign-off
 
 Ring core configuration beside the whole IP's
    To save its 4.5 minutes, ``make signoff`` once ran ``signoff/ring_core.toml`` beside ``signoff/fostile.toml``. In a clean-clone ``.ci/run`` the machine then carried about 15 simulations on 8 cores, and eight of the nine core bench runs passed the bench's 6-minute time-out, which ends a run as a failure. The two configurations run one after the other again, and the core bench's time-out is 15 minutes, several times the 1.6 to 3.3 minutes a temperature that it takes alone. The loop and model benches have 55 and 45 minutes for the same reason.
+
+Tuning range and DAC law
+------------------------
+
+Top of the range on the extraction's device setting
+   signoff simulates the extracted ring core with ``pre_layout=0``, which leaves the gate-to-contact and overlap coupling to the extraction, and Magic's capacitance-only extraction carries only part of it. The extracted core therefore ran 4.5 to 4.8 % faster than its bare schematic although its wiring adds about 340 fF, and ``range_high`` was met only on that optimistic setting. On the same netlist with ``pre_layout=1`` the top code at ss, 1.14 V and -40 °C gave 575.9 MHz against 707.0 MHz, under the specification's 600 MHz. The DAC's band, fine and replica cells were widened from 1.5 to 1.8 µm, and the base is drawn as 192 cells of the same width in place of 271 fingers of 1.22 µm, so the top current rose by about 16 % while the base moved by under 2 %. The ring bench now runs the top code with ``pre_layout=1`` as well (row ``range_high_pre_layout``), and the lowest value is 639.0 MHz at ss, 1.14 V and -40 °C. The DAC's sources kept 0.120 V beyond V_dsat at ss, 1.14 V, 125 °C and the top code, against 0.148 V before (an operating-point deck of the DAC with ``vring`` forced to the bench's value, outside CI).
+
+Word scaling on a stale DAC base
+   The controller counted the DAC's base as 2168 LSB, 271 fingers at one cell each, after the band and fine cells had been widened to 1.5 µm while the base fingers stayed at 1.22 µm. The netlist gave 1793 to 1817 LSB in the model bench's characterisation, so a word scaled at an N step was off by the share of the base in the current. The base and band unit in LSB now live in ``rtl/dac_pkg.sv``, the base is drawn at the width of the other cells so that it is an exact number of LSB, and ``tests/test_dac_law.py`` computes both from the devices of ``spice/dac.sp`` and fails when the package or the logic bench's parameters part from them.

@@ -176,7 +176,7 @@ The totals also include ``hold`` and the first readout stage's output. The earli
 Ring bench on the extraction
 ----------------------------
 
-``signoff sim -j 2 signoff/fostile.toml ring --corner ss_1v14_125c`` simulated the extracted core of this layout with the schematics of the bias, DAC and output buffer, at -40, 27 and 125 °C. It took 16.6 minutes, 8.0 to 8.6 minutes for each temperature point on one core, against about 18 minutes a point with the earlier drawing. The same command with ``--schematic`` simulated the bare schematic, which carries no wire load. Both runs gave one mode at every temperature.
+``signoff sim -j 2 signoff/fostile.toml ring --corner ss_1v14_125c`` simulated the extracted core of this layout with the schematics of the bias, DAC and output buffer, at -40, 27 and 125 °C. The DAC then had band and fine cells of 1.5 µm and a base of 271 fingers of 1.22 µm. It took 16.6 minutes, 8.0 to 8.6 minutes for each temperature point on one core, against about 18 minutes a point with the earlier drawing. The same command with ``--schematic`` simulated the bare schematic, which carries no wire load. Both runs gave one mode at every temperature.
 
 .. list-table::
    :header-rows: 1
@@ -206,4 +206,109 @@ Ring bench on the extraction
      - 179.0
      - 24.1
 
-The earlier drawing gave 715.4 MHz extracted and 737.1 MHz on its schematic at -40 °C. With the new finger counts the extracted core lost 1 % and the bare schematic 8 %, so the extracted core now runs 4.5 to 4.8 % faster than the schematic. The extracted devices carry the kit's post-layout model setting (``pre_layout=0``), which shortens the modelled overlap and charge lengths and so removes part of the gate capacitance that the schematic's devices carry. Why the schematic lost more was not looked into. In a top-code deck run by hand on the earlier drawing at ss, 1.14 V and -40 °C (band 15, fine word 1023, 2.68 mA into the ring in every case), the schematic ran at 737.5 MHz, the extracted core at 715.9 MHz, and the same extracted netlist with ``pre_layout=1`` at 583.8 MHz, so at equal device models the wiring cost about a fifth of the frequency. That deck was not run on the present drawing.
+The earlier drawing gave 715.4 MHz extracted and 737.1 MHz on its schematic at -40 °C. With the new finger counts the extracted core lost 1 % and the bare schematic 8 %, so the extracted core now runs 4.5 to 4.8 % faster than the schematic. The extracted devices carry the kit's post-layout model setting (``pre_layout=0``), which shortens the modelled overlap and charge lengths and so removes part of the gate capacitance that the schematic's devices carry. Why the schematic lost more was not looked into. In a top-code deck run by hand on the earlier drawing at ss, 1.14 V and -40 °C (band 15, fine word 1023, 2.68 mA into the ring in every case), the schematic ran at 737.5 MHz, the extracted core at 715.9 MHz, and the same extracted netlist with ``pre_layout=1`` at 583.8 MHz, so at equal device models the wiring cost about a fifth of the frequency. The ring bench now runs the same case on the present drawing, as described below.
+
+Device setting of the extraction
+--------------------------------
+
+signoff simulates the extracted devices with ``pre_layout=0``. That setting assumes that the extraction carries the gate-to-contact and overlap coupling that it removes from the model, but Magic's capacitance-only extraction carries only part of it, so the extracted core comes out faster than its bare schematic although its wiring adds about 340 fF. With ``pre_layout=1`` on the same netlist the overlap is counted in the model and again, in part, in the extraction, so that figure errs low. The true speed lies between the two.
+
+The ring bench therefore runs the top code (band 15, fine word 1023) a second time at every corner and temperature, on a copy of the extracted netlist in its run folder with ``pre_layout=1`` on all 126 devices, and prints it as ``fmax_pre_layout_mhz``. The row ``range_high_pre_layout`` in ``signoff/fostile.toml`` holds it to 600 MHz. The schematic cells in the same deck already use the kit's default. The added run took about 20 seconds of the 9 to 11 minutes of a temperature point on a loaded machine.
+
+On the DAC with 1.5 µm cells the top code at ss, 1.14 V and -40 °C gave 707.0 MHz as signoff simulates it and 575.9 MHz with ``pre_layout=1``, at 2.68 mA and ``vring`` 0.744 V (a deck of the ring bench's top-code run outside CI). The DAC's cells were then widened to 1.8 µm (``doc/failures.rst``). The ring bench gave the following on the present DAC, from ``signoff sim -j 3 signoff/fostile.toml ring --corner C`` at each corner, extracted ring core with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - fmax, pre_layout=0 (MHz)
+     - fmax, pre_layout=1 (MHz)
+     - fmin (MHz)
+     - Band overlap (%)
+     - ``dac_headroom_v``
+     - ``dac_gout_ratio``
+     - Modes
+   * - tt_1v20_27c
+     - -40 °C
+     - 905.6
+     - 737.3
+     - 174.1
+     - 24.1
+     - 0.463
+     - 0.0177
+     - 1
+   * - tt_1v20_27c
+     - 27 °C
+     - 914.8
+     - 747.1
+     - 188.0
+     - 24.0
+     - 0.455
+     - 0.0183
+     - 1
+   * - tt_1v20_27c
+     - 125 °C
+     - 927.4
+     - 760.8
+     - 215.5
+     - 23.3
+     - 0.444
+     - 0.0209
+     - 1
+   * - ss_1v14_125c
+     - -40 °C
+     - 783.9
+     - 639.0
+     - 144.5
+     - 24.2
+     - 0.376
+     - 0.0215
+     - 1
+   * - ss_1v14_125c
+     - 27 °C
+     - 800.1
+     - 654.2
+     - 157.0
+     - 24.3
+     - 0.366
+     - 0.0230
+     - 1
+   * - ss_1v14_125c
+     - 125 °C
+     - 822.0
+     - 675.3
+     - 181.1
+     - 23.8
+     - 0.355
+     - 0.0288
+     - 1
+   * - ff_1v26_m40c
+     - -40 °C
+     - 1045.5
+     - 849.9
+     - 210.7
+     - 23.6
+     - 0.552
+     - 0.0156
+     - 1
+   * - ff_1v26_m40c
+     - 27 °C
+     - 1045.7
+     - 852.7
+     - 226.5
+     - 23.5
+     - 0.544
+     - 0.0163
+     - 1
+   * - ff_1v26_m40c
+     - 125 °C
+     - 1044.9
+     - 856.2
+     - 257.4
+     - 23.3
+     - 0.532
+     - 0.0182
+     - 1
+
+The runs took 9.1 to 9.5 minutes a temperature point at tt, 11.1 to 11.4 at ss and 8.2 to 8.9 at ff, three points at once on a machine shared with other simulations (commit 9e1816e with the bench of af15f32). The lowest ``pre_layout=1`` figure is 639.0 MHz at ss and -40 °C, 6.5 % above the row's 600 MHz.
