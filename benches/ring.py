@@ -385,14 +385,14 @@ def main():
     # top code with pre-layout devices
     top_guess = curves[-1][1]["f"] if curves[-1] is not None else bracket(expected[1])[1]
     pre_top, changed = top_pre_layout(corner, top_guess)
+    # kept out of ring_tuning.csv, whose band 15 fine 1023 row is the tuning curve's own
     notes["pre_layout_devices_changed"] = str(changed)
-    rows.append({"band": BANDS - 1, "fine": FINE_TOP,
-                 "f_mhz": "%.3f" % (pre_top["f"] / 1e6) if pre_top else "",
-                 "vring_v": "%.4f" % pre_top["vring"] if pre_top else "",
-                 "i_ma": "%.4f" % (pre_top["i"] * 1e3) if pre_top else "",
-                 "note": "devices on pre_layout=1" if pre_top else "pre_layout=1, no sustained oscillation"})
     if pre_top is not None:
         figures["fmax_pre_layout_mhz"] = pre_top["f"] / 1e6
+        notes["pre_layout_top"] = "%.3f MHz, vring %.4f V, %.4f mA" % (
+            pre_top["f"] / 1e6, pre_top["vring"], pre_top["i"] * 1e3)
+    else:
+        notes["pre_layout_top"] = "no sustained oscillation"
 
     # start states
     if base is not None:
@@ -415,7 +415,8 @@ def main():
         for key, value in notes.items():
             handle.write("%s = %s\n" % (key, value))
 
-    for name in ("fmin_mhz", "fmax_mhz", "fmax_pre_layout_mhz", "band_overlap_pct", "dac_gout_ratio", "dac_headroom_v", "modes"):
+    for name in ("fmin_mhz", "fmax_mhz", "fmax_pre_layout_mhz", "band_overlap_pct", "dac_gout_ratio",
+                 "dac_headroom_v", "modes"):
         if name in figures:
             print("%s = %.6g" % (name, figures[name]))
     print("minutes = %.2f" % ((time.monotonic() - began) / 60))

@@ -311,4 +311,4 @@ On the DAC with 1.5 µm cells the top code at ss, 1.14 V and -40 °C gave 707.0 
      - 0.0182
      - 1
 
-The runs took 9.1 to 9.5 minutes a temperature point at tt, 11.1 to 11.4 at ss and 8.2 to 8.9 at ff, three points at once on a machine shared with other simulations (commit 9e1816e with the bench of af15f32). The lowest ``pre_layout=1`` figure is 639.0 MHz at ss and -40 °C, 6.5 % above the row's 600 MHz.
+The runs took 9.1 to 9.5 minutes a temperature point at tt, 11.1 to 11.4 at ss and 8.2 to 8.9 at ff, three points at once on a machine shared with other simulations (DAC of commit 9e1816e, bench of commit af15f32, whose only difference from the present bench is an extra row of ring_tuning.csv). The lowest ``pre_layout=1`` figure is 639.0 MHz at ss and -40 °C, 6.5 % above the row's 600 MHz.
