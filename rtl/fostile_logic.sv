@@ -57,7 +57,7 @@ module fostile_logic #(
   localparam int SEEK_MAX = 512;
   localparam int SEEK_GAIN = 4;
   localparam int SEEK_CLOSE = 2;
-  localparam int DRIFT_CENTRE = 9000;
+  localparam int DRIFT_CENTRE = drift_pkg::CENTRE;
   localparam int ENTRIES = 24;
   localparam logic [3:0] N_MIN = 4'd6;
   localparam logic [3:0] N_MAX = 4'd12;
@@ -468,23 +468,12 @@ module fostile_logic #(
 
   // The word of each N moves with temperature by its own share of the move at N = 12,
   // which the ring sets. The share is smaller in a slow ring, so it is taken at the stored
-  // current of N = 12: a weight in 1/1024 is WEIGHT + SLOPE * (I12 - DRIFT_CENTRE) / 65536,
-  // fitted on the model's measured curves at the three corners.
+  // current of N = 12 as a line in that current. The lines come from model/drift_weights.py,
+  // which writes drift_pkg.
   function automatic logic [10:0] drift_weight(logic [3:0] ratio, logic signed [15:0] slow);
-    logic signed [11:0] weight;
-    logic signed [11:0] slope;
-    logic signed [27:0] product;
-    case (ratio)
-      4'd6:    begin weight = 12'sd773;  slope = -12'sd1836; end
-      4'd7:    begin weight = 12'sd849;  slope = -12'sd1772; end
-      4'd8:    begin weight = 12'sd917;  slope = -12'sd1725; end
-      4'd9:    begin weight = 12'sd967;  slope = -12'sd1527; end
-      4'd10:   begin weight = 12'sd999;  slope = -12'sd1087; end
-      4'd11:   begin weight = 12'sd1025; slope = -12'sd717;  end
-      default: begin weight = 12'sd1024; slope = 12'sd0;     end
-    endcase
-    product = 28'(slope) * 28'(slow);
-    return 11'(weight + 12'(product >>> 16));
+    logic signed [28:0] product;
+    product = 29'(drift_pkg::slope(ratio)) * 29'(slow);
+    return 11'(drift_pkg::weight(ratio) + 12'(product >>> 16));
   endfunction
 
   // word scaling

@@ -5,7 +5,6 @@ import json
 import math
 import os
 import pathlib
-import re
 import sys
 import traceback
 
@@ -57,19 +56,10 @@ def bench_params(**changes):
     return params
 
 
-def drift_weights(current_12, path=HERE.parent / "rtl" / "fostile_logic.sv"):
-    """The controller's drift weight of each N at a stored N = 12 current, read from its RTL."""
-    text = pathlib.Path(path).read_text()
-    centre = re.search(r"localparam int DRIFT_CENTRE = (\d+);", text)
-    rows = re.findall(r"(4'd(\d+)|default):\s*begin weight = 12'sd(\d+);\s*slope = (-?)12'sd(\d+);",
-                      text)
-    table = {}
-    for _, ratio, weight, sign, slope in rows:
-        table[int(ratio) if ratio else 12] = (int(weight), int(sign + slope))
-    if centre is None or sorted(table) != list(RATIOS):
-        raise ValueError("no drift weight table in %s" % path)
-    slow = int(round(current_12)) - int(centre.group(1))
-    return {n: weight + ((slope * slow) >> 16) for n, (weight, slope) in table.items()}
+def drift_weights(current_12, path=HERE.parent / "rtl" / "drift_pkg.sv"):
+    """The controller's drift weight of each N at a stored N = 12 current, read from its package."""
+    from model.drift_weights import weights_at
+    return weights_at(current_12, path)
 
 
 def drifting_ring(params, made_up):
