@@ -28,12 +28,12 @@ Met since attempt 4. With the first acquisition gear the row held at the tempera
      - The acquisition step of ``fostile_logic`` raised from one code a cycle to 8 codes a cycle at N = 12 (``GEAR_SHIFT`` = 9), so that the worst scaled-word error found in attempts 1 and 2 is removed within about 1.5 µs (``signoff sim signoff/fostile.toml model`` at each corner)
      - met: largest phase error from 3 µs after every step 0.354 ns at typical, 0.282 ns at slow and 0.408 ns at fast
 
-The per-N factor of attempt 3 would bring the loaded word within about 1 %. That was an estimate and was not built then, because attempt 4 meets the row with the simpler scaling. The word scaling now uses drift weights for each N (``word_scaling`` below), and the same steps leave at most 0.53 ns in the first 3 µs.
+The per-N factor of attempt 3 would bring the loaded word within about 1 %. That was an estimate and was not built then, because attempt 4 meets the row with the simpler scaling. The word scaling now uses drift weights for each N (``word_scaling`` below), and the same steps leave at most 0.53 ns in the first 3 µs, or 0.56 ns with the weights fitted again on the resized DAC.
 
 word_scaling
 ------------
 
-Met in the model since attempt 4 (loaded word within 1 % of the new target). The figure is the frequency of the word that an N step loads, against the new N times 50 MHz, computed in the model from the ring and DAC curves that ``measure_all`` wrote at each corner. The band search and its steps S are taken as the logic finds them at the search temperature, the live word is the word of the present N at the step temperature, and the scaling follows the logic's arithmetic. The parameter files come from ``signoff sim signoff/fostile.toml model --corner NAME`` at each sign-off corner on the circuits of commit 7cadefe (ring core extracted, other blocks schematic), stopped once the file was written. The script that makes the computation is not part of the project. The columns give the search temperature, the step temperature and the step, and the last column the worst of every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C.
+Met in the model since attempt 4 (loaded word within 1 % of the new target). The figure is the frequency of the word that an N step loads, against the new N times 50 MHz, computed in the model from the ring and DAC curves that ``measure_all`` wrote at each corner. The band search and its steps S are taken as the logic finds them at the search temperature, the live word is the word of the present N at the step temperature, and the scaling follows the logic's arithmetic. The parameter files come from ``signoff sim signoff/fostile.toml model --corner NAME`` at each sign-off corner on the circuits of commit 7cadefe (ring core extracted, other blocks schematic), stopped once the file was written. The script of attempts 1 to 4 is not part of the project. Attempt 5 and the row that checks attempt 4 on the resized DAC come from ``model/drift_weights.py``. The columns give the search temperature, the step temperature and the step, and the last column the worst of every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -86,10 +86,26 @@ Met in the model since attempt 4 (loaded word within 1 % of the new target). The
      - 0.29, 0.16, -0.15 %
      - -0.14, -0.08, 0.08 %
      - 0.53, 0.66, 0.63 %
+   * - 4, resized DAC
+     - the table of attempt 4 (centre 9000 LSB) on the curves of the resized DAC (cells of 1.8 µm, base of 1536 LSB in ``rtl/dac_pkg.sv``)
+     - typical, slow, fast
+     - -0.88, -0.84, -0.45 %
+     - 0.39, 0.39, 0.18 %
+     - 1.30, 1.34, 0.76 %
+     - -0.59, -0.67, -0.34 %
+     - 1.30, 1.34, 0.76 %
+   * - 5
+     - attempt 4 fitted again on the resized DAC by ``model/drift_weights.py`` (centre 7500 LSB, ``rtl/drift_pkg.sv``)
+     - typical, slow, fast
+     - 0.12, 0.34, 0.40 %
+     - -0.04, -0.15, -0.17 %
+     - 0.42, 0.37, -0.04 %
+     - -0.20, -0.20, 0.00 %
+     - 0.42, 0.37, 0.40 %
 
 Attempt 2 fails between the ends, at steps such as 9 to 6, because the drift of the word is not linear in its current. Attempt 3 meets the row at each corner with that corner's own weights (within 0.23 %), but the weight of N = 6 is 0.710 at slow, 0.753 at typical and 0.821 at fast, and one table misses the outer corners by 1.3 %. The weights fall as the ring gets slower, and the stored current of N = 12 shows the ring's speed (7,250, 9,090 and 11,280 LSB at -40 °C from fast to slow). Attempt 4 takes each weight as a straight line in that current. The search temperature moves the current by about 10 %, which leaves up to 0.025 in a weight, and that sets the 0.4 to 0.5 % left. Attempt 4 is built.
 
-The built logic was then run in the model's ramp jobs on the same parameter files, one corner at a time (``python3 benches/model.py --params FILE --only ramp --workers 1``, RTL of commit 88a8e19, ``prop_sel`` 3, 5.8 to 6.8 minutes a corner). Each job searches its bands at one temperature end, ramps to the other at 5 °C/ms and steps N both ways there. The table gives the largest phase error in the first 3 µs after each step, which the loaded word's error sets, and from 3 µs on. With the ratio of DAC currents the first figure was 5.5 to 8.6 ns (attempt 1 of ``nstep_phase_error``). No loss of lock was flagged.
+The logic of attempt 4 was then run in the model's ramp jobs on the same parameter files, one corner at a time (``python3 benches/model.py --params FILE --only ramp --workers 1``, RTL of commit 88a8e19, ``prop_sel`` 3, 5.8 to 6.8 minutes a corner). Each job searches its bands at one temperature end, ramps to the other at 5 °C/ms and steps N both ways there. The table gives the largest phase error in the first 3 µs after each step, which the loaded word's error sets, and from 3 µs on. With the ratio of DAC currents the first figure was 5.5 to 8.6 ns (attempt 1 of ``nstep_phase_error``). No loss of lock was flagged.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +130,37 @@ The built logic was then run in the model's ramp jobs on the same parameter file
      - 0.336, 0.007 ns
      - 0.266, 0.005 ns
      - 0.348, 0.005 ns
+
+The DAC was then resized (unit cells of 1.8 µm, a base of 192 cells), so the fine LSB is about 1.2 times larger, and the base in the logic's count went from 2168 to 1536 LSB. The stored I12 at -40 °C is now 6,181, 7,711 and 9,532 LSB from fast to slow. The table of attempt 4 then misses by up to 1.34 %. Attempt 5 fits it again on parameter files of the resized DAC, measured at commit 2ba9737 and committed in ``tests/cases/drift_params/`` (``python3 model/drift_weights.py tests/cases/drift_params/params_*.json``). The slope of N = 6 (-1988) lies close to the 12-bit limit, so ``drift_weight`` now takes a 13-bit slope. Attempt 5 is built.
+
+With the table of attempt 5 the model bench was run at each corner (``signoff sim signoff/fostile.toml model --corner NAME``, RTL of commit c6d556a, ``prop_sel`` 3, schematic blocks and the extracted ring core). The steps after the whole temperature range now stay within 0.56 ns in the first 3 µs and 0.062 ns from 3 µs on. The shortest output period within 3 µs of a step lies at most 3.54 % below the new target period (``nstep_short_period``, 5 % allowed), against 13.8 to 15.5 % with the ratio of DAC currents on the model of commit 28c2735. No loss of lock was flagged. The table gives the phase error in the first 3 µs, the phase error from 3 µs on and the shortest period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Typical
+     - Slow
+     - Fast
+   * - 12 to 6 at 125 °C, search at -40 °C
+     - 0.427, 0.018 ns, 1.63 %
+     - 0.413, 0.006 ns, 1.62 %
+     - 0.559, 0.014 ns, 2.37 %
+   * - 6 to 12 at 125 °C, search at -40 °C
+     - 0.355, 0.006 ns, 3.05 %
+     - 0.288, 0.005 ns, 2.58 %
+     - 0.388, 0.019 ns, 3.12 %
+   * - 6 to 12 at -40 °C, search at 125 °C
+     - 0.304, 0.009 ns, 2.94 %
+     - 0.261, 0.023 ns, 2.25 %
+     - 0.347, 0.022 ns, 3.01 %
+   * - 12 to 6 at -40 °C, search at 125 °C
+     - 0.348, 0.019 ns, 1.85 %
+     - 0.326, 0.005 ns, 1.33 %
+     - 0.490, 0.062 ns, 2.37 %
+   * - worst step at the search temperature (corner job, and 12 to 6 at the start of the cooling ramp)
+     - 0.455, 0.009 ns, 2.99 %
+     - 0.437, 0.032 ns, 2.60 %
+     - 0.602, 0.038 ns, 3.54 %
+
+The same runs gave bandwidths of 1.520 to 1.666 MHz (typical), 1.487 to 1.582 MHz (slow) and 1.717 to 1.960 MHz (fast) over N = 6 to 12, peaking of at most 1.56, 1.50 and 1.59 dB, random jitter of 3.76, 4.14 and 3.65 ps, and no ``lol`` rise in either ramp.

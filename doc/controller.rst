@@ -159,9 +159,9 @@ In the logic bench's ``rerun_walk`` case (``signoff sim signoff/fostile.toml log
 N steps and word scaling
 ------------------------
 
-A write of N in CTRL while the loop runs starts an N step. The stored word of the new N was found at the temperature of band search, and the word that holds each N has moved with temperature since then. The live word shows how far the present N has moved. The other N move by different amounts, because the ring's f-I curve does not move by one current ratio over its range. In the model's measured curves the word of N = 6 moves by 0.71 to 0.82 of the current that the word of N = 12 moves by from -40 to 125 °C, and that share stays nearly the same at every temperature in between. The move seen at the present N is therefore scaled by a weight for each N to give the move of the new N.
+A write of N in CTRL while the loop runs starts an N step. The stored word of the new N was found at the temperature of band search, and the word that holds each N has moved with temperature since then. The live word shows how far the present N has moved. The other N move by different amounts, because the ring's f-I curve does not move by one current ratio over its range. In the model's measured curves the word of N = 6 moves by 0.71 to 0.81 of the current that the word of N = 12 moves by from -40 to 125 °C, and that share stays nearly the same at every temperature in between. The move seen at the present N is therefore scaled by a weight for each N to give the move of the new N.
 
-The weights are smaller in a slow ring, which needs more current for each N, so each weight is a straight line in the stored current of N = 12. In 1/1024 of the weight of N = 12 it is W + s · (I12 - 9000) / 65536, with I12 in fine LSB (``drift_weight`` in ``rtl/fostile_logic.sv``). The lines are fitted on the measured curves of the three sign-off corners, and must be fitted again when the ring or the DAC's LSB changes.
+The weights are smaller in a slow ring, which needs more current for each N, so each weight is a straight line in the stored current of N = 12. In 1/1024 of the weight of N = 12 it is W + s · (I12 - 7500) / 65536, with I12 in fine LSB, evaluated in 12-bit arithmetic with a 13-bit slope (``drift_weight`` in ``rtl/fostile_logic.sv``). The centre and the table are the package ``rtl/drift_pkg.sv``, which ``model/drift_weights.py`` generates.
 
 .. list-table::
    :header-rows: 1
@@ -175,27 +175,31 @@ The weights are smaller in a slow ring, which needs more current for each N, so 
      - 11
      - 12
    * - W
-     - 773
-     - 849
-     - 917
-     - 967
-     - 999
-     - 1025
+     - 771
+     - 844
+     - 908
+     - 960
+     - 996
+     - 1014
      - 1024
    * - s
-     - -1836
-     - -1772
-     - -1725
-     - -1527
-     - -1087
-     - -717
+     - -1988
+     - -1789
+     - -1766
+     - -1570
+     - -1155
+     - -500
      - 0
 
-Currents are counted in fine LSB, I = 2168 + 768 · band + fine, where 2168 is the base current of 271 DAC fingers against 96 for a band unit of 768 LSB. The band search uses them to find the boundaries within reach of drift, and the scaling uses them for I12.
+The script reads the model bench's parameter files of the three sign-off corners (``tests/cases/drift_params/``). For each corner and each search temperature (-40, 27 and 125 °C) it finds the stored words as band search does, with the band step S of that temperature, and takes I12 from them. The centre is the middle of the I12 found, rounded to 100 LSB. A least-squares line for each N relates the move of its word to the move at N = 12 over the step temperatures (-40, 0, 27, 60, 90 and 125 °C). Each line is then rounded and moved within ±4 of W and ±256 of s to the integers whose steps to and from N = 12 miss least, with the scaling computed as the logic does it. The script prints the loaded word's error for every pair of N at every corner and pair of temperatures, and the worst of them (``drift_error_pct``).
+
+The table must be fitted again when the ring, the DAC's LSB or the DAC law of ``rtl/dac_pkg.sv`` changes. New parameter files are taken from ``signoff sim signoff/fostile.toml model --corner NAME`` at each corner (``params_NAME.json`` in the run folder, written before the loop jobs start) and replace those in ``tests/cases/drift_params/``. Then ``python3 model/drift_weights.py --write tests/cases/drift_params/params_*.json`` rewrites the package, and ``tests/test_drift_weights.py`` holds the package to the fit of the committed files.
+
+Currents are counted in fine LSB, I = 1536 + 768 · band + fine, where 1536 is the base current of 192 DAC cells against 96 for a band unit of 768 LSB (``rtl/dac_pkg.sv``). The band search uses them to find the boundaries within reach of drift, and the scaling uses them for I12.
 
 The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the weight of the new N and divided by the weight of the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
 
-On the model's measured curves the loaded word lies within 0.48 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C, and within 0.66 % with the base of 2168 LSB (``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.73 % and -0.46 % off at 125 °C after band search at -40 °C, and +0.31 % and -0.21 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``, ``signoff sim signoff/fostile.toml logic`` at commit 60e3ddd). The acquisition gear removes what is left within a few hundred nanoseconds.
+On the model's measured curves the loaded word lies within 0.42 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C (``python3 model/drift_weights.py tests/cases/drift_params/params_*.json``, ``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.73 % and -0.46 % off at 125 °C after band search at -40 °C, and +0.31 % and -0.21 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``, ``signoff sim signoff/fostile.toml logic`` at commit 60e3ddd). The acquisition gear removes what is left within a few hundred nanoseconds.
 
 A search rerun after a loss of lock changes only the live word. The stored words and their band steps stay the set found together, so the drift is still measured from one temperature.
 
@@ -324,7 +328,7 @@ Verification
      - ``python3 tb/logic_bench.py``
      - ``fostile_logic`` under cocotb, closed around the loop model's harness (``model/harness.py``), and the reset test. It prints ``failures``, ``cases`` and ``reset_unknown_outputs``, and fails when a simulation cannot run.
 
-The logic bench runs the model with parameters of its own (``tests/cases/logic_params.py``): a power-law ring and a DAC with the real DAC's base of 2168 LSB and band of 768 LSB, whose currents rise by 0.25 %/K. The cases keep that ring at 27 °C and move it with temperature as the drift weights say (``drifting_ring`` in ``tb/logic_cases.py``). Its curve at another temperature draws the current of a DAC word moved by 1500 LSB from -40 to 125 °C at N = 12, and by the controller's weight of that at the other N. The weights are read from the RTL and taken at the bench's N = 12 word of 41 °C, the middle of the range, so that a band search at either end misreads the ring's speed by the same amount. Each case starts from reset unless it says otherwise.
+The logic bench runs the model with parameters of its own (``tests/cases/logic_params.py``): a power-law ring and a DAC with the real DAC's base of 1536 LSB and band of 768 LSB, whose currents rise by 0.25 %/K. The cases keep that ring at 27 °C and move it with temperature as the drift weights say (``drifting_ring`` in ``tb/logic_cases.py``). Its curve at another temperature draws the current of a DAC word moved by 1500 LSB from -40 to 125 °C at N = 12, and by the controller's weight of that at the other N. The weights are read from ``rtl/drift_pkg.sv`` and taken at the bench's N = 12 word of 41 °C, the middle of the range, so that a band search at either end misreads the ring's speed by the same amount. Each case starts from reset unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
