@@ -199,7 +199,7 @@ Currents are counted in fine LSB, I = 1536 + 768 · band + fine, where 1536 is t
 
 The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the weight of the new N and divided by the weight of the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
 
-On the model's measured curves the loaded word lies within 0.42 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C (``python3 model/drift_weights.py tests/cases/drift_params/params_*.json``, ``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.73 % and -0.46 % off at 125 °C after band search at -40 °C, and +0.31 % and -0.21 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``, ``signoff sim signoff/fostile.toml logic`` at commit 60e3ddd). The acquisition gear removes what is left within a few hundred nanoseconds.
+On the model's measured curves the loaded word lies within 0.42 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C (``python3 model/drift_weights.py tests/cases/drift_params/params_*.json``, ``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.69 % and -0.48 % off at 125 °C after band search at -40 °C, and +0.38 % and -0.26 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``, ``signoff sim signoff/fostile.toml logic`` at commit fd9fe3a, every case passed). The acquisition gear removes what is left within a few hundred nanoseconds.
 
 A search rerun after a loss of lock changes only the live word. The stored words and their band steps stay the set found together, so the drift is still measured from one temperature.
 
