@@ -144,7 +144,53 @@ Calibration fails, ``cal_fail`` is set and the loop stays open, when no band rea
 N steps and word scaling
 ------------------------
 
-A write of N in CTRL while the loop runs starts an N step. The stored word of the new N was found at the temperature of band search, and the DAC current of a fixed word has drifted with the bias since then. The live word has drifted in proportion, so the new word is scaled by the ratio of the live word's DAC current to that of the stored word of the present N. Currents are counted in fine LSB, I = 2168 + 768 · band + fine, where 2168 is the base current of 271 DAC fingers against 96 for a band unit of 768 LSB.
+A write of N in CTRL while the loop runs starts an N step. The stored word of the new N was found at the temperature of band search, and the DAC current of a fixed word has drifted with the bias since then. The live word has drifted in proportion, so the new word is scaled by the ratio of the live word's DAC current to that of the stored word of the present N. Currents are counted in fine LSB, I = 1536 + 768 · band + fine. The DAC's base is 192 cells and a band unit 96 cells, all 1.8 µm wide and 1 µm long, and a fine LSB is an eighth of a cell, so both counts are exact. The controller takes them from ``rtl/dac_pkg.sv`` (``BASE`` and ``BAND_UNIT``). ``tests/test_dac_law.py`` computes them from the devices of ``spice/dac.sp`` and fails when the package or the logic bench's parameters part from the netlist. The model bench's characterisation (``model/characterise.py``) measures the base as ``i_base`` / ``i_lsb`` and the band unit as ``i_band`` / ``i_lsb``, with ``i_lsb`` taken from the step to fine word 1023 of band 0, which includes the stacked cells of the three lowest bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Base, measured (LSB)
+     - Band unit, measured (LSB)
+   * - tt_1v20_27c
+     - -40 °C
+     - 1541.3
+     - 768.2
+   * - tt_1v20_27c
+     - 27 °C
+     - 1540.1
+     - 768.1
+   * - tt_1v20_27c
+     - 125 °C
+     - 1539.3
+     - 768.0
+   * - ss_1v14_125c
+     - -40 °C
+     - 1542.9
+     - 768.2
+   * - ss_1v14_125c
+     - 27 °C
+     - 1541.3
+     - 768.1
+   * - ss_1v14_125c
+     - 125 °C
+     - 1540.2
+     - 768.0
+   * - ff_1v26_m40c
+     - -40 °C
+     - 1540.4
+     - 768.2
+   * - ff_1v26_m40c
+     - 27 °C
+     - 1539.4
+     - 768.1
+   * - ff_1v26_m40c
+     - 125 °C
+     - 1538.8
+     - 767.9
+
+The measured base lies 2.8 to 6.9 LSB above the drawn 1536, within 0.4 %, and the band unit within 0.2 LSB of 768. Before the base was drawn at the cells' width, the controller took 2168 LSB where the same measurement gave 1793 to 1817. The figures come from ``signoff sim -j 3 signoff/fostile.toml model --corner C`` at each corner (commit aa76477, schematic DAC, extracted ring core).
 
 The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the new N's stored current and divided by the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
 
@@ -235,7 +281,7 @@ Verification
      - ``python3 tb/logic_bench.py``
      - ``fostile_logic`` under cocotb, closed around the loop model's harness (``model/harness.py``), and the reset test. It prints ``failures``, ``cases`` and ``reset_unknown_outputs``, and fails when a simulation cannot run.
 
-The logic bench runs the model with parameters of its own (``tests/cases/logic_params.py``): a power-law ring and a DAC with the real DAC's base of 2168 LSB and band of 768 LSB, whose currents rise by 0.25 %/K while the ring at a fixed current slows by 0.1 %/K. Each case starts from reset unless it says otherwise.
+The logic bench runs the model with parameters of its own (``tests/cases/logic_params.py``): a power-law ring and a DAC with the real DAC's base of 1536 LSB and band of 768 LSB, whose currents rise by 0.25 %/K while the ring at a fixed current slows by 0.1 %/K. Each case starts from reset unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
