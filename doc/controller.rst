@@ -197,6 +197,54 @@ The table must be fitted again when the ring, the DAC's LSB or the DAC law of ``
 
 Currents are counted in fine LSB, I = 1536 + 768 · band + fine, where 1536 is the base current of 192 DAC cells against 96 for a band unit of 768 LSB (``rtl/dac_pkg.sv``). The band search uses them to find the boundaries within reach of drift, and the scaling uses them for I12.
 
+The DAC's base is 192 cells and a band unit 96 cells, all 1.8 µm wide and 1 µm long, and a fine LSB is an eighth of a cell, so both counts are exact. The controller takes them from ``rtl/dac_pkg.sv`` (``BASE`` and ``BAND_UNIT``). ``tests/test_dac_law.py`` computes them from the devices of ``spice/dac.sp`` and fails when the package or the logic bench's parameters part from the netlist. The model bench's characterisation (``model/characterise.py``) measures the base as ``i_base`` / ``i_lsb`` and the band unit as ``i_band`` / ``i_lsb``, with ``i_lsb`` taken from the step to fine word 1023 of band 0, which includes the stacked cells of the three lowest bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Base, measured (LSB)
+     - Band unit, measured (LSB)
+   * - tt_1v20_27c
+     - -40 °C
+     - 1541.3
+     - 768.2
+   * - tt_1v20_27c
+     - 27 °C
+     - 1540.1
+     - 768.1
+   * - tt_1v20_27c
+     - 125 °C
+     - 1539.3
+     - 768.0
+   * - ss_1v14_125c
+     - -40 °C
+     - 1542.9
+     - 768.2
+   * - ss_1v14_125c
+     - 27 °C
+     - 1541.3
+     - 768.1
+   * - ss_1v14_125c
+     - 125 °C
+     - 1540.2
+     - 768.0
+   * - ff_1v26_m40c
+     - -40 °C
+     - 1540.4
+     - 768.2
+   * - ff_1v26_m40c
+     - 27 °C
+     - 1539.4
+     - 768.1
+   * - ff_1v26_m40c
+     - 125 °C
+     - 1538.8
+     - 767.9
+
+The measured base lies 2.8 to 6.9 LSB above the drawn 1536, within 0.4 %, and the band unit within 0.2 LSB of 768. Before the base was drawn at the cells' width, the controller took 2168 LSB where the same measurement gave 1793 to 1817. The figures come from ``signoff sim -j 3 signoff/fostile.toml model --corner C`` at each corner (commit aa76477, schematic DAC, extracted ring core).
+
 The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the weight of the new N and divided by the weight of the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
 
 On the model's measured curves the loaded word lies within 0.42 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C (``python3 model/drift_weights.py tests/cases/drift_params/params_*.json``, ``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.69 % and -0.48 % off at 125 °C after band search at -40 °C, and +0.38 % and -0.26 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``, ``signoff sim signoff/fostile.toml logic`` at commit fd9fe3a, every case passed). The acquisition gear removes what is left within a few hundred nanoseconds.
