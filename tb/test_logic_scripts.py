@@ -222,17 +222,17 @@ def test_rerun_case_catches_full_bisection(tmp_path):
 
 def test_drift_weights_read_from_the_rtl(tmp_path):
     import logic_cases
-    weights = logic_cases.drift_weights(9000)
-    assert weights == {6: 773, 7: 849, 8: 917, 9: 967, 10: 999, 11: 1025, 12: 1024}
-    slow = logic_cases.drift_weights(9000 + 65536 // 64)
-    assert slow[6] == 773 - 29 and slow[11] == 1025 - 12 and slow[12] == 1024
-    text = (icarus.RTL / "fostile_logic.sv").read_text()
-    garbled = tmp_path / "fostile_logic.sv"
-    garbled.write_text(text.replace("4'd9:    begin weight", "4'd9:    begin wait"))
+    weights = logic_cases.drift_weights(7500)
+    assert weights == {6: 771, 7: 844, 8: 908, 9: 960, 10: 996, 11: 1014, 12: 1024}
+    slow = logic_cases.drift_weights(7500 + 65536 // 64)
+    assert slow[6] == 771 - 32 and slow[11] == 1014 - 8 and slow[12] == 1024
+    text = (icarus.RTL / "drift_pkg.sv").read_text()
+    garbled = tmp_path / "drift_pkg.sv"
+    garbled.write_text(text.replace("4'd9:    weight", "4'd9:    wait"))
     with pytest.raises(ValueError):
-        logic_cases.drift_weights(9000, garbled)
+        logic_cases.drift_weights(7500, garbled)
     with pytest.raises(OSError):
-        logic_cases.drift_weights(9000, tmp_path / "missing.sv")
+        logic_cases.drift_weights(7500, tmp_path / "missing.sv")
 
 
 def test_merged_results_in_case_order():
