@@ -174,7 +174,7 @@ Once every part of the specification was built, the design was read again as a w
      - Extracted devices take the kit's post-layout setting, which leaves the gate-to-contact coupling to an extraction that does not carry all of it. At ss, 1.14 V, -40 °C and the top code the extracted core runs at 706.2 MHz so, and at 576.1 MHz with the pre-layout setting, so ``range_high`` is met only at the upper end.
      - high
      - The ring bench also runs the top code on the extracted core with the pre-layout setting, a row of the project's own holds that figure to 600 MHz, and the DAC's top current or the ring is resized for 5 % margin there.
-     - Not built: ``range_device_setting``.
+     - Ring bench figure ``fmax_pre_layout_mhz`` (the top code on the extracted core with every device on the pre-layout setting) and row ``range_high_pre_layout`` (at least 600 MHz at every corner and temperature). The DAC's cells are now 1.8 µm wide and its base is 192 of them, which gave 639.1 MHz at ss, -40 °C, the lowest of the nine points (``doc/ring_core_layout.rst``).
    * - RV-2
      - The loop bench closes ``fostile_ctrl`` with an acquisition step of 1 code a cycle while the product acquires at 8, and lock, spur and static phase error are read while the integral still slews (37.3 ps at ff against a detector offset of 0.7 to 2.5 ps).
      - high
@@ -184,17 +184,17 @@ Once every part of the specification was built, the design was read again as a w
      - After band search at -40 °C an N step at 125 °C loads a word 7 to 8 % off, which the proportional path holds only at ``prop_sel`` 3. The word scaling takes the DAC's base as 2168 LSB where the netlist gives 1793 to 1817, and ``prop_sel`` outside about 2 to 4 fails the bandwidth row.
      - high
      - A loaded word within 1 % at any temperature, acquisition from the PFD's sign while its pulses are long, the DAC law taken from the netlist, the shortest output period after an N step held to 5 % by a row of the project's own, and ``prop_sel`` restricted to the settings whose rows hold.
-     - Not built: ``word_scaling``.
+     - ``rtl/dac_pkg.sv`` with ``tests/test_dac_law.py`` (the law computed from ``spice/dac.sp``). Drift weights for each N fitted by ``model/drift_weights.py`` into ``rtl/drift_pkg.sv`` and held to that fit by ``tests/test_drift_weights.py`` (loaded word within 0.42 % at every corner). Logic bench cases ``steps_after_warming`` and ``steps_after_cooling``. Model bench row ``nstep_short_period`` (at most 5 % at every corner). CTRL refuses ``prop_sel`` below 3 (logic bench case ``register_block``), and ``doc/model.rst`` gives the bandwidth and peaking at every setting. Acquisition from the PFD's sign is not built (``signoff/pending``, ``pfd_sign_acquisition``).
    * - RV-4
      - A search rerun starts at band 8, fine 512 whatever N is, so at N = 6 the tile runs at 584 and 426 MHz for about 0.5 ms, and ``clk_out`` is never gated.
      - high
      - A rerun starts from the live word, and a glitch-free gate holds ``clk_out`` while the frequency is not known to be within its target.
-     - Not built: ``clock_gate``.
+     - A rerun walks from the live word (logic bench case ``rerun_walk``). ``spice/clkgate.sp`` between the output buffer and ``clk_out``, driven by the controller's ``clk_en``, with gate bench rows ``gate_runts``, ``gate_period``, ``gate_pulse``, ``gate_latency`` and ``gate_low_while_off`` at every corner and temperature end (``doc/gate.rst``) and the planted fault ``clkgate_latch_open``. The driver cases check that ``clk_en`` stays low through search, a lost reference and a failed calibration.
    * - RV-5
      - ``lock`` is cleared at every ratio change and returns after two 256-cycle windows, so the driver's DVFS call takes about 11 µs although the loop is within 1 ns in 3 µs.
      - medium
      - A frequency-good status after a short slip-free window, ``lock`` kept through a clean step, and the driver waiting on that status, with its latency held to 3 µs by a row of the project's own.
-     - Not built: ``frequency_good``.
+     - ``good`` in STATUS and the driver's DVFS call waiting on it (``doc/controller.rst``, ``doc/driver.rst``). Driver bench row ``dvfs_latency`` (at most 3 µs) on the steps 6 to 12 and 12 to 6 each way.
    * - RV-6
      - The power row is the loop bench's supply power with the controller in ``d_cosim``, which draws nothing, although the controller shares ``vdd``.
      - medium

@@ -112,6 +112,40 @@ Figures
 
 The figures below come from the model, from one ``signoff sim`` run of the ``model`` bench at each corner with two workers (``--workers 2`` in a copy of ``signoff/fostile.toml``), on the model and bench of commit 28c2735, with the parameters that ``measure_all`` measured on the schematic in that run. Bandwidth and peaking are the range over N = 6 to 12, and they equal those of the clean-clone run of commit f6f87a2, because the ring periods are only recorded. The N-step figures at the search temperature are the largest over the corner job's two steps and the step to N = 6 at 125 °C in ``ramp_down``.
 
+They were made with the controller's earlier word scaling (one current ratio) and the DAC of 1.5 µm cells, and the steps after band search at the other temperature end missed ``nstep_short_period``. With the drift weights of ``rtl/drift_pkg.sv`` and the DAC of 1.8 µm cells (``signoff sim -j 1 signoff/fostile.toml model --corner C``, the merged tree of the drift-weight refit, schematic blocks with the extracted ring core) the model gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - nstep_phase_error_ns, worst
+     - 0.019
+     - 0.032
+     - 0.062
+   * - nstep_short_period_pct, worst
+     - 3.05
+     - 2.60
+     - 3.54
+   * - bandwidth_mhz, N = 6 to 12
+     - 1.520 to 1.666
+     - 1.487 to 1.582
+     - 1.717 to 1.960
+   * - peaking_db, worst
+     - 1.559
+     - 1.500
+     - 1.593
+   * - ramp_lol_flags
+     - 0
+     - 0
+     - 0
+   * - rj_ps
+     - 3.761
+     - 4.138
+     - 3.652
+
 .. list-table::
    :header-rows: 1
 
