@@ -216,3 +216,15 @@ Top of the range on the extraction's device setting
 
 Word scaling on a stale DAC base
    The controller counted the DAC's base as 2168 LSB, 271 fingers at one cell each, after the band and fine cells had been widened to 1.5 µm while the base fingers stayed at 1.22 µm. The netlist gave 1793 to 1817 LSB in the model bench's characterisation, so a word scaled at an N step was off by the share of the base in the current. The base and band unit in LSB now live in ``rtl/dac_pkg.sv``, the base is drawn at the width of the other cells so that it is an exact number of LSB, and ``tests/test_dac_law.py`` computes both from the devices of ``spice/dac.sp`` and fails when the package or the logic bench's parameters part from them.
+
+Drift weights fitted on the earlier DAC
+   The first table of drift weights was fitted on parameter files of the DAC with 1.5 µm cells, and the script that fitted it was not kept. After the cells went to 1.8 µm and the base to 192 cells, the fine LSB was about 1.2 times larger and the same table left the loaded word up to 1.34 % off (ss). ``model/drift_weights.py`` now fits the table from parameter files committed under ``tests/cases/drift_params/`` and writes ``rtl/drift_pkg.sv``, and ``tests/test_drift_weights.py`` fails when the package and the fit part. After the refit the worst error is 0.42 %.
+
+Controller and driver
+---------------------
+
+Search rerun from band 8
+   A rerun after four bad lock windows bisected the bands from band 8, fine 512 whatever N was, so at N = 6 the tile was clocked near 584 MHz and then 426 MHz for about 0.5 ms. A rerun now walks from the live word towards the goal and sizes each step from the counts gained so far, so the ring does not pass the target by more than the last step. The logic bench's ``rerun_walk`` case found at most 99.98 % of the target during the walk.
+
+Mirror read at the driver's return
+   The driver cases checked LIVE.n and STATE.state at the moment the DVFS call returned. Both come from the register block's mirror, which is refreshed within about 250 reference cycles, and the call now returns about 2 µs after the step, so after the refitted drift weights the mirror still showed the previous N and the SCALE state in both step cases. The cases now judge a mirrored field within one refresh, as the register map gives it.
