@@ -90,6 +90,8 @@ def source(config, row):
         return "model"
     if bench == "logic":
         return "RTL"
+    if bench == "driver":
+        return "driver on RTL"
     if bench == "flow":
         return "routed layout"
     cells = config["benches"].get(bench)

@@ -90,6 +90,14 @@ def test_locked_rows_all_have_a_source():
                 assert results.source(config, row)
 
 
+def test_driver_rows_come_from_the_rtl():
+    config = results.load_config(results.ROOT / "signoff/fostile.toml")
+    row = next(row for row in config["rows"] if row["figure"] == "driver.dvfs_latency_us")
+    assert results.source(config, row) == "driver on RTL"
+    gate = next(row for row in config["rows"] if row["figure"] == "gate.runts")
+    assert results.source(config, gate) == "schematic"
+
+
 def test_main_writes_both_tables(tmp_path):
     for name, line in (("ring_core", "single_mode_extracted,tt temp=27,1,modes,layout"),
                        ("fostile", "range_high,ss temp=-40,706.7,MHz,schematic")):
