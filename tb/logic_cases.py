@@ -261,7 +261,7 @@ async def register_block(bench):
     value = await apb.read("CTRL")
     check(value == regmap.RESET["CTRL"], "CTRL reset value %#x" % value)
     for bad in (5, 13, 0, 15):
-        error = await apb.write("CTRL", n=bad, prop_sel=1)
+        error = await apb.write("CTRL", n=bad, prop_sel=4)
         check(error, "no pslverr for N = %d" % bad)
     for bad in (0, 2):
         error = await apb.write("CTRL", n=7, prop_sel=bad)

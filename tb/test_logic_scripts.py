@@ -124,6 +124,13 @@ def test_register_case_catches_accepted_ratio(tmp_path):
     assert "N = 13" in results[0]["note"]
 
 
+def test_register_case_catches_accepted_setting(tmp_path):
+    folder = patched_rtl(tmp_path, "apb_regs.sv", "pwdata[6:4] < PROP_SEL_MIN", "pwdata[6:4] < 3'd1")
+    results = logic_bench.run_cases(folder, names=["register_block"])
+    assert [entry["passed"] for entry in results] == [False]
+    assert "prop_sel = 2" in results[0]["note"]
+
+
 def test_bench_without_logic_top_fails(tmp_path):
     folder = tmp_path / "rtl"
     shutil.copytree(icarus.RTL, folder)
