@@ -59,7 +59,7 @@ This table is written by benches/results.py from the figures of the clean-clone 
 
 <!-- results end -->
 
-The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. With the schematic's own device setting, a hand-run deck on an earlier drawing of the core gave 0.79 of the bare schematic, about a fifth of the frequency lost to wiring. That deck was not run on the present drawing.
+The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. Magic's capacitance extraction does not carry all of that coupling, so the ring bench also runs the top code with every extracted device on the pre-layout setting (`pre_layout=1`) and the row `range_high_pre_layout` holds that figure to 600 MHz. The DAC's cells were widened to 1.8 µm for it, and the ring bench outside CI gave 639.1 MHz at ss, -40 °C as the lowest of nine points (`doc/ring_core_layout.rst`).
 
 The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner, and gives 3.87 to 4.81 ps with the bang-bang gain matched to the estimate's own jitter. The bias line gives 2.18 to 2.83 ps of it, against the plan's budget of 1.5 ps. The ring gives 2.59 to 2.89 ps, the DAC 1.48 to 1.50 ps and the proportional path 0.26 to 0.32 ps, up from 0.16 to 0.20 ps before its minimum pulse was lengthened.
 
@@ -87,16 +87,17 @@ Minutes in that run: the whole `.ci/run` 42.6, the spec check of `signoff/fostil
 | Block | File | Function |
 |---|---|---|
 | bias | `spice/bias.sp` | beta multiplier on rppd with start-up |
-| dac | `spice/dac.sp` | 15 thermometer band units and a 10-bit fine word into `vring`, `vbp` low-pass with a power-up bypass, replica for the proportional current |
+| dac | `spice/dac.sp` | base of 192 cells, 15 thermometer band units of 96 cells and a 10-bit fine word, all of 1.8 µm cells, into `vring`, `vbp` low-pass with a power-up bypass, replica for the proportional current |
 | ring_core | `spice/ring_core.sp`, `layout/ring_core.py` | three-stage pseudo-differential FF-CC ring, six readout buffers, `hold`, drawn in 6513 µm² (53.08 × 122.70 µm) and simulated from its extraction |
-| outbuf | `spice/outbuf.sp` | level restorer to full swing, 200 fF driver, divider output |
+| outbuf | `spice/outbuf.sp` | level restorer to full swing, clock to the gate, divider output |
+| clkgate | `spice/clkgate.sp` | two-flop synchroniser of `clk_en`, enable latch and NAND, 200 fF driver of `clk_out` |
 | div23, divider | `spice/div23.sp`, `spice/divider.sp` | three extended-range TSPC 2/3 cells, N = 6 to 12, ratio retiming |
 | pfd | `spice/pfd.sp` | NAND tristate PFD with delayed reset and enable |
 | prop | `spice/prop.sp` | current-steering proportional path, α = 0.15 + 0.05 · prop_sel, regulated dump node |
 | bbpd | `spice/bbpd.sp` | StrongARM latch with SR latch |
 | refbuf | `spice/refbuf.sp` | reference input buffer |
 | top | `spice/fostile.sp` | connects the blocks, with estimated wire loads |
-| controller | `rtl/fostile_logic.sv` and the modules beside it | integral path with acquisition and tracking gears, ΔΣ on the fine word, band search, word scaling, recentring, lock and loss of lock, lost reference, start-up sequencer with a hold watchdog, APB register block |
+| controller | `rtl/fostile_logic.sv` and the modules beside it | integral path with acquisition and tracking gears, ΔΣ on the fine word, band search, search reruns from the live word, word scaling by drift weights (`rtl/drift_pkg.sv`, written by `model/drift_weights.py`), DAC law (`rtl/dac_pkg.sv`), recentring, lock, frequency good and the clock-gate enable, loss of lock, lost reference, start-up sequencer with a hold watchdog, APB register block |
 | loop core | `rtl/fostile_ctrl.sv` | the integral path and launch logic alone, with preset inputs, for the closed loop on transistors |
 | model | `model/` | edge-by-edge loop model, its cocotb harness around the RTL, block characterisation |
 | driver | `driver/fostile.c`, `driver/fostile.h` | C bring-up driver of the register block, built by `make driver` |
@@ -105,7 +106,8 @@ Minutes in that run: the whole `.ci/run` 42.6, the spec check of `signoff/fostil
 | Document | Contents |
 |---|---|
 | `doc/datasheet.rst` | pins, registers, modes, start-up, every row with its worst figure, margin and source, area and plots |
-| `doc/controller.rst` | ports, sequencer, band search, scaling, recentring, flags, gains |
+| `doc/controller.rst` | ports, sequencer, band search, search reruns, word scaling and drift weights, recentring, flags, frequency good and `clk_en`, gains |
+| `doc/gate.rst` | the clock gate on `clk_out`, its bench and results |
 | `doc/registers.rst` | register map (also `tb/regmap.py`) |
 | `doc/driver.rst` | the C bring-up driver (`driver/`, `make driver`), its functions and result codes, and its cocotb bench |
 | `doc/model.rst` | the loop model and its bench |
@@ -113,7 +115,7 @@ Minutes in that run: the whole `.ci/run` 42.6, the spec check of `signoff/fostil
 | `doc/characterisation.rst` | block measurements that feed the model at each corner |
 | `doc/prop.rst` | the proportional path, its charge per compare against PFD error before and after the longer reset, and `doc/prop_transfer.png` |
 | `doc/loop_bench.rst` | the closed loop on transistors, its timing and the model comparison |
-| `doc/design_review.rst` | review findings of the plan and of the ring's change, with the run that covers each |
+| `doc/design_review.rst` | review findings of the plan, of the ring's change and of the built design, with the test or run that covers each |
 | `doc/ring_core_layout.rst` | floorplan, ports and checks of the drawn ring core |
 | `doc/flow.rst` | the controller through the stock OpenROAD flow: settings, constraints, figures, and `doc/controller_layout.png` |
 | `doc/crossings.rst` | each block's shortest bench at the crossing corners, run outside CI |
