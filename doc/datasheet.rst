@@ -47,7 +47,7 @@ The IP is the analog top ``fostile`` (``spice/fostile.sp``) and the controller `
    * - clk_out
      - 1
      - out
-     - PLL output, full swing, drives 200 fF
+     - PLL output, full swing, drives 200 fF, held low by a glitch-free gate while the frequency is not known (``doc/gate.rst``)
    * - rst_n
      - 1
      - in
@@ -64,12 +64,12 @@ The IP is the analog top ``fostile`` (``spice/fostile.sp``) and the controller `
      - 32, 1, 1
      - out
      - APB slave outputs, ``pready`` always high
-   * - lock, lol, ref_lost, cal_fail, busy
+   * - lock, good, lol, ref_lost, cal_fail, busy
      - 1 each
      - out
      - status flags at ``clk_ref``, also in STATUS
 
-The nets between the analog top and the controller (``clk_ref``, ``early``, ``div``, ``band_t``, ``fine``, ``prop_sel``, ``n``, ``pfd_en``, ``hold``, ``holdb``) are internal and listed in ``doc/controller.rst``.
+The nets between the analog top and the controller (``clk_ref``, ``early``, ``div``, ``band_t``, ``fine``, ``prop_sel``, ``n``, ``pfd_en``, ``hold``, ``holdb``, ``clk_en``) are internal and listed in ``doc/controller.rst``.
 
 Registers
 ---------
@@ -120,7 +120,7 @@ Start-up sequence
 1. Power and reference are applied and ``rst_n`` is released. The ring is held and the DAC's ``vbp`` filter is bypassed for its first 65 to 180 µs.
 2. The sequencer waits 512 reference cycles (10.2 µs) for the bias and the DAC to settle, then releases ``hold`` with the DAC at band 0, code 512.
 3. Once the reference has been seen for 32 edges at ``div``, the band search finds a band and fine word for every N (about 5.9 ms in the logic bench) and measures the band steps that temperature can reach.
-4. The loop closes at the N in CTRL. ``busy`` falls, and ``lock`` is set after two good windows of 256 reference cycles.
+4. The loop closes at the N in CTRL. ``busy`` falls, ``good`` and ``clk_en`` rise after a slip-free window of 16 reference cycles in the tracking gear, and ``lock`` is set after two good windows of 256 reference cycles.
 
 A driver brings the IP up by writing CTRL with the wanted N and polling STATUS until ``busy`` is low and ``lock`` is high, with a bounded number of polls (``doc/driver.rst``). ``cal_fail`` high at that point means that no band reached some N or a band step was out of range. WORD and STEP then show what was found.
 
@@ -138,10 +138,10 @@ Modes
      - loop closed, fine word recentred across bands without a cycle slip, ``lock`` flagged
    * - N step (DVFS)
      - CTRL write of a new ``n`` while running
-     - stored word scaled to the present temperature in about 40 cycles, ratio changed without a glitch, phase error within 1 ns after 3 µs
+     - ``good`` and ``clk_en`` cleared, stored word moved by the live word's drift times a weight for the new N (within 0.42 % of the target in the model), ratio changed without a glitch, ``good`` set again after a clean 16-cycle window, ``lock`` kept; the driver's DVFS call returns within 3 µs (row ``dvfs_latency``)
    * - search
      - CMD ``search``, or four bad lock windows in a row
-     - loop opened, band search rerun, then closed again
+     - ``clk_en`` low, so ``clk_out`` is held low; CMD ``search`` reruns the full band search, four bad windows rerun the search of the present N from the live word; then closed again
    * - lost reference
      - 32 ``div`` edges without a reference edge
      - PFD disabled, integral held, ``ref_lost`` set, loop closed again in its acquisition gear once the reference returns
@@ -151,6 +151,51 @@ Modes
    * - calibration failed
      - a search that cannot reach an N
      - loop open, ``cal_fail`` set, until CMD ``start`` or ``search``
+
+Loop bandwidth by prop_sel
+--------------------------
+
+CTRL accepts ``prop_sel`` 3 to 7 and refuses 0 to 2, which miss the bandwidth or peaking row at some corner. The figures come from the model (``make prop-sweep``, ``benches/prop_sweep.py`` at commit 283188e, the corner job at N = 6 and 12 on the parameter files of that commit's model bench runs, DAC of 1.5 µm cells), each cell giving N = 6 and then N = 12. They were not made again on the DAC of 1.8 µm cells, whose model bench runs at ``prop_sel`` 3 gave 1.487 to 1.960 MHz and at most 1.593 dB at N = 6 to 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - prop_sel
+     - α (tt)
+     - Bandwidth tt (MHz)
+     - Bandwidth ss (MHz)
+     - Bandwidth ff (MHz)
+     - Peaking, worst of the corners (dB)
+   * - 3 (reset)
+     - 0.279
+     - 1.575, 1.493
+     - 1.671, 1.500
+     - 1.838, 1.687
+     - 1.377
+   * - 4
+     - 0.325
+     - 1.819, 1.713
+     - 1.985, 1.703
+     - 2.043, 1.949
+     - 1.223
+   * - 5
+     - 0.371
+     - 2.045, 1.898
+     - 1.909, 1.892
+     - 2.252, 2.133
+     - 1.154
+   * - 6
+     - 0.417
+     - 2.173, 2.122
+     - 2.175, 2.102
+     - 2.554, 2.400
+     - 1.237
+   * - 7
+     - 0.463
+     - 2.431, 2.252
+     - 2.411, 2.275
+     - 2.721, 2.713
+     - 0.902
 
 Results
 -------
