@@ -544,3 +544,29 @@ DC point at the crossings
 -------------------------
 
 ``python3 benches/loop_op.py`` runs the DC point of the closed deck, outside sign-off, at tt, ss and ff, 1.14 and 1.26 V, -40 and 125 °C, each at bands 4, 7 and 12. On the deck as it stands every one of the 36 points converges by gmin stepping, in 5 to 22 s each. Before the divider state was set, the same deck failed at ff, 1.26 V and -40 °C at band 7, fine 735.
+
+Run time on a slower machine
+----------------------------
+
+``signoff sim signoff/fostile.toml loop --corner tt_1v20_27c`` on commit b1a3e60, with no other simulation on the 8-core machine, printed the same transistor figures as the clean-clone run of 06b09f2 (``static_phase_error_ps`` 23.5, ``spur_dbc`` -52.39, ``step_error_pct`` 6.44, ``gear_change_cycle`` 88, ``acquire_at_step`` 0) and took these minutes (wall):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - This machine
+     - Earlier machine (tt, ``--out build/sim-loop-tt2`` above)
+   * - tuning
+     - 1.41
+     - not printed then
+   * - closed run
+     - 54.13
+     - 9.68
+   * - settling run, beside the closed run
+     - 22.15
+     - 4.50
+   * - whole bench
+     - 60.08
+     - 11.23
+
+The same decks run about 5 to 6 times slower here. The ring bench at the same corner took 4.8 to 5.3 minutes a temperature alone. The closed run at one corner now takes over the specification's 30 minutes, so the specification's two runs must stand in its place: the settling run with behavioural oscillator and dividers fitted at the corner, then reference cycles on transistors alone, started in lock. That scheme is not built (``signoff/pending``, row ``closed_loop_two_runs``); the bench still runs the single closed run from a 3.3 ns error, and the CI of commit b1a3e60 took 114.5 minutes in all, against the 75-minute aim.
