@@ -20,7 +20,7 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The figures below come from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit f6f87a2 "Merge the model's replay of the closed run" (42.6 minutes in all, with the spec check of `signoff/fostile.toml` taking 32.2 and its three planted faults 10.4). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
 
-The table below predates the DAC of 1.8 µm cells, the clock gate, the drift weights and the frequency-good status, and has no lines for the rows added with them (`range_high_pre_layout`, `nstep_short_period`, the five `gate_` rows, `dvfs_latency`, `driver_failures`). A clean-clone `.ci/run` of commit 06b09f2, which carries all of them, was started with `TERM` unset and a long `TMPDIR`, and had not ended when these files were last changed. Its ring bench gave 639.0 MHz for the pre-layout top code at ss, -40 °C (the worst of nine points), 783.9 MHz for `range_high` and 257.4 MHz for `range_low`, and its model bench at tt and ss gave `nstep_short_period` 3.05 and 2.60 % and bandwidth and peaking within their rows. Its loop bench locked at tt and ss with the gate in the path (static phase error 23.5 and 67.9 ps, spur -52.4 and -41.6 dBc, `step_error_pct` 6.44 and 5.06 %, power 6.58 mW at tt), the gate bench met every row at every corner and temperature end (no runt, shortest period 99.990 %, narrowest pulse 46.77 %), the driver bench gave 2.46 µs, and the flow routed the controller with no violation (setup slack 0.163 ns, hold slack 0.054 ns). On that machine the closed loop ran about 60 ns of simulated time a minute, so the loop bench took over an hour a corner, and its spec check of `signoff/fostile.toml` passed 36 of 36 items in 93.4 minutes, with the loop also locked at ff (static phase error 38.2 ps, spur -55.8 dBc, `step_error_pct` 7.77 %); the planted faults had not ended. The CI of commit b1a3e60, which differs from 06b09f2 in text only, passed in 114.5 minutes in all. On this machine the loop bench alone at tt took 60.1 minutes (closed run 54.1), over the specification's 30 minutes a corner; the two-run scheme that must then stand in its place is not built (`signoff/pending`, `closed_loop_two_runs`, and doc/loop_bench.rst).
+The table below predates the DAC of 1.8 µm cells, the clock gate, the drift weights and the frequency-good status, and has no lines for the rows added with them (`range_high_pre_layout`, `nstep_short_period`, the five `gate_` rows, `dvfs_latency`, `driver_failures`). A clean-clone `.ci/run` of commit 06b09f2, which carries all of them, was started with `TERM` unset and a long `TMPDIR`, and had not ended when these files were last changed. Its ring bench gave 639.0 MHz for the pre-layout top code at ss, -40 °C (the worst of nine points), 783.9 MHz for `range_high` and 257.4 MHz for `range_low`, and its model bench at tt and ss gave `nstep_short_period` 3.05 and 2.60 % and bandwidth and peaking within their rows. Its loop bench locked at tt and ss with the gate in the path (static phase error 23.5 and 67.9 ps, spur -52.4 and -41.6 dBc, `step_error_pct` 6.44 and 5.06 %, power 6.58 mW at tt), the gate bench met every row at every corner and temperature end (no runt, shortest period 99.990 %, narrowest pulse 46.77 %), the driver bench gave 2.46 µs, and the flow routed the controller with no violation (setup slack 0.163 ns, hold slack 0.054 ns). On that machine the closed loop ran about 60 ns of simulated time a minute, so the loop bench took over an hour a corner, and its spec check of `signoff/fostile.toml` passed 36 of 36 items in 93.4 minutes, with the loop also locked at ff (static phase error 38.2 ps, spur -55.8 dBc, `step_error_pct` 7.77 %); the planted faults had not ended. The CI of commit b1a3e60, which differs from 06b09f2 in text only, passed in 114.5 minutes in all. On this machine the loop bench alone at tt took 60.1 minutes (closed run 54.1), over the specification's 30 minutes a corner; the two-run scheme that must then stand in its place is not built (`signoff/pending`, `closed_loop_two_runs`, and doc/loop_bench.rst). A clean-clone `.ci/run` of commit 86a9b54 (empty HOME, `TERM` unset, long `TMPDIR`) passed in 98.9 minutes: spec check of `signoff/fostile.toml` 36 of 36 items in 75.4 minutes and its four planted faults caught in 23.5, `signoff/ring_core.toml` passed, and 835 tests passed in 17.1 minutes beside the sign-off. Its minutes a bench run: loop 62.3 (tt), 58.6 (ss), 67.9 (ff), with closed runs of 56.4, 52.6 and 60.8; model 31.6, 30.4, 34.8; flow 46.0; logic 10.0; ring 6.3 to 8.0 a temperature; start 6.7 to 11.0 a sample. Its loop figures equal those of the 06b09f2 run to the printed digit (static phase error 23.5, 67.9 and 38.2 ps, spur -52.4, -41.6 and -55.8 dBc, `step_error_pct` 6.44, 5.06 and 7.77 %, power 6.58 mW at tt).
 
 <!-- results begin -->
 
