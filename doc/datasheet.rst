@@ -204,7 +204,7 @@ The table lists every row of the specification and the project's own rows, with 
 
 .. results begin
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit f6f87a2 (ring core extracted, other blocks schematic, model rows from the model).
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 86a9b54 (ring core extracted, other blocks schematic, model rows from the model).
 
 .. list-table::
    :header-rows: 1
@@ -228,24 +228,24 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - range_low
      - lowest frequency of the lowest band
      - ≤ 300 MHz
-     - 257.095 MHz
-     - 42.9
+     - 257.443 MHz
+     - 42.56
      - ff_1v26_m40c temp=125
      - ring_core extracted, other blocks schematic
      - met
    * - range_high
      - highest frequency of the highest band
      - ≥ 600 MHz
-     - 706.683 MHz
-     - 106.7
+     - 783.85 MHz
+     - 183.9
      - ss_1v14_125c temp=-40
      - ring_core extracted, other blocks schematic
      - met
    * - band_overlap
      - overlap of adjacent bands between 300 and 600 MHz, in percent of a band
      - ≥ 15 %
-     - 23.4174 %
-     - 8.417
+     - 23.2667 %
+     - 8.267
      - ff_1v26_m40c temp=125
      - ring_core extracted, other blocks schematic
      - met
@@ -276,24 +276,24 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - ref_spur
      - reference spur at 600 MHz
      - ≤ -32 dBc
-     - -42.57 dBc
-     - 10.57
+     - -41.6 dBc
+     - 9.6
      - ss_1v14_125c
      - ring_core extracted, other blocks schematic
      - met
    * - ref_spur_stretch
      - reference spur at 600 MHz, stretch
      - ≤ -35 dBc
-     - -42.57 dBc
-     - 7.57
+     - -41.6 dBc
+     - 6.6
      - ss_1v14_125c
      - ring_core extracted, other blocks schematic
      - met (stretch)
    * - static_phase_error
      - static phase error at the detector in lock, before trim
      - ≤ 400 ps
-     - 65.08 ps
-     - 334.9
+     - 67.87 ps
+     - 332.1
      - ss_1v14_125c
      - ring_core extracted, other blocks schematic
      - met
@@ -308,40 +308,40 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - power
      - supply power at 600 MHz into 200 fF
      - ≤ 14 mW
-     - 5.8 mW
-     - 8.2
+     - 6.58 mW
+     - 7.42
      - tt_1v20_27c
      - ring_core extracted, other blocks schematic
      - met
    * - model_agreement
      - model against transistors, response to a frequency step
      - ≤ 20 %
-     - 8.11 %
-     - 11.89
+     - 7.77 %
+     - 12.23
      - ff_1v26_m40c
      - ring_core extracted, other blocks schematic
      - met
    * - bandwidth
      - closed-loop bandwidth, every N
      - 1.2 to 3 MHz
-     - 1.44 MHz
-     - 0.24
+     - 1.487 MHz
+     - 0.287
      - ss_1v14_125c
      - model
      - met
    * - peaking
      - jitter-transfer peaking, every N
      - ≤ 2 dB
-     - 1.822 dB
-     - 0.178
-     - ss_1v14_125c
+     - 1.593 dB
+     - 0.407
+     - ff_1v26_m40c
      - model
      - met
    * - nstep_phase_error
      - largest phase error at the detector from 3 us after an N step, 6 to 12 and 12 to 6
      - ≤ 1 ns
-     - 0.4482 ns
-     - 0.5518
+     - 0.0617 ns
+     - 0.9383
      - ff_1v26_m40c
      - model
      - met
@@ -356,16 +356,16 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - jitter
      - integrated random jitter, 10 kHz to 25 MHz at 600 MHz (estimate)
      - ≤ 12 ps
-     - 4.355 ps
-     - 7.645
+     - 4.138 ps
+     - 7.862
      - ss_1v14_125c
      - model
      - met
    * - jitter_stretch
      - integrated random jitter, stretch (estimate)
      - ≤ 8 ps
-     - 4.355 ps
-     - 3.645
+     - 4.138 ps
+     - 3.862
      - ss_1v14_125c
      - model
      - met (stretch)
@@ -380,8 +380,8 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - logic_cases
      - cases run by the logic bench, a calibration that cannot succeed among them
      - ≥ 6
-     - 11
-     - 5
+     - 14
+     - 8
      - tt_1v20_27c
      - RTL
      - met
@@ -404,16 +404,16 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - setup_slack
      - worst setup slack at slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.3256 ns
-     - 0.3256
+     - 0.1631 ns
+     - 0.1631
      - tt_1v20_27c
      - routed layout
      - met
    * - hold_slack
      - worst hold slack at slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.0533 ns
-     - 0.0533
+     - 0.0539 ns
+     - 0.0539
      - tt_1v20_27c
      - routed layout
      - met
@@ -436,26 +436,98 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - start_top_frequency
      - frequency after the release of hold at the top code
      - ≥ 600 MHz
-     - 821.641 MHz
-     - 221.6
+     - 903.358 MHz
+     - 303.4
      - tt_1v20_27c sample 3
      - ring_core extracted, other blocks schematic
      - met
    * - prop_linearity
      - slope of the charge per compare within 50 ps of zero PFD error, off its slope beyond 150 ps
      - ≤ 20 %
-     - 14.77 %
-     - 5.23
+     - 15.03 %
+     - 4.97
      - ff_1v26_m40c temp=125
      - ring_core extracted, other blocks schematic
      - met
    * - prop_zero_charge
      - net charge into vring per compare at zero PFD error
      - ≤ 10 fC
-     - 9.73 fC
-     - 0.27
+     - 9.71 fC
+     - 0.29
      - ff_1v26_m40c temp=-40
      - ring_core extracted, other blocks schematic
+     - met
+   * - range_high_pre_layout
+     - highest frequency of the highest band, extracted ring core with its devices on the kit's pre-layout setting
+     - ≥ 600 MHz
+     - 639.046 MHz
+     - 39.05
+     - ss_1v14_125c temp=-40
+     - ring_core extracted, other blocks schematic
+     - met
+   * - nstep_short_period
+     - shortest output period within 3 us of an N step, below the new target period, in percent of it
+     - ≤ 5 %
+     - 3.54 %
+     - 1.46
+     - ff_1v26_m40c
+     - model
+     - met
+   * - dvfs_latency
+     - DVFS step as software sees it, from the CTRL write to the return of fostile_set_ratio, worst of two steps each way between N = 6 and 12
+     - ≤ 3 us
+     - 2.46 us
+     - 0.54
+     - tt_1v20_27c
+     - driver on RTL
+     - met
+   * - driver_failures
+     - failed cases of the driver bench's DVFS steps
+     - ≤ 0
+     - 0
+     - 0
+     - tt_1v20_27c
+     - driver on RTL
+     - met
+   * - gate_runts
+     - pulses at clk_out under 200 fF that do not reach 90 % of the swing, clk_en switched at 16 phases at 250, 300, 600 and 800 MHz
+     - ≤ 0
+     - 0
+     - 0
+     - tt_1v20_27c temp=-40
+     - schematic
+     - met
+   * - gate_period
+     - shortest period at clk_out in percent of the input period, clk_en switched at 16 phases
+     - ≥ 99.5 %
+     - 99.99 %
+     - 0.49
+     - tt_1v20_27c temp=125
+     - schematic
+     - met
+   * - gate_pulse
+     - narrowest high or low pulse at clk_out in percent of the input period, clk_en switched at 16 phases
+     - ≥ 40 %
+     - 46.77 %
+     - 6.77
+     - ss_1v14_125c temp=125
+     - schematic
+     - met
+   * - gate_latency
+     - clock edges from a clk_en edge to the output following it, dropped after an on switch or passed after an off switch
+     - ≤ 4
+     - 3
+     - 1
+     - tt_1v20_27c temp=-40
+     - schematic
+     - met
+   * - gate_low_while_off
+     - off windows at whose end clk_out is not below 10 % of the supply
+     - ≤ 0
+     - 0
+     - 0
+     - tt_1v20_27c temp=-40
+     - schematic
      - met
 
 .. results end

@@ -18,46 +18,55 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The figures below come from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit f6f87a2 "Merge the model's replay of the closed run" (42.6 minutes in all, with the spec check of `signoff/fostile.toml` taking 32.2 and its three planted faults 10.4). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
+The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The results table below comes from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit 86a9b54, with `TERM` unset and a long `TMPDIR` (98.9 minutes in all, with the spec check of `signoff/fostile.toml` taking 75.4 and its four planted faults 23.5). The paragraphs after the table on the faults, the flow, the driver and the minutes, and the minutes table, come from the same kind of run on commit f6f87a2 "Merge the model's replay of the closed run" (42.6 minutes in all, on an earlier, faster machine), called that run there. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
 
-The table below predates the DAC of 1.8 µm cells, the clock gate, the drift weights and the frequency-good status, and has no lines for the rows added with them (`range_high_pre_layout`, `nstep_short_period`, the five `gate_` rows, `dvfs_latency`, `driver_failures`). A clean-clone `.ci/run` of commit 06b09f2, which carries all of them, was started with `TERM` unset and a long `TMPDIR`, and had not ended when these files were last changed. Its ring bench gave 639.0 MHz for the pre-layout top code at ss, -40 °C (the worst of nine points), 783.9 MHz for `range_high` and 257.4 MHz for `range_low`, and its model bench at tt and ss gave `nstep_short_period` 3.05 and 2.60 % and bandwidth and peaking within their rows. Its loop bench locked at tt and ss with the gate in the path (static phase error 23.5 and 67.9 ps, spur -52.4 and -41.6 dBc, `step_error_pct` 6.44 and 5.06 %, power 6.58 mW at tt), the gate bench met every row at every corner and temperature end (no runt, shortest period 99.990 %, narrowest pulse 46.77 %), the driver bench gave 2.46 µs, and the flow routed the controller with no violation (setup slack 0.163 ns, hold slack 0.054 ns). On that machine the closed loop ran about 60 ns of simulated time a minute, so the loop bench took over an hour a corner, and its spec check of `signoff/fostile.toml` passed 36 of 36 items in 93.4 minutes, with the loop also locked at ff (static phase error 38.2 ps, spur -55.8 dBc, `step_error_pct` 7.77 %); the planted faults had not ended. The CI of commit b1a3e60, which differs from 06b09f2 in text only, passed in 114.5 minutes in all. On this machine the loop bench alone at tt took 60.1 minutes (closed run 54.1), over the specification's 30 minutes a corner; the two-run scheme that must then stand in its place is not built (`signoff/pending`, `closed_loop_two_runs`, and doc/loop_bench.rst). A clean-clone `.ci/run` of commit 86a9b54 (empty HOME, `TERM` unset, long `TMPDIR`) passed in 98.9 minutes: spec check of `signoff/fostile.toml` 36 of 36 items in 75.4 minutes and its four planted faults caught in 23.5, `signoff/ring_core.toml` passed, and 835 tests passed in 17.1 minutes beside the sign-off. Its minutes a bench run: loop 62.3 (tt), 58.6 (ss), 67.9 (ff), with closed runs of 56.4, 52.6 and 60.8; model 31.6, 30.4, 34.8; flow 46.0; logic 10.0; ring 6.3 to 8.0 a temperature; start 6.7 to 11.0 a sample. Its loop figures equal those of the 06b09f2 run to the printed digit (static phase error 23.5, 67.9 and 38.2 ps, spur -52.4, -41.6 and -55.8 dBc, `step_error_pct` 6.44, 5.06 and 7.77 %, power 6.58 mW at tt).
+The table below carries the DAC of 1.8 µm cells, the clock gate, the drift weights and the frequency-good status, with their rows. An earlier clean-clone `.ci/run` of commit 06b09f2, with the same circuits, was started with `TERM` unset and a long `TMPDIR`; its ring bench gave 639.0 MHz for the pre-layout top code at ss, -40 °C (the worst of nine points), 783.9 MHz for `range_high` and 257.4 MHz for `range_low`, and its model bench at tt and ss gave `nstep_short_period` 3.05 and 2.60 % and bandwidth and peaking within their rows. Its loop bench locked at tt and ss with the gate in the path (static phase error 23.5 and 67.9 ps, spur -52.4 and -41.6 dBc, `step_error_pct` 6.44 and 5.06 %, power 6.58 mW at tt), the gate bench met every row at every corner and temperature end (no runt, shortest period 99.990 %, narrowest pulse 46.77 %), the driver bench gave 2.46 µs, and the flow routed the controller with no violation (setup slack 0.163 ns, hold slack 0.054 ns). On that machine the closed loop ran about 60 ns of simulated time a minute, so the loop bench took over an hour a corner, and its spec check of `signoff/fostile.toml` passed 36 of 36 items in 93.4 minutes, with the loop also locked at ff (static phase error 38.2 ps, spur -55.8 dBc, `step_error_pct` 7.77 %); the planted faults had not ended. The CI of commit b1a3e60, which differs from 06b09f2 in text only, passed in 114.5 minutes in all. On this machine the loop bench alone at tt took 60.1 minutes (closed run 54.1), over the specification's 30 minutes a corner; the two-run scheme that must then stand in its place is not built (`signoff/pending`, `closed_loop_two_runs`, and doc/loop_bench.rst). A clean-clone `.ci/run` of commit 86a9b54 (empty HOME, `TERM` unset, long `TMPDIR`) passed in 98.9 minutes: spec check of `signoff/fostile.toml` 36 of 36 items in 75.4 minutes and its four planted faults caught in 23.5, `signoff/ring_core.toml` passed, and 835 tests passed in 17.1 minutes beside the sign-off. Its minutes a bench run: loop 62.3 (tt), 58.6 (ss), 67.9 (ff), with closed runs of 56.4, 52.6 and 60.8; model 31.6, 30.4, 34.8; flow 46.0; logic 10.0; ring 6.3 to 8.0 a temperature; start 6.7 to 11.0 a sample. Its loop figures equal those of the 06b09f2 run to the printed digit (static phase error 23.5, 67.9 and 38.2 ps, spur -52.4, -41.6 and -55.8 dBc, `step_error_pct` 6.44, 5.06 and 7.77 %, power 6.58 mW at tt).
 
 <!-- results begin -->
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit f6f87a2 (ring core extracted, other blocks schematic, model rows from the model).
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 86a9b54 (ring core extracted, other blocks schematic, model rows from the model).
 
 | Row | Limit | Worst figure | Margin | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
 | single_mode_extracted | 1 modes | 1 modes | 0 | tt_1v20_27c temp=-40 | extracted layout | met |
-| range_low | ≤ 300 MHz | 257.095 MHz | 42.9 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
-| range_high | ≥ 600 MHz | 706.683 MHz | 106.7 | ss_1v14_125c temp=-40 | ring_core extracted, other blocks schematic | met |
-| band_overlap | ≥ 15 % | 23.4174 % | 8.417 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
+| range_low | ≤ 300 MHz | 257.443 MHz | 42.56 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
+| range_high | ≥ 600 MHz | 783.85 MHz | 183.9 | ss_1v14_125c temp=-40 | ring_core extracted, other blocks schematic | met |
+| band_overlap | ≥ 15 % | 23.2667 % | 8.267 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
 | single_mode | 1 | 1 | 0 | tt_1v20_27c temp=-40 | ring_core extracted, other blocks schematic | met |
 | lock_typical | ≥ 1 | 1 | 0 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
 | lock_corners | ≥ 1 | 1 | 0 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
-| ref_spur | ≤ -32 dBc | -42.57 dBc | 10.57 | ss_1v14_125c | ring_core extracted, other blocks schematic | met |
-| ref_spur_stretch | ≤ -35 dBc | -42.57 dBc | 7.57 | ss_1v14_125c | ring_core extracted, other blocks schematic | met (stretch) |
-| static_phase_error | ≤ 400 ps | 65.08 ps | 334.9 | ss_1v14_125c | ring_core extracted, other blocks schematic | met |
+| ref_spur | ≤ -32 dBc | -41.6 dBc | 9.6 | ss_1v14_125c | ring_core extracted, other blocks schematic | met |
+| ref_spur_stretch | ≤ -35 dBc | -41.6 dBc | 6.6 | ss_1v14_125c | ring_core extracted, other blocks schematic | met (stretch) |
+| static_phase_error | ≤ 400 ps | 67.87 ps | 332.1 | ss_1v14_125c | ring_core extracted, other blocks schematic | met |
 | static_phase_error_mismatch | ≤ 400 ps | 17.16 ps | 382.8 | tt_1v20_27c sample 9 | ring_core extracted, other blocks schematic | met |
-| power | ≤ 14 mW | 5.8 mW | 8.2 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
-| model_agreement | ≤ 20 % | 8.11 % | 11.89 | ff_1v26_m40c | ring_core extracted, other blocks schematic | met |
-| bandwidth | 1.2 to 3 MHz | 1.44 MHz | 0.24 | ss_1v14_125c | model | met |
-| peaking | ≤ 2 dB | 1.822 dB | 0.178 | ss_1v14_125c | model | met |
-| nstep_phase_error | ≤ 1 ns | 0.4482 ns | 0.5518 | ff_1v26_m40c | model | met |
+| power | ≤ 14 mW | 6.58 mW | 7.42 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
+| model_agreement | ≤ 20 % | 7.77 % | 12.23 | ff_1v26_m40c | ring_core extracted, other blocks schematic | met |
+| bandwidth | 1.2 to 3 MHz | 1.487 MHz | 0.287 | ss_1v14_125c | model | met |
+| peaking | ≤ 2 dB | 1.593 dB | 0.407 | ff_1v26_m40c | model | met |
+| nstep_phase_error | ≤ 1 ns | 0.0617 ns | 0.9383 | ff_1v26_m40c | model | met |
 | temperature_ramp | ≤ 0 | 0 | 0 | tt_1v20_27c | model | met |
-| jitter | ≤ 12 ps | 4.355 ps | 7.645 | ss_1v14_125c | model | met |
-| jitter_stretch | ≤ 8 ps | 4.355 ps | 3.645 | ss_1v14_125c | model | met (stretch) |
+| jitter | ≤ 12 ps | 4.138 ps | 7.862 | ss_1v14_125c | model | met |
+| jitter_stretch | ≤ 8 ps | 4.138 ps | 3.862 | ss_1v14_125c | model | met (stretch) |
 | logic_bench | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
-| logic_cases | ≥ 6 | 11 | 5 | tt_1v20_27c | RTL | met |
+| logic_cases | ≥ 6 | 14 | 8 | tt_1v20_27c | RTL | met |
 | reset_test | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
 | flow_violations | ≤ 0 | 0 | 0 | tt_1v20_27c | routed layout | met |
-| setup_slack | ≥ 0 ns | 0.3256 ns | 0.3256 | tt_1v20_27c | routed layout | met |
-| hold_slack | ≥ 0 ns | 0.0533 ns | 0.0533 | tt_1v20_27c | routed layout | met |
+| setup_slack | ≥ 0 ns | 0.1631 ns | 0.1631 | tt_1v20_27c | routed layout | met |
+| hold_slack | ≥ 0 ns | 0.0539 ns | 0.0539 | tt_1v20_27c | routed layout | met |
 | start_modes | 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
 | start_release_order | ≥ 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
-| start_top_frequency | ≥ 600 MHz | 821.641 MHz | 221.6 | tt_1v20_27c sample 3 | ring_core extracted, other blocks schematic | met |
-| prop_linearity | ≤ 20 % | 14.77 % | 5.23 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
-| prop_zero_charge | ≤ 10 fC | 9.73 fC | 0.27 | ff_1v26_m40c temp=-40 | ring_core extracted, other blocks schematic | met |
+| start_top_frequency | ≥ 600 MHz | 903.358 MHz | 303.4 | tt_1v20_27c sample 3 | ring_core extracted, other blocks schematic | met |
+| prop_linearity | ≤ 20 % | 15.03 % | 4.97 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
+| prop_zero_charge | ≤ 10 fC | 9.71 fC | 0.29 | ff_1v26_m40c temp=-40 | ring_core extracted, other blocks schematic | met |
+| range_high_pre_layout | ≥ 600 MHz | 639.046 MHz | 39.05 | ss_1v14_125c temp=-40 | ring_core extracted, other blocks schematic | met |
+| nstep_short_period | ≤ 5 % | 3.54 % | 1.46 | ff_1v26_m40c | model | met |
+| dvfs_latency | ≤ 3 us | 2.46 us | 0.54 | tt_1v20_27c | driver on RTL | met |
+| driver_failures | ≤ 0 | 0 | 0 | tt_1v20_27c | driver on RTL | met |
+| gate_runts | ≤ 0 | 0 | 0 | tt_1v20_27c temp=-40 | schematic | met |
+| gate_period | ≥ 99.5 % | 99.99 % | 0.49 | tt_1v20_27c temp=125 | schematic | met |
+| gate_pulse | ≥ 40 % | 46.77 % | 6.77 | ss_1v14_125c temp=125 | schematic | met |
+| gate_latency | ≤ 4 | 3 | 1 | tt_1v20_27c temp=-40 | schematic | met |
+| gate_low_while_off | ≤ 0 | 0 | 0 | tt_1v20_27c temp=-40 | schematic | met |
 
 <!-- results end -->
 
