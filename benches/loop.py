@@ -1,5 +1,7 @@
-"""Closed loop on transistors at N = 12: preset from the corner's own tuning, lock, then a
-reference frequency step compared with the loop model."""
+"""Closed loop at N = 12 in two runs: the settling run on the loop model fitted at the corner,
+from the corner's own tuning preset and a phase error until lock, then the transistor run,
+started in lock from the settling run's integral state, held in lock and given a reference
+frequency step that the loop model replays."""
 
 import concurrent.futures
 import importlib
@@ -59,9 +61,9 @@ TRANSFER_OFFSETS = (-200e-12, -100e-12, -50e-12, 0.0, 50e-12, 100e-12, 130e-12, 
                     700e-12, 850e-12)
 TRANSFER_HIGH = 10e-9
 
-# settling run: the preset code held with UP off past the closed run's step, because the
-# ring at a fixed code keeps speeding up for microseconds after release
-SETTLE_STOP = 4.6e-6
+# drift run: the preset code held with UP off past the transistor run's last cycle, because
+# the ring at a fixed code keeps speeding up for microseconds after release
+SETTLE_STOP = 1.3e-6
 
 # closed run
 REF_START = 2e-9
@@ -71,18 +73,25 @@ HOLD_OFF = 10e-9
 RELEASE_EDGE = REF_START + 2 * PERIOD
 REF_SHIFT_AT = RELEASE_EDGE + 2e-9
 ENABLE_AT = RELEASE_EDGE + 17e-9
-PHASE_OFFSET = 3e-9
-MIN_INITIAL_ERROR = 2e-9
 WORD_BITS = 10
 
-# The controller must leave its acquisition gear within ACQUIRE_CYCLES compared cycles. The
-# reference-cycle model of the integral path (benches/behavioural/gear_model.py) leaves it 44
-# to 111 cycles after a 3.3 ns start at N = 12, and at most 136 cycles over its whole sweep,
-# and is then within 150 ps in 8 cycles. Lock is judged over the LOCK_CYCLES that follow
-# SETTLE_CYCLES more.
+# Settling run, on the loop model: from the tuning preset with the divider edge PHASE_OFFSET
+# ahead of the reference, the integral path must leave its acquisition gear within
+# ACQUIRE_CYCLES compared cycles. The reference-cycle model of the integral path
+# (benches/behavioural/gear_model.py) leaves it 44 to 111 cycles after a 3.3 ns start at
+# N = 12, and at most 136 cycles over its whole sweep, and is then within 150 ps in 8
+# cycles. Lock is judged over the LOCK_CYCLES that follow SETTLE_CYCLES more.
+PHASE_OFFSET = 3e-9
 ACQUIRE_CYCLES = 150
 SETTLE_CYCLES = 16
 LOCK_CYCLES = 20
+
+# Transistor run: started in lock from the settling run's word, fraction and tracking gear,
+# with the reference source's crossing aimed at the predicted divider edge. The prediction
+# from the tuning run lands within START_BOUND, and TRACK_CYCLES compared cycles, about two
+# of the loop's time constants, pass before the lock window.
+TRACK_CYCLES = 12
+START_BOUND = 0.5e-9
 LOCK_BOUND = 150e-12
 LOCK_TOL = 5e-4
 
@@ -367,15 +376,22 @@ class Loop:
         self.runs = 0
         self.points = []
 
-    def controller(self, band, fine):
-        """The controller with the preset as its reset state, so the DC point has the preset."""
+    def controller(self, band, fine, fraction):
+        """The controller with the settled state as its reset state, in its tracking gear,
+        so the DC point has the settled word."""
+        bits = required("model.integral").FRACTION
+        if not (isinstance(fraction, (int, np.integer)) and 0 <= fraction < 1 << bits):
+            raise sim.SimError("fraction %r is not a whole number of 2^-%d codes"
+                               % (fraction, bits))
         image = self.corner.folder / "ctrl.vvp"
         sources = [str(path) for path in ctrl_cosim.rtl_sources()]
         if not sources:
             raise sim.SimError("no RTL found")
         command = ["iverilog", "-g2012", "-s", "fostile_ctrl", "-o", str(image),
                    "-P", "fostile_ctrl.BAND_RESET=%d" % band,
-                   "-P", "fostile_ctrl.FINE_RESET=%d" % fine] + sources
+                   "-P", "fostile_ctrl.FINE_RESET=%d" % fine,
+                   "-P", "fostile_ctrl.FRACTION_RESET=%d" % fraction,
+                   "-P", "fostile_ctrl.START_TRACKING=1"] + sources
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode != 0:
             raise sim.SimError("controller build failed: %s" % done.stderr.strip())
@@ -438,7 +454,7 @@ class Loop:
         return transfer_points(sim.read_wrdata(folder / "transfer.txt"), vdd)
 
     def settle(self, band, fine):
-        """Clock edges of the ring at the preset code for SETTLE_STOP."""
+        """Clock edges of the ring at the preset code for SETTLE_STOP: the drift run."""
         folder = self.corner.folder / "settle"
         sim.run_deck(settle_deck(self.corner.header, self.corner.netlist, self.corner.vdd,
                                  band, fine), folder, "settle")
@@ -463,12 +479,12 @@ class Loop:
                 return last
             self.open_loop(code)
 
-    def closed(self, band, fine, rises, stop):
+    def closed(self, band, fine, fraction, rises, stop):
         vdd = self.corner.vdd
         state = divider_state(vdd) + "\n" + outbuf_state(vdd, "xtop.xout.")
         deck = string.Template((DECKS / "loop.sp").read_text()).substitute(
             header=self.corner.header, netlist=self.corner.netlist, root=sim.ROOT,
-            ctrl=self.controller(band, fine), ctrl_instance=ctrl_instance(),
+            ctrl=self.controller(band, fine, fraction), ctrl_instance=ctrl_instance(),
             config=config_sources(band, fine, vdd), preset=preset_ic(band, fine, vdd),
             state=state, rst_pwl=reset_pwl(vdd),
             en_pwl=step_pwl(ENABLE_AT, vdd), ref_edges=ref_pwl(vdd, rises),
@@ -525,24 +541,25 @@ def predicted_div(point, count):
 
 
 def reference_shift(div, wanted):
-    """Delay of the reference edges after REF_SHIFT_AT that puts the compared reference
-    edge nearest `wanted` PHASE_OFFSET after a divider edge."""
+    """Delay of the reference edges after REF_SHIFT_AT that puts the reference source's
+    crossing, EDGE / 2 after its edge starts, on the predicted divider edge nearest
+    `wanted`."""
     after = div[div > REF_SHIFT_AT]
     if after.size < 1:
         raise sim.SimError("no predicted divider edge after the shift point")
     nearest = after[np.argmin(np.abs(after - wanted))]
-    return (nearest + PHASE_OFFSET - REF_START) % PERIOD
+    return (nearest - EDGE / 2 - REF_START) % PERIOD
 
 
 def run_plan(div, f):
-    """Shift, reference edges, step edge and stop time of the closed run."""
+    """Shift, reference edges, step edge and stop time of the transistor run."""
     first_fall = ENABLE_AT + PERIOD / 2
     shift = reference_shift(div, first_fall + PERIOD / 2)
     probe = reference_rises(ENABLE_AT + 3 * PERIOD, shift)
     falls = probe + PERIOD / 2
     enabled = falls[falls > ENABLE_AT][0]
     first = int(np.flatnonzero(probe > enabled)[0])
-    before_step = ACQUIRE_CYCLES + SETTLE_CYCLES + LOCK_CYCLES
+    before_step = TRACK_CYCLES + LOCK_CYCLES
     step_edge = first + before_step
     horizon = probe[first] + (before_step + STEP_CYCLES + 2) * PERIOD
     rises = reference_rises(horizon, shift, step_edge, STEP_PPM)
@@ -618,7 +635,9 @@ def model_step(compare, params, band, fine, figures, replay):
     if not figures["first"] < start <= len(decisions) - lead:
         raise sim.SimError("the replay would start at edge %d, before the first compared edge"
                            % start)
-    path = compare.replay_integral(N, fine, decisions[:start], running[:start], words[:start])
+    path = compare.replay_integral(N, fine, decisions[:start], running[:start], words[:start],
+                                   fraction=replay.get("fraction", 0),
+                                   tracking=bool(replay.get("tracking", 0)))
     state = {"edge": start, "error": float(replay["errors"][start]), "word": path.word,
              "fraction": path.accumulator & compare.FRACTION_MASK,
              "acquire": int(path.acquire), "code": path.code, "early": int(decisions[start])}
@@ -638,31 +657,38 @@ def settle_deck(header, netlist, vdd, band, fine):
         step="%.4g" % STEP, stop="%.6g" % SETTLE_STOP)
 
 
-def settle_factor(edges, edge, window=0.2e-6):
-    """Ring frequency at a fixed code around the closed run's reference edge `edge`, over
-    the one in the tuning runs' window, from a long run released as the tuning runs are.
+def settle_factor(edges, start, stop):
+    """Ring frequency at a fixed code over the transistor run's reference edges start to
+    stop, over the one in the tuning runs' window, from the drift run, which is released
+    as the tuning runs are.
 
-    The closed run releases hold at RELEASE_EDGE + HOLD_DELAY, so its edge lies this long
-    after release; the reference shift of up to a period is left out.
+    The transistor run releases hold at RELEASE_EDGE + HOLD_DELAY, so its edges lie this
+    long after release; the reference shift of up to a period is left out.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)) \
             or np.any(np.diff(edges) <= 0):
-        raise sim.SimError("the settling run's clock edges are missing or garbled")
-    at = REF_START + edge * PERIOD - RELEASE_EDGE - HOLD_DELAY + TUNE_RELEASE + LOGIC_EDGE / 2
-    if at + window / 2 > edges[-1]:
-        raise sim.SimError("the settling run ends at %.3g s, before edge %d at %.3g s"
-                           % (edges[-1], edge, at))
-    late = edges[(edges >= at - window / 2) & (edges <= at + window / 2)]
+        raise sim.SimError("the drift run's clock edges are missing or garbled")
+    if not 0 <= start < stop:
+        raise sim.SimError("drift read over reference edges %r to %r" % (start, stop))
+    lag = REF_START - RELEASE_EDGE - HOLD_DELAY + TUNE_RELEASE + LOGIC_EDGE / 2
+    begin, end = lag + start * PERIOD, lag + stop * PERIOD
+    if end > edges[-1]:
+        raise sim.SimError("the drift run ends at %.3g s, before edge %d at %.3g s"
+                           % (edges[-1], stop, end))
+    late = edges[(edges >= begin) & (edges <= end)]
     early = edges[(edges >= TUNE_FROM) & (edges <= TUNE_UNTIL)]
     if late.size < 10 or early.size < 10:
-        raise sim.SimError("ring did not run through the settling run")
+        raise sim.SimError("ring did not run through the drift run")
     return measure.frequency(late) / measure.frequency(early)
 
 
 def save_replay(path, band, fine, replay):
-    """What the model needs to replay the closed run, for reruns of the model alone."""
+    """What the model needs to replay the transistor run, for reruns of the model alone:
+    the controller's reset word fine, its fraction and gear, and the run's edges."""
     record = {"band": band, "fine": fine, "step_edge": int(replay["step_edge"]),
+              "fraction": int(replay.get("fraction", 0)),
+              "tracking": int(replay.get("tracking", 0)),
               "early": [int(value) for value in replay["early"]],
               "run": [int(value) for value in replay["run"]],
               "words": [int(value) for value in replay["words"]],
@@ -679,7 +705,12 @@ def load_replay(path):
     try:
         record = json.loads(path.read_text())
         replay = {"band": int(record["band"]), "fine": int(record["fine"]),
-                  "step_edge": int(record["step_edge"])}
+                  "step_edge": int(record["step_edge"]),
+                  "fraction": int(record.get("fraction", 0)),
+                  "tracking": int(record.get("tracking", 0))}
+        if replay["tracking"] not in (0, 1) or replay["fraction"] < 0:
+            raise ValueError("tracking %r, fraction %r" % (replay["tracking"],
+                                                           replay["fraction"]))
         for key in ("early", "run", "words"):
             replay[key] = [int(value) for value in record[key]]
         replay["errors"] = np.array([np.nan if value is None else float(value)
@@ -690,6 +721,46 @@ def load_replay(path):
             == replay["step_edge"] or replay["errors"].size < replay["step_edge"] + STEP_CYCLES:
         raise sim.SimError("replay record %s has sequences of unequal length" % path)
     return replay
+
+
+def settling(compare, params, band, fine):
+    """The settling run on the loop model, from the tuning preset in the acquisition gear
+    with the divider edge PHASE_OFFSET ahead of the reference, for ACQUIRE_CYCLES +
+    SETTLE_CYCLES + LOCK_CYCLES compared cycles. Lock needs the last LOCK_CYCLES within
+    LOCK_BOUND and in the tracking gear. Returns its figures and the integral path at its
+    end."""
+    cycles = ACQUIRE_CYCLES + SETTLE_CYCLES + LOCK_CYCLES
+    errors, words, gear, path = compare.settling_run(params, band, fine, -PHASE_OFFSET, cycles,
+                                                     n=N, prop_sel=PROP_SEL)
+    if errors.shape != (cycles,) or not np.all(np.isfinite(errors)):
+        raise sim.SimError("the settling run's phase errors are missing or garbled")
+    change = gear_change(gear, 0, cycles)
+    window = errors[-LOCK_CYCLES:]
+    locked = (change is not None and change <= ACQUIRE_CYCLES
+              and not np.any(gear[-LOCK_CYCLES:]) and np.all(np.abs(window) <= LOCK_BOUND))
+    figures = {"gear_change": change, "locked": int(locked),
+               "static_phase_error": float(np.mean(window)),
+               "max_abs_error": float(np.max(np.abs(window))),
+               "word": int(path.word), "fraction": int(path.accumulator & compare.FRACTION_MASK),
+               "errors": errors, "words": words, "gears": gear}
+    return figures, path
+
+
+def require_settled(figures):
+    """Refuse to start the transistor run from a settling run that did not lock."""
+    if figures["gear_change"] is None or figures["gear_change"] > ACQUIRE_CYCLES:
+        raise sim.SimError("the settling run's integral path had not left its acquisition "
+                           "gear within %d cycles" % ACQUIRE_CYCLES)
+    if not figures["locked"]:
+        raise sim.SimError("the settling run did not lock: largest phase error %.3g s in its "
+                           "last %d cycles" % (figures["max_abs_error"], LOCK_CYCLES))
+
+
+def require_start(figures):
+    """Refuse a transistor run that did not start near lock."""
+    if not abs(figures["initial_error"]) <= START_BOUND:
+        raise sim.SimError("the transistor run started %.3g s from lock, over %.3g s"
+                           % (figures["initial_error"], START_BOUND))
 
 
 def require_tracking(figures, step_edge):
@@ -830,6 +901,14 @@ def optional(name):
         raise
 
 
+def required(name):
+    """A module of the model package that the bench cannot run without."""
+    module = optional(name)
+    if module is None:
+        raise sim.SimError("the model package has no %s" % name)
+    return module
+
+
 def timed(function, *args):
     """Result of a call and its wall minutes; processor time of a thread is not kept apart."""
     began = time.time()
@@ -852,43 +931,72 @@ def main():
     print("tune_runs = %d" % loop.runs)
     print("ki_ip_static_mhz = %.2f" % ((preset["f_up"] - preset["f"]) / 1e6))
     print("ki_ip_pulsed_mhz = %.2f" % (preset["ki_ip_pulsed"] / 1e6))
-    watch = Stopwatch()
-    ramp = loop.ramp(band, fine)
-    minutes["ramp"] = watch.minutes()
+
+    # the ramp, transfer and drift runs side by side, one simulation each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as side:
+        jobs = {"ramp": side.submit(timed, loop.ramp, band, fine),
+                "transfer": side.submit(timed, loop.transfer, band, fine),
+                "settle": side.submit(timed, loop.settle, band, fine)}
+        results = {}
+        for part, job in jobs.items():
+            results[part], minutes[part] = job.result()
+    ramp, transfer = results["ramp"], results["transfer"]
     print("ramp_khz_per_code = %.2f" % (ramp["hz_per_code"] / 1e3))
-    watch = Stopwatch()
-    transfer = loop.transfer(band, fine)
-    minutes["transfer"] = watch.minutes()
     print("transfer_zero_ps = %.2f" % (np.interp(0.0, transfer["error"], transfer["shift"]) * 1e12))
     print("transfer_far_gain = %.3f" % (transfer["shift"][-1] / transfer["error"][-1]))
 
-    missing = []
+    # ring drift over the span that the model replays
+    div = predicted_div(preset, 12)
+    shift, rises, step_edge, stop = run_plan(div, preset["f"])
+    settle = settle_factor(results["settle"], step_edge - LOCK_CYCLES - REPLAY_LEAD,
+                           step_edge + STEP_CYCLES)
+    print("settle_factor = %.6f" % settle)
 
-    # Mismatch samples of the detectors beside the closed run, which does not need them. Their
-    # thread and every simulation it starts run at a lower priority, because the closed run's
-    # co-simulated controller slows many times over whenever it waits for a core.
+    # settling run on the loop model fitted at the corner
+    watch = Stopwatch()
+    compare = required("model.compare")
+    params_module = required("model.params")
+    path = corner.folder / "settling_params.json"
+    params_module.save(model_params(corner, loop.points, preset, 0.0, 0.0, ramp, transfer,
+                                    settle), path)
+    settled, start = settling(compare, params_module.load(path), band, fine)
+    minutes["settling"] = watch.minutes()
+    print("settling_gear_change_cycle = %s" % settled["gear_change"])
+    print("settling_locked = %d" % settled["locked"])
+    print("settling_static_phase_error_ps = %.2f" % (abs(settled["static_phase_error"]) * 1e12))
+    print("settling_max_phase_error_ps = %.2f" % (settled["max_abs_error"] * 1e12))
+    print("settling_word = %d" % settled["word"])
+    print("settling_fraction = %d" % settled["fraction"])
+    np.savetxt(corner.folder / "settling_run.csv",
+               np.column_stack([settled["errors"] * 1e12, settled["words"], settled["gears"]]),
+               delimiter=",", header="phase_error_ps,word,acquire", comments="")
+    require_settled(settled)
+
+    # Mismatch samples of the detectors beside the transistor run, which does not need them.
+    # Their thread and every simulation it starts run at a lower priority, because the
+    # transistor run's co-simulated controller slows many times over whenever it waits for a
+    # core.
     characterise = optional("model.characterise")
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1, initializer=os.nice,
                                                  initargs=(MISMATCH_NICE,))
     samples = None
+    missing = []
     if characterise is None or not hasattr(characterise, "detector_offsets"):
         missing.append("model.characterise.detector_offsets, so spur_dbc is not printed")
     else:
         samples = pool.submit(timed, characterise.detector_offsets, corner,
                               corner.folder / "mismatch", list(MISMATCH_SEEDS), MISMATCH_WORKERS)
-    settling = pool.submit(timed, loop.settle, band, fine)
 
-    div = predicted_div(preset, 12)
-    shift, rises, step_edge, stop = run_plan(div, preset["f"])
+    # transistor run, started in lock
+    word, fraction = settled["word"], settled["fraction"]
     watch = Stopwatch()
-    wave = loop.closed(band, fine, rises, stop)
+    wave = loop.closed(band, word, fraction, rises, stop)
     minutes["closed"] = watch.minutes()
     figures, edges = judge(wave, rises, step_edge, corner.vdd)
-    if not abs(figures["initial_error"]) >= MIN_INITIAL_ERROR:
-        raise sim.SimError("initial phase error %.3g s is under %.3g s"
-                           % (figures["initial_error"], MIN_INITIAL_ERROR))
     response = figures["response"]
 
+    print("start_word = %d" % word)
+    print("start_fraction = %d" % fraction)
     print("initial_phase_error_ns = %.3f" % (figures["initial_error"] * 1e9))
     print("locked = %d" % figures["locked"])
     print("static_phase_error_ps = %.2f" % (abs(figures["static_phase_error"]) * 1e12))
@@ -897,8 +1005,6 @@ def main():
     print("spur_run_dbc = %.2f" % figures["spur"])
     print("power_mw = %.3f" % (figures["power"] * 1e3))
     print("overlap_ps = %.1f" % (figures["overlap"] * 1e12))
-    if figures["gear_change"] is not None:
-        print("gear_change_cycle = %d" % figures["gear_change"])
     print("acquire_at_step = %d" % figures["acquire_at_step"])
     print("word_at_step = %d" % figures["word_at_step"])
     print("step_ppm = %.0f" % STEP_PPM)
@@ -919,20 +1025,11 @@ def main():
         spur_mismatch = measure.offset_spur_dbc(preset["ki_ip_pulsed"], offsets)
         print("spur_mismatch_dbc = %.2f" % spur_mismatch)
         print("spur_dbc = %.2f" % max(figures["spur"], spur_mismatch))
-
-    # ring settling at the replay's first edge
-    watch = Stopwatch()
-    settle_edges, minutes["settle"] = settling.result()
     pool.shutdown()
-    minutes["settle_wait"] = watch.minutes()
-    settle = settle_factor(settle_edges, step_edge - LOCK_CYCLES - REPLAY_LEAD)
-    print("settle_factor = %.6f" % settle)
 
     # model on the same step
     watch = Stopwatch()
-    compare = optional("model.compare")
-    params_module = optional("model.params")
-    if compare is None or params_module is None or not hasattr(compare, "replay_step"):
+    if not hasattr(compare, "replay_step"):
         missing.append("model.compare.replay_step, so step_error_pct is not printed")
     else:
         offset = float(np.median(offsets)) if offsets is not None else 0.0
@@ -942,9 +1039,10 @@ def main():
         params_module.save(params, path)
         replay = dict(zip(("early", "run", "words"),
                           replay_inputs(wave, edges[0], figures["first"], step_edge, corner.vdd)))
-        replay.update(step_edge=step_edge, errors=measure.phase_errors(edges[0], edges[1]))
-        save_replay(corner.folder / "replay.json", band, fine, replay)
-        model, trajectory, state = model_step(compare, params_module.load(path), band, fine,
+        replay.update(step_edge=step_edge, errors=measure.phase_errors(edges[0], edges[1]),
+                      fraction=fraction, tracking=1)
+        save_replay(corner.folder / "replay.json", band, word, replay)
+        model, trajectory, state = model_step(compare, params_module.load(path), band, word,
                                               figures, replay)
         print("replay_edge = %d" % state["edge"])
         print("replay_error_ps = %.1f" % (state["error"] * 1e12))
@@ -969,6 +1067,7 @@ def main():
 
     for reason in missing:
         print("loop bench: missing %s" % reason, file=sys.stderr)
+    require_start(figures)
     require_tracking(figures, step_edge)
 
 

@@ -12,7 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BEGIN, END = "minutes begin", "minutes end"
 
 # the figure that holds a bench's own wall time, where it is not plain "minutes"
-FIGURES = {"loop": "loop_minutes", "model": "model_minutes", "detector": "detector_minutes"}
+FIGURES = {"loop": "loop_minutes", "model": "model_minutes", "detector": "detector_minutes",
+           "gate": "gate_minutes"}
 
 
 class MinutesError(RuntimeError):

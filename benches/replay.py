@@ -34,7 +34,7 @@ def settled(params, factor):
 
 
 def settle_run(folder, band, fine, vdd):
-    """The loop bench's settling run on the run folder's own header and netlist, unless the
+    """The loop bench's drift run on the run folder's own header and netlist, unless the
     folder holds it already."""
     target = folder / "settle"
     if (target / "tune.txt").is_file():
@@ -48,12 +48,13 @@ def settle_run(folder, band, fine, vdd):
     return target / "tune.txt"
 
 
-def settle_factor(folder, band, fine, edge):
-    """The ring's settling at a fixed code, from the settling run in the run folder."""
+def settle_factor(folder, band, fine, start, stop):
+    """The ring's drift at a fixed code over reference edges start to stop, from the drift
+    run in the run folder."""
     vdd = float(loop.optional("model.params").load(folder / "model_params.json")["vdd"])
     wave = sim.read_wrdata(settle_run(pathlib.Path(folder), band, fine, vdd))
     edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
-    return loop.settle_factor(edges, edge)
+    return loop.settle_factor(edges, start, stop)
 
 
 def rerun(folder, drop=(), gain=1.0, settle=False):
@@ -68,7 +69,8 @@ def rerun(folder, drop=(), gain=1.0, settle=False):
         raise sim.SimError("the parameters of %s hold the settling already" % folder)
     if settle:
         factor = settle_factor(folder, replay["band"], replay["fine"],
-                               replay["step_edge"] - loop.LOCK_CYCLES - loop.REPLAY_LEAD)
+                               replay["step_edge"] - loop.LOCK_CYCLES - loop.REPLAY_LEAD,
+                               replay["step_edge"] + loop.STEP_CYCLES)
         params = settled(params, factor)
     params = schema.validate(params)
     response_file = folder / "step_response.csv"
@@ -94,7 +96,7 @@ def main():
     parser.add_argument("--gain", type=float, default=1.0,
                         help="scale of the proportional path's measured gain")
     parser.add_argument("--settle", action="store_true",
-                        help="scale the ring's frequencies by its settling at a fixed code, "
+                        help="scale the ring's frequencies by its drift at a fixed code, "
                              "from a %g us run at the preset code in the folder's settle/"
                              % (loop.SETTLE_STOP * 1e6))
     arguments = parser.parse_args()

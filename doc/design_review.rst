@@ -179,7 +179,7 @@ Once every part of the specification was built, the design was read again as a w
      - The loop bench closes ``fostile_ctrl`` with an acquisition step of 1 code a cycle while the product acquires at 8, and lock, spur and static phase error are read while the integral still slews (37.3 ps at ff against a detector offset of 0.7 to 2.5 ps).
      - high
      - One definition of the integral path's parameters for both tops, and lock, spur, static phase error and power judged in the tracking gear, with the bench failing when the gear has not changed before the step.
-     - ``rtl/integral_pkg.sv`` for both tops, ``tests/test_integral_params.py`` (both tops elaborated in Icarus against each other and against ``model/integral.py``). Loop bench at every corner: ``gear_change_cycle``, ``acquire_at_step`` (the bench fails at 1), and ``locked`` only when every cycle of the lock window is in the tracking gear (``doc/loop_bench.rst``).
+     - ``rtl/integral_pkg.sv`` for both tops, ``tests/test_integral_params.py`` (both tops elaborated in Icarus against each other and against ``model/integral.py``). Loop bench at every corner, in the specification's two runs (``doc/loop_bench.rst``): the settling run on the loop model with the product's integral path bit for bit prints ``settling_gear_change_cycle`` and stops the bench when the path has not left its acquisition gear within 150 cycles or has not locked; the transistor run starts in lock from its word and fraction in the tracking gear, prints ``acquire_at_step`` (the bench fails at 1), and counts ``locked`` only when every cycle of the lock window is in the tracking gear.
    * - RV-3
      - After band search at -40 °C an N step at 125 °C loads a word 7 to 8 % off, which the proportional path holds only at ``prop_sel`` 3. The word scaling takes the DAC's base as 2168 LSB where the netlist gives 1793 to 1817, and ``prop_sel`` outside about 2 to 4 fails the bandwidth row.
      - high

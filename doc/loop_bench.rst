@@ -1,7 +1,25 @@
 Loop bench
 ==========
 
-The loop bench (``benches/loop.py``) runs the whole loop on transistors at N = 12 with the controller RTL in ``d_cosim``, at one corner per call. The controller is ``fostile_ctrl``, whose integral path takes the product's parameters from ``integral_pkg`` (``doc/controller.rst``), so it acquires at 8 codes a cycle as ``fostile_logic`` does. The bench finds its own preset word in open-loop tuning runs and starts the closed loop from that word with a phase error of 3 ns. The run goes on until the controller has left its acquisition gear, judges lock over 20 reference cycles in the tracking gear, and then steps the reference frequency by 5000 ppm and records the phase error of the next 25 cycles. The loop model then replays the closed run from 30 cycles before the step, from the state that the controller's own decisions give there, and takes the same step, with parameters measured by the bench itself at that corner.
+The loop bench (``benches/loop.py``) closes the loop at N = 12 at one corner per call, in the specification's two runs, because a single closed run on transistors from a 3 ns error until settled takes over 30 minutes a corner on the sign-off machine (section "Run time on a slower machine"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Start
+     - Shows
+   * - settling run
+     - the loop model (``model/``): behavioural oscillator, DAC, divider and detectors fitted to the bench's own tuning, ramp, transfer and drift runs at the corner, and the product's integral path bit for bit (``model/integral.py``)
+     - the tuning preset, the divider edge 3 ns ahead of the reference, the integral path in its acquisition gear
+     - the change to the tracking gear and lock within 186 reference cycles, and the settled word and fraction
+   * - transistor run
+     - every analog block on transistors (extracted ring core, other blocks schematic) with the controller RTL in ``d_cosim``
+     - in lock: the settled word and fraction as the controller's reset state, its tracking gear, the reference aimed at the predicted divider edge
+     - lock held over 20 cycles at 600 MHz (the divider's count), static phase error, spur, power, and the response to a 5000 ppm reference step, which the loop model replays
+
+The controller is ``fostile_ctrl``, whose integral path takes the product's parameters from ``integral_pkg`` (``doc/controller.rst``), so it acquires at 8 codes a cycle as ``fostile_logic`` does. Every figure the bench prints names its run: ``settling_*`` come from the settling run on the model, ``settle_factor``, ``ramp_*``, ``transfer_*`` and ``ki_ip_*`` from block runs on transistors, ``step_error_pct`` and ``replay_*`` from the model's replay of the transistor run, and the rest from the transistor run.
 
 Tuning runs
 -----------
@@ -12,16 +30,35 @@ The first two runs are at band 7 and band 10 (fine 512), and secant steps over t
 
 The pulsed gain is the one used for the spur from detector mismatch. It came out within 2 % of the static one, the frequency step with UP held on, at all three corners.
 
-Two more runs at the preset code feed the model. The ramp run holds the preset band and steps the fine word up one code every 20 ns, 24 codes centred on the preset fine word, through the same 1 kΩ drivers and 80 ps edges as the logic. The ring's frequency in each 20 ns period is read from the clock edges inside it, and a line through the periods after the first two gives the Hz per code of a moving word (``ramp_khz_per_code``).
+Three more runs at the preset code feed the model, side by side, one simulation each. The ramp run holds the preset band and steps the fine word up one code every 20 ns, 24 codes centred on the preset fine word, through the same 1 kΩ drivers and 80 ps edges as the logic. The ring's frequency in each 20 ns period is read from the clock edges inside it, and a line through the periods after the first two gives the Hz per code of a moving word (``ramp_khz_per_code``).
 
-The transfer run adds the reference buffer, the PFD and the bang-bang detector to the tuning circuit, with the PFD enabled. The reference comes from a 50 Ω source with 200 ps edges and the divider input from a 1 kΩ driver with 80 ps edges, one compare every 20 ns after the idle window, at 18 offsets of the divider edge from -200 to 850 ps after the reference source's edge. The PFD error of each compare is the divider's crossing less the buffered reference's, as the closed run measures it. Its shift is the ring's phase gained over the compare, read on the clock edges from 6 ns after it to the next compare against the line through the idle edges, in seconds of ring time. The table of shift against error goes to the model as ``transfer``, and the bench prints the shift at zero error (``transfer_zero_ps``) and the ratio of shift to error at the largest offset (``transfer_far_gain``).
+The transfer run adds the reference buffer, the PFD and the bang-bang detector to the tuning circuit, with the PFD enabled. The reference comes from a 50 Ω source with 200 ps edges and the divider input from a 1 kΩ driver with 80 ps edges, one compare every 20 ns after the idle window, at 18 offsets of the divider edge from -200 to 850 ps after the reference source's edge. The PFD error of each compare is the divider's crossing less the buffered reference's, as the transistor run measures it. Its shift is the ring's phase gained over the compare, read on the clock edges from 6 ns after it to the next compare against the line through the idle edges, in seconds of ring time. The table of shift against error goes to the model as ``transfer``, and the bench prints the shift at zero error (``transfer_zero_ps``) and the ratio of shift to error at the largest offset (``transfer_far_gain``).
 
-The ring at a fixed code keeps speeding up for microseconds after ``hold`` is released, by about 0.1 % over the closed run, while the tuning runs read it within 44 ns. The settling run therefore holds the tuning circuit at the preset code with UP off for 4.6 µs, past the step of the closed run, beside the closed run and after the detector samples, at the same lower priority. The ring's frequency over 200 ns around the edge from which the model replays the closed run, over its frequency from 16 to 44 ns, is the settling factor (``settle_factor``), which scales every ring frequency of the model.
+The ring at a fixed code keeps speeding up for microseconds after ``hold`` is released, by about 0.1 % over a few microseconds, while the tuning runs read it within 44 ns. The drift run (folder ``settle``) therefore holds the tuning circuit at the preset code with UP off for 1.3 µs, past the transistor run's last cycle. The ring's frequency over the reference edges that the model replays (30 cycles before the step to 25 after it), over its frequency from 16 to 44 ns, is ``settle_factor``, which scales every ring frequency of the model in both the settling run and the replay.
 
-Closed run
-----------
+Settling run
+------------
 
-Every code node, the divider and the output buffer are set at the DC point. The controller's reset state is the preset, the divider state is the one just after a ``div`` edge with the clock low (``benches/decks/divider_state.txt``, fractions of the supply), and the output buffer's latch holds the clock low. Without the divider state the deck found no DC point at ff and -40 °C, because the TSPC cells' dynamic nodes float while the clock is stopped. ``rst_n`` is high at the DC point and pulled low at 1 ps, because the controller drives its outputs only after its first event.
+The model's parameters (``settling_params.json``) come from the tuning, ramp, transfer and drift runs as described under "Model comparison" below, with the detectors' offset and the UP-DN overlap taken as zero, since the mismatch samples and the transistor run that measure them come later. The run (``model.compare.settling_run``) starts the model's integral path from its reset state at the preset, in its acquisition gear, with the divider edge 3 ns ahead of the reference, and runs 186 compared cycles at 50 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Part
+   * - 0 to 150
+     - the latest cycle at which the integral path may leave its acquisition gear
+   * - 150 to 166
+     - settling in the tracking gear
+   * - 166 to 186
+     - lock window: every cycle in the tracking gear and within 150 ps
+
+The allowance for the acquisition gear is a count of cycles set from the loop's own dynamics. The reference-cycle model of the integral path (``benches/behavioural/gear_model.py``, proportional gains of 0.15 to 0.5 a cycle and three or four cycles of latency) leaves the acquisition gear 44 to 111 cycles after a 3.3 ns start at N = 12, and at most 136 cycles over its whole sweep (N = 6 and 12, words up to 60 codes off). It is then within 150 ps in at most 8 cycles. The bench prints the gear change, lock, static and largest phase error of the window, and the word and fraction at the end (``settling_gear_change_cycle``, ``settling_locked``, ``settling_static_phase_error_ps``, ``settling_max_phase_error_ps``, ``settling_word``, ``settling_fraction``), saves the run cycle by cycle (``settling_run.csv``), and stops with an error when the path has not left its acquisition gear within 150 cycles or the run has not locked. The transistor run then starts from the word and fraction at its end.
+
+Transistor run
+--------------
+
+Every code node, the divider and the output buffer are set at the DC point. The controller's reset state is the settled word and fraction in its tracking gear (``fostile_ctrl`` parameters ``FINE_RESET``, ``FRACTION_RESET`` and ``START_TRACKING``, which leave the product's reset unchanged when at their defaults; ``tests/test_track_start.py``), the divider state is the one just after a ``div`` edge with the clock low (``benches/decks/divider_state.txt``, fractions of the supply), and the output buffer's latch holds the clock low. Without the divider state the deck found no DC point at ff and -40 °C, because the TSPC cells' dynamic nodes float while the clock is stopped. ``rst_n`` is high at the DC point and pulled low at 1 ps, because the controller drives its outputs only after its first event.
 
 .. list-table::
    :header-rows: 1
@@ -39,19 +76,15 @@ Every code node, the divider and the output buffer are set at the DC point. The 
    * - 59 ns
      - ``en_cfg`` raised, ``pfd_en`` follows on the next falling reference edge
    * - first compared edge
-     - 3 ns after a ``div`` edge, between 82 and 102 ns
-   * - 150 cycles later
-     - the latest cycle at which the controller may leave its acquisition gear
-   * - 166 cycles later
+     - the reference source's crossing aimed at the predicted ``div`` edge, between 82 and 102 ns
+   * - 12 cycles later
      - lock window of 20 cycles
-   * - 186 cycles later
+   * - 32 cycles later
      - reference period shorter by 5000 ppm from this edge on, 25 cycles recorded
 
-The allowance for the acquisition gear is a count of cycles set from the loop's own dynamics. The reference-cycle model of the integral path (``benches/behavioural/gear_model.py``, proportional gains of 0.15 to 0.5 a cycle and three or four cycles of latency) leaves the acquisition gear 44 to 111 cycles after a 3.3 ns start at N = 12, and at most 136 cycles over its whole sweep (N = 6 and 12, words up to 60 codes off). It is then within 150 ps in at most 8 cycles. The allowance of 150 cycles covers the slowest case of the model, and the 16 tracking cycles before the lock window cover the settling after the change. The transistor loop left its acquisition gear well inside the allowance at every corner (results below).
+With the divider state fixed, its first edge after release comes on the twelfth clock edge at every corner. The bench takes that edge from the last tuning run, which starts from the same output buffer state, moves it by the controller's release delay of 0.4 ns, and sets the reference phase from it. The printed initial phase error is measured in the transistor run, and a run that starts more than 0.5 ns from lock fails. The 12 cycles before the lock window are about two of the loop's time constants at its 1.5 MHz bandwidth.
 
-The gear is read from the controller's ``acquire`` output a quarter period after each reference edge. Lock counts only when every cycle of the lock window is in the tracking gear. When the controller is still in its acquisition gear at the step, the bench prints ``acquire_at_step = 1`` with the other figures and then exits with an error that says so.
-
-With the divider state fixed, its first edge after release comes on the twelfth clock edge at every corner. The bench takes that edge from the last tuning run, which starts from the same output buffer state, moves it by the controller's release delay of 0.4 ns, and sets the reference phase from it. The printed initial phase error is measured in the closed run, and a run that starts with less than 2 ns fails.
+The gear is read from the controller's ``acquire`` output a quarter period after each reference edge. Lock counts only when every cycle of the lock window is in the tracking gear and within 150 ps, and the output frequency over the window is within 0.05 % of 600 MHz, the divider's count of 12. When the controller is in its acquisition gear at the step, the bench prints ``acquire_at_step = 1`` with the other figures and then exits with an error that says so. The step shows the correction's sign: the model replays the transistor run with the same step and ``step_error_pct`` compares the two responses.
 
 The deck sets ``xtrtol`` to 7, because ngspice would otherwise lower the truncation tolerance of the whole circuit to 1 for the controller's XSPICE devices.
 
@@ -62,48 +95,180 @@ Figures
    :header-rows: 1
 
    * - Figure
+     - Run
      - Meaning
+   * - settling_gear_change_cycle, settling_locked, settling_static_phase_error_ps, settling_max_phase_error_ps, settling_word, settling_fraction
+     - settling (model)
+     - as above
+   * - start_word, start_fraction
+     - transistor
+     - the controller's reset word and fraction, from the settling run
+   * - initial_phase_error_ns
+     - transistor
+     - phase error at the first compared edge
    * - locked
+     - transistor
      - 1 when all 20 cycles of the lock window are in the tracking gear and lie within 150 ps, and the output frequency is within 0.05 % of 600 MHz
-   * - gear_change_cycle
-     - compared cycle, counted from the first, after which the controller stays in its tracking gear
    * - static_phase_error_ps
+     - transistor
      - magnitude of the mean phase error over the lock window
    * - spur_run_dbc
+     - transistor
      - largest reference spur of the output edges in the lock window
    * - spur_mismatch_dbc
+     - block runs
      - 20 · log10(K_I · Ip · Δt), with the pulsed K_I · Ip and Δt the largest PFD to BBPD zero offset of 16 fixed-seed mismatch samples of the detectors at the corner
    * - spur_dbc
+     - both
      - the worse of the two spurs
    * - power_mw
+     - transistor
      - supply power over the lock window, into 200 fF
    * - overlap_ps
+     - transistor
      - time per cycle that UP and DN are both on in the lock window
    * - acquire_at_step
-     - 1 when the controller is still in its acquisition gear at the step, which fails the bench
+     - transistor
+     - 1 when the controller is in its acquisition gear at the step, which fails the bench
    * - word_at_step
+     - transistor
      - the controller's integral word at the step
    * - ramp_khz_per_code
-     - Hz per code of the fine word stepped once a reference period, from the ramp run
+     - ramp
+     - Hz per code of the fine word stepped once a reference period
    * - settle_factor
-     - the ring's frequency at the preset code around the replay's first edge over the one in the tuning window, from the settling run
+     - drift
+     - the ring's frequency at the preset code over the replayed edges over the one in the tuning window
    * - transfer_zero_ps, transfer_far_gain
-     - divider-edge shift of one compare at zero PFD error, and shift over error at the largest offset, from the transfer run
+     - transfer
+     - divider-edge shift of one compare at zero PFD error, and shift over error at the largest offset
    * - replay_edge, replay_error_ps, replay_word, replay_fraction, replay_acquire
-     - the reference edge from which the model replays the run, the phase error there, and the integral word, its fraction in 2^-12 of a code and its gear before that edge
+     - replay (model)
+     - the reference edge from which the model replays the transistor run, the phase error there, and the integral word, its fraction in 2^-12 of a code and its gear before that edge
    * - step_peak_ps
+     - transistor
      - largest phase error in the 25 cycles after the step, less the static error
    * - step_error_pct
+     - replay (model)
      - largest difference between the transistor and model trajectories, in percent of the transistor peak
    * - NAME_minutes, NAME_cpu_minutes
-     - wall and processor minutes of the tuning (tune), the ramp run (ramp), the transfer run (transfer), the settling run (settle) and the wait for it after the closed run (settle_wait), the closed run (closed), the wait for the mismatch samples after it (mismatch_wait), the model (model) and the whole bench (loop); ``mismatch_minutes`` is the wall time of the 16 detector samples, which run two at a time beside the closed run, so their processor time falls in the closed run's
+     - all
+     - wall (and, for parts that run alone, processor) minutes of the tuning (tune), the ramp, transfer and drift runs side by side (ramp, transfer, settle), the settling run (settling), the transistor run (closed), the wait for the mismatch samples after it (mismatch_wait), the model (model) and the whole bench (loop); ``mismatch_minutes`` is the wall time of the 16 detector samples, which run two at a time beside the transistor run
 
-The step gives a phase response of about 400 ps, well clear of the bang-bang limit cycle of a few picoseconds in the tracking gear. The model (``model.compare.replay_step``) replays the run from the reference edge 30 cycles before the step, 10 cycles ahead of the lock window. The controller's integral state there is found by clocking the model's copy of the integral path (``model/integral.py``, which reads ``rtl/integral_pkg.sv``) from the preset through the detector output that the controller took at every reference edge of the closed run, read from the ``early`` wave at each edge. The replay fails at the first edge at which its word differs from the controller's ``word`` output a quarter period later. From that edge the model starts with the measured phase error, the word, its fraction, its gear and the dither residue, runs the same 30 compares at 50 MHz, steps the reference by 5000 ppm and runs 25 more. Its response is the 25 errors after the step less its own mean over the 20 cycles of the lock window, as the transistor response has the static phase error of that window subtracted.
+Model comparison
+----------------
 
-The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. The fine LSB is scaled to the ramp run's Hz per code, the proportional path follows the transfer run's table, and every ring frequency is scaled by the settling factor. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The bench saves the parameters (``model_params.json``), the replay's inputs (``replay.json``: the detector output, run flag and word at every edge up to the step and the phase error at every edge), both step responses (``step_response.csv``, ``step_model.csv``) and the model's whole replayed trajectory (``replay_model.csv``). ``make replay RUNS="FOLDER ..."`` (``benches/replay.py``) runs the model's part again on those records, with ``--drop fine_ramp``, ``--drop transfer`` or ``--gain SCALE`` to see what each measurement does, and with ``--settle`` on a folder from before the bench had its settling run. The spur from mismatch and the model comparison need ``model.characterise.detector_offsets`` and ``model.compare.replay_step``. Where either is missing, the bench says so and leaves ``spur_dbc`` or ``step_error_pct`` unprinted, so that row fails.
+The step gives a phase response of about 400 ps, well clear of the bang-bang limit cycle of a few picoseconds in the tracking gear. The model (``model.compare.replay_step``) replays the transistor run from the reference edge 30 cycles before the step, 10 cycles ahead of the lock window. The controller's integral state there is found by clocking the model's copy of the integral path (``model/integral.py``, which reads ``rtl/integral_pkg.sv``) from the controller's reset state (the settled word and fraction in the tracking gear) through the detector output that the controller took at every reference edge of the transistor run, read from the ``early`` wave at each edge. The replay fails at the first edge at which its word differs from the controller's ``word`` output a quarter period later. From that edge the model starts with the measured phase error, the word, its fraction, its gear and the dither residue, runs the same 30 compares at 50 MHz, steps the reference by 5000 ppm and runs 25 more. Its response is the 25 errors after the step less its own mean over the 20 cycles of the lock window, as the transistor response has the static phase error of that window subtracted.
 
-Results
--------
+The model's parameters come from the tuning runs: the ring's current, voltage and frequency with and without UP, a DAC line fitted through the tuning currents with a band worth 768 fine codes, α as the UP current over the DAC current scaled by the pulsed to static gain ratio, and the measured UP-DN overlap. The fine LSB is scaled to the ramp run's Hz per code, the proportional path follows the transfer run's table, and every ring frequency is scaled by the drift run's factor. Only the corner's own temperature is measured, so its curves stand in at the other temperatures of the schema and are listed in the parameter file under ``copied_temps``. The bench saves the parameters (``model_params.json``), the replay's inputs (``replay.json``: the reset word, fraction and gear, the detector output, run flag and word at every edge up to the step and the phase error at every edge), both step responses (``step_response.csv``, ``step_model.csv``) and the model's whole replayed trajectory (``replay_model.csv``). ``make replay RUNS="FOLDER ..."`` (``benches/replay.py``) runs the model's part again on those records, with ``--drop fine_ramp``, ``--drop transfer`` or ``--gain SCALE`` to see what each measurement does. The spur from mismatch needs ``model.characterise.detector_offsets``; where it is missing, the bench says so and leaves ``spur_dbc`` unprinted, so that row fails.
+
+Results of the two runs
+-----------------------
+
+The figures below come from ``signoff sim signoff/fostile.toml loop --corner NAME`` on the circuits and controller of commit 8f32df2 with the two-run bench as committed after it: the typical corner alone on the 8-core machine, then the slow and fast corners side by side (``--out build/sim-loop-NAME``), with the test suite running beside them at a lower priority for their first 12 minutes. The transistor figures come from the extracted ring core with every other block schematic, the settling figures and ``step_error_pct`` from the loop model with the parameters that each run measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt_1v20_27c
+     - ss_1v14_125c
+     - ff_1v26_m40c
+   * - preset band, fine (tuning runs)
+     - tuning
+     - 7, 532 (3)
+     - 8, 831 (4)
+     - 5, 826 (5)
+   * - K_I · Ip, static and pulsed
+     - tuning
+     - 103.66, 106.21 MHz
+     - 92.72, 96.18 MHz
+     - 111.34, 112.59 MHz
+   * - ``ramp_khz_per_code``, ``transfer_zero_ps``, ``transfer_far_gain``
+     - ramp, transfer
+     - 57.70, 4.24, 0.181
+     - 48.55, 1.32, 0.162
+     - 70.70, 7.67, 0.190
+   * - ``settle_factor`` over the replayed edges
+     - drift
+     - 1.000248
+     - 1.000380
+     - 1.000166
+   * - gear change, cycles after the first compare
+     - settling (model)
+     - 80
+     - 85
+     - 74
+   * - locked, static and largest phase error of the lock window
+     - settling (model)
+     - 1, 40.59 ps, 41.90 ps
+     - 1, 14.86 ps, 16.60 ps
+     - 1, 46.70 ps, 48.62 ps
+   * - settled word and fraction (the transistor run's start)
+     - settling (model)
+     - 530 + 2880/4096
+     - 830 + 0/4096
+     - 824 + 2624/4096
+   * - initial phase error
+     - transistor
+     - -0.170 ns
+     - -0.086 ns
+     - -0.218 ns
+   * - locked, acquire_at_step
+     - transistor
+     - 1, 0
+     - 1, 0
+     - 1, 0
+   * - static and largest phase error of the lock window
+     - transistor
+     - 27.66 ps, 32.53 ps
+     - 10.60 ps, 15.82 ps
+     - 18.93 ps, 32.44 ps
+   * - output frequency over the lock window
+     - transistor
+     - 599.9994 MHz
+     - 600.0168 MHz
+     - 599.9853 MHz
+   * - spur of the run, from mismatch
+     - transistor, detector samples
+     - -51.25 dBc, -54.72 dBc
+     - -56.76 dBc, -53.19 dBc
+     - -58.48 dBc, -57.57 dBc
+   * - power
+     - transistor
+     - 6.574 mW
+     - 6.122 mW
+     - 7.448 mW
+   * - UP-DN overlap
+     - transistor
+     - 278.6 ps
+     - 385.3 ps
+     - 205.3 ps
+   * - step peak, transistors and model
+     - transistor, replay
+     - 542.8 ps, 551.2 ps
+     - 590.8 ps, 606.1 ps
+     - 519.2 ps, 529.8 ps
+   * - ``step_error_pct``
+     - replay (model)
+     - 6.41 %
+     - 4.75 %
+     - 6.83 %
+   * - minutes: tuning; ramp, transfer and drift side by side; transistor run; whole (wall)
+     - all
+     - 1.20; 2.00, 2.20, 5.42; 13.69; 20.31
+     - 1.63; 2.11, 2.36, 5.79; 12.67; 20.09
+     - 2.30; 2.38, 2.80, 6.25; 16.15; 24.70
+
+Every corner meets every loop row, and the whole bench takes 20.1 to 24.7 minutes a corner on this machine, against 60.1 at tt for the single closed run. The transistor run starts 86 to 218 ps from lock, with the reference source's crossing aimed at the predicted divider edge. At tt the proportional path took the error from -167 ps at the first compare to within 10 ps of the lock window's mean (-27.7 ps) in 11 cycles; the other corners' histories were not read. The output frequency over the lock window is 600 MHz within 0.003 %, so the divider counts 12. After the step the reference runs 5000 ppm fast, which left alone would move the divider edge 100 ps later every cycle, 2.5 ns over the 25 cycles; the transistor loop holds it at 519 to 591 ps, and the model's replay of the same run follows it within 4.75 to 6.83 % of the peak, so the correction has the right sign and size. The settling run's static phase error (15 to 47 ps) differs from the transistor run's (11 to 28 ps) because the model takes the detectors' offset as zero there; lock and the settled word do not rest on it.
+
+The loop rows compare with the single closed run of the clean-clone CI of commit 86a9b54 (below): static phase error 23.5, 67.9 and 38.2 ps there, 27.7, 10.6 and 18.9 ps here; spur -52.4, -41.6 and -55.8 dBc there, -51.3, -53.2 and -57.6 dBc here; ``step_error_pct`` 6.44, 5.06 and 7.77 % there, 6.41, 4.75 and 6.83 % here; power at tt 6.58 mW there and 6.57 mW here. The single run read its window about 100 cycles after the gear change, while the integral still wandered (section "Results of the single closed run"), so the two do not read the same state.
+
+Results of the single closed run
+--------------------------------
+
+The runs in this section and the next two were made with the single closed run that the two runs above replaced: the closed loop on transistors from the tuning preset and a 3.3 ns error through the acquisition gear to lock and the step.
 
 The figures below come from the extracted ring core with every other block schematic (junction areas and estimated wire loads). They are from one run of ``signoff sim signoff/fostile.toml loop --corner NAME`` at each sign-off corner on the circuits of commit "Datasheet: the bandwidth in its opening names its source and run" and the controller with the integral package, the three corners one after another on a machine shared with other simulations (load average 2 to 10 on 8 cores). Every figure is read in the tracking gear.
 
@@ -569,4 +734,4 @@ Run time on a slower machine
      - 60.08
      - 11.23
 
-The same decks run about 5 to 6 times slower here. The ring bench at the same corner took 4.8 to 5.3 minutes a temperature alone. The closed run at one corner now takes over the specification's 30 minutes, so the specification's two runs must stand in its place: the settling run with behavioural oscillator and dividers fitted at the corner, then reference cycles on transistors alone, started in lock. That scheme is not built (``signoff/pending``, row ``closed_loop_two_runs``); the bench still runs the single closed run from a 3.3 ns error, and the CI of commit b1a3e60 took 114.5 minutes in all, against the 75-minute aim.
+The same decks run about 5 to 6 times slower here. The ring bench at the same corner took 4.8 to 5.3 minutes a temperature alone. The closed run at one corner took over the specification's 30 minutes, and the CI of commit b1a3e60 took 114.5 minutes in all, against the 75-minute aim, so the bench now runs the specification's two runs in its place (section "Results of the two runs").

@@ -39,16 +39,50 @@ def frequency_step(params, band, fine, n=12, prop_sel=3, step_ppm=200.0, cycles=
     return errors
 
 
+def settling_run(params, band, fine, error, cycles, n=12, prop_sel=3, temp=None):
+    """The loop from a preset and a phase error, edge by edge: the behavioural settling run.
+
+    The reference runs at its nominal frequency, the divider edge lies error (s, div minus
+    ref) after reference edge 0, and the integral path starts from its reset state at
+    fine, in its acquisition gear with an empty synchroniser, as the controller leaves
+    reset. Returns the phase error, the word and the gear (1 acquisition, 0 tracking) at
+    each of cycles edges, and the integral path after the last.
+    """
+    if cycles < 2:
+        raise ValueError("a settling run needs at least 2 cycles, not %r" % (cycles,))
+    if not np.isfinite(error) or abs(error) >= 0.5 / F_REF:
+        raise ValueError("starting phase error %r s is not within half a period" % (error,))
+    reference = Reference(F_REF)
+    plant = Plant(params, reference, temp=temp)
+    before = Controls(band, fine, prop_sel)
+    plant.start_in_lock(before, n, error)
+    path = IntegralPath(n, fine, acquire=True)
+
+    errors = np.empty(cycles)
+    words = np.empty(cycles, dtype=int)
+    gears = np.empty(cycles, dtype=int)
+    early, errors[0] = plant.step(before, before, n)
+    words[0], gears[0] = path.word, int(path.acquire)
+    for k in range(1, cycles):
+        after = Controls(band, path.clock(early), prop_sel)
+        early, errors[k] = plant.step(before, after, n)
+        before = after
+        words[k], gears[k] = path.word, int(path.acquire)
+    return errors, words, gears, path
+
+
 class ReplayError(ValueError):
     pass
 
 
-def replay_integral(ratio, preset, early, run, words):
+def replay_integral(ratio, preset, early, run, words, fraction=0, tracking=False):
     """The integral path clocked through a closed run's edges, checked against its word.
 
     early[k] is the detector output at rising reference edge k, run[k] whether the path
     integrates at that edge, and words[k] the controller's word after it (None where
-    unread). Returns the path after the last edge.
+    unread). The path starts as the controller leaves reset: at preset in its acquisition
+    gear, or, for a run started in lock, at preset and fraction in its tracking gear.
+    Returns the path after the last edge.
     """
     early = [int(value) for value in early]
     run = [bool(value) for value in run]
@@ -58,7 +92,8 @@ def replay_integral(ratio, preset, early, run, words):
                           % (len(early), len(run), len(words)))
     if any(value not in (0, 1) for value in early):
         raise ReplayError("early holds values other than 0 and 1")
-    path = IntegralPath(ratio, preset, acquire=True)
+    path = IntegralPath(ratio, preset, acquire=not tracking, fraction=fraction,
+                        start_tracking=tracking)
     for k, (decision, running, word) in enumerate(zip(early, run, words)):
         path.clock(decision, run=running)
         if word is not None and path.word != word:

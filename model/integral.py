@@ -58,10 +58,21 @@ TOP_CODE = (1 << INTEGER) - 1
 
 
 class IntegralPath:
-    """Accumulator, gears, dither and the two-flop synchroniser on early, one call a rising edge."""
+    """Accumulator, gears, dither and the two-flop synchroniser on early, one call a rising edge.
 
-    def __init__(self, ratio, code, acquire=False, fraction=0):
+    reversals, run_limit and midpoint are the gear rule, the product's by default; the
+    reference-cycle study of the rule (benches/behavioural/gear_model.py) varies them.
+    """
+
+    def __init__(self, ratio, code, acquire=False, fraction=0, start_tracking=False,
+                 reversals=REVERSALS, run_limit=RUN_LIMIT, midpoint=True):
+        if not 1 <= reversals <= 7 or run_limit < 1:
+            raise ValueError("gear rule of %r reversals and runs of %r" % (reversals, run_limit))
         self.k_track = K_TRACK[ratio]
+        self.start_tracking = start_tracking
+        self.reversals_needed = reversals
+        self.run_limit = run_limit
+        self.midpoint = midpoint
         self.accumulator = (code << FRACTION) | fraction
         self.acquire = acquire
         self.previous = 0
@@ -90,16 +101,16 @@ class IntegralPath:
         else:
             stepped = min(self.accumulator + step, FULL)
         reversal = run and self.primed and decision != self.previous
-        settle = self.acquire and reversal and self.reversals == REVERSALS - 1
+        settle = self.acquire and reversal and self.reversals == self.reversals_needed - 1
         if not run:
             following = self.accumulator
-        elif settle:
+        elif settle and self.midpoint:
             following = (self.accumulator + self.turn) >> 1
         else:
             following = stepped
 
         if not run:
-            self.acquire = True
+            self.acquire = not self.start_tracking
             self.primed = False
             self.streak = 0
             self.reversals = 0
@@ -112,7 +123,7 @@ class IntegralPath:
                 self.streak = 0
                 self.turn = self.accumulator
                 self.reversals = min(self.reversals + 1, 7)
-            elif self.streak == RUN_LIMIT - 1:
+            elif self.streak == self.run_limit - 1:
                 self.reversals = 0
             else:
                 self.streak += 1

@@ -2,7 +2,11 @@
 
 module fostile_ctrl #(
     parameter logic [3:0] BAND_RESET = 4'd0,
-    parameter logic [9:0] FINE_RESET = 10'd512
+    parameter logic [9:0] FINE_RESET = 10'd512,
+    // a run started in lock: the reset word's fraction, the tracking gear, no load on the
+    // first edge
+    parameter logic [integral_pkg::FRACTION-1:0] FRACTION_RESET = '0,
+    parameter bit START_TRACKING = 1'b0
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -72,7 +76,7 @@ module fostile_ctrl #(
   end
 
   // presets on the first edge after reset and after a ratio change
-  assign load = first || (n != n_applied);
+  assign load = (first && !START_TRACKING) || (n != n_applied);
 
   always_ff @(posedge clk_ref or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -120,8 +124,10 @@ module fostile_ctrl #(
   assign run = pfd_en && !hold;
 
   integral_path #(
-      .INTEGER   (10),
-      .RESET_CODE(FINE_RESET)
+      .INTEGER       (10),
+      .RESET_CODE    (FINE_RESET),
+      .RESET_FRACTION(FRACTION_RESET),
+      .START_TRACKING(START_TRACKING)
   ) integral_path (
       .clk             (clk_ref),
       .rst_n           (rst_sync_n),

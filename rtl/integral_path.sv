@@ -6,7 +6,10 @@ module integral_path #(
     parameter int GEAR_SHIFT  = integral_pkg::GEAR_SHIFT,
     parameter int RUN_LIMIT   = integral_pkg::RUN_LIMIT,
     parameter int REVERSALS   = integral_pkg::REVERSALS,
-    parameter logic [INTEGER-1:0] RESET_CODE = '0
+    parameter logic [INTEGER-1:0] RESET_CODE = '0,
+    // presets of a run started in lock: fraction, and the tracking gear kept while idle
+    parameter logic [FRACTION-1:0] RESET_FRACTION = '0,
+    parameter bit START_TRACKING = 1'b0
 ) (
     input  logic                        clk,
     input  logic                        rst_n,
@@ -69,7 +72,7 @@ module integral_path #(
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) accumulator <= {RESET_CODE, FRACTION'(0)};
+    if (!rst_n) accumulator <= {RESET_CODE, RESET_FRACTION};
     else        accumulator <= accumulator_next;
   end
 
@@ -78,14 +81,14 @@ module integral_path #(
   // reversals counted while no run of equal decisions reaches the limit
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acquire   <= 1'b1;
+      acquire   <= !START_TRACKING;
       previous  <= 1'b0;
       primed    <= 1'b0;
       streak    <= '0;
       reversals <= '0;
       turn_word <= '0;
     end else if (load || !run) begin
-      acquire   <= 1'b1;
+      acquire   <= load || !START_TRACKING;
       primed    <= 1'b0;
       streak    <= '0;
       reversals <= '0;

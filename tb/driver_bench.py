@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import driver_binding  # noqa: E402
@@ -108,6 +109,7 @@ def main():
     parser.add_argument("--case", action="append")
     parser.add_argument("--work")
     args = parser.parse_args()
+    began = time.monotonic()
     try:
         with tempfile.TemporaryDirectory(prefix="driver_") as scratch:
             library = build(scratch) if args.build else args.library
@@ -130,6 +132,7 @@ def main():
     except icarus.TestbenchError as error:
         print(error, file=sys.stderr)
         return 1
+    print("minutes = %.2f" % ((time.monotonic() - began) / 60))
     return 0
 
 

@@ -68,7 +68,7 @@ def patched_rtl(tmp_path, name, old, new):
 
 
 def test_a_top_that_overrides_the_gear_is_caught(tmp_path):
-    instance = "      .RESET_CODE(FINE_RESET)\n  ) integral_path"
+    instance = "      .START_TRACKING(START_TRACKING)\n  ) integral_path"
     folder = patched_rtl(tmp_path, "fostile_ctrl.sv", instance,
                          "      .GEAR_SHIFT(6),\n" + instance)
     tops = elaborated(folder)

@@ -26,7 +26,7 @@ def first_compared(rises):
     return int(np.flatnonzero(rises > enabled)[0])
 
 
-def closed_waves(offset, response, current=4e-3, overlap=100e-12, tracking_from=60, word=517):
+def closed_waves(offset, response, current=4e-3, overlap=100e-12, tracking_from=6, word=517):
     """Waves of a locked run: div offset from ref, then moved by response after the step.
 
     acquire falls 2 ns after the reference edge tracking_from compared cycles after the first
@@ -75,18 +75,26 @@ def test_reference_pwl_has_an_edge_per_rise():
     assert set(values[:, 1]) == {0.0, VDD}
 
 
-def test_plan_puts_div_ahead_of_the_first_compared_edge():
-    div = loop.RELEASE_EDGE + 7.3e-9 + np.arange(8) * loop.N / loop.F_TARGET
+@pytest.mark.parametrize("lag", [7.3e-9, 13.1e-9])
+def test_plan_puts_the_reference_crossing_on_the_first_compared_div_edge(lag):
+    div = loop.RELEASE_EDGE + lag + np.arange(8) * loop.N / loop.F_TARGET
     shift, rises, step_edge, stop = loop.run_plan(div, loop.F_TARGET)
     falls = rises + loop.PERIOD / 2
     enabled = falls[falls > loop.ENABLE_AT][0]
     first = rises[rises > enabled][0]
-    gap = first - div[np.argmin(np.abs(div - first))]
-    assert gap == pytest.approx(loop.PHASE_OFFSET, abs=1e-12)
-    assert step_edge == (np.flatnonzero(rises == first)[0] + loop.ACQUIRE_CYCLES
-                         + loop.SETTLE_CYCLES + loop.LOCK_CYCLES)
+    crossing = first + loop.EDGE / 2
+    assert np.min(np.abs(div - crossing)) == pytest.approx(0.0, abs=1e-12)
+    assert step_edge == (np.flatnonzero(rises == first)[0] + loop.TRACK_CYCLES
+                         + loop.LOCK_CYCLES)
     assert rises.size == step_edge + loop.STEP_CYCLES
     assert stop > rises[-1]
+
+
+def test_drift_run_reaches_past_the_transistor_run():
+    shift, rises, step_edge, stop = plan()
+    lag = loop.REF_START - loop.RELEASE_EDGE - loop.HOLD_DELAY + loop.TUNE_RELEASE
+    assert lag + (step_edge + loop.STEP_CYCLES) * loop.PERIOD + loop.PERIOD < loop.SETTLE_STOP
+    assert loop.SETTLE_STOP < lag + stop + 10 * loop.PERIOD
 
 
 def test_prediction_follows_the_tuning_run():
@@ -112,11 +120,11 @@ def test_judge_reads_lock_sign_size_and_power(offset):
     assert figures["overlap"] == pytest.approx(100e-12, rel=0.05)
     assert figures["spur"] < -60
     assert figures["acquire_at_step"] == 0
-    assert figures["gear_change"] == 60
+    assert figures["gear_change"] == 6
     assert figures["word_at_step"] == 517
 
 
-@pytest.mark.parametrize("cycle", [3, loop.ACQUIRE_CYCLES + loop.SETTLE_CYCLES - 1])
+@pytest.mark.parametrize("cycle", [3, loop.TRACK_CYCLES - 1])
 def test_judge_reads_the_cycle_of_the_gear_change(cycle):
     waves, rises, step_edge = closed_waves(20e-12, ramp(250e-12), tracking_from=cycle)
     figures, _ = loop.judge(waves, rises, step_edge, VDD)
@@ -125,7 +133,7 @@ def test_judge_reads_the_cycle_of_the_gear_change(cycle):
 
 
 def test_judge_refuses_lock_in_the_acquisition_gear():
-    late = loop.ACQUIRE_CYCLES + loop.SETTLE_CYCLES + 5
+    late = loop.TRACK_CYCLES + 5
     waves, rises, step_edge = closed_waves(20e-12, ramp(250e-12), tracking_from=late)
     figures, _ = loop.judge(waves, rises, step_edge, VDD)
     assert figures["locked"] == 0
@@ -142,7 +150,7 @@ def test_bench_fails_when_the_gear_has_not_changed_by_the_step():
     figures, _ = loop.judge(waves, rises, step_edge, VDD)
     with pytest.raises(loop.sim.SimError, match="acquisition gear at the step"):
         loop.require_tracking(figures, step_edge)
-    waves, rises, step_edge = closed_waves(20e-12, ramp(250e-12), tracking_from=40)
+    waves, rises, step_edge = closed_waves(20e-12, ramp(250e-12), tracking_from=0)
     figures, _ = loop.judge(waves, rises, step_edge, VDD)
     loop.require_tracking(figures, step_edge)
 

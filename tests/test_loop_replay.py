@@ -334,22 +334,28 @@ def test_transfer_points_refuse_a_stopped_ring():
         loop.transfer_points(wave, VDD)
 
 
-def model_run(params, band, fine, step_edge, error=-300e-12, ppm=5000.0):
-    """A closed run of the model itself from the preset, recorded as the bench records one."""
+def model_run(params, band, fine, step_edge, error=-300e-12, ppm=5000.0, fraction=None, idle=0):
+    """A closed run of the model itself, recorded as the bench records one: from the preset
+    in the acquisition gear, or, given a fraction, started in lock in the tracking gear,
+    with idle edges first as before the detector is enabled."""
     from model.plant import Controls, Plant
     from model.reference import F_REF, Reference
     reference = Reference(F_REF)
     plant = Plant(params, reference)
-    path = IntegralPath(12, fine, acquire=True)
+    if fraction is None:
+        path = IntegralPath(12, fine, acquire=True)
+    else:
+        path = IntegralPath(12, fine, fraction=fraction, start_tracking=True)
     before = Controls(band, fine)
     plant.start_in_lock(before, 12, error)
     early, record = 0, {"early": [], "run": [], "words": [], "errors": []}
     for k in range(step_edge + loop.STEP_CYCLES):
         if k == step_edge:
             reference.set_frequency_offset(ppm)
+        running = k >= idle
         record["early"].append(early)
-        record["run"].append(True)
-        after = Controls(band, path.clock(early))
+        record["run"].append(running)
+        after = Controls(band, path.clock(early, run=running))
         record["words"].append(path.word)
         early, phase = plant.step(before, after, 12)
         record["errors"].append(phase)
@@ -358,6 +364,8 @@ def model_run(params, band, fine, step_edge, error=-300e-12, ppm=5000.0):
     for key in ("early", "run", "words"):
         record[key] = record[key][:step_edge]
     record["step_edge"] = step_edge
+    if fraction is not None:
+        record.update(fraction=fraction, tracking=1)
     return record
 
 
@@ -413,7 +421,7 @@ def test_replay_script_fails_on_a_folder_without_records(tmp_path):
         replay.rerun(tmp_path)
 
 
-def creeping_edges(rise, stop=4.6e-6, f0=600e6):
+def creeping_edges(rise, stop=1.3e-6, f0=600e6):
     """Clock edges of a ring whose frequency rises by rise (relative) per microsecond."""
     edges, at = [], loop.TUNE_RELEASE
     while at < stop:
@@ -422,19 +430,29 @@ def creeping_edges(rise, stop=4.6e-6, f0=600e6):
     return np.array(edges)
 
 
+LAG = loop.REF_START - loop.RELEASE_EDGE - loop.HOLD_DELAY + loop.TUNE_RELEASE \
+    + loop.LOGIC_EDGE / 2
+
+
 @pytest.mark.parametrize("rise", [3e-4, -2e-4])
-def test_settle_factor_reads_the_frequency_at_the_replay(rise):
+@pytest.mark.parametrize("start, stop", [(6, 61), (30, 40)])
+def test_settle_factor_reads_the_frequency_over_the_replayed_edges(rise, start, stop):
     edges = creeping_edges(rise)
-    at = loop.REF_START + 160 * loop.PERIOD - loop.RELEASE_EDGE - loop.HOLD_DELAY \
-        + loop.TUNE_RELEASE + loop.LOGIC_EDGE / 2
+    middle = LAG + (start + stop) / 2 * loop.PERIOD
     early = (loop.TUNE_FROM + loop.TUNE_UNTIL) / 2
-    expected = (1 + rise * at / 1e-6) / (1 + rise * early / 1e-6)
-    assert loop.settle_factor(edges, 160) == pytest.approx(expected, abs=2e-6)
+    expected = (1 + rise * middle / 1e-6) / (1 + rise * early / 1e-6)
+    assert loop.settle_factor(edges, start, stop) == pytest.approx(expected, abs=2e-6)
 
 
 def test_settle_factor_refuses_a_run_that_ends_too_soon():
     with pytest.raises(sim.SimError):
-        loop.settle_factor(creeping_edges(3e-4, stop=1e-6), 160)
+        loop.settle_factor(creeping_edges(3e-4, stop=1e-6), 6, 61)
+
+
+@pytest.mark.parametrize("start, stop", [(40, 30), (30, 30), (-1, 30)])
+def test_settle_factor_refuses_a_span_out_of_order(start, stop):
+    with pytest.raises(sim.SimError):
+        loop.settle_factor(creeping_edges(3e-4), start, stop)
 
 
 @pytest.mark.parametrize("damage", ["empty", "nan", "unsorted"])
@@ -447,7 +465,7 @@ def test_settle_factor_refuses_garbled_edges(damage):
     else:
         edges[[50, 51]] = edges[[51, 50]]
     with pytest.raises(sim.SimError):
-        loop.settle_factor(edges, 160)
+        loop.settle_factor(edges, 6, 61)
 
 
 def test_settled_params_scale_every_ring_frequency():
@@ -516,3 +534,17 @@ def test_settling_deck_holds_the_preset_with_up_off():
     assert "vup up_drive 0 pwl(0 0 %.6g 0)" % loop.SETTLE_STOP in text
     assert "tran %.4g %.6g" % (loop.STEP, loop.SETTLE_STOP) in text
     assert "vfine0 fine0_drive 0 %g" % VDD in text and "vfine1 fine1_drive 0 0" in text
+
+
+def test_replay_of_a_run_started_in_lock_keeps_its_fraction_and_gear():
+    early = [0] * 4 + [1, 0] * 30
+    run = [k >= 4 for k in range(len(early))]
+    path = IntegralPath(12, 522, acquire=False, fraction=3904, start_tracking=True)
+    words = []
+    for decision, running in zip(early, run):
+        path.clock(decision, run=running)
+        words.append(path.word)
+    replayed = compare.replay_integral(12, 522, early, run, words, fraction=3904, tracking=True)
+    assert replayed.accumulator == path.accumulator and not replayed.acquire
+    with pytest.raises(compare.ReplayError):
+        compare.replay_integral(12, 522, early, run, words, fraction=0, tracking=False)

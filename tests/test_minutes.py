@@ -64,3 +64,12 @@ def test_readme_without_markers_fails(tmp_path):
     readme.write_text("no markers\n")
     assert minutes.main(["--run", "x", "--spec", str(spec), "--readme", str(readme)]) == 1
     assert readme.read_text() == "no markers\n"
+
+
+def test_gate_bench_reads_its_own_figure(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("gate_period_pct = 99.99\ngate_minutes = 1.62\n")
+    assert minutes.bench_minutes(log, "gate") == 1.62
+    log.write_text("gate_period_pct = 99.99\nminutes = 1.62\n")
+    with pytest.raises(minutes.MinutesError):
+        minutes.bench_minutes(log, "gate")

@@ -95,3 +95,33 @@ def test_acquisition_gear_moves_the_word_by_the_product_step():
     assert codes == 8
     assert np.all(tracked[:10] == fixed[:10])
     assert 0.7 < (acquired[1] - fixed[1]) / one_cycle < 1.0
+
+
+# band 12, fine 248 runs at 600.0 MHz in the synthetic parameters
+LOCK_BAND, LOCK_FINE = 12, 248
+
+
+@pytest.mark.parametrize("fine", [LOCK_FINE - 30, LOCK_FINE, LOCK_FINE + 30])
+def test_settling_run_leaves_the_acquisition_gear_and_locks(fine):
+    params = synthetic_params.params(offset=0.0, metastable=0.0)
+    errors, words, gears, path = compare.settling_run(params, LOCK_BAND, fine, -3.3e-9, 400)
+    assert errors[0] == pytest.approx(-3.3e-9, abs=0.2e-9)
+    assert gears[0] == 1 and gears[-1] == 0 and not path.acquire
+    change = int(np.flatnonzero(gears)[-1]) + 1
+    assert change < 300
+    assert np.all(np.abs(errors[change + 20:]) < 150e-12)
+    assert words[-1] == path.word
+
+
+def test_settling_run_turns_with_the_sign_of_the_error():
+    params = synthetic_params.params(offset=0.0, metastable=0.0)
+    late = compare.settling_run(params, LOCK_BAND, LOCK_FINE, 2e-9, 8)[1]
+    early = compare.settling_run(params, LOCK_BAND, LOCK_FINE, -2e-9, 8)[1]
+    assert late[-1] > LOCK_FINE > early[-1]
+
+
+@pytest.mark.parametrize("error, cycles", [(6e-9, 1), (np.nan, 10), (11e-9, 10)])
+def test_settling_run_refuses_bad_input(error, cycles):
+    params = synthetic_params.params()
+    with pytest.raises(ValueError):
+        compare.settling_run(params, BAND, FINE, error, cycles)

@@ -10,71 +10,32 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent))
-from model.integral import FRACTION, GEAR_SHIFT, K_TRACK, REVERSALS, RUN_LIMIT  # noqa: E402
+from model.integral import FRACTION, IntegralPath  # noqa: E402
 
 PERIOD = 20e-9
+SYNCHRONISER = 2
 LSB_SHARE_AT_12 = 80e3 / 600e6
 
 
-class IntegralPath:
-    """The accumulator, gears and dither of rtl/integral_path.sv, one call a cycle."""
-
-    def __init__(self, ratio, preset, reversals=REVERSALS, run_limit=RUN_LIMIT, midpoint=True):
-        self.k_track = K_TRACK[ratio]
-        self.accumulator = preset << FRACTION
-        self.reversals_needed = reversals
-        self.run_limit = run_limit
-        self.midpoint = midpoint
-        self.acquire = True
-        self.primed = False
-        self.previous = False
-        self.streak = 0
-        self.reversals = 0
-        self.turn = 0
-        self.residue = 0
-        self.full = (1 << (10 + FRACTION)) - 1
-
-    def step(self, early):
-        step = self.k_track << GEAR_SHIFT if self.acquire else self.k_track
-        stepped = max(self.accumulator - step, 0) if early else min(self.accumulator + step,
-                                                                     self.full)
-        reversal = self.primed and early != self.previous
-        settle = self.acquire and reversal and self.reversals == self.reversals_needed - 1
-        following = stepped
-        if settle and self.midpoint:
-            following = (self.accumulator + self.turn) >> 1
-        if settle:
-            self.acquire = False
-        if reversal:
-            self.streak = 0
-            self.turn = self.accumulator
-            self.reversals = min(self.reversals + 1, 7)
-        elif self.streak == self.run_limit - 1:
-            self.reversals = 0
-        else:
-            self.streak += 1
-        self.previous = early
-        self.primed = True
-        self.accumulator = following
-
-        total = self.residue + (following & ((1 << FRACTION) - 1))
-        self.residue = total & ((1 << FRACTION) - 1)
-        whole = following >> FRACTION
-        return whole + 1 if total >> FRACTION and whole != 1023 else whole
-
-
 def run(ratio=12, offset_codes=7.5, skew=2e-9, gain=0.24, latency=3, cycles=1500, **rule):
-    """Phase error and word of each cycle; positive error is a late divider."""
+    """Phase error and word of each cycle; positive error is a late divider.
+
+    latency counts cycles from the divider edge to the decision that steps the word, two
+    of them the integral path's own synchroniser.
+    """
+    if latency < SYNCHRONISER:
+        raise ValueError("latency %r is under the synchroniser's %d cycles"
+                         % (latency, SYNCHRONISER))
     share = LSB_SHARE_AT_12 * 12 / ratio
     target = 512.0
-    path = IntegralPath(ratio, int(round(target + offset_codes)), **rule)
+    path = IntegralPath(ratio, int(round(target + offset_codes)), acquire=True, **rule)
     error = -skew
-    pipeline = [False] * latency
+    pipeline = [False] * (latency - SYNCHRONISER)
     code = path.accumulator >> FRACTION
     errors, words, gears = [], [], []
     for _ in range(cycles):
         pipeline.append(error < 0)
-        code = path.step(pipeline.pop(0))
+        code = path.clock(int(pipeline.pop(0)))
         error = (1 - gain) * error - (code - target) * share * PERIOD
         errors.append(error)
         words.append(path.accumulator / (1 << FRACTION))

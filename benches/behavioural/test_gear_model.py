@@ -2,47 +2,66 @@ import pathlib
 import sys
 
 import numpy as np
+import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gear_model  # noqa: E402
+from model import integral  # noqa: E402
+
+
+def test_the_study_uses_the_model_copy_of_the_integral_path():
+    assert gear_model.IntegralPath is integral.IntegralPath
 
 
 def test_acquisition_steps_follow_the_table():
-    for ratio, k_track in gear_model.K_TRACK.items():
-        path = gear_model.IntegralPath(ratio, 512)
+    for ratio, k_track in integral.K_TRACK.items():
+        path = gear_model.IntegralPath(ratio, 512, acquire=True)
+        path.prime(1)
         start = path.accumulator
-        path.step(True)
-        assert start - path.accumulator == (1 << gear_model.GEAR_SHIFT) * k_track
-        path.step(True)
-        path.step(False)
-        assert path.accumulator - start == -(1 << gear_model.GEAR_SHIFT) * k_track
+        path.clock(0)
+        assert start - path.accumulator == (1 << integral.GEAR_SHIFT) * k_track
+        path.clock(0)
+        path.clock(0)
+        # the two decisions of 0 reach the path two edges late, after a 1 still in flight
+        assert path.accumulator - start == -(1 << integral.GEAR_SHIFT) * k_track
 
 
-def test_sixth_reversal_changes_gear_at_the_midpoint():
-    path = gear_model.IntegralPath(12, 512)
-    decisions = [True] * 4 + [False] * 4 + [True] * 4 + [False] * 4 + [True] * 4 + [False] * 4
-    decisions += [True] * 4
+@pytest.mark.parametrize("midpoint", [True, False])
+def test_sixth_reversal_changes_gear_at_the_midpoint_or_not(midpoint):
+    path = gear_model.IntegralPath(12, 512, acquire=True, midpoint=midpoint)
+    decisions = ([1] * 4 + [0] * 4) * 3 + [1] * 4
+    step = path.k_track << integral.GEAR_SHIFT
+    path.prime(decisions[0])
     turns = []
-    previous = None
-    for decision in decisions:
-        if previous is not None and decision != previous:
+    previous = decisions[0]
+    for k, decision in enumerate(decisions[2:] + [decisions[-1]] * 2):
+        applied = decisions[k]
+        if applied != previous:
             turns.append(path.accumulator)
         before = path.accumulator
-        path.step(decision)
+        path.clock(decision)
         if not path.acquire:
             assert len(turns) == 6
-            assert path.accumulator == (before + turns[-2]) >> 1
+            if midpoint:
+                assert path.accumulator == (before + turns[-2]) >> 1
+            else:
+                assert path.accumulator == before + (-step if applied else step)
             break
-        previous = decision
+        previous = applied
     assert not path.acquire
 
 
 def test_long_runs_keep_acquisition():
-    path = gear_model.IntegralPath(9, 512)
+    path = gear_model.IntegralPath(9, 512, acquire=True)
     for block in range(12):
         for _ in range(40):
-            path.step(block % 2 == 0)
+            path.clock(block % 2)
     assert path.acquire
+
+
+def test_latency_under_the_synchroniser_is_refused():
+    with pytest.raises(ValueError):
+        gear_model.run(12, latency=1, cycles=1)
 
 
 def test_fast_word_makes_the_divider_early():

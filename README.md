@@ -20,7 +20,20 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The results table below comes from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit 86a9b54, with `TERM` unset and a long `TMPDIR` (98.9 minutes in all, with the spec check of `signoff/fostile.toml` taking 75.4 and its four planted faults 23.5). The paragraphs after the table on the faults, the flow, the driver and the minutes, and the minutes table, come from the same kind of run on commit f6f87a2 "Merge the model's replay of the closed run" (42.6 minutes in all, on an earlier, faster machine), called that run there. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
 
-The table below carries the DAC of 1.8 µm cells, the clock gate, the drift weights and the frequency-good status, with their rows. An earlier clean-clone `.ci/run` of commit 06b09f2, with the same circuits, was started with `TERM` unset and a long `TMPDIR`; its ring bench gave 639.0 MHz for the pre-layout top code at ss, -40 °C (the worst of nine points), 783.9 MHz for `range_high` and 257.4 MHz for `range_low`, and its model bench at tt and ss gave `nstep_short_period` 3.05 and 2.60 % and bandwidth and peaking within their rows. Its loop bench locked at tt and ss with the gate in the path (static phase error 23.5 and 67.9 ps, spur -52.4 and -41.6 dBc, `step_error_pct` 6.44 and 5.06 %, power 6.58 mW at tt), the gate bench met every row at every corner and temperature end (no runt, shortest period 99.990 %, narrowest pulse 46.77 %), the driver bench gave 2.46 µs, and the flow routed the controller with no violation (setup slack 0.163 ns, hold slack 0.054 ns). On that machine the closed loop ran about 60 ns of simulated time a minute, so the loop bench took over an hour a corner, and its spec check of `signoff/fostile.toml` passed 36 of 36 items in 93.4 minutes, with the loop also locked at ff (static phase error 38.2 ps, spur -55.8 dBc, `step_error_pct` 7.77 %); the planted faults had not ended. The CI of commit b1a3e60, which differs from 06b09f2 in text only, passed in 114.5 minutes in all. On this machine the loop bench alone at tt took 60.1 minutes (closed run 54.1), over the specification's 30 minutes a corner; the two-run scheme that must then stand in its place is not built (`signoff/pending`, `closed_loop_two_runs`, and doc/loop_bench.rst). A clean-clone `.ci/run` of commit 86a9b54 (empty HOME, `TERM` unset, long `TMPDIR`) passed in 98.9 minutes: spec check of `signoff/fostile.toml` 36 of 36 items in 75.4 minutes and its four planted faults caught in 23.5, `signoff/ring_core.toml` passed, and 835 tests passed in 17.1 minutes beside the sign-off. Its minutes a bench run: loop 62.3 (tt), 58.6 (ss), 67.9 (ff), with closed runs of 56.4, 52.6 and 60.8; model 31.6, 30.4, 34.8; flow 46.0; logic 10.0; ring 6.3 to 8.0 a temperature; start 6.7 to 11.0 a sample. Its loop figures equal those of the 06b09f2 run to the printed digit (static phase error 23.5, 67.9 and 38.2 ps, spur -52.4, -41.6 and -55.8 dBc, `step_error_pct` 6.44, 5.06 and 7.77 %, power 6.58 mW at tt).
+The results table further below carries the DAC of 1.8 µm cells, the clock gate, the drift weights and the frequency-good status, with their rows. Its loop rows come from the single closed run on transistors that the loop bench then made, from a 3.3 ns error through the acquisition gear to lock and a frequency step, about 4.3 µs. On this machine that run took 52.6 to 60.8 minutes a corner in the 86a9b54 CI (the loop bench 58.6 to 67.9) and 54.1 alone at tt, over the specification's 30 minutes a corner, so the loop bench now runs the specification's two runs in its place (`doc/loop_bench.rst`): a settling run on the loop model fitted at the corner, with the product's integral path bit for bit, from the tuning preset and a 3 ns error to lock, then about 1.2 µs on transistors started in lock from the settled word and fraction, which holds lock, takes the step and is replayed by the model. Run with `signoff sim signoff/fostile.toml loop --corner NAME` (tt alone, ss and ff side by side; extracted ring core, other blocks schematic, settling run and `step_error_pct` from the model), the two-run bench met every loop row:
+
+| Figure | tt_1v20_27c | ss_1v14_125c | ff_1v26_m40c | Run |
+|---|---|---|---|---|
+| gear change, cycles after the first compare | 80 | 85 | 74 | settling (model) |
+| initial phase error | -0.170 ns | -0.086 ns | -0.218 ns | transistor |
+| locked, acquire_at_step | 1, 0 | 1, 0 | 1, 0 | transistor |
+| static phase error | 27.66 ps | 10.60 ps | 18.93 ps | transistor |
+| spur_dbc | -51.25 dBc | -53.19 dBc | -57.57 dBc | transistor, detector samples |
+| power | 6.574 mW | 6.122 mW | 7.448 mW | transistor |
+| step_error_pct | 6.41 % | 4.75 % | 6.83 % | replay (model) |
+| minutes, whole bench (transistor run) | 20.31 (13.69) | 20.09 (12.67) | 24.70 (16.15) | all |
+
+A clean-clone `.ci/run` of commit 86a9b54 (empty HOME, `TERM` unset, long `TMPDIR`) passed in 98.9 minutes: spec check of `signoff/fostile.toml` 36 of 36 items in 75.4 minutes and its four planted faults caught in 23.5, `signoff/ring_core.toml` passed, and 835 tests passed in 17.1 minutes beside the sign-off. Its minutes a bench run: loop 62.3 (tt), 58.6 (ss), 67.9 (ff); model 31.6, 30.4, 34.8; flow 46.0; logic 10.0; ring 6.3 to 8.0 a temperature; start 6.7 to 11.0 a sample. A clean-clone `.ci/run` with the two-run loop bench has not been recorded here yet.
 
 <!-- results begin -->
 
@@ -149,7 +162,7 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 
 ### Cores in CI
 
-The whole IP's configuration runs eight bench runs at once (`SIGNOFF_JOBS`), and the block configurations run beside it on two (`BLOCK_JOBS`). The loop bench keeps its co-simulated closed run going with two detector mismatch samples and then its settling run beside it, the model bench three simulations (the corner job, and the two temperature ramps, each from a band search at one temperature end, with the jitter's ngspice runs taking each worker as it ends), the logic bench its cases on three workers and the flow six threads. Every bench but the loop bench, the loop bench's own runs beside its closed run, and the tests beside the sign-off run at a lower priority (`nice -n 10`), because the closed loop's co-simulated controller slows many times over whenever it has to wait for a core. The minutes of every bench run of the last clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
+The whole IP's configuration runs eight bench runs at once (`SIGNOFF_JOBS`), and the block configurations run beside it on two (`BLOCK_JOBS`). The loop bench runs its ramp, transfer and drift runs side by side, then its settling run on the model, then its co-simulated transistor run with two detector mismatch samples beside it, the model bench three simulations (the corner job, and the two temperature ramps, each from a band search at one temperature end, with the jitter's ngspice runs taking each worker as it ends), the logic bench its cases on three workers and the flow six threads. Every bench but the loop bench, the loop bench's own runs beside its transistor run, and the tests beside the sign-off run at a lower priority (`nice -n 10`), because the closed loop's co-simulated controller slows many times over whenever it has to wait for a core. The minutes of every bench run of the last clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
 
 <!-- minutes begin -->
 
