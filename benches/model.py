@@ -72,14 +72,14 @@ RAMP_JOBS = {
 WORKERS = 3
 
 
-def block_parameters(folder, given=None):
+def block_parameters(folder, given=None, workers=1):
     """Parameters measured at the signoff corner, or a given file while designing."""
     if given:
         return pathlib.Path(given)
     corner = sim.Corner.from_env()
     from model.characterise import measure_all
 
-    params = measure_all(corner, folder / "characterise")
+    params = measure_all(corner, folder / "characterise", workers)
     return schema.save(params, folder / ("params_%s.json" % corner.name))
 
 
@@ -168,7 +168,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     began = time.perf_counter()
-    params_path = block_parameters(folder, args.params)
+    params_path = block_parameters(folder, args.params, args.workers)
     schema.load(params_path)
     print("characterise_minutes = %.2f" % ((time.perf_counter() - began) / 60))
     top = run.available_top()

@@ -31,7 +31,7 @@ Ring
 
 The ring is characterised as the DAC sees it, a two-terminal load with its readout buffers, the output buffer driving 200 fF and 15 fF of divider input. It is fed by the DAC itself, with the bias, an idle proportional path on ``vring`` and the top level's estimated wire loads on ``vring``, ``iprop_ref``, ``vbp``, ``ph0``, ``ph3`` and ``clk_vco``. A 0 V source in series with the ring gives the current into it, so the DAC's and the pump's own leakage are not counted.
 
-The eight codes are spread evenly in DAC current and run in one transient, highest first, so the ring starts at a code where it oscillates. ``hold`` is released at 1 ns. Each code is applied through the logic's 100 Ω drive with 50 ps edges and settles for 1 ns and three cycles (three more after the release), and then eight cycles of ``clk_vco`` are counted. Current and ``vring`` are time averages over the same whole cycles. The time step is at most 25 ps, which gives at least 50 steps a cycle up to 800 MHz. A code whose window holds fewer than six cycles, or fewer than 50 steps a cycle, runs again on its own with a longer window or a finer step. The temperatures run hottest first, where a code runs fastest, and a finer step found there is kept for the others. A code that does not oscillate is dropped only at the bottom of the range.
+The eight codes are spread evenly in DAC current and run in one transient, highest first, so the ring starts at a code where it oscillates. ``hold`` is released at 1 ns. Each code is applied through the logic's 100 Ω drive with 50 ps edges and settles for 1 ns and three cycles (three more after the release), and then eight cycles of ``clk_vco`` are counted. Current and ``vring`` are time averages over the same whole cycles. The time step is at most 25 ps, which gives at least 50 steps a cycle up to 800 MHz. A code whose window holds fewer than six cycles, or fewer than 50 steps a cycle, runs again on its own with a longer window or a finer step. The temperatures run hottest first, where a code runs fastest, and a finer step found there is kept for the others, which then run side by side with the detector's runs beside them, up to the model bench's three workers. A code that does not oscillate is dropped only at the bottom of the range.
 
 Temperature
 ~~~~~~~~~~~
@@ -148,7 +148,7 @@ A call spends 30 to 50 s on the nominal search and 20 to 30 s on each sample, so
 Fault
 -----
 
-``tests/faults/prop_replica_half.patch`` gives the proportional path's reference diode 40 fingers in place of 20. Every mirror of the replica current then copies about half of it, so Ip is about half of what ``prop_sel`` asks. Its ``[[fault]]`` entry in ``signoff/fostile.toml`` expects the model bench to fail the bandwidth row. ``measure_all`` was run at each corner on a copy of the project with the patch applied. The fault moved α alone. Ring, DAC and detector figures stayed within 0.1 % of the run without it.
+``tests/faults/prop_replica_half.patch`` gives the proportional path's reference diode 40 fingers in place of 20. Every mirror of the replica current then copies about half of it, so Ip is about half of what ``prop_sel`` asks. Its ``[[fault]]`` entry in ``signoff/fostile.toml`` expects the model bench to fail ``bandwidth_typical``, a row of the project's own that holds the locked bandwidth limits at the typical corner alone, so that the fault runs the model bench once; the locked ``bandwidth`` row still holds every corner in the spec check. ``measure_all`` was run at each corner on a copy of the project with the patch applied. The fault moved α alone. Ring, DAC and detector figures stayed within 0.1 % of the run without it.
 
 .. list-table::
    :header-rows: 1

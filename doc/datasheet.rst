@@ -204,7 +204,7 @@ The table lists every row of the specification and the project's own rows, with 
 
 .. results begin
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 86a9b54 (ring core extracted, other blocks schematic, model rows from the model).
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit b19ded5 (ring core extracted, other blocks schematic, model rows from the model; bandwidth_typical was added after that run).
 
 .. list-table::
    :header-rows: 1
@@ -276,25 +276,25 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - ref_spur
      - reference spur at 600 MHz
      - ≤ -32 dBc
-     - -41.6 dBc
-     - 9.6
-     - ss_1v14_125c
+     - -51.25 dBc
+     - 19.25
+     - tt_1v20_27c
      - ring_core extracted, other blocks schematic
      - met
    * - ref_spur_stretch
      - reference spur at 600 MHz, stretch
      - ≤ -35 dBc
-     - -41.6 dBc
-     - 6.6
-     - ss_1v14_125c
+     - -51.25 dBc
+     - 16.25
+     - tt_1v20_27c
      - ring_core extracted, other blocks schematic
      - met (stretch)
    * - static_phase_error
      - static phase error at the detector in lock, before trim
      - ≤ 400 ps
-     - 67.87 ps
-     - 332.1
-     - ss_1v14_125c
+     - 27.66 ps
+     - 372.3
+     - tt_1v20_27c
      - ring_core extracted, other blocks schematic
      - met
    * - static_phase_error_mismatch
@@ -308,16 +308,16 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - power
      - supply power at 600 MHz into 200 fF
      - ≤ 14 mW
-     - 6.58 mW
-     - 7.42
+     - 6.574 mW
+     - 7.426
      - tt_1v20_27c
      - ring_core extracted, other blocks schematic
      - met
    * - model_agreement
      - model against transistors, response to a frequency step
      - ≤ 20 %
-     - 7.77 %
-     - 12.23
+     - 6.83 %
+     - 13.17
      - ff_1v26_m40c
      - ring_core extracted, other blocks schematic
      - met
@@ -473,6 +473,14 @@ This table is written by benches/results.py from the figures of the clean-clone 
      - ff_1v26_m40c
      - model
      - met
+   * - bandwidth_typical
+     - closed-loop bandwidth, every N, typical corner
+     - 1.2 to 3 MHz
+     - \-
+     - \-
+     - \-
+     - model
+     - not measured
    * - dvfs_latency
      - DVFS step as software sees it, from the CTRL write to the return of fostile_set_ratio, worst of two steps each way between N = 6 and 12
      - ≤ 3 us

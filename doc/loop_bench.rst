@@ -263,6 +263,8 @@ The figures below come from ``signoff sim signoff/fostile.toml loop --corner NAM
 
 Every corner meets every loop row, and the whole bench takes 20.1 to 24.7 minutes a corner on this machine, against 60.1 at tt for the single closed run. The transistor run starts 86 to 218 ps from lock, with the reference source's crossing aimed at the predicted divider edge. At tt the proportional path took the error from -167 ps at the first compare to within 10 ps of the lock window's mean (-27.7 ps) in 11 cycles; the other corners' histories were not read. The output frequency over the lock window is 600 MHz within 0.003 %, so the divider counts 12. After the step the reference runs 5000 ppm fast, which left alone would move the divider edge 100 ps later every cycle, 2.5 ns over the 25 cycles; the transistor loop holds it at 519 to 591 ps, and the model's replay of the same run follows it within 4.75 to 6.83 % of the peak, so the correction has the right sign and size. The settling run's static phase error (15 to 47 ps) differs from the transistor run's (11 to 28 ps) because the model takes the detectors' offset as zero there; lock and the settled word do not rest on it.
 
+The clean-clone ``.ci/run`` of commit b19ded5, which holds this bench, printed the same figures at every corner to the printed digit, with the bench taking 24.13 (tt), 23.02 (ss) and 27.48 (ff) minutes beside the other benches, of which the transistor run took 16.59, 15.28 and 18.66.
+
 The loop rows compare with the single closed run of the clean-clone CI of commit 86a9b54 (below): static phase error 23.5, 67.9 and 38.2 ps there, 27.7, 10.6 and 18.9 ps here; spur -52.4, -41.6 and -55.8 dBc there, -51.3, -53.2 and -57.6 dBc here; ``step_error_pct`` 6.44, 5.06 and 7.77 % there, 6.41, 4.75 and 6.83 % here; power at tt 6.58 mW there and 6.57 mW here. The single run read its window about 100 cycles after the gear change, while the integral still wandered (section "Results of the single closed run"), so the two do not read the same state.
 
 Results of the single closed run

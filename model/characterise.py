@@ -592,25 +592,39 @@ def detector_offsets(corner, folder, seeds, workers=1):
 
 # all blocks
 
-def measure_all(corner, folder):
+def measure_all(corner, folder, workers=1):
+    """Every block's figures at the corner, up to `workers` simulations at once.
+
+    The hottest ring curve runs first, where a code runs fastest, so that a finer time
+    step found there serves the cooler curves, which then run side by side; the detector
+    runs beside them.
+    """
+    if int(workers) < 1:
+        raise ValueError("need at least one worker, got %r" % (workers,))
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    rings, dacs = [], []
-    f_top = F_TOP
+    temps = temperatures(corner.temp)
 
-    # hottest first, where a code runs fastest, so a finer step found there serves the rest
-    for temp in temperatures(corner.temp)[::-1]:
+    def ring_and_dac(temp, f_top):
         curve, f_top = ring_curve(corner, folder / "ring", temp, f_top)
-        rings.insert(0, curve)
-        dacs.insert(0, dac_curve(corner, folder / "dac", temp, middle_vring(curve)))
-    own = [c for c in rings if c["temp"] == float(corner.temp)][0]
-    alpha, _ = prop_alpha(corner, folder / "prop", middle_vring(own))
+        return curve, dac_curve(corner, folder / "dac", temp, middle_vring(curve)), f_top
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(workers)) as pool:
+        detecting = pool.submit(detector_figures, corner, folder / "detector")
+        hottest = ring_and_dac(temps[-1], F_TOP)
+        cooler = [pool.submit(ring_and_dac, temp, hottest[2]) for temp in temps[:-1]]
+        results = [future.result() for future in cooler] + [hottest]
+        rings = [curve for curve, _, _ in results]
+        dacs = [dac for _, dac, _ in results]
+        own = [c for c in rings if c["temp"] == float(corner.temp)][0]
+        alpha, _ = prop_alpha(corner, folder / "prop", middle_vring(own))
+        figures = detecting.result()
     return {"corner": corner.name, "process": corner.process, "vdd": float(corner.vdd),
             "temp": float(corner.temp),
             "ring": {"curves": rings},
             "dac": {"curves": dacs},
             "prop": {"alpha": alpha},
-            "detector": detector_figures(corner, folder / "detector")}
+            "detector": figures}
 
 
 def kappa(curve, current):

@@ -484,3 +484,46 @@ def _seed_header(folder, seed):
     path = folder / ("header%d.spice" % seed)
     path.write_text(characterise.mismatch_header(HEADER, seed))
     return path
+
+
+class FakeCorner:
+    name, process, vdd, temp = "tt_1v20_27c", "tt", 1.2, 27.0
+
+
+def fake_blocks(monkeypatch, calls):
+    """Block runs that record their order and the time step they were given."""
+    def ring_curve(corner, folder, temp, f_top):
+        calls.append(("ring", temp, f_top))
+        return {"temp": temp, "v": [0.5 + temp / 1000]}, f_top * (1.5 if temp == 125 else 1.0)
+
+    def dac_curve(corner, folder, temp, v_at):
+        calls.append(("dac", temp, v_at))
+        return {"temp": temp, "v_at": v_at}
+
+    monkeypatch.setattr(characterise, "ring_curve", ring_curve)
+    monkeypatch.setattr(characterise, "dac_curve", dac_curve)
+    monkeypatch.setattr(characterise, "middle_vring", lambda curve: curve["v"][0])
+    monkeypatch.setattr(characterise, "prop_alpha", lambda corner, folder, v: ([v] * 8, None))
+    monkeypatch.setattr(characterise, "detector_figures", lambda corner, folder: {"offset": 1.0})
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_measure_all_runs_the_hottest_ring_first_and_gives_its_step_to_the_rest(
+        monkeypatch, tmp_path, workers):
+    calls = []
+    fake_blocks(monkeypatch, calls)
+    params = characterise.measure_all(FakeCorner, tmp_path, workers)
+    rings = [call for call in calls if call[0] == "ring"]
+    assert rings[0] == ("ring", 125.0, characterise.F_TOP)
+    assert sorted(call[1] for call in rings[1:]) == [-40.0, 27.0]
+    assert all(call[2] == 1.5 * characterise.F_TOP for call in rings[1:])
+    assert [curve["temp"] for curve in params["ring"]["curves"]] == [-40.0, 27.0, 125.0]
+    assert [curve["v_at"] for curve in params["dac"]["curves"]] == [0.46, 0.527, 0.625]
+    assert params["prop"]["alpha"] == [0.527] * 8
+    assert params["detector"] == {"offset": 1.0}
+
+
+def test_measure_all_refuses_no_workers(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch, [])
+    with pytest.raises(ValueError):
+        characterise.measure_all(FakeCorner, tmp_path, 0)
