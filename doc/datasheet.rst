@@ -204,7 +204,7 @@ The table lists every row of the specification and the project's own rows, with 
 
 .. results begin
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit b19ded5 (ring core extracted, other blocks schematic, model rows from the model; bandwidth_typical was added after that run).
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 07f84ea (ring core extracted, other blocks schematic, model rows from the model).
 
 .. list-table::
    :header-rows: 1
@@ -476,11 +476,11 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - bandwidth_typical
      - closed-loop bandwidth, every N, typical corner
      - 1.2 to 3 MHz
-     - \-
-     - \-
-     - \-
+     - 1.52 MHz
+     - 0.32
+     - tt_1v20_27c
      - model
-     - not measured
+     - met
    * - dvfs_latency
      - DVFS step as software sees it, from the CTRL write to the return of fostile_set_ratio, worst of two steps each way between N = 6 and 12
      - ≤ 3 us

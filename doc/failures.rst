@@ -210,7 +210,7 @@ Controller flow stopped in synthesis on another machine
    A ``.ci/run`` of commit 7cadefe on the landing machine failed after 93 minutes, while clean-clone runs of the same tree here passed in about 42. Here, the flow's synthesis of ``fostile_logic`` stopped in ``yosys-abc`` with no CPU time used when ``TERM`` was unset and ``TMPDIR`` was a 66-character path: ``make synth`` of the stock flow was still waiting after 6 minutes 40 seconds and was stopped, and the same target ran in 1 minute 20 seconds with ``TMPDIR=/tmp``. The flow bench's time-out of 90 minutes matches the failed run's length, so that is the likely cause there. The landing machine's environment and the failed run's logs were not seen. ``flow/run.sh`` and ``make rtl-check`` now give Yosys ``TMPDIR=/tmp``.
 
 Closed run over 30 minutes a corner on the sign-off machine
-   The single closed run on transistors, from a 3.3 ns error through the acquisition gear to lock and the step, covered about 4.3 µs and took 54.1 minutes alone at tt on the present sign-off machine (9.7 on the earlier one), over the specification's 30 minutes a corner, and the CI took 98.9 to 114.5 minutes. The loop bench now runs the specification's two runs: the settling run on the loop model fitted at the corner, with the product's integral path bit for bit, from the tuning preset and a 3 ns error to lock, and a transistor run of about 1.2 µs started in lock from the settled word and fraction in the tracking gear (``fostile_ctrl`` parameters ``FRACTION_RESET`` and ``START_TRACKING``). At tt the bench took 20.3 minutes alone, the transistor run 13.7 (``doc/loop_bench.rst``).
+   The single closed run on transistors, from a 3.3 ns error through the acquisition gear to lock and the step, covered about 4.3 µs and took 54.1 minutes alone at tt on the present sign-off machine (9.7 on the earlier one), over the specification's 30 minutes a corner, and the CI took 98.9 to 114.5 minutes. The loop bench now runs the specification's two runs: the settling run on the loop model fitted at the corner, with the product's integral path bit for bit, from the tuning preset and a 3 ns error to lock, and a transistor run of about 1.2 µs started in lock from the settled word and fraction in the tracking gear (``fostile_ctrl`` parameters ``FRACTION_RESET`` and ``START_TRACKING``). At tt the bench took 20.3 minutes alone, the transistor run 13.7 (``doc/loop_bench.rst``). With the planted fault on the proportional path also aimed at the typical corner alone, the clean-clone CI of commit 07f84ea took 69.4 minutes.
 
 Tuning range and DAC law
 ------------------------

@@ -18,7 +18,7 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The results table below comes from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit b19ded5, with `TERM` unset and a long `TMPDIR` (80.1 minutes in all, with the spec check of `signoff/fostile.toml` taking 54.8 and its four planted faults 25.2), and so do the paragraphs after it on the faults and the minutes table; the paragraphs on the flow and the driver come from the same kind of run on commit f6f87a2 "Merge the model's replay of the closed run" (42.6 minutes in all, on an earlier, faster machine). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
+The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The results table below comes from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit 07f84ea, with `TERM` unset and a long `TMPDIR` (69.4 minutes in all, with the spec check of `signoff/fostile.toml` taking 55.3 and its four planted faults 14.0), and so do the paragraphs after it on the faults and the minutes table; the paragraphs on the flow and the driver come from the same kind of run on commit f6f87a2 "Merge the model's replay of the closed run" (42.6 minutes in all, on an earlier, faster machine). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
 
 The loop rows come from the loop bench's two runs, which stand in for a single closed run on transistors from a 3.3 ns error through the acquisition gear to lock and a frequency step, about 4.3 µs: on this machine that run took 52.6 to 60.8 minutes a corner in the CI of commit 86a9b54 and 54.1 alone at tt, over the specification's 30 minutes a corner (`doc/loop_bench.rst`). The settling run is on the loop model fitted at the corner, with the product's integral path bit for bit, from the tuning preset and a 3 ns error to lock; then about 1.2 µs on transistors start in lock from the settled word and fraction, hold lock, take the step and are replayed by the model. Run with `signoff sim signoff/fostile.toml loop --corner NAME` (tt alone, ss and ff side by side; extracted ring core, other blocks schematic, settling run and `step_error_pct` from the model), the two-run bench met every loop row:
 
@@ -33,11 +33,11 @@ The loop rows come from the loop bench's two runs, which stand in for a single c
 | step_error_pct | 6.41 % | 4.75 % | 6.83 % | replay (model) |
 | minutes, whole bench (transistor run) | 20.31 (13.69) | 20.09 (12.67) | 24.70 (16.15) | all |
 
-The clean-clone `.ci/run` of commit b19ded5 printed the same loop figures as these runs, to the printed digit, with the loop bench taking 24.1 (tt), 23.0 (ss) and 27.5 (ff) minutes beside the other benches, against 62.3, 58.6 and 67.9 for the single closed run in the clean-clone run of commit 86a9b54 (98.9 minutes in all). That run passed `signoff/fostile.toml` (36 of 36 items, four faults caught) and `signoff/ring_core.toml`, with 873 tests passed in 21.2 minutes beside the sign-off. At 80.1 minutes it was still over the 75-minute aim: the flow (32.5 minutes, started 20 minutes into the spec check) ended the spec check, and the planted fault on the proportional path ran the model bench at every corner, the fast corner's last (25.2 minutes for the faults). The commit after it aims that fault at the row `bandwidth_typical`, the locked bandwidth limits at the typical corner alone (the fault's run at tt ended 12 minutes into the faults), and runs the cooler ring curves and the detector of the model bench's characterisation side by side; a clean-clone run of it is in `signoff/pending` until recorded.
+The clean-clone `.ci/run` of commits b19ded5 and 07f84ea printed the same loop figures as these runs, to the printed digit, with the loop bench taking 26.3 (tt), 25.1 (ss) and 29.2 (ff) minutes beside the other benches in the 07f84ea run, against 62.3, 58.6 and 67.9 for the single closed run in the clean-clone run of commit 86a9b54 (98.9 minutes in all). The b19ded5 run took 80.1 minutes, with the planted fault on the proportional path running the model bench at every corner (faults 25.2 minutes). Commit 07f84ea aims that fault at the row `bandwidth_typical`, the locked bandwidth limits at the typical corner alone, and runs the cooler ring curves and the detector of the model bench's characterisation side by side (the model bench at tt alone then gave the same parameter file byte for byte and took 10.4 minutes, characterisation 4.6). Its clean-clone run passed `signoff/fostile.toml` (37 of 37 items, four faults caught in 14.0 minutes) and `signoff/ring_core.toml` in 69.4 minutes in all, with 876 tests passed in 21.5 minutes beside the sign-off; the flow (32.8 minutes, started about 20 minutes into the spec check) ended the spec check.
 
 <!-- results begin -->
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit b19ded5 (ring core extracted, other blocks schematic, model rows from the model; bandwidth_typical was added after that run).
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 07f84ea (ring core extracted, other blocks schematic, model rows from the model).
 
 | Row | Limit | Worst figure | Margin | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ This table is written by benches/results.py from the figures of the clean-clone 
 | prop_zero_charge | ≤ 10 fC | 9.71 fC | 0.29 | ff_1v26_m40c temp=-40 | ring_core extracted, other blocks schematic | met |
 | range_high_pre_layout | ≥ 600 MHz | 639.046 MHz | 39.05 | ss_1v14_125c temp=-40 | ring_core extracted, other blocks schematic | met |
 | nstep_short_period | ≤ 5 % | 3.54 % | 1.46 | ff_1v26_m40c | model | met |
-| bandwidth_typical | 1.2 to 3 MHz |  |  |  | model | not measured |
+| bandwidth_typical | 1.2 to 3 MHz | 1.52 MHz | 0.32 | tt_1v20_27c | model | met |
 | dvfs_latency | ≤ 3 us | 2.46 us | 0.54 | tt_1v20_27c | driver on RTL | met |
 | driver_failures | ≤ 0 | 0 | 0 | tt_1v20_27c | driver on RTL | met |
 | gate_runts | ≤ 0 | 0 | 0 | tt_1v20_27c temp=-40 | schematic | met |
@@ -88,14 +88,14 @@ The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit
 
 The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner, and gives 3.87 to 4.81 ps with the bang-bang gain matched to the estimate's own jitter. The bias line gives 2.18 to 2.83 ps of it, against the plan's budget of 1.5 ps. The ring gives 2.59 to 2.89 ps, the DAC 1.48 to 1.50 ps and the proportional path 0.26 to 0.32 ps, up from 0.16 to 0.20 ps before its minimum pulse was lengthened.
 
-Every planted fault was caught in the b19ded5 run, each as a plain miss. The figures under each fault are those of that run, except the layout fault's, which are those of the earlier run of commit aa9864d:
+Every planted fault was caught in the 07f84ea run, each as a plain miss. The figures under each fault are those of that run, except the layout fault's, which are those of the earlier run of commit aa9864d:
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | `ring_layout_aux_wrong_stage` | auxiliary gates of the drawn core tapped from stage k-1 | `lvs` of `signoff/ring_core.toml` | mismatch on four ring nodes |
 | `ring_aux_wrong_stage` | the same wiring in the schematic and the drawn core alike, so LVS matches | `start_top_frequency` | 225.0 to 231.5 MHz at tt (903.4 to 929.8 without it) |
-| `prop_replica_half` | 40 fingers in place of 20 on the proportional path's reference diode, so Ip is about halved | `bandwidth` in that run, `bandwidth_typical` since | 1.040 to 1.180 MHz at tt (all seven below 1.2), 0.987 to 1.132 at ss, 1.209 to 1.453 at ff |
-| `clkgate_latch_open` | the clock gate's enable latch left open | `gate_pulse` | narrowest pulse 6.29 %, shortest period 64.0 % |
+| `prop_replica_half` | 40 fingers in place of 20 on the proportional path's reference diode, so Ip is about halved | `bandwidth_typical` | 1.040 to 1.180 MHz at tt, all seven below 1.2 (in the b19ded5 run, aimed at `bandwidth`: 0.987 to 1.132 at ss, 1.209 to 1.453 at ff) |
+| `clkgate_latch_open` | the clock gate's enable latch left open | `gate_pulse` | narrowest pulse 6.29 % |
 | `ref_lost_cleared_on_reset` | the lost-reference flag cleared instead of set by reset and hold | `logic_bench` | 2 failed cases |
 
 Rows of the project's own, on the start bench with the extracted ring core over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 821.6 to 846.0 MHz after release at the top code (`start_top_frequency`, at least 600).
@@ -106,7 +106,7 @@ The C bring-up driver (`driver/`, `doc/driver.rst`) runs under cocotb against `f
 
 Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (`doc/crossings.rst`): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. Those runs were made on the circuits of commit 320ee6d, before the PFD's longer minimum pulse, the steering changes in `prop` and the product's integral path in the loop bench, and were not repeated since. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in `signoff/pending`), and model_agreement, which missed there as it then did at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (`make ramp-overlap`, `doc/model.rst`) raised no loss-of-lock flag at any corner.
 
-Minutes in that run: the whole `.ci/run` 42.6, the spec check of `signoff/fostile.toml` 32.2 and its three planted faults 10.4, `signoff/ring_core.toml` 8.1 beside them, and the tests (725 passed) 12.2 beside the sign-off. The closed loop took 10.6 to 11.4 minutes a corner at its normal priority, about its time alone, and the loop bench 17.6 to 18.8 with the settling run and detector samples beside it at the lower priority. The flow, which starts last among the long benches, set the length of the spec check. Every bench run's minutes are in the table under Sign-off. The lock transient of a typical loop run, with the 5000 ppm reference step, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it). It was not made again for the present circuits and run plan.
+Minutes in the 07f84ea run: the whole `.ci/run` 69.4, the spec check of `signoff/fostile.toml` 55.3 and its four planted faults 14.0, `signoff/ring_core.toml` beside them, and the tests (876 passed) 21.5 beside the sign-off. The loop bench took 25.1 to 29.2 minutes a corner, its transistor run 17.3 to 20.0, the model bench 20.7 to 22.4 and the flow 32.8. The flow, which starts about 20 minutes into the spec check, set its length. Every bench run's minutes are in the table under Sign-off. The lock transient of a typical loop run, with the 5000 ppm reference step, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it). It was not made again for the present circuits and run plan.
 
 ## Blocks
 
@@ -168,60 +168,60 @@ The whole IP's configuration runs eight bench runs at once (`SIGNOFF_JOBS`), and
 
 <!-- minutes begin -->
 
-This table is written by benches/minutes.py from the run folders of the clean-clone .ci/run of commit b19ded5.
+This table is written by benches/minutes.py from the run folders of the clean-clone .ci/run of commit 07f84ea.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| detector | ff 1v26 m40c temp -40 | 10.1 |
-| detector | ff 1v26 m40c temp 125 | 9.3 |
-| detector | ss 1v14 125c temp -40 | 11.1 |
-| detector | ss 1v14 125c temp 125 | 9.4 |
-| detector | tt 1v20 27c sample 1 | 5.3 |
+| detector | ff 1v26 m40c temp -40 | 10.3 |
+| detector | ff 1v26 m40c temp 125 | 9.4 |
+| detector | ss 1v14 125c temp -40 | 9.1 |
+| detector | ss 1v14 125c temp 125 | 8.5 |
+| detector | tt 1v20 27c sample 1 | 4.8 |
 | detector | tt 1v20 27c sample 10 | 2.8 |
 | detector | tt 1v20 27c sample 11 | 2.6 |
 | detector | tt 1v20 27c sample 12 | 3.0 |
-| detector | tt 1v20 27c sample 13 | 3.1 |
-| detector | tt 1v20 27c sample 14 | 3.2 |
-| detector | tt 1v20 27c sample 15 | 3.0 |
-| detector | tt 1v20 27c sample 16 | 3.1 |
-| detector | tt 1v20 27c sample 2 | 5.2 |
-| detector | tt 1v20 27c sample 3 | 5.0 |
-| detector | tt 1v20 27c sample 4 | 5.1 |
-| detector | tt 1v20 27c sample 5 | 2.0 |
-| detector | tt 1v20 27c sample 6 | 1.9 |
-| detector | tt 1v20 27c sample 7 | 1.8 |
-| detector | tt 1v20 27c sample 8 | 1.9 |
-| detector | tt 1v20 27c sample 9 | 2.6 |
-| detector | tt 1v20 27c temp -40 | 13.7 |
-| detector | tt 1v20 27c temp 125 | 11.9 |
-| driver | tt 1v20 27c | 0.4 |
-| flow | tt 1v20 27c | 32.5 |
+| detector | tt 1v20 27c sample 13 | 3.4 |
+| detector | tt 1v20 27c sample 14 | 3.5 |
+| detector | tt 1v20 27c sample 15 | 3.5 |
+| detector | tt 1v20 27c sample 16 | 3.4 |
+| detector | tt 1v20 27c sample 2 | 4.9 |
+| detector | tt 1v20 27c sample 3 | 4.8 |
+| detector | tt 1v20 27c sample 4 | 5.0 |
+| detector | tt 1v20 27c sample 5 | 2.1 |
+| detector | tt 1v20 27c sample 6 | 2.0 |
+| detector | tt 1v20 27c sample 7 | 2.1 |
+| detector | tt 1v20 27c sample 8 | 2.0 |
+| detector | tt 1v20 27c sample 9 | 2.8 |
+| detector | tt 1v20 27c temp -40 | 10.5 |
+| detector | tt 1v20 27c temp 125 | 10.0 |
+| driver | tt 1v20 27c | 0.5 |
+| flow | tt 1v20 27c | 32.8 |
 | gate | ff 1v26 m40c temp -40 | 2.0 |
-| gate | ff 1v26 m40c temp 125 | 1.8 |
-| gate | ss 1v14 125c temp -40 | 2.4 |
-| gate | ss 1v14 125c temp 125 | 2.3 |
-| gate | tt 1v20 27c temp -40 | 2.5 |
-| gate | tt 1v20 27c temp 125 | 2.4 |
-| logic | tt 1v20 27c | 7.2 |
-| loop | ff 1v26 m40c | 27.5 |
-| loop | ss 1v14 125c | 23.0 |
-| loop | tt 1v20 27c | 24.1 |
-| model | ff 1v26 m40c | 25.6 |
-| model | ss 1v14 125c | 23.5 |
-| model | tt 1v20 27c | 25.3 |
-| ring | ff 1v26 m40c temp -40 | 9.4 |
-| ring | ff 1v26 m40c temp 125 | 10.5 |
-| ring | ff 1v26 m40c temp 27 | 8.3 |
-| ring | ss 1v14 125c temp -40 | 9.4 |
-| ring | ss 1v14 125c temp 125 | 8.5 |
-| ring | ss 1v14 125c temp 27 | 9.1 |
-| ring | tt 1v20 27c temp -40 | 8.4 |
-| ring | tt 1v20 27c temp 125 | 8.2 |
-| ring | tt 1v20 27c temp 27 | 8.3 |
-| start | tt 1v20 27c sample 1 | 4.9 |
+| gate | ff 1v26 m40c temp 125 | 2.0 |
+| gate | ss 1v14 125c temp -40 | 2.2 |
+| gate | ss 1v14 125c temp 125 | 2.0 |
+| gate | tt 1v20 27c temp -40 | 2.3 |
+| gate | tt 1v20 27c temp 125 | 1.9 |
+| logic | tt 1v20 27c | 9.8 |
+| loop | ff 1v26 m40c | 29.2 |
+| loop | ss 1v14 125c | 25.1 |
+| loop | tt 1v20 27c | 26.3 |
+| model | ff 1v26 m40c | 21.7 |
+| model | ss 1v14 125c | 20.7 |
+| model | tt 1v20 27c | 22.4 |
+| ring | ff 1v26 m40c temp -40 | 9.2 |
+| ring | ff 1v26 m40c temp 125 | 10.7 |
+| ring | ff 1v26 m40c temp 27 | 8.9 |
+| ring | ss 1v14 125c temp -40 | 9.0 |
+| ring | ss 1v14 125c temp 125 | 8.7 |
+| ring | ss 1v14 125c temp 27 | 8.8 |
+| ring | tt 1v20 27c temp -40 | 9.0 |
+| ring | tt 1v20 27c temp 125 | 8.3 |
+| ring | tt 1v20 27c temp 27 | 8.7 |
+| start | tt 1v20 27c sample 1 | 7.5 |
 | start | tt 1v20 27c sample 2 | 7.1 |
-| start | tt 1v20 27c sample 3 | 8.1 |
-| start | tt 1v20 27c sample 4 | 8.2 |
+| start | tt 1v20 27c sample 3 | 7.0 |
+| start | tt 1v20 27c sample 4 | 6.1 |
 
 <!-- minutes end -->
 
