@@ -574,13 +574,13 @@ Plots
      - phase error and frequency through lock and a 5000 ppm reference step, loop on transistors at the typical corner, from a run before the PFD's longer minimum pulse and the tracking-gear run plan, not made again since
      - ``make lock``
    * - ``doc/phase_noise.png``
-     - phase noise by source at 600 MHz, estimate, typical corner
+     - phase noise by source at 600 MHz, model estimate at the typical corner from the model bench of the clean-clone run committed with it (commit 223f0ef, extracted ring core, other blocks schematic), not made again since
      - ``make phase-noise``
    * - ``doc/ring_core_layout.png``
      - the drawn ring core
      - ``make layout``
    * - ``doc/controller_layout.png``
-     - the placed and routed controller
+     - the placed and routed controller, from the flow of the clean-clone run of commit f6f87a2
      - ``make flow`` and ``make flow-plot``
 
 .. image:: tuning_curves.png

@@ -86,7 +86,7 @@ This table is written by benches/results.py from the figures of the clean-clone 
 
 The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. Magic's capacitance extraction does not carry all of that coupling, so the ring bench also runs the top code with every extracted device on the pre-layout setting (`pre_layout=1`) and the row `range_high_pre_layout` holds that figure to 600 MHz. The DAC's cells were widened to 1.8 µm for it, and the ring bench outside CI gave 639.1 MHz at ss, -40 °C as the lowest of nine points (`doc/ring_core_layout.rst`).
 
-The jitter estimate (`doc/jitter.rst`) also meets the 8 ps stretch at every corner, and gives 3.87 to 4.81 ps with the bang-bang gain matched to the estimate's own jitter. The bias line gives 2.18 to 2.83 ps of it, against the plan's budget of 1.5 ps. The ring gives 2.59 to 2.89 ps, the DAC 1.48 to 1.50 ps and the proportional path 0.26 to 0.32 ps, up from 0.16 to 0.20 ps before its minimum pulse was lengthened.
+The jitter estimate (`doc/jitter.rst`, model, from sensitivities and device noise simulated on the schematic blocks and extracted ring core at each corner) also meets the 8 ps stretch at every corner in the 07f84ea run: 3.65 to 4.14 ps, and 3.70 to 4.40 ps with the bang-bang gain matched to the estimate's own jitter. The bias line gives 2.00 to 2.51 ps of it, against the plan's budget of 1.5 ps, the ring 2.55 to 2.86 ps, the DAC 1.47 to 1.51 ps and the proportional path 0.26 to 0.32 ps.
 
 Every planted fault was caught in the 07f84ea run, each as a plain miss. The figures under each fault are those of that run, except the layout fault's, which are those of the earlier run of commit aa9864d:
 
@@ -98,13 +98,13 @@ Every planted fault was caught in the 07f84ea run, each as a plain miss. The fig
 | `clkgate_latch_open` | the clock gate's enable latch left open | `gate_pulse` | narrowest pulse 6.29 % |
 | `ref_lost_cleared_on_reset` | the lost-reference flag cleared instead of set by reset and hold | `logic_bench` | 2 failed cases |
 
-Rows of the project's own, on the start bench with the extracted ring core over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 821.6 to 846.0 MHz after release at the top code (`start_top_frequency`, at least 600).
+Rows of the project's own, on the start bench with the extracted ring core over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 903.4 to 929.8 MHz after release at the top code (`start_top_frequency`, at least 600), in the 07f84ea run.
 
 The controller `fostile_logic` goes through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, bench `flow`, `doc/flow.rst`) with `CORNERS = slow fast` and a 5 % derate: no routing, antenna or KLayout DRC violation, worst setup slack 0.326 ns (slow corner) and worst hold slack 0.053 ns (fast corner), 13,167 cells in 206,159 µm² at 42.9 % utilisation, 19.9 minutes on six threads in that run. Its placed and routed picture is `doc/controller_layout.png`. The flow's own `make lvs` is left out, because the platform names no LVS deck and the target only prints that LVS is not supported.
 
 The C bring-up driver (`driver/`, `doc/driver.rst`) runs under cocotb against `fostile_logic` closed around the loop model, with its bus accesses reaching the APB block through ctypes callbacks (`tb/test_driver.py`). Its ten cases pass in that run: bring-up at every N from 6 to 12, a DVFS step each way, a lost reference and its return, a calibration that cannot succeed, bad arguments that make no bus access, and a bus error.
 
-Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (`doc/crossings.rst`): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. Those runs were made on the circuits of commit 320ee6d, before the PFD's longer minimum pulse, the steering changes in `prop` and the product's integral path in the loop bench, and were not repeated since. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in `signoff/pending`), and model_agreement, which missed there as it then did at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (`make ramp-overlap`, `doc/model.rst`) raised no loss-of-lock flag at any corner.
+Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (`doc/crossings.rst`): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. Those runs were made on the circuits of commit 320ee6d, before the PFD's longer minimum pulse, the steering changes in `prop`, the product's integral path in the loop bench and the loop bench's two runs, and were not repeated since. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in `signoff/pending`), and model_agreement, which missed there as it then did at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (`make ramp-overlap`, `doc/model.rst`) raised no loss-of-lock flag at any corner.
 
 Minutes in the 07f84ea run: the whole `.ci/run` 69.4, the spec check of `signoff/fostile.toml` 55.3 and its four planted faults 14.0, `signoff/ring_core.toml` beside them, and the tests (876 passed) 21.5 beside the sign-off. The loop bench took 25.1 to 29.2 minutes a corner, its transistor run 17.3 to 20.0, the model bench 20.7 to 22.4 and the flow 32.8. The flow, which starts about 20 minutes into the spec check, set its length. Every bench run's minutes are in the table under Sign-off. The lock transient of a typical loop run, with the 5000 ppm reference step, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it). It was not made again for the present circuits and run plan.
 
