@@ -98,6 +98,9 @@ LOCK_TOL = 5e-4
 # the controller's hold reaches mid-swing this long after the reference source's edge starts
 HOLD_DELAY = 0.40e-9
 
+# the transistor run's release of hold lies this long after the tuning, ramp and drift runs'
+RELEASE_LAG = RELEASE_EDGE + HOLD_DELAY - (TUNE_RELEASE + LOGIC_EDGE / 2)
+
 # the divider state at the dc point is the one just after a div edge, with the clock low,
 # so its next rising edge comes on the twelfth clock edge, about this long after it
 FIRST_COUNT = 12
@@ -535,7 +538,7 @@ def predicted_div(point, count):
     edges = np.asarray(point["release_edges"], dtype=float)
     if edges.size < FIRST_COUNT:
         raise sim.SimError("tuning run has %d clock edges after release" % edges.size)
-    offset = RELEASE_EDGE + HOLD_DELAY - (TUNE_RELEASE + LOGIC_EDGE / 2)
+    offset = RELEASE_LAG
     first = edges[FIRST_COUNT - 1] + offset + DIVIDER_DELAY
     return first + np.arange(count) * N / point["f"]
 
@@ -671,7 +674,7 @@ def settle_factor(edges, start, stop):
         raise sim.SimError("the drift run's clock edges are missing or garbled")
     if not 0 <= start < stop:
         raise sim.SimError("drift read over reference edges %r to %r" % (start, stop))
-    lag = REF_START - RELEASE_EDGE - HOLD_DELAY + TUNE_RELEASE + LOGIC_EDGE / 2
+    lag = REF_START - RELEASE_LAG
     begin, end = lag + start * PERIOD, lag + stop * PERIOD
     if end > edges[-1]:
         raise sim.SimError("the drift run ends at %.3g s, before edge %d at %.3g s"
@@ -708,7 +711,8 @@ def load_replay(path):
                   "step_edge": int(record["step_edge"]),
                   "fraction": int(record.get("fraction", 0)),
                   "tracking": int(record.get("tracking", 0))}
-        if replay["tracking"] not in (0, 1) or replay["fraction"] < 0:
+        if replay["tracking"] not in (0, 1) \
+                or not 0 <= replay["fraction"] < 1 << required("model.integral").FRACTION:
             raise ValueError("tracking %r, fraction %r" % (replay["tracking"],
                                                            replay["fraction"]))
         for key in ("early", "run", "words"):

@@ -113,10 +113,11 @@ def test_replay_record_keeps_the_start_in_lock(tmp_path):
     (tmp_path / "old.json").write_text(json.dumps(saved))
     old = loop.load_replay(tmp_path / "old.json")
     assert (old["fraction"], old["tracking"]) == (0, 0)
-    saved["tracking"] = 2
-    (tmp_path / "bad.json").write_text(json.dumps(saved))
-    with pytest.raises(sim.SimError):
-        loop.load_replay(tmp_path / "bad.json")
+    for key, value in (("tracking", 2), ("fraction", -1), ("fraction", 1 << FRACTION)):
+        bad = dict(saved, **{key: value})
+        (tmp_path / "bad.json").write_text(json.dumps(bad))
+        with pytest.raises(sim.SimError):
+            loop.load_replay(tmp_path / "bad.json")
 
 
 def test_model_replays_a_run_started_in_lock():
