@@ -327,6 +327,13 @@ def transfer_points(wave, vdd):
             "shift": [float(gained[k] * period) for k in order]}
 
 
+def print_tuning(ramp, transfer):
+    """The ramp run's Hz per code and the transfer run's shift at zero and far from it."""
+    print("ramp_khz_per_code = %.2f" % (ramp["hz_per_code"] / 1e3))
+    print("transfer_zero_ps = %.2f" % (np.interp(0.0, transfer["error"], transfer["shift"]) * 1e12))
+    print("transfer_far_gain = %.3f" % (transfer["shift"][-1] / transfer["error"][-1]))
+
+
 def preset_ic(band, fine, vdd):
     """The controller's reset outputs at the DC point, where its bridges still read zero."""
     levels = code_levels(band, fine) + [("hold", 1), ("holdb", 0), ("pfd_en", 0)]
@@ -374,8 +381,9 @@ def window_mean(t, values, start, stop):
 
 
 class Loop:
-    def __init__(self, corner):
+    def __init__(self, corner, folder=None):
         self.corner = corner
+        self.folder = pathlib.Path(folder) if folder is not None else corner.folder
         self.runs = 0
         self.points = []
 
@@ -386,7 +394,7 @@ class Loop:
         if not (isinstance(fraction, (int, np.integer)) and 0 <= fraction < 1 << bits):
             raise sim.SimError("fraction %r is not a whole number of 2^-%d codes"
                                % (fraction, bits))
-        image = self.corner.folder / "ctrl.vvp"
+        image = self.folder / "ctrl.vvp"
         sources = [str(path) for path in ctrl_cosim.rtl_sources()]
         if not sources:
             raise sim.SimError("no RTL found")
@@ -398,8 +406,8 @@ class Loop:
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode != 0:
             raise sim.SimError("controller build failed: %s" % done.stderr.strip())
-        include = self.corner.folder / "ctrl.inc"
-        include.write_text(ctrl_cosim.subcircuit(image, self.corner.folder / "closed"))
+        include = self.folder / "ctrl.inc"
+        include.write_text(ctrl_cosim.subcircuit(image, self.folder / "closed"))
         return include
 
     def open_loop(self, code):
@@ -416,7 +424,7 @@ class Loop:
             release="%.6g" % TUNE_RELEASE, release_end="%.6g" % (TUNE_RELEASE + LOGIC_EDGE),
             up_wave=up_pwl(vdd), upb_wave=up_pwl(vdd, inverted=True),
             step="%.4g" % STEP, stop="%.6g" % TUNE_STOP)
-        folder = self.corner.folder / name
+        folder = self.folder / name
         sim.run_deck(deck, folder, name)
         point = tuning_point(sim.read_wrdata(folder / "tune.txt"), vdd)
         point.update(code=code, band=band, fine=fine)
@@ -434,7 +442,7 @@ class Loop:
             release="%.6g" % TUNE_RELEASE, release_end="%.6g" % (TUNE_RELEASE + LOGIC_EDGE),
             up_wave="0 0 %.6g 0" % stop,
             upb_wave="0 %g %.6g %g" % (vdd, stop, vdd), step="%.4g" % STEP, stop="%.6g" % stop)
-        folder = self.corner.folder / "ramp"
+        folder = self.folder / "ramp"
         sim.run_deck(deck, folder, "ramp")
         wave = sim.read_wrdata(folder / "tune.txt")
         edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
@@ -452,13 +460,14 @@ class Loop:
             release="%.6g" % TUNE_RELEASE, release_end="%.6g" % (TUNE_RELEASE + LOGIC_EDGE),
             ref_wave=pulse_pwl(rises, EDGE, vdd), div_wave=pulse_pwl(divs, LOGIC_EDGE, vdd),
             step="%.4g" % STEP, stop="%.6g" % stop)
-        folder = self.corner.folder / "transfer"
+        folder = self.folder / "transfer"
         sim.run_deck(deck, folder, "transfer")
-        return transfer_points(sim.read_wrdata(folder / "transfer.txt"), vdd)
+        return dict(transfer_points(sim.read_wrdata(folder / "transfer.txt"), vdd),
+                    prop_sel=PROP_SEL)
 
     def settle(self, band, fine):
         """Clock edges of the ring at the preset code for SETTLE_STOP: the drift run."""
-        folder = self.corner.folder / "settle"
+        folder = self.folder / "settle"
         sim.run_deck(settle_deck(self.corner.header, self.corner.netlist, self.corner.vdd,
                                  band, fine), folder, "settle")
         wave = sim.read_wrdata(folder / "tune.txt")
@@ -492,7 +501,7 @@ class Loop:
             state=state, rst_pwl=reset_pwl(vdd),
             en_pwl=step_pwl(ENABLE_AT, vdd), ref_edges=ref_pwl(vdd, rises),
             step="%.4g" % STEP, stop="%.6g" % stop)
-        folder = self.corner.folder / "closed"
+        folder = self.folder / "closed"
         sim.run_deck(deck, folder, "closed")
         return sim.read_wrdata(folder / "waves.txt")
 
@@ -888,6 +897,7 @@ def model_params(corner, points, preset, overlap, offset, ramp=None, transfer=No
         params["fine_ramp"] = dict(ramp)
     if transfer is not None:
         params["transfer"] = {key: list(transfer[key]) for key in ("error", "shift")}
+        params["transfer"]["prop_sel"] = int(transfer["prop_sel"])
     if settle is not None:
         params["ring_settle_factor"] = float(settle)
     return params
@@ -945,9 +955,7 @@ def main():
         for part, job in jobs.items():
             results[part], minutes[part] = job.result()
     ramp, transfer = results["ramp"], results["transfer"]
-    print("ramp_khz_per_code = %.2f" % (ramp["hz_per_code"] / 1e3))
-    print("transfer_zero_ps = %.2f" % (np.interp(0.0, transfer["error"], transfer["shift"]) * 1e12))
-    print("transfer_far_gain = %.3f" % (transfer["shift"][-1] / transfer["error"][-1]))
+    print_tuning(ramp, transfer)
 
     # ring drift over the span that the model replays
     div = predicted_div(preset, 12)

@@ -169,8 +169,16 @@ def main():
 
     began = time.perf_counter()
     params_path = block_parameters(folder, args.params, args.workers)
-    schema.load(params_path)
+    params = schema.load(params_path)
     print("characterise_minutes = %.2f" % ((time.perf_counter() - began) / 60))
+    if "transfer" in params and "fine_ramp" in params:
+        import loop
+
+        print("ramp_band = %d" % params["fine_ramp"]["band"])
+        print("ramp_code_from = %d" % params["fine_ramp"]["code_from"])
+        loop.print_tuning(params["fine_ramp"], params["transfer"])
+    elif not args.params:
+        raise schema.ParamsError("the corner's parameters lack the transfer or the ramp run")
     top = run.available_top()
     if top != "fostile_logic":
         raise run.RunError("fostile_logic is not in rtl/, so band search, recentring and the "

@@ -1,4 +1,5 @@
-"""The model bench's corner job at each prop_sel, at N = 6 and 12, on the parameters of given corners."""
+"""The model bench's corner job at each prop_sel, at N = 6 and 12 or at every N, on the parameters
+of given corners."""
 
 import argparse
 import concurrent.futures
@@ -17,6 +18,7 @@ from model import run  # noqa: E402
 # CTRL refuses settings 0 to 2
 SETTINGS = list(range(3, 8))
 RATIOS = [6, 12]
+EVERY_RATIO = list(range(6, 13))
 WORKERS = 2
 
 
@@ -28,10 +30,12 @@ def model_bench():
     return module
 
 
-def sweep_job(bench, prop_sel):
+def sweep_job(bench, prop_sel, ratios=RATIOS, seed=None):
     job = {key: value for key, value in bench.CORNER_JOB.items()
            if key not in ("record_ratio", "record_cycles")}
-    job.update({"ratios": RATIOS, "steps": [[6, 12], [12, 6]], "prop_sel": prop_sel})
+    job.update({"ratios": list(ratios), "steps": [[6, 12], [12, 6]], "prop_sel": prop_sel})
+    if seed is not None:
+        job["seed"] = seed
     return job
 
 
@@ -50,12 +54,22 @@ def settings(text):
     return values
 
 
-def summary(result, ramps=()):
+def seed(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError("the seed is a whole number, got %r" % text) from None
+    if value < 1:
+        raise argparse.ArgumentTypeError("the seed is at least 1, got %r" % text)
+    return value
+
+
+def summary(result, ramps=(), ratios=RATIOS):
     steps = result["steps"] + [step for ramp in ramps for step in ramp["steps"]]
     return {
         "bandwidth_mhz": {ratio: result["ratios"][str(ratio)]["bandwidth_hz"] / 1e6
-                          for ratio in RATIOS},
-        "peaking_db": {ratio: result["ratios"][str(ratio)]["peaking_db"] for ratio in RATIOS},
+                          for ratio in ratios},
+        "peaking_db": {ratio: result["ratios"][str(ratio)]["peaking_db"] for ratio in ratios},
         "nstep_phase_error_ns": [step["largest_error_s"] * 1e9 for step in steps],
         "nstep_short_period_pct": [step["short_period_pct"] for step in steps],
         "ramp_lol_flags": [ramp["lol_rises"] for ramp in ramps],
@@ -63,16 +77,16 @@ def summary(result, ramps=()):
     }
 
 
-def table(results):
-    lines = ["corner prop_sel alpha bw6_mhz bw12_mhz pk6_db pk12_db steps nstep_error_ns "
-             "short_period_pct lol_flags minutes"]
+def table(results, ratios=RATIOS):
+    lines = ["corner prop_sel alpha %s %s steps nstep_error_ns short_period_pct lol_flags minutes"
+             % (" ".join("bw%d_mhz" % r for r in ratios), " ".join("pk%d_db" % r for r in ratios))]
     for corner, entry in results.items():
         for prop_sel, row in sorted(entry["settings"].items(), key=lambda item: int(item[0])):
             alpha = entry["alpha"][int(prop_sel)]
             if "failed" in row:
                 lines.append("%s %s %.4f failed: %s" % (corner, prop_sel, alpha, row["failed"]))
                 continue
-            figures = ([row["bandwidth_mhz"][r] for r in RATIOS] + [row["peaking_db"][r] for r in RATIOS])
+            figures = ([row["bandwidth_mhz"][r] for r in ratios] + [row["peaking_db"][r] for r in ratios])
             flags = row["ramp_lol_flags"]
             lines.append("%s %s %.4f %s %d %.3f %.3f %s %.1f" % (
                 corner, prop_sel, alpha, " ".join("%.3f" % value for value in figures),
@@ -88,6 +102,10 @@ def main(argv=None):
     parser.add_argument("--settings", type=settings, default=SETTINGS,
                         help="prop_sel values with commas between (default 0 to 7)")
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--every-ratio", action="store_true",
+                        help="bandwidth and peaking at every N from 6 to 12, not only 6 and 12")
+    parser.add_argument("--seed", type=seed, default=None,
+                        help="the detector noise's seed in place of the model bench's own")
     parser.add_argument("--ramp", action="store_true",
                         help="also the bench's ramp jobs at each setting, about 4 minutes each")
     args = parser.parse_args(argv)
@@ -109,6 +127,7 @@ def main(argv=None):
             return 1
         corners[params["corner"]] = (pathlib.Path(path).resolve(), params["prop"]["alpha"])
 
+    ratios = EVERY_RATIO if args.every_ratio else RATIOS
     bench = model_bench()
     top = run.available_top()
     began = time.perf_counter()
@@ -119,7 +138,8 @@ def main(argv=None):
     for corner, (path, _) in corners.items():
         for prop_sel in args.settings:
             name = "%s_prop%d" % (corner, prop_sel)
-            jobs[(corner, prop_sel)] = [("corner", sweep_job(bench, prop_sel), path, name)]
+            jobs[(corner, prop_sel)] = [("corner", sweep_job(bench, prop_sel, ratios, args.seed),
+                                         path, name)]
             if args.ramp:
                 jobs[(corner, prop_sel)] += [("ramp", job, path, "%s_%s" % (name, ramp))
                                              for ramp, job in ramp_jobs(bench, prop_sel).items()]
@@ -130,13 +150,13 @@ def main(argv=None):
         for (corner, prop_sel), futures in running.items():
             try:
                 done = [future.result() for future in futures]
-                row = summary(done[0], done[1:])
+                row = summary(done[0], done[1:], ratios)
             except (run.RunError, KeyError) as error:
                 row = {"failed": str(error)}
             results[corner]["settings"][str(prop_sel)] = row
 
     (folder / "prop_sweep.json").write_text(json.dumps(results, indent=1))
-    text = table(results)
+    text = table(results, ratios)
     (folder / "prop_sweep.txt").write_text(text)
     print(text, end="")
     print("prop sweep: %.1f minutes, results in %s" % ((time.perf_counter() - began) / 60, folder))

@@ -1,7 +1,7 @@
 Block characterisation
 ======================
 
-The loop model takes its block parameters from transistor simulations made at the same corner. ``model/characterise.py`` makes them. ``measure_all(corner, folder)`` returns one parameter set in the schema of ``model/params.py``, and ``detector_offsets(corner, folder, seeds)`` returns the PFD-BBPD zero offset of fixed-seed mismatch samples for the loop bench's spur figure. Both simulate the project's cells from ``$SIGNOFF_NETLIST`` under the corner's ``$SIGNOFF_HEADER``, so they run inside a signoff command bench whose cells include ``bias``, ``dac``, ``ring_core``, ``outbuf``, ``prop``, ``refbuf``, ``pfd`` and ``bbpd``. Nothing is kept from one call to the next.
+The loop model takes its block parameters from transistor simulations made at the same corner. ``model/characterise.py`` makes them. ``measure_all(corner, folder)`` returns one parameter set in the schema of ``model/params.py``, and ``detector_offsets(corner, folder, seeds)`` returns the PFD-BBPD zero offset of fixed-seed mismatch samples for the loop bench's spur figure. Both simulate the project's cells from ``$SIGNOFF_NETLIST`` under the corner's ``$SIGNOFF_HEADER``, so they run inside a signoff command bench whose cells include ``bias``, ``dac``, ``ring_core``, ``outbuf``, ``prop``, ``refbuf``, ``pfd`` and ``bbpd``; the ramp and transfer runs take the same cells as the loop bench's tuning and transfer decks. Nothing is kept from one call to the next.
 
 Parameters
 ----------
@@ -25,6 +25,14 @@ Parameters
    * - detector
      - ``offset``, ``overlap`` and ``metastable`` at the corner's temperature
      - the detector bench's own runs (``benches/detector.py``) and one more
+   * - fine_ramp
+     - Hz per code of a fine word stepped up one code a reference period, 24 codes at the band and fine code that the ring and DAC curves put nearest 600 MHz at the corner's own temperature
+     - the loop bench's ramp run (``Loop.ramp`` in ``benches/loop.py``, ``doc/loop_bench.rst``), after the curves
+   * - transfer
+     - ring-time shift per compare against PFD error, 18 compares from -200 to 850 ps of divider offset, at the same code
+     - the loop bench's transfer run (``Loop.transfer``), beside the ramp run
+
+The ramp and transfer runs take about 3 minutes side by side once the curves are done. The whole characterisation took 9.6 to 10.5 minutes a corner in ``signoff sim`` runs of the model bench with about 12 simulations sharing the 8 cores, and 4.6 minutes at tt alone before the two runs were added.
 
 Ring
 ~~~~

@@ -277,7 +277,7 @@ Frequency good and clock enable
 
 ``good`` is cleared at the next ``clk_ref`` edge when one of them holds, when a 16-cycle window ends with a ``div`` count outside 15 to 17, when a lock window ends bad, and while the running count of the present lock window is off by more than one from the cycles it has run, which a slip leaves behind. It is set at the end of a 16-cycle window whose ``div`` count is 15 to 17 while the integral is in its tracking gear and none of these holds. The running count keeps a slip in the pull-in after the loop is closed from raising ``good`` once and dropping it again when that lock window ends. The output is the registered flag gated by the lost-reference flag, so it falls as soon as the monitor flags a lost reference, as ``lock`` does.
 
-The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 8 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes when scaling ends, about 40 cycles after the write is taken, and ``good`` follows once the integral has reached its tracking gear. In the driver bench (``python3 tb/driver_bench.py``, RTL with the loop model) the driver saw ``good`` 1.80 to 2.46 µs after the start of its CTRL write, against 10.24 µs at the earliest for a lock after two lock windows.
+The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 6 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes when scaling ends, about 40 cycles after the write is taken, and ``good`` follows once the integral has reached its tracking gear. In the driver bench (``python3 tb/driver_bench.py``, RTL with the loop model) the driver saw ``good`` 1.80 to 2.46 µs after the start of its CTRL write, against 10.24 µs at the earliest for a lock after two lock windows.
 
 ``clk_en`` is the enable of the glitch-free clock gate on ``clk_out``. It is a flop at ``clk_ref`` that takes the same next value as the flag of ``good``, so it rises and falls at the same ``clk_ref`` edge. Its asynchronous clear is the reset and the lost-reference flag, because ``clk_ref`` stops with the reference. It is a level in the ``clk_ref`` domain, and the gate must take it through its own synchroniser at ``clk_out``.
 
@@ -331,23 +331,23 @@ The package ``integral_pkg`` (``rtl/integral_pkg.sv``) holds the integral path's
      - 11
      - 12
    * - Tracking step
+     - 24
+     - 28
      - 32
-     - 37
-     - 43
+     - 36
+     - 40
+     - 44
      - 48
-     - 53
-     - 59
-     - 64
    * - Acquisition step
+     - 12288
+     - 14336
      - 16384
-     - 18944
-     - 22016
+     - 18432
+     - 20480
+     - 22528
      - 24576
-     - 27136
-     - 30208
-     - 32768
 
-At N = 12 the tracking step is 1/64 of a code, about 1.25 kHz a cycle at 600 MHz. The acquisition step is 8 codes a cycle there and 4 at N = 6. It was sized for the error of a word scaled by one current ratio after an N step, up to about 8 % of frequency after the whole temperature range (the model at every corner), or about 600 codes at N = 12, which 8 codes a cycle remove in 1.5 µs. The drift weights now keep the loaded word within 0.5 % in the model. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring.
+At N = 12 the tracking step is 3/256 of a code, 0.57 to 0.85 kHz a cycle at 600 MHz with the 48 to 72 kHz a code that the model bench's ramp runs measure over the corners. The acquisition step is 6 codes a cycle there and 3 at N = 6. It was first sized at 8 codes a cycle for the error of a word scaled by one current ratio after an N step, up to about 8 % of frequency after the whole temperature range, or about 600 codes at N = 12. The drift weights now keep the loaded word within 0.5 % in the model, 40 to 60 codes, which 6 codes a cycle remove within 10 cycles. The tracking step was 64 at N = 12 (5.33 N) until the model bench measured the proportional path's per-compare transfer itself (design review RV-10, RV-11). With that transfer, the loop's near-lock gain, the model bench peaked at up to 2.25 dB at ff (N = 7, 0.6 MHz), and its corner job alone on the same parameter file with another noise seed (the job of ``python3 benches/prop_sweep.py PARAMS --settings 3 --every-ratio --seed 2``) at 2.20 dB, over the specification's 2 dB, where the N = 6 to 12 spread of 1.25 to 2.25 dB at one corner is mostly the noise of a single run's estimate. The integral sets that peaking: at 4 N (3/4 of the old steps) the corner job on the model bench's parameter files of each corner, seeds 1 and 2 at ff and seed 1 at tt and ss, gave 1.07 to 1.63 dB and 0.93 to 1.56 dB at ff, 0.86 to 1.45 dB at ss and 0.84 to 1.36 dB at tt, with the bandwidth 3 to 6 % lower (1.48 to 1.65 MHz). Raising ``prop_sel`` to 4 instead gave 1.09 to 1.55 dB at ff, but it raises the charge at zero error with the proportional current, which the detector bench holds to 10 fC and which stood at 9.71 fC. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring at every N.
 
 The integral starts in the acquisition gear after reset, after every ratio change (also while lock is flagged) and whenever the PFD is disabled or the ring is held. It changes to the tracking gear on the sixth reversal of the synchronised decision, and a run of more than 32 equal decisions clears the count. At the change the accumulator takes the midpoint of its values at the last two reversals. The integral holds while ``pfd_en`` is low or ``hold`` is high. A recentring offset moves the stored midpoint with the accumulator.
 

@@ -1,7 +1,7 @@
 Fostile datasheet
 =================
 
-Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference by N = 6 to 12, so it delivers 300 to 600 MHz in 50 MHz steps, from 1.2 V ±5 % at -40 to 125 °C. A NAND tristate PFD drives a current-steering proportional path that injects charge into the supply node of a three-stage FF-CC ring. A bang-bang detector feeds a digital integral path that sets the segmented PMOS current DAC feeding the same node. The proportional current is a fraction α of the DAC current, so the bandwidth stays within 1.44 to 1.84 MHz at every N and corner (model, in the run named under Results). The controller runs at the reference clock. It searches a band and fine word for every N at start-up, keeps the fine word centred as temperature drifts, scales the word at an N step and flags lock, loss of lock, a lost reference and a failed calibration.
+Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference by N = 6 to 12, so it delivers 300 to 600 MHz in 50 MHz steps, from 1.2 V ±5 % at -40 to 125 °C. A NAND tristate PFD drives a current-steering proportional path that injects charge into the supply node of a three-stage FF-CC ring. A bang-bang detector feeds a digital integral path that sets the segmented PMOS current DAC feeding the same node. The proportional current is a fraction α of the DAC current, so the bandwidth stays within 1.48 to 1.63 MHz at every N and corner (model, in the run named under Results). The controller runs at the reference clock. It searches a band and fine word for every N at start-up, keeps the fine word centred as temperature drifts, scales the word at an N step and flags lock, loss of lock, a lost reference and a failed calibration.
 
 Operating conditions
 --------------------
@@ -155,7 +155,7 @@ Modes
 Loop bandwidth by prop_sel
 --------------------------
 
-CTRL accepts ``prop_sel`` 3 to 7 and refuses 0 to 2, which miss the bandwidth or peaking row at some corner. The figures come from the model (``make prop-sweep``, ``benches/prop_sweep.py`` at commit 283188e, the corner job at N = 6 and 12 on the parameter files of that commit's model bench runs, DAC of 1.5 µm cells), each cell giving N = 6 and then N = 12. They were not made again on the DAC of 1.8 µm cells, whose model bench runs at ``prop_sel`` 3 gave 1.487 to 1.960 MHz and at most 1.593 dB at N = 6 to 12.
+CTRL accepts ``prop_sel`` 3 to 7 and refuses 0 to 2, which miss the bandwidth or peaking row at some corner. The figures come from the model (``make prop-sweep``, ``benches/prop_sweep.py`` at commit 283188e, the corner job at N = 6 and 12 on the parameter files of that commit's model bench runs, DAC of 1.5 µm cells), each cell giving N = 6 and then N = 12. They were made with the static proportional gain and the integral's earlier tracking step (5.33 N, ``doc/controller.rst``) and were not made again on the DAC of 1.8 µm cells, the measured per-compare transfer or the present tracking step of 4 N (``signoff/pending``, ``prop_sel_sweep``); the loop's figures at the reset value are the model bench rows under Results.
 
 .. list-table::
    :header-rows: 1

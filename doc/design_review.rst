@@ -71,7 +71,7 @@ These cases were found by reading the plan after the first design had started. T
      - One scale factor assumes a fixed current ratio between 300 and 600 MHz. If κ falls from 0.80 to 0.75 between band search and an N step, the loaded current is 5.6 % low and the word 25 MHz off.
      - high
      - Every N step enters the acquisition gear, even while lock is flagged, with a step that removes the worst scaling error within 2.5 µs.
-     - The gear re-entry is in ``rtl/``. The acquisition step of ``fostile_logic`` is 8 codes a cycle at N = 12, sized in the model for a scaled word up to 8 % off after the whole temperature range (``doc/attempts.rst``). Model bench ``model.nstep_phase_error_ns`` at every corner and the logic bench's ``n_steps`` case.
+     - The gear re-entry is in ``rtl/``. The acquisition step of ``fostile_logic`` was sized at 8 codes a cycle at N = 12 in the model for a scaled word up to 8 % off after the whole temperature range (``doc/attempts.rst``); with the drift weights keeping the loaded word within 0.5 %, it is now 6 codes a cycle, 512 times the tracking step (``doc/controller.rst``). Model bench ``model.nstep_phase_error_ns`` at every corner and the logic bench's ``n_steps`` case.
    * - R2-2
      - A search rerun for one N after loss of lock stores a word at a new temperature, so the scale factor for every other N reads 1 and a word from the other temperature end is loaded 37 % off.
      - high
@@ -215,3 +215,58 @@ Once every part of the specification was built, the design was read again as a w
      - medium
      - Rows of the project's own on both figures, so that the bench runs at every corner.
      - Not built: ``divider_rows``.
+
+Review of the trusted loop
+--------------------------
+
+Once every row of the specification was met in a clean-clone run, the design was read again: the PFD, proportional path, DAC and clock gate netlists, the loop bench and its replay, the model's plant and integral path, the controller's sequencer and integral path, the datasheet and the pending list. The model's jitter transfer was also run on the loop bench's parameter files of that run at each corner, with the measured transfer as it was, with its zero-error shift taken out, and without it. The findings are below. Where the part that covers a finding is not built yet, its ``signoff/pending`` row is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-10
+     - The transfer table's ring-time shift at zero PFD error (+4.24 ps at tt, +1.32 ps at ss, +7.67 ps at ff) is the net charge of the minimum UP and DN pulses, delivered after both edges have arrived, but the plant applied the whole table through the UP pulse's width solver, so every divider edge less than shift(0) late was pulled onto the reference. At ff that capture region of 7.7 ps, twice the 3.5 ps detector noise, flattened the jitter transfer to -0.8 to -4.9 dB at every tone and gave 2.739 MHz. With the shift taken out the loop bench's parameter files gave 1.626, 1.533 and 1.801 MHz and about 1 dB of peaking.
+     - high
+     - The zero-error part of the measured shift moves the cycle after the compare, and only the error-dependent part goes through the width solver; a table with a known offset gives a small-signal gain equal to its slope.
+     - ``Transfer.zero`` and ``Plant.pending`` in ``model/plant.py``. ``tests/test_model_transfer.py``: the UP and DN recursions with offsets of -6, 0 and +8 ps, the small-signal gain equal to the table's slope at offsets of ±7.7 ps, and the width solver leaving the offset to the next cycle. Model bench rows ``bandwidth``, ``peaking`` and ``bandwidth_typical`` at every corner and N, now on the transfer that the model bench measures itself: 1.48 to 1.63 MHz and at most 1.63 dB over the corners with the integral's tracking step of 4 N (``doc/model.rst``, ``signoff sim`` runs of the model bench at each corner; the clean-clone figures are in README). With the measured transfer the former step of 5.33 N peaked 2.25 dB at ff, so the step was lowered (``doc/controller.rst``).
+   * - RV-11
+     - ``model_agreement`` compared the transistor run with the model on the loop bench's parameters (measured transfer, ramped Hz per code, drift after ``hold`` release), while the model bench, which signs bandwidth, peaking, the N step, the temperature ramp and the jitter, took the static UP and DN gain, the static Hz per code and no drift. The 5000 ppm step gives 400 to 550 ps of error, where only the transfer's far slope acts, so the near-lock slope that sets bandwidth and peaking was never compared.
+     - high
+     - One characterisation for both benches at the N = 6 and N = 12 codes of the corner, with the drift, the agreement judged on that same parameter set, and a small reference phase step, whose response stays within about 100 ps, compared by a row of the project's own.
+     - The model bench's ``measure_all`` runs the loop bench's ramp and transfer decks itself at the code nearest 600 MHz (``doc/characterisation.rst``), and its rows rest on them. Not built: the N = 6 code, the drift and the agreement on the model bench's own set (``model_same_parameters``), and the small step (``small_step_comparison``).
+   * - RV-12
+     - CTRL refuses only ``prop_sel`` below 3, on a sweep made with the DAC of 1.5 µm cells and the static gain. That sweep gave 2.721 and 2.713 MHz at setting 7 at ff (N = 6, 12); the 1.8 µm DAC raised setting 3 by about 6 % and the measured near-lock slope adds about 5 %, which puts setting 7 at ff at or over the 3 MHz bound.
+     - medium
+     - The sweep run again on the present DAC with the measured transfer at every corner and N = 6 and 12, and only the settings whose bandwidth, peaking and N-step rows hold with margin accepted, or every accepted setting held by rows.
+     - Not built: ``prop_sel_sweep``.
+   * - RV-13
+     - The DAC's ``vbp`` filter is shorted for 65 to 180 µs after power-up while band search starts after 512 reference cycles (10.2 µs). At ff, 1.26 V, 125 °C the DAC current stays 1.5 % above its final value until the bypass ends, so words stored in that time are about 1 % off in current after it, on top of the drift scaling's 0.42 %.
+     - medium
+     - Band search waits for the end of the bypass (a synchronised ready output of the DAC's timer, or a count that covers the slowest timer), and a logic bench case with the measured current step at the bypass's end holds the stored words within 0.2 %.
+     - Not built: ``bias_ready_before_search``.
+   * - RV-14
+     - Every band and fine cell's gate hangs on ``vbpf`` (150 kΩ, about 55 pF). The loop ran 0.5 % fast when every code bit stepped at once (``doc/failures.rst``), and a fixed code rises 0.11 % over 4.2 µs after ``hold`` release with ``vring`` still (``doc/loop_bench.rst``). An N step between 6 and 12 switches several band cells at once, and a kick of a few tenths of a percent would be held by the proportional path as a standing error of a few hundred picoseconds, which no model row sees.
+     - medium
+     - The code-step settling measured on transistors between the N = 6 and N = 12 words at tt and ff, 125 °C; if over 0.05 % at 1 µs, the kick kept off ``vbpf`` in the circuit; what remains added to the model.
+     - Not built: ``code_step_bias_kick``.
+   * - RV-15
+     - The loop bench's transistor run starts from the model's settled word in the tracking gear, 86 to 218 ps from lock, for about 57 cycles, so ``acquire_at_step`` and the tracking-gear lock window hold by construction, and the lock rows show the proportional path holding a preset word; the product's acquisition gear and gear change were last closed around transistors in the single closed runs of an earlier commit.
+     - medium
+     - README and the datasheet say that lock is reached in the model's settling run and held on transistors, and a single closed run on transistors from a 3 ns error through the gear change runs at each corner outside CI, compared with the settling run.
+     - Not built: ``acquisition_on_transistors``.
+   * - RV-16
+     - One slow stage more in the PFD's reset gives 208 to 382 ps of UP-DN overlap at 50 % of the swing, which ``prop_linearity`` and ``prop_zero_charge`` rest on, while the PFD's locked row holds the pulse to 300 ps at 90 % of the swing. The PFD's comment says a longer chain kept the detector bench's DC point from converging, a bench limit that set a size. Both proportional rows are read at the 600 MHz code only, while the UP to DN current ratio follows ``vring``, which is lower still at the N = 6 codes.
+     - medium
+     - Steering switches that open fully within a pulse the PFD's row allows, the reset then shortened; both proportional rows also at the N = 6 code; a bench that cannot find its DC point mended in the bench, not by sizing.
+     - Not built: ``prop_rows_at_n6`` and ``pfd_pulse_schematic``; the drawn PFD's row is ``pfd:spec:lock_pulse_extracted``.
+   * - RV-17
+     - OpenROAD's ``report_power`` on the routed controller (its SPEF, the kit's typical Liberty, ``clk_ref`` and ``div`` at 50 MHz, 5 % input activity) gives 6.6 mW with ``pclk`` stopped and 11.4 mW with ``pclk`` at 100 MHz, of which flip-flop clock pins take 2.7 to 5.3 mW and the clock tree 3.9 to 6.0 mW. The loop bench's 6.57 mW at tt has the controller in ``d_cosim``, which draws nothing, so the IP's total is about 13 to 18 mW against the specification's 14 mW. The earlier estimate of about 1 mW (RV-6) was seven to eleven times low.
+     - high
+     - Clock gating with the kit's integrated clock gate so that only the integral path, its synchroniser, the ΔΣ and the monitors clock on every reference edge; at most 900 flip-flops; the controller's power reported by the flow bench with activity from a simulation in lock, held to 1 mW by a row of the project's own and added wherever the IP's power is given.
+     - Not built: ``controller_power`` and ``controller_size``.

@@ -159,6 +159,12 @@ Detector noise in the jitter transfer
 Model bench on a loop that loses lock
    With the proportional current halved by the planted fault ``prop_replica_half``, the loop lost lock near 125 °C in the temperature ramp and the controller reran its search. The ramp job then asked for the next N step at once, the controller did not take it within 400 cycles while it searched, and the job raised, so the bench stopped without printing the bandwidth that the fault moves. The job now waits for a search to end, up to 400,000 cycles, and asks for the step again if a search starts before the step is taken, at most three times, as a driver does. A search that runs longer, or a step still not taken, fails the bench.
 
+Transfer's zero-error shift on the compare's own edge
+   The plant applied the whole measured transfer through the UP pulse's width solver, so the shift at zero PFD error, the net charge of the minimum UP and DN pulses that flows after both edges have arrived, pulled every divider edge less than that shift late onto the reference. At ff (7.7 ps, twice the detector noise) the jitter transfer lost its shape and the corner job on the loop bench's parameters gave 2.739 MHz. The zero-error shift now moves the cycle after the compare, and only the error-dependent part goes through the width solver (design review RV-10).
+
+Peaking over 2 dB with the measured transfer
+   Once the model bench measured the per-compare transfer itself, its loop gain near lock rose about 5 % and the ff corner peaked 2.25 dB at N = 7 (2.20 dB with another noise seed), over the 2 dB row; the single run's estimate scatters by about ±0.5 dB from N to N, and the integral's tracking step of 5.33 N left too little margin for it. The step is now 4 N, which gave at most 1.63 dB over the corners with the bandwidth 3 to 6 % lower. ``prop_sel`` 4 also lowered the peaking, but it raises the zero-error charge with the proportional current, and that stood at 9.71 of its 10 fC (``doc/controller.rst``).
+
 Jitter estimate
 ---------------
 

@@ -19,7 +19,7 @@ The loop bench (``benches/loop.py``) closes the loop at N = 12 at one corner per
      - in lock: the settled word and fraction as the controller's reset state, its tracking gear, the reference aimed at the predicted divider edge
      - lock held over 20 cycles at 600 MHz (the divider's count), static phase error, spur, power, and the response to a 5000 ppm reference step, which the loop model replays
 
-The controller is ``fostile_ctrl``, whose integral path takes the product's parameters from ``integral_pkg`` (``doc/controller.rst``), so it acquires at 8 codes a cycle as ``fostile_logic`` does. Every figure the bench prints names its run: ``settling_*`` come from the settling run on the model, ``settle_factor``, ``ramp_*``, ``transfer_*`` and ``ki_ip_*`` from block runs on transistors, ``step_error_pct`` and ``replay_*`` from the model's replay of the transistor run, and the rest from the transistor run.
+The controller is ``fostile_ctrl``, whose integral path takes the product's parameters from ``integral_pkg`` (``doc/controller.rst``), so it acquires at 6 codes a cycle at N = 12 as ``fostile_logic`` does. Every figure the bench prints names its run: ``settling_*`` come from the settling run on the model, ``settle_factor``, ``ramp_*``, ``transfer_*`` and ``ki_ip_*`` from block runs on transistors, ``step_error_pct`` and ``replay_*`` from the model's replay of the transistor run, and the rest from the transistor run.
 
 Tuning runs
 -----------
@@ -165,7 +165,7 @@ The model's parameters come from the tuning runs: the ring's current, voltage an
 Results of the two runs
 -----------------------
 
-The figures below come from ``signoff sim signoff/fostile.toml loop --corner NAME`` on the circuits and controller of commit 8f32df2 with the two-run bench as committed after it: the typical corner alone on the 8-core machine, then the slow and fast corners side by side (``--out build/sim-loop-NAME``), with the test suite running beside them at a lower priority for their first 12 minutes. The transistor figures come from the extracted ring core with every other block schematic, the settling figures and ``step_error_pct`` from the loop model with the parameters that each run measured.
+The figures below come from ``signoff sim signoff/fostile.toml loop --corner NAME`` at each corner, one run folder a corner, on the circuits of commit 8f32df2 with the integral's tracking step of 4 N (``doc/controller.rst``) and the model's plant applying the transfer's zero-error shift to the next cycle (design review RV-10): the three corners side by side, with the model bench at ff (three simulations) and the test suite beside them, about 12 simulations on the 8 cores, so the minutes are longer than alone. The transistor figures come from the extracted ring core with every other block schematic, the settling figures and ``step_error_pct`` from the loop model with the parameters that each run measured.
 
 .. list-table::
    :header-rows: 1
@@ -197,24 +197,24 @@ The figures below come from ``signoff sim signoff/fostile.toml loop --corner NAM
      - 1.000166
    * - gear change, cycles after the first compare
      - settling (model)
-     - 80
-     - 85
-     - 74
+     - 79
+     - 82
+     - 77
    * - locked, static and largest phase error of the lock window
      - settling (model)
-     - 1, 40.59 ps, 41.90 ps
-     - 1, 14.86 ps, 16.60 ps
-     - 1, 46.70 ps, 48.62 ps
+     - 1, 17.04 ps, 18.58 ps
+     - 1, 15.38 ps, 16.89 ps
+     - 1, 18.81 ps, 20.62 ps
    * - settled word and fraction (the transistor run's start)
      - settling (model)
-     - 530 + 2880/4096
-     - 830 + 0/4096
-     - 824 + 2624/4096
+     - 528 + 448/4096
+     - 830 + 496/4096
+     - 822 + 352/4096
    * - initial phase error
      - transistor
-     - -0.170 ns
+     - -0.160 ns
      - -0.086 ns
-     - -0.218 ns
+     - -0.206 ns
    * - locked, acquire_at_step
      - transistor
      - 1, 0
@@ -222,50 +222,50 @@ The figures below come from ``signoff sim signoff/fostile.toml loop --corner NAM
      - 1, 0
    * - static and largest phase error of the lock window
      - transistor
-     - 27.66 ps, 32.53 ps
-     - 10.60 ps, 15.82 ps
-     - 18.93 ps, 32.44 ps
+     - 7.20 ps, 12.26 ps
+     - 12.13 ps, 16.28 ps
+     - 6.92 ps, 9.32 ps
    * - output frequency over the lock window
      - transistor
-     - 599.9994 MHz
-     - 600.0168 MHz
-     - 599.9853 MHz
+     - 600.0018 MHz
+     - 600.0150 MHz
+     - 599.9920 MHz
    * - spur of the run, from mismatch
      - transistor, detector samples
-     - -51.25 dBc, -54.72 dBc
-     - -56.76 dBc, -53.19 dBc
-     - -58.48 dBc, -57.57 dBc
+     - -77.57 dBc, -54.72 dBc
+     - -55.94 dBc, -53.19 dBc
+     - -46.10 dBc, -57.57 dBc
    * - power
      - transistor
-     - 6.574 mW
+     - 6.575 mW
      - 6.122 mW
-     - 7.448 mW
+     - 7.450 mW
    * - UP-DN overlap
      - transistor
-     - 278.6 ps
-     - 385.3 ps
-     - 205.3 ps
+     - 285.6 ps
+     - 385.7 ps
+     - 205.7 ps
    * - step peak, transistors and model
      - transistor, replay
-     - 542.8 ps, 551.2 ps
-     - 590.8 ps, 606.1 ps
-     - 519.2 ps, 529.8 ps
+     - 545.3 ps, 557.9 ps
+     - 592.6 ps, 606.9 ps
+     - 523.9 ps, 537.4 ps
    * - ``step_error_pct``
      - replay (model)
-     - 6.41 %
-     - 4.75 %
-     - 6.83 %
+     - 5.81 %
+     - 4.92 %
+     - 6.08 %
    * - minutes: tuning; ramp, transfer and drift side by side; transistor run; whole (wall)
      - all
-     - 1.20; 2.00, 2.20, 5.42; 13.69; 20.31
-     - 1.63; 2.11, 2.36, 5.79; 12.67; 20.09
-     - 2.30; 2.38, 2.80, 6.25; 16.15; 24.70
+     - 1.91; 4.98, 5.19, 9.37; 20.42; 31.70
+     - 2.30; 4.80, 5.00, 9.67; 18.31; 30.29
+     - 3.34; 4.70, 5.28, 10.00; 22.29; 35.63
 
-Every corner meets every loop row, and the whole bench takes 20.1 to 24.7 minutes a corner on this machine, against 60.1 at tt for the single closed run. The transistor run starts 86 to 218 ps from lock, with the reference source's crossing aimed at the predicted divider edge. At tt the proportional path took the error from -167 ps at the first compare to within 10 ps of the lock window's mean (-27.7 ps) in 11 cycles; the other corners' histories were not read. The output frequency over the lock window is 600 MHz within 0.003 %, so the divider counts 12. After the step the reference runs 5000 ppm fast, which left alone would move the divider edge 100 ps later every cycle, 2.5 ns over the 25 cycles; the transistor loop holds it at 519 to 591 ps, and the model's replay of the same run follows it within 4.75 to 6.83 % of the peak, so the correction has the right sign and size. The settling run's static phase error (15 to 47 ps) differs from the transistor run's (11 to 28 ps) because the model takes the detectors' offset as zero there; lock and the settled word do not rest on it.
+Every corner meets every loop row. The transistor run starts 86 to 206 ps from lock, with the reference source's crossing aimed at the predicted divider edge. The output frequency over the lock window is 600 MHz within 0.003 %, so the divider counts 12. After the step the reference runs 5000 ppm fast, which left alone would move the divider edge 100 ps later every cycle, 2.5 ns over the 25 cycles; the transistor loop holds it at 524 to 593 ps, and the model's replay of the same run follows it within 4.92 to 6.08 % of the peak. The run's spur at ff, -46.1 dBc, is the limit cycle of the tracking gear within the lock window (the two mismatch samples give -57.6 and -53.2 dBc at ff and ss). With the smaller tracking step the settling run's static phase error fell from 15 to 47 ps to 15 to 19 ps and the transistor run's from 11 to 28 ps to 7 to 12 ps; the settling run's figure still differs from the transistor run's because the model takes the detectors' offset as zero there. The earlier runs of this bench, on commit 8f32df2 with the tracking step of 5.33 N and the zero-error shift applied to the compare's own edge, gave gear changes at 80, 85 and 74 cycles, static phase errors of 27.7, 10.6 and 18.9 ps on transistors and ``step_error_pct`` of 6.41, 4.75 and 6.83 %, and took 20.1 to 24.7 minutes a corner with the typical corner alone.
 
-The clean-clone ``.ci/run`` of commit b19ded5, which holds this bench, printed the same figures at every corner to the printed digit, with the bench taking 24.13 (tt), 23.02 (ss) and 27.48 (ff) minutes beside the other benches, of which the transistor run took 16.59, 15.28 and 18.66.
+The clean-clone ``.ci/run`` of commit b19ded5, which held this bench with the earlier tracking step, printed that earlier run's figures at every corner to the printed digit, with the bench taking 24.13 (tt), 23.02 (ss) and 27.48 (ff) minutes beside the other benches, of which the transistor run took 16.59, 15.28 and 18.66.
 
-The loop rows compare with the single closed run of the clean-clone CI of commit 86a9b54 (below): static phase error 23.5, 67.9 and 38.2 ps there, 27.7, 10.6 and 18.9 ps here; spur -52.4, -41.6 and -55.8 dBc there, -51.3, -53.2 and -57.6 dBc here; ``step_error_pct`` 6.44, 5.06 and 7.77 % there, 6.41, 4.75 and 6.83 % here; power at tt 6.58 mW there and 6.57 mW here. The single run read its window about 100 cycles after the gear change, while the integral still wandered (section "Results of the single closed run"), so the two do not read the same state.
+The loop rows compare with the single closed run of the clean-clone CI of commit 86a9b54 (below): static phase error 23.5, 67.9 and 38.2 ps there, 7.2, 12.1 and 6.9 ps here; spur -52.4, -41.6 and -55.8 dBc there, -54.7, -53.2 and -46.1 dBc here; ``step_error_pct`` 6.44, 5.06 and 7.77 % there, 5.81, 4.92 and 6.08 % here; power at tt 6.58 mW there and 6.58 mW here. The single run read its window about 100 cycles after the gear change, while the integral still wandered (section "Results of the single closed run"), so the two do not read the same state.
 
 Results of the single closed run
 --------------------------------
@@ -682,6 +682,8 @@ Attempt 7 scales every ring frequency of the model by the settling run's frequen
 With the settling the model agrees within 6.89 to 8.52 % at every corner, and within 11.29 % with the transfer 5 % lower or higher, so it meets the specification's 20 % with more than 8 points of margin against a 5 % error in the measured gain. Without the measured transfer it still misses (26.22 to 41.74 %). The loop bench with its own settling run was then run once more at the typical corner (``signoff sim signoff/fostile.toml loop --corner tt_1v20_27c --out build/sim-loop-tt2``). It printed the same transistor figures, ``settle_factor`` = 1.000932 and ``step_error_pct`` = 6.89 % (model peak 422.4 ps), and took 11.23 minutes, with the settling run's 4.50 minutes beside the closed run's 9.68. The slow corner was run the same way (``--out build/sim-loop-ss2``) and printed ``settle_factor`` = 1.001152 and ``step_error_pct`` = 7.88 % (model peak 387.6 ps) in 10.59 minutes, with the settling run's 4.30 beside the closed run's 9.09. The fast corner was run the same way (``--out build/sim-loop-ff2``) and printed ``settle_factor`` = 1.000758 and ``step_error_pct`` = 8.52 % (model peak 403.2 ps) in 12.74 minutes, with the settling run's 7.01 beside the closed run's 10.96. Each bench figure equals the one that ``benches/replay.py --settle`` gave on the earlier run of its corner.
 
 Attempts 4 to 7 ran on the proportional path before its minimum pulse was lengthened. On the linear path the bench as it stands, attempt 7, printed 6.16 % (tt), 5.52 % (ss) and 8.11 % (ff) (section "Results with the linear proportional path" above). With the measured gain scaled by 0.95 and 1.05 (``make replay`` with ``--gain`` on those run folders, which keeps each run's own settling factor) the figure is 6.06 and 8.00 % (tt), 5.44 and 7.12 % (ss) and 6.52 and 9.64 % (ff), so the row holds with more than 10 points of margin against a 5 % error in the measured gain.
+
+Attempt 8 applies the transfer's zero-error shift to the cycle after the compare, not to the compare's own divider edge (design review RV-10), with the integral's tracking step of 4 N. It printed 5.81 % (tt), 4.92 % (ss) and 6.08 % (ff) in the runs of the first table above. With the measured transfer scaled by 0.95 and 1.05 (``python3 benches/replay.py FOLDERS --gain 0.95``, and 1.05, on those run folders) the figure is 7.70 and 7.30 % (tt), 7.39 and 6.78 % (ss) and 8.11 and 7.69 % (ff), so the row holds with more than 11 points of margin against a 5 % error in the measured gain. The same runs' replay at the zero-error shift's former place was not made.
 
 The three attempts that came before were made with the transistor loop in its acquisition gear at the step.
 

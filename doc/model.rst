@@ -43,11 +43,11 @@ One JSON file a corner holds the block parameters in SI units. ``model.params.lo
    * - fine_ramp (optional)
      - ``hz_per_code`` of a fine word stepped up one code a reference period, measured over the codes ``code_from`` to ``code_to`` at ``band``
    * - transfer (optional)
-     - ``error`` (PFD error, divider minus reference, rising) and ``shift`` (divider-edge shift that one compare gives, positive when the ring gains), both in seconds
+     - ``error`` (PFD error, divider minus reference, rising) and ``shift`` (divider-edge shift that one compare gives, positive when the ring gains), both in seconds, and ``prop_sel``, the setting they were measured at; at another setting the shift is scaled by the ratio of the two α
    * - ring_settle_factor (optional)
      - the factor, 0.9 to 1.1, by which the ring curves' frequencies were scaled for the ring's settling at a fixed code; a record, the curves hold it already
 
-The optional fields come from the loop bench alone (``doc/loop_bench.rst``), and the model bench's parameters carry none of them. With ``fine_ramp`` the DAC's fine LSB is scaled so that the model's frequency rises by ``hz_per_code`` a code over the measured span, with the current at the middle of the span kept. With ``transfer`` the proportional path no longer changes the ring's rate while a pulse is on. A DN compare of error e instead takes shift(e) of ring time from the next cycle at the reference edge, and an UP compare ends at the divider edge that its own charge brings forward, at the width w with w + shift(w) equal to the error it would have had. The table is interpolated linearly and extended along its end segments.
+The model bench's characterisation (``measure_all``) measures ``fine_ramp`` and ``transfer`` itself, with the loop bench's own ramp and transfer decks on the corner's netlists, at the band and fine code that its ring and DAC curves put nearest 600 MHz at the corner's own temperature; ``ring_settle_factor`` comes from the loop bench alone. With ``fine_ramp`` the DAC's fine LSB is scaled by the measured Hz per code over the model's static Hz per code across the measured span, taken at the parameters' own temperature, with the current at the middle of the span kept; the same ratio is applied at every other temperature. With ``transfer`` the proportional path no longer changes the ring's rate while a pulse is on. A DN compare of error e instead takes shift(e) of ring time from the next cycle at the reference edge. An UP compare ends at the divider edge that the error-dependent part of its charge brings forward, at the width w with w + shift(w) - shift(0) equal to the error it would have had, and shift(0), the net charge of the minimum UP and DN pulses, which flows after both edges have arrived, moves the cycle after that edge (design review RV-10). The table is interpolated linearly and extended along its end segments.
 
 Harness
 -------
@@ -416,7 +416,7 @@ Comparison with transistors
 
 With a late divider the UP pulse speeds the ring until the divider edge, so e[k+1] = (e[k] + r) / (1 + δ) with δ = (1 + α)^κ - 1 and r the period change. With an early one the DN pulse slows it after the edge, so e[k+1] = (1 - δ') e[k] + r with δ' = 1 - (1 - α)^κ. Both gains are near α · κ, and the tests hold the model to these recursions on a ring with an exact power law.
 
-The model bench's parameters come from ``measure_all`` and carry neither ``fine_ramp``, ``transfer`` nor ``ring_settle_factor``, so its plant takes the proportional gain from the static UP and DN steps of ``prop``. Once the PFD's minimum pulse was lengthened, the charge per compare is within 15 % of a straight line through zero (``doc/prop.rst``), and the loop bench's model agrees with the transistors within 5.5 to 8.1 % at every corner (``doc/loop_bench.rst``). In the clean-clone ``.ci/run`` of commit f6f87a2 the model bench gave a bandwidth of 1.494 to 1.621 MHz (tt), 1.440 to 1.671 MHz (ss) and 1.639 to 1.838 MHz (ff), against 1.502 to 1.847 MHz over the three corners in the run of commit 813ed2a, the worst peaking rose from 1.59 dB (tt) to 1.82 dB (ss), and the largest phase error 3 µs after an N step from 0.430 to 0.448 ns (ff). The jitter transfer that the estimate fits moved with the same sweep, and the proportional path's own jitter line rose from 0.16 to 0.20 ps to 0.26 to 0.32 ps. As a check outside CI, the model bench's corner job was run on each loop bench parameter file of the runs in ``doc/loop_bench.rst`` ("Results with the linear proportional path"), which carry the measured transfer, the ramped Hz per code and the settling factor (``python3 benches/model.py --params .../model_params.json --only corner``). Those files hold curves measured near 600 MHz only, so only the N = 12 figures compare. At N = 12 it gave 1.553 MHz and 0.96 dB (tt) and 1.401 MHz and 1.26 dB (ss), against 1.494 MHz and 0.75 dB and 1.440 MHz and 1.13 dB from the model bench in the clean-clone run, but 2.739 MHz and 0.69 dB (ff) against 1.639 MHz and 1.09 dB. The cause of the difference at ff was not found. The model bench's characterisation does not measure the transfer, so this stays listed in ``signoff/pending`` (``model_transfer_characterisation``).
+The model bench's parameters now carry ``fine_ramp`` and ``transfer`` from its own characterisation, so its plant takes the proportional path's gain per compare as the transistors give it, near lock and far from it, and the Hz per code of a moving fine word. Until then they carried neither, and the plant took the proportional gain from the static UP and DN steps of ``prop`` and the static Hz per code. In the clean-clone ``.ci/run`` of commit 07f84ea (static gain, integral tracking step 5.33 N) the model bench's worst figures were a bandwidth of 1.487 MHz (ss), 1.52 MHz at tt, 1.593 dB of peaking (ff), 0.0617 ns of N-step error (ff), 3.54 % of short period (ff) and 4.138 ps of jitter (ss). With the measured transfer and the same integral (``signoff sim signoff/fostile.toml model --corner NAME``, one run folder a corner, before the tracking step changed) it gave 1.576 to 1.689 MHz and up to 1.41 dB (tt), 1.495 to 1.565 MHz and up to 1.76 dB (ss) and 1.579 to 1.720 MHz and up to 2.25 dB (ff, N = 7), which misses the 2 dB row; the near-lock slope raised the bandwidth by about 4 to 5 % and the peaking with it. The integral's tracking step was then lowered to 4 N (``doc/controller.rst``), and the same runs gave 1.565 to 1.627 MHz and 0.85 to 1.36 dB (tt), 1.481 to 1.539 MHz and 0.86 to 1.45 dB (ss) and 1.502 to 1.628 MHz and 1.07 to 1.63 dB (ff), N-step errors of at most 0.016, 0.025 and 0.025 ns, shortest periods of at most 2.19, 1.99 and 2.82 %, jitter of 3.59, 4.14 and 3.89 ps, and no loss-of-lock flag in the temperature ramps. The jitter transfer that the estimate fits moved with them (fitted bandwidth 1.62 MHz at tt and 1.55 MHz at ff). The model bench's corner job on the loop bench's parameter files had given 2.739 MHz at N = 12 at ff, against 1.639 MHz from the model bench; the cause was the plant's handling of the transfer's zero-error shift (design review RV-10), which pulled every divider edge less than that shift late onto the reference and flattened the jitter transfer. The model bench still measures the transfer at the code nearest 600 MHz only, and no drift after ``hold`` release, and ``model_agreement`` is judged on the loop bench's own runs (``signoff/pending``, ``model_same_parameters``).
 
 Limits of the model
 -------------------

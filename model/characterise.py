@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # model/ holds modules named like the benches' own, so the benches' folder goes first
 sys.path.insert(0, str(ROOT / "benches"))
 import detector  # noqa: E402
+import loop  # noqa: E402
 import ring  # noqa: E402
 import sim  # noqa: E402
 
@@ -590,6 +591,26 @@ def detector_offsets(corner, folder, seeds, workers=1):
         return list(pool.map(sample, seeds))
 
 
+# proportional transfer and ramped word, at the code nearest the top of the range
+
+F_LOOP = 600e6
+
+
+def loop_code(params, frequency=F_LOOP):
+    """Band and fine word nearest frequency at the parameters' own temperature, from their curves."""
+    from model.plant import Oscillator
+
+    return Oscillator(params).code_for(frequency)
+
+
+def loop_figures(corner, folder, band, fine, pool):
+    """The ramp run's Hz per code and the transfer run's shift per compare, side by side."""
+    runs = loop.Loop(corner, folder)
+    ramping = pool.submit(runs.ramp, band, fine)
+    comparing = pool.submit(runs.transfer, band, fine)
+    return {"fine_ramp": ramping.result(), "transfer": comparing.result()}
+
+
 # all blocks
 
 def measure_all(corner, folder, workers=1):
@@ -597,7 +618,8 @@ def measure_all(corner, folder, workers=1):
 
     The hottest ring curve runs first, where a code runs fastest, so that a finer time
     step found there serves the cooler curves, which then run side by side; the detector
-    runs beside them.
+    runs beside them. The ramp and transfer runs follow at the code that the curves put
+    nearest 600 MHz.
     """
     if int(workers) < 1:
         raise ValueError("need at least one worker, got %r" % (workers,))
@@ -618,13 +640,15 @@ def measure_all(corner, folder, workers=1):
         dacs = [dac for _, dac, _ in results]
         own = [c for c in rings if c["temp"] == float(corner.temp)][0]
         alpha, _ = prop_alpha(corner, folder / "prop", middle_vring(own))
-        figures = detecting.result()
-    return {"corner": corner.name, "process": corner.process, "vdd": float(corner.vdd),
-            "temp": float(corner.temp),
-            "ring": {"curves": rings},
-            "dac": {"curves": dacs},
-            "prop": {"alpha": alpha},
-            "detector": figures}
+        params = {"corner": corner.name, "process": corner.process, "vdd": float(corner.vdd),
+                  "temp": float(corner.temp),
+                  "ring": {"curves": rings},
+                  "dac": {"curves": dacs},
+                  "prop": {"alpha": alpha}}
+        band, fine = loop_code(params)
+        params.update(loop_figures(corner, folder / "loop", band, fine, pool))
+        params["detector"] = detecting.result()
+    return params
 
 
 def kappa(curve, current):

@@ -115,7 +115,8 @@ def _fine_ramp(ramp):
 
 
 def _transfer(transfer):
-    """Divider-edge shift per compare (s) against PFD error (s), errors rising."""
+    """Divider-edge shift per compare (s) against PFD error (s), errors rising, and the
+    prop_sel it was measured at."""
     columns = {}
     for key in ("error", "shift"):
         column = _field(transfer, key, "transfer")
@@ -131,6 +132,10 @@ def _transfer(transfer):
         raise ParamsError("transfer.error must rise")
     if not (error[0] < 0 < error[-1] and shift[0] < 0 < shift[-1]):
         raise ParamsError("transfer must span both signs of error, a late divider gaining phase")
+    setting = _field(transfer, "prop_sel", "transfer")
+    if isinstance(setting, bool) or not isinstance(setting, int) or not 0 <= setting < PROP_SELECTS:
+        raise ParamsError("transfer.prop_sel must be the setting it was measured at, 0 to %d"
+                          % (PROP_SELECTS - 1))
 
 
 def validate(params):

@@ -12,19 +12,19 @@ UP, IDLE, DOWN = 1, 0, -1
 TEMP_QUANTUM = 0.002
 
 
-def ramped_lsb(dac, ring, ramp):
-    """The DAC with its fine LSB scaled so that the span of the ramp run gives its Hz per code.
-
-    The current at the middle of the span is kept, so the frequency there does not move.
-    """
+def ramp_scale(dac, ring, ramp):
+    """Hz per code of the ramp run over the model's static Hz per code across the same span."""
     band, start, stop = ramp["band"], ramp["code_from"], ramp["code_to"]
     low = operating_point(dac, ring, band, start)[2]
     high = operating_point(dac, ring, band, stop)[2]
     static = (high - low) / (stop - start)
     if not static > 0:
         raise ValueError("the model's frequency does not rise over codes %d to %d" % (start, stop))
-    scale = float(ramp["hz_per_code"]) / static
-    middle = 0.5 * (start + stop)
+    return float(ramp["hz_per_code"]) / static
+
+
+def scaled_lsb(dac, scale, middle):
+    """The DAC with its fine LSB scaled, the current at fine code middle kept."""
     lsb = dac.i_lsb * scale
     return DacPoint(dac.i_base + middle * (dac.i_lsb - lsb), dac.i_band, lsb, dac.gout, dac.v_at)
 
@@ -38,6 +38,13 @@ class Oscillator:
         self.alpha = [float(a) for a in params["prop"]["alpha"]]
         self.ramp = params.get("fine_ramp")
         self.temp = None
+        self.scale = None
+        if self.ramp is not None:
+            # the ramp run was made at the parameters' own temperature, and its ratio to the
+            # static curves is kept at every other
+            own = float(params["temp"])
+            self.scale = ramp_scale(self.dac.at(own), self.ring.at(own), self.ramp)
+            self.middle = 0.5 * (self.ramp["code_from"] + self.ramp["code_to"])
         self.set_temp(params["temp"] if temp is None else temp)
 
     def set_temp(self, temp):
@@ -48,8 +55,8 @@ class Oscillator:
         self.ring_at = self.ring.at(temp)
         self.dac_at = self.dac.at(temp)
         self._rates = {}
-        if self.ramp is not None:
-            self.dac_at = ramped_lsb(self.dac_at, self.ring_at, self.ramp)
+        if self.scale is not None:
+            self.dac_at = scaled_lsb(self.dac_at, self.scale, self.middle)
 
     def operating_point(self, band, fine):
         return operating_point(self.dac_at, self.ring_at, band, fine)
@@ -92,11 +99,18 @@ class Oscillator:
 
 class Transfer:
     """Measured divider-edge shift per compare against PFD error, straight between points
-    and along the end segments beyond them."""
+    and along the end segments beyond them.
 
-    def __init__(self, table):
+    The shift at zero error is the charge of the minimum UP and DN pulses, delivered after
+    both edges have arrived, so it moves the next cycle and never the compare's own divider
+    edge; only the part that grows with the error does that. At another prop_sel than the
+    table's own the shift is scaled by the ratio of the two alphas, charge being Ip times time.
+    """
+
+    def __init__(self, table, scale=1.0):
         self.error = np.asarray(table["error"], dtype=float)
-        self.shift = np.asarray(table["shift"], dtype=float)
+        self.shift = np.asarray(table["shift"], dtype=float) * scale
+        self.zero = self(0.0)
 
     def __call__(self, error):
         e, g = self.error, self.shift
@@ -107,20 +121,21 @@ class Transfer:
         return float(np.interp(error, e, g))
 
     def width(self, unperturbed):
-        """UP pulse width w with w + shift(w) = unperturbed, at least zero.
+        """UP pulse width w with w + shift(w) - shift(0) = unperturbed, at least zero.
 
         The UP pulse ends at the divider edge that its own charge brings forward.
         """
-        if unperturbed <= self(0.0):
+        if unperturbed <= 0.0:
             return 0.0
-        low, high = 0.0, max(unperturbed, 1e-12)
+        zero = self.zero
+        low, high = 0.0, unperturbed
         for _ in range(64):
-            if high + self(high) >= unperturbed:
+            if high + self(high) - zero >= unperturbed:
                 break
             high *= 2
         for _ in range(60):
             middle = 0.5 * (low + high)
-            if middle + self(middle) < unperturbed:
+            if middle + self(middle) - zero < unperturbed:
                 low = middle
             else:
                 high = middle
@@ -157,7 +172,9 @@ class Plant:
     def __init__(self, params, reference, seed=1, temp=None):
         self.oscillator = Oscillator(params, temp)
         self.detector = Detector(params["detector"])
-        self.transfer = Transfer(params["transfer"]) if "transfer" in params else None
+        self.table = params.get("transfer")
+        self.transfer = Transfer(self.table) if self.table is not None else None
+        self.transfers = {}
         self.reference = reference
         self.rng = np.random.default_rng(seed + 7919)
         self.temperature = None
@@ -174,6 +191,7 @@ class Plant:
         self.word_edge = -math.inf
         self.shortest = math.inf
         self.shortest_new = math.inf
+        self.pending = 0.0
 
     def start_in_lock(self, controls, ratio, error=0.0):
         """Place the divider so that its next edge lies error after reference edge 0."""
@@ -187,6 +205,15 @@ class Plant:
             self.remaining += ratio
         self.level = math.ceil(self.remaining) - 1
         self.ring_edge = None
+        self.pending = 0.0
+
+    def transfer_at(self, prop_sel):
+        """The measured transfer at prop_sel."""
+        if prop_sel not in self.transfers:
+            alpha = self.oscillator.alpha
+            scale = alpha[prop_sel] / alpha[self.table["prop_sel"]]
+            self.transfers[prop_sel] = Transfer(self.table, scale)
+        return self.transfers[prop_sel]
 
     def _rate(self, controls, pulse):
         if controls.hold:
@@ -266,18 +293,25 @@ class Plant:
             self._div_edge(time, index, pfd_en)
             self.remaining = float(self.ratio)
             self.level = self.ratio - 1
+            if self.pending:
+                self.remaining = max(self.remaining - rate * self.pending, 0.0)
+                self.pending = 0.0
 
     def _speed(self, controls, when):
-        """The divider edge that ends an UP pulse, moved by the measured transfer."""
+        """The divider edge that ends an UP pulse, moved by the measured transfer; the
+        zero-error shift waits for the cycle after that edge."""
         rate = self._rate(controls, IDLE)
         if rate > 0.0:
-            self.remaining = rate * self.transfer.width(self.remaining / rate)
+            transfer = self.transfer_at(controls.prop_sel)
+            self.remaining = rate * transfer.width(self.remaining / rate)
+            self.pending = transfer.zero
             self._jump(when)
 
     def _slow(self, controls, error, when):
         """The phase that a DN pulse of the measured error takes from the next cycle."""
         rate = self._rate(controls, IDLE)
-        self.remaining = max(self.remaining - rate * self.transfer(error), 0.0)
+        self.remaining = max(self.remaining - rate * self.transfer_at(controls.prop_sel)(error),
+                             0.0)
         self._jump(when)
 
     def step(self, before, after, ratio, pfd_en=True, temperature=None):

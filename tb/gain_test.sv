@@ -63,17 +63,17 @@ module gain_test;
 
   function automatic int k_track(int ratio);
     case (ratio)
-      6: return 32;
-      7: return 37;
-      8: return 43;
-      9: return 48;
-      10: return 53;
-      11: return 59;
-      default: return 64;
+      6: return 24;
+      7: return 28;
+      8: return 32;
+      9: return 36;
+      10: return 40;
+      11: return 44;
+      default: return 48;
     endcase
   endfunction
 
-  // 8 codes a cycle at N = 12
+  // 6 codes a cycle at N = 12
   function automatic longint acquisition_step(int ratio);
     return 512 * k_track(ratio);
   endfunction

@@ -50,8 +50,8 @@ def test_gain_catches_swapped_sign(tmp_path):
 
 
 def test_gain_catches_doubled_gain_at_six(tmp_path):
-    folder = patched_rtl(tmp_path, "integral_pkg.sv", "4'd6:    return 7'd32;",
-                         "4'd6:    return 7'd64;")
+    folder = patched_rtl(tmp_path, "integral_pkg.sv", "4'd6:    return 7'd24;",
+                         "4'd6:    return 7'd48;")
     assert gain_test.gain_results(folder)[1] > 0
 
 

@@ -506,6 +506,18 @@ def fake_blocks(monkeypatch, calls):
     monkeypatch.setattr(characterise, "prop_alpha", lambda corner, folder, v: ([v] * 8, None))
     monkeypatch.setattr(characterise, "detector_figures", lambda corner, folder: {"offset": 1.0})
 
+    def loop_code(params):
+        calls.append(("code", [curve["temp"] for curve in params["ring"]["curves"]],
+                      params["prop"]["alpha"][0]))
+        return 7, 500
+
+    def loop_figures(corner, folder, band, fine, pool):
+        calls.append(("loop", band, fine))
+        return {"fine_ramp": {"band": band}, "transfer": {"prop_sel": 3}}
+
+    monkeypatch.setattr(characterise, "loop_code", loop_code)
+    monkeypatch.setattr(characterise, "loop_figures", loop_figures)
+
 
 @pytest.mark.parametrize("workers", [1, 3])
 def test_measure_all_runs_the_hottest_ring_first_and_gives_its_step_to_the_rest(
@@ -523,7 +535,32 @@ def test_measure_all_runs_the_hottest_ring_first_and_gives_its_step_to_the_rest(
     assert params["detector"] == {"offset": 1.0}
 
 
+def test_measure_all_runs_the_loop_figures_at_the_code_of_its_own_curves(monkeypatch, tmp_path):
+    calls = []
+    fake_blocks(monkeypatch, calls)
+    params = characterise.measure_all(FakeCorner, tmp_path, 2)
+    names = [call[0] for call in calls]
+    assert names.index("code") > max(i for i, name in enumerate(names) if name in ("ring", "dac"))
+    assert ("code", [-40.0, 27.0, 125.0], 0.527) in calls
+    assert calls[-1] == ("loop", 7, 500)
+    assert params["fine_ramp"] == {"band": 7} and params["transfer"] == {"prop_sel": 3}
+
+
 def test_measure_all_refuses_no_workers(monkeypatch, tmp_path):
     fake_blocks(monkeypatch, [])
     with pytest.raises(ValueError):
         characterise.measure_all(FakeCorner, tmp_path, 0)
+
+
+def test_loop_code_lies_on_600_mhz_of_the_curves():
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
+    import synthetic_params
+    from model.plant import Oscillator
+
+    params = synthetic_params.params()
+    band, fine = characterise.loop_code(params)
+    oscillator = Oscillator(params)
+    here = oscillator.rate(band, fine, 3, 0)
+    step = oscillator.rate(band, fine + 1, 3, 0) - here
+    assert abs(here - 600e6) <= step
+    assert characterise.loop_code(params, 450e6) != (band, fine)

@@ -54,7 +54,8 @@ def test_both_tops_and_the_python_copy_agree():
     python = {name: getattr(integral, name) for name in SCALARS + ("K_TRACK",)}
     assert differences(elaborated(), python) == []
     assert integral.GEAR_SHIFT == 9
-    assert integral.K_TRACK[12] << integral.GEAR_SHIFT == 8 << integral.FRACTION
+    assert integral.K_TRACK[12] << integral.GEAR_SHIFT == 6 << integral.FRACTION
+    assert all(integral.K_TRACK[n] == 4 * n for n in range(6, 13))
 
 
 def patched_rtl(tmp_path, name, old, new):
@@ -79,10 +80,10 @@ def test_a_top_that_overrides_the_gear_is_caught(tmp_path):
 def test_a_top_with_its_own_table_is_caught(tmp_path):
     folder = patched_rtl(tmp_path, "fostile_logic.sv",
                          "assign k_track = integral_pkg::k_track(n_applied);",
-                         "assign k_track = (n_applied == 4'd9) ? 7'd47 "
+                         "assign k_track = (n_applied == 4'd9) ? 7'd35 "
                          ": integral_pkg::k_track(n_applied);")
     tops = elaborated(folder)
-    assert tops["logic"]["K_TRACK"][9] == 47 and tops["ctrl"]["K_TRACK"][9] == 48
+    assert tops["logic"]["K_TRACK"][9] == 35 and tops["ctrl"]["K_TRACK"][9] == 36
     assert differences(tops, integral.PARAMETERS) == ["K_TRACK"]
 
 

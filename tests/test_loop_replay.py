@@ -101,6 +101,19 @@ def test_ramp_sets_the_model_hz_per_code_and_keeps_the_middle(scale):
     assert ramped.rate(band, fine, 0, 0) == pytest.approx(static.rate(band, fine, 0, 0), rel=1e-6)
 
 
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_ramp_keeps_its_ratio_at_another_temperature(temp):
+    params, _, band, _ = ramp_params(1.08)
+    span = params["fine_ramp"]
+    plain = {key: value for key, value in params.items() if key != "fine_ramp"}
+    static, ramped = Oscillator(plain, temp), Oscillator(params, temp)
+
+    def rise(oscillator):
+        return oscillator.rate(band, span["code_to"], 0, 0) - oscillator.rate(band, span["code_from"], 0, 0)
+    assert rise(ramped) / rise(static) == pytest.approx(1.08, rel=3e-3)
+    assert rise(ramped) / 24 != pytest.approx(span["hz_per_code"], rel=0.01)
+
+
 @pytest.mark.parametrize("key, value", [("hz_per_code", -50e3), ("band", 16), ("code_to", 2000),
                                         ("code_from", 900), ("band", 2.5)])
 def test_params_refuse_a_garbled_ramp(key, value):
@@ -370,7 +383,8 @@ def model_run(params, band, fine, step_edge, error=-300e-12, ppm=5000.0, fractio
 
 
 @pytest.mark.parametrize("table", [None, {"error": [-1e-9, 0.0, 30e-12, 1e-9],
-                                          "shift": [-0.2e-9, -5e-12, 15e-12, 0.2e-9]}])
+                                          "shift": [-0.2e-9, -5e-12, 15e-12, 0.2e-9],
+                                          "prop_sel": loop.PROP_SEL}])
 def test_model_replays_its_own_run(table):
     params = synthetic_params.params(offset=0.0, metastable=0.0)
     if table is not None:
@@ -405,9 +419,11 @@ def test_model_replay_refuses_a_start_before_the_first_compare():
 def test_replay_script_scales_the_gain_it_is_given():
     import replay
     params = synthetic_params.params()
-    params["transfer"] = {"error": [-1e-9, 0.0, 1e-9], "shift": [-0.2e-9, -5e-12, 0.2e-9]}
+    params["transfer"] = {"error": [-1e-9, 0.0, 1e-9], "shift": [-0.2e-9, -5e-12, 0.2e-9],
+                          "prop_sel": 3}
     ramped = replay.scaled(params, gain=1.05)
     assert ramped["transfer"]["shift"] == pytest.approx([-0.21e-9, -5.25e-12, 0.21e-9])
+    assert ramped["transfer"]["prop_sel"] == 3
     assert ramped["prop"] == params["prop"]
     linear = replay.scaled(params, drop=("transfer",), gain=0.95)
     assert "transfer" not in linear

@@ -92,7 +92,7 @@ def test_acquisition_gear_moves_the_word_by_the_product_step():
     codes = (integral.K_TRACK[RATIO] << integral.GEAR_SHIFT) >> integral.FRACTION
     one_cycle = RATIO * (1 / oscillator.rate(BAND, FINE + codes, 3, 0)
                          - 1 / oscillator.rate(BAND, FINE, 3, 0))
-    assert codes == 8
+    assert codes == 6
     assert np.all(tracked[:10] == fixed[:10])
     assert 0.7 < (acquired[1] - fixed[1]) / one_cycle < 1.0
 

@@ -126,7 +126,8 @@ def test_only_cycles_on_the_new_word_count_as_new(slow_first):
 def test_measured_transfer_shortens_the_cycle_it_moves():
     gain = 0.3
     params = synthetic_params.params(gout=0.0, offset=0.0, metastable=0.0)
-    params["transfer"] = {"error": [-1e-9, 0.0, 1e-9], "shift": [-gain * 1e-9, 0.0, gain * 1e-9]}
+    params["transfer"] = {"error": [-1e-9, 0.0, 1e-9], "shift": [-gain * 1e-9, 0.0, gain * 1e-9],
+                          "prop_sel": 3}
     rate = Oscillator(params).rate(BAND, FINE, 3, 0)
     plant = Plant(params, Reference(rate / 12), seed=1)
     words = Controls(BAND, FINE, 3)

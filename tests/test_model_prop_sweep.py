@@ -80,3 +80,23 @@ def test_table_names_a_failed_setting():
     assert lines[1].startswith("tt 0 0.0000 failed: no lock")
     assert lines[2] == "tt 3 0.3000 1.500 1.600 0.800 1.100 3 0.500 9.000 2 1.2"
     assert lines[3] == "tt 4 0.4000 1.500 1.600 0.800 1.100 2 0.500 9.000 - 1.2"
+
+
+def test_every_ratio_and_a_seed_reach_the_job_and_the_table():
+    bench = prop_sweep.model_bench()
+    job = prop_sweep.sweep_job(bench, 3, prop_sweep.EVERY_RATIO, 2)
+    assert job["ratios"] == [6, 7, 8, 9, 10, 11, 12] and job["seed"] == 2
+    assert prop_sweep.sweep_job(bench, 3)["seed"] == bench.CORNER_JOB["seed"]
+    assert prop_sweep.seed("7") == 7
+    for text in ("0", "-2", "one", "1.5"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            prop_sweep.seed(text)
+    ratios = {str(n): {"bandwidth_hz": n * 1e5, "peaking_db": n / 10} for n in range(6, 13)}
+    row = prop_sweep.summary({"ratios": ratios, "steps": [], "wall_s": 60.0}, (),
+                             prop_sweep.EVERY_RATIO)
+    assert row["peaking_db"][9] == pytest.approx(0.9) and row["bandwidth_mhz"][7] == pytest.approx(0.7)
+    row["nstep_phase_error_ns"], row["nstep_short_period_pct"] = [0.1], [2.0]
+    lines = prop_sweep.table({"ff": {"alpha": [0.1 * k for k in range(8)], "settings": {"3": row}}},
+                             prop_sweep.EVERY_RATIO).splitlines()
+    assert lines[0].split()[3:5] == ["bw6_mhz", "bw7_mhz"] and "pk12_db" in lines[0].split()
+    assert lines[1].split()[3] == "0.600" and lines[1].split()[16] == "1.200"

@@ -27,7 +27,7 @@ Each case is run with `python3 benches/behavioural/run_loop.py CASE`. The loop i
 | `step_down` | `fast_early`, then N 12 to 6 at 3 µs with a word 0.3 % fast | yes | 1.39 µs | 1.25 µs | 391 ps | 11.7 ps | 76 s (7 µs) |
 | `step_up` | N = 6, then N 6 to 12 at 3 µs with a word 0.3 % fast | yes | 1.51 µs | 1.31 µs | 317 ps | 7.0 ps | 74 s (7 µs) |
 
-The controller runs the product's acquisition step of 8 codes a cycle at N = 12. Every case settles on the word nearest its target (500 at N = 12, 623 at N = 6). In the acquisition gear the word swings by about ±70 codes around its target at N = 12, and the change to the tracking gear ends the swing. In both start cases the error grows to -7.6 or -7.7 ns within the first two or three compared cycles and then slips by one reference period, which makes the largest error above. `fast_early` run with an acquisition step of one code a cycle gave the same first three errors to within 20 ps, so the slip comes from the bench's start and not from the gear. It was not looked into further.
+The controller ran the product's acquisition step of that time, 8 codes a cycle at N = 12; it is now 6, and the table was not made again. Every case settles on the word nearest its target (500 at N = 12, 623 at N = 6). In the acquisition gear the word swings by about ±70 codes around its target at N = 12, and the change to the tracking gear ends the swing. In both start cases the error grows to -7.6 or -7.7 ns within the first two or three compared cycles and then slips by one reference period, which makes the largest error above. `fast_early` run with an acquisition step of one code a cycle gave the same first three errors to within 20 ps, so the slip comes from the bench's start and not from the gear. It was not looked into further.
 
 ## Gear rule
 
