@@ -27,12 +27,12 @@ Parameters
      - the detector bench's own runs (``benches/detector.py``) and one more
    * - fine_ramp
      - Hz per code of a fine word stepped up one code a reference period, 24 codes at the band and fine code that the ring and DAC curves put nearest 600 MHz at the corner's own temperature
-     - the loop bench's ramp run (``Loop.ramp`` in ``benches/loop.py``, ``doc/loop_bench.rst``), after the curves
+     - the loop bench's ramp run (``Loop.ramp`` in ``benches/loop.py``, ``doc/loop_bench.rst``), once the ring and DAC curves at the corner's own temperature are in, beside the other curves
    * - transfer
      - ring-time shift per compare against PFD error, 18 compares from -200 to 850 ps of divider offset, at the same code
      - the loop bench's transfer run (``Loop.transfer``), beside the ramp run
 
-The ramp and transfer runs take about 3 minutes side by side once the curves are done. The whole characterisation took 9.6 to 10.5 minutes a corner in ``signoff sim`` runs of the model bench with about 12 simulations sharing the 8 cores, and 4.6 minutes at tt alone before the two runs were added.
+The code comes from the curves at the corner's own temperature alone, which is the code that the full set of curves gives there, so the ramp and transfer runs (about 3 minutes each) start beside the remaining curves and the detector's runs. With the two runs after all the curves, the whole characterisation took 9.6 to 10.5 minutes a corner in ``signoff sim`` runs of the model bench with about 12 simulations sharing the 8 cores, and 20.2 to 24.2 minutes in a clean-clone ``.ci/run``; it took 4.6 minutes at tt alone before the two runs were added.
 
 Ring
 ~~~~

@@ -603,14 +603,6 @@ def loop_code(params, frequency=F_LOOP):
     return Oscillator(params).code_for(frequency)
 
 
-def loop_figures(corner, folder, band, fine, pool):
-    """The ramp run's Hz per code and the transfer run's shift per compare, side by side."""
-    runs = loop.Loop(corner, folder)
-    ramping = pool.submit(runs.ramp, band, fine)
-    comparing = pool.submit(runs.transfer, band, fine)
-    return {"fine_ramp": ramping.result(), "transfer": comparing.result()}
-
-
 # all blocks
 
 def measure_all(corner, folder, workers=1):
@@ -618,35 +610,41 @@ def measure_all(corner, folder, workers=1):
 
     The hottest ring curve runs first, where a code runs fastest, so that a finer time
     step found there serves the cooler curves, which then run side by side; the detector
-    runs beside them. The ramp and transfer runs follow at the code that the curves put
-    nearest 600 MHz.
+    runs beside them. As soon as the curves at the corner's own temperature are in, the
+    ramp and transfer runs start at the code that they put nearest 600 MHz.
     """
     if int(workers) < 1:
         raise ValueError("need at least one worker, got %r" % (workers,))
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     temps = temperatures(corner.temp)
+    own_temp = float(corner.temp)
 
     def ring_and_dac(temp, f_top):
         curve, f_top = ring_curve(corner, folder / "ring", temp, f_top)
         return curve, dac_curve(corner, folder / "dac", temp, middle_vring(curve)), f_top
 
+    def header(rings, dacs, alpha):
+        return {"corner": corner.name, "process": corner.process, "vdd": float(corner.vdd),
+                "temp": own_temp, "ring": {"curves": rings}, "dac": {"curves": dacs},
+                "prop": {"alpha": alpha}}
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=int(workers)) as pool:
         detecting = pool.submit(detector_figures, corner, folder / "detector")
         hottest = ring_and_dac(temps[-1], F_TOP)
-        cooler = [pool.submit(ring_and_dac, temp, hottest[2]) for temp in temps[:-1]]
-        results = [future.result() for future in cooler] + [hottest]
+        cooler = {temp: pool.submit(ring_and_dac, temp, hottest[2]) for temp in temps[:-1]}
+        own = hottest if temps[-1] == own_temp else cooler[own_temp].result()
+        # the code from the own temperature's curves alone, which the full set gives there too
+        band, fine = loop_code(header([own[0]], [own[1]], [1.0] * 8))
+        ramping = pool.submit(loop.Loop(corner, folder / "loop").ramp, band, fine)
+        comparing = pool.submit(loop.Loop(corner, folder / "loop").transfer, band, fine)
+        results = [cooler[temp].result() for temp in temps[:-1]] + [hottest]
         rings = [curve for curve, _, _ in results]
         dacs = [dac for _, dac, _ in results]
-        own = [c for c in rings if c["temp"] == float(corner.temp)][0]
-        alpha, _ = prop_alpha(corner, folder / "prop", middle_vring(own))
-        params = {"corner": corner.name, "process": corner.process, "vdd": float(corner.vdd),
-                  "temp": float(corner.temp),
-                  "ring": {"curves": rings},
-                  "dac": {"curves": dacs},
-                  "prop": {"alpha": alpha}}
-        band, fine = loop_code(params)
-        params.update(loop_figures(corner, folder / "loop", band, fine, pool))
+        alpha, _ = prop_alpha(corner, folder / "prop", middle_vring(own[0]))
+        params = header(rings, dacs, alpha)
+        params["fine_ramp"] = ramping.result()
+        params["transfer"] = comparing.result()
         params["detector"] = detecting.result()
     return params
 

@@ -511,12 +511,20 @@ def fake_blocks(monkeypatch, calls):
                       params["prop"]["alpha"][0]))
         return 7, 500
 
-    def loop_figures(corner, folder, band, fine, pool):
-        calls.append(("loop", band, fine))
-        return {"fine_ramp": {"band": band}, "transfer": {"prop_sel": 3}}
+    class Loop:
+        def __init__(self, corner, folder):
+            self.folder = folder
+
+        def ramp(self, band, fine):
+            calls.append(("ramp", band, fine, self.folder.name))
+            return {"band": band}
+
+        def transfer(self, band, fine):
+            calls.append(("transfer", band, fine, self.folder.name))
+            return {"prop_sel": 3}
 
     monkeypatch.setattr(characterise, "loop_code", loop_code)
-    monkeypatch.setattr(characterise, "loop_figures", loop_figures)
+    monkeypatch.setattr(characterise.loop, "Loop", Loop)
 
 
 @pytest.mark.parametrize("workers", [1, 3])
@@ -538,12 +546,29 @@ def test_measure_all_runs_the_hottest_ring_first_and_gives_its_step_to_the_rest(
 def test_measure_all_runs_the_loop_figures_at_the_code_of_its_own_curves(monkeypatch, tmp_path):
     calls = []
     fake_blocks(monkeypatch, calls)
-    params = characterise.measure_all(FakeCorner, tmp_path, 2)
+    params = characterise.measure_all(FakeCorner, tmp_path, 1)
     names = [call[0] for call in calls]
-    assert names.index("code") > max(i for i, name in enumerate(names) if name in ("ring", "dac"))
-    assert ("code", [-40.0, 27.0, 125.0], 0.527) in calls
-    assert calls[-1] == ("loop", 7, 500)
+    code = names.index("code")
+    own = calls.index(("ring", 27.0, 1.5 * characterise.F_TOP))
+    assert own < code and ("dac", 27.0, 0.527) in calls[:code]
+    assert calls[code] == ("code", [27.0], 1.0)
+    assert ("ramp", 7, 500, "loop") in calls[code:] and ("transfer", 7, 500, "loop") in calls[code:]
     assert params["fine_ramp"] == {"band": 7} and params["transfer"] == {"prop_sel": 3}
+    assert [curve["temp"] for curve in params["ring"]["curves"]] == [-40.0, 27.0, 125.0]
+
+
+def test_measure_all_at_the_hottest_corner_takes_the_code_from_the_first_curve(monkeypatch,
+                                                                              tmp_path):
+    calls = []
+    fake_blocks(monkeypatch, calls)
+
+    class Hot(FakeCorner):
+        name, temp = "ss_1v14_125c", 125.0
+
+    characterise.measure_all(Hot, tmp_path, 3)
+    names = [call[0] for call in calls]
+    assert calls[names.index("code")] == ("code", [125.0], 1.0)
+    assert names.index("code") > names.index("dac")
 
 
 def test_measure_all_refuses_no_workers(monkeypatch, tmp_path):
