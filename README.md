@@ -18,6 +18,8 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
+The tables and figures in this section come from the runs they name. Since the last of them, the model bench measures the proportional path's per-compare transfer and the ramped Hz per code itself, the model applies the transfer's zero-error shift to the next cycle (design review RV-10), and the integral's tracking step is 4 N in place of 5.33 N. No clean-clone run of that design has ended within 75 minutes yet (`signoff/pending`, `ci_minutes`); its `signoff sim` runs at each corner met every loop and model row and are given in `doc/model.rst` ("Comparison with transistors") and `doc/loop_bench.rst` ("Results of the two runs").
+
 The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The results table below comes from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit 07f84ea, with `TERM` unset and a long `TMPDIR` (69.4 minutes in all, with the spec check of `signoff/fostile.toml` taking 55.3 and its four planted faults 14.0), and so do the paragraphs after it on the faults and the minutes table; the paragraphs on the flow and the driver come from the same kind of run on commit f6f87a2 "Merge the model's replay of the closed run" (42.6 minutes in all, on an earlier, faster machine). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
 
 The loop rows come from the loop bench's two runs, which stand in for a single closed run on transistors from a 3.3 ns error through the acquisition gear to lock and a frequency step, about 4.3 µs: on this machine that run took 52.6 to 60.8 minutes a corner in the CI of commit 86a9b54 and 54.1 alone at tt, over the specification's 30 minutes a corner (`doc/loop_bench.rst`). The settling run is on the loop model fitted at the corner, with the product's integral path bit for bit, from the tuning preset and a 3 ns error to lock; then about 1.2 µs on transistors start in lock from the settled word and fraction, hold lock, take the step and are replayed by the model. Run with `signoff sim signoff/fostile.toml loop --corner NAME` (tt alone, ss and ff side by side; extracted ring core, other blocks schematic, settling run and `step_error_pct` from the model), the two-run bench met every loop row:
