@@ -636,8 +636,9 @@ def measure_all(corner, folder, workers=1):
         own = hottest if temps[-1] == own_temp else cooler[own_temp].result()
         # the code from the own temperature's curves alone, which the full set gives there too
         band, fine = loop_code(header([own[0]], [own[1]], [1.0] * 8))
-        ramping = pool.submit(loop.Loop(corner, folder / "loop").ramp, band, fine)
-        comparing = pool.submit(loop.Loop(corner, folder / "loop").transfer, band, fine)
+        runs = loop.Loop(corner, folder / "loop")
+        ramping = pool.submit(runs.ramp, band, fine)
+        comparing = pool.submit(runs.transfer, band, fine)
         results = [cooler[temp].result() for temp in temps[:-1]] + [hottest]
         rings = [curve for curve, _, _ in results]
         dacs = [dac for _, dac, _ in results]
