@@ -87,17 +87,17 @@ flow-plot:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring_core.py
 
-# Bench runs at once for the whole IP, and for the drawn blocks' configurations beside it. Every
-# bench but the closed loop runs at a lower priority, so the loop keeps its cores however many
-# simulations share the machine.
-SIGNOFF_JOBS ?= 8
+# Bench runs at once for the whole IP: every run starts at once, and the benches' nice levels
+# (signoff/fostile.toml) give the long chains the cores first. The drawn blocks' configurations
+# run beside it at the lowest priority.
+SIGNOFF_JOBS ?= 64
 BLOCK_JOBS ?= 2
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 signoff: setup rtl layout
 	mkdir -p build/ci
 	( status=0; for config in $(BLOCK_CONFIGS); do \
-	    signoff run -j $(BLOCK_JOBS) $$config || status=1; done; exit $$status ) \
+	    nice -n 19 signoff run -j $(BLOCK_JOBS) $$config || status=1; done; exit $$status ) \
 	  > build/ci/blocks.log 2>&1 & blocks=$$!; \
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; \
 	wait $$blocks || status=1; \

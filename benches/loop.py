@@ -115,7 +115,6 @@ REPLAY_LEAD = 10
 
 MISMATCH_SEEDS = tuple(range(1, 17))
 MISMATCH_WORKERS = 2
-MISMATCH_NICE = 10
 METASTABLE = 1e-12
 RING_SPACING = 1e-3
 
@@ -984,13 +983,9 @@ def main():
                delimiter=",", header="phase_error_ps,word,acquire", comments="")
     require_settled(settled)
 
-    # Mismatch samples of the detectors beside the transistor run, which does not need them.
-    # Their thread and every simulation it starts run at a lower priority, because the
-    # transistor run's co-simulated controller slows many times over whenever it waits for a
-    # core.
+    # mismatch samples of the detectors beside the transistor run, which does not need them
     characterise = optional("model.characterise")
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1, initializer=os.nice,
-                                                 initargs=(MISMATCH_NICE,))
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     samples = None
     missing = []
     if characterise is None or not hasattr(characterise, "detector_offsets"):

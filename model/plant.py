@@ -1,5 +1,6 @@
 """The analog part of the loop, advanced edge by edge one reference cycle at a time."""
 
+import bisect
 import math
 
 import numpy as np
@@ -110,15 +111,24 @@ class Transfer:
     def __init__(self, table, scale=1.0):
         self.error = np.asarray(table["error"], dtype=float)
         self.shift = np.asarray(table["shift"], dtype=float) * scale
+        # plain floats: the width solver calls this millions of times a run
+        self._e = [float(x) for x in self.error]
+        self._g = [float(x) for x in self.shift]
+        self._slopes = [(self._g[k + 1] - self._g[k]) / (self._e[k + 1] - self._e[k])
+                        for k in range(len(self._e) - 1)]
         self.zero = self(0.0)
 
     def __call__(self, error):
-        e, g = self.error, self.shift
+        e, g = self._e, self._g
         if error < e[0]:
             return g[0] + (error - e[0]) * (g[1] - g[0]) / (e[1] - e[0])
-        if error > e[-1]:
+        if error >= e[-1]:
+            if error == e[-1]:
+                return g[-1]
             return g[-1] + (error - e[-1]) * (g[-1] - g[-2]) / (e[-1] - e[-2])
-        return float(np.interp(error, e, g))
+        # numpy.interp's own arithmetic, so that the value is the same to the last bit
+        k = bisect.bisect_right(e, error) - 1
+        return self._slopes[k] * (error - e[k]) + g[k]
 
     def width(self, unperturbed):
         """UP pulse width w with w + shift(w) - shift(0) = unperturbed, at least zero.
