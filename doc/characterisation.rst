@@ -156,7 +156,7 @@ A call spends 30 to 50 s on the nominal search and 20 to 30 s on each sample, so
 Fault
 -----
 
-``tests/faults/prop_replica_half.patch`` gives the proportional path's reference diode 40 fingers in place of 20. Every mirror of the replica current then copies about half of it, so Ip is about half of what ``prop_sel`` asks. Its ``[[fault]]`` entry in ``signoff/fostile.toml`` expects the model bench to fail ``bandwidth_typical``, a row of the project's own that holds the locked bandwidth limits at the typical corner alone, so that the fault runs the model bench once; the locked ``bandwidth`` row still holds every corner in the spec check. ``measure_all`` was run at each corner on a copy of the project with the patch applied. The fault moved α alone. Ring, DAC and detector figures stayed within 0.1 % of the run without it.
+``tests/faults/prop_replica_half.patch`` gives the proportional path's reference diode 40 fingers in place of 20. Every mirror of the replica current then copies about half of it, so Ip is about half of what ``prop_sel`` asks. Its ``[[fault]]`` entry in ``signoff/fostile.toml`` expects the detector bench to fail ``prop_gain``, a row of the project's own that holds the proportional path's charge per compare per ps of PFD error beyond 150 ps (``prop_slope_far_ma``) to 0.44 to 0.88 mA at the typical corner, at both temperature ends, so that the fault runs two detector runs; the locked ``bandwidth`` row holds the loop gain at every corner. The row stands for the loop's proportional gain: the bandwidth moves less than that slope (the fault took the typical bandwidth from 1.52 to 1.04 to 1.18 MHz in the 07f84ea run), so a slope inside the window keeps the locked bandwidth row's 1.2 to 3 MHz at the slopes of 0.48 to 0.57 mA and bandwidths of 1.48 to 1.63 MHz measured now. The fault's detector runs take about 8 minutes each, against about 21 for the model bench at one corner on three cores, which it ran before. With the patch, ``signoff sim signoff/fostile.toml detector --corner tt_1v20_27c --samples 0`` gave 0.2916 mA at -40 °C and 0.3344 mA at 125 °C (0.5251 and 0.5448 mA without it). ``measure_all`` was run at each corner on a copy of the project with the patch applied. The fault moved α alone. Ring, DAC and detector figures stayed within 0.1 % of the run without it.
 
 .. list-table::
    :header-rows: 1

@@ -155,7 +155,7 @@ Modes
 Loop bandwidth by prop_sel
 --------------------------
 
-CTRL accepts ``prop_sel`` 3 to 7 and refuses 0 to 2, which miss the bandwidth or peaking row at some corner. The figures come from the model (``make prop-sweep``, ``benches/prop_sweep.py`` at commit 283188e, the corner job at N = 6 and 12 on the parameter files of that commit's model bench runs, DAC of 1.5 µm cells), each cell giving N = 6 and then N = 12. They were made with the static proportional gain and the integral's earlier tracking step (5.33 N, ``doc/controller.rst``) and were not made again on the DAC of 1.8 µm cells, the measured per-compare transfer or the present tracking step of 4 N (``signoff/pending``, ``prop_sel_sweep``); the loop's figures at the reset value are the model bench rows under Results.
+CTRL accepts ``prop_sel`` 3 to 7 and refuses 0 to 2, which miss the bandwidth or peaking row at some corner. The figures come from the model: ``benches/prop_sweep.py --every-ratio`` with the model of the commit after 4e80d1e, the model bench's corner job at every N from 6 to 12 with the N steps 6 to 12 and 12 to 6, on the parameter files that the model bench measured in the clean-clone ``.ci/run`` of commit 4e80d1e (DAC of 1.8 µm cells, measured per-compare transfer and ramped Hz per code, tracking step 4 N). Each bandwidth cell gives the lowest and highest over N. Every setting meets the bandwidth, peaking and N-step rows at every corner and N. At ``prop_sel`` 3 the sweep gives the model bench's own figures to the printed digit. The model's temperature ramps were run at ``prop_sel`` 3 alone (the ``ramp_lol_flags`` row), not at 4 to 7 (``signoff/pending``, ``prop_sel_sweep``).
 
 .. list-table::
    :header-rows: 1
@@ -165,37 +165,49 @@ CTRL accepts ``prop_sel`` 3 to 7 and refuses 0 to 2, which miss the bandwidth or
      - Bandwidth tt (MHz)
      - Bandwidth ss (MHz)
      - Bandwidth ff (MHz)
-     - Peaking, worst of the corners (dB)
+     - Peaking, worst (dB)
+     - N-step error, worst (ns)
+     - Short period, worst (%)
    * - 3 (reset)
-     - 0.279
-     - 1.575, 1.493
-     - 1.671, 1.500
-     - 1.838, 1.687
-     - 1.377
+     - 0.281
+     - 1.565 to 1.627
+     - 1.481 to 1.539
+     - 1.502 to 1.628
+     - 1.633
+     - 0.026
+     - 2.54
    * - 4
-     - 0.325
-     - 1.819, 1.713
-     - 1.985, 1.703
-     - 2.043, 1.949
-     - 1.223
+     - 0.327
+     - 1.765 to 1.845
+     - 1.679 to 1.733
+     - 1.778 to 1.924
+     - 1.452
+     - 0.018
+     - 2.85
    * - 5
-     - 0.371
-     - 2.045, 1.898
-     - 1.909, 1.892
-     - 2.252, 2.133
-     - 1.154
+     - 0.373
+     - 1.962 to 2.049
+     - 1.856 to 2.132
+     - 1.952 to 2.025
+     - 1.158
+     - 0.020
+     - 2.32
    * - 6
-     - 0.417
-     - 2.173, 2.122
-     - 2.175, 2.102
-     - 2.554, 2.400
-     - 1.237
+     - 0.419
+     - 2.208 to 2.279
+     - 2.032 to 2.260
+     - 2.191 to 2.324
+     - 1.107
+     - 0.022
+     - 2.35
    * - 7
-     - 0.463
-     - 2.431, 2.252
-     - 2.411, 2.275
-     - 2.721, 2.713
-     - 0.902
+     - 0.465
+     - 2.440 to 2.600
+     - 2.290 to 2.457
+     - 2.408 to 2.591
+     - 0.820
+     - 0.025
+     - 2.42
 
 Results
 -------

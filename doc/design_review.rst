@@ -244,7 +244,7 @@ Once every row of the specification was met in a clean-clone run, the design was
      - CTRL refuses only ``prop_sel`` below 3, on a sweep made with the DAC of 1.5 µm cells and the static gain. That sweep gave 2.721 and 2.713 MHz at setting 7 at ff (N = 6, 12); the 1.8 µm DAC raised setting 3 by about 6 % and the measured near-lock slope adds about 5 %, which puts setting 7 at ff at or over the 3 MHz bound.
      - medium
      - The sweep run again on the present DAC with the measured transfer at every corner and N = 6 and 12, and only the settings whose bandwidth, peaking and N-step rows hold with margin accepted, or every accepted setting held by rows.
-     - Not built: ``prop_sel_sweep``.
+     - Run in part: ``benches/prop_sweep.py --every-ratio`` on the parameter files of the clean-clone run of commit 4e80d1e gave 2.290 to 2.600 MHz at setting 7 over every N and corner, and every setting from 3 to 7 met the bandwidth, peaking and N-step rows (``doc/datasheet.rst``, model). The temperature ramps at settings 4 to 7 and rows in CI are not built: ``prop_sel_sweep``.
    * - RV-13
      - The DAC's ``vbp`` filter is shorted for 65 to 180 µs after power-up while band search starts after 512 reference cycles (10.2 µs). At ff, 1.26 V, 125 °C the DAC current stays 1.5 % above its final value until the bypass ends, so words stored in that time are about 1 % off in current after it, on top of the drift scaling's 0.42 %.
      - medium

@@ -218,6 +218,9 @@ Controller flow stopped in synthesis on another machine
 Closed run over 30 minutes a corner on the sign-off machine
    The single closed run on transistors, from a 3.3 ns error through the acquisition gear to lock and the step, covered about 4.3 µs and took 54.1 minutes alone at tt on the present sign-off machine (9.7 on the earlier one), over the specification's 30 minutes a corner, and the CI took 98.9 to 114.5 minutes. The loop bench now runs the specification's two runs: the settling run on the loop model fitted at the corner, with the product's integral path bit for bit, from the tuning preset and a 3 ns error to lock, and a transistor run of about 1.2 µs started in lock from the settled word and fraction in the tracking gear (``fostile_ctrl`` parameters ``FRACTION_RESET`` and ``START_TRACKING``). At tt the bench took 20.3 minutes alone, the transistor run 13.7 (``doc/loop_bench.rst``). With the planted fault on the proportional path also aimed at the typical corner alone, the clean-clone CI of commit 07f84ea took 69.4 minutes.
 
+CI over 75 minutes once the model bench measured its own transfer
+   With the model bench's own ramp and transfer runs, the clean-clone ``.ci/run`` of commit 51b30cb took 98 minutes: 16 to 18 processes shared the 8 cores, the flow started 28 minutes into the spec check behind the ring, loop and detector runs that the locked rows list first, and the proportional path's planted fault reran the model bench for 21 minutes after it. Now every run starts at once and priority sets the order (long chains at nice 0, short runs at nice 19), and the fault is caught on the detector bench (row ``prop_gain``). The clean-clone run of commit 4e80d1e then took 84 minutes with 660 CPU-minutes on the 8 cores, 98 % of them busy, so it is bound by the work: the flow alone takes 76 CPU-minutes, 60 of them in detailed routing of the 13,167-cell controller, the model bench about 49 a corner and the loop bench about 46 (runs alone at tt on pinned cores). That run failed on ``signoff/ring_core.toml``: its core bench, at nice 19 beside the whole IP's runs, passed its 15-minute time-out while waiting for cores; the bench has 60 minutes now, doubled by ``patience``. The budget stays open (``signoff/pending``, ``ci_minutes``) until the lean controller shortens the flow.
+
 Tuning range and DAC law
 ------------------------
 

@@ -7,11 +7,11 @@ import math
 class RingCurve:
     """One temperature. Voltage is linear in current between points, frequency a power law."""
 
-    def __init__(self, i, v, f):
+    def __init__(self, i, v, f, log_i=None):
         self.i = [float(x) for x in i]
         self.v = [float(x) for x in v]
         self.f = [float(x) for x in f]
-        self.log_i = [math.log(x) for x in self.i]
+        self.log_i = [math.log(x) for x in self.i] if log_i is None else log_i
         self.log_f = [math.log(x) for x in self.f]
 
     def _segment(self, current):
@@ -59,6 +59,8 @@ class Ring:
         self.temps = [float(c["temp"]) for c in curves]
         self.curves = [RingCurve(c["i"], c["v"], c["f"]) for c in curves]
         self.currents = sorted({x for c in self.curves for x in c.i})
+        self._log_currents = [math.log(x) for x in self.currents]
+        self._pairs = {}
 
     def at(self, temp):
         if not self.temps[0] - 1 <= temp <= self.temps[-1] + 1:
@@ -73,7 +75,18 @@ class Ring:
             return low
         if share == 1.0:
             return high
-        v = [(1 - share) * low.voltage(i) + share * high.voltage(i) for i in self.currents]
-        f = [math.exp((1 - share) * math.log(low.frequency(i)) + share * math.log(high.frequency(i)))
-             for i in self.currents]
-        return RingCurve(self.currents, v, f)
+        low_v, high_v, low_f, high_f = self._pair(k)
+        v = [(1 - share) * a + share * b for a, b in zip(low_v, high_v)]
+        f = [math.exp((1 - share) * a + share * b) for a, b in zip(low_f, high_f)]
+        return RingCurve(self.currents, v, f, self._log_currents)
+
+    def _pair(self, k):
+        """Voltage and log frequency of curves k and k + 1 at every current, kept: a
+        temperature ramp asks for a new blend every few cycles."""
+        if k not in self._pairs:
+            low, high = self.curves[k], self.curves[k + 1]
+            self._pairs[k] = ([low.voltage(i) for i in self.currents],
+                              [high.voltage(i) for i in self.currents],
+                              [math.log(low.frequency(i)) for i in self.currents],
+                              [math.log(high.frequency(i)) for i in self.currents])
+        return self._pairs[k]

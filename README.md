@@ -166,7 +166,7 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 
 ### Cores in CI
 
-The whole IP's configuration runs eight bench runs at once (`SIGNOFF_JOBS`), and the block configurations run beside it on two (`BLOCK_JOBS`). The loop bench runs its ramp, transfer and drift runs side by side, then its settling run on the model, then its co-simulated transistor run with two detector mismatch samples beside it, the model bench three simulations (the corner job, and the two temperature ramps, each from a band search at one temperature end, with the jitter's ngspice runs taking each worker as it ends), the logic bench its cases on three workers and the flow six threads. Every bench but the loop bench, the loop bench's own runs beside its transistor run, and the tests beside the sign-off run at a lower priority (`nice -n 10`), because the closed loop's co-simulated controller slows many times over whenever it has to wait for a core. The minutes of every bench run of the last clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
+`make signoff` starts every run of the whole IP's configuration at once (`SIGNOFF_JOBS` is 64, more than its 50 runs), and the benches' own priorities in `signoff/fostile.toml` decide which of them the 8 cores carry first. The loop, model and flow benches, whose runs are the long chains, and the tests beside the sign-off run at nice 0. The ring, detector, start, gate, logic and driver benches and the block configurations (`BLOCK_JOBS` 2) run at nice 19 in the cores that the long chains leave, and their time-outs (60 minutes, doubled by `patience`) cover the wait. A short run's minutes in the table below therefore count its wait for the cores from the start of the spec check. The loop bench runs its ramp, transfer and drift runs side by side, then its settling run on the model, then its co-simulated transistor run with its detector mismatch samples beside it, two at a time; the model bench four workers (the characterisation, then the corner job, the two temperature ramps and the jitter's ngspice runs); the logic bench three workers; the flow six threads. The planted faults run after the spec check, each in a copy with a quarter of the cores; the proportional path's fault is caught on the detector bench at the typical corner (row `prop_gain`), so it no longer reruns the model bench. The minutes of every bench run of the last clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
 
 <!-- minutes begin -->
 
