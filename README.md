@@ -86,6 +86,8 @@ This table is written by benches/results.py from the figures of the clean-clone 
 
 <!-- results end -->
 
+Since that run, the row `bandwidth_typical` has given way to `prop_gain`, which holds the proportional path's charge per compare per ps of PFD error beyond 150 ps (detector bench, ring core extracted, other blocks schematic) to 0.44 to 0.88 mA at the typical corner; the clean-clone run of commit 4e80d1e, which held it at every corner, gave 0.4817 mA at ff, 125 °C as its lowest, and met every row of `signoff/fostile.toml` (37 of 37) and its four planted faults. Its tables were not written here, because the core bench of `signoff/ring_core.toml` timed out in that run (`doc/failures.rst`).
+
 The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (`signoff run signoff/ring_core.toml`, same run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, `signoff sim` with and without `--schematic`, `doc/ring_core_layout.rst`), because extracted devices take the kit's post-layout setting (`pre_layout=0`), which removes part of the gate capacitance that the schematic's devices carry. Magic's capacitance extraction does not carry all of that coupling, so the ring bench also runs the top code with every extracted device on the pre-layout setting (`pre_layout=1`) and the row `range_high_pre_layout` holds that figure to 600 MHz. The DAC's cells were widened to 1.8 µm for it, and the ring bench outside CI gave 639.1 MHz at ss, -40 °C as the lowest of nine points (`doc/ring_core_layout.rst`).
 
 The jitter estimate (`doc/jitter.rst`, model, from sensitivities and device noise simulated on the schematic blocks and extracted ring core at each corner) also meets the 8 ps stretch at every corner in the 07f84ea run: 3.65 to 4.14 ps, and 3.70 to 4.40 ps with the bang-bang gain matched to the estimate's own jitter. The bias line gives 2.00 to 2.51 ps of it, against the plan's budget of 1.5 ps, the ring 2.55 to 2.86 ps, the DAC 1.47 to 1.51 ps and the proportional path 0.26 to 0.32 ps.
@@ -96,7 +98,7 @@ Every planted fault was caught in the 07f84ea run, each as a plain miss. The fig
 |---|---|---|---|
 | `ring_layout_aux_wrong_stage` | auxiliary gates of the drawn core tapped from stage k-1 | `lvs` of `signoff/ring_core.toml` | mismatch on four ring nodes |
 | `ring_aux_wrong_stage` | the same wiring in the schematic and the drawn core alike, so LVS matches | `start_top_frequency` | 225.0 to 231.5 MHz at tt (903.4 to 929.8 without it) |
-| `prop_replica_half` | 40 fingers in place of 20 on the proportional path's reference diode, so Ip is about halved | `bandwidth_typical` | 1.040 to 1.180 MHz at tt, all seven below 1.2 (in the b19ded5 run, aimed at `bandwidth`: 0.987 to 1.132 at ss, 1.209 to 1.453 at ff) |
+| `prop_replica_half` | 40 fingers in place of 20 on the proportional path's reference diode, so Ip is about halved | `prop_gain` (the row `bandwidth_typical` in the 07f84ea run) | 0.2916 and 0.3344 mA at tt, -40 and 125 °C, against 0.44 (`signoff sim` of the detector bench on a patched copy, and the clean-clone run of commit 4e80d1e); in the 07f84ea run 1.040 to 1.180 MHz of bandwidth at tt, all seven below 1.2 |
 | `clkgate_latch_open` | the clock gate's enable latch left open | `gate_pulse` | narrowest pulse 6.29 % |
 | `ref_lost_cleared_on_reset` | the lost-reference flag cleared instead of set by reset and hold | `logic_bench` | 2 failed cases |
 
@@ -108,7 +110,7 @@ The C bring-up driver (`driver/`, `doc/driver.rst`) runs under cocotb against `f
 
 Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (`doc/crossings.rst`): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. Those runs were made on the circuits of commit 320ee6d, before the PFD's longer minimum pulse, the steering changes in `prop`, the product's integral path in the loop bench and the loop bench's two runs, and were not repeated since. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in `signoff/pending`), and model_agreement, which missed there as it then did at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (`make ramp-overlap`, `doc/model.rst`) raised no loss-of-lock flag at any corner.
 
-Minutes in the 07f84ea run: the whole `.ci/run` 69.4, the spec check of `signoff/fostile.toml` 55.3 and its four planted faults 14.0, `signoff/ring_core.toml` beside them, and the tests (876 passed) 21.5 beside the sign-off. The loop bench took 25.1 to 29.2 minutes a corner, its transistor run 17.3 to 20.0, the model bench 20.7 to 22.4 and the flow 32.8. The flow, which starts about 20 minutes into the spec check, set its length. Every bench run's minutes are in the table under Sign-off. The lock transient of a typical loop run, with the 5000 ppm reference step, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it). It was not made again for the present circuits and run plan.
+The clean-clone `.ci/run` of commit 4e80d1e, with every run started at once and ordered by priority (Cores in CI, below), took 84 minutes: the spec check of `signoff/fostile.toml` 70.3 and its four planted faults 14.0, the tests (894 passed) 35.3 beside them, and 660 CPU-minutes in all, 98 % of the 8 cores. It failed only on `signoff/ring_core.toml`, whose core bench timed out while it waited for cores; that time-out is raised and the 75-minute budget is still missed (`signoff/pending`, `ci_minutes`). Minutes in the 07f84ea run: the whole `.ci/run` 69.4, the spec check of `signoff/fostile.toml` 55.3 and its four planted faults 14.0, `signoff/ring_core.toml` beside them, and the tests (876 passed) 21.5 beside the sign-off. The loop bench took 25.1 to 29.2 minutes a corner, its transistor run 17.3 to 20.0, the model bench 20.7 to 22.4 and the flow 32.8. The flow, which starts about 20 minutes into the spec check, set its length. Every bench run's minutes are in the table under Sign-off. The lock transient of a typical loop run, with the 5000 ppm reference step, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it). It was not made again for the present circuits and run plan.
 
 ## Blocks
 
