@@ -1,7 +1,7 @@
 Fostile datasheet
 =================
 
-Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference by N = 6 to 12, so it delivers 300 to 600 MHz in 50 MHz steps, from 1.2 V ±5 % at -40 to 125 °C. A NAND tristate PFD drives a current-steering proportional path that injects charge into the supply node of a three-stage FF-CC ring. A bang-bang detector feeds a digital integral path that sets the segmented PMOS current DAC feeding the same node. The proportional current is a fraction α of the DAC current, so the bandwidth stays within 1.48 to 1.63 MHz at every N and corner (model, in the run named under Results). The controller runs at the reference clock. It searches a band and fine word for every N at start-up, keeps the fine word centred as temperature drifts, scales the word at an N step and flags lock, loss of lock, a lost reference and a failed calibration.
+Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference by N = 6 to 12, so it delivers 300 to 600 MHz in 50 MHz steps, from 1.2 V ±5 % at -40 to 125 °C. A NAND tristate PFD drives a current-steering proportional path that injects charge into the supply node of a three-stage FF-CC ring. A bang-bang detector feeds a digital integral path that sets the segmented PMOS current DAC feeding the same node. The proportional current is a fraction α of the DAC current, so the bandwidth stays within 1.48 to 1.63 MHz at every N and corner (model: the model bench in the clean-clone ``.ci/run`` of commit 4e80d1e, and the ``prop_sel`` table below; the Results table is of an earlier run). The controller runs at the reference clock. It searches a band and fine word for every N at start-up, keeps the fine word centred as temperature drifts, scales the word at an N step and flags lock, loss of lock, a lost reference and a failed calibration.
 
 Operating conditions
 --------------------
@@ -551,6 +551,8 @@ This table is written by benches/results.py from the figures of the clean-clone 
      - met
 
 .. results end
+
+Since that run, the row ``bandwidth_typical`` has given way to ``prop_gain`` (detector bench, ring core extracted, other blocks schematic: the proportional path's charge per compare per ps of PFD error beyond 150 ps, 0.44 to 0.88 mA at the typical corner). The clean-clone ``.ci/run`` of commit 4e80d1e met every row of ``signoff/fostile.toml`` (37 of 37), with 0.4817 mA as the lowest ``prop_gain`` over every corner, the model's bandwidth at 1.481 to 1.628 MHz and its peaking at most 1.633 dB; its table was not written here, because the core bench of ``signoff/ring_core.toml`` timed out in that run.
 
 Area
 ----

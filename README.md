@@ -168,7 +168,7 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 
 ### Cores in CI
 
-`make signoff` starts every run of the whole IP's configuration at once (`SIGNOFF_JOBS` is 64, more than its 50 runs), and the benches' own priorities in `signoff/fostile.toml` decide which of them the 8 cores carry first. The loop, model and flow benches, whose runs are the long chains, and the tests beside the sign-off run at nice 0. The ring, detector, start, gate, logic and driver benches and the block configurations (`BLOCK_JOBS` 2) run at nice 19 in the cores that the long chains leave, and their time-outs (60 minutes, doubled by `patience`) cover the wait. A short run's minutes in the table below therefore count its wait for the cores from the start of the spec check. The loop bench runs its ramp, transfer and drift runs side by side, then its settling run on the model, then its co-simulated transistor run with its detector mismatch samples beside it, two at a time; the model bench four workers (the characterisation, then the corner job, the two temperature ramps and the jitter's ngspice runs); the logic bench three workers; the flow six threads. The planted faults run after the spec check, each in a copy with a quarter of the cores; the proportional path's fault is caught on the detector bench at the typical corner (row `prop_gain`), so it no longer reruns the model bench. The minutes of every bench run of the last clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
+`make signoff` starts every run of the whole IP's configuration at once (`SIGNOFF_JOBS` is 64, more than its 50 runs), and the benches' own priorities in `signoff/fostile.toml` decide which of them the 8 cores carry first. The loop, model and flow benches, whose runs are the long chains, and the tests beside the sign-off run at nice 0. The ring, detector, start, gate, logic and driver benches and the block configurations (`BLOCK_JOBS` 2) run at nice 19 in the cores that the long chains leave, and their time-outs (60 minutes, doubled by `patience`) cover the wait. With this schedule a short run's minutes count its wait for the cores from the start of the spec check; the table below is of the 07f84ea run, which ran eight bench runs at a time at nice 10 beside the loop bench at nice 0. The loop bench runs its ramp, transfer and drift runs side by side, then its settling run on the model, then its co-simulated transistor run with its detector mismatch samples beside it, two at a time; the model bench four workers (the characterisation, then the corner job, the two temperature ramps and the jitter's ngspice runs); the logic bench three workers; the flow six threads. The planted faults run after the spec check, each in a copy with a quarter of the cores; the proportional path's fault is caught on the detector bench at the typical corner (row `prop_gain`), so it no longer reruns the model bench. The minutes of every bench run of a clean-clone `.ci/run` are in the table below, written by `benches/minutes.py` (`make minutes RUN="..."`) from the figure each bench prints.
 
 <!-- minutes begin -->
 
