@@ -157,3 +157,13 @@ def test_a_model_without_a_transfer_is_unchanged():
     again = compare.frequency_step(dict(params), band, fine, prop_sel=SEL, step_ppm=STEP_PPM,
                                    cycles=10)
     assert np.array_equal(plain, again)
+
+
+def test_transfer_equals_numpy_interp_to_the_bit_inside_its_table():
+    rng = np.random.default_rng(7)
+    errors = np.sort(rng.uniform(-400e-12, 400e-12, 15))
+    table = {"error": list(errors), "shift": list(rng.uniform(-1e-12, 2e-12, 15)), "prop_sel": SEL}
+    transfer = Transfer(table, 1.07)
+    points = list(rng.uniform(errors[0], errors[-1], 2000)) + list(errors)
+    for error in points:
+        assert transfer(error) == float(np.interp(error, transfer.error, transfer.shift))
