@@ -10,8 +10,8 @@ RTL = ROOT / "rtl"
 VVP = ROOT / "build" / "rtl" / "fostile_ctrl.vvp"
 
 # port order and widths of module fostile_ctrl
-INPUTS = [("clk_ref", 1), ("rst_n", 1), ("early", 1), ("n_cfg", 4), ("band_cfg", 4),
-          ("fine_cfg", 10), ("prop_sel_cfg", 3), ("hold_cfg", 1), ("en_cfg", 1)]
+INPUTS = [("clk_ref", 1), ("rst_n", 1), ("early", 1), ("up", 1), ("dn", 1), ("n_cfg", 4),
+          ("band_cfg", 4), ("fine_cfg", 10), ("prop_sel_cfg", 3), ("hold_cfg", 1), ("en_cfg", 1)]
 OUTPUTS = [("band_t", 15), ("fine", 10), ("prop_sel", 3), ("n", 4), ("pfd_en", 1),
            ("hold", 1), ("holdb", 1), ("word", 10), ("acquire", 1)]
 

@@ -820,7 +820,7 @@ def judge(wave, rises, step_edge, vdd):
     figures["initial_error"] = errors[first]
     figures["spur"] = measure.spur_dbc(out[keep], F_REF)
     figures["power"] = measure.supply_power(t, -wave["i(vdd)"], vdd, window)
-    figures["overlap"] = measure.overlap_per_cycle(t, wave["v(xtop.up)"], wave["v(xtop.dn)"],
+    figures["overlap"] = measure.overlap_per_cycle(t, wave["v(up)"], wave["v(dn)"],
                                                    half, window, LOCK_CYCLES)
     figures["acquire_at_step"] = int(gear[step_edge])
     figures["word_at_step"] = word_at(t, wave, ref[step_edge] - PERIOD / 4, vdd)

@@ -83,9 +83,29 @@ def worst(row, values):
     return min(values, key=lambda entry: margin(row, entry[1]))
 
 
+# the loop bench's two runs: lock is reached in the model's settling run
+LOOP_RUNS = {
+    "locked": "lock reached in the settling run (model), held on transistors",
+    "static_phase_error_ps": "settling run (model), then transistors in lock",
+    "spur_dbc": "settling run (model), then transistors in lock",
+    "power_mw": "transistors in lock",
+    "step_error_pct": "model replay of the transistor run",
+}
+
+
 def source(config, row):
-    """Model, schematic or extracted layout, from the cells of the row's bench."""
-    bench = row["figure"].split(".")[0]
+    """Model, schematic or extracted layout, from the cells of the row's bench, and for the
+    loop bench the run that the figure comes from."""
+    bench, _, figure = row["figure"].partition(".")
+    if bench == "loop":
+        if figure not in LOOP_RUNS:
+            raise ResultsError("row %s: no run is known for loop figure %s"
+                               % (row["name"], figure))
+        return "%s; %s" % (LOOP_RUNS[figure], netlists(config, row, bench))
+    return netlists(config, row, bench)
+
+
+def netlists(config, row, bench):
     if bench == "model":
         return "model"
     if bench == "logic":

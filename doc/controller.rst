@@ -1,7 +1,7 @@
 Controller
 ==========
 
-The controller (``rtl/``) runs at ``clk_ref``. It takes the bang-bang decision ``early`` through a two-flop synchroniser and integrates it into a 22-bit accumulator, 10 integer bits that form the fine word and 12 fractional bits. A first-order error-feedback ΔΣ modulator adds the carry of the fractional bits to the fine word each cycle, and a thermometer decoder turns the band into ``band_t``.
+The controller (``rtl/``) runs at ``clk_ref``. It takes the bang-bang decision ``early`` through a two-flop synchroniser, or the PFD's sign while the PFD's pulses are long (``rtl/phase_decision.sv``), and integrates that decision into a 22-bit accumulator, 10 integer bits that form the fine word and 12 fractional bits. A first-order error-feedback ΔΣ modulator adds the carry of the fractional bits to the fine word each cycle, and a thermometer decoder turns the band into ``band_t``.
 
 The logic exists in two tops that share the integral path, the ΔΣ modulator and the synchronisers. ``fostile_logic`` is the whole controller: band search, word scaling, recentring, lock and lost-reference detection, the start-up sequencer with its watchdog and the APB register block (``doc/registers.rst``). ``fostile_ctrl`` is the loop core alone with its words taken from configuration inputs. The closed loop on transistors runs it inside ngspice through ``d_cosim`` and Icarus (``benches/ctrl_cosim.py``), preset to the code that the bench measured at the corner.
 
@@ -27,6 +27,10 @@ Ports of fostile_logic
      - 1
      - in
      - BBPD decision, 1 when the ``div`` edge came first
+   * - up, dn
+     - 1, 1
+     - in
+     - the PFD's outputs, taken at the falling edge of ``clk_ref``
    * - div
      - 1
      - in
@@ -79,7 +83,7 @@ Ports of fostile_logic
 Ports of fostile_ctrl
 ---------------------
 
-``fostile_ctrl`` has the same ``clk_ref``, ``rst_n``, ``early`` and loop outputs, and an ``acquire`` output that shows the gear. Its words come from inputs that must be synchronous to ``clk_ref``: ``n_cfg`` (clamped to 6 to 12), ``band_cfg`` and ``fine_cfg`` (loaded after reset and at every ratio change), ``prop_sel_cfg``, ``hold_cfg`` and ``en_cfg``. The reset state of its band and fine word are the parameters ``BAND_RESET`` and ``FINE_RESET`` (band 0 and code 512 by default), so that the DC point of a transistor deck already has the preset codes.
+``fostile_ctrl`` has the same ``clk_ref``, ``rst_n``, ``early``, ``up``, ``dn`` and loop outputs, and an ``acquire`` output that shows the gear. Its words come from inputs that must be synchronous to ``clk_ref``: ``n_cfg`` (clamped to 6 to 12), ``band_cfg`` and ``fine_cfg`` (loaded after reset and at every ratio change), ``prop_sel_cfg``, ``hold_cfg`` and ``en_cfg``. The reset state of its band and fine word are the parameters ``BAND_RESET`` and ``FINE_RESET`` (band 0 and code 512 by default), so that the DC point of a transistor deck already has the preset codes.
 
 Start-up sequencer
 ------------------
@@ -351,6 +355,10 @@ At N = 12 the tracking step is 3/256 of a code, 0.57 to 0.85 kHz a cycle at 600 
 
 The integral starts in the acquisition gear after reset, after every ratio change (also while lock is flagged) and whenever the PFD is disabled or the ring is held. It changes to the tracking gear on the sixth reversal of the synchronised decision, and a run of more than 32 equal decisions clears the count. At the change the accumulator takes the midpoint of its values at the last two reversals. The integral holds while ``pfd_en`` is low or ``hold`` is high. A recentring offset moves the stored midpoint with the accumulator.
 
+Beyond half a reference period of phase error the bang-bang decision wraps, because the detector compares ``div`` with the nearer reference edge, and an integral that follows it runs the wrong way. The PFD keeps its state across that point. Its ``up`` and ``dn`` are taken by a flop at the falling edge of ``clk_ref``, half a period after the reference edge, where the PFD is idle in lock, and then by two flops at the rising edge, so that they reach the integral at the same age as the synchronised ``early``. While exactly one of them was high there, the decision is the PFD's (``dn`` high means the divider leads), the step is the acquisition step, and the integral returns to its acquisition gear with its reversal count cleared. Both high is the PFD's reset overlap of an edge at the sampling point and counts as idle. The lock detector counts reversals of the same decision.
+
+In the model (``model/compare.py``, ``frequency_step`` on the parameter file of the typical corner in ``tests/cases/drift_params``, band 6, N = 12, acquisition gear, 500 cycles) a reference step of 8 % at ``prop_sel`` 1 and of 10 % at ``prop_sel`` 2 holds more than half a period for some cycles. With the PFD's sign the loop ends within 50 ps of lock; with the bang-bang decision alone it ends more than 1 ns off, the integral having run away (``tests/test_phase_decision.py``). CTRL accepts ``prop_sel`` 3 to 7 only, and no step in the model bench comes near half a period, because the loaded word of an N step is within 0.42 % of its target.
+
 Verification
 ------------
 
@@ -369,6 +377,9 @@ Verification
    * - integral parameters
      - ``python3 -m pytest -q tests/test_integral_params.py``
      - both tops elaborated in Icarus (``tb/integral_params_test.sv``) with each one's ``FRACTION``, ``GEAR_SHIFT``, ``REVERSALS``, ``RUN_LIMIT`` and tracking step at every N, held equal to each other and to ``model/integral.py``
+   * - phase decision
+     - ``python3 -m pytest -q tests/test_phase_decision.py``
+     - ``fostile_ctrl`` in Icarus (``tb/phase_decision_test.sv``) through 400 edges of random decisions, long UP and DN runs and reset overlaps, against ``model/integral.py`` edge by edge (a copy with UP and DN swapped in the decision must differ), and the model's steps of 8 and 10 % at ``prop_sel`` 1 and 2 with and without the PFD's sign
    * - monitor test
      - ``python3 tb/monitor_test.py``
      - the ``div`` edge counter at ratios above and below one, and the lost-reference flag's setting by reset, hold and a stopped reference and its clearing after the reference returns

@@ -69,7 +69,7 @@ The IP is the analog top ``fostile`` (``spice/fostile.sp``) and the controller `
      - out
      - status flags at ``clk_ref``, also in STATUS
 
-The nets between the analog top and the controller (``clk_ref``, ``early``, ``div``, ``band_t``, ``fine``, ``prop_sel``, ``n``, ``pfd_en``, ``hold``, ``holdb``, ``clk_en``) are internal and listed in ``doc/controller.rst``.
+The nets between the analog top and the controller (``clk_ref``, ``early``, ``up``, ``dn``, ``div``, ``band_t``, ``fine``, ``prop_sel``, ``n``, ``pfd_en``, ``hold``, ``holdb``, ``clk_en``) are internal and listed in ``doc/controller.rst``.
 
 Registers
 ---------

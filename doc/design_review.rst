@@ -184,7 +184,7 @@ Once every part of the specification was built, the design was read again as a w
      - After band search at -40 °C an N step at 125 °C loads a word 7 to 8 % off, which the proportional path holds only at ``prop_sel`` 3. The word scaling takes the DAC's base as 2168 LSB where the netlist gives 1793 to 1817, and ``prop_sel`` outside about 2 to 4 fails the bandwidth row.
      - high
      - A loaded word within 1 % at any temperature, acquisition from the PFD's sign while its pulses are long, the DAC law taken from the netlist, the shortest output period after an N step held to 5 % by a row of the project's own, and ``prop_sel`` restricted to the settings whose rows hold.
-     - ``rtl/dac_pkg.sv`` with ``tests/test_dac_law.py`` (the law computed from ``spice/dac.sp``). Drift weights for each N fitted by ``model/drift_weights.py`` into ``rtl/drift_pkg.sv`` and held to that fit by ``tests/test_drift_weights.py`` (loaded word within 0.42 % at every corner). Logic bench cases ``steps_after_warming`` and ``steps_after_cooling``. Model bench row ``nstep_short_period`` (at most 5 % at every corner). CTRL refuses ``prop_sel`` below 3 (logic bench case ``register_block``), and ``doc/model.rst`` gives the bandwidth and peaking at every setting. Acquisition from the PFD's sign is not built (``signoff/pending``, ``pfd_sign_acquisition``).
+     - ``rtl/dac_pkg.sv`` with ``tests/test_dac_law.py`` (the law computed from ``spice/dac.sp``). Drift weights for each N fitted by ``model/drift_weights.py`` into ``rtl/drift_pkg.sv`` and held to that fit by ``tests/test_drift_weights.py`` (loaded word within 0.42 % at every corner). Logic bench cases ``steps_after_warming`` and ``steps_after_cooling``. Model bench row ``nstep_short_period`` (at most 5 % at every corner). CTRL refuses ``prop_sel`` below 3 (logic bench case ``register_block``), and ``doc/model.rst`` gives the bandwidth and peaking at every setting. Acquisition from the PFD's sign: ``rtl/phase_decision.sv`` in both tops, with ``tests/test_phase_decision.py`` (the RTL against ``model/integral.py`` edge by edge, and model steps of 8 and 10 % at ``prop_sel`` 1 and 2 that the bang-bang decision alone loses and the PFD's sign brings to lock).
    * - RV-4
      - A search rerun starts at band 8, fine 512 whatever N is, so at N = 6 the tile runs at 584 and 426 MHz for about 0.5 ms, and ``clk_out`` is never gated.
      - high

@@ -263,6 +263,8 @@ The figures below come from ``signoff sim signoff/fostile.toml loop --corner NAM
 
 Every corner meets every loop row. The transistor run starts 86 to 206 ps from lock, with the reference source's crossing aimed at the predicted divider edge. The output frequency over the lock window is 600 MHz within 0.003 %, so the divider counts 12. After the step the reference runs 5000 ppm fast, which left alone would move the divider edge 100 ps later every cycle, 2.5 ns over the 25 cycles; the transistor loop holds it at 524 to 593 ps, and the model's replay of the same run follows it within 4.92 to 6.08 % of the peak. The run's spur at ff, -46.1 dBc, is the limit cycle of the tracking gear within the lock window (the two mismatch samples give -57.6 and -53.2 dBc at ff and ss). With the smaller tracking step the settling run's static phase error fell from 15 to 47 ps to 15 to 19 ps and the transistor run's from 11 to 28 ps to 7 to 12 ps; the settling run's figure still differs from the transistor run's because the model takes the detectors' offset as zero there. The earlier runs of this bench, on commit 8f32df2 with the tracking step of 5.33 N and the zero-error shift applied to the compare's own edge, gave gear changes at 80, 85 and 74 cycles, static phase errors of 27.7, 10.6 and 18.9 ps on transistors and ``step_error_pct`` of 6.41, 4.75 and 6.83 %, and took 20.1 to 24.7 minutes a corner with the typical corner alone.
 
+With the PFD's ``up`` and ``dn`` taken into the controller (``rtl/phase_decision.sv``) and brought out of the ``fostile`` subcircuit as ports, the bench at tt (``signoff sim``, alone, 28.5 minutes, transistor run 19.9) gave the same controller behaviour: the same ``early`` decision and word at all 61 reference edges of the transistor run, the tracking gear throughout and no long PFD pulse at any falling edge of ``clk_ref``. The new inputs add time points inside the PFD's first pulse after enable (the steps first differ at 82.6 ns), and the phase errors then differ by at most 2.7 ps: static and largest phase error 6.98 and 12.33 ps (7.20 and 12.26 above), output frequency 600.0016 MHz, the run's own spur -82.79 dBc, step peak 545.1 ps, while ``spur_dbc`` (-54.72 dBc), power (6.575 mW), the settling run and ``step_error_pct`` (5.81 %) are unchanged. The ss and ff corners were not run again.
+
 The clean-clone ``.ci/run`` of commit b19ded5, which held this bench with the earlier tracking step, printed that earlier run's figures at every corner to the printed digit, with the bench taking 24.13 (tt), 23.02 (ss) and 27.48 (ff) minutes beside the other benches, of which the transistor run took 16.59, 15.28 and 18.66.
 
 The loop rows compare with the single closed run of the clean-clone CI of commit 86a9b54 (below): static phase error 23.5, 67.9 and 38.2 ps there, 7.2, 12.1 and 6.9 ps here; spur -52.4, -41.6 and -55.8 dBc there, -54.7, -53.2 and -46.1 dBc here; ``step_error_pct`` 6.44, 5.06 and 7.77 % there, 5.81, 4.92 and 6.08 % here; power at tt 6.58 mW there and 6.58 mW here. The single run read its window about 100 cycles after the gear change, while the integral still wandered (section "Results of the single closed run"), so the two do not read the same state.

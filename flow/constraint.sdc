@@ -48,6 +48,11 @@ set_output_delay {*}$ref_side -min 0.0 $analog_outputs
 set_input_delay {*}$div_side -max 1.0 [get_ports early]
 set_input_delay {*}$div_side -min 0.2 [get_ports early]
 
+# up and dn leave the PFD, which either clock can set or clear; the falling edge of
+# clk_ref takes them into a synchroniser
+set_input_delay {*}$ref_side -max 1.0 [get_ports {up dn}]
+set_input_delay {*}$ref_side -min 0.2 [get_ports {up dn}]
+
 set_input_delay {*}$ref_side 0.0 [get_ports rst_n]
 set_input_delay {*}$apb_side 0.0 [get_ports presetn]
 

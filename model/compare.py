@@ -34,7 +34,7 @@ def frequency_step(params, band, fine, n=12, prop_sel=3, step_ppm=200.0, cycles=
     for k in range(cycles):
         before = words
         if integral:
-            words = Controls(band, path.clock(early), prop_sel)
+            words = Controls(band, path.clock(early, pulse=plant.pulse), prop_sel)
         early, errors[k] = plant.step(before, words, n)
     return errors
 
@@ -64,7 +64,7 @@ def settling_run(params, band, fine, error, cycles, n=12, prop_sel=3, temp=None)
     early, errors[0] = plant.step(before, before, n)
     words[0], gears[0] = path.word, int(path.acquire)
     for k in range(1, cycles):
-        after = Controls(band, path.clock(early), prop_sel)
+        after = Controls(band, path.clock(early, pulse=plant.pulse), prop_sel)
         early, errors[k] = plant.step(before, after, n)
         before = after
         words[k], gears[k] = path.word, int(path.acquire)
@@ -127,7 +127,7 @@ def replay_step(params, band, path, code, early, error, n=12, prop_sel=3, step_p
     for k in range(lead + cycles):
         if k == lead:
             reference.set_frequency_offset(step_ppm)
-        after = Controls(band, path.clock(early), prop_sel)
+        after = Controls(band, path.clock(early, pulse=plant.pulse), prop_sel)
         early, errors[k] = plant.step(before, after, n)
         before = after
     return errors

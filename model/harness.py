@@ -46,13 +46,14 @@ class TemperatureProfile:
 
 
 class LoopHarness:
-    """Drives clk_ref, div and early, and the APB of fostile_logic, around a Plant.
+    """Drives clk_ref, div, early, up and dn, and the APB of fostile_logic, around a Plant.
 
     The reference's rising edges go to clk_ref. Each stretch from one falling
     edge to the next is advanced in the plant with the words that the logic
     drove before and after the rising edge inside it. The bang-bang decision of
     that stretch reaches `early` at its end, so the synchroniser's first flop
-    takes it at the next rising edge. `div` reaches the logic one nominal
+    takes it at the next rising edge. The PFD's state at the stretch's end
+    reaches `up` and `dn` just ahead of the falling edge that samples it. `div` reaches the logic one nominal
     reference period after the plant's divider edge, because the plant knows
     an edge only once its stretch is done. Counts of div edges against the
     reference differ from the plant's by at most one at a window's ends.
@@ -103,6 +104,8 @@ class LoopHarness:
         self._raw = [h._handle for h in self.out]
         self._clk_raw = self.clk._handle
         self._early_raw = self.early_in._handle
+        self._up_raw = dut.up._handle
+        self._dn_raw = dut.dn._handle
         self._div_raw = None if self.div is None else self.div._handle
 
     # controller inputs
@@ -119,6 +122,8 @@ class LoopHarness:
         dut = self.dut
         self.clk.value = 0
         self.early_in.value = 0
+        dut.up.value = 0
+        dut.dn.value = 0
         if self.div is not None:
             self.div.value = 0
         dut.rst_n.value = 0
@@ -299,6 +304,8 @@ class LoopHarness:
                 self.ratio_changes.append((self.cycle, ratio))
                 self._ratio = ratio
             self._early_raw.set_signal_val_binstr(0, "1" if early else "0")
+            self._up_raw.set_signal_val_binstr(0, "1" if plant.pulse > 0 else "0")
+            self._dn_raw.set_signal_val_binstr(0, "1" if plant.pulse < 0 else "0")
             self._clk_raw.set_signal_val_binstr(0, "0")
             self._queue_div(plant.div_edges)
 

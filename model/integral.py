@@ -1,4 +1,5 @@
-"""Python copy of the controller's integral path, bit for bit as rtl/integral_path.sv and rtl/delta_sigma.sv."""
+"""Python copy of the controller's integral path, bit for bit as rtl/phase_decision.sv,
+rtl/integral_path.sv and rtl/delta_sigma.sv."""
 
 import pathlib
 import re
@@ -58,7 +59,10 @@ TOP_CODE = (1 << INTEGER) - 1
 
 
 class IntegralPath:
-    """Accumulator, gears, dither and the two-flop synchroniser on early, one call a rising edge.
+    """Accumulator, gears, dither and the phase decision, one call a rising edge.
+
+    early is the detector output that the synchroniser's first flop takes at the edge, and
+    pulse the PFD's state (1 UP, -1 DN, 0 idle) at the falling edge before it.
 
     reversals, run_limit and midpoint are the gear rule, the product's by default; the
     reference-cycle study of the rule (benches/behavioural/gear_model.py) varies them.
@@ -84,23 +88,31 @@ class IntegralPath:
         self.code = code
         self.stage = 0
         self.synced = 0
+        self.held = 0
+        self.pulse = 0
 
     def prime(self, early):
         """Fill the synchroniser as if early had been steady."""
         self.stage = self.synced = self.previous = early
+        self.held = self.pulse = 0
         self.primed = True
 
-    def clock(self, early, run=True):
-        decision = self.synced
+    def clock(self, early, run=True, pulse=0):
+        if pulse not in (-1, 0, 1):
+            raise ValueError("PFD state %r is not 1, 0 or -1" % (pulse,))
+        long_pulse = self.pulse != 0
+        decision = int(self.pulse < 0) if long_pulse else self.synced
         self.synced = self.stage
         self.stage = early
+        self.pulse = self.held
+        self.held = pulse
 
-        step = self.k_track << GEAR_SHIFT if self.acquire else self.k_track
+        step = self.k_track << GEAR_SHIFT if self.acquire or long_pulse else self.k_track
         if decision:
             stepped = self.accumulator - step if self.accumulator >= step else 0
         else:
             stepped = min(self.accumulator + step, FULL)
-        reversal = run and self.primed and decision != self.previous
+        reversal = run and self.primed and not long_pulse and decision != self.previous
         settle = self.acquire and reversal and self.reversals == self.reversals_needed - 1
         if not run:
             following = self.accumulator
@@ -111,6 +123,11 @@ class IntegralPath:
 
         if not run:
             self.acquire = not self.start_tracking
+            self.primed = False
+            self.streak = 0
+            self.reversals = 0
+        elif long_pulse:
+            self.acquire = True
             self.primed = False
             self.streak = 0
             self.reversals = 0

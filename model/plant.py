@@ -217,6 +217,11 @@ class Plant:
         self.ring_edge = None
         self.pending = 0.0
 
+    @property
+    def pulse(self):
+        """The PFD's state at the end of the stretch: 1 UP, -1 DN, 0 idle."""
+        return self.pfd
+
     def transfer_at(self, prop_sel):
         """The measured transfer at prop_sel."""
         if prop_sel not in self.transfers:

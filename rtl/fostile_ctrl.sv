@@ -11,6 +11,8 @@ module fostile_ctrl #(
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        early,
+    input  logic        up,
+    input  logic        dn,
     input  logic [ 3:0] n_cfg,
     input  logic [ 3:0] band_cfg,
     input  logic [ 9:0] fine_cfg,
@@ -37,7 +39,8 @@ module fostile_ctrl #(
   localparam logic [14:0] BAND_T_RESET = 15'(BAND_ONE_HOT - 16'd1);
 
   logic        rst_sync_n;
-  logic        early_sync;
+  logic        decision;
+  logic        long_pulse;
   logic [ 3:0] n_clamped;
   logic [ 3:0] n_applied;
   logic        first;
@@ -53,11 +56,14 @@ module fostile_ctrl #(
       .rst_sync_n
   );
 
-  bit_sync early_sync_chain (
-      .clk  (clk_ref),
-      .rst_n(rst_sync_n),
-      .d    (early),
-      .q    (early_sync)
+  phase_decision phase_decision (
+      .clk       (clk_ref),
+      .rst_n     (rst_sync_n),
+      .early,
+      .up,
+      .dn,
+      .decision,
+      .long_pulse
   );
 
   // ratio, launched on the falling edge
@@ -136,7 +142,8 @@ module fostile_ctrl #(
       .run,
       .shift           (1'b0),
       .offset          ('0),
-      .early           (early_sync),
+      .early           (decision),
+      .long_pulse,
       .k_track,
       .word,
       .accumulator_next,

@@ -16,6 +16,8 @@ module fostile_logic #(
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        early,
+    input  logic        up,
+    input  logic        dn,
     input  logic        div,
 
     input  logic        pclk,
@@ -98,7 +100,8 @@ module fostile_logic #(
   } scale_t;
 
   logic        rst_sync_n;
-  logic        early_sync;
+  logic        decision;
+  logic        long_pulse;
   logic        lost_sync;
   logic [15:0] div_count;
   logic [ 2:0] tick_count;
@@ -267,11 +270,14 @@ module fostile_logic #(
       .rst_sync_n
   );
 
-  bit_sync early_chain (
-      .clk  (clk_ref),
-      .rst_n(rst_sync_n),
-      .d    (early),
-      .q    (early_sync)
+  phase_decision phase_decision (
+      .clk       (clk_ref),
+      .rst_n     (rst_sync_n),
+      .early,
+      .up,
+      .dn,
+      .decision,
+      .long_pulse
   );
 
   bit_sync lost_chain (
@@ -367,7 +373,8 @@ module fostile_logic #(
       .run,
       .shift,
       .offset,
-      .early           (early_sync),
+      .early           (decision),
+      .long_pulse,
       .k_track,
       .word,
       .accumulator_next,
@@ -1046,7 +1053,7 @@ module fostile_logic #(
 
   assign window_edges = div_count - window_start;
   assign slip = window_edges > 16'(LOCK_WINDOW + 1) || window_edges < 16'(LOCK_WINDOW - 1);
-  assign reversal   = primed && early_sync != previous;
+  assign reversal   = primed && decision != previous;
   assign window_end = window_timer == 8'(LOCK_WINDOW - 1);
   assign bad_window = window_end && (slip || long_run);
 
@@ -1083,7 +1090,7 @@ module fostile_logic #(
       if (command_start) lol_q <= 1'b0;
     end else begin
       rerun    <= 1'b0;
-      previous <= early_sync;
+      previous <= decision;
       primed   <= 1'b1;
       if (reversal) begin
         streak <= '0;

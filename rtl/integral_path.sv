@@ -19,6 +19,7 @@ module integral_path #(
     input  logic                        shift,
     input  logic signed [INTEGER+1:0]   offset,
     input  logic                        early,
+    input  logic                        long_pulse,
     input  logic [6:0]                  k_track,
     output logic [INTEGER-1:0]          word,
     output logic [INTEGER+FRACTION-1:0] accumulator_next,
@@ -45,8 +46,8 @@ module integral_path #(
   logic [WIDTH-1:0]        moved;
   logic [WIDTH-1:0]        turn_moved;
 
-  // step for the gear
-  assign step = acquire ? WIDTH'(k_track) << GEAR_SHIFT : WIDTH'(k_track);
+  // step for the gear; long PFD pulses step in the acquisition gear
+  assign step = (acquire || long_pulse) ? WIDTH'(k_track) << GEAR_SHIFT : WIDTH'(k_track);
 
   // saturating step, down when the divider is early
   assign raised  = {1'b0, accumulator} + {1'b0, step};
@@ -54,7 +55,7 @@ module integral_path #(
   assign stepped = early ? lowered : raised[WIDTH] ? FULL : raised[WIDTH-1:0];
 
   // gear change
-  assign reversal = run && primed && (early != previous);
+  assign reversal = run && primed && !long_pulse && (early != previous);
   assign settle   = acquire && reversal && (reversals == 3'(REVERSALS - 1));
   assign centre   = WIDTH'(({1'b0, accumulator} + {1'b0, turn_word}) >> 1);
 
@@ -94,6 +95,12 @@ module integral_path #(
       reversals <= '0;
     end else if (shift) begin
       turn_word <= turn_moved;
+    end else if (long_pulse) begin
+      // back to acquisition while the PFD's pulses are long
+      acquire   <= 1'b1;
+      primed    <= 1'b0;
+      streak    <= '0;
+      reversals <= '0;
     end else begin
       previous <= early;
       primed   <= 1'b1;

@@ -1,5 +1,5 @@
 * fostile
-.subckt fostile vdd vss ref_in clk_out clk_en clk_ref early
+.subckt fostile vdd vss ref_in clk_out clk_en clk_ref early up dn
 + band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7
 + band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9

@@ -5,6 +5,8 @@ module gain_test;
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b0;
   logic        early = 1'b0;
+  logic        up = 1'b0;
+  logic        dn = 1'b0;
   logic [ 3:0] n_cfg = 4'd12;
   logic [ 3:0] band_cfg = 4'd0;
   logic [ 9:0] fine_cfg = 10'd512;
@@ -48,14 +50,14 @@ module gain_test;
       reversals = 0;
       primed = 1'b0;
     end else if (!primed) begin
-      last_decision = dut.early_sync;
+      last_decision = dut.decision;
       primed = 1'b1;
-    end else if (dut.early_sync !== last_decision) begin
+    end else if (dut.decision !== last_decision) begin
       reversals++;
       pending_midpoint = (acc() + turn) / 2;
       previous_turn = turn;
       turn = acc();
-      last_decision = dut.early_sync;
+      last_decision = dut.decision;
     end
   end
 

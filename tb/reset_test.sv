@@ -5,6 +5,8 @@ module reset_test;
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'bx;
   logic        early = 1'bx;
+  logic        up = 1'bx;
+  logic        dn = 1'bx;
   logic [ 3:0] n_cfg = 'x;
   logic [ 3:0] band_cfg = 'x;
   logic [ 9:0] fine_cfg = 'x;
@@ -68,6 +70,8 @@ module reset_test;
       .clk_ref,
       .rst_n,
       .early,
+      .up,
+      .dn,
       .div,
       .pclk,
       .presetn,
@@ -154,6 +158,8 @@ module reset_test;
     @(posedge clk_ref);
     #1000 check();
     early        = 1'b0;
+    up           = 1'b0;
+    dn           = 1'b0;
     n_cfg        = 4'd12;
     band_cfg     = 4'd7;
     fine_cfg     = 10'd300;

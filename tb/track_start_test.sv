@@ -11,17 +11,19 @@ module track_start_test;
   logic clk_ref = 1'b0;
   logic rst_n = 1'b0;
   logic early = 1'b0;
+  logic up = 1'b0;
+  logic dn = 1'b0;
   logic en = 1'b0;
   logic hold = 1'b1;
 
   fostile_ctrl #(.BAND_RESET(4'd7), .FINE_RESET(WORD), .FRACTION_RESET(FRACTION),
                  .START_TRACKING(1'b1)) locked (
-      .clk_ref, .rst_n, .early, .n_cfg(4'd12), .band_cfg(4'd7), .fine_cfg(10'd512),
+      .clk_ref, .rst_n, .early, .up, .dn, .n_cfg(4'd12), .band_cfg(4'd7), .fine_cfg(10'd512),
       .prop_sel_cfg(3'd3), .hold_cfg(hold), .en_cfg(en),
       .band_t(), .fine(), .prop_sel(), .n(), .pfd_en(), .hold(), .holdb(), .word(), .acquire());
 
   fostile_ctrl #(.BAND_RESET(4'd7), .FINE_RESET(WORD)) plain (
-      .clk_ref, .rst_n, .early, .n_cfg(4'd12), .band_cfg(4'd7), .fine_cfg(10'd512),
+      .clk_ref, .rst_n, .early, .up, .dn, .n_cfg(4'd12), .band_cfg(4'd7), .fine_cfg(10'd512),
       .prop_sel_cfg(3'd3), .hold_cfg(hold), .en_cfg(en),
       .band_t(), .fine(), .prop_sel(), .n(), .pfd_en(), .hold(), .holdb(), .word(), .acquire());
 

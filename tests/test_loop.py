@@ -42,8 +42,8 @@ def closed_waves(offset, response, current=4e-3, overlap=100e-12, tracking_from=
         "v(clk_ref)": pulses(t, rises, loop.PERIOD / 2),
         "v(xtop.div)": pulses(t, div, 1 / loop.F_TARGET),
         "v(clk_out)": pulses(t, out, 0.5 / loop.F_TARGET),
-        "v(xtop.up)": pulses(t, rises, overlap),
-        "v(xtop.dn)": pulses(t, rises, overlap),
+        "v(up)": pulses(t, rises, overlap),
+        "v(dn)": pulses(t, rises, overlap),
         "v(acquire)": np.full_like(t, VDD),
         "i(vdd)": np.full_like(t, -current),
     }

@@ -57,6 +57,19 @@ def test_source_follows_the_bench_cells():
         results.source(CONFIG, {"name": "x", "figure": "nokit.fmax"})
 
 
+def test_loop_rows_name_their_run():
+    config = dict(CONFIG, benches={"loop": ["dac", "ring_core"]})
+    cells = "ring_core extracted, other blocks schematic"
+    assert results.source(config, {"name": "lock", "figure": "loop.locked"}) == (
+        "lock reached in the settling run (model), held on transistors; " + cells)
+    assert results.source(config, {"name": "power", "figure": "loop.power_mw"}) == (
+        "transistors in lock; " + cells)
+    assert results.source(config, {"name": "agreement", "figure": "loop.step_error_pct"}) \
+        .startswith("model replay")
+    with pytest.raises(results.ResultsError):
+        results.source(config, {"name": "x", "figure": "loop.nokit_figure"})
+
+
 def test_missing_or_garbled_figures_fail(tmp_path):
     with pytest.raises(results.ResultsError):
         results.read_values(tmp_path / "none.csv")

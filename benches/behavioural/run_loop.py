@@ -105,7 +105,7 @@ def deck(case, image, folder):
         code = int(round(code_for(band, ratio * F_REF * (1 + offset))))
         changes = {"n": [(when, ratio)], "band": [(when, band)], "fine": [(when, code)]}
     ports = {"vdd": "vdd", "vss": "0", "clk_ref": "ref", "rst_n": "rst_n", "early": "early",
-             "hold_cfg": "0", "en_cfg": "vdd"}
+             "up": "up", "dn": "dn", "hold_cfg": "0", "en_cfg": "vdd"}
     sources = []
     for name, width, value in (("n_cfg", 4, case.ratio), ("band_cfg", 4, case.band),
                                ("fine_cfg", 10, case.preset)):

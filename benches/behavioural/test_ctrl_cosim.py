@@ -31,10 +31,10 @@ def test_subcircuit_text(tmp_path):
     image = tmp_path / "fostile_ctrl.vvp"
     image.write_text("")
     text = ctrl_cosim.subcircuit(image, tmp_path / "closed")
-    assert "a_logic [ d_clk_ref d_rst_n d_early d_n_cfg3 d_n_cfg2" in text
+    assert "a_logic [ d_clk_ref d_rst_n d_early d_up d_dn d_n_cfg3" in text
     assert "+ [ d_band_t14 d_band_t13" in text
     assert 'sim_args=["../fostile_ctrl.vvp"]' in text
-    assert text.count("logic_in\n") == 26 and text.count(" logic_out\n") == 46
+    assert text.count("logic_in\n") == 28 and text.count(" logic_out\n") == 46
 
 
 def test_instance_needs_every_port():

@@ -16,7 +16,7 @@ rsrc ref_src ref_in 50
 ven_clk clk_en_src 0 {vdd}
 ren_clk clk_en_src clk_en 1k
 
-xtop vdd vss ref_in clk_out clk_en clk_ref early
+xtop vdd vss ref_in clk_out clk_en clk_ref early up dn
 + band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 band_t7
 + band_t8 band_t9 band_t10 band_t11 band_t12 band_t13 band_t14
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
@@ -34,6 +34,6 @@ set wr_vecnames
 * keep the analog truncation tolerance, which the controller's a devices would lower to 1
 set xtrtol=7
 tran $step $stop 0 $step
-wrdata waves.txt v(clk_ref) v(xtop.div) v(clk_out) i(vdd) v(xtop.vring) v(hold) v(early) v(acquire) v(xtop.up) v(xtop.dn) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9)
+wrdata waves.txt v(clk_ref) v(xtop.div) v(clk_out) i(vdd) v(xtop.vring) v(hold) v(early) v(acquire) v(up) v(dn) v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9)
 .endc
 .end

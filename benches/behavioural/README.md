@@ -22,12 +22,12 @@ Each case is run with `python3 benches/behavioural/run_loop.py CASE`. The loop i
 
 | Case | Start | Locked | Lock time | Tracking gear from | Largest error | Last-microsecond error | Run time (simulated) |
 |---|---|---|---|---|---|---|---|
-| `fast_early` | N = 12, word 0.10 % fast, divider 2 ns early | yes | 1.40 µs | 1.24 µs | 8035 ps | 2.7 ps | 36 s (3 µs) |
-| `slow_late` | N = 12, word 0.10 % slow, divider 2 ns late | yes | 1.38 µs | 1.24 µs | 8187 ps | 2.6 ps | 34 s (3 µs) |
-| `step_down` | `fast_early`, then N 12 to 6 at 3 µs with a word 0.3 % fast | yes | 1.39 µs | 1.25 µs | 391 ps | 11.7 ps | 76 s (7 µs) |
-| `step_up` | N = 6, then N 6 to 12 at 3 µs with a word 0.3 % fast | yes | 1.51 µs | 1.31 µs | 317 ps | 7.0 ps | 74 s (7 µs) |
+| `fast_early` | N = 12, word 0.10 % fast, divider 2 ns early | yes | 1.90 µs | 1.80 µs | 8023 ps | 18.6 ps | 31 s (3 µs) |
+| `slow_late` | N = 12, word 0.10 % slow, divider 2 ns late | no | 1.96 µs | 1.84 µs | 8127 ps | 55.4 ps | 37 s (3 µs) |
+| `step_down` | `fast_early`, then N 12 to 6 at 3 µs with a word 0.3 % fast | yes | 1.55 µs | 1.43 µs | 276 ps | 6.5 ps | 87 s (7 µs) |
+| `step_up` | N = 6, then N 6 to 12 at 3 µs with a word 0.3 % fast | yes | 1.49 µs | 1.37 µs | 282 ps | 10.7 ps | 77 s (7 µs) |
 
-The controller ran the product's acquisition step of that time, 8 codes a cycle at N = 12; it is now 6, and the table was not made again. Every case settles on the word nearest its target (500 at N = 12, 623 at N = 6). In the acquisition gear the word swings by about ±70 codes around its target at N = 12, and the change to the tracking gear ends the swing. In both start cases the error grows to -7.6 or -7.7 ns within the first two or three compared cycles and then slips by one reference period, which makes the largest error above. `fast_early` run with an acquisition step of one code a cycle gave the same first three errors to within 20 ps, so the slip comes from the bench's start and not from the gear. It was not looked into further.
+These figures come from the controller with the PFD's sign in its decision (`rtl/phase_decision.sv`), acquisition step 6 codes a cycle at N = 12, run one case after another with other simulations sharing the processor. `slow_late` misses the bench's 50 ps bound by 5.4 ps at 2.01 µs, the first edge of its last microsecond, and its error is about 10 ps from there on. In its first cycles after the ring starts (0.08 to 0.14 µs) UP is still high half a reference period after the reference edge, so the integral takes the PFD's sign and starts its acquisition gear again, and the change to the tracking gear comes about 0.5 µs later than with the bang-bang decision alone. The same case with `up` and `dn` tied low gives the earlier run's phase errors exactly. Before the PFD's sign was added (acquisition step 8 codes a cycle), both start cases locked at 1.38 and 1.40 µs, after an error that grew to -7.6 or -7.7 ns in the first two or three compared cycles and then slipped by one reference period. Every case settles on the word nearest its target (500 or 501 at N = 12, 623 at N = 6). In the acquisition gear the word swings by about ±70 codes around its target at N = 12, and the change to the tracking gear ends the swing.
 
 ## Gear rule
 
