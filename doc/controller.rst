@@ -5,6 +5,43 @@ The controller (``rtl/``) runs at ``clk_ref``. It takes the bang-bang decision `
 
 The logic exists in two tops that share the integral path, the ΔΣ modulator and the synchronisers. ``fostile_logic`` is the whole controller: band search, word scaling, recentring, lock and lost-reference detection, the start-up sequencer with its watchdog and the APB register block (``doc/registers.rst``). ``fostile_ctrl`` is the loop core alone with its words taken from configuration inputs. The closed loop on transistors runs it inside ngspice through ``d_cosim`` and Icarus (``benches/ctrl_cosim.py``), preset to the code that the bench measured at the corner.
 
+Structure
+---------
+
+``fostile_logic`` keeps one function a file. Its top holds the synchronisers, the ``div`` edge counter, the integral path and one cycle count that the functions below take in turn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Function
+   * - ``rtl/sequencer.sv``
+     - start-up states, requests from the register block, watchdog, the source of the loaded word
+   * - ``rtl/band_search.sv``
+     - band search, band steps and the search rerun's walk
+   * - ``rtl/word_table.sv``
+     - stored words and band steps, word scaling at an N step (``drift_weight``)
+   * - ``rtl/recentring.sv``
+     - live band, its thermometer code and the recentring offset
+   * - ``rtl/lock_detect.sv``
+     - lock windows, loss of lock, ``good`` and ``clk_en``
+   * - ``rtl/ref_monitor.sv``
+     - lost-reference flag at ``div``
+   * - ``rtl/apb_regs.sv``
+     - APB register block at ``pclk``
+   * - ``rtl/entry_fetch.sv``
+     - the ``clk_ref`` side of a table read, one entry captured on request
+   * - ``rtl/integral_path.sv``, ``rtl/delta_sigma.sv``, ``rtl/phase_decision.sv``
+     - integral path, shared with ``fostile_ctrl``
+
+The bias wait, the search's settling and counting window and the lock and ``good`` windows never run at once, so they share an 11-bit count of reference cycles. It restarts at a command, at a watchdog event and whenever the loop is unsettled, and the lock and ``good`` windows are its low 8 and 4 bits. The search's walk and its bisection share their bracket registers, because a rerun walks before it bisects and a full search never walks. Word scaling and the band walk before it share one band and one value register. The edge counts of the lock and ``good`` windows are kept modulo 1024 and 64, above the most edges that a ring within the DAC's range gives in 256 and 16 cycles.
+
+The register block reads WORD, STEP, LIVE and STATE one entry at a time. A read starts a request across the crossing, ``entry_fetch`` captures that entry at ``clk_ref`` and acknowledges it, and ``pready`` waits for the acknowledgement (``doc/registers.rst``). No copy of the table is kept at ``pclk``.
+
+The search, the table with its scaling and the capture of a fetched entry take their clocks through latch-based clock gates (``rtl/gated_clock.sv``). Each gate is enabled only while its registers can change: the search from its start to its end, the table at a store, a clear or an N step, the capture while a fetch is pending. In lock the integral path, the ``div`` count, the synchronisers, the cycle count, the lock detector, the recentring and the sequencer are clocked at every reference edge, and ``pclk`` can stop between accesses.
+
+Generic synthesis of ``fostile_logic`` with Yosys (``read_slang`` of ``rtl/``, ``synth -flatten``) gives 885 flip-flops, 3 clock-gate latches and 12,945 generic cells, against 1,489 flip-flops and 16,134 cells before the table mirror was removed and the counts shared. The routed figures are the flow bench's (``doc/flow.rst``).
+
 Ports of fostile_logic
 ----------------------
 
@@ -158,14 +195,14 @@ The first probe, at the start word, gives the direction, and the second is 16 co
 
 The step that crosses brackets the goal, and the bracket is halved down to one code. The rerun ends at the lowest word found to reach the goal, which is loaded when the loop closes. When the walk reaches code 0 of band 0 or code 1023 of band 15 short of the goal, ``cal_fail`` is set. The stored words and steps are not changed.
 
-In the logic bench's ``rerun_walk`` case (``signoff sim signoff/fostile.toml logic`` at commit 60e3ddd, RTL with the bench's made-up loop), a 60 K fall of the die temperature in lock at N = 6 left the word 5.86 % slow. The rerun took 12,744 cycles (12 probes), and the ring never ran faster than 99.98 % of the target. The full search that a rerun ran before started at band 8, code 512, near 1.95 times the target at N = 6.
+In the logic bench's ``rerun_walk`` case (``python3 tb/logic_bench.py`` on the RTL with the shared cycle count and the clock gates, RTL with the bench's made-up loop), a 60 K fall of the die temperature in lock at N = 6 left the word 5.56 % slow. The rerun took 10,624 cycles, and the ring ran at most 100.03 % of the target, 0.09 MHz above it. The full search that a rerun ran before started at band 8, code 512, near 1.95 times the target at N = 6.
 
 N steps and word scaling
 ------------------------
 
 A write of N in CTRL while the loop runs starts an N step. The stored word of the new N was found at the temperature of band search, and the word that holds each N has moved with temperature since then. The live word shows how far the present N has moved. The other N move by different amounts, because the ring's f-I curve does not move by one current ratio over its range. In the model's measured curves the word of N = 6 moves by 0.71 to 0.81 of the current that the word of N = 12 moves by from -40 to 125 °C, and that share stays nearly the same at every temperature in between. The move seen at the present N is therefore scaled by a weight for each N to give the move of the new N.
 
-The weights are smaller in a slow ring, which needs more current for each N, so each weight is a straight line in the stored current of N = 12. In 1/1024 of the weight of N = 12 it is W + s · (I12 - 7500) / 65536, with I12 in fine LSB, evaluated in 12-bit arithmetic with a 13-bit slope (``drift_weight`` in ``rtl/fostile_logic.sv``). The centre and the table are the package ``rtl/drift_pkg.sv``, which ``model/drift_weights.py`` generates.
+The weights are smaller in a slow ring, which needs more current for each N, so each weight is a straight line in the stored current of N = 12. In 1/1024 of the weight of N = 12 it is W + s · (I12 - 7500) / 65536, with I12 in fine LSB, evaluated in 12-bit arithmetic with a 13-bit slope (``drift_weight`` in ``rtl/word_table.sv``). The centre and the table are the package ``rtl/drift_pkg.sv``, which ``model/drift_weights.py`` generates.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +318,7 @@ Frequency good and clock enable
 
 ``good`` is cleared at the next ``clk_ref`` edge when one of them holds, when a 16-cycle window ends with a ``div`` count outside 15 to 17, when a lock window ends bad, and while the running count of the present lock window is off by more than one from the cycles it has run, which a slip leaves behind. It is set at the end of a 16-cycle window whose ``div`` count is 15 to 17 while the integral is in its tracking gear and none of these holds. The running count keeps a slip in the pull-in after the loop is closed from raising ``good`` once and dropping it again when that lock window ends. The output is the registered flag gated by the lost-reference flag, so it falls as soon as the monitor flags a lost reference, as ``lock`` does.
 
-The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 6 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes when scaling ends, about 40 cycles after the write is taken, and ``good`` follows once the integral has reached its tracking gear. In the driver bench (``python3 tb/driver_bench.py``, RTL with the loop model) the driver saw ``good`` 1.80 to 2.46 µs after the start of its CTRL write, against 10.24 µs at the earliest for a lock after two lock windows.
+The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 6 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes when scaling ends, about 40 cycles after the write is taken, and ``good`` follows once the integral has reached its tracking gear. In the driver bench (``python3 tb/driver_bench.py``, RTL with the loop model) the driver saw ``good`` 2.13 to 2.46 µs after the start of its CTRL write, against 10.24 µs at the earliest for a lock after two lock windows.
 
 ``clk_en`` is the enable of the glitch-free clock gate on ``clk_out``. It is a flop at ``clk_ref`` that takes the same next value as the flag of ``good``, so it rises and falls at the same ``clk_ref`` edge. Its asynchronous clear is the reset and the lost-reference flag, because ``clk_ref`` stops with the reference. It is a level in the ``clk_ref`` domain, and the gate must take it through its own synchroniser at ``clk_out``.
 

@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The DAC copies a beta-multiplier current that rises about 0.3 %/K, so a word stored at band search is 18 MHz fast after 10 K of warming. At an N step the proportional path holds 2.5 ns for 0.3 ms, and past 24 % of frequency error cycles slip with no frequency sign from the bang-bang detector.
      - high
      - A stored word is scaled by the ratio of the live word's DAC current to its value at band search before it is loaded. A sustained loss of lock reruns the frequency search for the current N.
-     - Word scaling and the search rerun in ``rtl/fostile_logic.sv``. Model bench ``model.nstep_phase_error_ns`` at every corner, also for steps at 125 °C after band search at -40 °C and back at -40 °C after the whole ramp (``doc/attempts.rst``), and ``model.ramp_lol_flags``. Logic bench cases ``temperature_ramp`` and ``lock_loss_rerun``.
+     - Word scaling in ``rtl/word_table.sv`` and the search rerun in ``rtl/band_search.sv``. Model bench ``model.nstep_phase_error_ns`` at every corner, also for steps at 125 °C after band search at -40 °C and back at -40 °C after the whole ramp (``doc/attempts.rst``), and ``model.ramp_lol_flags``. Logic bench cases ``temperature_ramp`` and ``lock_loss_rerun``.
    * - DR-2
      - The recentring window of codes 128 to 895 equals a band step of 768 codes at 25 % overlap, and at 15 % overlap the step is 870 codes, so the band toggles every cycle and holds 1.1 ns at N = 12.
      - high
      - Thresholds at 512 ± (S/2 + 32) on the undithered accumulator with S measured for each N. Calibration fails if S exceeds 900 codes.
-     - Recentring in ``rtl/fostile_logic.sv``. Model bench ramps from -40 to 125 °C and back at 5 °C/ms (``model.ramp_lol_flags``), and the logic bench's ``temperature_ramp`` case with the measured S. The same ramp with the bands narrowed to 15 % overlap, outside CI (``make ramp-overlap``, ``doc/model.rst``): no loss-of-lock flag at any corner.
+     - Recentring in ``rtl/recentring.sv``. Model bench ramps from -40 to 125 °C and back at 5 °C/ms (``model.ramp_lol_flags``), and the logic bench's ``temperature_ramp`` case with the measured S. The same ramp with the bands narrowed to 15 % overlap, outside CI (``make ramp-overlap``, ``doc/model.rst``): no loss-of-lock flag at any corner.
    * - DR-3
      - The beta multiplier's overdrive grows as 1/(µR), so at ss and 125 °C the DAC and UP sources enter triode, take 11 to 37 % of each proportional pulse and lower the bandwidth below 1.2 MHz.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The auxiliary inverters of two neighbouring stages of a three-stage FF-CC ring form a latch that holds the ring still with one stage at mid-rail, and every power-up ramps ``vring`` through that region.
      - high
      - ``hold`` pulls ph0 low and ph3 high while ``vring`` comes up. A watchdog reapplies it when reference edges arrive without divider edges.
-     - Ring bench start states (``ring.modes``): the latched state, a slow ramp of ``vring`` and the release of ``hold`` with the real DAC. Start bench rows over mismatch samples. The watchdog is in ``rtl/fostile_logic.sv`` and the logic bench's ``watchdog`` case.
+     - Ring bench start states (``ring.modes``): the latched state, a slow ramp of ``vring`` and the release of ``hold`` with the real DAC. Start bench rows over mismatch samples. The watchdog is in ``rtl/sequencer.sv`` and the logic bench's ``watchdog`` case.
    * - DR-8
      - ``n`` launched on the rising edge of ``clk_ref`` races the divider's period boundary, so a period of 4 or 14 or a late change of ratio slips a cycle.
      - medium
@@ -81,7 +81,7 @@ These cases were found by reading the plan after the first design had started. T
      - A band step S cannot be measured in lock when no lock frequency falls in the overlap of two bands, and a design value of 768 where the real step is 870 puts the word 8 MHz off after recentring.
      - medium
      - S is measured with the loop open, by counting frequency and finding the words in adjacent bands that give equal counts, for every band that drift can reach.
-     - Band search in ``rtl/fostile_logic.sv``. Logic bench case ``cold_start``: every band step within 24 codes of the model's.
+     - Band search in ``rtl/band_search.sv``. Logic bench case ``cold_start``: every band step within 24 codes of the model's.
    * - R2-4
      - A start that stays latched added no mode, so a ring that latches at one corner could still score one mode. The start that every chip uses, release of ``hold`` with the DAC on, was not among the start states.
      - high

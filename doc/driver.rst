@@ -119,7 +119,7 @@ After ``presetn`` and ``rst_n`` are released the sequencer settles the bias, rel
 DVFS step
 ---------
 
-``fostile_set_ratio`` reads STATUS once and refuses the step while ``busy`` or ``cal_fail`` is set. It then writes N into CTRL and reads STATUS back to back, with no wait between the reads, until it shows ``lock`` and ``good`` with ``pending``, ``lol``, ``busy``, ``ref_lost`` and ``cal_fail`` low. That read ends the call with ok. The controller keeps ``lock`` through a clean N step and clears ``good`` at the edge at which it takes the new N, and ``pending`` stays set until that has reached STATUS (``doc/registers.rst``), so ``good`` with ``pending`` low is good at the new N. LIVE is not read, because its mirror can be one refresh (about 5 µs) old.
+``fostile_set_ratio`` reads STATUS once and refuses the step while ``busy`` or ``cal_fail`` is set. It then writes N into CTRL and reads STATUS back to back, with no wait between the reads, until it shows ``lock`` and ``good`` with ``pending``, ``lol``, ``busy``, ``ref_lost`` and ``cal_fail`` low. That read ends the call with ok. The controller keeps ``lock`` through a clean N step and clears ``good`` at the edge at which it takes the new N, and ``pending`` stays set until that has reached STATUS (``doc/registers.rst``), so ``good`` with ``pending`` low is good at the new N. LIVE is not read in this loop, because each LIVE read waits for its fetch from ``clk_ref`` and STATUS alone shows the end of the step.
 
 The reads run back to back because the step is over in about 2 µs and the wait callback's unit is 1 µs. When one of ``lol``, ``busy``, ``ref_lost`` or ``cal_fail`` is read, or ``good`` has not come within ``step_polls`` reads, the call goes on as a bring-up does: it waits for ``pending`` to clear and then for lock and good with ``LIVE.n`` equal to N at three polls in a row, at ``poll_us`` intervals within ``lock_polls``. That covers a step that slipped and the search rerun that follows a loss of lock.
 
@@ -138,10 +138,10 @@ The bounds are in ``device->limits`` and may be changed after init. Polls made w
      - Reason
    * - ``poll_us``
      - 10 µs
-     - 500 reference cycles, more than one refresh of the register mirror (about 250 cycles), so every poll of LIVE is fresh
+     - 500 reference cycles between polls of STATUS and LIVE
    * - ``step_polls``
      - 1000 reads
-     - reads of STATUS without waits in a DVFS step, 30 µs at the testbench's APB of three 10 ns ``pclk`` cycles a read, against 1.8 to 2.5 µs to ``good`` in the driver bench
+     - reads of STATUS without waits in a DVFS step, 30 µs at the testbench's APB of three 10 ns ``pclk`` cycles a read, against 2.1 to 2.5 µs to ``good`` in the driver bench
    * - ``command_polls``
      - 20 (200 µs)
      - a write is taken within a few reference cycles while the reference runs
@@ -172,7 +172,7 @@ Verification
 
 The driver bench (``tb/driver_cases.py``) loads the library through ctypes and runs it under cocotb against ``fostile_logic`` in Icarus, closed around the loop model as in the logic bench. It reuses the logic bench's ``Bench``, its case wrapper and its model parameters (``tests/cases/logic_params.py``). Each driver call runs in a thread made by ``cocotb.task.bridge``. The read32 and write32 callbacks run an APB transfer at ``pclk`` through ``cocotb.task.resume``, and the wait callback a timer, so simulation time advances only inside the callbacks. Every case powers up from reset.
 
-All cases but ``bring_up_10`` build ``fostile_logic`` with a search window of 256 reference cycles (``SEARCH_WINDOW``) in place of 1024. That shortens a search for every N from 296,101 to 82,174 reference cycles, and ``bring_up_10`` keeps the full search so that the driver's bounds meet it.
+All cases but ``bring_up_10`` build ``fostile_logic`` with a search window of 256 reference cycles (``SEARCH_WINDOW``) in place of 1024. That shortens a bring-up from 296,112 to 83,187 reference cycles, and ``bring_up_10`` keeps the full search so that the driver's bounds meet it.
 
 .. list-table::
    :header-rows: 1
@@ -182,19 +182,19 @@ All cases but ``bring_up_10`` build ``fostile_logic`` with a search window of 25
      - Figures
    * - bring_up_6_step_up_down to bring_up_12_step_down_up
      - ``set_ratio`` during start-up returns busy after one STATUS read, then ``bring_up`` at N returns ok with lock and good (at the port and in STATUS), ``clk_en`` high, no ``lol``, ``busy`` and ``cal_fail`` low, N at the divider, in CTRL and in LIVE, the sequencer running, the phase error below 300 ps and the word within 2 MHz of N · 50 MHz
-     - bring-up in 82,174 cycles (window 256) and 296,101 (window 1024)
+     - bring-up in 83,187 cycles (window 256) and 296,112 (window 1024)
    * - bring_up_6_step_up_down, bring_up_12_step_down_up
      - DVFS steps from 6 to 12 and back, and from 12 to 6 and back: ok with ``good`` and ``clk_en`` high at the return, ``lock`` never falling, no loss of lock, ``clk_en`` falling once before the ratio changes and rising once after it, the phase error within 1 ns from 3 µs after the ratio changed, the same lock state at the new N. The latency is the simulated time from the start of the CTRL write to the return of the call
-     - 6 to 12 and back in 2.13 and 2.46 µs (109 and 125 reference cycles), 12 to 6 and back in 1.80 and 1.80 µs (92 cycles each)
+     - 6 to 12 in 2.46 µs (125 reference cycles) and 12 to 6 in 2.13 µs (109 cycles), in both cases
    * - bring_up_9_lost_reference
      - reference stopped in lock and restored 1000 cycles later: ``check`` returns reference recovered with one loss counted, lock again with no search. Reference stopped for good: reference lost after 1 to 1.1 ms, STATUS shows it, and after the return ``check`` recovers
-     - recovered in 3,013 cycles, gave up after 50,102
+     - recovered in 3,023 cycles, gave up after 50,102
    * - bring_up_11_search
      - ``search`` writes the command, one search runs, ok with lock at 11 and a valid word for N = 11
-     - 81,672 cycles
+     - 82,685 cycles
    * - calibration_failure
      - a ring 30 % slow (as in the logic bench): ``bring_up`` returns calibration failed, ``cal_fail`` set, loop open, STATE 7; ``set_ratio`` returns calibration failed without a write; ``search`` starts a new search and returns calibration failed again
-     - 65,636 cycles to each failure
+     - 40,586 cycles to the first failure and 40,585 to the second
    * - bad_arguments
      - init with a null handle, null callbacks, an empty bus and a bus without write32; ``bring_up`` on a handle whose init failed; ``bring_up`` with N of 0, 5, 13, 15 and 2^32 - 1; ``set_ratio`` with 5 and 13; every function with a null handle. Each returns bad argument, and no callback, no ``psel`` and no wait is seen, and CTRL and CMD read back unchanged
      - 16 calls refused
@@ -206,4 +206,4 @@ All cases but ``bring_up_10`` build ``fostile_logic`` with a search window of 25
 
 Sign-off runs the two step cases as the command bench ``driver`` (``signoff/fostile.toml``), with no corners because no corner bears on RTL and the model. The row ``dvfs_latency`` holds ``dvfs_latency_us`` to 3 µs and ``driver_failures`` holds its failed cases to none. The other cases run in the tests.
 
-The figures above come from ``python3 tb/driver_bench.py --build`` with the RTL and the loop model, which took 2.0 minutes on one core, and ``python3 -m pytest tb/test_driver.py`` took 2.5 minutes. ``signoff sim signoff/fostile.toml driver`` gave ``dvfs_latency_us`` = 2.46 in 0.5 minutes.
+The figures above come from ``python3 tb/driver_bench.py`` with the RTL of the shared cycle count and the clock gates and the loop model, which took 2.2 minutes on one core beside other runs, and ``python3 -m pytest tb/test_driver.py`` took 2.5 minutes. ``signoff sim signoff/fostile.toml driver`` gave ``dvfs_latency_us`` = 2.46 in 0.5 minutes.

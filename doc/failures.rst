@@ -237,7 +237,10 @@ Controller and driver
 ---------------------
 
 Search rerun from band 8
-   A rerun after four bad lock windows bisected the bands from band 8, fine 512 whatever N was, so at N = 6 the tile was clocked near 584 MHz and then 426 MHz for about 0.5 ms. A rerun now walks from the live word towards the goal and sizes each step from the counts gained so far, so the ring does not pass the target by more than the last step. The logic bench's ``rerun_walk`` case found at most 99.98 % of the target during the walk.
+   A rerun after four bad lock windows bisected the bands from band 8, fine 512 whatever N was, so at N = 6 the tile was clocked near 584 MHz and then 426 MHz for about 0.5 ms. A rerun now walks from the live word towards the goal and sizes each step from the counts gained so far, so the ring does not pass the target by more than the last step. The logic bench's ``rerun_walk`` case found at most 100.03 % of the target during the walk, the last step's error of about one count.
 
 Mirror read at the driver's return
-   The driver cases checked LIVE.n and STATE.state at the moment the DVFS call returned. Both come from the register block's mirror, which is refreshed within about 250 reference cycles, and the call now returns about 2 µs after the step, so after the refitted drift weights the mirror still showed the previous N and the SCALE state in both step cases. The cases now judge a mirrored field within one refresh, as the register map gives it.
+   The driver cases checked LIVE.n and STATE.state at the moment the DVFS call returned. Both come from the register block's mirror, which is refreshed within about 250 reference cycles, and the call now returns about 2 µs after the step, so after the refitted drift weights the mirror still showed the previous N and the SCALE state in both step cases. The cases then judged a mirrored field within one refresh. The register block now fetches an entry from ``clk_ref`` when it is read, and the cases read LIVE and STATE once at the return.
+
+Ready unknown during the bus reset
+   The first register block without the mirror drove ``pready`` from its fetch state and from ``psel``, ``penable`` and ``paddr``, which are unknown while ``presetn`` is held, so the reset test counted unknown bits on ``pready`` before the bus was released. ``pready`` is now high while the ``pclk`` reset is asserted, and an entry read waits for its fetch only once the reset is released.

@@ -68,11 +68,11 @@ The resets ``rst_n`` and ``presetn`` are asserted asynchronously and released th
    * - pclk
      - clk_ref
      - 10 ns
-     - CTRL and command toggle and payload, mirror acknowledgement
+     - CTRL and command toggle and payload, table fetch toggle and index
    * - clk_ref
      - pclk
      - 10 ns
-     - request acknowledgement, mirror entry with its toggle and index, status flags
+     - request acknowledgement, fetched entry and its acknowledgement, status flags
    * - div
      - clk_ref
      - 8 ns

@@ -1,7 +1,7 @@
 Registers
 =========
 
-The register block of ``fostile_logic`` is an APB slave at ``pclk``. Every register is 32 bits wide at a word-aligned byte address on the 8-bit ``paddr``. ``pready`` is always high, so every access completes in its access phase. The same map is kept for the testbenches and the driver in ``tb/regmap.py``.
+The register block of ``fostile_logic`` is an APB slave at ``pclk``. Every register is 32 bits wide at a word-aligned byte address on the 8-bit ``paddr``. CTRL, CMD and STATUS complete in their access phase. A read of LIVE, STATE, WORD or STEP holds ``pready`` low while the entry is fetched from ``clk_ref`` (see Clock crossing), 60 to 90 ns with ``pclk`` at 100 MHz. The same map is kept for the testbenches and the driver in ``tb/regmap.py``.
 
 Map
 ---
@@ -52,11 +52,12 @@ Errors
 
 * an address outside the map or not word-aligned,
 * a write to a read-only register,
-* a write to CTRL with ``n`` outside 6 to 12 or ``prop_sel`` below 3.
+* a write to CTRL with ``n`` outside 6 to 12 or ``prop_sel`` below 3,
+* a read of LIVE, STATE, WORD or STEP whose fetch has not returned within 256 ``pclk`` cycles, because ``clk_ref`` has stopped.
 
 Clock crossing
 --------------
 
 CTRL and the commands reach ``clk_ref`` through a toggle handshake. A write is held in CTRL and sent as one payload with any requested command when no transfer is in flight. The payload then stays unchanged until the controller's acknowledgement returns through a two-flop synchroniser, so no multi-bit value is sampled while it changes. While the reference is lost, ``clk_ref`` stops and a write stays pending (``STATUS.pending``) until the reference returns.
 
-STATUS bits are single flags, each taken through its own two-flop synchroniser. The controller clears ``good`` at the edge at which it takes a new N, and that edge also returns the acknowledgement. The two cross to ``pclk`` through separate synchronisers and may arrive a cycle apart, so ``pending`` stays set one ``pclk`` cycle after the acknowledgement. A read that shows ``good`` with ``pending`` low therefore shows good at the N of CTRL. ``ref_lost`` comes from the monitor clocked by ``div`` and reads correctly while ``clk_ref`` has stopped. LIVE, STATE, WORD and STEP are read from a mirror at ``pclk``. The controller sends one entry at a time, with its index, over a second toggle handshake. An entry takes two synchroniser delays in each domain, five to ten reference cycles depending on ``pclk``, so all 24 entries are refreshed within about 250 reference cycles. A read shows the last entry received, which is at most one refresh old while the reference runs and frozen while it is lost.
+STATUS bits are single flags, each taken through its own two-flop synchroniser. The controller clears ``good`` at the edge at which it takes a new N, and that edge also returns the acknowledgement. The two cross to ``pclk`` through separate synchronisers and may arrive a cycle apart, so ``pending`` stays set one ``pclk`` cycle after the acknowledgement. A read that shows ``good`` with ``pending`` low therefore shows good at the N of CTRL. ``ref_lost`` comes from the monitor clocked by ``div`` and reads correctly while ``clk_ref`` has stopped. LIVE, STATE, WORD and STEP are fetched on request. The setup phase of such a read starts a fetch of its entry: the index is held at ``pclk`` and a toggle crosses to ``clk_ref``, where the entry is taken into an 18-bit register and a second toggle returns. The index and the entry are each stable while the other domain samples them. The access phase waits with ``pready`` low until the return has passed its synchroniser, two synchroniser delays in each domain. While the reference is lost ``clk_ref`` has stopped, so a fetch never returns. After 256 ``pclk`` cycles the read completes with ``pslverr`` and reads 0, and STATUS still reads correctly. A fetch that is still in flight from such a read is finished before the next one starts.

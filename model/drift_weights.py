@@ -29,7 +29,7 @@ REFERENCE = 12
 SEARCH_TEMPS = (-40.0, 27.0, 125.0)
 STEP_TEMPS = (-40.0, 0.0, 27.0, 60.0, 90.0, 125.0)
 
-# widths of drift_weight and the scaling datapath in rtl/fostile_logic.sv
+# widths of drift_weight and the scaling datapath in rtl/word_table.sv
 ONE = 1024
 SLOPE_SHIFT = 16
 WEIGHT_BITS = 12

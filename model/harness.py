@@ -18,6 +18,8 @@ DETECTOR_NOISE_RMS = 3.5e-12
 PS = 1e12
 MERGE_PS = 1000
 PCLK_NS = 10
+# an entry read waits for its fetch from clk_ref, or for the register block's time-out of 256 cycles
+PREADY_CYCLES = 512
 CTRL_INPUTS = ("n_cfg", "band_cfg", "fine_cfg", "prop_sel_cfg", "hold_cfg", "en_cfg")
 
 
@@ -231,7 +233,7 @@ class LoopHarness:
         dut.penable.value = 0
         await FallingEdge(dut.pclk)
         dut.penable.value = 1
-        for _ in range(64):
+        for _ in range(PREADY_CYCLES):
             await RisingEdge(dut.pclk)
             if int(dut.pready.value):
                 break

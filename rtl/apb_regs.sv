@@ -1,7 +1,7 @@
 `timescale 1ps / 1ps
 
 module apb_regs #(
-    parameter int ENTRIES = 24
+    parameter int TIME_OUT = 255
 ) (
     input  logic        pclk,
     input  logic        presetn,
@@ -18,10 +18,10 @@ module apb_regs #(
     output logic [ 8:0] payload,
     input  logic        request_ack,
 
-    input  logic        snapshot,
-    input  logic [ 4:0] snapshot_index,
-    input  logic [17:0] snapshot_data,
-    output logic        snapshot_ack,
+    output logic        fetch,
+    output logic [ 4:0] fetch_index,
+    input  logic        fetch_ack,
+    input  logic [17:0] entry_data,
 
     input  logic        lock,
     input  logic        good,
@@ -51,9 +51,8 @@ module apb_regs #(
   logic        in_flight;
   logic        in_flight_q;
   logic        pending;
-  logic        snapshot_sync;
+  logic        fetched;
   logic [ 5:0] status;
-  logic [17:0] mirror [ENTRIES];
 
   logic        access;
   logic        known;
@@ -61,6 +60,14 @@ module apb_regs #(
   logic        bad_ratio;
   logic        bad_setting;
   logic        error;
+  logic        setup;
+  logic        entry_read;
+  logic        in_fetch;
+  logic        waiting;
+  logic        launched;
+  logic        arrived;
+  logic        timed_out;
+  logic [ 7:0] waited;
   logic [ 4:0] entry;
   logic [17:0] shown;
   logic [31:0] status_word;
@@ -82,11 +89,11 @@ module apb_regs #(
       .q    (ack_sync)
   );
 
-  bit_sync snapshot_chain (
+  bit_sync fetch_chain (
       .clk  (pclk),
       .rst_n(rst_sync_n),
-      .d    (snapshot),
-      .q    (snapshot_sync)
+      .d    (fetch_ack),
+      .q    (fetched)
   );
 
   bit_sync status_chain [5:0] (
@@ -106,8 +113,14 @@ module apb_regs #(
   assign bad_setting = paddr == CTRL && pwdata[6:4] < PROP_SEL_MIN;
   assign error     = !known || (pwrite && (!writable || bad_ratio || bad_setting));
 
-  assign pready  = 1'b1;
-  assign pslverr = access && error;
+  // LIVE, STATE, WORD and STEP are fetched from clk_ref while the transfer waits
+  assign setup      = rst_sync_n && psel && !penable;
+  assign entry_read = psel && !pwrite && known && paddr >= LIVE;
+  assign in_fetch   = fetch != fetched;
+  assign arrived    = launched && !in_fetch;
+
+  assign pready  = !rst_sync_n || !entry_read || arrived || timed_out;
+  assign pslverr = access && (error || (entry_read && timed_out && !arrived));
 
   // control registers and commands
   always_ff @(posedge pclk or negedge rst_sync_n) begin
@@ -154,14 +167,31 @@ module apb_regs #(
 
   assign pending = in_flight || in_flight_q || start || search || payload[6:0] != {prop_sel, n};
 
-  // mirror of the controller's words
+  // one entry fetched a read; a stopped clk_ref ends the wait with an error
   always_ff @(posedge pclk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      snapshot_ack <= 1'b0;
-      for (int i = 0; i < ENTRIES; i++) mirror[i] <= '0;
-    end else if (snapshot_sync != snapshot_ack) begin
-      if (snapshot_index < 5'(ENTRIES)) mirror[snapshot_index] <= snapshot_data;
-      snapshot_ack <= snapshot_sync;
+      fetch       <= 1'b0;
+      fetch_index <= '0;
+      waiting     <= 1'b0;
+      launched    <= 1'b0;
+      timed_out   <= 1'b0;
+      waited      <= '0;
+    end else if (setup) begin
+      waiting   <= entry_read;
+      launched  <= 1'b0;
+      timed_out <= 1'b0;
+      waited    <= '0;
+    end else if (waiting) begin
+      if (!launched && !in_fetch) begin
+        fetch       <= !fetch;
+        fetch_index <= entry;
+        launched    <= 1'b1;
+      end
+      if (!arrived) begin
+        if (waited == 8'(TIME_OUT)) timed_out <= 1'b1;
+        else                        waited    <= waited + 1'b1;
+      end
+      if (access && pready) waiting <= 1'b0;
     end
   end
 
@@ -173,7 +203,7 @@ module apb_regs #(
     else if (paddr >= STEPS) entry = 5'd9 + 5'((paddr - STEPS) >> 2);
   end
 
-  assign shown = mirror[entry];
+  assign shown = arrived ? entry_data : '0;
 
   always_comb begin
     prdata = '0;

@@ -4,6 +4,9 @@ from cocotb.triggers import RisingEdge, Timer
 
 import regmap
 
+# an entry read waits for its fetch from clk_ref, or for the register block's time-out of 256 cycles
+PREADY_CYCLES = 512
+
 
 class ApbError(RuntimeError):
     pass
@@ -31,7 +34,7 @@ class Apb:
         dut.pwdata.value = 0 if data is None else data
         await RisingEdge(dut.pclk)
         dut.penable.value = 1
-        for _ in range(64):
+        for _ in range(PREADY_CYCLES):
             await Timer(1, unit="ns")
             if read(dut.pready):
                 break

@@ -24,7 +24,6 @@ WORD_TOLERANCE_HZ = 2e6
 STEP_ERROR = 1e-9
 POLL_US = 10
 REFERENCE_POLLS = 100
-MIRROR_POLLS = 30
 
 
 def load_library():
@@ -127,15 +126,6 @@ def expect(result, wanted, what):
     check(result == wanted, "%s returned %s, expected %s" % (what, result, wanted))
 
 
-async def mirrored(bench, register, name, wanted):
-    """Whether a mirrored field shows wanted within one refresh of the mirror, about 250 cycles."""
-    for _ in range(MIRROR_POLLS):
-        if await bench.apb.field(register, name) == wanted:
-            return True
-        await bench.cycles(10)
-    return False
-
-
 async def loop_state(bench, ratio):
     """Register and loop state of a loop that the driver reported locked at ratio."""
     apb = bench.apb
@@ -148,8 +138,8 @@ async def loop_state(bench, ratio):
     check(regmap.field("STATUS", "good", status) == 1, "STATUS shows no good")
     check(regmap.field("STATUS", "pending", status) == 0, "a write still pending")
     check(await apb.field("CTRL", "n") == ratio, "CTRL.n is not %d" % ratio)
-    check(await mirrored(bench, "LIVE", "n", ratio), "LIVE.n is not %d" % ratio)
-    check(await mirrored(bench, "STATE", "state", 5), "sequencer not running")
+    check(await apb.field("LIVE", "n") == ratio, "LIVE.n is not %d" % ratio)
+    check(await apb.field("STATE", "state") == 5, "sequencer not running")
     harness = bench.harness
     start = harness.cycle
     await bench.cycles(200)

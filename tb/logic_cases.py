@@ -31,7 +31,6 @@ LOAD_TOLERANCE_HZ = 2e6
 STEP_TOLERANCE = 24
 MARGIN = 32
 RAMP_RATE = 25e3
-MIRROR_CYCLES = 400
 STEP_SHARE = 0.01
 RATIOS = range(6, 13)
 
@@ -284,7 +283,6 @@ async def register_block(bench):
 @bench_case
 async def cold_start(bench):
     cycles = await bench.running()
-    await bench.cycles(MIRROR_CYCLES)
     words = await bench.stored()
     for ratio, (valid, band, fine) in words.items():
         check(valid, "no stored word for N = %d" % ratio)
@@ -333,7 +331,6 @@ async def n_steps(bench):
 @bench_case
 async def lock_loss_rerun(bench):
     await bench.running()
-    await bench.cycles(MIRROR_CYCLES)
     before = await bench.stored()
     live = (bench.port("band"), bench.port("word"))
     bench.profile.start += 60.0
@@ -345,7 +342,6 @@ async def lock_loss_rerun(bench):
     await bench.locked()
     check(bench.port("lol") == 0, "loss of lock still flagged after relock")
     check((bench.port("band"), bench.port("word")) != live, "live word unchanged")
-    await bench.cycles(MIRROR_CYCLES)
     after = await bench.stored()
     check(after == before, "a rerun changed the stored words")
     offset, worst, rises = await bench.n_step(6)
@@ -490,7 +486,6 @@ async def calibration_out_of_range(bench):
     await bench.calibrated()
     check(bench.port("cal_fail") == 1, "no calibration failure with the ring 30 % slow")
     check(bench.port("pfd_en") == 0 and bench.port("lock") == 0, "loop closed after a failure")
-    await bench.cycles(MIRROR_CYCLES)
     status = await bench.apb.read("STATUS")
     check(regmap.field("STATUS", "cal_fail", status), "STATUS does not show the failure")
     words = await bench.stored()
@@ -531,7 +526,6 @@ async def watchdog(bench):
     check(not bench.harness.stuck, "ring still stuck")
     await bench.calibrated()
     await bench.locked()
-    await bench.cycles(MIRROR_CYCLES)
     count = await bench.apb.field("STATE", "watchdog")
     check(count == 1, "watchdog count %d" % count)
     return "hold reapplied %d cycles after release" % again

@@ -102,13 +102,7 @@ def test_script_prints_figure():
 
 
 def test_reset_catches_missing_reset_in_whole_controller(tmp_path):
-    folder = patched_rtl(tmp_path, "fostile_logic.sv", "      band_t    <= thermometer(START_BAND);\n", "")
-    assert reset_test.unknown_outputs(folder) > 0
-
-
-def test_reset_catches_unreset_mirror(tmp_path):
-    folder = patched_rtl(tmp_path, "apb_regs.sv",
-                         "      for (int i = 0; i < ENTRIES; i++) mirror[i] <= '0;\n", "")
+    folder = patched_rtl(tmp_path, "recentring.sv", "      band_t  <= thermometer(START_BAND);\n", "")
     assert reset_test.unknown_outputs(folder) > 0
 
 
@@ -199,7 +193,7 @@ def test_unknown_case_name_fails():
 
 
 def test_ramp_case_catches_unscaled_word(tmp_path):
-    folder = patched_rtl(tmp_path, "fostile_logic.sv",
+    folder = patched_rtl(tmp_path, "word_table.sv",
                          "dividend     <= 30'(magnitude) * 30'(drift_weight(scale_to, slow_ring));",
                          "dividend     <= '0;")
     results = logic_bench.run_cases(folder, names=["temperature_ramp"])
@@ -208,20 +202,20 @@ def test_ramp_case_catches_unscaled_word(tmp_path):
 
 
 def test_step_case_catches_swapped_weights(tmp_path):
-    folder = patched_rtl(tmp_path, "fostile_logic.sv",
+    folder = patched_rtl(tmp_path, "word_table.sv",
                          "30'(drift_weight(scale_to, slow_ring));\n"
-                         "                  divisor      <= 15'(drift_weight(scale_from, slow_ring));",
-                         "30'(drift_weight(scale_from, slow_ring));\n"
-                         "                  divisor      <= 15'(drift_weight(scale_to, slow_ring));")
+                         "            divisor      <= drift_weight(n_applied, slow_ring);",
+                         "30'(drift_weight(n_applied, slow_ring));\n"
+                         "            divisor      <= drift_weight(scale_to, slow_ring);")
     results = logic_bench.run_cases(folder, names=["steps_after_warming"])
     assert [entry["passed"] for entry in results] == [False]
     assert "off at the step to 6" in results[0]["note"]
 
 
 def test_rerun_case_catches_full_bisection(tmp_path):
-    folder = patched_rtl(tmp_path, "fostile_logic.sv",
-                         "if (search_all) search_phase <= FIND_BAND;",
-                         "if (1'b1) search_phase <= FIND_BAND;")
+    folder = patched_rtl(tmp_path, "band_search.sv",
+                         "if (all_run) phase <= FIND_BAND;",
+                         "if (1'b1) phase <= FIND_BAND;")
     results = logic_bench.run_cases(folder, names=["rerun_walk"])
     assert [entry["passed"] for entry in results] == [False]
     assert "above the target in the rerun" in results[0]["note"]

@@ -17,7 +17,7 @@ PARAMS = sorted((ROOT / "tests" / "cases" / "drift_params").glob("params_*.json"
 DAC_TC = 0.001
 CORNERS = ("tt_1v20_27c", "ss_1v14_125c", "ff_1v26_m40c")
 PROBE = """module drift_weight_probe;
-  fostile_logic dut ();
+  word_table dut ();
   integer ratio, slow;
   initial begin
     for (ratio = 6; ratio <= 12; ratio++)
