@@ -1,5 +1,7 @@
 SHELL := /bin/bash
-PYTHON ?= python3
+HOST_PYTHON ?= python3
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
 CORNER ?= tt_1v20_27c
 CONFIG := signoff/fostile.toml
 SIM := signoff sim $(CONFIG)
@@ -7,11 +9,18 @@ PDK_ROOT ?= /opt/pdk
 
 .PHONY: setup rtl rtl-check driver behavioural test lock loop ring core divider model phase-noise start logic loop-op layout flow flow-plot signoff tuning-plot results minutes ramp-overlap prop-sweep replay clean
 
+# The project is installed in editable form into a virtual environment of this clone, whose
+# bin folder leads the path of every recipe, so that each clone and the bench commands that
+# signoff starts import this clone's code. Run by hand, a script needs build/venv activated.
+export PATH := $(VENV)/bin:$(PATH)
+
 setup: build/setup.stamp
 
-build/setup.stamp: requirements.txt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	mkdir -p $(@D) && touch $@
+build/setup.stamp: pyproject.toml
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --editable .
+	touch $@
 
 # Icarus needs a package ahead of the modules that import it
 RTL_SOURCES := $(sort $(wildcard rtl/*_pkg.sv)) $(sort $(filter-out %_pkg.sv,$(wildcard rtl/*.sv)))
@@ -22,16 +31,16 @@ build/rtl/%.vvp: $(RTL_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s $* $(RTL_SOURCES)
 
-rtl-check: rtl
+rtl-check: setup rtl
 	$(PYTHON) tb/reset_test.py
 	$(PYTHON) tb/gain_test.py
 	$(PYTHON) tb/monitor_test.py
 	TMPDIR=/tmp yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_ctrl"
 	TMPDIR=/tmp yosys -q -p "read_slang $(RTL_SOURCES); synth -top fostile_logic"
 
-behavioural: rtl
+behavioural: setup rtl
 	for name in fast_early slow_late step_down step_up; do \
-	  $(PYTHON) benches/behavioural/run_loop.py $$name --dir build/behavioural || exit 1; done
+	  $(PYTHON) -m benches.behavioural.run_loop $$name --dir build/behavioural || exit 1; done
 
 driver: build/driver/libfostile.so
 
@@ -44,14 +53,14 @@ test: setup rtl driver
 
 lock: setup rtl layout
 	$(SIM) loop --corner tt_1v20_27c
-	$(PYTHON) benches/plots.py lock build/signoff/fostile.sim.loop/spec/loop/tt_1v20_27c/lock_history.csv doc/lock_transient.png
+	$(PYTHON) -m benches.plots lock build/signoff/fostile.sim.loop/spec/loop/tt_1v20_27c/lock_history.csv doc/lock_transient.png
 
 loop: setup rtl layout
 	$(SIM) loop --corner $(CORNER)
 
 # the model's part of the loop bench again, on finished run folders (RUNS="folder ...")
-replay:
-	$(PYTHON) benches/replay.py $(RUNS)
+replay: setup
+	$(PYTHON) -m benches.replay $(RUNS)
 
 ring: setup layout
 	$(SIM) ring --corner $(CORNER)
@@ -67,7 +76,7 @@ model: setup rtl layout
 
 phase-noise: setup rtl layout
 	$(SIM) model --corner tt_1v20_27c
-	$(PYTHON) benches/plots.py phase-noise build/signoff/fostile.sim.model/spec/model/tt_1v20_27c/jitter_spectra.json doc/phase_noise.png
+	$(PYTHON) -m benches.plots phase-noise build/signoff/fostile.sim.model/spec/model/tt_1v20_27c/jitter_spectra.json doc/phase_noise.png
 
 start: setup layout
 	$(SIM) start --corner tt_1v20_27c
@@ -76,7 +85,7 @@ logic: setup rtl
 	$(SIM) logic
 
 loop-op: setup
-	$(PYTHON) benches/loop_op.py
+	$(PYTHON) -m benches.loop_op
 
 flow:
 	./flow/run.sh
@@ -106,8 +115,8 @@ signoff: setup rtl layout
 
 RING_RUNS := build/signoff/fostile/spec/ring
 
-tuning-plot:
-	$(PYTHON) benches/plots.py tuning doc/tuning_curves.png \
+tuning-plot: setup
+	$(PYTHON) -m benches.plots tuning doc/tuning_curves.png \
 	  "tt, 27 °C=$(RING_RUNS)/tt_1v20_27c_temp_27/ring_tuning.csv" \
 	  "ss, 125 °C=$(RING_RUNS)/ss_1v14_125c_temp_125/ring_tuning.csv" \
 	  "ss, -40 °C=$(RING_RUNS)/ss_1v14_125c_temp_-40/ring_tuning.csv" \
@@ -120,19 +129,19 @@ MODEL_RUNS := build/signoff/fostile/spec/model
 
 ramp-overlap: setup rtl
 	for corner in tt_1v20_27c ss_1v14_125c ff_1v26_m40c; do \
-	  $(PYTHON) benches/ramp_overlap.py $(MODEL_RUNS)/$$corner/params_$$corner.json \
+	  $(PYTHON) -m benches.ramp_overlap $(MODEL_RUNS)/$$corner/params_$$corner.json \
 	    --folder build/ramp_overlap/$$corner || exit 1; done
 
 # the model's corner job at each prop_sel, N = 6 and 12, on the same parameters
 prop-sweep: setup rtl
-	$(PYTHON) benches/prop_sweep.py $(sort $(wildcard $(MODEL_RUNS)/*/params_*.json)) \
+	$(PYTHON) -m benches.prop_sweep $(sort $(wildcard $(MODEL_RUNS)/*/params_*.json)) \
 	  --folder build/prop_sweep
 
-results:
-	$(PYTHON) benches/results.py --run "$(RUN)"
+results: setup
+	$(PYTHON) -m benches.results --run "$(RUN)"
 
-minutes:
-	$(PYTHON) benches/minutes.py --run "$(RUN)"
+minutes: setup
+	$(PYTHON) -m benches.minutes --run "$(RUN)"
 
 clean:
 	rm -rf build

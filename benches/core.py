@@ -1,17 +1,11 @@
 """Core bench: the ring core alone, fed through the DAC's output conductance at the bottom and top band currents."""
 
-import pathlib
 import sys
 import time
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import measure  # noqa: E402
-import ring  # noqa: E402
-import sim  # noqa: E402
-import start  # noqa: E402
-import start_states  # noqa: E402
+from benches import measure, ring, sim, start, start_states
 
 # label, band, fine, slow ramp of vring, guessed frequency and vring
 CODES = (("bottom", 0, 0, True, 240e6, 0.5),

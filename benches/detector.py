@@ -8,10 +8,7 @@ import time
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
-import measure  # noqa: E402
-import sim  # noqa: E402
+from benches import loop, measure, sim
 
 DECK = sim.ROOT / "benches" / "decks" / "detector.sp"
 TRANSFER_DECK = sim.ROOT / "benches" / "decks" / "transfer.sp"

@@ -1,13 +1,10 @@
 import concurrent.futures
-import pathlib
 import sys
 import time
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import measure  # noqa: E402
-import sim  # noqa: E402
+from benches import measure, sim
 
 LEVEL = sim.ROOT / "spice" / "divider.sp"
 

@@ -1,16 +1,13 @@
 """Gate bench: clk_en switched on and off at phases across the clock period, judged at clk_out
 under the tile's 200 fF."""
 
-import pathlib
 import string
 import sys
 import time
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import measure  # noqa: E402
-import sim  # noqa: E402
+from benches import measure, sim
 
 DECK = sim.ROOT / "benches" / "decks" / "gate.sp"
 

@@ -15,10 +15,7 @@ import time
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import ctrl_cosim  # noqa: E402
-import measure  # noqa: E402
-import sim  # noqa: E402
+from benches import ctrl_cosim, measure, sim
 
 DECKS = sim.ROOT / "benches" / "decks"
 DIVIDER_STATE = DECKS / "divider_state.txt"
@@ -904,8 +901,6 @@ def model_params(corner, points, preset, overlap, offset, ramp=None, transfer=No
 
 def optional(name):
     """A module of the model package, or None when the package lacks it."""
-    if str(sim.ROOT) not in sys.path:
-        sys.path.insert(0, str(sim.ROOT))
     try:
         return importlib.import_module(name)
     except ModuleNotFoundError as error:

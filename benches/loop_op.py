@@ -1,6 +1,6 @@
 """DC point of the closed loop deck at the crossings of process, supply and temperature.
 
-Run outside sign-off: python3 benches/loop_op.py [--folder build/loop_op] [--jobs 3]
+Run outside sign-off: python3 -m benches.loop_op [--folder build/loop_op] [--jobs 3]
 """
 
 import argparse
@@ -12,9 +12,7 @@ import string
 import sys
 import time
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
-import sim  # noqa: E402
+from benches import loop, sim
 
 CELLS = ["bias", "dac", "ring_core", "outbuf", "div23", "pfd", "prop", "bbpd", "refbuf"]
 PROCESSES = ["tt", "ss", "ff"]

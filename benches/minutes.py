@@ -6,7 +6,7 @@ import pathlib
 import re
 import sys
 
-from results import ResultsError, replace_between
+from benches.results import ResultsError, replace_between
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BEGIN, END = "minutes begin", "minutes end"

@@ -8,17 +8,11 @@ import pathlib
 import sys
 import time
 
-HERE = pathlib.Path(__file__).resolve().parent
-ROOT = HERE.parent
-# This file shares its name with the model package, so the package's folder
-# goes first and this one last.
-sys.path[:] = [str(ROOT)] + [p for p in sys.path if pathlib.Path(p or ".").resolve() != HERE]
-sys.path.append(str(HERE))
-import sim  # noqa: E402
-from model import params as schema  # noqa: E402
-from model import run  # noqa: E402
-from model.harness import DETECTOR_NOISE_RMS  # noqa: E402
-from model.reference import F_REF  # noqa: E402
+from benches import sim
+from model import params as schema
+from model import run
+from model.harness import DETECTOR_NOISE_RMS
+from model.reference import F_REF
 
 RATIOS = list(range(6, 13))
 SEED = 1
@@ -172,7 +166,7 @@ def main():
     params = schema.load(params_path)
     print("characterise_minutes = %.2f" % ((time.perf_counter() - began) / 60))
     if "transfer" in params and "fine_ramp" in params:
-        import loop
+        from benches import loop
 
         print("ramp_band = %d" % params["fine_ramp"]["band"])
         print("ramp_code_from = %d" % params["fine_ramp"]["code_from"])

@@ -3,17 +3,13 @@ of given corners."""
 
 import argparse
 import concurrent.futures
-import importlib.util
 import json
 import pathlib
 import sys
 import time
 
-HERE = pathlib.Path(__file__).resolve().parent
-ROOT = HERE.parent
-sys.path.insert(0, str(ROOT))
-from model import params as schema  # noqa: E402
-from model import run  # noqa: E402
+from model import params as schema
+from model import run
 
 # CTRL refuses settings 0 to 2
 SETTINGS = list(range(3, 8))
@@ -23,11 +19,8 @@ WORKERS = 2
 
 
 def model_bench():
-    # benches/model.py shares its name with the model package, so it is loaded by path
-    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    from benches import model as bench
+    return bench
 
 
 def sweep_job(bench, prop_sel, ratios=RATIOS, seed=None):

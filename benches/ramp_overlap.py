@@ -12,12 +12,10 @@ import pathlib
 import subprocess
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-import measure  # noqa: E402
-from model import dac as dac_model  # noqa: E402
-from model import params as schema  # noqa: E402
-from model import ring as ring_model  # noqa: E402
+from benches import measure
+from model import dac as dac_model
+from model import params as schema
+from model import ring as ring_model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BANDS = 16
@@ -87,8 +85,8 @@ def main(argv=None):
     print("overlap_measured_pct = %.3f" % before)
     print("overlap_pct = %.3f" % reached)
     print("fine_lsb_factor = %.5f" % factor)
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--params", str(path),
-                           "--only", "ramp", "--folder", str(folder)])
+    done = subprocess.run([sys.executable, "-m", "benches.model", "--params", str(path),
+                           "--only", "ramp", "--folder", str(folder)], cwd=ROOT)
     return done.returncode
 
 

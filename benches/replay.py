@@ -6,10 +6,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
-import measure  # noqa: E402
-import sim  # noqa: E402
+from benches import loop, measure, sim
 
 
 def scaled(params, drop=(), gain=1.0):

@@ -1,18 +1,14 @@
 """Ring bench: bias, DAC, ring core and output buffer on transistors at one corner and temperature."""
 
 import csv
-import pathlib
 import re
 import sys
 import time
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import measure  # noqa: E402
-import sim  # noqa: E402
-import start_states  # noqa: E402
-from start_states import sustained  # noqa: E402
+from benches import measure, sim, start_states
+from benches.start_states import sustained
 
 BANDS = 16
 FINE_TOP = 1023

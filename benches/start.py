@@ -1,15 +1,11 @@
 """Start bench: the ring's start states at the start-up band and at the top code."""
 
-import pathlib
 import sys
 import time
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import ring  # noqa: E402
-import sim  # noqa: E402
-import start_states  # noqa: E402
+from benches import ring, sim, start_states
 
 START_GUESS = 200e6
 TOP_GUESS = 760e6

@@ -4,7 +4,7 @@ import csv
 
 import numpy as np
 
-import measure
+from benches import measure
 
 STEPS = 50
 STEP_MARGIN = 1.04

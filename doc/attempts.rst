@@ -105,7 +105,7 @@ Met in the model since attempt 4 (loaded word within 1 % of the new target). The
 
 Attempt 2 fails between the ends, at steps such as 9 to 6, because the drift of the word is not linear in its current. Attempt 3 meets the row at each corner with that corner's own weights (within 0.23 %), but the weight of N = 6 is 0.710 at slow, 0.753 at typical and 0.821 at fast, and one table misses the outer corners by 1.3 %. The weights fall as the ring gets slower, and the stored current of N = 12 shows the ring's speed (7,250, 9,090 and 11,280 LSB at -40 °C from fast to slow). Attempt 4 takes each weight as a straight line in that current. The search temperature moves the current by about 10 %, which leaves up to 0.025 in a weight, and that sets the 0.4 to 0.5 % left. Attempt 4 is built.
 
-The logic of attempt 4 was then run in the model's ramp jobs on the same parameter files, one corner at a time (``python3 benches/model.py --params FILE --only ramp --workers 1``, RTL of commit 88a8e19, ``prop_sel`` 3, 5.8 to 6.8 minutes a corner). Each job searches its bands at one temperature end, ramps to the other at 5 °C/ms and steps N both ways there. The table gives the largest phase error in the first 3 µs after each step, which the loaded word's error sets, and from 3 µs on. With the ratio of DAC currents the first figure was 5.5 to 8.6 ns (attempt 1 of ``nstep_phase_error``). No loss of lock was flagged.
+The logic of attempt 4 was then run in the model's ramp jobs on the same parameter files, one corner at a time (``python3 -m benches.model --params FILE --only ramp --workers 1``, RTL of commit 88a8e19, ``prop_sel`` 3, 5.8 to 6.8 minutes a corner). Each job searches its bands at one temperature end, ramps to the other at 5 °C/ms and steps N both ways there. The table gives the largest phase error in the first 3 µs after each step, which the loaded word's error sets, and from 3 µs on. With the ratio of DAC currents the first figure was 5.5 to 8.6 ns (attempt 1 of ``nstep_phase_error``). No loss of lock was flagged.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The logic of attempt 4 was then run in the model's ramp jobs on the same paramet
      - 0.266, 0.005 ns
      - 0.348, 0.005 ns
 
-The DAC was then resized (unit cells of 1.8 µm, a base of 192 cells), so the fine LSB is about 1.2 times larger, and the base in the logic's count went from 2168 to 1536 LSB. The stored I12 at -40 °C is now 6,181, 7,711 and 9,532 LSB from fast to slow. The table of attempt 4 then misses by up to 1.34 %. Attempt 5 fits it again on parameter files of the resized DAC, measured at commit 2ba9737 and committed in ``tests/cases/drift_params/`` (``python3 model/drift_weights.py tests/cases/drift_params/params_*.json``). The slope of N = 6 (-1988) lies close to the 12-bit limit, so ``drift_weight`` now takes a 13-bit slope. Attempt 5 is built.
+The DAC was then resized (unit cells of 1.8 µm, a base of 192 cells), so the fine LSB is about 1.2 times larger, and the base in the logic's count went from 2168 to 1536 LSB. The stored I12 at -40 °C is now 6,181, 7,711 and 9,532 LSB from fast to slow. The table of attempt 4 then misses by up to 1.34 %. Attempt 5 fits it again on parameter files of the resized DAC, measured at commit 2ba9737 and committed in ``tests/cases/drift_params/`` (``python3 -m model.drift_weights tests/cases/drift_params/params_*.json``). The slope of N = 6 (-1988) lies close to the 12-bit limit, so ``drift_weight`` now takes a 13-bit slope. Attempt 5 is built.
 
 With the table of attempt 5 the model bench was run at each corner (``signoff sim signoff/fostile.toml model --corner NAME``, RTL of commit c6d556a, ``prop_sel`` 3, schematic blocks and the extracted ring core). The steps after the whole temperature range now stay within 0.56 ns in the first 3 µs and 0.062 ns from 3 µs on. The shortest output period within 3 µs of a step lies at most 3.54 % below the new target period (``nstep_short_period``, 5 % allowed), against 13.8 to 15.5 % with the ratio of DAC currents on the model of commit 28c2735. No loss of lock was flagged. The table gives the phase error in the first 3 µs, the phase error from 3 µs on and the shortest period.
 

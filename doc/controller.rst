@@ -234,7 +234,7 @@ The weights are smaller in a slow ring, which needs more current for each N, so 
 
 The script reads the model bench's parameter files of the three sign-off corners (``tests/cases/drift_params/``). For each corner and each search temperature (-40, 27 and 125 °C) it finds the stored words as band search does, with the band step S of that temperature, and takes I12 from them. The centre is the middle of the I12 found, rounded to 100 LSB. A least-squares line for each N relates the move of its word to the move at N = 12 over the step temperatures (-40, 0, 27, 60, 90 and 125 °C). Each line is then rounded and moved within ±4 of W and ±256 of s to the integers whose steps to and from N = 12 miss least, with the scaling computed as the logic does it. The script prints the loaded word's error for every pair of N at every corner and pair of temperatures, and the worst of them (``drift_error_pct``).
 
-The table must be fitted again when the ring, the DAC's LSB or the DAC law of ``rtl/dac_pkg.sv`` changes. New parameter files are taken from ``signoff sim signoff/fostile.toml model --corner NAME`` at each corner (``params_NAME.json`` in the run folder, written before the loop jobs start) and replace those in ``tests/cases/drift_params/``. Then ``python3 model/drift_weights.py --write tests/cases/drift_params/params_*.json`` rewrites the package, and ``tests/test_drift_weights.py`` holds the package to the fit of the committed files.
+The table must be fitted again when the ring, the DAC's LSB or the DAC law of ``rtl/dac_pkg.sv`` changes. New parameter files are taken from ``signoff sim signoff/fostile.toml model --corner NAME`` at each corner (``params_NAME.json`` in the run folder, written before the loop jobs start) and replace those in ``tests/cases/drift_params/``. Then ``python3 -m model.drift_weights --write tests/cases/drift_params/params_*.json`` rewrites the package, and ``tests/test_drift_weights.py`` holds the package to the fit of the committed files.
 
 Currents are counted in fine LSB, I = 1536 + 768 · band + fine, where 1536 is the base current of 192 DAC cells against 96 for a band unit of 768 LSB (``rtl/dac_pkg.sv``). The band search uses them to find the boundaries within reach of drift, and the scaling uses them for I12.
 
@@ -288,7 +288,7 @@ The measured base lies 2.8 to 6.9 LSB above the drawn 1536, within 0.4 %, and th
 
 The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the weight of the new N and divided by the weight of the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
 
-On the model's measured curves the loaded word lies within 0.42 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C (``python3 model/drift_weights.py tests/cases/drift_params/params_*.json``, ``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.69 % and -0.48 % off at 125 °C after band search at -40 °C, and +0.38 % and -0.26 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``, ``signoff sim signoff/fostile.toml logic`` at commit fd9fe3a, every case passed). The acquisition gear removes what is left within a few hundred nanoseconds.
+On the model's measured curves the loaded word lies within 0.42 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C (``python3 -m model.drift_weights tests/cases/drift_params/params_*.json``, ``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.69 % and -0.48 % off at 125 °C after band search at -40 °C, and +0.38 % and -0.26 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``, ``signoff sim signoff/fostile.toml logic`` at commit fd9fe3a, every case passed). The acquisition gear removes what is left within a few hundred nanoseconds.
 
 A search rerun after a loss of lock changes only the live word. The stored words and their band steps stay the set found together, so the drift is still measured from one temperature.
 
@@ -388,7 +388,7 @@ The package ``integral_pkg`` (``rtl/integral_pkg.sv``) holds the integral path's
      - 22528
      - 24576
 
-At N = 12 the tracking step is 3/256 of a code, 0.57 to 0.85 kHz a cycle at 600 MHz with the 48 to 72 kHz a code that the model bench's ramp runs measure over the corners. The acquisition step is 6 codes a cycle there and 3 at N = 6. It was first sized at 8 codes a cycle for the error of a word scaled by one current ratio after an N step, up to about 8 % of frequency after the whole temperature range, or about 600 codes at N = 12. The drift weights now keep the loaded word within 0.5 % in the model, 40 to 60 codes, which 6 codes a cycle remove within 10 cycles. The tracking step was 64 at N = 12 (5.33 N) until the model bench measured the proportional path's per-compare transfer itself (design review RV-10, RV-11). With that transfer, the loop's near-lock gain, the model bench peaked at up to 2.25 dB at ff (N = 7, 0.6 MHz), and its corner job alone on the same parameter file with another noise seed (the job of ``python3 benches/prop_sweep.py PARAMS --settings 3 --every-ratio --seed 2``) at 2.20 dB, over the specification's 2 dB, where the N = 6 to 12 spread of 1.25 to 2.25 dB at one corner is mostly the noise of a single run's estimate. The integral sets that peaking: at 4 N (3/4 of the old steps) the corner job on the model bench's parameter files of each corner, seeds 1 and 2 at ff and seed 1 at tt and ss, gave 1.07 to 1.63 dB and 0.93 to 1.56 dB at ff, 0.86 to 1.45 dB at ss and 0.84 to 1.36 dB at tt, with the bandwidth 3 to 6 % lower (1.48 to 1.65 MHz). Raising ``prop_sel`` to 4 instead gave 1.09 to 1.55 dB at ff, but it raises the charge at zero error with the proportional current, which the detector bench holds to 10 fC and which stood at 9.71 fC. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring at every N.
+At N = 12 the tracking step is 3/256 of a code, 0.57 to 0.85 kHz a cycle at 600 MHz with the 48 to 72 kHz a code that the model bench's ramp runs measure over the corners. The acquisition step is 6 codes a cycle there and 3 at N = 6. It was first sized at 8 codes a cycle for the error of a word scaled by one current ratio after an N step, up to about 8 % of frequency after the whole temperature range, or about 600 codes at N = 12. The drift weights now keep the loaded word within 0.5 % in the model, 40 to 60 codes, which 6 codes a cycle remove within 10 cycles. The tracking step was 64 at N = 12 (5.33 N) until the model bench measured the proportional path's per-compare transfer itself (design review RV-10, RV-11). With that transfer, the loop's near-lock gain, the model bench peaked at up to 2.25 dB at ff (N = 7, 0.6 MHz), and its corner job alone on the same parameter file with another noise seed (the job of ``python3 -m benches.prop_sweep PARAMS --settings 3 --every-ratio --seed 2``) at 2.20 dB, over the specification's 2 dB, where the N = 6 to 12 spread of 1.25 to 2.25 dB at one corner is mostly the noise of a single run's estimate. The integral sets that peaking: at 4 N (3/4 of the old steps) the corner job on the model bench's parameter files of each corner, seeds 1 and 2 at ff and seed 1 at tt and ss, gave 1.07 to 1.63 dB and 0.93 to 1.56 dB at ff, 0.86 to 1.45 dB at ss and 0.84 to 1.36 dB at tt, with the bandwidth 3 to 6 % lower (1.48 to 1.65 MHz). Raising ``prop_sel`` to 4 instead gave 1.09 to 1.55 dB at ff, but it raises the charge at zero error with the proportional current, which the detector bench holds to 10 fC and which stood at 9.71 fC. The table scales with N. With a fixed-current LSB and κ near 0.7 the LSB's share of frequency goes closer to (N/12)^1.4, so the table is to be refitted from the model once the model takes the measured DAC and ring at every N.
 
 The integral starts in the acquisition gear after reset, after every ratio change (also while lock is flagged) and whenever the PFD is disabled or the ring is held. It changes to the tracking gear on the sixth reversal of the synchronised decision, and a run of more than 32 equal decisions clears the count. At the change the accumulator takes the midpoint of its values at the last two reversals. The integral holds while ``pfd_en`` is low or ``hold`` is high. A recentring offset moves the stored midpoint with the accumulator.
 
@@ -413,7 +413,7 @@ Verification
      - ``fostile_ctrl``: integral steps and gears at every N, ratio launch, saturation, dither and band code
    * - integral parameters
      - ``python3 -m pytest -q tests/test_integral_params.py``
-     - both tops elaborated in Icarus (``tb/integral_params_test.sv``) with each one's ``FRACTION``, ``GEAR_SHIFT``, ``REVERSALS``, ``RUN_LIMIT`` and tracking step at every N, held equal to each other and to ``model/integral.py``
+     - both tops elaborated in Icarus (``tb/integral_params_test.sv``) with each one's ``FRACTION``, ``GEAR_SHIFT``, ``REVERSALS``, ``RUN_LIMIT``, ``INTEGER``, the ``INTEGER`` and ``FRACTION`` of its ``delta_sigma`` and the tracking step at every N, held equal to each other and to ``model/integral.py``. A copy of the RTL with one of them changed must fail.
    * - phase decision
      - ``python3 -m pytest -q tests/test_phase_decision.py``
      - ``fostile_ctrl`` in Icarus (``tb/phase_decision_test.sv``) through 400 edges of random decisions, long UP and DN runs and reset overlaps, against ``model/integral.py`` edge by edge (a copy with UP and DN swapped in the decision must differ), and the model's steps of 8 and 10 % at ``prop_sel`` 1 and 2 with and without the PFD's sign

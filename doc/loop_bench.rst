@@ -685,7 +685,7 @@ With the settling the model agrees within 6.89 to 8.52 % at every corner, and wi
 
 Attempts 4 to 7 ran on the proportional path before its minimum pulse was lengthened. On the linear path the bench as it stands, attempt 7, printed 6.16 % (tt), 5.52 % (ss) and 8.11 % (ff) (section "Results with the linear proportional path" above). With the measured gain scaled by 0.95 and 1.05 (``make replay`` with ``--gain`` on those run folders, which keeps each run's own settling factor) the figure is 6.06 and 8.00 % (tt), 5.44 and 7.12 % (ss) and 6.52 and 9.64 % (ff), so the row holds with more than 10 points of margin against a 5 % error in the measured gain.
 
-Attempt 8 applies the transfer's zero-error shift to the cycle after the compare, not to the compare's own divider edge (design review RV-10), with the integral's tracking step of 4 N. It printed 5.81 % (tt), 4.92 % (ss) and 6.08 % (ff) in the runs of the first table above. With the measured transfer scaled by 0.95 and 1.05 (``python3 benches/replay.py FOLDERS --gain 0.95``, and 1.05, on those run folders) the figure is 7.70 and 7.30 % (tt), 7.39 and 6.78 % (ss) and 8.11 and 7.69 % (ff), so the row holds with more than 11 points of margin against a 5 % error in the measured gain. The same runs' replay at the zero-error shift's former place was not made.
+Attempt 8 applies the transfer's zero-error shift to the cycle after the compare, not to the compare's own divider edge (design review RV-10), with the integral's tracking step of 4 N. It printed 5.81 % (tt), 4.92 % (ss) and 6.08 % (ff) in the runs of the first table above. With the measured transfer scaled by 0.95 and 1.05 (``python3 -m benches.replay FOLDERS --gain 0.95``, and 1.05, on those run folders) the figure is 7.70 and 7.30 % (tt), 7.39 and 6.78 % (ss) and 8.11 and 7.69 % (ff), so the row holds with more than 11 points of margin against a 5 % error in the measured gain. The same runs' replay at the zero-error shift's former place was not made.
 
 The three attempts that came before were made with the transistor loop in its acquisition gear at the step.
 
@@ -714,7 +714,7 @@ Two causes were found. The model's ``frequency_step`` starts its integral path i
 DC point at the crossings
 -------------------------
 
-``python3 benches/loop_op.py`` runs the DC point of the closed deck, outside sign-off, at tt, ss and ff, 1.14 and 1.26 V, -40 and 125 °C, each at bands 4, 7 and 12. On the deck as it stands every one of the 36 points converges by gmin stepping, in 5 to 22 s each. Before the divider state was set, the same deck failed at ff, 1.26 V and -40 °C at band 7, fine 735.
+``python3 -m benches.loop_op`` runs the DC point of the closed deck, outside sign-off, at tt, ss and ff, 1.14 and 1.26 V, -40 and 125 °C, each at bands 4, 7 and 12. On the deck as it stands every one of the 36 points converges by gmin stepping, in 5 to 22 s each. Before the divider state was set, the same deck failed at ff, 1.26 V and -40 °C at band 7, fine 735.
 
 Run time on a slower machine
 ----------------------------

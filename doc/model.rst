@@ -83,7 +83,7 @@ A locked cycle costs about 70 µs with ``fostile_ctrl``. With ``fostile_logic`` 
 Bench
 -----
 
-``benches/model.py`` is the ``model`` command bench. It calls ``model.characterise.measure_all`` at the corner, saves the parameters in the run folder, and runs three cocotb jobs of ``model/jobs.py`` on ``fostile_logic`` side by side, one simulator each, with seed 1 and ``pclk`` at 1 MHz. Beside them it runs the transistor decks of the random-jitter estimate, and once all are done it prints the estimate (``rj_ps`` and its sources, ``doc/jitter.rst``). Every other figure it prints comes from the model. While designing, ``python3 benches/model.py --params FILE`` runs the jobs on a parameter file instead of the corner's measurement.
+``benches/model.py`` is the ``model`` command bench. It calls ``model.characterise.measure_all`` at the corner, saves the parameters in the run folder, and runs three cocotb jobs of ``model/jobs.py`` on ``fostile_logic`` side by side, one simulator each, with seed 1 and ``pclk`` at 1 MHz. Beside them it runs the transistor decks of the random-jitter estimate, and once all are done it prints the estimate (``rj_ps`` and its sources, ``doc/jitter.rst``). Every other figure it prints comes from the model. While designing, ``python3 -m benches.model --params FILE`` runs the jobs on a parameter file instead of the corner's measurement.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,7 @@ Proportional gain setting
 
 ``prop_sel`` sets the proportional current as a fraction α of the DAC current, from about 0.14 at 0 to 0.45 to 0.47 at 7 over the corners. The model bench runs at the reset value 3 only, so ``make prop-sweep`` runs the bench's corner job at every setting outside CI (``benches/prop_sweep.py``), with N = 6 and 12 only and the steps 6 to 12 and 12 to 6, on the parameter files of the model bench's last run at each corner. A job takes about a minute, the eight settings of a corner about 9 minutes on one worker, and the script writes ``prop_sweep.json`` and ``prop_sweep.txt`` in ``build/prop_sweep``. With ``--ramp`` it also runs the bench's two ramp jobs at each setting, about 4 minutes each.
 
-The table below comes from the model, on the parameter files of the three bench runs above (schematic), by ``python3 benches/prop_sweep.py PARAMS --workers 2`` at commit 283188e, with tt and ff in one run and ss in another. Each cell gives the figure at N = 6 and then at N = 12. The N-step error and the short period are the worst of the two steps at the three corners' own temperatures.
+The table below comes from the model, on the parameter files of the three bench runs above (schematic), by ``python3 -m benches.prop_sweep PARAMS --workers 2`` at commit 283188e, with tt and ff in one run and ss in another. Each cell gives the figure at N = 6 and then at N = 12. The N-step error and the short period are the worst of the two steps at the three corners' own temperatures.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +363,7 @@ The table below comes from the model, on the parameter files of the three bench 
 
 Settings 3 to 7 hold the bandwidth (1.2 to 3 MHz), peaking (2 dB) and N-step (1 ns) rows at every corner, and the reset value 3 is the lowest of them. CTRL therefore refuses settings 0 to 2 (``doc/registers.rst``), and ``make prop-sweep`` now runs 3 to 7. The rows of settings 0 to 2 come from the run at commit 283188e, made before the register refused them. Setting 0 misses the bandwidth and the peaking, 1 misses the bandwidth at tt and ss and the peaking at tt and ff, and 2 misses the peaking at tt (2.151 dB at N = 6). The bandwidth grows by about 0.2 MHz a setting, and setting 7 gives the highest, 2.721 MHz at ff and N = 6. The peaking does not fall steadily with α, because a single run's figure scatters with the detector noise. At setting 3 the bench's own run at ss gave 0.658 dB at N = 7 and 1.822 dB at N = 8, so a setting that holds at N = 6 and 12 is not shown to hold at every N in between.
 
-The ramp jobs were run at settings 3 to 7 at tt and ff only (``python3 benches/prop_sweep.py PARAMS --settings 3,4,5,6,7 --ramp --workers 2``, commit 283188e, 37.1 minutes), and not at ss or at settings 0 to 2. The table gives the worst over the seven steps of the corner job and the two ramp jobs at each setting, and the ``lol`` rises during the ramps at tt and ff.
+The ramp jobs were run at settings 3 to 7 at tt and ff only (``python3 -m benches.prop_sweep PARAMS --settings 3,4,5,6,7 --ramp --workers 2``, commit 283188e, 37.1 minutes), and not at ss or at settings 0 to 2. The table gives the worst over the seven steps of the corner job and the two ramp jobs at each setting, and the ``lol`` rises during the ramps at tt and ff.
 
 .. list-table::
    :header-rows: 1

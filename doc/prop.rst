@@ -97,7 +97,7 @@ Every figure below comes from the drawn ring core's extraction and the schematic
      - -12.8 fC, 5.9 fC
      - band 6, fine 128, 0.552 V
 
-``doc/prop_transfer.png`` shows the transfer at the two corners with the largest charge at zero error after the change, before and after it, written by ``python3 benches/plots.py transfer`` from the runs' ``transfer.csv``.
+``doc/prop_transfer.png`` shows the transfer at the two corners with the largest charge at zero error after the change, before and after it, written by ``python3 -m benches.plots transfer`` from the runs' ``transfer.csv``.
 
 .. image:: prop_transfer.png
 

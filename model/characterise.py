@@ -9,13 +9,9 @@ import time
 
 import numpy as np
 
+from benches import detector, loop, ring, sim
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-# model/ holds modules named like the benches' own, so the benches' folder goes first
-sys.path.insert(0, str(ROOT / "benches"))
-import detector  # noqa: E402
-import loop  # noqa: E402
-import ring  # noqa: E402
-import sim  # noqa: E402
 
 PS = 1e-12
 TEMPS = (-40.0, 27.0, 125.0)

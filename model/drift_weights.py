@@ -2,7 +2,7 @@
 
 The fit writes rtl/drift_pkg.sv. Run it again whenever the ring or the DAC's LSB changes:
 
-    python3 model/drift_weights.py --write tests/cases/drift_params/params_*.json
+    python3 -m model.drift_weights --write tests/cases/drift_params/params_*.json
 """
 
 import argparse
@@ -11,16 +11,14 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
+from model import params as schema
+from model.dac import Dac, operating_point
+from model.reference import F_REF
+from model.ring import Ring
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-if __name__ == "__main__":
-    sys.path.insert(0, str(ROOT))
-
-import numpy as np  # noqa: E402
-
-from model import params as schema  # noqa: E402
-from model.dac import Dac, operating_point  # noqa: E402
-from model.reference import F_REF  # noqa: E402
-from model.ring import Ring  # noqa: E402
 
 PACKAGE = ROOT / "rtl" / "drift_pkg.sv"
 DAC_PACKAGE = ROOT / "rtl" / "dac_pkg.sv"

@@ -3,7 +3,6 @@
 import json
 import math
 import os
-import sys
 import time
 
 import cocotb
@@ -14,7 +13,6 @@ from model import params as schema
 from model.harness import PCLK_NS, LoopHarness, TemperatureProfile
 from model.plant import Oscillator
 from model.reference import F_REF
-from model.run import ROOT
 
 PERIOD = 1 / F_REF
 PROP_SEL = 3
@@ -56,8 +54,7 @@ class Loop:
         self.prop_sel = prop_sel
         self.regmap = None
         if harness.logic:
-            sys.path.insert(0, str(ROOT / "tb"))
-            import regmap
+            from tb import regmap
             self.regmap = regmap
 
     def temp(self):

@@ -3,7 +3,6 @@
 import json
 import os
 import pathlib
-import sys
 import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -74,10 +73,6 @@ def run_job(top, test, job, params_path, folder, name=None):
         "COCOTB_TRUST_INERTIAL_WRITES": "1",
     }
     log = folder / (name + ".log")
-    # The runner hands this process's own search path to the simulator, and
-    # benches/ holds a script named like the package, so the root goes first.
-    if sys.path[0] != str(ROOT):
-        sys.path.insert(0, str(ROOT))
     try:
         results_xml = runner.test(test_module="model.jobs", hdl_toplevel=top, testcase=test,
                                   build_dir=folder / top, test_dir=folder / name,

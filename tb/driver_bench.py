@@ -10,10 +10,9 @@ import sys
 import tempfile
 import time
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import driver_binding  # noqa: E402
-import icarus  # noqa: E402
-import logic_bench  # noqa: E402
+import driver_binding
+import icarus
+import logic_bench
 
 LIBRARY = driver_binding.LIBRARY
 SOURCE = icarus.ROOT / "driver" / "fostile.c"

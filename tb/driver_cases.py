@@ -3,8 +3,6 @@
 import ctypes
 import math
 import os
-import pathlib
-import sys
 import traceback
 
 import cocotb
@@ -12,12 +10,10 @@ from cocotb.simtime import get_sim_time
 from cocotb.task import bridge, resume
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-import driver_binding  # noqa: E402
-import regmap  # noqa: E402
-from driver_binding import WRITE32, BusCallbacks  # noqa: E402
-from logic_cases import F_REF, CaseFailure, bench_case, bench_params, check  # noqa: E402
+import driver_binding
+import regmap
+from driver_binding import WRITE32, BusCallbacks
+from logic_cases import F_REF, CaseFailure, bench_case, bench_params, check
 
 LOCKED_ERROR = 300e-12
 WORD_TOLERANCE_HZ = 2e6

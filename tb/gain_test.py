@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Integral gains, gear change, ratio timing and dither of the controller."""
 
-import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import icarus  # noqa: E402
+import icarus
 
 
 def gain_results(rtl_folder=icarus.RTL):

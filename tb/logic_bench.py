@@ -11,9 +11,8 @@ import sys
 import tempfile
 import time
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import icarus  # noqa: E402
-import reset_test  # noqa: E402
+import icarus
+import reset_test
 
 ROOT = icarus.ROOT
 CASE_MODULE = "logic_cases"

@@ -5,7 +5,6 @@ import json
 import math
 import os
 import pathlib
-import sys
 import traceback
 
 import numpy as np
@@ -13,14 +12,12 @@ import numpy as np
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
+import regmap
+from apb_master import Apb, read
+from model.harness import LoopHarness, TemperatureProfile
+from model.plant import Controls
+
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE.parent))
-sys.path.insert(0, str(HERE.parent / "tests" / "cases"))
-import regmap  # noqa: E402
-from apb_master import Apb, read  # noqa: E402
-from model.harness import LoopHarness, TemperatureProfile  # noqa: E402
-from model.plant import Controls  # noqa: E402
 
 F_REF = 50e6
 PERIOD = 1 / F_REF
@@ -47,8 +44,8 @@ def check(condition, message):
 
 
 def bench_params(**changes):
-    import logic_params
     from model.params import validate
+    from tests.cases import logic_params
     params = logic_params.params(**changes)
     params["ring"]["curves"] = drifting_ring(params, logic_params)
     validate(params)

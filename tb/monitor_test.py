@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """The div edge counter and the lost-reference monitor against known clocks."""
 
-import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import icarus  # noqa: E402
+import icarus
 
 
 def monitor_results(rtl_folder=icarus.RTL):

@@ -2,11 +2,9 @@
 """Reset test of the controller: output bits unknown after a reset with unknown inputs."""
 
 import argparse
-import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import icarus  # noqa: E402
+import icarus
 
 
 def unknown_outputs(rtl_folder=icarus.RTL):

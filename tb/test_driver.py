@@ -1,18 +1,16 @@
 import ast
 import ctypes
-import pathlib
 import shutil
 import subprocess
 import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import driver_bench  # noqa: E402
-import driver_binding  # noqa: E402
-import icarus  # noqa: E402
-import logic_bench  # noqa: E402
-from driver_binding import READ32, WAIT, WRITE32, BusCallbacks  # noqa: E402
+import driver_bench
+import driver_binding
+import icarus
+import logic_bench
+from driver_binding import READ32, WAIT, WRITE32, BusCallbacks
 
 ROOT = icarus.ROOT
 SOURCE = ROOT / "driver" / "fostile.c"

@@ -1,16 +1,14 @@
-import pathlib
 import shutil
 import subprocess
 import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import gain_test  # noqa: E402
-import icarus  # noqa: E402
-import logic_bench  # noqa: E402
-import monitor_test  # noqa: E402
-import reset_test  # noqa: E402
+import gain_test
+import icarus
+import logic_bench
+import monitor_test
+import reset_test
 
 
 def patched_rtl(tmp_path, file_name, old, new):

@@ -1,12 +1,10 @@
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import characterise  # noqa: E402
-import sim  # noqa: E402
+from benches import sim
+from model import characterise
 
 PS = 1e-12
 NS = 1e-9
@@ -578,8 +576,7 @@ def test_measure_all_refuses_no_workers(monkeypatch, tmp_path):
 
 
 def test_loop_code_lies_on_600_mhz_of_the_curves():
-    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
-    import synthetic_params
+    from tests.cases import synthetic_params
     from model.plant import Oscillator
 
     params = synthetic_params.params()

@@ -7,7 +7,7 @@ import types
 import numpy as np
 import pytest
 
-import core
+from benches import core, sim
 
 VOLTS = np.round(np.arange(0.2, 1.1 + 1e-9, 0.005), 6)
 FORWARD = (0, 1, 2, 3, 4, 5)
@@ -164,7 +164,8 @@ def test_main_counts_modes_over_both_currents(tmp_path, monkeypatch, capsys, sig
 
 def test_bench_fails_outside_signoff_or_on_a_failed_sweep(tmp_path):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    proc = subprocess.run([sys.executable, core.__file__], env=env, capture_output=True, text=True)
+    proc = subprocess.run([sys.executable, "-m", "benches.core"], cwd=sim.ROOT, env=env,
+                          capture_output=True, text=True)
     assert proc.returncode == 1 and "SIGNOFF_" in proc.stderr
     assert "modes" not in proc.stdout
 
@@ -174,6 +175,7 @@ def test_bench_fails_outside_signoff_or_on_a_failed_sweep(tmp_path):
     env.update({"SIGNOFF_CORNER": "tt_1v20_27c", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
                 "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
                 "SIGNOFF_DIR": str(tmp_path / "run")})
-    proc = subprocess.run([sys.executable, core.__file__], env=env, capture_output=True, text=True)
+    proc = subprocess.run([sys.executable, "-m", "benches.core"], cwd=sim.ROOT, env=env,
+                          capture_output=True, text=True)
     assert proc.returncode == 1 and "core bench failed" in proc.stderr
     assert "modes" not in proc.stdout

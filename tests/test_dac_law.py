@@ -1,12 +1,11 @@
 import pathlib
 import re
-import sys
 
 import pytest
 
+from tests.cases import logic_params
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tests" / "cases"))
-import logic_params  # noqa: E402
 
 DAC = ROOT / "spice" / "dac.sp"
 PACKAGE = ROOT / "rtl" / "dac_pkg.sv"

@@ -3,7 +3,7 @@ import types
 import numpy as np
 import pytest
 
-import detector
+from benches import detector
 
 PS = 1e-12
 NS = 1e-9

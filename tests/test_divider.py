@@ -8,9 +8,9 @@ import sys
 import numpy as np
 import pytest
 
+from benches import divider
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import divider  # noqa: E402
 
 PERIOD = 1e-9
 DELAY = 0.25e-9
@@ -267,7 +267,7 @@ def test_bench_at_typical(tmp_path):
                SIGNOFF_TEMP="27", SIGNOFF_HEADER=str(tt_header(tmp_path)),
                SIGNOFF_NETLIST=str(ROOT / "spice" / "div23.sp"), SIGNOFF_DIR=str(tmp_path / "run"))
     (tmp_path / "run").mkdir()
-    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "divider.py")], cwd=ROOT, env=env,
+    proc = subprocess.run([sys.executable, "-m", "benches.divider"], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=1800)
     assert proc.returncode == 0, proc.stderr
     figures = dict(re.findall(r"^(\w+) = (\S+)$", proc.stdout, re.M))

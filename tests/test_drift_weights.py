@@ -6,12 +6,11 @@ import sys
 
 import pytest
 
+from model import drift_weights as drift
+from model.params import ParamsError
+from tests.cases import synthetic_params
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tests" / "cases"))
-import synthetic_params  # noqa: E402
-from model import drift_weights as drift  # noqa: E402
-from model.params import ParamsError  # noqa: E402
 
 PARAMS = sorted((ROOT / "tests" / "cases" / "drift_params").glob("params_*.json"))
 DAC_TC = 0.001
@@ -165,9 +164,9 @@ def test_script_fails_on_a_garbled_file(tmp_path):
     garbled.write_text("{")
     package = tmp_path / "drift_pkg.sv"
     package.write_text("kept\n")
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "drift_weights.py"), "--write",
+    result = subprocess.run([sys.executable, "-m", "model.drift_weights", "--write",
                              "--package", str(package), str(PARAMS[0]), str(garbled)],
-                            capture_output=True, text=True)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "garbled" in result.stderr
     assert package.read_text() == "kept\n"

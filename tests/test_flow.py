@@ -1,13 +1,12 @@
 import json
 import pathlib
 import shutil
-import sys
 
 import pytest
 
+from benches import flow
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import flow  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "flow"
 STAGE = pathlib.Path("ihp-sg13g2", "fostile_logic", "base")

@@ -1,17 +1,14 @@
-import pathlib
 import shutil
-import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tb"))
-import icarus  # noqa: E402
-from model import integral  # noqa: E402
+from model import integral
+from tb import icarus
 
 TOPS = ("ctrl", "logic")
 SCALARS = ("FRACTION", "GEAR_SHIFT", "REVERSALS", "RUN_LIMIT")
+WIDTHS = ("INTEGER", "DITHER_INTEGER", "DITHER_FRACTION")
+NAMES = SCALARS + WIDTHS + ("K_TRACK",)
 
 PACKAGE = """package integral_pkg;
   localparam int FRACTION = 11;
@@ -35,24 +32,30 @@ def elaborated(rtl_folder=icarus.RTL):
     fields = icarus.run_testbench("integral_params_test", rtl_folder)
     tops = {}
     for top in TOPS:
-        values = {name: fields["%s_%s" % (top, name.lower())] for name in SCALARS}
+        values = {name: fields["%s_%s" % (top, name.lower())] for name in SCALARS + WIDTHS}
         values["K_TRACK"] = {ratio: fields["%s_k%d" % (top, ratio)] for ratio in integral.RATIOS}
         tops[top] = values
     return tops
 
 
+def python_copy(**changes):
+    """The Python copy's parameters keyed like elaborated(), with the dither on the path's word."""
+    values = {name: getattr(integral, name) for name in SCALARS + ("INTEGER", "K_TRACK")}
+    values.update(DITHER_INTEGER=integral.INTEGER, DITHER_FRACTION=integral.FRACTION)
+    values.update(changes)
+    return values
+
+
 def differences(tops, python):
     """Names whose value differs between the two tops or between a top and the Python copy."""
-    names = list(SCALARS) + ["K_TRACK"]
-    found = [name for name in names if tops["ctrl"][name] != tops["logic"][name]]
-    found += ["python " + name for name in names
+    found = [name for name in NAMES if tops["ctrl"][name] != tops["logic"][name]]
+    found += ["python " + name for name in NAMES
               if name not in found and tops["ctrl"][name] != python[name]]
     return found
 
 
 def test_both_tops_and_the_python_copy_agree():
-    python = {name: getattr(integral, name) for name in SCALARS + ("K_TRACK",)}
-    assert differences(elaborated(), python) == []
+    assert differences(elaborated(), python_copy()) == []
     assert integral.GEAR_SHIFT == 9
     assert integral.K_TRACK[12] << integral.GEAR_SHIFT == 6 << integral.FRACTION
     assert all(integral.K_TRACK[n] == 4 * n for n in range(6, 13))
@@ -74,7 +77,7 @@ def test_a_top_that_overrides_the_gear_is_caught(tmp_path):
                          "      .GEAR_SHIFT(6),\n" + instance)
     tops = elaborated(folder)
     assert tops["ctrl"]["GEAR_SHIFT"] == 6 and tops["logic"]["GEAR_SHIFT"] == 9
-    assert differences(tops, integral.PARAMETERS) == ["GEAR_SHIFT"]
+    assert differences(tops, python_copy()) == ["GEAR_SHIFT"]
 
 
 def test_a_top_with_its_own_table_is_caught(tmp_path):
@@ -84,12 +87,24 @@ def test_a_top_with_its_own_table_is_caught(tmp_path):
                          ": integral_pkg::k_track(n_applied);")
     tops = elaborated(folder)
     assert tops["logic"]["K_TRACK"][9] == 35 and tops["ctrl"]["K_TRACK"][9] == 36
-    assert differences(tops, integral.PARAMETERS) == ["K_TRACK"]
+    assert differences(tops, python_copy()) == ["K_TRACK"]
+
+
+def test_a_top_whose_dither_takes_another_fraction_is_caught(tmp_path):
+    folder = patched_rtl(tmp_path, "fostile_ctrl.sv", "      .FRACTION  (FRACTION),\n",
+                         "      .FRACTION  (FRACTION - 1),\n")
+    assert differences(elaborated(folder), python_copy()) == ["DITHER_FRACTION"]
+
+
+def test_a_changed_package_is_caught_against_the_python_copy(tmp_path):
+    folder = patched_rtl(tmp_path, "integral_pkg.sv", "GEAR_SHIFT = 9;", "GEAR_SHIFT = 8;")
+    assert integral.read_package(folder / "integral_pkg.sv")["GEAR_SHIFT"] == 8
+    assert differences(elaborated(folder), python_copy()) == ["python GEAR_SHIFT"]
 
 
 def test_a_python_copy_that_differs_is_caught():
-    tops = {top: dict(integral.PARAMETERS) for top in TOPS}
-    python = dict(integral.PARAMETERS, REVERSALS=integral.REVERSALS + 1)
+    tops = {top: python_copy() for top in TOPS}
+    python = python_copy(REVERSALS=integral.REVERSALS + 1)
     assert differences(tops, python) == ["python REVERSALS"]
 
 

@@ -1,8 +1,7 @@
 import numpy as np
 import pytest
 
-import loop
-import measure
+from benches import loop, measure
 
 VDD = 1.2
 SAMPLE = 5e-12

@@ -1,19 +1,13 @@
 import json
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-import loop
-import sim
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
-import synthetic_params  # noqa: E402
-from model import compare, params as schema  # noqa: E402
-from model.integral import FRACTION_MASK, IntegralPath  # noqa: E402
-from model.plant import Oscillator  # noqa: E402
+from benches import loop, sim
+from model import compare, params as schema
+from model.integral import FRACTION_MASK, IntegralPath
+from model.plant import Oscillator
+from tests.cases import synthetic_params
 
 VDD = 1.2
 START = 833
@@ -417,7 +411,7 @@ def test_model_replay_refuses_a_start_before_the_first_compare():
 
 
 def test_replay_script_scales_the_gain_it_is_given():
-    import replay
+    from benches import replay
     params = synthetic_params.params()
     params["transfer"] = {"error": [-1e-9, 0.0, 1e-9], "shift": [-0.2e-9, -5e-12, 0.2e-9],
                           "prop_sel": 3}
@@ -432,7 +426,7 @@ def test_replay_script_scales_the_gain_it_is_given():
 
 
 def test_replay_script_fails_on_a_folder_without_records(tmp_path):
-    import replay
+    from benches import replay
     with pytest.raises((sim.SimError, ValueError)):
         replay.rerun(tmp_path)
 
@@ -485,7 +479,7 @@ def test_settle_factor_refuses_garbled_edges(damage):
 
 
 def test_settled_params_scale_every_ring_frequency():
-    import replay
+    from benches import replay
     params = synthetic_params.params()
     scaled = replay.settled(params, 1.001)
     for before, after in zip(params["ring"]["curves"], scaled["ring"]["curves"]):
@@ -497,7 +491,7 @@ def test_settled_params_scale_every_ring_frequency():
 
 
 def test_settling_run_needs_the_folder_netlists(tmp_path):
-    import replay
+    from benches import replay
     with pytest.raises(sim.SimError):
         replay.settle_run(tmp_path, 8, 845, VDD)
 
@@ -534,7 +528,7 @@ def test_params_refuse_a_garbled_settling():
 
 
 def test_replay_refuses_to_settle_twice(tmp_path):
-    import replay
+    from benches import replay
     params = synthetic_params.params()
     params["ring_settle_factor"] = 1.001
     schema.save(params, tmp_path / "model_params.json")

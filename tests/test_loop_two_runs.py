@@ -1,21 +1,15 @@
 import json
-import pathlib
-import sys
 import types
 
 import numpy as np
 import pytest
 
-import loop
-import sim
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
-import synthetic_params  # noqa: E402
-from test_loop_replay import model_run  # noqa: E402
-from model import compare  # noqa: E402
-from model.integral import FRACTION, FRACTION_MASK, IntegralPath  # noqa: E402
-from model.plant import Oscillator  # noqa: E402
+from benches import loop, sim
+from model import compare
+from model.integral import FRACTION, FRACTION_MASK, IntegralPath
+from model.plant import Oscillator
+from tests.cases import synthetic_params
+from tests.test_loop_replay import model_run
 
 CYCLES = loop.ACQUIRE_CYCLES + loop.SETTLE_CYCLES + loop.LOCK_CYCLES
 

@@ -4,9 +4,7 @@ import struct
 import numpy as np
 import pytest
 
-import measure
-import plots
-import sim
+from benches import measure, plots, sim
 
 PS = 1e-12
 NS = 1e-9

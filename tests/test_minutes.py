@@ -1,10 +1,6 @@
-import pathlib
-import sys
-
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-import minutes  # noqa: E402
+from benches import minutes
 
 
 def run_folder(spec, bench, point, text):

@@ -1,14 +1,9 @@
-import pathlib
-import sys
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
-import synthetic_params  # noqa: E402
-from model import compare, integral  # noqa: E402
-from model.plant import Oscillator  # noqa: E402
+from model import compare, integral
+from model.plant import Oscillator
+from tests.cases import synthetic_params
 
 BAND, FINE, RATIO, STEP_PPM = 14, 500, 12, 200.0
 

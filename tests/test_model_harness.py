@@ -1,16 +1,12 @@
 import json
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
-import synthetic_params  # noqa: E402
-from model import params as schema  # noqa: E402
-from model import run  # noqa: E402
-from model.plant import Oscillator  # noqa: E402
+from model import params as schema
+from model import run
+from model.plant import Oscillator
+from tests.cases import synthetic_params
 
 
 @pytest.fixture(scope="module")

@@ -1,12 +1,9 @@
 import math
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import measure  # noqa: E402
+from model import measure
 
 PERIOD = 20e-9
 

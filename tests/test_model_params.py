@@ -1,17 +1,13 @@
 import copy
 import json
 import math
-import pathlib
-import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
-import synthetic_params  # noqa: E402
-from model import params as schema  # noqa: E402
-from model.dac import Dac, operating_point  # noqa: E402
-from model.ring import Ring  # noqa: E402
+from model import params as schema
+from model.dac import Dac, operating_point
+from model.ring import Ring
+from tests.cases import synthetic_params
 
 
 def test_round_trip(tmp_path):

@@ -1,15 +1,11 @@
 import math
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
-import synthetic_params  # noqa: E402
-from model.plant import Controls, Oscillator, Plant  # noqa: E402
-from model.reference import Reference  # noqa: E402
+from model.plant import Controls, Oscillator, Plant
+from model.reference import Reference
+from tests.cases import synthetic_params
 
 BAND, FINE = 14, 500
 

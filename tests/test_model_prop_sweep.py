@@ -1,14 +1,10 @@
 import argparse
 import json
-import pathlib
-import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
-import prop_sweep  # noqa: E402
-import synthetic_params  # noqa: E402
+from benches import prop_sweep
+from tests.cases import synthetic_params
 
 
 def test_settings_are_parsed_and_checked():

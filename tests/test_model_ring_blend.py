@@ -1,9 +1,6 @@
 import math
-import pathlib
-import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model.ring import Ring, RingCurve  # noqa: E402
+from model.ring import Ring, RingCurve
 
 CURVES = [{"temp": -40.0, "i": [1e-3, 2e-3, 3e-3], "v": [0.5, 0.7, 0.85], "f": [2e8, 4.5e8, 6.5e8]},
           {"temp": 27.0, "i": [1e-3, 2.5e-3, 3e-3], "v": [0.55, 0.8, 0.88], "f": [1.8e8, 5e8, 5.9e8]},

@@ -1,14 +1,9 @@
-import pathlib
-import sys
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
-import synthetic_params  # noqa: E402
-from model import compare, params as schema  # noqa: E402
-from model.plant import Oscillator, Transfer  # noqa: E402
+from model import compare, params as schema
+from model.plant import Oscillator, Transfer
+from tests.cases import synthetic_params
 
 RATIO, STEP_PPM, SEL = 12, 5000.0, 3
 

@@ -1,12 +1,9 @@
 import math
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import noise  # noqa: E402
+from model import noise
 
 PERIOD = 1 / 600e6
 
@@ -243,9 +240,8 @@ def test_split_flicker():
         noise.split_flicker(f[::-1], [1e-20, 1e-22, 2e-24])
 
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
-import synthetic_params  # noqa: E402
-from model import jitter  # noqa: E402
+from model import jitter
+from tests.cases import synthetic_params
 
 
 def test_operating_point_of_a_power_law_ring():

@@ -1,19 +1,16 @@
 import json
 import pathlib
 import shutil
-import sys
+
+import numpy as np
+import pytest
+
+from model import compare, integral
+from model.integral import IntegralPath
+from model.plant import Plant
+from tb import icarus
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tb"))
-import numpy as np  # noqa: E402
-import pytest  # noqa: E402
-
-import icarus  # noqa: E402
-from model import compare, integral  # noqa: E402
-from model.integral import IntegralPath  # noqa: E402
-from model.plant import Plant  # noqa: E402
-
 EDGES = 400
 CASES = ROOT / "tests" / "cases"
 

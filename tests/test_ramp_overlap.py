@@ -1,13 +1,7 @@
-import pathlib
-import sys
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tests" / "cases"))
-import ramp_overlap  # noqa: E402
-import synthetic_params  # noqa: E402
+from benches import ramp_overlap
+from tests.cases import synthetic_params
 
 # with f proportional to I and no output conductance every band overlaps the next by
 # 1 - i_band / (1023 i_lsb), and 15 % needs i_lsb scaled by 768 / (1023 * 0.85)

@@ -1,10 +1,6 @@
-import pathlib
-import sys
-
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-import results  # noqa: E402
+from benches import results
 
 CONFIG = {"name": "pll", "kind": "models",
           "rows": [{"name": "range_low", "figure": "ring.fmin_mhz", "max": 300, "unit": "MHz"},

@@ -1,8 +1,7 @@
 import numpy as np
 import pytest
 
-import ring
-import sim
+from benches import ring, sim
 
 F = 500e6
 VDD = 1.2

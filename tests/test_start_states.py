@@ -1,6 +1,5 @@
 import csv
 import os
-import pathlib
 import subprocess
 import sys
 import types
@@ -8,9 +7,7 @@ import types
 import numpy as np
 import pytest
 
-import sim
-import start
-import start_states
+from benches import sim, start, start_states
 
 VRING = 0.6
 
@@ -245,9 +242,9 @@ def test_main_prints_each_code_and_a_stopped_top(tmp_path, monkeypatch, capsys, 
 
 
 def test_bench_fails_outside_signoff():
-    bench = pathlib.Path(start.__file__)
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    proc = subprocess.run([sys.executable, str(bench)], env=env, capture_output=True, text=True)
+    proc = subprocess.run([sys.executable, "-m", "benches.start"], cwd=sim.ROOT, env=env,
+                          capture_output=True, text=True)
     assert proc.returncode == 1
     assert "SIGNOFF_" in proc.stderr
     assert "modes" not in proc.stdout

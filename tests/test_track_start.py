@@ -1,14 +1,8 @@
-import pathlib
-import sys
+import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tb"))
-import pytest  # noqa: E402
-
-import icarus  # noqa: E402
-from model import integral  # noqa: E402
-from model.integral import IntegralPath  # noqa: E402
+from model import integral
+from model.integral import IntegralPath
+from tb import icarus
 
 WORD, FRACTION = 522, 3904
 

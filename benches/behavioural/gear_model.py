@@ -4,13 +4,9 @@
 import argparse
 import itertools
 
-import pathlib
-import sys
-
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent))
-from model.integral import FRACTION, IntegralPath  # noqa: E402
+from model.integral import FRACTION, IntegralPath
 
 PERIOD = 20e-9
 SYNCHRONISER = 2

@@ -8,12 +8,8 @@ import time
 
 import numpy as np
 
-HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent))
-sys.path.insert(0, str(HERE))
-import ctrl_cosim  # noqa: E402
-import edge_timing  # noqa: E402
-import sim  # noqa: E402
+from benches import ctrl_cosim, sim
+from benches.behavioural import edge_timing
 
 VDD = 1.2
 F_REF = 50e6

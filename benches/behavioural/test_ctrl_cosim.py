@@ -1,13 +1,9 @@
 import os
-import pathlib
 import subprocess
-import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-import ctrl_cosim  # noqa: E402
-import sim  # noqa: E402
+from benches import ctrl_cosim, sim
 
 
 def test_bus_order():

@@ -1,11 +1,7 @@
-import pathlib
-import sys
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import edge_timing  # noqa: E402
+from benches.behavioural import edge_timing
 
 PERIOD = 20e-9
 

@@ -1,12 +1,8 @@
-import pathlib
-import sys
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import gear_model  # noqa: E402
-from model import integral  # noqa: E402
+from benches.behavioural import gear_model
+from model import integral
 
 
 def test_the_study_uses_the_model_copy_of_the_integral_path():

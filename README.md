@@ -153,7 +153,9 @@ The clean-clone `.ci/run` of commit 4e80d1e, with every run started at once and 
 
 ## Set-up and use
 
-Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`). Both install the Python packages they need from `requirements.txt` (numpy, matplotlib, pytest and cocotb).
+Two commands do everything on a fresh machine of this kind (ngspice 45, Icarus Verilog, Yosys, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`). Both first make a virtual environment in `build/venv` that also sees the machine's own Python packages, and install the project into it in editable form together with the packages that `pyproject.toml` names (numpy, matplotlib, pytest and cocotb). Each clone thus imports its own `model`, `benches` and `tb`, and every target, including the bench commands that `signoff` starts, runs in that environment.
+
+To run a script by hand, activate the environment first with `. build/venv/bin/activate`. The benches run as modules from the project's root, for example `python3 -m benches.replay FOLDER`, and the testbench scripts of `tb/` by their path, for example `python3 tb/reset_test.py`. A clone that has been moved needs `make clean` before its next target.
 
 | Command | What it does |
 |---|---|

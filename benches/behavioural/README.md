@@ -18,7 +18,7 @@ The oscillator stops while `hold` is high and starts 3 ns after the edge at whic
 
 ## Cases and results
 
-Each case is run with `python3 benches/behavioural/run_loop.py CASE`. The loop is called locked when every phase error in the last microsecond is within 50 ps, the controller is in its tracking gear and the undithered word moves by at most two codes. Lock time is counted from ring start or from the N step to the last reference edge with an error above 50 ps. The figures below come from the behavioural loop on this machine (ngspice 45, one thread, trap integration), with another run sharing the processor.
+Each case is run with `python3 -m benches.behavioural.run_loop CASE`. The loop is called locked when every phase error in the last microsecond is within 50 ps, the controller is in its tracking gear and the undithered word moves by at most two codes. Lock time is counted from ring start or from the N step to the last reference edge with an error above 50 ps. The figures below come from the behavioural loop on this machine (ngspice 45, one thread, trap integration), with another run sharing the processor.
 
 | Case | Start | Locked | Lock time | Tracking gear from | Largest error | Last-microsecond error | Run time (simulated) |
 |---|---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ These figures come from the controller with the PFD's sign in its decision (`rtl
 
 ## Gear rule
 
-`python3 benches/behavioural/gear_model.py` runs the integral path, bit for bit as in `rtl/integral_path.sv` and with the parameters of `rtl/integral_pkg.sv` (read through `model/integral.py`), in a loop that advances one reference cycle at a time, with proportional corrections of 0.15 to 0.3 a cycle, three or four cycles of latency, N = 6 and 12, starting phase errors up to 2 ns and words up to 60 codes off. The worst case of each rule with the product's acquisition step of 8 codes a cycle at N = 12 is below.
+`python3 -m benches.behavioural.gear_model` runs the integral path, bit for bit as in `rtl/integral_path.sv` and with the parameters of `rtl/integral_pkg.sv` (read through `model/integral.py`), in a loop that advances one reference cycle at a time, with proportional corrections of 0.15 to 0.3 a cycle, three or four cycles of latency, N = 6 and 12, starting phase errors up to 2 ns and words up to 60 codes off. The worst case of each rule with the product's acquisition step of 8 codes a cycle at N = 12 is below.
 
 | Reversals | Run limit | Midpoint load | Cycles to settle within 25 ps | Final word error |
 |---|---|---|---|---|
