@@ -164,7 +164,7 @@ After reset the ring is held and the sequencer counts 512 reference cycles (10.2
      - 6
      - 0
      - 1
-     - the scaled word is ready, about 40 cycles
+     - the scaled word is ready, about 30 cycles
    * - fail
      - 7
      - 0
@@ -286,7 +286,7 @@ The DAC's base is 192 cells and a band unit 96 cells, all 1.8 µm wide and 1 µm
 
 The measured base lies 2.8 to 6.9 LSB above the drawn 1536, within 0.4 %, and the band unit within 0.2 LSB of 768. Before the base was drawn at the cells' width, the controller took 2168 LSB where the same measurement gave 1793 to 1817. The figures come from ``signoff sim -j 3 signoff/fostile.toml model --corner C`` at each corner (commit aa76477, schematic DAC, extracted ring core).
 
-The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the weight of the new N and divided by the weight of the present one, by a restoring divider of 30 steps, and added to the new N's stored word. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
+The scaling is done in about 30 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the weight of the new N, one bit of the weight a cycle (11 cycles), and divided by the weight of the present one by a restoring divider of 16 steps, and the quotient is added to the new N's stored word. One ``drift_weight`` serves both weights, the present N's in the last cycle of the walk and the new N's after it. The quotient stays below 2^16 while the new weight is less than twice the present one, which every pair of the table meets, so the division starts at bit 16 of the product. A larger quotient would saturate at 4095 codes, as one above 12 bits does. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
 
 On the model's measured curves the loaded word lies within 0.42 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C (``python3 -m model.drift_weights tests/cases/drift_params/params_*.json``, ``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.69 % and -0.48 % off at 125 °C after band search at -40 °C, and +0.38 % and -0.26 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``, ``signoff sim signoff/fostile.toml logic`` at commit fd9fe3a, every case passed). The acquisition gear removes what is left within a few hundred nanoseconds.
 
@@ -318,7 +318,7 @@ Frequency good and clock enable
 
 ``good`` is cleared at the next ``clk_ref`` edge when one of them holds, when a 16-cycle window ends with a ``div`` count outside 15 to 17, when a lock window ends bad, and while the running count of the present lock window is off by more than one from the cycles it has run, which a slip leaves behind. It is set at the end of a 16-cycle window whose ``div`` count is 15 to 17 while the integral is in its tracking gear and none of these holds. The running count keeps a slip in the pull-in after the loop is closed from raising ``good`` once and dropping it again when that lock window ends. The output is the registered flag gated by the lost-reference flag, so it falls as soon as the monitor flags a lost reference, as ``lock`` does.
 
-The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 6 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes when scaling ends, about 40 cycles after the write is taken, and ``good`` follows once the integral has reached its tracking gear. In the driver bench (``python3 tb/driver_bench.py``, RTL with the loop model) the driver saw ``good`` 2.13 to 2.46 µs after the start of its CTRL write, against 10.24 µs at the earliest for a lock after two lock windows.
+The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 6 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes when scaling ends, about 30 cycles after the write is taken, and ``good`` follows once the integral has reached its tracking gear. In the driver bench (``python3 tb/driver_bench.py``, RTL with the loop model) the driver saw ``good`` 1.74 to 2.07 µs after the start of its CTRL write, against 10.24 µs at the earliest for a lock after two lock windows.
 
 ``clk_en`` is the enable of the glitch-free clock gate on ``clk_out``. It is a flop at ``clk_ref`` that takes the same next value as the flag of ``good``, so it rises and falls at the same ``clk_ref`` edge. Its asynchronous clear is the reset and the lost-reference flag, because ``clk_ref`` stops with the reference. It is a level in the ``clk_ref`` domain, and the gate must take it through its own synchroniser at ``clk_out``.
 
@@ -332,7 +332,7 @@ The tracking gear is entered only after six reversals of the bang-bang decision,
    * - end of the first 16-cycle window in the tracking gear after the loop is closed
      - rises
    * - a CTRL write with a new N taken by the controller
-     - falls at that edge, about 40 cycles before the ratio changes
+     - falls at that edge, about 30 cycles before the ratio changes
    * - end of the first 16-cycle window in the tracking gear after the new ratio and word are loaded
      - rises
    * - search command, start command, search rerun after a loss of lock, calibration failure

@@ -38,10 +38,11 @@ module word_table (
   localparam logic [3:0] N_MIN = 4'd6;
   localparam logic [3:0] N_MAX = 4'd12;
 
-  localparam logic [1:0] SCALE_WALK   = 2'd0;
-  localparam logic [1:0] SCALE_DIVIDE = 2'd1;
-  localparam logic [1:0] SCALE_FIT    = 2'd2;
-  localparam logic [1:0] SCALE_LAUNCH = 2'd3;
+  localparam logic [2:0] SCALE_WALK   = 3'd0;
+  localparam logic [2:0] SCALE_WEIGH  = 3'd1;
+  localparam logic [2:0] SCALE_DIVIDE = 3'd2;
+  localparam logic [2:0] SCALE_FIT    = 3'd3;
+  localparam logic [2:0] SCALE_LAUNCH = 3'd4;
 
   logic active;
   logic table_clk;
@@ -96,11 +97,15 @@ module word_table (
   endfunction
 
   // word scaling
-  logic [ 1:0] phase;
+  logic [ 2:0] phase;
+  logic [ 3:0] weight_ratio;
+  logic [10:0] weight;
   logic [ 3:0] band;
   logic signed [15:0] value;
   logic        negative;
-  logic [29:0] dividend;
+  logic [25:0] dividend;
+  logic [25:0] product;
+  logic        overflow;
   logic [10:0] remainder;
   logic [10:0] divisor;
   logic [ 4:0] divide_count;
@@ -129,8 +134,14 @@ module word_table (
                      16'(DRIFT_CENTRE);
   assign delta     = value - $signed({6'd0, from_fine});
   assign magnitude = delta < 0 ? 15'(-delta) : 15'(delta);
-  assign trial     = {remainder, dividend[29]} - {1'b0, divisor};
-  assign quotient  = dividend[29:12] != '0 ? 12'hfff : dividend[11:0];
+  assign trial     = {remainder, dividend[25]} - {1'b0, divisor};
+  assign quotient  = overflow || dividend[15:12] != '0 ? 12'hfff : dividend[11:0];
+  assign product   = {dividend[24:0], 1'b0} + (weight[4'd10 - 4'(divide_count)] ? 26'(magnitude) : '0);
+
+  // One weight a cycle, the present N's at the end of the walk and the new N's after it,
+  // so that a single multiplier serves both.
+  assign weight_ratio = phase == SCALE_WALK ? n_applied : scale_to;
+  assign weight       = drift_weight(weight_ratio, slow_ring);
 
   assign scale_done  = phase == SCALE_LAUNCH;
   assign scaled_band = band;
@@ -146,6 +157,7 @@ module word_table (
       dividend     <= '0;
       remainder    <= '0;
       divisor      <= '1;
+      overflow     <= 1'b0;
       divide_count <= '0;
     end else if (scale_begin) begin
       phase    <= SCALE_WALK;
@@ -163,9 +175,23 @@ module word_table (
             band  <= band + 1'b1;
           end else begin
             negative     <= delta < 0;
-            dividend     <= 30'(magnitude) * 30'(drift_weight(scale_to, slow_ring));
-            divisor      <= drift_weight(n_applied, slow_ring);
-            remainder    <= '0;
+            divisor      <= weight;
+            dividend     <= '0;
+            divide_count <= '0;
+            phase        <= SCALE_WEIGH;
+          end
+        end
+
+        // shift and add, the weight's top bit first
+        SCALE_WEIGH: begin
+          dividend     <= product;
+          divide_count <= divide_count + 1'b1;
+          if (divide_count == 5'd10) begin
+            // The quotient stays below 2^16 while the new weight is under twice the
+            // present one, so the division starts at bit 16. A larger one saturates.
+            remainder    <= {1'b0, product[25:16]};
+            overflow     <= product[25:16] >= divisor;
+            dividend     <= {product[15:0], 10'd0};
             divide_count <= '0;
             phase        <= SCALE_DIVIDE;
           end
@@ -173,21 +199,21 @@ module word_table (
 
         SCALE_DIVIDE: begin
           if (trial[11]) begin
-            remainder <= {remainder[9:0], dividend[29]};
-            dividend  <= {dividend[28:0], 1'b0};
+            remainder <= {remainder[9:0], dividend[25]};
+            dividend  <= {dividend[24:0], 1'b0};
           end else begin
             remainder <= trial[10:0];
-            dividend  <= {dividend[28:0], 1'b1};
+            dividend  <= {dividend[24:0], 1'b1};
           end
           divide_count <= divide_count + 1'b1;
-          if (divide_count == 5'd29) begin
+          if (divide_count == 5'd15) begin
             phase <= SCALE_FIT;
             band  <= to_band;
           end
         end
 
         SCALE_FIT: begin
-          if (divide_count == 5'd30) begin
+          if (divide_count == 5'd16) begin
             value <= negative ? $signed({6'd0, to_fine}) - $signed({4'b0, quotient})
                               : $signed({6'd0, to_fine}) + $signed({4'b0, quotient});
             divide_count <= '0;

@@ -192,8 +192,8 @@ def test_unknown_case_name_fails():
 
 def test_ramp_case_catches_unscaled_word(tmp_path):
     folder = patched_rtl(tmp_path, "word_table.sv",
-                         "dividend     <= 30'(magnitude) * 30'(drift_weight(scale_to, slow_ring));",
-                         "dividend     <= '0;")
+                         "assign product   = {dividend[24:0], 1'b0} +",
+                         "assign product   = '0; // ")
     results = logic_bench.run_cases(folder, names=["temperature_ramp"])
     assert [entry["passed"] for entry in results] == [False]
     assert "98 K from band search" in results[0]["note"]
@@ -201,10 +201,8 @@ def test_ramp_case_catches_unscaled_word(tmp_path):
 
 def test_step_case_catches_swapped_weights(tmp_path):
     folder = patched_rtl(tmp_path, "word_table.sv",
-                         "30'(drift_weight(scale_to, slow_ring));\n"
-                         "            divisor      <= drift_weight(n_applied, slow_ring);",
-                         "30'(drift_weight(n_applied, slow_ring));\n"
-                         "            divisor      <= drift_weight(scale_to, slow_ring);")
+                         "weight_ratio = phase == SCALE_WALK ? n_applied : scale_to;",
+                         "weight_ratio = phase == SCALE_WALK ? scale_to : n_applied;")
     results = logic_bench.run_cases(folder, names=["steps_after_warming"])
     assert [entry["passed"] for entry in results] == [False]
     assert "off at the step to 6" in results[0]["note"]
