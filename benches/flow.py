@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""The flow bench: fostile_logic through the stock OpenROAD flow, with its violations and slack."""
+"""The flow bench: fostile_logic through the stock OpenROAD flow, with its violations, slack, size and power."""
 
+import concurrent.futures
 import json
 import math
 import os
@@ -11,10 +12,21 @@ import sys
 import time
 import xml.etree.ElementTree as ElementTree
 
+from benches import activity
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
 STAGE = ("ihp-sg13g2", "fostile_logic", "base")
 CORNERS = ("slow", "fast")
 TIME_OUT_S = 100 * 60
+POWER_TIME_OUT_S = 15 * 60
+POWER_LIBERTY = ("platforms", "ihp-sg13g2", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
+POWER_PARTS = ("internal", "switching", "leakage", "total")
+CLOCK_PORTS = ("clk_ref", "div", "pclk")
+
+# the per-instance sum and the flow's total are each rounded to six digits
+POWER_AGREEMENT = 1e-4
 
 # the flow's worst slack and the per-corner report are rounded apart
 AGREEMENT_NS = 0.002
@@ -145,6 +157,110 @@ def klayout_drc(path, count_path):
     return found
 
 
+def power_groups(path):
+    """{group: {part: W}} of report_power's JSON table."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FlowError("no power report %s" % path)
+    try:
+        table = json.loads(path.read_text())
+    except ValueError as error:
+        raise FlowError("%s is not JSON: %s" % (path, error))
+    if not isinstance(table, dict):
+        raise FlowError("%s holds no power table" % path)
+    groups = {}
+    for group in POWER_GROUPS:
+        row = table.get(group)
+        if not isinstance(row, dict):
+            raise FlowError("%s has no %s row" % (path, group))
+        groups[group] = {part: number(row, part, "%s %s" % (path.name, group)) for part in POWER_PARTS}
+        if any(value < 0 for value in groups[group].values()):
+            raise FlowError("%s gives %s a negative power" % (path, group))
+    return groups
+
+
+def instance_power(path):
+    """{instance: W} of report_power -instances in JSON."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FlowError("no instance power report %s" % path)
+    # OpenSTA escapes the brackets of flattened names, which JSON does not allow
+    text = re.sub(r"\\([\[\]])", r"\1", path.read_text())
+    try:
+        rows = json.loads(text)
+    except ValueError as error:
+        raise FlowError("%s is not JSON: %s" % (path, error))
+    if not isinstance(rows, list) or not rows:
+        raise FlowError("%s lists no instance" % path)
+    powers = {}
+    for row in rows:
+        if not isinstance(row, dict) or not isinstance(row.get("name"), str):
+            raise FlowError("%s has a row without a name" % path)
+        if row["name"] in powers:
+            raise FlowError("%s lists %s twice" % (path, row["name"]))
+        powers[row["name"]] = number(row, "total", "%s %s" % (path.name, row["name"]))
+    return powers
+
+
+def register_annotation(path):
+    """Registers of the routed design and how many took no simulated activity."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FlowError("no register annotation %s" % path)
+    found = {}
+    missing = []
+    for number_, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) == 2 and words[0] == "missing":
+            missing.append(words[1])
+        elif len(words) == 2 and words[0] in ("registers", "unannotated") and words[1].isdigit():
+            if words[0] in found:
+                raise FlowError("%s:%d: %s given twice" % (path, number_, words[0]))
+            found[words[0]] = int(words[1])
+        else:
+            raise FlowError("%s:%d: unread line %r" % (path, number_, line))
+    if sorted(found) != ["registers", "unannotated"] or found["unannotated"] != len(missing):
+        raise FlowError("%s does not count its registers" % path)
+    if missing:
+        raise FlowError("%d of %d registers have no simulated activity, %s"
+                        % (len(missing), found["registers"], " ".join(missing[:5])))
+    if found["registers"] == 0:
+        raise FlowError("%s counts no register" % path)
+    return found["registers"]
+
+
+REGISTER_NAME = re.compile(r"(.+)\$_[A-Z]+_[A-Z0-9]+_")
+
+
+def block_of(name):
+    """The RTL block of a register; other cells, and buffers named after a register, have none."""
+    match = REGISTER_NAME.fullmatch(name)
+    if not match:
+        return None
+    head = match.group(1)
+    return head.split(".")[0] if "." in head else "fostile_logic"
+
+
+def power_figures(reports):
+    reports = pathlib.Path(reports)
+    groups = power_groups(reports / "power.json")
+    instances = instance_power(reports / "power_instances.json")
+    total = groups["Total"]["total"]
+    if abs(sum(instances.values()) - total) > POWER_AGREEMENT * max(total, 1e-12):
+        raise FlowError("instances sum to %.6e W, the power report gives %.6e W"
+                        % (sum(instances.values()), total))
+    blocks = {}
+    for name, watts in instances.items():
+        block = block_of(name)
+        if block is not None:
+            blocks[block] = blocks.get(block, 0.0) + watts
+    return {"power_mw": 1e3 * total,
+            "power_groups_mw": {group: 1e3 * groups[group]["total"]
+                                for group in ("Sequential", "Combinational", "Clock")},
+            "register_power_mw": {block: 1e3 * watts for block, watts in blocks.items()},
+            "registers_annotated": register_annotation(reports / "power_registers.txt")}
+
+
 def figures(work):
     """The bench's figures from a finished flow under work."""
     paths = folders(work)
@@ -177,9 +293,15 @@ def figures(work):
         for corner in CORNERS:
             result["%s_slack_%s_ns" % (check, corner)] = slack[corner][check]
     result["cells"] = count(finish, "finish__design__instance__count__stdcell", "6_report.json")
+    result["flip_flops"] = count(finish, "finish__design__instance__count__class:sequential_cell",
+                                 "6_report.json")
     result["area_um2"] = number(finish, "finish__design__instance__area__stdcell", "6_report.json")
+    result["die_um2"] = number(finish, "finish__design__die__area", "6_report.json")
+    if result["die_um2"] <= 0:
+        raise FlowError("6_report.json gives a die of %r um2" % result["die_um2"])
     result["utilisation_pct"] = 100 * number(finish, "finish__design__instance__utilization__stdcell",
                                              "6_report.json")
+    result.update(power_figures(paths["reports"]))
     return result
 
 
@@ -199,19 +321,76 @@ def run_flow(work):
         raise FlowError("the flow wrote no 6_final.gds; see %s" % log)
 
 
+def run_power(work, table):
+    """report_power on the routed design with the locked simulation's activity."""
+    paths = folders(work)
+    home = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    liberty = home.joinpath(*POWER_LIBERTY)
+    if not liberty.is_file():
+        raise FlowError("no typical Liberty %s" % liberty)
+    for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
+        if not (paths["results"] / name).is_file():
+            raise FlowError("the flow wrote no %s" % name)
+    for name in ("power.json", "power_instances.json", "power_registers.txt"):
+        (paths["reports"] / name).unlink(missing_ok=True)
+    environment = dict(os.environ, POWER_DESIGN=str(paths["results"]), POWER_LIBERTY=str(liberty),
+                       POWER_ACTIVITY=str(table), POWER_REPORTS=str(paths["reports"]))
+    log = paths["logs"] / "power.log"
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["openroad", "-no_splash", "-exit", str(ROOT / "flow" / "power.tcl")],
+                                  cwd=paths["reports"], env=environment, stdout=stream,
+                                  stderr=subprocess.STDOUT, timeout=POWER_TIME_OUT_S)
+        except subprocess.TimeoutExpired:
+            raise FlowError("report_power ran over %d minutes; see %s" % (POWER_TIME_OUT_S // 60, log))
+    if done.returncode != 0:
+        raise FlowError("report_power stopped with exit %d; see %s" % (done.returncode, log))
+
+
+def locked_activity(folder):
+    """The activity table of the locked simulation, and the simulation's summary."""
+    try:
+        summary, vcd = activity.simulate(folder)
+        table = activity.read_vcd(vcd, summary["window_start_ps"], summary["window_end_ps"])
+        path = pathlib.Path(folder) / "activity.txt"
+        activity.write_table(table, path)
+    except activity.ActivityError as error:
+        raise FlowError(str(error))
+    missing = [port for port in CLOCK_PORTS if port not in table]
+    if missing:
+        raise FlowError("the locked simulation gives no activity for %s" % ", ".join(missing))
+    return path, summary, {port: table[port] for port in CLOCK_PORTS}
+
+
 def main():
     base = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build")
     work = base / "flow"
     start = time.monotonic()
     try:
-        run_flow(work)
+        # the simulation is short and runs beside the flow
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            locked = pool.submit(locked_activity, base / "activity")
+            run_flow(work)
+            table, summary, rates = locked.result()
+        run_power(work, table)
         result = figures(work)
     except FlowError as error:
         print("flow: %s" % error, file=sys.stderr)
         return 1
     minutes = (time.monotonic() - start) / 60
-    print("flow: %d cells, %.0f um2 of cells, %.1f %% utilisation, %.1f minutes"
-          % (result["cells"], result["area_um2"], result["utilisation_pct"], minutes))
+    print("flow: %d cells, %d flip-flops, %.0f um2 of cells in a %.0f um2 die, %.1f %% utilisation, "
+          "%.1f minutes" % (result["cells"], result["flip_flops"], result["area_um2"], result["die_um2"],
+                            result["utilisation_pct"], minutes))
+    clocks = ", ".join("%s stopped" % port if rates[port][0] == 0 else "%s %.2f MHz" % (port, rates[port][0] / 2e6)
+                       for port in CLOCK_PORTS)
+    print("flow: power %.3f mW at the typical corner, %s; activity of %d cycles in lock at N = %d, "
+          "%s, all %d registers annotated"
+          % (result["power_mw"], ", ".join("%s %.3f" % (group.lower(), value)
+                                          for group, value in result["power_groups_mw"].items()),
+             summary["window_cycles"], summary["n"], clocks, result["registers_annotated"]))
+    print("flow: register power by block, mW, %s"
+          % ", ".join("%s %.3f" % item for item in sorted(result["register_power_mw"].items(),
+                                                          key=lambda item: -item[1])))
     for corner in CORNERS:
         print("flow: %s corner, setup slack %.3f ns, hold slack %.3f ns"
               % (corner, result["setup_slack_%s_ns" % corner], result["hold_slack_%s_ns" % corner]))
@@ -223,6 +402,10 @@ def main():
     print("violations = %d" % result["violations"])
     print("setup_slack_ns = %.4f" % result["setup_slack_ns"])
     print("hold_slack_ns = %.4f" % result["hold_slack_ns"])
+    print("cells = %d" % result["cells"])
+    print("flip_flops = %d" % result["flip_flops"])
+    print("die_um2 = %.0f" % result["die_um2"])
+    print("power_mw = %.4f" % result["power_mw"])
     print("minutes = %.2f" % minutes)
     return 0
 

@@ -164,3 +164,23 @@ With the table of attempt 5 the model bench was run at each corner (``signoff si
      - 0.602, 0.038 ns, 3.54 %
 
 The same runs gave bandwidths of 1.520 to 1.666 MHz (typical), 1.487 to 1.582 MHz (slow) and 1.717 to 1.960 MHz (fast) over N = 6 to 12, peaking of at most 1.56, 1.50 and 1.59 dB, random jitter of 3.76, 4.14 and 3.65 ps, and no ``lol`` rise in either ramp.
+
+flow_power
+----------
+
+Not met. The row holds the routed controller to 1 mW in lock at N = 12, with ``pclk`` stopped (``doc/flow.rst``, Power). Before the lean controller, ``report_power`` on the routed design of 1,435 flip-flops gave 6.6 mW at a default 5 % input activity (design review RV-17), with no clock gate and no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was run
+     - Figure
+   * - 1
+     - The lean controller with clock gates on band search, the word table and the entry capture, 882 flip-flops, routed at 60 % utilisation (``FLOW_CORES=3 signoff sim signoff/fostile.toml flow`` on a working tree of commit cd7d6d5 with the lean RTL)
+     - 1.927 mW: flip-flops 0.910, clock tree 0.770, other logic 0.247
+   * - 2
+     - The same with the word scaling's shared weight, serial product and short division, 880 flip-flops and 12,195 cells, routed at 68 % utilisation (the run of ``doc/flow.rst``, RTL of commit d9d0e72)
+     - 2.033 mW: flip-flops 0.908, clock tree 0.875, other logic 0.250
+
+Both attempts leave about 280 flip-flops clocked on every edge in lock, which alone take about 0.9 mW at 3.2 µW each, and a ``clk_ref`` tree that reaches all of them. The next attempt is to gate the counters that change only at window ends or on events (the lock detector's window counts, the sequencer's watchdog count and the reversal and run counts) and to clock the ``div`` count's accumulator only at window ends.

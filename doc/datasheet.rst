@@ -567,10 +567,33 @@ Area
      - 53.08 × 122.70 µm, 6513 µm²
      - ``layout/ring_core.py``, ``doc/ring_core_layout.rst``
    * - controller ``fostile_logic``, placed and routed
-     - 730.35 × 730.35 µm die, 206,159 µm² of cells at 42.9 % utilisation
-     - stock OpenROAD flow in the clean-clone ``.ci/run`` of commit f6f87a2, ``doc/flow.rst``
+     - 530.0 × 530.0 µm die, 280,937 µm², 168,091 µm² of cells at 69.2 % utilisation
+     - flow bench run on the RTL of commit d9d0e72, ``doc/flow.rst``
 
-The other analog blocks are not drawn, so the area of the whole IP is not known. The controller's die is the flow's own floorplan at 40 % core utilisation and was not compacted.
+The other analog blocks are not drawn, so the area of the whole IP is not known.
+
+Power
+-----
+
+The IP's power is the analog loop's supply power and the controller's, which share ``vdd``. The loop bench's figure has the controller in ``d_cosim``, which draws nothing, so the two are added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at 600 MHz, typical corner
+     - Source
+   * - analog loop, ``clk_out`` into 200 fF
+     - 6.574 mW
+     - loop bench, ``signoff sim signoff/fostile.toml loop --corner tt_1v20_27c`` (README, loop table), ring core extracted, other blocks schematic
+   * - controller, locked at N = 12, ``pclk`` stopped
+     - 2.033 mW
+     - flow bench, routed layout with its parasitics, activity from the locked RTL simulation (``doc/flow.rst``)
+   * - IP
+     - 8.607 mW
+     - sum, against the specification's 14 mW
+
+The controller's figure is over the project's own row of 1 mW (``signoff/pending``).
 
 Plots
 -----

@@ -199,12 +199,12 @@ Once every part of the specification was built, the design was read again as a w
      - The power row is the loop bench's supply power with the controller in ``d_cosim``, which draws nothing, although the controller shares ``vdd``.
      - medium
      - The routed controller's power from OpenROAD with activity from a simulation in lock, added to the IP's power in the datasheet, and held to 1 mW by a row of the project's own.
-     - Not built: ``controller_power``.
+     - Flow bench figure ``power_mw`` (``flow/power.tcl``: ``report_power`` on the routed controller with its SPEF, activity from ``tb/locked_activity.py``, fostile_logic locked at N = 12 around the logic bench's loop model, ``pclk`` stopped) and the project's row ``flow_power`` (at most 1 mW), still missed (``signoff/pending``, ``doc/attempts.rst``). The datasheet gives the IP's power as the loop bench's and the flow bench's figures added.
    * - RV-7
      - The routed controller has 12,836 cells, 1,348 flip-flops (432 of them a ``pclk`` mirror of the stored words) and a 0.53 mm² die, about 80 times the ring core.
      - medium
      - One table entry read on request instead of a mirror, shared counters, one file per function, and at most 900 flip-flops and 0.3 mm² held by rows of the project's own on the flow bench.
-     - Not built: ``controller_size``.
+     - One file a function in ``rtl/`` (``doc/controller.rst``, Structure), entries fetched on request by ``rtl/entry_fetch.sv``, one shared cycle count. Flow bench figures ``cells``, ``flip_flops`` and ``die_um2`` with the project's rows ``flow_flip_flops`` (at most 900) and ``flow_die`` (at most 0.3 mm²). Every logic and driver case and the reset test pass on the lean controller (``python3 tb/logic_bench.py``, ``python3 tb/driver_bench.py``).
    * - RV-8
      - The PFD's lock pulses of about 117 ps barely open the proportional path's steering switches, so the transfer is steep near zero error and leaves 20 to 48 fC of net DN charge a compare. The model also takes the step from rest in another gear than the transistor loop.
      - high
@@ -269,4 +269,4 @@ Once every row of the specification was met in a clean-clone run, the design was
      - OpenROAD's ``report_power`` on the routed controller (its SPEF, the kit's typical Liberty, ``clk_ref`` and ``div`` at 50 MHz, 5 % input activity) gives 6.6 mW with ``pclk`` stopped and 11.4 mW with ``pclk`` at 100 MHz, of which flip-flop clock pins take 2.7 to 5.3 mW and the clock tree 3.9 to 6.0 mW. The loop bench's 6.57 mW at tt has the controller in ``d_cosim``, which draws nothing, so the IP's total is about 13 to 18 mW against the specification's 14 mW. The earlier estimate of about 1 mW (RV-6) was seven to eleven times low.
      - high
      - Clock gating with the kit's integrated clock gate so that only the integral path, its synchroniser, the ΔΣ and the monitors clock on every reference edge; at most 900 flip-flops; the controller's power reported by the flow bench with activity from a simulation in lock, held to 1 mW by a row of the project's own and added wherever the IP's power is given.
-     - Not built: ``controller_power`` and ``controller_size``.
+     - Clock gates (``rtl/gated_clock.sv``, mapped by the flow to ``sg13g2_lgcp_1``) stop the band search, the word table and the entry capture in lock, and the flip-flops fell from 1,435 to under 900 (RV-7). ``flow_power`` is still missed (``signoff/pending``, ``doc/attempts.rst``).

@@ -1,9 +1,9 @@
 Controller flow
 ===============
 
-The controller ``fostile_logic`` is placed and routed by the stock OpenROAD-flow-scripts flow installed on this machine (``$FLOW_HOME``) for the platform ``ihp-sg13g2``. ``flow/run.sh`` (``make flow``) empties ``build/flow`` and runs the flow's own Makefile there, from synthesis through the final report, followed by the flow's ``drc`` target, which runs the kit's KLayout deck on the final GDS. Every output is written under ``build/flow``. No script of the flow is copied or edited. The project supplies the configuration (``flow/config.mk``), the constraints (``flow/constraint.sdc``) and four Tcl hooks that the flow's variables name: routing tracks, global routing layers, timing repair after the clock tree and a per-corner slack report.
+The controller ``fostile_logic`` is placed and routed by the stock OpenROAD-flow-scripts flow installed on this machine (``$FLOW_HOME``) for the platform ``ihp-sg13g2``. ``flow/run.sh`` (``make flow``) empties ``build/flow`` and runs the flow's own Makefile there, from synthesis through the final report, followed by the flow's ``drc`` target, which runs the kit's KLayout deck on the final GDS. Every output is written under ``build/flow``. No script of the flow is copied or edited. The project supplies the configuration (``flow/config.mk``), the constraints (``flow/constraint.sdc``) and four Tcl hooks that the flow's variables name: routing tracks, global routing layers, timing repair after the clock tree and a per-corner slack report. The power of the routed design is reported by ``flow/power.tcl`` in an OpenROAD session of its own after the flow (Power, below).
 
-Yosys reads the SystemVerilog sources (``rtl/*.sv``) through the flow's slang frontend (``SYNTH_HDL_FRONTEND = slang``), which uses the ``read_slang`` command built into Yosys here.
+Yosys reads the SystemVerilog sources (``rtl/*.sv``) through the flow's slang frontend (``SYNTH_HDL_FRONTEND = slang``), which uses the ``read_slang`` command built into Yosys here. In place of ``rtl/gated_clock.sv`` the flow reads ``flow/gated_clock.sv``, which instantiates the platform's ``OPENROAD_CLKGATE``. With ``OPENROAD_CLKGATE`` defined, the platform's map file (``CLKGATE_MAP_FILE``) makes that the kit's integrated clock gate ``sg13g2_lgcp_1``, which the platform keeps out of synthesis's own choices (``DONT_USE_CELLS``). The behavioural gate of ``rtl/`` would otherwise be built from a latch and an AND gate. Without the define the map passes the clock through ungated. Yosys keeps the state encodings of the RTL (``SYNTH_ARGS = -nofsm``), so that every flip-flop is named after a bit of an RTL register and holds its value.
 
 Clocks
 ------
@@ -102,8 +102,14 @@ Settings
      - 0.05 ns
      - repair beyond zero slack
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
-     - 40 %, 0.45
-     - at 0.60 the router left a Metal2 notch
+     - 68 %, 0.74
+     - a die under 0.3 mm², still routed without a violation in the run below
+   * - ``SYNTH_ARGS``
+     - ``-nofsm``
+     - flip-flops keep the names and encodings of the RTL registers, from which the power report takes their activity
+   * - ``VERILOG_DEFINES``
+     - ``-D OPENROAD_CLKGATE``
+     - the platform's clock-gate map gives the kit's integrated clock gate
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
      - 8, 100 µm
      - the Liberty fanout limit of 8 binds the clock tree too
@@ -124,84 +130,131 @@ Settings
      - worst setup and hold slack at each corner (``6_corner_slack.rpt``)
    * - ``NUM_CORES``
      - 6 (``FLOW_CORES``)
-     - OpenROAD threads (``flow/run.sh``); the figures below were taken with 2
+     - OpenROAD threads (``flow/run.sh``)
 
 Results
 -------
 
-The figures below come from one run of ``FLOW_WORK=build/flow_try ./flow/run.sh PLACE_DENSITY=0.45`` on commit "Flow document, figures of the flow bench run, pending list: setup and hold slack met, one KLayout Metal2 notch left", with the placement density given on the make command line. The next commit sets that value in ``flow/config.mk`` and changes nothing else. The figures were parsed by ``benches/flow.py`` from that run's reports. They are from the routed layout, with parasitics extracted by the flow's OpenRCX and timed by OpenSTA at both corners in one session.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Slow corner
-     - Fast corner
-   * - Worst setup slack
-     - 0.353 ns
-     - 2.411 ns
-   * - Worst hold slack
-     - 0.199 ns
-     - 0.055 ns
-
-The worst setup path is the APB read from ``paddr[6]`` to ``prdata[18]`` through the register block's read multiplexer, between the 3.0 ns port budgets at ``pclk``. The worst ``clk_ref`` path, from the ratio ``n`` launched on the falling edge to the ΔΣ output, has 1.30 ns of slack at the slow corner.
+The figures below come from one run of ``FLOW_CORES=6 signoff sim signoff/fostile.toml flow`` on the RTL of commit d9d0e72 with the flow at 68 % utilisation. Its power session was run again by hand on the same routed design after the locked simulation had failed to load its test module, the fault that the bench's import now avoids. They are figures of the routed layout, with parasitics extracted by the flow's OpenRCX and timed by OpenSTA at both corners in one session. The flow took 18.5 minutes and 78 CPU-minutes on six threads, with nothing else running.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Figure
-   * - Routing DRC violations (detailed router, last count)
+     - Limit
+   * - ``violations``, from routing DRC, antenna and KLayout DRC without the chip-level rules
      - 0
-   * - Antenna violations (detailed router's check)
      - 0
-   * - KLayout DRC violations, chip-level density rules left out
-     - 0
-   * - ``violations`` (bench figure, limit 0)
-     - 0
-   * - Maximum slew, capacitance and fanout violations
-     - 0, 0, 0
-   * - Standard cells without fill
-     - 12,836, of which 1,348 flip-flops, 388 clock buffers, 139 clock inverters, 1,373 repair buffers and 1 antenna diode
+   * - Worst setup slack, worst hold slack
+     - 0.728 ns, 0.050 ns
+     - ≥ 0
+   * - ``cells``, standard cells without fill
+     - 12,195
+     -
+   * - ``flip_flops``
+     - 880
+     - 900
    * - Cell area
-     - 203,539 µm²
-   * - Die, utilisation
-     - 726.4 × 726.4 µm, 42.8 %
-   * - Run time on 2 threads
-     - 25.6 minutes
+     - 168,091 µm²
+     -
+   * - ``die_um2``
+     - 280,937 µm² (530.0 × 530.0 µm), 69.2 % utilisation
+     - 300,000 µm²
+   * - ``power_mw``, typical corner, locked at N = 12
+     - 2.033 mW
+     - 1 mW
 
-The KLayout deck flags only its 13 density and fill-coverage rules on the whole die, because the block carries no metal or active fill.
+The power misses its row. Of it, the flip-flops take 0.908 mW, the clock tree 0.875 mW and the rest of the logic 0.250 mW. In lock the clock gates stop band search, the word table and the entry capture, and ``pclk`` stops the register block, so about 280 of the 880 flip-flops still clock on every edge of ``clk_ref`` or ``div``. Their power by block is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Flip-flop power
+   * - ``integral_path``
+     - 0.181 mW
+   * - ``div_counter``
+     - 0.158 mW
+   * - ``lock_detect``
+     - 0.136 mW
+   * - ``sequencer``
+     - 0.128 mW
+   * - ``delta_sigma``
+     - 0.080 mW
+   * - top level (``n``, ``cycles``, ``tick_count`` and others)
+     - 0.076 mW
+   * - ``recentring``
+     - 0.057 mW
+   * - ``ref_monitor``
+     - 0.046 mW
+   * - others
+     - 0.046 mW
+
+On a flip-flop's clock pin OpenSTA adds the kit's unconditional internal-power entry to its state-dependent entries, although those cover every state the cell can reach. In the run at 60 % utilisation before this one (1.927 mW in all) the unconditional entries gave 0.449 mW of the flip-flops' 0.910 mW, so without them the total would have been about 1.48 mW, still above the row.
+
+The KLayout deck flags only its density and fill-coverage rules on the whole die, because the block carries no metal or active fill.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Minutes
+     - CPU-minutes
    * - Synthesis
      - 0.7
-   * - Floorplan and power grid
-     - 0.2
-   * - Placement
-     - 1.5
-   * - Clock tree and timing repair
-     - 0.6
-   * - Global routing with repair
-     - 2.5
-   * - Detailed routing with antenna repair
-     - 17.2
-   * - Fill, final report and GDS
      - 0.7
-   * - KLayout DRC
-     - 1.7
+   * - Floorplan, power grid and placement
+     - 1.1
+     - 2.3
+   * - Clock tree and timing repair
+     - 0.3
+     - 0.5
+   * - Global routing with repair
+     - 0.9
+     - 3.8
+   * - Detailed routing with antenna repair
+     - 13.3
+     - 67.9
+   * - Fill, final report, GDS and KLayout DRC
+     - 1.9
+     - 2.0
 
-Detailed routing takes two thirds of the run. Its first three iterations left 4984, 1876 and 1746 violations, mostly Metal2 shorts and spacing, and the next four brought the count to 85, 2, 2 and 0. The run time follows the machine's load: with a placement density of 0.60 the same flow took 34.9 minutes under ``signoff sim`` and 43.8 minutes by hand. Every run so far is above 15 minutes.
-
-At a placement density of 0.60 (``signoff sim signoff/fostile.toml flow`` on commit "Flow bench: the kit's KLayout DRC deck joins the routing and antenna counts; controller layout plot") the flow gave 0.318 ns of setup and 0.057 ns of hold slack, but the KLayout deck found one Metal2 notch (``doc/failures.rst``), and the detailed router's antenna repair hung 11 diodes on the net of the ``cal_fail`` register, which the flow then counted as a fanout of 19.
+Detailed routing takes most of the run, and it grew with the utilisation. The run at 60 % took 73.4 CPU-minutes on three threads with a die of 354,686 µm², over its row.
 
 Flow bench
 ----------
 
-``benches/flow.py`` is the command bench ``flow`` of ``signoff/fostile.toml``. It runs ``flow/run.sh`` in a folder of its own (``$SIGNOFF_DIR/flow``, or ``build/flow`` by hand) every time, and prints ``violations``, ``setup_slack_ns`` and ``hold_slack_ns``. ``violations`` is the sum of the detailed router's last DRC count, the nets that its antenna check still flags, and the KLayout deck's violations apart from its density and fill-coverage rules, which hold for a whole chip whose fill is drawn at assembly. The slack figures are the worst of the slow and fast corners in ``6_corner_slack.rpt``, and must agree within 2 ps with the flow's own worst slack in ``6_report.json``. The router's count must equal the violations listed in ``5_route_drc.rpt``, and the KLayout count the items of ``6_drc.lyrdb``. The flow's electrical counts (maximum slew, capacitance and fanout) are printed beside the figures and are not part of ``violations``. The bench fails, and prints no figure, when the flow stops, runs over 100 minutes, or leaves a report missing or unread. ``tests/test_flow.py`` holds its parsing to typed reports in ``tests/cases/flow``.
+``benches/flow.py`` is the command bench ``flow`` of ``signoff/fostile.toml``. It runs ``flow/run.sh`` in a folder of its own (``$SIGNOFF_DIR/flow``, or ``build/flow`` by hand) every time, and prints ``violations``, ``setup_slack_ns``, ``hold_slack_ns``, ``cells``, ``flip_flops``, ``die_um2`` and ``power_mw``. ``violations`` is the sum of the detailed router's last DRC count, the nets that its antenna check still flags, and the KLayout deck's violations apart from its density and fill-coverage rules, which hold for a whole chip whose fill is drawn at assembly. The slack figures are the worst of the slow and fast corners in ``6_corner_slack.rpt``, and must agree within 2 ps with the flow's own worst slack in ``6_report.json``. The router's count must equal the violations listed in ``5_route_drc.rpt``, and the KLayout count the items of ``6_drc.lyrdb``. The flow's electrical counts (maximum slew, capacitance and fanout) are printed beside the figures and are not part of ``violations``. ``cells`` is the flow's count of standard cells without fill, ``flip_flops`` its count of sequential cells and ``die_um2`` its die area, all from ``6_report.json``. Rows of the project's own in ``signoff/fostile.toml`` hold ``flip_flops`` to 900, ``die_um2`` to 300,000 µm² and ``power_mw`` to 1 mW. The bench fails, and prints no figure, when the flow stops, runs over 100 minutes, leaves a report missing or unread, when the controller does not hold lock through the simulated window, or when a flip-flop takes no simulated activity. ``tests/test_flow.py`` holds its parsing to typed reports in ``tests/cases/flow`` and the VCD reading to a known waveform.
+
+Power
+-----
+
+``power_mw`` is the total of OpenSTA's ``report_power`` on ``6_final.odb`` with the flow's extracted parasitics (``6_final.spef``) and the kit's typical Liberty (1.2 V, 25 °C), with switching activity from a simulation of the controller in lock. It is the controller's operating point for most of its life.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - State
+     - RUN, locked at N = 12, no search, scaling or register access
+   * - ``clk_ref``
+     - 50 MHz
+   * - ``div``
+     - 50 MHz, a 600 MHz ring divided by 12
+   * - ``pclk``
+     - stopped low
+   * - Activity window
+     - 4096 reference cycles (81.9 µs), from 2000 cycles after lock
+   * - Loop model
+     - the logic bench's loop model and made-up ring (``tests/cases/logic_params.py``) at 27 °C
+
+``pclk`` is stopped because software has no need to touch the block while it holds lock, and a bus that keeps running only adds the register block's clock tree and flip-flops.
+
+``benches/activity.py`` runs ``tb/locked_activity.py`` under cocotb in Icarus, beside the flow. The test drives ``fostile_logic`` inside ``tb/locked_activity.sv`` through the logic bench's harness from power-up through band search to lock, stops ``pclk`` and starts the testbench's VCD. The bench counts each bit's toggles and time high over the window and writes them to ``$SIGNOFF_DIR/activity/activity.txt``. A change to or from x or z counts half, as OpenSTA counts it.
+
+``flow/power.tcl`` reads that table. Each flip-flop takes the activity of the RTL register bit that names it. A register that resets to 1 is a reset flip-flop between two inverters, so its output takes the inverse duty. Data inputs take their simulated activity. OpenSTA takes a clock net's toggle rate from the clock's period, so each clock is defined again at its simulated rate and a clock that did not toggle, ``pclk``, is removed. The clock gates, the clock tree and the combinational cells take activity that OpenSTA propagates from these. Port delays and path exceptions are not read into this session. They play no part in power, and a delay measured from a register's clock pin makes OpenSTA crash once its clock is redefined. The session writes ``power.json``, ``power_instances.json``, ``power_registers.txt`` and ``power_annotation.rpt`` beside the flow's reports, and its log is ``power.log``.
 
 Not run
 -------

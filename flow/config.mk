@@ -4,11 +4,22 @@ export DESIGN_NAME     = fostile_logic
 export DESIGN_NICKNAME = fostile_logic
 export PLATFORM        = ihp-sg13g2
 
+# The behavioural clock gate of rtl/ would be synthesised as a latch and a gate, so the
+# flow reads its own copy, which the platform's clock-gate map turns into the kit's
+# integrated clock gate. Without the define that map passes the clock through ungated.
+FLOW_SOURCES = $(PROJECT_DIR)/flow/gated_clock.sv
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_DIR)/rtl/*_pkg.sv)) \
-                            $(sort $(filter-out %_pkg.sv,$(wildcard $(PROJECT_DIR)/rtl/*.sv)))
+                            $(sort $(filter-out %_pkg.sv $(addprefix $(PROJECT_DIR)/rtl/,$(notdir $(FLOW_SOURCES))), \
+                                     $(wildcard $(PROJECT_DIR)/rtl/*.sv))) \
+                            $(FLOW_SOURCES)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 10000
+
+# State registers keep their RTL encoding, so that every flip-flop carries the name and
+# the value of an RTL register and takes its activity from the locked simulation.
+export SYNTH_ARGS = -nofsm
 
 # both Liberty corners for repair and reports
 export CORNERS = slow fast
@@ -18,8 +29,8 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.45
+export CORE_UTILIZATION = 68
+export PLACE_DENSITY    = 0.74
 
 # tracks on the cells' grid
 export MAKE_TRACKS   = $(PROJECT_DIR)/flow/make_tracks.tcl

@@ -104,7 +104,7 @@ Every planted fault was caught in the 07f84ea run, each as a plain miss. The fig
 
 Rows of the project's own, on the start bench with the extracted ring core over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (`start_modes`), the wanted phase order after the release of `hold` at both (`start_release_order`), and 903.4 to 929.8 MHz after release at the top code (`start_top_frequency`, at least 600), in the 07f84ea run.
 
-The controller `fostile_logic` goes through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, bench `flow`, `doc/flow.rst`) with `CORNERS = slow fast` and a 5 % derate: no routing, antenna or KLayout DRC violation, worst setup slack 0.326 ns (slow corner) and worst hold slack 0.053 ns (fast corner), 13,167 cells in 206,159 µm² at 42.9 % utilisation, 19.9 minutes on six threads in that run. Its placed and routed picture is `doc/controller_layout.png`. The flow's own `make lvs` is left out, because the platform names no LVS deck and the target only prints that LVS is not supported.
+The controller `fostile_logic` goes through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, bench `flow`, `doc/flow.rst`) with `CORNERS = slow fast` and a 5 % derate. In the flow bench run on the RTL of commit d9d0e72 (routed layout) it had no routing, antenna or KLayout DRC violation, a worst setup slack of 0.728 ns and a worst hold slack of 0.050 ns, 880 flip-flops and 12,195 cells in a 280,937 µm² die at 69.2 % utilisation, and 2.033 mW in lock at N = 12 with `pclk` stopped, over the project's own row of 1 mW (`signoff/pending`). The run took 18.5 minutes on six threads. Its placed and routed picture is `doc/controller_layout.png`. The flow's own `make lvs` is left out, because the platform names no LVS deck and the target only prints that LVS is not supported.
 
 The C bring-up driver (`driver/`, `doc/driver.rst`) runs under cocotb against `fostile_logic` closed around the loop model, with its bus accesses reaching the APB block through ctypes callbacks (`tb/test_driver.py`). Its ten cases pass in that run: bring-up at every N from 6 to 12, a DVFS step each way, a lost reference and its return, a calibration that cannot succeed, bad arguments that make no bus access, and a bus error.
 
