@@ -40,7 +40,7 @@ The register block reads WORD, STEP, LIVE and STATE one entry at a time. A read 
 
 The search, the table with its scaling and the capture of a fetched entry take their clocks through latch-based clock gates (``rtl/gated_clock.sv``). Each gate is enabled only while its registers can change: the search from its start to its end, the table at a store, a clear or an N step, the capture while a fetch is pending. In lock the integral path, the ``div`` count, the synchronisers, the cycle count, the lock detector, the recentring and the sequencer are clocked at every reference edge, and ``pclk`` can stop between accesses.
 
-Generic synthesis of ``fostile_logic`` with Yosys (``read_slang`` of ``rtl/``, ``synth -flatten``) gives 885 flip-flops, 3 clock-gate latches and 12,945 generic cells, against 1,489 flip-flops and 16,134 cells before the table mirror was removed and the counts shared. The routed figures are the flow bench's (``doc/flow.rst``).
+Generic synthesis of ``fostile_logic`` with Yosys (``read_slang`` of ``rtl/``, ``synth -flatten``) gives 886 flip-flops, 3 clock-gate latches and 11,076 generic cells, against 1,489 flip-flops and 16,134 cells before the table mirror was removed, the counts shared and the word scaling made serial. The routed figures are the flow bench's (``doc/flow.rst``).
 
 Ports of fostile_logic
 ----------------------

@@ -216,7 +216,7 @@ The table lists every row of the specification and the project's own rows, with 
 
 .. results begin
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 07f84ea (ring core extracted, other blocks schematic, model rows from the model).
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 843fd71.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +275,7 @@ This table is written by benches/results.py from the figures of the clean-clone 
      - 1
      - 0
      - tt_1v20_27c
-     - ring_core extracted, other blocks schematic
+     - lock reached in the settling run (model), held on transistors; ring_core extracted, other blocks schematic
      - met
    * - lock_corners
      - lock reached and held on transistors, every corner
@@ -283,31 +283,31 @@ This table is written by benches/results.py from the figures of the clean-clone 
      - 1
      - 0
      - tt_1v20_27c
-     - ring_core extracted, other blocks schematic
+     - lock reached in the settling run (model), held on transistors; ring_core extracted, other blocks schematic
      - met
    * - ref_spur
      - reference spur at 600 MHz
      - ≤ -32 dBc
-     - -51.25 dBc
-     - 19.25
-     - tt_1v20_27c
-     - ring_core extracted, other blocks schematic
+     - -47.01 dBc
+     - 15.01
+     - ff_1v26_m40c
+     - settling run (model), then transistors in lock; ring_core extracted, other blocks schematic
      - met
    * - ref_spur_stretch
      - reference spur at 600 MHz, stretch
      - ≤ -35 dBc
-     - -51.25 dBc
-     - 16.25
-     - tt_1v20_27c
-     - ring_core extracted, other blocks schematic
+     - -47.01 dBc
+     - 12.01
+     - ff_1v26_m40c
+     - settling run (model), then transistors in lock; ring_core extracted, other blocks schematic
      - met (stretch)
    * - static_phase_error
      - static phase error at the detector in lock, before trim
      - ≤ 400 ps
-     - 27.66 ps
-     - 372.3
-     - tt_1v20_27c
-     - ring_core extracted, other blocks schematic
+     - 12.13 ps
+     - 387.9
+     - ss_1v14_125c
+     - settling run (model), then transistors in lock; ring_core extracted, other blocks schematic
      - met
    * - static_phase_error_mismatch
      - static phase error from detector and pump mismatch, before trim
@@ -320,41 +320,41 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - power
      - supply power at 600 MHz into 200 fF
      - ≤ 14 mW
-     - 6.574 mW
-     - 7.426
+     - 6.575 mW
+     - 7.425
      - tt_1v20_27c
-     - ring_core extracted, other blocks schematic
+     - transistors in lock; ring_core extracted, other blocks schematic
      - met
    * - model_agreement
      - model against transistors, response to a frequency step
      - ≤ 20 %
-     - 6.83 %
-     - 13.17
+     - 6.13 %
+     - 13.87
      - ff_1v26_m40c
-     - ring_core extracted, other blocks schematic
+     - model replay of the transistor run; ring_core extracted, other blocks schematic
      - met
    * - bandwidth
      - closed-loop bandwidth, every N
      - 1.2 to 3 MHz
-     - 1.487 MHz
-     - 0.287
+     - 1.475 MHz
+     - 0.275
      - ss_1v14_125c
      - model
      - met
    * - peaking
      - jitter-transfer peaking, every N
      - ≤ 2 dB
-     - 1.593 dB
-     - 0.407
+     - 1.386 dB
+     - 0.614
      - ff_1v26_m40c
      - model
      - met
    * - nstep_phase_error
      - largest phase error at the detector from 3 us after an N step, 6 to 12 and 12 to 6
      - ≤ 1 ns
-     - 0.0617 ns
-     - 0.9383
-     - ff_1v26_m40c
+     - 0.0255 ns
+     - 0.9745
+     - tt_1v20_27c
      - model
      - met
    * - temperature_ramp
@@ -368,16 +368,16 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - jitter
      - integrated random jitter, 10 kHz to 25 MHz at 600 MHz (estimate)
      - ≤ 12 ps
-     - 4.138 ps
-     - 7.862
+     - 4.212 ps
+     - 7.788
      - ss_1v14_125c
      - model
      - met
    * - jitter_stretch
      - integrated random jitter, stretch (estimate)
      - ≤ 8 ps
-     - 4.138 ps
-     - 3.862
+     - 4.212 ps
+     - 3.788
      - ss_1v14_125c
      - model
      - met (stretch)
@@ -416,19 +416,43 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - setup_slack
      - worst setup slack at slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.1631 ns
-     - 0.1631
+     - 0.7281 ns
+     - 0.7281
      - tt_1v20_27c
      - routed layout
      - met
    * - hold_slack
      - worst hold slack at slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.0539 ns
-     - 0.0539
+     - 0.0501 ns
+     - 0.0501
      - tt_1v20_27c
      - routed layout
      - met
+   * - flow_flip_flops
+     - sequential cells of the routed controller
+     - ≤ 900
+     - 880
+     - 20
+     - tt_1v20_27c
+     - routed layout
+     - met
+   * - flow_die
+     - die area of the routed controller
+     - ≤ 300000 um2
+     - 280937 um2
+     - 1.906e+04
+     - tt_1v20_27c
+     - routed layout
+     - met
+   * - flow_power
+     - total power of the routed controller with its extracted parasitics, locked at N = 12 with clk_ref and div at 50 MHz and pclk stopped, activity from an RTL simulation of the locked loop
+     - ≤ 1 mW
+     - 2.0329 mW
+     - -1.033
+     - tt_1v20_27c
+     - routed layout
+     - missed, pending
    * - start_modes
      - distinct modes from the start states, at the start-up band and at the top code
      - 1
@@ -469,6 +493,14 @@ This table is written by benches/results.py from the figures of the clean-clone 
      - ff_1v26_m40c temp=-40
      - ring_core extracted, other blocks schematic
      - met
+   * - prop_gain
+     - charge per compare per ps of PFD error beyond 150 ps at prop_sel 3, which sets the loop's proportional gain; the loop bandwidth falls and rises less than this slope, so the window keeps the bandwidth row's 1.2 to 3 MHz at the slopes measured at every corner
+     - 0.44 to 0.88 mA
+     - 0.5251 mA
+     - 0.0851
+     - tt_1v20_27c temp=-40
+     - ring_core extracted, other blocks schematic
+     - met
    * - range_high_pre_layout
      - highest frequency of the highest band, extracted ring core with its devices on the kit's pre-layout setting
      - ≥ 600 MHz
@@ -480,24 +512,16 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - nstep_short_period
      - shortest output period within 3 us of an N step, below the new target period, in percent of it
      - ≤ 5 %
-     - 3.54 %
-     - 1.46
+     - 2.791 %
+     - 2.209
      - ff_1v26_m40c
-     - model
-     - met
-   * - bandwidth_typical
-     - closed-loop bandwidth, every N, typical corner
-     - 1.2 to 3 MHz
-     - 1.52 MHz
-     - 0.32
-     - tt_1v20_27c
      - model
      - met
    * - dvfs_latency
      - DVFS step as software sees it, from the CTRL write to the return of fostile_set_ratio, worst of two steps each way between N = 6 and 12
      - ≤ 3 us
-     - 2.46 us
-     - 0.54
+     - 2.4 us
+     - 0.6
      - tt_1v20_27c
      - driver on RTL
      - met
@@ -584,13 +608,13 @@ The IP's power is the analog loop's supply power and the controller's, which sha
      - Power at 600 MHz, typical corner
      - Source
    * - analog loop, ``clk_out`` into 200 fF
-     - 6.574 mW
-     - loop bench, ``signoff sim signoff/fostile.toml loop --corner tt_1v20_27c`` (README, loop table), ring core extracted, other blocks schematic
+     - 6.575 mW
+     - loop bench at ``tt_1v20_27c`` in the clean-clone ``.ci/run`` of commit 843fd71, ring core extracted, other blocks schematic
    * - controller, locked at N = 12, ``pclk`` stopped
      - 2.033 mW
-     - flow bench, routed layout with its parasitics, activity from the locked RTL simulation (``doc/flow.rst``)
+     - flow bench in the same run, routed layout with its parasitics, activity from the locked RTL simulation (``doc/flow.rst``)
    * - IP
-     - 8.607 mW
+     - 8.608 mW
      - sum, against the specification's 14 mW
 
 The controller's figure is over the project's own row of 1 mW (``signoff/pending``).

@@ -20,7 +20,7 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 The tables and figures in this section come from the runs they name. Since the last of them, the model bench measures the proportional path's per-compare transfer and the ramped Hz per code itself, the model applies the transfer's zero-error shift to the next cycle (design review RV-10), and the integral's tracking step is 4 N in place of 5.33 N. No clean-clone run of that design has ended within 75 minutes yet (`signoff/pending`, `ci_minutes`); its `signoff sim` runs at each corner met every loop and model row and are given in `doc/model.rst` ("Comparison with transistors") and `doc/loop_bench.rst` ("Results of the two runs").
 
-The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The results table below comes from one run of `.ci/run` in a clean clone with an empty HOME, in a folder whose name held capitals, on commit 07f84ea, with `TERM` unset and a long `TMPDIR` (69.4 minutes in all, with the spec check of `signoff/fostile.toml` taking 55.3 and its four planted faults 14.0), and so do the paragraphs after it on the faults and the minutes table; the paragraphs on the flow and the driver come from the same kind of run on commit f6f87a2 "Merge the model's replay of the closed run" (42.6 minutes in all, on an earlier, faster machine). The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
+The ring core is drawn (`layout/ring_core.py`) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The results table below comes from the clean-clone `.ci/run` of commit 843fd71 with an empty HOME and `TERM` unset (83.0 minutes in all, the spec check of `signoff/fostile.toml` 71.6 and its four planted faults 11.2, 958 tests passed in 33.9 minutes beside them), and so does the minutes table under Sign-off. Its spec check met 39 of 40 items, with `flow_power` open on the pending list. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
 
 The loop rows come from the loop bench's two runs, which stand in for a single closed run on transistors from a 3.3 ns error through the acquisition gear to lock and a frequency step, about 4.3 µs: on this machine that run took 52.6 to 60.8 minutes a corner in the CI of commit 86a9b54 and 54.1 alone at tt, over the specification's 30 minutes a corner (`doc/loop_bench.rst`). The settling run is on the loop model fitted at the corner, with the product's integral path bit for bit, from the tuning preset and a 3 ns error to lock; then about 1.2 µs on transistors start in lock from the settled word and fraction, hold lock, take the step and are replayed by the model. Run with `signoff sim signoff/fostile.toml loop --corner NAME` (tt alone, ss and ff side by side; extracted ring core, other blocks schematic, settling run and `step_error_pct` from the model), the two-run bench met every loop row:
 
@@ -39,7 +39,7 @@ The clean-clone `.ci/run` of commits b19ded5 and 07f84ea printed the same loop f
 
 <!-- results begin -->
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 07f84ea (ring core extracted, other blocks schematic, model rows from the model).
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 843fd71.
 
 | Row | Limit | Worst figure | Margin | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
@@ -48,35 +48,38 @@ This table is written by benches/results.py from the figures of the clean-clone 
 | range_high | ≥ 600 MHz | 783.85 MHz | 183.9 | ss_1v14_125c temp=-40 | ring_core extracted, other blocks schematic | met |
 | band_overlap | ≥ 15 % | 23.2667 % | 8.267 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
 | single_mode | 1 | 1 | 0 | tt_1v20_27c temp=-40 | ring_core extracted, other blocks schematic | met |
-| lock_typical | ≥ 1 | 1 | 0 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
-| lock_corners | ≥ 1 | 1 | 0 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
-| ref_spur | ≤ -32 dBc | -51.25 dBc | 19.25 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
-| ref_spur_stretch | ≤ -35 dBc | -51.25 dBc | 16.25 | tt_1v20_27c | ring_core extracted, other blocks schematic | met (stretch) |
-| static_phase_error | ≤ 400 ps | 27.66 ps | 372.3 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
+| lock_typical | ≥ 1 | 1 | 0 | tt_1v20_27c | lock reached in the settling run (model), held on transistors; ring_core extracted, other blocks schematic | met |
+| lock_corners | ≥ 1 | 1 | 0 | tt_1v20_27c | lock reached in the settling run (model), held on transistors; ring_core extracted, other blocks schematic | met |
+| ref_spur | ≤ -32 dBc | -47.01 dBc | 15.01 | ff_1v26_m40c | settling run (model), then transistors in lock; ring_core extracted, other blocks schematic | met |
+| ref_spur_stretch | ≤ -35 dBc | -47.01 dBc | 12.01 | ff_1v26_m40c | settling run (model), then transistors in lock; ring_core extracted, other blocks schematic | met (stretch) |
+| static_phase_error | ≤ 400 ps | 12.13 ps | 387.9 | ss_1v14_125c | settling run (model), then transistors in lock; ring_core extracted, other blocks schematic | met |
 | static_phase_error_mismatch | ≤ 400 ps | 17.16 ps | 382.8 | tt_1v20_27c sample 9 | ring_core extracted, other blocks schematic | met |
-| power | ≤ 14 mW | 6.574 mW | 7.426 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
-| model_agreement | ≤ 20 % | 6.83 % | 13.17 | ff_1v26_m40c | ring_core extracted, other blocks schematic | met |
-| bandwidth | 1.2 to 3 MHz | 1.487 MHz | 0.287 | ss_1v14_125c | model | met |
-| peaking | ≤ 2 dB | 1.593 dB | 0.407 | ff_1v26_m40c | model | met |
-| nstep_phase_error | ≤ 1 ns | 0.0617 ns | 0.9383 | ff_1v26_m40c | model | met |
+| power | ≤ 14 mW | 6.575 mW | 7.425 | tt_1v20_27c | transistors in lock; ring_core extracted, other blocks schematic | met |
+| model_agreement | ≤ 20 % | 6.13 % | 13.87 | ff_1v26_m40c | model replay of the transistor run; ring_core extracted, other blocks schematic | met |
+| bandwidth | 1.2 to 3 MHz | 1.475 MHz | 0.275 | ss_1v14_125c | model | met |
+| peaking | ≤ 2 dB | 1.386 dB | 0.614 | ff_1v26_m40c | model | met |
+| nstep_phase_error | ≤ 1 ns | 0.0255 ns | 0.9745 | tt_1v20_27c | model | met |
 | temperature_ramp | ≤ 0 | 0 | 0 | tt_1v20_27c | model | met |
-| jitter | ≤ 12 ps | 4.138 ps | 7.862 | ss_1v14_125c | model | met |
-| jitter_stretch | ≤ 8 ps | 4.138 ps | 3.862 | ss_1v14_125c | model | met (stretch) |
+| jitter | ≤ 12 ps | 4.212 ps | 7.788 | ss_1v14_125c | model | met |
+| jitter_stretch | ≤ 8 ps | 4.212 ps | 3.788 | ss_1v14_125c | model | met (stretch) |
 | logic_bench | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
 | logic_cases | ≥ 6 | 14 | 8 | tt_1v20_27c | RTL | met |
 | reset_test | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
 | flow_violations | ≤ 0 | 0 | 0 | tt_1v20_27c | routed layout | met |
-| setup_slack | ≥ 0 ns | 0.1631 ns | 0.1631 | tt_1v20_27c | routed layout | met |
-| hold_slack | ≥ 0 ns | 0.0539 ns | 0.0539 | tt_1v20_27c | routed layout | met |
+| setup_slack | ≥ 0 ns | 0.7281 ns | 0.7281 | tt_1v20_27c | routed layout | met |
+| hold_slack | ≥ 0 ns | 0.0501 ns | 0.0501 | tt_1v20_27c | routed layout | met |
+| flow_flip_flops | ≤ 900 | 880 | 20 | tt_1v20_27c | routed layout | met |
+| flow_die | ≤ 300000 um2 | 280937 um2 | 1.906e+04 | tt_1v20_27c | routed layout | met |
+| flow_power | ≤ 1 mW | 2.0329 mW | -1.033 | tt_1v20_27c | routed layout | missed, pending |
 | start_modes | 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
 | start_release_order | ≥ 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
 | start_top_frequency | ≥ 600 MHz | 903.358 MHz | 303.4 | tt_1v20_27c sample 3 | ring_core extracted, other blocks schematic | met |
 | prop_linearity | ≤ 20 % | 15.03 % | 4.97 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
 | prop_zero_charge | ≤ 10 fC | 9.71 fC | 0.29 | ff_1v26_m40c temp=-40 | ring_core extracted, other blocks schematic | met |
+| prop_gain | 0.44 to 0.88 mA | 0.5251 mA | 0.0851 | tt_1v20_27c temp=-40 | ring_core extracted, other blocks schematic | met |
 | range_high_pre_layout | ≥ 600 MHz | 639.046 MHz | 39.05 | ss_1v14_125c temp=-40 | ring_core extracted, other blocks schematic | met |
-| nstep_short_period | ≤ 5 % | 3.54 % | 1.46 | ff_1v26_m40c | model | met |
-| bandwidth_typical | 1.2 to 3 MHz | 1.52 MHz | 0.32 | tt_1v20_27c | model | met |
-| dvfs_latency | ≤ 3 us | 2.46 us | 0.54 | tt_1v20_27c | driver on RTL | met |
+| nstep_short_period | ≤ 5 % | 2.791 % | 2.209 | ff_1v26_m40c | model | met |
+| dvfs_latency | ≤ 3 us | 2.4 us | 0.6 | tt_1v20_27c | driver on RTL | met |
 | driver_failures | ≤ 0 | 0 | 0 | tt_1v20_27c | driver on RTL | met |
 | gate_runts | ≤ 0 | 0 | 0 | tt_1v20_27c temp=-40 | schematic | met |
 | gate_period | ≥ 99.5 % | 99.99 % | 0.49 | tt_1v20_27c temp=125 | schematic | met |
@@ -110,7 +113,7 @@ The C bring-up driver (`driver/`, `doc/driver.rst`) runs under cocotb against `f
 
 Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (`doc/crossings.rst`): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. Those runs were made on the circuits of commit 320ee6d, before the PFD's longer minimum pulse, the steering changes in `prop`, the product's integral path in the loop bench and the loop bench's two runs, and were not repeated since. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in `signoff/pending`), and model_agreement, which missed there as it then did at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (`make ramp-overlap`, `doc/model.rst`) raised no loss-of-lock flag at any corner.
 
-The clean-clone `.ci/run` of commit 4e80d1e, with every run started at once and ordered by priority (Cores in CI, below), took 84 minutes: the spec check of `signoff/fostile.toml` 70.3 and its four planted faults 14.0, the tests (894 passed) 35.3 beside them, and 660 CPU-minutes in all, 98 % of the 8 cores. It failed only on `signoff/ring_core.toml`, whose core bench timed out while it waited for cores; that time-out is raised and the 75-minute budget is still missed (`signoff/pending`, `ci_minutes`). Minutes in the 07f84ea run: the whole `.ci/run` 69.4, the spec check of `signoff/fostile.toml` 55.3 and its four planted faults 14.0, `signoff/ring_core.toml` beside them, and the tests (876 passed) 21.5 beside the sign-off. The loop bench took 25.1 to 29.2 minutes a corner, its transistor run 17.3 to 20.0, the model bench 20.7 to 22.4 and the flow 32.8. The flow, which starts about 20 minutes into the spec check, set its length. Every bench run's minutes are in the table under Sign-off. The lock transient of a typical loop run, with the 5000 ppm reference step, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it). It was not made again for the present circuits and run plan.
+The clean-clone `.ci/run` of commit 843fd71, with every run started at once and ordered by priority (Cores in CI, below), took 83.0 minutes and 639 CPU-minutes of user and system time, 96 % of the 8 cores, so it is bound by the work and not the schedule, and the 75-minute budget is still missed (`signoff/pending`, `ci_minutes`). The run of commit 4e80d1e took 84 minutes and 660 CPU-minutes. Every bench run's minutes are in the table under Sign-off. The lock transient of a typical loop run, with the 5000 ppm reference step, is `doc/lock_transient.png`, written by `benches/plots.py` from the bench's `lock_history.csv` (`make lock` remakes it). It was not made again for the present circuits and run plan.
 
 ## Blocks
 
@@ -174,60 +177,60 @@ The project needs `signoff`, the sign-off command of this machine (`signoff help
 
 <!-- minutes begin -->
 
-This table is written by benches/minutes.py from the run folders of the clean-clone .ci/run of commit 07f84ea.
+This table is written by benches/minutes.py from the run folders of the clean-clone .ci/run of commit 843fd71.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| detector | ff 1v26 m40c temp -40 | 10.3 |
-| detector | ff 1v26 m40c temp 125 | 9.4 |
-| detector | ss 1v14 125c temp -40 | 9.1 |
-| detector | ss 1v14 125c temp 125 | 8.5 |
-| detector | tt 1v20 27c sample 1 | 4.8 |
-| detector | tt 1v20 27c sample 10 | 2.8 |
-| detector | tt 1v20 27c sample 11 | 2.6 |
-| detector | tt 1v20 27c sample 12 | 3.0 |
-| detector | tt 1v20 27c sample 13 | 3.4 |
-| detector | tt 1v20 27c sample 14 | 3.5 |
-| detector | tt 1v20 27c sample 15 | 3.5 |
-| detector | tt 1v20 27c sample 16 | 3.4 |
-| detector | tt 1v20 27c sample 2 | 4.9 |
-| detector | tt 1v20 27c sample 3 | 4.8 |
-| detector | tt 1v20 27c sample 4 | 5.0 |
-| detector | tt 1v20 27c sample 5 | 2.1 |
-| detector | tt 1v20 27c sample 6 | 2.0 |
-| detector | tt 1v20 27c sample 7 | 2.1 |
-| detector | tt 1v20 27c sample 8 | 2.0 |
-| detector | tt 1v20 27c sample 9 | 2.8 |
-| detector | tt 1v20 27c temp -40 | 10.5 |
-| detector | tt 1v20 27c temp 125 | 10.0 |
-| driver | tt 1v20 27c | 0.5 |
-| flow | tt 1v20 27c | 32.8 |
-| gate | ff 1v26 m40c temp -40 | 2.0 |
-| gate | ff 1v26 m40c temp 125 | 2.0 |
-| gate | ss 1v14 125c temp -40 | 2.2 |
-| gate | ss 1v14 125c temp 125 | 2.0 |
-| gate | tt 1v20 27c temp -40 | 2.3 |
-| gate | tt 1v20 27c temp 125 | 1.9 |
-| logic | tt 1v20 27c | 9.8 |
-| loop | ff 1v26 m40c | 29.2 |
-| loop | ss 1v14 125c | 25.1 |
-| loop | tt 1v20 27c | 26.3 |
-| model | ff 1v26 m40c | 21.7 |
-| model | ss 1v14 125c | 20.7 |
-| model | tt 1v20 27c | 22.4 |
-| ring | ff 1v26 m40c temp -40 | 9.2 |
-| ring | ff 1v26 m40c temp 125 | 10.7 |
-| ring | ff 1v26 m40c temp 27 | 8.9 |
-| ring | ss 1v14 125c temp -40 | 9.0 |
-| ring | ss 1v14 125c temp 125 | 8.7 |
-| ring | ss 1v14 125c temp 27 | 8.8 |
-| ring | tt 1v20 27c temp -40 | 9.0 |
-| ring | tt 1v20 27c temp 125 | 8.3 |
-| ring | tt 1v20 27c temp 27 | 8.7 |
-| start | tt 1v20 27c sample 1 | 7.5 |
-| start | tt 1v20 27c sample 2 | 7.1 |
-| start | tt 1v20 27c sample 3 | 7.0 |
-| start | tt 1v20 27c sample 4 | 6.1 |
+| detector | ff 1v26 m40c temp -40 | 71.2 |
+| detector | ff 1v26 m40c temp 125 | 70.5 |
+| detector | ss 1v14 125c temp -40 | 69.6 |
+| detector | ss 1v14 125c temp 125 | 69.2 |
+| detector | tt 1v20 27c sample 1 | 54.9 |
+| detector | tt 1v20 27c sample 10 | 54.7 |
+| detector | tt 1v20 27c sample 11 | 55.0 |
+| detector | tt 1v20 27c sample 12 | 54.8 |
+| detector | tt 1v20 27c sample 13 | 54.9 |
+| detector | tt 1v20 27c sample 14 | 54.6 |
+| detector | tt 1v20 27c sample 15 | 54.9 |
+| detector | tt 1v20 27c sample 16 | 54.5 |
+| detector | tt 1v20 27c sample 2 | 55.0 |
+| detector | tt 1v20 27c sample 3 | 54.6 |
+| detector | tt 1v20 27c sample 4 | 54.7 |
+| detector | tt 1v20 27c sample 5 | 55.0 |
+| detector | tt 1v20 27c sample 6 | 54.8 |
+| detector | tt 1v20 27c sample 7 | 54.9 |
+| detector | tt 1v20 27c sample 8 | 55.0 |
+| detector | tt 1v20 27c sample 9 | 54.9 |
+| detector | tt 1v20 27c temp -40 | 70.3 |
+| detector | tt 1v20 27c temp 125 | 70.0 |
+| driver | tt 1v20 27c | 43.1 |
+| flow | tt 1v20 27c | 45.3 |
+| gate | ff 1v26 m40c temp -40 | 56.4 |
+| gate | ff 1v26 m40c temp 125 | 55.9 |
+| gate | ss 1v14 125c temp -40 | 56.5 |
+| gate | ss 1v14 125c temp 125 | 56.1 |
+| gate | tt 1v20 27c temp -40 | 56.2 |
+| gate | tt 1v20 27c temp 125 | 56.3 |
+| logic | tt 1v20 27c | 63.6 |
+| loop | ff 1v26 m40c | 55.0 |
+| loop | ss 1v14 125c | 51.0 |
+| loop | tt 1v20 27c | 52.1 |
+| model | ff 1v26 m40c | 37.8 |
+| model | ss 1v14 125c | 27.3 |
+| model | tt 1v20 27c | 36.5 |
+| ring | ff 1v26 m40c temp -40 | 68.1 |
+| ring | ff 1v26 m40c temp 125 | 66.9 |
+| ring | ff 1v26 m40c temp 27 | 67.9 |
+| ring | ss 1v14 125c temp -40 | 68.2 |
+| ring | ss 1v14 125c temp 125 | 67.5 |
+| ring | ss 1v14 125c temp 27 | 67.8 |
+| ring | tt 1v20 27c temp -40 | 68.1 |
+| ring | tt 1v20 27c temp 125 | 67.3 |
+| ring | tt 1v20 27c temp 27 | 67.7 |
+| start | tt 1v20 27c sample 1 | 62.8 |
+| start | tt 1v20 27c sample 2 | 62.6 |
+| start | tt 1v20 27c sample 3 | 62.7 |
+| start | tt 1v20 27c sample 4 | 62.5 |
 
 <!-- minutes end -->
 
