@@ -1,7 +1,7 @@
 Controller flow
 ===============
 
-The controller ``fostile_logic`` is placed and routed by the stock OpenROAD-flow-scripts flow installed on this machine (``$FLOW_HOME``) for the platform ``ihp-sg13g2``. ``flow/run.sh`` (``make flow``) empties ``build/flow`` and runs the flow's own Makefile there, from synthesis through the final report, followed by the flow's ``drc`` target, which runs the kit's KLayout deck on the final GDS. Every output is written under ``build/flow``. No script of the flow is copied or edited. The project supplies the configuration (``flow/config.mk``), the constraints (``flow/constraint.sdc``) and four Tcl hooks that the flow's variables name: routing tracks, global routing layers, timing repair after the clock tree and a per-corner slack report. The power of the routed design is reported by ``flow/power.tcl`` in an OpenROAD session of its own after the flow (Power, below).
+The controller ``fostile_logic`` is placed and routed by the stock OpenROAD-flow-scripts flow installed on this machine (``$FLOW_HOME``) for the platform ``ihp-sg13g2``. ``flow/run.sh`` (``make flow``) empties ``build/flow`` and runs the flow's own Makefile there, from synthesis through the final report, followed by the flow's ``drc`` target, which runs the kit's KLayout deck on the final GDS. Every output is written under ``build/flow``. No script of the flow is copied or edited. The project supplies the configuration (``flow/config.mk``), the constraints (``flow/constraint.sdc``) and four Tcl hooks that the flow's variables name: routing tracks, global routing layers, timing repair after the clock tree and a per-corner slack report. The power of the routed design is reported by ``flow/power.tcl`` in a separate OpenROAD run after the flow (Power, below).
 
 Yosys reads the SystemVerilog sources (``rtl/*.sv``) through the flow's slang frontend (``SYNTH_HDL_FRONTEND = slang``), which uses the ``read_slang`` command built into Yosys here. In place of ``rtl/gated_clock.sv`` the flow reads ``flow/gated_clock.sv``, which instantiates the platform's ``OPENROAD_CLKGATE``. With ``OPENROAD_CLKGATE`` defined, the platform's map file (``CLKGATE_MAP_FILE``) makes that the kit's integrated clock gate ``sg13g2_lgcp_1``, which the platform keeps out of synthesis's own choices (``DONT_USE_CELLS``). The behavioural gate of ``rtl/`` would otherwise be built from a latch and an AND gate. Without the define the map passes the clock through ungated. Yosys keeps the state encodings of the RTL (``SYNTH_ARGS = -nofsm``), so that every flip-flop is named after a bit of an RTL register and holds its value.
 
@@ -135,7 +135,7 @@ Settings
 Results
 -------
 
-The figures below come from one run of ``FLOW_CORES=6 signoff sim signoff/fostile.toml flow`` on the RTL of commit d9d0e72 with the flow at 68 % utilisation. Its power session was run again by hand on the same routed design after the locked simulation had failed to load its test module, the fault that the bench's import now avoids. They are figures of the routed layout, with parasitics extracted by the flow's OpenRCX and timed by OpenSTA at both corners in one session. The flow took 18.5 minutes and 78 CPU-minutes on six threads, with nothing else running.
+The figures below come from one run of ``FLOW_CORES=6 signoff sim signoff/fostile.toml flow`` on the RTL of commit d9d0e72 with the flow at 68 % utilisation. Its power step was repeated on the same routed design after the locked simulation had failed to load its test module, the fault that the bench's import now avoids. They are figures of the routed layout, with parasitics extracted by the flow's OpenRCX and timed by OpenSTA at both corners in one run. The flow took 18.5 minutes and 78 CPU-minutes on six threads, with nothing else running.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ Detailed routing takes most of the run, and it grew with the utilisation. The ru
 Flow bench
 ----------
 
-``benches/flow.py`` is the command bench ``flow`` of ``signoff/fostile.toml``. It runs ``flow/run.sh`` in a folder of its own (``$SIGNOFF_DIR/flow``, or ``build/flow`` by hand) every time, and prints ``violations``, ``setup_slack_ns``, ``hold_slack_ns``, ``cells``, ``flip_flops``, ``die_um2`` and ``power_mw``. ``violations`` is the sum of the detailed router's last DRC count, the nets that its antenna check still flags, and the KLayout deck's violations apart from its density and fill-coverage rules, which hold for a whole chip whose fill is drawn at assembly. The slack figures are the worst of the slow and fast corners in ``6_corner_slack.rpt``, and must agree within 2 ps with the flow's own worst slack in ``6_report.json``. The router's count must equal the violations listed in ``5_route_drc.rpt``, and the KLayout count the items of ``6_drc.lyrdb``. The flow's electrical counts (maximum slew, capacitance and fanout) are printed beside the figures and are not part of ``violations``. ``cells`` is the flow's count of standard cells without fill, ``flip_flops`` its count of sequential cells and ``die_um2`` its die area, all from ``6_report.json``. Rows of the project's own in ``signoff/fostile.toml`` hold ``flip_flops`` to 900, ``die_um2`` to 300,000 µm² and ``power_mw`` to 1 mW. The bench fails, and prints no figure, when the flow stops, runs over 100 minutes, leaves a report missing or unread, when the controller does not hold lock through the simulated window, or when a flip-flop takes no simulated activity. ``tests/test_flow.py`` holds its parsing to typed reports in ``tests/cases/flow`` and the VCD reading to a known waveform.
+``benches/flow.py`` is the command bench ``flow`` of ``signoff/fostile.toml``. It runs ``flow/run.sh`` in a folder of its own (``$SIGNOFF_DIR/flow``, or ``build/flow`` when run outside signoff) every time, and prints ``violations``, ``setup_slack_ns``, ``hold_slack_ns``, ``cells``, ``flip_flops``, ``die_um2`` and ``power_mw``. ``violations`` is the sum of the detailed router's last DRC count, the nets that its antenna check still flags, and the KLayout deck's violations apart from its density and fill-coverage rules, which hold for a whole chip whose fill is drawn at assembly. The slack figures are the worst of the slow and fast corners in ``6_corner_slack.rpt``, and must agree within 2 ps with the flow's own worst slack in ``6_report.json``. The router's count must equal the violations listed in ``5_route_drc.rpt``, and the KLayout count the items of ``6_drc.lyrdb``. The flow's electrical counts (maximum slew, capacitance and fanout) are printed beside the figures and are not part of ``violations``. ``cells`` is the flow's count of standard cells without fill, ``flip_flops`` its count of sequential cells and ``die_um2`` its die area, all from ``6_report.json``. Rows of the project's own in ``signoff/fostile.toml`` hold ``flip_flops`` to 900, ``die_um2`` to 300,000 µm² and ``power_mw`` to 1 mW. The bench fails, and prints no figure, when the flow stops, runs over 100 minutes, leaves a report missing or unread, when the controller does not hold lock through the simulated window, or when a flip-flop takes no simulated activity. ``tests/test_flow.py`` holds its parsing to typed reports in ``tests/cases/flow`` and the VCD reading to a known waveform.
 
 Power
 -----
@@ -254,7 +254,7 @@ Power
 
 ``benches/activity.py`` runs ``tb/locked_activity.py`` under cocotb in Icarus, beside the flow. The test drives ``fostile_logic`` inside ``tb/locked_activity.sv`` through the logic bench's harness from power-up through band search to lock, stops ``pclk`` and starts the testbench's VCD. The bench counts each bit's toggles and time high over the window and writes them to ``$SIGNOFF_DIR/activity/activity.txt``. A change to or from x or z counts half, as OpenSTA counts it.
 
-``flow/power.tcl`` reads that table. Each flip-flop takes the activity of the RTL register bit that names it. A register that resets to 1 is a reset flip-flop between two inverters, so its output takes the inverse duty. Data inputs take their simulated activity. OpenSTA takes a clock net's toggle rate from the clock's period, so each clock is defined again at its simulated rate and a clock that did not toggle, ``pclk``, is removed. The clock gates, the clock tree and the combinational cells take activity that OpenSTA propagates from these. Port delays and path exceptions are not read into this session. They play no part in power, and a delay measured from a register's clock pin makes OpenSTA crash once its clock is redefined. The session writes ``power.json``, ``power_instances.json``, ``power_registers.txt`` and ``power_annotation.rpt`` beside the flow's reports, and its log is ``power.log``.
+``flow/power.tcl`` reads that table. Each flip-flop takes the activity of the RTL register bit that names it. A register that resets to 1 is a reset flip-flop between two inverters, so its output takes the inverse duty. Data inputs take their simulated activity. OpenSTA takes a clock net's toggle rate from the clock's period, so each clock is defined again at its simulated rate and a clock that did not toggle, ``pclk``, is removed. The clock gates, the clock tree and the combinational cells take activity that OpenSTA propagates from these. Port delays and path exceptions are not read for the power report. They play no part in power, and a delay measured from a register's clock pin makes OpenSTA crash once its clock is redefined. The script writes ``power.json``, ``power_instances.json``, ``power_registers.txt`` and ``power_annotation.rpt`` beside the flow's reports, and its log is ``power.log``.
 
 Not run
 -------
