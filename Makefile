@@ -96,11 +96,12 @@ flow-plot:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ring_core.py
 
-# Bench runs at once for the whole IP: every run starts at once, and the benches' nice levels
-# (signoff/fostile.toml) give the long chains the cores first. The drawn blocks' configurations
-# run beside it at the lowest priority.
-SIGNOFF_JOBS ?= 64
-BLOCK_JOBS ?= 2
+# Bench runs at once for the whole IP: with eight a core every run starts at once on 8 cores,
+# and the benches' nice levels (signoff/fostile.toml) give the long chains the cores first. The
+# drawn blocks' configurations run beside it at the lowest priority.
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$((8 * $(CORES))))
+BLOCK_JOBS ?= $(shell echo $$(($(CORES) / 4 > 0 ? $(CORES) / 4 : 1)))
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 signoff: setup rtl layout

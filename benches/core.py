@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from benches import measure, ring, sim, start, start_states
+from benches import cost, measure, ring, sim, start, start_states
 
 # label, band, fine, slow ramp of vring, guessed frequency and vring
 CODES = (("bottom", 0, 0, True, 240e6, 0.5),
@@ -209,6 +209,7 @@ def main():
         print("%s = %.6g" % (name, value))
     print("modes = %d" % count_over(groups))
     print("minutes = %.3g" % ((time.monotonic() - began) / 60))
+    cost.report()
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from benches import loop, measure, sim
+from benches import cost, loop, measure, sim
 
 DECK = sim.ROOT / "benches" / "decks" / "detector.sp"
 TRANSFER_DECK = sim.ROOT / "benches" / "decks" / "transfer.sp"
@@ -232,6 +232,14 @@ def mismatch_header(path):
     return bool(MISMATCH_LIB.search(pathlib.Path(path).read_text()))
 
 
+def stop_time(refs, period, falls):
+    """The end of a run, a period after the last ref edge when its falling edges are read,
+    else where the last ref starts to fall, long after the bbpd has latched its decision."""
+    if falls:
+        return refs[-1] + period
+    return refs[-1] + period / 2 - REF_EDGE / 2
+
+
 def pwl(rises, width, edge, vdd):
     points = ["0 0"]
     for rise in rises:
@@ -247,10 +255,10 @@ class Detector:
         self.vdd = corner.vdd
         self.runs = 0
 
-    def run(self, name, offsets, period, disable_from=None):
+    def run(self, name, offsets, period, disable_from=None, falls=True):
         refs = [START + k * period for k in range(len(offsets))]
         divs = [r + s for r, s in zip(refs, offsets)]
-        stop = refs[-1] + period
+        stop = stop_time(refs, period, falls)
         if disable_from is None:
             enable = "{vdd}"
         else:
@@ -305,7 +313,7 @@ class Detector:
         guess = zero_crossing(COARSE, diff)
         fine = [guess + k * FINE_STEP for k in range(-int(FINE_SPAN / FINE_STEP),
                                                        int(FINE_SPAN / FINE_STEP) + 1)]
-        wave, refs = self.run("fine", [0.0] + fine, PERIOD)
+        wave, refs = self.run("fine", [0.0] + fine, PERIOD, falls=False)
         rows = self.cycles(wave, refs, PERIOD)[1:]
         dts = [row["dt"] for row in rows]
         diff = [row["widths"][0] - row["widths"][1] for row in rows]
@@ -348,7 +356,7 @@ class Detector:
         for step in range(BISECT_RUNS):
             tested = [search.middle for search in searches]
             offsets = [-PREP, tested[0], PREP, tested[1]]
-            wave, refs = self.run("bisect%02d" % step, offsets, PERIOD)
+            wave, refs = self.run("bisect%02d" % step, offsets, PERIOD, falls=False)
             rows = self.cycles(wave, refs, PERIOD)
             if rows[0]["early"] != 1 or rows[2]["early"] != 0:
                 raise ValueError("bbpd gives the wrong sign %.0f ps from its zero" % (PREP / PS))
@@ -383,7 +391,8 @@ class Detector:
         """Charge into vring per compare against the error at the PFD inputs, with prop fed by
         the DAC's replica at the code nearest 600 MHz and the ring running at that code."""
         tuning = loop.Loop(self.corner)
-        point = tuning.preset()
+        # only the code and its idle frequency are read, so the tuning runs stop before UP
+        point = tuning.preset(idle_only=True)
         self.operating = point
         self.tune_runs = tuning.runs
         base = self.pfd_zero_offset - self.pfd_zero
@@ -469,6 +478,7 @@ def main():
         print("transfer_minutes = %.2f" % ((time.time() - watch) / 60))
     print("detector_runs = %d" % bench.runs)
     print("detector_minutes = %.2f" % ((time.time() - started) / 60))
+    cost.report()
 
 
 if __name__ == "__main__":

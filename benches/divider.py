@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from benches import measure, sim
+from benches import cores, cost, measure, sim
 
 LEVEL = sim.ROOT / "spice" / "divider.sp"
 
@@ -45,7 +45,7 @@ CHIRP_START = 0.8e9
 CHIRP_STOP = 2.4e9
 CHIRP_SETTLE = 33
 CHIRP_CYCLES = 64
-WORKERS = 2
+WORKER_SHARE = 0.25
 
 WAVES = ["v(clk_vco)", "v(div)", "v(n0)", "v(n1)", "v(n2)", "v(n3)", "i(vdut)"]
 
@@ -404,7 +404,7 @@ def main():
     started = time.time()
     bench = Bench(corner)
     pairs = sweep_pairs()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores.share(WORKER_SHARE)) as pool:
         grid = pool.submit(bench.grid)
         walks = [pool.submit(bench.walk, F_NOMINAL)]
         grid = grid.result()
@@ -433,7 +433,8 @@ def main():
     print("div_delay_spread_ps = %.2f" % (spread * 1e12))
     print("power_uw = %.1f" % (walks[0]["power"] * 1e6))
     print("max_toggle_mhz = %.0f" % (toggle / 1e6))
-    print("divider bench at %s took %.0f s" % (corner.name, time.time() - started), file=sys.stderr)
+    print("minutes = %.2f" % ((time.time() - started) / 60))
+    cost.report()
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ import sys
 import time
 import xml.etree.ElementTree as ElementTree
 
-from benches import activity
+from benches import activity, cost
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -407,6 +407,7 @@ def main():
     print("die_um2 = %.0f" % result["die_um2"])
     print("power_mw = %.4f" % result["power_mw"])
     print("minutes = %.2f" % minutes)
+    cost.report()
     return 0
 
 

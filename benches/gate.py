@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from benches import measure, sim
+from benches import cost, measure, sim
 
 DECK = sim.ROOT / "benches" / "decks" / "gate.sp"
 
@@ -194,6 +194,7 @@ def main():
     print("latency_edges = %d" % max(max(f["start_edges"], f["stop_edges"]) for f in every))
     print("high_while_off = %d" % sum(f["high_while_off"] for f in every))
     print("gate_minutes = %.2f" % ((time.time() - started) / 60))
+    cost.report()
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ import time
 
 import numpy as np
 
-from benches import ctrl_cosim, measure, sim
+from benches import cores, ctrl_cosim, measure, sim
 
 DECKS = sim.ROOT / "benches" / "decks"
 DIVIDER_STATE = DECKS / "divider_state.txt"
@@ -111,7 +111,9 @@ STEP_CYCLES = 25
 REPLAY_LEAD = 10
 
 MISMATCH_SEEDS = tuple(range(1, 17))
-MISMATCH_WORKERS = 2
+# side runs and mismatch samples at once, three and two on 8 cores
+SIDE_SHARE = 0.375
+MISMATCH_SHARE = 0.25
 METASTABLE = 1e-12
 RING_SPACING = 1e-3
 
@@ -406,8 +408,9 @@ class Loop:
         include.write_text(ctrl_cosim.subcircuit(image, self.folder / "closed"))
         return include
 
-    def open_loop(self, code):
-        """Ring at a fixed code after release of hold, then with UP held on."""
+    def open_loop(self, code, idle_only=False):
+        """Ring at a fixed code after release of hold, then with UP held on; with idle_only the
+        run stops at the first UP pulse and gives the idle frequency alone."""
         if self.runs >= TUNE_RUNS:
             raise sim.SimError("tuning search needed more than %d runs" % TUNE_RUNS)
         self.runs += 1
@@ -419,10 +422,11 @@ class Loop:
             codes=code_sources(band, fine, vdd), state=outbuf_state(vdd, "xout."),
             release="%.6g" % TUNE_RELEASE, release_end="%.6g" % (TUNE_RELEASE + LOGIC_EDGE),
             up_wave=up_pwl(vdd), upb_wave=up_pwl(vdd, inverted=True),
-            step="%.4g" % STEP, stop="%.6g" % TUNE_STOP)
+            step="%.4g" % STEP, stop="%.6g" % (PULSES[0] if idle_only else TUNE_STOP))
         folder = self.folder / name
         sim.run_deck(deck, folder, name)
-        point = tuning_point(sim.read_wrdata(folder / "tune.txt"), vdd)
+        wave = sim.read_wrdata(folder / "tune.txt")
+        point = idle_point(wave, vdd) if idle_only else tuning_point(wave, vdd)
         point.update(code=code, band=band, fine=fine)
         self.points.append(point)
         return point
@@ -469,10 +473,10 @@ class Loop:
         wave = sim.read_wrdata(folder / "tune.txt")
         return measure.crossings(wave["time"], wave["v(clk_out)"], self.corner.vdd / 2, "rise")
 
-    def preset(self):
+    def preset(self, idle_only=False):
         """Code nearest 600 MHz, by secant steps over the whole code."""
         for code in TUNE_START:
-            self.open_loop(code)
+            self.open_loop(code, idle_only)
         while True:
             first, last = self.points[-2], self.points[-1]
             if last["f"] == first["f"]:
@@ -485,7 +489,7 @@ class Loop:
             code = min(TOP_CODE, max(0, code))
             if code == last["code"]:
                 return last
-            self.open_loop(code)
+            self.open_loop(code, idle_only)
 
     def closed(self, band, fine, fraction, rises, stop):
         vdd = self.corner.vdd
@@ -502,11 +506,23 @@ class Loop:
         return sim.read_wrdata(folder / "waves.txt")
 
 
+def idle_edges(wave, vdd):
+    out = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
+    return out, out[(out >= TUNE_FROM) & (out <= TUNE_UNTIL)]
+
+
+def idle_point(wave, vdd):
+    """Frequency of a tuning run that stops before the UP pulses."""
+    _, settled = idle_edges(wave, vdd)
+    if len(settled) < 10:
+        raise sim.SimError("ring did not run through the tuning run")
+    return {"f": measure.frequency(settled)}
+
+
 def tuning_point(wave, vdd):
     """Frequency, ring current and voltage of one tuning run, and the step that UP gives."""
     t = wave["time"]
-    out = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
-    settled = out[(out >= TUNE_FROM) & (out <= TUNE_UNTIL)]
+    out, settled = idle_edges(wave, vdd)
     lifted = out[(out >= UP_FROM) & (out <= TUNE_STOP)]
     if len(settled) < 10 or len(lifted) < 5:
         raise sim.SimError("ring did not run through the tuning run")
@@ -941,7 +957,7 @@ def main():
     print("ki_ip_pulsed_mhz = %.2f" % (preset["ki_ip_pulsed"] / 1e6))
 
     # the ramp, transfer and drift runs side by side, one simulation each
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as side:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(3, cores.share(SIDE_SHARE))) as side:
         jobs = {"ramp": side.submit(timed, loop.ramp, band, fine),
                 "transfer": side.submit(timed, loop.transfer, band, fine),
                 "settle": side.submit(timed, loop.settle, band, fine)}
@@ -987,7 +1003,8 @@ def main():
         missing.append("model.characterise.detector_offsets, so spur_dbc is not printed")
     else:
         samples = pool.submit(timed, characterise.detector_offsets, corner,
-                              corner.folder / "mismatch", list(MISMATCH_SEEDS), MISMATCH_WORKERS)
+                              corner.folder / "mismatch", list(MISMATCH_SEEDS),
+                              cores.share(MISMATCH_SHARE))
 
     # transistor run, started in lock
     word, fraction = settled["word"], settled["fraction"]

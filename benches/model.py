@@ -8,7 +8,7 @@ import pathlib
 import sys
 import time
 
-from benches import sim
+from benches import cores, cost, sim
 from model import params as schema
 from model import run
 from model.harness import DETECTOR_NOISE_RMS
@@ -63,7 +63,8 @@ RAMP_JOBS = {
         "legs": [{"ratio": 6, "to": RAMP_TEMPS[0], "steps": [[6, 12], [12, 6]]}],
     }),
 }
-WORKERS = 3
+WORKERS = "3"
+WORKER_SHARE = 0.5
 
 
 def block_parameters(folder, given=None, workers=1):
@@ -153,11 +154,11 @@ def main():
     parser.add_argument("--params", help="parameter file in place of the corner's measurement")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/model"))
     parser.add_argument("--only", choices=["corner", "ramp"])
-    parser.add_argument("--workers", type=int, default=WORKERS,
-                        help="simulations at once, the cocotb jobs and the jitter's ngspice runs")
+    parser.add_argument("--workers", default=WORKERS,
+                        help="simulations at once, the cocotb jobs and the jitter's ngspice runs, or auto "
+                             "for half the cores")
     args = parser.parse_args()
-    if args.workers < 1:
-        raise ValueError("need at least one worker, got %d" % args.workers)
+    args.workers = cores.workers(args.workers, WORKER_SHARE)
     folder = pathlib.Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -219,6 +220,7 @@ def main():
 
     (folder / "model_results.json").write_text(json.dumps(results, indent=1))
     print("model_minutes = %.2f" % ((time.perf_counter() - began) / 60))
+    cost.report()
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from benches import measure, sim, start_states
+from benches import cost, measure, sim, start_states
 from benches.start_states import sustained
 
 BANDS = 16
@@ -416,6 +416,7 @@ def main():
         if name in figures:
             print("%s = %.6g" % (name, figures[name]))
     print("minutes = %.2f" % ((time.monotonic() - began) / 60))
+    cost.report()
 
 
 if __name__ == "__main__":

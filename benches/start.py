@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from benches import ring, sim, start_states
+from benches import cost, ring, sim, start_states
 
 START_GUESS = 200e6
 TOP_GUESS = 760e6
@@ -85,9 +85,24 @@ def code_starts(corner, band, fine, mode, frequency, vring, ramp):
     return runs
 
 
-def main():
+def top_release(corner):
+    """The release of hold at the top code alone, without the start states."""
+    began = time.monotonic()
+    mode, top_f, _ = release(corner, ring.BANDS - 1, ring.FINE_TOP, TOP_GUESS)
+    print("top_mhz = %.6g" % (top_f / 1e6))
+    print("release_order = %d" % start_states.in_order(mode))
+    print("minutes = %.3g" % ((time.monotonic() - began) / 60))
+    cost.report()
+
+
+def main(arguments=()):
+    arguments = list(arguments)
+    if arguments not in ([], ["--top"]):
+        raise ValueError("unknown arguments %s; the bench takes --top or none" % " ".join(arguments))
     corner = sim.Corner.from_env()
     corner.folder.mkdir(parents=True, exist_ok=True)
+    if arguments:
+        return top_release(corner)
     began = time.monotonic()
 
     # start-up band
@@ -110,11 +125,12 @@ def main():
         print("modes = %d" % start_states.count(runs))
         print("release_order = %d" % start_states.in_order(runs[0][1]))
     print("minutes = %.3g" % ((time.monotonic() - began) / 60))
+    cost.report()
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (sim.SimError, ValueError) as error:
         print("start bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

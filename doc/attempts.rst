@@ -180,7 +180,10 @@ Not met. The row holds the routed controller to 1 mW in lock at N = 12, with ``p
      - The lean controller with clock gates on band search, the word table and the entry capture, 882 flip-flops, routed at 60 % utilisation (``FLOW_CORES=3 signoff sim signoff/fostile.toml flow`` on a working tree of commit cd7d6d5 with the lean RTL)
      - 1.927 mW: flip-flops 0.910, clock tree 0.770, other logic 0.247
    * - 2
-     - The same with the word scaling's shared weight, serial product and short division, 880 flip-flops and 12,195 cells, routed at 68 % utilisation (the run of ``doc/flow.rst``, RTL of commit d9d0e72)
+     - The same with the word scaling's shared weight, serial product and short division, 880 flip-flops and 12,195 cells, routed at 68 % utilisation (the earlier run of ``doc/flow.rst``, RTL of commit d9d0e72)
      - 2.033 mW: flip-flops 0.908, clock tree 0.875, other logic 0.250
+   * - 3
+     - The word table's drift weights built serially and one read of the band steps for scaling, search and recentring, recentring's band registers clock-gated, band search's window copies held at zero outside a measurement, 880 flip-flops and 10,903 cells, routed at 68 % utilisation with the global router's layer adjustments of ``flow/global_route.tcl`` (the run of ``doc/flow.rst``)
+     - 2.016 mW: flip-flops 0.854, clock tree 0.910, other logic 0.253
 
-Both attempts leave about 280 flip-flops clocked on every edge in lock, which alone take about 0.9 mW at 3.2 µW each, and a ``clk_ref`` tree that reaches all of them. The next attempt is to gate the counters that change only at window ends or on events (the lock detector's window counts, the sequencer's watchdog count and the reversal and run counts) and to clock the ``div`` count's accumulator only at window ends.
+The three attempts leave about 260 to 280 flip-flops clocked on every edge in lock, which alone take 0.85 to 0.91 mW at about 3.2 µW each, and a ``clk_ref`` tree that reaches all of them. The next attempt is to gate the counters that change only at window ends or on events (the lock detector's window counts, the sequencer's watchdog count and the reversal and run counts) and to clock the ``div`` count's accumulator only at window ends.

@@ -20,7 +20,7 @@ Structure
    * - ``rtl/band_search.sv``
      - band search, band steps and the search rerun's walk
    * - ``rtl/word_table.sv``
-     - stored words and band steps, word scaling at an N step (``drift_weight``)
+     - stored words and band steps, the steps beside one band, word scaling at an N step (``drift_weight``)
    * - ``rtl/recentring.sv``
      - live band, its thermometer code and the recentring offset
    * - ``rtl/lock_detect.sv``
@@ -34,13 +34,13 @@ Structure
    * - ``rtl/integral_path.sv``, ``rtl/delta_sigma.sv``, ``rtl/phase_decision.sv``
      - integral path, shared with ``fostile_ctrl``
 
-The bias wait, the search's settling and counting window and the lock and ``good`` windows never run at once, so they share an 11-bit count of reference cycles. It restarts at a command, at a watchdog event and whenever the loop is unsettled, and the lock and ``good`` windows are its low 8 and 4 bits. The search's walk and its bisection share their bracket registers, because a rerun walks before it bisects and a full search never walks. Word scaling and the band walk before it share one band and one value register. The edge counts of the lock and ``good`` windows are kept modulo 1024 and 64, above the most edges that a ring within the DAC's range gives in 256 and 16 cycles.
+The bias wait, the search's settling and counting window and the lock and ``good`` windows never run at once, so they share an 11-bit count of reference cycles. It restarts at a command, at a watchdog event and whenever the loop is unsettled, and the lock and ``good`` windows are its low 8 and 4 bits. The search's walk and its bisection share their bracket registers, because a rerun walks before it bisects and a full search never walks. Word scaling and the band walk before it share one band and one value register. The scaling, the search's probe and the recentring each need the measured steps to the bands above and below one band, and they never run at once, so the table gives those two steps for one band only, chosen by the scaling and search states. The edge counts of the lock and ``good`` windows are kept modulo 1024 and 64, above the most edges that a ring within the DAC's range gives in 256 and 16 cycles.
 
 The register block reads WORD, STEP, LIVE and STATE one entry at a time. A read starts a request across the crossing, ``entry_fetch`` captures that entry at ``clk_ref`` and acknowledges it, and ``pready`` waits for the acknowledgement (``doc/registers.rst``). No copy of the table is kept at ``pclk``.
 
-The search, the table with its scaling and the capture of a fetched entry take their clocks through latch-based clock gates (``rtl/gated_clock.sv``). Each gate is enabled only while its registers can change: the search from its start to its end, the table at a store, a clear or an N step, the capture while a fetch is pending. In lock the integral path, the ``div`` count, the synchronisers, the cycle count, the lock detector, the recentring and the sequencer are clocked at every reference edge, and ``pclk`` can stop between accesses.
+The search, the table with its scaling, the live band with its thermometer code and the capture of a fetched entry take their clocks through latch-based clock gates (``rtl/gated_clock.sv``). Each gate is enabled only while its registers can change: the search from its start to its end, the table at a store, a clear or an N step, the live band at a load or a recentring step, the capture while a fetch is pending. In lock the integral path, the ``div`` count, the synchronisers, the cycle count, the lock detector and the sequencer are clocked at every reference edge, and ``pclk`` can stop between accesses. Outside a measurement the search holds its copies of the ``div`` count and the cycle count at zero, so that its window arithmetic does not switch in lock.
 
-Generic synthesis of ``fostile_logic`` with Yosys (``read_slang`` of ``rtl/``, ``synth -flatten``) gives 886 flip-flops, 3 clock-gate latches and 11,076 generic cells, against 1,489 flip-flops and 16,134 cells before the table mirror was removed, the counts shared and the word scaling made serial. The routed figures are the flow bench's (``doc/flow.rst``).
+Generic synthesis of ``fostile_logic`` with Yosys (``read_slang`` of ``rtl/``, ``synth -flatten``) gives 883 flip-flops, 4 clock-gate latches and 9,431 generic cells. It gave 3 latches and 11,091 cells before the drift weights were built serially, the steps read once and the live band gated, and 1,489 flip-flops and 16,134 cells before the table mirror was removed, the counts shared and the word scaling made serial. The routed figures are the flow bench's (``doc/flow.rst``).
 
 Ports of fostile_logic
 ----------------------
@@ -164,7 +164,7 @@ After reset the ring is held and the sequencer counts 512 reference cycles (10.2
      - 6
      - 0
      - 1
-     - the scaled word is ready, about 30 cycles
+     - the scaled word is ready, about 40 cycles
    * - fail
      - 7
      - 0
@@ -286,7 +286,7 @@ The DAC's base is 192 cells and a band unit 96 cells, all 1.8 µm wide and 1 µm
 
 The measured base lies 2.8 to 6.9 LSB above the drawn 1536, within 0.4 %, and the band unit within 0.2 LSB of 768. Before the base was drawn at the cells' width, the controller took 2168 LSB where the same measurement gave 1793 to 1817. The figures come from ``signoff sim -j 3 signoff/fostile.toml model --corner C`` at each corner (commit aa76477, schematic DAC, extracted ring core).
 
-The scaling is done in about 30 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S. Its difference from that stored word is multiplied by the weight of the new N, one bit of the weight a cycle (11 cycles), and divided by the weight of the present one by a restoring divider of 16 steps, and the quotient is added to the new N's stored word. One ``drift_weight`` serves both weights, the present N's in the last cycle of the walk and the new N's after it. The quotient stays below 2^16 while the new weight is less than twice the present one, which every pair of the table meets, so the division starts at bit 16 of the product. A larger quotient would saturate at 4095 codes, as one above 12 bits does. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
+The scaling is done in about 40 cycles. The live word is first carried into the band of the present N's stored word with the measured steps S, one band a cycle. Meanwhile both weights are built, one radix-4 digit of I12 - 7500 a cycle for 8 cycles, so the walk takes at least 9 cycles. Each step adds 0, ±s or ±2s to a 12-bit sum and halves it twice, rounding down, so that after 8 steps the sum is s · (I12 - 7500) / 65536 rounded down, as ``drift_weight`` gives it. A full 13 by 16-bit multiplier took about 1,100 of the controller's cells. The word's difference from the present N's stored word is then multiplied by the weight of the new N, one bit of the weight a cycle (11 cycles), and divided by the weight of the present one by a restoring divider of 16 steps, and the quotient is added to the new N's stored word. The quotient stays below 2^16 while the new weight is less than twice the present one, which every pair of the table meets, so the division starts at bit 16 of the product. A larger quotient would saturate at 4095 codes, as one above 12 bits does. The result is moved to the band that puts it inside the recentring thresholds. The ratio is then launched on a falling edge and the word loaded at the next rising edge, at which the divider starts the new ratio. The integral enters the acquisition gear at every N step.
 
 On the model's measured curves the loaded word lies within 0.42 % of the new target at every corner, for every pair of N, searched at -40, 27 or 125 °C and stepped at -40, 0, 27, 60, 90 or 125 °C (``python3 -m model.drift_weights tests/cases/drift_params/params_*.json``, ``doc/attempts.rst``). The ratio of DAC currents used before missed by up to 8.6 % after band search at the other temperature end. In the logic bench, with its made-up ring that follows the weights, the steps from 12 to 6 and back loaded words +0.69 % and -0.48 % off at 125 °C after band search at -40 °C, and +0.38 % and -0.26 % off at -40 °C after band search at 125 °C (``steps_after_warming`` and ``steps_after_cooling``, ``signoff sim signoff/fostile.toml logic`` at commit fd9fe3a, every case passed). The acquisition gear removes what is left within a few hundred nanoseconds.
 
@@ -318,7 +318,7 @@ Frequency good and clock enable
 
 ``good`` is cleared at the next ``clk_ref`` edge when one of them holds, when a 16-cycle window ends with a ``div`` count outside 15 to 17, when a lock window ends bad, and while the running count of the present lock window is off by more than one from the cycles it has run, which a slip leaves behind. It is set at the end of a 16-cycle window whose ``div`` count is 15 to 17 while the integral is in its tracking gear and none of these holds. The running count keeps a slip in the pull-in after the loop is closed from raising ``good`` once and dropping it again when that lock window ends. The output is the registered flag gated by the lost-reference flag, so it falls as soon as the monitor flags a lost reference, as ``lock`` does.
 
-The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 6 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes when scaling ends, about 30 cycles after the write is taken, and ``good`` follows once the integral has reached its tracking gear. In the driver bench (``python3 tb/driver_bench.py``, RTL with the loop model) the driver saw ``good`` 1.74 to 2.07 µs after the start of its CTRL write, against 10.24 µs at the earliest for a lock after two lock windows.
+The tracking gear is entered only after six reversals of the bang-bang decision, and there the acquisition swing of at most 6 codes a cycle has been replaced by its midpoint, so the frequency is then within a few codes of the target. The window adds a check that no cycle has slipped. After an N step the ratio changes when scaling ends, about 40 cycles after the write is taken, and ``good`` follows once the integral has reached its tracking gear. In the driver bench (``python3 tb/driver_bench.py``, RTL with the loop model) the driver saw ``good`` 1.92 to 2.55 µs after the start of its CTRL write, against 10.24 µs at the earliest for a lock after two lock windows.
 
 ``clk_en`` is the enable of the glitch-free clock gate on ``clk_out``. It is a flop at ``clk_ref`` that takes the same next value as the flag of ``good``, so it rises and falls at the same ``clk_ref`` edge. Its asynchronous clear is the reset and the lost-reference flag, because ``clk_ref`` stops with the reference. It is a level in the ``clk_ref`` domain, and the gate must take it through its own synchroniser at ``clk_out``.
 
@@ -332,7 +332,7 @@ The tracking gear is entered only after six reversals of the bang-bang decision,
    * - end of the first 16-cycle window in the tracking gear after the loop is closed
      - rises
    * - a CTRL write with a new N taken by the controller
-     - falls at that edge, about 30 cycles before the ratio changes
+     - falls at that edge, about 40 cycles before the ratio changes
    * - end of the first 16-cycle window in the tracking gear after the new ratio and word are loaded
      - rises
    * - search command, start command, search rerun after a loss of lock, calibration failure

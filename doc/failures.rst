@@ -221,6 +221,29 @@ Closed run over 30 minutes a corner on the sign-off machine
 CI over 75 minutes once the model bench measured its own transfer
    With the model bench's own ramp and transfer runs, the clean-clone ``.ci/run`` of commit 51b30cb took 98 minutes: 16 to 18 processes shared the 8 cores, the flow started 28 minutes into the spec check behind the ring, loop and detector runs that the locked rows list first, and the proportional path's planted fault reran the model bench for 21 minutes after it. Now every run starts at once and priority sets the order (long chains at nice 0, short runs at nice 19), and the fault is caught on the detector bench (row ``prop_gain``). The clean-clone run of commit 4e80d1e then took 84 minutes with 660 CPU-minutes on the 8 cores, 98 % of them busy, so it is bound by the work: the flow alone takes 76 CPU-minutes, 60 of them in detailed routing of the 13,167-cell controller, the model bench about 49 a corner and the loop bench about 46 (runs alone at tt on pinned cores). That run failed on ``signoff/ring_core.toml``: its core bench, at nice 19 beside the whole IP's runs, passed its 15-minute time-out while waiting for cores; the bench has 60 minutes now, doubled by ``patience``. The budget stays open (``signoff/pending``, ``ci_minutes``) until the lean controller shortens the flow.
 
+CI work
+-------
+
+The clean-clone ``.ci/run`` of commit c86862b took 81 minutes and about 600 CPU-minutes, with the 8 cores full, so it was bound by the work. Each cut below keeps every row, corner, temperature point, mismatch sample and fault, and every figure that a bench prints to its printed digit, unless the entry says otherwise. The CPU-minutes come from single runs with ``signoff sim`` or the bench script on a loaded machine, where the same deck varied by up to 30 %, so the before and after runs were made side by side or counted in simulated time points.
+
+Planted faults on whole benches
+   A fault reruns its row at every corner and temperature of the row, so the four faults reran 12 bench runs, among them the whole logic bench for one case and the start bench's four mismatch samples for one figure of each. Each is now aimed at a row of the project's own that holds one short run: ``power_up_reference`` (the logic case ``power_up_without_reference`` alone, 0.6 CPU-minutes), ``start_top_frequency_typical`` (the start bench's release at the top code alone, 0.4), ``gate_pulse_typical`` and ``prop_gain_cold`` (one of the gate and detector benches' own runs at tt, -40 °C). The first two add about one CPU-minute to the spec check. Under ``signoff run --only faults`` each fault was caught as a plain miss (``doc/signoff.rst``), and the start bench's four samples on the faulty ring, which the fault used to rerun, took 31.6 CPU-minutes against 0.4 now.
+
+Numpy scalars in the loop model
+   The reference drew its detector noise as numpy values, so every edge time of the plant became a numpy scalar and each addition paid for numpy's dispatch and floating-point status checks, 15 % of a cocotb job. The noise is now drawn as Python floats with the same values, cocotb's timers are reused by length, and the UP width solver does its table look-up inline. The temperature ramps and the corner job of the model bench took 27 to 35 % fewer CPU-minutes (about 3.3 against 4.8 a ramp job at tt), with every result and plant step the same to the last bit. The logic bench's cases, which share the harness, took 17 % less. The loop bench's settling and replay on the model take a few milliseconds, so the 25 CPU-minutes that an earlier count put on the settling run belong to the drift run on transistors.
+
+Detector runs past their last read
+   The detector bench's fine run and ten bisection runs, and the same runs of the model's characterisation and the loop bench's mismatch samples, simulated a whole period after the last reference edge, although the decision and the pulse widths are read by 1.35 ns after it. They now stop where the last reference starts to fall (``stop_time``), and the waveforms up to there are the same point for point. This saved about 5 % of a detector run, and 16 % of the simulated time points of the loop bench's 16 mismatch samples. When the line through the cycles near the PFD zero cannot place a sample's zero, the sample now runs the four sweep cycles within 20 ps of where the line puts it before it falls back to the whole sweep, which saved 7 % of the mismatch samples' time points at tt, and no printed figure moved.
+
+Tuning runs of the detector's transfer
+   The detector bench finds the 600 MHz code by the loop bench's secant search, whose tuning runs go on to 88 ns for the UP pulses that only the loop bench reads. The detector now stops them at the first UP pulse (``preset(idle_only=True)``), about 75 CPU-seconds of each of its six nominal runs, with the same code and frequency.
+
+Controller cells and the routers' layers
+   The controller's 11,000 combinational cells were mostly the word table's 13 × 16-bit drift-weight multiplier (about 1,110 cells) and three separate reads of the band steps beside one band, in the word table, the band search and the recentring (about 1,440 together). The weight is now built one radix-4 digit a cycle in the division's register, and one read serves all three, which never run at once. The flow's cells fell from 12,195 to 10,901 and the die with them, but first-pass routing violations only from 6,129 to 5,963 and detailed routing from 77 to 67 CPU-minutes, because a fixed utilisation keeps the density. The global router then got less of Metal2 and Metal3 and more of Metal4 and Metal5 (``flow/global_route.tcl``), which cut the first-pass violations to 3,880. Detailed routing then took 52 CPU-minutes and the whole flow bench 64 (``signoff sim`` on four threads), against 77 and 89 before, with no violation, 0.901 ns of setup slack and 0.052 ns of hold slack, 10,903 cells in a 253,049 µm² die and 2.016 mW. The cells' only cost is the word scaling's 8 more cycles, which moved the driver's worst DVFS step from 2.40 to 2.55 µs (``dvfs_latency``, 3 µs allowed).
+
+Cuts that saved nothing
+   The detector and ring decks carry the whole IP's netlist, but its start-up is 0.03 s of a run, and a detector deck with only the three blocks it uses was no faster. The bisections cannot stop earlier, since their last step still moves the printed 0.01 ps. The ring bench's runs are each read by a printed figure or size the next run, and its start-up and DC points are about 12 % of it, so no ring run was cut. The closed transistor run spends under 0.1 % in the co-simulated controller and 61 % in the transistor model, and its stop lies 5 ns past its last read. The drift run goes on about 118 ns past its last read at tt, about 9 % of its points, which is not yet cut.
+
 Tuning range and DAC law
 ------------------------
 

@@ -121,7 +121,10 @@ Settings
      - Metal1 to Metal5 tracks at 0.48 µm across and 0.42 µm up, on the cells' grid
    * - ``FASTROUTE_TCL``
      - ``flow/fastroute.tcl``
-     - layer adjustment of 0.3 on Metal2 to Metal5
+     - layer adjustment of 0.3 on Metal2 to Metal5 for placement
+   * - ``PRE_GLOBAL_ROUTE_TCL``
+     - ``flow/global_route.tcl``
+     - layer adjustment of 0.5 on Metal2 and Metal3 and 0.1 on Metal4 and Metal5 for global routing
    * - ``FILL_CELLS``
      - ``sg13g2_fill_1`` to ``sg13g2_fill_8``
      - no decap cells, which the flow places after routing
@@ -129,13 +132,13 @@ Settings
      - ``flow/final_report.tcl``
      - worst setup and hold slack at each corner (``6_corner_slack.rpt``)
    * - ``NUM_CORES``
-     - 6 (``FLOW_CORES``)
+     - three quarters of the cores, 6 on 8 (``FLOW_CORES``)
      - OpenROAD threads (``flow/run.sh``)
 
 Results
 -------
 
-The figures below come from one run of ``FLOW_CORES=6 signoff sim signoff/fostile.toml flow`` on the RTL of commit d9d0e72 with the flow at 68 % utilisation. Its power step was repeated on the same routed design after the locked simulation had failed to load its test module, the fault that the bench's import now avoids. They are figures of the routed layout, with parasitics extracted by the flow's OpenRCX and timed by OpenSTA at both corners in one run. The flow took 18.5 minutes and 78 CPU-minutes on six threads, with nothing else running.
+The figures below come from one run of ``FLOW_CORES=4 signoff sim signoff/fostile.toml flow`` on the RTL with the serial drift weights, the shared read of the band steps and the gated live band, with the flow at 68 % utilisation and the global router's layer adjustments of ``flow/global_route.tcl``. They are figures of the routed layout, with parasitics extracted by the flow's OpenRCX and timed by OpenSTA at both corners in one run. The bench took 21.3 minutes and 64 CPU-minutes on four threads, beside other runs on the machine. The same RTL with one adjustment of 0.3 on every layer took 77 CPU-minutes on three threads, and the RTL of commit d9d0e72, with 12,195 cells in a die of 280,937 µm², 89 CPU-minutes in the clean-clone CI.
 
 .. list-table::
    :header-rows: 1
@@ -147,25 +150,25 @@ The figures below come from one run of ``FLOW_CORES=6 signoff sim signoff/fostil
      - 0
      - 0
    * - Worst setup slack, worst hold slack
-     - 0.728 ns, 0.050 ns
+     - 0.901 ns, 0.052 ns
      - ≥ 0
    * - ``cells``, standard cells without fill
-     - 12,195
+     - 10,903
      -
    * - ``flip_flops``
      - 880
      - 900
    * - Cell area
-     - 168,091 µm²
+     - 152,357 µm²
      -
    * - ``die_um2``
-     - 280,937 µm² (530.0 × 530.0 µm), 69.2 % utilisation
+     - 253,049 µm² (503.0 × 503.0 µm), 70.1 % utilisation
      - 300,000 µm²
    * - ``power_mw``, typical corner, locked at N = 12
-     - 2.033 mW
+     - 2.016 mW
      - 1 mW
 
-The power misses its row. Of it, the flip-flops take 0.908 mW, the clock tree 0.875 mW and the rest of the logic 0.250 mW. In lock the clock gates stop band search, the word table and the entry capture, and ``pclk`` stops the register block, so about 280 of the 880 flip-flops still clock on every edge of ``clk_ref`` or ``div``. Their power by block is below.
+The power misses its row. Of it, the flip-flops take 0.854 mW, the clock tree 0.910 mW and the rest of the logic 0.253 mW. In lock the clock gates stop band search, the word table, the live band and the entry capture, and ``pclk`` stops the register block, so about 260 of the 880 flip-flops still clock on every edge of ``clk_ref`` or ``div``. Their power by block is below.
 
 .. list-table::
    :header-rows: 1
@@ -173,9 +176,9 @@ The power misses its row. Of it, the flip-flops take 0.908 mW, the clock tree 0.
    * - Block
      - Flip-flop power
    * - ``integral_path``
-     - 0.181 mW
+     - 0.183 mW
    * - ``div_counter``
-     - 0.158 mW
+     - 0.157 mW
    * - ``lock_detect``
      - 0.136 mW
    * - ``sequencer``
@@ -184,12 +187,10 @@ The power misses its row. Of it, the flip-flops take 0.908 mW, the clock tree 0.
      - 0.080 mW
    * - top level (``n``, ``cycles``, ``tick_count`` and others)
      - 0.076 mW
-   * - ``recentring``
-     - 0.057 mW
    * - ``ref_monitor``
-     - 0.046 mW
-   * - others
-     - 0.046 mW
+     - 0.045 mW
+   * - others, the gated ``recentring`` among them at 0.003 mW
+     - 0.049 mW
 
 On a flip-flop's clock pin OpenSTA adds the kit's unconditional internal-power entry to its state-dependent entries, although those cover every state the cell can reach. In the run at 60 % utilisation before this one (1.927 mW in all) the unconditional entries gave 0.449 mW of the flip-flops' 0.910 mW, so without them the total would have been about 1.48 mW, still above the row.
 
@@ -202,25 +203,25 @@ The KLayout deck flags only its density and fill-coverage rules on the whole die
      - Minutes
      - CPU-minutes
    * - Synthesis
-     - 0.7
-     - 0.7
+     - 0.8
+     - 0.8
    * - Floorplan, power grid and placement
-     - 1.1
+     - 1.3
      - 2.3
    * - Clock tree and timing repair
-     - 0.3
-     - 0.5
+     - 0.4
+     - 0.7
    * - Global routing with repair
-     - 0.9
-     - 3.8
+     - 1.2
+     - 4.2
    * - Detailed routing with antenna repair
-     - 13.3
-     - 67.9
+     - 15.0
+     - 52.2
    * - Fill, final report, GDS and KLayout DRC
-     - 1.9
-     - 2.0
+     - 2.1
+     - 2.3
 
-Detailed routing takes most of the run, and it grew with the utilisation. The run at 60 % took 73.4 CPU-minutes on three threads with a die of 354,686 µm², over its row.
+Detailed routing takes most of the run, and it grew with the utilisation. The run at 60 % took 73.4 CPU-minutes on three threads with a die of 354,686 µm², over its row. The die follows the cells at a fixed utilisation, so fewer cells shorten the routing without easing its density. With one adjustment of 0.3 on every layer the router's passes left 5,963, 3,023, 2,848, 105 and 0 violations, against 6,129, 3,119 and 2,978 in the first three passes of the run at 12,195 cells, and the global router filled Metal2 to 54 % and Metal3 to 43 % of their capacity and Metal4 and Metal5 to 12 % and 2 %. Metal2 shorts led the violations. ``flow/global_route.tcl`` now takes half of Metal2 and Metal3 away from the global router and a tenth of Metal4 and Metal5, so that it fills them to 60, 51, 17 and 6 %, and the passes leave 3,880, 1,575, 1,403, 54 and 0 violations. Antenna repair then leaves one violation, which the following passes clear. Detailed routing took 52 CPU-minutes in place of 67.
 
 Flow bench
 ----------

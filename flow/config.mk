@@ -35,6 +35,7 @@ export PLACE_DENSITY    = 0.74
 # tracks on the cells' grid
 export MAKE_TRACKS   = $(PROJECT_DIR)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(PROJECT_DIR)/flow/global_route.tcl
 
 # Liberty's fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8

@@ -14,10 +14,12 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-# The flow writes scratch files into its working folder, so it runs from here. It is the last
-# long bench to start in CI and ends after the analog benches, so it takes six threads.
+# The flow writes scratch files into its working folder, so it runs from here. It ends after
+# the analog benches in CI, so it takes three quarters of the cores.
+cores=$(nproc)
+threads=${FLOW_CORES:-$(( cores * 3 / 4 > 0 ? cores * 3 / 4 : 1 ))}
 make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \
-  NUM_CORES="${FLOW_CORES:-6}" \
+  NUM_CORES="$threads" \
   finish drc "$@"

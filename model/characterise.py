@@ -52,6 +52,7 @@ WIDE_STEPS = 8
 PFD_POINTS = (-12 * PS, 12 * PS)
 PFD_REACH = 25 * PS
 PFD_SWEEP = tuple(k * 10 * PS for k in range(-8, 9))
+PFD_AIM = 20 * PS
 PFD_GAIN = (0.5, 3.0)
 SLOW_NEAR = 16 * PS
 
@@ -501,7 +502,10 @@ def guided_bisection(bench, name, centre, span, steps, tail=()):
         offsets_tried = [search.middle for search in searches]
         extra = list(tail) if step == 0 else []
         offsets = [-detector.PREP, offsets_tried[0], detector.PREP, offsets_tried[1]] + extra
-        wave, refs = bench.run("%s%02d" % (name, step), offsets, detector.PERIOD)
+        # each run stops as its last reference edge starts to fall, since no row reads that
+        # fall and the latch decides its last cycle nanoseconds before
+        wave, refs = bench.run("%s%02d" % (name, step), offsets, detector.PERIOD,
+                                 falls=False)
         rows = bench.cycles(wave, refs, detector.PERIOD)
         if extra:
             rows, tail_rows = rows[:4], rows[4:]
@@ -532,6 +536,42 @@ def bbpd_search(bench, centre, span, steps, tail=()):
     return zeros, middle, tested, tail_rows
 
 
+def pfd_aim(pairs):
+    """Source offset at which a straight line through (offset, row) pairs puts the PFD zero,
+    or None where the pairs do not give a plausible line."""
+    offsets = np.array([offset for offset, _ in pairs], dtype=float)
+    diff = np.array([row["widths"][0] - row["widths"][1] for _, row in pairs], dtype=float)
+    if offsets.size < 2 or np.ptp(offsets) <= 0 or not np.all(np.isfinite(diff)):
+        return None
+    gain, intercept = np.polyfit(offsets, diff, 1)
+    if not PFD_GAIN[0] <= gain <= PFD_GAIN[1]:
+        return None
+    return float(-intercept / gain)
+
+
+def pfd_sweep_zero(bench, pfd_guess, pairs):
+    """PFD zero from the cycles of PFD_SWEEP about pfd_guess.
+
+    The zero is read between two neighbouring cycles alone, so the cycles within
+    PFD_AIM of the line through pairs run first, and the whole sweep only when
+    they hold no sign change.
+    """
+    aim = pfd_aim(pairs)
+    near = [] if aim is None else [x for x in PFD_SWEEP if abs(pfd_guess + x - aim) <= PFD_AIM]
+    for name, sweep in (("pfd_near", near), ("pfd", PFD_SWEEP)):
+        if len(sweep) < 2:
+            continue
+        offsets = [0.0] + [pfd_guess + x for x in sweep]
+        wave, refs = bench.run(name, offsets, detector.PERIOD, falls=False)
+        rows = bench.cycles(wave, refs, detector.PERIOD)[1:]
+        try:
+            return detector.zero_crossing([row["dt"] for row in rows],
+                                          [row["widths"][0] - row["widths"][1] for row in rows])
+        except ValueError:
+            if sweep is PFD_SWEEP:
+                raise
+
+
 def sample_offset(bench, pfd_guess, bbpd_guess):
     """PFD-BBPD zero offset of one sample: a short bisection about the nominal BBPD zero.
 
@@ -540,15 +580,12 @@ def sample_offset(bench, pfd_guess, bbpd_guess):
     """
     tail = [pfd_guess + x for x in PFD_POINTS]
     zeros, _, tested, tail_rows = bbpd_search(bench, bbpd_guess, SAMPLE_SPAN, SAMPLE_STEPS, tail)
-    near = tail_rows + [row for offset, row in tested if abs(offset - pfd_guess) <= PFD_REACH]
+    pairs = list(zip(tail, tail_rows)) + [(offset, row) for offset, row in tested
+                                          if abs(offset - pfd_guess) <= PFD_REACH]
     try:
-        pfd = pfd_line_zero(near)
+        pfd = pfd_line_zero([row for _, row in pairs])
     except ValueError:
-        offsets = [0.0] + [pfd_guess + x for x in PFD_SWEEP]
-        wave, refs = bench.run("pfd", offsets, detector.PERIOD)
-        rows = bench.cycles(wave, refs, detector.PERIOD)[1:]
-        pfd = detector.zero_crossing([row["dt"] for row in rows],
-                                     [row["widths"][0] - row["widths"][1] for row in rows])
+        pfd = pfd_sweep_zero(bench, pfd_guess, pairs)
     return float(0.5 * (zeros[0] + zeros[1]) - pfd)
 
 

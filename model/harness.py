@@ -79,6 +79,7 @@ class LoopHarness:
         self.modulation = array("d")
         self.noise = array("d")
         self._waiters = []
+        self._timers = {}
         self._div_queue = []
         self._div_serial = 0
         self._last_div = None
@@ -249,17 +250,25 @@ class LoopHarness:
 
     # edges
 
+    def _timer(self, steps):
+        """A Timer of steps, kept for reuse. The edge loop is its only waiter, so one Timer
+        a length serves every wait and none is built per edge."""
+        timer = self._timers.get(steps)
+        if timer is None:
+            timer = self._timers[steps] = Timer(steps, unit="step")
+        return timer
+
     async def _advance(self, target):
         """Move simulation time to target (ps), writing div edges due on the way."""
         queue = self._div_queue
         while queue and queue[0][0] < target - MERGE_PS:
             when, _, level = heapq.heappop(queue)
             when = max(when, self._now + 1)
-            await Timer(when - self._now, unit="step")
+            await self._timer(when - self._now)
             self._now = when
             self._div_raw.set_signal_val_binstr(0, level)
         if target > self._now:
-            await Timer(target - self._now, unit="step")
+            await self._timer(target - self._now)
             self._now = target
         while queue and queue[0][0] <= target + MERGE_PS:
             self._div_raw.set_signal_val_binstr(0, heapq.heappop(queue)[2])
@@ -280,7 +289,7 @@ class LoopHarness:
             heapq.heappush(self._div_queue, (rise + int(round(half * PS)), self._div_serial, "0"))
 
     def _controls(self):
-        band_t, fine, prop_sel, n, pfd_en, hold = (h.get_signal_val_long() for h in self._raw)
+        band_t, fine, prop_sel, n, pfd_en, hold = [h.get_signal_val_long() for h in self._raw]
         return Controls(band_t.bit_count(), fine, prop_sel, bool(hold)), n, bool(pfd_en)
 
     async def _edges(self):

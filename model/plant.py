@@ -138,16 +138,32 @@ class Transfer:
         if unperturbed <= 0.0:
             return 0.0
         zero = self.zero
+        shift = self.__call__
         low, high = 0.0, unperturbed
         for _ in range(64):
-            if high + self(high) - zero >= unperturbed:
+            if high + shift(high) - zero >= unperturbed:
                 break
             high *= 2
+
+        # __call__ is inlined inside the table, as this search is the plant's costliest step.
+        # A halving that leaves both ends in place leaves every later one so, and ends it.
+        e, g, slopes = self._e, self._g, self._slopes
+        first, last = e[0], e[-1]
+        find = bisect.bisect_right
         for _ in range(60):
             middle = 0.5 * (low + high)
-            if middle + self(middle) - zero < unperturbed:
+            if first <= middle < last:
+                k = find(e, middle) - 1
+                value = slopes[k] * (middle - e[k]) + g[k]
+            else:
+                value = shift(middle)
+            if middle + value - zero < unperturbed:
+                if middle == low:
+                    break
                 low = middle
             else:
+                if middle == high:
+                    break
                 high = middle
         return 0.5 * (low + high)
 
@@ -247,8 +263,9 @@ class Plant:
         if seen is None:
             return 1
         previous = reference.edge(index - 1)[3] if index > 0 else None
-        edges = [seen, seen + half] + ([previous + half] if previous is not None else [])
-        if detector.metastable and min(abs(sample - e) for e in edges) < detector.metastable:
+        window = detector.metastable
+        if window and (abs(sample - seen) < window or abs(sample - (seen + half)) < window
+                       or previous is not None and abs(sample - (previous + half)) < window):
             return int(self.rng.integers(0, 2))
         return 0 if seen <= sample < seen + half else 1
 

@@ -40,8 +40,10 @@ class Reference:
 
     def _draw(self):
         if self.noise_rms > 0:
+            # Python floats, since a numpy scalar here would make every later edge time in
+            # the plant one too, at several times the cost of float arithmetic
             if not self._noise:
-                self._noise = list(self.rng.normal(0.0, self.noise_rms, NOISE_BLOCK))[::-1]
+                self._noise = self.rng.normal(0.0, self.noise_rms, NOISE_BLOCK).tolist()[::-1]
             return self._noise.pop()
         return 0.0
 

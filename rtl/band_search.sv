@@ -25,8 +25,11 @@ module band_search #(
     input  logic [6:0][3:0] word_band,
     input  logic [6:0][9:0] word_fine,
     input  logic [6:0]      word_valid,
-    input  logic [14:0][9:0] step,
     input  logic [14:0]      step_valid,
+    input  logic [ 9:0] band_step_up,
+    input  logic        band_step_up_valid,
+    input  logic [ 9:0] band_step_down,
+    input  logic        band_step_down_valid,
 
     output logic        word_store,
     output logic [ 3:0] word_ratio,
@@ -81,6 +84,8 @@ module band_search #(
   logic        measuring;
   logic        measured;
   logic        window_done;
+  logic [12:0] window_edges;
+  logic [10:0] window_cycles;
   logic [12:0] measure_start;
   logic [12:0] measure_count;
   logic [12:0] goal;
@@ -155,9 +160,13 @@ module band_search #(
   );
 
   // div edges over the window
-  assign window_done   = cycles == 11'(SETTLE_CYCLES + SEARCH_WINDOW);
+  // The counts are held at zero outside a measurement, so that the arithmetic on them
+  // stands still in lock, where div_count and cycles run on.
+  assign window_edges  = measuring ? div_count : '0;
+  assign window_cycles = measuring ? cycles : '0;
+  assign window_done   = window_cycles == 11'(SETTLE_CYCLES + SEARCH_WINDOW);
   assign restart       = !measuring || window_done;
-  assign measure_count = div_count - measure_start;
+  assign measure_count = window_edges - measure_start;
   assign reached       = measure_count >= goal;
 
   always_ff @(posedge search_clk or negedge rst_n) begin
@@ -166,7 +175,7 @@ module band_search #(
       measured      <= 1'b0;
     end else begin
       measured <= measuring && window_done;
-      if (measuring && cycles == 11'(SETTLE_CYCLES)) measure_start <= div_count;
+      if (measuring && window_cycles == 11'(SETTLE_CYCLES)) measure_start <= window_edges;
     end
   end
 
@@ -196,10 +205,10 @@ module band_search #(
   assign seek_span       = bracketed ? low_step >> 1 : low_step;
   assign probe_next      = seek_up ? $signed({2'b00, seek_fine}) + $signed(seek_span)
                                    : $signed({2'b00, seek_fine}) - $signed(seek_span);
-  assign probe_step_up   = probe_band != 4'd15 && step_valid[probe_band] ? {1'b0, step[probe_band]}
-                                                                         : 11'(BAND_UNIT);
-  assign probe_step_down = probe_band != 4'd0 && step_valid[probe_band - 1'b1]
-                           ? {1'b0, step[probe_band - 1'b1]} : 11'(BAND_UNIT);
+  assign probe_step_up   = probe_band != 4'd15 && band_step_up_valid ? {1'b0, band_step_up}
+                                                                      : 11'(BAND_UNIT);
+  assign probe_step_down = probe_band != 4'd0 && band_step_down_valid ? {1'b0, band_step_down}
+                                                                      : 11'(BAND_UNIT);
 
   // table writes and ratio
   assign word_store    = run && phase == FIND_DECIDE && (valid_low || valid_high);

@@ -96,6 +96,10 @@ module fostile_logic #(
   logic [6:0]       word_valid;
   logic [14:0][9:0] step;
   logic [14:0]      step_valid;
+  logic [ 9:0]      band_step_up;
+  logic             band_step_up_valid;
+  logic [ 9:0]      band_step_down;
+  logic             band_step_down_valid;
 
   logic        search_begin;
   logic        search_all;
@@ -304,8 +308,11 @@ module fostile_logic #(
       .word_band,
       .word_fine,
       .word_valid,
-      .step,
       .step_valid,
+      .band_step_up,
+      .band_step_up_valid,
+      .band_step_down,
+      .band_step_down_valid,
       .word_store,
       .word_ratio,
       .word_band_new,
@@ -341,6 +348,8 @@ module fostile_logic #(
       .n_request,
       .live_band    (band),
       .live_word    (word),
+      .search_run,
+      .probe_band   (search_band),
       .scale_done,
       .scale_to,
       .scaled_band,
@@ -349,7 +358,11 @@ module fostile_logic #(
       .word_fine,
       .word_valid,
       .step,
-      .step_valid
+      .step_valid,
+      .band_step_up,
+      .band_step_up_valid,
+      .band_step_down,
+      .band_step_down_valid
   );
 
   recentring #(
@@ -361,8 +374,10 @@ module fostile_logic #(
       .load,
       .code_band,
       .word,
-      .step,
-      .step_valid,
+      .step_up        (band_step_up),
+      .step_up_valid  (band_step_up_valid),
+      .step_down      (band_step_down),
+      .step_down_valid(band_step_down_valid),
       .band,
       .band_t,
       .shift,

@@ -9,8 +9,10 @@ module recentring #(
     input  logic        load,
     input  logic [ 3:0] code_band,
     input  logic [ 9:0] word,
-    input  logic [14:0][9:0] step,
-    input  logic [14:0]      step_valid,
+    input  logic [ 9:0] step_up,
+    input  logic        step_up_valid,
+    input  logic [ 9:0] step_down,
+    input  logic        step_down_valid,
     output logic [ 3:0] band,
     output logic [14:0] band_t,
     output logic        shift,
@@ -22,34 +24,38 @@ module recentring #(
   logic       shifted;
   logic       up;
   logic       down;
-  logic [9:0] step_up;
-  logic [9:0] step_down;
+  logic       band_clk;
 
   function automatic logic [14:0] thermometer(logic [3:0] value);
     for (int i = 0; i < 15; i++) thermometer[i] = value > 4'(i);
   endfunction
 
   // thresholds on the undithered word
-  assign step_up   = step[band == 4'd15 ? 4'd14 : band];
-  assign step_down = step[band == 4'd0 ? 4'd0 : band - 1'b1];
-
-  assign up = enable && !load && !shifted && band != 4'd15 &&
-              step_valid[band == 4'd15 ? 4'd14 : band] &&
+  assign up = enable && !load && !shifted && band != 4'd15 && step_up_valid &&
               {1'b0, word} > 11'd512 + 11'(step_up >> 1) + 11'(MARGIN);
-  assign down = enable && !load && !shifted && band != 4'd0 &&
-                step_valid[band == 4'd0 ? 4'd0 : band - 1'b1] &&
+  assign down = enable && !load && !shifted && band != 4'd0 && step_down_valid &&
                 {1'b0, word} + 11'(step_down >> 1) + 11'(MARGIN) < 11'd512;
   assign shift  = up || down;
   assign offset = up ? -$signed({2'b00, step_up}) : $signed({2'b00, step_down});
 
-  // live band and its thermometer code
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) shifted <= 1'b0;
+    else        shifted <= shift;
+  end
+
+  // live band and its thermometer code
+  // The band changes only at a load or a shift, so its clock stops in lock.
+  gated_clock gate (
+      .clk,
+      .enable(load || up || down),
+      .gated (band_clk)
+  );
+
+  always_ff @(posedge band_clk or negedge rst_n) begin
     if (!rst_n) begin
-      shifted <= 1'b0;
-      band    <= START_BAND;
-      band_t  <= thermometer(START_BAND);
+      band   <= START_BAND;
+      band_t <= thermometer(START_BAND);
     end else begin
-      shifted <= shift;
       if (load) begin
         band   <= code_band;
         band_t <= thermometer(code_band);

@@ -10,6 +10,8 @@ import sys
 import tempfile
 import time
 
+from benches import cost
+
 import driver_binding
 import icarus
 import logic_bench
@@ -132,6 +134,7 @@ def main():
         print(error, file=sys.stderr)
         return 1
     print("minutes = %.2f" % ((time.monotonic() - began) / 60))
+    cost.report()
     return 0
 
 

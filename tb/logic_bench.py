@@ -11,6 +11,8 @@ import sys
 import tempfile
 import time
 
+from benches import cores, cost
+
 import icarus
 import reset_test
 
@@ -20,6 +22,7 @@ CASES = ["register_block", "cold_start", "n_steps", "lock_loss_rerun", "rerun_wa
          "steps_after_warming", "steps_after_cooling", "temperature_ramp", "lost_reference",
          "power_up_without_reference", "calibration_out_of_range", "calibration_wide_step",
          "reset_mid_run", "watchdog"]
+WORKER_SHARE = 0.375
 
 
 def run_cases(rtl_folder=icarus.RTL, names=None, work=None, module=CASE_MODULE, cases=CASES,
@@ -104,15 +107,18 @@ def main():
     parser.add_argument("--rtl", default=str(icarus.RTL))
     parser.add_argument("--case", action="append")
     parser.add_argument("--work")
-    parser.add_argument("--workers", type=int, default=1, help="case simulations at once")
+    parser.add_argument("--workers", default="1",
+                        help="case simulations at once, or auto for three eighths of the cores "
+                             "with every case a simulation of its own")
     args = parser.parse_args()
     began = time.monotonic()
     try:
+        workers = cores.workers(args.workers, WORKER_SHARE)
         unknown = reset_test.unknown_outputs(args.rtl)
-        if args.workers == 1:
+        if args.workers == "1":
             results = run_cases(args.rtl, args.case, args.work)
         else:
-            results = run_apart(args.rtl, args.case, args.work, args.workers)
+            results = run_apart(args.rtl, args.case, args.work, workers)
     except (icarus.TestbenchError, OSError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -123,6 +129,7 @@ def main():
     print("cases = %d" % len(results))
     print("reset_unknown_outputs = %d" % unknown)
     print("minutes = %.2f" % ((time.monotonic() - began) / 60))
+    cost.report()
     return 0
 
 

@@ -100,7 +100,7 @@ def test_script_prints_figure():
 
 
 def test_reset_catches_missing_reset_in_whole_controller(tmp_path):
-    folder = patched_rtl(tmp_path, "recentring.sv", "      band_t  <= thermometer(START_BAND);\n", "")
+    folder = patched_rtl(tmp_path, "recentring.sv", "      band_t <= thermometer(START_BAND);\n", "")
     assert reset_test.unknown_outputs(folder) > 0
 
 
@@ -134,6 +134,14 @@ def test_bench_without_logic_top_fails(tmp_path):
 def test_bench_without_simulator_fails(monkeypatch, capsys):
     monkeypatch.setenv("PATH", "")
     monkeypatch.setattr(sys, "argv", ["logic_bench.py", "--case", "register_block"])
+    assert logic_bench.main() == 1
+    assert "failures" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("workers", ["0", "three", "-2"])
+def test_bench_with_bad_workers_fails(monkeypatch, capsys, workers):
+    monkeypatch.setattr(sys, "argv", ["logic_bench.py", "--case", "register_block",
+                                      "--workers", workers])
     assert logic_bench.main() == 1
     assert "failures" not in capsys.readouterr().out
 
@@ -201,8 +209,10 @@ def test_ramp_case_catches_unscaled_word(tmp_path):
 
 def test_step_case_catches_swapped_weights(tmp_path):
     folder = patched_rtl(tmp_path, "word_table.sv",
-                         "weight_ratio = phase == SCALE_WALK ? n_applied : scale_to;",
-                         "weight_ratio = phase == SCALE_WALK ? scale_to : n_applied;")
+                         "weight_from = drift_total(n_applied, sum_from);\n"
+                         "  assign weight_to   = drift_total(scale_to, sum_to);",
+                         "weight_from = drift_total(scale_to, sum_to);\n"
+                         "  assign weight_to   = drift_total(n_applied, sum_from);")
     results = logic_bench.run_cases(folder, names=["steps_after_warming"])
     assert [entry["passed"] for entry in results] == [False]
     assert "off at the step to 6" in results[0]["note"]

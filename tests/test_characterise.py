@@ -292,9 +292,13 @@ class FakeDetector:
         self.hysteresis, self.delay = hysteresis, delay
         self.wrong_sign = wrong_sign
         self.runs = 0
+        self.cycle_counts = {}
+        self.falls = {}
 
-    def run(self, name, offsets, period):
+    def run(self, name, offsets, period, falls=True):
         self.runs += 1
+        self.cycle_counts[name] = len(offsets)
+        self.falls[name] = falls
         return list(offsets), None
 
     def cycles(self, offsets, refs, period):
@@ -324,6 +328,7 @@ def test_sample_offset_finds_known_zeros(pfd_zero, bbpd_zero):
     offset = characterise.sample_offset(bench, *guesses())
     assert offset == pytest.approx(bbpd_zero - pfd_zero, abs=1.1 * PS)
     assert bench.runs == characterise.SAMPLE_STEPS
+    assert not any(bench.falls.values())
 
 
 def test_sample_offset_widens_for_a_far_bbpd_zero():
@@ -333,11 +338,51 @@ def test_sample_offset_widens_for_a_far_bbpd_zero():
     assert bench.runs == characterise.SAMPLE_STEPS + characterise.WIDE_STEPS
 
 
-def test_sample_offset_sweeps_for_a_far_pfd_zero():
+@pytest.mark.parametrize("pfd_zero", [-50 * PS, 47 * PS])
+def test_sample_offset_sweeps_only_the_cycles_about_a_far_pfd_zero(pfd_zero):
+    bench = FakeDetector(pfd_zero, 3 * PS)
+    offset = characterise.sample_offset(bench, *guesses())
+    assert offset == pytest.approx(3 * PS - pfd_zero, abs=1.1 * PS)
+    assert bench.runs == characterise.SAMPLE_STEPS + 1
+    assert "pfd" not in bench.cycle_counts
+    assert 3 <= bench.cycle_counts["pfd_near"] <= 5
+    assert not bench.falls["pfd_near"]
+
+
+def test_sample_offset_sweeps_the_whole_span_when_the_aim_misses(monkeypatch):
+    monkeypatch.setattr(characterise, "pfd_aim", lambda pairs: guesses(-10 * PS)[0])
     bench = FakeDetector(-50 * PS, 3 * PS)
     offset = characterise.sample_offset(bench, *guesses())
     assert offset == pytest.approx(53 * PS, abs=1.1 * PS)
-    assert bench.runs == characterise.SAMPLE_STEPS + 1
+    assert bench.runs == characterise.SAMPLE_STEPS + 2
+    assert bench.cycle_counts["pfd"] == len(characterise.PFD_SWEEP) + 1
+
+
+def test_near_and_whole_sweeps_read_the_same_zero():
+    bench = FakeDetector(-43 * PS, 3 * PS)
+    near = characterise.pfd_sweep_zero(bench, guesses()[0], pfd_pairs([10, 20, 30], -43))
+    whole = characterise.pfd_sweep_zero(bench, guesses()[0], [])
+    assert near == pytest.approx(whole, abs=1e-6 * PS)
+    assert near == pytest.approx(-43 * PS, abs=1e-6 * PS)
+    assert list(bench.cycle_counts) == ["pfd_near", "pfd"]
+
+
+def pfd_pairs(offsets_ps, zero_ps, gain=1.0):
+    """(offset, row) pairs of a PFD whose zero lies zero_ps from the nominal guess."""
+    base = guesses()[0]
+    return [(base + x * PS, {"widths": [100 * PS + gain * (x - zero_ps) * PS, 100 * PS]})
+            for x in offsets_ps]
+
+
+def test_pfd_aim_extrapolates_the_line_and_refuses_a_garbled_one():
+    assert characterise.pfd_aim(pfd_pairs([-10, 0, 10], 40)) == \
+        pytest.approx(guesses()[0] + 40 * PS, abs=1e-3 * PS)
+    assert characterise.pfd_aim(pfd_pairs([-10, 0, 10], -35, gain=2.0)) == \
+        pytest.approx(guesses()[0] - 35 * PS, abs=1e-3 * PS)
+    assert characterise.pfd_aim(pfd_pairs([0, 0, 0], 40)) is None
+    assert characterise.pfd_aim(pfd_pairs([10], 40)) is None
+    assert characterise.pfd_aim(pfd_pairs([-10, 0, 10], 40, gain=-1.0)) is None
+    assert characterise.pfd_aim(pfd_pairs([-10, 0, 10], 40, gain=6.0)) is None
 
 
 def test_sample_offset_wrong_sign_or_lost_zero_fails():
@@ -354,6 +399,7 @@ def test_nominal_guesses_in_source_offset():
     pfd_guess, bbpd_guess = characterise.nominal_guesses(bench)
     assert pfd_guess == pytest.approx(-5 * PS - DELAY, abs=0.1 * PS)
     assert bbpd_guess == pytest.approx(20 * PS - DELAY, abs=1.5 * PS)
+    assert bench.falls["coarse"] and not bench.falls["bisect00"]
 
 
 def pfd_rows(dts, zero, gain=1.5):

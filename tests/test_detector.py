@@ -224,6 +224,16 @@ def test_pwl_edges_are_centred_on_the_given_times():
     assert levels == [0, 0, VDD, VDD, 0]
 
 
+def test_stop_time_after_a_period_or_where_the_last_ref_starts_to_fall():
+    refs = [2 * NS, 7 * NS, 12 * NS]
+    assert detector.stop_time(refs, 5 * NS, falls=True) == pytest.approx(17 * NS)
+    stop = detector.stop_time(refs, 5 * NS, falls=False)
+    assert stop == pytest.approx(14.4 * NS)
+    values = [float(x) for x in detector.pwl(refs, 2.5 * NS, detector.REF_EDGE, VDD).split()]
+    assert stop == pytest.approx(values[-4])
+    assert values[-3] == VDD
+
+
 # compare_charges
 
 def charge_pulses(t, pulses, base=2e-6):

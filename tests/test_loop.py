@@ -278,6 +278,22 @@ def test_tuning_point_reads_frequency_currents_and_up_step():
     assert point["v_up"] == pytest.approx(0.7, rel=1e-3)
 
 
+@pytest.mark.parametrize("f_idle", [550e6, 650e6])
+def test_idle_point_reads_the_frequency_before_the_up_pulses(f_idle):
+    wave = tuning_wave(f_idle=f_idle)
+    cut = wave["time"] <= loop.PULSES[0]
+    point = loop.idle_point({name: values[cut] for name, values in wave.items()}, VDD)
+    assert point["f"] == pytest.approx(f_idle, rel=5e-4)
+    assert point == {"f": loop.tuning_point(wave, VDD)["f"]}
+
+
+def test_idle_point_without_the_ring_fails():
+    wave = tuning_wave()
+    wave["v(clk_out)"] = np.zeros_like(wave["time"])
+    with pytest.raises(loop.sim.SimError):
+        loop.idle_point(wave, VDD)
+
+
 @pytest.mark.parametrize("advance", [0.03, 0.09])
 def test_tuning_point_reads_the_phase_of_each_up_pulse(advance):
     point = loop.tuning_point(tuning_wave(advance=advance), VDD)

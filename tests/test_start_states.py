@@ -248,3 +248,28 @@ def test_bench_fails_outside_signoff():
     assert proc.returncode == 1
     assert "SIGNOFF_" in proc.stderr
     assert "modes" not in proc.stdout
+
+
+def test_top_mode_runs_the_top_release_alone(tmp_path, monkeypatch, capsys, signoff_env):
+    released = []
+
+    def release(corner, band, fine, guess):
+        released.append((band, fine, guess))
+        return mode(912.5e6), 912.5e6, 0.8
+
+    monkeypatch.setattr(start, "release", release)
+    monkeypatch.setattr(start, "start_code", lambda corner: pytest.fail("start code searched"))
+    start.main(["--top"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert released == [(15, 1023, start.TOP_GUESS)]
+    assert figures["top_mhz"] == "912.5"
+    assert figures["release_order"] == "1"
+    assert "modes" not in figures
+    assert float(figures["cpu_minutes"]) >= 0
+
+
+@pytest.mark.parametrize("arguments", [["--bottom"], ["--top", "--top"], ["top"]])
+def test_unknown_arguments_fail(arguments, monkeypatch, signoff_env):
+    monkeypatch.setattr(start, "release", lambda *args: pytest.fail("a run started"))
+    with pytest.raises(ValueError):
+        start.main(arguments)
