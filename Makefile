@@ -99,7 +99,7 @@ layout:
 # Bench runs at once for the whole IP: with eight a core every run starts at once on 8 cores,
 # and the benches' nice levels (signoff/fostile.toml) give the long chains the cores first. The
 # drawn blocks' configurations run beside it at the lowest priority.
-CORES := $(shell nproc)
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 SIGNOFF_JOBS ?= $(shell echo $$((8 * $(CORES))))
 BLOCK_JOBS ?= $(shell echo $$(($(CORES) / 4 > 0 ? $(CORES) / 4 : 1)))
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))

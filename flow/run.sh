@@ -16,7 +16,8 @@ cd "$work"
 
 # The flow writes scratch files into its working folder, so it runs from here. It ends after
 # the analog benches in CI, so it takes three quarters of the cores.
-cores=$(nproc)
+# signoff sets OMP_NUM_THREADS=1 for its runs, which nproc would take as the core count
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 threads=${FLOW_CORES:-$(( cores * 3 / 4 > 0 ? cores * 3 / 4 : 1 ))}
 make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$root/flow/config.mk" \
