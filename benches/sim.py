@@ -3,6 +3,7 @@
 import os
 import pathlib
 import subprocess
+import threading
 
 import numpy as np
 
@@ -54,7 +55,12 @@ def write_spiceinit(folder):
             raise SimError("kit model %s not found under %s" % (name, pdk))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += ["osdi %s" % (pdk / name) for name in OSDI]
-    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # Runs side by side in one folder each write the file as another ngspice starts, which
+    # could read it empty and load no models, so the new file replaces the old one whole.
+    final = pathlib.Path(folder) / ".spiceinit"
+    scratch = final.with_name(".spiceinit.%d.%d" % (os.getpid(), threading.get_ident()))
+    scratch.write_text("\n".join(lines) + "\n")
+    os.replace(scratch, final)
 
 
 def run_deck(text, folder, name, step_limit=None):

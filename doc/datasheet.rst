@@ -591,8 +591,8 @@ Area
      - 53.08 × 122.70 µm, 6513 µm²
      - ``layout/ring_core.py``, ``doc/ring_core_layout.rst``
    * - controller ``fostile_logic``, placed and routed
-     - 530.0 × 530.0 µm die, 280,937 µm², 168,091 µm² of cells at 69.2 % utilisation
-     - flow bench run on the RTL of commit d9d0e72, ``doc/flow.rst``
+     - 503.0 × 503.0 µm die, 253,049 µm², 152,357 µm² of cells at 70.1 % utilisation
+     - flow bench run of ``doc/flow.rst``
 
 The other analog blocks are not drawn, so the area of the whole IP is not known.
 

@@ -185,7 +185,7 @@ All cases but ``bring_up_10`` build ``fostile_logic`` with a search window of 25
      - bring-up in 83,187 cycles (window 256) and 296,112 (window 1024)
    * - bring_up_6_step_up_down, bring_up_12_step_down_up
      - DVFS steps from 6 to 12 and back, and from 12 to 6 and back: ok with ``good`` and ``clk_en`` high at the return, ``lock`` never falling, no loss of lock, ``clk_en`` falling once before the ratio changes and rising once after it, the phase error within 1 ns from 3 µs after the ratio changed, the same lock state at the new N. The latency is the simulated time from the start of the CTRL write to the return of the call
-     - 12 to 6 in 2.07 µs (106 reference cycles) in both cases, 6 to 12 in 2.07 µs (106 cycles) and 1.74 µs (89 cycles); 2.40 µs (122 cycles) for 6 to 12 in the library built by ``--build``
+     - in ``bring_up_6_step_up_down`` 6 to 12 in 1.92 µs (98 reference cycles) and 12 to 6 in 2.55 µs (130 cycles), in ``bring_up_12_step_down_up`` both steps in 2.22 µs (113 cycles)
    * - bring_up_9_lost_reference
      - reference stopped in lock and restored 1000 cycles later: ``check`` returns reference recovered with one loss counted, lock again with no search. Reference stopped for good: reference lost after 1 to 1.1 ms, STATUS shows it, and after the return ``check`` recovers
      - recovered in 3,023 cycles, gave up after 50,102
@@ -206,4 +206,4 @@ All cases but ``bring_up_10`` build ``fostile_logic`` with a search window of 25
 
 Sign-off runs the two step cases as the command bench ``driver`` (``signoff/fostile.toml``), with no corners because no corner bears on RTL and the model. The row ``dvfs_latency`` holds ``dvfs_latency_us`` to 3 µs and ``driver_failures`` holds its failed cases to none. The other cases run in the tests.
 
-The figures above come from ``python3 tb/driver_bench.py`` with the RTL of the shared cycle count, the clock gates and the serial multiply of the word scaling and the loop model, which took 2.4 minutes on one core beside other runs, and ``python3 -m pytest tb/test_driver.py`` took 2.5 minutes. In the driver bench of the clean-clone ``.ci/run`` of commit 843fd71 (``--build``, the two step cases) the step from 6 to 12 of ``bring_up_6_step_up_down`` took 2.40 µs (122 cycles), so ``dvfs_latency_us`` was 2.40, and the other steps as above.
+The step latencies above come from the driver bench (``--build``, the two step cases) in the clean-clone ``.ci/run`` of commit 2766e00, on the RTL whose word scaling builds its drift weights one digit a cycle, so ``dvfs_latency_us`` was 2.55. The word scaling takes about 8 cycles more than with the whole product, and the steps moved from 2.40, 2.07, 2.07 and 1.74 µs in the run of commit 843fd71, by those cycles and by where the 16-cycle good windows and the driver's polls of STATUS fall. The bring-up and other figures come from ``python3 tb/driver_bench.py`` and ``python3 -m pytest tb/test_driver.py``, which took 2.4 and 2.5 minutes on one core beside other runs.

@@ -241,6 +241,9 @@ Tuning runs of the detector's transfer
 Controller cells and the routers' layers
    The controller's 11,000 combinational cells were mostly the word table's 13 × 16-bit drift-weight multiplier (about 1,110 cells) and three separate reads of the band steps beside one band, in the word table, the band search and the recentring (about 1,440 together). The weight is now built one radix-4 digit a cycle in the division's register, and one read serves all three, which never run at once. The flow's cells fell from 12,195 to 10,901 and the die with them, but first-pass routing violations only from 6,129 to 5,963 and detailed routing from 77 to 67 CPU-minutes, because a fixed utilisation keeps the density. The global router then got less of Metal2 and Metal3 and more of Metal4 and Metal5 (``flow/global_route.tcl``), which cut the first-pass violations to 3,880. Detailed routing then took 52 CPU-minutes and the whole flow bench 64 (``signoff sim`` on four threads), against 77 and 89 before, with no violation, 0.901 ns of setup slack and 0.052 ns of hold slack, 10,903 cells in a 253,049 µm² die and 2.016 mW. The cells' only cost is the word scaling's 8 more cycles, which moved the driver's worst DVFS step from 2.40 to 2.55 µs (``dvfs_latency``, 3 µs allowed).
 
+Model bench without its models in a loaded run
+   In the clean-clone ``.ci/run`` of commit 2766e00 the model bench at ss, 1.14 V, 125 °C stopped in its characterisation: the ring curve at -40 °C found no ``psp103va`` model and ngspice ended with "incomplete or empty netlist". The three ring curves run side by side in one folder, and each run wrote the folder's ``.spiceinit`` as it started, so one ngspice read the file while another thread had just emptied it and loaded none of the kit's compiled models. The file is now written under a name of its own and renamed over the old one (``write_spiceinit`` in ``benches/sim.py``), so a reader sees a whole file. ``tests/test_sim_spiceinit.py`` reads the file while four threads write it 300 times each, and it failed on the old writer. The model bench at that corner then met every row with ``signoff sim`` alone.
+
 Cuts that saved nothing
    The detector and ring decks carry the whole IP's netlist, but its start-up is 0.03 s of a run, and a detector deck with only the three blocks it uses was no faster. The bisections cannot stop earlier, since their last step still moves the printed 0.01 ps. The ring bench's runs are each read by a printed figure or size the next run, and its start-up and DC points are about 12 % of it, so no ring run was cut. The closed transistor run spends under 0.1 % in the co-simulated controller and 61 % in the transistor model, and its stop lies 5 ns past its last read. The drift run goes on about 118 ns past its last read at tt, about 9 % of its points, which is not yet cut.
 
