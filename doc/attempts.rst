@@ -187,3 +187,20 @@ Not met. The row holds the routed controller to 1 mW in lock at N = 12, with ``p
      - 2.016 mW: flip-flops 0.854, clock tree 0.910, other logic 0.253
 
 The three attempts leave about 260 to 280 flip-flops clocked on every edge in lock, which alone take 0.85 to 0.91 mW at about 3.2 µW each, and a ``clk_ref`` tree that reaches all of them. The next attempt is to gate the counters that change only at window ends or on events (the lock detector's window counts, the sequencer's watchdog count and the reversal and run counts) and to clock the ``div`` count's accumulator only at window ends.
+
+ci_minutes
+----------
+
+Not met. The clean-clone ``.ci/run`` with an empty HOME must take at most 60 minutes and 400 CPU-minutes of user and system time on this 8-core machine, with every row, sample and fault as before. The clean-clone run of commit c86862b took 81 minutes and about 600 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What was cut
+     - Figure
+   * - 1
+     - The planted faults aimed at one short run each, the controller's word table and band-step reads made smaller and the global router's layer adjustments, the loop model's arithmetic on Python floats, the detector's decision runs and its tuning runs stopped after their last read, and the mismatch samples' PFD sweep aimed at the zero (``doc/failures.rst``, CI work). Clean-clone ``.ci/run`` of commit 2766e00
+     - 56.7 minutes and 410.8 CPU-minutes, with the model bench at ss stopped early by a fault since mended; about 430 CPU-minutes with that run's 21.2
+
+The loop bench (105 CPU-minutes, 63 of them in the three closed transistor runs and the mismatch samples beside them), the detector bench (61) and the ring bench (50) are now the largest parts, and their runs are each read by a printed figure. Not yet tried: the drift run's 118 ns past its last read, and fewer detector runs by reading more decisions in one transient.

@@ -609,12 +609,12 @@ The IP's power is the analog loop's supply power and the controller's, which sha
      - Source
    * - analog loop, ``clk_out`` into 200 fF
      - 6.575 mW
-     - loop bench at ``tt_1v20_27c`` in the clean-clone ``.ci/run`` of commit 843fd71, ring core extracted, other blocks schematic
+     - loop bench at ``tt_1v20_27c`` in the clean-clone ``.ci/run`` of commit 2766e00 (the same figure as in the run of commit 843fd71), ring core extracted, other blocks schematic
    * - controller, locked at N = 12, ``pclk`` stopped
-     - 2.033 mW
+     - 2.016 mW
      - flow bench in the same run, routed layout with its parasitics, activity from the locked RTL simulation (``doc/flow.rst``)
    * - IP
-     - 8.608 mW
+     - 8.591 mW
      - sum, against the specification's 14 mW
 
 The controller's figure is over the project's own row of 1 mW (``signoff/pending``).

@@ -137,6 +137,70 @@ Minutes
 
 The clean-clone ``.ci/run`` of commit 843fd71, with every run started at once and ordered by priority (Cores in CI, above), took 83.0 minutes and 639 CPU-minutes of user and system time, 96 % of the 8 cores, so it is bound by the work and not the schedule, and the 75-minute budget is still missed (``signoff/pending``, ``ci_minutes``). The spec check of ``signoff/fostile.toml`` took 71.6 minutes, its four planted faults 11.2, and 958 tests passed in 33.9 minutes beside them. The run of commit 4e80d1e took 84 minutes and 660 CPU-minutes.
 
+The clean-clone ``.ci/run`` of commit 2766e00, with an empty HOME, took 56.7 minutes and 410.8 CPU-minutes of user and system time (``ci_wall_minutes`` and ``ci_cpu_minutes``, which ``.ci/run`` prints at its end): the spec check 50.9 minutes, its four planted faults 5.5, and 1023 tests passed in 23.1 minutes beside them. It failed, because the model bench at ss, 1.14 V, 125 °C stopped in its characterisation when a ring run loaded no models (``doc/failures.rst``, fixed since). That bench alone then took 21.2 CPU-minutes with ``signoff sim`` on a quiet machine and met every row, so a whole run would have taken about 430 CPU-minutes. Each bench's CPU-minutes below are the sum of ``cpu_minutes`` (``loop_cpu_minutes`` for the loop bench) over its runs in that run. The earlier column is the count made by reading ``/proc`` every 4 s in the clean-clone run of commit c86862b, which misses processes shorter than that, so the two columns are close but not equal measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes, c86862b
+     - CPU-minutes, 2766e00
+   * - loop
+     - 3
+     - 125
+     - 105.4
+   * - model
+     - 3
+     - 106
+     - 53.6, with the ss run stopped in its characterisation (tt 26.3, ff 27.3)
+   * - flow
+     - 1
+     - 89
+     - 56.3
+   * - detector
+     - 22
+     - 78
+     - 61.1
+   * - planted faults
+     - 4
+     - 61
+     - 7.4 in the faulted runs, with the ring core's layout built again once
+   * - ring
+     - 9
+     - 57
+     - 50.3
+   * - logic
+     - 1
+     - 27
+     - 8.9
+   * - start
+     - 4
+     - 16
+     - 14.7
+   * - start_top and power_up
+     - 2
+     - not run
+     - 1.0
+   * - core bench of ``signoff/ring_core.toml``
+     - 9
+     - 14
+     - 14.4
+   * - gate
+     - 6
+     - 11
+     - 10.2
+   * - driver
+     - 1
+     - part of 7
+     - 0.3
+   * - the whole ``.ci/run``
+     -
+     - about 600
+     - 410.8
+
+The minutes table that follows is still the one of the 843fd71 run, because ``benches/minutes.py`` stops at a run folder whose bench printed no CPU-minutes, as the failed model run's did.
+
 The table below gives every bench run of the spec check in a clean-clone ``.ci/run``. ``benches/minutes.py`` (``make minutes RUN="..."``) writes it from two figures that each bench prints. The wall minutes are ``minutes``, or the loop, model, detector and gate benches' ``loop_minutes``, ``model_minutes``, ``detector_minutes`` and ``gate_minutes``. The CPU-minutes are the user and system time of the bench and of the simulators it started, ``cpu_minutes``, or the loop bench's ``loop_cpu_minutes``. Cores busy is the CPU-minutes over the wall minutes, so a run that spent most of its wall time waiting for the cores shows far less than one. A bench log without either figure stops the table. The benches of the 843fd71 run printed no CPU-minutes, so those columns are not measured for it.
 
 .. minutes begin
@@ -203,7 +267,7 @@ start     tt 1v20 27c sample 4   62.5          not measured  not measured
 Runs behind the figures
 -----------------------
 
-The results tables of the README and of ``doc/datasheet.rst`` and the figures on this page come from the runs they name. Since the last of them, the model bench measures the proportional path's per-compare transfer and the ramped Hz per code itself, the model applies the transfer's zero-error shift to the next cycle (design review RV-10), and the integral's tracking step is 4 N in place of 5.33 N. No clean-clone run of that design has ended within 75 minutes yet (``signoff/pending``, ``ci_minutes``). Its ``signoff sim`` runs at each corner met every loop and model row and are given in ``doc/model.rst`` ("Comparison with transistors") and ``doc/loop_bench.rst`` ("Results of the two runs").
+The results tables of the README and of ``doc/datasheet.rst`` and the figures on this page come from the runs they name. Since the last of them, the model bench measures the proportional path's per-compare transfer and the ramped Hz per code itself, the model applies the transfer's zero-error shift to the next cycle (design review RV-10), and the integral's tracking step is 4 N in place of 5.33 N. The clean-clone run of commit 2766e00 ended in 56.7 minutes but failed on one model bench run (Minutes, above), so no clean-clone run of the present design has passed within the budget yet (``signoff/pending``, ``ci_minutes``). Its ``signoff sim`` runs at each corner met every loop and model row and are given in ``doc/model.rst`` ("Comparison with transistors") and ``doc/loop_bench.rst`` ("Results of the two runs").
 
 The ring core is drawn (``layout/ring_core.py``) and every bench that holds it simulates its extracted layout, Magic's capacitance extraction through signoff. The other blocks are schematics with junction areas and estimated wire loads. Model figures come from the loop model with parameters measured on those same netlists at the corner. The results table comes from the clean-clone ``.ci/run`` of commit 843fd71 with an empty HOME and ``TERM`` unset, and so does the minutes table above. Its spec check met 39 of 40 items, with ``flow_power`` open on the pending list. The ring figures are the worst over the three process and supply corners at -40, 27 and 125 °C, the detector's transfer figures the worst over both temperature ends of every corner, and the mismatch figure the worst of 16 fixed-seed samples at the typical corner. The margin is the distance inside the nearer limit.
 

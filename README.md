@@ -18,7 +18,7 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-The table below comes from the clean-clone `.ci/run` of commit 843fd71. Its Source column says what each figure comes from: the loop model, the RTL, schematics, the ring core's extracted layout with the other blocks as schematics, or the controller's routed layout. The margin is the distance inside the nearer limit. The design has changed since that run, and no clean-clone run of the present design has yet ended within the 75-minute budget of CI. [`doc/signoff.rst`](doc/signoff.rst) names the run behind every other figure and gives the minutes of CI.
+The table below comes from the clean-clone `.ci/run` of commit 843fd71. Its Source column says what each figure comes from: the loop model, the RTL, schematics, the ring core's extracted layout with the other blocks as schematics, or the controller's routed layout. The margin is the distance inside the nearer limit. The design has changed since that run. The clean-clone run of commit 2766e00 took 56.7 minutes and 410.8 CPU-minutes but failed on one model bench run, whose fault is mended since, so no clean-clone run of the present design has passed within the budget of CI yet (`signoff/pending`, `ci_minutes`). [`doc/signoff.rst`](doc/signoff.rst) names the run behind every other figure and gives the minutes of CI.
 
 <!-- results begin -->
 
