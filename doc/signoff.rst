@@ -42,12 +42,12 @@ Cores in CI
      - 3, one a corner
      - 0
      - 55
-     - its ramp, transfer and drift runs side by side, then its settling run on the model, then its co-simulated transistor run with its detector mismatch samples beside it, two at a time
+     - its ramp, transfer and drift runs side by side, then its settling run on the model, then its co-simulated transistor run with its detector mismatch samples beside it, a quarter of the cores at a time (two on 8)
    * - model
      - 3, one a corner
      - 0
      - 45
-     - four workers: the characterisation, then the corner job, the two temperature ramps and the jitter's ngspice runs
+     - half the cores, four workers on 8 (``--workers auto``): the characterisation, then the corner job, the two temperature ramps and the jitter's ngspice runs
    * - flow
      - 1
      - 0
