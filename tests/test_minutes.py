@@ -92,25 +92,27 @@ def test_table_columns(tmp_path):
         ["ring", "tt", "68.0", "3.4", "0.05"]
 
 
-def test_table_between_markers(tmp_path):
+def written_page(tmp_path, before, run):
+    """The page after minutes.main wrote one start run's table into it."""
     spec = tmp_path / "spec"
     run_folder(spec, "start", "tt_1v20_27c_seed_1", "minutes = 1.52\ncpu_minutes = 0.61\n")
     page = tmp_path / "signoff.rst"
-    page.write_text("a\n\n.. minutes begin\n\nstale table\n\n.. minutes end\n\nb\n")
-    assert minutes.main(["--run", "a test run", "--spec", str(spec), "--page", str(page)]) == 0
-    text = page.read_text()
+    page.write_text(before)
+    assert minutes.main(["--run", run, "--spec", str(spec), "--page", str(page)]) == 0
+    return page.read_text()
+
+
+def test_table_between_markers(tmp_path):
+    text = written_page(tmp_path, "a\n\n.. minutes begin\n\nstale table\n\n.. minutes end\n\nb\n",
+                        "a test run")
     assert "stale table" not in text and "run folders of a test run." in text
     assert "start  tt 1v20 27c seed 1  1.5" in text
     assert text.startswith("a\n\n.. minutes begin\n\n") and text.endswith("\n.. minutes end\n\nb\n")
 
 
 def test_markers_named_in_prose_are_not_markers(tmp_path):
-    spec = tmp_path / "spec"
-    run_folder(spec, "start", "tt_1v20_27c_seed_1", "minutes = 1.52\ncpu_minutes = 0.61\n")
-    page = tmp_path / "signoff.rst"
-    page.write_text("the minutes end here\n\n.. minutes begin\n\nstale table\n\n.. minutes end\n")
-    assert minutes.main(["--run", "x", "--spec", str(spec), "--page", str(page)]) == 0
-    text = page.read_text()
+    text = written_page(tmp_path, "the minutes end here\n\n.. minutes begin\n\nstale table\n\n"
+                        ".. minutes end\n", "x")
     assert text.startswith("the minutes end here\n") and "stale table" not in text
 
 
