@@ -125,7 +125,7 @@ Ports of fostile_ctrl
 Start-up sequencer
 ------------------
 
-After reset the ring is held and the sequencer counts 512 reference cycles (10.2 µs) for the bias and the DAC's filtered ``vbp`` to settle. The DAC shorts its ``vbp`` filter for 65 to 180 µs after power-up, so the DAC current is then within 1.5 % of its final value (``doc/jitter.rst``). It then releases ``hold`` with the DAC at band 0, code 512, and waits until the lost-reference monitor has seen the reference for 32 edges, which also shows that ``div`` runs. The band search follows for every N, and the loop is closed at the ratio in CTRL (12 after reset). ``busy`` is high from reset until the loop is closed.
+After reset the ring is held and the sequencer counts 512 reference cycles (10.2 µs) for the bias and the DAC's filtered ``vbp`` to settle. The DAC shorts its ``vbp`` filter until a timer started by the bias current runs out. After a fast supply ramp at the corners of the table in ``doc/jitter.rst``, the DAC current is within 1.5 % of its final value at the release of ``hold``. At the sf corner at 1.14 V and -40 °C the short does not conduct, and at ff and -40 °C with wcs passives the timer runs out during a 100 µs ramp; in both cases the DAC current is well below its final value at the release of ``hold``, which fails the 1.5 %, and it then settles through the filter alone. The sequencer then releases ``hold`` with the DAC at band 0, code 512, and waits until the lost-reference monitor has seen the reference for 32 edges, which also shows that ``div`` runs. The band search follows for every N, and the loop is closed at the ratio in CTRL (12 after reset). ``busy`` is high from reset until the loop is closed.
 
 .. list-table::
    :header-rows: 1

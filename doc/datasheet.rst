@@ -117,7 +117,7 @@ An access outside the map, a write to a read-only register or a CTRL write with 
 Start-up sequence
 -----------------
 
-1. Power and reference are applied and ``rst_n`` is released. The ring is held and the DAC's ``vbp`` filter is bypassed for its first 65 to 180 µs.
+1. Power and reference are applied and ``rst_n`` is released. The ring is held and the DAC's ``vbp`` filter is bypassed until a timer started by the bias current runs out.
 2. The sequencer waits 512 reference cycles (10.2 µs) for the bias and the DAC to settle, then releases ``hold`` with the DAC at band 0, code 512.
 3. Once the reference has been seen for 32 edges at ``div``, the band search finds a band and fine word for every N (about 5.9 ms in the logic bench) and measures the band steps that temperature can reach.
 4. The loop closes at the N in CTRL. ``busy`` falls, ``good`` and ``clk_en`` rise after a slip-free window of 16 reference cycles in the tracking gear, and ``lock`` is set after two good windows of 256 reference cycles.

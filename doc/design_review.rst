@@ -246,7 +246,7 @@ Once every row of the specification was met in a clean-clone run, the design was
      - The sweep run again on the present DAC with the measured transfer at every corner and N = 6 and 12, and only the settings whose bandwidth, peaking and N-step rows hold with margin accepted, or every accepted setting held by rows.
      - Run in part: ``benches/prop_sweep.py --every-ratio`` on the parameter files of the clean-clone run of commit 4e80d1e gave 2.290 to 2.600 MHz at setting 7 over every N and corner, and every setting from 3 to 7 met the bandwidth, peaking and N-step rows (``doc/datasheet.rst``, model). The temperature ramps at settings 4 to 7 and rows in CI are not built: ``prop_sel_sweep``.
    * - RV-13
-     - The DAC's ``vbp`` filter is shorted for 65 to 180 µs after power-up while band search starts after 512 reference cycles (10.2 µs). At ff, 1.26 V, 125 °C the DAC current stays 1.5 % above its final value until the bypass ends, so words stored in that time are about 1 % off in current after it, on top of the drift scaling's 0.42 %.
+     - The DAC's ``vbp`` filter is bypassed until its timer runs out after power-up, while band search starts after 512 reference cycles (10.2 µs). At ff, 1.26 V, 125 °C the DAC current stays 1.5 % above its final value until the bypass ends, so words stored in that time are about 1 % off in current after it, on top of the drift scaling's 0.42 %.
      - medium
      - Band search waits for the end of the bypass (a synchronised ready output of the DAC's timer, or a count that covers the slowest timer), and a logic bench case with the measured current step at the bypass's end holds the stored words within 0.2 %.
      - Not built: ``bias_ready_before_search``.

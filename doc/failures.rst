@@ -192,7 +192,7 @@ Bias line
 Bias noise and slow settling on the ``vbp`` filter
    The model bench put the bias and its ``vbp`` line at 5.53 ps of the 6.24 ps random jitter at the typical corner, against a budget of 1.5 ps. The filter was a 50 kΩ rppd resistor into about 55 pF (the MIM capacitor and the gates of the DAC's mirrors), a pole near 58 kHz, so the flicker of the bias mirrors and the resistor's own thermal noise reached the ring between 40 and 500 kHz, where the loop's gain is still low. A ``.noise`` deck of the bias, DAC and proportional path at the bench's operating point gave the resistor 35 % of the share and ``xmp1``, ``xmp2``, ``xmcd`` and ``xmcm`` 11 % each. The same filter was also too slow for the start-up sequencer. After a supply ramp of 1 µs the DAC current was still 5 to 20 % low when ``hold`` can first be released, 10.2 µs later, and it took 16 to 22 µs to come within 1 %.
 
-   The resistor is now rhigh of about 150 kΩ, a pole near 19 kHz. It is not longer because the gate leakage of the DAC's mirrors (1 to 10 nA) flows through it, and its drop lowers the DAC current by 0.4 % at the typical corner and 1.0 % at ff, 1.26 V, 125 °C with the high-resistance corner. 300 kΩ would have given about 1.6 ps instead of 2.5 ps at twice that error. Bias mirrors of twice the width and length gained only 0.2 ps and moved the DAC current over temperature by 2 %, so the bias cell is unchanged. A transmission gate shorts the resistor at power-up until a timer started by the bias current runs out, 65 to 180 µs later, which also covers supply ramps of 100 µs. The model bench now gives 2.46 ps for the bias line and 3.73 ps in all at the typical corner, still above the 1.5 ps budget, and the DAC current at the release of ``hold`` is within 1.5 % of its final value at every end checked. The figures are in ``doc/jitter.rst``.
+   The resistor is now rhigh of about 150 kΩ, a pole near 19 kHz. It is not longer because the gate leakage of the DAC's mirrors (1 to 10 nA) flows through it, and its drop lowers the DAC current by 0.4 % at the typical corner and 1.0 % at ff, 1.26 V, 125 °C with the high-resistance corner. 300 kΩ would have given about 1.6 ps instead of 2.5 ps at twice that error. Bias mirrors of twice the width and length gained only 0.2 ps and moved the DAC current over temperature by 2 %, so the bias cell is unchanged. A transmission gate shorts the resistor at power-up until a timer started by the bias current runs out. The model bench now gives 2.46 ps for the bias line and 3.73 ps in all at the typical corner, still above the 1.5 ps budget, and the DAC current at the release of ``hold`` is within 1.5 % of its final value after a fast ramp at the corners of the table in ``doc/jitter.rst``. The figures are in ``doc/jitter.rst``.
 
 Closed loop at the fast corner in a second clean-clone run
    A second clean-clone ``.ci/run`` of the same circuits as the run in the README gave ``locked = 0`` at ff, 1.26 V, -40 °C: the closed run started at +6.86 ns instead of -3.34 ns and ended with the ring near 211 MHz. Its tuning and closed decks equal those of the first run except for the folder in their include lines. That folder was the cause. The clone lay in a temporary folder whose name held capitals, and ngspice lowercases the path in the ``sim_args`` of a ``d_cosim`` model, quoted or not. Icarus could not open the lowercased controller image, ngspice printed a warning and ran the whole transient with no controller, so ``pfd_en`` and the codes stayed at their DC values. The wrapper (``benches/ctrl_cosim.py``) now names the image relative to the folder that ngspice runs in and refuses a path that lowercasing would change. ``benches/sim.py`` fails a run whose log says that the co-simulator's image could not be opened or that its port counts do not match, so a controller that is not loaded can no longer pass as a loop without lock. A deck whose image cannot be opened at all sometimes hangs in ngspice's co-simulator instead of running on, so that case is kept from arising by the relative path, and the test of the log check loads an image with the wrong port count.

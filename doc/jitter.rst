@@ -171,7 +171,7 @@ Bias line filter
 
 The DAC takes ``vbp`` through a 150 kΩ rhigh resistor (``xrf``) into the 150 by 150 µm MIM capacitor to ``vdd`` and the gates of its mirrors, about 55 pF in all, so the pole lies near 19 kHz. In a ``.noise`` deck of the bias, DAC and proportional path at the model bench's typical operating point (run outside the bench), the resistor's own thermal noise gives 58 % of this source after the loop's shaping and ``xmp1``, ``xmp2``, ``xmcd`` and ``xmcm`` 7 % each. Above the pole the resistor's noise falls with its value, but its drop grows with it, because the gate leakage of the DAC's mirrors (1 to 10 nA) flows through it. 300 kΩ would give about 1.6 ps and twice the current errors in the table below. Bias mirrors of twice the width and length gave 0.2 ps less at 150 kΩ and moved the DAC current by up to 2 % at the temperature ends, so the bias cell was left as it was.
 
-A transmission gate (``xbn``, ``xbp``) shorts the resistor at power-up, so that ``vbpf`` follows ``vbp`` while the bias starts. A long PMOS on ``vbp`` (``xtc``), which passes a few tens of nA once the bias runs, charges a 40 by 40 µm capacitor, and the gate opens when that node passes about half of ``vdd``, 65 to 180 µs after a fast supply ramp. The DAC current is then higher than its final value by the leakage drop, and it settles to it with the filter's time constant of about 10 µs. A supply that is removed and restored faster than the timer's node discharges (through junction leakage) gets no bypass, and the filter then settles alone.
+A transmission gate (``xbn``, ``xbp``) shorts the resistor at power-up, so that ``vbpf`` follows ``vbp`` while the bias starts. A long PMOS on ``vbp`` (``xtc``), which passes a few tens of nA once the bias runs, charges a 40 by 40 µm capacitor, and the gate opens when that node passes about half of ``vdd``. The DAC current is then higher than its final value by the leakage drop, and it settles to it with the filter's time constant of about 10 µs. A supply that is removed and restored faster than the timer's node discharges (through junction leakage) gets no bypass, and the filter then settles alone.
 
 The figures below are from operating-point and transient decks of the bias and DAC alone, run once outside CI with the kit's corner libraries for MOS, resistors and capacitors, at the 600 MHz code of the typical corner (band 10, fine 553) with ``vring`` held at 0.67 V. The earlier design is the 50 kΩ rppd filter without a bypass. The bias cell is unchanged, and in every ramp below ``vbp`` was within 1 mV of its final value 2 to 5 µs after the start of a 1 µs ramp.
 
@@ -249,7 +249,7 @@ The sequencer releases ``hold`` 10.2 µs after reset. The table gives the DAC cu
      - -0.05 %
      - +1.47 %
 
-At ff, 125 °C the current stays 1.5 % above its final value until the bypass opens, and it is within 0.1 % about 55 µs later. Everywhere else it is within 1 % at the release of ``hold``, where the earlier filter left it 5 to 20 % low after a fast ramp.
+At ff, 125 °C the current stays 1.5 % above its final value until the bypass opens, and it is within 0.1 % about 55 µs later. At the other corners of the table it is within 1 % at the release of ``hold``, where the earlier filter left it 5 to 20 % low after a fast ramp. These runs did not read the bypass time and did not cover the sf corner or ff at -40 °C with wcs passives (``doc/controller.rst``, start-up, gives what the current does there).
 
 Not included
 ------------

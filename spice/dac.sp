@@ -11,7 +11,7 @@ xcf vbpf vdd cap_cmim w=150u l=150u ; to vdd so vsg holds through supply steps
 * xrf is not made longer because the gate leakage of the dac mirrors, 1 to 10 na,
 * drops across it and lowers the dac current by about 0.6 % per 100 kohm at ff, 125 c.
 xtc vtimer vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; tens of na once the bias runs, none before
-xct vtimer vss cap_cmim w=40u l=40u ; 65 to 180 us, long enough to cover supply ramps of 100 us
+xct vtimer vss cap_cmim w=40u l=40u ; timer, bypass ends near half of vdd
 xtin vfast vtimer vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xtip vfast vtimer vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xbn vbp vfast vbpf vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; still on at ss, 1.14 v, -40 c
