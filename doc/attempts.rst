@@ -203,4 +203,6 @@ Not met. The clean-clone ``.ci/run`` with an empty HOME must take at most 60 min
      - The planted faults aimed at one short run each, the controller's word table and band-step reads made smaller and the global router's layer adjustments, the loop model's arithmetic on Python floats, the detector's decision runs and its tuning runs stopped after their last read, and the mismatch samples' PFD sweep aimed at the zero (``doc/failures.rst``, CI work). Clean-clone ``.ci/run`` of commit 2766e00
      - 56.7 minutes and 410.8 CPU-minutes, with the model bench at ss stopped early by a fault since mended; about 430 CPU-minutes with that run's 21.2
 
+The clean-clone run of commit 1dd15cb, on the design of attempt 1 with that fault mended, passed in 72.0 minutes and 518.3 CPU-minutes, with every bench 10 to 30 % above its CPU-minutes in the 2766e00 run for no known cause (``doc/signoff.rst``, Minutes).
+
 The loop bench (105 CPU-minutes, 63 of them in the three closed transistor runs and the mismatch samples beside them), the detector bench (61) and the ring bench (50) are now the largest parts, and their runs are each read by a printed figure. Not yet tried: the drift run's 118 ns past its last read, and fewer detector runs by reading more decisions in one transient.

@@ -216,7 +216,7 @@ The table lists every row of the specification and the project's own rows, with 
 
 .. results begin
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 843fd71.
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 1dd15cb (8 cores, empty HOME).
 
 .. list-table::
    :header-rows: 1
@@ -336,24 +336,24 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - bandwidth
      - closed-loop bandwidth, every N
      - 1.2 to 3 MHz
-     - 1.475 MHz
-     - 0.275
+     - 1.464 MHz
+     - 0.264
      - ss_1v14_125c
      - model
      - met
    * - peaking
      - jitter-transfer peaking, every N
      - ≤ 2 dB
-     - 1.386 dB
-     - 0.614
+     - 1.411 dB
+     - 0.589
      - ff_1v26_m40c
      - model
      - met
    * - nstep_phase_error
      - largest phase error at the detector from 3 us after an N step, 6 to 12 and 12 to 6
      - ≤ 1 ns
-     - 0.0255 ns
-     - 0.9745
+     - 0.0416 ns
+     - 0.9584
      - tt_1v20_27c
      - model
      - met
@@ -368,16 +368,16 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - jitter
      - integrated random jitter, 10 kHz to 25 MHz at 600 MHz (estimate)
      - ≤ 12 ps
-     - 4.212 ps
-     - 7.788
+     - 4.278 ps
+     - 7.722
      - ss_1v14_125c
      - model
      - met
    * - jitter_stretch
      - integrated random jitter, stretch (estimate)
      - ≤ 8 ps
-     - 4.212 ps
-     - 3.788
+     - 4.278 ps
+     - 3.722
      - ss_1v14_125c
      - model
      - met (stretch)
@@ -416,18 +416,26 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - setup_slack
      - worst setup slack at slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.7281 ns
-     - 0.7281
+     - 0.9009 ns
+     - 0.9009
      - tt_1v20_27c
      - routed layout
      - met
    * - hold_slack
      - worst hold slack at slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.0501 ns
-     - 0.0501
+     - 0.0525 ns
+     - 0.0525
      - tt_1v20_27c
      - routed layout
+     - met
+   * - power_up_reference
+     - failed checks of the logic case that powers up without a reference: ref_lost set and shown in STATUS, the ring held, then calibration and lock once the reference comes
+     - ≤ 0
+     - 0
+     - 0
+     - tt_1v20_27c
+     - schematic
      - met
    * - flow_flip_flops
      - sequential cells of the routed controller
@@ -440,16 +448,16 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - flow_die
      - die area of the routed controller
      - ≤ 300000 um2
-     - 280937 um2
-     - 1.906e+04
+     - 253049 um2
+     - 4.695e+04
      - tt_1v20_27c
      - routed layout
      - met
    * - flow_power
      - total power of the routed controller with its extracted parasitics, locked at N = 12 with clk_ref and div at 50 MHz and pclk stopped, activity from an RTL simulation of the locked loop
      - ≤ 1 mW
-     - 2.0329 mW
-     - -1.033
+     - 2.0161 mW
+     - -1.016
      - tt_1v20_27c
      - routed layout
      - missed, pending
@@ -477,6 +485,14 @@ This table is written by benches/results.py from the figures of the clean-clone 
      - tt_1v20_27c sample 3
      - ring_core extracted, other blocks schematic
      - met
+   * - start_top_frequency_typical
+     - frequency after the release of hold at the top code, without mismatch
+     - ≥ 600 MHz
+     - 914.415 MHz
+     - 314.4
+     - tt_1v20_27c
+     - ring_core extracted, other blocks schematic
+     - met
    * - prop_linearity
      - slope of the charge per compare within 50 ps of zero PFD error, off its slope beyond 150 ps
      - ≤ 20 %
@@ -501,6 +517,14 @@ This table is written by benches/results.py from the figures of the clean-clone 
      - tt_1v20_27c temp=-40
      - ring_core extracted, other blocks schematic
      - met
+   * - prop_gain_cold
+     - charge per compare per ps of PFD error beyond 150 ps at prop_sel 3, typical corner at -40 C
+     - 0.44 to 0.88 mA
+     - 0.5251 mA
+     - 0.0851
+     - tt_1v20_27c temp=-40
+     - ring_core extracted, other blocks schematic
+     - met
    * - range_high_pre_layout
      - highest frequency of the highest band, extracted ring core with its devices on the kit's pre-layout setting
      - ≥ 600 MHz
@@ -512,16 +536,16 @@ This table is written by benches/results.py from the figures of the clean-clone 
    * - nstep_short_period
      - shortest output period within 3 us of an N step, below the new target period, in percent of it
      - ≤ 5 %
-     - 2.791 %
-     - 2.209
+     - 2.747 %
+     - 2.253
      - ff_1v26_m40c
      - model
      - met
    * - dvfs_latency
      - DVFS step as software sees it, from the CTRL write to the return of fostile_set_ratio, worst of two steps each way between N = 6 and 12
      - ≤ 3 us
-     - 2.4 us
-     - 0.6
+     - 2.55 us
+     - 0.45
      - tt_1v20_27c
      - driver on RTL
      - met
@@ -555,6 +579,14 @@ This table is written by benches/results.py from the figures of the clean-clone 
      - 46.77 %
      - 6.77
      - ss_1v14_125c temp=125
+     - schematic
+     - met
+   * - gate_pulse_typical
+     - narrowest high or low pulse at clk_out in percent of the input period, clk_en switched at 16 phases, typical corner at -40 C
+     - ≥ 40 %
+     - 47.86 %
+     - 7.86
+     - tt_1v20_27c temp=-40
      - schematic
      - met
    * - gate_latency

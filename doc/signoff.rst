@@ -137,7 +137,9 @@ Minutes
 
 The clean-clone ``.ci/run`` of commit 843fd71, with every run started at once and ordered by priority (Cores in CI, above), took 83.0 minutes and 639 CPU-minutes of user and system time, 96 % of the 8 cores, so it is bound by the work and not the schedule, and the 75-minute budget is still missed (``signoff/pending``, ``ci_minutes``). The spec check of ``signoff/fostile.toml`` took 71.6 minutes, its four planted faults 11.2, and 958 tests passed in 33.9 minutes beside them. The run of commit 4e80d1e took 84 minutes and 660 CPU-minutes.
 
-The clean-clone ``.ci/run`` of commit 2766e00, with an empty HOME, took 56.7 minutes and 410.8 CPU-minutes of user and system time (``ci_wall_minutes`` and ``ci_cpu_minutes``, which ``.ci/run`` prints at its end): the spec check 50.9 minutes, its four planted faults 5.5, and 1023 tests passed in 23.1 minutes beside them. It failed, because the model bench at ss, 1.14 V, 125 °C stopped in its characterisation when a ring run loaded no models (``doc/failures.rst``, fixed since). That bench alone then took 21.2 CPU-minutes with ``signoff sim`` on a quiet machine and met every row, so a whole run would have taken about 430 CPU-minutes. Each bench's CPU-minutes below are the sum of ``cpu_minutes`` (``loop_cpu_minutes`` for the loop bench) over its runs in that run. The earlier column is the count made by reading ``/proc`` every 4 s in the clean-clone run of commit c86862b, which misses processes shorter than that, so the two columns are close but not equal measures.
+The clean-clone ``.ci/run`` of commit 2766e00, with an empty HOME, took 56.7 minutes and 410.8 CPU-minutes of user and system time (``ci_wall_minutes`` and ``ci_cpu_minutes``, which ``.ci/run`` prints at its end): the spec check 50.9 minutes, its four planted faults 5.5, and 1023 tests passed in 23.1 minutes beside them. It failed, because the model bench at ss, 1.14 V, 125 °C stopped in its characterisation when a ring run loaded no models (``doc/failures.rst``, fixed since). That bench alone then took 21.2 CPU-minutes with ``signoff sim`` on a quiet machine and met every row, so a whole run would have taken about 430 CPU-minutes.
+
+The clean-clone ``.ci/run`` of commit 1dd15cb, with an empty HOME, passed in 72.0 minutes and 518.3 CPU-minutes: the spec check 64.5 minutes, its four planted faults 7.4, and 1024 tests passed in 26.1 minutes beside them. Its design is that of 2766e00 with the spice init fix; only documents and a netlist comment differ. Every bench took 10 to 30 % more CPU-minutes than in the 2766e00 run, and the machine's steal time over the run was 34 s, so the rise is not time taken by the host; its cause is not known. In the last two columns below, each bench's CPU-minutes are the sum of ``cpu_minutes`` (``loop_cpu_minutes`` for the loop bench) over its runs in the 2766e00 and 1dd15cb runs. The first column is the count made by reading ``/proc`` every 4 s in the clean-clone run of commit c86862b, which misses processes shorter than that, so it is close to the others but not an equal measure.
 
 .. list-table::
    :header-rows: 1
@@ -146,121 +148,135 @@ The clean-clone ``.ci/run`` of commit 2766e00, with an empty HOME, took 56.7 min
      - Runs
      - CPU-minutes, c86862b
      - CPU-minutes, 2766e00
+     - CPU-minutes, 1dd15cb
    * - loop
      - 3
      - 125
      - 105.4
+     - 129.2
    * - model
      - 3
      - 106
      - 53.6, with the ss run stopped in its characterisation (tt 26.3, ff 27.3)
+     - 90.1 (tt 30.9, ss 25.3, ff 33.9)
    * - flow
      - 1
      - 89
      - 56.3
+     - 69.9
    * - detector
      - 22
      - 78
      - 61.1
+     - 77.2
    * - planted faults
      - 4
      - 61
      - 7.4 in the faulted runs, with the ring core's layout built again once
+     - 9.7 in the faulted runs
    * - ring
      - 9
      - 57
      - 50.3
+     - 65.0
    * - logic
      - 1
      - 27
      - 8.9
+     - 10.6
    * - start
      - 4
      - 16
      - 14.7
+     - 18.7
    * - start_top and power_up
      - 2
      - not run
      - 1.0
+     - 1.2
    * - core bench of ``signoff/ring_core.toml``
      - 9
      - 14
      - 14.4
+     - 18.4
    * - gate
      - 6
      - 11
      - 10.2
+     - 11.2
    * - driver
      - 1
      - part of 7
      - 0.3
+     - 0.4
    * - the whole ``.ci/run``
      -
      - about 600
      - 410.8
+     - 518.3
 
-The minutes table that follows is still the one of the 843fd71 run, because ``benches/minutes.py`` stops at a run folder whose bench printed no CPU-minutes, as the failed model run's did.
-
-The table below gives every bench run of the spec check in a clean-clone ``.ci/run``. ``benches/minutes.py`` (``make minutes RUN="..."``) writes it from two figures that each bench prints. The wall minutes are ``minutes``, or the loop, model, detector and gate benches' ``loop_minutes``, ``model_minutes``, ``detector_minutes`` and ``gate_minutes``. The CPU-minutes are the user and system time of the bench and of the simulators it started, ``cpu_minutes``, or the loop bench's ``loop_cpu_minutes``. Cores busy is the CPU-minutes over the wall minutes, so a run that spent most of its wall time waiting for the cores shows far less than one. A bench log without either figure stops the table. The benches of the 843fd71 run printed no CPU-minutes, so those columns are not measured for it.
+The table below gives every bench run of the spec check in a clean-clone ``.ci/run``. ``benches/minutes.py`` (``make minutes RUN="..."``) writes it from two figures that each bench prints. The wall minutes are ``minutes``, or the loop, model, detector and gate benches' ``loop_minutes``, ``model_minutes``, ``detector_minutes`` and ``gate_minutes``. The CPU-minutes are the user and system time of the bench and of the simulators it started, ``cpu_minutes``, or the loop bench's ``loop_cpu_minutes``. Cores busy is the CPU-minutes over the wall minutes, so a run that spent most of its wall time waiting for the cores shows far less than one. A bench log without either figure stops the table. Every run starts at once and waits its turn for the cores, so the wall minutes of most runs are close to the whole spec check's.
 
 .. minutes begin
 
-This table is written by benches/minutes.py from the run folders of the clean-clone .ci/run of commit 843fd71. The benches of that run printed no CPU-minutes.
+This table is written by benches/minutes.py from the run folders of the clean-clone .ci/run of commit 1dd15cb (8 cores, empty HOME).
 
-========  =====================  ============  ============  ============
-Bench     Run                    Wall minutes  CPU-minutes   Cores busy
-========  =====================  ============  ============  ============
-detector  ff 1v26 m40c temp -40  71.2          not measured  not measured
-detector  ff 1v26 m40c temp 125  70.5          not measured  not measured
-detector  ss 1v14 125c temp -40  69.6          not measured  not measured
-detector  ss 1v14 125c temp 125  69.2          not measured  not measured
-detector  tt 1v20 27c sample 1   54.9          not measured  not measured
-detector  tt 1v20 27c sample 10  54.7          not measured  not measured
-detector  tt 1v20 27c sample 11  55.0          not measured  not measured
-detector  tt 1v20 27c sample 12  54.8          not measured  not measured
-detector  tt 1v20 27c sample 13  54.9          not measured  not measured
-detector  tt 1v20 27c sample 14  54.6          not measured  not measured
-detector  tt 1v20 27c sample 15  54.9          not measured  not measured
-detector  tt 1v20 27c sample 16  54.5          not measured  not measured
-detector  tt 1v20 27c sample 2   55.0          not measured  not measured
-detector  tt 1v20 27c sample 3   54.6          not measured  not measured
-detector  tt 1v20 27c sample 4   54.7          not measured  not measured
-detector  tt 1v20 27c sample 5   55.0          not measured  not measured
-detector  tt 1v20 27c sample 6   54.8          not measured  not measured
-detector  tt 1v20 27c sample 7   54.9          not measured  not measured
-detector  tt 1v20 27c sample 8   55.0          not measured  not measured
-detector  tt 1v20 27c sample 9   54.9          not measured  not measured
-detector  tt 1v20 27c temp -40   70.3          not measured  not measured
-detector  tt 1v20 27c temp 125   70.0          not measured  not measured
-driver    tt 1v20 27c            43.1          not measured  not measured
-flow      tt 1v20 27c            45.3          not measured  not measured
-gate      ff 1v26 m40c temp -40  56.4          not measured  not measured
-gate      ff 1v26 m40c temp 125  55.9          not measured  not measured
-gate      ss 1v14 125c temp -40  56.5          not measured  not measured
-gate      ss 1v14 125c temp 125  56.1          not measured  not measured
-gate      tt 1v20 27c temp -40   56.2          not measured  not measured
-gate      tt 1v20 27c temp 125   56.3          not measured  not measured
-logic     tt 1v20 27c            63.6          not measured  not measured
-loop      ff 1v26 m40c           55.0          not measured  not measured
-loop      ss 1v14 125c           51.0          not measured  not measured
-loop      tt 1v20 27c            52.1          not measured  not measured
-model     ff 1v26 m40c           37.8          not measured  not measured
-model     ss 1v14 125c           27.3          not measured  not measured
-model     tt 1v20 27c            36.5          not measured  not measured
-ring      ff 1v26 m40c temp -40  68.1          not measured  not measured
-ring      ff 1v26 m40c temp 125  66.9          not measured  not measured
-ring      ff 1v26 m40c temp 27   67.9          not measured  not measured
-ring      ss 1v14 125c temp -40  68.2          not measured  not measured
-ring      ss 1v14 125c temp 125  67.5          not measured  not measured
-ring      ss 1v14 125c temp 27   67.8          not measured  not measured
-ring      tt 1v20 27c temp -40   68.1          not measured  not measured
-ring      tt 1v20 27c temp 125   67.3          not measured  not measured
-ring      tt 1v20 27c temp 27    67.7          not measured  not measured
-start     tt 1v20 27c sample 1   62.8          not measured  not measured
-start     tt 1v20 27c sample 2   62.6          not measured  not measured
-start     tt 1v20 27c sample 3   62.7          not measured  not measured
-start     tt 1v20 27c sample 4   62.5          not measured  not measured
-========  =====================  ============  ============  ============
+=========  =====================  ============  ===========  ==========
+Bench      Run                    Wall minutes  CPU-minutes  Cores busy
+=========  =====================  ============  ===========  ==========
+detector   ff 1v26 m40c temp -40  64.4          9.3          0.14
+detector   ff 1v26 m40c temp 125  63.6          8.6          0.13
+detector   ss 1v14 125c temp -40  63.1          8.1          0.13
+detector   ss 1v14 125c temp 125  62.1          7.3          0.12
+detector   tt 1v20 27c sample 1   47.7          1.7          0.03
+detector   tt 1v20 27c sample 10  47.7          1.7          0.03
+detector   tt 1v20 27c sample 11  47.7          1.7          0.03
+detector   tt 1v20 27c sample 12  47.7          1.7          0.04
+detector   tt 1v20 27c sample 13  47.8          1.7          0.03
+detector   tt 1v20 27c sample 14  47.7          1.7          0.03
+detector   tt 1v20 27c sample 15  47.9          1.7          0.03
+detector   tt 1v20 27c sample 16  47.8          1.7          0.04
+detector   tt 1v20 27c sample 2   47.6          1.7          0.03
+detector   tt 1v20 27c sample 3   47.9          1.7          0.03
+detector   tt 1v20 27c sample 4   47.9          1.7          0.03
+detector   tt 1v20 27c sample 5   47.7          1.7          0.03
+detector   tt 1v20 27c sample 6   47.8          1.7          0.04
+detector   tt 1v20 27c sample 7   47.9          1.7          0.03
+detector   tt 1v20 27c sample 8   47.9          1.7          0.03
+detector   tt 1v20 27c sample 9   47.8          1.7          0.03
+detector   tt 1v20 27c temp -40   63.5          8.6          0.13
+detector   tt 1v20 27c temp 125   63.0          8.1          0.13
+driver     tt 1v20 27c            36.4          0.4          0.01
+flow       tt 1v20 27c            36.7          69.9         1.90
+gate       ff 1v26 m40c temp -40  49.2          1.9          0.04
+gate       ff 1v26 m40c temp 125  49.1          1.8          0.04
+gate       ss 1v14 125c temp -40  49.2          1.9          0.04
+gate       ss 1v14 125c temp 125  49.3          1.9          0.04
+gate       tt 1v20 27c temp -40   49.1          1.9          0.04
+gate       tt 1v20 27c temp 125   49.1          1.8          0.04
+logic      tt 1v20 27c            55.0          10.6         0.19
+loop       ff 1v26 m40c           51.2          47.6         0.93
+loop       ss 1v14 125c           46.3          40.1         0.87
+loop       tt 1v20 27c            47.3          41.5         0.88
+model      ff 1v26 m40c           33.5          33.9         1.01
+model      ss 1v14 125c           21.3          25.3         1.19
+model      tt 1v20 27c            31.6          30.9         0.98
+power_up   tt 1v20 27c            38.5          0.7          0.02
+ring       ff 1v26 m40c temp -40  62.4          7.4          0.12
+ring       ff 1v26 m40c temp 125  61.1          6.7          0.11
+ring       ff 1v26 m40c temp 27   62.0          7.3          0.12
+ring       ss 1v14 125c temp -40  62.6          7.6          0.12
+ring       ss 1v14 125c temp 125  61.6          7.0          0.11
+ring       ss 1v14 125c temp 27   62.2          7.4          0.12
+ring       tt 1v20 27c temp -40   62.2          7.5          0.12
+ring       tt 1v20 27c temp 125   61.4          6.9          0.11
+ring       tt 1v20 27c temp 27    61.6          7.2          0.12
+start      tt 1v20 27c sample 1   56.6          4.7          0.08
+start      tt 1v20 27c sample 2   56.6          4.7          0.08
+start      tt 1v20 27c sample 3   56.4          4.6          0.08
+start      tt 1v20 27c sample 4   56.6          4.7          0.08
+start_top  tt 1v20 27c            36.7          0.5          0.01
+=========  =====================  ============  ===========  ==========
 
 .. minutes end
 
@@ -334,7 +350,7 @@ The lock transient of a typical loop run, with the 5000 ppm reference step, is `
 Ring core, start and jitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (``signoff run signoff/ring_core.toml``, in the 843fd71 run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, ``signoff sim`` with and without ``--schematic``, ``doc/ring_core_layout.rst``), because extracted devices take the kit's post-layout setting (``pre_layout=0``), which removes part of the gate capacitance that the schematic's devices carry. Magic's capacitance extraction does not carry all of that coupling, so the ring bench also runs the top code with every extracted device on the pre-layout setting (``pre_layout=1``) and the row ``range_high_pre_layout`` holds that figure to 600 MHz. The DAC's cells were widened to 1.8 µm for it, and the ring bench outside CI gave 639.1 MHz at ss, -40 °C as the lowest of nine points (``doc/ring_core_layout.rst``).
+The drawn ring core measures 53.08 × 122.70 µm (6513 µm²) and passes the kit's KLayout DRC deck and an LVS match of its 66 devices (``signoff run signoff/ring_core.toml``, in the 1dd15cb run). As signoff simulates them, the extracted ring runs at 1.045 to 1.048 of the bare schematic at the top code (ring bench at ss, -40 to 125 °C, ``signoff sim`` with and without ``--schematic``, ``doc/ring_core_layout.rst``), because extracted devices take the kit's post-layout setting (``pre_layout=0``), which removes part of the gate capacitance that the schematic's devices carry. Magic's capacitance extraction does not carry all of that coupling, so the ring bench also runs the top code with every extracted device on the pre-layout setting (``pre_layout=1``) and the row ``range_high_pre_layout`` holds that figure to 600 MHz. The DAC's cells were widened to 1.8 µm for it, and the ring bench outside CI gave 639.1 MHz at ss, -40 °C as the lowest of nine points (``doc/ring_core_layout.rst``).
 
 Rows of the project's own, on the start bench with the extracted ring core over four fixed-seed mismatch samples at the typical corner: one mode from every start state at the start-up band and at the top code (``start_modes``), the wanted phase order after the release of ``hold`` at both (``start_release_order``), and 903.4 to 929.8 MHz after release at the top code (``start_top_frequency``, at least 600), in the 07f84ea run.
 
@@ -345,6 +361,6 @@ Controller, driver and crossing corners
 
 The controller ``fostile_logic`` goes through the stock OpenROAD flow for ihp-sg13g2 (``flow/run.sh``, bench ``flow``, ``doc/flow.rst``) with ``CORNERS = slow fast`` and a 5 % derate. In the flow bench run of ``doc/flow.rst`` (routed layout, ``signoff sim`` on four threads) it had no routing, antenna or KLayout DRC violation, a worst setup slack of 0.901 ns and a worst hold slack of 0.052 ns, 880 flip-flops and 10,903 cells in a 253,049 µm² die at 70.1 % utilisation, and 2.016 mW in lock at N = 12 with ``pclk`` stopped, over the project's own row of 1 mW (``signoff/pending``). The run took 21.3 minutes and 64 CPU-minutes. Its placed and routed picture is ``doc/controller_layout.png``. The flow's own ``make lvs`` is left out, because the platform names no LVS deck and the target only prints that LVS is not supported.
 
-The C bring-up driver (``driver/``, ``doc/driver.rst``) runs under cocotb against ``fostile_logic`` closed around the loop model, with its bus accesses reaching the APB block through ctypes callbacks (``tb/test_driver.py``). Its ten cases passed in the tests of the clean-clone run of commit 843fd71 (RTL and loop model): bring-up at every N from 6 to 12, a DVFS step each way, a lost reference and its return, a calibration that cannot succeed, bad arguments that make no bus access, and a bus error.
+The C bring-up driver (``driver/``, ``doc/driver.rst``) runs under cocotb against ``fostile_logic`` closed around the loop model, with its bus accesses reaching the APB block through ctypes callbacks (``tb/test_driver.py``). Its ten cases passed in the tests of the clean-clone run of commit 1dd15cb (RTL and loop model): bring-up at every N from 6 to 12, a DVFS step each way, a lost reference and its return, a calibration that cannot succeed, bad arguments that make no bus access, and a bus error.
 
 Outside CI, every block's shortest bench was run once at the crossing corners that the specification's ranges allow (``doc/crossings.rst``): slow and cold, fast and hot at low supply, passives against transistors both ways, and the start states at sf and fs at both temperature ends. Those runs were made on the circuits of commit 320ee6d, before the PFD's longer minimum pulse, the steering changes in ``prop``, the product's integral path in the loop bench and the loop bench's two runs, and were not repeated since. All met their rows except one of 16 detector mismatch samples at ss, 1.14 V, -40 °C, which the bench read while its latch was still resolving (listed in ``signoff/pending``), and model_agreement, which missed there as it then did at the sign-off corners. The model's temperature ramp with the bands narrowed to 15 % overlap (``make ramp-overlap``, ``doc/model.rst``) raised no loss-of-lock flag at any corner.

@@ -18,11 +18,11 @@ Fostile is a per-tile clock PLL for IHP SG13G2. It multiplies a 50 MHz reference
 
 ## Results
 
-The table below comes from the clean-clone `.ci/run` of commit 843fd71. Its Source column says what each figure comes from: the loop model, the RTL, schematics, the ring core's extracted layout with the other blocks as schematics, or the controller's routed layout. The margin is the distance inside the nearer limit. The design has changed since that run. The clean-clone run of commit 2766e00 took 56.7 minutes and 410.8 CPU-minutes but failed on one model bench run, whose fault is mended since, so no clean-clone run of the present design has passed within the budget of CI yet (`signoff/pending`, `ci_minutes`). [`doc/signoff.rst`](doc/signoff.rst) names the run behind every other figure and gives the minutes of CI.
+The table below comes from the clean-clone `.ci/run` of commit 1dd15cb. Its Source column says what each figure comes from: the loop model, the RTL, schematics, the ring core's extracted layout with the other blocks as schematics, or the controller's routed layout. The margin is the distance inside the nearer limit. That run passed in 72.0 minutes and 518.3 CPU-minutes, over the 60 minutes and 400 CPU-minutes of the project's row `ci_minutes` (`signoff/pending`). [`doc/signoff.rst`](doc/signoff.rst) names the run behind every other figure and gives the minutes of CI.
 
 <!-- results begin -->
 
-This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 843fd71.
+This table is written by benches/results.py from the figures of the clean-clone .ci/run of commit 1dd15cb (8 cores, empty HOME).
 
 | Row | Limit | Worst figure | Margin | Worst at | Source | Status |
 |---|---|---|---|---|---|---|
@@ -39,34 +39,38 @@ This table is written by benches/results.py from the figures of the clean-clone 
 | static_phase_error_mismatch | ≤ 400 ps | 17.16 ps | 382.8 | tt_1v20_27c sample 9 | ring_core extracted, other blocks schematic | met |
 | power | ≤ 14 mW | 6.575 mW | 7.425 | tt_1v20_27c | transistors in lock; ring_core extracted, other blocks schematic | met |
 | model_agreement | ≤ 20 % | 6.13 % | 13.87 | ff_1v26_m40c | model replay of the transistor run; ring_core extracted, other blocks schematic | met |
-| bandwidth | 1.2 to 3 MHz | 1.475 MHz | 0.275 | ss_1v14_125c | model | met |
-| peaking | ≤ 2 dB | 1.386 dB | 0.614 | ff_1v26_m40c | model | met |
-| nstep_phase_error | ≤ 1 ns | 0.0255 ns | 0.9745 | tt_1v20_27c | model | met |
+| bandwidth | 1.2 to 3 MHz | 1.464 MHz | 0.264 | ss_1v14_125c | model | met |
+| peaking | ≤ 2 dB | 1.411 dB | 0.589 | ff_1v26_m40c | model | met |
+| nstep_phase_error | ≤ 1 ns | 0.0416 ns | 0.9584 | tt_1v20_27c | model | met |
 | temperature_ramp | ≤ 0 | 0 | 0 | tt_1v20_27c | model | met |
-| jitter | ≤ 12 ps | 4.212 ps | 7.788 | ss_1v14_125c | model | met |
-| jitter_stretch | ≤ 8 ps | 4.212 ps | 3.788 | ss_1v14_125c | model | met (stretch) |
+| jitter | ≤ 12 ps | 4.278 ps | 7.722 | ss_1v14_125c | model | met |
+| jitter_stretch | ≤ 8 ps | 4.278 ps | 3.722 | ss_1v14_125c | model | met (stretch) |
 | logic_bench | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
 | logic_cases | ≥ 6 | 14 | 8 | tt_1v20_27c | RTL | met |
 | reset_test | ≤ 0 | 0 | 0 | tt_1v20_27c | RTL | met |
 | flow_violations | ≤ 0 | 0 | 0 | tt_1v20_27c | routed layout | met |
-| setup_slack | ≥ 0 ns | 0.7281 ns | 0.7281 | tt_1v20_27c | routed layout | met |
-| hold_slack | ≥ 0 ns | 0.0501 ns | 0.0501 | tt_1v20_27c | routed layout | met |
+| setup_slack | ≥ 0 ns | 0.9009 ns | 0.9009 | tt_1v20_27c | routed layout | met |
+| hold_slack | ≥ 0 ns | 0.0525 ns | 0.0525 | tt_1v20_27c | routed layout | met |
+| power_up_reference | ≤ 0 | 0 | 0 | tt_1v20_27c | schematic | met |
 | flow_flip_flops | ≤ 900 | 880 | 20 | tt_1v20_27c | routed layout | met |
-| flow_die | ≤ 300000 um2 | 280937 um2 | 1.906e+04 | tt_1v20_27c | routed layout | met |
-| flow_power | ≤ 1 mW | 2.0329 mW | -1.033 | tt_1v20_27c | routed layout | missed, pending |
+| flow_die | ≤ 300000 um2 | 253049 um2 | 4.695e+04 | tt_1v20_27c | routed layout | met |
+| flow_power | ≤ 1 mW | 2.0161 mW | -1.016 | tt_1v20_27c | routed layout | missed, pending |
 | start_modes | 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
 | start_release_order | ≥ 1 | 1 | 0 | tt_1v20_27c sample 1 | ring_core extracted, other blocks schematic | met |
 | start_top_frequency | ≥ 600 MHz | 903.358 MHz | 303.4 | tt_1v20_27c sample 3 | ring_core extracted, other blocks schematic | met |
+| start_top_frequency_typical | ≥ 600 MHz | 914.415 MHz | 314.4 | tt_1v20_27c | ring_core extracted, other blocks schematic | met |
 | prop_linearity | ≤ 20 % | 15.03 % | 4.97 | ff_1v26_m40c temp=125 | ring_core extracted, other blocks schematic | met |
 | prop_zero_charge | ≤ 10 fC | 9.71 fC | 0.29 | ff_1v26_m40c temp=-40 | ring_core extracted, other blocks schematic | met |
 | prop_gain | 0.44 to 0.88 mA | 0.5251 mA | 0.0851 | tt_1v20_27c temp=-40 | ring_core extracted, other blocks schematic | met |
+| prop_gain_cold | 0.44 to 0.88 mA | 0.5251 mA | 0.0851 | tt_1v20_27c temp=-40 | ring_core extracted, other blocks schematic | met |
 | range_high_pre_layout | ≥ 600 MHz | 639.046 MHz | 39.05 | ss_1v14_125c temp=-40 | ring_core extracted, other blocks schematic | met |
-| nstep_short_period | ≤ 5 % | 2.791 % | 2.209 | ff_1v26_m40c | model | met |
-| dvfs_latency | ≤ 3 us | 2.4 us | 0.6 | tt_1v20_27c | driver on RTL | met |
+| nstep_short_period | ≤ 5 % | 2.747 % | 2.253 | ff_1v26_m40c | model | met |
+| dvfs_latency | ≤ 3 us | 2.55 us | 0.45 | tt_1v20_27c | driver on RTL | met |
 | driver_failures | ≤ 0 | 0 | 0 | tt_1v20_27c | driver on RTL | met |
 | gate_runts | ≤ 0 | 0 | 0 | tt_1v20_27c temp=-40 | schematic | met |
 | gate_period | ≥ 99.5 % | 99.99 % | 0.49 | tt_1v20_27c temp=125 | schematic | met |
 | gate_pulse | ≥ 40 % | 46.77 % | 6.77 | ss_1v14_125c temp=125 | schematic | met |
+| gate_pulse_typical | ≥ 40 % | 47.86 % | 7.86 | tt_1v20_27c temp=-40 | schematic | met |
 | gate_latency | ≤ 4 | 3 | 1 | tt_1v20_27c temp=-40 | schematic | met |
 | gate_low_while_off | ≤ 0 | 0 | 0 | tt_1v20_27c temp=-40 | schematic | met |
 
